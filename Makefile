@@ -1,0 +1,73 @@
+PDK_ROOT ?= /opt/pdk
+KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+SEQ_RTL := rtl/squelch_seq.sv rtl/squelch_seq_cosim.sv
+SEQ := build/seq
+
+.PHONY: all check demo sim seq seq-cosim seq-gl seq-check test clean
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCH ?= ac
+CORNER ?= tt
+
+all: seq
+
+# CI
+# Every configuration is run whole; signoff exits non-zero on FAIL or ERROR.
+check: seq seq-check test
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit $$?; \
+	done
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# WHOLE CIRCUIT AT TYPICAL
+demo: seq
+	signoff sim signoff/squelch_biquad.toml system --corner tt --samples 0
+
+# ONE BENCH AT ONE CORNER
+sim: seq
+	signoff sim signoff/squelch_biquad.toml $(BENCH) --corner $(CORNER) --samples 0
+
+seq: seq-cosim seq-gl
+
+# SEQUENCER FOR D_COSIM
+seq-cosim: $(SEQ)/squelch_seq_cosim.so
+
+# vlnggen names the library after its first .v argument, so SystemVerilog sources give a bare ".so".
+$(SEQ)/squelch_seq_cosim.so: $(SEQ_RTL)
+	rm -rf $(SEQ)/cosim
+	mkdir -p $(SEQ)/cosim
+	cd $(SEQ)/cosim && ngspice vlnggen -- --top-module squelch_seq_cosim $(abspath $(SEQ_RTL))
+	mv $(SEQ)/cosim/.so $@
+
+# GATE-LEVEL SEQUENCER
+seq-gl: $(SEQ)/squelch_seq_gl.spice
+
+$(SEQ)/squelch_seq_gl.json: rtl/squelch_seq.sv flow/synth_seq.tcl flow/seq_cells.v
+	mkdir -p $(SEQ)
+	yosys -q -l $(SEQ)/synth.log -c flow/synth_seq.tcl
+
+$(SEQ)/squelch_seq_gl.v: $(SEQ)/squelch_seq_gl.json
+
+$(SEQ)/squelch_seq_gl.spice: $(SEQ)/squelch_seq_gl.json flow/seq_gl_spice.py
+	python3 flow/seq_gl_spice.py $< $(KIT_SPICE) $@
+
+# CHECKS
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
+seq-check: $(SEQ)/squelch_seq_gl.v
+	mkdir -p $(SEQ)/tb
+	iverilog -g2012 -o $(SEQ)/tb/rtl tb/squelch_seq_tb.sv rtl/squelch_seq.sv
+	vvp -n $(SEQ)/tb/rtl | tee $(SEQ)/tb/rtl.log
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $(SEQ)/tb/gl tb/squelch_seq_tb.sv $< \
+	  $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+	vvp -n $(SEQ)/tb/gl | tee $(SEQ)/tb/gl.log
+	grep -q "failures = 0" $(SEQ)/tb/rtl.log
+	grep -q "failures = 0" $(SEQ)/tb/gl.log
+
+test:
+	python3 -m pytest -q tests
+
+clean:
+	rm -rf build/seq

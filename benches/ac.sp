@@ -1,0 +1,124 @@
+* squelch-biquad ac response over the trim codes
+.include spice/biquad.spice
+.include spice/squelch_core.spice
+
+* SOURCE AND LOADS
+vdd vdd 0 {vdd}
+iref vdd iref 1u
+vcm cm 0 {0.55*vdd}
+vsp sp cm dc 0 ac 0.5
+vsn sn cm dc 0 ac 0.5 180
+rsp sp inp 50k
+rsn sn inn 50k
+cloadp outp 0 2p
+cloadn outn 0 2p
+
+* CONTROL INPUTS
+vbias bias_en 0 {vdd}
+vhold hold_in 0 0
+vready ready_in 0 0
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+vtrim3 trim3 0 0
+vtrim4 trim4 0 0
+
+xcore vdd 0 inp inn iref outp outn trim0 trim1 trim2 trim3 trim4 bias_en hold_in ready_in ready squelch_core
+
+.include benches/nodeset.inc
+
+.control
+set num_threads=1
+set appendwrite
+shell rm -f ac_sweep.txt ac_op.txt
+
+* Every code gets its own operating point and sweep, so a trim switch that
+* moved the DC levels shows up in the table of that code. Each operating point
+* starts from the last one, which avoids a false solution of the resistor bodies.
+op
+let supply_level = v(vdd)
+setplot const
+let supply = op1.supply_level
+destroy all
+let code = 0
+while code < 32
+  let bit0 = code - 2*floor(code/2)
+  let bit1 = floor(code/2) - 2*floor(code/4)
+  let bit2 = floor(code/4) - 2*floor(code/8)
+  let bit3 = floor(code/8) - 2*floor(code/16)
+  let bit4 = floor(code/16)
+  alter vtrim0 dc = bit0 * supply
+  alter vtrim1 dc = bit1 * supply
+  alter vtrim2 dc = bit2 * supply
+  alter vtrim3 dc = bit3 * supply
+  alter vtrim4 dc = bit4 * supply
+  set code_now = $&code
+
+  op
+  let bp_offset = v(xcore.bpp) - v(xcore.bpn)
+  let lp_offset = v(xcore.lpp) - v(xcore.lpn)
+  echo "code $code_now" >> ac_op.txt
+  echo "offset bp=$&bp_offset lp=$&lp_offset" >> ac_op.txt
+  let gm_in_inp = abs(@m.xcore.xbq.xgm_in.xinp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_in.xinp.msky130_fd_pr__nfet_01v8[vdsat])
+  let gm_in_inn = abs(@m.xcore.xbq.xgm_in.xinn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_in.xinn.msky130_fd_pr__nfet_01v8[vdsat])
+  let gm_in_tailp0 = abs(@m.xcore.xbq.xgm_in.xtailp0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_in.xtailp0.msky130_fd_pr__nfet_01v8[vdsat])
+  let gm_in_tailn0 = abs(@m.xcore.xbq.xgm_in.xtailn0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_in.xtailn0.msky130_fd_pr__nfet_01v8[vdsat])
+  let gm_in_loadp0 = abs(@m.xcore.xbq.xgm_in.xloadp0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_in.xloadp0.msky130_fd_pr__pfet_01v8[vdsat])
+  let gm_in_loadn0 = abs(@m.xcore.xbq.xgm_in.xloadn0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_in.xloadn0.msky130_fd_pr__pfet_01v8[vdsat])
+  let gm_in_casp0 = abs(@m.xcore.xbq.xgm_in.xcasp0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_in.xcasp0.msky130_fd_pr__pfet_01v8[vdsat])
+  let gm_in_casn0 = abs(@m.xcore.xbq.xgm_in.xcasn0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_in.xcasn0.msky130_fd_pr__pfet_01v8[vdsat])
+  let gm_q_inp = abs(@m.xcore.xbq.xgm_q.xinp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_q.xinp.msky130_fd_pr__nfet_01v8[vdsat])
+  let gm_q_inn = abs(@m.xcore.xbq.xgm_q.xinn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_q.xinn.msky130_fd_pr__nfet_01v8[vdsat])
+  let gm_q_tailp0 = abs(@m.xcore.xbq.xgm_q.xtailp0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_q.xtailp0.msky130_fd_pr__nfet_01v8[vdsat])
+  let gm_q_tailn0 = abs(@m.xcore.xbq.xgm_q.xtailn0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_q.xtailn0.msky130_fd_pr__nfet_01v8[vdsat])
+  let gm_q_loadp0 = abs(@m.xcore.xbq.xgm_q.xloadp0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_q.xloadp0.msky130_fd_pr__pfet_01v8[vdsat])
+  let gm_q_loadn0 = abs(@m.xcore.xbq.xgm_q.xloadn0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_q.xloadn0.msky130_fd_pr__pfet_01v8[vdsat])
+  let gm_q_casp0 = abs(@m.xcore.xbq.xgm_q.xcasp0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_q.xcasp0.msky130_fd_pr__pfet_01v8[vdsat])
+  let gm_q_casn0 = abs(@m.xcore.xbq.xgm_q.xcasn0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_q.xcasn0.msky130_fd_pr__pfet_01v8[vdsat])
+  let gm_fb_inp = abs(@m.xcore.xbq.xgm_fb.xinp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_fb.xinp.msky130_fd_pr__nfet_01v8[vdsat])
+  let gm_fb_inn = abs(@m.xcore.xbq.xgm_fb.xinn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_fb.xinn.msky130_fd_pr__nfet_01v8[vdsat])
+  let gm_fb_tailp0 = abs(@m.xcore.xbq.xgm_fb.xtailp0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_fb.xtailp0.msky130_fd_pr__nfet_01v8[vdsat])
+  let gm_fb_tailn0 = abs(@m.xcore.xbq.xgm_fb.xtailn0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_fb.xtailn0.msky130_fd_pr__nfet_01v8[vdsat])
+  let gm_fb_loadp0 = abs(@m.xcore.xbq.xgm_fb.xloadp0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_fb.xloadp0.msky130_fd_pr__pfet_01v8[vdsat])
+  let gm_fb_loadn0 = abs(@m.xcore.xbq.xgm_fb.xloadn0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_fb.xloadn0.msky130_fd_pr__pfet_01v8[vdsat])
+  let gm_fb_casp0 = abs(@m.xcore.xbq.xgm_fb.xcasp0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_fb.xcasp0.msky130_fd_pr__pfet_01v8[vdsat])
+  let gm_fb_casn0 = abs(@m.xcore.xbq.xgm_fb.xcasn0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_fb.xcasn0.msky130_fd_pr__pfet_01v8[vdsat])
+  let gm_f_inp = abs(@m.xcore.xbq.xgm_f.xinp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_f.xinp.msky130_fd_pr__nfet_01v8[vdsat])
+  let gm_f_inn = abs(@m.xcore.xbq.xgm_f.xinn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_f.xinn.msky130_fd_pr__nfet_01v8[vdsat])
+  let gm_f_tailp0 = abs(@m.xcore.xbq.xgm_f.xtailp0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_f.xtailp0.msky130_fd_pr__nfet_01v8[vdsat])
+  let gm_f_tailn0 = abs(@m.xcore.xbq.xgm_f.xtailn0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_f.xtailn0.msky130_fd_pr__nfet_01v8[vdsat])
+  let gm_f_loadp0 = abs(@m.xcore.xbq.xgm_f.xloadp0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_f.xloadp0.msky130_fd_pr__pfet_01v8[vdsat])
+  let gm_f_loadn0 = abs(@m.xcore.xbq.xgm_f.xloadn0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_f.xloadn0.msky130_fd_pr__pfet_01v8[vdsat])
+  let gm_f_casp0 = abs(@m.xcore.xbq.xgm_f.xcasp0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_f.xcasp0.msky130_fd_pr__pfet_01v8[vdsat])
+  let gm_f_casn0 = abs(@m.xcore.xbq.xgm_f.xcasn0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_f.xcasn0.msky130_fd_pr__pfet_01v8[vdsat])
+  let gm_fb_sensep = abs(@m.xcore.xbq.xgm_fb.xsensep.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_fb.xsensep.msky130_fd_pr__nfet_01v8[vdsat])
+  let gm_fb_sensen = abs(@m.xcore.xbq.xgm_fb.xsensen.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_fb.xsensen.msky130_fd_pr__nfet_01v8[vdsat])
+  let gm_fb_refp = abs(@m.xcore.xbq.xgm_fb.xrefp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_fb.xrefp.msky130_fd_pr__nfet_01v8[vdsat])
+  let gm_fb_refn = abs(@m.xcore.xbq.xgm_fb.xrefn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_fb.xrefn.msky130_fd_pr__nfet_01v8[vdsat])
+  let gm_fb_taila0 = abs(@m.xcore.xbq.xgm_fb.xtaila0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_fb.xtaila0.msky130_fd_pr__nfet_01v8[vdsat])
+  let gm_fb_tailb0 = abs(@m.xcore.xbq.xgm_fb.xtailb0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_fb.xtailb0.msky130_fd_pr__nfet_01v8[vdsat])
+  let gm_fb_mirror = abs(@m.xcore.xbq.xgm_fb.xmirror.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_fb.xmirror.msky130_fd_pr__pfet_01v8[vdsat])
+  let gm_f_sensep = abs(@m.xcore.xbq.xgm_f.xsensep.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_f.xsensep.msky130_fd_pr__nfet_01v8[vdsat])
+  let gm_f_sensen = abs(@m.xcore.xbq.xgm_f.xsensen.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_f.xsensen.msky130_fd_pr__nfet_01v8[vdsat])
+  let gm_f_refp = abs(@m.xcore.xbq.xgm_f.xrefp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_f.xrefp.msky130_fd_pr__nfet_01v8[vdsat])
+  let gm_f_refn = abs(@m.xcore.xbq.xgm_f.xrefn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_f.xrefn.msky130_fd_pr__nfet_01v8[vdsat])
+  let gm_f_taila0 = abs(@m.xcore.xbq.xgm_f.xtaila0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_f.xtaila0.msky130_fd_pr__nfet_01v8[vdsat])
+  let gm_f_tailb0 = abs(@m.xcore.xbq.xgm_f.xtailb0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_f.xtailb0.msky130_fd_pr__nfet_01v8[vdsat])
+  let gm_f_mirror = abs(@m.xcore.xbq.xgm_f.xmirror.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_f.xmirror.msky130_fd_pr__pfet_01v8[vdsat])
+  echo "margin gm_in_inp=$&gm_in_inp gm_in_inn=$&gm_in_inn gm_in_tailp0=$&gm_in_tailp0 gm_in_tailn0=$&gm_in_tailn0 gm_in_loadp0=$&gm_in_loadp0 gm_in_loadn0=$&gm_in_loadn0" >> ac_op.txt
+  echo "margin gm_in_casp0=$&gm_in_casp0 gm_in_casn0=$&gm_in_casn0 gm_q_inp=$&gm_q_inp gm_q_inn=$&gm_q_inn gm_q_tailp0=$&gm_q_tailp0 gm_q_tailn0=$&gm_q_tailn0" >> ac_op.txt
+  echo "margin gm_q_loadp0=$&gm_q_loadp0 gm_q_loadn0=$&gm_q_loadn0 gm_q_casp0=$&gm_q_casp0 gm_q_casn0=$&gm_q_casn0 gm_fb_inp=$&gm_fb_inp gm_fb_inn=$&gm_fb_inn" >> ac_op.txt
+  echo "margin gm_fb_tailp0=$&gm_fb_tailp0 gm_fb_tailn0=$&gm_fb_tailn0 gm_fb_loadp0=$&gm_fb_loadp0 gm_fb_loadn0=$&gm_fb_loadn0 gm_fb_casp0=$&gm_fb_casp0 gm_fb_casn0=$&gm_fb_casn0" >> ac_op.txt
+  echo "margin gm_f_inp=$&gm_f_inp gm_f_inn=$&gm_f_inn gm_f_tailp0=$&gm_f_tailp0 gm_f_tailn0=$&gm_f_tailn0 gm_f_loadp0=$&gm_f_loadp0 gm_f_loadn0=$&gm_f_loadn0" >> ac_op.txt
+  echo "margin gm_f_casp0=$&gm_f_casp0 gm_f_casn0=$&gm_f_casn0 gm_fb_sensep=$&gm_fb_sensep gm_fb_sensen=$&gm_fb_sensen gm_fb_refp=$&gm_fb_refp gm_fb_refn=$&gm_fb_refn" >> ac_op.txt
+  echo "margin gm_fb_taila0=$&gm_fb_taila0 gm_fb_tailb0=$&gm_fb_tailb0 gm_fb_mirror=$&gm_fb_mirror gm_f_sensep=$&gm_f_sensep gm_f_sensen=$&gm_f_sensen gm_f_refp=$&gm_f_refp" >> ac_op.txt
+  echo "margin gm_f_refn=$&gm_f_refn gm_f_taila0=$&gm_f_taila0 gm_f_tailb0=$&gm_f_tailb0 gm_f_mirror=$&gm_f_mirror" >> ac_op.txt
+
+  ac dec 100 2k 50k
+  let gain = mag(v(outp) - v(outn))
+  wrdata ac_sweep.txt gain
+  destroy all
+  let code = $code_now + 1
+end
+.endc
+.end

@@ -1,0 +1,203 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+CODES = 32
+TARGET_HZ = 10e3
+SIGNAL_PEAK_V = 0.1
+HALF_POWER_DB = 10 * math.log10(2)
+
+# Devices whose drain-source voltage carries no signal: the loads sit under a
+# cascode and the CMFB mirror drives cml, which moves with the common mode only.
+QUIET_DEVICES = ("load", "mirror")
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_sweeps(path):
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    blocks = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise MeasureError(f"{path}:{number}: expected frequency and gain, got {line.strip()!r}")
+        try:
+            frequency, gain = float(fields[0]), float(fields[1])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {line.strip()!r}") from None
+        if not (math.isfinite(frequency) and math.isfinite(gain)) or frequency <= 0 or gain <= 0:
+            raise MeasureError(f"{path}:{number}: frequency and gain must be positive: {line.strip()!r}")
+        if not blocks or frequency <= blocks[-1][0][-1]:
+            blocks.append(([], []))
+        blocks[-1][0].append(frequency)
+        blocks[-1][1].append(gain)
+
+    if len(blocks) != CODES:
+        raise MeasureError(f"{path}: {len(blocks)} sweeps, expected one for each of {CODES} codes")
+    grid = blocks[0][0]
+    for code, (frequencies, _) in enumerate(blocks):
+        if frequencies != grid:
+            raise MeasureError(f"{path}: sweep of code {code} has another frequency grid")
+    if len(grid) < 5:
+        raise MeasureError(f"{path}: {len(grid)} points a sweep is too few")
+    return [(frequencies, [20 * math.log10(gain) for gain in gains]) for frequencies, gains in blocks]
+
+
+def read_operating_points(path):
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    points = {}
+    current = None
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        kind = fields[0]
+        if kind == "code":
+            try:
+                current = int(float(fields[1]))
+            except (IndexError, ValueError):
+                raise MeasureError(f"{path}:{number}: bad code line {line.strip()!r}") from None
+            points[current] = {"offset": {}, "margin": {}}
+            continue
+        if kind not in ("offset", "margin") or current is None:
+            raise MeasureError(f"{path}:{number}: unexpected line {line.strip()!r}")
+        for pair in fields[1:]:
+            name, _, value = pair.partition("=")
+            try:
+                points[current][kind][name] = float(value)
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number: {pair!r}") from None
+
+    missing = [code for code in range(CODES) if code not in points]
+    if missing:
+        raise MeasureError(f"{path}: no operating point for codes {missing}")
+    for code, point in points.items():
+        if set(point["offset"]) != {"bp", "lp"}:
+            raise MeasureError(f"{path}: code {code} lacks the bp or lp offset")
+        if not point["margin"]:
+            raise MeasureError(f"{path}: code {code} has no device margins")
+    return points
+
+
+def peak(frequencies, gains_db):
+    index = max(range(len(gains_db)), key=gains_db.__getitem__)
+    if index in (0, len(gains_db) - 1):
+        raise MeasureError(f"peak at the sweep edge ({frequencies[index]:.0f} Hz)")
+
+    # Parabola through the three highest points, in log frequency
+    x = [math.log(frequencies[index + step]) for step in (-1, 0, 1)]
+    y = [gains_db[index + step] for step in (-1, 0, 1)]
+    denominator = (x[0] - x[1]) * (x[0] - x[2]) * (x[1] - x[2])
+    a = (x[2] * (y[1] - y[0]) + x[1] * (y[0] - y[2]) + x[0] * (y[2] - y[1])) / denominator
+    b = (x[2] ** 2 * (y[0] - y[1]) + x[1] ** 2 * (y[2] - y[0]) + x[0] ** 2 * (y[1] - y[2])) / denominator
+    c = y[1] - a * x[1] ** 2 - b * x[1]
+    if a >= 0:
+        raise MeasureError(f"no maximum near {frequencies[index]:.0f} Hz")
+    vertex = -b / (2 * a)
+    return math.exp(vertex), c - b * b / (4 * a)
+
+
+def level_at(frequencies, gains_db, frequency):
+    if not frequencies[0] <= frequency <= frequencies[-1]:
+        raise MeasureError(f"{frequency:.0f} Hz lies outside the sweep")
+    for index in range(1, len(frequencies)):
+        if frequencies[index] >= frequency:
+            low, high = math.log(frequencies[index - 1]), math.log(frequencies[index])
+            share = (math.log(frequency) - low) / (high - low)
+            return gains_db[index - 1] + share * (gains_db[index] - gains_db[index - 1])
+    raise MeasureError(f"{frequency:.0f} Hz lies outside the sweep")
+
+
+def crossing(frequencies, gains_db, level, start, step):
+    index = start
+    while 0 <= index + step < len(frequencies):
+        here, there = gains_db[index], gains_db[index + step]
+        if here >= level > there:
+            share = (here - level) / (here - there)
+            low, high = math.log(frequencies[index]), math.log(frequencies[index + step])
+            return math.exp(low + share * (high - low))
+        index += step
+    raise MeasureError("the -3 dB point lies outside the sweep")
+
+
+def quality(frequencies, gains_db, centre, peak_db):
+    top = min(range(len(frequencies)), key=lambda index: abs(frequencies[index] - centre))
+    level = peak_db - HALF_POWER_DB
+    lower = crossing(frequencies, gains_db, level, top, -1)
+    upper = crossing(frequencies, gains_db, level, top, 1)
+    return centre / (upper - lower)
+
+
+def headroom(margins):
+    worst = None
+    for name, margin in margins.items():
+        swing = 0 if any(tag in name for tag in QUIET_DEVICES) else SIGNAL_PEAK_V
+        value = margin - swing
+        worst = value if worst is None else min(worst, value)
+    return worst
+
+
+def figures(sweeps, points):
+    centres, peaks, qualities = [], [], []
+    for code, (frequencies, gains_db) in enumerate(sweeps):
+        try:
+            centre, peak_db = peak(frequencies, gains_db)
+            qualities.append(quality(frequencies, gains_db, centre, peak_db))
+        except MeasureError as error:
+            raise MeasureError(f"code {code}: {error}") from None
+        centres.append(centre)
+        peaks.append(peak_db)
+
+    best = min(range(CODES), key=lambda code: abs(centres[code] - TARGET_HZ))
+    frequencies, gains_db = sweeps[best]
+    centre, peak_db = centres[best], peaks[best]
+    steps = [abs(centres[code] - centres[code + 1]) / max(centres[code], centres[code + 1])
+             for code in range(CODES - 1)]
+    point = points[best]
+
+    summary = f"best code {best}, f0 {centre:.1f} Hz, Q {qualities[best]:.3f}"
+    return summary, {
+        "f0_error_pct": 100 * abs(centre - TARGET_HZ) / TARGET_HZ,
+        "peak_gain_db": peak_db,
+        "atten_half_db": peak_db - level_at(frequencies, gains_db, centre / 2),
+        "atten_double_db": peak_db - level_at(frequencies, gains_db, centre * 2),
+        "trim_step_max_pct": 100 * max(steps),
+        "trim_span_pct": 100 * (centres[0] - centres[-1]) / (centres[0] + centres[-1]),
+        "trim_gain_spread_db": max(peaks) - min(peaks),
+        "trim_q_spread_pct": 100 * (max(qualities) - min(qualities)) / (sum(qualities) / CODES),
+        "headroom_mv": 1e3 * headroom(point["margin"]),
+        "bp_offset_mv": 1e3 * point["offset"]["bp"],
+        "lp_offset_mv": 1e3 * point["offset"]["lp"],
+    }
+
+
+def check_log(folder):
+    log = folder / "run.log"
+    if log.is_file() and "transient op" in log.read_text(errors="replace").lower():
+        raise MeasureError(f"{log}: an operating point fell back to a transient op")
+
+
+def main(argv):
+    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        check_log(folder)
+        summary, result = figures(read_sweeps(folder / "ac_sweep.txt"),
+                         read_operating_points(folder / "ac_op.txt"))
+    except MeasureError as error:
+        print(f"ac_post: {error}", file=sys.stderr)
+        return 1
+    print(summary)
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,57 @@
+* buffer_loop: loop gain of out_buffer as a unity-gain follower into 2 pF
+
+* SUPPLY AND BIAS
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+venb enb 0 0
+iref vdd iref 1u
+xbias vdd 0 iref en enb ntail pcas bias_gen
+
+* REST OF THE MACRO ON THE BIAS LINES
+* ntail carries about 104 units in the whole macro: 31 are here, the other 73 are a
+* gate load of the same length. pcas carries 26 cascode units of W=2 L=1.
+xntl 0 ntail 0 0 sky130_fd_pr__nfet_01v8 w=73 l=8 ad=21.17 as=21.17 pd=146.58 ps=146.58
+xpcl vdd pcas vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=1 ad=15.08 as=15.08 pd=104.58 ps=104.58
+
+* BUFFER UNDER TEST
+vin in 0 {0.55*vdd}
+xbuf vdd 0 in out fb ntail en enb out_buffer
+cload out 0 2p
+
+* MIDDLEBROOK PROBE
+* The series source breaks the follower's feedback at DC 0 V, so the operating point is the
+* closed loop. The first run injects voltage, the second current into the fb side.
+vinj fb out dc 0 ac 1
+iinj 0 fb dc 0 ac 0
+
+.save v(out) v(fb) v(in) i(vinj)
+
+.control
+op
+let out_offset_mv = 1000*(v(out) - v(in))
+echo "out_offset_mv = $&out_offset_mv"
+
+ac dec 40 10 100meg
+alter vinj acmag = 0
+alter iinj acmag = 1
+ac dec 40 10 100meg
+
+* TIAN'S COMBINATION
+let tv = -ac1.v(out)/ac1.v(fb)
+let ifw = i(vinj)
+let ti = ifw/(1 - ifw)
+let tloop = (tv*ti - 1)/(tv + ti + 2)
+let tmag = mag(tloop)
+let tph = 180/pi*cph(tloop)
+let tdc = tmag[0]
+let dc_gain_db = 20*log10(tdc)
+echo "loop_dc_gain_db = $&dc_gain_db"
+
+meas ac loop_ugf when tmag=1 fall=1
+meas ac loop_phase_at_ugf find tph when tmag=1 fall=1
+let ugf_mhz = loop_ugf/1e6
+let pm = 180 + loop_phase_at_ugf
+echo "loop_ugf_mhz = $&ugf_mhz"
+echo "phase_margin_deg = $&pm"
+.endc
+.end

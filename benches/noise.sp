@@ -1,0 +1,28 @@
+squelch-biquad input-referred noise
+.include benches/fixture.inc
+
+* OPERATING CONTROLS
+ven bias_en 0 {vdd}
+vhold hold_in 0 0
+vready ready_in 0 0
+xcore vdd vss inp inn iref outp outn trim0 trim1 trim2 trim3 trim4 bias_en hold_in ready_in ready squelch_core
+
+.include benches/trim_search.inc
+
+.control
+* OUTPUT NOISE OVER THE BAND
+* res_xhigh_po is a behavioural element and is silent unless enable_noisy_r is set.
+if $?enable_noisy_r
+  echo "noisy_r = 1"
+else
+  echo "noisy_r = 0"
+end
+noise v(outp, outn) vsp dec 50 1k 100k
+setplot noise2
+let peak_gain = 10 ^ (best_gain / 20)
+let input_uvrms = onoise_total / peak_gain * 1e6
+echo "trim_code = $&best_code"
+echo "output_uvrms = $&onoise_total"
+echo "input_uvrms = $&input_uvrms"
+.endc
+.end

@@ -1,0 +1,58 @@
+squelch-biquad power-down current and floating nodes
+.include benches/fixture.inc
+.include build/seq/squelch_seq_gl.spice
+
+* SEQUENCER ON THE MACRO SUPPLY
+* The gate-level sequencer is held in reset with its clock idle, so it leaks as in power-down.
+* The core's controls come from sources with the levels that the sequencer gives, because
+* clocked kit flops are not reliable in ngspice.
+vclock clk 0 0
+vpd pd 0 pwl(0 0 300u 0 300.005u {vdd})
+xseq clk pd seq_bias_en seq_hold seq_ready vdd vss squelch_seq_gl
+
+* CORE
+ven bias_en 0 pwl(0 {vdd} 300u {vdd} 300.005u 0)
+vhold hold_in 0 pwl(0 0 300u 0 300.005u {vdd})
+vready ready_in 0 0
+xcore vdd vss inp inn iref outp outn trim0 trim1 trim2 trim3 trim4 bias_en hold_in ready_in ready squelch_core
+
+.control
+set wr_vecnames
+set wr_singlescale
+op
+let supply = v(vdd)
+
+* ENTERED FROM OPERATION
+* The core runs from its operating point, and PD rises at 300 us.
+tran 0.5u 500u 0 2u
+meas tran pd_supply_from_operation avg i(vsup) from=450u to=500u
+meas tran pd_input_p_from_operation avg i(vsp) from=450u to=500u
+meas tran pd_input_n_from_operation avg i(vsn) from=450u to=500u
+wrdata pd_nodes_operation.txt all
+destroy all
+
+* ENTERED FROM POWER-UP
+* The supply ramps in 20 us with PD high and stays so.
+alter @vsup[pwl] = [ 0 0 20u $&supply ]
+alter @vref_supply[pwl] = [ 0 0 20u $&supply ]
+alter @vpd[pwl] = [ 0 0 20u $&supply ]
+alter @ven[pwl] = [ 0 0 1 0 ]
+alter @vhold[pwl] = [ 0 0 20u $&supply ]
+tran 0.5u 200u 0 2u
+meas tran pd_supply_from_power_up avg i(vsup) from=150u to=200u
+meas tran pd_input_p_from_power_up avg i(vsp) from=150u to=200u
+meas tran pd_input_n_from_power_up avg i(vsn) from=150u to=200u
+wrdata pd_nodes_power_up.txt all
+
+* PIN CURRENT
+* The reference pin is fed from its own source and is left out. Current into INP and
+* INN is counted with the supply, since the charge amplifier must deliver it.
+let from_operation = abs(pd_supply_from_operation) + abs(pd_input_p_from_operation) + abs(pd_input_n_from_operation)
+let from_power_up = abs(pd_supply_from_power_up) + abs(pd_input_p_from_power_up) + abs(pd_input_n_from_power_up)
+let supply_ua = 1e6 * from_operation
+if from_power_up > from_operation
+  let supply_ua = 1e6 * from_power_up
+end
+echo "supply_ua = $&supply_ua"
+.endc
+.end

@@ -1,0 +1,95 @@
+* Centre-frequency trim search, shared by the decks that need a trimmed code.
+* The deck names its supply node vdd and its trim sources vtrim0 to vtrim4, and drives the
+* input with ac 0.5 and ac -0.5 on the two legs. Afterwards best_code, best_f0 and
+* best_gain hold the chosen code, its peak frequency and its peak gain (dB), and the trim
+* sources are left at that code.
+.control
+
+* SWEEP ALL CODES
+op
+let supply = v(vdd)
+setplot const
+let supply = op1.supply
+let code_f0 = vector(32)
+let code_gain = vector(32)
+let code = 0
+repeat 32
+  let bit = code
+  let weight = 16
+  let level = 0
+  repeat 5
+    let level = floor(bit / weight)
+    let bit = bit - level * weight
+    if weight = 16
+      alter vtrim4 dc = level * supply
+    end
+    if weight = 8
+      alter vtrim3 dc = level * supply
+    end
+    if weight = 4
+      alter vtrim2 dc = level * supply
+    end
+    if weight = 2
+      alter vtrim1 dc = level * supply
+    end
+    if weight = 1
+      alter vtrim0 dc = level * supply
+    end
+    let weight = weight / 2
+  end
+  ac dec 200 3k 30k
+  * 201 points, so the peak scan below runs 250 times with a guard
+  let response = db(v(outp) - v(outn))
+  let points = length(response)
+
+* PEAK BY PARABOLA IN LOG FREQUENCY
+  let index = 1
+  let peak_index = 1
+  repeat 250
+    if index < points - 1
+      if response[index] > response[peak_index]
+        let peak_index = index
+      end
+    end
+    let index = index + 1
+  end
+  let below = response[peak_index - 1]
+  let centre = response[peak_index]
+  let above = response[peak_index + 1]
+  let curvature = below - 2 * centre + above
+  let shift = 0.5 * (below - above) / curvature
+  let step_log = log10(real(frequency[peak_index + 1])) - log10(real(frequency[peak_index]))
+  let code_f0[code] = 10 ^ (log10(real(frequency[peak_index])) + shift * step_log)
+  let code_gain[code] = centre - 0.25 * (below - above) * shift
+  destroy
+  let code = code + 1
+end
+
+* NEAREST TO 10 KHZ
+let best_code = 0
+let code = 0
+repeat 32
+  if abs(code_f0[code] - 10e3) < abs(code_f0[best_code] - 10e3)
+    let best_code = code
+  end
+  let code = code + 1
+end
+let best_f0 = code_f0[best_code]
+let best_gain = code_gain[best_code]
+
+* LEAVE THE BEST CODE APPLIED
+let bit = best_code
+let level = floor(bit / 16)
+alter vtrim4 dc = level * supply
+let bit = bit - level * 16
+let level = floor(bit / 8)
+alter vtrim3 dc = level * supply
+let bit = bit - level * 8
+let level = floor(bit / 4)
+alter vtrim2 dc = level * supply
+let bit = bit - level * 4
+let level = floor(bit / 2)
+alter vtrim1 dc = level * supply
+let bit = bit - level * 2
+alter vtrim0 dc = bit * supply
+.endc

@@ -1,0 +1,157 @@
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
+RES = "sky130_fd_pr__res_xhigh_po_0p35"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+GENERATED = "* Typed out by cells/netlists.py, which is the file to edit."
+
+UNIT_RES_L = 27      # 200 kOhm at tt
+TRIM_CU_SIDE = 12.6  # Cu, um
+TRIM_C0_SIDE = 73.0  # C0 less the node parasitics, um
+
+
+def mos(name, drain, gate, source, body, model, width, length, note=""):
+    area = round(0.29 * width, 4)
+    perimeter = round(2 * (width + 0.29), 4)
+    line = (f"{name} {drain} {gate} {source} {body} {model} w={width:g} l={length:g} "
+            f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}")
+    return line + (f" ; {note}" if note else "")
+
+
+def units(prefix, count, drain, gate, source, body, model, width, length, note):
+    return [mos(f"{prefix}{index}", drain, gate, source, body, model, width, length,
+                note if index == 0 else "")
+            for index in range(count)]
+
+
+def resistor_chain(count, note):
+    nodes = ["sp"] + [f"r{index}" for index in range(1, count)] + ["sn"]
+    lines = []
+    for index in range(count):
+        line = f"xr{index + 1} {nodes[index]} {nodes[index + 1]} vss {RES} l={UNIT_RES_L}"
+        lines.append(line + (f" ; {note}" if index == 0 else ""))
+    return lines, nodes[count // 2]
+
+
+def transconductor(name, ports, tail_units, resistor_units, input_width, extra=()):
+    lines = [GENERATED, f".subckt {name} {ports}", "", "* INPUT PAIR"]
+    lines.append(mos("xinp", "outn", "inp", "sp", "vss", NFET, input_width, 4,
+                     "weak inversion keeps Vgs low for the tails at ss_cold"))
+    lines.append(mos("xinn", "outp", "inn", "sn", "vss", NFET, input_width, 4,
+                     "same current density in every transconductor"))
+
+    # Narrow devices of the kit carry a different current per um than wide ones,
+    # so every current source and load is built from repeated unit devices.
+    lines += ["", "* SPLIT TAILS"]
+    lines += units("xtailp", tail_units, "sp", "ntail", "vss", "vss", NFET, 1, 8,
+                   f"{tail_units} tail units")
+    lines += units("xtailn", tail_units, "sn", "ntail", "vss", "vss", NFET, 1, 8, "")
+
+    lines += ["", "* DEGENERATION"]
+    chain, middle = resistor_chain(resistor_units, f"{resistor_units} R_u in series")
+    lines += chain
+
+    lines += ["", "* CASCODED LOADS"]
+    lines += units("xloadp", tail_units, "cp", "cml", "vdd", "vdd", PFET, 1, 12,
+                   f"{tail_units} load units")
+    lines += units("xloadn", tail_units, "cn", "cml", "vdd", "vdd", PFET, 1, 12, "")
+    lines += units("xcasp", tail_units, "outp", "pcas", "cp", "vdd", PFET, 2, 1,
+                   f"{tail_units} cascode units")
+    lines += units("xcasn", tail_units, "outn", "pcas", "cn", "vdd", PFET, 2, 1, "")
+
+    lines += list(extra)
+
+    lines += ["", "* WIRE LOADS"]
+    loads = [("sp", 5), ("sn", 5), (middle, 8), ("cp", 5), ("cn", 5), ("outp", 10), ("outn", 10)]
+    if extra:
+        loads += [("ca", 3), ("cb", 3), ("fold", 3), ("sink", 2), ("cml", 15)]
+    lines += [f"cw_{node} {node} vss {value}f" for node, value in loads]
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+def cmfb_lines():
+    lines = ["", "* CMFB SENSE PAIRS"]
+    lines.append(mos("xsensep", "fold", "outp", "ca", "vss", NFET, 2, 2, "senses outp against vcm"))
+    lines.append(mos("xrefp", "vdd", "vcm", "ca", "vss", NFET, 2, 2))
+    lines.append(mos("xsensen", "fold", "outn", "cb", "vss", NFET, 2, 2, "senses outn against vcm"))
+    lines.append(mos("xrefn", "vdd", "vcm", "cb", "vss", NFET, 2, 2))
+    lines += units("xtaila", 3, "ca", "ntail", "vss", "vss", NFET, 1, 8, "3 tail units")
+    lines += units("xtailb", 3, "cb", "ntail", "vss", "vss", NFET, 1, 8, "")
+
+    lines += ["", "* FOLD INTO CML",
+              "* A diode fed straight from the sense pairs would hold their drains at cml, which is",
+              "* 0.34 V at ss_cold. The sensed current is mirrored and taken from a fixed sink instead,",
+              "* so a rising common mode raises cml and turns the loads down."]
+    lines.append(mos("xfold", "fold", "fold", "vdd", "vdd", PFET, 10, 2,
+                     "wide so the sense drains sit high"))
+    lines.append(mos("xmirror", "cml", "fold", "vdd", "vdd", PFET, 10, 2))
+    lines += units("xdiode", 6, "cml", "cml", "vdd", "vdd", PFET, 1, 12, "6 load units, 1 uA")
+    lines += units("xsink", 9, "sink", "ntail", "vss", "vss", NFET, 1, 8, "9 tail units, 1.5 uA")
+    lines.append(mos("xsinkswitch", "cml", "en", "sink", "vss", NFET, 2, 0.5,
+                     "opens the sink in power-down"))
+
+    lines += ["", "* POWER-DOWN"]
+    lines.append(mos("xpdcml", "cml", "en", "vdd", "vdd", PFET, 1, 0.5, "loads off"))
+    lines.append(mos("xpdfold", "fold", "en", "vdd", "vdd", PFET, 1, 0.5))
+    lines.append(mos("xpdcp", "cp", "enb", "vss", "vss", NFET, 1, 0.5, "cascode sources"))
+    lines.append(mos("xpdcn", "cn", "enb", "vss", "vss", NFET, 1, 0.5))
+    return lines
+
+
+def trim_array():
+    ports = "vdd vss np nn vcm hold holdb en enb t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4"
+    lines = [GENERATED, f".subckt trim_array {ports}", "", "* FIXED CAPACITORS"]
+    lines.append(f"xc0p np vss {MIM} w={TRIM_C0_SIDE} l={TRIM_C0_SIDE} ; C0 less the node parasitics")
+    lines.append(f"xc0n nn vss {MIM} w={TRIM_C0_SIDE} l={TRIM_C0_SIDE}")
+    for side in "pn":
+        node = "n" + side
+        lines += ["", f"* UNIT CAPACITORS, {node.upper()}"]
+        for bit in range(5):
+            for index in range(2 ** bit):
+                note = " ; Cu" if bit == 0 and side == "p" else ""
+                lines.append(f"xcu{side}{bit}_{index} u{side}{bit} vss {MIM} "
+                             f"w={TRIM_CU_SIDE} l={TRIM_CU_SIDE}{note}")
+        lines += ["", f"* SELECT AND PARK SWITCHES, {node.upper()}"]
+        for bit in range(5):
+            count = 2 ** bit
+            first = bit == 0 and side == "p"
+            plate = f"u{side}{bit}"
+            lines.append(mos(f"xsn{side}{bit}", plate, f"t{bit}", node, "vss", NFET, 2 * count, 0.15,
+                             "2 um a unit keeps the unit RC near 0.06 us at ss_cold" if first else ""))
+            lines.append(mos(f"xsp{side}{bit}", plate, f"tb{bit}", node, "vdd", PFET, 4 * count, 0.15))
+            lines.append(mos(f"xkn{side}{bit}", plate, f"tb{bit}", "vcm", "vss", NFET, 1, 0.15,
+                             "parking holds DC only" if first else ""))
+            lines.append(mos(f"xkp{side}{bit}", plate, f"t{bit}", "vcm", "vdd", PFET, 2, 0.15))
+    lines += ["", "* HOLD SWITCH"]
+    lines.append(mos("xholdn", "np", "hold", "nn", "vss", NFET, 2, 0.15))
+    lines.append(mos("xholdp", "np", "holdb", "nn", "vdd", PFET, 4, 0.15))
+    lines += ["", "* POWER-DOWN"]
+    lines.append(mos("xpdp", "np", "enb", "vss", "vss", NFET, 1, 0.5, "long channel for low leakage"))
+    lines.append(mos("xpdn", "nn", "enb", "vss", "vss", NFET, 1, 0.5))
+    lines += ["", "* WIRE LOADS", "cw_np np vss 20f", "cw_nn nn vss 20f"]
+    for side in "pn":
+        lines += [f"cw_u{side}{bit} u{side}{bit} vss {2 + 2 * bit}f" for bit in range(5)]
+    lines.append(".ends trim_array")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    gm_ports = "vdd vss inp inn outp outn ntail pcas cml"
+    cmfb_ports = "vdd vss inp inn outp outn ntail pcas vcm cml en enb"
+    netlists = {
+        "gm_in": transconductor("gm_in", gm_ports, 8, 2, 40),
+        "gm_q": transconductor("gm_q", gm_ports, 1, 16, 5),
+        "gm_cmfb": transconductor("gm_cmfb", cmfb_ports, 2, 8, 10, cmfb_lines()),
+        "trim_array": trim_array(),
+    }
+    for name, text in netlists.items():
+        (HERE / f"{name}.spice").write_text(text)
+
+
+if __name__ == "__main__":
+    main()

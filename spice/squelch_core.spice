@@ -1,0 +1,56 @@
+* squelch-biquad analog core: filter, bias, buffers and the kit drivers of every control line
+.subckt squelch_core vdd vss inp inn iref outp outn trim0 trim1 trim2 trim3 trim4 bias_en hold_in ready_in ready
+
+* CONTROL DRIVERS
+* Two inverters per line give both polarities from a real driver.
+xen_b bias_en vss vss vdd vdd enb sky130_fd_sc_hd__inv_1
+xen enb vss vss vdd vdd en sky130_fd_sc_hd__inv_1
+xhold_b hold_in vss vss vdd vdd holdb sky130_fd_sc_hd__inv_1
+xhold holdb vss vss vdd vdd hold sky130_fd_sc_hd__inv_1
+xtrim0_b trim0 vss vss vdd vdd tb0 sky130_fd_sc_hd__inv_1
+xtrim0 tb0 vss vss vdd vdd t0 sky130_fd_sc_hd__inv_1
+xtrim1_b trim1 vss vss vdd vdd tb1 sky130_fd_sc_hd__inv_1
+xtrim1 tb1 vss vss vdd vdd t1 sky130_fd_sc_hd__inv_1
+xtrim2_b trim2 vss vss vdd vdd tb2 sky130_fd_sc_hd__inv_1
+xtrim2 tb2 vss vss vdd vdd t2 sky130_fd_sc_hd__inv_1
+xtrim3_b trim3 vss vss vdd vdd tb3 sky130_fd_sc_hd__inv_1
+xtrim3 tb3 vss vss vdd vdd t3 sky130_fd_sc_hd__inv_1
+xtrim4_b trim4 vss vss vdd vdd tb4 sky130_fd_sc_hd__inv_1
+xtrim4 tb4 vss vss vdd vdd t4 sky130_fd_sc_hd__inv_1
+xready ready_in vss vss vdd vdd ready sky130_fd_sc_hd__buf_4
+
+* BIAS AND REFERENCE
+xbias vdd vss iref en enb ntail pcas bias_gen
+xvcm vdd vss en enb vcm vcm_gen
+
+* FILTER
+xbq vdd vss inp inn bpp bpn lpp lpn vcm ntail pcas hold holdb en enb t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 biquad
+
+* OUTPUT BUFFERS
+xbufp vdd vss bpp outp outp ntail en enb out_buffer
+xbufn vdd vss bpn outn outn ntail en enb out_buffer
+
+* WIRE LOADS
+* Control lines run the length of the core, about 400 um of met1 each.
+cw_en en vss 40f
+cw_enb enb vss 40f
+cw_hold hold vss 30f
+cw_holdb holdb vss 30f
+cw_t0 t0 vss 30f
+cw_t1 t1 vss 30f
+cw_t2 t2 vss 30f
+cw_t3 t3 vss 30f
+cw_t4 t4 vss 30f
+cw_tb0 tb0 vss 30f
+cw_tb1 tb1 vss 30f
+cw_tb2 tb2 vss 30f
+cw_tb3 tb3 vss 30f
+cw_tb4 tb4 vss 30f
+cw_ntail ntail vss 40f
+cw_pcas pcas vss 30f
+cw_vcm vcm vss 40f
+cw_bpp bpp vss 15f
+cw_bpn bpn vss 15f
+cw_outp outp vss 20f
+cw_outn outn vss 20f
+.ends squelch_core

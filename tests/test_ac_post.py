@@ -1,0 +1,172 @@
+import math
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import ac_post  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+GRID = [2e3 * 10 ** (index / 100) for index in range(141)]
+
+
+def band_pass(frequency, centre, quality, gain):
+    ratio = frequency / centre - centre / frequency
+    return gain / math.sqrt(1 + (quality * ratio) ** 2)
+
+
+def centres(top=13.6e3, step=0.031):
+    return [top / (1 + step * code) for code in range(32)]
+
+
+def write_case(folder, centre_list, qualities=None, gains=None, margins=None, offsets=(0.0, 0.0)):
+    qualities = qualities or [2.0] * 32
+    gains = gains or [8.0] * 32
+    margins = margins or {"gm_in_inp": 0.3, "gm_in_loadp0": 0.2}
+    sweep = []
+    for code in range(32):
+        for frequency in GRID:
+            value = band_pass(frequency, centre_list[code], qualities[code], gains[code])
+            sweep.append(f" {frequency:.8e}  {value:.8e} ")
+    (folder / "ac_sweep.txt").write_text("\n".join(sweep) + "\n")
+
+    lines = []
+    for code in range(32):
+        lines.append(f"code {code}")
+        lines.append(f"offset bp={offsets[0]:.6g} lp={offsets[1]:.6g}")
+        lines.append("margin " + " ".join(f"{name}={value}" for name, value in margins.items()))
+    (folder / "ac_op.txt").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def run(folder, capsys):
+    status = ac_post.main(["ac_post", str(folder)])
+    output = capsys.readouterr()
+    values = {}
+    for line in output.out.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            values[name] = float(value)
+    return status, values, output
+
+
+def test_known_band_pass(tmp_path, capsys):
+    centre_list = centres()
+    status, values, _ = run(write_case(tmp_path, centre_list, offsets=(0.004, -0.007)), capsys)
+    assert status == 0
+
+    best = min(centre_list, key=lambda centre: abs(centre - 10e3))
+    assert values["f0_error_pct"] == pytest.approx(100 * abs(best - 10e3) / 10e3, abs=0.02)
+    assert values["peak_gain_db"] == pytest.approx(20 * math.log10(8), abs=0.01)
+    assert values["atten_half_db"] == pytest.approx(10.0, abs=0.05)
+    assert values["atten_double_db"] == pytest.approx(10.0, abs=0.05)
+    assert values["trim_step_max_pct"] == pytest.approx(100 * 0.031 / 1.031, abs=0.01)
+    span = 100 * (centre_list[0] - centre_list[-1]) / (centre_list[0] + centre_list[-1])
+    assert values["trim_span_pct"] == pytest.approx(span, abs=0.01)
+    assert values["trim_gain_spread_db"] == pytest.approx(0, abs=0.005)
+    assert values["trim_q_spread_pct"] == pytest.approx(0, abs=0.2)
+    assert values["bp_offset_mv"] == pytest.approx(4.0)
+    assert values["lp_offset_mv"] == pytest.approx(-7.0)
+
+
+def test_quality_of_a_known_band(tmp_path):
+    centre_list = centres()
+    write_case(tmp_path, centre_list, qualities=[1.5] * 32)
+    sweeps = ac_post.read_sweeps(tmp_path / "ac_sweep.txt")
+    frequencies, gains_db = sweeps[12]
+    centre, peak_db = ac_post.peak(frequencies, gains_db)
+    assert centre == pytest.approx(centre_list[12], rel=1e-3)
+    assert ac_post.quality(frequencies, gains_db, centre, peak_db) == pytest.approx(1.5, rel=0.01)
+
+
+def test_best_code_on_either_side(tmp_path, capsys):
+    below = [11e3] * 32
+    below[20] = 9.95e3
+    below[21] = 10.1e3
+    _, values, _ = run(write_case(tmp_path, below), capsys)
+    assert values["f0_error_pct"] == pytest.approx(0.5, abs=0.02)
+
+    above = [11e3] * 32
+    above[20] = 10.08e3
+    above[21] = 9.85e3
+    _, values, _ = run(write_case(tmp_path, above), capsys)
+    assert values["f0_error_pct"] == pytest.approx(0.8, abs=0.02)
+
+
+@pytest.mark.parametrize("code", [0, 31])
+def test_spreads_at_either_end(tmp_path, capsys, code):
+    gains = [8.0] * 32
+    gains[code] = 8.0 * 10 ** (0.2 / 20)
+    qualities = [2.0] * 32
+    qualities[code] = 2.1
+    _, values, _ = run(write_case(tmp_path, centres(), qualities=qualities, gains=gains), capsys)
+    assert values["trim_gain_spread_db"] == pytest.approx(0.2, abs=0.01)
+    assert values["trim_q_spread_pct"] == pytest.approx(100 * 0.1 / (2 + 0.1 / 32), abs=0.3)
+
+
+@pytest.mark.parametrize("code", [0, 30])
+def test_largest_step_at_either_end(tmp_path, capsys, code):
+    centre_list = centres(step=0.02)
+    centre_list[code + 1:] = [centre / 1.05 for centre in centre_list[code + 1:]]
+    _, values, _ = run(write_case(tmp_path, centre_list), capsys)
+    expected = 100 * (1 - centre_list[code + 1] / centre_list[code])
+    assert values["trim_step_max_pct"] == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_headroom_takes_the_worst_device(tmp_path, capsys, order):
+    margins = dict(list({"gm_in_inp": 0.25, "gm_f_tailp0": 0.14, "gm_q_casn0": 0.3}.items())[::order])
+    _, values, _ = run(write_case(tmp_path, centres(), margins=margins), capsys)
+    assert values["headroom_mv"] == pytest.approx(40.0)
+
+
+def test_headroom_of_quiet_loads(tmp_path, capsys):
+    margins = {"gm_in_loadp0": 0.03, "gm_in_inp": 0.2}
+    _, values, _ = run(write_case(tmp_path, centres(), margins=margins), capsys)
+    assert values["headroom_mv"] == pytest.approx(30.0)
+
+
+@pytest.mark.parametrize("name", ["ac_garbled", "ac_short", "ac_transient_op", "ac_edge_peak"])
+def test_bad_input_fails_without_figures(tmp_path, capsys, name):
+    folder = tmp_path / name
+    folder.mkdir()
+    write_case(folder, centres())
+    for path in (CASES / name).iterdir():
+        shutil.copy(path, folder / path.name)
+    status, values, output = run(folder, capsys)
+    assert status == 1
+    assert values == {}
+    assert "ac_post:" in output.err
+
+
+def test_missing_files_fail(tmp_path, capsys):
+    status, values, output = run(tmp_path, capsys)
+    assert status == 1
+    assert values == {}
+    assert "missing" in output.err
+
+
+def test_half_and_double_are_not_swapped(tmp_path, capsys):
+    pole = 15e3
+    lines = []
+    for code in range(32):
+        for frequency in GRID:
+            value = band_pass(frequency, 10e3, 2.0, 8.0) / math.sqrt(1 + (frequency / pole) ** 2)
+            lines.append(f" {frequency:.8e}  {value:.8e} ")
+    write_case(tmp_path, [10e3] * 32)
+    (tmp_path / "ac_sweep.txt").write_text("\n".join(lines) + "\n")
+
+    def response_db(frequency):
+        return 20 * math.log10(band_pass(frequency, 10e3, 2.0, 8.0) / math.sqrt(1 + (frequency / pole) ** 2))
+
+    dense = [8e3 * 10 ** (index / 20000) for index in range(4000)]
+    centre = max(dense, key=response_db)
+    peak_db = response_db(centre)
+    _, values, _ = run(tmp_path, capsys)
+    assert values["atten_half_db"] == pytest.approx(peak_db - response_db(centre / 2), abs=0.05)
+    assert values["atten_double_db"] == pytest.approx(peak_db - response_db(2 * centre), abs=0.05)
+    assert values["atten_double_db"] - values["atten_half_db"] > 2

@@ -1,0 +1,150 @@
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+from measure import (MeasureError, distortion_dbc, harmonic_amplitudes, largest_difference,
+                     read_final_nodes, read_waveform)
+
+
+def tone(frequency, first, third, stop, points=20000, offset=0.0):
+    # uneven steps, as an ngspice transient gives
+    steps = np.linspace(1.0, 2.0, points)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    time *= stop / time[-1]
+    value = (offset + first * np.sin(2 * math.pi * frequency * time)
+             + third * np.sin(2 * math.pi * 3 * frequency * time + 0.3))
+    return time, value
+
+
+# HARMONICS
+
+def test_known_third_harmonic():
+    time, value = tone(9876.0, 0.2, 0.002, 1.5e-3)
+    assert distortion_dbc(time, value, 9876.0, 10) == pytest.approx(-40.0, abs=0.05)
+
+
+def test_doubled_harmonic_moves_six_db():
+    time, value = tone(9876.0, 0.2, 0.004, 1.5e-3)
+    assert distortion_dbc(time, value, 9876.0, 10) == pytest.approx(-33.98, abs=0.05)
+
+
+def test_amplitudes_ignore_offset():
+    time, value = tone(10e3, 0.3, 0.0, 1.2e-3, offset=0.99)
+    first, third = harmonic_amplitudes(time, value, 10e3, 10)
+    assert first == pytest.approx(0.3, rel=1e-3)
+    assert third < 1e-5
+
+
+def test_window_longer_than_run_fails():
+    time, value = tone(10e3, 0.3, 0.0, 0.8e-3)
+    with pytest.raises(MeasureError, match="too short"):
+        distortion_dbc(time, value, 10e3, 10)
+
+
+# READERS
+
+def test_missing_waveform_fails(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        read_waveform(str(tmp_path / "absent.txt"))
+
+
+def test_garbled_waveform_fails(tmp_path):
+    path = tmp_path / "garbled.txt"
+    path.write_text(" 0.0 1.0\n 1e-6 nonsense\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        read_waveform(str(path))
+
+
+def test_time_running_back_fails(tmp_path):
+    path = tmp_path / "back.txt"
+    path.write_text(" 0.0 1.0\n 2e-6 1.0\n 1e-6 1.0\n")
+    with pytest.raises(MeasureError, match="does not rise"):
+        read_waveform(str(path))
+
+
+def test_final_nodes_drop_scales_and_branches():
+    table = read_final_nodes(os.path.join(ROOT, "tests", "cases", "pd_nodes_a.txt"))
+    assert table == {"o": 0.5, "vdd": 1.8, "x1.n1": 0.25}
+
+
+def test_final_nodes_short_line_fails(tmp_path):
+    path = tmp_path / "short.txt"
+    path.write_text(" time o\n 0 1\n 1e-6\n")
+    with pytest.raises(MeasureError, match="fields"):
+        read_final_nodes(str(path))
+
+
+# NODE COMPARISON
+
+def test_largest_difference_either_order():
+    first = {"a": 0.0, "b": 0.3, "c": 1.0}
+    second = {"a": 0.01, "b": 0.0, "c": 1.05}
+    assert largest_difference(first, second) == (pytest.approx(0.3), "b")
+    assert largest_difference(second, first) == (pytest.approx(0.3), "b")
+
+
+def test_different_node_lists_fail():
+    with pytest.raises(MeasureError, match="node lists differ"):
+        largest_difference({"a": 0.0}, {"b": 0.0})
+
+
+# POST SCRIPTS
+
+def run_post(script, folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", script)],
+                          capture_output=True, text=True, env=environment, cwd=ROOT)
+
+
+def test_hd3_post_prints_known_figure(tmp_path):
+    time, value = tone(10e3, 0.2, 0.002, 1.5e-3)
+    np.savetxt(tmp_path / "hd3_output.txt", np.column_stack((time, value)))
+    (tmp_path / "hd3_tone.txt").write_text(" 0.0 10000.0\n")
+    result = run_post("hd3_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "hd3_dbc = -40.0" in result.stdout
+
+
+def test_hd3_post_cut_waveform_fails(tmp_path):
+    time, value = tone(10e3, 0.2, 0.002, 0.5e-3)
+    np.savetxt(tmp_path / "hd3_output.txt", np.column_stack((time, value)))
+    (tmp_path / "hd3_tone.txt").write_text(" 0.0 10000.0\n")
+    result = run_post("hd3_post.py", tmp_path)
+    assert result.returncode != 0
+    assert "hd3_dbc" not in result.stdout
+    assert "too short" in result.stderr
+
+
+def test_pd_post_reports_worst_node(tmp_path):
+    cases = os.path.join(ROOT, "tests", "cases")
+    for name, case in (("pd_nodes_operation.txt", "pd_nodes_a.txt"),
+                       ("pd_nodes_power_up.txt", "pd_nodes_b.txt")):
+        with open(os.path.join(cases, case)) as source:
+            (tmp_path / name).write_text(source.read())
+    result = run_post("pd_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "float_mv = 40.00" in result.stdout
+    assert "x1.n1" in result.stdout
+
+
+def test_pd_post_missing_run_fails(tmp_path):
+    result = run_post("pd_post.py", tmp_path)
+    assert result.returncode != 0
+    assert "float_mv" not in result.stdout
+
+
+# TRIM SEARCH
+
+def test_trim_search_finds_known_code():
+    # L = 10 mH with C = 16 nF + code x 0.5 nF: code 19 gives 9966.7 Hz, the nearest to 10 kHz
+    result = subprocess.run(["ngspice", "-b", "trim_search_rlc.sp"], capture_output=True, text=True,
+                            cwd=os.path.join(ROOT, "tests", "cases"))
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if line.startswith("best_"))
+    assert int(float(figures["best_code"])) == 19
+    assert float(figures["best_f0"]) == pytest.approx(1 / (2 * math.pi * math.sqrt(10e-3 * 25.5e-9)), rel=1e-3)
