@@ -26,6 +26,7 @@ vtrim4 trim4 0 0
 xcore vdd 0 inp inn iref outp outn trim0 trim1 trim2 trim3 trim4 bias_en hold_in ready_in ready squelch_core
 
 .include benches/nodeset.inc
+.include benches/converge.inc
 
 .control
 set num_threads=1

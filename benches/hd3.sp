@@ -1,5 +1,6 @@
 squelch-biquad third harmonic at the trimmed centre frequency
 .include benches/fixture.inc
+.include benches/converge.inc
 
 * OPERATING CONTROLS
 ven bias_en 0 {vdd}
@@ -23,8 +24,8 @@ let stop = settle + 10 / best_f0 + 20e-6
 tran 0.25u $&stop 0 0.5u
 let output = v(outp) - v(outn)
 wrdata hd3_output.txt output
-let frequency_out = best_f0
-wrdata hd3_tone.txt frequency_out
+setplot const
+wrdata hd3_tone.txt best_f0
 echo "trim_code = $&best_code"
 echo "tone_hz = $&best_f0"
 .endc

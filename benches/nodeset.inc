@@ -8,8 +8,3 @@
 .nodeset v(xcore.vcm)={0.55*vdd} v(xcore.ntail)=0.6 v(xcore.pcas)={vdd-1.3}
 .nodeset v(xcore.xvcm.ntop)={vdd} v(xcore.xvcm.nt1)={vdd-1*0.05*vdd} v(xcore.xvcm.nt2)={vdd-2*0.05*vdd} v(xcore.xvcm.nt3)={vdd-3*0.05*vdd} v(xcore.xvcm.nt4)={vdd-4*0.05*vdd} v(xcore.xvcm.nt5)={vdd-5*0.05*vdd} v(xcore.xvcm.nt6)={vdd-6*0.05*vdd} v(xcore.xvcm.nt7)={vdd-7*0.05*vdd} v(xcore.xvcm.nt8)={vdd-8*0.05*vdd}
 .nodeset v(xcore.xvcm.nb1)={0.55*vdd-1*0.05*vdd} v(xcore.xvcm.nb2)={0.55*vdd-2*0.05*vdd} v(xcore.xvcm.nb3)={0.55*vdd-3*0.05*vdd} v(xcore.xvcm.nb4)={0.55*vdd-4*0.05*vdd} v(xcore.xvcm.nb5)={0.55*vdd-5*0.05*vdd} v(xcore.xvcm.nb6)={0.55*vdd-6*0.05*vdd} v(xcore.xvcm.nb7)={0.55*vdd-7*0.05*vdd} v(xcore.xvcm.nb8)={0.55*vdd-8*0.05*vdd} v(xcore.xvcm.nb9)={0.55*vdd-9*0.05*vdd} v(xcore.xvcm.nb10)={0.55*vdd-10*0.05*vdd}
-* The integrating nodes sit on cascoded loads of under 1 nS, so the operating point does not
-* converge directly and gmin stepping trips the resistor bodies. A 10 GOhm shunt on every node
-* is 0.04% of the smallest transconductance (gm_q) and cures it. The power-down bench leaves it
-* out, since it would hide a floating node there.
-.option rshunt=1e10

@@ -20,15 +20,21 @@ xcore vdd vss inp inn iref outp outn trim0 trim1 trim2 trim3 trim4 bias_en hold_
 set wr_vecnames
 set wr_singlescale
 op
-let supply = v(vdd)
+let supply_level = v(vdd)
+setplot const
+let supply = op1.supply_level
 
 * ENTERED FROM OPERATION
-* The core runs from its operating point, and PD rises at 300 us.
+* The core runs from its operating point, and PD rises at 300 us. The reference pin is fed
+* from its own source and is left out. Current into INP and INN is counted with the supply,
+* since the charge amplifier must deliver it.
 tran 0.5u 500u 0 2u
+wrdata pd_nodes_operation.txt all
 meas tran pd_supply_from_operation avg i(vsup) from=450u to=500u
 meas tran pd_input_p_from_operation avg i(vsp) from=450u to=500u
 meas tran pd_input_n_from_operation avg i(vsn) from=450u to=500u
-wrdata pd_nodes_operation.txt all
+let supply_ua = 1e6 * (abs(pd_supply_from_operation) + abs(pd_input_p_from_operation) + abs(pd_input_n_from_operation))
+echo "supply_ua = $&supply_ua"
 destroy all
 
 * ENTERED FROM POWER-UP
@@ -39,20 +45,11 @@ alter @vpd[pwl] = [ 0 0 20u $&supply ]
 alter @ven[pwl] = [ 0 0 1 0 ]
 alter @vhold[pwl] = [ 0 0 20u $&supply ]
 tran 0.5u 200u 0 2u
+wrdata pd_nodes_power_up.txt all
 meas tran pd_supply_from_power_up avg i(vsup) from=150u to=200u
 meas tran pd_input_p_from_power_up avg i(vsp) from=150u to=200u
 meas tran pd_input_n_from_power_up avg i(vsn) from=150u to=200u
-wrdata pd_nodes_power_up.txt all
-
-* PIN CURRENT
-* The reference pin is fed from its own source and is left out. Current into INP and
-* INN is counted with the supply, since the charge amplifier must deliver it.
-let from_operation = abs(pd_supply_from_operation) + abs(pd_input_p_from_operation) + abs(pd_input_n_from_operation)
-let from_power_up = abs(pd_supply_from_power_up) + abs(pd_input_p_from_power_up) + abs(pd_input_n_from_power_up)
-let supply_ua = 1e6 * from_operation
-if from_power_up > from_operation
-  let supply_ua = 1e6 * from_power_up
-end
+let supply_ua = 1e6 * (abs(pd_supply_from_power_up) + abs(pd_input_p_from_power_up) + abs(pd_input_n_from_power_up))
 echo "supply_ua = $&supply_ua"
 .endc
 .end

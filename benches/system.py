@@ -26,7 +26,10 @@ FAILURES = re.compile(r"error|transient op|timestep too small|singular matrix|"
 FIXTURE = """\
 .include {header}
 .include {netlist}
+.include {root}/spice/biquad.spice
 .include {core}
+.include {root}/benches/nodeset.inc
+.include {root}/benches/converge.inc
 
 .param vcm_in={{0.55*vdd}}
 
@@ -146,7 +149,7 @@ def main():
 
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(SPICEINIT)
-    fixture = FIXTURE.format(header=header, netlist=netlist, core=core)
+    fixture = FIXTURE.format(header=header, netlist=netlist, root=ROOT, core=core)
 
     try:
         code, peaks = trim_search(workdir, fixture)

@@ -66,6 +66,8 @@ repeat 32
 end
 
 * NEAREST TO 10 KHZ
+* The results go in the const plot, where every later analysis can see them.
+setplot const
 let best_code = 0
 let code = 0
 repeat 32

@@ -1,5 +1,5 @@
 * Typed out by cells/netlists.py, which is the file to edit.
-.subckt gm_cmfb vdd vss inp inn outp outn ntail pcas vcm cml en enb
+.subckt gm_cmfb vdd vss inp inn outp outn sensep sensen ntail pcas vcm cml en enb
 
 * INPUT PAIR
 xinp outn inp sp vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; weak inversion keeps Vgs low for the tails at ss_cold
@@ -32,9 +32,11 @@ xcasn0 outn pcas cn vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 xcasn1 outn pcas cn vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * CMFB SENSE PAIRS
-xsensep fold outp ca vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; senses outp against vcm
+* The sense gates have their own ports, tied to the outputs one level up, so that a
+* bench can open the common-mode loop there.
+xsensep fold sensep ca vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; senses outp against vcm
 xrefp vdd vcm ca vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsensen fold outn cb vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; senses outn against vcm
+xsensen fold sensen cb vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; senses outn against vcm
 xrefn vdd vcm cb vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtaila0 ca ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 3 tail units
 xtaila1 ca ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -66,9 +68,11 @@ xsink7 sink ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.5
 xsink8 sink ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsinkswitch cml en sink vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; opens the sink in power-down
 
-* POWER-DOWN
+* CMFB POWER-DOWN
 xpdcml cml en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; loads off
 xpdfold fold en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* POWER-DOWN
 xpdcp cp enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; cascode sources
 xpdcn cn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -1,5 +1,5 @@
 * Typed out by cells/netlists.py, which is the file to edit.
-.subckt gm_in vdd vss inp inn outp outn ntail pcas cml
+.subckt gm_in vdd vss inp inn outp outn ntail pcas cml enb
 
 * INPUT PAIR
 xinp outn inp sp vss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; weak inversion keeps Vgs low for the tails at ss_cold
@@ -60,6 +60,10 @@ xcasn4 outn pcas cn vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 xcasn5 outn pcas cn vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcasn6 outn pcas cn vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcasn7 outn pcas cn vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* POWER-DOWN
+xpdcp cp enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; cascode sources
+xpdcn cn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * WIRE LOADS
 cw_sp sp vss 5f

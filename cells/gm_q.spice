@@ -1,5 +1,5 @@
 * Typed out by cells/netlists.py, which is the file to edit.
-.subckt gm_q vdd vss inp inn outp outn ntail pcas cml
+.subckt gm_q vdd vss inp inn outp outn ntail pcas cml enb
 
 * INPUT PAIR
 xinp outn inp sp vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; weak inversion keeps Vgs low for the tails at ss_cold
@@ -32,6 +32,10 @@ xloadp0 cp cml vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 
 xloadn0 cn cml vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcasp0 outp pcas cp vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 cascode units
 xcasn0 outn pcas cn vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* POWER-DOWN
+xpdcp cp enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; cascode sources
+xpdcn cn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * WIRE LOADS
 cw_sp sp vss 5f

@@ -65,6 +65,10 @@ def transconductor(name, ports, tail_units, resistor_units, input_width, extra=(
 
     lines += list(extra)
 
+    lines += ["", "* POWER-DOWN"]
+    lines.append(mos("xpdcp", "cp", "enb", "vss", "vss", NFET, 1, 0.5, "cascode sources"))
+    lines.append(mos("xpdcn", "cn", "enb", "vss", "vss", NFET, 1, 0.5))
+
     lines += ["", "* WIRE LOADS"]
     loads = [("sp", 5), ("sn", 5), (middle, 8), ("cp", 5), ("cn", 5), ("outp", 10), ("outn", 10)]
     if extra:
@@ -75,10 +79,12 @@ def transconductor(name, ports, tail_units, resistor_units, input_width, extra=(
 
 
 def cmfb_lines():
-    lines = ["", "* CMFB SENSE PAIRS"]
-    lines.append(mos("xsensep", "fold", "outp", "ca", "vss", NFET, 2, 2, "senses outp against vcm"))
+    lines = ["", "* CMFB SENSE PAIRS",
+             "* The sense gates have their own ports, tied to the outputs one level up, so that a",
+             "* bench can open the common-mode loop there."]
+    lines.append(mos("xsensep", "fold", "sensep", "ca", "vss", NFET, 2, 2, "senses outp against vcm"))
     lines.append(mos("xrefp", "vdd", "vcm", "ca", "vss", NFET, 2, 2))
-    lines.append(mos("xsensen", "fold", "outn", "cb", "vss", NFET, 2, 2, "senses outn against vcm"))
+    lines.append(mos("xsensen", "fold", "sensen", "cb", "vss", NFET, 2, 2, "senses outn against vcm"))
     lines.append(mos("xrefn", "vdd", "vcm", "cb", "vss", NFET, 2, 2))
     lines += units("xtaila", 3, "ca", "ntail", "vss", "vss", NFET, 1, 8, "3 tail units")
     lines += units("xtailb", 3, "cb", "ntail", "vss", "vss", NFET, 1, 8, "")
@@ -95,11 +101,9 @@ def cmfb_lines():
     lines.append(mos("xsinkswitch", "cml", "en", "sink", "vss", NFET, 2, 0.5,
                      "opens the sink in power-down"))
 
-    lines += ["", "* POWER-DOWN"]
+    lines += ["", "* CMFB POWER-DOWN"]
     lines.append(mos("xpdcml", "cml", "en", "vdd", "vdd", PFET, 1, 0.5, "loads off"))
     lines.append(mos("xpdfold", "fold", "en", "vdd", "vdd", PFET, 1, 0.5))
-    lines.append(mos("xpdcp", "cp", "enb", "vss", "vss", NFET, 1, 0.5, "cascode sources"))
-    lines.append(mos("xpdcn", "cn", "enb", "vss", "vss", NFET, 1, 0.5))
     return lines
 
 
@@ -141,8 +145,8 @@ def trim_array():
 
 
 def main():
-    gm_ports = "vdd vss inp inn outp outn ntail pcas cml"
-    cmfb_ports = "vdd vss inp inn outp outn ntail pcas vcm cml en enb"
+    gm_ports = "vdd vss inp inn outp outn ntail pcas cml enb"
+    cmfb_ports = "vdd vss inp inn outp outn sensep sensen ntail pcas vcm cml en enb"
     netlists = {
         "gm_in": transconductor("gm_in", gm_ports, 8, 2, 40),
         "gm_q": transconductor("gm_q", gm_ports, 1, 16, 5),

@@ -24,7 +24,7 @@ xbias vdd vss iref en enb ntail pcas bias_gen
 xvcm vdd vss en enb vcm vcm_gen
 
 * FILTER
-xbq vdd vss inp inn bpp bpn lpp lpn vcm ntail pcas hold holdb en enb t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 biquad
+xbq vdd vss inp inn bpp bpn lpp lpn bpp bpn lpp lpn vcm ntail pcas hold holdb en enb t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 biquad
 
 * OUTPUT BUFFERS
 xbufp vdd vss bpp outp outp ntail en enb out_buffer

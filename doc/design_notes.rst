@@ -1,0 +1,76 @@
+Design notes
+============
+
+Each entry is a failure met while building the first cut, with its cause and the fix that went in.
+
+Current sources scaled by width
+-------------------------------
+
+- Failure: with the tails and loads drawn as single wide devices (W equal to the current in units of 1/6 uA), the LP common mode sat at 1.34 to 1.56 V with the CMFB out of range, and the ntail units of bias_gen sank 0.126 uA instead of 0.167 uA.
+- Cause: the kit's narrow-width effect. At equal Vgs an L=8 NMOS carries 1.11e-7 A/um at W=1 and 1.60e-7 A/um at W=16, and an L=12 PMOS 1.60e-7 A/um at W=1 against 0.81e-7 A/um at W=8, so a width ratio is not a current ratio.
+- Fix: every current source, load, cascode and the reference diode are repeated unit devices (NMOS W=1 L=8, PMOS W=1 L=12, cascode W=2 L=1).
+
+CMFB output too low for a diode load
+------------------------------------
+
+- Failure: a diode fed straight from the vcm-side drains of the sense pairs sat at cml, only 0.34 V at ss_cold, which put the sense pairs in triode.
+- Cause: the PMOS load unit needs a Vsg of about 1.28 V at ss_cold.
+- Fix: the sensed current is mirrored by a PMOS pair and taken from a fixed ntail sink on cml, with an en-gated switch so that the sink draws nothing in power-down. The CMFB draws 2.5 uA per integrator instead of 1.5 uA.
+
+Resistor bodies and the operating point
+---------------------------------------
+
+- Failure: the ac bench was voided by "out of range for sqrt" errors in the degeneration resistors of gm_f and gm_fb.
+- Cause: the integrating nodes sit on cascoded loads of under 1 nS, and the two-integrator loop has a DC gain near 1e6, so the operating point never converges directly. ngspice falls back to gmin stepping, whose trial points drive the behavioural body of res_xhigh_po outside its square root.
+- Fix: the decks give node-set hints, warm-start each trim code from the previous operating point with ``alter`` instead of ``reset``, and set ``rshunt=1e10`` (0.04% of Gm_q) with gmin steps of a factor of 3. The power-down bench keeps no shunt, because it would hide a floating node there.
+
+Input headroom at ss_cold
+-------------------------
+
+- Failure: with the planned Vgs of 0.53 V, the tails had no headroom at ss_cold.
+- Cause: the body effect raises the input Vgs to 0.65 to 0.70 V at ss_cold.
+- Fix: wide input devices in weak inversion, at one current density in every transconductor (gm_in 40/4, gm_cmfb 10/4, gm_q 5/4).
+
+Gain short of the resistor ratio
+--------------------------------
+
+- Failure: the peak gain was 0.75 dB under the ideal 18.06 dB.
+- Cause: the output conductance of the integrating nodes adds to Gm_q.
+- Fix: L=4 inputs recover 0.26 dB. The remaining 0.5 dB is inside the gain window.
+
+Trim switch resistance
+----------------------
+
+- Failure: unit-size select switches have 330 kOhm of on-resistance at ss_cold, which would make Q depend on the code.
+- Fix: select switches are 2 um (NMOS) and 4 um (PMOS) wide for each unit they connect.
+
+Floating cascode sources in power-down
+--------------------------------------
+
+- Failure: in gm_in and gm_q the node between a load and its cascode was held only by a cascode whose gate and drain are both at VSS in power-down.
+- Cause: that node charges from the load's leakage and settles at a different level from operation and from power-up.
+- Fix: an NMOS pull-down driven by enb on each cascode source, in every transconductor.
+
+Bias lines
+----------
+
+- Failure: the load under the cascode replica kept only 0.19 to 0.23 V of Vsd.
+- Cause: the replica used a narrower load, which in this kit is not weaker, and L=22 has no model.
+- Fix: the replica is a W=1 stack of L=12 and L=10, which leaves 255 to 308 mV over the corners.
+- Failure: with its cut switch at the top, the pcas branch floated in power-down once pcas was grounded.
+- Fix: an NMOS cut (gate en) between the cascode drain and pcas.
+- Failure: an 8 MOhm VCM divider on 50 pF of parked trim units left VCM some 10% short at the end of the bias phase at ss_cold.
+- Fix: 20 units of l=20 (about 3 MOhm at tt, 0.61 uA).
+- Failure: the output buffer's first-stage output sat only about 0.45 V above ground at ss_cold.
+- Cause: this kit's PMOS Vsg reaches about 1.1 V at ss_cold.
+- Fix: a W=4 L=2 input pair and a W=8 L=1 mirror.
+
+Sequencer and logic
+-------------------
+
+- Failure: clocked gate-level kit flops in ngspice captured late or never, depending on load and time step.
+- Cause: not proven. The kit's cell netlists carry no parasitic capacitance or junction areas.
+- Fix: none yet. The gate-level netlist is checked in Icarus with the kit's Verilog models. The power-down bench holds it in reset and drives the core's controls from sources at the levels that the sequencer gives.
+- Failure: the kit buf_4 on READY sits near half the supply while VDD is below about 0.6 V, even with its input low.
+- Cause: subthreshold CMOS during the supply ramp.
+- Fix: ``ready_early_v`` is read from the moment PD first reaches half of the final VDD.
