@@ -20,9 +20,10 @@ CMFB output too low for a diode load
 Resistor bodies and the operating point
 ---------------------------------------
 
-- Failure: the ac bench was voided by "out of range for sqrt" errors in the degeneration resistors of gm_f and gm_fb.
-- Cause: the integrating nodes sit on cascoded loads of under 1 nS, and the two-integrator loop has a DC gain near 1e6, so the operating point never converges directly. ngspice falls back to gmin stepping, whose trial points drive the behavioural body of res_xhigh_po outside its square root.
-- Fix: the decks give node-set hints, warm-start each trim code from the previous operating point with ``alter`` instead of ``reset``, and set ``rshunt=1e10`` (0.04% of Gm_q) with gmin steps of a factor of 3. The power-down bench keeps no shunt, because it would hide a floating node there.
+- Failure: the ac bench was voided at ss_cold and ff_hot by "out of range for sqrt" errors in the degeneration resistors of gm_f and gm_fb.
+- Cause: Newton steps from the simulator's default starting point do not converge on this core, so ngspice falls back to gmin stepping. Its trial points put thousands of volts across the behavioural body of res_xhigh_po, whose expression then fails. A single resistor swept to ±1 MV shows the same error. Each ``op`` starts afresh, so the solution of the previous code is no help.
+- Tried and dropped: a 10 GOhm shunt on every node converged at tt only and moved VCM by 2 mV. Gentler gmin steps cut the errors but did not end them. The transient operating point converged without errors to wrong levels (BP at 0.54 V), because the integrators do not reach DC in a pseudo-transient.
+- Fix: ``benches/nodeset.inc`` holds a hint for every node of the core, from the operating point at each corner, chosen by the supply. ``benches/make_nodeset.py`` writes it from three ``print all`` dumps. With the hints and 500 Newton iterations every code converges directly at every corner, and the fallback never runs.
 
 Input headroom at ss_cold
 -------------------------
