@@ -178,10 +178,23 @@ def figures(sweeps, points):
     }
 
 
+# The deck lengthens ngspice's transient operating point to 5 ms and says so in the log.
+# A shorter one leaves the integrators short of DC, so it is refused.
+LONG_TRANSIENT_OP = "operating-point fallback: 5 ms transient"
+
+
 def check_log(folder):
     log = folder / "run.log"
-    if log.is_file() and "transient op" in log.read_text(errors="replace").lower():
-        raise MeasureError(f"{log}: an operating point fell back to a transient op")
+    if not log.is_file():
+        return
+    text = log.read_text(errors="replace").lower()
+    started = text.count("transient op started")
+    if not started:
+        return
+    if "transient op failed" in text or text.count("transient op finished successfully") != started:
+        raise MeasureError(f"{log}: a transient operating point failed")
+    if LONG_TRANSIENT_OP not in text:
+        raise MeasureError(f"{log}: an operating point fell back to a transient op of default length")
 
 
 def main(argv):

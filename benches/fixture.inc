@@ -4,6 +4,7 @@
 .include spice/biquad.spice
 .include spice/squelch_core.spice
 .include benches/nodeset.inc
+.include benches/converge.inc
 .param vcm_in = {0.55 * vdd}
 
 * SUPPLIES

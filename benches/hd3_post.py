@@ -2,7 +2,8 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, distortion_dbc, fail, read_columns, read_waveform
+from measure import (MeasureError, distortion_dbc, fail, read_columns, read_named_table,
+                     read_waveform, smallest_margin)
 
 PERIODS = 10
 
@@ -11,6 +12,10 @@ try:
     time, output = read_waveform(os.path.join(folder, "hd3_output.txt"))
     frequency = read_columns(os.path.join(folder, "hd3_tone.txt"), 2)[0, 1]
     hd3 = distortion_dbc(time, output, frequency, PERIODS)
+    device_time, devices = read_named_table(os.path.join(folder, "hd3_devices.txt"))
+    margin, device = smallest_margin(device_time, devices, device_time[-1] - PERIODS / frequency)
 except MeasureError as error:
     fail(str(error))
 print(f"hd3_dbc = {hd3:.2f}")
+print(f"least headroom at {device}")
+print(f"headroom_mv = {margin * 1e3:.1f}")

@@ -84,6 +84,59 @@ def read_final_nodes(path):
     return table
 
 
+def read_named_table(path):
+    """Columns of a wrdata file written with wr_vecnames, by name; the first column is time."""
+    try:
+        with open(path) as handle:
+            lines = [line for line in handle.read().splitlines() if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}")
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: no data")
+    names = lines[0].split()
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields for {len(names)} names")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: data holds nan or inf")
+    columns = {name: data[:, index] for index, name in enumerate(names) if name != "time"}
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time does not rise")
+    return time, columns
+
+
+# HEADROOM
+
+def smallest_margin(time, columns, start):
+    """Smallest |Vds| - |Vdsat| of any device from start to the end, and its device.
+
+    Columns come in pairs named PATH[vds] and PATH[vdsat].
+    """
+    if start < time[0] or start >= time[-1]:
+        raise MeasureError("the headroom window lies outside the run")
+    devices = sorted(name[:-len("[vds]")] for name in columns if name.endswith("[vds]"))
+    if not devices:
+        raise MeasureError("no device Vds was saved")
+    inside = time >= start
+    worst = None
+    for device in devices:
+        saturation = columns.get(device + "[vdsat]")
+        if saturation is None:
+            raise MeasureError(f"{device} has Vds but no Vdsat")
+        margin = float(np.min(np.abs(columns[device + "[vds]"][inside]) - np.abs(saturation[inside])))
+        if worst is None or margin < worst[0]:
+            worst = (margin, device)
+    return worst
+
+
 # HARMONICS
 
 def harmonic_amplitudes(time, value, frequency, periods, orders=(1, 3)):

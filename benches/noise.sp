@@ -1,6 +1,5 @@
 squelch-biquad input-referred noise
 .include benches/fixture.inc
-.include benches/converge.inc
 
 * OPERATING CONTROLS
 ven bias_en 0 {vdd}

@@ -1,6 +1,5 @@
 squelch-biquad active power
 .include benches/fixture.inc
-.include benches/converge.inc
 
 * OPERATING CONTROLS
 * Mid-range code 12; the supply current does not depend on the trim code.

@@ -19,7 +19,7 @@ setcs sourcepath = ( $sourcepath '{ROOT}' )
 """
 
 # ngspice keeps going after many of these, so the log is searched as well as the exit code.
-FAILURES = re.compile(r"error|transient op|timestep too small|singular matrix|"
+FAILURES = re.compile(r"error|transient op failed|timestep too small|singular matrix|"
                       r"simulation\(s\) aborted|gmin stepping failed|source stepping failed",
                       re.IGNORECASE)
 
@@ -116,7 +116,11 @@ def run_ngspice(workdir, name, text):
     with log.open("w") as handle:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=handle,
                                 stderr=subprocess.STDOUT, check=False)
-    bad = [line for line in log.read_text().splitlines() if FAILURES.search(line)]
+    text = log.read_text()
+    bad = [line for line in text.splitlines() if FAILURES.search(line)]
+    # A transient operating point is trusted only at the 5 ms that converge.inc sets.
+    if "Transient op started" in text and "operating-point fallback: 5 ms transient" not in text:
+        bad.append("transient operating point of default length")
     if result.returncode != 0 or bad:
         detail = bad[0] if bad else f"exit code {result.returncode}"
         raise SimulationError(f"{name}: ngspice failed ({detail}), see {log}")

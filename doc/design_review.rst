@@ -19,7 +19,7 @@ First review
      - At ss_cold an NMOS cascode over the input device leaves the two devices 0.33 V where two saturated devices need 0.37 V. At ff_hot not even the bare saturation voltages fit.
      - serious
      - No NMOS cascode. The degenerated input acts as its own cascode, with long channels, and VCM sits at 0.55 VDD.
-     - ``headroom_mv`` of the ac bench at every corner. The hd3 bench does not print it yet.
+     - ``headroom_mv`` of the ac bench (at the operating point) and of the hd3 bench (over the full-scale tone) at every corner.
    * - R2
      - ngspice drops the temperature coefficient of res_xhigh_po (about -2500 ppm/K). Silicon then needs a 2.1:1 trim span where the first array gave 1.84:1.
      - serious
@@ -44,7 +44,7 @@ First review
      - The sequencer in d_cosim draws nothing from VDD, so an analog-only figure would miss some 0.2 uA of logic leakage at 85 C.
      - moderate
      - The pd bench runs the synthesised sequencer as kit-cell SPICE on the macro supply.
-     - ``pd.supply_ua`` at ff_hot (row pd_current).
+     - ``pd.supply_ua`` at ff_hot (row pd_current). The kit's cell netlists carry no junction areas, so SPICE leaves out the flops' junction leakage. The kit's Liberty gives 0.28 uA for the 50 cells at ff_100C_1v95, which the Results section of the project overview shows beside the SPICE figure.
    * - R7
      - With a PD pulse during wake-up, a settled amplitude taken 1 ms after READY falls outside a 1.5 ms run, and a failed measure keeps a stale value.
      - moderate

@@ -130,7 +130,7 @@ def test_headroom_of_quiet_loads(tmp_path, capsys):
     assert values["headroom_mv"] == pytest.approx(30.0)
 
 
-@pytest.mark.parametrize("name", ["ac_garbled", "ac_short", "ac_transient_op", "ac_edge_peak"])
+@pytest.mark.parametrize("name", ["ac_garbled", "ac_short", "ac_transient_op", "ac_transient_op_failed", "ac_edge_peak"])
 def test_bad_input_fails_without_figures(tmp_path, capsys, name):
     folder = tmp_path / name
     folder.mkdir()
@@ -141,6 +141,14 @@ def test_bad_input_fails_without_figures(tmp_path, capsys, name):
     assert status == 1
     assert values == {}
     assert "ac_post:" in output.err
+
+
+def test_lengthened_transient_op_is_accepted(tmp_path, capsys):
+    write_case(tmp_path, centres())
+    shutil.copy(CASES / "ac_transient_op_long" / "run.log", tmp_path / "run.log")
+    status, values, _ = run(tmp_path, capsys)
+    assert status == 0
+    assert "f0_error_pct" in values
 
 
 def test_missing_files_fail(tmp_path, capsys):

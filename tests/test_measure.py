@@ -9,7 +9,7 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 from measure import (MeasureError, distortion_dbc, harmonic_amplitudes, largest_difference,
-                     read_final_nodes, read_waveform)
+                     read_final_nodes, read_named_table, read_waveform, smallest_margin)
 
 
 def tone(frequency, first, third, stop, points=20000, offset=0.0):
@@ -94,6 +94,47 @@ def test_different_node_lists_fail():
         largest_difference({"a": 0.0}, {"b": 0.0})
 
 
+# HEADROOM
+
+def device_table(first_dip, second_dip):
+    time = np.linspace(0, 1e-3, 1001)
+    swing = np.sin(2 * math.pi * 10e3 * time)
+    # a device whose Vds dips to its Vdsat plus the margin at the tone's peak
+    return time, {
+        "@m.a[vds]": 0.5 - (0.5 - 0.2 - first_dip) * np.maximum(swing, 0),
+        "@m.a[vdsat]": np.full_like(time, 0.2),
+        "@m.b[vds]": -(0.6 - (0.6 - 0.25 - second_dip) * np.maximum(-swing, 0)),
+        "@m.b[vdsat]": np.full_like(time, -0.25),
+    }
+
+
+@pytest.mark.parametrize("dips, worst", [((0.03, 0.08), ("@m.a", 0.03)), ((0.08, 0.03), ("@m.b", 0.03))])
+def test_smallest_margin_either_order(dips, worst):
+    time, columns = device_table(*dips)
+    margin, device = smallest_margin(time, columns, 0.5e-3)
+    assert device == worst[0]
+    assert margin == pytest.approx(worst[1], abs=1e-4)
+
+
+def test_margin_window_outside_run_fails():
+    time, columns = device_table(0.03, 0.08)
+    with pytest.raises(MeasureError, match="outside"):
+        smallest_margin(time, columns, 2e-3)
+
+
+def test_vds_without_vdsat_fails():
+    time, columns = device_table(0.03, 0.08)
+    del columns["@m.b[vdsat]"]
+    with pytest.raises(MeasureError, match="no Vdsat"):
+        smallest_margin(time, columns, 0.5e-3)
+
+
+def test_named_table_keeps_first_time_only():
+    time, columns = read_named_table(os.path.join(ROOT, "tests", "cases", "hd3_devices.txt"))
+    assert list(time) == [0.0, 1e-6, 2e-6]
+    assert sorted(columns) == ["@m.x1.m1[vds]", "@m.x1.m1[vdsat]"]
+
+
 # POST SCRIPTS
 
 def run_post(script, folder):
@@ -106,9 +147,14 @@ def test_hd3_post_prints_known_figure(tmp_path):
     time, value = tone(10e3, 0.2, 0.002, 1.5e-3)
     np.savetxt(tmp_path / "hd3_output.txt", np.column_stack((time, value)))
     (tmp_path / "hd3_tone.txt").write_text(" 0.0 10000.0\n")
+    device_time, columns = device_table(0.03, 0.08)
+    names = ["time"] + list(columns)
+    rows = np.column_stack([device_time * 1.5] + list(columns.values()))
+    np.savetxt(tmp_path / "hd3_devices.txt", rows, header=" ".join(names), comments="")
     result = run_post("hd3_post.py", tmp_path)
     assert result.returncode == 0, result.stderr
     assert "hd3_dbc = -40.0" in result.stdout
+    assert "headroom_mv = 30.0" in result.stdout
 
 
 def test_hd3_post_cut_waveform_fails(tmp_path):
