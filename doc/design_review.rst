@@ -81,5 +81,5 @@ Second review
    * - S3
      - A host that writes TRIM a few microseconds before READY leaves the filter at the old centre frequency for most of the settle phase, so the tone at READY is several dB short.
      - moderate
-     - TRIM must be static from the fall of PD until PD rises again. The port table and the datasheet state it.
+     - TRIM must be static from the fall of PD until PD rises again. The port table of the project overview states it; the datasheet, not written yet, is to state it too.
      - Stated as a port rule. The system bench applies the code before PD falls.

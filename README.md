@@ -16,9 +16,41 @@ Gain and Q are ratios of one unit res_xhigh_po resistor. The degeneration is 2, 
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from the run named in the last column. `make check` runs them all.
+Figures from `signoff run signoff/squelch_biquad.toml` of 2026-12-25 on the schematic (SIGNOFF OPEN: every measured row met except the stretch row input_noise; what is open is listed in `signoff/pending`). Each row is judged at the corners its limit names; a dash is a corner that the row does not judge and the run did not simulate.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| f0_trimmed | at most 2 % | 0.40 | 1.32 | 0.45 | met |
+| peak_gain | 16.5 to 19.5 dB | 17.59 | 17.57 | 17.59 | met |
+| reject_half | at least 8 dB | 9.62 | 9.61 | 9.62 | met |
+| reject_double | at least 8 dB | 9.62 | 9.61 | 9.62 | met |
+| trim_step | at most 4 % | 2.97 | 2.99 | 2.96 | met |
+| trim_span | at least 25 % | 32.05 | 32.15 | 31.89 | met |
+| trim_keeps_gain | at most 0.3 dB | 0.010 | 0.037 | 0.018 | met |
+| trim_keeps_q | at most 3 % | 0.39 | 0.67 | 0.51 | met |
+| f0_trimmed_mismatch, worst of 16 samples | at most 2 % | 0.69 | - | - | met |
+| peak_gain_mismatch, 3 sigma of 16 samples | 16.5 to 19.5 dB | 17.33 to 17.84 | - | - | met |
+| reject_half_mismatch, 3 sigma of 16 samples | at least 8 dB | 9.51 | - | - | met |
+| reject_double_mismatch, 3 sigma of 16 samples | at least 8 dB | 9.51 | - | - | met |
+| hd3 | at most -40 dBc | -73.7 | -83.6 | -69.3 | met |
+| input_noise (stretch) | at most 30 uVrms | 51.3 | 56.6 | 45.2 | missed |
+| active_power | at most 150 uW | 36.2 | - | - | met |
+| pd_current | at most 1 uA | 0.00096 (printed) | 0.00069 (printed) | 0.0065 | met in SPICE, see below |
+| pd_no_float | at most 20 mV | 0.84 | 1.88 | 1.18 | met |
+| ready_time | at most 1000 us | 803.1 | 803.1 | 803.1 | met |
+| ready_cm | at most 10 mV | 0.0000 | 0.0003 | 0.0000 | met |
+| ready_tone | at most 1 dB | 0.0007 | 0.0002 | 0.0007 | met |
+| ready_low | at most 0.1 V | 0 | 0 | 0 | met |
+| function_typical, function (tone gain after READY) | 16.5 to 19.5 dB | 17.61 | 17.55 | 17.62 | met |
+| buffer_stability | at least 60 deg | 68.6 | 70.5 | 67.5 | met |
+| cmfb_stability (BP loop, LP loop) | at least 45 deg | 76.8, 89.0 | 77.6, 89.1 | 76.1, 88.9 | met |
+| bias_startup | at most 5 % | 0.43 | 0.81 | 0.37 | met |
+| model_agreement, temp_drift (stretch) | | | | | not built |
+| logic_bench, logic_reset, flow_setup, flow_hold, flow_route, flow_derate | | | | | not built |
+
+Unlocked figures of the same run: `headroom_mv` is 56.1 (tt), 20.8 (ss_cold) and 61.8 mV (ff_hot) in the ac bench and at least 46.4 mV over the 16 mismatch samples at tt; `lp_offset_mv` is 22.2 mV and `bp_offset_mv` 8.3 mV at 1 sigma over those samples.
+
+pd_current: the kit's cell netlists carry no junction areas, so the SPICE figure leaves out the gate-level sequencer's junction leakage. The kit's Liberty gives 0.28 uA of leakage for its 50 cells at ff_100C_1v95, which still meets the row.
 
 ## Ports
 
@@ -42,6 +74,7 @@ On a fresh machine with the tools listed below:
 ```
 make demo     # the whole circuit at typical, with the sequencer, prints its figures
 make check    # what CI runs: build, measurement tests, signoff run on every configuration
+make test     # the test command: the tests of the measurement code alone
 make sim BENCH=ac CORNER=ss_cold   # one bench at one corner while designing
 ```
 
