@@ -13,8 +13,14 @@ xbias vdd 0 iref en enb ntail pcas bias_gen
 xntl 0 ntail 0 0 sky130_fd_pr__nfet_01v8 w=73 l=8 ad=21.17 as=21.17 pd=146.58 ps=146.58
 xpcl vdd pcas vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=1 ad=15.08 as=15.08 pd=104.58 ps=104.58
 
+* SOURCE: THE BP NODE AS THE BUFFER SEES IT
+* 1/Gm_q of the damping transconductor (16 R_u, about 3.2 MOhm) and the integrating
+* capacitance at mid code (C0 with 15 Cu, about 15 pF).
+vin src 0 {0.55*vdd}
+rsrc src in 3.2meg
+csrc in 0 15p
+
 * BUFFER UNDER TEST
-vin in 0 {0.55*vdd}
 xbuf vdd 0 in out fb ntail en enb out_buffer
 cload out 0 2p
 

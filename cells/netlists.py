@@ -14,6 +14,10 @@ TRIM_CU_SIDE = 12.6  # Cu, um
 TRIM_C0_SIDE = 73.0  # C0 less the node parasitics, um
 
 
+def unit_count(count, noun):
+    return f"{count} {noun}" + ("" if count == 1 else "s")
+
+
 def mos(name, drain, gate, source, body, model, width, length, note=""):
     area = round(0.29 * width, 4)
     perimeter = round(2 * (width + 0.29), 4)
@@ -48,7 +52,8 @@ def transconductor(name, ports, tail_units, resistor_units, input_width, extra=(
     # so every current source and load is built from repeated unit devices.
     lines += ["", "* SPLIT TAILS"]
     lines += units("xtailp", tail_units, "sp", "ntail", "vss", "vss", NFET, 1, 8,
-                   f"{tail_units} tail units")
+                   f"{unit_count(tail_units, 'tail unit')} a side, 16 / {resistor_units} R_u "
+                   "so that I R stays near 0.53 V")
     lines += units("xtailn", tail_units, "sn", "ntail", "vss", "vss", NFET, 1, 8, "")
 
     lines += ["", "* DEGENERATION"]
@@ -57,10 +62,10 @@ def transconductor(name, ports, tail_units, resistor_units, input_width, extra=(
 
     lines += ["", "* CASCODED LOADS"]
     lines += units("xloadp", tail_units, "cp", "cml", "vdd", "vdd", PFET, 1, 12,
-                   f"{tail_units} load units")
+                   f"{unit_count(tail_units, 'load unit')}, one per tail unit, strong inversion")
     lines += units("xloadn", tail_units, "cn", "cml", "vdd", "vdd", PFET, 1, 12, "")
     lines += units("xcasp", tail_units, "outp", "pcas", "cp", "vdd", PFET, 2, 1,
-                   f"{tail_units} cascode units")
+                   f"{unit_count(tail_units, 'cascode unit')}, one per load unit")
     lines += units("xcasn", tail_units, "outn", "pcas", "cn", "vdd", PFET, 2, 1, "")
 
     lines += list(extra)
@@ -110,14 +115,16 @@ def cmfb_lines():
 def trim_array():
     ports = "vdd vss np nn vcm hold holdb en enb t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4"
     lines = [GENERATED, f".subckt trim_array {ports}", "", "* FIXED CAPACITORS"]
-    lines.append(f"xc0p np vss {MIM} w={TRIM_C0_SIDE} l={TRIM_C0_SIDE} ; C0 less the node parasitics")
+    lines.append(f"xc0p np vss {MIM} w={TRIM_C0_SIDE} l={TRIM_C0_SIDE} ; C0 less the node parasitics, "
+                 "placing 10 kHz inside the trim range at every corner")
     lines.append(f"xc0n nn vss {MIM} w={TRIM_C0_SIDE} l={TRIM_C0_SIDE}")
     for side in "pn":
         node = "n" + side
         lines += ["", f"* UNIT CAPACITORS, {node.upper()}"]
         for bit in range(5):
             for index in range(2 ** bit):
-                note = " ; Cu" if bit == 0 and side == "p" else ""
+                note = (" ; Cu, about 0.030 of C0 with the node parasitics counted: 1.93:1 of span"
+                        if bit == 0 and side == "p" else "")
                 lines.append(f"xcu{side}{bit}_{index} u{side}{bit} vss {MIM} "
                              f"w={TRIM_CU_SIDE} l={TRIM_CU_SIDE}{note}")
         lines += ["", f"* SELECT AND PARK SWITCHES, {node.upper()}"]
@@ -127,12 +134,15 @@ def trim_array():
             plate = f"u{side}{bit}"
             lines.append(mos(f"xsn{side}{bit}", plate, f"t{bit}", node, "vss", NFET, 2 * count, 0.15,
                              "2 um a unit keeps the unit RC near 0.06 us at ss_cold" if first else ""))
-            lines.append(mos(f"xsp{side}{bit}", plate, f"tb{bit}", node, "vdd", PFET, 4 * count, 0.15))
+            lines.append(mos(f"xsp{side}{bit}", plate, f"tb{bit}", node, "vdd", PFET, 4 * count, 0.15,
+                             "PMOS twice as wide for a flat on-resistance across the swing"
+                             if first else ""))
             lines.append(mos(f"xkn{side}{bit}", plate, f"tb{bit}", "vcm", "vss", NFET, 1, 0.15,
                              "parking holds DC only" if first else ""))
             lines.append(mos(f"xkp{side}{bit}", plate, f"t{bit}", "vcm", "vdd", PFET, 2, 0.15))
     lines += ["", "* HOLD SWITCH"]
-    lines.append(mos("xholdn", "np", "hold", "nn", "vss", NFET, 2, 0.15))
+    lines.append(mos("xholdn", "np", "hold", "nn", "vss", NFET, 2, 0.15,
+                     "shorts the node pair in the bias phase; minimum length for a low on-resistance"))
     lines.append(mos("xholdp", "np", "holdb", "nn", "vdd", PFET, 4, 0.15))
     lines += ["", "* POWER-DOWN"]
     lines.append(mos("xpdp", "np", "enb", "vss", "vss", NFET, 1, 0.5, "long channel for low leakage"))

@@ -48,9 +48,9 @@ xmt2_24 out ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.5
 xcc n1 out sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; 2 pF, bottom plate on the low-impedance output
 
 * POWER-DOWN CLAMPS
-xmpu1 n1 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpu2 nm en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpd out enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpu1 n1 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; n1 to VDD turns xm5 off, the output stage draws nothing in power-down
+xmpu2 nm en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; nm to VDD keeps the mirror off and the node tied to a rail
+xmpd out enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; OUT to VSS in power-down, as the port table states; small, it sinks only leakage
 
 * WIRE LOADS
 cw_n1 n1 vss 5f

@@ -2,11 +2,11 @@
 .subckt trim_array vdd vss np nn vcm hold holdb en enb t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4
 
 * FIXED CAPACITORS
-xc0p np vss sky130_fd_pr__cap_mim_m3_1 w=73.0 l=73.0 ; C0 less the node parasitics
+xc0p np vss sky130_fd_pr__cap_mim_m3_1 w=73.0 l=73.0 ; C0 less the node parasitics, placing 10 kHz inside the trim range at every corner
 xc0n nn vss sky130_fd_pr__cap_mim_m3_1 w=73.0 l=73.0
 
 * UNIT CAPACITORS, NP
-xcup0_0 up0 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 ; Cu
+xcup0_0 up0 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 ; Cu, about 0.030 of C0 with the node parasitics counted: 1.93:1 of span
 xcup1_0 up1 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
 xcup1_1 up1 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
 xcup2_0 up2 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
@@ -40,7 +40,7 @@ xcup4_15 up4 vss sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
 
 * SELECT AND PARK SWITCHES, NP
 xsnp0 up0 t0 np vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 um a unit keeps the unit RC near 0.06 us at ss_cold
-xspp0 up0 tb0 np vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xspp0 up0 tb0 np vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; PMOS twice as wide for a flat on-resistance across the swing
 xknp0 up0 tb0 vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; parking holds DC only
 xkpp0 up0 t0 vcm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsnp1 up1 t1 np vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -116,7 +116,7 @@ xknn4 un4 tb4 vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xkpn4 un4 t4 vcm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * HOLD SWITCH
-xholdn np hold nn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xholdn np hold nn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; shorts the node pair in the bias phase; minimum length for a low on-resistance
 xholdp np holdb nn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * POWER-DOWN

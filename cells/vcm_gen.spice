@@ -27,7 +27,7 @@ xrb11 nb10 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=20
 
 * DECOUPLING AND POWER-DOWN
 xcdec vcm vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; 2 pF, the parked trim units carry the rest
-xmgnd vcm enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmgnd vcm enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; discharges vcm to VSS in power-down, ties it to a rail (no floating node)
 
 * WIRE LOADS
 cw_vcm vcm vss 20f
