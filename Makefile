@@ -1,19 +1,20 @@
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 SEQ_RTL := rtl/squelch_seq.sv rtl/squelch_seq_cosim.sv
 SEQ := build/seq
 
-.PHONY: all check demo sim seq seq-cosim seq-gl seq-check test clean
+.PHONY: all check demo sim seq seq-cosim seq-gl seq-check layout layout-png test clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= ac
 CORNER ?= tt
 
-all: seq
+all: seq layout
 
 # CI
 # Every configuration is run whole; signoff exits non-zero on FAIL or ERROR.
-check: seq seq-check test
+check: seq layout seq-check test
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit $$?; \
@@ -53,6 +54,20 @@ $(SEQ)/squelch_seq_gl.v: $(SEQ)/squelch_seq_gl.json
 $(SEQ)/squelch_seq_gl.spice: $(SEQ)/squelch_seq_gl.json flow/seq_gl_spice.py
 	python3 flow/seq_gl_spice.py $< $(KIT_SPICE) $@
 
+# DRAWN CORE
+# The layout script needs a Python with the klayout module ($PYTHON_EXE).
+LAYOUT := build/layout
+
+layout: $(LAYOUT)/gm_cmfb.gds
+
+$(LAYOUT)/gm_cmfb.gds: layout/gm_cmfb.py cells/netlists.py
+	$(PYTHON_EXE) layout/gm_cmfb.py $@
+
+layout-png: doc/gm_cmfb_layout.png
+
+doc/gm_cmfb_layout.png: $(LAYOUT)/gm_cmfb.gds layout/snapshot.py
+	klayout -zz -r layout/snapshot.py -rd gds=$< -rd png=$@
+
 # CHECKS
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
@@ -70,4 +85,4 @@ test:
 	python3 -m pytest -q tests
 
 clean:
-	rm -rf build/seq
+	rm -rf build/seq build/layout

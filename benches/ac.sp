@@ -76,44 +76,41 @@ while code < 32
   let gm_q_loadn0 = abs(@m.xcore.xbq.xgm_q.xloadn0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_q.xloadn0.msky130_fd_pr__pfet_01v8[vdsat])
   let gm_q_casp0 = abs(@m.xcore.xbq.xgm_q.xcasp0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_q.xcasp0.msky130_fd_pr__pfet_01v8[vdsat])
   let gm_q_casn0 = abs(@m.xcore.xbq.xgm_q.xcasn0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_q.xcasn0.msky130_fd_pr__pfet_01v8[vdsat])
-  let gm_fb_inp = abs(@m.xcore.xbq.xgm_fb.xinp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_fb.xinp.msky130_fd_pr__nfet_01v8[vdsat])
-  let gm_fb_inn = abs(@m.xcore.xbq.xgm_fb.xinn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_fb.xinn.msky130_fd_pr__nfet_01v8[vdsat])
-  let gm_fb_tailp0 = abs(@m.xcore.xbq.xgm_fb.xtailp0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_fb.xtailp0.msky130_fd_pr__nfet_01v8[vdsat])
-  let gm_fb_tailn0 = abs(@m.xcore.xbq.xgm_fb.xtailn0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_fb.xtailn0.msky130_fd_pr__nfet_01v8[vdsat])
-  let gm_fb_loadp0 = abs(@m.xcore.xbq.xgm_fb.xloadp0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_fb.xloadp0.msky130_fd_pr__pfet_01v8[vdsat])
-  let gm_fb_loadn0 = abs(@m.xcore.xbq.xgm_fb.xloadn0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_fb.xloadn0.msky130_fd_pr__pfet_01v8[vdsat])
-  let gm_fb_casp0 = abs(@m.xcore.xbq.xgm_fb.xcasp0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_fb.xcasp0.msky130_fd_pr__pfet_01v8[vdsat])
-  let gm_fb_casn0 = abs(@m.xcore.xbq.xgm_fb.xcasn0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_fb.xcasn0.msky130_fd_pr__pfet_01v8[vdsat])
-  let gm_f_inp = abs(@m.xcore.xbq.xgm_f.xinp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_f.xinp.msky130_fd_pr__nfet_01v8[vdsat])
-  let gm_f_inn = abs(@m.xcore.xbq.xgm_f.xinn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_f.xinn.msky130_fd_pr__nfet_01v8[vdsat])
-  let gm_f_tailp0 = abs(@m.xcore.xbq.xgm_f.xtailp0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_f.xtailp0.msky130_fd_pr__nfet_01v8[vdsat])
-  let gm_f_tailn0 = abs(@m.xcore.xbq.xgm_f.xtailn0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_f.xtailn0.msky130_fd_pr__nfet_01v8[vdsat])
-  let gm_f_loadp0 = abs(@m.xcore.xbq.xgm_f.xloadp0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_f.xloadp0.msky130_fd_pr__pfet_01v8[vdsat])
-  let gm_f_loadn0 = abs(@m.xcore.xbq.xgm_f.xloadn0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_f.xloadn0.msky130_fd_pr__pfet_01v8[vdsat])
-  let gm_f_casp0 = abs(@m.xcore.xbq.xgm_f.xcasp0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_f.xcasp0.msky130_fd_pr__pfet_01v8[vdsat])
-  let gm_f_casn0 = abs(@m.xcore.xbq.xgm_f.xcasn0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_f.xcasn0.msky130_fd_pr__pfet_01v8[vdsat])
-  let gm_fb_sensep = abs(@m.xcore.xbq.xgm_fb.xsensep.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_fb.xsensep.msky130_fd_pr__nfet_01v8[vdsat])
-  let gm_fb_sensen = abs(@m.xcore.xbq.xgm_fb.xsensen.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_fb.xsensen.msky130_fd_pr__nfet_01v8[vdsat])
-  let gm_fb_refp = abs(@m.xcore.xbq.xgm_fb.xrefp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_fb.xrefp.msky130_fd_pr__nfet_01v8[vdsat])
-  let gm_fb_refn = abs(@m.xcore.xbq.xgm_fb.xrefn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_fb.xrefn.msky130_fd_pr__nfet_01v8[vdsat])
-  let gm_fb_taila0 = abs(@m.xcore.xbq.xgm_fb.xtaila0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_fb.xtaila0.msky130_fd_pr__nfet_01v8[vdsat])
-  let gm_fb_tailb0 = abs(@m.xcore.xbq.xgm_fb.xtailb0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_fb.xtailb0.msky130_fd_pr__nfet_01v8[vdsat])
-  let gm_fb_mirror = abs(@m.xcore.xbq.xgm_fb.xmirror.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_fb.xmirror.msky130_fd_pr__pfet_01v8[vdsat])
-  let gm_f_sensep = abs(@m.xcore.xbq.xgm_f.xsensep.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_f.xsensep.msky130_fd_pr__nfet_01v8[vdsat])
-  let gm_f_sensen = abs(@m.xcore.xbq.xgm_f.xsensen.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_f.xsensen.msky130_fd_pr__nfet_01v8[vdsat])
-  let gm_f_refp = abs(@m.xcore.xbq.xgm_f.xrefp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_f.xrefp.msky130_fd_pr__nfet_01v8[vdsat])
-  let gm_f_refn = abs(@m.xcore.xbq.xgm_f.xrefn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_f.xrefn.msky130_fd_pr__nfet_01v8[vdsat])
-  let gm_f_taila0 = abs(@m.xcore.xbq.xgm_f.xtaila0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_f.xtaila0.msky130_fd_pr__nfet_01v8[vdsat])
-  let gm_f_tailb0 = abs(@m.xcore.xbq.xgm_f.xtailb0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_f.xtailb0.msky130_fd_pr__nfet_01v8[vdsat])
-  let gm_f_mirror = abs(@m.xcore.xbq.xgm_f.xmirror.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_f.xmirror.msky130_fd_pr__pfet_01v8[vdsat])
+  * gm_fb and gm_f are simulated from the drawn cell's extraction, whose devices carry no
+  * schematic names. Their margins take Vds from the nodes, which keep their names, and Vdsat
+  * from the same unit in gm_in, which runs at the same current density and gate voltage.
+  * The sense pairs and the mirror have no such twin and are left out.
+  let vdsat_in = abs(@m.xcore.xbq.xgm_in.xinp.msky130_fd_pr__nfet_01v8[vdsat])
+  let vdsat_tail = abs(@m.xcore.xbq.xgm_in.xtailp0.msky130_fd_pr__nfet_01v8[vdsat])
+  let vdsat_load = abs(@m.xcore.xbq.xgm_in.xloadp0.msky130_fd_pr__pfet_01v8[vdsat])
+  let vdsat_cas = abs(@m.xcore.xbq.xgm_in.xcasp0.msky130_fd_pr__pfet_01v8[vdsat])
+  let gm_fb_inp = v(xcore.bpn) - v(xcore.xbq.xgm_fb.sp) - vdsat_in
+  let gm_fb_inn = v(xcore.bpp) - v(xcore.xbq.xgm_fb.sn) - vdsat_in
+  let gm_fb_tailp0 = v(xcore.xbq.xgm_fb.sp) - vdsat_tail
+  let gm_fb_tailn0 = v(xcore.xbq.xgm_fb.sn) - vdsat_tail
+  let gm_fb_loadp0 = v(vdd) - v(xcore.xbq.xgm_fb.cp) - vdsat_load
+  let gm_fb_loadn0 = v(vdd) - v(xcore.xbq.xgm_fb.cn) - vdsat_load
+  let gm_fb_casp0 = v(xcore.xbq.xgm_fb.cp) - v(xcore.bpp) - vdsat_cas
+  let gm_fb_casn0 = v(xcore.xbq.xgm_fb.cn) - v(xcore.bpn) - vdsat_cas
+  let gm_fb_taila0 = v(xcore.xbq.xgm_fb.ca) - vdsat_tail
+  let gm_fb_tailb0 = v(xcore.xbq.xgm_fb.cb) - vdsat_tail
+  let gm_f_inp = v(xcore.lpn) - v(xcore.xbq.xgm_f.sp) - vdsat_in
+  let gm_f_inn = v(xcore.lpp) - v(xcore.xbq.xgm_f.sn) - vdsat_in
+  let gm_f_tailp0 = v(xcore.xbq.xgm_f.sp) - vdsat_tail
+  let gm_f_tailn0 = v(xcore.xbq.xgm_f.sn) - vdsat_tail
+  let gm_f_loadp0 = v(vdd) - v(xcore.xbq.xgm_f.cp) - vdsat_load
+  let gm_f_loadn0 = v(vdd) - v(xcore.xbq.xgm_f.cn) - vdsat_load
+  let gm_f_casp0 = v(xcore.xbq.xgm_f.cp) - v(xcore.lpp) - vdsat_cas
+  let gm_f_casn0 = v(xcore.xbq.xgm_f.cn) - v(xcore.lpn) - vdsat_cas
+  let gm_f_taila0 = v(xcore.xbq.xgm_f.ca) - vdsat_tail
+  let gm_f_tailb0 = v(xcore.xbq.xgm_f.cb) - vdsat_tail
   echo "margin gm_in_inp=$&gm_in_inp gm_in_inn=$&gm_in_inn gm_in_tailp0=$&gm_in_tailp0 gm_in_tailn0=$&gm_in_tailn0 gm_in_loadp0=$&gm_in_loadp0 gm_in_loadn0=$&gm_in_loadn0" >> ac_op.txt
   echo "margin gm_in_casp0=$&gm_in_casp0 gm_in_casn0=$&gm_in_casn0 gm_q_inp=$&gm_q_inp gm_q_inn=$&gm_q_inn gm_q_tailp0=$&gm_q_tailp0 gm_q_tailn0=$&gm_q_tailn0" >> ac_op.txt
-  echo "margin gm_q_loadp0=$&gm_q_loadp0 gm_q_loadn0=$&gm_q_loadn0 gm_q_casp0=$&gm_q_casp0 gm_q_casn0=$&gm_q_casn0 gm_fb_inp=$&gm_fb_inp gm_fb_inn=$&gm_fb_inn" >> ac_op.txt
-  echo "margin gm_fb_tailp0=$&gm_fb_tailp0 gm_fb_tailn0=$&gm_fb_tailn0 gm_fb_loadp0=$&gm_fb_loadp0 gm_fb_loadn0=$&gm_fb_loadn0 gm_fb_casp0=$&gm_fb_casp0 gm_fb_casn0=$&gm_fb_casn0" >> ac_op.txt
-  echo "margin gm_f_inp=$&gm_f_inp gm_f_inn=$&gm_f_inn gm_f_tailp0=$&gm_f_tailp0 gm_f_tailn0=$&gm_f_tailn0 gm_f_loadp0=$&gm_f_loadp0 gm_f_loadn0=$&gm_f_loadn0" >> ac_op.txt
-  echo "margin gm_f_casp0=$&gm_f_casp0 gm_f_casn0=$&gm_f_casn0 gm_fb_sensep=$&gm_fb_sensep gm_fb_sensen=$&gm_fb_sensen gm_fb_refp=$&gm_fb_refp gm_fb_refn=$&gm_fb_refn" >> ac_op.txt
-  echo "margin gm_fb_taila0=$&gm_fb_taila0 gm_fb_tailb0=$&gm_fb_tailb0 gm_fb_mirror=$&gm_fb_mirror gm_f_sensep=$&gm_f_sensep gm_f_sensen=$&gm_f_sensen gm_f_refp=$&gm_f_refp" >> ac_op.txt
-  echo "margin gm_f_refn=$&gm_f_refn gm_f_taila0=$&gm_f_taila0 gm_f_tailb0=$&gm_f_tailb0 gm_f_mirror=$&gm_f_mirror" >> ac_op.txt
+  echo "margin gm_q_loadp0=$&gm_q_loadp0 gm_q_loadn0=$&gm_q_loadn0 gm_q_casp0=$&gm_q_casp0 gm_q_casn0=$&gm_q_casn0" >> ac_op.txt
+  echo "margin gm_fb_inp=$&gm_fb_inp gm_fb_inn=$&gm_fb_inn gm_fb_tailp0=$&gm_fb_tailp0 gm_fb_tailn0=$&gm_fb_tailn0 gm_fb_loadp0=$&gm_fb_loadp0" >> ac_op.txt
+  echo "margin gm_fb_loadn0=$&gm_fb_loadn0 gm_fb_casp0=$&gm_fb_casp0 gm_fb_casn0=$&gm_fb_casn0 gm_fb_taila0=$&gm_fb_taila0 gm_fb_tailb0=$&gm_fb_tailb0" >> ac_op.txt
+  echo "margin gm_f_inp=$&gm_f_inp gm_f_inn=$&gm_f_inn gm_f_tailp0=$&gm_f_tailp0 gm_f_tailn0=$&gm_f_tailn0 gm_f_loadp0=$&gm_f_loadp0" >> ac_op.txt
+  echo "margin gm_f_loadn0=$&gm_f_loadn0 gm_f_casp0=$&gm_f_casp0 gm_f_casn0=$&gm_f_casn0 gm_f_taila0=$&gm_f_taila0 gm_f_tailb0=$&gm_f_tailb0" >> ac_op.txt
 
   ac dec 100 2k 50k
   let gain = mag(v(outp) - v(outn))

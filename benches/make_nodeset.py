@@ -14,6 +14,9 @@ import sys
 CONTROL = re.compile(r"^xcore\.(t|tb)[0-4]$|^xcore\.(en|enb|hold|holdb)$")
 # ngspice adds a node of its own to each behavioural resistor body, which a deck cannot name.
 SYNTHETIC = re.compile(r"\.rbody_\d+$")
+# gm_fb and gm_f are simulated from the drawn cell's extraction, whose devices are numbered
+# afresh, so the nodes inside their devices get no hint.
+DRAWN_DEVICE = re.compile(r"^xcore\.xbq\.xgm_fb?\.[^.]+\.")
 
 
 class DumpError(Exception):
@@ -29,7 +32,7 @@ def read_dump(path):
                 continue
             name = fields[0].strip()
             if (not name.startswith("xcore.") or "#" in name or CONTROL.match(name)
-                    or SYNTHETIC.search(name)):
+                    or SYNTHETIC.search(name) or DRAWN_DEVICE.match(name)):
                 continue
             try:
                 nodes[name] = float(fields[1])

@@ -118,20 +118,25 @@ def read_named_table(path):
 def smallest_margin(time, columns, start):
     """Smallest |Vds| - |Vdsat| of any device from start to the end, and its device.
 
-    Columns come in pairs named PATH[vds] and PATH[vdsat].
+    Columns come in pairs named PATH[vds] and PATH[vdsat], as ngspice saves them, or
+    NAME_vds and NAME_vdsat, as a deck works them out from nodes.
     """
     if start < time[0] or start >= time[-1]:
         raise MeasureError("the headroom window lies outside the run")
-    devices = sorted(name[:-len("[vds]")] for name in columns if name.endswith("[vds]"))
-    if not devices:
+    pairs = {}
+    for name in columns:
+        for vds, vdsat in (("[vds]", "[vdsat]"), ("_vds", "_vdsat")):
+            if name.endswith(vds):
+                pairs[name[:-len(vds)]] = (name, name[:-len(vds)] + vdsat)
+    if not pairs:
         raise MeasureError("no device Vds was saved")
     inside = time >= start
     worst = None
-    for device in devices:
-        saturation = columns.get(device + "[vdsat]")
+    for device, (vds, vdsat) in sorted(pairs.items()):
+        saturation = columns.get(vdsat)
         if saturation is None:
             raise MeasureError(f"{device} has Vds but no Vdsat")
-        margin = float(np.min(np.abs(columns[device + "[vds]"][inside]) - np.abs(saturation[inside])))
+        margin = float(np.min(np.abs(columns[vds][inside]) - np.abs(saturation[inside])))
         if worst is None or margin < worst[0]:
             worst = (margin, device)
     return worst

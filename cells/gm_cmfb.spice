@@ -75,18 +75,4 @@ xpdfold fold en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 * POWER-DOWN
 xpdcp cp enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; cascode sources
 xpdcn cn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* WIRE LOADS
-cw_sp sp vss 5f
-cw_sn sn vss 5f
-cw_r4 r4 vss 8f
-cw_cp cp vss 5f
-cw_cn cn vss 5f
-cw_outp outp vss 10f
-cw_outn outn vss 10f
-cw_ca ca vss 3f
-cw_cb cb vss 3f
-cw_fold fold vss 3f
-cw_sink sink vss 2f
-cw_cml cml vss 15f
 .ends gm_cmfb

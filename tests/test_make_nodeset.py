@@ -28,6 +28,13 @@ def test_control_nets_and_kit_internals_get_no_hint():
     assert "xcore.xbq.xgm_f.xr1.x0.rbody_3" not in nodes
 
 
+def test_nodes_inside_the_drawn_cells_devices_get_no_hint():
+    nodes = dump("op_dump_drawn.txt")
+    assert "xcore.xbq.xgm_fb.x33.x0.t1" not in nodes and "xcore.xbq.xgm_f.x12.x0.t2" not in nodes
+    assert nodes["xcore.xbq.xgm_fb.sp"] == 0.386 and nodes["xcore.xbq.xgm_f.r4"] == 0.386
+    assert nodes["xcore.xbq.xgm_in.xr1.x0.t1"] == 0.3853
+
+
 def test_different_node_lists_fail():
     typical = dump("op_dump_tt.txt")
     shorter = dict(typical)

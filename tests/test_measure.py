@@ -116,6 +116,23 @@ def test_smallest_margin_either_order(dips, worst):
     assert margin == pytest.approx(worst[1], abs=1e-4)
 
 
+@pytest.mark.parametrize("dips, worst", [((0.03, 0.08), ("@m.a", 0.03)), ((0.08, 0.03), ("gm_fb_tailp0", 0.03))])
+def test_smallest_margin_of_worked_out_pairs(dips, worst):
+    time, columns = device_table(*dips)
+    columns["gm_fb_tailp0_vds"] = columns.pop("@m.b[vds]")
+    columns["gm_fb_tailp0_vdsat"] = columns.pop("@m.b[vdsat]")
+    margin, device = smallest_margin(time, columns, 0.5e-3)
+    assert device == worst[0]
+    assert margin == pytest.approx(worst[1], abs=1e-4)
+
+
+def test_worked_out_vds_without_vdsat_fails():
+    time, columns = device_table(0.03, 0.08)
+    columns["gm_fb_tailp0_vds"] = columns["@m.b[vds]"]
+    with pytest.raises(MeasureError, match="no Vdsat"):
+        smallest_margin(time, columns, 0.5e-3)
+
+
 def test_margin_window_outside_run_fails():
     time, columns = device_table(0.03, 0.08)
     with pytest.raises(MeasureError, match="outside"):

@@ -52,6 +52,26 @@ Unlocked figures of the same run: `headroom_mv` is 56.1 (tt), 20.8 (ss_cold) and
 
 pd_current: the kit's cell netlists carry no junction areas, so the SPICE figure leaves out the gate-level sequencer's junction leakage. The kit's Liberty gives 0.28 uA of leakage for its 50 cells at ff_100C_1v95, which still meets the row.
 
+## Drawn core
+
+gm_cmfb, the loop transconductor with its CMFB, is the drawn cell. `layout/gm_cmfb.py` draws it with klayout.db from the sizes in `cells/netlists.py` (the `GM_CMFB` entry), so a resize moves the schematic and the layout together. The devices sit in rows of unit devices: the degeneration units with their sp and sn halves interleaved, the input pair as a common-centroid ABBA of half-width fingers, the tail and load units interleaved, and shorted dummies at the ends of the matched rows. Metal 1 stubs take every terminal to a metal 2 track in the channel above its row, and metal 3 trunks on the left join the channels and carry the port labels. Only vss taps the substrate.
+
+![gm_cmfb layout](doc/gm_cmfb_layout.png)
+
+The layout is checked by `signoff run signoff/gm_cmfb.toml`, whose one row is the phase margin of the common-mode loop with the extracted gm_cmfb placed as gm_fb on the BP node (`benches/gm_cmfb_loop.sp`). The main configuration simulates the extracted cell in both integrators. Figures of 2026-12-25:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| DRC (KLayout deck and Magic) | 0 errors | | |
+| LVS (netgen) | 54 devices and 14 ports match | | |
+| area | 13297 um² | | |
+| wiring capacitance | 645.4 fF | | |
+| cmfb_stability_drawn (at least 45 deg) | 76.0 | 76.9 | 75.3 |
+
+The row stands in `signoff/pending`, because the other cells of its bench have no layout and signoff therefore counts it as met on the schematic only.
+
+The extracted devices carry no schematic names. The ac and hd3 benches therefore take the Vds of the drawn cells' devices from their nodes and the Vdsat from the same unit in gm_in, which runs at the same current density, and they leave the CMFB sense pairs and mirror out of `headroom_mv`. The operating-point hints name no node inside a drawn device.
+
 ## Ports
 
 | Port | Direction | Description |
@@ -76,9 +96,11 @@ make demo     # the whole circuit at typical, with the sequencer, prints its fig
 make check    # what CI runs: build, measurement tests, signoff run on every configuration
 make test     # the test command: the tests of the measurement code alone
 make sim BENCH=ac CORNER=ss_cold   # one bench at one corner while designing
+make layout   # build/layout/gm_cmfb.gds from layout/gm_cmfb.py
+make layout-png   # doc/gm_cmfb_layout.png from the built GDS
 ```
 
-The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45 with XSPICE `d_cosim` and its `vlnggen` script, Verilator 5, Yosys with `read_slang`, Icarus Verilog, g++, make and Python 3 with numpy and pytest. The kit is sky130A under `$PDK_ROOT`.
+The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45 with XSPICE `d_cosim` and its `vlnggen` script, Verilator 5, Yosys with `read_slang`, Icarus Verilog, g++, make and Python 3 with numpy and pytest, KLayout (its Python module in the interpreter named by `$PYTHON_EXE`), and Magic and netgen for signoff's layout checks. The kit is sky130A under `$PDK_ROOT`.
 
 signoff is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints at the end of every run.
 
@@ -90,6 +112,7 @@ signoff is the project's sign-off. Its last line is the verdict, and only SIGNOF
 | `spice/` | the levels above, biquad and squelch_core, included by the benches |
 | `benches/` | ngspice decks, the system command bench and the measurement scripts |
 | `rtl/`, `tb/`, `flow/` | the sequencer, its testbench and its synthesis to kit cells |
-| `signoff/` | the signoff configuration, the locked rows and the pending list |
+| `layout/` | the layout script of gm_cmfb and the script that draws its picture |
+| `signoff/` | the signoff configurations (the whole macro, and the drawn gm_cmfb), the locked rows and the pending list |
 | `tests/` | tests of the measurement code, with their inputs in `tests/cases/` |
 | `doc/` | the design review table and the design notes |
