@@ -31,8 +31,8 @@ rsp source inp 50k
 rsn source inn 50k
 
 * BAND-PASS INTEGRATOR
-* gm_fb takes its input from the LP node, which sits at VCM; the loop filter's other
-* integrator is left out, so gm_q alone holds the differential level.
+* gm_fb takes its input from the LP node, which sits at VCM. The other integrator is
+* left out, so gm_q alone holds the differential level.
 xgm_in vdd vss inp inn bpp bpn ntail pcas cml enb gm_in
 xgm_q vdd vss bpn bpp bpp bpn ntail pcas cml enb gm_q
 xgm_fb vdd vss vcm vcm bpp bpn sense_p sense_n ntail pcas vcm cml en enb gm_cmfb

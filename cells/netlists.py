@@ -16,7 +16,7 @@ TRIM_C0_SIDE = 73.0  # C0 less the node parasitics, um
 
 
 @dataclass(frozen=True)
-class Sizes:  # um; the CMFB fields apply to gm_cmfb only
+class Sizes:  # widths and lengths in um
     tail_units: int  # a side
     resistor_units: int
     input_width: float
@@ -29,6 +29,8 @@ class Sizes:  # um; the CMFB fields apply to gm_cmfb only
     cascode_width: float = 2
     cascode_length: float = 1
     resistor_length: float = UNIT_RES_L
+
+    # CMFB, gm_cmfb only
     sense_width: float = 2
     sense_length: float = 2
     cmfb_tail_units: int = 3  # a side

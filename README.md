@@ -70,6 +70,16 @@ The layout is checked by `signoff run signoff/gm_cmfb.toml`, whose one row is th
 
 The row stands in `signoff/pending`, because the other cells of its bench have no layout and signoff therefore counts it as met on the schematic only.
 
+With the extracted gm_cmfb in both integrators, `signoff sim` of the main configuration gave these figures (one run a corner, no mismatch):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| f0_error_pct | 0.014 | 1.06 | 0.19 |
+| peak_gain_db | 17.54 | 17.51 | 17.55 |
+| atten_half_db | 9.57 | 9.55 | 9.58 |
+| headroom_mv | 56.1 | 20.8 | 61.8 |
+| cmfb_loop phase_margin_deg, BP and LP | 76.1, 88.9 | 77.0, 88.9 | 75.4, 88.8 |
+
 The extracted devices carry no schematic names. The ac and hd3 benches therefore take the Vds of the drawn cells' devices from their nodes and the Vdsat from the same unit in gm_in, which runs at the same current density, and they leave the CMFB sense pairs and mirror out of `headroom_mv`. The operating-point hints name no node inside a drawn device.
 
 ## Ports
