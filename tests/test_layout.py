@@ -12,6 +12,7 @@ PORTS = {"vdd", "vss", "inp", "inn", "outp", "outn", "sensep", "sensen", "ntail"
          "vcm", "cml", "en", "enb"}
 
 
+# KLayout frees the shapes with their layout, so a test keeps its drawing while it reads them.
 def shapes(drawing, layer):
     return list(drawing.cell.shapes(drawing.layout.layer(*layer)).each())
 
