@@ -1,6 +1,16 @@
 squelch-biquad common-mode loop of gm_cmfb placed as gm_fb on the band-pass node
 .include benches/converge.inc
 
+* NEIGHBOURS ON THE BAND-PASS NODE
+* These blocks are judged in the main configuration. Here they are the fixture that loads the
+* drawn cell's common-mode line, so their schematics are included as they are.
+.include cells/bias_gen.spice
+.include cells/vcm_gen.spice
+.include cells/gm_in.spice
+.include cells/gm_q.spice
+.include cells/trim_array.spice
+.include cells/out_buffer.spice
+
 * SUPPLY AND CONTROLS
 vsup vdd 0 {vdd}
 vground vss 0 0
