@@ -10,8 +10,8 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 GENERATED = "* Typed out by cells/netlists.py, which is the file to edit."
 
 UNIT_RES_L = 27      # 200 kOhm at tt
-TRIM_CU_SIDE = 12.6  # Cu, um
-TRIM_C0_SIDE = 73.0  # C0 less the node parasitics, um
+TRIM_CU_SIDE = 13.05  # Cu, um
+TRIM_C0_SIDE = 70.7   # C0 less the node parasitics, um
 
 
 def unit_count(count, noun):
@@ -116,14 +116,14 @@ def trim_array():
     ports = "vdd vss np nn vcm hold holdb en enb t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4"
     lines = [GENERATED, f".subckt trim_array {ports}", "", "* FIXED CAPACITORS"]
     lines.append(f"xc0p np vss {MIM} w={TRIM_C0_SIDE} l={TRIM_C0_SIDE} ; C0 less the node parasitics, "
-                 "placing 10 kHz inside the trim range at every corner")
+                 "with ss_cold near code 1 and ff_hot near code 30 once the resistor coefficient is restored")
     lines.append(f"xc0n nn vss {MIM} w={TRIM_C0_SIDE} l={TRIM_C0_SIDE}")
     for side in "pn":
         node = "n" + side
         lines += ["", f"* UNIT CAPACITORS, {node.upper()}"]
         for bit in range(5):
             for index in range(2 ** bit):
-                note = (" ; Cu, about 0.030 of C0 with the node parasitics counted: 1.93:1 of span"
+                note = (" ; Cu, about 0.035 of C0 with the node parasitics counted: 2.07:1 of span"
                         if bit == 0 and side == "p" else "")
                 lines.append(f"xcu{side}{bit}_{index} u{side}{bit} vss {MIM} "
                              f"w={TRIM_CU_SIDE} l={TRIM_CU_SIDE}{note}")
