@@ -17,8 +17,13 @@ if $?enable_noisy_r
 else
   echo "noisy_r = 0"
 end
-noise v(outp, outn) vsp dec 50 1k 100k
+* The trailing 1 asks for every device's own integrated noise in the noise2 plot. From it
+* benches/noise_post.py prints the five largest contributors as noise_share_1_pct to
+* noise_share_5_pct, each named in a plain line above it, and noise_resistor_pct and
+* noise_flicker_pct, all in percent of the output noise power.
+noise v(outp, outn) vsp dec 50 1k 100k 1
 setplot noise2
+print all > noise_devices.txt
 let peak_gain = 10 ^ (best_gain / 20)
 let input_uvrms = onoise_total / peak_gain * 1e6
 echo "trim_code = $&best_code"

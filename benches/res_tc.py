@@ -89,22 +89,32 @@ def rescale(text, scale):
     return "\n".join(out) + "\n", count
 
 
+def restore(source, target, sheet, temp):
+    """Write source to target with every body scaled for the sheet corner and temperature.
+
+    Returns the scale and the number of bodies. A netlist without a body is refused, because
+    a bench that picks the trim code must not run silently without the coefficient.
+    """
+    if sheet not in SHEET_OHMS:
+        raise NetlistError(f"unknown resistor corner {sheet!r}")
+    scale = factor(SHEET_OHMS[sheet], float(temp))
+    with open(source) as handle:
+        text, count = rescale(handle.read(), scale)
+    if count == 0:
+        raise NetlistError(f"{source}: no res_xhigh_po body")
+    with open(target, "w") as handle:
+        handle.write(text)
+    return scale, count
+
+
 def main(argv):
     if len(argv) != 5:
         sys.exit("usage: res_tc.py NETLIST OUT SHEET(typ|high|low) TEMP")
     source, target, sheet, temp = argv[1:]
     try:
-        if sheet not in SHEET_OHMS:
-            raise NetlistError(f"unknown resistor corner {sheet!r}")
-        scale = factor(SHEET_OHMS[sheet], float(temp))
-        with open(source) as handle:
-            text, count = rescale(handle.read(), scale)
-        if count == 0:
-            raise NetlistError(f"{source}: no res_xhigh_po body")
+        scale, count = restore(source, target, sheet, temp)
     except (OSError, ValueError, NetlistError) as error:
         sys.exit(f"res_tc: {error}")
-    with open(target, "w") as handle:
-        handle.write(text)
     print(f"res_xhigh_po: {count} bodies, effective length scaled by {scale:.6f} "
           f"({sheet} sheet, {SHEET_OHMS[sheet]:.0f} ohm/sq, {float(temp):g} C)")
 

@@ -1,7 +1,4 @@
 #!/usr/bin/env python3
-"""Run a bench deck on a copy of the cell netlist whose res_xhigh_po bodies carry the kit's
-temperature coefficient, then its post script."""
-
 import argparse
 import os
 import re
@@ -14,20 +11,30 @@ import res_tc
 ROOT = Path(__file__).resolve().parents[1]
 
 # ngspice goes on after many of these, so the log is searched as well as the exit code.
-FAILURES = re.compile(r"^\s*(error|fatal)\b|error:|transient op failed|timestep too small|singular matrix|"
-                      r"simulation\(s\) aborted|gmin stepping failed|source stepping failed|"
-                      r"unable to open|undefined parameter|no such command|could not find a valid modelname",
+FAILURES = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|error:|interrupted due to error|transient op failed|"
+                      r"timestep too small|singular matrix|simulation\(s\) aborted|gmin stepping failed|"
+                      r"source stepping failed|unable to open|undefined parameter|no such command|"
+                      r"could not find a valid modelname|is not a valid .* line, ignored|"
+                      r"too (few|many) parameters for subcircuit",
                       re.IGNORECASE | re.MULTILINE)
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*) = (\S+)\s*$")
+
+# The forms that signoff itself reads from a deck: an optional plot prefix and any spacing.
+FIGURE = re.compile(r"^\s*(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?|[-+]?(?:nan|inf)", re.IGNORECASE)
+
+# converge.inc echoes this before any analysis. A transient operating point of ngspice's
+# default length leaves the integrators short of DC.
+LONG_TRANSIENT_OP = "operating-point fallback: 5 ms transient"
 
 
 class BenchError(Exception):
     pass
 
 
-def environment():
+def environment(variables=None):
+    variables = os.environ if variables is None else variables
     try:
-        return {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in
+        return {name: variables[f"SIGNOFF_{name.upper()}"] for name in
                 ("dir", "header", "netlist", "temp", "res")}
     except KeyError as missing:
         raise BenchError(f"{missing.args[0]} is not set, so the bench must run under signoff") from None
@@ -35,28 +42,41 @@ def environment():
 
 def restored_netlist(settings, folder):
     """Copy the cell netlist with the resistor's coefficient put back, and say so."""
-    source = Path(settings["netlist"])
-    if settings["res"] not in res_tc.SHEET_OHMS:
-        raise BenchError(f"unknown resistor corner {settings['res']!r}")
-    scale = res_tc.factor(res_tc.SHEET_OHMS[settings["res"]], float(settings["temp"]))
+    source, target = Path(settings["netlist"]), folder / "cells_tc.spice"
     try:
-        text, count = res_tc.rescale(source.read_text(), scale)
-    except (OSError, res_tc.NetlistError) as error:
+        scale, count = res_tc.restore(source, target, settings["res"], settings["temp"])
+    except (OSError, ValueError, res_tc.NetlistError) as error:
         raise BenchError(f"{source}: {error}") from None
-    if count == 0:
-        raise BenchError(f"{source}: no res_xhigh_po body to scale")
-    target = folder / "cells_tc.spice"
-    target.write_text(text)
-    print(f"res_xhigh_po lengths scaled for {float(settings['temp']):g} C "
-          f"({settings['res']} sheet): {count} bodies", file=sys.stderr)
+    print(f"res_xhigh_po lengths scaled by {scale:.6f} for {float(settings['temp']):g} C "
+          f"({settings['res']} sheet): {count} bodies in {target.name}", file=sys.stderr)
     return target, scale
+
+
+def is_title(line):
+    words = line.split()
+    if not words or words[0][0] in ".+":
+        return False
+    # An element card (vdd vdd 0 1.8) in the first line would be swallowed as the title.
+    return not (len(words) >= 3 and re.fullmatch(r"[A-Za-z]\w*", words[0]))
 
 
 def compose(deck_text, header, netlist):
     lines = deck_text.splitlines()
-    if not lines or lines[0].lstrip().startswith("."):
-        raise BenchError("the deck has no title line")
+    if not lines or not is_title(lines[0]):
+        raise BenchError("the deck does not begin with a title line")
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", *lines[1:]]) + "\n"
+
+
+def check_log(output, returncode=0):
+    bad = FAILURES.search(output)
+    if returncode != 0 or bad:
+        raise BenchError(bad.group(0).strip() if bad else f"exit code {returncode}")
+    text = output.lower()
+    started = text.count("transient op started")
+    if started and text.count("transient op finished successfully") != started:
+        raise BenchError("a transient operating point did not finish")
+    if started and LONG_TRANSIENT_OP not in text:
+        raise BenchError("an operating point fell back to a transient op of default length")
 
 
 def run_ngspice(folder, name, text):
@@ -66,15 +86,20 @@ def run_ngspice(folder, name, text):
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT, check=False)
     output = log.read_text(errors="replace")
-    bad = FAILURES.search(output)
-    if result.returncode != 0 or bad:
-        detail = bad.group(0).strip() if bad else f"exit code {result.returncode}"
-        raise BenchError(f"{name}: ngspice failed ({detail}), see {log}")
+    try:
+        check_log(output, result.returncode)
+    except BenchError as error:
+        raise BenchError(f"{name}: ngspice failed ({error}), see {log}") from None
     return output
 
 
 def figures(output):
-    return [line.strip() for line in output.splitlines() if FIGURE.match(line)]
+    lines = []
+    for line in output.splitlines():
+        match = FIGURE.match(line)
+        if match and NUMBER.fullmatch(match.group(2)):
+            lines.append(f"{match.group(1)} = {match.group(2)}")
+    return lines
 
 
 def main(argv):

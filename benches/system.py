@@ -6,6 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import res_tc
 import system_measure as measure
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -143,7 +144,8 @@ def main():
     try:
         workdir = Path(os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
+        source = os.environ["SIGNOFF_NETLIST"]
+        sheet, temp = os.environ["SIGNOFF_RES"], os.environ["SIGNOFF_TEMP"]
     except KeyError as missing:
         sys.exit(f"system: {missing.args[0]} is not set, so the bench must run under signoff")
     core = (ROOT / args.core).resolve()
@@ -153,6 +155,18 @@ def main():
 
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(SPICEINIT)
+
+    # RESISTOR COEFFICIENT
+    # The trim search and the wake-up run share one copy of the cells with every res_xhigh_po
+    # body scaled, so the code is chosen and judged on the same resistors.
+    netlist = workdir / "cells_tc.spice"
+    try:
+        scale, count = res_tc.restore(source, netlist, sheet, temp)
+    except (OSError, ValueError, res_tc.NetlistError) as error:
+        sys.exit(f"system: {source}: {error}")
+    print(f"res_xhigh_po lengths scaled by {scale:.6f} for {float(temp):g} C ({sheet} sheet): "
+          f"{count} bodies in {netlist.name}, used by the trim search and the wake-up run",
+          file=sys.stderr)
     fixture = FIXTURE.format(header=header, netlist=netlist, root=ROOT, core=core)
 
     try:
@@ -164,6 +178,7 @@ def main():
     except (SimulationError, measure.MeasureError) as error:
         sys.exit(f"system: {error}")
 
+    print(f"res_tc_factor = {scale:.6f}")
     print(measure.format_figures(figures))
 
 

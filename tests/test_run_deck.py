@@ -1,0 +1,153 @@
+import os
+import stat
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import run_deck  # noqa: E402
+
+FAKE_NGSPICE = """#!/bin/sh
+cat "$FAKE_LOG"
+exit "${FAKE_EXIT:-0}"
+"""
+
+
+def settings(folder, **changes):
+    values = {"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(folder / "header.spice"),
+              "SIGNOFF_NETLIST": str(CASES / "res_tc_cells.spice"), "SIGNOFF_TEMP": "-20",
+              "SIGNOFF_RES": "high"}
+    values.update(changes)
+    return values
+
+
+# COMPOSING THE DECK
+
+def test_header_and_cells_follow_the_title():
+    text = run_deck.compose("* bench title\nvdd vdd 0 1.8\n.end\n", "/run/header.spice", "/run/cells_tc.spice")
+    assert text.splitlines() == ["* bench title", ".include /run/header.spice", ".include /run/cells_tc.spice",
+                                 "vdd vdd 0 1.8", ".end"]
+
+
+def test_plain_text_title_is_kept():
+    text = run_deck.compose("squelch-biquad input-referred noise\n.end\n", "h", "n")
+    assert text.startswith("squelch-biquad input-referred noise\n.include h\n.include n\n")
+
+
+@pytest.mark.parametrize("deck", ["", "\nvdd vdd 0 1.8\n", ".include benches/fixture.inc\n.end\n",
+                                  "vdd vdd 0 1.8\n.end\n", "+ l=27\n"])
+def test_deck_without_title_fails(deck):
+    with pytest.raises(run_deck.BenchError, match="title"):
+        run_deck.compose(deck, "h", "n")
+
+
+# FIGURES
+
+def test_name_number_lines_pass_through():
+    lines = run_deck.figures((CASES / "run_deck_clean.log").read_text())
+    assert lines == ["trim_code = 12", "tone_hz = 10117.2", "best_gain = 1.752000e+01", "hd3_dbc = -73.5",
+                     "peak_gain_db = 17.59", "error_count = 0"]
+
+
+# ENVIRONMENT AND NETLIST
+
+def test_missing_variable_fails(tmp_path):
+    values = settings(tmp_path)
+    del values["SIGNOFF_NETLIST"]
+    with pytest.raises(run_deck.BenchError, match="SIGNOFF_NETLIST"):
+        run_deck.environment(values)
+
+
+def test_missing_netlist_fails(tmp_path):
+    chosen = run_deck.environment(settings(tmp_path, SIGNOFF_NETLIST=str(tmp_path / "none.spice")))
+    with pytest.raises(run_deck.BenchError, match="none.spice"):
+        run_deck.restored_netlist(chosen, tmp_path)
+
+
+def test_netlist_without_resistor_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("xc1 a vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10\n")
+    with pytest.raises(run_deck.BenchError, match="no res_xhigh_po body"):
+        run_deck.restored_netlist(run_deck.environment(settings(tmp_path, SIGNOFF_NETLIST=str(netlist))), tmp_path)
+
+
+def test_restored_netlist_is_scaled_for_the_corner(tmp_path):
+    target, scale = run_deck.restored_netlist(run_deck.environment(settings(tmp_path)), tmp_path)
+    assert scale == pytest.approx(1.12337, abs=1e-5)
+    assert "l=30.32362" in target.read_text()
+
+
+# NGSPICE LOG
+
+def test_clean_log_passes():
+    run_deck.check_log((CASES / "run_deck_clean.log").read_text())
+
+
+def test_error_line_fails():
+    with pytest.raises(run_deck.BenchError, match="Error"):
+        run_deck.check_log((CASES / "run_deck_error.log").read_text())
+
+
+def test_transient_op_of_default_length_fails():
+    with pytest.raises(run_deck.BenchError, match="default length"):
+        run_deck.check_log((CASES / "run_deck_short_op.log").read_text())
+
+
+def test_unfinished_transient_op_fails():
+    text = (CASES / "run_deck_clean.log").read_text().replace("Transient op finished successfully", "")
+    with pytest.raises(run_deck.BenchError, match="did not finish"):
+        run_deck.check_log(text)
+
+
+def test_exit_code_fails():
+    with pytest.raises(run_deck.BenchError, match="exit code 1"):
+        run_deck.check_log("", returncode=1)
+
+
+# WHOLE COMMAND WITH A STAND-IN NGSPICE
+
+def run(tmp_path, log, post=None):
+    folder = tmp_path / "run"
+    folder.mkdir(exist_ok=True)
+    fake = tmp_path / "bin"
+    fake.mkdir(exist_ok=True)
+    (fake / "ngspice").write_text(FAKE_NGSPICE)
+    (fake / "ngspice").chmod(stat.S_IRWXU)
+    environment = {**os.environ, **settings(folder), "FAKE_LOG": str(log),
+                   "PATH": f"{fake}{os.pathsep}{os.environ['PATH']}"}
+    command = [sys.executable, str(ROOT / "benches/run_deck.py"), "tests/cases/run_deck_deck.sp"]
+    if post:
+        command += ["--post", post]
+    return subprocess.run(command, capture_output=True, text=True, env=environment), folder
+
+
+def test_command_prints_factor_figures_and_post(tmp_path):
+    (tmp_path / "run").mkdir()
+    (tmp_path / "run/noise_devices.txt").write_text((CASES / "noise_devices.txt").read_text())
+    result, folder = run(tmp_path, CASES / "run_deck_clean.log", post="benches/noise_post.py")
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert lines[0] == "res_tc_factor = 1.123367"
+    assert "hd3_dbc = -73.5" in lines
+    assert "noise_share_1_pct = 67.114" in lines
+    deck = (folder / "run.sp").read_text().splitlines()
+    assert deck[:3] == ["squelch-biquad bench of the command test", f".include {folder / 'header.spice'}",
+                        f".include {folder / 'cells_tc.spice'}"]
+
+
+def test_command_fails_on_an_error_line(tmp_path):
+    result, _ = run(tmp_path, CASES / "run_deck_error.log")
+    assert result.returncode != 0
+    assert "ngspice failed" in result.stderr
+    assert "res_tc_factor" not in result.stdout
+
+
+def test_command_fails_when_its_post_script_fails(tmp_path):
+    result, _ = run(tmp_path, CASES / "run_deck_clean.log", post="benches/noise_post.py")
+    assert result.returncode != 0
+    assert "noise_post.py failed" in result.stderr
