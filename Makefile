@@ -3,7 +3,7 @@ KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 SEQ_RTL := rtl/squelch_seq.sv rtl/squelch_seq_cosim.sv
 SEQ := build/seq
 
-.PHONY: all check demo sim seq seq-cosim seq-gl seq-check test clean
+.PHONY: all check demo sim seq seq-cosim seq-gl seq-check test clean mismatch-ss
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= ac
@@ -28,6 +28,25 @@ demo: seq
 # ONE BENCH AT ONE CORNER
 sim: seq
 	signoff sim signoff/squelch_biquad.toml $(BENCH) --corner $(CORNER) --samples 0
+
+# MISMATCH AT SS_COLD, OUTSIDE CI
+# The ac and hd3 benches over the mismatch samples at ss_cold, tabulated in doc/mismatch_ss.rst.
+# A failed run still gets its line in the table, and the target then fails.
+MISMATCH ?= build/mismatch_ss
+MISMATCH_SAMPLES ?= 16
+MISMATCH_JOBS ?= 2
+MISMATCH_DOC ?= doc/mismatch_ss.rst
+MISMATCH_SIM = signoff sim signoff/squelch_biquad.toml $(1) --corner ss_cold --samples $(MISMATCH_SAMPLES) \
+  -j $(MISMATCH_JOBS) --out $(MISMATCH)/$(1)
+
+mismatch-ss:
+	mkdir -p $(MISMATCH)
+	status=0; \
+	$(call MISMATCH_SIM,ac) > $(MISMATCH)/ac.log 2>&1 || status=1; \
+	$(call MISMATCH_SIM,hd3) > $(MISMATCH)/hd3.log 2>&1 || status=1; \
+	python3 benches/mismatch_table.py $(MISMATCH)/ac $(MISMATCH)/hd3 $(MISMATCH_DOC) --corner ss_cold \
+	  --command "$(call MISMATCH_SIM,ac)" --command "$(call MISMATCH_SIM,hd3)" || status=1; \
+	exit $$status
 
 seq: seq-cosim seq-gl
 

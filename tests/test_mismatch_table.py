@@ -1,0 +1,77 @@
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASE = ROOT / "tests/cases/mismatch_ss"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import mismatch_table  # noqa: E402
+
+
+def build(folder=CASE):
+    return mismatch_table.table(mismatch_table.runs(folder / "ac", "ac", "ss_cold"),
+                                mismatch_table.runs(folder / "hd3", "hd3", "ss_cold"))
+
+
+def column(header, rows, name):
+    index = header.index(name)
+    return {row[0]: row[index] for row in rows}
+
+
+def test_samples_and_extremes():
+    header, rows, missing = build()
+    assert not missing
+    assert [row[0] for row in rows] == ["nominal", "1", "2", "least", "greatest"]
+    # sample 1 is the lower in headroom and the higher in hd3, so both orders are picked
+    assert column(header, rows, "headroom_mv") == {"nominal": "21", "1": "12", "2": "18",
+                                                   "least": "12", "greatest": "18"}
+    assert column(header, rows, "hd3_dbc (hd3)") == {"nominal": "-76", "1": "-70", "2": "-80",
+                                                     "least": "-80", "greatest": "-70"}
+    assert column(header, rows, "bp_offset_mv")["least"] == "-20"
+    assert column(header, rows, "lp_offset_mv")["greatest"] == "15"
+    assert column(header, rows, "headroom_mv (hd3)")["least"] == "30"
+
+
+def test_document_holds_the_command_and_every_column():
+    header, rows, _ = build()
+    text = mismatch_table.document(header, rows, ["signoff sim X ac"], "ss_cold")
+    assert text.startswith("Mismatch samples at ss_cold\n")
+    assert "    signoff sim X ac\n" in text
+    for name in mismatch_table.AC_FIGURES + ["hd3_dbc (hd3)"]:
+        assert f"     - {name}\n" in text
+
+
+def test_missing_figure_is_written_as_failed_and_fails(tmp_path):
+    shutil.copytree(CASE, tmp_path / "case")
+    log = tmp_path / "case/hd3/spec/hd3/ss_cold_sample_2/command.log"
+    log.write_text(log.read_text().replace("hd3_dbc = -80\n", "hd3: ngspice failed\n"))
+    header, rows, missing = build(tmp_path / "case")
+    assert missing == ["hd3.hd3_dbc of sample 2"]
+    assert column(header, rows, "hd3_dbc (hd3)")["2"] == "failed"
+    out = tmp_path / "table.rst"
+    with pytest.raises(SystemExit):
+        mismatch_table.main(["mismatch_table.py", str(tmp_path / "case/ac"), str(tmp_path / "case/hd3"), str(out)])
+    assert "failed" in out.read_text()
+
+
+def test_garbled_figure_fails(tmp_path):
+    shutil.copytree(CASE, tmp_path / "case")
+    log = tmp_path / "case/ac/spec/ac/ss_cold_sample_1/command.log"
+    log.write_text(log.read_text().replace("headroom_mv = 12", "headroom_mv = twelve"))
+    with pytest.raises(mismatch_table.TableError, match="not a number"):
+        build(tmp_path / "case")
+
+
+def test_missing_run_folder_fails(tmp_path):
+    with pytest.raises(mismatch_table.TableError, match="no mismatch sample"):
+        mismatch_table.runs(tmp_path, "ac", "ss_cold")
+
+
+def test_unequal_sample_sets_fail(tmp_path):
+    shutil.copytree(CASE, tmp_path / "case")
+    shutil.rmtree(tmp_path / "case/hd3/spec/hd3/ss_cold_sample_2")
+    with pytest.raises(mismatch_table.TableError, match="differ"):
+        build(tmp_path / "case")

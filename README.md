@@ -76,6 +76,7 @@ make demo     # the whole circuit at typical, with the sequencer, prints its fig
 make check    # what CI runs: build, measurement tests, signoff run on every configuration
 make test     # the test command: the tests of the measurement code alone
 make sim BENCH=ac CORNER=ss_cold   # one bench at one corner while designing
+make mismatch-ss  # 16 mismatch samples of the ac and hd3 benches at ss_cold, tabulated in doc/mismatch_ss.rst
 ```
 
 The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45 with XSPICE `d_cosim` and its `vlnggen` script, Verilator 5, Yosys with `read_slang`, Icarus Verilog, g++, make and Python 3 with numpy and pytest. The kit is sky130A under `$PDK_ROOT`.
