@@ -23,8 +23,8 @@ First review
    * - R2
      - ngspice drops the temperature coefficient of res_xhigh_po (about -2500 ppm/K). Silicon then needs a 2.1:1 trim span where the first array gave 1.84:1.
      - serious
-     - Array widened to ``Cu/C0`` = 0.030. The model carries the coefficient for the silicon estimate.
-     - ``make tc-check`` and the model bench. Neither is built yet, so both stand in the pending list.
+     - Every bench that picks or judges the trim code (ac, hd3, noise, system) scales each res_xhigh_po body length by the model card's coefficient in its own copy of the cells. The array is ``Cu/C0`` near 0.035 (see S1).
+     - ``res_tc_factor`` beside the figures of those benches at every corner, and the test of the rewriting step. The model bench is not built yet and stands in the pending list.
    * - R3
      - Inner nodes of the tails, cascodes and buffer float in power-down and keep whatever charge they had, so a node differs by some 250 mV between the two ways into power-down.
      - serious
@@ -39,7 +39,7 @@ First review
      - Split tails and loads put their noise current straight onto the integrating nodes, about 42 uVrms input-referred at the first currents.
      - moderate
      - Tail currents cut by three, PMOS loads in strong inversion. Resistor noise is switched on with ``enable_noisy_r``.
-     - The noise bench prints whether resistor noise is on, and ``input_uvrms``.
+     - The noise bench prints ``input_uvrms``, its five largest contributors and the resistors' share, and fails when the resistor bodies are silent.
    * - R6
      - The sequencer in d_cosim draws nothing from VDD, so an analog-only figure would miss some 0.2 uA of logic leakage at 85 C.
      - moderate
@@ -71,8 +71,8 @@ Second review
    * - S1
      - With the resistor's real temperature coefficient, silicon needs about 2.1:1 of trim span. ``Cu/C0`` = 0.030 gives 1.93:1, so a slow cold part and a fast hot part each end some 4% off after trim, while the binding row, judged as ngspice simulates, still passes.
      - serious
-     - Open. A wider array (``Cu/C0`` near 0.038) costs trim resolution, because the largest step at code 0 is ``Cu/C0`` and the worst error after trim is half of it. This is weighed with the restored-coefficient runs.
-     - Listed as pending until ``make tc-check`` exists.
+     - The array went to ``Cu/C0`` near 0.035 with the node parasitics counted (2.07:1), recentred with the coefficient restored so that ss_cold trims to code 1 and ff_hot to code 30, one code in hand at each end. The largest step is 3.4%.
+     - Every row of the ac bench with the coefficient restored at tt, ss_cold and ff_hot, and ``make mismatch-ss``.
    * - S2
      - Grounding every input gate in power-down would pull the DC-coupled pins INP and INN to VSS and draw 22 uA a leg from the charge amplifier at 1.98 V. A figure taken at the VDD pin alone would miss it.
      - serious
