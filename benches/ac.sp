@@ -76,16 +76,16 @@ while code < 32
   let gm_q_loadn0 = abs(@m.xcore.xbq.xgm_q.xloadn0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_q.xloadn0.msky130_fd_pr__pfet_01v8[vdsat])
   let gm_q_casp0 = abs(@m.xcore.xbq.xgm_q.xcasp0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_q.xcasp0.msky130_fd_pr__pfet_01v8[vdsat])
   let gm_q_casn0 = abs(@m.xcore.xbq.xgm_q.xcasn0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_q.xcasn0.msky130_fd_pr__pfet_01v8[vdsat])
-  let gm_fb_inp = abs(@m.xcore.xbq.xgm_fb.xinp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_fb.xinp.msky130_fd_pr__nfet_01v8[vdsat])
-  let gm_fb_inn = abs(@m.xcore.xbq.xgm_fb.xinn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_fb.xinn.msky130_fd_pr__nfet_01v8[vdsat])
+  let gm_fb_inp = abs(@m.xcore.xbq.xgm_fb.xinp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xbq.xgm_fb.xinp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  let gm_fb_inn = abs(@m.xcore.xbq.xgm_fb.xinn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xbq.xgm_fb.xinn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
   let gm_fb_tailp0 = abs(@m.xcore.xbq.xgm_fb.xtailp0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_fb.xtailp0.msky130_fd_pr__nfet_01v8[vdsat])
   let gm_fb_tailn0 = abs(@m.xcore.xbq.xgm_fb.xtailn0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_fb.xtailn0.msky130_fd_pr__nfet_01v8[vdsat])
   let gm_fb_loadp0 = abs(@m.xcore.xbq.xgm_fb.xloadp0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_fb.xloadp0.msky130_fd_pr__pfet_01v8[vdsat])
   let gm_fb_loadn0 = abs(@m.xcore.xbq.xgm_fb.xloadn0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_fb.xloadn0.msky130_fd_pr__pfet_01v8[vdsat])
   let gm_fb_casp0 = abs(@m.xcore.xbq.xgm_fb.xcasp0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_fb.xcasp0.msky130_fd_pr__pfet_01v8[vdsat])
   let gm_fb_casn0 = abs(@m.xcore.xbq.xgm_fb.xcasn0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_fb.xcasn0.msky130_fd_pr__pfet_01v8[vdsat])
-  let gm_f_inp = abs(@m.xcore.xbq.xgm_f.xinp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_f.xinp.msky130_fd_pr__nfet_01v8[vdsat])
-  let gm_f_inn = abs(@m.xcore.xbq.xgm_f.xinn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_f.xinn.msky130_fd_pr__nfet_01v8[vdsat])
+  let gm_f_inp = abs(@m.xcore.xbq.xgm_f.xinp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xbq.xgm_f.xinp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  let gm_f_inn = abs(@m.xcore.xbq.xgm_f.xinn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xbq.xgm_f.xinn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
   let gm_f_tailp0 = abs(@m.xcore.xbq.xgm_f.xtailp0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_f.xtailp0.msky130_fd_pr__nfet_01v8[vdsat])
   let gm_f_tailn0 = abs(@m.xcore.xbq.xgm_f.xtailn0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_f.xtailn0.msky130_fd_pr__nfet_01v8[vdsat])
   let gm_f_loadp0 = abs(@m.xcore.xbq.xgm_f.xloadp0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_f.xloadp0.msky130_fd_pr__pfet_01v8[vdsat])

@@ -26,9 +26,9 @@ save @m.xcore.xbq.xgm_in.xinp.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbq.xgm_in.
 save @m.xcore.xbq.xgm_in.xloadp0.msky130_fd_pr__pfet_01v8[vds] @m.xcore.xbq.xgm_in.xloadp0.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xbq.xgm_in.xloadn0.msky130_fd_pr__pfet_01v8[vds] @m.xcore.xbq.xgm_in.xloadn0.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xbq.xgm_in.xcasp0.msky130_fd_pr__pfet_01v8[vds] @m.xcore.xbq.xgm_in.xcasp0.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xbq.xgm_in.xcasn0.msky130_fd_pr__pfet_01v8[vds] @m.xcore.xbq.xgm_in.xcasn0.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xcore.xbq.xgm_q.xinp.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbq.xgm_q.xinp.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xbq.xgm_q.xinn.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbq.xgm_q.xinn.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xbq.xgm_q.xtailp0.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbq.xgm_q.xtailp0.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xbq.xgm_q.xtailn0.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbq.xgm_q.xtailn0.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xcore.xbq.xgm_q.xloadp0.msky130_fd_pr__pfet_01v8[vds] @m.xcore.xbq.xgm_q.xloadp0.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xbq.xgm_q.xloadn0.msky130_fd_pr__pfet_01v8[vds] @m.xcore.xbq.xgm_q.xloadn0.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xbq.xgm_q.xcasp0.msky130_fd_pr__pfet_01v8[vds] @m.xcore.xbq.xgm_q.xcasp0.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xbq.xgm_q.xcasn0.msky130_fd_pr__pfet_01v8[vds] @m.xcore.xbq.xgm_q.xcasn0.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xcore.xbq.xgm_fb.xinp.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbq.xgm_fb.xinp.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xbq.xgm_fb.xinn.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbq.xgm_fb.xinn.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xbq.xgm_fb.xtailp0.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbq.xgm_fb.xtailp0.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xbq.xgm_fb.xtailn0.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbq.xgm_fb.xtailn0.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xcore.xbq.xgm_fb.xinp.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xcore.xbq.xgm_fb.xinp.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xcore.xbq.xgm_fb.xinn.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xcore.xbq.xgm_fb.xinn.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xcore.xbq.xgm_fb.xtailp0.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbq.xgm_fb.xtailp0.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xbq.xgm_fb.xtailn0.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbq.xgm_fb.xtailn0.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xcore.xbq.xgm_fb.xloadp0.msky130_fd_pr__pfet_01v8[vds] @m.xcore.xbq.xgm_fb.xloadp0.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xbq.xgm_fb.xloadn0.msky130_fd_pr__pfet_01v8[vds] @m.xcore.xbq.xgm_fb.xloadn0.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xbq.xgm_fb.xcasp0.msky130_fd_pr__pfet_01v8[vds] @m.xcore.xbq.xgm_fb.xcasp0.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xbq.xgm_fb.xcasn0.msky130_fd_pr__pfet_01v8[vds] @m.xcore.xbq.xgm_fb.xcasn0.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xcore.xbq.xgm_f.xinp.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbq.xgm_f.xinp.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xbq.xgm_f.xinn.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbq.xgm_f.xinn.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xbq.xgm_f.xtailp0.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbq.xgm_f.xtailp0.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xbq.xgm_f.xtailn0.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbq.xgm_f.xtailn0.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xcore.xbq.xgm_f.xinp.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xcore.xbq.xgm_f.xinp.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xcore.xbq.xgm_f.xinn.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xcore.xbq.xgm_f.xinn.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xcore.xbq.xgm_f.xtailp0.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbq.xgm_f.xtailp0.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xbq.xgm_f.xtailn0.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbq.xgm_f.xtailn0.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xcore.xbq.xgm_f.xloadp0.msky130_fd_pr__pfet_01v8[vds] @m.xcore.xbq.xgm_f.xloadp0.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xbq.xgm_f.xloadn0.msky130_fd_pr__pfet_01v8[vds] @m.xcore.xbq.xgm_f.xloadn0.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xbq.xgm_f.xcasp0.msky130_fd_pr__pfet_01v8[vds] @m.xcore.xbq.xgm_f.xcasp0.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xbq.xgm_f.xcasn0.msky130_fd_pr__pfet_01v8[vds] @m.xcore.xbq.xgm_f.xcasn0.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xcore.xbq.xgm_fb.xsensep.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbq.xgm_fb.xsensep.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xbq.xgm_fb.xsensen.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbq.xgm_fb.xsensen.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xbq.xgm_fb.xrefp.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbq.xgm_fb.xrefp.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xbq.xgm_fb.xrefn.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbq.xgm_fb.xrefn.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xbq.xgm_fb.xtaila0.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbq.xgm_fb.xtaila0.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xbq.xgm_fb.xtailb0.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbq.xgm_fb.xtailb0.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xcore.xbq.xgm_f.xsensep.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbq.xgm_f.xsensep.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xbq.xgm_f.xsensen.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbq.xgm_f.xsensen.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xbq.xgm_f.xrefp.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbq.xgm_f.xrefp.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xbq.xgm_f.xrefn.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbq.xgm_f.xrefn.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xbq.xgm_f.xtaila0.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbq.xgm_f.xtaila0.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xbq.xgm_f.xtailb0.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbq.xgm_f.xtailb0.msky130_fd_pr__nfet_01v8[vdsat]

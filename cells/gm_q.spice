@@ -6,8 +6,10 @@ xinp outn inp sp vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps
 xinn outp inn sn vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; same current density in every transconductor
 
 * SPLIT TAILS
-xtailp0 sp ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 tail unit a side, 16 / 16 R_u so that I R stays near 0.53 V
-xtailn0 sn ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtailp0 sp ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2 tail units a side for 16 / 16 R_u, so that I R stays near 0.53 V. Long units halve the current mismatch, which sets the LP offset
+xtailp1 sp ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtailn0 sn ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtailn1 sn ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * DEGENERATION
 xr1 sp r1 vss sky130_fd_pr__res_xhigh_po_0p35 l=27 ; 16 R_u in series
@@ -28,7 +30,7 @@ xr15 r14 r15 vss sky130_fd_pr__res_xhigh_po_0p35 l=27
 xr16 r15 sn vss sky130_fd_pr__res_xhigh_po_0p35 l=27
 
 * CASCODED LOADS
-xloadp0 cp cml vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 load unit, one per tail unit, strong inversion
+xloadp0 cp cml vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 load unit, one per 1/6 uA of tail, strong inversion
 xloadn0 cn cml vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcasp0 outp pcas cp vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 cascode unit, one per load unit
 xcasn0 outn pcas cn vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

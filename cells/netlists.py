@@ -1,8 +1,10 @@
+from dataclasses import dataclass
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 
 NFET = "sky130_fd_pr__nfet_01v8"
+NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8"
 RES = "sky130_fd_pr__res_xhigh_po_0p35"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -12,6 +14,39 @@ GENERATED = "* Typed out by cells/netlists.py, which is the file to edit."
 UNIT_RES_L = 27      # 200 kOhm at tt
 TRIM_CU_SIDE = 12.6  # Cu, um
 TRIM_C0_SIDE = 73.0  # C0 less the node parasitics, um
+
+
+# Two tail units of W=1 L=16 carry what one W=1 L=8 reference unit of bias_gen carries
+# (1/6 uA, within 2% at every corner), with four times its gate area.
+@dataclass(frozen=True)
+class Sizes:  # widths and lengths in um
+    tail_units: int  # a side
+    load_units: int  # a side, one per 1/6 uA
+    resistor_units: int
+    input_width: float
+    input_length: float = 4
+    input_model: str = NFET
+    tail_width: float = 1
+    tail_length: float = 16
+    load_width: float = 1
+    load_length: float = 12
+    cascode_width: float = 2
+    cascode_length: float = 1
+    resistor_length: float = UNIT_RES_L
+
+    # CMFB, gm_cmfb only
+    sense_width: float = 8
+    sense_length: float = 2
+    cmfb_tail_units: int = 6  # a side
+    fold_width: float = 10
+    fold_length: float = 2
+    diode_units: int = 6
+    sink_units: int = 18
+
+
+GM_IN = Sizes(tail_units=16, load_units=8, resistor_units=2, input_width=40)
+GM_Q = Sizes(tail_units=2, load_units=1, resistor_units=16, input_width=5)
+GM_CMFB = Sizes(tail_units=4, load_units=2, resistor_units=8, input_width=10, input_model=NFET_LVT)
 
 
 def unit_count(count, noun):
@@ -32,41 +67,60 @@ def units(prefix, count, drain, gate, source, body, model, width, length, note):
             for index in range(count)]
 
 
-def resistor_chain(count, note):
+def resistor_chain(count, length, note):
     nodes = ["sp"] + [f"r{index}" for index in range(1, count)] + ["sn"]
     lines = []
     for index in range(count):
-        line = f"xr{index + 1} {nodes[index]} {nodes[index + 1]} vss {RES} l={UNIT_RES_L}"
+        line = f"xr{index + 1} {nodes[index]} {nodes[index + 1]} vss {RES} l={length:g}"
         lines.append(line + (f" ; {note}" if index == 0 else ""))
     return lines, nodes[count // 2]
 
 
-def transconductor(name, ports, tail_units, resistor_units, input_width, extra=()):
+def input_note(sizes):
+    if sizes.input_model == NFET_LVT:
+        return ("low threshold lifts the source node about 0.1 V above the tails, "
+                "which the LP offset takes back from gm_fb at ss_cold")
+    return "weak inversion keeps Vgs low for the tails at ss_cold"
+
+
+def transconductor(name, ports, sizes, extra=(), wire_loads=True):
+    tail_units, load_units = sizes.tail_units, sizes.load_units
+    resistor_units = sizes.resistor_units
     lines = [GENERATED, f".subckt {name} {ports}", "", "* INPUT PAIR"]
-    lines.append(mos("xinp", "outn", "inp", "sp", "vss", NFET, input_width, 4,
-                     "weak inversion keeps Vgs low for the tails at ss_cold"))
-    lines.append(mos("xinn", "outp", "inn", "sn", "vss", NFET, input_width, 4,
-                     "same current density in every transconductor"))
+    lines.append(mos("xinp", "outn", "inp", "sp", "vss", sizes.input_model, sizes.input_width,
+                     sizes.input_length, input_note(sizes)))
+    lines.append(mos("xinn", "outp", "inn", "sn", "vss", sizes.input_model, sizes.input_width,
+                     sizes.input_length, "same current density in every transconductor"))
 
     # Narrow devices of the kit carry a different current per um than wide ones,
     # so every current source and load is built from repeated unit devices.
     lines += ["", "* SPLIT TAILS"]
-    lines += units("xtailp", tail_units, "sp", "ntail", "vss", "vss", NFET, 1, 8,
-                   f"{unit_count(tail_units, 'tail unit')} a side, 16 / {resistor_units} R_u "
-                   "so that I R stays near 0.53 V")
-    lines += units("xtailn", tail_units, "sn", "ntail", "vss", "vss", NFET, 1, 8, "")
+    lines += units("xtailp", tail_units, "sp", "ntail", "vss", "vss", NFET,
+                   sizes.tail_width, sizes.tail_length,
+                   f"{unit_count(tail_units, 'tail unit')} a side for 16 / {resistor_units} R_u, "
+                   "so that I R stays near 0.53 V. Long units halve the current mismatch, "
+                   "which sets the LP offset")
+    lines += units("xtailn", tail_units, "sn", "ntail", "vss", "vss", NFET,
+                   sizes.tail_width, sizes.tail_length, "")
 
     lines += ["", "* DEGENERATION"]
-    chain, middle = resistor_chain(resistor_units, f"{resistor_units} R_u in series")
+    chain, middle = resistor_chain(resistor_units, sizes.resistor_length,
+                                   f"{resistor_units} R_u in series")
     lines += chain
 
+    # The loads keep their first size: more gate area on the BP line costs the BP
+    # common-mode loop its phase margin.
     lines += ["", "* CASCODED LOADS"]
-    lines += units("xloadp", tail_units, "cp", "cml", "vdd", "vdd", PFET, 1, 12,
-                   f"{unit_count(tail_units, 'load unit')}, one per tail unit, strong inversion")
-    lines += units("xloadn", tail_units, "cn", "cml", "vdd", "vdd", PFET, 1, 12, "")
-    lines += units("xcasp", tail_units, "outp", "pcas", "cp", "vdd", PFET, 2, 1,
-                   f"{unit_count(tail_units, 'cascode unit')}, one per load unit")
-    lines += units("xcasn", tail_units, "outn", "pcas", "cn", "vdd", PFET, 2, 1, "")
+    lines += units("xloadp", load_units, "cp", "cml", "vdd", "vdd", PFET,
+                   sizes.load_width, sizes.load_length,
+                   f"{unit_count(load_units, 'load unit')}, one per 1/6 uA of tail, strong inversion")
+    lines += units("xloadn", load_units, "cn", "cml", "vdd", "vdd", PFET,
+                   sizes.load_width, sizes.load_length, "")
+    lines += units("xcasp", load_units, "outp", "pcas", "cp", "vdd", PFET,
+                   sizes.cascode_width, sizes.cascode_length,
+                   f"{unit_count(load_units, 'cascode unit')}, one per load unit")
+    lines += units("xcasn", load_units, "outn", "pcas", "cn", "vdd", PFET,
+                   sizes.cascode_width, sizes.cascode_length, "")
 
     lines += list(extra)
 
@@ -74,35 +128,46 @@ def transconductor(name, ports, tail_units, resistor_units, input_width, extra=(
     lines.append(mos("xpdcp", "cp", "enb", "vss", "vss", NFET, 1, 0.5, "cascode sources"))
     lines.append(mos("xpdcn", "cn", "enb", "vss", "vss", NFET, 1, 0.5))
 
-    lines += ["", "* WIRE LOADS"]
-    loads = [("sp", 5), ("sn", 5), (middle, 8), ("cp", 5), ("cn", 5), ("outp", 10), ("outn", 10)]
-    if extra:
-        loads += [("ca", 3), ("cb", 3), ("fold", 3), ("sink", 2), ("cml", 15)]
-    lines += [f"cw_{node} {node} vss {value}f" for node, value in loads]
+    if wire_loads:
+        lines += ["", "* WIRE LOADS"]
+        loads = [("sp", 5), ("sn", 5), (middle, 8), ("cp", 5), ("cn", 5), ("outp", 10), ("outn", 10)]
+        if extra:
+            loads += [("ca", 3), ("cb", 3), ("fold", 3), ("sink", 2), ("cml", 15)]
+        lines += [f"cw_{node} {node} vss {value}f" for node, value in loads]
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
 
-def cmfb_lines():
+def cmfb_lines(sizes):
     lines = ["", "* CMFB SENSE PAIRS",
              "* The sense gates have their own ports, tied to the outputs one level up, so that a",
              "* bench can open the common-mode loop there."]
-    lines.append(mos("xsensep", "fold", "sensep", "ca", "vss", NFET, 2, 2, "senses outp against vcm"))
-    lines.append(mos("xrefp", "vdd", "vcm", "ca", "vss", NFET, 2, 2))
-    lines.append(mos("xsensen", "fold", "sensen", "cb", "vss", NFET, 2, 2, "senses outn against vcm"))
-    lines.append(mos("xrefn", "vdd", "vcm", "cb", "vss", NFET, 2, 2))
-    lines += units("xtaila", 3, "ca", "ntail", "vss", "vss", NFET, 1, 8, "3 tail units")
-    lines += units("xtailb", 3, "cb", "ntail", "vss", "vss", NFET, 1, 8, "")
+    width, length = sizes.sense_width, sizes.sense_length
+    lines.append(mos("xsensep", "fold", "sensep", "ca", "vss", NFET, width, length,
+                     "senses outp against vcm. Wide for a low Vgs, which lifts ca for its tail at ss_cold"))
+    lines.append(mos("xrefp", "vdd", "vcm", "ca", "vss", NFET, width, length))
+    lines.append(mos("xsensen", "fold", "sensen", "cb", "vss", NFET, width, length,
+                     "senses outn against vcm"))
+    lines.append(mos("xrefn", "vdd", "vcm", "cb", "vss", NFET, width, length))
+    lines += units("xtaila", sizes.cmfb_tail_units, "ca", "ntail", "vss", "vss", NFET,
+                   sizes.tail_width, sizes.tail_length,
+                   f"{unit_count(sizes.cmfb_tail_units, 'tail unit')}, 0.5 uA")
+    lines += units("xtailb", sizes.cmfb_tail_units, "cb", "ntail", "vss", "vss", NFET,
+                   sizes.tail_width, sizes.tail_length, "")
 
     lines += ["", "* FOLD INTO CML",
               "* A diode fed straight from the sense pairs would hold their drains at cml, which is",
               "* 0.34 V at ss_cold. The sensed current is mirrored and taken from a fixed sink instead,",
               "* so a rising common mode raises cml and turns the loads down."]
-    lines.append(mos("xfold", "fold", "fold", "vdd", "vdd", PFET, 10, 2,
+    lines.append(mos("xfold", "fold", "fold", "vdd", "vdd", PFET, sizes.fold_width, sizes.fold_length,
                      "wide so the sense drains sit high"))
-    lines.append(mos("xmirror", "cml", "fold", "vdd", "vdd", PFET, 10, 2))
-    lines += units("xdiode", 6, "cml", "cml", "vdd", "vdd", PFET, 1, 12, "6 load units, 1 uA")
-    lines += units("xsink", 9, "sink", "ntail", "vss", "vss", NFET, 1, 8, "9 tail units, 1.5 uA")
+    lines.append(mos("xmirror", "cml", "fold", "vdd", "vdd", PFET, sizes.fold_width, sizes.fold_length))
+    lines += units("xdiode", sizes.diode_units, "cml", "cml", "vdd", "vdd", PFET,
+                   sizes.load_width, sizes.load_length,
+                   f"{unit_count(sizes.diode_units, 'load unit')}, 1 uA")
+    lines += units("xsink", sizes.sink_units, "sink", "ntail", "vss", "vss", NFET,
+                   sizes.tail_width, sizes.tail_length,
+                   f"{unit_count(sizes.sink_units, 'tail unit')}, 1.5 uA")
     lines.append(mos("xsinkswitch", "cml", "en", "sink", "vss", NFET, 2, 0.5,
                      "opens the sink in power-down"))
 
@@ -158,9 +223,9 @@ def main():
     gm_ports = "vdd vss inp inn outp outn ntail pcas cml enb"
     cmfb_ports = "vdd vss inp inn outp outn sensep sensen ntail pcas vcm cml en enb"
     netlists = {
-        "gm_in": transconductor("gm_in", gm_ports, 8, 2, 40),
-        "gm_q": transconductor("gm_q", gm_ports, 1, 16, 5),
-        "gm_cmfb": transconductor("gm_cmfb", cmfb_ports, 2, 8, 10, cmfb_lines()),
+        "gm_in": transconductor("gm_in", gm_ports, GM_IN),
+        "gm_q": transconductor("gm_q", gm_ports, GM_Q),
+        "gm_cmfb": transconductor("gm_cmfb", cmfb_ports, GM_CMFB, cmfb_lines(GM_CMFB)),
         "trim_array": trim_array(),
     }
     for name, text in netlists.items():
