@@ -3,7 +3,7 @@ KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 SEQ_RTL := rtl/squelch_seq.sv rtl/squelch_seq_cosim.sv
 SEQ := build/seq
 
-.PHONY: all check demo sim seq seq-cosim seq-gl seq-check test clean
+.PHONY: all check demo sim seq seq-cosim seq-gl seq-check test clean nodeset
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= ac
@@ -28,6 +28,18 @@ demo: seq
 # ONE BENCH AT ONE CORNER
 sim: seq
 	signoff sim signoff/squelch_biquad.toml $(BENCH) --corner $(CORNER) --samples 0
+
+# OPERATING-POINT HINTS
+# Rewrite both hint files after any change of the cells: the ac bench at tt dumps its
+# operating point at each end of the supply range.
+NODESET_RUN := build/nodeset
+
+nodeset:
+	rm -rf $(NODESET_RUN)
+	signoff sim signoff/squelch_biquad.toml ac --corner tt --at vdd=1.62 --samples 0 --out $(NODESET_RUN)/low
+	signoff sim signoff/squelch_biquad.toml ac --corner tt --at vdd=1.98 --samples 0 --out $(NODESET_RUN)/high
+	python3 benches/make_nodeset.py $(NODESET_RUN)/low/spec/ac/tt_vdd_1.62/op_nodes.txt \
+	  $(NODESET_RUN)/high/spec/ac/tt_vdd_1.98/op_nodes.txt benches/nodeset.inc benches/nodeset_blocks.inc
 
 seq: seq-cosim seq-gl
 

@@ -35,8 +35,10 @@ shell rm -f ac_sweep.txt ac_op.txt
 
 * Every code gets its own operating point and sweep, so a trim switch that
 * moved the DC levels shows up in the table of that code. Each operating point
-* starts from the last one, which avoids a false solution of the resistor bodies.
+* starts afresh from the hints of benches/nodeset.inc.
 op
+* Every node at code 0, for benches/make_nodeset.py (make nodeset).
+print all > op_nodes.txt
 let supply_level = v(vdd)
 setplot const
 let supply = op1.supply_level

@@ -46,8 +46,7 @@ vprobe_bp_n bp_sense_n bpn dc 0 ac 1
 vprobe_lp_p lp_sense_p lpp dc 0 ac 0
 vprobe_lp_n lp_sense_n lpn dc 0 ac 0
 
-.nodeset v(bpp)={0.55*vdd} v(bpn)={0.55*vdd} v(lpp)={0.55*vdd} v(lpn)={0.55*vdd} v(vcm)={0.55*vdd}
-.nodeset v(xbq.cml_bp)={vdd-1.2} v(xbq.cml_lp)={vdd-1.2} v(ntail)=0.6 v(pcas)={vdd-1.3}
+.include benches/nodeset_blocks.inc
 
 .control
 * BAND-PASS NODE

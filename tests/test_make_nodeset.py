@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 
@@ -6,46 +7,99 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
-from make_nodeset import DumpError, nodeset_lines, read_dump
+from make_nodeset import DumpError, lines_through, nodeset_lines, read_dump
 
 CASES = os.path.join(ROOT, "tests", "cases")
+SCRIPT = os.path.join(ROOT, "benches", "make_nodeset.py")
+HINT = re.compile(r"^\.nodeset v\((\S+)\)=\{(\S+?)([+-]\S+)\*vdd\}$")
 
 
 def dump(name):
     return read_dump(os.path.join(CASES, name))
 
 
-def test_hint_picks_each_corner_by_supply():
-    lines = nodeset_lines(dump("op_dump_tt.txt"), dump("op_dump_ss_cold.txt"), dump("op_dump_ff_hot.txt"))
-    assert ".nodeset v(xcore.bpp)={vdd < 1.7 ? 0.8803 : (vdd > 1.9 ? 1.0799 : 0.9800)}" in lines
+def hints(lines):
+    """Node name to (offset, slope) of each written hint."""
+    parsed = {}
+    for line in lines:
+        match = HINT.match(line)
+        assert match, line
+        parsed[match.group(1)] = (float(match.group(2)), float(match.group(3)))
+    return parsed
 
 
-def test_control_nets_and_kit_internals_get_no_hint():
-    nodes = dump("op_dump_tt.txt")
-    assert "xcore.t0" not in nodes and "xcore.enb" not in nodes
-    assert not any("#" in name for name in nodes)
-    assert "bias_en" not in nodes
-    assert "xcore.xbq.xgm_f.xr1.x0.rbody_3" not in nodes
+def level(hint, supply):
+    offset, slope = hint
+    return offset + slope * supply
+
+
+def test_hint_follows_the_supply_between_the_two_solutions():
+    written = hints(nodeset_lines(lines_through(dump("op_dump_low.txt"), dump("op_dump_high.txt"))))
+    # bpp sits at 0.9 V and 1.1 V, so at 1.8 V it must be at 1.0 V
+    assert level(written["xcore.bpp"], 1.8) == pytest.approx(1.0, abs=1e-3)
+    assert level(written["xcore.bpp"], 1.62) == pytest.approx(0.9, abs=1e-3)
+    # cml_bp is 0.36 V below the supply at both ends
+    assert written["xcore.xbq.cml_bp"][1] == pytest.approx(1.0, abs=1e-3)
+    assert level(written["xcore.xbq.cml_bp"], 1.7) == pytest.approx(1.7 - 1.2, abs=1e-3)
+    # ntail does not move with the supply
+    assert written["xcore.ntail"] == pytest.approx((0.645, 0.0), abs=1e-4)
+
+
+def test_outputs_are_hinted_and_control_nets_and_kit_internals_are_not():
+    supply, nodes = dump("op_dump_low.txt")
+    assert supply == 1.62
+    assert nodes["outp"] == 0.9 and nodes["outn"] == 0.89
+    for name in ("xcore.t0", "xcore.enb", "xcore.xbq.xgm_in.xr1.x0.t1", "xcore.xbq.xgm_in.xr1.x0.rbody_3",
+                 "xcore.xen_b.a_27_47#", "vdd#branch", "iref", "vdd"):
+        assert name not in nodes
+
+
+def test_block_hints_drop_the_core_prefix():
+    fits = lines_through(dump("op_dump_low.txt"), dump("op_dump_high.txt"))
+    written = hints(nodeset_lines(fits, strip="xcore."))
+    assert set(written) == {"bpp", "ntail", "xbq.cml_bp", "outp", "outn"}
+
+
+def test_dumps_in_the_wrong_order_fail():
+    with pytest.raises(DumpError, match="must exceed"):
+        lines_through(dump("op_dump_high.txt"), dump("op_dump_low.txt"))
 
 
 def test_different_node_lists_fail():
-    typical = dump("op_dump_tt.txt")
-    shorter = dict(typical)
+    supply, nodes = dump("op_dump_high.txt")
+    shorter = dict(nodes)
     shorter.pop("xcore.bpp")
     with pytest.raises(DumpError, match="different nodes"):
-        nodeset_lines(typical, shorter, typical)
+        lines_through(dump("op_dump_low.txt"), (supply, shorter))
 
 
 def test_garbled_dump_fails(tmp_path):
     path = tmp_path / "garbled.txt"
-    path.write_text("xcore.bpp = nonsense\n")
+    path.write_text("vdd = 1.8\noutp = 1\noutn = 1\nxcore.bpp = nonsense\n")
     with pytest.raises(DumpError, match="not a number"):
         read_dump(str(path))
 
 
-def test_missing_dump_fails():
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "make_nodeset.py"),
-                             os.path.join(CASES, "absent.txt"), "x", "y"],
+def test_dump_without_supply_fails(tmp_path):
+    path = tmp_path / "no_supply.txt"
+    path.write_text("outp = 1\noutn = 1\nxcore.bpp = 1\n")
+    with pytest.raises(DumpError, match="no supply"):
+        read_dump(str(path))
+
+
+def test_missing_dump_fails_and_writes_nothing(tmp_path):
+    core, blocks = tmp_path / "core.inc", tmp_path / "blocks.inc"
+    result = subprocess.run([sys.executable, SCRIPT, os.path.join(CASES, "absent.txt"),
+                             os.path.join(CASES, "op_dump_high.txt"), str(core), str(blocks)],
                             capture_output=True, text=True)
     assert result.returncode != 0
-    assert ".nodeset" not in result.stdout
+    assert not core.exists() and not blocks.exists()
+
+
+def test_script_writes_both_files(tmp_path):
+    core, blocks = tmp_path / "core.inc", tmp_path / "blocks.inc"
+    subprocess.run([sys.executable, SCRIPT, os.path.join(CASES, "op_dump_low.txt"),
+                    os.path.join(CASES, "op_dump_high.txt"), str(core), str(blocks)], check=True)
+    assert "Generated by benches/make_nodeset.py" in core.read_text()
+    assert ".nodeset v(xcore.bpp)=" in core.read_text()
+    assert ".nodeset v(bpp)=" in blocks.read_text()
