@@ -8,9 +8,11 @@ iref vdd iref 1u
 xbias vdd 0 iref en enb ntail pcas bias_gen
 
 * REST OF THE MACRO ON THE BIAS LINES
-* ntail carries about 104 units in the whole macro: 31 are here, the other 73 are a
-* gate load of the same length. pcas carries 26 cascode units of W=2 L=1.
-xntl 0 ntail 0 0 sky130_fd_pr__nfet_01v8 w=73 l=8 ad=21.17 as=21.17 pd=146.58 ps=146.58
+* ntail carries 61 W=1 L=8 units and 112 W=1 L=16 tail units in the whole macro. 31 short
+* units are here, the other 30 and the long units are gate load. pcas carries 26 cascode
+* units of W=2 L=1.
+xntl 0 ntail 0 0 sky130_fd_pr__nfet_01v8 w=30 l=8 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xntll 0 ntail 0 0 sky130_fd_pr__nfet_01v8 w=112 l=16 ad=32.48 as=32.48 pd=224.58 ps=224.58
 xpcl vdd pcas vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=1 ad=15.08 as=15.08 pd=104.58 ps=104.58
 
 * SOURCE: THE BP NODE AS THE BUFFER SEES IT

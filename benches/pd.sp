@@ -38,13 +38,14 @@ echo "supply_ua = $&supply_ua"
 destroy all
 
 * ENTERED FROM POWER-UP
-* The supply ramps in 20 us with PD high and stays so.
+* The supply ramps in 20 us with PD high and stays so. The run starts from every node at
+* 0 V (uic), as the unpowered macro does: the operating-point hints hold for a powered core.
 alter @vsup[pwl] = [ 0 0 20u $&supply ]
 alter @vref_supply[pwl] = [ 0 0 20u $&supply ]
 alter @vpd[pwl] = [ 0 0 20u $&supply ]
 alter @ven[pwl] = [ 0 0 1 0 ]
 alter @vhold[pwl] = [ 0 0 20u $&supply ]
-tran 0.5u 200u 0 2u
+tran 0.5u 200u 0 2u uic
 wrdata pd_nodes_power_up.txt all
 meas tran pd_supply_from_power_up avg i(vsup) from=150u to=200u
 meas tran pd_input_p_from_power_up avg i(vsp) from=150u to=200u

@@ -20,9 +20,11 @@ xbuf vddbuf 0 vcm out out ntail en enb out_buffer
 cout out 0 2p
 
 * REST OF THE MACRO ON THE BIAS LINES
-* ntail: 104 units in the macro, 33 here (buffer, pcas branch, two replicas), 71 as gate load.
-* pcas: 26 cascode units. vcm: 50 pF of parked trim units plus the CMFB gates.
-xntl 0 ntail 0 0 sky130_fd_pr__nfet_01v8 w=71 l=8 ad=20.59 as=20.59 pd=142.58 ps=142.58
+* ntail: 61 W=1 L=8 units in the macro and 112 W=1 L=16 tail units of the transconductors
+* and CMFBs. 31 units are here (buffer, pcas branch), the other 30 and the 112 long units are
+* gate load. pcas: 26 cascode units. vcm: 50 pF of parked trim units plus the CMFB gates.
+xntl 0 ntail 0 0 sky130_fd_pr__nfet_01v8 w=30 l=8 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xntll 0 ntail 0 0 sky130_fd_pr__nfet_01v8 w=112 l=16 ad=32.48 as=32.48 pd=224.58 ps=224.58
 xpcl vdd pcas vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=1 ad=15.08 as=15.08 pd=104.58 ps=104.58
 xvcl vcm 0 sky130_fd_pr__cap_mim_m3_1 w=160 l=160
 xvcg 0 vcm 0 0 sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58

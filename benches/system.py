@@ -69,6 +69,8 @@ save outp outn
 
 # PD falls at 100 us, pulses high from 250 to 280 us in the bias phase, and READY is due near
 # 1.08 ms. The clock starts once VDD has ramped, so no edge meets a half-powered sequencer.
+# The run starts from every node at 0 V (uic), as the unpowered macro does, because the
+# operating-point hints hold for a powered core.
 WAKE_DECK = """squelch-biquad system: wake-up with the sequencer
 {fixture}
 .param code={code}
@@ -92,7 +94,7 @@ aout [bias_en_d hold_d ready_d] [bias_en hold_in ready_in] logic_out
 set wr_singlescale
 set wr_vecnames
 save vdd pd ready outp outn srcp srcn
-tran 0.5u 2.2m 0 0.5u
+tran 0.5u 2.2m 0 0.5u uic
 wrdata wake.txt v(vdd) v(pd) v(ready) v(outp) v(outn) v(srcp) v(srcn)
 .endc
 .end
