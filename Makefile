@@ -3,7 +3,7 @@ KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 SEQ_RTL := rtl/squelch_seq.sv rtl/squelch_seq_cosim.sv
 SEQ := build/seq
 
-.PHONY: all check demo sim seq seq-cosim seq-gl seq-check test clean nodeset
+.PHONY: all check demo sim seq seq-cosim seq-gl seq-check test clean nodeset crossings
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= ac
@@ -40,6 +40,29 @@ nodeset:
 	signoff sim signoff/squelch_biquad.toml ac --corner tt --at vdd=1.98 --samples 0 --out $(NODESET_RUN)/high
 	python3 benches/make_nodeset.py $(NODESET_RUN)/low/spec/ac/tt_vdd_1.62/op_nodes.txt \
 	  $(NODESET_RUN)/high/spec/ac/tt_vdd_1.98/op_nodes.txt benches/nodeset.inc benches/nodeset_blocks.inc
+
+# CROSSINGS
+# Each block's shortest bench once at every crossing of the specification's ranges, outside
+# CI. A missed row is recorded in the table, and only a run that signoff cannot finish stops it.
+CROSSINGS := build/crossings
+CROSSING_CONFIG := crossings/squelch_biquad_crossings.toml
+CROSSING_BENCHES := ac cmfb_loop buffer_loop startup pd power
+CROSSING_RUNS := ss_cold:ss_cold ff_hot_vdd_1.62:ff_hot:vdd=1.62 ss_passive_low:ss_passive_low \
+  ff_passive_high:ff_passive_high
+
+crossings: seq
+	rm -rf $(CROSSINGS)
+	@for bench in $(CROSSING_BENCHES); do \
+	  for run in $(CROSSING_RUNS); do \
+	    crossing=$${run%%:*}; rest=$${run#*:}; corner=$${rest%%:*}; at=$${rest#$$corner}; \
+	    mkdir -p $(CROSSINGS)/$$crossing; \
+	    echo "== $$bench at $$crossing"; \
+	    signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner $${at:+--at $${at#:}} --samples 0 \
+	      --out $(CROSSINGS)/$$crossing/$$bench > $(CROSSINGS)/$$crossing/$$bench.txt 2>&1; \
+	    head -n 1 $(CROSSINGS)/$$crossing/$$bench.txt; \
+	  done; \
+	done
+	python3 benches/crossings_table.py $(CROSSINGS) signoff/squelch_biquad.limits.toml doc/crossings.rst
 
 seq: seq-cosim seq-gl
 
