@@ -90,10 +90,10 @@ def row_status(spec, names):
     if not values.is_file():
         raise TableError(f"{values}: missing")
     with values.open() as handle:
-        listed = {record["row"] for record in csv.DictReader(handle)}
-    if listed != set(rows):
+        records = list(csv.DictReader(handle))
+    if {record["row"] for record in records} != set(rows):
         raise TableError(f"{spec}: table.md and values.csv name different rows")
-    return rows
+    return rows, {record["netlist"] for record in records}
 
 
 def short(value):
@@ -110,11 +110,13 @@ def list_table(title, header, body):
 
 def document(runs, limits_path):
     names = row_names(limits_path)
-    rows, figures, operating = {}, {}, {}
+    rows, figures, operating, netlists = {}, {}, {}, set()
     for crossing, _, _ in CROSSINGS:
         for bench in BENCHES:
             spec, folder = run_folder(runs, crossing, bench)
-            for row, (worst, unit, limit, status) in row_status(spec, names).items():
+            statuses, kinds = row_status(spec, names)
+            netlists |= kinds
+            for row, (worst, unit, limit, status) in statuses.items():
                 rows.setdefault((bench, row), {"limit": f"{limit} {unit}"})[crossing] = f"{worst} ({status})"
             for name, values in printed_figures(folder).items():
                 figures.setdefault((bench, name), {})[crossing] = " / ".join(short(v) for v in values)
@@ -124,9 +126,10 @@ def document(runs, limits_path):
     keys = [crossing for crossing, _, _ in CROSSINGS]
     lines = ["Crossings", "=========", "",
              "Each block's shortest bench was run once at every crossing that the specification's",
-             "ranges allow, by ``make crossings`` outside CI, on the schematic. The passive corners",
-             "come from ``crossings/squelch_biquad_crossings.toml``. Values and status of the rows",
-             "are signoff's own. A dash is a figure that the bench did not print there.", ""]
+             "ranges allow, by ``make crossings`` outside CI. The passive corners come from",
+             "``crossings/squelch_biquad_crossings.toml``. Values and status of the rows are",
+             f"signoff's own, on the {' and '.join(sorted(netlists))} netlists. A dash is a figure that",
+             "the bench did not print there.", ""]
     body = [[f"{row} ({bench})", cells["limit"]] + [cells.get(key, "-") for key in keys]
             for (bench, row), cells in sorted(rows.items())]
     lines += list_table("Rows of the specification", ["Row", "Limit"] + labels, body)

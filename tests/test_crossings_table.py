@@ -59,6 +59,8 @@ def test_rows_and_figures_land_under_their_crossing(tmp_path):
     assert find(rows, "f0_trimmed (ac)")[1:] == ["at most 2 %"] + ["0.42094 (met on the schematic)"] * 4
     assert find(rows, "cmfb_stability (cmfb_loop)")[2] == "75.683 (met on the schematic)"
 
+    assert "on the schematic netlists" in text
+
     figures = table_rows(text, "Figures printed by the benches")
     assert find(figures, "headroom_mv (ac)")[1:] == ["47.23", "47.23", "12.5", "47.23"]
     assert find(figures, "peak_gain_db (ac)")[1] == "17.51"
