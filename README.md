@@ -76,6 +76,8 @@ make demo     # the whole circuit at typical, with the sequencer, prints its fig
 make check    # what CI runs: build, measurement tests, signoff run on every configuration
 make test     # the test command: the tests of the measurement code alone
 make sim BENCH=ac CORNER=ss_cold   # one bench at one corner while designing
+make crossings  # each block's shortest bench at the crossings, table in doc/crossings.rst
+make nodeset    # rewrite the operating-point hints after a change of the cells
 ```
 
 The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45 with XSPICE `d_cosim` and its `vlnggen` script, Verilator 5, Yosys with `read_slang`, Icarus Verilog, g++, make and Python 3 with numpy and pytest. The kit is sky130A under `$PDK_ROOT`.
@@ -91,5 +93,6 @@ signoff is the project's sign-off. Its last line is the verdict, and only SIGNOF
 | `benches/` | ngspice decks, the system command bench and the measurement scripts |
 | `rtl/`, `tb/`, `flow/` | the sequencer, its testbench and its synthesis to kit cells |
 | `signoff/` | the signoff configuration, the locked rows and the pending list |
+| `crossings/` | the configuration of `make crossings`, which adds the passive corners against the transistor corners. It stays out of `signoff/`, which CI runs whole |
 | `tests/` | tests of the measurement code, with their inputs in `tests/cases/` |
 | `doc/` | the design review table and the design notes |
