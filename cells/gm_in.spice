@@ -6,7 +6,7 @@ xinp outn inp sp vss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 p
 xinn outp inn sn vss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; same current density in every transconductor
 
 * SPLIT TAILS
-xtailp0 sp ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 16 tail units a side for 16 / 2 R_u, so that I R stays near 0.53 V. Long units halve the current mismatch, which sets the LP offset
+xtailp0 sp ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 16 tail units a side, the current of 8 reference units for 2 R_u, so that I R stays near 0.53 V. Long units halve the current mismatch, which sets the LP offset
 xtailp1 sp ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtailp2 sp ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtailp3 sp ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -6,7 +6,7 @@ xinp outn inp sp vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps
 xinn outp inn sn vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; same current density in every transconductor
 
 * SPLIT TAILS
-xtailp0 sp ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2 tail units a side for 16 / 16 R_u, so that I R stays near 0.53 V. Long units halve the current mismatch, which sets the LP offset
+xtailp0 sp ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2 tail units a side, the current of 1 reference unit for 16 R_u, so that I R stays near 0.53 V. Long units halve the current mismatch, which sets the LP offset
 xtailp1 sp ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtailn0 sn ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtailn1 sn ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -97,9 +97,9 @@ def transconductor(name, ports, sizes, extra=(), wire_loads=True):
     lines += ["", "* SPLIT TAILS"]
     lines += units("xtailp", tail_units, "sp", "ntail", "vss", "vss", NFET,
                    sizes.tail_width, sizes.tail_length,
-                   f"{unit_count(tail_units, 'tail unit')} a side for 16 / {resistor_units} R_u, "
-                   "so that I R stays near 0.53 V. Long units halve the current mismatch, "
-                   "which sets the LP offset")
+                   f"{unit_count(tail_units, 'tail unit')} a side, the current of "
+                   f"{unit_count(tail_units // 2, 'reference unit')} for {resistor_units} R_u, so that "
+                   "I R stays near 0.53 V. Long units halve the current mismatch, which sets the LP offset")
     lines += units("xtailn", tail_units, "sn", "ntail", "vss", "vss", NFET,
                    sizes.tail_width, sizes.tail_length, "")
 
