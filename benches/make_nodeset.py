@@ -1,22 +1,26 @@
-"""Write benches/nodeset.inc from ngspice 'print all' dumps of the core's operating point.
+"""Write the operating-point hints from two 'print all' dumps of the ac bench at tt.
 
-Usage: python3 benches/make_nodeset.py TT_DUMP SS_COLD_DUMP FF_HOT_DUMP > benches/nodeset.inc
+Usage: python3 benches/make_nodeset.py LOW_DUMP HIGH_DUMP CORE_HINTS BLOCK_HINTS
 
-Each dump is the output of 'op' then 'print all' on the ac bench's deck (squelch_core instanced
-as xcore, trim code 0) at that corner. The supply tells the corners apart in every bench, so each
-hint picks its corner's value by vdd.
+The dumps are op_nodes.txt of the ac bench at tt with the supply at each end of its range
+(make nodeset). Each hint is the straight line through the two solutions, as a function of
+vdd, so it holds at any supply and is never picked by it. CORE_HINTS names the nodes as the
+benches around squelch_core do (xcore.*, outp, outn). BLOCK_HINTS drops the xcore. prefix,
+for benches that place the core's blocks at their own top level.
 """
 
+import math
 import re
 import sys
 
 # Digital control nets change with the trim code and the bench, so they get no hint.
 CONTROL = re.compile(r"^xcore\.(t|tb)[0-4]$|^xcore\.(en|enb|hold|holdb)$")
-# ngspice adds a node of its own to each behavioural resistor body, which a deck cannot name.
-SYNTHETIC = re.compile(r"\.rbody_\d+$")
-# gm_fb and gm_f are simulated from the drawn cell's extraction, whose devices are numbered
-# afresh, so the nodes inside their devices get no hint.
-DRAWN_DEVICE = re.compile(r"^xcore\.xbq\.xgm_fb?\.[^.]+\.")
+# Nodes inside a kit device (the terminals of each res_xhigh_po body) are left to Newton.
+# The hints then name only nets of our own cells, which an extracted cell keeps.
+KIT_INTERNAL = re.compile(r"\.x0\.[^.]+$|#")
+OUTPUTS = ("outp", "outn")
+SUPPLY = "vdd"
+LEAST_SPAN_V = 0.1
 
 
 class DumpError(Exception):
@@ -24,45 +28,82 @@ class DumpError(Exception):
 
 
 def read_dump(path):
-    nodes = {}
+    """Return the supply and the hinted nodes of one dump."""
+    nodes, supply = {}, None
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
-            fields = line.split("=")
-            if len(fields) != 2:
+            name, equals, value = line.partition("=")
+            if not equals:
                 continue
-            name = fields[0].strip()
-            if (not name.startswith("xcore.") or "#" in name or CONTROL.match(name)
-                    or SYNTHETIC.search(name) or DRAWN_DEVICE.match(name)):
+            name = name.strip()
+            wanted = name == SUPPLY or name in OUTPUTS or (
+                name.startswith("xcore.") and not CONTROL.match(name) and not KIT_INTERNAL.search(name))
+            if not wanted:
                 continue
             try:
-                nodes[name] = float(fields[1])
+                level = float(value)
             except ValueError:
-                raise DumpError(f"{path}:{number}: not a number: {fields[1].strip()}")
-    if not nodes:
-        raise DumpError(f"{path}: no node of xcore")
-    return nodes
+                raise DumpError(f"{path}:{number}: not a number: {value.strip()}") from None
+            if not math.isfinite(level):
+                raise DumpError(f"{path}:{number}: not a finite voltage: {value.strip()}")
+            if name == SUPPLY:
+                supply = level
+            else:
+                nodes[name] = level
+    if supply is None:
+        raise DumpError(f"{path}: no supply node {SUPPLY}")
+    if not any(name.startswith("xcore.") for name in nodes) or any(name not in nodes for name in OUTPUTS):
+        raise DumpError(f"{path}: no node of xcore, or no {' or '.join(OUTPUTS)}")
+    return supply, nodes
 
 
-def nodeset_lines(typical, slow_cold, fast_hot):
-    if not (typical.keys() == slow_cold.keys() == fast_hot.keys()):
+def lines_through(low, high):
+    """Offset and slope against the supply of every node, from the low and high dumps."""
+    (low_supply, low_nodes), (high_supply, high_nodes) = low, high
+    if low_nodes.keys() != high_nodes.keys():
         raise DumpError("the dumps hold different nodes")
-    return [f".nodeset v({name})={{vdd < 1.7 ? {slow_cold[name]:.4f} : "
-            f"(vdd > 1.9 ? {fast_hot[name]:.4f} : {typical[name]:.4f})}}"
-            for name in sorted(typical)]
+    span = high_supply - low_supply
+    if span < LEAST_SPAN_V:
+        raise DumpError(f"the high dump's supply ({high_supply} V) must exceed the low one's "
+                        f"({low_supply} V) by {LEAST_SPAN_V} V")
+    fits = {}
+    for name in low_nodes:
+        slope = (high_nodes[name] - low_nodes[name]) / span
+        fits[name] = (low_nodes[name] - slope * low_supply, slope)
+    return fits
+
+
+def nodeset_lines(fits, strip=""):
+    lines = []
+    for name in sorted(fits):
+        offset, slope = fits[name]
+        node = name[len(strip):] if strip and name.startswith(strip) else name
+        lines.append(f".nodeset v({node})={{{offset:.4f}{slope:+.4f}*vdd}}")
+    return lines
+
+
+HEADER = """\
+* Generated by benches/make_nodeset.py (make nodeset) from the ac bench's operating point at
+* tt, code 0, with the supply at {low:g} V and {high:g} V. Regenerate it rather than edit it.
+* Every hint is the line through the two solutions, so it follows the supply and no corner
+* picks it. The output buffers' outputs must be hinted too: left at 0 V, they keep Newton
+* steps from converging wherever the other hints are not exact.
+"""
 
 
 def main(argv):
-    if len(argv) != 4:
-        sys.exit("usage: make_nodeset.py TT_DUMP SS_COLD_DUMP FF_HOT_DUMP")
+    if len(argv) != 5:
+        sys.exit("usage: make_nodeset.py LOW_DUMP HIGH_DUMP CORE_HINTS BLOCK_HINTS")
     try:
-        lines = nodeset_lines(*(read_dump(path) for path in argv[1:]))
+        low, high = read_dump(argv[1]), read_dump(argv[2])
+        fits = lines_through(low, high)
     except (OSError, DumpError) as error:
         sys.exit(f"make_nodeset: {error}")
-    print("* Generated by benches/make_nodeset.py from the operating points at tt, ss_cold and ff_hot.")
-    print("* Regenerate it rather than edit it. Newton steps from scratch do not converge on this core,")
-    print("* and the gmin-stepping fallback drives the behavioural resistor bodies outside their model,")
-    print("* so every node starts from its corner's solution (the supply tells the corners apart).")
-    print("\n".join(lines))
+    header = HEADER.format(low=low[0], high=high[0])
+    with open(argv[3], "w") as handle:
+        handle.write(header + "\n".join(nodeset_lines(fits)) + "\n")
+    with open(argv[4], "w") as handle:
+        handle.write(header + "\n".join(nodeset_lines(fits, strip="xcore.")) + "\n")
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 
 NFET = "sky130_fd_pr__nfet_01v8"
+NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8"
 RES = "sky130_fd_pr__res_xhigh_po_0p35"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -15,15 +16,18 @@ TRIM_CU_SIDE = 13.05  # Cu, um
 TRIM_C0_SIDE = 70.7   # C0 less the node parasitics, um
 
 
+# Two tail units of W=1 L=16 carry what one W=1 L=8 reference unit of bias_gen carries
+# (1/6 uA, within 2% at every corner), with four times its gate area.
 @dataclass(frozen=True)
 class Sizes:  # widths and lengths in um
     tail_units: int  # a side
+    load_units: int  # a side, one per 1/6 uA
     resistor_units: int
     input_width: float
     input_length: float = 4
     input_model: str = NFET
     tail_width: float = 1
-    tail_length: float = 8
+    tail_length: float = 16
     load_width: float = 1
     load_length: float = 12
     cascode_width: float = 2
@@ -31,18 +35,19 @@ class Sizes:  # widths and lengths in um
     resistor_length: float = UNIT_RES_L
 
     # CMFB, gm_cmfb only
-    sense_width: float = 2
+    sense_width: float = 8
     sense_length: float = 2
-    cmfb_tail_units: int = 3  # a side
+    cmfb_tail_units: int = 6  # a side
     fold_width: float = 10
     fold_length: float = 2
     diode_units: int = 6
-    sink_units: int = 9
+    sink_units: int = 18
 
 
-GM_IN = Sizes(tail_units=8, resistor_units=2, input_width=40)
-GM_Q = Sizes(tail_units=1, resistor_units=16, input_width=5)
-GM_CMFB = Sizes(tail_units=2, resistor_units=8, input_width=10)  # read by layout/gm_cmfb.py too
+GM_IN = Sizes(tail_units=16, load_units=8, resistor_units=2, input_width=40)
+GM_Q = Sizes(tail_units=2, load_units=1, resistor_units=16, input_width=5)
+GM_CMFB = Sizes(tail_units=4, load_units=2, resistor_units=8, input_width=10,
+                input_model=NFET_LVT)  # read by layout/gm_cmfb.py too
 
 
 def unit_count(count, noun):
@@ -72,12 +77,19 @@ def resistor_chain(count, length, note):
     return lines, nodes[count // 2]
 
 
+def input_note(sizes):
+    if sizes.input_model == NFET_LVT:
+        return ("low threshold lifts the source node about 0.1 V above the tails, "
+                "which the LP offset takes back from gm_fb at ss_cold")
+    return "weak inversion keeps Vgs low for the tails at ss_cold"
+
+
 def transconductor(name, ports, sizes, extra=(), wire_loads=True):
-    tail_units = sizes.tail_units
+    tail_units, load_units = sizes.tail_units, sizes.load_units
     resistor_units = sizes.resistor_units
     lines = [GENERATED, f".subckt {name} {ports}", "", "* INPUT PAIR"]
     lines.append(mos("xinp", "outn", "inp", "sp", "vss", sizes.input_model, sizes.input_width,
-                     sizes.input_length, "weak inversion keeps Vgs low for the tails at ss_cold"))
+                     sizes.input_length, input_note(sizes)))
     lines.append(mos("xinn", "outp", "inn", "sn", "vss", sizes.input_model, sizes.input_width,
                      sizes.input_length, "same current density in every transconductor"))
 
@@ -86,8 +98,9 @@ def transconductor(name, ports, sizes, extra=(), wire_loads=True):
     lines += ["", "* SPLIT TAILS"]
     lines += units("xtailp", tail_units, "sp", "ntail", "vss", "vss", NFET,
                    sizes.tail_width, sizes.tail_length,
-                   f"{unit_count(tail_units, 'tail unit')} a side, 16 / {resistor_units} R_u "
-                   "so that I R stays near 0.53 V")
+                   f"{unit_count(tail_units, 'tail unit')} a side, the current of "
+                   f"{unit_count(tail_units // 2, 'reference unit')} for {resistor_units} R_u, so that "
+                   "I R stays near 0.53 V. Long units halve the current mismatch, which sets the LP offset")
     lines += units("xtailn", tail_units, "sn", "ntail", "vss", "vss", NFET,
                    sizes.tail_width, sizes.tail_length, "")
 
@@ -96,16 +109,18 @@ def transconductor(name, ports, sizes, extra=(), wire_loads=True):
                                    f"{resistor_units} R_u in series")
     lines += chain
 
+    # The loads keep their first size: more gate area on the BP line costs the BP
+    # common-mode loop its phase margin.
     lines += ["", "* CASCODED LOADS"]
-    lines += units("xloadp", tail_units, "cp", "cml", "vdd", "vdd", PFET,
+    lines += units("xloadp", load_units, "cp", "cml", "vdd", "vdd", PFET,
                    sizes.load_width, sizes.load_length,
-                   f"{unit_count(tail_units, 'load unit')}, one per tail unit, strong inversion")
-    lines += units("xloadn", tail_units, "cn", "cml", "vdd", "vdd", PFET,
+                   f"{unit_count(load_units, 'load unit')}, one per 1/6 uA of tail, strong inversion")
+    lines += units("xloadn", load_units, "cn", "cml", "vdd", "vdd", PFET,
                    sizes.load_width, sizes.load_length, "")
-    lines += units("xcasp", tail_units, "outp", "pcas", "cp", "vdd", PFET,
+    lines += units("xcasp", load_units, "outp", "pcas", "cp", "vdd", PFET,
                    sizes.cascode_width, sizes.cascode_length,
-                   f"{unit_count(tail_units, 'cascode unit')}, one per load unit")
-    lines += units("xcasn", tail_units, "outn", "pcas", "cn", "vdd", PFET,
+                   f"{unit_count(load_units, 'cascode unit')}, one per load unit")
+    lines += units("xcasn", load_units, "outn", "pcas", "cn", "vdd", PFET,
                    sizes.cascode_width, sizes.cascode_length, "")
 
     lines += list(extra)
@@ -129,14 +144,14 @@ def cmfb_lines(sizes):
              "* bench can open the common-mode loop there."]
     width, length = sizes.sense_width, sizes.sense_length
     lines.append(mos("xsensep", "fold", "sensep", "ca", "vss", NFET, width, length,
-                     "senses outp against vcm"))
+                     "senses outp against vcm. Wide for a low Vgs, which lifts ca for its tail at ss_cold"))
     lines.append(mos("xrefp", "vdd", "vcm", "ca", "vss", NFET, width, length))
     lines.append(mos("xsensen", "fold", "sensen", "cb", "vss", NFET, width, length,
                      "senses outn against vcm"))
     lines.append(mos("xrefn", "vdd", "vcm", "cb", "vss", NFET, width, length))
     lines += units("xtaila", sizes.cmfb_tail_units, "ca", "ntail", "vss", "vss", NFET,
                    sizes.tail_width, sizes.tail_length,
-                   unit_count(sizes.cmfb_tail_units, "tail unit"))
+                   f"{unit_count(sizes.cmfb_tail_units, 'tail unit')}, 0.5 uA")
     lines += units("xtailb", sizes.cmfb_tail_units, "cb", "ntail", "vss", "vss", NFET,
                    sizes.tail_width, sizes.tail_length, "")
 

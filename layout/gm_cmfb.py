@@ -135,9 +135,9 @@ def rows(sizes):
          Mos(False, 1, 0.5, "vss", "enb", "cn"),
          Mos(False, 2, 0.5, "sink", "en", "cml")]
         + [tail("sink")] * sizes.sink_units,
-        [load("vdd", "vdd")] + pair(load("cp"), load("cn"), sizes.tail_units) + [load("vdd", "vdd")],
+        [load("vdd", "vdd")] + pair(load("cp"), load("cn"), sizes.load_units) + [load("vdd", "vdd")],
         pair(Mos(True, **cascode, source="cp", gate="pcas", drain="outp"),
-             Mos(True, **cascode, source="cn", gate="pcas", drain="outn"), sizes.tail_units)
+             Mos(True, **cascode, source="cn", gate="pcas", drain="outn"), sizes.load_units)
         + [Mos(True, **fold, source="vdd", gate="fold", drain="fold"),
            Mos(True, **fold, source="vdd", gate="fold", drain="cml"),
            Mos(True, 1, 0.5, "vdd", "en", "cml"),

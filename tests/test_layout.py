@@ -39,7 +39,7 @@ def test_resistor_units_follow_the_sizes():
 
 
 def test_lvtn_only_with_a_low_threshold_input():
-    plain = build(GM_CMFB)
+    plain = build(replace(GM_CMFB, input_model="sky130_fd_pr__nfet_01v8"))
     assert not shapes(plain, LVTN)
     lvt = build(replace(GM_CMFB, input_model="sky130_fd_pr__nfet_01v8_lvt"))
     region = db.Region(lvt.cell.begin_shapes_rec(lvt.layout.layer(*LVTN)))

@@ -109,6 +109,8 @@ make sim BENCH=ac CORNER=ss_cold   # one bench at one corner while designing
 make layout   # build/layout/gm_cmfb.gds from layout/gm_cmfb.py
 make layout-png   # doc/gm_cmfb_layout.png from the built GDS
 make mismatch-ss  # 16 mismatch samples of the ac and hd3 benches at ss_cold, tabulated in doc/mismatch_ss.rst
+make crossings  # each block's shortest bench at the crossings, table in doc/crossings.rst
+make nodeset    # rewrite the operating-point hints after a change of the cells
 ```
 
 The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45 with XSPICE `d_cosim` and its `vlnggen` script, Verilator 5, Yosys with `read_slang`, Icarus Verilog, g++, make and Python 3 with numpy and pytest, KLayout (its Python module in the interpreter named by `$PYTHON_EXE`), and Magic and netgen for signoff's layout checks. The kit is sky130A under `$PDK_ROOT`.
@@ -125,5 +127,6 @@ signoff is the project's sign-off. Its last line is the verdict, and only SIGNOF
 | `rtl/`, `tb/`, `flow/` | the sequencer, its testbench and its synthesis to kit cells |
 | `layout/` | the layout script of gm_cmfb and the script that draws its picture |
 | `signoff/` | the signoff configurations (the whole macro, and the drawn gm_cmfb), the locked rows and the pending list |
+| `crossings/` | the configuration of `make crossings`, which adds the passive corners against the transistor corners. It stays out of `signoff/`, which CI runs whole |
 | `tests/` | tests of the measurement code, with their inputs in `tests/cases/` |
 | `doc/` | the design review table and the design notes |
