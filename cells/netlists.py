@@ -12,8 +12,8 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 GENERATED = "* Typed out by cells/netlists.py, which is the file to edit."
 
 UNIT_RES_L = 27      # 200 kOhm at tt
-TRIM_CU_SIDE = 13.05  # Cu, um
-TRIM_C0_SIDE = 70.7   # C0 less the node parasitics, um
+TRIM_CU_SIDE = 13.41  # Cu, um
+TRIM_C0_SIDE = 71.5   # C0 less the node parasitics, um
 
 
 # Two tail units of W=1 L=16 carry what one W=1 L=8 reference unit of bias_gen carries
@@ -188,7 +188,7 @@ def trim_array():
         lines += ["", f"* UNIT CAPACITORS, {node.upper()}"]
         for bit in range(5):
             for index in range(2 ** bit):
-                note = (" ; Cu, about 0.035 of C0 with the node parasitics counted: 2.07:1 of span"
+                note = (" ; Cu, about 0.035 of C0 with the node parasitics counted: 2.1:1 of span"
                         if bit == 0 and side == "p" else "")
                 lines.append(f"xcu{side}{bit}_{index} u{side}{bit} vss {MIM} "
                              f"w={TRIM_CU_SIDE} l={TRIM_CU_SIDE}{note}")
