@@ -48,6 +48,7 @@ mismatch-ss:
 	python3 benches/mismatch_table.py $(MISMATCH)/ac $(MISMATCH)/hd3 $(MISMATCH_DOC) --corner ss_cold \
 	  --command "$(call MISMATCH_SIM,ac)" --command "$(call MISMATCH_SIM,hd3)" || status=1; \
 	exit $$status
+
 # OPERATING-POINT HINTS
 # Rewrite both hint files after any change of the cells: the ac bench at tt dumps its
 # operating point at each end of the supply range.

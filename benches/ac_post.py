@@ -180,7 +180,7 @@ def figures(sweeps, points):
 
 # The deck lengthens ngspice's transient operating point to 5 ms and says so in the log.
 # A shorter one leaves the integrators short of DC, so it is refused.
-LONG_TRANSIENT_OP = "operating-point fallback: 5 ms transient"
+LONG_TRANSIENT_OP = "operating-point fallback armed: 5 ms transient"
 
 
 def check_log(folder):

@@ -8,5 +8,5 @@
 .option itl1=500
 .control
 optran 1 0 0 10u 5m 0
-echo "operating-point fallback: 5 ms transient"
+echo "operating-point fallback armed: 5 ms transient"
 .endc

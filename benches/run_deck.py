@@ -24,7 +24,7 @@ NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?|[-+]?(?:nan|inf)", 
 
 # converge.inc echoes this before any analysis. A transient operating point of ngspice's
 # default length leaves the integrators short of DC.
-LONG_TRANSIENT_OP = "operating-point fallback: 5 ms transient"
+LONG_TRANSIENT_OP = "operating-point fallback armed: 5 ms transient"
 
 
 class BenchError(Exception):

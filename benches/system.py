@@ -122,7 +122,7 @@ def run_ngspice(workdir, name, text):
     text = log.read_text()
     bad = [line for line in text.splitlines() if FAILURES.search(line)]
     # A transient operating point is trusted only at the 5 ms that converge.inc sets.
-    if "Transient op started" in text and "operating-point fallback: 5 ms transient" not in text:
+    if "Transient op started" in text and "operating-point fallback armed: 5 ms transient" not in text:
         bad.append("transient operating point of default length")
     if result.returncode != 0 or bad:
         detail = bad[0] if bad else f"exit code {result.returncode}"
