@@ -77,3 +77,43 @@ Sequencer and logic
 - Failure: the kit buf_4 on READY sits near half the supply while VDD is below about 0.6 V, even with its input low.
 - Cause: subthreshold CMOS during the supply ramp.
 - Fix: ``ready_early_v`` is read from the moment PD first reaches half of the final VDD.
+
+Centre frequency with the resistor's real coefficient
+------------------------------------------------------
+
+- Failure: with every res_xhigh_po body length scaled by the model card's coefficient, the ac bench picked code 0 at ss_cold and missed f0 after trim by 2.74%.
+- Cause: ngspice drops tc1 and tc2 of the behavioural body, and the first array was sized for the span that ngspice shows. f0 at code 0 was 9.73 kHz at ss_cold and 19.09 kHz at ff_hot, a 1.96:1 span against the array's 1.95:1.
+- Fix: the ac, hd3, noise and system benches became command benches that write the scaled lengths into their own copy of the cell netlist and print ``res_tc_factor``. The array was widened to ``Cu/C0`` near 0.035 and recentred so that ss_cold trims to code 1 and ff_hot to code 30.
+- Failure: after the transconductor resize and the drawn core, ff_hot ran out of codes (code 31, 2.13% off).
+- Cause: the resize and the extracted wiring moved f0 at code 0 by 2 to 4%.
+- Fix: C0 side 71.5 um and Cu side 13.41 um, solved from f0 at codes 0 and 31 at ss_cold and ff_hot with the kit's MIM density at each cap corner. ss_cold now lands 0.01% off on code 1 and ff_hot 0.07% off on code 30.
+
+Offset against headroom at ss_cold
+----------------------------------
+
+- Failure: over 16 mismatch samples at ss_cold with the coefficient restored, ``headroom_mv`` fell to 4.7 mV and ``lp_offset_mv`` reached -82 mV.
+- Cause: gm_f's CMFB tail had only 21 mV of nominal headroom and gm_fb's tails 63 mV, and half of the LP offset variance came from gm_in's tails.
+- Fix: nfet_01v8_lvt inputs in gm_cmfb (the tails gain about 0.1 V), W=8 CMFB sense pairs (a lower Vgs lifts their tails), and W=1 L=16 tail units at twice the count, which carry the same current with four times the gate area. The BP-node loads were left at their size, because more gate area on the BP line costs the BP common-mode loop its phase margin.
+
+Operating points at a crossing and in mismatch samples
+------------------------------------------------------
+
+- Failure: at ff, 85 C, 1.62 V every operating point of the ac bench fell back to the 5 ms transient, and so did 6 of the 16 samples at tt.
+- Cause: the hints picked a corner's solution by the supply, so fast devices at low supply got the slow corner's levels. The buffer outputs had no hint at all.
+- Tried: a first solution with ``hold`` closed failed in the same way, so the differential loop was not the cause.
+- Fix: each hint is the straight line in VDD through the typical solutions at 1.62 V and 1.98 V, and the buffer outputs are hinted too. ``make nodeset`` rewrites both hint files from the ac bench. The power-up runs of the pd and system benches start from 0 V with ``uic``, since their hints describe a powered core.
+
+Drawn core in the benches
+-------------------------
+
+- Failure: with gm_cmfb extracted, every bench that includes the hints was voided by a ``.nodeset`` syntax error, and the headroom probes of hd3 named devices that no longer existed.
+- Cause: Magic numbers the devices afresh and gave the degeneration chain's inner nets generated names.
+- Fix: the layout labels the inner nets, the hints skip nodes inside kit devices, and the margins of gm_fb and gm_f take Vds from their nodes and Vdsat from the twin unit of gm_in. Their sense pairs have no twin and are left out of ``headroom_mv``.
+- Failure: the LVT variant of the drawn cell failed the lvtn spacing rule.
+- Cause: each input finger had its own lvtn box, 0.04 um from the next.
+- Fix: one lvtn box over the whole input row.
+- Failure: with the bench's other blocks listed as cells without layout, signoff judged the drawn cell's row on the schematic.
+- Fix: those blocks are the fixture of the gm_cmfb_loop bench and are included in the deck, so the row is judged on the drawn cell alone. They are judged in the main configuration.
+- Failure: a degeneration unit drawn 17 um long instead of 27 um was expected to pass LVS and be caught by simulation only.
+- Cause: signoff's LVS merges the series chain and compares its length within 1%, so a change under 1% of R moves no row and anything larger fails LVS.
+- Fix: the planted layout fault is caught by LVS, and its entry says so.
