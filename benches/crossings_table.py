@@ -128,8 +128,10 @@ def document(runs, limits_path):
              "Each block's shortest bench was run once at every crossing that the specification's",
              "ranges allow, by ``make crossings`` outside CI. The passive corners come from",
              "``crossings/squelch_biquad_crossings.toml``. Values and status of the rows are",
-             f"signoff's own, on the {' and '.join(sorted(netlists))} netlists. A dash is a figure that",
-             "the bench did not print there.", ""]
+             f"signoff's own, on the {' and '.join(sorted(netlists))} netlists. signoff says schematic",
+             "where any block of a bench is simulated from its schematic. The drawn gm_cmfb (gm_fb and",
+             "gm_f) is simulated from its extracted layout wherever a bench holds it, and the other",
+             "blocks from their schematics. A dash is a figure that the bench did not print there.", ""]
     body = [[f"{row} ({bench})", cells["limit"]] + [cells.get(key, "-") for key in keys]
             for (bench, row), cells in sorted(rows.items())]
     lines += list_table("Rows of the specification", ["Row", "Limit"] + labels, body)

@@ -4,8 +4,10 @@ Crossings
 Each block's shortest bench was run once at every crossing that the specification's
 ranges allow, by ``make crossings`` outside CI. The passive corners come from
 ``crossings/squelch_biquad_crossings.toml``. Values and status of the rows are
-signoff's own, on the schematic netlists. A dash is a figure that
-the bench did not print there.
+signoff's own, on the schematic netlists. signoff says schematic
+where any block of a bench is simulated from its schematic. The drawn gm_cmfb (gm_fb and
+gm_f) is simulated from its extracted layout wherever a bench holds it, and the other
+blocks from their schematics. A dash is a figure that the bench did not print there.
 
 .. list-table:: Rows of the specification
    :header-rows: 1
@@ -18,52 +20,52 @@ the bench did not print there.
      - fast transistors, high passives (ff, 85 C, 1.98 V, res and cap high)
    * - f0_trimmed (ac)
      - at most 2 %
-     - 0.42094 (met on the schematic)
-     - 1.6863 (met on the schematic)
-     - 0.61147 (met on the schematic)
-     - 0.32244 (met on the schematic)
+     - 0.0060414 (met on the schematic)
+     - 0.67051 (met on the schematic)
+     - 0.74956 (met on the schematic)
+     - 0.80844 (met on the schematic)
    * - peak_gain (ac)
      - at least 16.5, at most 19.5 dB
-     - 17.508 (met on the schematic)
-     - 17.527 (met on the schematic)
-     - 17.485 (met on the schematic)
-     - 17.532 (met on the schematic)
+     - 17.309 (met on the schematic)
+     - 17.404 (met on the schematic)
+     - 17.321 (met on the schematic)
+     - 17.385 (met on the schematic)
    * - reject_double (ac)
      - at least 8 dB
-     - 9.7451 (met on the schematic)
-     - 9.864 (met on the schematic)
-     - 9.7253 (met on the schematic)
-     - 9.8546 (met on the schematic)
+     - 9.5959 (met on the schematic)
+     - 9.7716 (met on the schematic)
+     - 9.6037 (met on the schematic)
+     - 9.7342 (met on the schematic)
    * - reject_half (ac)
      - at least 8 dB
-     - 9.7441 (met on the schematic)
-     - 9.8633 (met on the schematic)
-     - 9.7248 (met on the schematic)
-     - 9.8528 (met on the schematic)
+     - 9.5943 (met on the schematic)
+     - 9.7705 (met on the schematic)
+     - 9.6024 (met on the schematic)
+     - 9.7322 (met on the schematic)
    * - trim_keeps_gain (ac)
      - at most 0.3 dB
-     - 0.032301 (met on the schematic)
-     - 0.019654 (met on the schematic)
-     - 0.049012 (met on the schematic)
-     - 0.010212 (met on the schematic)
+     - 0.033164 (met on the schematic)
+     - 0.048036 (met on the schematic)
+     - 0.028809 (met on the schematic)
+     - 0.050418 (met on the schematic)
    * - trim_keeps_q (ac)
      - at most 3 %
-     - 0.61418 (met on the schematic)
-     - 0.54156 (met on the schematic)
-     - 0.86044 (met on the schematic)
-     - 0.36155 (met on the schematic)
+     - 0.17112 (met on the schematic)
+     - 0.20884 (met on the schematic)
+     - 0.20606 (met on the schematic)
+     - 0.3059 (met on the schematic)
    * - trim_span (ac)
      - at least 25 %
-     - 32.092 (met on the schematic)
-     - 31.748 (met on the schematic)
-     - 31.52 (met on the schematic)
-     - 32.339 (met on the schematic)
+     - 35.583 (met on the schematic)
+     - 35.191 (met on the schematic)
+     - 34.977 (met on the schematic)
+     - 35.82 (met on the schematic)
    * - trim_step (ac)
      - at most 4 %
-     - 2.9791 (met on the schematic)
-     - 2.9402 (met on the schematic)
-     - 2.91 (met on the schematic)
-     - 3.0067 (met on the schematic)
+     - 3.464 (met on the schematic)
+     - 3.4059 (met on the schematic)
+     - 3.3844 (met on the schematic)
+     - 3.4968 (met on the schematic)
    * - buffer_stability (buffer_loop)
      - at least 60 deg
      - 70.465 (met on the schematic)
@@ -72,22 +74,22 @@ the bench did not print there.
      - 70.418 (met on the schematic)
    * - cmfb_stability (cmfb_loop)
      - at least 45 deg
-     - 75.683 (met on the schematic)
-     - 75.031 (met on the schematic)
-     - 72.428 (met on the schematic)
-     - 77.681 (met on the schematic)
+     - 74.223 (met on the schematic)
+     - 73.466 (met on the schematic)
+     - 70.735 (met on the schematic)
+     - 76.346 (met on the schematic)
    * - pd_current (pd)
      - at most 1 uA
-     - 0.00069191 (met on the schematic)
-     - 0.0042808 (met on the schematic)
-     - 0.00069204 (met on the schematic)
-     - 0.0066486 (met on the schematic)
+     - 0.00069196 (met on the schematic)
+     - 0.0042964 (met on the schematic)
+     - 0.00069202 (met on the schematic)
+     - 0.0066639 (met on the schematic)
    * - pd_no_float (pd)
      - at most 20 mV
-     - 1.88 (met on the schematic)
-     - 0.9 (met on the schematic)
-     - 1.85 (met on the schematic)
-     - 1.2 (met on the schematic)
+     - 1.13 (met on the schematic)
+     - 0.74 (met on the schematic)
+     - 1.15 (met on the schematic)
+     - 1.22 (met on the schematic)
    * - active_power (power)
      - at most 150 uW
      - 32.418 (met on the schematic)
@@ -110,65 +112,65 @@ the bench did not print there.
      - slow transistors, low passives (ss, -20 C, 1.62 V, res and cap low)
      - fast transistors, high passives (ff, 85 C, 1.98 V, res and cap high)
    * - atten_double_db (ac)
-     - 9.745
-     - 9.864
-     - 9.725
-     - 9.855
+     - 9.596
+     - 9.772
+     - 9.604
+     - 9.734
    * - atten_half_db (ac)
-     - 9.744
-     - 9.863
-     - 9.725
-     - 9.853
+     - 9.594
+     - 9.77
+     - 9.602
+     - 9.732
    * - bp_offset_mv (ac)
-     - 4.584e-07
-     - 3.147e-07
-     - 7.95e-08
-     - 8.359e-08
+     - -6.645e-08
+     - -5.754e-08
+     - 3.77e-07
+     - -6.949e-08
    * - f0_error_pct (ac)
-     - 0.4209
-     - 1.686
-     - 0.6115
-     - 0.3224
+     - 0.006041
+     - 0.6705
+     - 0.7496
+     - 0.8084
    * - headroom_mv (ac)
-     - 47.23
-     - 56.7
-     - 47.24
-     - 58.36
+     - 47.9
+     - 57.25
+     - 47.9
+     - 58.87
    * - lp_offset_mv (ac)
-     - -4.625e-08
-     - -3.491e-07
-     - -3.186e-07
-     - -1.453e-07
+     - 5.106e-07
+     - 1.66e-07
+     - -3.367e-07
+     - -2.562e-07
    * - peak_gain_db (ac)
-     - 17.51
-     - 17.53
-     - 17.49
-     - 17.53
+     - 17.31
+     - 17.4
+     - 17.32
+     - 17.38
    * - res_tc_factor (ac)
      - 1.123
      - 0.8705
      - 1.11
      - 0.8525
    * - trim_gain_spread_db (ac)
-     - 0.0323
-     - 0.01965
-     - 0.04901
-     - 0.01021
+     - 0.03316
+     - 0.04804
+     - 0.02881
+     - 0.05042
    * - trim_q_spread_pct (ac)
-     - 0.6142
-     - 0.5416
-     - 0.8604
-     - 0.3616
+     - 0.1711
+     - 0.2088
+     - 0.2061
+     - 0.3059
    * - trim_span_pct (ac)
-     - 32.09
-     - 31.75
-     - 31.52
-     - 32.34
+     - 35.58
+     - 35.19
+     - 34.98
+     - 35.82
    * - trim_step_max_pct (ac)
-     - 2.979
-     - 2.94
-     - 2.91
-     - 3.007
+     - 3.464
+     - 3.406
+     - 3.384
+     - 3.497
    * - loop_dc_gain_db (buffer_loop)
      - 87.61
      - 86.58
@@ -200,50 +202,50 @@ the bench did not print there.
      - 67.49
      - 70.42
    * - crossover_bp (cmfb_loop)
-     - 1.496e+05
-     - 1.425e+05
-     - 1.848e+05
-     - 1.177e+05
+     - 1.547e+05
+     - 1.471e+05
+     - 1.904e+05
+     - 1.218e+05
    * - crossover_bp_khz (cmfb_loop)
-     - 149.6
-     - 142.5
-     - 184.8
-     - 117.7
+     - 154.7
+     - 147.1
+     - 190.4
+     - 121.8
    * - crossover_lp (cmfb_loop)
-     - 2.814e+04
-     - 2.689e+04
-     - 3.525e+04
-     - 2.196e+04
+     - 2.928e+04
+     - 2.798e+04
+     - 3.667e+04
+     - 2.285e+04
    * - crossover_lp_khz (cmfb_loop)
-     - 28.14
-     - 26.89
-     - 35.25
-     - 21.96
+     - 29.28
+     - 27.98
+     - 36.67
+     - 22.85
    * - phase_at_bp (cmfb_loop)
-     - -104.3
-     - -105
-     - -107.6
-     - -102.3
+     - -105.8
+     - -106.5
+     - -109.3
+     - -103.7
    * - phase_at_lp (cmfb_loop)
-     - -90.98
-     - -91
-     - -91.24
-     - -90.81
+     - -91.23
+     - -91.28
+     - -91.55
+     - -91.04
    * - phase_margin_deg (cmfb_loop)
-     - 75.68 / 89.02
-     - 75.03 / 89
-     - 72.43 / 88.76
-     - 77.68 / 89.19
+     - 74.22 / 88.77
+     - 73.47 / 88.72
+     - 70.73 / 88.45
+     - 76.35 / 88.96
    * - float_mv (pd)
-     - 1.88
-     - 0.9
-     - 1.85
-     - 1.2
+     - 1.13
+     - 0.74
+     - 1.15
+     - 1.22
    * - supply_ua (pd)
-     - 0.0006912 / 0.0006919
-     - 0.00428 / 0.004281
-     - 0.0006917 / 0.000692
-     - 0.006648 / 0.006649
+     - 0.0006891 / 0.000692
+     - 0.004296 / 0.004296
+     - 0.0006886 / 0.000692
+     - 0.006664 / 0.006664
    * - active_uw (power)
      - 32.42
      - 32.87

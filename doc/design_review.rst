@@ -71,7 +71,7 @@ Second review
    * - S1
      - With the resistor's real temperature coefficient, silicon needs about 2.1:1 of trim span. ``Cu/C0`` = 0.030 gives 1.93:1, so a slow cold part and a fast hot part each end some 4% off after trim, while the binding row, judged as ngspice simulates, still passes.
      - serious
-     - The array went to ``Cu/C0`` near 0.035 with the node parasitics counted (2.07:1), recentred with the coefficient restored so that ss_cold trims to code 1 and ff_hot to code 30, one code in hand at each end. The largest step is 3.4%.
+     - The array went to ``Cu/C0`` near 0.035 with the node parasitics counted (about 2.1:1), recentred with the coefficient restored so that ss_cold trims to code 1 and ff_hot to code 30, one code in hand at each end. The largest step is 3.5%.
      - Every row of the ac bench with the coefficient restored at tt, ss_cold and ff_hot, and ``make mismatch-ss``.
    * - S2
      - Grounding every input gate in power-down would pull the DC-coupled pins INP and INN to VSS and draw 22 uA a leg from the charge amplifier at 1.98 V. A figure taken at the VDD pin alone would miss it.
@@ -83,3 +83,53 @@ Second review
      - moderate
      - TRIM must be static from the fall of PD until PD rises again. The port table of the project overview states it; the datasheet, not written yet, is to state it too.
      - Stated as a port rule. The system bench applies the code before PD falls.
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was rerun at the corners, at one crossing and with the resistor's coefficient restored. R9 to R14 are the faults found, and R15 is a gap in the plan's configuration. The figures in the last column come from ``signoff sim`` runs of the main configuration with gm_cmfb extracted, named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - With every res_xhigh_po body scaled by the model card's coefficient, the ac bench picks code 0 at ss_cold and lands 2.74% off 10 kHz.
+     - serious
+     - Every bench that picks or judges the trim code restores the coefficient in its own copy of the cells. The array is ``Cu/C0`` near 0.035 (C0 side 71.5 um, Cu side 13.41 um), recentred on the final core so that ss_cold trims to code 1 and ff_hot to code 30.
+     - Rows f0_trimmed, trim_step and trim_span at every corner in CI. ``make mismatch-ss``: f0 after trim at most 0.51% off over 16 samples at ss_cold, every sample on code 1 (see Mismatch samples at ss_cold).
+   * - R10
+     - LP offset of 22 mV at 1 sigma at tt, and at ss_cold with the coefficient restored ``headroom_mv`` down to 4.7 mV over 16 samples.
+     - serious
+     - Budget set by the headroom at ss_cold. nfet_01v8_lvt inputs in gm_cmfb, W=8 CMFB sense pairs, and tail units of W=1 L=16 at twice the count (four times the gate area for the same current).
+     - ``make mismatch-ss``: ``headroom_mv`` at least 37.8 mV in the ac bench and 23.2 mV under the full-scale tone of the hd3 bench, ``lp_offset_mv`` from -64.9 to 33.0 mV over 16 samples at ss_cold.
+   * - R11
+     - Growing the BP-node loads by area would cost the BP common-mode loop its phase margin (45 degrees at about 3.7 times the area).
+     - serious
+     - The loads keep their size. The offset is cut at the tails instead.
+     - Row cmfb_stability at every corner in CI, and row cmfb_stability_drawn of the gm_cmfb configuration on the extracted cell. At the crossings the BP loop keeps at least 70.7 degrees (see Crossings).
+   * - R12
+     - The coefficient cannot live in the cells, because signoff hands every corner the same netlists and Magic writes fixed lengths.
+     - serious
+     - The ac, hd3, noise and system benches are command benches that write the scaled lengths into their own copy of ``$SIGNOFF_NETLIST``, schematic and extracted alike, and print ``res_tc_factor``.
+     - ``tests/test_res_tc.py`` (known lengths at two temperatures, lengths in metres, a garbled netlist that must fail) and ``tests/test_run_deck.py``.
+   * - R13
+     - Hints picked by the supply put the slow corner's levels on fast devices at low supply, so every operating point at ff, 85 C, 1.62 V fell back to the transient, and 6 of 16 samples at tt did too.
+     - moderate
+     - Each hint is a line in VDD through the typical solutions at both supply ends, the buffer outputs included. A first solution with ``hold`` closed was tried and failed in the same way.
+     - ``make crossings``: no transient operating point at any crossing. ``make mismatch-ss``: none in 16 samples at ss_cold.
+   * - R14
+     - The noise bench printed no contributors.
+     - moderate
+     - It prints the five largest contributors, the resistors' share and the flicker share, and fails when the resistor bodies are silent.
+     - The noise bench at every corner in CI.
+   * - R15
+     - signoff's lock check needs the drawn core's configuration to include locked limits.
+     - moderate
+     - ``signoff/gm_cmfb.toml`` includes the locked ``gm_cmfb.limits.toml`` unchanged.
+     - ``signoff run signoff/gm_cmfb.toml`` in CI.
