@@ -49,6 +49,7 @@ TRUNK_PITCH = 1.1
 RESISTOR_WIDTH = 0.35
 RESISTOR_END = 2.08  # contact slot and its surround at each end of the body
 RESISTOR_PITCH = 0.83
+MAX_ROW_WIDTH = 105  # one ABBA group of tail units between two dummies
 
 
 @dataclass(frozen=True)
@@ -90,6 +91,29 @@ def centroid(first, second):
 
 
 # ROWS OF UNIT DEVICES
+def quads(first, second, count):
+    """count units a side, as ABBA groups that a folded row keeps whole."""
+    order = centroid([first] * count, [second] * count)
+    return [order[index:index + 4] for index in range(0, len(order), 4)]
+
+
+def wrap(groups, dummy=None):
+    """Groups of devices in rows no wider than MAX_ROW_WIDTH, with a dummy at each end of each row.
+
+    Every other row swaps the two halves of each matched group (BAAB under ABBA), so that a
+    folded pair keeps one centre in both directions.
+    """
+    ends = [dummy] if dummy else []
+    rows = [[]]
+    for group in groups:
+        if rows[-1] and row_width(ends + rows[-1] + group + ends) > MAX_ROW_WIDTH:
+            rows.append([])
+        if len(rows) % 2 == 0 and len(group) % 2 == 0:
+            group = [group[position ^ 1] for position in range(len(group))]
+        rows[-1] += group
+    return [ends + row + ends for row in rows]
+
+
 def rows(sizes):
     lvt = sizes.input_model.endswith("_lvt")
     half = sizes.input_width / 2
@@ -102,9 +126,6 @@ def rows(sizes):
 
     def load(drain, gate="cml"):
         return Mos(True, sizes.load_width, sizes.load_length, "vdd", gate, drain)
-
-    def pair(first, second, count):
-        return centroid([first] * count, [second] * count)
 
     # The chain runs sp, r1 ... sn. Its sp half and its sn half alternate along the row,
     # and every other unit is turned over so that each link stays in one channel.
@@ -121,28 +142,33 @@ def rows(sizes):
     sense = dict(width=sizes.sense_width, length=sizes.sense_length)
     cascode = dict(width=sizes.cascode_width, length=sizes.cascode_length)
     fold = dict(width=sizes.fold_width, length=sizes.fold_length)
-    diodes = [load("cml")] * sizes.diode_units
+    sense_pairs = [Mos(False, **sense, source="ca", gate="sensep", drain="fold"),
+                   Mos(False, **sense, source="ca", gate="vcm", drain="vdd"),
+                   Mos(False, **sense, source="cb", gate="vcm", drain="vdd"),
+                   Mos(False, **sense, source="cb", gate="sensen", drain="fold")]
+    switches = [Mos(False, 1, 0.5, "vss", "enb", "cp"),
+                Mos(False, 1, 0.5, "vss", "enb", "cn"),
+                Mos(False, 2, 0.5, "sink", "en", "cml")]
+    fold_mirror = [Mos(True, **fold, source="vdd", gate="fold", drain="fold"),
+                   Mos(True, **fold, source="vdd", gate="fold", drain="cml"),
+                   Mos(True, 1, 0.5, "vdd", "en", "cml"),
+                   Mos(True, 1, 0.5, "vdd", "en", "fold")]
     return [
         [resistor_dummy] + degeneration + [resistor_dummy],
-        [input_dummy] + centroid([inp, inp], [inn, inn]) + [input_dummy],
-        [tail("vss", "vss")] + pair(tail("sp"), tail("sn"), sizes.tail_units)
-        + pair(tail("ca"), tail("cb"), sizes.cmfb_tail_units) + [tail("vss", "vss")],
-        [Mos(False, **sense, source="ca", gate="sensep", drain="fold"),
-         Mos(False, **sense, source="ca", gate="vcm", drain="vdd"),
-         Mos(False, **sense, source="cb", gate="vcm", drain="vdd"),
-         Mos(False, **sense, source="cb", gate="sensen", drain="fold"),
-         Mos(False, 1, 0.5, "vss", "enb", "cp"),
-         Mos(False, 1, 0.5, "vss", "enb", "cn"),
-         Mos(False, 2, 0.5, "sink", "en", "cml")]
-        + [tail("sink")] * sizes.sink_units,
-        [load("vdd", "vdd")] + pair(load("cp"), load("cn"), sizes.load_units) + [load("vdd", "vdd")],
-        pair(Mos(True, **cascode, source="cp", gate="pcas", drain="outp"),
-             Mos(True, **cascode, source="cn", gate="pcas", drain="outn"), sizes.load_units)
-        + [Mos(True, **fold, source="vdd", gate="fold", drain="fold"),
-           Mos(True, **fold, source="vdd", gate="fold", drain="cml"),
-           Mos(True, 1, 0.5, "vdd", "en", "cml"),
-           Mos(True, 1, 0.5, "vdd", "en", "fold")] + diodes,
+        *wrap(quads(inp, inn, 2), input_dummy),
+        *wrap(quads(tail("sp"), tail("sn"), sizes.tail_units)
+              + quads(tail("ca"), tail("cb"), sizes.cmfb_tail_units), tail("vss", "vss")),
+        sense_pairs + switches,
+        *wrap([[tail("sink")]] * sizes.sink_units),
+        *wrap(quads(load("cp"), load("cn"), sizes.load_units), load("vdd", "vdd")),
+        *wrap(quads(Mos(True, **cascode, source="cp", gate="pcas", drain="outp"),
+                    Mos(True, **cascode, source="cn", gate="pcas", drain="outn"), sizes.load_units)
+              + [[device] for device in fold_mirror] + [[load("cml")]] * sizes.diode_units),
     ]
+
+
+def row_width(devices):
+    return sum(footprint(device) for device in devices) + DEVICE_GAP * (len(devices) - 1)
 
 
 def footprint(device):
@@ -257,8 +283,7 @@ def build(sizes, name="gm_cmfb"):
     tracks = [sorted(nets, key=order.get) for nets in channel_nets]
 
     # ROW PLACEMENT
-    widths = [sum(footprint(device) for device in row) + DEVICE_GAP * (len(row) - 1)
-              for row in device_rows]
+    widths = [row_width(row) for row in device_rows]
     origin = grid(1.0 + len(trunk_nets) * TRUNK_PITCH + 2.0)
 
     track_y = {}

@@ -6,7 +6,8 @@ import klayout.db as db
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "layout"))
-from gm_cmfb import GM_CMFB, LVTN, MET3_LABEL, POLY_RESISTOR, build, centroid  # noqa: E402
+from gm_cmfb import (DEVICE_GAP, GM_CMFB, LVTN, MAX_ROW_WIDTH, MET3_LABEL,  # noqa: E402
+                     POLY_RESISTOR, Mos, Resistor, build, centroid, footprint, quads, rows, wrap)
 
 PORTS = {"vdd", "vss", "inp", "inn", "outp", "outn", "sensep", "sensen", "ntail", "pcas",
          "vcm", "cml", "en", "enb"}
@@ -22,6 +23,74 @@ def test_centroid_gives_both_lists_one_centre():
     assert order == ["a", "b", "b", "a", "a", "b", "b", "a"]
     centre = lambda tag: sum(i for i, item in enumerate(order) if item == tag) / 4
     assert centre("a") == centre("b")
+
+
+def test_wrap_folds_whole_groups_and_mirrors_every_other_row():
+    unit = dict(pmos=False, width=1, length=16, source="vss", gate="ntail")
+    a, b, dummy = Mos(**unit, drain="a"), Mos(**unit, drain="b"), Mos(**unit, drain="vss")
+    folded = wrap(quads(a, b, 6), dummy)
+    assert [[device.drain for device in row] for row in folded] == [
+        ["vss", "a", "b", "b", "a", "vss"],
+        ["vss", "b", "a", "a", "b", "vss"],
+        ["vss", "a", "b", "b", "a", "vss"],
+    ]
+
+
+def centres(row):
+    """x of the middle of every device in a row, from its left end."""
+    middles, x = [], 0.0
+    for device in row:
+        middles.append(x + footprint(device) / 2)
+        x += footprint(device) + DEVICE_GAP
+    return middles
+
+
+# Each half of a pair has as many units as the other on every row, with the same mean x, so
+# the pair keeps one centre whatever the row heights.
+PAIRS = [("ntail", "sp", "sn"), ("ntail", "ca", "cb"), ("cml", "cp", "cn"), ("pcas", "outp", "outn")]
+
+
+def test_folded_pairs_keep_one_centre_on_every_row():
+    device_rows = rows(GM_CMFB)
+    for gate, first, second in PAIRS:
+        rows_used = 0
+        for row in device_rows:
+            halves = [[x for device, x in zip(row, centres(row)) if isinstance(device, Mos)
+                       and device.gate == gate and device.drain == drain]
+                      for drain in (first, second)]
+            assert len(halves[0]) == len(halves[1])
+            if halves[0]:
+                rows_used += 1
+                assert abs(sum(halves[0]) - sum(halves[1])) < 1e-9
+        assert rows_used > 0
+    inputs = [[device.gate for device in row if isinstance(device, Mos) and device.lvt]
+              for row in device_rows]
+    assert ["inp", "inn", "inn", "inp"] in [[gate for gate in row if gate != "vss"] for row in inputs]
+
+
+def is_dummy(device):
+    ends = (device.bottom, device.top) if isinstance(device, Resistor) else \
+        (device.source, device.gate, device.drain)
+    return len(set(ends)) == 1 and ends[0] in ("vss", "vdd")
+
+
+def test_matched_rows_end_in_dummies_and_fit_the_width():
+    matched_rows = 0
+    for row in rows(GM_CMFB):
+        width = sum(footprint(device) for device in row) + DEVICE_GAP * (len(row) - 1)
+        assert width <= MAX_ROW_WIDTH
+        if any(isinstance(device, Resistor) or device.gate in ("inp", "ntail", "cml")
+               and device.drain in ("outn", "sp", "sn", "ca", "cb", "cp", "cn") for device in row):
+            matched_rows += 1
+            assert is_dummy(row[0]) and is_dummy(row[-1])
+    assert matched_rows >= 4  # degeneration, input, tails, loads
+
+
+def test_cell_is_close_to_square():
+    drawing = build(GM_CMFB)
+    box = drawing.cell.dbbox()
+    assert max(box.width(), box.height()) < 2 * min(box.width(), box.height())
+    assert box.width() * box.height() < 41776  # um2 before the rows were folded
 
 
 def test_every_port_is_labelled_once_on_metal3():
