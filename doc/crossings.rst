@@ -20,52 +20,52 @@ blocks from their schematics. A dash is a figure that the bench did not print th
      - fast transistors, high passives (ff, 85 C, 1.98 V, res and cap high)
    * - f0_trimmed (ac)
      - at most 2 %
-     - 0.0060414 (met on the schematic)
-     - 0.67051 (met on the schematic)
-     - 0.74956 (met on the schematic)
-     - 0.80844 (met on the schematic)
+     - 0.054244 (met on the schematic)
+     - 0.70876 (met on the schematic)
+     - 0.70323 (met on the schematic)
+     - 0.75989 (met on the schematic)
    * - peak_gain (ac)
      - at least 16.5, at most 19.5 dB
-     - 17.309 (met on the schematic)
-     - 17.404 (met on the schematic)
-     - 17.321 (met on the schematic)
-     - 17.385 (met on the schematic)
+     - 17.306 (met on the schematic)
+     - 17.402 (met on the schematic)
+     - 17.319 (met on the schematic)
+     - 17.382 (met on the schematic)
    * - reject_double (ac)
      - at least 8 dB
-     - 9.5959 (met on the schematic)
-     - 9.7716 (met on the schematic)
-     - 9.6037 (met on the schematic)
-     - 9.7342 (met on the schematic)
+     - 9.5928 (met on the schematic)
+     - 9.7699 (met on the schematic)
+     - 9.6015 (met on the schematic)
+     - 9.7319 (met on the schematic)
    * - reject_half (ac)
      - at least 8 dB
-     - 9.5943 (met on the schematic)
-     - 9.7705 (met on the schematic)
-     - 9.6024 (met on the schematic)
-     - 9.7322 (met on the schematic)
+     - 9.5913 (met on the schematic)
+     - 9.7688 (met on the schematic)
+     - 9.6002 (met on the schematic)
+     - 9.7299 (met on the schematic)
    * - trim_keeps_gain (ac)
      - at most 0.3 dB
-     - 0.033164 (met on the schematic)
-     - 0.048036 (met on the schematic)
-     - 0.028809 (met on the schematic)
-     - 0.050418 (met on the schematic)
+     - 0.034654 (met on the schematic)
+     - 0.049951 (met on the schematic)
+     - 0.030524 (met on the schematic)
+     - 0.052131 (met on the schematic)
    * - trim_keeps_q (ac)
      - at most 3 %
-     - 0.17112 (met on the schematic)
-     - 0.20884 (met on the schematic)
-     - 0.20606 (met on the schematic)
-     - 0.3059 (met on the schematic)
+     - 0.18448 (met on the schematic)
+     - 0.23143 (met on the schematic)
+     - 0.19219 (met on the schematic)
+     - 0.32528 (met on the schematic)
    * - trim_span (ac)
      - at least 25 %
-     - 35.583 (met on the schematic)
-     - 35.191 (met on the schematic)
-     - 34.977 (met on the schematic)
-     - 35.82 (met on the schematic)
+     - 35.569 (met on the schematic)
+     - 35.173 (met on the schematic)
+     - 34.959 (met on the schematic)
+     - 35.805 (met on the schematic)
    * - trim_step (ac)
      - at most 4 %
-     - 3.464 (met on the schematic)
-     - 3.4059 (met on the schematic)
-     - 3.3844 (met on the schematic)
-     - 3.4968 (met on the schematic)
+     - 3.4626 (met on the schematic)
+     - 3.4034 (met on the schematic)
+     - 3.3813 (met on the schematic)
+     - 3.4947 (met on the schematic)
    * - buffer_stability (buffer_loop)
      - at least 60 deg
      - 70.465 (met on the schematic)
@@ -74,22 +74,22 @@ blocks from their schematics. A dash is a figure that the bench did not print th
      - 70.418 (met on the schematic)
    * - cmfb_stability (cmfb_loop)
      - at least 45 deg
-     - 74.223 (met on the schematic)
-     - 73.466 (met on the schematic)
-     - 70.735 (met on the schematic)
-     - 76.346 (met on the schematic)
+     - 74.174 (met on the schematic)
+     - 73.403 (met on the schematic)
+     - 70.684 (met on the schematic)
+     - 76.285 (met on the schematic)
    * - pd_current (pd)
      - at most 1 uA
-     - 0.00069196 (met on the schematic)
-     - 0.0042964 (met on the schematic)
+     - 0.00069204 (met on the schematic)
+     - 0.0042965 (met on the schematic)
      - 0.00069202 (met on the schematic)
-     - 0.0066639 (met on the schematic)
+     - 0.0066641 (met on the schematic)
    * - pd_no_float (pd)
      - at most 20 mV
-     - 1.13 (met on the schematic)
+     - 1.21 (met on the schematic)
      - 0.74 (met on the schematic)
-     - 1.15 (met on the schematic)
-     - 1.22 (met on the schematic)
+     - 1.21 (met on the schematic)
+     - 1.28 (met on the schematic)
    * - active_power (power)
      - at most 150 uW
      - 32.418 (met on the schematic)
@@ -112,35 +112,35 @@ blocks from their schematics. A dash is a figure that the bench did not print th
      - slow transistors, low passives (ss, -20 C, 1.62 V, res and cap low)
      - fast transistors, high passives (ff, 85 C, 1.98 V, res and cap high)
    * - atten_double_db (ac)
-     - 9.596
-     - 9.772
-     - 9.604
-     - 9.734
-   * - atten_half_db (ac)
-     - 9.594
+     - 9.593
      - 9.77
-     - 9.602
+     - 9.601
      - 9.732
+   * - atten_half_db (ac)
+     - 9.591
+     - 9.769
+     - 9.6
+     - 9.73
    * - bp_offset_mv (ac)
-     - -6.645e-08
-     - -5.754e-08
-     - 3.77e-07
-     - -6.949e-08
+     - 3.662e-07
+     - 1.257e-07
+     - 6.92e-08
+     - -2.516e-07
    * - f0_error_pct (ac)
-     - 0.006041
-     - 0.6705
-     - 0.7496
-     - 0.8084
+     - 0.05424
+     - 0.7088
+     - 0.7032
+     - 0.7599
    * - headroom_mv (ac)
      - 47.9
      - 57.25
      - 47.9
      - 58.87
    * - lp_offset_mv (ac)
-     - 5.106e-07
-     - 1.66e-07
-     - -3.367e-07
-     - -2.562e-07
+     - -3.733e-08
+     - -2.41e-07
+     - -1.221e-06
+     - -7.304e-07
    * - peak_gain_db (ac)
      - 17.31
      - 17.4
@@ -152,25 +152,25 @@ blocks from their schematics. A dash is a figure that the bench did not print th
      - 1.11
      - 0.8525
    * - trim_gain_spread_db (ac)
-     - 0.03316
-     - 0.04804
-     - 0.02881
-     - 0.05042
+     - 0.03465
+     - 0.04995
+     - 0.03052
+     - 0.05213
    * - trim_q_spread_pct (ac)
-     - 0.1711
-     - 0.2088
-     - 0.2061
-     - 0.3059
+     - 0.1845
+     - 0.2314
+     - 0.1922
+     - 0.3253
    * - trim_span_pct (ac)
-     - 35.58
-     - 35.19
-     - 34.98
-     - 35.82
+     - 35.57
+     - 35.17
+     - 34.96
+     - 35.81
    * - trim_step_max_pct (ac)
-     - 3.464
-     - 3.406
-     - 3.384
-     - 3.497
+     - 3.463
+     - 3.403
+     - 3.381
+     - 3.495
    * - loop_dc_gain_db (buffer_loop)
      - 87.61
      - 86.58
@@ -202,49 +202,49 @@ blocks from their schematics. A dash is a figure that the bench did not print th
      - 67.49
      - 70.42
    * - crossover_bp (cmfb_loop)
-     - 1.547e+05
-     - 1.471e+05
-     - 1.904e+05
-     - 1.218e+05
+     - 1.545e+05
+     - 1.469e+05
+     - 1.902e+05
+     - 1.217e+05
    * - crossover_bp_khz (cmfb_loop)
-     - 154.7
-     - 147.1
-     - 190.4
-     - 121.8
+     - 154.5
+     - 146.9
+     - 190.2
+     - 121.7
    * - crossover_lp (cmfb_loop)
-     - 2.928e+04
-     - 2.798e+04
-     - 3.667e+04
+     - 2.927e+04
+     - 2.797e+04
+     - 3.665e+04
      - 2.285e+04
    * - crossover_lp_khz (cmfb_loop)
-     - 29.28
-     - 27.98
-     - 36.67
+     - 29.27
+     - 27.97
+     - 36.65
      - 22.85
    * - phase_at_bp (cmfb_loop)
      - -105.8
-     - -106.5
+     - -106.6
      - -109.3
      - -103.7
    * - phase_at_lp (cmfb_loop)
-     - -91.23
+     - -91.24
      - -91.28
-     - -91.55
+     - -91.56
      - -91.04
    * - phase_margin_deg (cmfb_loop)
-     - 74.22 / 88.77
-     - 73.47 / 88.72
-     - 70.73 / 88.45
-     - 76.35 / 88.96
+     - 74.17 / 88.76
+     - 73.4 / 88.72
+     - 70.68 / 88.44
+     - 76.28 / 88.96
    * - float_mv (pd)
-     - 1.13
+     - 1.21
      - 0.74
-     - 1.15
-     - 1.22
+     - 1.21
+     - 1.28
    * - supply_ua (pd)
-     - 0.0006891 / 0.000692
+     - 0.0006918 / 0.000692
      - 0.004296 / 0.004296
-     - 0.0006886 / 0.000692
+     - 0.000689 / 0.000692
      - 0.006664 / 0.006664
    * - active_uw (power)
      - 32.42

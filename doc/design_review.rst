@@ -102,17 +102,17 @@ The first whole circuit was rerun at the corners, at one crossing and with the r
      - With every res_xhigh_po body scaled by the model card's coefficient, the ac bench picks code 0 at ss_cold and lands 2.74% off 10 kHz.
      - serious
      - Every bench that picks or judges the trim code restores the coefficient in its own copy of the cells. The array is ``Cu/C0`` near 0.035 (C0 side 71.5 um, Cu side 13.41 um), recentred on the final core so that ss_cold trims to code 1 and ff_hot to code 30.
-     - Rows f0_trimmed, trim_step and trim_span at every corner in CI. ``make mismatch-ss``: f0 after trim at most 0.51% off over 16 samples at ss_cold, every sample on code 1 (see Mismatch samples at ss_cold).
+     - Rows f0_trimmed, trim_step and trim_span at every corner in CI. ``make mismatch-ss``: f0 after trim at most 0.56% off over 16 samples at ss_cold, every sample on code 1 (see Mismatch samples at ss_cold).
    * - R10
      - LP offset of 22 mV at 1 sigma at tt, and at ss_cold with the coefficient restored ``headroom_mv`` down to 4.7 mV over 16 samples.
      - serious
      - Budget set by the headroom at ss_cold. nfet_01v8_lvt inputs in gm_cmfb, W=8 CMFB sense pairs, and tail units of W=1 L=16 at twice the count (four times the gate area for the same current).
-     - ``make mismatch-ss``: ``headroom_mv`` at least 37.8 mV in the ac bench and 23.2 mV under the full-scale tone of the hd3 bench, ``lp_offset_mv`` from -64.9 to 33.0 mV over 16 samples at ss_cold.
+     - ``make mismatch-ss``: ``headroom_mv`` at least 38.2 mV in the ac bench and 33.4 mV under the full-scale tone of the hd3 bench, ``lp_offset_mv`` from -44.9 to 39.8 mV over 16 samples at ss_cold.
    * - R11
      - Growing the BP-node loads by area would cost the BP common-mode loop its phase margin (45 degrees at about 3.7 times the area).
      - serious
      - The loads keep their size. The offset is cut at the tails instead.
-     - Row cmfb_stability at every corner in CI, and row cmfb_stability_drawn of the gm_cmfb configuration on the extracted cell. At the crossings the BP loop keeps at least 70.7 degrees (see Crossings).
+     - Row cmfb_stability at every corner in CI, and row cmfb_stability_drawn of the gm_cmfb configuration on the extracted cell. At the crossings the BP loop keeps at least 70.6 degrees (see Crossings).
    * - R12
      - The coefficient cannot live in the cells, because signoff hands every corner the same netlists and Magic writes fixed lengths.
      - serious

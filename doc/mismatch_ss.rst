@@ -29,267 +29,267 @@ Both benches restore the temperature coefficient of res_xhigh_po in their copy o
      - headroom_mv (hd3)
    * - nominal
      - 47.9
-     - -6.645e-08
-     - 5.106e-07
-     - 0.006041
+     - 3.662e-07
+     - -3.733e-08
+     - 0.05424
      - 17.31
-     - 9.594
-     - 9.596
-     - 3.464
-     - 35.58
-     - 0.03316
-     - 0.1711
-     - -79.9
+     - 9.591
+     - 9.593
+     - 3.463
+     - 35.57
+     - 0.03465
+     - 0.1845
+     - -80
      - 45.5
    * - 1
-     - 41.62
-     - 0.1684
-     - 32.95
-     - 0.3153
-     - 17.31
-     - 9.598
-     - 9.599
-     - 3.462
-     - 35.59
-     - 0.03303
-     - 0.1624
-     - -78.44
-     - 40.9
-   * - 2
-     - 41.34
-     - 0.8142
-     - -23.44
-     - 0.4393
-     - 17.22
-     - 9.507
-     - 9.508
-     - 3.466
-     - 35.58
-     - 0.03496
-     - 0.1865
-     - -81.94
-     - 41
-   * - 3
-     - 42.11
-     - -8.482
-     - 8.609
-     - 0.09443
-     - 17.34
-     - 9.563
-     - 9.565
-     - 3.465
-     - 35.59
-     - 0.03297
-     - 0.165
-     - -83.43
-     - 41.8
-   * - 4
-     - 38.57
-     - -4.717
-     - 21.87
-     - 0.1023
-     - 17.32
-     - 9.561
-     - 9.563
-     - 3.464
-     - 35.58
-     - 0.03427
-     - 0.1894
-     - -79.16
-     - 37.7
-   * - 5
-     - 40.32
-     - 7.108
-     - -4.942
-     - 0.3603
-     - 17.27
-     - 9.59
-     - 9.593
-     - 3.461
-     - 35.59
-     - 0.03387
-     - 0.1646
-     - -83.01
-     - 39.9
-   * - 6
-     - 47.59
-     - -4.196
-     - 8.296
-     - 0.5106
-     - 17.28
-     - 9.604
-     - 9.605
-     - 3.462
-     - 35.59
-     - 0.0329
-     - 0.1643
-     - -82.8
-     - 46.1
-   * - 7
-     - 40.67
-     - 3.742
-     - 6.075
-     - 0.2399
-     - 17.18
-     - 9.515
-     - 9.516
-     - 3.466
-     - 35.58
-     - 0.03535
-     - 0.184
-     - -67.52
-     - 23.2
-   * - 8
-     - 49.81
-     - -10.91
-     - -17.12
-     - 0.08591
-     - 17.34
-     - 9.565
-     - 9.567
-     - 3.463
-     - 35.58
-     - 0.03505
-     - 0.1802
-     - -79.08
-     - 39.5
-   * - 9
-     - 42.49
-     - 1.037
-     - -64.86
-     - 0.3487
-     - 17.26
-     - 9.558
-     - 9.559
-     - 3.467
-     - 35.59
-     - 0.03724
-     - 0.1926
-     - -77.95
-     - 41.4
-   * - 10
-     - 38.93
-     - 0.1548
-     - -16.93
-     - 0.1664
-     - 17.26
-     - 9.607
-     - 9.608
-     - 3.463
-     - 35.59
-     - 0.03336
-     - 0.1742
-     - -84.5
-     - 38.6
-   * - 11
-     - 38.09
-     - 12.8
-     - -7.973
-     - 0.1465
-     - 17.18
-     - 9.605
-     - 9.606
-     - 3.465
-     - 35.58
-     - 0.03362
-     - 0.174
-     - -85.52
-     - 37.7
-   * - 12
-     - 38.08
-     - -0.4566
-     - 0.968
-     - 0.1119
-     - 17.36
-     - 9.61
-     - 9.612
-     - 3.462
-     - 35.58
-     - 0.03353
-     - 0.18
-     - -83.39
-     - 37.7
-   * - 13
-     - 50.02
-     - 12.62
-     - 2.455
-     - 0.08606
-     - 17.36
-     - 9.604
-     - 9.606
-     - 3.465
-     - 35.58
-     - 0.03325
-     - 0.1668
-     - -76.16
-     - 33.4
-   * - 14
-     - 47.73
+     - 40.48
+     - -0.1029
+     - 24.14
+     - 0.0132
      - 17.24
-     - -41.15
-     - 0.01395
-     - 17.12
-     - 9.574
-     - 9.576
-     - 3.464
-     - 35.58
-     - 0.03739
-     - 0.2099
-     - -72.86
-     - 30.1
-   * - 15
-     - 37.82
-     - -0.3809
-     - 3.195
-     - 0.1272
-     - 17.44
-     - 9.6
+     - 9.601
      - 9.602
-     - 3.466
-     - 35.58
-     - 0.03372
-     - 0.1615
-     - -74.08
-     - 36
-   * - 16
-     - 39.82
-     - -1.545
-     - 17.78
-     - 0.07532
-     - 17.45
-     - 9.614
-     - 9.616
-     - 3.464
-     - 35.59
-     - 0.03341
-     - 0.1693
-     - -84.56
-     - 39.4
-   * - least
-     - 37.82
-     - -10.91
-     - -64.86
-     - 0.01395
-     - 17.12
-     - 9.507
-     - 9.508
      - 3.461
-     - 35.58
-     - 0.0329
-     - 0.1615
-     - -85.52
-     - 23.2
-   * - greatest
-     - 50.02
+     - 35.57
+     - 0.03554
+     - 0.187
+     - -78.66
+     - 39.4
+   * - 2
+     - 41.28
+     - -1.694
+     - -35.7
+     - 0.3459
+     - 17.23
+     - 9.619
+     - 9.621
+     - 3.46
+     - 35.57
+     - 0.0335
+     - 0.1763
+     - -86.05
+     - 41.1
+   * - 3
+     - 44.51
+     - 1.295
+     - -9.709
+     - 0.2726
+     - 17.35
+     - 9.599
+     - 9.601
+     - 3.46
+     - 35.57
+     - 0.03435
+     - 0.1939
+     - -84.54
+     - 42.8
+   * - 4
+     - 38.18
+     - -6.499
+     - 38.6
+     - 0.2618
+     - 17.32
+     - 9.64
+     - 9.642
+     - 3.458
+     - 35.57
+     - 0.03801
+     - 0.2097
+     - -76.45
+     - 33.8
+   * - 5
+     - 40.4
+     - -8.369
+     - -11.93
+     - 0.457
+     - 17.44
+     - 9.572
+     - 9.574
+     - 3.465
+     - 35.57
+     - 0.03466
+     - 0.1835
+     - -74.28
+     - 36.8
+   * - 6
+     - 47.27
+     - 14
+     - 1.621
+     - 0.4235
+     - 17.34
+     - 9.615
+     - 9.617
+     - 3.459
+     - 35.57
+     - 0.03619
+     - 0.194
+     - -84.46
+     - 46.9
+   * - 7
+     - 41.01
+     - 1.638
+     - 18.86
+     - 0.2793
+     - 17.33
+     - 9.52
+     - 9.522
+     - 3.464
+     - 35.57
+     - 0.03469
+     - 0.1866
+     - -77.79
+     - 40.3
+   * - 8
+     - 49.73
+     - -3.541
+     - -8.363
+     - 0.1777
      - 17.24
-     - 32.95
-     - 0.5106
-     - 17.45
+     - 9.59
+     - 9.592
+     - 3.459
+     - 35.57
+     - 0.03568
+     - 0.1914
+     - -78.83
+     - 39.6
+   * - 9
+     - 41.36
+     - -3.104
+     - -44.91
+     - 0.2211
+     - 17.15
+     - 9.568
+     - 9.57
+     - 3.464
+     - 35.57
+     - 0.03599
+     - 0.1979
+     - -78.32
+     - 39
+   * - 10
+     - 40.32
+     - -7.053
+     - -30.69
+     - 0.01122
+     - 17.39
+     - 9.594
+     - 9.596
+     - 3.463
+     - 35.57
+     - 0.03738
+     - 0.2016
+     - -76.05
+     - 35.1
+   * - 11
+     - 38.31
+     - -8.476
+     - 18.12
+     - 0.5088
+     - 17.37
+     - 9.571
+     - 9.573
+     - 3.465
+     - 35.57
+     - 0.035
+     - 0.1868
+     - -85.32
+     - 38.1
+   * - 12
+     - 38.46
+     - -14.23
+     - 2.378
+     - 0.3504
+     - 17.28
      - 9.614
      - 9.616
-     - 3.467
-     - 35.59
-     - 0.03739
-     - 0.2099
-     - -67.52
-     - 46.1
+     - 3.459
+     - 35.57
+     - 0.03601
+     - 0.1872
+     - -74.6
+     - 33.4
+   * - 13
+     - 49.46
+     - -1.186
+     - 12.58
+     - 0.2207
+     - 17.35
+     - 9.581
+     - 9.582
+     - 3.463
+     - 35.57
+     - 0.03515
+     - 0.1991
+     - -84.7
+     - 48.1
+   * - 14
+     - 51.91
+     - 0.8048
+     - -43.93
+     - 0.1191
+     - 17.35
+     - 9.602
+     - 9.603
+     - 3.464
+     - 35.57
+     - 0.03663
+     - 0.1919
+     - -79.62
+     - 46.3
+   * - 15
+     - 38.18
+     - 11.57
+     - -3.653
+     - 0.327
+     - 17.41
+     - 9.58
+     - 9.581
+     - 3.465
+     - 35.57
+     - 0.03504
+     - 0.1857
+     - -84.89
+     - 37.9
+   * - 16
+     - 40.07
+     - 0.4661
+     - 39.75
+     - 0.5566
+     - 17.18
+     - 9.567
+     - 9.568
+     - 3.464
+     - 35.57
+     - 0.03601
+     - 0.1842
+     - -83.74
+     - 39.9
+   * - least
+     - 38.18
+     - -14.23
+     - -44.91
+     - 0.01122
+     - 17.15
+     - 9.52
+     - 9.522
+     - 3.458
+     - 35.57
+     - 0.0335
+     - 0.1763
+     - -86.05
+     - 33.4
+   * - greatest
+     - 51.91
+     - 14
+     - 39.75
+     - 0.5566
+     - 17.44
+     - 9.64
+     - 9.642
+     - 3.465
+     - 35.57
+     - 0.03801
+     - 0.2097
+     - -74.28
+     - 48.1
