@@ -86,7 +86,7 @@ Centre frequency with the resistor's real coefficient
 - Fix: the ac, hd3, noise and system benches became command benches that write the scaled lengths into their own copy of the cell netlist and print ``res_tc_factor``. The array was widened to ``Cu/C0`` near 0.035 and recentred so that ss_cold trims to code 1 and ff_hot to code 30.
 - Failure: after the transconductor resize and the drawn core, ff_hot ran out of codes (code 31, 2.13% off).
 - Cause: the resize and the extracted wiring moved f0 at code 0 by 2 to 4%.
-- Fix: C0 side 71.5 um and Cu side 13.41 um, solved from f0 at codes 0 and 31 at ss_cold and ff_hot with the kit's MIM density at each cap corner. ss_cold now lands 0.01% off on code 1 and ff_hot 0.07% off on code 30.
+- Fix: C0 side 71.5 um and Cu side 13.41 um, solved from f0 at codes 0 and 31 at ss_cold and ff_hot with the kit's MIM density at each cap corner. ss_cold now trims to code 1 and ff_hot to code 30, each with one code in hand.
 
 Offset against headroom at ss_cold
 ----------------------------------
@@ -117,3 +117,6 @@ Drawn core in the benches
 - Failure: a degeneration unit drawn 17 um long instead of 27 um was expected to pass LVS and be caught by simulation only.
 - Cause: signoff's LVS merges the series chain and compares its length within 1%, so a change under 1% of R moves no row and anything larger fails LVS.
 - Fix: the planted layout fault is caught by LVS, and its entry says so.
+- Failure: after the tail resize the drawn cell grew into a strip of 408 by 102 um (41,776 um²).
+- Cause: every matched set sat in one row, and the tail row alone held 22 units of L=16.
+- Fix: rows are folded at 105 um in whole ABBA groups, with every other row mirrored (BAAB under ABBA), so each half of a pair keeps one centre. The cell is 130.6 by 141.0 um (18,421 um²), and its wiring capacitance rose from 980 to 995 fF.

@@ -16,71 +16,65 @@ Gain and Q are ratios of one unit res_xhigh_po resistor. The degeneration is 2, 
 
 ## Results
 
-Figures from `signoff run signoff/squelch_biquad.toml` of 2026-12-25 on the schematic (SIGNOFF OPEN: every measured row met except the stretch row input_noise; what is open is listed in `signoff/pending`). Each row is judged at the corners its limit names; a dash is a corner that the row does not judge and the run did not simulate.
+Figures from `make check` of 2026-12-25 (both configurations run whole by `signoff run`). The main configuration ends SIGNOFF OPEN: every measured row is met except the stretch row input_noise, and what is open is listed in `signoff/pending`. The gm_cmfb configuration ends SIGNOFF PASS.
+
+Every figure comes from transistors. gm_cmfb (gm_fb and gm_f) is simulated from its extracted layout, and every other block from its schematic with estimated wire loads, which signoff reports as "on the schematic". The benches that pick or judge the trim code (ac, hd3, noise, system) restore the temperature coefficient of res_xhigh_po, which ngspice drops, by scaling each body's effective length in their own copy of the netlist. Each row is judged at the corners its limit names; a dash is a corner that the row does not judge and the run did not simulate.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| f0_trimmed | at most 2 % | 0.40 | 1.32 | 0.45 | met |
-| peak_gain | 16.5 to 19.5 dB | 17.59 | 17.57 | 17.59 | met |
-| reject_half | at least 8 dB | 9.62 | 9.61 | 9.62 | met |
-| reject_double | at least 8 dB | 9.62 | 9.61 | 9.62 | met |
-| trim_step | at most 4 % | 2.97 | 2.99 | 2.96 | met |
-| trim_span | at least 25 % | 32.05 | 32.15 | 31.89 | met |
-| trim_keeps_gain | at most 0.3 dB | 0.010 | 0.037 | 0.018 | met |
-| trim_keeps_q | at most 3 % | 0.39 | 0.67 | 0.51 | met |
-| f0_trimmed_mismatch, worst of 16 samples | at most 2 % | 0.69 | - | - | met |
-| peak_gain_mismatch, 3 sigma of 16 samples | 16.5 to 19.5 dB | 17.33 to 17.84 | - | - | met |
-| reject_half_mismatch, 3 sigma of 16 samples | at least 8 dB | 9.51 | - | - | met |
-| reject_double_mismatch, 3 sigma of 16 samples | at least 8 dB | 9.51 | - | - | met |
-| hd3 | at most -40 dBc | -73.7 | -83.6 | -69.3 | met |
-| input_noise (stretch) | at most 30 uVrms | 51.3 | 56.6 | 45.2 | missed |
-| active_power | at most 150 uW | 36.2 | - | - | met |
-| pd_current | at most 1 uA | 0.00096 (printed) | 0.00069 (printed) | 0.0065 | met in SPICE, see below |
-| pd_no_float | at most 20 mV | 0.84 | 1.88 | 1.18 | met |
+| f0_trimmed (trim code 12, 1, 30) | at most 2 % | 1.21 | 0.054 | 0.027 | met |
+| peak_gain | 16.5 to 19.5 dB | 17.37 | 17.31 | 17.42 | met |
+| reject_half | at least 8 dB | 9.70 | 9.59 | 9.76 | met |
+| reject_double | at least 8 dB | 9.70 | 9.59 | 9.76 | met |
+| trim_step | at most 4 % | 3.44 | 3.46 | 3.42 | met |
+| trim_span | at least 25 % | 35.45 | 35.57 | 35.25 | met |
+| trim_keeps_gain | at most 0.3 dB | 0.062 | 0.035 | 0.050 | met |
+| trim_keeps_q | at most 3 % | 0.40 | 0.18 | 0.24 | met |
+| f0_trimmed_mismatch, worst of 16 samples | at most 2 % | 1.22 | - | - | met |
+| peak_gain_mismatch, 3 sigma of 16 samples | 16.5 to 19.5 dB | 17.12 to 17.64 | - | - | met |
+| reject_half_mismatch, 3 sigma of 16 samples | at least 8 dB | 9.60 | - | - | met |
+| reject_double_mismatch, 3 sigma of 16 samples | at least 8 dB | 9.60 | - | - | met |
+| hd3 | at most -40 dBc | -74.0 | -80.0 | -67.2 | met |
+| input_noise (stretch) | at most 30 uVrms | 42.5 | 50.7 | 34.6 | missed |
+| active_power | at most 150 uW | 36.6 | - | - | met |
+| pd_current | at most 1 uA | 0.00096 (printed) | 0.00069 (printed) | 0.0067 | met in SPICE, see below |
+| pd_no_float | at most 20 mV | 0.41 | 1.21 | 1.27 | met |
 | ready_time | at most 1000 us | 803.1 | 803.1 | 803.1 | met |
-| ready_cm | at most 10 mV | 0.0000 | 0.0003 | 0.0000 | met |
-| ready_tone | at most 1 dB | 0.0007 | 0.0002 | 0.0007 | met |
+| ready_cm | at most 10 mV | 0.0001 | 0.0006 | 0.0001 | met |
+| ready_tone | at most 1 dB | 0.0010 | 0.0005 | 0.0006 | met |
 | ready_low | at most 0.1 V | 0 | 0 | 0 | met |
-| function_typical, function (tone gain after READY) | 16.5 to 19.5 dB | 17.61 | 17.55 | 17.62 | met |
+| function_typical, function (tone gain after READY) | 16.5 to 19.5 dB | 17.38 | 17.29 | 17.45 | met |
 | buffer_stability | at least 60 deg | 68.6 | 70.5 | 67.5 | met |
-| cmfb_stability (BP loop, LP loop) | at least 45 deg | 76.8, 89.0 | 77.6, 89.1 | 76.1, 88.9 | met |
-| bias_startup | at most 5 % | 0.43 | 0.81 | 0.37 | met |
+| cmfb_stability (BP loop, LP loop) | at least 45 deg | 73.6, 88.7 | 74.2, 88.8 | 73.2, 88.7 | met |
+| bias_startup | at most 5 % | 0.21 | 0.81 | 0.26 | met |
+| cmfb_stability_drawn (gm_cmfb configuration, extracted) | at least 45 deg | 73.5 | 74.0 | 73.1 | met |
 | model_agreement, temp_drift (stretch) | | | | | not built |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_route, flow_derate | | | | | not built |
 
-Unlocked figures of the same run: `headroom_mv` is 56.1 (tt), 20.8 (ss_cold) and 61.8 mV (ff_hot) in the ac bench and at least 46.4 mV over the 16 mismatch samples at tt; `lp_offset_mv` is 22.2 mV and `bp_offset_mv` 8.3 mV at 1 sigma over those samples.
+Unlocked figures of the same run: `headroom_mv` is 52.9 (tt), 47.9 (ss_cold) and 58.9 mV (ff_hot) in the ac bench and at least 43.1 mV over the 16 mismatch samples at tt; `lp_offset_mv` is 19.4 mV and `bp_offset_mv` 5.2 mV at 1 sigma over those samples. The noise bench names gm_in's tails as the largest contributor at every corner (42, 45 and 38% of the output noise power).
+
+Outside CI, `make mismatch-ss` ran the 16 samples of the ac and hd3 benches at ss_cold (`doc/mismatch_ss.rst`): every row met, `headroom_mv` at least 38.2 mV in ac and 33.4 mV under the full-scale tone in hd3, `lp_offset_mv` from -44.9 to 39.8 mV, and every sample trimmed to code 1. `make crossings` ran each block's shortest bench at slow and cold, fast and hot at 1.62 V, and both passive corners against the transistors (`doc/crossings.rst`): every row met, and no operating point fell back to the transient.
 
 pd_current: the kit's cell netlists carry no junction areas, so the SPICE figure leaves out the gate-level sequencer's junction leakage. The kit's Liberty gives 0.28 uA of leakage for its 50 cells at ff_100C_1v95, which still meets the row.
 
 ## Drawn core
 
-gm_cmfb, the loop transconductor with its CMFB, is the drawn cell. `layout/gm_cmfb.py` draws it with klayout.db from the sizes in `cells/netlists.py` (the `GM_CMFB` entry), so a resize moves the schematic and the layout together. The devices sit in rows of unit devices: the degeneration units with their sp and sn halves interleaved, the input pair as a common-centroid ABBA of half-width fingers, the tail and load units interleaved, and shorted dummies at the ends of the matched rows. Metal 1 stubs take every terminal to a metal 2 track in the channel above its row, and metal 3 trunks on the left join the channels and carry the port labels. Only vss taps the substrate.
+gm_cmfb, the loop transconductor with its CMFB, is the drawn cell. `layout/gm_cmfb.py` draws it with klayout.db from the sizes in `cells/netlists.py` (the `GM_CMFB` entry), so a resize moves the schematic and the layout together. The devices sit in rows of unit devices: the degeneration units with their sp and sn halves interleaved and a dummy at each end, the input pair (nfet_01v8_lvt) as a common-centroid ABBA of half-width fingers, and the tail and load units interleaved with dummies at the row ends. Rows longer than 105 um are folded in whole ABBA groups, every other row mirrored, so each half of a pair keeps one centre. Metal 1 stubs take every terminal to a metal 2 track in the channel above its row, and metal 3 trunks on the left join the channels and carry the port labels. Only vss taps the substrate.
 
 ![gm_cmfb layout](doc/gm_cmfb_layout.png)
 
-The layout is checked by `signoff run signoff/gm_cmfb.toml`, whose one row is the phase margin of the common-mode loop with the extracted gm_cmfb placed as gm_fb on the BP node (`benches/gm_cmfb_loop.sp`). The main configuration simulates the extracted cell in both integrators. Figures of 2026-12-25:
+`signoff run signoff/gm_cmfb.toml` checks it: DRC in the kit's KLayout deck and in Magic, LVS by netgen, and the row cmfb_stability_drawn, the phase margin of the common-mode loop with the extracted cell placed as gm_fb on the BP node, with its integrating capacitance, gm_in's and gm_q's loads on its line and the output buffers (`benches/gm_cmfb_loop.sp`). Those neighbours are the bench's fixture and are judged in the main configuration. Figures of the same run:
 
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| DRC (KLayout deck and Magic) | 0 errors | | |
-| LVS (netgen) | 54 devices and 14 ports match | | |
-| area | 13297 um² | | |
-| wiring capacitance | 645.4 fF | | |
-| cmfb_stability_drawn (at least 45 deg) | 76.0 | 76.9 | 75.3 |
+| Figure | Value |
+|---|---|
+| DRC (KLayout deck and Magic) | 0 errors |
+| LVS (netgen) | 73 devices and 14 ports match |
+| size | 130.6 by 141.0 um (18,421 um²) |
+| wiring capacitance | 995 fF |
 
-The row stands in `signoff/pending`, because the other cells of its bench have no layout and signoff therefore counts it as met on the schematic only.
+The extracted devices carry no schematic names. The ac and hd3 benches therefore take the Vds of the drawn cells' devices from their nodes and the Vdsat from the same unit in gm_in, which runs at the same current density, and they leave the CMFB sense pairs and mirror out of `headroom_mv`. The LVT input has no twin, so its Vdsat is estimated from gm_in's regular-threshold input at the same current density. The operating-point hints name no node inside a device.
 
-With the extracted gm_cmfb in both integrators, `signoff sim` of the main configuration gave these figures (one run a corner, no mismatch):
-
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| f0_error_pct | 0.014 | 1.06 | 0.19 |
-| peak_gain_db | 17.54 | 17.51 | 17.55 |
-| atten_half_db | 9.57 | 9.55 | 9.58 |
-| headroom_mv | 56.1 | 20.8 | 61.8 |
-| cmfb_loop phase_margin_deg, BP and LP | 76.1, 88.9 | 77.0, 88.9 | 75.4, 88.8 |
-
-The extracted devices carry no schematic names. The ac and hd3 benches therefore take the Vds of the drawn cells' devices from their nodes and the Vdsat from the same unit in gm_in, which runs at the same current density, and they leave the CMFB sense pairs and mirror out of `headroom_mv`. The operating-point hints name no node inside a drawn device.
+Planted faults: in the gm_cmfb configuration, one degeneration unit drawn 17 um long instead of 27 um, which LVS catches because signoff compares the merged series chain within 1%; in the main configuration, the trim array's largest bank wired to bit 3's control lines, which trim_step catches (52% steps).
 
 ## Ports
 
@@ -123,10 +117,10 @@ signoff is the project's sign-off. Its last line is the verdict, and only SIGNOF
 |---|---|
 | `cells/` | one leaf block a file (bias_gen, vcm_gen, gm_in, gm_q, gm_cmfb, trim_array, out_buffer). The transconductors and the trim array are typed out by `cells/netlists.py` |
 | `spice/` | the levels above, biquad and squelch_core, included by the benches |
-| `benches/` | ngspice decks, the system command bench and the measurement scripts |
+| `benches/` | ngspice decks, the command benches that restore the resistor's coefficient (ac, hd3, noise, system), the operating-point hints and the measurement scripts |
 | `rtl/`, `tb/`, `flow/` | the sequencer, its testbench and its synthesis to kit cells |
 | `layout/` | the layout script of gm_cmfb and the script that draws its picture |
 | `signoff/` | the signoff configurations (the whole macro, and the drawn gm_cmfb), the locked rows and the pending list |
 | `crossings/` | the configuration of `make crossings`, which adds the passive corners against the transistor corners. It stays out of `signoff/`, which CI runs whole |
 | `tests/` | tests of the measurement code, with their inputs in `tests/cases/` |
-| `doc/` | the design review table and the design notes |
+| `doc/` | the design review table, the design notes, the records of `make mismatch-ss` and `make crossings`, and the layout picture |
