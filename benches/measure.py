@@ -17,15 +17,18 @@ def fail(message):
 
 # READERS
 
-def read_columns(path, columns):
-    """Read an ngspice wrdata file (one scale column before each vector) as float rows."""
+def read_lines(path):
     try:
         with open(path) as handle:
-            lines = handle.read().splitlines()
+            return handle.read().splitlines()
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error.strerror}")
+
+
+def numbers(path, numbered_lines, columns):
+    """Float rows of a table, every row exactly as wide as columns, all finite."""
     rows = []
-    for number, line in enumerate(lines, 1):
+    for number, line in numbered_lines:
         fields = line.split()
         if not fields:
             continue
@@ -41,6 +44,11 @@ def read_columns(path, columns):
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: data holds nan or inf")
     return data
+
+
+def read_columns(path, columns):
+    """Read an ngspice wrdata file (one scale column before each vector) as float rows."""
+    return numbers(path, enumerate(read_lines(path), 1), columns)
 
 
 def read_waveform(path):
@@ -86,26 +94,11 @@ def read_final_nodes(path):
 
 def read_named_table(path):
     """Columns of a wrdata file written with wr_vecnames, by name; the first column is time."""
-    try:
-        with open(path) as handle:
-            lines = [line for line in handle.read().splitlines() if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}")
+    lines = [line for line in read_lines(path) if line.strip()]
     if len(lines) < 3:
         raise MeasureError(f"{path}: no data")
     names = lines[0].split()
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields for {len(names)} names")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: data holds nan or inf")
+    data = numbers(path, enumerate(lines[1:], 2), len(names))
     columns = {name: data[:, index] for index, name in enumerate(names) if name != "time"}
     time = data[:, 0]
     if np.any(np.diff(time) <= 0):

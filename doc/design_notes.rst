@@ -120,3 +120,10 @@ Drawn core in the benches
 - Failure: after the tail resize the drawn cell grew into a strip of 408 by 102 um (41,776 um²).
 - Cause: every matched set sat in one row, and the tail row alone held 22 units of L=16.
 - Fix: rows are folded at 105 um in whole ABBA groups, with every other row mirrored (BAAB under ABBA), so each half of a pair keeps one centre. The cell is 130.6 by 141.0 um (18,421 um²), and its wiring capacitance rose from 980 to 995 fF.
+
+Deck runner
+-----------
+
+- Failure: the first cut of ``benches/run_deck.py`` failed 14 of its 20 tests. It took a blank or element line for the title, dropped figures written as ``x=1`` or with a plot prefix, and missed several ngspice error lines.
+- Cause: patterns narrower than what ngspice and signoff write.
+- Fix: a title check, the figure forms that signoff reads, more error patterns, and the transient operating-point check for every deck it runs.
