@@ -4,7 +4,8 @@ KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 SEQ_RTL := rtl/squelch_seq.sv rtl/squelch_seq_cosim.sv
 SEQ := build/seq
 
-.PHONY: all check demo sim seq seq-cosim seq-gl seq-check layout layout-png test clean mismatch-ss nodeset crossings
+.PHONY: all check demo sim seq seq-cosim seq-gl seq-check layout layout-png test clean mismatch-ss nodeset crossings \
+  datasheet-plots
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= ac
@@ -121,6 +122,33 @@ layout-png: doc/gm_cmfb_layout.png
 
 doc/gm_cmfb_layout.png: $(LAYOUT)/gm_cmfb.gds layout/snapshot.py
 	klayout -zz -r layout/snapshot.py -rd gds=$< -rd png=$@
+
+# DATASHEET PLOTS
+# The ac bench at three corners and the system bench at typical, each run into its own folder
+# under build/datasheet, then the plots of doc/datasheet.rst from those folders. Each run is a
+# file target, so make -j2 runs two at once and a failed run stops the plots.
+DATASHEET := build/datasheet
+DATASHEET_CORNERS := tt ss_cold ff_hot
+DATASHEET_SIM = signoff sim signoff/squelch_biquad.toml $(1) --corner $(2) --samples 0 --out $(DATASHEET)/$(1)_$(2)
+DATASHEET_PLOTS := doc/plot_response_tt.png doc/plot_f0_trim.png doc/plot_wake_tt.png
+
+datasheet-plots: $(DATASHEET_PLOTS)
+
+$(DATASHEET)/ac_%.log: $(LAYOUT)/gm_cmfb.gds
+	mkdir -p $(DATASHEET)
+	$(call DATASHEET_SIM,ac,$*) > $@.part 2>&1 || { cat $@.part; exit 1; }
+	mv $@.part $@
+
+$(DATASHEET)/system_tt.log: $(LAYOUT)/gm_cmfb.gds $(SEQ)/squelch_seq_cosim.so
+	mkdir -p $(DATASHEET)
+	$(call DATASHEET_SIM,system,tt) > $@.part 2>&1 || { cat $@.part; exit 1; }
+	mv $@.part $@
+
+$(DATASHEET_PLOTS) &: $(foreach corner,$(DATASHEET_CORNERS),$(DATASHEET)/ac_$(corner).log) \
+  $(DATASHEET)/system_tt.log benches/datasheet_plots.py benches/datasheet_data.py
+	python3 benches/datasheet_plots.py $(DATASHEET) doc \
+	  $(foreach corner,$(DATASHEET_CORNERS),--command "$(call DATASHEET_SIM,ac,$(corner))") \
+	  --command "$(call DATASHEET_SIM,system,tt)"
 
 # CHECKS
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog

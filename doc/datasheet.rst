@@ -1,0 +1,422 @@
+squelch-biquad datasheet
+========================
+
+squelch-biquad is a SKY130 hard macro for a vibration-sensor interface chip. It is a fully differential gm-C band-pass channel centred at 10 kHz with 18 dB of gain and a Q of about 2, placed between the sensor's charge amplifier and the chip's ADC. The filter is a two-integrator loop of source-degenerated transconductors on MIM capacitors. Gain and Q are ratios of one unit res_xhigh_po resistor, and every tail current scales as 1/R, so both hold over process and temperature. A 5-bit binary capacitor array on both integrators moves the centre frequency and leaves gain and Q alone. A sequencer on the 32.768 kHz clock wakes the channel from power-down in a fixed 26 clock periods and then raises READY.
+
+Block diagram
+-------------
+
+::
+
+    INP,INN --> gm_in --->(+)-- BP node --+--> gm_f --> LP node --+
+    (50k/leg)            ^  ^  C1+trim    |            C2+trim    |
+                         |  +-- gm_q <----+                       |
+                         +----- gm_fb <---+-----------------------+
+                                          +--> out_buffer x2 --> OUTP,OUTN (2 pF each)
+    IREF --> bias_gen --> ntail, pcas     vcm_gen --> VCM      TRIM[4:0] --> trim_array x2
+    CLK, PD --> squelch_seq --> bias_en, hold, READY
+
+gm_fb and gm_f are the same cell, gm_cmfb, which carries its own common-mode feedback. It is the drawn cell of the macro. Every other block is a schematic.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V, one domain for the analog blocks and the sequencer
+   * - INP, INN
+     - in
+     - Differential input, DC coupled, common mode 0.55 VDD ± 0.1 V. The pins are never switched, so in power-down they draw only junction and gate leakage.
+   * - IREF
+     - in
+     - 1 uA sunk into the macro through an NMOS diode, which keeps conducting in power-down
+   * - CLK
+     - in
+     - 32.768 kHz, full swing
+   * - TRIM[4:0]
+     - in
+     - Binary code, code 0 is the highest centre frequency. It must be static from the fall of PD until PD rises again, because the sequencer does not restart its count when TRIM changes.
+   * - PD
+     - in
+     - Power-down, active high, asynchronous to CLK. It must be high while VDD ramps, because it is the sequencer's only reset.
+   * - OUTP, OUTN
+     - out
+     - Differential output at 0.55 VDD into 2 pF on each leg, pulled to VSS in power-down
+   * - READY
+     - out
+     - High once the wake-up sequence has finished, low while PD is high
+
+READY rises 26 clock periods after the first clock edge that follows the fall of PD: 2 periods in the synchroniser, 8 of bias with the integrators held, and 16 of settling. A rising PD clears the sequencer at once.
+
+Operating conditions
+--------------------
+
+The benches drive the macro as the chip will. Every figure below was taken under these conditions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Condition
+     - Value
+   * - Supply
+     - 1.62 to 1.98 V (corners at 1.8, 1.62 and 1.98 V)
+   * - Temperature
+     - -20 to 85 C (corners at 27, -20 and 85 C)
+   * - Input source
+     - Each leg through 50 kOhm from a source at 0.55 VDD. Full scale is 50 mVpp differential (12.5 mV peak on each leg in antiphase).
+   * - Load
+     - 2 pF from each output to VSS, the ADC's sampling capacitor
+   * - Reference current
+     - 1 uA into IREF from its own source, so the VDD pin figures leave it out
+   * - Clock
+     - 32.768 kHz, full swing, 5 ns edges
+   * - TRIM
+     - Applied before PD falls and held
+
+Each corner pairs the transistor corner with the passive corners that move the centre frequency the same way.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - VDD
+     - Temperature
+     - res_xhigh_po and MIM
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - nominal
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - -20 C
+     - high
+   * - ff_hot
+     - ff
+     - 1.98 V
+     - 85 C
+     - low
+
+Performance
+-----------
+
+Every figure in the table comes from ``make check`` of 2026-12-25, which ran ``signoff run signoff/squelch_biquad.toml`` and ``signoff run signoff/gm_cmfb.toml`` whole, each row at the corners that its limit names. Every limit is the specification's. The last column names the bench and what it simulated, always transistors. "gm_cmfb extracted" means that gm_fb and gm_f come from the extracted layout of the drawn cell and every other block from its schematic with estimated wire loads. signoff itself reports such a run as "on the schematic", because it says schematic where any block of a bench is a schematic.
+
+A dash is a corner that the row does not judge and the run did not simulate. A printed figure is one that signoff printed at a corner the row does not judge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 17 13 11 11 11 9 28
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Status
+     - Run
+   * - f0_trimmed
+     - at most 2 %
+     - 1.21 (code 12)
+     - 0.054 (code 1)
+     - 0.027 (code 30)
+     - met
+     - ac, gm_cmfb extracted, resistor coefficient restored
+   * - peak_gain
+     - 16.5 to 19.5 dB
+     - 17.37
+     - 17.31
+     - 17.42
+     - met
+     - ac, gm_cmfb extracted, resistor coefficient restored
+   * - reject_half
+     - at least 8 dB
+     - 9.70
+     - 9.59
+     - 9.76
+     - met
+     - ac, gm_cmfb extracted, resistor coefficient restored
+   * - reject_double
+     - at least 8 dB
+     - 9.70
+     - 9.59
+     - 9.76
+     - met
+     - ac, gm_cmfb extracted, resistor coefficient restored
+   * - trim_step
+     - at most 4 %
+     - 3.44
+     - 3.46
+     - 3.42
+     - met
+     - ac, gm_cmfb extracted, resistor coefficient restored
+   * - trim_span
+     - at least 25 %
+     - 35.45
+     - 35.57
+     - 35.25
+     - met
+     - ac, gm_cmfb extracted, resistor coefficient restored
+   * - trim_keeps_gain
+     - at most 0.3 dB
+     - 0.062
+     - 0.035
+     - 0.050
+     - met
+     - ac, gm_cmfb extracted, resistor coefficient restored
+   * - trim_keeps_q
+     - at most 3 %
+     - 0.40
+     - 0.18
+     - 0.24
+     - met
+     - ac, gm_cmfb extracted, resistor coefficient restored
+   * - f0_trimmed_mismatch
+     - at most 2 %, every sample
+     - 1.22
+     - \-
+     - \-
+     - met
+     - ac, 16 mismatch samples, gm_cmfb extracted, resistor coefficient restored
+   * - peak_gain_mismatch
+     - 16.5 to 19.5 dB at 3 sigma
+     - 17.12 to 17.64
+     - \-
+     - \-
+     - met
+     - ac, 16 mismatch samples, as above
+   * - reject_half_mismatch
+     - at least 8 dB at 3 sigma
+     - 9.60
+     - \-
+     - \-
+     - met
+     - ac, 16 mismatch samples, as above
+   * - reject_double_mismatch
+     - at least 8 dB at 3 sigma
+     - 9.60
+     - \-
+     - \-
+     - met
+     - ac, 16 mismatch samples, as above
+   * - hd3
+     - at most -40 dBc
+     - -74.0
+     - -80.0
+     - -67.2
+     - met
+     - hd3, 50 mVpp at the trimmed centre, gm_cmfb extracted, resistor coefficient restored
+   * - input_noise (stretch)
+     - at most 30 uVrms
+     - 42.5
+     - 50.7
+     - 34.6
+     - missed
+     - noise, ``.noise`` estimate from 1 to 100 kHz, gm_cmfb extracted, resistor coefficient restored
+   * - active_power
+     - at most 150 uW
+     - 36.6
+     - \-
+     - \-
+     - met
+     - power, code 12 with a full-scale tone, gm_cmfb extracted
+   * - pd_current (uA)
+     - at most 1 uA
+     - 0.00096 (printed)
+     - 0.00069 (printed)
+     - 0.0067
+     - met
+     - pd, gm_cmfb extracted, gate-level sequencer as kit-cell SPICE held in reset
+   * - pd_no_float
+     - at most 20 mV
+     - 0.41
+     - 1.21
+     - 1.27
+     - met
+     - pd, as above
+   * - ready_time
+     - at most 1000 us
+     - 803.1
+     - 803.1
+     - 803.1
+     - met
+     - system, whole circuit with the sequencer RTL in d_cosim, gm_cmfb extracted, resistor coefficient restored
+   * - ready_cm
+     - at most 10 mV
+     - 0.0001
+     - 0.0006
+     - 0.0001
+     - met
+     - system, as above
+   * - ready_tone
+     - at most 1 dB
+     - 0.0010
+     - 0.0005
+     - 0.0006
+     - met
+     - system, as above
+   * - ready_low
+     - at most 0.1 V
+     - 0
+     - 0
+     - 0
+     - met
+     - system, as above
+   * - function_typical
+     - 16.5 to 19.5 dB
+     - 17.38
+     - \-
+     - \-
+     - met
+     - system, tone gain after READY, as above
+   * - function
+     - 16.5 to 19.5 dB
+     - 17.38
+     - 17.29
+     - 17.45
+     - met
+     - system, as above
+   * - buffer_stability
+     - at least 60 deg
+     - 68.6
+     - 70.5
+     - 67.5
+     - met
+     - buffer_loop, schematic
+   * - cmfb_stability (BP loop, LP loop)
+     - at least 45 deg
+     - 73.6, 88.7
+     - 74.2, 88.8
+     - 73.2, 88.7
+     - met
+     - cmfb_loop, gm_cmfb extracted
+   * - bias_startup
+     - at most 5 %
+     - 0.21
+     - 0.81
+     - 0.26
+     - met
+     - startup, schematic
+   * - cmfb_stability_drawn
+     - at least 45 deg
+     - 73.5
+     - 74.0
+     - 73.1
+     - met
+     - gm_cmfb_loop in the gm_cmfb configuration, gm_cmfb extracted, its neighbours from their schematics
+   * - model_agreement
+     - at most 2 %
+     - not yet run
+     - not yet run
+     - not yet run
+     - open
+     - model bench, model against transistors
+   * - temp_drift (stretch)
+     - at most 5 %
+     - not yet run
+     - \-
+     - \-
+     - open
+     - model bench, model
+   * - logic_bench
+     - 0 failures
+     - not yet run
+     - \-
+     - \-
+     - open
+     - self-checking bench around the model, RTL in Verilator
+   * - logic_reset
+     - 0 unknown outputs
+     - not yet run
+     - \-
+     - \-
+     - open
+     - reset test of the RTL in Icarus
+   * - flow_setup
+     - at least 0 ns
+     - not yet run
+     - \-
+     - \-
+     - open
+     - OpenROAD flow on sky130hd, slow and fast Liberty
+   * - flow_hold
+     - at least 0 ns
+     - not yet run
+     - \-
+     - \-
+     - open
+     - OpenROAD flow, as above
+   * - flow_route
+     - 0 violations
+     - not yet run
+     - \-
+     - \-
+     - open
+     - OpenROAD flow, as above
+   * - flow_derate
+     - at least 5 %
+     - not yet run
+     - \-
+     - \-
+     - open
+     - OpenROAD flow, as above
+
+The same run printed figures that no row judges. The ac bench's smallest ``Vds - Vdsat`` in the signal path (``headroom_mv``) is 52.9 mV at tt, 47.9 mV at ss_cold and 58.9 mV at ff_hot, and at least 43.1 mV over the 16 samples at tt. Over those samples the LP-node offset is 19.4 mV and the BP-node offset 5.2 mV at 1 sigma. gm_in's tails give 42, 45 and 38 % of the output noise power at tt, ss_cold and ff_hot.
+
+The gm_cmfb configuration found 0 DRC errors in the kit's KLayout deck and in Magic, and netgen matched 73 devices and 14 ports. The drawn cell is 130.6 by 141.0 um (18,421 um²) with 995 fF of extracted wiring capacitance.
+
+Plots
+-----
+
+``make datasheet-plots`` runs the ac bench at tt, ss_cold and ff_hot and the system bench at tt, one bench at one corner a run, into ``build/datasheet``. ``benches/datasheet_plots.py`` then draws the three plots below from those run folders and prints the command of each run and what it simulated under its plot. The runs were the following, all on transistors with gm_cmfb extracted and every other block from its schematic, and with the resistor coefficient restored::
+
+    signoff sim signoff/squelch_biquad.toml ac --corner tt --samples 0 --out build/datasheet/ac_tt
+    signoff sim signoff/squelch_biquad.toml ac --corner ss_cold --samples 0 --out build/datasheet/ac_ss_cold
+    signoff sim signoff/squelch_biquad.toml ac --corner ff_hot --samples 0 --out build/datasheet/ac_ff_hot
+    signoff sim signoff/squelch_biquad.toml system --corner tt --samples 0 --out build/datasheet/system_tt
+
+Every figure that these runs printed equals the Performance table at the table's precision: codes 12, 1 and 30 with f0 errors of 1.21, 0.054 and 0.027 %, and at tt READY 803.1 us after PD falls with a tone gain of 17.38 dB.
+
+.. figure:: plot_response_tt.png
+
+   Differential gain from the source to the loads for all 32 codes at tt, with the trimmed code 12 in black. Run ``ac`` at tt above, gm_cmfb extracted, other blocks schematic.
+
+.. figure:: plot_f0_trim.png
+
+   Centre frequency against code at the three corners, with 10 kHz ± 2 % shaded and the trimmed code of each corner boxed. Code 0 sits at 14.43, 10.35 and 20.54 kHz and code 31 at 6.88, 4.92 and 9.83 kHz at tt, ss_cold and ff_hot. Runs ``ac`` at the three corners above, gm_cmfb extracted, other blocks schematic.
+
+.. figure:: plot_wake_tt.png
+
+   Wake-up at tt with code 12. VDD ramps with PD high, PD falls at 100 us, pulses high from 250 to 280 us in the bias phase, and falls again. The integrators are released about 0.6 ms into the run and READY rises 803.1 us after the last fall of PD. The short step on READY at the start is the kit buffer during the first 0.6 V of the supply ramp. Run ``system`` at tt above, gm_cmfb extracted, other blocks schematic, sequencer RTL in d_cosim.
+
+Trim table
+----------
+
+The trim code for each corner, chosen on the model and confirmed on transistors, will come from ``make trim``.
+
+This table is filled from ``make trim``, which has not run yet.
+
+Until then, the codes that the ac bench picks at 10 kHz are 12 at tt, 1 at ss_cold and 30 at ff_hot.
+
+Limits of the simulation
+------------------------
+
+- ngspice drops the temperature coefficient of res_xhigh_po, whose body it simulates as a behavioural resistor. The benches that pick or judge the trim code (ac, hd3, noise, system) restore it by scaling each body's effective length in their own copy of the cells by ``1 + tc1 (T - 25) + tc2 (T - 25)^2``. They print the factor as ``res_tc_factor`` (0.995 at tt, 1.123 at ss_cold, 0.871 at ff_hot). The power, pd, loop and startup benches run without the coefficient.
+- Noise is an estimate from ``.noise`` at the trimmed code, with resistor noise switched on. ngspice has no periodic noise analysis and its devices are silent in transient, so no noise figure comes from a transient run.
+- READY is valid once the supply is in range. PD must be high while VDD ramps, because PD is the sequencer's only reset. Below about 0.6 V of supply the kit buffer on READY sits near half the supply, so ``ready_early_v`` is read from the moment PD first reaches half the final VDD.
+- pd_current leaves out the junction leakage of the kit's logic cells, because the kit's cell netlists carry no junction areas. The kit's Liberty gives 0.28 uA of leakage for the sequencer's 50 cells at ff_100C_1v95. Added to the SPICE figure, that still meets the row.
+- The power bench drives the core's controls from sources, so active_power holds no switching of the sequencer. The system bench runs the sequencer as RTL in d_cosim, which draws nothing from VDD.
+- No block other than gm_cmfb has been drawn or extracted. Every other block is simulated from its schematic with estimated wire loads.
+- Mismatch runs in CI only at tt, with 16 samples. ``make mismatch-ss`` ran 16 samples of the ac and hd3 benches at ss_cold outside CI (see Mismatch samples at ss_cold), and no samples were run at ff_hot.
+- The crossings of the specification's ranges (slow and cold, fast and hot at 1.62 V, and each passive corner against the opposite transistor corner) ran outside CI by ``make crossings`` (see Crossings).
+- The model and logic rows above have not run, so no figure of this datasheet comes from the model.

@@ -14,6 +14,8 @@ Gain and Q are ratios of one unit res_xhigh_po resistor. The degeneration is 2, 
  CLK, PD --> squelch_seq --> bias_en, hold, READY
 ```
 
+The datasheet (`doc/datasheet.rst`) gives the ports, the operating conditions, every row with the run that made it, the limits of the simulation, and plots of the response, the trim and the wake-up from `make datasheet-plots`.
+
 ## Results
 
 Figures from `make check` of 2026-12-25 (both configurations run whole by `signoff run`). The main configuration ends SIGNOFF OPEN: every measured row is met except the stretch row input_noise, and what is open is listed in `signoff/pending`. The gm_cmfb configuration ends SIGNOFF PASS.
@@ -104,10 +106,11 @@ make layout   # build/layout/gm_cmfb.gds from layout/gm_cmfb.py
 make layout-png   # doc/gm_cmfb_layout.png from the built GDS
 make mismatch-ss  # 16 mismatch samples of the ac and hd3 benches at ss_cold, tabulated in doc/mismatch_ss.rst
 make crossings  # each block's shortest bench at the crossings, table in doc/crossings.rst
+make datasheet-plots  # ac at three corners and system at tt into build/datasheet, then the plots in doc/ (needs matplotlib)
 make nodeset    # rewrite the operating-point hints after a change of the cells
 ```
 
-The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45 with XSPICE `d_cosim` and its `vlnggen` script, Verilator 5, Yosys with `read_slang`, Icarus Verilog, g++, make and Python 3 with numpy and pytest, KLayout (its Python module in the interpreter named by `$PYTHON_EXE`), and Magic and netgen for signoff's layout checks. The kit is sky130A under `$PDK_ROOT`.
+The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45 with XSPICE `d_cosim` and its `vlnggen` script, Verilator 5, Yosys with `read_slang`, Icarus Verilog, g++, make and Python 3 with numpy and pytest (and matplotlib for `make datasheet-plots`), KLayout (its Python module in the interpreter named by `$PYTHON_EXE`), and Magic and netgen for signoff's layout checks. The kit is sky130A under `$PDK_ROOT`.
 
 signoff is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints at the end of every run.
 
@@ -123,4 +126,4 @@ signoff is the project's sign-off. Its last line is the verdict, and only SIGNOF
 | `signoff/` | the signoff configurations (the whole macro, and the drawn gm_cmfb), the locked rows and the pending list |
 | `crossings/` | the configuration of `make crossings`, which adds the passive corners against the transistor corners. It stays out of `signoff/`, which CI runs whole |
 | `tests/` | tests of the measurement code, with their inputs in `tests/cases/` |
-| `doc/` | the design review table, the design notes, the records of `make mismatch-ss` and `make crossings`, and the layout picture |
+| `doc/` | the datasheet and its plots, the design review table, the design notes, the records of `make mismatch-ss` and `make crossings`, and the layout picture |
