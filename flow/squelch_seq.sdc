@@ -1,0 +1,18 @@
+current_design squelch_seq
+
+# CLOCK
+set period [expr {1.0e9 / 32768.0}]
+create_clock -name clk -period $period [get_ports clk]
+
+# PD is asynchronous to CLK, so its paths are not timed. Its release can only change the first
+# synchroniser stage, because every other flop holds its cleared state at the next edge.
+set_false_path -from [get_ports pd]
+
+# OUTPUTS
+# bias_en, hold and READY drive kit inverters into the analog switches, which no clock
+# samples, so the outputs carry a load but no output delay.
+set_load 0.005 [all_outputs]
+
+# DERATE
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05

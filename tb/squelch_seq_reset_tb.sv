@@ -1,0 +1,55 @@
+// Reset test of the wake-up sequencer from unknown flops with PD high.
+
+`timescale 1ns / 1ps
+
+module squelch_seq_reset_tb;
+
+  localparam real Period = 1.0e9 / 32768.0;  // ns
+  localparam real Settle = 10.0;             // covers the unit delays of the gate-level netlist
+
+  logic clk = 1'b0;
+  logic pd  = 1'b1;
+  logic bias_en, hold, ready;
+  int   samples = 0;
+  int   unknown = 0;
+
+  squelch_seq dut (.*);
+
+  always #(Period / 2) clk = ~clk;
+
+  task automatic sample(input string at);
+    samples++;
+    if ((^{bias_en, hold, ready}) === 1'bx) begin
+      unknown++;
+      $display("UNKNOWN at %.3f us after %s: bias_en=%b hold=%b ready=%b", $realtime / 1000.0,
+               at, bias_en, hold, ready);
+    end
+  endtask
+
+  // SAMPLES
+  always @(posedge clk) #(Settle) sample("rising clock edge");
+  always @(negedge clk) #(Settle) sample("falling clock edge");
+  always @(posedge pd) #(Settle) sample("PD rise");
+  always @(negedge pd) #(Settle) sample("PD fall");
+
+  // SCENARIO
+  initial begin
+    #(3.4 * Period) pd = 1'b0;
+
+    // Full wake-up, then a PD pulse in the settle phase and a second wake-up.
+    repeat (30) @(posedge clk);
+    #(0.6 * Period) pd = 1'b1;
+    #(0.3 * Period) pd = 1'b0;
+    repeat (15) @(posedge clk);
+    #(0.2 * Period) pd = 1'b1;
+    #(2.5 * Period) pd = 1'b0;
+    repeat (30) @(posedge clk);
+
+    // A run that never reaches READY has not covered a wake-up, so it gives no count.
+    $display("samples = %0d", samples);
+    if (ready === 1'b1) $display("unknown_outputs = %0d", unknown);
+    else $display("READY did not rise in the last wake-up");
+    $finish;
+  end
+
+endmodule
