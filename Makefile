@@ -4,7 +4,7 @@ KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 SEQ_RTL := rtl/squelch_seq.sv rtl/squelch_seq_cosim.sv
 SEQ := build/seq
 
-.PHONY: all check demo sim seq seq-cosim seq-gl seq-check layout layout-png test clean mismatch-ss nodeset crossings
+.PHONY: all check demo sim seq seq-cosim seq-gl seq-check layout layout-png flow-png test clean mismatch-ss nodeset crossings
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= ac
@@ -122,6 +122,14 @@ layout-png: doc/gm_cmfb_layout.png
 doc/gm_cmfb_layout.png: $(LAYOUT)/gm_cmfb.gds layout/snapshot.py
 	klayout -zz -r layout/snapshot.py -rd gds=$< -rd png=$@
 
+# ROUTED SEQUENCER
+# The flow bench's own script, run outside signoff, keeps its folder and the flow's picture.
+FLOW_RUN := build/flow
+
+flow-png: $(SEQ)/squelch_seq_gl.v
+	rm -rf $(FLOW_RUN)
+	python3 flow/seq_flow.py --work $(FLOW_RUN) --picture doc/squelch_seq_routed.png
+
 # CHECKS
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
@@ -139,4 +147,4 @@ test:
 	python3 -m pytest -q tests
 
 clean:
-	rm -rf build/seq build/layout
+	rm -rf build/seq build/layout build/flow

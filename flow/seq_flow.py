@@ -3,8 +3,10 @@ import argparse
 import json
 import os
 import re
+import struct
 import subprocess
 import sys
+import zlib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -44,6 +46,8 @@ def corner_slacks(path):
             slacks[section] = None
             in_table = False
         elif line.startswith("Group") and line.split()[-1] == "Slack":
+            if in_table or section is None:
+                raise ReportError(f"{path}: line {number}: a slack table outside its own section")
             in_table = True
         elif not line or set(line) == {"-"}:
             continue
@@ -68,6 +72,27 @@ def corner_slacks(path):
 def worst_slack(slacks, check):
     corner = min(CORNERS, key=lambda name: slacks[(name, check)])
     return slacks[(corner, check)], corner
+
+
+def check_stock_slacks(slacks, path):
+    """Hold the per-corner worst slacks to the flow's own metrics, which give 6 digits."""
+    path = Path(path)
+    try:
+        metrics = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise ReportError(f"{path}: no such metrics file") from None
+    except json.JSONDecodeError as error:
+        raise ReportError(f"{path}: not JSON ({error})") from None
+
+    for check in CHECKS:
+        key = f"finish__timing__{check}__ws"
+        stock = metrics.get(key) if isinstance(metrics, dict) else None
+        if not isinstance(stock, (int, float)) or isinstance(stock, bool):
+            raise ReportError(f"{path}: no slack under {key}")
+        worst, corner = worst_slack(slacks, check)
+        if abs(worst - stock) > max(1e-3, 1e-5 * abs(stock)):
+            raise ReportError(f"{path}: {key} is {stock}, but the {corner} corner's {check} "
+                              f"slack is {worst}")
 
 
 # ROUTING
@@ -128,6 +153,9 @@ def run_flow(work, threads):
     if not NETLIST.is_file():
         raise ReportError(f"{NETLIST} is missing (run make seq first)")
 
+    # A folder with an earlier run's reports could pass for this one.
+    if work.exists() and any(work.iterdir()):
+        raise ReportError(f"{work} is not empty")
     work.mkdir(parents=True, exist_ok=True)
     command = ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={CONFIG}",
                f"WORK_HOME={work}", f"SEQ_NETLIST={NETLIST}", f"NUM_CORES={threads}", "finish"]
@@ -141,15 +169,32 @@ def run_flow(work, threads):
 
 def figures(work):
     slacks = corner_slacks(work / "reports" / DESIGN / "6_corner_slack.rpt")
+    check_stock_slacks(slacks, work / "logs" / DESIGN / "6_report.json")
     violations = route_violations(work / "logs" / DESIGN / "5_2_route.json")
     derate = derate_pct(work / "results" / DESIGN / "6_final.sdc")
     return slacks, violations, derate
+
+
+# PICTURE
+
+def save_picture(work, path):
+    """The flow's own image of the routed block, tagged with the script that copied it."""
+    image = work / "reports" / DESIGN / "final_routing.webp.png"
+    data = image.read_bytes() if image.is_file() else b""
+    if not data.startswith(b"\x89PNG\r\n\x1a\n"):
+        raise ReportError(f"{image}: no PNG image of the routed block")
+    body = b"Software\0flow/seq_flow.py from the flow's final_routing image (make flow-png)"
+    chunk = struct.pack(">I", len(body)) + b"tEXt" + body
+    chunk += struct.pack(">I", zlib.crc32(b"tEXt" + body) & 0xffffffff)
+    header_end = 8 + 25  # signature, then the IHDR chunk
+    Path(path).write_bytes(data[:header_end] + chunk + data[header_end:])
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--work", type=Path, help="flow folder (default $SIGNOFF_DIR/orfs)")
     parser.add_argument("--threads", type=int, default=2)
+    parser.add_argument("--picture", type=Path, help="PNG of the routed block to write")
     args = parser.parse_args()
 
     work = args.work
@@ -161,6 +206,8 @@ def main():
     try:
         run_flow(work.resolve(), args.threads)
         slacks, violations, derate = figures(work.resolve())
+        if args.picture:
+            save_picture(work.resolve(), args.picture)
     except ReportError as error:
         sys.exit(f"flow: {error}")
 

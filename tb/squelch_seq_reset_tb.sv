@@ -19,6 +19,8 @@ module squelch_seq_reset_tb;
 
   task automatic sample(input string at);
     samples++;
+    // Icarus 13 gives $isunknown of a concatenation as 1 whatever its bits, so the outputs are
+    // reduced by XOR instead.
     if ((^{bias_en, hold, ready}) === 1'bx) begin
       unknown++;
       $display("UNKNOWN at %.3f us after %s: bias_en=%b hold=%b ready=%b", $realtime / 1000.0,
@@ -45,9 +47,10 @@ module squelch_seq_reset_tb;
     #(2.5 * Period) pd = 1'b0;
     repeat (30) @(posedge clk);
 
-    // A run that never reaches READY has not covered a wake-up, so it gives no count.
+    // A READY still low has not covered a wake-up, so the run gives no count. An unknown
+    // READY is already counted.
     $display("samples = %0d", samples);
-    if (ready === 1'b1) $display("unknown_outputs = %0d", unknown);
+    if (ready !== 1'b0) $display("unknown_outputs = %0d", unknown);
     else $display("READY did not rise in the last wake-up");
     $finish;
   end
