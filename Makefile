@@ -4,8 +4,8 @@ KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 SEQ_RTL := rtl/squelch_seq.sv rtl/squelch_seq_cosim.sv
 SEQ := build/seq
 
-.PHONY: all check demo sim seq seq-cosim seq-gl seq-check layout layout-png test clean mismatch-ss nodeset crossings \
-  datasheet-plots
+.PHONY: all check demo sim seq seq-cosim seq-gl seq-check layout layout-png flow-png test clean mismatch-ss nodeset \
+  crossings datasheet-plots
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= ac
@@ -150,6 +150,14 @@ $(DATASHEET_PLOTS) &: $(foreach corner,$(DATASHEET_CORNERS),$(DATASHEET)/ac_$(co
 	  $(foreach corner,$(DATASHEET_CORNERS),--command "$(call DATASHEET_SIM,ac,$(corner))") \
 	  --command "$(call DATASHEET_SIM,system,tt)"
 
+# ROUTED SEQUENCER
+# The flow bench's own script, run outside signoff, keeps its folder and the flow's picture.
+FLOW_RUN := build/flow
+
+flow-png: $(SEQ)/squelch_seq_gl.v
+	rm -rf $(FLOW_RUN)
+	python3 flow/seq_flow.py --work $(FLOW_RUN) --picture doc/squelch_seq_routed.png
+
 # CHECKS
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
@@ -167,4 +175,4 @@ test:
 	python3 -m pytest -q tests
 
 clean:
-	rm -rf build/seq build/layout
+	rm -rf build/seq build/layout build/flow
