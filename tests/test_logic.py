@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests/cases"
+FAULTS = ROOT / "tests/faults"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import logic  # noqa: E402
@@ -45,7 +45,7 @@ def patched_sequencer(tmp_path, patch):
     copy = tmp_path / "copy"
     (copy / "rtl").mkdir(parents=True)
     shutil.copy(ROOT / "rtl/squelch_seq.sv", copy / "rtl")
-    subprocess.run(["patch", "-s", "-p1", "-i", str(CASES / patch)], cwd=copy, check=True)
+    subprocess.run(["patch", "-s", "-p1", "-i", str(patch)], cwd=copy, check=True)
     return copy / "rtl/squelch_seq.sv"
 
 
@@ -55,7 +55,7 @@ def test_sequencer_passes(tmp_path):
 
 
 def test_short_settle_phase_is_caught(tmp_path):
-    sequencer = patched_sequencer(tmp_path, "settle_one_short.patch")
+    sequencer = patched_sequencer(tmp_path, FAULTS / "settle_one_period_short.patch")
     text, failures = logic.run(tmp_path, [logic.TESTBENCH, sequencer, logic.MODEL])
     assert failures > 0
     assert "READY rose at edge 26 after PD fell, due at edge 27" in text
