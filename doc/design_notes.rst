@@ -127,3 +127,21 @@ Deck runner
 - Failure: the first cut of ``benches/run_deck.py`` failed 14 of its 20 tests. It took a blank or element line for the title, dropped figures written as ``x=1`` or with a plot prefix, and missed several ngspice error lines.
 - Cause: patterns narrower than what ngspice and signoff write.
 - Fix: a title check, the figure forms that signoff reads, more error patterns, and the transient operating-point check for every deck it runs.
+
+Logic testbench, reset test and flow
+------------------------------------
+
+- Failure: the first reset test counted every sample as unknown (163 of 163), on the RTL and on the gate-level netlist alike.
+- Cause: in Icarus 13, ``$isunknown`` of a concatenation of single bits always returns 1.
+- Fix: the outputs are reduced by XOR and the result is compared with ``1'bx``.
+- Failure: the READY-time check of the logic testbench failed at every wake-up.
+- Cause: the half clock period is rounded to 1 ps, so 26 simulated periods lie 3.25 ps from 26/32768 s, against a tolerance of 1 ps.
+- Fix: the edge count is the exact check, and the time is held within 1 ns.
+- Failure: a "don't check" marker written as ``3'bxxx`` became 000 in Verilator, which would have failed correct edges whenever PD moved within 1 ns of a clock edge.
+- Cause: Verilator has two states.
+- Fix: an explicit condition replaces the marker.
+- Failure: the flow's setup slack was set by an arbitrary output budget (24,411.85 ns from an output delay of 20% of the period).
+- Cause: bias_en, hold and READY drive analog switches that no clock samples.
+- Fix: the outputs carry a load but no output delay.
+- Failure: the stock flow reports only the worst slack over both Liberty corners.
+- Fix: a hook after its final report writes each corner's slack, and the flow bench checks that the worse of the two equals the flow's own worst-slack metric.
