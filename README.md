@@ -108,9 +108,10 @@ make mismatch-ss  # 16 mismatch samples of the ac and hd3 benches at ss_cold, ta
 make crossings  # each block's shortest bench at the crossings, table in doc/crossings.rst
 make datasheet-plots  # ac at three corners and system at tt into build/datasheet, then the plots in doc/ (needs matplotlib)
 make nodeset    # rewrite the operating-point hints after a change of the cells
+make flow-png   # the sequencer through the stock OpenROAD flow in build/flow, and its picture in doc/
 ```
 
-The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45 with XSPICE `d_cosim` and its `vlnggen` script, Verilator 5, Yosys with `read_slang`, Icarus Verilog, g++, make and Python 3 with numpy and pytest (and matplotlib for `make datasheet-plots`), KLayout (its Python module in the interpreter named by `$PYTHON_EXE`), and Magic and netgen for signoff's layout checks. The kit is sky130A under `$PDK_ROOT`.
+The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45 with XSPICE `d_cosim` and its `vlnggen` script, Verilator 5, Yosys with `read_slang`, Icarus Verilog, g++, make and Python 3 with numpy and pytest (and matplotlib for `make datasheet-plots`), KLayout (its Python module in the interpreter named by `$PYTHON_EXE`), Magic and netgen for signoff's layout checks, OpenROAD with its stock flow in `$FLOW_HOME` for the sequencer, and `patch` for the tests that plant a bug in a copy. The kit is sky130A under `$PDK_ROOT`.
 
 signoff is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints at the end of every run.
 
@@ -121,7 +122,7 @@ signoff is the project's sign-off. Its last line is the verdict, and only SIGNOF
 | `cells/` | one leaf block a file (bias_gen, vcm_gen, gm_in, gm_q, gm_cmfb, trim_array, out_buffer). The transconductors and the trim array are typed out by `cells/netlists.py` |
 | `spice/` | the levels above, biquad and squelch_core, included by the benches |
 | `benches/` | ngspice decks, the command benches that restore the resistor's coefficient (ac, hd3, noise, system), the operating-point hints and the measurement scripts |
-| `rtl/`, `tb/`, `flow/` | the sequencer, its testbench and its synthesis to kit cells |
+| `rtl/`, `tb/`, `flow/` | the sequencer and the real-number model of the channel; the testbenches (the self-checking bench of the sequencer around the model, the reset test, the small RTL and gate-level bench); the synthesis to kit cells and the OpenROAD flow of the sequencer |
 | `layout/` | the layout script of gm_cmfb and the script that draws its picture |
 | `signoff/` | the signoff configurations (the whole macro, and the drawn gm_cmfb), the locked rows and the pending list |
 | `crossings/` | the configuration of `make crossings`, which adds the passive corners against the transistor corners. It stays out of `signoff/`, which CI runs whole |
