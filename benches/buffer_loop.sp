@@ -5,7 +5,7 @@ vdd vdd 0 {vdd}
 ven en 0 {vdd}
 venb enb 0 0
 iref vdd iref 1u
-xbias vdd 0 iref en enb ntail pcas bias_gen
+xbias vdd 0 iref en enb ntail pcas ndeg bias_gen
 
 * REST OF THE MACRO ON THE BIAS LINES
 * ntail carries 61 W=1 L=8 units and 112 W=1 L=16 tail units in the whole macro. 31 short

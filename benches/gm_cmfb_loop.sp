@@ -32,7 +32,7 @@ vtb3 tb3 0 {vdd}
 vtb4 tb4 0 {vdd}
 
 * BIAS AND VCM
-xbias vdd vss iref en enb ntail pcas bias_gen
+xbias vdd vss iref en enb ntail pcas ndeg bias_gen
 xvcm vdd vss en enb vcm vcm_gen
 
 * INPUT AT ITS COMMON MODE THROUGH THE SOURCE IMPEDANCE
@@ -43,7 +43,7 @@ rsn source inn 50k
 * BAND-PASS INTEGRATOR
 * gm_fb takes its input from the LP node, which sits at VCM. The other integrator is
 * left out, so gm_q alone holds the differential level.
-xgm_in vdd vss inp inn bpp bpn ntail pcas cml enb gm_in
+xgm_in vdd vss inp inn bpp bpn ndeg pcas cml enb gm_in
 xgm_q vdd vss bpn bpp bpp bpn ntail pcas cml enb gm_q
 xgm_fb vdd vss vcm vcm bpp bpn sense_p sense_n ntail pcas vcm cml en enb gm_cmfb
 xtrim vdd vss bpp bpn vcm hold holdb en enb t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 trim_array

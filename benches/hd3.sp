@@ -22,7 +22,7 @@ let settle = 640e-6
 let stop = settle + 10 / best_f0 + 20e-6
 * SIGNAL-PATH DEVICES FOR HEADROOM
 * Vds and Vdsat of one unit of every stage, read over the last ten periods by the post script.
-save @m.xcore.xbq.xgm_in.xinp.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbq.xgm_in.xinp.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xbq.xgm_in.xinn.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbq.xgm_in.xinn.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xbq.xgm_in.xtailp0.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbq.xgm_in.xtailp0.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xbq.xgm_in.xtailn0.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbq.xgm_in.xtailn0.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xcore.xbq.xgm_in.xinp.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xcore.xbq.xgm_in.xinp.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xcore.xbq.xgm_in.xinn.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xcore.xbq.xgm_in.xinn.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xcore.xbq.xgm_in.xtailp0.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbq.xgm_in.xtailp0.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xbq.xgm_in.xtailn0.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbq.xgm_in.xtailn0.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xcore.xbq.xgm_in.xloadp0.msky130_fd_pr__pfet_01v8[vds] @m.xcore.xbq.xgm_in.xloadp0.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xbq.xgm_in.xloadn0.msky130_fd_pr__pfet_01v8[vds] @m.xcore.xbq.xgm_in.xloadn0.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xbq.xgm_in.xcasp0.msky130_fd_pr__pfet_01v8[vds] @m.xcore.xbq.xgm_in.xcasp0.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xbq.xgm_in.xcasn0.msky130_fd_pr__pfet_01v8[vds] @m.xcore.xbq.xgm_in.xcasn0.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xcore.xbq.xgm_q.xinp.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbq.xgm_q.xinp.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xbq.xgm_q.xinn.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbq.xgm_q.xinn.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xbq.xgm_q.xtailp0.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbq.xgm_q.xtailp0.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xbq.xgm_q.xtailn0.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbq.xgm_q.xtailn0.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xcore.xbq.xgm_q.xloadp0.msky130_fd_pr__pfet_01v8[vds] @m.xcore.xbq.xgm_q.xloadp0.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xbq.xgm_q.xloadn0.msky130_fd_pr__pfet_01v8[vds] @m.xcore.xbq.xgm_q.xloadn0.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xbq.xgm_q.xcasp0.msky130_fd_pr__pfet_01v8[vds] @m.xcore.xbq.xgm_q.xcasp0.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xbq.xgm_q.xcasn0.msky130_fd_pr__pfet_01v8[vds] @m.xcore.xbq.xgm_q.xcasn0.msky130_fd_pr__pfet_01v8[vdsat]
@@ -41,9 +41,9 @@ tran 0.25u $&stop 0 0.5u
 * Vds from the nodes, Vdsat from the same unit in gm_in, which runs at the same current
 * density and gate voltage. The sense pairs have no such twin and are left out.
 let gm_fb_inp_vds = v(xcore.bpn) - v(xcore.xbq.xgm_fb.sp)
-let gm_fb_inp_vdsat = @m.xcore.xbq.xgm_in.xinp.msky130_fd_pr__nfet_01v8[vdsat]
+let gm_fb_inp_vdsat = @m.xcore.xbq.xgm_in.xinp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let gm_fb_inn_vds = v(xcore.bpp) - v(xcore.xbq.xgm_fb.sn)
-let gm_fb_inn_vdsat = @m.xcore.xbq.xgm_in.xinp.msky130_fd_pr__nfet_01v8[vdsat]
+let gm_fb_inn_vdsat = @m.xcore.xbq.xgm_in.xinp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let gm_fb_tailp0_vds = v(xcore.xbq.xgm_fb.sp)
 let gm_fb_tailp0_vdsat = @m.xcore.xbq.xgm_in.xtailp0.msky130_fd_pr__nfet_01v8[vdsat]
 let gm_fb_tailn0_vds = v(xcore.xbq.xgm_fb.sn)
@@ -61,9 +61,9 @@ let gm_fb_taila0_vdsat = @m.xcore.xbq.xgm_in.xtailp0.msky130_fd_pr__nfet_01v8[vd
 let gm_fb_tailb0_vds = v(xcore.xbq.xgm_fb.cb)
 let gm_fb_tailb0_vdsat = @m.xcore.xbq.xgm_in.xtailp0.msky130_fd_pr__nfet_01v8[vdsat]
 let gm_f_inp_vds = v(xcore.lpn) - v(xcore.xbq.xgm_f.sp)
-let gm_f_inp_vdsat = @m.xcore.xbq.xgm_in.xinp.msky130_fd_pr__nfet_01v8[vdsat]
+let gm_f_inp_vdsat = @m.xcore.xbq.xgm_in.xinp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let gm_f_inn_vds = v(xcore.lpp) - v(xcore.xbq.xgm_f.sn)
-let gm_f_inn_vdsat = @m.xcore.xbq.xgm_in.xinp.msky130_fd_pr__nfet_01v8[vdsat]
+let gm_f_inn_vdsat = @m.xcore.xbq.xgm_in.xinp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let gm_f_tailp0_vds = v(xcore.xbq.xgm_f.sp)
 let gm_f_tailp0_vdsat = @m.xcore.xbq.xgm_in.xtailp0.msky130_fd_pr__nfet_01v8[vdsat]
 let gm_f_tailn0_vds = v(xcore.xbq.xgm_f.sn)

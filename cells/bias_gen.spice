@@ -1,4 +1,4 @@
-.subckt bias_gen vdd vss iref en enb ntail pcas
+.subckt bias_gen vdd vss iref en enb ntail pcas ndeg
 
 * REFERENCE DIODE
 * Six separate W=1 L=8 fingers rather than one W=6 device, because the kit's narrow-width
@@ -28,6 +28,28 @@ xmcut ncas en pcas vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 xmsnk pcas ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one unit
 xmpdn pcas enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds pcas at VSS in power-down, small, since it only holds the line against leakage
 
+* DEGENERATED TAIL LINE
+* ndeg is a copy of ntail taken through a PMOS mirror into two tail units over eight
+* series tail resistors, so the tails of gm_in that hang from it carry the same current
+* with about 0.1 V across their own resistor.
+xmcopy ncopy ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one reference unit, 1/6 uA
+xmccut pmir en ncopy vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; off in power-down
+xmpdio pmir pmir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; load unit, one per 1/6 uA
+xmpout ndeg pmir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdeg1 ndeg ndeg sdeg vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two tail units carry 1/6 uA
+xmdeg2 ndeg ndeg sdeg vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrdeg1 sdeg rdeg1 vss sky130_fd_pr__res_xhigh_po_0p35 l=10 ; eight TAIL_RES_L units, the chain under each side of gm_in's tails repeated for an eighth of its current
+xrdeg2 rdeg1 rdeg2 vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+xrdeg3 rdeg2 rdeg3 vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+xrdeg4 rdeg3 rdeg4 vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+xrdeg5 rdeg4 rdeg5 vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+xrdeg6 rdeg5 rdeg6 vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+xrdeg7 rdeg6 rdeg7 vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+xrdeg8 rdeg7 ndsw vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+xmdsw ndsw en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 1 kOhm against 590 kOhm of chain
+xmpup pmir en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; mirror off in power-down
+xmdup ndeg en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; tails on in power-down, as on ntail
+
 * WIRE LOADS
 cw_iref iref vss 5f
 cw_ntail ntail vss 20f
@@ -35,4 +57,7 @@ cw_pcas pcas vss 20f
 cw_nrep nrep vss 2f
 cw_nrs nrs vss 2f
 cw_ncas ncas vss 2f
+cw_ndeg ndeg vss 20f
+cw_pmir pmir vss 2f
+cw_sdeg sdeg vss 2f
 .ends bias_gen

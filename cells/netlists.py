@@ -12,6 +12,8 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 GENERATED = "* Typed out by cells/netlists.py, which is the file to edit."
 
 UNIT_RES_L = 27      # 200 kOhm at tt
+TAIL_RES_L = 10      # 74 kOhm at tt, about 0.1 V under 16 tail units
+TAIL_REFERENCE_UNITS = 16  # tail units over one TAIL_RES_L unit
 TRIM_CU_SIDE = 13.41  # Cu, um
 TRIM_C0_SIDE = 71.5   # C0 less the node parasitics, um
 
@@ -33,6 +35,8 @@ class Sizes:  # widths and lengths in um
     cascode_width: float = 2
     cascode_length: float = 1
     resistor_length: float = UNIT_RES_L
+    tail_gate: str = "ntail"
+    tail_resistor: bool = False  # TAIL_RES_L units under each side's tails
 
     # CMFB, gm_cmfb only
     sense_width: float = 8
@@ -44,7 +48,8 @@ class Sizes:  # widths and lengths in um
     sink_units: int = 18
 
 
-GM_IN = Sizes(tail_units=16, load_units=8, resistor_units=2, input_width=40)
+GM_IN = Sizes(tail_units=16, load_units=8, resistor_units=2, input_width=40,
+              input_model=NFET_LVT, tail_gate="ndeg", tail_resistor=True)
 GM_Q = Sizes(tail_units=2, load_units=1, resistor_units=16, input_width=5)
 GM_CMFB = Sizes(tail_units=4, load_units=2, resistor_units=8, input_width=10,
                 input_model=NFET_LVT)  # read by layout/gm_cmfb.py too
@@ -77,7 +82,15 @@ def resistor_chain(count, length, note):
     return lines, nodes[count // 2]
 
 
+def tail_chain(side, tail_units):
+    """Nodes of one side's tail resistor chain, from the tail sources down to vss."""
+    count = TAIL_REFERENCE_UNITS // tail_units
+    return [f"t{side}"] + [f"t{side}{index}" for index in range(1, count)] + ["vss"]
+
+
 def input_note(sizes):
+    if sizes.input_model == NFET_LVT and sizes.tail_resistor:
+        return "low threshold lifts the source node about 0.1 V, the drop of the tail resistors"
     if sizes.input_model == NFET_LVT:
         return ("low threshold lifts the source node about 0.1 V above the tails, "
                 "which the LP offset takes back from gm_fb at ss_cold")
@@ -96,13 +109,28 @@ def transconductor(name, ports, sizes, extra=(), wire_loads=True):
     # Narrow devices of the kit carry a different current per um than wide ones,
     # so every current source and load is built from repeated unit devices.
     lines += ["", "* SPLIT TAILS"]
-    lines += units("xtailp", tail_units, "sp", "ntail", "vss", "vss", NFET,
+    gate = sizes.tail_gate
+    source_p, source_n = ("tp", "tn") if sizes.tail_resistor else ("vss", "vss")
+    lines += units("xtailp", tail_units, "sp", gate, source_p, "vss", NFET,
                    sizes.tail_width, sizes.tail_length,
                    f"{unit_count(tail_units, 'tail unit')} a side, the current of "
                    f"{unit_count(tail_units // 2, 'reference unit')} for {resistor_units} R_u, so that "
                    "I R stays near 0.53 V. Long units halve the current mismatch, which sets the LP offset")
-    lines += units("xtailn", tail_units, "sn", "ntail", "vss", "vss", NFET,
+    lines += units("xtailn", tail_units, "sn", gate, source_n, "vss", NFET,
                    sizes.tail_width, sizes.tail_length, "")
+
+    # The degenerated reference of bias_gen drives ndeg, so the tails keep their current
+    # while their noise current is divided by about 1 + gm Rs.
+    if sizes.tail_resistor:
+        lines += ["", "* TAIL DEGENERATION"]
+        for side in "pn":
+            chain = tail_chain(side, sizes.tail_units)
+            for index, (top, bottom) in enumerate(zip(chain, chain[1:])):
+                line = f"xrt{side}{index + 1} {top} {bottom} vss {RES} l={TAIL_RES_L:g}"
+                if side == "p" and index == 0:
+                    line += (f" ; {unit_count(len(chain) - 1, 'unit')} a side, so that every "
+                             "tail unit sits over the same resistance as in the ndeg reference")
+                lines.append(line)
 
     lines += ["", "* DEGENERATION"]
     chain, middle = resistor_chain(resistor_units, sizes.resistor_length,
@@ -133,6 +161,8 @@ def transconductor(name, ports, sizes, extra=(), wire_loads=True):
     if wire_loads:
         lines += ["", "* WIRE LOADS"]
         loads = [("sp", 5), ("sn", 5), (middle, 8), ("cp", 5), ("cn", 5), ("outp", 10), ("outn", 10)]
+        if sizes.tail_resistor:
+            loads += [("tp", 5), ("tn", 5)]
         lines += [f"cw_{node} {node} vss {value}f" for node, value in loads]
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
@@ -220,11 +250,13 @@ def trim_array():
 
 
 def main():
-    gm_ports = "vdd vss inp inn outp outn ntail pcas cml enb"
+    def gm_ports(sizes):
+        return f"vdd vss inp inn outp outn {sizes.tail_gate} pcas cml enb"
+
     cmfb_ports = "vdd vss inp inn outp outn sensep sensen ntail pcas vcm cml en enb"
     netlists = {
-        "gm_in": transconductor("gm_in", gm_ports, GM_IN),
-        "gm_q": transconductor("gm_q", gm_ports, GM_Q),
+        "gm_in": transconductor("gm_in", gm_ports(GM_IN), GM_IN),
+        "gm_q": transconductor("gm_q", gm_ports(GM_Q), GM_Q),
         "gm_cmfb": transconductor("gm_cmfb", cmfb_ports, GM_CMFB, cmfb_lines(GM_CMFB),
                                   wire_loads=False),
         "trim_array": trim_array(),

@@ -20,11 +20,11 @@ xtrim4 tb4 vss vss vdd vdd t4 sky130_fd_sc_hd__inv_1
 xready ready_in vss vss vdd vdd ready sky130_fd_sc_hd__buf_4
 
 * BIAS AND REFERENCE
-xbias vdd vss iref en enb ntail pcas bias_gen
+xbias vdd vss iref en enb ntail pcas ndeg bias_gen
 xvcm vdd vss en enb vcm vcm_gen
 
 * FILTER
-xbq vdd vss inp inn bpp bpn lpp lpn bpp bpn lpp lpn vcm ntail pcas hold holdb en enb t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 biquad
+xbq vdd vss inp inn bpp bpn lpp lpn bpp bpn lpp lpn vcm ntail ndeg pcas hold holdb en enb t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 biquad
 
 * OUTPUT BUFFERS
 xbufp vdd vss bpp outp outp ntail en enb out_buffer
@@ -47,6 +47,7 @@ cw_tb2 tb2 vss 30f
 cw_tb3 tb3 vss 30f
 cw_tb4 tb4 vss 30f
 cw_ntail ntail vss 40f
+cw_ndeg ndeg vss 30f
 cw_pcas pcas vss 30f
 cw_vcm vcm vss 40f
 cw_bpp bpp vss 15f
