@@ -70,8 +70,8 @@ while code < 32
   let gm_in_loadn0 = abs(@m.xcore.xbq.xgm_in.xloadn0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_in.xloadn0.msky130_fd_pr__pfet_01v8[vdsat])
   let gm_in_casp0 = abs(@m.xcore.xbq.xgm_in.xcasp0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_in.xcasp0.msky130_fd_pr__pfet_01v8[vdsat])
   let gm_in_casn0 = abs(@m.xcore.xbq.xgm_in.xcasn0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_in.xcasn0.msky130_fd_pr__pfet_01v8[vdsat])
-  let gm_q_inp = abs(@m.xcore.xbq.xgm_q.xinp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_q.xinp.msky130_fd_pr__nfet_01v8[vdsat])
-  let gm_q_inn = abs(@m.xcore.xbq.xgm_q.xinn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_q.xinn.msky130_fd_pr__nfet_01v8[vdsat])
+  let gm_q_inp = abs(@m.xcore.xbq.xgm_q.xinp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xbq.xgm_q.xinp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  let gm_q_inn = abs(@m.xcore.xbq.xgm_q.xinn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xbq.xgm_q.xinn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
   let gm_q_tailp0 = abs(@m.xcore.xbq.xgm_q.xtailp0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_q.xtailp0.msky130_fd_pr__nfet_01v8[vdsat])
   let gm_q_tailn0 = abs(@m.xcore.xbq.xgm_q.xtailn0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_q.xtailn0.msky130_fd_pr__nfet_01v8[vdsat])
   let gm_q_loadp0 = abs(@m.xcore.xbq.xgm_q.xloadp0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_q.xloadp0.msky130_fd_pr__pfet_01v8[vdsat])
@@ -88,8 +88,8 @@ while code < 32
   let vdsat_cas = abs(@m.xcore.xbq.xgm_in.xcasp0.msky130_fd_pr__pfet_01v8[vdsat])
   let gm_fb_inp = v(xcore.bpn) - v(xcore.xbq.xgm_fb.sp) - vdsat_in
   let gm_fb_inn = v(xcore.bpp) - v(xcore.xbq.xgm_fb.sn) - vdsat_in
-  let gm_fb_tailp0 = v(xcore.xbq.xgm_fb.sp) - vdsat_tail
-  let gm_fb_tailn0 = v(xcore.xbq.xgm_fb.sn) - vdsat_tail
+  let gm_fb_tailp0 = v(xcore.xbq.xgm_fb.sp) - v(xcore.xbq.xgm_fb.tp) - vdsat_tail
+  let gm_fb_tailn0 = v(xcore.xbq.xgm_fb.sn) - v(xcore.xbq.xgm_fb.tn) - vdsat_tail
   let gm_fb_loadp0 = v(vdd) - v(xcore.xbq.xgm_fb.cp) - vdsat_load
   let gm_fb_loadn0 = v(vdd) - v(xcore.xbq.xgm_fb.cn) - vdsat_load
   let gm_fb_casp0 = v(xcore.xbq.xgm_fb.cp) - v(xcore.bpp) - vdsat_cas
@@ -98,8 +98,8 @@ while code < 32
   let gm_fb_tailb0 = v(xcore.xbq.xgm_fb.cb) - vdsat_tail
   let gm_f_inp = v(xcore.lpn) - v(xcore.xbq.xgm_f.sp) - vdsat_in
   let gm_f_inn = v(xcore.lpp) - v(xcore.xbq.xgm_f.sn) - vdsat_in
-  let gm_f_tailp0 = v(xcore.xbq.xgm_f.sp) - vdsat_tail
-  let gm_f_tailn0 = v(xcore.xbq.xgm_f.sn) - vdsat_tail
+  let gm_f_tailp0 = v(xcore.xbq.xgm_f.sp) - v(xcore.xbq.xgm_f.tp) - vdsat_tail
+  let gm_f_tailn0 = v(xcore.xbq.xgm_f.sn) - v(xcore.xbq.xgm_f.tn) - vdsat_tail
   let gm_f_loadp0 = v(vdd) - v(xcore.xbq.xgm_f.cp) - vdsat_load
   let gm_f_loadn0 = v(vdd) - v(xcore.xbq.xgm_f.cn) - vdsat_load
   let gm_f_casp0 = v(xcore.xbq.xgm_f.cp) - v(xcore.lpp) - vdsat_cas

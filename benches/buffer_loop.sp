@@ -8,11 +8,12 @@ iref vdd iref 1u
 xbias vdd 0 iref en enb ntail pcas ndeg bias_gen
 
 * REST OF THE MACRO ON THE BIAS LINES
-* ntail carries 61 W=1 L=8 units and 112 W=1 L=16 tail units in the whole macro. 31 short
-* units are here, the other 30 and the long units are gate load. pcas carries 26 cascode
-* units of W=2 L=1.
+* ntail carries 61 W=1 L=8 units and 60 W=1 L=16 CMFB tail and sink units in the whole
+* macro. 31 short units are here, the other 30 and the long units are gate load. ndeg
+* carries 52 tail units of W=1 L=16, and pcas 26 cascode units of W=2 L=1.
 xntl 0 ntail 0 0 sky130_fd_pr__nfet_01v8 w=30 l=8 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xntll 0 ntail 0 0 sky130_fd_pr__nfet_01v8 w=112 l=16 ad=32.48 as=32.48 pd=224.58 ps=224.58
+xntll 0 ntail 0 0 sky130_fd_pr__nfet_01v8 w=60 l=16 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xndl 0 ndeg 0 0 sky130_fd_pr__nfet_01v8 w=52 l=16 ad=15.08 as=15.08 pd=104.58 ps=104.58
 xpcl vdd pcas vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=1 ad=15.08 as=15.08 pd=104.58 ps=104.58
 
 * SOURCE: THE BP NODE AS THE BUFFER SEES IT

@@ -44,8 +44,8 @@ rsn source inn 50k
 * gm_fb takes its input from the LP node, which sits at VCM. The other integrator is
 * left out, so gm_q alone holds the differential level.
 xgm_in vdd vss inp inn bpp bpn ndeg pcas cml enb gm_in
-xgm_q vdd vss bpn bpp bpp bpn ntail pcas cml enb gm_q
-xgm_fb vdd vss vcm vcm bpp bpn sense_p sense_n ntail pcas vcm cml en enb gm_cmfb
+xgm_q vdd vss bpn bpp bpp bpn ndeg pcas cml enb gm_q
+xgm_fb vdd vss vcm vcm bpp bpn sense_p sense_n ntail ndeg pcas vcm cml en enb gm_cmfb
 xtrim vdd vss bpp bpn vcm hold holdb en enb t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 trim_array
 
 * NEXT STAGE

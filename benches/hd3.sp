@@ -24,12 +24,12 @@ let stop = settle + 10 / best_f0 + 20e-6
 * Vds and Vdsat of one unit of every stage, read over the last ten periods by the post script.
 save @m.xcore.xbq.xgm_in.xinp.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xcore.xbq.xgm_in.xinp.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xcore.xbq.xgm_in.xinn.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xcore.xbq.xgm_in.xinn.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xcore.xbq.xgm_in.xtailp0.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbq.xgm_in.xtailp0.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xbq.xgm_in.xtailn0.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbq.xgm_in.xtailn0.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xcore.xbq.xgm_in.xloadp0.msky130_fd_pr__pfet_01v8[vds] @m.xcore.xbq.xgm_in.xloadp0.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xbq.xgm_in.xloadn0.msky130_fd_pr__pfet_01v8[vds] @m.xcore.xbq.xgm_in.xloadn0.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xbq.xgm_in.xcasp0.msky130_fd_pr__pfet_01v8[vds] @m.xcore.xbq.xgm_in.xcasp0.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xbq.xgm_in.xcasn0.msky130_fd_pr__pfet_01v8[vds] @m.xcore.xbq.xgm_in.xcasn0.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xcore.xbq.xgm_q.xinp.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbq.xgm_q.xinp.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xbq.xgm_q.xinn.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbq.xgm_q.xinn.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xbq.xgm_q.xtailp0.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbq.xgm_q.xtailp0.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xbq.xgm_q.xtailn0.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbq.xgm_q.xtailn0.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xcore.xbq.xgm_q.xinp.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xcore.xbq.xgm_q.xinp.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xcore.xbq.xgm_q.xinn.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xcore.xbq.xgm_q.xinn.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xcore.xbq.xgm_q.xtailp0.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbq.xgm_q.xtailp0.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xbq.xgm_q.xtailn0.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbq.xgm_q.xtailn0.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xcore.xbq.xgm_q.xloadp0.msky130_fd_pr__pfet_01v8[vds] @m.xcore.xbq.xgm_q.xloadp0.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xbq.xgm_q.xloadn0.msky130_fd_pr__pfet_01v8[vds] @m.xcore.xbq.xgm_q.xloadn0.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xbq.xgm_q.xcasp0.msky130_fd_pr__pfet_01v8[vds] @m.xcore.xbq.xgm_q.xcasp0.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xbq.xgm_q.xcasn0.msky130_fd_pr__pfet_01v8[vds] @m.xcore.xbq.xgm_q.xcasn0.msky130_fd_pr__pfet_01v8[vdsat]
 * gm_fb and gm_f come from the drawn cell's extraction, whose devices carry no schematic
 * names, so their nodes are saved and their margins are worked out after the run.
 save v(vdd) v(xcore.bpp) v(xcore.bpn) v(xcore.lpp) v(xcore.lpn) v(xcore.xbq.xgm_fb.sp) v(xcore.xbq.xgm_fb.sn) v(xcore.xbq.xgm_fb.cp) v(xcore.xbq.xgm_fb.cn) v(xcore.xbq.xgm_fb.ca) v(xcore.xbq.xgm_fb.cb)
-save v(xcore.xbq.xgm_f.sp) v(xcore.xbq.xgm_f.sn) v(xcore.xbq.xgm_f.cp) v(xcore.xbq.xgm_f.cn) v(xcore.xbq.xgm_f.ca) v(xcore.xbq.xgm_f.cb)
+save v(xcore.xbq.xgm_f.sp) v(xcore.xbq.xgm_f.sn) v(xcore.xbq.xgm_f.tp) v(xcore.xbq.xgm_f.tn) v(xcore.xbq.xgm_fb.tp) v(xcore.xbq.xgm_fb.tn) v(xcore.xbq.xgm_f.cp) v(xcore.xbq.xgm_f.cn) v(xcore.xbq.xgm_f.ca) v(xcore.xbq.xgm_f.cb)
 save @m.xcore.xbufp.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbufp.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xbufp.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbufp.xm2.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xbufp.xmt1_1.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbufp.xmt1_1.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xbufp.xmt2_1.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbufp.xmt2_1.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xcore.xbufp.xm3.msky130_fd_pr__pfet_01v8[vds] @m.xcore.xbufp.xm3.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xbufp.xm4.msky130_fd_pr__pfet_01v8[vds] @m.xcore.xbufp.xm4.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xbufp.xm5.msky130_fd_pr__pfet_01v8[vds] @m.xcore.xbufp.xm5.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xcore.xbufn.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbufn.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xbufn.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbufn.xm2.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xbufn.xmt1_1.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbufn.xmt1_1.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xbufn.xmt2_1.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbufn.xmt2_1.msky130_fd_pr__nfet_01v8[vdsat]
@@ -44,9 +44,9 @@ let gm_fb_inp_vds = v(xcore.bpn) - v(xcore.xbq.xgm_fb.sp)
 let gm_fb_inp_vdsat = @m.xcore.xbq.xgm_in.xinp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let gm_fb_inn_vds = v(xcore.bpp) - v(xcore.xbq.xgm_fb.sn)
 let gm_fb_inn_vdsat = @m.xcore.xbq.xgm_in.xinp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let gm_fb_tailp0_vds = v(xcore.xbq.xgm_fb.sp)
+let gm_fb_tailp0_vds = v(xcore.xbq.xgm_fb.sp) - v(xcore.xbq.xgm_fb.tp)
 let gm_fb_tailp0_vdsat = @m.xcore.xbq.xgm_in.xtailp0.msky130_fd_pr__nfet_01v8[vdsat]
-let gm_fb_tailn0_vds = v(xcore.xbq.xgm_fb.sn)
+let gm_fb_tailn0_vds = v(xcore.xbq.xgm_fb.sn) - v(xcore.xbq.xgm_fb.tn)
 let gm_fb_tailn0_vdsat = @m.xcore.xbq.xgm_in.xtailp0.msky130_fd_pr__nfet_01v8[vdsat]
 let gm_fb_loadp0_vds = v(vdd) - v(xcore.xbq.xgm_fb.cp)
 let gm_fb_loadp0_vdsat = @m.xcore.xbq.xgm_in.xloadp0.msky130_fd_pr__pfet_01v8[vdsat]
@@ -64,9 +64,9 @@ let gm_f_inp_vds = v(xcore.lpn) - v(xcore.xbq.xgm_f.sp)
 let gm_f_inp_vdsat = @m.xcore.xbq.xgm_in.xinp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let gm_f_inn_vds = v(xcore.lpp) - v(xcore.xbq.xgm_f.sn)
 let gm_f_inn_vdsat = @m.xcore.xbq.xgm_in.xinp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let gm_f_tailp0_vds = v(xcore.xbq.xgm_f.sp)
+let gm_f_tailp0_vds = v(xcore.xbq.xgm_f.sp) - v(xcore.xbq.xgm_f.tp)
 let gm_f_tailp0_vdsat = @m.xcore.xbq.xgm_in.xtailp0.msky130_fd_pr__nfet_01v8[vdsat]
-let gm_f_tailn0_vds = v(xcore.xbq.xgm_f.sn)
+let gm_f_tailn0_vds = v(xcore.xbq.xgm_f.sn) - v(xcore.xbq.xgm_f.tn)
 let gm_f_tailn0_vdsat = @m.xcore.xbq.xgm_in.xtailp0.msky130_fd_pr__nfet_01v8[vdsat]
 let gm_f_loadp0_vds = v(vdd) - v(xcore.xbq.xgm_f.cp)
 let gm_f_loadp0_vdsat = @m.xcore.xbq.xgm_in.xloadp0.msky130_fd_pr__pfet_01v8[vdsat]

@@ -13,18 +13,20 @@ xinv1 ens 0 0 vdd vdd enb sky130_fd_sc_hd__inv_1
 xinv2 enb 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
 
 * BLOCKS
-xbias vdd 0 iref en enb ntail pcas bias_gen
+xbias vdd 0 iref en enb ntail pcas ndeg bias_gen
 xvcm vdd 0 en enb vcm vcm_gen
 vambuf vdd vddbuf 0
 xbuf vddbuf 0 vcm out out ntail en enb out_buffer
 cout out 0 2p
 
 * REST OF THE MACRO ON THE BIAS LINES
-* ntail: 61 W=1 L=8 units in the macro and 112 W=1 L=16 tail units of the transconductors
-* and CMFBs. 31 units are here (buffer, pcas branch), the other 30 and the 112 long units are
-* gate load. pcas: 26 cascode units. vcm: 50 pF of parked trim units plus the CMFB gates.
+* ntail: 61 W=1 L=8 units in the macro and 60 W=1 L=16 units of the CMFB tails and sinks.
+* 31 units are here (buffer, pcas branch), the other 30 and the long units are gate load.
+* ndeg: 52 W=1 L=16 tail units of the transconductors. pcas: 26 cascode units. vcm: 50 pF
+* of parked trim units plus the CMFB gates.
 xntl 0 ntail 0 0 sky130_fd_pr__nfet_01v8 w=30 l=8 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xntll 0 ntail 0 0 sky130_fd_pr__nfet_01v8 w=112 l=16 ad=32.48 as=32.48 pd=224.58 ps=224.58
+xntll 0 ntail 0 0 sky130_fd_pr__nfet_01v8 w=60 l=16 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xndl 0 ndeg 0 0 sky130_fd_pr__nfet_01v8 w=52 l=16 ad=15.08 as=15.08 pd=104.58 ps=104.58
 xpcl vdd pcas vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=1 ad=15.08 as=15.08 pd=104.58 ps=104.58
 xvcl vcm 0 sky130_fd_pr__cap_mim_m3_1 w=160 l=160
 xvcg 0 vcm 0 0 sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58

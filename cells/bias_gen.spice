@@ -30,8 +30,8 @@ xmpdn pcas enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 
 * DEGENERATED TAIL LINE
 * ndeg is a copy of ntail taken through a PMOS mirror into two tail units over eight
-* series tail resistors, so the tails of gm_in that hang from it carry the same current
-* with about 0.1 V across their own resistor.
+* series tail resistors, so the tails of gm_in, gm_q and gm_cmfb that hang from it carry
+* the same current with about 0.1 V across their own resistors.
 xmcopy ncopy ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one reference unit, 1/6 uA
 xmccut pmir en ncopy vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; off in power-down
 xmpdio pmir pmir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; load unit, one per 1/6 uA

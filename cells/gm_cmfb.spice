@@ -1,19 +1,29 @@
 * Typed out by cells/netlists.py, which is the file to edit.
-.subckt gm_cmfb vdd vss inp inn outp outn sensep sensen ntail pcas vcm cml en enb
+.subckt gm_cmfb vdd vss inp inn outp outn sensep sensen ntail ndeg pcas vcm cml en enb
 
 * INPUT PAIR
-xinp outn inp sp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; low threshold lifts the source node about 0.1 V above the tails, which the LP offset takes back from gm_fb at ss_cold
+xinp outn inp sp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; low threshold lifts the source node about 0.1 V, the drop of the tail resistors
 xinn outp inn sn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; same current density in every transconductor
 
 * SPLIT TAILS
-xtailp0 sp ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 4 tail units a side, the current of 2 reference units for 8 R_u, so that I R stays near 0.53 V. Long units halve the current mismatch, which sets the LP offset
-xtailp1 sp ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtailp2 sp ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtailp3 sp ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtailn0 sn ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtailn1 sn ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtailn2 sn ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtailn3 sn ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtailp0 sp ndeg tp vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 4 tail units a side, the current of 2 reference units for 8 R_u, so that I R stays near 0.53 V. Long units halve the current mismatch, which sets the LP offset
+xtailp1 sp ndeg tp vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtailp2 sp ndeg tp vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtailp3 sp ndeg tp vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtailn0 sn ndeg tn vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtailn1 sn ndeg tn vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtailn2 sn ndeg tn vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtailn3 sn ndeg tn vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* TAIL DEGENERATION
+xrtp1 tp tp1 vss sky130_fd_pr__res_xhigh_po_0p35 l=10 ; 4 units a side, so that every tail unit sits over the same resistance as in the ndeg reference
+xrtp2 tp1 tp2 vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+xrtp3 tp2 tp3 vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+xrtp4 tp3 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+xrtn1 tn tn1 vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+xrtn2 tn1 tn2 vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+xrtn3 tn2 tn3 vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+xrtn4 tn3 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=10
 
 * DEGENERATION
 xr1 sp r1 vss sky130_fd_pr__res_xhigh_po_0p35 l=27 ; 8 R_u in series

@@ -1,15 +1,33 @@
 * Typed out by cells/netlists.py, which is the file to edit.
-.subckt gm_q vdd vss inp inn outp outn ntail pcas cml enb
+.subckt gm_q vdd vss inp inn outp outn ndeg pcas cml enb
 
 * INPUT PAIR
-xinp outn inp sp vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; weak inversion keeps Vgs low for the tails at ss_cold
-xinn outp inn sn vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; same current density in every transconductor
+xinp outn inp sp vss sky130_fd_pr__nfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; low threshold lifts the source node about 0.1 V, the drop of the tail resistors
+xinn outp inn sn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; same current density in every transconductor
 
 * SPLIT TAILS
-xtailp0 sp ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2 tail units a side, the current of 1 reference unit for 16 R_u, so that I R stays near 0.53 V. Long units halve the current mismatch, which sets the LP offset
-xtailp1 sp ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtailn0 sn ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtailn1 sn ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtailp0 sp ndeg tp vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2 tail units a side, the current of 1 reference unit for 16 R_u, so that I R stays near 0.53 V. Long units halve the current mismatch, which sets the LP offset
+xtailp1 sp ndeg tp vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtailn0 sn ndeg tn vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtailn1 sn ndeg tn vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* TAIL DEGENERATION
+xrtp1 tp tp1 vss sky130_fd_pr__res_xhigh_po_0p35 l=10 ; 8 units a side, so that every tail unit sits over the same resistance as in the ndeg reference
+xrtp2 tp1 tp2 vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+xrtp3 tp2 tp3 vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+xrtp4 tp3 tp4 vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+xrtp5 tp4 tp5 vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+xrtp6 tp5 tp6 vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+xrtp7 tp6 tp7 vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+xrtp8 tp7 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+xrtn1 tn tn1 vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+xrtn2 tn1 tn2 vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+xrtn3 tn2 tn3 vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+xrtn4 tn3 tn4 vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+xrtn5 tn4 tn5 vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+xrtn6 tn5 tn6 vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+xrtn7 tn6 tn7 vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+xrtn8 tn7 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=10
 
 * DEGENERATION
 xr1 sp r1 vss sky130_fd_pr__res_xhigh_po_0p35 l=27 ; 16 R_u in series
@@ -47,4 +65,6 @@ cw_cp cp vss 5f
 cw_cn cn vss 5f
 cw_outp outp vss 10f
 cw_outn outn vss 10f
+cw_tp tp vss 5f
+cw_tn tn vss 5f
 .ends gm_q

@@ -50,9 +50,11 @@ class Sizes:  # widths and lengths in um
 
 GM_IN = Sizes(tail_units=16, load_units=8, resistor_units=2, input_width=40,
               input_model=NFET_LVT, tail_gate="ndeg", tail_resistor=True)
-GM_Q = Sizes(tail_units=2, load_units=1, resistor_units=16, input_width=5)
+GM_Q = Sizes(tail_units=2, load_units=1, resistor_units=16, input_width=5,
+             input_model=NFET_LVT, tail_gate="ndeg", tail_resistor=True)
 GM_CMFB = Sizes(tail_units=4, load_units=2, resistor_units=8, input_width=10,
-                input_model=NFET_LVT)  # read by layout/gm_cmfb.py too
+                input_model=NFET_LVT, tail_gate="ndeg",
+                tail_resistor=True)  # read by layout/gm_cmfb.py too
 
 
 def unit_count(count, noun):
@@ -253,7 +255,7 @@ def main():
     def gm_ports(sizes):
         return f"vdd vss inp inn outp outn {sizes.tail_gate} pcas cml enb"
 
-    cmfb_ports = "vdd vss inp inn outp outn sensep sensen ntail pcas vcm cml en enb"
+    cmfb_ports = "vdd vss inp inn outp outn sensep sensen ntail ndeg pcas vcm cml en enb"
     netlists = {
         "gm_in": transconductor("gm_in", gm_ports(GM_IN), GM_IN),
         "gm_q": transconductor("gm_q", gm_ports(GM_Q), GM_Q),

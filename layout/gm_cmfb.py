@@ -6,7 +6,7 @@ import klayout.db as db
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from cells.netlists import GM_CMFB  # noqa: E402
+from cells.netlists import GM_CMFB, TAIL_RES_L, tail_chain  # noqa: E402
 
 # LAYERS
 NWELL = (64, 20)
@@ -121,8 +121,8 @@ def rows(sizes):
     inn = Mos(False, half, sizes.input_length, "sn", "inn", "outp", lvt)
     input_dummy = Mos(False, half, sizes.input_length, "vss", "vss", "vss", lvt)
 
-    def tail(drain, gate="ntail"):
-        return Mos(False, sizes.tail_width, sizes.tail_length, "vss", gate, drain)
+    def tail(drain, gate="ntail", source="vss"):
+        return Mos(False, sizes.tail_width, sizes.tail_length, source, gate, drain)
 
     def load(drain, gate="cml"):
         return Mos(True, sizes.load_width, sizes.load_length, "vdd", gate, drain)
@@ -139,6 +139,22 @@ def rows(sizes):
     degeneration = centroid(first_half, second_half) + second_half[len(first_half):]
     resistor_dummy = Resistor(sizes.resistor_length, "vss", "vss")
 
+    # The tail chains share the degeneration's row. A row of their own would send its lower
+    # contacts into the channel that the row beneath already reaches from below, at the same x.
+    def turned(nodes):
+        return [Resistor(TAIL_RES_L, upper, lower) if index % 2 == 0
+                else Resistor(TAIL_RES_L, lower, upper)
+                for index, (upper, lower) in enumerate(zip(nodes, nodes[1:]))]
+
+    resistors = [resistor_dummy] + degeneration + [resistor_dummy]
+    source_p, source_n = ("tp", "tn") if sizes.tail_resistor else ("vss", "vss")
+    if sizes.tail_resistor:
+        tail_resistor_dummy = Resistor(TAIL_RES_L, "vss", "vss")
+        resistors += ([tail_resistor_dummy]
+                      + centroid(turned(tail_chain("p", sizes.tail_units)),
+                                 turned(tail_chain("n", sizes.tail_units)))
+                      + [tail_resistor_dummy])
+
     sense = dict(width=sizes.sense_width, length=sizes.sense_length)
     cascode = dict(width=sizes.cascode_width, length=sizes.cascode_length)
     fold = dict(width=sizes.fold_width, length=sizes.fold_length)
@@ -154,9 +170,10 @@ def rows(sizes):
                    Mos(True, 1, 0.5, "vdd", "en", "cml"),
                    Mos(True, 1, 0.5, "vdd", "en", "fold")]
     return [
-        [resistor_dummy] + degeneration + [resistor_dummy],
+        resistors,
         *wrap(quads(inp, inn, 2), input_dummy),
-        *wrap(quads(tail("sp"), tail("sn"), sizes.tail_units)
+        *wrap(quads(tail("sp", sizes.tail_gate, source_p), tail("sn", sizes.tail_gate, source_n),
+                    sizes.tail_units)
               + quads(tail("ca"), tail("cb"), sizes.cmfb_tail_units), tail("vss", "vss")),
         sense_pairs + switches,
         *wrap([[tail("sink")]] * sizes.sink_units),
@@ -263,8 +280,8 @@ class Drawing:
 def build(sizes, name="gm_cmfb"):
     drawing = Drawing(name)
     device_rows = rows(sizes)
-    ports = ["vdd", "vss", "inp", "inn", "outp", "outn", "sensep", "sensen", "ntail", "pcas",
-             "vcm", "cml", "en", "enb"]
+    ports = ["vdd", "vss", "inp", "inn", "outp", "outn", "sensep", "sensen", "ntail", "ndeg",
+             "pcas", "vcm", "cml", "en", "enb"]
 
     # CHANNELS
     # Channel k lies below row k; the last one lies above the top row.

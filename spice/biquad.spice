@@ -4,12 +4,12 @@
 
 * BAND-PASS INTEGRATOR
 xgm_in vdd vss inp inn bpp bpn ndeg pcas cml_bp enb gm_in
-xgm_q vdd vss bpn bpp bpp bpn ntail pcas cml_bp enb gm_q
-xgm_fb vdd vss lpn lpp bpp bpn bp_sense_p bp_sense_n ntail pcas vcm cml_bp en enb gm_cmfb
+xgm_q vdd vss bpn bpp bpp bpn ndeg pcas cml_bp enb gm_q
+xgm_fb vdd vss lpn lpp bpp bpn bp_sense_p bp_sense_n ntail ndeg pcas vcm cml_bp en enb gm_cmfb
 xtrim_bp vdd vss bpp bpn vcm hold holdb en enb t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 trim_array
 
 * LOW-PASS INTEGRATOR
-xgm_f vdd vss bpp bpn lpp lpn lp_sense_p lp_sense_n ntail pcas vcm cml_lp en enb gm_cmfb
+xgm_f vdd vss bpp bpn lpp lpn lp_sense_p lp_sense_n ntail ndeg pcas vcm cml_lp en enb gm_cmfb
 xtrim_lp vdd vss lpp lpn vcm hold holdb en enb t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 trim_array
 
 * WIRE LOADS

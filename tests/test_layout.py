@@ -7,9 +7,10 @@ import klayout.db as db
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "layout"))
 from gm_cmfb import (DEVICE_GAP, GM_CMFB, LVTN, MAX_ROW_WIDTH, MET3_LABEL,  # noqa: E402
-                     POLY_RESISTOR, Mos, Resistor, build, centroid, footprint, quads, rows, wrap)
+                     POLY_RESISTOR, TAIL_RES_L, Mos, Resistor, build, centroid, footprint, quads,
+                     rows, wrap)
 
-PORTS = {"vdd", "vss", "inp", "inn", "outp", "outn", "sensep", "sensen", "ntail", "pcas",
+PORTS = {"vdd", "vss", "inp", "inn", "outp", "outn", "sensep", "sensen", "ntail", "ndeg", "pcas",
          "vcm", "cml", "en", "enb"}
 
 
@@ -47,7 +48,8 @@ def centres(row):
 
 # Each half of a pair has as many units as the other on every row, with the same mean x, so
 # the pair keeps one centre whatever the row heights.
-PAIRS = [("ntail", "sp", "sn"), ("ntail", "ca", "cb"), ("cml", "cp", "cn"), ("pcas", "outp", "outn")]
+PAIRS = [(GM_CMFB.tail_gate, "sp", "sn"), ("ntail", "ca", "cb"), ("cml", "cp", "cn"),
+         ("pcas", "outp", "outn")]
 
 
 def test_folded_pairs_keep_one_centre_on_every_row():
@@ -101,10 +103,36 @@ def test_every_port_is_labelled_once_on_metal3():
 
 def test_resistor_units_follow_the_sizes():
     for length, count in ((27, 8), (20, 7)):
-        drawing = build(replace(GM_CMFB, resistor_length=length, resistor_units=count))
+        drawing = build(replace(GM_CMFB, resistor_length=length, resistor_units=count,
+                                tail_resistor=False))
         bodies = [shape.dbox.height() for shape in shapes(drawing, POLY_RESISTOR)]
         assert len(bodies) == count + 2  # and a dummy at each end
         assert all(abs(body - length) < 1e-9 for body in bodies)
+
+
+def test_tail_chains_follow_the_tail_units():
+    for tail_units, chain in ((4, 4), (2, 8)):
+        drawing = build(replace(GM_CMFB, tail_units=tail_units, tail_resistor=True))
+        bodies = [shape.dbox.height() for shape in shapes(drawing, POLY_RESISTOR)]
+        short = [body for body in bodies if abs(body - TAIL_RES_L) < 1e-9]
+        assert len(short) == 2 * chain + 2  # and a dummy at each end
+        assert len(bodies) - len(short) == GM_CMFB.resistor_units + 2
+
+
+def test_tail_sources_follow_the_tail_resistors():
+    for tail_resistor, sources in ((True, {"tp", "tn"}), (False, {"vss"})):
+        device_rows = rows(replace(GM_CMFB, tail_resistor=tail_resistor))
+        found = {device.source for row in device_rows for device in row
+                 if isinstance(device, Mos) and device.drain in ("sp", "sn")
+                 and device.gate in ("ntail", "ndeg")}
+        assert found == sources
+
+
+def test_every_resistor_is_in_the_first_row():
+    # A resistor row higher up would reach the channel below it at the same x as the row beneath.
+    device_rows = rows(GM_CMFB)
+    assert all(isinstance(device, Resistor) for device in device_rows[0])
+    assert not any(isinstance(device, Resistor) for row in device_rows[1:] for device in row)
 
 
 def test_lvtn_only_with_a_low_threshold_input():
