@@ -38,11 +38,11 @@ xvcg 0 vcm 0 0 sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.5
 * vcm is taken as its own voltage, and the buffer by its supply current.
 vamunit vdd nunit 0
 xunit nunit ntail 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcmld cmlr cmlr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcmld cmlr cmlr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcmls cmlr ntail 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vamcas vdd nls 0
 vcasd ncd 0 pwl(0 0 20u {0.55*vdd})
-xload nlc cmlr nls vdd sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload nlc cmlr nls vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcasc ncd pcas nlc vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .save v(vdd) v(en) v(vcm) v(pcas) v(ntail) v(nlc) i(vamunit) i(vamcas) i(vambuf)

@@ -31,7 +31,7 @@ class Sizes:  # widths and lengths in um
     tail_width: float = 1
     tail_length: float = 16
     load_width: float = 1
-    load_length: float = 12
+    load_length: float = 20
     cascode_width: float = 2
     cascode_length: float = 1
     resistor_length: float = UNIT_RES_L
@@ -139,12 +139,12 @@ def transconductor(name, ports, sizes, extra=(), wire_loads=True):
                                    f"{resistor_units} R_u in series")
     lines += chain
 
-    # The loads keep their first size: more gate area on the BP line costs the BP
-    # common-mode loop its phase margin.
+    # The loads are as long as the kit allows. A lower gm at the same current gives less
+    # noise current, and the pcas replica of bias_gen is lengthened with them.
     lines += ["", "* CASCODED LOADS"]
     lines += units("xloadp", load_units, "cp", "cml", "vdd", "vdd", PFET,
                    sizes.load_width, sizes.load_length,
-                   f"{unit_count(load_units, 'load unit')}, one per 1/6 uA of tail, strong inversion")
+                   f"{unit_count(load_units, 'load unit')}, one per 1/6 uA of tail, long for a low gm")
     lines += units("xloadn", load_units, "cn", "cml", "vdd", "vdd", PFET,
                    sizes.load_width, sizes.load_length, "")
     lines += units("xcasp", load_units, "outp", "pcas", "cp", "vdd", PFET,

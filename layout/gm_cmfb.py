@@ -49,7 +49,7 @@ TRUNK_PITCH = 1.1
 RESISTOR_WIDTH = 0.35
 RESISTOR_END = 2.08  # contact slot and its surround at each end of the body
 RESISTOR_PITCH = 0.83
-MAX_ROW_WIDTH = 105  # one ABBA group of tail units between two dummies
+MAX_ROW_WIDTH = 129  # one ABBA group of load units between two dummies
 
 
 @dataclass(frozen=True)
