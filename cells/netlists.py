@@ -14,8 +14,8 @@ GENERATED = "* Typed out by cells/netlists.py, which is the file to edit."
 UNIT_RES_L = 27      # 200 kOhm at tt
 TAIL_RES_L = 10      # 74 kOhm at tt, about 0.1 V under 16 tail units
 TAIL_REFERENCE_UNITS = 16  # tail units over one TAIL_RES_L unit
-TRIM_CU_SIDE = 13.41  # Cu, um
-TRIM_C0_SIDE = 71.5   # C0 less the node parasitics, um
+TRIM_CU_SIDE = 13.67  # Cu, um
+TRIM_C0_SIDE = 71.16  # C0 less the node parasitics, um
 
 
 # Two tail units of W=1 L=16 carry what one W=1 L=8 reference unit of bias_gen carries
@@ -213,14 +213,14 @@ def trim_array():
     ports = "vdd vss np nn vcm hold holdb en enb t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4"
     lines = [GENERATED, f".subckt trim_array {ports}", "", "* FIXED CAPACITORS"]
     lines.append(f"xc0p np vss {MIM} w={TRIM_C0_SIDE} l={TRIM_C0_SIDE} ; C0 less the node parasitics, "
-                 "with ss_cold near code 1 and ff_hot near code 30 once the resistor coefficient is restored")
+                 "with ss_cold near code 1 and ff_hot near code 29, about 3 % of trim in hand at each end")
     lines.append(f"xc0n nn vss {MIM} w={TRIM_C0_SIDE} l={TRIM_C0_SIDE}")
     for side in "pn":
         node = "n" + side
         lines += ["", f"* UNIT CAPACITORS, {node.upper()}"]
         for bit in range(5):
             for index in range(2 ** bit):
-                note = (" ; Cu, about 0.035 of C0 with the node parasitics counted: 2.1:1 of span"
+                note = (" ; Cu, about 0.037 of C0 with the node parasitics counted: 2.1:1 of span"
                         if bit == 0 and side == "p" else "")
                 lines.append(f"xcu{side}{bit}_{index} u{side}{bit} vss {MIM} "
                              f"w={TRIM_CU_SIDE} l={TRIM_CU_SIDE}{note}")

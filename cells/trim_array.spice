@@ -2,41 +2,41 @@
 .subckt trim_array vdd vss np nn vcm hold holdb en enb t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4
 
 * FIXED CAPACITORS
-xc0p np vss sky130_fd_pr__cap_mim_m3_1 w=71.5 l=71.5 ; C0 less the node parasitics, with ss_cold near code 1 and ff_hot near code 30 once the resistor coefficient is restored
-xc0n nn vss sky130_fd_pr__cap_mim_m3_1 w=71.5 l=71.5
+xc0p np vss sky130_fd_pr__cap_mim_m3_1 w=71.16 l=71.16 ; C0 less the node parasitics, with ss_cold near code 1 and ff_hot near code 29, about 3 % of trim in hand at each end
+xc0n nn vss sky130_fd_pr__cap_mim_m3_1 w=71.16 l=71.16
 
 * UNIT CAPACITORS, NP
-xcup0_0 up0 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41 ; Cu, about 0.035 of C0 with the node parasitics counted: 2.1:1 of span
-xcup1_0 up1 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcup1_1 up1 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcup2_0 up2 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcup2_1 up2 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcup2_2 up2 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcup2_3 up2 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcup3_0 up3 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcup3_1 up3 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcup3_2 up3 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcup3_3 up3 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcup3_4 up3 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcup3_5 up3 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcup3_6 up3 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcup3_7 up3 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcup4_0 up4 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcup4_1 up4 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcup4_2 up4 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcup4_3 up4 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcup4_4 up4 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcup4_5 up4 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcup4_6 up4 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcup4_7 up4 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcup4_8 up4 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcup4_9 up4 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcup4_10 up4 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcup4_11 up4 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcup4_12 up4 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcup4_13 up4 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcup4_14 up4 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcup4_15 up4 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
+xcup0_0 up0 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67 ; Cu, about 0.037 of C0 with the node parasitics counted: 2.1:1 of span
+xcup1_0 up1 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcup1_1 up1 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcup2_0 up2 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcup2_1 up2 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcup2_2 up2 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcup2_3 up2 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcup3_0 up3 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcup3_1 up3 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcup3_2 up3 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcup3_3 up3 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcup3_4 up3 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcup3_5 up3 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcup3_6 up3 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcup3_7 up3 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcup4_0 up4 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcup4_1 up4 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcup4_2 up4 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcup4_3 up4 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcup4_4 up4 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcup4_5 up4 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcup4_6 up4 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcup4_7 up4 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcup4_8 up4 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcup4_9 up4 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcup4_10 up4 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcup4_11 up4 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcup4_12 up4 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcup4_13 up4 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcup4_14 up4 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcup4_15 up4 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
 
 * SELECT AND PARK SWITCHES, NP
 xsnp0 up0 t0 np vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 um a unit keeps the unit RC near 0.06 us at ss_cold
@@ -61,37 +61,37 @@ xknp4 up4 tb4 vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xkpp4 up4 t4 vcm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * UNIT CAPACITORS, NN
-xcun0_0 un0 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcun1_0 un1 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcun1_1 un1 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcun2_0 un2 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcun2_1 un2 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcun2_2 un2 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcun2_3 un2 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcun3_0 un3 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcun3_1 un3 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcun3_2 un3 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcun3_3 un3 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcun3_4 un3 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcun3_5 un3 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcun3_6 un3 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcun3_7 un3 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcun4_0 un4 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcun4_1 un4 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcun4_2 un4 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcun4_3 un4 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcun4_4 un4 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcun4_5 un4 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcun4_6 un4 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcun4_7 un4 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcun4_8 un4 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcun4_9 un4 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcun4_10 un4 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcun4_11 un4 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcun4_12 un4 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcun4_13 un4 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcun4_14 un4 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
-xcun4_15 un4 vss sky130_fd_pr__cap_mim_m3_1 w=13.41 l=13.41
+xcun0_0 un0 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcun1_0 un1 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcun1_1 un1 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcun2_0 un2 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcun2_1 un2 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcun2_2 un2 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcun2_3 un2 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcun3_0 un3 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcun3_1 un3 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcun3_2 un3 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcun3_3 un3 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcun3_4 un3 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcun3_5 un3 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcun3_6 un3 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcun3_7 un3 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcun4_0 un4 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcun4_1 un4 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcun4_2 un4 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcun4_3 un4 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcun4_4 un4 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcun4_5 un4 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcun4_6 un4 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcun4_7 un4 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcun4_8 un4 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcun4_9 un4 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcun4_10 un4 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcun4_11 un4 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcun4_12 un4 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcun4_13 un4 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcun4_14 un4 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+xcun4_15 un4 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
 
 * SELECT AND PARK SWITCHES, NN
 xsnn0 un0 t0 nn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
