@@ -7,6 +7,11 @@ venb enb 0 0
 iref vdd iref 1u
 xbias vdd 0 iref en enb ntail pcas ndeg bias_gen
 
+* BIAS HINTS
+* Without them the first Newton steps at ss_cold take the ndeg chain's resistor bodies
+* outside their model, and the run stops on a sqrt error.
+.nodeset v(ntail)=0.6 v(ndeg)=0.76 v(pcas)={vdd-1.3}
+
 * REST OF THE MACRO ON THE BIAS LINES
 * ntail carries 61 W=1 L=8 units and 60 W=1 L=16 CMFB tail and sink units in the whole
 * macro. 31 short units are here, the other 30 and the long units are gate load. ndeg
