@@ -12,8 +12,10 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 GENERATED = "* Typed out by cells/netlists.py, which is the file to edit."
 
 UNIT_RES_L = 27      # 200 kOhm at tt
-TRIM_CU_SIDE = 13.41  # Cu, um
-TRIM_C0_SIDE = 71.5   # C0 less the node parasitics, um
+TAIL_RES_L = 10      # 74 kOhm at tt, about 0.1 V under 16 tail units
+TAIL_REFERENCE_UNITS = 16  # tail units over one TAIL_RES_L unit
+TRIM_CU_SIDE = 13.67  # Cu, um
+TRIM_C0_SIDE = 71.16  # C0 less the node parasitics, um
 
 
 # Two tail units of W=1 L=16 carry what one W=1 L=8 reference unit of bias_gen carries
@@ -29,10 +31,12 @@ class Sizes:  # widths and lengths in um
     tail_width: float = 1
     tail_length: float = 16
     load_width: float = 1
-    load_length: float = 12
+    load_length: float = 20
     cascode_width: float = 2
     cascode_length: float = 1
     resistor_length: float = UNIT_RES_L
+    tail_gate: str = "ntail"
+    tail_resistor: bool = False  # TAIL_RES_L units under each side's tails
 
     # CMFB, gm_cmfb only
     sense_width: float = 8
@@ -44,10 +48,13 @@ class Sizes:  # widths and lengths in um
     sink_units: int = 18
 
 
-GM_IN = Sizes(tail_units=16, load_units=8, resistor_units=2, input_width=40)
-GM_Q = Sizes(tail_units=2, load_units=1, resistor_units=16, input_width=5)
+GM_IN = Sizes(tail_units=16, load_units=8, resistor_units=2, input_width=40,
+              input_model=NFET_LVT, tail_gate="ndeg", tail_resistor=True)
+GM_Q = Sizes(tail_units=2, load_units=1, resistor_units=16, input_width=5,
+             input_model=NFET_LVT, tail_gate="ndeg", tail_resistor=True)
 GM_CMFB = Sizes(tail_units=4, load_units=2, resistor_units=8, input_width=10,
-                input_model=NFET_LVT)  # read by layout/gm_cmfb.py too
+                input_model=NFET_LVT, tail_gate="ndeg",
+                tail_resistor=True)  # read by layout/gm_cmfb.py too
 
 
 def unit_count(count, noun):
@@ -77,7 +84,15 @@ def resistor_chain(count, length, note):
     return lines, nodes[count // 2]
 
 
+def tail_chain(side, tail_units):
+    """Nodes of one side's tail resistor chain, from the tail sources down to vss."""
+    count = TAIL_REFERENCE_UNITS // tail_units
+    return [f"t{side}"] + [f"t{side}{index}" for index in range(1, count)] + ["vss"]
+
+
 def input_note(sizes):
+    if sizes.input_model == NFET_LVT and sizes.tail_resistor:
+        return "low threshold lifts the source node about 0.1 V, the drop of the tail resistors"
     if sizes.input_model == NFET_LVT:
         return ("low threshold lifts the source node about 0.1 V above the tails, "
                 "which the LP offset takes back from gm_fb at ss_cold")
@@ -96,25 +111,40 @@ def transconductor(name, ports, sizes, extra=(), wire_loads=True):
     # Narrow devices of the kit carry a different current per um than wide ones,
     # so every current source and load is built from repeated unit devices.
     lines += ["", "* SPLIT TAILS"]
-    lines += units("xtailp", tail_units, "sp", "ntail", "vss", "vss", NFET,
+    gate = sizes.tail_gate
+    source_p, source_n = ("tp", "tn") if sizes.tail_resistor else ("vss", "vss")
+    lines += units("xtailp", tail_units, "sp", gate, source_p, "vss", NFET,
                    sizes.tail_width, sizes.tail_length,
                    f"{unit_count(tail_units, 'tail unit')} a side, the current of "
                    f"{unit_count(tail_units // 2, 'reference unit')} for {resistor_units} R_u, so that "
                    "I R stays near 0.53 V. Long units halve the current mismatch, which sets the LP offset")
-    lines += units("xtailn", tail_units, "sn", "ntail", "vss", "vss", NFET,
+    lines += units("xtailn", tail_units, "sn", gate, source_n, "vss", NFET,
                    sizes.tail_width, sizes.tail_length, "")
+
+    # The degenerated reference of bias_gen drives ndeg, so the tails keep their current
+    # while their noise current is divided by about 1 + gm Rs.
+    if sizes.tail_resistor:
+        lines += ["", "* TAIL DEGENERATION"]
+        for side in "pn":
+            chain = tail_chain(side, sizes.tail_units)
+            for index, (top, bottom) in enumerate(zip(chain, chain[1:])):
+                line = f"xrt{side}{index + 1} {top} {bottom} vss {RES} l={TAIL_RES_L:g}"
+                if side == "p" and index == 0:
+                    line += (f" ; {unit_count(len(chain) - 1, 'unit')} a side, so that every "
+                             "tail unit sits over the same resistance as in the ndeg reference")
+                lines.append(line)
 
     lines += ["", "* DEGENERATION"]
     chain, middle = resistor_chain(resistor_units, sizes.resistor_length,
                                    f"{resistor_units} R_u in series")
     lines += chain
 
-    # The loads keep their first size: more gate area on the BP line costs the BP
-    # common-mode loop its phase margin.
+    # The loads are as long as the kit allows. A lower gm at the same current gives less
+    # noise current, and the pcas replica of bias_gen is lengthened with them.
     lines += ["", "* CASCODED LOADS"]
     lines += units("xloadp", load_units, "cp", "cml", "vdd", "vdd", PFET,
                    sizes.load_width, sizes.load_length,
-                   f"{unit_count(load_units, 'load unit')}, one per 1/6 uA of tail, strong inversion")
+                   f"{unit_count(load_units, 'load unit')}, one per 1/6 uA of tail, long for a low gm")
     lines += units("xloadn", load_units, "cn", "cml", "vdd", "vdd", PFET,
                    sizes.load_width, sizes.load_length, "")
     lines += units("xcasp", load_units, "outp", "pcas", "cp", "vdd", PFET,
@@ -133,6 +163,8 @@ def transconductor(name, ports, sizes, extra=(), wire_loads=True):
     if wire_loads:
         lines += ["", "* WIRE LOADS"]
         loads = [("sp", 5), ("sn", 5), (middle, 8), ("cp", 5), ("cn", 5), ("outp", 10), ("outn", 10)]
+        if sizes.tail_resistor:
+            loads += [("tp", 5), ("tn", 5)]
         lines += [f"cw_{node} {node} vss {value}f" for node, value in loads]
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
@@ -181,14 +213,14 @@ def trim_array():
     ports = "vdd vss np nn vcm hold holdb en enb t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4"
     lines = [GENERATED, f".subckt trim_array {ports}", "", "* FIXED CAPACITORS"]
     lines.append(f"xc0p np vss {MIM} w={TRIM_C0_SIDE} l={TRIM_C0_SIDE} ; C0 less the node parasitics, "
-                 "with ss_cold near code 1 and ff_hot near code 30 once the resistor coefficient is restored")
+                 "with ss_cold near code 1 and ff_hot near code 29, about 3 % of trim in hand at each end")
     lines.append(f"xc0n nn vss {MIM} w={TRIM_C0_SIDE} l={TRIM_C0_SIDE}")
     for side in "pn":
         node = "n" + side
         lines += ["", f"* UNIT CAPACITORS, {node.upper()}"]
         for bit in range(5):
             for index in range(2 ** bit):
-                note = (" ; Cu, about 0.035 of C0 with the node parasitics counted: 2.1:1 of span"
+                note = (" ; Cu, about 0.037 of C0 with the node parasitics counted: 2.1:1 of span"
                         if bit == 0 and side == "p" else "")
                 lines.append(f"xcu{side}{bit}_{index} u{side}{bit} vss {MIM} "
                              f"w={TRIM_CU_SIDE} l={TRIM_CU_SIDE}{note}")
@@ -220,11 +252,13 @@ def trim_array():
 
 
 def main():
-    gm_ports = "vdd vss inp inn outp outn ntail pcas cml enb"
-    cmfb_ports = "vdd vss inp inn outp outn sensep sensen ntail pcas vcm cml en enb"
+    def gm_ports(sizes):
+        return f"vdd vss inp inn outp outn {sizes.tail_gate} pcas cml enb"
+
+    cmfb_ports = "vdd vss inp inn outp outn sensep sensen ntail ndeg pcas vcm cml en enb"
     netlists = {
-        "gm_in": transconductor("gm_in", gm_ports, GM_IN),
-        "gm_q": transconductor("gm_q", gm_ports, GM_Q),
+        "gm_in": transconductor("gm_in", gm_ports(GM_IN), GM_IN),
+        "gm_q": transconductor("gm_q", gm_ports(GM_Q), GM_Q),
         "gm_cmfb": transconductor("gm_cmfb", cmfb_ports, GM_CMFB, cmfb_lines(GM_CMFB),
                                   wire_loads=False),
         "trim_array": trim_array(),
