@@ -20,87 +20,87 @@ blocks from their schematics. A dash is a figure that the bench did not print th
      - fast transistors, high passives (ff, 85 C, 1.98 V, res and cap high)
    * - f0_trimmed (ac)
      - at most 2 %
-     - 0.054244 (met on the schematic)
-     - 0.70876 (met on the schematic)
-     - 0.70323 (met on the schematic)
-     - 0.75989 (met on the schematic)
+     - 0.40975 (met on the schematic)
+     - 0.83221 (met on the schematic)
+     - 0.82845 (met on the schematic)
+     - 0.10171 (met on the schematic)
    * - peak_gain (ac)
      - at least 16.5, at most 19.5 dB
-     - 17.306 (met on the schematic)
-     - 17.402 (met on the schematic)
-     - 17.319 (met on the schematic)
-     - 17.382 (met on the schematic)
+     - 17.101 (met on the schematic)
+     - 17.288 (met on the schematic)
+     - 17.134 (met on the schematic)
+     - 17.272 (met on the schematic)
    * - reject_double (ac)
      - at least 8 dB
-     - 9.5928 (met on the schematic)
-     - 9.7699 (met on the schematic)
-     - 9.6015 (met on the schematic)
-     - 9.7319 (met on the schematic)
+     - 9.2294 (met on the schematic)
+     - 9.3675 (met on the schematic)
+     - 9.2469 (met on the schematic)
+     - 9.3522 (met on the schematic)
    * - reject_half (ac)
      - at least 8 dB
-     - 9.5913 (met on the schematic)
-     - 9.7688 (met on the schematic)
-     - 9.6002 (met on the schematic)
-     - 9.7299 (met on the schematic)
+     - 9.228 (met on the schematic)
+     - 9.3662 (met on the schematic)
+     - 9.2458 (met on the schematic)
+     - 9.3503 (met on the schematic)
    * - trim_keeps_gain (ac)
      - at most 0.3 dB
-     - 0.034654 (met on the schematic)
-     - 0.049951 (met on the schematic)
-     - 0.030524 (met on the schematic)
-     - 0.052131 (met on the schematic)
+     - 0.059205 (met on the schematic)
+     - 0.06477 (met on the schematic)
+     - 0.049109 (met on the schematic)
+     - 0.065162 (met on the schematic)
    * - trim_keeps_q (ac)
      - at most 3 %
-     - 0.18448 (met on the schematic)
-     - 0.23143 (met on the schematic)
-     - 0.19219 (met on the schematic)
-     - 0.32528 (met on the schematic)
+     - 0.43421 (met on the schematic)
+     - 0.40713 (met on the schematic)
+     - 0.2995 (met on the schematic)
+     - 0.47573 (met on the schematic)
    * - trim_span (ac)
      - at least 25 %
-     - 35.569 (met on the schematic)
-     - 35.173 (met on the schematic)
-     - 34.959 (met on the schematic)
-     - 35.805 (met on the schematic)
+     - 36.638 (met on the schematic)
+     - 36.233 (met on the schematic)
+     - 36.029 (met on the schematic)
+     - 36.866 (met on the schematic)
    * - trim_step (ac)
      - at most 4 %
-     - 3.4626 (met on the schematic)
-     - 3.4034 (met on the schematic)
-     - 3.3813 (met on the schematic)
-     - 3.4947 (met on the schematic)
+     - 3.6218 (met on the schematic)
+     - 3.5581 (met on the schematic)
+     - 3.5357 (met on the schematic)
+     - 3.651 (met on the schematic)
    * - buffer_stability (buffer_loop)
      - at least 60 deg
-     - 70.465 (met on the schematic)
-     - 67.718 (met on the schematic)
-     - 67.487 (met on the schematic)
-     - 70.418 (met on the schematic)
+     - 70.494 (met on the schematic)
+     - 67.726 (met on the schematic)
+     - 67.521 (met on the schematic)
+     - 70.419 (met on the schematic)
    * - cmfb_stability (cmfb_loop)
      - at least 45 deg
-     - 74.174 (met on the schematic)
-     - 73.403 (met on the schematic)
-     - 70.684 (met on the schematic)
-     - 76.285 (met on the schematic)
+     - 61.582 (met on the schematic)
+     - 60.535 (met on the schematic)
+     - 56.574 (met on the schematic)
+     - 64.866 (met on the schematic)
    * - pd_current (pd)
      - at most 1 uA
-     - 0.00069204 (met on the schematic)
-     - 0.0042965 (met on the schematic)
-     - 0.00069202 (met on the schematic)
-     - 0.0066641 (met on the schematic)
+     - 0.00070204 (met on the schematic)
+     - 0.0043185 (met on the schematic)
+     - 0.00070186 (met on the schematic)
+     - 0.0066889 (met on the schematic)
    * - pd_no_float (pd)
      - at most 20 mV
-     - 1.21 (met on the schematic)
-     - 0.74 (met on the schematic)
-     - 1.21 (met on the schematic)
-     - 1.28 (met on the schematic)
+     - 1.78 (met on the schematic)
+     - 0.93 (met on the schematic)
+     - 1.78 (met on the schematic)
+     - 1.35 (met on the schematic)
    * - active_power (power)
      - at most 150 uW
-     - 32.418 (met on the schematic)
-     - 32.874 (met on the schematic)
-     - 32.69 (met on the schematic)
-     - 40.384 (met on the schematic)
+     - 32.717 (met on the schematic)
+     - 33.294 (met on the schematic)
+     - 32.988 (met on the schematic)
+     - 40.994 (met on the schematic)
    * - bias_startup (startup)
      - at most 5 %
-     - 0.80504 (met on the schematic)
-     - 0.098292 (met on the schematic)
-     - 0.60808 (met on the schematic)
+     - 0.97752 (met on the schematic)
+     - 0.22424 (met on the schematic)
+     - 0.91179 (met on the schematic)
      - 0.8017 (met on the schematic)
 
 .. list-table:: Figures printed by the benches
@@ -112,65 +112,65 @@ blocks from their schematics. A dash is a figure that the bench did not print th
      - slow transistors, low passives (ss, -20 C, 1.62 V, res and cap low)
      - fast transistors, high passives (ff, 85 C, 1.98 V, res and cap high)
    * - atten_double_db (ac)
-     - 9.593
-     - 9.77
-     - 9.601
-     - 9.732
+     - 9.229
+     - 9.368
+     - 9.247
+     - 9.352
    * - atten_half_db (ac)
-     - 9.591
-     - 9.769
-     - 9.6
-     - 9.73
+     - 9.228
+     - 9.366
+     - 9.246
+     - 9.35
    * - bp_offset_mv (ac)
-     - 3.662e-07
-     - 1.257e-07
-     - 6.92e-08
-     - -2.516e-07
+     - -4.183e-07
+     - -2.478e-07
+     - -6.539e-07
+     - -5.26e-08
    * - f0_error_pct (ac)
-     - 0.05424
-     - 0.7088
-     - 0.7032
-     - 0.7599
+     - 0.4097
+     - 0.8322
+     - 0.8284
+     - 0.1017
    * - headroom_mv (ac)
-     - 47.9
-     - 57.25
-     - 47.9
-     - 58.87
+     - 43.88
+     - 101
+     - 73.33
+     - 101.8
    * - lp_offset_mv (ac)
-     - -3.733e-08
-     - -2.41e-07
-     - -1.221e-06
-     - -7.304e-07
+     - -2.781e-08
+     - -2.242e-07
+     - 6.262e-07
+     - -3.314e-08
    * - peak_gain_db (ac)
-     - 17.31
-     - 17.4
-     - 17.32
-     - 17.38
+     - 17.1
+     - 17.29
+     - 17.13
+     - 17.27
    * - res_tc_factor (ac)
      - 1.123
      - 0.8705
      - 1.11
      - 0.8525
    * - trim_gain_spread_db (ac)
-     - 0.03465
-     - 0.04995
-     - 0.03052
-     - 0.05213
+     - 0.0592
+     - 0.06477
+     - 0.04911
+     - 0.06516
    * - trim_q_spread_pct (ac)
-     - 0.1845
-     - 0.2314
-     - 0.1922
-     - 0.3253
+     - 0.4342
+     - 0.4071
+     - 0.2995
+     - 0.4757
    * - trim_span_pct (ac)
-     - 35.57
-     - 35.17
-     - 34.96
-     - 35.81
+     - 36.64
+     - 36.23
+     - 36.03
+     - 36.87
    * - trim_step_max_pct (ac)
-     - 3.463
-     - 3.403
-     - 3.381
-     - 3.495
+     - 3.622
+     - 3.558
+     - 3.536
+     - 3.651
    * - loop_dc_gain_db (buffer_loop)
      - 87.61
      - 86.58
@@ -182,145 +182,145 @@ blocks from their schematics. A dash is a figure that the bench did not print th
      - -112.5
      - -109.6
    * - loop_ugf (buffer_loop)
-     - 8.262e+05
-     - 8.06e+05
+     - 8.26e+05
+     - 8.058e+05
      - 1.037e+06
-     - 6.531e+05
+     - 6.529e+05
    * - loop_ugf_mhz (buffer_loop)
-     - 0.8262
-     - 0.806
+     - 0.826
+     - 0.8058
      - 1.037
-     - 0.6531
+     - 0.6529
    * - out_offset_mv (buffer_loop)
-     - -0.07029
+     - -0.07016
      - -0.07459
-     - -0.07029
+     - -0.07016
      - -0.06493
    * - phase_margin_deg (buffer_loop)
-     - 70.47
-     - 67.72
-     - 67.49
+     - 70.49
+     - 67.73
+     - 67.52
      - 70.42
    * - crossover_bp (cmfb_loop)
-     - 1.545e+05
-     - 1.469e+05
-     - 1.902e+05
-     - 1.217e+05
+     - 1.476e+05
+     - 1.399e+05
+     - 1.771e+05
+     - 1.183e+05
    * - crossover_bp_khz (cmfb_loop)
-     - 154.5
-     - 146.9
-     - 190.2
-     - 121.7
+     - 147.6
+     - 139.9
+     - 177.1
+     - 118.3
    * - crossover_lp (cmfb_loop)
-     - 2.927e+04
-     - 2.797e+04
-     - 3.665e+04
-     - 2.285e+04
+     - 3.008e+04
+     - 2.874e+04
+     - 3.768e+04
+     - 2.349e+04
    * - crossover_lp_khz (cmfb_loop)
-     - 29.27
-     - 27.97
-     - 36.65
-     - 22.85
+     - 30.08
+     - 28.74
+     - 37.68
+     - 23.49
    * - phase_at_bp (cmfb_loop)
-     - -105.8
-     - -106.6
-     - -109.3
-     - -103.7
+     - -118.4
+     - -119.5
+     - -123.4
+     - -115.1
    * - phase_at_lp (cmfb_loop)
-     - -91.24
-     - -91.28
-     - -91.56
-     - -91.04
+     - -92.42
+     - -92.51
+     - -93.07
+     - -92.04
    * - phase_margin_deg (cmfb_loop)
-     - 74.17 / 88.76
-     - 73.4 / 88.72
-     - 70.68 / 88.44
-     - 76.28 / 88.96
+     - 61.58 / 87.58
+     - 60.53 / 87.49
+     - 56.57 / 86.93
+     - 64.87 / 87.96
    * - float_mv (pd)
-     - 1.21
-     - 0.74
-     - 1.21
-     - 1.28
+     - 1.78
+     - 0.93
+     - 1.78
+     - 1.35
    * - supply_ua (pd)
-     - 0.0006918 / 0.000692
-     - 0.004296 / 0.004296
-     - 0.000689 / 0.000692
-     - 0.006664 / 0.006664
+     - 0.0006986 / 0.000702
+     - 0.004317 / 0.004318
+     - 0.0006986 / 0.0007019
+     - 0.006686 / 0.006689
    * - active_uw (power)
-     - 32.42
-     - 32.87
-     - 32.69
-     - 40.38
+     - 32.72
+     - 33.29
+     - 32.99
+     - 40.99
    * - bias_error_pct (startup)
-     - 0.805
-     - 0.09829
-     - 0.6081
+     - 0.9775
+     - 0.2242
+     - 0.9118
      - 0.8017
    * - buf_bias (startup)
-     - 5.021e-06
-     - 5.043e-06
-     - 5.027e-06
-     - 5.061e-06
+     - 5.051e-06
+     - 4.995e-06
+     - 5.041e-06
+     - 5.058e-06
    * - buf_final (startup)
-     - 5.05e-06
-     - 5.046e-06
-     - 5.057e-06
-     - 5.046e-06
+     - 5.002e-06
+     - 5.006e-06
+     - 4.995e-06
+     - 5.042e-06
    * - buffer_error_pct (startup)
-     - 0.5657
-     - 0.0528
-     - 0.6081
-     - 0.296
+     - 0.9775
+     - 0.2242
+     - 0.9118
+     - 0.3089
    * - cas_bias (startup)
      - 1.609e-07
-     - 1.643e-07
-     - 1.608e-07
-     - 1.664e-07
+     - 1.644e-07
+     - 1.61e-07
+     - 1.667e-07
    * - cas_final (startup)
-     - 1.608e-07
-     - 1.641e-07
-     - 1.608e-07
-     - 1.663e-07
+     - 1.612e-07
+     - 1.644e-07
+     - 1.612e-07
+     - 1.669e-07
    * - load_vsd_mv (startup)
-     - 255.3
-     - 306.1
-     - 255.3
-     - 308.1
+     - 341.2
+     - 410.8
+     - 341.2
+     - 414.2
    * - nlc_final (startup)
-     - 1.365
-     - 1.314
-     - 1.365
-     - 1.672
+     - 1.279
+     - 1.209
+     - 1.279
+     - 1.566
    * - pcas_error_pct (startup)
-     - 0.01592
-     - 0.09829
-     - 0.01548
-     - 0.06891
+     - 0.2082
+     - 0.02214
+     - 0.1703
+     - 0.1361
    * - pcas_final (startup)
-     - 0.2448
-     - 0.3962
-     - 0.2448
-     - 0.7534
+     - 0.1397
+     - 0.2667
+     - 0.1397
+     - 0.6222
    * - pcas_mv (startup)
-     - 244.8
-     - 396.2
-     - 244.8
-     - 753.4
+     - 139.7
+     - 266.7
+     - 139.7
+     - 622.2
    * - unit_bias (startup)
-     - 1.74e-07
-     - 1.729e-07
-     - 1.74e-07
+     - 1.738e-07
+     - 1.731e-07
+     - 1.739e-07
      - 1.752e-07
    * - unit_error_pct (startup)
-     - 0.03915
-     - 0.00885
-     - 0.03938
-     - 0.01153
+     - 0.3722
+     - 0.02958
+     - 0.3279
+     - 0.01261
    * - unit_final (startup)
-     - 1.739e-07
-     - 1.729e-07
-     - 1.739e-07
-     - 1.752e-07
+     - 1.745e-07
+     - 1.731e-07
+     - 1.745e-07
+     - 1.753e-07
    * - vcm_bias (startup)
      - 0.8809
      - 0.8869
@@ -329,7 +329,7 @@ blocks from their schematics. A dash is a figure that the bench did not print th
    * - vcm_error_pct (startup)
      - 0.805
      - 0.02861
-     - 0.02868
+     - 0.02869
      - 0.8017
    * - vcm_final (startup)
      - 0.8881
