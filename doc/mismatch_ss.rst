@@ -5,8 +5,8 @@ Mismatch samples at ss_cold
 
 The runs come from ``make mismatch-ss``::
 
-    signoff sim signoff/squelch_biquad.toml ac --corner ss_cold --samples 16 -j 4 --out build/mismatch_ss/ac
-    signoff sim signoff/squelch_biquad.toml hd3 --corner ss_cold --samples 16 -j 4 --out build/mismatch_ss/hd3
+    signoff sim signoff/squelch_biquad.toml ac --corner ss_cold --samples 16 -j 3 --out build/mismatch_ss/ac
+    signoff sim signoff/squelch_biquad.toml hd3 --corner ss_cold --samples 16 -j 3 --out build/mismatch_ss/hd3
 
 Both benches restore the temperature coefficient of res_xhigh_po in their copy of the cells. The first line is the run without mismatch, and the last two are the least and greatest value over the samples. A cell reads failed where a run printed no figure.
 
@@ -28,268 +28,268 @@ Both benches restore the temperature coefficient of res_xhigh_po in their copy o
      - hd3_dbc (hd3)
      - headroom_mv (hd3)
    * - nominal
-     - 47.9
-     - 3.662e-07
-     - -3.733e-08
-     - 0.05424
-     - 17.31
-     - 9.591
-     - 9.593
-     - 3.463
-     - 35.57
-     - 0.03465
-     - 0.1845
-     - -80
-     - 45.5
+     - 43.88
+     - -4.183e-07
+     - -2.781e-08
+     - 0.4097
+     - 17.1
+     - 9.228
+     - 9.229
+     - 3.622
+     - 36.64
+     - 0.0592
+     - 0.4342
+     - -81.37
+     - 58.8
    * - 1
-     - 40.48
-     - -0.1029
-     - 24.14
-     - 0.0132
-     - 17.24
-     - 9.601
-     - 9.602
-     - 3.461
-     - 35.57
-     - 0.03554
-     - 0.187
-     - -78.66
-     - 39.4
+     - 42.32
+     - -7.134
+     - -5.392
+     - 0.6851
+     - 17.12
+     - 9.198
+     - 9.2
+     - 3.622
+     - 36.64
+     - 0.05866
+     - 0.4386
+     - -78.36
+     - 65.9
    * - 2
-     - 41.28
-     - -1.694
-     - -35.7
-     - 0.3459
-     - 17.23
-     - 9.619
-     - 9.621
-     - 3.46
-     - 35.57
-     - 0.0335
-     - 0.1763
-     - -86.05
-     - 41.1
+     - 35.02
+     - 2.511
+     - 50.59
+     - 0.2257
+     - 17.02
+     - 9.258
+     - 9.259
+     - 3.621
+     - 36.64
+     - 0.0599
+     - 0.424
+     - -77.95
+     - 72
    * - 3
-     - 44.51
-     - 1.295
-     - -9.709
-     - 0.2726
-     - 17.35
-     - 9.599
-     - 9.601
-     - 3.46
-     - 35.57
-     - 0.03435
-     - 0.1939
-     - -84.54
-     - 42.8
+     - 22.57
+     - 6.375
+     - -26.92
+     - 0.1452
+     - 17.08
+     - 9.216
+     - 9.218
+     - 3.617
+     - 36.63
+     - 0.06699
+     - 0.5213
+     - -69.48
+     - 35.8
    * - 4
-     - 38.18
-     - -6.499
-     - 38.6
-     - 0.2618
-     - 17.32
-     - 9.64
-     - 9.642
-     - 3.458
-     - 35.57
-     - 0.03801
-     - 0.2097
-     - -76.45
-     - 33.8
+     - 17.2
+     - -7.77
+     - -35.41
+     - 0.2709
+     - 17.01
+     - 9.192
+     - 9.194
+     - 3.616
+     - 36.63
+     - 0.06884
+     - 0.5347
+     - -72.23
+     - 35.5
    * - 5
-     - 40.4
-     - -8.369
-     - -11.93
-     - 0.457
-     - 17.44
-     - 9.572
-     - 9.574
-     - 3.465
-     - 35.57
-     - 0.03466
-     - 0.1835
-     - -74.28
-     - 36.8
-   * - 6
-     - 47.27
-     - 14
-     - 1.621
-     - 0.4235
-     - 17.34
-     - 9.615
-     - 9.617
-     - 3.459
-     - 35.57
-     - 0.03619
-     - 0.194
-     - -84.46
-     - 46.9
-   * - 7
-     - 41.01
-     - 1.638
-     - 18.86
-     - 0.2793
-     - 17.33
-     - 9.52
-     - 9.522
-     - 3.464
-     - 35.57
-     - 0.03469
-     - 0.1866
-     - -77.79
-     - 40.3
-   * - 8
-     - 49.73
-     - -3.541
-     - -8.363
-     - 0.1777
-     - 17.24
-     - 9.59
-     - 9.592
-     - 3.459
-     - 35.57
-     - 0.03568
-     - 0.1914
-     - -78.83
-     - 39.6
-   * - 9
-     - 41.36
-     - -3.104
-     - -44.91
-     - 0.2211
-     - 17.15
-     - 9.568
-     - 9.57
-     - 3.464
-     - 35.57
-     - 0.03599
-     - 0.1979
-     - -78.32
-     - 39
-   * - 10
-     - 40.32
-     - -7.053
-     - -30.69
-     - 0.01122
-     - 17.39
-     - 9.594
-     - 9.596
-     - 3.463
-     - 35.57
-     - 0.03738
-     - 0.2016
-     - -76.05
-     - 35.1
-   * - 11
-     - 38.31
-     - -8.476
-     - 18.12
-     - 0.5088
-     - 17.37
-     - 9.571
-     - 9.573
-     - 3.465
-     - 35.57
-     - 0.035
-     - 0.1868
-     - -85.32
-     - 38.1
-   * - 12
-     - 38.46
-     - -14.23
-     - 2.378
-     - 0.3504
-     - 17.28
-     - 9.614
-     - 9.616
-     - 3.459
-     - 35.57
-     - 0.03601
-     - 0.1872
-     - -74.6
-     - 33.4
-   * - 13
-     - 49.46
-     - -1.186
-     - 12.58
-     - 0.2207
-     - 17.35
-     - 9.581
-     - 9.582
-     - 3.463
-     - 35.57
-     - 0.03515
-     - 0.1991
-     - -84.7
-     - 48.1
-   * - 14
-     - 51.91
-     - 0.8048
-     - -43.93
-     - 0.1191
-     - 17.35
-     - 9.602
-     - 9.603
-     - 3.464
-     - 35.57
-     - 0.03663
-     - 0.1919
-     - -79.62
-     - 46.3
-   * - 15
-     - 38.18
-     - 11.57
-     - -3.653
-     - 0.327
-     - 17.41
-     - 9.58
-     - 9.581
-     - 3.465
-     - 35.57
-     - 0.03504
-     - 0.1857
-     - -84.89
-     - 37.9
-   * - 16
-     - 40.07
-     - 0.4661
-     - 39.75
-     - 0.5566
+     - 46.94
+     - 1.729
+     - 22.49
+     - 0.6877
      - 17.18
-     - 9.567
-     - 9.568
-     - 3.464
-     - 35.57
-     - 0.03601
-     - 0.1842
-     - -83.74
-     - 39.9
+     - 9.236
+     - 9.238
+     - 3.623
+     - 36.64
+     - 0.05718
+     - 0.4174
+     - -77.4
+     - 74.6
+   * - 6
+     - 55.48
+     - 1.465
+     - -11.4
+     - 0.5569
+     - 17.07
+     - 9.26
+     - 9.261
+     - 3.62
+     - 36.65
+     - 0.0542
+     - 0.3605
+     - -76.12
+     - 71.3
+   * - 7
+     - 37.07
+     - -11.83
+     - -5.95
+     - 0.09359
+     - 17.25
+     - 9.261
+     - 9.262
+     - 3.62
+     - 36.63
+     - 0.06198
+     - 0.4723
+     - -77.34
+     - 50.4
+   * - 8
+     - 15.12
+     - -6.057
+     - -43.75
+     - 0.269
+     - 16.96
+     - 9.205
+     - 9.206
+     - 3.622
+     - 36.63
+     - 0.0688
+     - 0.5314
+     - -71.35
+     - 40.9
+   * - 9
+     - 47.21
+     - 3.998
+     - 9.756
+     - 0.4883
+     - 17.1
+     - 9.213
+     - 9.214
+     - 3.623
+     - 36.64
+     - 0.05769
+     - 0.4098
+     - -80.63
+     - 58.5
+   * - 10
+     - 26.68
+     - -3.728
+     - -43.06
+     - 0.1091
+     - 17.07
+     - 9.271
+     - 9.272
+     - 3.619
+     - 36.64
+     - 0.06539
+     - 0.5046
+     - -76.61
+     - 55.3
+   * - 11
+     - 24.18
+     - -3.08
+     - 3.021
+     - 0.4594
+     - 17
+     - 9.225
+     - 9.227
+     - 3.615
+     - 36.63
+     - 0.06915
+     - 0.5472
+     - -69.62
+     - 36.3
+   * - 12
+     - 30.95
+     - -0.8438
+     - 40.8
+     - 0.4978
+     - 17.01
+     - 9.203
+     - 9.205
+     - 3.622
+     - 36.64
+     - 0.06001
+     - 0.4437
+     - -78.62
+     - 59.6
+   * - 13
+     - 35.6
+     - -0.5975
+     - 35.79
+     - 0.6832
+     - 17.2
+     - 9.249
+     - 9.251
+     - 3.621
+     - 36.63
+     - 0.05879
+     - 0.4294
+     - -81.54
+     - 48.5
+   * - 14
+     - 49.86
+     - 8.993
+     - -6.105
+     - 0.1222
+     - 17.13
+     - 9.252
+     - 9.254
+     - 3.622
+     - 36.65
+     - 0.05723
+     - 0.4122
+     - -78.89
+     - 68
+   * - 15
+     - 29.92
+     - -3.429
+     - -37.22
+     - 0.3895
+     - 17.13
+     - 9.24
+     - 9.242
+     - 3.623
+     - 36.64
+     - 0.06421
+     - 0.4943
+     - -79.94
+     - 45.9
+   * - 16
+     - 26.2
+     - 2.079
+     - -64.18
+     - 0.9876
+     - 17
+     - 9.19
+     - 9.192
+     - 3.622
+     - 36.64
+     - 0.06689
+     - 0.4927
+     - -86.54
+     - 41.7
    * - least
-     - 38.18
-     - -14.23
-     - -44.91
-     - 0.01122
-     - 17.15
-     - 9.52
-     - 9.522
-     - 3.458
-     - 35.57
-     - 0.0335
-     - 0.1763
-     - -86.05
-     - 33.4
+     - 15.12
+     - -11.83
+     - -64.18
+     - 0.09359
+     - 16.96
+     - 9.19
+     - 9.192
+     - 3.615
+     - 36.63
+     - 0.0542
+     - 0.3605
+     - -86.54
+     - 35.5
    * - greatest
-     - 51.91
-     - 14
-     - 39.75
-     - 0.5566
-     - 17.44
-     - 9.64
-     - 9.642
-     - 3.465
-     - 35.57
-     - 0.03801
-     - 0.2097
-     - -74.28
-     - 48.1
+     - 55.48
+     - 8.993
+     - 50.59
+     - 0.9876
+     - 17.25
+     - 9.271
+     - 9.272
+     - 3.623
+     - 36.65
+     - 0.06915
+     - 0.5472
+     - -69.48
+     - 74.6
