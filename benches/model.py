@@ -1,0 +1,223 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+import ac_post
+import measure
+import model_fit
+import model_run
+import res_tc
+import run_deck
+
+ROOT = Path(__file__).resolve().parents[1]
+BLOCK_DECK = ROOT / "benches/model_blocks.sp"
+CORE_DECK = ROOT / "benches/model_core.sp"
+BLOCK_HINTS = ROOT / "benches/nodeset_blocks.inc"
+WIRE_NETLISTS = [ROOT / "spice/biquad.spice", ROOT / "spice/squelch_core.spice"]
+TARGET_HZ = 10e3
+DRIFT_CORNER = "tt"
+DRIFT_TEMPERATURES = (-20.0, 85.0)
+
+# HINT NAMES
+# The hints of the core's blocks, renamed to the fixtures of the block deck that hold the
+# same cell in the same place.
+HINT_PREFIXES = {
+    "xbq.xgm_in.": ["xin."],
+    "xbq.xgm_q.": ["xq."],
+    "xbq.xgm_fb.": ["xin_loop.", "xq_loop."],
+    "xbq.xgm_f.": ["xcmfb."],
+    "xbq.xtrim_bp.": ["xtrim."],
+    "xbq.xtrim_lp.": [],
+    "xbias.": ["xbias."],
+    "xvcm.": ["xvcm."],
+    "xbufp.": ["xbufp."],
+    "xbufn.": ["xbufn."],
+}
+HINT_NODES = {
+    "xbq.cml_bp": ["in_cml", "q_cml"], "xbq.cml_lp": ["cmfb_cml"],
+    "bpp": ["in_op", "q_op"], "bpn": ["in_on", "q_on"], "lpp": ["cmfb_op"], "lpn": ["cmfb_on"],
+    "outp": ["buf_op"], "outn": ["buf_on"], "ntail": ["ntail"], "pcas": ["pcas"], "vcm": ["vcm"],
+}
+HINT = re.compile(r"^\.nodeset\s+v\(([^)\s]+)\)\s*=\s*(\{[^}]*\}|\S+)\s*$", re.IGNORECASE)
+
+
+class BenchError(Exception):
+    pass
+
+
+def block_hints(text):
+    """The block deck's .nodeset lines from the block hints of make nodeset."""
+    lines = []
+    for line in text.splitlines():
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        match = HINT.match(line.strip())
+        if not match:
+            raise BenchError(f"cannot read the hint {line.strip()!r}")
+        node, value = match.groups()
+        targets = HINT_NODES.get(node)
+        if targets is None:
+            prefix = next((prefix for prefix in HINT_PREFIXES if node.startswith(prefix)), None)
+            if prefix is None:
+                raise BenchError(f"the hint on {node} has no place in the block deck")
+            targets = [target + node[len(prefix):] for target in HINT_PREFIXES[prefix]]
+        lines += [f".nodeset v({target})={value}" for target in targets]
+    if not any(line.startswith(".nodeset v(xcmfb.") for line in lines):
+        raise BenchError("no hint reaches the gm_cmfb fixture")
+    return "\n".join(lines) + "\n"
+
+
+def compose(deck_text, header, netlist, temperature=None, extra=()):
+    """Title, the kit, a .temp that overrides the corner's, the restored cells, then the deck."""
+    lines = deck_text.splitlines()
+    if not lines or not run_deck.is_title(lines[0]):
+        raise BenchError("the deck does not begin with a title line")
+    head = [lines[0], f".include {header}"]
+    if temperature is not None:
+        head.append(f".temp {temperature:g}")
+    return "\n".join([*head, f".include {netlist}", *extra, *lines[1:]]) + "\n"
+
+
+def label(temperature):
+    return f"m{-temperature:g}" if temperature < 0 else f"{temperature:g}"
+
+
+# BLOCK RUNS
+
+def block_run(settings, temperature, corner_temperature, wires, hints):
+    """Block deck at one temperature with its own restored cells, read and fitted."""
+    folder = Path(settings["dir"]) / f"blocks_{label(temperature)}"
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "cells_tc.spice"
+    try:
+        scale, count = res_tc.restore(settings["netlist"], netlist, settings["res"], temperature)
+    except (OSError, ValueError, res_tc.NetlistError) as error:
+        raise BenchError(f"{settings['netlist']}: {error}") from None
+    print(f"res_xhigh_po lengths scaled by {scale:.6f} for {temperature:g} C ({settings['res']} sheet): "
+          f"{count} bodies in {folder.name}/{netlist.name}", file=sys.stderr)
+
+    (folder / "block_hints.inc").write_text(hints)
+    override = None if temperature == corner_temperature else temperature
+    text = compose(BLOCK_DECK.read_text(), settings["header"], netlist, override, [".include block_hints.inc"])
+    started = time.monotonic()
+    run_deck.run_ngspice(folder, "blocks", text)
+    print(f"block runs at {temperature:g} C: gm_in, gm_q and gm_cmfb in a transfer ramp and AC, the buffers, "
+          f"the trim array at 32 codes ({time.monotonic() - started:.1f} s, {folder.name}/blocks.log)",
+          file=sys.stderr)
+    return scale, netlist, model_fit.fit(model_fit.read_blocks(folder, wires))
+
+
+# WHOLE CORE
+
+def core_run(settings, netlist, code):
+    folder = Path(settings["dir"]) / "core"
+    folder.mkdir(parents=True, exist_ok=True)
+    text = compose(CORE_DECK.read_text(), settings["header"], netlist, extra=[f".param trim_code={code}"])
+    started = time.monotonic()
+    run_deck.run_ngspice(folder, "core", text)
+    sweep = measure.read_columns(folder / "core_sweep.txt", 2)
+    if np.any(sweep[:, 1] <= 0):
+        raise BenchError("the core's gain is not positive everywhere")
+    frequency, gain_db = list(sweep[:, 0]), list(20 * np.log10(sweep[:, 1]))
+    centre, peak_db = ac_post.peak(frequency, gain_db)
+    quality = ac_post.quality(frequency, gain_db, centre, peak_db)
+    print(f"whole core at code {code}: AC from 2 to 50 kHz ({time.monotonic() - started:.1f} s, "
+          f"core/core.log)", file=sys.stderr)
+    return model_run.Response(f0=centre, gain_db=peak_db, q=quality)
+
+
+# MODEL
+
+def model_search(settings, sets):
+    folder = Path(settings["dir"]) / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    parameters = folder / "model_params.sv"
+    parameters.write_text(model_run.parameter_file(sets, f"the block runs at {settings['corner']}"))
+    started = time.monotonic()
+    binary = model_run.build(folder, parameters)
+    model_run.simulate(binary, folder)
+    results = {}
+    for item in sets:
+        samples = model_run.read_responses(folder / f"{item.name}.txt")
+        results[item.name] = [model_run.analyse(samples[code]) for code in range(model_run.CODES)]
+    print(f"model: Verilator build and impulse response at every code of {len(sets)} parameter "
+          f"set(s) ({time.monotonic() - started:.1f} s, model/model_params.sv)", file=sys.stderr)
+    return results
+
+
+def main():
+    try:
+        settings = run_deck.environment()
+        corner = settings["corner"] = os.environ.get("SIGNOFF_CORNER")
+        if not corner:
+            raise BenchError("SIGNOFF_CORNER is not set, so the bench must run under signoff")
+        corner_temperature = float(settings["temp"])
+        Path(settings["dir"]).mkdir(parents=True, exist_ok=True)
+        wires = model_fit.wire_loads(WIRE_NETLISTS)
+        hints = block_hints(BLOCK_HINTS.read_text())
+
+        temperatures = [corner_temperature]
+        if corner == DRIFT_CORNER:
+            temperatures += [value for value in DRIFT_TEMPERATURES if value != corner_temperature]
+        fits, netlist, scale = {}, None, None
+        for temperature in temperatures:
+            factor, cells, fits[temperature] = block_run(settings, temperature, corner_temperature, wires, hints)
+            if temperature == corner_temperature:
+                netlist, scale = cells, factor
+
+        sets = [model_run.ParameterSet(name=f"t{label(temperature)}", f0=item.f0, gain=item.gain, q=item.q,
+                                       a3=item.a3) for temperature, item in fits.items()]
+        results = model_search(settings, sets)
+        own = results[sets[0].name]
+        code = model_run.nearest_code(own)
+        core = core_run(settings, netlist, code)
+    except (OSError, BenchError, run_deck.BenchError, model_fit.FitError, model_run.RunError,
+            measure.MeasureError, ac_post.MeasureError) as error:
+        sys.exit(f"model: {error}")
+
+    fit = fits[corner_temperature]
+    figures = {
+        "res_tc_factor": scale,
+        "trim_code": code,
+        "f0_model_hz": own[code].f0,
+        "f0_transistors_hz": core.f0,
+        "f0_error_pct": 100 * abs(own[code].f0 - core.f0) / core.f0,
+        "model_gain_db": own[code].gain_db,
+        "model_q": own[code].q,
+        "transistors_gain_db": core.gain_db,
+        "transistors_q": core.q,
+        "fit_f0_hz": fit.f0[code],
+        "fit_f0_code0_hz": fit.f0[0],
+        "fit_f0_code31_hz": fit.f0[-1],
+        "fit_gain": fit.gain,
+        "fit_q": fit.q,
+        "fit_a3_per_v2": fit.a3,
+        **fit.figures,
+    }
+    if corner == DRIFT_CORNER:
+        drift = {temperature: results[f"t{label(temperature)}"][code].f0 for temperature in temperatures}
+        for temperature in DRIFT_TEMPERATURES:
+            figures[f"f0_model_{label(temperature)}c_hz"] = drift[temperature]
+        figures["temp_drift_pct"] = max(100 * abs(value - TARGET_HZ) / TARGET_HZ for value in drift.values())
+
+    missing = [name for name, value in figures.items() if value is None or not math.isfinite(value)]
+    if missing:
+        sys.exit(f"model: no value for {', '.join(missing)}")
+    print("f0 table of the fit (Hz, codes 0 to 31): " + " ".join(f"{value:.1f}" for value in fit.f0),
+          file=sys.stderr)
+    print("f0_model_hz, model_gain_db, model_q, the f0_model_*_hz at other temperatures and temp_drift_pct "
+          "come from the real-number model run in Verilator; fit_* and the block figures from the fit of "
+          "the block runs; f0_transistors_hz and transistors_* from the whole core on transistors",
+          file=sys.stderr)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
