@@ -4,7 +4,8 @@ KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 SEQ_RTL := rtl/squelch_seq.sv rtl/squelch_seq_cosim.sv
 SEQ := build/seq
 
-.PHONY: all check demo sim seq seq-cosim seq-gl seq-check layout layout-png test clean mismatch-ss nodeset crossings
+.PHONY: all check demo sim seq seq-cosim seq-gl seq-check layout layout-png test clean mismatch-ss nodeset crossings \
+  trim model-linearity model-spectrum
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= ac
@@ -83,6 +84,48 @@ crossings: seq
 	  done; \
 	done
 	python3 benches/crossings_table.py $(CROSSINGS) signoff/squelch_biquad.limits.toml doc/crossings.rst
+
+# TRIM ON THE MODEL AND ON TRANSISTORS
+# At each corner the model bench searches the code on the model and confirms it on the whole
+# core, and the ac bench finds the transistors' own best code. A failed run still gets its line
+# in doc/trim.rst, and the target then fails.
+TRIM := build/trim
+TRIM_CORNERS := tt ss_cold ff_hot
+TRIM_SIM = signoff sim signoff/squelch_biquad.toml model ac --corner $(1) --samples 0 --out $(TRIM)/$(1)
+
+trim: seq layout
+	rm -rf $(TRIM)
+	mkdir -p $(TRIM)
+	status=0; \
+	for corner in $(TRIM_CORNERS); do \
+	  echo "== model and ac at $$corner"; \
+	  $(call TRIM_SIM,$$corner) > $(TRIM)/$$corner.txt 2>&1 || status=1; \
+	  head -n 2 $(TRIM)/$$corner.txt; \
+	done; \
+	python3 benches/trim_table.py $(TRIM) doc/trim.rst $(foreach corner,$(TRIM_CORNERS),--command "$(call TRIM_SIM,$(corner))") \
+	  || status=1; \
+	exit $$status
+
+# RECORDS ON THE MODEL, OUTSIDE CI
+# Both run the model at its defaults, which are the tt fit. The linearity record also runs the
+# hd3 bench at tt, for the comparison at 50 mVpp. Failures are written into the record.
+RECORDS := build/model_records
+RECORD_HD3 = signoff sim signoff/squelch_biquad.toml hd3 --corner tt --samples 0 --out $(RECORDS)/hd3
+
+model-linearity: layout
+	rm -rf $(RECORDS)/linearity $(RECORDS)/hd3
+	mkdir -p $(RECORDS)
+	status=0; \
+	$(RECORD_HD3) > $(RECORDS)/hd3.txt 2>&1 || status=1; \
+	python3 benches/model_records.py linearity $(RECORDS)/linearity doc/model_linearity.rst \
+	  --hd3-log $(RECORDS)/hd3/spec/hd3/tt/command.log --command "$(RECORD_HD3)" \
+	  --command "python3 benches/model_records.py linearity $(RECORDS)/linearity doc/model_linearity.rst" || status=1; \
+	exit $$status
+
+model-spectrum:
+	rm -rf $(RECORDS)/spectrum
+	python3 benches/model_records.py spectrum $(RECORDS)/spectrum doc/model_spectrum.rst \
+	  --command "python3 benches/model_records.py spectrum $(RECORDS)/spectrum doc/model_spectrum.rst"
 
 seq: seq-cosim seq-gl
 

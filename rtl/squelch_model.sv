@@ -1,15 +1,16 @@
 // Real-number model of the squelch channel, a band-pass biquad stepped by the bilinear transform.
 
 module squelch_model #(
+    // Defaults are the fit of the model bench at tt.
     parameter real F0[32] = '{
-        14279.0, 13789.0, 13332.0, 12904.0, 12502.0, 12124.0, 11768.0, 11432.0,
-        11114.0, 10813.0, 10527.0, 10255.0, 9997.0, 9751.0, 9516.0, 9292.0,
-        9078.0, 8873.0, 8677.0, 8489.0, 8309.0, 8136.0, 7970.0, 7810.0,
-        7656.0, 7508.0, 7365.0, 7228.0, 7095.0, 6967.0, 6843.0, 6723.0},  // Hz at each code
-    parameter real GAIN = 7.39,  // peak gain, V/V
-    parameter real Q    = 2.0,
-    parameter real A3   = 0.0,   // cubic term of each transconductor, 1/V^2
-    parameter real STEP = 1.0e-6 // s
+        14429.1, 13931.9, 13469.8, 13035.6, 12634.4, 12253.3, 11894.5, 11554.7,
+        11243.0, 10938.9, 10652.0, 10378.6, 10122.6, 9876.7, 9642.3, 9417.8,
+        9214.0, 9008.8, 8813.4, 8625.4, 8447.9, 8275.0, 8109.8, 7950.8,
+        7802.4, 7654.8, 7513.3, 7376.3, 7246.0, 7118.5, 6996.0, 6877.0},  // Hz at each code
+    parameter real GAIN = 7.403,  // peak gain, V/V
+    parameter real Q    = 1.927,
+    parameter real A3   = 0.0689, // cubic term of each transconductor, 1/V^2
+    parameter real STEP = 1.0e-6  // s
 ) (
     input  logic       tick,   // one step per rising edge
     input  logic       en,
@@ -23,12 +24,13 @@ module squelch_model #(
 
   real bp, lp, vin_last;
 
-  // Each transconductor's output current over Gm, with its cubic compression.
+  // Each transconductor's output current over Gm. A3 is negative where a corner expands.
   function automatic real transfer(input real v);
     return v - A3 * v * v * v;
   endfunction
 
   // STATE EQUATIONS
+  //   g(v) = v - A3 v^3
   //   dbp/dt = w0 (GAIN/Q g(vin) - g(bp)/Q - g(lp))
   //   dlp/dt = w0 g(bp)
   // The trapezoidal step of the linear part is the bilinear transform. The cubic parts enter

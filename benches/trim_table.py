@@ -1,0 +1,126 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+TARGET_HZ = 10e3
+CORNERS = ("tt", "ss_cold", "ff_hot")
+MODEL_FIGURES = ("trim_code", "f0_model_hz", "f0_transistors_hz", "f0_error_pct")
+FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
+BEST = re.compile(r"^best code (\d+), f0 (\S+) Hz\b")
+
+
+class TableError(Exception):
+    pass
+
+
+def command_log(folder, bench, corner):
+    return Path(folder) / corner / "spec" / bench / corner / "command.log"
+
+
+def read_lines(log):
+    if not log.is_file():
+        raise TableError(f"{log}: missing")
+    return [line.strip() for line in log.read_text(errors="replace").splitlines()]
+
+
+def number(text, log, name):
+    try:
+        value = float(text)
+    except ValueError:
+        raise TableError(f"{log}: {name} is not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise TableError(f"{log}: {name} is not finite")
+    return value
+
+
+def model_figures(log):
+    figures = {}
+    for line in read_lines(log):
+        match = FIGURE.match(line)
+        if match and match.group(1) in MODEL_FIGURES:
+            figures[match.group(1)] = number(match.group(2), log, match.group(1))
+    missing = [name for name in MODEL_FIGURES if name not in figures]
+    if missing:
+        raise TableError(f"{log}: no {', '.join(missing)}")
+    if figures["trim_code"] != int(figures["trim_code"]) or not 0 <= figures["trim_code"] <= 31:
+        raise TableError(f"{log}: trim_code {figures['trim_code']:g} is not a code")
+    return figures
+
+
+def own_best(log):
+    """The ac bench's own best code and its centre frequency, from its summary line."""
+    for line in read_lines(log):
+        match = BEST.match(line)
+        if match:
+            return int(match.group(1)), number(match.group(2), log, "f0")
+    raise TableError(f"{log}: no best-code line")
+
+
+def error_pct(frequency):
+    return 100 * abs(frequency - TARGET_HZ) / TARGET_HZ
+
+
+def row(folder, corner):
+    """Text cells of one corner, and what went missing. A missing run reads failed."""
+    cells, problems = [corner], []
+    try:
+        model = model_figures(command_log(folder, "model", corner))
+        cells += [f"{model['trim_code']:.0f}", f"{model['f0_model_hz']:.1f}", f"{model['f0_transistors_hz']:.1f}",
+                  f"{model['f0_error_pct']:.3f}", f"{error_pct(model['f0_transistors_hz']):.3f}"]
+    except TableError as error:
+        cells += ["failed"] * 5
+        problems.append(str(error))
+    try:
+        code, frequency = own_best(command_log(folder, "ac", corner))
+        cells += [str(code), f"{frequency:.1f}", f"{error_pct(frequency):.3f}"]
+    except TableError as error:
+        cells += ["failed"] * 3
+        problems.append(str(error))
+    return cells, problems
+
+
+HEADER = ["Corner", "Model code", "Model f0 (Hz)", "Transistors' f0 at the model code (Hz)",
+          "Model against transistors (%)", "Transistors' error from 10 kHz (%)", "Transistors' own best code",
+          "Its f0 (Hz)", "Its error from 10 kHz (%)"]
+
+
+def document(rows, commands):
+    title = "Trim on the model and on transistors"
+    lines = [title, "=" * len(title), "",
+             ".. Written by benches/trim_table.py from the runs of the commands below.", "",
+             "The model bench fits the real-number model to block runs at each corner, searches the trim "
+             "code on the model and runs the whole core on transistors at that code. The ac bench sweeps "
+             "the whole core over all 32 codes and picks its own best code. Both restore the temperature "
+             "coefficient of res_xhigh_po in their copy of the cells, and gm_cmfb is simulated from its "
+             "extracted layout. A cell reads failed where a run printed no figure.", "",
+             "The runs come from ``make trim``::", ""]
+    lines += [f"    {command}" for command in commands]
+    lines += ["", ".. list-table::", "   :header-rows: 1", ""]
+    for cells in [HEADER] + rows:
+        lines.append(f"   * - {cells[0]}")
+        lines += [f"     - {cell}" for cell in cells[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("runs", help="folder with one signoff sim output folder for each corner")
+    parser.add_argument("out", help="reStructuredText file to write")
+    parser.add_argument("--command", action="append", default=[], help="command that made the runs")
+    args = parser.parse_args(argv[1:])
+    rows, problems = [], []
+    for corner in CORNERS:
+        cells, missing = row(args.runs, corner)
+        rows.append(cells)
+        problems += missing
+    Path(args.out).write_text(document(rows, args.command))
+    if problems:
+        sys.exit(f"trim_table: {len(problems)} runs gave no figure, first {problems[0]}; see {args.out}")
+    print(f"{len(rows)} corners written to {args.out}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
