@@ -1,15 +1,16 @@
 // Real-number model of the squelch channel, a band-pass biquad stepped by the bilinear transform.
 
 module squelch_model #(
+    // Defaults are the fit of the model bench at tt.
     parameter real F0[32] = '{
-        14279.0, 13789.0, 13332.0, 12904.0, 12502.0, 12124.0, 11768.0, 11432.0,
-        11114.0, 10813.0, 10527.0, 10255.0, 9997.0, 9751.0, 9516.0, 9292.0,
-        9078.0, 8873.0, 8677.0, 8489.0, 8309.0, 8136.0, 7970.0, 7810.0,
-        7656.0, 7508.0, 7365.0, 7228.0, 7095.0, 6967.0, 6843.0, 6723.0},  // Hz at each code
-    parameter real GAIN = 7.39,  // peak gain, V/V
-    parameter real Q    = 2.0,
-    parameter real A3   = 0.0,   // cubic term of each transconductor, 1/V^2
-    parameter real STEP = 1.0e-6 // s
+        14461.9, 13940.8, 13458.0, 13005.6, 12589.8, 12194.5, 11823.6, 11473.1,
+        11152.0, 10839.6, 10545.5, 10265.8, 10005.0, 9753.8, 9515.1, 9286.8,
+        9079.6, 8871.5, 8673.6, 8483.5, 8304.0, 8129.6, 7963.4, 7803.7,
+        7653.9, 7505.5, 7363.4, 7226.0, 7095.4, 6967.7, 6845.0, 6726.1},  // Hz at each code
+    parameter real GAIN = 7.278,  // peak gain, V/V
+    parameter real Q    = 1.836,
+    parameter real A3   = 0.0719, // cubic term of each transconductor, 1/V^2
+    parameter real STEP = 1.0e-6  // s
 ) (
     input  logic       tick,   // one step per rising edge
     input  logic       en,
@@ -23,12 +24,13 @@ module squelch_model #(
 
   real bp, lp, vin_last;
 
-  // Each transconductor's output current over Gm, with its cubic compression.
+  // Each transconductor's output current over Gm. A3 is negative where a corner expands.
   function automatic real transfer(input real v);
     return v - A3 * v * v * v;
   endfunction
 
   // STATE EQUATIONS
+  //   g(v) = v - A3 v^3
   //   dbp/dt = w0 (GAIN/Q g(vin) - g(bp)/Q - g(lp))
   //   dlp/dt = w0 g(bp)
   // The trapezoidal step of the linear part is the bilinear transform. The cubic parts enter
