@@ -7,9 +7,9 @@ The model bench fits the real-number model to block runs at each corner, searche
 
 The runs come from ``make trim``::
 
-    signoff sim signoff/squelch_biquad.toml model ac --corner tt --samples 0 --out /tmp/runs/model/trim/tt
-    signoff sim signoff/squelch_biquad.toml model ac --corner ss_cold --samples 0 --out /tmp/runs/model/trim/ss_cold
-    signoff sim signoff/squelch_biquad.toml model ac --corner ff_hot --samples 0 --out /tmp/runs/model/trim/ff_hot
+    signoff sim signoff/squelch_biquad.toml model ac --corner tt --samples 0 --out build/trim/tt
+    signoff sim signoff/squelch_biquad.toml model ac --corner ss_cold --samples 0 --out build/trim/ss_cold
+    signoff sim signoff/squelch_biquad.toml model ac --corner ff_hot --samples 0 --out build/trim/ff_hot
 
 .. list-table::
    :header-rows: 1
@@ -25,28 +25,28 @@ The runs come from ``make trim``::
      - Its error from 10 kHz (%)
    * - tt
      - 12
-     - 10122.6
-     - 10121.3
-     - 0.012
-     - 1.213
+     - 10005.0
+     - 9996.4
+     - 0.085
+     - 0.036
      - 12
-     - 10121.3
-     - 1.213
+     - 9996.4
+     - 0.036
    * - ss_cold
      - 1
-     - 9994.7
-     - 9994.6
-     - 0.001
-     - 0.054
+     - 9961.2
+     - 9959.2
+     - 0.020
+     - 0.408
      - 1
-     - 9994.6
-     - 0.054
+     - 9959.0
+     - 0.410
    * - ff_hot
-     - 30
-     - 10002.0
-     - 10002.7
-     - 0.007
-     - 0.027
-     - 30
-     - 10002.7
-     - 0.027
+     - 29
+     - 9992.4
+     - 9993.4
+     - 0.009
+     - 0.066
+     - 29
+     - 9993.3
+     - 0.067
