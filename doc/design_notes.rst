@@ -145,3 +145,47 @@ Logic testbench, reset test and flow
 - Fix: the outputs carry a load but no output delay.
 - Failure: the stock flow reports only the worst slack over both Liberty corners.
 - Fix: a hook after its final report writes each corner's slack, and the flow bench checks that the worse of the two equals the flow's own worst-slack metric.
+
+Input noise
+-----------
+
+The stretch row input_noise (at most 30 uVrms from 1 to 100 kHz, by ``.noise``) was missed at 50.7 uVrms at ss_cold, 42.5 at tt and 34.6 at ff_hot, with gm_in's tails 42 to 45 % of the output noise power. Five attempts followed, each judged with the noise bench at ss_cold and tt and the ac bench at ss_cold.
+
+- Attempt 1: a degenerated copy of the tail line (``ndeg``) in bias_gen, and one L=10 res_xhigh_po unit under each side of gm_in's tails. Noise fell to 39.0 uVrms at ss_cold, but ``headroom_mv`` fell to -61.5 mV. The resistor drop is 122 mV at ss_cold, with the resistor at its high corner, which left gm_in's tails 38.5 mV of raw margin.
+- Attempt 2: attempt 1 with ``nfet_01v8_lvt`` inputs in gm_in, which lift the source nodes about 0.1 V. ``headroom_mv`` came back to 43.9 mV at ss_cold, and the noise was 39.9 uVrms at ss_cold and 34.1 at tt. The split tails of gm_cmfb then gave 48 % of the noise power.
+- Attempt 3: gm_q's and gm_cmfb's tails on ``ndeg`` over their own resistor chains. No operating point was found at ss_cold ("out of range for sqrt" in a resistor body of the drawn gm_fb). The layout script had put the tail resistor row above the degeneration row, and the stubs of the two rows met in the channel between them at the same x, so the extraction joined a tail node to the degeneration chain. The simulation had been run without DRC and LVS of the changed cell.
+- Attempt 4: attempt 3 with the tail chains drawn in the degeneration's own row (a layout test now keeps every resistor in the first row), DRC and LVS clean, and fresh hints. The noise was 31.2 uVrms at ss_cold, 28.5 at tt and 25.8 at ff_hot. gm_in's PMOS loads then led with 26 %.
+- Attempt 5: every load unit and CMFB diode unit from W=1 L=12 to W=1 L=20, with the pcas replica in bias_gen at L=40 to match. The loads keep 85 mV above Vdsat at ss_cold. The row is met at 29.6 uVrms at ss_cold, 27.2 at tt and 24.9 at ff_hot. The cost is the CMFB phase margin, which fell from 73.5 to 60.8 deg at tt because the common-mode line drives longer gates, and the margin at ss_cold, which is only 0.4 uVrms. Active power rose from 36.6 to 37.0 uW.
+
+Two faults were met on the way:
+
+- Failure: the startup bench stopped with "Too few parameters for subcircuit type bias_gen" after ``ndeg`` came in, and the buffer loop bench found no operating point at ss_cold.
+- Cause: startup.sp still passed seven ports, and buffer_loop.sp had no hints, so the first Newton steps at -20 C took the ``ndeg`` chain's resistor bodies outside their model. Both benches also still put every long gate load on ``ntail``.
+- Fix: the port is passed, the gate loads are split between ``ntail`` (60 units) and ``ndeg`` (52), and the buffer loop bench hints ntail, ndeg and pcas.
+- Failure: after attempt 4 the trimmed f0 at ss_cold was 1.16 % off (code 1) and code 31 at ff_hot lay only 2.0 % below 10 kHz.
+- Cause: the transconductors' new operating points moved f0 at each end of the range.
+- Fix: we fitted 1/f0 as linear in code at each corner and set ``C0`` to 71.16 um and ``Cu`` to 13.67 um a side. ss_cold trims to code 1 (-0.41 %), tt to code 12 (+0.04 %) and ff_hot to code 29 (-0.07 %), with 3.3 % and 3.5 % of trim in hand at the two ends.
+- Failure: the layout test of matched rows failed (128 um against 105 um) once the loads were L=20.
+- Cause: one ABBA group of load units between two dummies is wider than the fold width.
+- Fix: rows fold at 129 um. The cell is 24,243 um².
+
+Over the 16 mismatch samples at ss_cold (``make mismatch-ss``) every row is still met, but the smallest ``headroom_mv`` in the ac bench fell from 38.2 to 15.1 mV and ``lp_offset_mv`` now spans -64.2 to +50.6 mV.
+
+Model
+-----
+
+- Failure: at ss_cold (-20 C) the transfer sweeps of gm_in and gm_cmfb lost Newton convergence at about 0.17 V differential and fell back to slow transient points.
+- Cause: not found. An operating point solved from the hints at 0.16 V fails as well, so it is not the step size.
+- Fix: a slow ramp of +-0.3 V over 4 ms in a transient, with the rising and falling halves averaged so that the capacitive currents cancel.
+- Failure: the ramp stalled at 85 C, and the run grew to 1 GB.
+- Cause: the trapezoidal rule rang on the common-mode nodes after the ramp's corner.
+- Fix: Gear integration for the ramp, and only four vectors saved.
+- Failure: at the default reltol the transfer carried a sawtooth of about 120 uV at the input, about the size of the cubic term.
+- Fix: reltol 1e-5 during the ramp, which leaves residuals of a few uV.
+- Failure: the sweep stopped converging when it drove the output buffers too.
+- Cause: a unity-gain buffer leaves its range in a wide ramp.
+- Fix: a separate source drives the buffers and the trim array in AC only.
+- Failure: one mean cubic term cancelled itself at ss_cold, where the three transconductors' terms are -0.042, -0.048 and +0.025 1/V².
+- Cause: at the centre frequency, gm_q's and gm_cmfb's harmonics reach the BP node a quarter period apart.
+- Fix: ``A3`` is their equivalent, weighted 3/Q and 2 and combined in quadrature.
+- Note: the BP node's output conductance is 5.5 to 6.9 % of ``Gm_q``, against the 3 % of the budget. This is consistent with the peak gain sitting 0.7 to 0.9 dB under the resistor ratio.

@@ -24,7 +24,7 @@ First review
      - ngspice drops the temperature coefficient of res_xhigh_po (about -2500 ppm/K). Silicon then needs a 2.1:1 trim span where the first array gave 1.84:1.
      - serious
      - Every bench that picks or judges the trim code (ac, hd3, noise, system) scales each res_xhigh_po body length by the model card's coefficient in its own copy of the cells. The array is ``Cu/C0`` near 0.035 (see S1).
-     - ``res_tc_factor`` beside the figures of those benches at every corner, and the test of the rewriting step. The model bench is not built yet and stands in the pending list.
+     - ``res_tc_factor`` beside the figures of those benches and of the model bench at every corner, and the test of the rewriting step. The model bench fits its parameters from block runs with the coefficient restored, and at tt it repeats them at -20 and 85 C for ``temp_drift_pct``.
    * - R3
      - Inner nodes of the tails, cascodes and buffer float in power-down and keep whatever charge they had, so a node differs by some 250 mV between the two ways into power-down.
      - serious
@@ -38,7 +38,7 @@ First review
    * - R5
      - Split tails and loads put their noise current straight onto the integrating nodes, about 42 uVrms input-referred at the first currents.
      - moderate
-     - Tail currents cut by three, PMOS loads in strong inversion. Resistor noise is switched on with ``enable_noisy_r``.
+     - Tail currents cut by three, PMOS loads in strong inversion. Resistor noise is switched on with ``enable_noisy_r``. Later, every tail hangs from a degenerated copy of the tail line over its own resistors, and every load unit is L=20 (see the design notes on input noise).
      - The noise bench prints ``input_uvrms``, its five largest contributors and the resistors' share, and fails when the resistor bodies are silent.
    * - R6
      - The sequencer in d_cosim draws nothing from VDD, so an analog-only figure would miss some 0.2 uA of logic leakage at 85 C.
@@ -54,7 +54,7 @@ First review
      - VDD ramps with PD low, the flops start in any state, and READY can rise one clock after the ramp.
      - moderate
      - PD must be high while VDD ramps. The port table says so.
-     - The supply ramp with PD high in the system bench. The reset test in Icarus is not built yet.
+     - The supply ramp with PD high in the system bench, and the reset test in Icarus (row logic_reset), which starts every flop unknown with PD high on the RTL and on the gate-level netlist.
 
 Second review
 -------------
