@@ -5,7 +5,7 @@ SEQ_RTL := rtl/squelch_seq.sv rtl/squelch_seq_cosim.sv
 SEQ := build/seq
 
 .PHONY: all check demo sim seq seq-cosim seq-gl seq-check layout layout-png flow-png test clean mismatch-ss nodeset \
-  crossings datasheet-plots trim model-linearity model-spectrum
+  crossings datasheet-plots trim model-linearity model-spectrum results-table
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= ac
@@ -218,3 +218,10 @@ test:
 
 clean:
 	rm -rf build/seq build/layout build/flow
+
+# RESULTS TABLE
+# After a whole run, the rows of both configurations into the project overview and the datasheet.
+results-table:
+	python3 benches/results_table.py build/signoff \
+	  --config squelch_biquad=signoff/squelch_biquad.limits.toml --config gm_cmfb=signoff/gm_cmfb.limits.toml \
+	  --markdown README.md --rst doc/datasheet.rst

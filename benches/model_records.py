@@ -198,7 +198,7 @@ def main(argv):
     parser.add_argument("--hd3-log", help="command log of the hd3 bench at tt, for the comparison")
     parser.add_argument("--command", action="append", default=[], help="command that made the runs")
     args = parser.parse_args(argv[1:])
-    folder = Path(args.folder)
+    folder = Path(args.folder).resolve()  # the model is built and run from inside it
     folder.mkdir(parents=True, exist_ok=True)
     problems = []
     try:

@@ -114,6 +114,8 @@ Every figure in the table comes from ``make check`` of 2026-12-25, which ran ``s
 
 A dash is a corner that the row does not judge and the run did not simulate. A printed figure is one that signoff printed at a corner the row does not judge.
 
+.. results table: written by benches/results_table.py
+
 .. list-table::
    :header-rows: 1
    :widths: 17 13 11 11 11 9 28
@@ -370,6 +372,8 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - \-
      - open
      - OpenROAD flow, as above
+
+.. end of results table
 
 The same run printed figures that no row judges. The ac bench's smallest ``Vds - Vdsat`` in the signal path (``headroom_mv``) is 52.9 mV at tt, 47.9 mV at ss_cold and 58.9 mV at ff_hot, and at least 43.1 mV over the 16 samples at tt. Over those samples the LP-node offset is 19.4 mV and the BP-node offset 5.2 mV at 1 sigma. gm_in's tails give 42, 45 and 38 % of the output noise power at tt, ss_cold and ff_hot.
 

@@ -1,0 +1,175 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+SAMPLE = re.compile(r"^(\w+) sample (\d+)$")
+SIGMA = re.compile(r"^(\w+), 3sigma of (\d+) samples$")
+NETLIST_WORDS = {"schematic": "schematic", "layout": "extracted"}
+
+MARKERS = {
+    "md": ("<!-- results table: written by benches/results_table.py -->", "<!-- end of results table -->"),
+    "rst": (".. results table: written by benches/results_table.py", ".. end of results table"),
+}
+
+
+class TableError(Exception):
+    pass
+
+
+# READING A RUN
+
+def limit_rows(limits_path):
+    try:
+        with open(limits_path, "rb") as handle:
+            rows = tomllib.load(handle)["spec"]
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise TableError(f"{limits_path}: {error}") from None
+    return rows
+
+
+def read_values(path):
+    """Every value that signoff kept, by row, as (where, value, unit, netlist)."""
+    values = {}
+    try:
+        with open(path, newline="") as handle:
+            reader = csv.reader(handle)
+            if next(reader, None) != ["row", "where", "value", "unit", "netlist"]:
+                raise TableError(f"{path}: not a table of signoff values")
+            for number, fields in enumerate(reader, start=2):
+                if len(fields) != 5:
+                    raise TableError(f"{path}, line {number}: {len(fields)} fields")
+                row, where, value, unit, netlist = fields
+                try:
+                    number_value = float(value)
+                except ValueError:
+                    raise TableError(f"{path}, line {number}: value {value!r}") from None
+                values.setdefault(row, []).append((where, number_value, unit, netlist))
+    except OSError as error:
+        raise TableError(f"{path}: {error}") from None
+    return values
+
+
+def read_status(path):
+    """signoff's own status of each row, keyed by the row's label in its table."""
+    status = {}
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise TableError(f"{path}: {error}") from None
+    if len(lines) < 2 or not lines[0].startswith("| Row |"):
+        raise TableError(f"{path}: not signoff's table of rows")
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != 8:
+            raise TableError(f"{path}: cannot read {line!r}")
+        status[cells[0]] = cells[7]
+    return status
+
+
+# CELLS
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def corner_cell(entries, corner):
+    exact = [value for where, value, _, _ in entries if where == corner]
+    samples = [value for where, value, _, _ in entries
+               if SAMPLE.match(where) and SAMPLE.match(where).group(1) == corner]
+    sigma = [(value, SIGMA.match(where).group(2)) for where, value, _, _ in entries
+             if SIGMA.match(where) and SIGMA.match(where).group(1) == corner]
+    if samples:
+        return f"{number(min(samples))} to {number(max(samples))} ({len(samples)} samples)"
+    if sigma:
+        low, high = min(value for value, _ in sigma), max(value for value, _ in sigma)
+        return f"{number(low)} to {number(high)} (3 sigma of {sigma[0][1]})"
+    return ", ".join(number(value) for value in exact) if exact else "-"
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}{unit}"
+    if "max" in row:
+        return f"at most {row['max']:g}{unit}"
+    if "min" in row:
+        return f"at least {row['min']:g}{unit}"
+    raise TableError(f"row {row['name']} has no limit")
+
+
+def source_text(entries):
+    kinds = sorted({NETLIST_WORDS.get(netlist, netlist) for _, _, _, netlist in entries})
+    return ", ".join(kinds) if kinds else "-"
+
+
+def table_rows(limits, values, status):
+    rows = []
+    for row in limits:
+        label = row.get("about", row["name"])
+        if label not in status:
+            raise TableError(f"row {row['name']} is missing from signoff's table")
+        entries = values.get(row["name"], [])
+        name = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        rows.append([name, limit_text(row), *(corner_cell(entries, corner) for corner in CORNERS),
+                     source_text(entries), status[label]])
+    return rows
+
+
+# WRITING
+
+HEADER = ["Row", "Limit", "tt", "ss_cold", "ff_hot", "Netlist", "Status (signoff)"]
+
+
+def markdown(rows):
+    lines = ["| " + " | ".join(HEADER) + " |", "|" + "---|" * len(HEADER)]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def restructured(rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [HEADER, *rows]:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell if cell != '-' else chr(92) + '-'}" for cell in row[1:]]
+    return "\n".join(lines)
+
+
+def replace_between(text, kind, table):
+    begin, end = MARKERS[kind]
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise TableError(f"the document needs exactly one pair of {kind} markers")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+    return f"{head}{begin}\n\n{table}\n\n{end}{tail}"
+
+
+def main(argv):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("run", type=Path, help="build/signoff of a whole run")
+    parser.add_argument("--config", action="append", required=True,
+                        help="NAME=LIMITS, one for each configuration, in table order")
+    parser.add_argument("--markdown", type=Path, action="append", default=[])
+    parser.add_argument("--rst", type=Path, action="append", default=[])
+    args = parser.parse_args(argv[1:])
+    try:
+        rows = []
+        for config in args.config:
+            name, _, limits = config.partition("=")
+            folder = args.run / name / "spec"
+            rows += table_rows(limit_rows(limits), read_values(folder / "values.csv"),
+                               read_status(folder / "table.md"))
+        for path, kind, table in [*((path, "md", markdown(rows)) for path in args.markdown),
+                                  *((path, "rst", restructured(rows)) for path in args.rst)]:
+            path.write_text(replace_between(path.read_text(), kind, table))
+            print(f"wrote the results table into {path}")
+    except (OSError, TableError) as error:
+        sys.exit(f"results_table: {error}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

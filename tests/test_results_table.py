@@ -1,0 +1,108 @@
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+RUN = ROOT / "tests/cases/results_run"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import results_table  # noqa: E402
+
+
+def rows():
+    return results_table.table_rows(results_table.limit_rows(RUN / "limits.toml"),
+                                     results_table.read_values(RUN / "main/spec/values.csv"),
+                                     results_table.read_status(RUN / "main/spec/table.md"))
+
+
+def by_name():
+    return {row[0]: row for row in rows()}
+
+
+# KNOWN RUN
+
+def test_corner_values_land_in_their_columns():
+    row = by_name()["f0_trimmed"]
+    assert row[1] == "at most 2 %"
+    assert row[2:5] == ["1.213", "0.05424", "0.02709"]
+    assert row[5:] == ["schematic", "met on the schematic"]
+
+
+def test_samples_give_their_range_whatever_the_order():
+    assert by_name()["f0_mismatch"][2] == "0.5 to 1.25 (3 samples)"
+    assert by_name()["gain_mismatch"][2] == "17.12 to 17.64 (3 sigma of 16)"
+    entries = [("tt sample 1", 0.75, "%", "schematic"), ("tt sample 2", 0.5, "%", "schematic")]
+    forward = results_table.corner_cell(entries, "tt")
+    assert forward == results_table.corner_cell(entries[::-1], "tt") == "0.5 to 0.75 (2 samples)"
+
+
+def test_stretch_row_and_signoff_status_are_kept():
+    row = by_name()["noise (stretch)"]
+    assert row[2:5] == ["42.5", "50.7", "-"]
+    assert row[6] == "missed on the schematic (stretch)"
+
+
+def test_both_loops_and_the_extracted_netlist():
+    row = by_name()["loops"]
+    assert row[1] == "at least 45 deg"
+    assert row[2] == "73.6, 88.7"
+    assert row[5] == "extracted"
+
+
+def test_tables_are_written_between_the_markers(tmp_path):
+    readme = tmp_path / "README.md"
+    begin, end = results_table.MARKERS["md"]
+    readme.write_text(f"intro\n{begin}\nstale table\n{end}\nafter\n")
+    sheet = tmp_path / "sheet.rst"
+    begin_rst, end_rst = results_table.MARKERS["rst"]
+    sheet.write_text(f"intro\n\n{begin_rst}\n\nstale table\n\n{end_rst}\n\nafter\n")
+    run = tmp_path / "run"
+    shutil.copytree(RUN / "main", run / "main")
+    results_table.main(["results_table.py", str(run), "--config", f"main={RUN / 'limits.toml'}",
+                        "--markdown", str(readme), "--rst", str(sheet)])
+    text = readme.read_text()
+    assert "stale table" not in text and text.startswith("intro\n") and text.endswith("after\n")
+    assert "| f0_trimmed | at most 2 % | 1.213 | 0.05424 | 0.02709 | schematic |" in text
+    assert "   * - noise (stretch)" in sheet.read_text()
+
+
+# MISSING OR GARBLED
+
+def test_row_missing_from_signoff_table_fails(tmp_path):
+    table = tmp_path / "table.md"
+    lines = (RUN / "main/spec/table.md").read_text().splitlines()
+    table.write_text("\n".join(line for line in lines if not line.startswith("| loops")) + "\n")
+    with pytest.raises(results_table.TableError, match="loops is missing"):
+        results_table.table_rows(results_table.limit_rows(RUN / "limits.toml"),
+                                 results_table.read_values(RUN / "main/spec/values.csv"),
+                                 results_table.read_status(table))
+
+
+@pytest.mark.parametrize("text, message", [
+    ("row,where,value,unit,netlist\nf0_trimmed,tt,one,%,schematic\n", "value 'one'"),
+    ("row,where,value,unit,netlist\nf0_trimmed,tt,1.2,%\n", "4 fields"),
+    ("name,corner,value\n", "not a table"),
+    ("", "not a table"),
+])
+def test_garbled_values_fail(tmp_path, text, message):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(results_table.TableError, match=message):
+        results_table.read_values(path)
+
+
+def test_missing_files_fail(tmp_path):
+    with pytest.raises(results_table.TableError):
+        results_table.read_values(tmp_path / "values.csv")
+    with pytest.raises(results_table.TableError):
+        results_table.read_status(tmp_path / "table.md")
+    with pytest.raises(results_table.TableError, match="not signoff's table"):
+        (tmp_path / "table.md").write_text("| Name | Value |\n")
+        results_table.read_status(tmp_path / "table.md")
+
+
+def test_missing_markers_fail():
+    with pytest.raises(results_table.TableError, match="markers"):
+        results_table.replace_between("no markers here\n", "md", "table")

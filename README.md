@@ -22,6 +22,8 @@ Figures from `make check` of 2026-12-25 (both configurations run whole by `signo
 
 Every figure comes from transistors. gm_cmfb (gm_fb and gm_f) is simulated from its extracted layout, and every other block from its schematic with estimated wire loads, which signoff reports as "on the schematic". The benches that pick or judge the trim code (ac, hd3, noise, system) restore the temperature coefficient of res_xhigh_po, which ngspice drops, by scaling each body's effective length in their own copy of the netlist. Each row is judged at the corners its limit names; a dash is a corner that the row does not judge and the run did not simulate.
 
+<!-- results table: written by benches/results_table.py -->
+
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | f0_trimmed (trim code 12, 1, 30) | at most 2 % | 1.21 | 0.054 | 0.027 | met |
@@ -52,6 +54,8 @@ Every figure comes from transistors. gm_cmfb (gm_fb and gm_f) is simulated from 
 | cmfb_stability_drawn (gm_cmfb configuration, extracted) | at least 45 deg | 73.5 | 74.0 | 73.1 | met |
 | model_agreement, temp_drift (stretch) | | | | | not built |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_route, flow_derate | | | | | not built |
+
+<!-- end of results table -->
 
 Unlocked figures of the same run: `headroom_mv` is 52.9 (tt), 47.9 (ss_cold) and 58.9 mV (ff_hot) in the ac bench and at least 43.1 mV over the 16 mismatch samples at tt; `lp_offset_mv` is 19.4 mV and `bp_offset_mv` 5.2 mV at 1 sigma over those samples. The noise bench names gm_in's tails as the largest contributor at every corner (42, 45 and 38% of the output noise power).
 
@@ -108,6 +112,10 @@ make mismatch-ss  # 16 mismatch samples of the ac and hd3 benches at ss_cold, ta
 make crossings  # each block's shortest bench at the crossings, table in doc/crossings.rst
 make datasheet-plots  # ac at three corners and system at tt into build/datasheet, then the plots in doc/ (needs matplotlib)
 make nodeset    # rewrite the operating-point hints after a change of the cells
+make trim       # the trim search on the model at each corner, confirmed on transistors, table in doc/trim.rst
+make model-linearity  # HD3 against input level on the model, in doc/model_linearity.rst
+make model-spectrum   # a 100 ms tone on the model and its largest spurs, in doc/model_spectrum.rst
+make results-table    # after a whole run, its rows into this table and the datasheet's
 make flow-png   # the sequencer through the stock OpenROAD flow in build/flow, and its picture in doc/
 ```
 
@@ -121,10 +129,10 @@ signoff is the project's sign-off. Its last line is the verdict, and only SIGNOF
 |---|---|
 | `cells/` | one leaf block a file (bias_gen, vcm_gen, gm_in, gm_q, gm_cmfb, trim_array, out_buffer). The transconductors and the trim array are typed out by `cells/netlists.py` |
 | `spice/` | the levels above, biquad and squelch_core, included by the benches |
-| `benches/` | ngspice decks, the command benches that restore the resistor's coefficient (ac, hd3, noise, system), the operating-point hints and the measurement scripts |
+| `benches/` | ngspice decks, the command benches that restore the resistor's coefficient (ac, hd3, noise, system, model), the logic benches and the flow's bench, the operating-point hints and the measurement scripts |
 | `rtl/`, `tb/`, `flow/` | the sequencer and the real-number model of the channel; the testbenches (the self-checking bench of the sequencer around the model, the reset test, the small RTL and gate-level bench); the synthesis to kit cells and the OpenROAD flow of the sequencer |
 | `layout/` | the layout script of gm_cmfb and the script that draws its picture |
 | `signoff/` | the signoff configurations (the whole macro, and the drawn gm_cmfb), the locked rows and the pending list |
 | `crossings/` | the configuration of `make crossings`, which adds the passive corners against the transistor corners. It stays out of `signoff/`, which CI runs whole |
 | `tests/` | tests of the measurement code, with their inputs in `tests/cases/` |
-| `doc/` | the datasheet and its plots, the design review table, the design notes, the records of `make mismatch-ss` and `make crossings`, and the layout picture |
+| `doc/` | the datasheet and its plots, the design review table, the design notes, the records of `make mismatch-ss`, `make crossings`, `make trim`, `make model-linearity` and `make model-spectrum`, and the pictures of the drawn core and the routed sequencer |
