@@ -189,3 +189,6 @@ Model
 - Cause: at the centre frequency, gm_q's and gm_cmfb's harmonics reach the BP node a quarter period apart.
 - Fix: ``A3`` is their equivalent, weighted 3/Q and 2 and combined in quadrature.
 - Note: the BP node's output conductance is 5.5 to 6.9 % of ``Gm_q``, against the 3 % of the budget. This is consistent with the peak gain sitting 0.7 to 0.9 dB under the resistor ratio.
+- Failure: ``make model-linearity`` and ``make model-spectrum`` stopped with "Can't write file" from Verilator when their folder was given as a relative path (their default, ``build/model_records``).
+- Cause: the model is built and run from inside that folder, so a relative path pointed below itself.
+- Fix: the records script resolves its folder first.

@@ -3,13 +3,13 @@ Long spectrum of the model
 
 .. Written by benches/model_records.py from the run of the commands below.
 
-We run the real-number model at its default parameters, the fit of the model bench at tt, with a 50 mVpp differential tone at its trimmed centre (code 12, 10120 Hz) for 3 ms of settling and a record of 100 ms. The tone holds a whole number of periods, so the spectrum needs no window and every bin lies 10 Hz from the next. The table lists the largest bins other than DC and the tone. Every figure comes from the model.
+We run the real-number model at its default parameters, the fit of the model bench at tt, with a 50 mVpp differential tone at its trimmed centre (code 12, 10000 Hz) for 3 ms of settling and a record of 100 ms. The tone holds a whole number of periods, so the spectrum needs no window and every bin lies 10 Hz from the next. The table lists the largest bins other than DC and the tone. Every figure comes from the model.
 
-The median bin lies at -324.8 dBc, which is the rounding floor of the model's double arithmetic, since the model has no noise.
+The median bin lies at -320.6 dBc, which is the rounding floor of the model's double arithmetic, since the model has no noise.
 
 The run comes from ``make model-spectrum``::
 
-    python3 benches/model_records.py spectrum /tmp/runs/model/records/spectrum doc/model_spectrum.rst
+    python3 benches/model_records.py spectrum build/model_records/spectrum doc/model_spectrum.rst
 
 .. list-table::
    :header-rows: 1
@@ -17,27 +17,27 @@ The run comes from ``make model-spectrum``::
    * - Frequency (Hz)
      - Multiple of the tone
      - Level (dBc)
-   * - 30360
+   * - 30000
      - 3.00
-     - -74.8
-   * - 50600
+     - -74.6
+   * - 50000
      - 5.00
-     - -141.1
-   * - 70840
+     - -140.8
+   * - 70000
      - 7.00
-     - -211.2
-   * - 10110
+     - -210.5
+   * - 10010
      - 1.00
-     - -239.5
-   * - 10130
+     - -239.6
+   * - 9990
      - 1.00
-     - -239.5
-   * - 10100
+     - -239.6
+   * - 10020
      - 1.00
-     - -245.5
-   * - 10140
+     - -245.6
+   * - 9980
      - 1.00
-     - -245.5
-   * - 10090
+     - -245.6
+   * - 10030
      - 1.00
-     - -249.0
+     - -249.1
