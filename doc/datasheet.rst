@@ -403,19 +403,75 @@ Every figure that these runs printed equals the Performance table at the table's
 
    Wake-up at tt with code 12. VDD ramps with PD high, PD falls at 100 us, pulses high from 250 to 280 us in the bias phase, and falls again. The integrators are released about 0.6 ms into the run and READY rises 803.1 us after the last fall of PD. The short step on READY at the start is the kit buffer during the first 0.6 V of the supply ramp. Run ``system`` at tt above, gm_cmfb extracted, other blocks schematic, sequencer RTL in d_cosim.
 
+Model
+-----
+
+The real-number model (``rtl/squelch_model.sv``) is the channel as a band-pass biquad of two integrators, stepped by the bilinear transform at a fixed 1 us step and prewarped so that its peak lands on ``F0``:
+
+- ``dbp/dt = w0 (GAIN/Q g(vin) - g(bp)/Q - g(lp))`` and ``dlp/dt = w0 g(bp)``, with ``w0 = 2 pi F0[trim]``
+- ``g(v) = v - A3 v^3`` for every transconductor, with the cubic part taken from the previous step
+
+It takes ``F0`` at each of the 32 codes, ``GAIN``, ``Q``, ``A3`` and ``STEP`` as parameters, and its defaults are the fit at tt. ``en`` low or ``hold`` high clears both integrators, as the sequencer's bias and hold phases do on the core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Type
+     - Description
+   * - tick
+     - in
+     - one model step per rising edge
+   * - en, hold
+     - in
+     - the sequencer's bias_en and hold
+   * - trim[4:0]
+     - in
+     - the trim code
+   * - vin
+     - in, real
+     - differential input, V
+   * - vout
+     - out, real
+     - differential output, V
+
+The model bench fits the parameters from block runs at the corner, through signoff's own header and cell netlists with the resistor's coefficient restored: a slow transfer ramp and an AC run of gm_in, gm_q and gm_cmfb, each biased by bias_gen with its common-mode loop working, the output buffers into 2 pF, and the trim array at all 32 codes. The fit builds each integrating node's admittance from those runs (the trim array, the parasitic capacitance and the output conductance of every block on the node, and the wire loads of the netlists) and closes the loop to give ``F0`` at each code, ``GAIN`` and ``Q``. ``A3`` comes from the ramps. The model then searches the trim code in Verilator, and the whole core runs on transistors at that code.
+
+The model agrees with the transistors within 0.09 % at every corner (row model_agreement above). With the LP trim array's code bus wired in reverse bit order, a planted fault that the block runs cannot see, the same bench at tt gives 7.96 % instead of 0.085 %.
+
+The stretch row temp_drift is missed. With code 12 chosen at 27 C, the model gives 9130 Hz at -20 C and 11125 Hz at 85 C, 11.3 % from 10 kHz against at most 5 %. The resistor's own coefficient sets this, and the design notes give the attempts and the analysis.
+
 Trim table
 ----------
 
-The trim code for each corner, chosen on the model and confirmed on transistors, will come from ``make trim``.
+``make trim`` runs the trim search on the model at each corner, confirms the code on transistors and sets it beside the transistors' own best code from the ac bench.
 
-This table is filled from ``make trim``, which has not run yet.
+.. include:: trim.rst
+   :start-after: .. Written by benches/trim_table.py from the runs of the commands below.
 
-Until then, the codes that the ac bench picks at 10 kHz are 12 at tt, 1 at ss_cold and 30 at ff_hot.
+Records on the model
+--------------------
+
+Records too long for CI run on the model at its tt fit. ``make model-linearity`` sweeps the tone level at the trimmed centre (see Linearity of the model). At 50 mVpp the model gives -74.6 dBc of third harmonic against -73.9 dBc from the hd3 bench on transistors at tt. The cubic was fitted over 0.2 V at the transconductor input, which the BP node reaches at about 55 mVpp in, so the rows above that level describe the model and not the circuit. ``make model-spectrum`` runs a 100 ms tone at 50 mVpp (see Long spectrum of the model): the third harmonic at -74.6 dBc is the largest spur, the fifth lies at -140.8 dBc, and the model has no noise.
+
+Sequencer
+---------
+
+The sequencer (``rtl/squelch_seq.sv``) synchronises PD in two flops, holds the integrators for 8 periods of the bias phase and raises READY after 16 periods of settling. It has three benches of its own, each judged once because no corner of the kit bears on them.
+
+- ``logic``: a self-checking SystemVerilog testbench in Verilator, with the sequencer driving the model's en and hold from a 32.768 kHz clock. It checks READY against the edge count after every fall of PD, every output while PD is high, a PD pulse in each phase (synchroniser, bias, settle, ready), TRIM held from the fall of PD until PD rises, and the model's 10 kHz tone in the period after READY within 1 dB of its amplitude 0.5 ms later.
+- ``logic_reset``: the reset test in Icarus, on the RTL and on the gate-level netlist with the kit's functional models. Every flop starts unknown with PD high, and every output is sampled after each clock edge and each PD edge through two wake-ups and two PD pulses.
+- ``flow``: the kit's stock OpenROAD flow on sky130hd, given the same gate-level netlist that the pd bench simulates, placed, with a clock tree and routed. It is timed at ss_n40C_1v60 and ff_100C_1v95 with a 5 % early and late derate. PD is a false path because every flop but the synchroniser's first holds its cleared value at the first edge after PD falls. The outputs drive analog switches that no clock samples, so they carry a load and no output delay.
+
+.. figure:: squelch_seq_routed.png
+   :width: 50 %
+
+   The routed sequencer from ``make flow-png`` (the flow's own picture).
 
 Limits of the simulation
 ------------------------
 
-- ngspice drops the temperature coefficient of res_xhigh_po, whose body it simulates as a behavioural resistor. The benches that pick or judge the trim code (ac, hd3, noise, system) restore it by scaling each body's effective length in their own copy of the cells by ``1 + tc1 (T - 25) + tc2 (T - 25)^2``. They print the factor as ``res_tc_factor`` (0.995 at tt, 1.123 at ss_cold, 0.871 at ff_hot). The power, pd, loop and startup benches run without the coefficient.
+- ngspice drops the temperature coefficient of res_xhigh_po, whose body it simulates as a behavioural resistor. The benches that pick or judge the trim code (ac, hd3, noise, system, model) restore it by scaling each body's effective length in their own copy of the cells by ``1 + tc1 (T - 25) + tc2 (T - 25)^2``. They print the factor as ``res_tc_factor`` (0.995 at tt, 1.123 at ss_cold, 0.871 at ff_hot). The power, pd, loop and startup benches run without the coefficient.
 - Noise is an estimate from ``.noise`` at the trimmed code, with resistor noise switched on. ngspice has no periodic noise analysis and its devices are silent in transient, so no noise figure comes from a transient run.
 - READY is valid once the supply is in range. PD must be high while VDD ramps, because PD is the sequencer's only reset. Below about 0.6 V of supply the kit buffer on READY sits near half the supply, so ``ready_early_v`` is read from the moment PD first reaches half the final VDD.
 - pd_current leaves out the junction leakage of the kit's logic cells, because the kit's cell netlists carry no junction areas. The kit's Liberty gives 0.28 uA of leakage for the sequencer's 50 cells at ff_100C_1v95. Added to the SPICE figure, that still meets the row.
@@ -423,4 +479,6 @@ Limits of the simulation
 - No block other than gm_cmfb has been drawn or extracted. Every other block is simulated from its schematic with estimated wire loads.
 - Mismatch runs in CI only at tt, with 16 samples. ``make mismatch-ss`` ran 16 samples of the ac and hd3 benches at ss_cold outside CI (see Mismatch samples at ss_cold), and no samples were run at ff_hot.
 - The crossings of the specification's ranges (slow and cold, fast and hot at 1.62 V, and each passive corner against the opposite transistor corner) ran outside CI by ``make crossings`` (see Crossings).
-- The model and logic rows above have not run, so no figure of this datasheet comes from the model.
+- The model's parameters come from block runs at the corner, and its figures (model_agreement, temp_drift and the records) say so. The model leaves out the buffers' and the CMFB pairs' distortion and the switch junctions, and it has no noise, no headroom and no clipping.
+- temp_drift takes the block runs at -20 and 85 C at tt only.
+- The flow's own LVS (``make lvs``) fails as installed and was not run. The routed sequencer has no configuration of signoff's own, so the flow's reports are its only timing and routing check.
