@@ -192,3 +192,18 @@ Model
 - Failure: ``make model-linearity`` and ``make model-spectrum`` stopped with "Can't write file" from Verilator when their folder was given as a relative path (their default, ``build/model_records``).
 - Cause: the model is built and run from inside that folder, so a relative path pointed below itself.
 - Fix: the records script resolves its folder first.
+
+Temperature drift
+-----------------
+
+The stretch row temp_drift (one code chosen at 27 C, the centre frequency within 5 % over -20 to 85 C, from the model) is missed. At tt the model bench picks code 12 at 10005 Hz and gives 9130 Hz at -20 C and 11125 Hz at 85 C, so ``temp_drift_pct`` is 11.25.
+
+Analysis. Each integrator's f0 goes as ``1/((R + 2/gm) C)``. res_xhigh_po moves by about -2470 ppm/K at tt, and the MIM capacitor has no coefficient in the kit. The input pair's ``1/gm`` rises by only about +1900 ppm/K (an LVT input at 1/3 uA gave 8.70, 7.96 and 7.11 uA/V at -20, 27 and 85 C, so it runs in moderate inversion), and ``2/gm`` is 13 to 14 % of ``R + 2/gm``. So f0(85 C)/f0(-20 C) is 1.2185 at every code, and no single code can come closer than (1.2185 - 1)/(1.2185 + 1), which is 9.85 %. Three attempts followed, each on the model bench at tt.
+
+- Attempt 1, the code choice: the code that holds the worst deviation over temperature lowest while its error at 27 C stays within 2 %. Only code 12 keeps the 27 C error within 2 % (code 13 is 2.46 % off), so the rule gives 11.25 % again. The bench keeps the nearest code, because a part trimmed at 27 C has no hot or cold data.
+- Attempt 2, a larger ``2/gm`` share: every input pair in moderate inversion at the same current density (gm_in W=4, gm_q W=0.5, gm_cmfb W=1, all L=16) with the unit resistor shortened to 19.35 um to keep ``R + 2/gm``. The model gave 9740, 10097 and 10541 Hz at -20, 27 and 85 C with code 13 (5.41 %), or 4.98 % with code 14 at 1.49 % from 10 kHz at 27 C. The whole core found no operating point with the old hints, so model_agreement, ac, hd3 and noise were not measured. The input Vgs rises by about 0.25 V, which would take the ss_cold headroom (47.9 mV before), and the degeneration factor falls from about 4.9 to 1.6, which costs linearity. It was not kept.
+- Attempt 3, a composite unit: each degeneration unit as res_xhigh_po (l=12.705) in series with the kit's n-well resistor (``rnwell``, w=2 l=123.4, whose coefficient ngspice keeps), each about half of the unit at 27 C, so every ratio holds. It was applied in a copy of the benches' netlist rewrite only, at schematic level. The model gave 9856, 10005 and 9867 Hz at -20, 27 and 85 C (1.44 %, met), and the ac bench met every row at ss_cold (code 2) and ff_hot (code 27). It adds about 0.01 mm² of n-well, whose value depends on its bias to the substrate and whose junction capacitance the model leaves out, and it changes the degeneration material that the specification fixes as res_xhigh_po. It was not kept.
+
+Within the specification's architecture, with res_xhigh_po as the degeneration and gain and Q as resistor ratios of a degenerated pair, the row is out of reach. Its best figure in the design as built is 11.25 % at tt.
+
+Two kit facts were met on the way. The n-well resistor is named ``rnwell`` under signoff's combined library (``sky130_fd_pr__res_generic_nw`` is unknown there), and its sheet has no process corner. res_xhigh_po_0p35 at l=27 is 198.9 kOhm in that library.
