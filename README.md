@@ -80,7 +80,7 @@ gm_cmfb, the loop transconductor with its CMFB, is the drawn cell. `layout/gm_cm
 
 The extracted devices carry no schematic names. The ac and hd3 benches therefore take the Vds of the drawn cells' devices from their nodes and the Vdsat from the same unit in gm_in, which runs at the same current density, and they leave the CMFB sense pairs and mirror out of `headroom_mv`. The LVT input has no twin, so its Vdsat is estimated from gm_in's regular-threshold input at the same current density. The operating-point hints name no node inside a device.
 
-Planted faults: in the gm_cmfb configuration, one degeneration unit drawn 17 um long instead of 27 um, which LVS catches because signoff compares the merged series chain within 1%; in the main configuration, the trim array's largest bank wired to bit 3's control lines, which trim_step catches (52% steps).
+Planted faults, each a patch applied to a copy whose first lines say that it is a deliberate test bug: in the gm_cmfb configuration, one degeneration unit drawn 17 um long instead of 27 um, which LVS catches because signoff compares the merged series chain within 1%. In the main configuration, the trim array's largest bank wired to bit 3's control lines, which trim_step catches; the LP integrator's trim array given the code bus in reverse bit order, which the block runs of the model cannot see and model_agreement catches (the model bench at tt moves from 0.085 to 7.96 %); and the sequencer's settle phase counted one period short, which the logic testbench catches.
 
 ## Ports
 
