@@ -110,7 +110,7 @@ Each corner pairs the transistor corner with the passive corners that move the c
 Performance
 -----------
 
-Every figure in the table comes from ``make check`` of 2026-12-25, which ran ``signoff run signoff/squelch_biquad.toml`` and ``signoff run signoff/gm_cmfb.toml`` whole, each row at the corners that its limit names. Every limit is the specification's. The last column names the bench and what it simulated, always transistors. "gm_cmfb extracted" means that gm_fb and gm_f come from the extracted layout of the drawn cell and every other block from its schematic with estimated wire loads. signoff itself reports such a run as "on the schematic", because it says schematic where any block of a bench is a schematic.
+Every figure in the table comes from ``.ci/run`` of 2026-12-25 on a clean clone of commit 5dfc0b5, which ran ``signoff run signoff/squelch_biquad.toml`` and ``signoff run signoff/gm_cmfb.toml`` whole, each row at the corners that its limit names. Both ended SIGNOFF PASS. ``make results-table`` wrote the table from that run's reports, with signoff's own status of each row. Every limit is the specification's. The analog rows come from transistors, with gm_fb and gm_f from the extracted layout of the drawn cell and every other block from its schematic with estimated wire loads. signoff reports such a run as "schematic", because it says schematic where any block of a bench is a schematic. model_agreement and temp_drift come from the model, the first compared with the transistors at the model's code. The logic rows ("configured") run the sequencer's RTL, its gate-level netlist and its routed block. The bench of each row is named by the first part of its figure in the specification's rows (for example ``ac.f0_error_pct``).
 
 A dash is a corner that the row does not judge and the run did not simulate. A printed figure is one that signoff printed at a corner the row does not judge.
 
@@ -118,266 +118,265 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
 
 .. list-table::
    :header-rows: 1
-   :widths: 17 13 11 11 11 9 28
 
    * - Row
      - Limit
      - tt
      - ss_cold
      - ff_hot
-     - Status
-     - Run
+     - Netlist
+     - Status (signoff)
    * - f0_trimmed
      - at most 2 %
-     - 1.21 (code 12)
-     - 0.054 (code 1)
-     - 0.027 (code 30)
-     - met
-     - ac, gm_cmfb extracted, resistor coefficient restored
+     - 0.03584
+     - 0.4097
+     - 0.0668
+     - schematic
+     - met on the schematic
    * - peak_gain
      - 16.5 to 19.5 dB
-     - 17.37
+     - 17.23
+     - 17.1
      - 17.31
-     - 17.42
-     - met
-     - ac, gm_cmfb extracted, resistor coefficient restored
+     - schematic
+     - met on the schematic
    * - reject_half
      - at least 8 dB
-     - 9.70
-     - 9.59
-     - 9.76
-     - met
-     - ac, gm_cmfb extracted, resistor coefficient restored
+     - 9.322
+     - 9.228
+     - 9.377
+     - schematic
+     - met on the schematic
    * - reject_double
      - at least 8 dB
-     - 9.70
-     - 9.59
-     - 9.76
-     - met
-     - ac, gm_cmfb extracted, resistor coefficient restored
+     - 9.323
+     - 9.229
+     - 9.378
+     - schematic
+     - met on the schematic
    * - trim_step
      - at most 4 %
-     - 3.44
-     - 3.46
-     - 3.42
-     - met
-     - ac, gm_cmfb extracted, resistor coefficient restored
+     - 3.597
+     - 3.622
+     - 3.574
+     - schematic
+     - met on the schematic
    * - trim_span
      - at least 25 %
-     - 35.45
-     - 35.57
-     - 35.25
-     - met
-     - ac, gm_cmfb extracted, resistor coefficient restored
+     - 36.51
+     - 36.64
+     - 36.31
+     - schematic
+     - met on the schematic
    * - trim_keeps_gain
      - at most 0.3 dB
-     - 0.062
-     - 0.035
-     - 0.050
-     - met
-     - ac, gm_cmfb extracted, resistor coefficient restored
+     - 0.07786
+     - 0.0592
+     - 0.06369
+     - schematic
+     - met on the schematic
    * - trim_keeps_q
      - at most 3 %
-     - 0.40
-     - 0.18
-     - 0.24
-     - met
-     - ac, gm_cmfb extracted, resistor coefficient restored
+     - 0.5924
+     - 0.4342
+     - 0.4059
+     - schematic
+     - met on the schematic
    * - f0_trimmed_mismatch
-     - at most 2 %, every sample
-     - 1.22
+     - at most 2 %
+     - 0.02975 to 0.7942 (16 samples)
      - \-
      - \-
-     - met
-     - ac, 16 mismatch samples, gm_cmfb extracted, resistor coefficient restored
+     - schematic
+     - met on the schematic
    * - peak_gain_mismatch
-     - 16.5 to 19.5 dB at 3 sigma
-     - 17.12 to 17.64
+     - 16.5 to 19.5 dB
+     - 16.97 to 17.46 (3 sigma of 16)
      - \-
      - \-
-     - met
-     - ac, 16 mismatch samples, as above
+     - schematic
+     - met on the schematic
    * - reject_half_mismatch
-     - at least 8 dB at 3 sigma
-     - 9.60
+     - at least 8 dB
+     - 9.243 to 9.406 (3 sigma of 16)
      - \-
      - \-
-     - met
-     - ac, 16 mismatch samples, as above
+     - schematic
+     - met on the schematic
    * - reject_double_mismatch
-     - at least 8 dB at 3 sigma
-     - 9.60
+     - at least 8 dB
+     - 9.244 to 9.408 (3 sigma of 16)
      - \-
      - \-
-     - met
-     - ac, 16 mismatch samples, as above
+     - schematic
+     - met on the schematic
    * - hd3
      - at most -40 dBc
-     - -74.0
-     - -80.0
-     - -67.2
-     - met
-     - hd3, 50 mVpp at the trimmed centre, gm_cmfb extracted, resistor coefficient restored
+     - -73.92
+     - -81.37
+     - -67.37
+     - schematic
+     - met on the schematic
    * - input_noise (stretch)
-     - at most 30 uVrms
-     - 42.5
-     - 50.7
-     - 34.6
-     - missed
-     - noise, ``.noise`` estimate from 1 to 100 kHz, gm_cmfb extracted, resistor coefficient restored
+     - at most 30 uV
+     - 27.18
+     - 29.57
+     - 24.89
+     - schematic
+     - met on the schematic (stretch)
    * - active_power
      - at most 150 uW
-     - 36.6
+     - 37.01
      - \-
      - \-
-     - met
-     - power, code 12 with a full-scale tone, gm_cmfb extracted
-   * - pd_current (uA)
+     - schematic
+     - met on the schematic
+   * - pd_current
      - at most 1 uA
-     - 0.00096 (printed)
-     - 0.00069 (printed)
-     - 0.0067
-     - met
-     - pd, gm_cmfb extracted, gate-level sequencer as kit-cell SPICE held in reset
+     - \-
+     - \-
+     - 0.006689, 0.006688
+     - schematic
+     - met on the schematic
    * - pd_no_float
      - at most 20 mV
-     - 0.41
-     - 1.21
-     - 1.27
-     - met
-     - pd, as above
+     - 1.91
+     - 1.78
+     - 1.34
+     - schematic
+     - met on the schematic
    * - ready_time
      - at most 1000 us
      - 803.1
      - 803.1
      - 803.1
-     - met
-     - system, whole circuit with the sequencer RTL in d_cosim, gm_cmfb extracted, resistor coefficient restored
+     - schematic
+     - met on the schematic
    * - ready_cm
      - at most 10 mV
      - 0.0001
-     - 0.0006
-     - 0.0001
-     - met
-     - system, as above
+     - 0.0008
+     - 0
+     - schematic
+     - met on the schematic
    * - ready_tone
      - at most 1 dB
-     - 0.0010
-     - 0.0005
-     - 0.0006
-     - met
-     - system, as above
+     - 0.0003
+     - 0.0002
+     - 0.0003
+     - schematic
+     - met on the schematic
    * - ready_low
      - at most 0.1 V
      - 0
      - 0
      - 0
-     - met
-     - system, as above
+     - schematic
+     - met on the schematic
    * - function_typical
      - 16.5 to 19.5 dB
-     - 17.38
+     - 17.25
      - \-
      - \-
-     - met
-     - system, tone gain after READY, as above
+     - schematic
+     - met on the schematic
    * - function
      - 16.5 to 19.5 dB
-     - 17.38
-     - 17.29
-     - 17.45
-     - met
-     - system, as above
+     - 17.25
+     - 17.1
+     - 17.35
+     - schematic
+     - met on the schematic
    * - buffer_stability
      - at least 60 deg
-     - 68.6
-     - 70.5
-     - 67.5
-     - met
-     - buffer_loop, schematic
-   * - cmfb_stability (BP loop, LP loop)
+     - 68.61
+     - 70.49
+     - 67.51
+     - schematic
+     - met on the schematic
+   * - cmfb_stability
      - at least 45 deg
-     - 73.6, 88.7
-     - 74.2, 88.8
-     - 73.2, 88.7
-     - met
-     - cmfb_loop, gm_cmfb extracted
+     - 60.8, 87.52
+     - 61.58, 87.58
+     - 60.18, 87.44
+     - schematic
+     - met on the schematic
    * - bias_startup
      - at most 5 %
-     - 0.21
-     - 0.81
-     - 0.26
-     - met
-     - startup, schematic
-   * - cmfb_stability_drawn
-     - at least 45 deg
-     - 73.5
-     - 74.0
-     - 73.1
-     - met
-     - gm_cmfb_loop in the gm_cmfb configuration, gm_cmfb extracted, its neighbours from their schematics
+     - 1.194
+     - 0.9775
+     - 0.07248
+     - schematic
+     - met on the schematic
    * - model_agreement
      - at most 2 %
-     - not yet run
-     - not yet run
-     - not yet run
-     - open
-     - model bench, model against transistors
+     - 0.08548
+     - 0.0203
+     - 0.009367
+     - schematic
+     - met on the schematic
    * - temp_drift (stretch)
      - at most 5 %
-     - not yet run
+     - 11.25
      - \-
      - \-
-     - open
-     - model bench, model
+     - schematic
+     - missed on the schematic (stretch)
    * - logic_bench
-     - 0 failures
-     - not yet run
+     - at most 0
+     - 0
      - \-
      - \-
-     - open
-     - self-checking bench around the model, RTL in Verilator
+     - configured
+     - met
    * - logic_reset
-     - 0 unknown outputs
-     - not yet run
+     - at most 0
+     - 0
      - \-
      - \-
-     - open
-     - reset test of the RTL in Icarus
+     - configured
+     - met
    * - flow_setup
      - at least 0 ns
-     - not yet run
+     - 3.051e+04
      - \-
      - \-
-     - open
-     - OpenROAD flow on sky130hd, slow and fast Liberty
+     - configured
+     - met
    * - flow_hold
      - at least 0 ns
-     - not yet run
+     - 0.2171
      - \-
      - \-
-     - open
-     - OpenROAD flow, as above
+     - configured
+     - met
    * - flow_route
-     - 0 violations
-     - not yet run
+     - at most 0
+     - 0
      - \-
      - \-
-     - open
-     - OpenROAD flow, as above
+     - configured
+     - met
    * - flow_derate
      - at least 5 %
-     - not yet run
+     - 5
      - \-
      - \-
-     - open
-     - OpenROAD flow, as above
+     - configured
+     - met
+   * - cmfb_stability_drawn
+     - at least 45 deg
+     - 60.17
+     - 60.6
+     - 59.55
+     - extracted
+     - met
 
 .. end of results table
 
-The same run printed figures that no row judges. The ac bench's smallest ``Vds - Vdsat`` in the signal path (``headroom_mv``) is 52.9 mV at tt, 47.9 mV at ss_cold and 58.9 mV at ff_hot, and at least 43.1 mV over the 16 samples at tt. Over those samples the LP-node offset is 19.4 mV and the BP-node offset 5.2 mV at 1 sigma. gm_in's tails give 42, 45 and 38 % of the output noise power at tt, ss_cold and ff_hot.
+The same run printed figures that no row judges. The ac bench's smallest ``Vds - Vdsat`` in the signal path (``headroom_mv``) is 94.2 mV at tt, 43.9 mV at ss_cold and 101.6 mV at ff_hot, and at least 71.0 mV over the 16 samples at tt. Over those samples the LP-node offset is 25.4 mV and the BP-node offset 4.2 mV at 1 sigma. At tt, gm_in's loads give 18.7 % of the output noise power, its tails 12.9 % and their resistors 11.1 %.
 
-The gm_cmfb configuration found 0 DRC errors in the kit's KLayout deck and in Magic, and netgen matched 73 devices and 14 ports. The drawn cell is 130.6 by 141.0 um (18,421 um²) with 995 fF of extracted wiring capacitance.
+The gm_cmfb configuration found 0 DRC errors in the kit's KLayout deck and in Magic, and netgen matched 81 devices and 15 ports. The drawn cell is 158.4 by 153.1 um (24,243 um²) with 1,327 fF of extracted wiring capacitance.
 
 Plots
 -----
@@ -389,7 +388,7 @@ Plots
     signoff sim signoff/squelch_biquad.toml ac --corner ff_hot --samples 0 --out build/datasheet/ac_ff_hot
     signoff sim signoff/squelch_biquad.toml system --corner tt --samples 0 --out build/datasheet/system_tt
 
-Every figure that these runs printed equals the Performance table at the table's precision: codes 12, 1 and 30 with f0 errors of 1.21, 0.054 and 0.027 %, and at tt READY 803.1 us after PD falls with a tone gain of 17.38 dB.
+Every figure that these runs printed equals the Performance table at the table's precision: codes 12, 1 and 29 with f0 errors of 0.036, 0.41 and 0.067 %, and at tt READY 803.1 us after PD falls with a tone gain of 17.25 dB.
 
 .. figure:: plot_response_tt.png
 
@@ -397,7 +396,7 @@ Every figure that these runs printed equals the Performance table at the table's
 
 .. figure:: plot_f0_trim.png
 
-   Centre frequency against code at the three corners, with 10 kHz ± 2 % shaded and the trimmed code of each corner boxed. Code 0 sits at 14.43, 10.35 and 20.54 kHz and code 31 at 6.88, 4.92 and 9.83 kHz at tt, ss_cold and ff_hot. Runs ``ac`` at the three corners above, gm_cmfb extracted, other blocks schematic.
+   Centre frequency against code at the three corners, with 10 kHz ± 2 % shaded and the trimmed code of each corner boxed. Code 0 sits at 14.45, 10.33 and 20.65 kHz and code 31 at 6.72, 4.79 and 9.65 kHz at tt, ss_cold and ff_hot. Runs ``ac`` at the three corners above, gm_cmfb extracted, other blocks schematic.
 
 .. figure:: plot_wake_tt.png
 
@@ -437,7 +436,7 @@ It takes ``F0`` at each of the 32 codes, ``GAIN``, ``Q``, ``A3`` and ``STEP`` as
 
 The model bench fits the parameters from block runs at the corner, through signoff's own header and cell netlists with the resistor's coefficient restored: a slow transfer ramp and an AC run of gm_in, gm_q and gm_cmfb, each biased by bias_gen with its common-mode loop working, the output buffers into 2 pF, and the trim array at all 32 codes. The fit builds each integrating node's admittance from those runs (the trim array, the parasitic capacitance and the output conductance of every block on the node, and the wire loads of the netlists) and closes the loop to give ``F0`` at each code, ``GAIN`` and ``Q``. ``A3`` comes from the ramps. The model then searches the trim code in Verilator, and the whole core runs on transistors at that code.
 
-The model agrees with the transistors within 0.09 % at every corner (row model_agreement above). With the LP trim array's code bus wired in reverse bit order, a planted fault that the block runs cannot see, the same bench at tt gives 7.96 % instead of 0.085 %.
+The model agrees with the transistors within 0.09 % at every corner (row model_agreement above), and it chose codes 12, 1 and 29, the transistors' own. With the LP trim array's code bus wired in reverse bit order, a planted fault that the block runs cannot see, the same bench gives 5.5 to 24.2 % over the three corners in the same CI run (7.96 % at tt in a single run, against 0.085 % without the fault).
 
 The stretch row temp_drift is missed. With code 12 chosen at 27 C, the model gives 9130 Hz at -20 C and 11125 Hz at 85 C, 11.3 % from 10 kHz against at most 5 %. The resistor's own coefficient sets this, and the design notes give the attempts and the analysis.
 

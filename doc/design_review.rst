@@ -71,7 +71,7 @@ Second review
    * - S1
      - With the resistor's real temperature coefficient, silicon needs about 2.1:1 of trim span. ``Cu/C0`` = 0.030 gives 1.93:1, so a slow cold part and a fast hot part each end some 4% off after trim, while the binding row, judged as ngspice simulates, still passes.
      - serious
-     - The array went to ``Cu/C0`` near 0.035 with the node parasitics counted (about 2.1:1), recentred with the coefficient restored so that ss_cold trims to code 1 and ff_hot to code 30, one code in hand at each end. The largest step is 3.5%.
+     - The array went to ``Cu/C0`` near 0.035 with the node parasitics counted (about 2.1:1), recentred with the coefficient restored so that ss_cold trims to code 1 and ff_hot to code 29, with some 3 % in hand at each end. The largest step is 3.6%.
      - Every row of the ac bench with the coefficient restored at tt, ss_cold and ff_hot, and ``make mismatch-ss``.
    * - S2
      - Grounding every input gate in power-down would pull the DC-coupled pins INP and INN to VSS and draw 22 uA a leg from the charge amplifier at 1.98 V. A figure taken at the VDD pin alone would miss it.
@@ -101,7 +101,7 @@ The first whole circuit was rerun at the corners, at one crossing and with the r
    * - R9
      - With every res_xhigh_po body scaled by the model card's coefficient, the ac bench picks code 0 at ss_cold and lands 2.74% off 10 kHz.
      - serious
-     - Every bench that picks or judges the trim code restores the coefficient in its own copy of the cells. The array is ``Cu/C0`` near 0.035 (C0 side 71.5 um, Cu side 13.41 um), recentred on the final core so that ss_cold trims to code 1 and ff_hot to code 30.
+     - Every bench that picks or judges the trim code restores the coefficient in its own copy of the cells. The array is ``Cu/C0`` near 0.035 (C0 side 71.16 um, Cu side 13.67 um), recentred on the quieter transconductors so that ss_cold trims to code 1 and ff_hot to code 29.
      - Rows f0_trimmed, trim_step and trim_span at every corner in CI. ``make mismatch-ss``: f0 after trim at most 0.56% off over 16 samples at ss_cold, every sample on code 1 (see Mismatch samples at ss_cold).
    * - R10
      - LP offset of 22 mV at 1 sigma at tt, and at ss_cold with the coefficient restored ``headroom_mv`` down to 4.7 mV over 16 samples.

@@ -18,54 +18,61 @@ The datasheet (`doc/datasheet.rst`) gives the ports, the operating conditions, e
 
 ## Results
 
-Figures from `make check` of 2026-12-25 (both configurations run whole by `signoff run`). The main configuration ends SIGNOFF OPEN: every measured row is met except the stretch row input_noise, and what is open is listed in `signoff/pending`. The gm_cmfb configuration ends SIGNOFF PASS.
+Figures from `.ci/run` of 2026-12-25 on a clean clone of commit 5dfc0b5, which ran both configurations whole by `signoff run` in 5 min 40 s. Both end SIGNOFF PASS. Every binding row is met at every corner it names, and of the two stretch rows input_noise is met and temp_drift is missed. temp_drift stays in `signoff/pending` with its best figure, because with res_xhigh_po as the degeneration it is out of reach (see Temperature drift in `doc/design_notes.rst`). The table is written from that run's reports by `make results-table`.
 
-Every figure comes from transistors. gm_cmfb (gm_fb and gm_f) is simulated from its extracted layout, and every other block from its schematic with estimated wire loads, which signoff reports as "on the schematic". The benches that pick or judge the trim code (ac, hd3, noise, system) restore the temperature coefficient of res_xhigh_po, which ngspice drops, by scaling each body's effective length in their own copy of the netlist. Each row is judged at the corners its limit names; a dash is a corner that the row does not judge and the run did not simulate.
+Every figure of the analog rows comes from transistors, except model_agreement and temp_drift, which come from the model (model_agreement compares it with the transistors). gm_cmfb (gm_fb and gm_f) is simulated from its extracted layout, and every other block from its schematic with estimated wire loads, which signoff reports as "schematic". The logic rows run the sequencer's RTL, its gate-level netlist and its routed block ("configured"). The benches that pick or judge the trim code (ac, hd3, noise, system, model) restore the temperature coefficient of res_xhigh_po, which ngspice drops, by scaling each body's effective length in their own copy of the netlist. Each row is judged at the corners its limit names. A dash is a corner that the row does not judge and the run did not simulate.
 
 <!-- results table: written by benches/results_table.py -->
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| f0_trimmed (trim code 12, 1, 30) | at most 2 % | 1.21 | 0.054 | 0.027 | met |
-| peak_gain | 16.5 to 19.5 dB | 17.37 | 17.31 | 17.42 | met |
-| reject_half | at least 8 dB | 9.70 | 9.59 | 9.76 | met |
-| reject_double | at least 8 dB | 9.70 | 9.59 | 9.76 | met |
-| trim_step | at most 4 % | 3.44 | 3.46 | 3.42 | met |
-| trim_span | at least 25 % | 35.45 | 35.57 | 35.25 | met |
-| trim_keeps_gain | at most 0.3 dB | 0.062 | 0.035 | 0.050 | met |
-| trim_keeps_q | at most 3 % | 0.40 | 0.18 | 0.24 | met |
-| f0_trimmed_mismatch, worst of 16 samples | at most 2 % | 1.22 | - | - | met |
-| peak_gain_mismatch, 3 sigma of 16 samples | 16.5 to 19.5 dB | 17.12 to 17.64 | - | - | met |
-| reject_half_mismatch, 3 sigma of 16 samples | at least 8 dB | 9.60 | - | - | met |
-| reject_double_mismatch, 3 sigma of 16 samples | at least 8 dB | 9.60 | - | - | met |
-| hd3 | at most -40 dBc | -74.0 | -80.0 | -67.2 | met |
-| input_noise (stretch) | at most 30 uVrms | 42.5 | 50.7 | 34.6 | missed |
-| active_power | at most 150 uW | 36.6 | - | - | met |
-| pd_current | at most 1 uA | 0.00096 (printed) | 0.00069 (printed) | 0.0067 | met in SPICE, see below |
-| pd_no_float | at most 20 mV | 0.41 | 1.21 | 1.27 | met |
-| ready_time | at most 1000 us | 803.1 | 803.1 | 803.1 | met |
-| ready_cm | at most 10 mV | 0.0001 | 0.0006 | 0.0001 | met |
-| ready_tone | at most 1 dB | 0.0010 | 0.0005 | 0.0006 | met |
-| ready_low | at most 0.1 V | 0 | 0 | 0 | met |
-| function_typical, function (tone gain after READY) | 16.5 to 19.5 dB | 17.38 | 17.29 | 17.45 | met |
-| buffer_stability | at least 60 deg | 68.6 | 70.5 | 67.5 | met |
-| cmfb_stability (BP loop, LP loop) | at least 45 deg | 73.6, 88.7 | 74.2, 88.8 | 73.2, 88.7 | met |
-| bias_startup | at most 5 % | 0.21 | 0.81 | 0.26 | met |
-| cmfb_stability_drawn (gm_cmfb configuration, extracted) | at least 45 deg | 73.5 | 74.0 | 73.1 | met |
-| model_agreement, temp_drift (stretch) | | | | | not built |
-| logic_bench, logic_reset, flow_setup, flow_hold, flow_route, flow_derate | | | | | not built |
+| Row | Limit | tt | ss_cold | ff_hot | Netlist | Status (signoff) |
+|---|---|---|---|---|---|---|
+| f0_trimmed | at most 2 % | 0.03584 | 0.4097 | 0.0668 | schematic | met on the schematic |
+| peak_gain | 16.5 to 19.5 dB | 17.23 | 17.1 | 17.31 | schematic | met on the schematic |
+| reject_half | at least 8 dB | 9.322 | 9.228 | 9.377 | schematic | met on the schematic |
+| reject_double | at least 8 dB | 9.323 | 9.229 | 9.378 | schematic | met on the schematic |
+| trim_step | at most 4 % | 3.597 | 3.622 | 3.574 | schematic | met on the schematic |
+| trim_span | at least 25 % | 36.51 | 36.64 | 36.31 | schematic | met on the schematic |
+| trim_keeps_gain | at most 0.3 dB | 0.07786 | 0.0592 | 0.06369 | schematic | met on the schematic |
+| trim_keeps_q | at most 3 % | 0.5924 | 0.4342 | 0.4059 | schematic | met on the schematic |
+| f0_trimmed_mismatch | at most 2 % | 0.02975 to 0.7942 (16 samples) | - | - | schematic | met on the schematic |
+| peak_gain_mismatch | 16.5 to 19.5 dB | 16.97 to 17.46 (3 sigma of 16) | - | - | schematic | met on the schematic |
+| reject_half_mismatch | at least 8 dB | 9.243 to 9.406 (3 sigma of 16) | - | - | schematic | met on the schematic |
+| reject_double_mismatch | at least 8 dB | 9.244 to 9.408 (3 sigma of 16) | - | - | schematic | met on the schematic |
+| hd3 | at most -40 dBc | -73.92 | -81.37 | -67.37 | schematic | met on the schematic |
+| input_noise (stretch) | at most 30 uV | 27.18 | 29.57 | 24.89 | schematic | met on the schematic (stretch) |
+| active_power | at most 150 uW | 37.01 | - | - | schematic | met on the schematic |
+| pd_current | at most 1 uA | - | - | 0.006689, 0.006688 | schematic | met on the schematic |
+| pd_no_float | at most 20 mV | 1.91 | 1.78 | 1.34 | schematic | met on the schematic |
+| ready_time | at most 1000 us | 803.1 | 803.1 | 803.1 | schematic | met on the schematic |
+| ready_cm | at most 10 mV | 0.0001 | 0.0008 | 0 | schematic | met on the schematic |
+| ready_tone | at most 1 dB | 0.0003 | 0.0002 | 0.0003 | schematic | met on the schematic |
+| ready_low | at most 0.1 V | 0 | 0 | 0 | schematic | met on the schematic |
+| function_typical | 16.5 to 19.5 dB | 17.25 | - | - | schematic | met on the schematic |
+| function | 16.5 to 19.5 dB | 17.25 | 17.1 | 17.35 | schematic | met on the schematic |
+| buffer_stability | at least 60 deg | 68.61 | 70.49 | 67.51 | schematic | met on the schematic |
+| cmfb_stability | at least 45 deg | 60.8, 87.52 | 61.58, 87.58 | 60.18, 87.44 | schematic | met on the schematic |
+| bias_startup | at most 5 % | 1.194 | 0.9775 | 0.07248 | schematic | met on the schematic |
+| model_agreement | at most 2 % | 0.08548 | 0.0203 | 0.009367 | schematic | met on the schematic |
+| temp_drift (stretch) | at most 5 % | 11.25 | - | - | schematic | missed on the schematic (stretch) |
+| logic_bench | at most 0 | 0 | - | - | configured | met |
+| logic_reset | at most 0 | 0 | - | - | configured | met |
+| flow_setup | at least 0 ns | 3.051e+04 | - | - | configured | met |
+| flow_hold | at least 0 ns | 0.2171 | - | - | configured | met |
+| flow_route | at most 0 | 0 | - | - | configured | met |
+| flow_derate | at least 5 % | 5 | - | - | configured | met |
+| cmfb_stability_drawn | at least 45 deg | 60.17 | 60.6 | 59.55 | extracted | met |
 
 <!-- end of results table -->
 
-Unlocked figures of the same run: `headroom_mv` is 52.9 (tt), 47.9 (ss_cold) and 58.9 mV (ff_hot) in the ac bench and at least 43.1 mV over the 16 mismatch samples at tt; `lp_offset_mv` is 19.4 mV and `bp_offset_mv` 5.2 mV at 1 sigma over those samples. The noise bench names gm_in's tails as the largest contributor at every corner (42, 45 and 38% of the output noise power).
+Unlocked figures of the same run: `headroom_mv` is 94.2 (tt), 43.9 (ss_cold) and 101.6 mV (ff_hot) in the ac bench and at least 71.0 mV over the 16 mismatch samples at tt. Over those samples `lp_offset_mv` is 25.4 mV and `bp_offset_mv` 4.2 mV at 1 sigma. At tt the noise bench names gm_in's loads as the largest contributor (18.7 % of the output noise power), then gm_in's tails (12.9 %) and their resistors (11.1 %). The model bench chose codes 12, 1 and 29, the same codes as the ac bench. The flow routed the sequencer with 0.2171 ns of hold slack at the fast corner and about 30.5 us of setup slack. The slowest bench was the model bench at tt, at about 90 s.
 
-Outside CI, `make mismatch-ss` ran the 16 samples of the ac and hd3 benches at ss_cold (`doc/mismatch_ss.rst`): every row met, `headroom_mv` at least 38.2 mV in ac and 33.4 mV under the full-scale tone in hd3, `lp_offset_mv` from -44.9 to 39.8 mV, and every sample trimmed to code 1. `make crossings` ran each block's shortest bench at slow and cold, fast and hot at 1.62 V, and both passive corners against the transistors (`doc/crossings.rst`): every row met, and no operating point fell back to the transient.
+Outside CI, `make mismatch-ss` ran the 16 samples of the ac and hd3 benches at ss_cold (`doc/mismatch_ss.rst`): every row met, `headroom_mv` at least 15.1 mV in ac and 35.5 mV under the full-scale tone in hd3, `lp_offset_mv` from -64.2 to 50.6 mV, and the worst f0 error 0.99 %. `make trim` put the model's code beside the transistors' own at each corner (`doc/trim.rst`), and `make model-linearity` and `make model-spectrum` ran the records that are too long for CI on the model (`doc/model_linearity.rst`, `doc/model_spectrum.rst`). `make crossings` ran each block's shortest bench at slow and cold, fast and hot at 1.62 V, and both passive corners against the transistors (`doc/crossings.rst`): every row met, and no operating point fell back to the transient.
 
 pd_current: the kit's cell netlists carry no junction areas, so the SPICE figure leaves out the gate-level sequencer's junction leakage. The kit's Liberty gives 0.28 uA of leakage for its 50 cells at ff_100C_1v95, which still meets the row.
 
 ## Drawn core
 
-gm_cmfb, the loop transconductor with its CMFB, is the drawn cell. `layout/gm_cmfb.py` draws it with klayout.db from the sizes in `cells/netlists.py` (the `GM_CMFB` entry), so a resize moves the schematic and the layout together. The devices sit in rows of unit devices: the degeneration units with their sp and sn halves interleaved and a dummy at each end, the input pair (nfet_01v8_lvt) as a common-centroid ABBA of half-width fingers, and the tail and load units interleaved with dummies at the row ends. Rows longer than 105 um are folded in whole ABBA groups, every other row mirrored, so each half of a pair keeps one centre. Metal 1 stubs take every terminal to a metal 2 track in the channel above its row, and metal 3 trunks on the left join the channels and carry the port labels. Only vss taps the substrate.
+gm_cmfb, the loop transconductor with its CMFB, is the drawn cell. `layout/gm_cmfb.py` draws it with klayout.db from the sizes in `cells/netlists.py` (the `GM_CMFB` entry), so a resize moves the schematic and the layout together. The devices sit in rows of unit devices: the degeneration units with their sp and sn halves interleaved and a dummy at each end, the input pair (nfet_01v8_lvt) as a common-centroid ABBA of half-width fingers, and the tail and load units interleaved with dummies at the row ends. The tails hang from the degenerated tail line over their own resistor chains, which sit in the degeneration's row after their own dummies. Rows longer than 129 um are folded in whole ABBA groups, every other row mirrored, so each half of a pair keeps one centre. Metal 1 stubs take every terminal to a metal 2 track in the channel above its row, and metal 3 trunks on the left join the channels and carry the port labels. Only vss taps the substrate.
 
 ![gm_cmfb layout](doc/gm_cmfb_layout.png)
 
@@ -74,11 +81,11 @@ gm_cmfb, the loop transconductor with its CMFB, is the drawn cell. `layout/gm_cm
 | Figure | Value |
 |---|---|
 | DRC (KLayout deck and Magic) | 0 errors |
-| LVS (netgen) | 73 devices and 14 ports match |
-| size | 130.6 by 141.0 um (18,421 um²) |
-| wiring capacitance | 995 fF |
+| LVS (netgen) | 81 devices and 15 ports match |
+| size | 158.4 by 153.1 um (24,243 um²) |
+| wiring capacitance | 1,327 fF |
 
-The extracted devices carry no schematic names. The ac and hd3 benches therefore take the Vds of the drawn cells' devices from their nodes and the Vdsat from the same unit in gm_in, which runs at the same current density, and they leave the CMFB sense pairs and mirror out of `headroom_mv`. The LVT input has no twin, so its Vdsat is estimated from gm_in's regular-threshold input at the same current density. The operating-point hints name no node inside a device.
+The extracted devices carry no schematic names. The ac and hd3 benches therefore take the Vds of the drawn cells' devices from their nodes and the Vdsat from the same unit in gm_in, which runs at the same current density, and they leave the CMFB sense pairs and mirror out of `headroom_mv`. gm_in's input is the same LVT device at the same current density. The operating-point hints name no node inside a device.
 
 Planted faults, each a patch applied to a copy whose first lines say that it is a deliberate test bug: in the gm_cmfb configuration, one degeneration unit drawn 17 um long instead of 27 um, which LVS catches because signoff compares the merged series chain within 1%. In the main configuration, the trim array's largest bank wired to bit 3's control lines, which trim_step catches; the LP integrator's trim array given the code bus in reverse bit order, which the block runs of the model cannot see and model_agreement catches (the model bench at tt moves from 0.085 to 7.96 %); and the sequencer's settle phase counted one period short, which the logic testbench catches.
 
