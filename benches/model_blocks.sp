@@ -25,13 +25,16 @@ vprobe probe 0 dc 0 ac 1
 * Each output pair is shorted by a zero-volt source that reads the differential current. A
 * gm_cmfb with its inputs at the common mode works the node's common-mode loop, as gm_fb does
 * in the core, and its own share of the node is taken off with the gm_cmfb fixture below.
-ein_p in_ip cmi drive 0 0.5
-ein_n in_in cmi drive 0 -0.5
+ein_p in_sp cmi drive 0 0.5
+ein_n in_sn cmi drive 0 -0.5
+rin_p in_sp in_ip 50k
+rin_n in_sn in_in 50k
 xin vdd vss in_ip in_in in_op in_on ndeg pcas in_cml enb gm_in
 xin_loop vdd vss cmi cmi in_op in_on in_op in_on ntail ndeg pcas vcm in_cml en enb gm_cmfb
 vout_in in_op in_on dc 0 ac 0
 
 * GM_Q ON A BAND-PASS NODE
+* gm_q and gm_cmfb take their inputs from the integrating nodes, which a source stands for here.
 eq_p q_ip cmi drive 0 0.5
 eq_n q_in cmi drive 0 -0.5
 xq vdd vss q_ip q_in q_op q_on ndeg pcas q_cml enb gm_q

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 import ac_post
+import measure
 import res_tc
 
 CODES = 32
@@ -39,28 +40,16 @@ def read_table(path, header=None, columns=None):
     path = Path(path)
     if not path.is_file():
         raise FitError(f"{path}: missing")
-    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if header is not None:
-        if not lines or lines[0].split() != header:
-            raise FitError(f"{path}: expected the columns {' '.join(header)}")
-        lines, first, columns = lines[1:], 2, len(header)
-    else:
-        first = 1
-    rows = []
-    for number, line in enumerate(lines, first):
-        fields = line.split()
-        if len(fields) != columns:
-            raise FitError(f"{path}:{number}: expected {columns} columns, found {len(fields)}")
-        try:
-            rows.append([float(value) for value in fields])
-        except ValueError:
-            raise FitError(f"{path}:{number}: not a number: {line.strip()}") from None
-    if not rows:
-        raise FitError(f"{path}: no data")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise FitError(f"{path}: data holds nan or inf")
-    return data
+    try:
+        numbered = [(number, line) for number, line in enumerate(measure.read_lines(path), 1)
+                    if line.strip()]
+        if header is not None:
+            if not numbered or numbered[0][1].split() != header:
+                raise FitError(f"{path}: expected the columns {' '.join(header)}")
+            numbered, columns = numbered[1:], len(header)
+        return measure.numbers(path, numbered, columns)
+    except measure.MeasureError as error:
+        raise FitError(str(error)) from None
 
 
 def complex_header(vectors):

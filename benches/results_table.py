@@ -102,9 +102,12 @@ def limit_text(row):
     raise TableError(f"row {row['name']} has no limit")
 
 
-def source_text(entries):
+def source_text(row, entries):
     kinds = sorted({NETLIST_WORDS.get(netlist, netlist) for _, _, _, netlist in entries})
-    return ", ".join(kinds) if kinds else "-"
+    text = ", ".join(kinds) if kinds else "-"
+    if row["figure"].startswith("model.") and kinds:
+        return f"model, fitted on the {text}"
+    return text
 
 
 def table_rows(limits, values, status):
@@ -116,7 +119,7 @@ def table_rows(limits, values, status):
         entries = values.get(row["name"], [])
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         rows.append([name, limit_text(row), *(corner_cell(entries, corner) for corner in CORNERS),
-                     source_text(entries), status[label]])
+                     source_text(row, entries), status[label]])
     return rows
 
 

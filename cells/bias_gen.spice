@@ -34,7 +34,7 @@ xmpdn pcas enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 * the same current with about 0.1 V across their own resistors.
 xmcopy ncopy ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one reference unit, 1/6 uA
 xmccut pmir en ncopy vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; off in power-down
-xmpdio pmir pmir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; load unit, one per 1/6 uA
+xmpdio pmir pmir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; mirror pair of equal units, only their ratio counts
 xmpout ndeg pmir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdeg1 ndeg ndeg sdeg vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two tail units carry 1/6 uA
 xmdeg2 ndeg ndeg sdeg vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -207,3 +207,16 @@ Analysis. Each integrator's f0 goes as ``1/((R + 2/gm) C)``. res_xhigh_po moves 
 Within the specification's architecture, with res_xhigh_po as the degeneration and gain and Q as resistor ratios of a degenerated pair, the row is out of reach. Its best figure in the design as built is 11.25 % at tt.
 
 Two kit facts were met on the way. The n-well resistor is named ``rnwell`` under signoff's combined library (``sky130_fd_pr__res_generic_nw`` is unknown there), and its sheet has no process corner. res_xhigh_po_0p35 at l=27 is 198.9 kOhm in that library.
+
+Merging the parts
+-----------------
+
+- Failure: after the quieter transconductors came in, the model's block deck would have biased gm_in and gm_q from ``ntail`` and left gm_cmfb and bias_gen a port short.
+- Cause: the cells gained the ``ndeg`` port while the block deck was being written against the earlier cells.
+- Fix: the block deck passes ``ndeg`` as ``spice/biquad.spice`` does, and the model bench carries the hint on ``ndeg`` over. The model then agreed within 0.085 % at tt.
+- Failure: the first datasheet plot of the response had colliding labels on its log axis and was 182 kB.
+- Cause: matplotlib labels the minor ticks, and 32 antialiased traces need many colours.
+- Fix: fixed major ticks from 2 to 50 kHz, no minor labels, and a 256-colour palette (48 kB).
+- Failure: ``make datasheet-plots`` first stopped with "No rule to make target '/gm_cmfb.gds'".
+- Cause: the target's prerequisites named ``LAYOUT`` before the Makefile defined it, and prerequisites expand at once.
+- Fix: the target sits after the drawn core's section.

@@ -43,17 +43,17 @@ The runs come from ``make model-linearity``::
      - -62.6
      - -116.6
    * - 200
-     - 1486.0
+     - 1485.9
      - 17.42
      - -50.8
      - -92.2
    * - 300
-     - 2257.1
+     - 2256.9
      - 17.53
      - -44.4
      - -78.1
    * - 400
-     - 3000.0
+     - 2999.7
      - 17.50
      - -40.4
-     - -68.8
+     - -68.9

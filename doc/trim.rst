@@ -25,27 +25,27 @@ The runs come from ``make trim``::
      - Its error from 10 kHz (%)
    * - tt
      - 12
-     - 10005.0
+     - 10004.1
      - 9996.4
-     - 0.085
+     - 0.077
      - 0.036
      - 12
      - 9996.4
      - 0.036
    * - ss_cold
      - 1
-     - 9961.2
+     - 9960.4
      - 9959.2
-     - 0.020
+     - 0.012
      - 0.408
      - 1
      - 9959.0
      - 0.410
    * - ff_hot
      - 29
-     - 9992.4
+     - 9991.5
      - 9993.4
-     - 0.009
+     - 0.018
      - 0.066
      - 29
      - 9993.3

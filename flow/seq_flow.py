@@ -74,15 +74,19 @@ def worst_slack(slacks, check):
     return slacks[(corner, check)], corner
 
 
-def check_stock_slacks(slacks, path):
-    """Hold the per-corner worst slacks to the flow's own metrics, which give 6 digits."""
-    path = Path(path)
+def read_metrics(path):
     try:
-        metrics = json.loads(path.read_text())
+        return json.loads(Path(path).read_text())
     except FileNotFoundError:
         raise ReportError(f"{path}: no such metrics file") from None
     except json.JSONDecodeError as error:
         raise ReportError(f"{path}: not JSON ({error})") from None
+
+
+def check_stock_slacks(slacks, path):
+    """Hold the per-corner worst slacks to the flow's own metrics, which give 6 digits."""
+    path = Path(path)
+    metrics = read_metrics(path)
 
     for check in CHECKS:
         key = f"finish__timing__{check}__ws"
@@ -100,12 +104,7 @@ def check_stock_slacks(slacks, path):
 def route_violations(path):
     """Detailed-routing DRC errors and antenna violations from the route step's metrics."""
     path = Path(path)
-    try:
-        metrics = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise ReportError(f"{path}: no such metrics file") from None
-    except json.JSONDecodeError as error:
-        raise ReportError(f"{path}: not JSON ({error})") from None
+    metrics = read_metrics(path)
 
     counts = {}
     for key in ("detailedroute__route__drc_errors", "detailedroute__antenna__violating__nets"):

@@ -68,6 +68,12 @@ def test_tables_are_written_between_the_markers(tmp_path):
     assert "   * - noise (stretch)" in sheet.read_text()
 
 
+def test_model_rows_say_so():
+    row = by_name()["agreement"]
+    assert row[5] == "model, fitted on the schematic"
+    assert by_name()["f0_trimmed"][5] == "schematic"
+
+
 # MISSING OR GARBLED
 
 def test_row_missing_from_signoff_table_fails(tmp_path):

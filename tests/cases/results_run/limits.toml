@@ -30,3 +30,9 @@ name = "loops"
 figure = "cmfb_loop.phase_margin_deg"
 min = 45
 unit = "deg"
+
+[[spec]]
+name = "agreement"
+figure = "model.f0_error_pct"
+max = 2
+unit = "%"

@@ -5,3 +5,4 @@
 | gain_mismatch | at least 16.5, at most 19.5 | 17.12 | dB | tt, 3sigma of 16 samples | 17.12 | 17.64 | met on the schematic |
 | noise | at most 30 | 50.7 | uV | ss_cold | 42.5 | 50.7 | missed on the schematic (stretch) |
 | loops | at least 45 | 73.6 | deg | tt | 73.6 | 88.7 | met |
+| agreement | at most 2 | 0.085 | % | tt | 0.085 | 0.085 | met on the schematic |
