@@ -110,7 +110,7 @@ Each corner pairs the transistor corner with the passive corners that move the c
 Performance
 -----------
 
-Every figure in the table comes from ``.ci/run`` of 2026-12-25 on a clean clone of commit 5dfc0b5, which ran ``signoff run signoff/squelch_biquad.toml`` and ``signoff run signoff/gm_cmfb.toml`` whole, each row at the corners that its limit names. Both ended SIGNOFF PASS. ``make results-table`` wrote the table from that run's reports, with signoff's own status of each row. Every limit is the specification's. The analog rows come from transistors, with gm_fb and gm_f from the extracted layout of the drawn cell and every other block from its schematic with estimated wire loads. signoff reports such a run as "schematic", because it says schematic where any block of a bench is a schematic. model_agreement and temp_drift come from the model, the first compared with the transistors at the model's code. The logic rows ("configured") run the sequencer's RTL, its gate-level netlist and its routed block. The bench of each row is named by the first part of its figure in the specification's rows (for example ``ac.f0_error_pct``).
+Every figure in the table comes from ``.ci/run`` of 2026-12-25 on a clean clone of main as it stands with this table, which ran ``signoff run signoff/squelch_biquad.toml`` and ``signoff run signoff/gm_cmfb.toml`` whole, each row at the corners that its limit names. Both ended SIGNOFF PASS. ``make results-table`` wrote the table from that run's reports, with signoff's own status of each row. Every limit is the specification's. The analog rows come from transistors, with gm_fb and gm_f from the extracted layout of the drawn cell and every other block from its schematic with estimated wire loads. signoff reports such a run as "schematic", because it says schematic where any block of a bench is a schematic. model_agreement and temp_drift come from the model, the first compared with the transistors at the model's code. The logic rows ("configured") run the sequencer's RTL, its gate-level netlist and its routed block. The bench of each row is named by the first part of its figure in the specification's rows (for example ``ac.f0_error_pct``).
 
 A dash is a corner that the row does not judge and the run did not simulate. A printed figure is one that signoff printed at a corner the row does not judge.
 
@@ -310,17 +310,17 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - met on the schematic
    * - model_agreement
      - at most 2 %
-     - 0.08548
-     - 0.0203
-     - 0.009367
-     - schematic
+     - 0.07708
+     - 0.01217
+     - 0.0182
+     - model, fitted on the schematic
      - met on the schematic
    * - temp_drift (stretch)
      - at most 5 %
-     - 11.25
+     - 11.24
      - \-
      - \-
-     - schematic
+     - model, fitted on the schematic
      - missed on the schematic (stretch)
    * - logic_bench
      - at most 0
@@ -436,9 +436,9 @@ It takes ``F0`` at each of the 32 codes, ``GAIN``, ``Q``, ``A3`` and ``STEP`` as
 
 The model bench fits the parameters from block runs at the corner, through signoff's own header and cell netlists with the resistor's coefficient restored: a slow transfer ramp and an AC run of gm_in, gm_q and gm_cmfb, each biased by bias_gen with its common-mode loop working, the output buffers into 2 pF, and the trim array at all 32 codes. The fit builds each integrating node's admittance from those runs (the trim array, the parasitic capacitance and the output conductance of every block on the node, and the wire loads of the netlists) and closes the loop to give ``F0`` at each code, ``GAIN`` and ``Q``. ``A3`` comes from the ramps. The model then searches the trim code in Verilator, and the whole core runs on transistors at that code.
 
-The model agrees with the transistors within 0.09 % at every corner (row model_agreement above), and it chose codes 12, 1 and 29, the transistors' own. With the LP trim array's code bus wired in reverse bit order, a planted fault that the block runs cannot see, the same bench gives 5.5 to 24.2 % over the three corners in the same CI run (7.96 % at tt in a single run, against 0.085 % without the fault).
+The model agrees with the transistors within 0.08 % at every corner (row model_agreement above), and it chose codes 12, 1 and 29, the transistors' own. With the LP trim array's code bus wired in reverse bit order, a planted fault that the block runs cannot see, model_agreement lies above its limit at every corner of the faults check.
 
-The stretch row temp_drift is missed. With code 12 chosen at 27 C, the model gives 9130 Hz at -20 C and 11125 Hz at 85 C, 11.3 % from 10 kHz against at most 5 %. The resistor's own coefficient sets this, and the design notes give the attempts and the analysis.
+The stretch row temp_drift is missed. With code 12 chosen at 27 C, the model gives 9130 Hz at -20 C and 11124 Hz at 85 C, 11.2 % from 10 kHz against at most 5 %. The resistor's own coefficient sets this, and the design notes give the attempts and the analysis.
 
 Trim table
 ----------

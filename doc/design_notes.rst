@@ -196,7 +196,7 @@ Model
 Temperature drift
 -----------------
 
-The stretch row temp_drift (one code chosen at 27 C, the centre frequency within 5 % over -20 to 85 C, from the model) is missed. At tt the model bench picks code 12 at 10005 Hz and gives 9130 Hz at -20 C and 11125 Hz at 85 C, so ``temp_drift_pct`` is 11.25.
+The stretch row temp_drift (one code chosen at 27 C, the centre frequency within 5 % over -20 to 85 C, from the model) is missed. At tt the model bench picks code 12 at 10004 Hz and gives 9130 Hz at -20 C and 11124 Hz at 85 C, so ``temp_drift_pct`` is 11.24. The attempts below started from the same design with gm_in's block run still driven straight from its source (11.25 %).
 
 Analysis. Each integrator's f0 goes as ``1/((R + 2/gm) C)``. res_xhigh_po moves by about -2470 ppm/K at tt, and the MIM capacitor has no coefficient in the kit. The input pair's ``1/gm`` rises by only about +1900 ppm/K (an LVT input at 1/3 uA gave 8.70, 7.96 and 7.11 uA/V at -20, 27 and 85 C, so it runs in moderate inversion), and ``2/gm`` is 13 to 14 % of ``R + 2/gm``. So f0(85 C)/f0(-20 C) is 1.2185 at every code, and no single code can come closer than (1.2185 - 1)/(1.2185 + 1), which is 9.85 %. Three attempts followed, each on the model bench at tt.
 
@@ -204,7 +204,7 @@ Analysis. Each integrator's f0 goes as ``1/((R + 2/gm) C)``. res_xhigh_po moves 
 - Attempt 2, a larger ``2/gm`` share: every input pair in moderate inversion at the same current density (gm_in W=4, gm_q W=0.5, gm_cmfb W=1, all L=16) with the unit resistor shortened to 19.35 um to keep ``R + 2/gm``. The model gave 9740, 10097 and 10541 Hz at -20, 27 and 85 C with code 13 (5.41 %), or 4.98 % with code 14 at 1.49 % from 10 kHz at 27 C. The whole core found no operating point with the old hints, so model_agreement, ac, hd3 and noise were not measured. The input Vgs rises by about 0.25 V, which would take the ss_cold headroom (47.9 mV before), and the degeneration factor falls from about 4.9 to 1.6, which costs linearity. It was not kept.
 - Attempt 3, a composite unit: each degeneration unit as res_xhigh_po (l=12.705) in series with the kit's n-well resistor (``rnwell``, w=2 l=123.4, whose coefficient ngspice keeps), each about half of the unit at 27 C, so every ratio holds. It was applied in a copy of the benches' netlist rewrite only, at schematic level. The model gave 9856, 10005 and 9867 Hz at -20, 27 and 85 C (1.44 %, met), and the ac bench met every row at ss_cold (code 2) and ff_hot (code 27). It adds about 0.01 mm² of n-well, whose value depends on its bias to the substrate and whose junction capacitance the model leaves out, and it changes the degeneration material that the specification fixes as res_xhigh_po. It was not kept.
 
-Within the specification's architecture, with res_xhigh_po as the degeneration and gain and Q as resistor ratios of a degenerated pair, the row is out of reach. Its best figure in the design as built is 11.25 % at tt.
+Within the specification's architecture, with res_xhigh_po as the degeneration and gain and Q as resistor ratios of a degenerated pair, the row is out of reach. Its best figure in the design as built is 11.24 % at tt.
 
 Two kit facts were met on the way. The n-well resistor is named ``rnwell`` under signoff's combined library (``sky130_fd_pr__res_generic_nw`` is unknown there), and its sheet has no process corner. res_xhigh_po_0p35 at l=27 is 198.9 kOhm in that library.
 
@@ -213,7 +213,7 @@ Merging the parts
 
 - Failure: after the quieter transconductors came in, the model's block deck would have biased gm_in and gm_q from ``ntail`` and left gm_cmfb and bias_gen a port short.
 - Cause: the cells gained the ``ndeg`` port while the block deck was being written against the earlier cells.
-- Fix: the block deck passes ``ndeg`` as ``spice/biquad.spice`` does, and the model bench carries the hint on ``ndeg`` over. The model then agreed within 0.085 % at tt.
+- Fix: the block deck passes ``ndeg`` as ``spice/biquad.spice`` does, and the model bench carries the hint on ``ndeg`` over. The model then agreed within 0.09 % at tt.
 - Failure: the first datasheet plot of the response had colliding labels on its log axis and was 182 kB.
 - Cause: matplotlib labels the minor ticks, and 32 antialiased traces need many colours.
 - Fix: fixed major ticks from 2 to 50 kHz, no minor labels, and a 256-colour palette (48 kB).

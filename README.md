@@ -18,7 +18,7 @@ The datasheet (`doc/datasheet.rst`) gives the ports, the operating conditions, e
 
 ## Results
 
-Figures from `.ci/run` of 2026-12-25 on a clean clone of commit 5dfc0b5, which ran both configurations whole by `signoff run` in 5 min 40 s. Both end SIGNOFF PASS. Every binding row is met at every corner it names, and of the two stretch rows input_noise is met and temp_drift is missed. temp_drift stays in `signoff/pending` with its best figure, because with res_xhigh_po as the degeneration it is out of reach (see Temperature drift in `doc/design_notes.rst`). The table is written from that run's reports by `make results-table`.
+Figures from `.ci/run` of 2026-12-25 on a clean clone of main as it stands with this table, which ran both configurations whole by `signoff run`. Both end SIGNOFF PASS. Every binding row is met at every corner it names, and of the two stretch rows input_noise is met and temp_drift is missed. temp_drift stays in `signoff/pending` with its best figure, because with res_xhigh_po as the degeneration it is out of reach (see Temperature drift in `doc/design_notes.rst`). The table is written from that run's reports by `make results-table`.
 
 Every figure of the analog rows comes from transistors, except model_agreement and temp_drift, which come from the model (model_agreement compares it with the transistors). gm_cmfb (gm_fb and gm_f) is simulated from its extracted layout, and every other block from its schematic with estimated wire loads, which signoff reports as "schematic". The logic rows run the sequencer's RTL, its gate-level netlist and its routed block ("configured"). The benches that pick or judge the trim code (ac, hd3, noise, system, model) restore the temperature coefficient of res_xhigh_po, which ngspice drops, by scaling each body's effective length in their own copy of the netlist. Each row is judged at the corners its limit names. A dash is a corner that the row does not judge and the run did not simulate.
 
@@ -52,8 +52,8 @@ Every figure of the analog rows comes from transistors, except model_agreement a
 | buffer_stability | at least 60 deg | 68.61 | 70.49 | 67.51 | schematic | met on the schematic |
 | cmfb_stability | at least 45 deg | 60.8, 87.52 | 61.58, 87.58 | 60.18, 87.44 | schematic | met on the schematic |
 | bias_startup | at most 5 % | 1.194 | 0.9775 | 0.07248 | schematic | met on the schematic |
-| model_agreement | at most 2 % | 0.08548 | 0.0203 | 0.009367 | schematic | met on the schematic |
-| temp_drift (stretch) | at most 5 % | 11.25 | - | - | schematic | missed on the schematic (stretch) |
+| model_agreement | at most 2 % | 0.07708 | 0.01217 | 0.0182 | model, fitted on the schematic | met on the schematic |
+| temp_drift (stretch) | at most 5 % | 11.24 | - | - | model, fitted on the schematic | missed on the schematic (stretch) |
 | logic_bench | at most 0 | 0 | - | - | configured | met |
 | logic_reset | at most 0 | 0 | - | - | configured | met |
 | flow_setup | at least 0 ns | 3.051e+04 | - | - | configured | met |
@@ -87,7 +87,7 @@ gm_cmfb, the loop transconductor with its CMFB, is the drawn cell. `layout/gm_cm
 
 The extracted devices carry no schematic names. The ac and hd3 benches therefore take the Vds of the drawn cells' devices from their nodes and the Vdsat from the same unit in gm_in, which runs at the same current density, and they leave the CMFB sense pairs and mirror out of `headroom_mv`. gm_in's input is the same LVT device at the same current density. The operating-point hints name no node inside a device.
 
-Planted faults, each a patch applied to a copy whose first lines say that it is a deliberate test bug: in the gm_cmfb configuration, one degeneration unit drawn 17 um long instead of 27 um, which LVS catches because signoff compares the merged series chain within 1%. In the main configuration, the trim array's largest bank wired to bit 3's control lines, which trim_step catches; the LP integrator's trim array given the code bus in reverse bit order, which the block runs of the model cannot see and model_agreement catches (the model bench at tt moves from 0.085 to 7.96 %); and the sequencer's settle phase counted one period short, which the logic testbench catches.
+Planted faults, each a patch applied to a copy whose first lines say that it is a deliberate test bug: in the gm_cmfb configuration, one degeneration unit drawn 17 um long instead of 27 um, which LVS catches because signoff compares the merged series chain within 1%. In the main configuration, the trim array's largest bank wired to bit 3's control lines, which trim_step catches; the LP integrator's trim array given the code bus in reverse bit order, which the block runs of the model cannot see and model_agreement catches at every corner; and the sequencer's settle phase counted one period short, which the logic testbench catches.
 
 ## Ports
 
