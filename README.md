@@ -64,7 +64,7 @@ Every figure of the analog rows comes from transistors, except model_agreement a
 
 <!-- end of results table -->
 
-Unlocked figures of the same run: `headroom_mv` is 94.2 (tt), 43.9 (ss_cold) and 101.6 mV (ff_hot) in the ac bench and at least 71.0 mV over the 16 mismatch samples at tt. Over those samples `lp_offset_mv` is 25.4 mV and `bp_offset_mv` 4.2 mV at 1 sigma. At tt the noise bench names gm_in's loads as the largest contributor (18.7 % of the output noise power), then gm_in's tails (12.9 %) and their resistors (11.1 %). The model bench chose codes 12, 1 and 29, the same codes as the ac bench. The flow routed the sequencer with 0.2171 ns of hold slack at the fast corner and about 30.5 us of setup slack. The slowest bench was the model bench at tt, at about 90 s.
+Unlocked figures of the same run: `headroom_mv` is 94.2 (tt), 43.9 (ss_cold) and 101.6 mV (ff_hot) in the ac bench and at least 71.0 mV over the 16 mismatch samples at tt. Over those samples `lp_offset_mv` is 25.4 mV and `bp_offset_mv` 4.2 mV at 1 sigma. At tt the noise bench names gm_in's loads as the largest contributor (18.7 % of the output noise power), then gm_in's tails (12.9 %) and their resistors (11.1 %). The model bench chose codes 12, 1 and 29, the same codes as the ac bench. The flow routed the sequencer with 0.2171 ns of hold slack at the fast corner and about 30.5 us of setup slack. The longest runs were hd3 at about 100 s a corner and the model bench at tt at about 90 s, read from the times of their run folders.
 
 Outside CI, `make mismatch-ss` ran the 16 samples of the ac and hd3 benches at ss_cold (`doc/mismatch_ss.rst`): every row met, `headroom_mv` at least 15.1 mV in ac and 35.5 mV under the full-scale tone in hd3, `lp_offset_mv` from -64.2 to 50.6 mV, and the worst f0 error 0.99 %. `make trim` put the model's code beside the transistors' own at each corner (`doc/trim.rst`), and `make model-linearity` and `make model-spectrum` ran the records that are too long for CI on the model (`doc/model_linearity.rst`, `doc/model_spectrum.rst`). `make crossings` ran each block's shortest bench at slow and cold, fast and hot at 1.62 V, and both passive corners against the transistors (`doc/crossings.rst`): every row met, and no operating point fell back to the transient.
 
