@@ -17,13 +17,15 @@ cloadn outn 0 2p
 vbias bias_en 0 {vdd}
 vhold hold_in 0 0
 vready ready_in 0 0
+.param band = 0
+vband band 0 {band * vdd}
 vtrim0 trim0 0 0
 vtrim1 trim1 0 0
 vtrim2 trim2 0 0
 vtrim3 trim3 0 0
 vtrim4 trim4 0 0
 
-xcore vdd 0 inp inn iref outp outn trim0 trim1 trim2 trim3 trim4 bias_en hold_in ready_in ready squelch_core
+xcore vdd 0 inp inn iref outp outn trim0 trim1 trim2 trim3 trim4 band bias_en hold_in ready_in ready squelch_core
 
 .include benches/nodeset.inc
 .include benches/converge.inc

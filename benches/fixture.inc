@@ -27,6 +27,10 @@ vtrim2 trim2 0 0
 vtrim3 trim3 0 0
 vtrim4 trim4 0 0
 
+* BAND
+.param band = 0
+vband band 0 {band * vdd}
+
 * ADC SAMPLING LOAD
 cload_p outp 0 2p
 cload_n outn 0 2p

@@ -22,7 +22,7 @@ module model_sweep #(
   real vout;
 
   squelch_model #(.F0(F0), .GAIN(GAIN), .Q(Q), .A3(A3), .STEP(STEP)) model (
-      .tick(tick), .en(1'b1), .hold(hold), .trim(trim), .vin(vin), .vout(vout));
+      .tick(tick), .en(1'b1), .hold(hold), .trim(trim), .band(1'b0), .vin(vin), .vout(vout));
 
   task automatic advance();
     #(HalfStepNs) tick = 1'b1;

@@ -18,7 +18,7 @@ module model_tone;
   string path;
 
   squelch_model #(.STEP(Step)) model (
-      .tick(tick), .en(1'b1), .hold(1'b0), .trim(trim), .vin(vin), .vout(vout));
+      .tick(tick), .en(1'b1), .hold(1'b0), .trim(trim), .band(1'b0), .vin(vin), .vout(vout));
 
   // RUN SETTINGS
   initial begin

@@ -14,7 +14,7 @@ xseq clk pd seq_bias_en seq_hold seq_ready vdd vss squelch_seq_gl
 ven bias_en 0 pwl(0 {vdd} 300u {vdd} 300.005u 0)
 vhold hold_in 0 pwl(0 0 300u 0 300.005u {vdd})
 vready ready_in 0 0
-xcore vdd vss inp inn iref outp outn trim0 trim1 trim2 trim3 trim4 bias_en hold_in ready_in ready squelch_core
+xcore vdd vss inp inn iref outp outn trim0 trim1 trim2 trim3 trim4 band bias_en hold_in ready_in ready squelch_core
 
 .control
 set wr_vecnames

@@ -26,6 +26,9 @@ NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?|[-+]?(?:nan|inf)", 
 # default length leaves the integrators short of DC.
 LONG_TRANSIENT_OP = "operating-point fallback armed: 5 ms transient"
 
+# The band and the input common-mode shift, which rows of our own set through signoff's at.
+ROW_PARAMETERS = ("band", "vin_shift")
+
 
 class BenchError(Exception):
     pass
@@ -60,11 +63,31 @@ def is_title(line):
     return not (len(words) >= 3 and re.fullmatch(r"[A-Za-z]\w*", words[0]))
 
 
-def compose(deck_text, header, netlist):
+def compose(deck_text, header, netlist, parameters=None):
     lines = deck_text.splitlines()
     if not lines or not is_title(lines[0]):
         raise BenchError("the deck does not begin with a title line")
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *lines[1:]]) + "\n"
+    # A row's own parameters go last, after the deck's defaults, because the last .param wins.
+    overrides = [f".param {name}={value}" for name, value in (parameters or {}).items()]
+    body = lines[1:]
+    ends = [index for index, line in enumerate(body) if line.strip().lower() == ".end"]
+    cut = ends[-1] if ends else len(body)
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body[:cut], *overrides,
+                      *body[cut:]]) + "\n"
+
+
+def row_parameters(variables=None):
+    """The project's own row parameters (signoff's at) that signoff set for this run."""
+    variables = os.environ if variables is None else variables
+    found = {}
+    for name in ROW_PARAMETERS:
+        value = variables.get(f"SIGNOFF_{name.upper()}")
+        if value is None:
+            continue
+        if not NUMBER.fullmatch(value.strip()):
+            raise BenchError(f"SIGNOFF_{name.upper()} is not a number: {value!r}")
+        found[name] = value.strip()
+    return found
 
 
 def check_log(output, returncode=0):
@@ -113,7 +136,8 @@ def main(argv):
         folder.mkdir(parents=True, exist_ok=True)
         netlist, scale = restored_netlist(settings, folder)
         deck = (ROOT / args.deck).read_text()
-        output = run_ngspice(folder, "run", compose(deck, settings["header"], netlist))
+        text = compose(deck, settings["header"], netlist, row_parameters())
+        output = run_ngspice(folder, "run", text)
     except (OSError, ValueError, BenchError) as error:
         sys.exit(f"run_deck: {error}")
 

@@ -33,6 +33,7 @@ FIXTURE = """\
 .include {root}/benches/converge.inc
 
 .param vcm_in={{0.55*vdd}}
+.param band=0
 
 vss vss 0 0
 iref vdd iref 1u
@@ -45,7 +46,8 @@ vt1 trim1 0 {{vdd*(floor(code/2)-2*floor(code/4))}}
 vt2 trim2 0 {{vdd*(floor(code/4)-2*floor(code/8))}}
 vt3 trim3 0 {{vdd*(floor(code/8)-2*floor(code/16))}}
 vt4 trim4 0 {{vdd*(floor(code/16)-2*floor(code/32))}}
-xcore vdd vss inp inn iref outp outn trim0 trim1 trim2 trim3 trim4 bias_en hold_in ready_in ready
+vband band 0 {{band*vdd}}
+xcore vdd vss inp inn iref outp outn trim0 trim1 trim2 trim3 trim4 band bias_en hold_in ready_in ready
 + squelch_core
 """
 

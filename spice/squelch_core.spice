@@ -1,5 +1,5 @@
 * squelch-biquad analog core: filter, bias, buffers and the kit drivers of every control line
-.subckt squelch_core vdd vss inp inn iref outp outn trim0 trim1 trim2 trim3 trim4 bias_en hold_in ready_in ready
+.subckt squelch_core vdd vss inp inn iref outp outn trim0 trim1 trim2 trim3 trim4 band bias_en hold_in ready_in ready
 
 * CONTROL DRIVERS
 * Two inverters per line give both polarities from a real driver.
@@ -17,6 +17,8 @@ xtrim3_b trim3 vss vss vdd vdd tb3 sky130_fd_sc_hd__inv_1
 xtrim3 tb3 vss vss vdd vdd t3 sky130_fd_sc_hd__inv_1
 xtrim4_b trim4 vss vss vdd vdd tb4 sky130_fd_sc_hd__inv_1
 xtrim4 tb4 vss vss vdd vdd t4 sky130_fd_sc_hd__inv_1
+xband_0 band vss vss vdd vdd band0 sky130_fd_sc_hd__inv_1
+xband_1 band0 vss vss vdd vdd band1 sky130_fd_sc_hd__inv_1
 xready ready_in vss vss vdd vdd ready sky130_fd_sc_hd__buf_4
 
 * BIAS AND REFERENCE
@@ -46,6 +48,8 @@ cw_tb1 tb1 vss 30f
 cw_tb2 tb2 vss 30f
 cw_tb3 tb3 vss 30f
 cw_tb4 tb4 vss 30f
+cw_band0 band0 vss 40f
+cw_band1 band1 vss 30f
 cw_ntail ntail vss 40f
 cw_ndeg ndeg vss 30f
 cw_pcas pcas vss 30f

@@ -34,7 +34,7 @@ module squelch_logic_tb;
 
   squelch_seq dut (.clk, .pd, .bias_en, .hold, .ready);
 
-  squelch_model model (.tick, .en(bias_en), .hold, .trim, .vin, .vout);
+  squelch_model model (.tick, .en(bias_en), .hold, .trim, .band(1'b0), .vin, .vout);
 
   task automatic fail(input string what);
     failures++;

@@ -151,3 +151,28 @@ def test_command_fails_when_its_post_script_fails(tmp_path):
     result, _ = run(tmp_path, CASES / "run_deck_clean.log", post="benches/noise_post.py")
     assert result.returncode != 0
     assert "noise_post.py failed" in result.stderr
+
+
+# ROW PARAMETERS
+
+def test_row_parameters_follow_the_deck_defaults():
+    deck = "* bench\n.param band = 0\nvband band 0 {band * vdd}\n.end\n"
+    lines = run_deck.compose(deck, "h", "n", {"band": "1"}).splitlines()
+    assert lines.index(".param band=1") > lines.index(".param band = 0")
+    assert lines[-1] == ".end"
+
+
+def test_row_parameters_without_end_go_last():
+    lines = run_deck.compose("* bench\nvdd vdd 0 1.8\n", "h", "n", {"vin_shift": "-0.1"}).splitlines()
+    assert lines[-1] == ".param vin_shift=-0.1"
+
+
+def test_row_parameters_are_read_from_signoff():
+    found = run_deck.row_parameters({"SIGNOFF_BAND": "1", "SIGNOFF_VIN_SHIFT": "-0.1", "SIGNOFF_TEMP": "27"})
+    assert found == {"band": "1", "vin_shift": "-0.1"}
+    assert run_deck.row_parameters({"SIGNOFF_TEMP": "27"}) == {}
+
+
+def test_garbled_row_parameter_fails():
+    with pytest.raises(run_deck.BenchError, match="SIGNOFF_BAND"):
+        run_deck.row_parameters({"SIGNOFF_BAND": "one"})
