@@ -4,17 +4,20 @@ squelch-biquad power-down current and floating nodes
 
 * SEQUENCER ON THE MACRO SUPPLY
 * The gate-level sequencer is held in reset with its clock idle, so it leaks as in power-down.
-* The core's controls come from sources with the levels that the sequencer gives, because
-* clocked kit flops are not reliable in ngspice.
+* The fixture's code sources drive its TRIM and BAND pins, and its cleared registers drive the
+* core's trim and band lines. The other controls come from sources with the levels that the
+* sequencer gives, because clocked kit flops are not reliable in ngspice.
 vclock clk 0 0
 vpd pd 0 pwl(0 0 300u 0 300.005u {vdd})
-xseq clk pd seq_bias_en seq_hold seq_ready vdd vss squelch_seq_gl
+xseq clk pd trim0 trim1 trim2 trim3 trim4 band seq_bias_en seq_hold seq_ready
++ seq_trim0 seq_trim1 seq_trim2 seq_trim3 seq_trim4 seq_band vdd vss squelch_seq_gl
 
 * CORE
 ven bias_en 0 pwl(0 {vdd} 300u {vdd} 300.005u 0)
 vhold hold_in 0 pwl(0 0 300u 0 300.005u {vdd})
 vready ready_in 0 0
-xcore vdd vss inp inn iref outp outn trim0 trim1 trim2 trim3 trim4 band bias_en hold_in ready_in ready squelch_core
+xcore vdd vss inp inn iref outp outn seq_trim0 seq_trim1 seq_trim2 seq_trim3 seq_trim4 seq_band
++ bias_en hold_in ready_in ready squelch_core
 
 .control
 set wr_vecnames
@@ -40,12 +43,14 @@ destroy all
 * ENTERED FROM POWER-UP
 * The supply ramps in 20 us with PD high and stays so. The run starts from every node at
 * 0 V (uic), as the unpowered macro does: the operating-point hints hold for a powered core.
+* Steps stay under 0.1 us, because the sequencer's cleared flops drive the trim and band lines
+* to part of a low supply, and longer steps through that ramp end in "timestep too small".
 alter @vsup[pwl] = [ 0 0 20u $&supply ]
 alter @vref_supply[pwl] = [ 0 0 20u $&supply ]
 alter @vpd[pwl] = [ 0 0 20u $&supply ]
 alter @ven[pwl] = [ 0 0 1 0 ]
 alter @vhold[pwl] = [ 0 0 20u $&supply ]
-tran 0.5u 200u 0 2u uic
+tran 0.05u 200u 0 0.1u uic
 wrdata pd_nodes_power_up.txt all
 meas tran pd_supply_from_power_up avg i(vsup) from=150u to=200u
 meas tran pd_input_p_from_power_up avg i(vsp) from=150u to=200u

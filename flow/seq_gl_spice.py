@@ -5,7 +5,8 @@ import re
 import sys
 from pathlib import Path
 
-PORTS = ["clk", "pd", "bias_en", "hold", "ready"]
+PORTS = {"clk": 1, "pd": 1, "trim_pin": 5, "band_pin": 1,
+         "bias_en": 1, "hold": 1, "ready": 1, "trim": 5, "band": 1}  # name: width
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 
 
@@ -39,14 +40,22 @@ def to_spice(design, top, orders):
         raise ValueError(f"module {top} is missing from the netlist") from None
 
     ports = module["ports"]
-    if sorted(ports) != sorted(PORTS) or any(len(ports[p]["bits"]) != 1 for p in PORTS):
-        raise ValueError(f"{top} must have exactly the one-bit ports {' '.join(PORTS)}")
+    if sorted(ports) != sorted(PORTS) or any(len(ports[p]["bits"]) != PORTS[p] for p in PORTS):
+        expected = " ".join(name if width == 1 else f"{name}[{width - 1}:0]"
+                            for name, width in PORTS.items())
+        raise ValueError(f"{top} must have exactly the ports {expected}")
 
+    # Bus bits are named from bit 0 up (trim_0 to trim_4).
     names = net_names(module)
-    for port in PORTS:
-        names[ports[port]["bits"][0]] = port
+    pins = []
+    for port, width in PORTS.items():
+        for index, bit in enumerate(ports[port]["bits"]):
+            if isinstance(bit, str):
+                raise ValueError(f"port {port} is tied to constant {bit}")
+            pins.append(port if width == 1 else f"{port}_{index}")
+            names[bit] = pins[-1]
 
-    lines = [f".subckt {top}_gl {' '.join(PORTS)} vdd vss"]
+    lines = [f".subckt {top}_gl {' '.join(pins)} vdd vss"]
     for index, (cell_name, cell) in enumerate(sorted(module["cells"].items())):
         kind = cell["type"]
         if kind not in orders:

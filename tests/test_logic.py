@@ -7,6 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 FAULTS = ROOT / "tests/faults"
+CASES = ROOT / "tests/cases"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import logic  # noqa: E402
@@ -59,6 +60,13 @@ def test_short_settle_phase_is_caught(tmp_path):
     text, failures = logic.run(tmp_path, [logic.TESTBENCH, sequencer, logic.MODEL])
     assert failures > 0
     assert "READY rose at edge 26 after PD fell, due at edge 27" in text
+
+
+def test_restart_in_bias_phase_is_caught(tmp_path):
+    sequencer = patched_sequencer(tmp_path, CASES / "restart_in_bias_phase.patch")
+    text, failures = logic.run(tmp_path, [logic.TESTBENCH, sequencer, logic.MODEL])
+    assert failures > 0
+    assert "edge 3 after PD fell: bias_en=1 hold=0" in text
 
 
 def test_build_error_fails(tmp_path):
