@@ -42,8 +42,13 @@ op
 * Every node at code 0, for benches/make_nodeset.py (make nodeset).
 print all > op_nodes.txt
 let supply_level = v(vdd)
+let band_level = v(band) / v(vdd)
 setplot const
 let supply = op1.supply_level
+let band_now = op1.band_level
+* Band 1 sits an octave lower, so its sweep starts an octave lower too.
+let sweep_start = 2000 / (1 + band_now)
+echo "band $&band_now" >> ac_op.txt
 destroy all
 let code = 0
 while code < 32
@@ -64,6 +69,9 @@ while code < 32
   let lp_offset = v(xcore.lpp) - v(xcore.lpn)
   echo "code $code_now" >> ac_op.txt
   echo "offset bp=$&bp_offset lp=$&lp_offset" >> ac_op.txt
+  let bp_common = (v(xcore.bpp) + v(xcore.bpn)) / 2 - v(xcore.vcm)
+  let lp_common = (v(xcore.lpp) + v(xcore.lpn)) / 2 - v(xcore.vcm)
+  echo "common bp=$&bp_common lp=$&lp_common" >> ac_op.txt
   let gm_in_inp = abs(@m.xcore.xbq.xgm_in.xinp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xbq.xgm_in.xinp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
   let gm_in_inn = abs(@m.xcore.xbq.xgm_in.xinn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xbq.xgm_in.xinn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
   let gm_in_tailp0 = abs(@m.xcore.xbq.xgm_in.xtailp0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_in.xtailp0.msky130_fd_pr__nfet_01v8[vdsat])
@@ -116,7 +124,7 @@ while code < 32
   echo "margin gm_f_inp=$&gm_f_inp gm_f_inn=$&gm_f_inn gm_f_tailp0=$&gm_f_tailp0 gm_f_tailn0=$&gm_f_tailn0 gm_f_loadp0=$&gm_f_loadp0" >> ac_op.txt
   echo "margin gm_f_loadn0=$&gm_f_loadn0 gm_f_casp0=$&gm_f_casp0 gm_f_casn0=$&gm_f_casn0 gm_f_taila0=$&gm_f_taila0 gm_f_tailb0=$&gm_f_tailb0" >> ac_op.txt
 
-  ac dec 100 2k 50k
+  ac dec 100 $&sweep_start 50k
   let gain = mag(v(outp) - v(outn))
   wrdata ac_sweep.txt gain
   destroy all

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 CODES = 32
-TARGET_HZ = 10e3
+TARGET_HZ = {0: 10e3, 1: 5e3}  # by band
 SIGNAL_PEAK_V = 0.1
 HALF_POWER_DB = 10 * math.log10(2)
 
@@ -53,20 +53,30 @@ def read_operating_points(path):
     if not path.is_file():
         raise MeasureError(f"{path}: missing")
     points = {}
+    band = None
     current = None
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         fields = line.split()
         if not fields:
             continue
         kind = fields[0]
+        if kind == "band":
+            try:
+                band = float(fields[1])
+            except (IndexError, ValueError):
+                raise MeasureError(f"{path}:{number}: bad band line {line.strip()!r}") from None
+            if band not in (0, 1):
+                raise MeasureError(f"{path}:{number}: band {fields[1]} is neither 0 nor 1")
+            band = int(band)
+            continue
         if kind == "code":
             try:
                 current = int(float(fields[1]))
             except (IndexError, ValueError):
                 raise MeasureError(f"{path}:{number}: bad code line {line.strip()!r}") from None
-            points[current] = {"offset": {}, "margin": {}}
+            points[current] = {"offset": {}, "common": {}, "margin": {}}
             continue
-        if kind not in ("offset", "margin") or current is None:
+        if kind not in ("offset", "common", "margin") or current is None:
             raise MeasureError(f"{path}:{number}: unexpected line {line.strip()!r}")
         for pair in fields[1:]:
             name, _, value = pair.partition("=")
@@ -75,15 +85,19 @@ def read_operating_points(path):
             except ValueError:
                 raise MeasureError(f"{path}:{number}: not a number: {pair!r}") from None
 
+    if band is None:
+        raise MeasureError(f"{path}: no band line")
     missing = [code for code in range(CODES) if code not in points]
     if missing:
         raise MeasureError(f"{path}: no operating point for codes {missing}")
     for code, point in points.items():
         if set(point["offset"]) != {"bp", "lp"}:
             raise MeasureError(f"{path}: code {code} lacks the bp or lp offset")
+        if set(point["common"]) != {"bp", "lp"}:
+            raise MeasureError(f"{path}: code {code} lacks the bp or lp common mode")
         if not point["margin"]:
             raise MeasureError(f"{path}: code {code} has no device margins")
-    return points
+    return band, points
 
 
 def peak(frequencies, gains_db):
@@ -144,7 +158,8 @@ def headroom(margins):
     return worst
 
 
-def figures(sweeps, points):
+def figures(sweeps, band, points):
+    target = TARGET_HZ[band]
     centres, peaks, qualities = [], [], []
     for code, (frequencies, gains_db) in enumerate(sweeps):
         try:
@@ -155,16 +170,16 @@ def figures(sweeps, points):
         centres.append(centre)
         peaks.append(peak_db)
 
-    best = min(range(CODES), key=lambda code: abs(centres[code] - TARGET_HZ))
+    best = min(range(CODES), key=lambda code: abs(centres[code] - target))
     frequencies, gains_db = sweeps[best]
     centre, peak_db = centres[best], peaks[best]
     steps = [abs(centres[code] - centres[code + 1]) / max(centres[code], centres[code + 1])
              for code in range(CODES - 1)]
     point = points[best]
 
-    summary = f"best code {best}, f0 {centre:.1f} Hz, Q {qualities[best]:.3f}"
+    summary = f"band {band}, best code {best}, f0 {centre:.1f} Hz, Q {qualities[best]:.3f}"
     return summary, {
-        "f0_error_pct": 100 * abs(centre - TARGET_HZ) / TARGET_HZ,
+        "f0_error_pct": 100 * abs(centre - target) / target,
         "peak_gain_db": peak_db,
         "atten_half_db": peak_db - level_at(frequencies, gains_db, centre / 2),
         "atten_double_db": peak_db - level_at(frequencies, gains_db, centre * 2),
@@ -175,6 +190,9 @@ def figures(sweeps, points):
         "headroom_mv": 1e3 * headroom(point["margin"]),
         "bp_offset_mv": 1e3 * point["offset"]["bp"],
         "lp_offset_mv": 1e3 * point["offset"]["lp"],
+        "bp_common_mv": 1e3 * point["common"]["bp"],
+        "lp_common_mv": 1e3 * point["common"]["lp"],
+        "best_code": best,
     }
 
 
@@ -201,8 +219,8 @@ def main(argv):
     folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
     try:
         check_log(folder)
-        summary, result = figures(read_sweeps(folder / "ac_sweep.txt"),
-                         read_operating_points(folder / "ac_op.txt"))
+        band, points = read_operating_points(folder / "ac_op.txt")
+        summary, result = figures(read_sweeps(folder / "ac_sweep.txt"), band, points)
     except MeasureError as error:
         print(f"ac_post: {error}", file=sys.stderr)
         return 1

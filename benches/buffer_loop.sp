@@ -4,8 +4,9 @@
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 venb enb 0 0
+vband0 band0 0 {vdd}
 iref vdd iref 1u
-xbias vdd 0 iref en enb ntail pcas ndeg bias_gen
+xbias vdd 0 iref en enb ntail pcas ndeg band0 bias_gen
 
 * BIAS HINTS
 * Without them the first Newton steps at ss_cold take the ndeg chain's resistor bodies

@@ -10,6 +10,8 @@ vref_supply ref_supply 0 {vdd}
 iref ref_supply iref 1u
 ven en 0 {vdd}
 venb enb 0 0
+.param band = 0
+vband0 band0 0 {(1 - band) * vdd}
 vhold hold 0 0
 vholdb holdb 0 {vdd}
 vt0 t0 0 0
@@ -29,9 +31,9 @@ rsp source inp 50k
 rsn source inn 50k
 
 * CORE BLOCKS
-xbias vdd vss iref en enb ntail pcas ndeg bias_gen
+xbias vdd vss iref en enb ntail pcas ndeg band0 bias_gen
 xvcm vdd vss en enb vcm vcm_gen
-xbq vdd vss inp inn bpp bpn lpp lpn bp_sense_p bp_sense_n lp_sense_p lp_sense_n vcm ntail ndeg pcas hold holdb en enb t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 biquad
+xbq vdd vss inp inn bpp bpn lpp lpn bp_sense_p bp_sense_n lp_sense_p lp_sense_n vcm ntail ndeg pcas hold holdb en enb t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 band0 biquad
 xbufp vdd vss bpp outp outp ntail en enb out_buffer
 xbufn vdd vss bpn outn outn ntail en enb out_buffer
 cload_p outp 0 2p

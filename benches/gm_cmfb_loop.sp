@@ -18,6 +18,8 @@ vref_supply ref_supply 0 {vdd}
 iref ref_supply iref 1u
 ven en 0 {vdd}
 venb enb 0 0
+.param band = 0
+vband0 band0 0 {(1 - band) * vdd}
 vhold hold 0 0
 vholdb holdb 0 {vdd}
 vt0 t0 0 0
@@ -32,7 +34,7 @@ vtb3 tb3 0 {vdd}
 vtb4 tb4 0 {vdd}
 
 * BIAS AND VCM
-xbias vdd vss iref en enb ntail pcas ndeg bias_gen
+xbias vdd vss iref en enb ntail pcas ndeg band0 bias_gen
 xvcm vdd vss en enb vcm vcm_gen
 
 * INPUT AT ITS COMMON MODE THROUGH THE SOURCE IMPEDANCE
@@ -43,9 +45,9 @@ rsn source inn 50k
 * BAND-PASS INTEGRATOR
 * gm_fb takes its input from the LP node, which sits at VCM. The other integrator is
 * left out, so gm_q alone holds the differential level.
-xgm_in vdd vss inp inn bpp bpn ndeg pcas cml enb gm_in
-xgm_q vdd vss bpn bpp bpp bpn ndeg pcas cml enb gm_q
-xgm_fb vdd vss vcm vcm bpp bpn sense_p sense_n ntail ndeg pcas vcm cml en enb gm_cmfb
+xgm_in vdd vss inp inn bpp bpn ndeg pcas cml enb band0 gm_in
+xgm_q vdd vss bpn bpp bpp bpn ndeg pcas cml enb band0 gm_q
+xgm_fb vdd vss vcm vcm bpp bpn sense_p sense_n ntail ndeg pcas vcm cml en enb band0 gm_cmfb
 xtrim vdd vss bpp bpn vcm hold holdb en enb t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 trim_array
 
 * NEXT STAGE

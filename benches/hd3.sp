@@ -18,7 +18,8 @@ alter @vsp[sin] = [ $&common $&tone_amplitude $&best_f0 0 0 0 ]
 alter @vsn[sin] = [ $&common $&tone_amplitude $&best_f0 0 0 180 ]
 
 * SETTLE TEN ENVELOPE TIME CONSTANTS, THEN TEN PERIODS
-let settle = 640e-6
+* The envelope of band 1 is twice as slow.
+let settle = 640e-6 * (1 + band_now)
 let stop = settle + 10 / best_f0 + 20e-6
 * SIGNAL-PATH DEVICES FOR HEADROOM
 * Vds and Vdsat of one unit of every stage, read over the last ten periods by the post script.

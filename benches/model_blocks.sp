@@ -11,7 +11,9 @@ ven en 0 {vdd}
 venb enb 0 0
 vhold hold 0 0
 vholdb holdb 0 {vdd}
-xbias vdd vss iref en enb ntail pcas ndeg bias_gen
+.param band = 0
+vband0 band0 0 {(1 - band) * vdd}
+xbias vdd vss iref en enb ntail pcas ndeg band0 bias_gen
 xvcm vdd vss en enb vcm vcm_gen
 
 * DRIVES
@@ -29,22 +31,22 @@ ein_p in_sp cmi drive 0 0.5
 ein_n in_sn cmi drive 0 -0.5
 rin_p in_sp in_ip 50k
 rin_n in_sn in_in 50k
-xin vdd vss in_ip in_in in_op in_on ndeg pcas in_cml enb gm_in
-xin_loop vdd vss cmi cmi in_op in_on in_op in_on ntail ndeg pcas vcm in_cml en enb gm_cmfb
+xin vdd vss in_ip in_in in_op in_on ndeg pcas in_cml enb band0 gm_in
+xin_loop vdd vss cmi cmi in_op in_on in_op in_on ntail ndeg pcas vcm in_cml en enb band0 gm_cmfb
 vout_in in_op in_on dc 0 ac 0
 
 * GM_Q ON A BAND-PASS NODE
 * gm_q and gm_cmfb take their inputs from the integrating nodes, which a source stands for here.
 eq_p q_ip cmi drive 0 0.5
 eq_n q_in cmi drive 0 -0.5
-xq vdd vss q_ip q_in q_op q_on ndeg pcas q_cml enb gm_q
-xq_loop vdd vss cmi cmi q_op q_on q_op q_on ntail ndeg pcas vcm q_cml en enb gm_cmfb
+xq vdd vss q_ip q_in q_op q_on ndeg pcas q_cml enb band0 gm_q
+xq_loop vdd vss cmi cmi q_op q_on q_op q_on ntail ndeg pcas vcm q_cml en enb band0 gm_cmfb
 vout_q q_op q_on dc 0 ac 0
 
 * GM_CMFB WITH ITS OWN LOOP
 ecmfb_p cmfb_ip cmi drive 0 0.5
 ecmfb_n cmfb_in cmi drive 0 -0.5
-xcmfb vdd vss cmfb_ip cmfb_in cmfb_op cmfb_on cmfb_op cmfb_on ntail ndeg pcas vcm cmfb_cml en enb gm_cmfb
+xcmfb vdd vss cmfb_ip cmfb_in cmfb_op cmfb_on cmfb_op cmfb_on ntail ndeg pcas vcm cmfb_cml en enb band0 gm_cmfb
 vout_cmfb cmfb_op cmfb_on dc 0 ac 0
 
 * OUTPUT BUFFERS INTO THE SAMPLING LOAD

@@ -12,10 +12,11 @@ xcore vdd vss inp inn iref outp outn trim0 trim1 trim2 trim3 trim4 band bias_en 
 op
 let supply = v(vdd)
 let common = 0.55 * supply
+let tone = 10e3 / (1 + v(band) / supply)
 alter vtrim2 dc = supply
 alter vtrim3 dc = supply
-alter @vsp[sin] = [ $&common 0.0125 10e3 0 0 0 ]
-alter @vsn[sin] = [ $&common 0.0125 10e3 0 0 180 ]
+alter @vsp[sin] = [ $&common 0.0125 $&tone 0 0 0 ]
+alter @vsn[sin] = [ $&common 0.0125 $&tone 0 0 180 ]
 tran 0.5u 300u 0 0.5u
 meas tran supply_current avg i(vsup) from=100u to=300u
 meas tran supply_level avg v(vdd) from=100u to=300u

@@ -13,7 +13,7 @@ xinv1 ens 0 0 vdd vdd enb sky130_fd_sc_hd__inv_1
 xinv2 enb 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
 
 * BLOCKS
-xbias vdd 0 iref en enb ntail pcas ndeg bias_gen
+xbias vdd 0 iref en enb ntail pcas ndeg vdd bias_gen
 xvcm vdd 0 en enb vcm vcm_gen
 vambuf vdd vddbuf 0
 xbuf vddbuf 0 vcm out out ntail en enb out_buffer

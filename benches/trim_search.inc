@@ -1,15 +1,22 @@
 * Centre-frequency trim search, shared by the decks that need a trimmed code.
 * The deck names its supply node vdd and its trim sources vtrim0 to vtrim4, and drives the
-* input with ac 0.5 and ac -0.5 on the two legs. Afterwards best_code, best_f0 and
-* best_gain hold the chosen code, its peak frequency and its peak gain (dB), and the trim
-* sources are left at that code.
+* input with ac 0.5 and ac -0.5 on the two legs, and names the band line band. Afterwards
+* best_code, best_f0 and best_gain hold the chosen code, its peak frequency and its peak
+* gain (dB), and the trim sources are left at that code.
 .control
 
 * SWEEP ALL CODES
 op
 let supply = v(vdd)
+let band_level = v(band) / v(vdd)
 setplot const
 let supply = op1.supply
+let band_now = op1.band_level
+
+* Band 1 sits an octave below band 0, and so do its target and its sweep.
+let target_f0 = 10e3 / (1 + band_now)
+let sweep_start = 3e3 / (1 + band_now)
+let sweep_stop = 30e3 / (1 + band_now)
 let code_f0 = vector(32)
 let code_gain = vector(32)
 let code = 0
@@ -37,7 +44,7 @@ repeat 32
     end
     let weight = weight / 2
   end
-  ac dec 200 3k 30k
+  ac dec 200 $&sweep_start $&sweep_stop
   * 201 points, so the peak scan below runs 250 times with a guard
   let response = db(v(outp) - v(outn))
   let points = length(response)
@@ -65,13 +72,13 @@ repeat 32
   let code = code + 1
 end
 
-* NEAREST TO 10 KHZ
+* NEAREST TO THE BAND'S CENTRE
 * The results go in the const plot, where every later analysis can see them.
 setplot const
 let best_code = 0
 let code = 0
 repeat 32
-  if abs(code_f0[code] - 10e3) < abs(code_f0[best_code] - 10e3)
+  if abs(code_f0[code] - target_f0) < abs(code_f0[best_code] - target_f0)
     let best_code = code
   end
   let code = code + 1

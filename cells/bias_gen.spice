@@ -1,4 +1,4 @@
-.subckt bias_gen vdd vss iref en enb ntail pcas ndeg
+.subckt bias_gen vdd vss iref en enb ntail pcas ndeg band0
 
 * REFERENCE DIODE
 * Six separate W=1 L=8 fingers rather than one W=6 device, because the kit's narrow-width
@@ -35,6 +35,8 @@ xmpdn pcas enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 xmcopy ncopy ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one reference unit, 1/6 uA
 xmccut pmir en ncopy vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; off in power-down
 xmpdio pmir pmir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; mirror pair of equal units, only their ratio counts
+xmpdio2 pdio2 pmir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; a second diode unit in band 1 halves the copy
+xmpband pdio2 band0 pmir vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpout ndeg pmir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdeg1 ndeg ndeg sdeg vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two tail units carry 1/6 uA
 xmdeg2 ndeg ndeg sdeg vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -45,7 +47,16 @@ xrdeg4 rdeg3 rdeg4 vss sky130_fd_pr__res_xhigh_po_0p35 l=10
 xrdeg5 rdeg4 rdeg5 vss sky130_fd_pr__res_xhigh_po_0p35 l=10
 xrdeg6 rdeg5 rdeg6 vss sky130_fd_pr__res_xhigh_po_0p35 l=10
 xrdeg7 rdeg6 rdeg7 vss sky130_fd_pr__res_xhigh_po_0p35 l=10
-xrdeg8 rdeg7 ndsw vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+xrdeg8 rdeg7 rdeg8 vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+xrdeg9 rdeg8 rdeg9 vss sky130_fd_pr__res_xhigh_po_0p35 l=10 ; eight more units in band 1, as under every tail
+xrdeg10 rdeg9 rdeg10 vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+xrdeg11 rdeg10 rdeg11 vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+xrdeg12 rdeg11 rdeg12 vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+xrdeg13 rdeg12 rdeg13 vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+xrdeg14 rdeg13 rdeg14 vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+xrdeg15 rdeg14 rdeg15 vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+xrdeg16 rdeg15 ndsw vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+xmdband rdeg8 band0 ndsw vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one switch unit across eight units, the share of every tail's own
 xmdsw ndsw en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 1 kOhm against 590 kOhm of chain
 xmpup pmir en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; mirror off in power-down
 xmdup ndeg en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; tails on in power-down, as on ntail
@@ -60,4 +71,6 @@ cw_ncas ncas vss 2f
 cw_ndeg ndeg vss 20f
 cw_pmir pmir vss 2f
 cw_sdeg sdeg vss 2f
+cw_rdeg8 rdeg8 vss 2f
+cw_pdio2 pdio2 vss 2f
 .ends bias_gen

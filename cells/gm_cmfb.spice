@@ -1,5 +1,5 @@
 * Typed out by cells/netlists.py, which is the file to edit.
-.subckt gm_cmfb vdd vss inp inn outp outn sensep sensen ntail ndeg pcas vcm cml en enb
+.subckt gm_cmfb vdd vss inp inn outp outn sensep sensen ntail ndeg pcas vcm cml en enb band0
 
 * INPUT PAIR
 xinp outn inp sp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; low threshold lifts the source node about 0.1 V, the drop of the tail resistors
@@ -16,24 +16,50 @@ xtailn2 sn ndeg tn vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 
 xtailn3 sn ndeg tn vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * TAIL DEGENERATION
-xrtp1 tp tp1 vss sky130_fd_pr__res_xhigh_po_0p35 l=10 ; 4 units a side, so that every tail unit sits over the same resistance as in the ndeg reference
+xrtp1 tp tp1 vss sky130_fd_pr__res_xhigh_po_0p35 l=10 ; 4 units a side in band 0 and twice that in band 1, so that every tail unit sits over the same resistance as in the ndeg reference
 xrtp2 tp1 tp2 vss sky130_fd_pr__res_xhigh_po_0p35 l=10
 xrtp3 tp2 tp3 vss sky130_fd_pr__res_xhigh_po_0p35 l=10
-xrtp4 tp3 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+xrtp4 tp3 tp4 vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+xrtp5 tp4 tp5 vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+xrtp6 tp5 tp6 vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+xrtp7 tp6 tp7 vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+xrtp8 tp7 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+xbtp0 tp4 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; shorts the lower half in band 0, long against leakage at 85 C
+xbtp1 tp4 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrtn1 tn tn1 vss sky130_fd_pr__res_xhigh_po_0p35 l=10
 xrtn2 tn1 tn2 vss sky130_fd_pr__res_xhigh_po_0p35 l=10
 xrtn3 tn2 tn3 vss sky130_fd_pr__res_xhigh_po_0p35 l=10
-xrtn4 tn3 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+xrtn4 tn3 tn4 vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+xrtn5 tn4 tn5 vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+xrtn6 tn5 tn6 vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+xrtn7 tn6 tn7 vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+xrtn8 tn7 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+xbtn0 tn4 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbtn1 tn4 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * DEGENERATION
-xr1 sp r1 vss sky130_fd_pr__res_xhigh_po_0p35 l=27 ; 8 R_u in series
+xr1 dp r1 vss sky130_fd_pr__res_xhigh_po_0p35 l=27 ; 8 R_u in series
 xr2 r1 r2 vss sky130_fd_pr__res_xhigh_po_0p35 l=27
 xr3 r2 r3 vss sky130_fd_pr__res_xhigh_po_0p35 l=27
 xr4 r3 r4 vss sky130_fd_pr__res_xhigh_po_0p35 l=27
 xr5 r4 r5 vss sky130_fd_pr__res_xhigh_po_0p35 l=27
 xr6 r5 r6 vss sky130_fd_pr__res_xhigh_po_0p35 l=27
 xr7 r6 r7 vss sky130_fd_pr__res_xhigh_po_0p35 l=27
-xr8 r7 sn vss sky130_fd_pr__res_xhigh_po_0p35 l=27
+xr8 r7 dn vss sky130_fd_pr__res_xhigh_po_0p35 l=27
+
+* BAND-1 SEGMENTS
+xrbp1 sp bp1 vss sky130_fd_pr__res_xhigh_po_0p35 l=27
+xrbp2 bp1 bp2 vss sky130_fd_pr__res_xhigh_po_0p35 l=27
+xrbp3 bp2 bp3 vss sky130_fd_pr__res_xhigh_po_0p35 l=27
+xrbp4 bp3 dp vss sky130_fd_pr__res_xhigh_po_0p35 l=27
+xbsp0 sp band0 dp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2 switch units across 4 R_u, each side's about 0.16 % of R in band 0 at ss_cold
+xbsp1 sp band0 dp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrbn1 sn bn1 vss sky130_fd_pr__res_xhigh_po_0p35 l=27
+xrbn2 bn1 bn2 vss sky130_fd_pr__res_xhigh_po_0p35 l=27
+xrbn3 bn2 bn3 vss sky130_fd_pr__res_xhigh_po_0p35 l=27
+xrbn4 bn3 dn vss sky130_fd_pr__res_xhigh_po_0p35 l=27
+xbsn0 sn band0 dn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbsn1 sn band0 dn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CASCODED LOADS
 xloadp0 cp cml vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2 load units, one per 1/6 uA of tail, long for a low gm
@@ -77,7 +103,7 @@ xdiode2 cml cml vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58
 xdiode3 cml cml vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdiode4 cml cml vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdiode5 cml cml vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsink0 sink ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 18 tail units, 1.5 uA
+xsink0 sink ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 12 tail units, 1 uA in both bands
 xsink1 sink ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsink2 sink ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsink3 sink ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -89,12 +115,13 @@ xsink8 sink ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.
 xsink9 sink ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsink10 sink ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsink11 sink ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsink12 sink ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsink13 sink ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsink14 sink ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsink15 sink ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsink16 sink ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsink17 sink ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkb0 sinkb ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 6 tail units, 0.5 uA in band 0 only
+xsinkb1 sinkb ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkb2 sinkb ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkb3 sinkb ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkb4 sinkb ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkb5 sinkb ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkband sink band0 sinkb vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; in the drain, so the units' own current is untouched
 xsinkswitch cml en sink vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; opens the sink in power-down
 
 * CMFB POWER-DOWN

@@ -1,5 +1,5 @@
 * Typed out by cells/netlists.py, which is the file to edit.
-.subckt gm_in vdd vss inp inn outp outn ndeg pcas cml enb
+.subckt gm_in vdd vss inp inn outp outn ndeg pcas cml enb band0
 
 * INPUT PAIR
 xinp outn inp sp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; low threshold lifts the source node about 0.1 V, the drop of the tail resistors
@@ -40,12 +40,50 @@ xtailn14 sn ndeg tn vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58
 xtailn15 sn ndeg tn vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * TAIL DEGENERATION
-xrtp1 tp vss vss sky130_fd_pr__res_xhigh_po_0p35 l=10 ; 1 unit a side, so that every tail unit sits over the same resistance as in the ndeg reference
-xrtn1 tn vss vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+xrtp1 tp tp1 vss sky130_fd_pr__res_xhigh_po_0p35 l=10 ; 1 unit a side in band 0 and twice that in band 1, so that every tail unit sits over the same resistance as in the ndeg reference
+xrtp2 tp1 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+xbtp0 tp1 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; shorts the lower half in band 0, long against leakage at 85 C
+xbtp1 tp1 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbtp2 tp1 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbtp3 tp1 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbtp4 tp1 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbtp5 tp1 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbtp6 tp1 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbtp7 tp1 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrtn1 tn tn1 vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+xrtn2 tn1 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+xbtn0 tn1 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbtn1 tn1 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbtn2 tn1 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbtn3 tn1 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbtn4 tn1 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbtn5 tn1 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbtn6 tn1 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbtn7 tn1 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * DEGENERATION
-xr1 sp r1 vss sky130_fd_pr__res_xhigh_po_0p35 l=27 ; 2 R_u in series
-xr2 r1 sn vss sky130_fd_pr__res_xhigh_po_0p35 l=27
+xr1 dp r1 vss sky130_fd_pr__res_xhigh_po_0p35 l=27 ; 2 R_u in series
+xr2 r1 dn vss sky130_fd_pr__res_xhigh_po_0p35 l=27
+
+* BAND-1 SEGMENTS
+xrbp1 sp dp vss sky130_fd_pr__res_xhigh_po_0p35 l=27
+xbsp0 sp band0 dp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 8 switch units across 1 R_u, each side's about 0.16 % of R in band 0 at ss_cold
+xbsp1 sp band0 dp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbsp2 sp band0 dp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbsp3 sp band0 dp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbsp4 sp band0 dp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbsp5 sp band0 dp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbsp6 sp band0 dp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbsp7 sp band0 dp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrbn1 sn dn vss sky130_fd_pr__res_xhigh_po_0p35 l=27
+xbsn0 sn band0 dn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbsn1 sn band0 dn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbsn2 sn band0 dn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbsn3 sn band0 dn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbsn4 sn band0 dn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbsn5 sn band0 dn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbsn6 sn band0 dn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbsn7 sn band0 dn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CASCODED LOADS
 xloadp0 cp cml vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 8 load units, one per 1/6 uA of tail, long for a low gm
@@ -88,6 +126,8 @@ xpdcn cn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 p
 * WIRE LOADS
 cw_sp sp vss 5f
 cw_sn sn vss 5f
+cw_dp dp vss 3f
+cw_dn dn vss 3f
 cw_r1 r1 vss 8f
 cw_cp cp vss 5f
 cw_cn cn vss 5f

@@ -14,6 +14,7 @@ GENERATED = "* Typed out by cells/netlists.py, which is the file to edit."
 UNIT_RES_L = 27      # 200 kOhm at tt
 TAIL_RES_L = 10      # 74 kOhm at tt, about 0.1 V under 16 tail units
 TAIL_REFERENCE_UNITS = 16  # tail units over one TAIL_RES_L unit
+SWITCH_UNITS = 8     # band switch units across one unit of a bypassed segment
 TRIM_CU_SIDE = 13.67  # Cu, um
 TRIM_C0_SIDE = 71.16  # C0 less the node parasitics, um
 
@@ -46,6 +47,7 @@ class Sizes:  # widths and lengths in um
     fold_length: float = 2
     diode_units: int = 6
     sink_units: int = 18
+    band_sink_units: int = 6  # off in band 1
 
 
 GM_IN = Sizes(tail_units=16, load_units=8, resistor_units=2, input_width=40,
@@ -75,8 +77,17 @@ def units(prefix, count, drain, gate, source, body, model, width, length, note):
             for index in range(count)]
 
 
+def degeneration_nodes(count):
+    """The whole chain of band 1 from sp to sn, with dp and dn at the ends of band 0's chain."""
+    half = count // 2
+    return (["sp"] + [f"bp{index}" for index in range(1, half)] + ["dp"]
+            + [f"r{index}" for index in range(1, count)] + ["dn"]
+            + [f"bn{index}" for index in range(half - 1, 0, -1)] + ["sn"])
+
+
 def resistor_chain(count, length, note):
-    nodes = ["sp"] + [f"r{index}" for index in range(1, count)] + ["sn"]
+    """The chain between the band-1 segments, dp to dn."""
+    nodes = ["dp"] + [f"r{index}" for index in range(1, count)] + ["dn"]
     lines = []
     for index in range(count):
         line = f"xr{index + 1} {nodes[index]} {nodes[index + 1]} vss {RES} l={length:g}"
@@ -84,10 +95,25 @@ def resistor_chain(count, length, note):
     return lines, nodes[count // 2]
 
 
+def band_segment(side, count, length):
+    """Half the chain again between a source node and the chain, bypassed in band 0."""
+    source, end = f"s{side}", f"d{side}"
+    nodes = [source] + [f"b{side}{index}" for index in range(1, count)] + [end]
+    return [f"xrb{side}{index + 1} {nodes[index]} {nodes[index + 1]} vss {RES} l={length:g}"
+            for index in range(count)]
+
+
 def tail_chain(side, tail_units):
-    """Nodes of one side's tail resistor chain, from the tail sources down to vss."""
+    """Nodes of one side's tail resistor chain in band 1, from the tail sources down to vss.
+
+    The lower half is the band-1 segment, bypassed in band 0 at the node returned second."""
     count = TAIL_REFERENCE_UNITS // tail_units
-    return [f"t{side}"] + [f"t{side}{index}" for index in range(1, count)] + ["vss"]
+    nodes = [f"t{side}"] + [f"t{side}{index}" for index in range(1, 2 * count)] + ["vss"]
+    return nodes, nodes[count]
+
+
+def switch_units(prefix, count, drain, source, note):
+    return units(prefix, SWITCH_UNITS // count, drain, "band0", source, "vss", NFET, 1, 0.5, note)
 
 
 def input_note(sizes):
@@ -125,19 +151,36 @@ def transconductor(name, ports, sizes, extra=(), wire_loads=True):
     # while their noise current is divided by about 1 + gm Rs.
     if sizes.tail_resistor:
         lines += ["", "* TAIL DEGENERATION"]
+        count = TAIL_REFERENCE_UNITS // sizes.tail_units
         for side in "pn":
-            chain = tail_chain(side, sizes.tail_units)
+            chain, bypass = tail_chain(side, sizes.tail_units)
             for index, (top, bottom) in enumerate(zip(chain, chain[1:])):
                 line = f"xrt{side}{index + 1} {top} {bottom} vss {RES} l={TAIL_RES_L:g}"
                 if side == "p" and index == 0:
-                    line += (f" ; {unit_count(len(chain) - 1, 'unit')} a side, so that every "
-                             "tail unit sits over the same resistance as in the ndeg reference")
+                    line += (f" ; {unit_count(count, 'unit')} a side in band 0 and twice that in "
+                             "band 1, so that every tail unit sits over the same resistance as in "
+                             "the ndeg reference")
                 lines.append(line)
+            lines += units(f"xbt{side}", max(1, SWITCH_UNITS // count), bypass, "band0", "vss", "vss",
+                           NFET, 1, 0.5,
+                           "shorts the lower half in band 0, long against leakage at 85 C"
+                           if side == "p" else "")
 
     lines += ["", "* DEGENERATION"]
     chain, middle = resistor_chain(resistor_units, sizes.resistor_length,
                                    f"{resistor_units} R_u in series")
     lines += chain
+
+    # Each segment doubles the chain in band 1 and its switch shorts it in band 0. The
+    # switch units go as 1/R, so that R_on/R is the same small share in every transconductor.
+    lines += ["", "* BAND-1 SEGMENTS"]
+    half = resistor_units // 2
+    for side in "pn":
+        lines += band_segment(side, half, sizes.resistor_length)
+        lines += switch_units(f"xbs{side}", half, f"s{side}", f"d{side}",
+                              f"{unit_count(SWITCH_UNITS // half, 'switch unit')} across {half} R_u, "
+                              "each side's about 0.16 % of R in band 0 at ss_cold"
+                              if side == "p" else "")
 
     # The loads are as long as the kit allows. A lower gm at the same current gives less
     # noise current, and the pcas replica of bias_gen is lengthened with them.
@@ -162,7 +205,8 @@ def transconductor(name, ports, sizes, extra=(), wire_loads=True):
     # A drawn cell gets its wiring from the extraction instead.
     if wire_loads:
         lines += ["", "* WIRE LOADS"]
-        loads = [("sp", 5), ("sn", 5), (middle, 8), ("cp", 5), ("cn", 5), ("outp", 10), ("outn", 10)]
+        loads = [("sp", 5), ("sn", 5), ("dp", 3), ("dn", 3), (middle, 8), ("cp", 5), ("cn", 5),
+                 ("outp", 10), ("outn", 10)]
         if sizes.tail_resistor:
             loads += [("tp", 5), ("tn", 5)]
         lines += [f"cw_{node} {node} vss {value}f" for node, value in loads]
@@ -197,9 +241,17 @@ def cmfb_lines(sizes):
     lines += units("xdiode", sizes.diode_units, "cml", "cml", "vdd", "vdd", PFET,
                    sizes.load_width, sizes.load_length,
                    f"{unit_count(sizes.diode_units, 'load unit')}, 1 uA")
-    lines += units("xsink", sizes.sink_units, "sink", "ntail", "vss", "vss", NFET,
+    # The diode carries the sink less the fold current. Band 1 halves every load unit's
+    # current, so a third of the sink is switched off to halve the diode's share with it.
+    fixed = sizes.sink_units - sizes.band_sink_units
+    lines += units("xsink", fixed, "sink", "ntail", "vss", "vss", NFET,
                    sizes.tail_width, sizes.tail_length,
-                   f"{unit_count(sizes.sink_units, 'tail unit')}, 1.5 uA")
+                   f"{unit_count(fixed, 'tail unit')}, 1 uA in both bands")
+    lines += units("xsinkb", sizes.band_sink_units, "sinkb", "ntail", "vss", "vss", NFET,
+                   sizes.tail_width, sizes.tail_length,
+                   f"{unit_count(sizes.band_sink_units, 'tail unit')}, 0.5 uA in band 0 only")
+    lines.append(mos("xsinkband", "sink", "band0", "sinkb", "vss", NFET, 1, 0.5,
+                     "in the drain, so the units' own current is untouched"))
     lines.append(mos("xsinkswitch", "cml", "en", "sink", "vss", NFET, 2, 0.5,
                      "opens the sink in power-down"))
 
@@ -253,9 +305,9 @@ def trim_array():
 
 def main():
     def gm_ports(sizes):
-        return f"vdd vss inp inn outp outn {sizes.tail_gate} pcas cml enb"
+        return f"vdd vss inp inn outp outn {sizes.tail_gate} pcas cml enb band0"
 
-    cmfb_ports = "vdd vss inp inn outp outn sensep sensen ntail ndeg pcas vcm cml en enb"
+    cmfb_ports = "vdd vss inp inn outp outn sensep sensen ntail ndeg pcas vcm cml en enb band0"
     netlists = {
         "gm_in": transconductor("gm_in", gm_ports(GM_IN), GM_IN),
         "gm_q": transconductor("gm_q", gm_ports(GM_Q), GM_Q),

@@ -6,7 +6,8 @@ import klayout.db as db
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from cells.netlists import GM_CMFB, TAIL_RES_L, tail_chain  # noqa: E402
+from cells.netlists import (GM_CMFB, SWITCH_UNITS, TAIL_REFERENCE_UNITS, TAIL_RES_L,  # noqa: E402
+                            degeneration_nodes, tail_chain)
 
 # LAYERS
 NWELL = (64, 20)
@@ -127,10 +128,11 @@ def rows(sizes):
     def load(drain, gate="cml"):
         return Mos(True, sizes.load_width, sizes.load_length, "vdd", gate, drain)
 
-    # The chain runs sp, r1 ... sn. Its sp half and its sn half alternate along the row,
-    # and every other unit is turned over so that each link stays in one channel.
-    count = sizes.resistor_units
-    nodes = ["sp"] + [f"r{index}" for index in range(1, count)] + ["sn"]
+    # The chain runs sp, the band-1 segment to dp, r1 ... dn, the other segment to sn. Its sp
+    # half and its sn half alternate along the row, and every other unit is turned over so
+    # that each link stays in one channel.
+    nodes = degeneration_nodes(sizes.resistor_units)
+    count = len(nodes) - 1
     chain = [Resistor(sizes.resistor_length, nodes[index], nodes[index + 1]) if index % 2 == 0
              else Resistor(sizes.resistor_length, nodes[index + 1], nodes[index])
              for index in range(count)]
@@ -151,8 +153,8 @@ def rows(sizes):
     if sizes.tail_resistor:
         tail_resistor_dummy = Resistor(TAIL_RES_L, "vss", "vss")
         resistors += ([tail_resistor_dummy]
-                      + centroid(turned(tail_chain("p", sizes.tail_units)),
-                                 turned(tail_chain("n", sizes.tail_units)))
+                      + centroid(turned(tail_chain("p", sizes.tail_units)[0]),
+                                 turned(tail_chain("n", sizes.tail_units)[0]))
                       + [tail_resistor_dummy])
 
     sense = dict(width=sizes.sense_width, length=sizes.sense_length)
@@ -164,7 +166,22 @@ def rows(sizes):
                    Mos(False, **sense, source="cb", gate="sensen", drain="fold")]
     switches = [Mos(False, 1, 0.5, "vss", "enb", "cp"),
                 Mos(False, 1, 0.5, "vss", "enb", "cn"),
-                Mos(False, 2, 0.5, "sink", "en", "cml")]
+                Mos(False, 2, 0.5, "sink", "en", "cml"),
+                Mos(False, 1, 0.5, "sinkb", "band0", "sink")]
+
+    # BAND SWITCHES
+    # The degeneration's pairs sit together, and so do the tails', so that each pair sees one
+    # gradient.
+    half = sizes.resistor_units // 2
+    tail_bypass = {side: tail_chain(side, sizes.tail_units)[1] for side in "pn"}
+    tail_count = TAIL_REFERENCE_UNITS // sizes.tail_units
+    band_switches = (
+        centroid([Mos(False, 1, 0.5, "dp", "band0", "sp")] * (SWITCH_UNITS // half),
+                 [Mos(False, 1, 0.5, "dn", "band0", "sn")] * (SWITCH_UNITS // half))
+        + centroid([Mos(False, 1, 0.5, "vss", "band0", tail_bypass["p"])]
+                   * max(1, SWITCH_UNITS // tail_count),
+                   [Mos(False, 1, 0.5, "vss", "band0", tail_bypass["n"])]
+                   * max(1, SWITCH_UNITS // tail_count)))
     fold_mirror = [Mos(True, **fold, source="vdd", gate="fold", drain="fold"),
                    Mos(True, **fold, source="vdd", gate="fold", drain="cml"),
                    Mos(True, 1, 0.5, "vdd", "en", "cml"),
@@ -175,8 +192,9 @@ def rows(sizes):
         *wrap(quads(tail("sp", sizes.tail_gate, source_p), tail("sn", sizes.tail_gate, source_n),
                     sizes.tail_units)
               + quads(tail("ca"), tail("cb"), sizes.cmfb_tail_units), tail("vss", "vss")),
-        sense_pairs + switches,
-        *wrap([[tail("sink")]] * sizes.sink_units),
+        sense_pairs + switches + band_switches,
+        *wrap([[tail("sink")]] * (sizes.sink_units - sizes.band_sink_units)
+              + [[tail("sinkb")]] * sizes.band_sink_units),
         *wrap(quads(load("cp"), load("cn"), sizes.load_units), load("vdd", "vdd")),
         *wrap(quads(Mos(True, **cascode, source="cp", gate="pcas", drain="outp"),
                     Mos(True, **cascode, source="cn", gate="pcas", drain="outn"), sizes.load_units)
@@ -281,7 +299,7 @@ def build(sizes, name="gm_cmfb"):
     drawing = Drawing(name)
     device_rows = rows(sizes)
     ports = ["vdd", "vss", "inp", "inn", "outp", "outn", "sensep", "sensen", "ntail", "ndeg",
-             "pcas", "vcm", "cml", "en", "enb"]
+             "pcas", "vcm", "cml", "en", "enb", "band0"]
 
     # CHANNELS
     # Channel k lies below row k; the last one lies above the top row.

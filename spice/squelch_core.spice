@@ -18,15 +18,14 @@ xtrim3 tb3 vss vss vdd vdd t3 sky130_fd_sc_hd__inv_1
 xtrim4_b trim4 vss vss vdd vdd tb4 sky130_fd_sc_hd__inv_1
 xtrim4 tb4 vss vss vdd vdd t4 sky130_fd_sc_hd__inv_1
 xband_0 band vss vss vdd vdd band0 sky130_fd_sc_hd__inv_1
-xband_1 band0 vss vss vdd vdd band1 sky130_fd_sc_hd__inv_1
 xready ready_in vss vss vdd vdd ready sky130_fd_sc_hd__buf_4
 
 * BIAS AND REFERENCE
-xbias vdd vss iref en enb ntail pcas ndeg bias_gen
+xbias vdd vss iref en enb ntail pcas ndeg band0 bias_gen
 xvcm vdd vss en enb vcm vcm_gen
 
 * FILTER
-xbq vdd vss inp inn bpp bpn lpp lpn bpp bpn lpp lpn vcm ntail ndeg pcas hold holdb en enb t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 biquad
+xbq vdd vss inp inn bpp bpn lpp lpn bpp bpn lpp lpn vcm ntail ndeg pcas hold holdb en enb t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 band0 biquad
 
 * OUTPUT BUFFERS
 xbufp vdd vss bpp outp outp ntail en enb out_buffer
@@ -49,7 +48,6 @@ cw_tb2 tb2 vss 30f
 cw_tb3 tb3 vss 30f
 cw_tb4 tb4 vss 30f
 cw_band0 band0 vss 40f
-cw_band1 band1 vss 30f
 cw_ntail ntail vss 40f
 cw_ndeg ndeg vss 30f
 cw_pcas pcas vss 30f

@@ -23,21 +23,23 @@ def centres(top=13.6e3, step=0.031):
     return [top / (1 + step * code) for code in range(32)]
 
 
-def write_case(folder, centre_list, qualities=None, gains=None, margins=None, offsets=(0.0, 0.0)):
+def write_case(folder, centre_list, qualities=None, gains=None, margins=None, offsets=(0.0, 0.0),
+               band=0, commons=(0.0, 0.0), grid=GRID):
     qualities = qualities or [2.0] * 32
     gains = gains or [8.0] * 32
     margins = margins or {"gm_in_inp": 0.3, "gm_in_loadp0": 0.2}
     sweep = []
     for code in range(32):
-        for frequency in GRID:
+        for frequency in grid:
             value = band_pass(frequency, centre_list[code], qualities[code], gains[code])
             sweep.append(f" {frequency:.8e}  {value:.8e} ")
     (folder / "ac_sweep.txt").write_text("\n".join(sweep) + "\n")
 
-    lines = []
+    lines = [f"band {band}"]
     for code in range(32):
         lines.append(f"code {code}")
         lines.append(f"offset bp={offsets[0]:.6g} lp={offsets[1]:.6g}")
+        lines.append(f"common bp={commons[0]:.6g} lp={commons[1]:.6g}")
         lines.append("margin " + " ".join(f"{name}={value}" for name, value in margins.items()))
     (folder / "ac_op.txt").write_text("\n".join(lines) + "\n")
     return folder
@@ -178,3 +180,45 @@ def test_half_and_double_are_not_swapped(tmp_path, capsys):
     assert values["atten_half_db"] == pytest.approx(peak_db - response_db(centre / 2), abs=0.05)
     assert values["atten_double_db"] == pytest.approx(peak_db - response_db(2 * centre), abs=0.05)
     assert values["atten_double_db"] - values["atten_half_db"] > 2
+
+
+# BANDS
+def test_band_one_targets_five_kilohertz(tmp_path, capsys):
+    grid = [1e3 * 10 ** (index / 100) for index in range(171)]
+    centre_list = centres(top=6.8e3)
+    folder = write_case(tmp_path, centre_list, band=1, commons=(0.012, -0.003), grid=grid)
+    status, values, output = run(folder, capsys)
+    assert status == 0
+    best = min(range(32), key=lambda code: abs(centre_list[code] - 5e3))
+    assert values["best_code"] == best
+    assert values["f0_error_pct"] == pytest.approx(100 * abs(centre_list[best] - 5e3) / 5e3, abs=0.02)
+    assert values["atten_half_db"] == pytest.approx(10.0, abs=0.05)
+    assert values["bp_common_mv"] == pytest.approx(12.0)
+    assert values["lp_common_mv"] == pytest.approx(-3.0)
+    assert "band 1, best code" in output.out
+
+
+def test_band_zero_code_differs_from_band_one(tmp_path, capsys):
+    centre_list = centres()
+    status, values, _ = run(write_case(tmp_path, centre_list), capsys)
+    assert status == 0
+    assert values["best_code"] == min(range(32), key=lambda code: abs(centre_list[code] - 10e3))
+
+
+@pytest.mark.parametrize("line", ["", "band 2", "band one"])
+def test_bad_band_line_fails(tmp_path, capsys, line):
+    folder = write_case(tmp_path, centres())
+    text = (folder / "ac_op.txt").read_text().splitlines()
+    text[0] = line
+    (folder / "ac_op.txt").write_text("\n".join(text) + "\n")
+    status, values, _ = run(folder, capsys)
+    assert status != 0 and not values
+
+
+def test_missing_common_mode_fails(tmp_path, capsys):
+    folder = write_case(tmp_path, centres())
+    text = [line for line in (folder / "ac_op.txt").read_text().splitlines()
+            if not line.startswith("common")]
+    (folder / "ac_op.txt").write_text("\n".join(text) + "\n")
+    status, values, _ = run(folder, capsys)
+    assert status != 0 and not values

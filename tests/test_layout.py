@@ -11,7 +11,7 @@ from gm_cmfb import (DEVICE_GAP, GM_CMFB, LVTN, MAX_ROW_WIDTH, MET3_LABEL,  # no
                      rows, wrap)
 
 PORTS = {"vdd", "vss", "inp", "inn", "outp", "outn", "sensep", "sensen", "ntail", "ndeg", "pcas",
-         "vcm", "cml", "en", "enb"}
+         "vcm", "cml", "en", "enb", "band0"}
 
 
 # KLayout frees the shapes with their layout, so a test keeps its drawing while it reads them.
@@ -106,7 +106,7 @@ def test_resistor_units_follow_the_sizes():
         drawing = build(replace(GM_CMFB, resistor_length=length, resistor_units=count,
                                 tail_resistor=False))
         bodies = [shape.dbox.height() for shape in shapes(drawing, POLY_RESISTOR)]
-        assert len(bodies) == count + 2  # and a dummy at each end
+        assert len(bodies) == count + 2 * (count // 2) + 2  # band-1 segments, and a dummy at each end
         assert all(abs(body - length) < 1e-9 for body in bodies)
 
 
@@ -115,8 +115,8 @@ def test_tail_chains_follow_the_tail_units():
         drawing = build(replace(GM_CMFB, tail_units=tail_units, tail_resistor=True))
         bodies = [shape.dbox.height() for shape in shapes(drawing, POLY_RESISTOR)]
         short = [body for body in bodies if abs(body - TAIL_RES_L) < 1e-9]
-        assert len(short) == 2 * chain + 2  # and a dummy at each end
-        assert len(bodies) - len(short) == GM_CMFB.resistor_units + 2
+        assert len(short) == 4 * chain + 2  # doubled for band 1, and a dummy at each end
+        assert len(bodies) - len(short) == 2 * GM_CMFB.resistor_units + 2
 
 
 def test_tail_sources_follow_the_tail_resistors():
