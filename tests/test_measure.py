@@ -211,3 +211,13 @@ def test_trim_search_finds_known_code():
     figures = dict(line.split(" = ") for line in result.stdout.splitlines() if line.startswith("best_"))
     assert int(float(figures["best_code"])) == 19
     assert float(figures["best_f0"]) == pytest.approx(1 / (2 * math.pi * math.sqrt(10e-3 * 25.5e-9)), rel=1e-3)
+
+
+def test_trim_search_in_band_one_aims_at_five_kilohertz():
+    # Four times the inductance halves every code's centre: code 19 gives 4983 Hz, the nearest
+    # to 5 kHz, where a search still aimed at 10 kHz would stop at code 0 (6.29 kHz).
+    result = subprocess.run(["ngspice", "-b", "trim_search_rlc_band1.sp"], capture_output=True,
+                            text=True, cwd=os.path.join(ROOT, "tests", "cases"))
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if line.startswith("best_"))
+    assert int(float(figures["best_code"])) == 19
+    assert float(figures["best_f0"]) == pytest.approx(1 / (2 * math.pi * math.sqrt(40e-3 * 25.5e-9)), rel=1e-3)
