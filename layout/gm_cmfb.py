@@ -188,11 +188,12 @@ def rows(sizes):
                    Mos(True, 1, 0.5, "vdd", "en", "fold")]
     return [
         resistors,
+        band_switches,
         *wrap(quads(inp, inn, 2), input_dummy),
         *wrap(quads(tail("sp", sizes.tail_gate, source_p), tail("sn", sizes.tail_gate, source_n),
                     sizes.tail_units)
               + quads(tail("ca"), tail("cb"), sizes.cmfb_tail_units), tail("vss", "vss")),
-        sense_pairs + switches + band_switches,
+        sense_pairs + switches,
         *wrap([[tail("sink")]] * (sizes.sink_units - sizes.band_sink_units)
               + [[tail("sinkb")]] * sizes.band_sink_units),
         *wrap(quads(load("cp"), load("cn"), sizes.load_units), load("vdd", "vdd")),
