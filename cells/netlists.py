@@ -303,7 +303,7 @@ def trim_array():
     return "\n".join(lines) + "\n"
 
 
-def main():
+def main(folder=HERE):
     def gm_ports(sizes):
         return f"vdd vss inp inn outp outn {sizes.tail_gate} pcas cml enb band0"
 
@@ -316,7 +316,7 @@ def main():
         "trim_array": trim_array(),
     }
     for name, text in netlists.items():
-        (HERE / f"{name}.spice").write_text(text)
+        (Path(folder) / f"{name}.spice").write_text(text)
 
 
 if __name__ == "__main__":
