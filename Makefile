@@ -5,7 +5,7 @@ SEQ_RTL := rtl/squelch_seq.sv rtl/squelch_seq_cosim.sv
 SEQ := build/seq
 
 .PHONY: all check demo sim seq seq-cosim seq-gl seq-check layout layout-png flow-png test clean mismatch-ss nodeset \
-  crossings datasheet-plots trim model-linearity model-spectrum results-table
+  crossings datasheet-plots trim model-defaults model-linearity model-spectrum results-table
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= ac
@@ -86,25 +86,42 @@ crossings: seq
 	python3 benches/crossings_table.py $(CROSSINGS) signoff/squelch_biquad.limits.toml doc/crossings.rst
 
 # TRIM ON THE MODEL AND ON TRANSISTORS
-# At each corner the model bench searches the code on the model and confirms it on the whole
-# core, and the ac bench finds the transistors' own best code. A failed run still gets its line
-# in doc/trim.rst, and the target then fails.
+# At each corner and in each band the model bench searches the code on the model and confirms it
+# on the whole core, and the ac bench finds the transistors' own best code. A failed run still
+# gets its line in doc/trim.rst, and the target then fails.
 TRIM := build/trim
 TRIM_CORNERS := tt ss_cold ff_hot
-TRIM_SIM = signoff sim signoff/squelch_biquad.toml model ac --corner $(1) --samples 0 --out $(TRIM)/$(1)
+TRIM_BANDS := 0 1
+TRIM_SIM = signoff sim signoff/squelch_biquad.toml model ac --corner $(1) $(if $(filter 1,$(2)),--at band=1 )--samples 0 \
+  --out $(TRIM)/band$(2)/$(1)
 
 trim: seq layout
 	rm -rf $(TRIM)
-	mkdir -p $(TRIM)
+	mkdir -p $(foreach band,$(TRIM_BANDS),$(TRIM)/band$(band))
 	status=0; \
-	for corner in $(TRIM_CORNERS); do \
-	  echo "== model and ac at $$corner"; \
-	  $(call TRIM_SIM,$$corner) > $(TRIM)/$$corner.txt 2>&1 || status=1; \
-	  head -n 2 $(TRIM)/$$corner.txt; \
-	done; \
-	python3 benches/trim_table.py $(TRIM) doc/trim.rst $(foreach corner,$(TRIM_CORNERS),--command "$(call TRIM_SIM,$(corner))") \
+	$(foreach band,$(TRIM_BANDS),for corner in $(TRIM_CORNERS); do \
+	  echo "== model and ac at $$corner in band $(band)"; \
+	  $(call TRIM_SIM,$$corner,$(band)) > $(TRIM)/band$(band)/$$corner.txt 2>&1 || status=1; \
+	  head -n 2 $(TRIM)/band$(band)/$$corner.txt; \
+	done; ) \
+	python3 benches/trim_table.py $(TRIM) doc/trim.rst \
+	  $(foreach band,$(TRIM_BANDS),$(foreach corner,$(TRIM_CORNERS),--command "$(call TRIM_SIM,$(corner),$(band))")) \
 	  || status=1; \
 	exit $$status
+
+# MODEL DEFAULTS
+# The model bench at tt in each band, whose fits are written into the model's default parameters.
+DEFAULTS := build/model_defaults
+DEFAULTS_SIM = signoff sim signoff/squelch_biquad.toml model --corner tt $(if $(filter 1,$(1)),--at band=1 )--samples 0 \
+  --out $(DEFAULTS)/band$(1)
+
+model-defaults: seq layout
+	rm -rf $(DEFAULTS)
+	mkdir -p $(DEFAULTS)
+	$(call DEFAULTS_SIM,0) > $(DEFAULTS)/band0.txt 2>&1 || { cat $(DEFAULTS)/band0.txt; exit 1; }
+	$(call DEFAULTS_SIM,1) > $(DEFAULTS)/band1.txt 2>&1 || { cat $(DEFAULTS)/band1.txt; exit 1; }
+	python3 benches/model_defaults.py $(DEFAULTS)/band0/spec/model/tt/command.log \
+	  $(DEFAULTS)/band1/spec/model/tt_band_1.0/command.log rtl/squelch_model.sv
 
 # RECORDS ON THE MODEL, OUTSIDE CI
 # Both run the model at its defaults, which are the tt fit. The linearity record also runs the

@@ -20,7 +20,6 @@ BLOCK_DECK = ROOT / "benches/model_blocks.sp"
 CORE_DECK = ROOT / "benches/model_core.sp"
 BLOCK_HINTS = ROOT / "benches/nodeset_blocks.inc"
 WIRE_NETLISTS = [ROOT / "spice/biquad.spice", ROOT / "spice/squelch_core.spice"]
-TARGET_HZ = 10e3
 DRIFT_CORNER = "tt"
 DRIFT_TEMPERATURES = (-20.0, 85.0)
 
@@ -73,15 +72,34 @@ def block_hints(text):
     return "\n".join(lines) + "\n"
 
 
-def compose(deck_text, header, netlist, temperature=None, extra=()):
-    """Title, the kit, a .temp that overrides the corner's, the restored cells, then the deck."""
+def compose(deck_text, header, netlist, temperature=None, extra=(), parameters=None):
+    """Title, the kit, a .temp that overrides the corner's, the restored cells, then the deck.
+
+    The parameters go after the deck's own defaults, in front of its .end, because the last .param wins.
+    """
     lines = deck_text.splitlines()
     if not lines or not run_deck.is_title(lines[0]):
         raise BenchError("the deck does not begin with a title line")
     head = [lines[0], f".include {header}"]
     if temperature is not None:
         head.append(f".temp {temperature:g}")
-    return "\n".join([*head, f".include {netlist}", *extra, *lines[1:]]) + "\n"
+    body = lines[1:]
+    ends = [index for index, line in enumerate(body) if line.strip().lower() == ".end"]
+    cut = ends[-1] if ends else len(body)
+    overrides = [f".param {name}={value}" for name, value in (parameters or {}).items()]
+    return "\n".join([*head, f".include {netlist}", *extra, *body[:cut], *overrides, *body[cut:]]) + "\n"
+
+
+def band_of(parameters):
+    """The row's band from signoff's at, 0 when the row sets none."""
+    text = parameters.get("band", "0")
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"band {text!r} is not a number") from None
+    if value not in (0.0, 1.0):
+        raise BenchError(f"band {text} is neither 0 nor 1")
+    return int(value)
 
 
 def label(temperature):
@@ -90,7 +108,7 @@ def label(temperature):
 
 # BLOCK RUNS
 
-def block_run(settings, temperature, corner_temperature, wires, hints):
+def block_run(settings, temperature, corner_temperature, wires, hints, band):
     """Block deck at one temperature with its own restored cells, read and fitted."""
     folder = Path(settings["dir"]) / f"blocks_{label(temperature)}"
     folder.mkdir(parents=True, exist_ok=True)
@@ -104,21 +122,22 @@ def block_run(settings, temperature, corner_temperature, wires, hints):
 
     (folder / "block_hints.inc").write_text(hints)
     override = None if temperature == corner_temperature else temperature
-    text = compose(BLOCK_DECK.read_text(), settings["header"], netlist, override, [".include block_hints.inc"])
+    text = compose(BLOCK_DECK.read_text(), settings["header"], netlist, override, [".include block_hints.inc"],
+                   {"band": band})
     started = time.monotonic()
     run_deck.run_ngspice(folder, "blocks", text)
-    print(f"block runs at {temperature:g} C: gm_in, gm_q and gm_cmfb in a transfer ramp and AC, the buffers, "
-          f"the trim array at 32 codes ({time.monotonic() - started:.1f} s, {folder.name}/blocks.log)",
+    print(f"block runs at {temperature:g} C in band {band}: gm_in, gm_q and gm_cmfb in a transfer ramp and AC, "
+          f"the buffers, the trim array at 32 codes ({time.monotonic() - started:.1f} s, {folder.name}/blocks.log)",
           file=sys.stderr)
-    return scale, netlist, model_fit.fit(model_fit.read_blocks(folder, wires))
+    return scale, netlist, model_fit.fit(model_fit.read_blocks(folder, wires), band)
 
 
 # WHOLE CORE
 
-def core_run(settings, netlist, code):
+def core_run(settings, netlist, code, band):
     folder = Path(settings["dir"]) / "core"
     folder.mkdir(parents=True, exist_ok=True)
-    text = compose(CORE_DECK.read_text(), settings["header"], netlist, extra=[f".param trim_code={code}"])
+    text = compose(CORE_DECK.read_text(), settings["header"], netlist, parameters={"trim_code": code, "band": band})
     started = time.monotonic()
     run_deck.run_ngspice(folder, "core", text)
     sweep = measure.read_columns(folder / "core_sweep.txt", 2)
@@ -127,8 +146,8 @@ def core_run(settings, netlist, code):
     frequency, gain_db = list(sweep[:, 0]), list(20 * np.log10(sweep[:, 1]))
     centre, peak_db = ac_post.peak(frequency, gain_db)
     quality = ac_post.quality(frequency, gain_db, centre, peak_db)
-    print(f"whole core at code {code}: AC from 2 to 50 kHz ({time.monotonic() - started:.1f} s, "
-          f"core/core.log)", file=sys.stderr)
+    print(f"whole core at code {code} in band {band}: AC from {frequency[0] / 1e3:g} to {frequency[-1] / 1e3:g} kHz "
+          f"({time.monotonic() - started:.1f} s, core/core.log)", file=sys.stderr)
     return model_run.Response(f0=centre, gain_db=peak_db, q=quality)
 
 
@@ -145,7 +164,8 @@ def model_search(settings, sets):
     results = {}
     for item in sets:
         samples = model_run.read_responses(folder / f"{item.name}.txt")
-        results[item.name] = [model_run.analyse(samples[code]) for code in range(model_run.CODES)]
+        span = model_run.SEARCH_SPAN_HZ[item.band]
+        results[item.name] = [model_run.analyse(samples[code], span=span) for code in range(model_run.CODES)]
     print(f"model: Verilator build and impulse response at every code of {len(sets)} parameter "
           f"set(s) ({time.monotonic() - started:.1f} s, model/model_params.sv)", file=sys.stderr)
     return results
@@ -158,31 +178,36 @@ def main():
         if not corner:
             raise BenchError("SIGNOFF_CORNER is not set, so the bench must run under signoff")
         corner_temperature = float(settings["temp"])
+        band = band_of(run_deck.row_parameters())
         Path(settings["dir"]).mkdir(parents=True, exist_ok=True)
         wires = model_fit.wire_loads(WIRE_NETLISTS)
         hints = block_hints(BLOCK_HINTS.read_text())
 
+        # The drift is band 0's alone, so a band-1 run fits at the corner's temperature only.
+        drifting = corner == DRIFT_CORNER and band == 0
         temperatures = [corner_temperature]
-        if corner == DRIFT_CORNER:
+        if drifting:
             temperatures += [value for value in DRIFT_TEMPERATURES if value != corner_temperature]
         fits, netlist, scale = {}, None, None
         for temperature in temperatures:
-            factor, cells, fits[temperature] = block_run(settings, temperature, corner_temperature, wires, hints)
+            factor, cells, fits[temperature] = block_run(settings, temperature, corner_temperature, wires, hints,
+                                                         band)
             if temperature == corner_temperature:
                 netlist, scale = cells, factor
 
         sets = [model_run.ParameterSet(name=f"t{label(temperature)}", f0=item.f0, gain=item.gain, q=item.q,
-                                       a3=item.a3) for temperature, item in fits.items()]
+                                       a3=item.a3, band=band) for temperature, item in fits.items()]
         results = model_search(settings, sets)
         own = results[sets[0].name]
-        code = model_run.nearest_code(own)
-        core = core_run(settings, netlist, code)
+        code = model_run.nearest_code(own, model_run.TARGET_HZ[band])
+        core = core_run(settings, netlist, code, band)
     except (OSError, BenchError, run_deck.BenchError, model_fit.FitError, model_run.RunError,
             measure.MeasureError, ac_post.MeasureError) as error:
         sys.exit(f"model: {error}")
 
     fit = fits[corner_temperature]
     figures = {
+        "band": band,
         "res_tc_factor": scale,
         "trim_code": code,
         "f0_model_hz": own[code].f0,
@@ -200,17 +225,18 @@ def main():
         "fit_a3_per_v2": fit.a3,
         **fit.figures,
     }
-    if corner == DRIFT_CORNER:
+    if drifting:
+        target = model_run.TARGET_HZ[0]
         drift = {temperature: results[f"t{label(temperature)}"][code].f0 for temperature in temperatures}
         for temperature in DRIFT_TEMPERATURES:
             figures[f"f0_model_{label(temperature)}c_hz"] = drift[temperature]
-        figures["temp_drift_pct"] = max(100 * abs(value - TARGET_HZ) / TARGET_HZ for value in drift.values())
+        figures["temp_drift_pct"] = max(100 * abs(value - target) / target for value in drift.values())
 
     missing = [name for name, value in figures.items() if value is None or not math.isfinite(value)]
     if missing:
         sys.exit(f"model: no value for {', '.join(missing)}")
-    print("f0 table of the fit (Hz, codes 0 to 31): " + " ".join(f"{value:.1f}" for value in fit.f0),
-          file=sys.stderr)
+    print(f"f0 table of the fit in band {band} (Hz, codes 0 to 31): "
+          + " ".join(f"{value:.1f}" for value in fit.f0), file=sys.stderr)
     print("f0_model_hz, model_gain_db, model_q, the f0_model_*_hz at other temperatures and temp_drift_pct "
           "come from the real-number model run in Verilator; fit_* and the block figures from the fit of "
           "the block runs; f0_transistors_hz and transistors_* from the whole core on transistors",

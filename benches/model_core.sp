@@ -1,5 +1,5 @@
 * squelch-biquad whole core at the trim code that the model chose
-* benches/model.py puts the kit, the restored cells and .param trim_code in front.
+* benches/model.py puts the kit and the restored cells in front, and trim_code and the band before .end.
 .include spice/biquad.spice
 .include spice/squelch_core.spice
 
@@ -31,9 +31,13 @@ xcore vdd 0 inp inn iref outp outn trim0 trim1 trim2 trim3 trim4 band bias_en ho
 .include benches/nodeset.inc
 .include benches/converge.inc
 
+* The sweep follows the band, from a fifth of its centre to five times it.
+.csparam sweep_low = {2k / (1 + band)}
+.csparam sweep_high = {50k / (1 + band)}
+
 .control
 set wr_singlescale
-ac dec 200 2k 50k
+ac dec 200 $&sweep_low $&sweep_high
 let gain = mag(v(outp) - v(outn))
 wrdata core_sweep.txt gain
 .endc

@@ -18,7 +18,7 @@ TRIM_HZ = 10e3              # the trim array is read at this frequency only
 GM_AGREEMENT = 0.01         # ramp slope against the AC run at its lowest frequency
 COMMON_MODE_V = 0.05        # largest distance of a fixture's output common mode from VCM
 RESPONSE_POINTS_PER_DECADE = 400
-RESPONSE_SPAN_HZ = (2e3, 50e3)
+RESPONSE_SPAN_HZ = ((2e3, 50e3), (1e3, 25e3))  # band 0, band 1
 WIRE_NODES = {"bp": ("bpp", "bpn"), "lp": ("lpp", "lpn")}
 
 # FILES OF THE BLOCK DECK
@@ -276,13 +276,13 @@ class Fit:
     figures: dict
 
 
-def response_grid():
-    low, high = RESPONSE_SPAN_HZ
+def response_grid(band=0):
+    low, high = RESPONSE_SPAN_HZ[band]
     count = int(round(math.log10(high / low) * RESPONSE_POINTS_PER_DECADE))
     return low * 10 ** (np.arange(count + 1) / RESPONSE_POINTS_PER_DECADE)
 
 
-def fit(blocks):
+def fit(blocks, band=0):
     for name, value in blocks.common_mode.items():
         if abs(value) > COMMON_MODE_V:
             raise FitError(f"the {name} fixture's output common mode sits {1e3 * value:.1f} mV from VCM")
@@ -295,7 +295,7 @@ def fit(blocks):
     if np.any(blocks.trim.imag <= 0):
         raise FitError("the trim array reads no capacitance at some code")
 
-    grid = response_grid()
+    grid = response_grid(band)
     centres, peaks, qualities = [], [], []
     for code in range(CODES):
         gain_db = 20 * np.log10(np.abs(response(blocks, code, grid)))

@@ -16,8 +16,8 @@ STEP_S = 1e-6
 IMPULSE_V = 1e-3
 RESPONSE_STEPS = 4096
 SPECTRUM_POINTS = 1 << 18
-SEARCH_SPAN_HZ = (2e3, 50e3)
-TARGET_HZ = 10e3
+SEARCH_SPAN_HZ = ((2e3, 50e3), (1e3, 25e3))  # band 0, band 1
+TARGET_HZ = (10e3, 5e3)
 NAME = re.compile(r"^[a-z]\w*$")
 
 
@@ -32,6 +32,7 @@ class ParameterSet:
     gain: float
     q: float
     a3: float
+    band: int = 0
 
 
 @dataclass
@@ -57,9 +58,11 @@ def parameter_file(sets, source):
     for item in sets:
         if not NAME.match(item.name) or len(item.f0) != CODES:
             raise RunError(f"parameter set {item.name!r} needs a plain name and {CODES} centre frequencies")
+        if item.band not in (0, 1):
+            raise RunError(f"parameter set {item.name!r} is in band {item.band!r}, not 0 or 1")
         table = ", ".join(real(value) for value in item.f0)
-        lines.append(f"  model_sweep #(.NAME(\"{item.name}\"), .F0('{{{table}}}), .GAIN({real(item.gain)}), "
-                     f".Q({real(item.q)}), .A3({real(item.a3)}), .STEP({real(STEP_S)}), "
+        lines.append(f"  model_sweep #(.NAME(\"{item.name}\"), .BAND(1'b{item.band}), .F0('{{{table}}}), "
+                     f".GAIN({real(item.gain)}), .Q({real(item.q)}), .A3({real(item.a3)}), .STEP({real(STEP_S)}), "
                      f".IMPULSE({real(IMPULSE_V)}), .STEPS({RESPONSE_STEPS})) {item.name} ();")
     done = " && ".join(f"{item.name}.done" for item in sets)
     lines += ["", "  initial begin", f"    wait ({done});", "    $finish;", "  end", "endmodule", ""]
@@ -119,7 +122,7 @@ def read_responses(path, steps=RESPONSE_STEPS):
     return data
 
 
-def analyse(samples, step=STEP_S, impulse=IMPULSE_V, span=SEARCH_SPAN_HZ):
+def analyse(samples, step=STEP_S, impulse=IMPULSE_V, span=SEARCH_SPAN_HZ[0]):
     """Peak frequency, peak gain and Q of a response to one step of impulse volts."""
     samples = np.asarray(samples, float)
     if np.max(np.abs(samples[-len(samples) // 16:])) > 1e-6 * np.max(np.abs(samples)):
@@ -139,5 +142,5 @@ def analyse(samples, step=STEP_S, impulse=IMPULSE_V, span=SEARCH_SPAN_HZ):
     return Response(f0=centre, gain_db=peak_db, q=quality)
 
 
-def nearest_code(responses, target=TARGET_HZ):
+def nearest_code(responses, target=TARGET_HZ[0]):
     return min(range(len(responses)), key=lambda code: abs(responses[code].f0 - target))

@@ -3,7 +3,8 @@
 
 module model_sweep #(
     parameter string NAME = "model",
-    parameter real F0[32] = '{32{10.0e3}},
+    parameter bit BAND = 1'b0,
+    parameter real F0[32] = '{32{10.0e3}},  // the band's own table
     parameter real GAIN = 7.4,
     parameter real Q = 2.0,
     parameter real A3 = 0.0,
@@ -21,8 +22,15 @@ module model_sweep #(
   real vin = 0.0;
   real vout;
 
-  squelch_model #(.F0(F0), .GAIN(GAIN), .Q(Q), .A3(A3), .STEP(STEP)) model (
-      .tick(tick), .en(1'b1), .hold(hold), .trim(trim), .band(1'b0), .vin(vin), .vout(vout));
+  // The table goes into its band's parameter and the other keeps its default, so a model that
+  // read the wrong table would miss the fit.
+  if (BAND) begin : band1
+    squelch_model #(.F0_BAND1(F0), .GAIN(GAIN), .Q(Q), .A3(A3), .STEP(STEP)) model (
+        .tick(tick), .en(1'b1), .hold(hold), .trim(trim), .band(1'b1), .vin(vin), .vout(vout));
+  end else begin : band0
+    squelch_model #(.F0(F0), .GAIN(GAIN), .Q(Q), .A3(A3), .STEP(STEP)) model (
+        .tick(tick), .en(1'b1), .hold(hold), .trim(trim), .band(1'b0), .vin(vin), .vout(vout));
+  end
 
   task automatic advance();
     #(HalfStepNs) tick = 1'b1;

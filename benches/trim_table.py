@@ -5,9 +5,10 @@ import re
 import sys
 from pathlib import Path
 
-TARGET_HZ = 10e3
+TARGET_HZ = (10e3, 5e3)
+BANDS = (0, 1)
 CORNERS = ("tt", "ss_cold", "ff_hot")
-MODEL_FIGURES = ("trim_code", "f0_model_hz", "f0_transistors_hz", "f0_error_pct")
+MODEL_FIGURES = ("band", "trim_code", "f0_model_hz", "f0_transistors_hz", "f0_error_pct")
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 BEST = re.compile(r"^best code (\d+), f0 (\S+) Hz\b")
 
@@ -16,8 +17,10 @@ class TableError(Exception):
     pass
 
 
-def command_log(folder, bench, corner):
-    return Path(folder) / corner / "spec" / bench / corner / "command.log"
+def command_log(folder, band, bench, corner):
+    """signoff names a run at band = 1 after its corner and the value it set."""
+    run = f"{corner}_band_1.0" if band else corner
+    return Path(folder) / f"band{band}" / corner / "spec" / bench / run / "command.log"
 
 
 def read_lines(log):
@@ -36,7 +39,7 @@ def number(text, log, name):
     return value
 
 
-def model_figures(log):
+def model_figures(log, band):
     figures = {}
     for line in read_lines(log):
         match = FIGURE.match(line)
@@ -47,6 +50,8 @@ def model_figures(log):
         raise TableError(f"{log}: no {', '.join(missing)}")
     if figures["trim_code"] != int(figures["trim_code"]) or not 0 <= figures["trim_code"] <= 31:
         raise TableError(f"{log}: trim_code {figures['trim_code']:g} is not a code")
+    if figures["band"] != band:
+        raise TableError(f"{log}: the model ran in band {figures['band']:g}, not in band {band}")
     return figures
 
 
@@ -59,67 +64,73 @@ def own_best(log):
     raise TableError(f"{log}: no best-code line")
 
 
-def error_pct(frequency):
-    return 100 * abs(frequency - TARGET_HZ) / TARGET_HZ
+def error_pct(frequency, band):
+    return 100 * abs(frequency - TARGET_HZ[band]) / TARGET_HZ[band]
 
 
-def row(folder, corner):
-    """Text cells of one corner, and what went missing. A missing run reads failed."""
+def row(folder, band, corner):
+    """Text cells of one corner in one band, and what went missing. A missing run reads failed."""
     cells, problems = [corner], []
     try:
-        model = model_figures(command_log(folder, "model", corner))
+        model = model_figures(command_log(folder, band, "model", corner), band)
         cells += [f"{model['trim_code']:.0f}", f"{model['f0_model_hz']:.1f}", f"{model['f0_transistors_hz']:.1f}",
-                  f"{model['f0_error_pct']:.3f}", f"{error_pct(model['f0_transistors_hz']):.3f}"]
+                  f"{model['f0_error_pct']:.3f}", f"{error_pct(model['f0_transistors_hz'], band):.3f}"]
     except TableError as error:
         cells += ["failed"] * 5
         problems.append(str(error))
     try:
-        code, frequency = own_best(command_log(folder, "ac", corner))
-        cells += [str(code), f"{frequency:.1f}", f"{error_pct(frequency):.3f}"]
+        code, frequency = own_best(command_log(folder, band, "ac", corner))
+        cells += [str(code), f"{frequency:.1f}", f"{error_pct(frequency, band):.3f}"]
     except TableError as error:
         cells += ["failed"] * 3
         problems.append(str(error))
     return cells, problems
 
 
-HEADER = ["Corner", "Model code", "Model f0 (Hz)", "Transistors' f0 at the model code (Hz)",
-          "Model against transistors (%)", "Transistors' error from 10 kHz (%)", "Transistors' own best code",
-          "Its f0 (Hz)", "Its error from 10 kHz (%)"]
+def header(band):
+    target = f"{TARGET_HZ[band] / 1e3:g} kHz"
+    return ["Corner", "Model code", "Model f0 (Hz)", "Transistors' f0 at the model code (Hz)",
+            "Model against transistors (%)", f"Transistors' error from {target} (%)", "Transistors' own best code",
+            "Its f0 (Hz)", f"Its error from {target} (%)"]
 
 
-def document(rows, commands):
+def document(tables, commands):
+    """The page, with one table for each band's rows."""
     title = "Trim on the model and on transistors"
     lines = [title, "=" * len(title), "",
              ".. Written by benches/trim_table.py from the runs of the commands below.", "",
-             "The model bench fits the real-number model to block runs at each corner, searches the trim "
-             "code on the model and runs the whole core on transistors at that code. The ac bench sweeps "
-             "the whole core over all 32 codes and picks its own best code. Both restore the temperature "
-             "coefficient of res_xhigh_po in their copy of the cells, and gm_cmfb is simulated from its "
-             "extracted layout. A cell reads failed where a run printed no figure.", "",
+             "The model bench fits the real-number model to block runs at each corner in the band of its run, "
+             "searches the trim code on the model and runs the whole core on transistors at that code in the "
+             "same band. The ac bench sweeps the whole core over all 32 codes and picks its own best code. Both "
+             "restore the temperature coefficient of res_xhigh_po in their copy of the cells, and gm_cmfb is "
+             "simulated from its extracted layout. A cell reads failed where a run printed no figure.", "",
              "The runs come from ``make trim``::", ""]
     lines += [f"    {command}" for command in commands]
-    lines += ["", ".. list-table::", "   :header-rows: 1", ""]
-    for cells in [HEADER] + rows:
-        lines.append(f"   * - {cells[0]}")
-        lines += [f"     - {cell}" for cell in cells[1:]]
+    for band, rows in tables.items():
+        heading = f"Band {band} ({TARGET_HZ[band] / 1e3:g} kHz)"
+        lines += ["", heading, "-" * len(heading), "", ".. list-table::", "   :header-rows: 1", ""]
+        for cells in [header(band)] + rows:
+            lines.append(f"   * - {cells[0]}")
+            lines += [f"     - {cell}" for cell in cells[1:]]
     return "\n".join(lines) + "\n"
 
 
 def main(argv):
     parser = argparse.ArgumentParser()
-    parser.add_argument("runs", help="folder with one signoff sim output folder for each corner")
+    parser.add_argument("runs", help="folder with band0 and band1, each with one signoff sim output folder a corner")
     parser.add_argument("out", help="reStructuredText file to write")
     parser.add_argument("--command", action="append", default=[], help="command that made the runs")
     args = parser.parse_args(argv[1:])
-    rows, problems = [], []
-    for corner in CORNERS:
-        cells, missing = row(args.runs, corner)
-        rows.append(cells)
-        problems += missing
-    Path(args.out).write_text(document(rows, args.command))
+    tables, problems = {band: [] for band in BANDS}, []
+    for band in BANDS:
+        for corner in CORNERS:
+            cells, missing = row(args.runs, band, corner)
+            tables[band].append(cells)
+            problems += missing
+    Path(args.out).write_text(document(tables, args.command))
     if problems:
         sys.exit(f"trim_table: {len(problems)} runs gave no figure, first {problems[0]}; see {args.out}")
-    print(f"{len(rows)} corners written to {args.out}")
+    print(f"{len(CORNERS)} corners in {len(BANDS)} bands written to {args.out}")
 
 
 if __name__ == "__main__":

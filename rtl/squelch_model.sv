@@ -39,6 +39,7 @@ module squelch_model #(
   //   g(v) = v - A3 v^3
   //   dbp/dt = w0 (GAIN/Q g(vin) - g(bp)/Q - g(lp))
   //   dlp/dt = w0 g(bp)
+  //   w0 = 2 pi F0[trim] in band 0, 2 pi F0_BAND1[trim] in band 1
   // The trapezoidal step of the linear part is the bilinear transform. The cubic parts enter
   // from the previous step, since they are small beside the linear terms.
   always_ff @(posedge tick) begin
@@ -46,8 +47,9 @@ module squelch_model #(
       bp <= 0.0;
       lp <= 0.0;
     end else begin
-      real w0, k, excess, lp_next, bp_next;
-      w0 = 2.0 / STEP * $tan(Pi * (band ? F0_BAND1[trim] : F0[trim]) * STEP);  // prewarped, so the peak stays at F0
+      real f0, w0, k, excess, lp_next, bp_next;
+      f0 = band ? F0_BAND1[trim] : F0[trim];
+      w0 = 2.0 / STEP * $tan(Pi * f0 * STEP);  // prewarped, so the peak stays at f0
       k  = w0 * STEP / 2.0;
       excess = GAIN / Q * (transfer(vin) - vin) - (transfer(bp) - bp) / Q - (transfer(lp) - lp);
       bp_next = (bp * (1.0 - k / Q - k * k) + k * GAIN / Q * (vin + vin_last) - 2.0 * k * lp

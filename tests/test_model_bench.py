@@ -63,5 +63,28 @@ def test_deck_without_title_fails():
         model.compose("vdd vdd 0 1.8\n.end\n", "h", "n")
 
 
+def test_row_parameters_follow_the_deck_defaults():
+    deck = "* title\n.param band = 0\nvband band 0 {band * vdd}\n.end\n"
+    lines = model.compose(deck, "h", "n", parameters={"trim_code": 7, "band": 1}).splitlines()
+    assert lines[-3:] == [".param trim_code=7", ".param band=1", ".end"]
+    assert lines.index(".param band = 0") < lines.index(".param band=1")
+
+
+@pytest.mark.parametrize("parameters, band", [({}, 0), ({"band": "0"}, 0), ({"band": "1.0"}, 1), ({"band": "1"}, 1)])
+def test_band_of_the_row(parameters, band):
+    assert model.band_of(parameters) == band
+
+
+@pytest.mark.parametrize("text, message", [("2", "neither"), ("0.5", "neither"), ("one", "not a number")])
+def test_bad_band_fails(text, message):
+    with pytest.raises(model.BenchError, match=message):
+        model.band_of({"band": text})
+
+
+def test_garbled_band_in_the_environment_fails():
+    with pytest.raises(model.run_deck.BenchError, match="SIGNOFF_BAND"):
+        model.band_of(model.run_deck.row_parameters({"SIGNOFF_BAND": "1x"}))
+
+
 def test_labels():
     assert [model.label(value) for value in (-20.0, 27.0, 85.0)] == ["m20", "27", "85"]

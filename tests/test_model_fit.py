@@ -27,10 +27,11 @@ def trim_capacitance(code):
 # capacitance only where given, a buffer of exactly one.
 
 def write_blocks(folder, cmfb_pf=0.0, in_pf=0.0, q_pf=0.0, gate_pf=0.0, buffer_pf=0.0, out_ns=0.0,
-                 gm_scale=1.0, common_mode=0.002, ramp_cap=2e-9):
+                 gm_scale=1.0, common_mode=0.002, ramp_cap=2e-9, impedance=1.0):
+    """impedance divides every transconductance in the ramp and in AC alike, as band 1 does by 2."""
     folder.mkdir(parents=True, exist_ok=True)
     omega = 2 * np.pi * FREQUENCY
-    gms = {"in": GM_IN, "q": GM_Q, "cmfb": GM}
+    gms = {"in": GM_IN / impedance, "q": GM_Q / impedance, "cmfb": GM / impedance}
 
     # Ramp up to 0.3 V, down to -0.3 V and back, with a capacitive current that flips with the slope
     time = np.linspace(0, 4e-3, 801)
@@ -50,7 +51,7 @@ def write_blocks(folder, cmfb_pf=0.0, in_pf=0.0, q_pf=0.0, gate_pf=0.0, buffer_p
     header = " ".join(model_fit.complex_header(model_fit.AC_IN_VECTORS))
     lines = [header]
     for index, frequency in enumerate(FREQUENCY):
-        drive = [GM_IN, GM_Q, GM,
+        drive = [gms["in"], gms["q"], gms["cmfb"],
                  0, -1j * omega[index] * gate_pf * 1e-12, -1j * omega[index] * gate_pf * 1e-12,
                  -1j * omega[index] * buffer_pf * 1e-12, 0.5]
         lines.append(f"{frequency:.12e} " + row(drive))
@@ -68,8 +69,8 @@ def write_blocks(folder, cmfb_pf=0.0, in_pf=0.0, q_pf=0.0, gate_pf=0.0, buffer_p
     return folder
 
 
-def fitted(folder, wires=None):
-    return model_fit.fit(model_fit.read_blocks(folder, wires or {"bp": 0.0, "lp": 0.0}))
+def fitted(folder, wires=None, band=0):
+    return model_fit.fit(model_fit.read_blocks(folder, wires or {"bp": 0.0, "lp": 0.0}), band)
 
 
 # TRANSFER
@@ -126,6 +127,25 @@ def test_ideal_blocks_give_gm_over_c(tmp_path):
     assert result.q == pytest.approx(GM / GM_Q, rel=5e-3)
     assert result.a3 == pytest.approx(model_fit.equivalent_a3(A3["q"], A3["cmfb"], result.q), rel=1e-3)
     assert result.figures["trim_code0_pf"] == pytest.approx(2 * 5.2, rel=1e-9)
+
+
+def test_band1_grid_follows_the_lower_band(tmp_path):
+    # A third of every transconductance takes the lower band edges of the last codes under band 0's grid
+    folder = write_blocks(tmp_path, impedance=3.0)
+    result = fitted(folder, band=1)
+    for code in (0, 12, 31):
+        assert result.f0[code] == pytest.approx(GM / 3 / (2 * np.pi * trim_capacitance(code)), rel=2e-4)
+    assert result.gain == pytest.approx(GM_IN / GM_Q, rel=1e-3)
+    assert result.q == pytest.approx(GM / GM_Q, rel=5e-3)
+    with pytest.raises(model_fit.FitError, match="-3 dB point lies outside"):
+        fitted(folder, band=0)
+
+
+def test_response_grids():
+    for band, (low, high) in enumerate([(2e3, 50e3), (1e3, 25e3)]):
+        grid = model_fit.response_grid(band)
+        assert grid[0] == pytest.approx(low)
+        assert 0.99 * high < grid[-1] <= high
 
 
 def test_parasitics_count_on_their_own_node(tmp_path):

@@ -65,6 +65,21 @@ def test_nearest_code_in_both_orders():
     assert model_run.nearest_code([high, low]) == 0
 
 
+def test_nearest_code_in_band1():
+    responses = [model_run.Response(f0, 17.0, 1.9) for f0 in (10.02e3, 7.1e3, 5.03e3, 4.9e3)]
+    assert model_run.nearest_code(responses, model_run.TARGET_HZ[1]) == 2
+    assert model_run.nearest_code(responses[::-1], model_run.TARGET_HZ[1]) == 1
+    assert model_run.nearest_code(responses, model_run.TARGET_HZ[0]) == 0
+
+
+def test_band1_span_reaches_its_lowest_codes():
+    # At 2.4 kHz and Q 1.9 the lower band edge is near 1.84 kHz, under band 0's span
+    samples = model_impulse(2.4e3, 7.4, 1.9)
+    assert model_run.analyse(samples, span=model_run.SEARCH_SPAN_HZ[1]).f0 == pytest.approx(2.4e3, rel=1e-5)
+    with pytest.raises(model_run.RunError, match="outside"):
+        model_run.analyse(samples, span=model_run.SEARCH_SPAN_HZ[0])
+
+
 # RESPONSE FILE
 
 def test_responses_read_back(tmp_path):
@@ -96,9 +111,9 @@ def test_missing_file_fails(tmp_path):
 
 # PARAMETER FILE
 
-def parameter_set(name="t27", count=32, gain=7.4):
+def parameter_set(name="t27", count=32, gain=7.4, band=0):
     return model_run.ParameterSet(name=name, f0=[14e3 - 230 * code for code in range(count)], gain=gain, q=1.93,
-                                  a3=0.069)
+                                  a3=0.069, band=band)
 
 
 def test_parameter_file_holds_every_set():
@@ -107,24 +122,37 @@ def test_parameter_file_holds_every_set():
     assert text.count("model_sweep #(") == 2
     assert ".F0('{1.400000000e+04, 1.377000000e+04," in text
     assert "wait (t27.done && tm20.done);" in text
+    assert text.count(".BAND(1'b0)") == 2
 
 
-@pytest.mark.parametrize("item", [parameter_set(count=31), parameter_set(name="27"), parameter_set(gain=math.nan)])
+def test_parameter_file_carries_the_band():
+    text = model_run.parameter_file([parameter_set("t27", band=1)], "a test")
+    assert "model_sweep #(.NAME(\"t27\"), .BAND(1'b1), .F0('{1.400000000e+04," in text
+
+
+@pytest.mark.parametrize("item", [parameter_set(count=31), parameter_set(name="27"), parameter_set(gain=math.nan),
+                                  parameter_set(band=2)])
 def test_bad_parameter_set_fails(item):
     with pytest.raises(model_run.RunError):
         model_run.parameter_file([item], "a test")
 
 
 def test_model_peaks_at_its_table(tmp_path):
-    """The RTL and its sweep bench, compiled by Verilator: every code peaks at its F0."""
-    table = [14.4e3 / (1 + 0.0345 * code) for code in range(32)]
-    item = model_run.ParameterSet(name="check", f0=table, gain=7.4, q=1.93, a3=0.069)
+    """The RTL and its sweep bench, compiled by Verilator: every code peaks at its band's table.
+
+    Band 1's table is not half of band 0's default, so a model that read the wrong table would miss it.
+    """
+    tables = {0: [14.4e3 / (1 + 0.0345 * code) for code in range(32)],
+              1: [6.3e3 / (1 + 0.0345 * code) for code in range(32)]}
+    sets = [model_run.ParameterSet(name=f"band{band}", f0=table, gain=7.4, q=1.93, a3=0.069, band=band)
+            for band, table in tables.items()]
     parameters = tmp_path / "model_params.sv"
-    parameters.write_text(model_run.parameter_file([item], "a test"))
+    parameters.write_text(model_run.parameter_file(sets, "a test"))
     model_run.simulate(model_run.build(tmp_path, parameters), tmp_path)
-    samples = model_run.read_responses(tmp_path / "check.txt")
-    for code in (0, 12, 31):
-        result = model_run.analyse(samples[code])
-        assert result.f0 == pytest.approx(table[code], rel=1e-5)
-        assert result.gain_db == pytest.approx(20 * math.log10(7.4), abs=0.01)
-        assert result.q == pytest.approx(1.93, rel=5e-3)
+    for band, table in tables.items():
+        samples = model_run.read_responses(tmp_path / f"band{band}.txt")
+        for code in (0, 12, 31):
+            result = model_run.analyse(samples[code], span=model_run.SEARCH_SPAN_HZ[band])
+            assert result.f0 == pytest.approx(table[code], rel=1e-5)
+            assert result.gain_db == pytest.approx(20 * math.log10(7.4), abs=0.01)
+            assert result.q == pytest.approx(1.93, rel=5e-3)
