@@ -119,7 +119,8 @@ make mismatch-ss  # 16 mismatch samples of the ac and hd3 benches at ss_cold, ta
 make crossings  # each block's shortest bench at the crossings, table in doc/crossings.rst
 make datasheet-plots  # ac at three corners and system at tt into build/datasheet, then the plots in doc/ (needs matplotlib)
 make nodeset    # rewrite the operating-point hints after a change of the cells
-make trim       # the trim search on the model at each corner, confirmed on transistors, table in doc/trim.rst
+make trim       # the trim search on the model at each corner in both bands, confirmed on transistors, tables in doc/trim.rst
+make model-defaults  # the model bench at tt in both bands, its fits written into the model's defaults
 make model-linearity  # HD3 against input level on the model, in doc/model_linearity.rst
 make model-spectrum   # a 100 ms tone on the model and its largest spurs, in doc/model_spectrum.rst
 make results-table    # after a whole run, its rows into this table and the datasheet's
