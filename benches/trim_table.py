@@ -10,7 +10,7 @@ BANDS = (0, 1)
 CORNERS = ("tt", "ss_cold", "ff_hot")
 MODEL_FIGURES = ("band", "trim_code", "f0_model_hz", "f0_transistors_hz", "f0_error_pct")
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
-BEST = re.compile(r"^best code (\d+), f0 (\S+) Hz\b")
+BEST = re.compile(r"^band (\S+), best code (\d+), f0 (\S+) Hz\b")
 
 
 class TableError(Exception):
@@ -55,12 +55,15 @@ def model_figures(log, band):
     return figures
 
 
-def own_best(log):
+def own_best(log, band):
     """The ac bench's own best code and its centre frequency, from its summary line."""
     for line in read_lines(log):
         match = BEST.match(line)
         if match:
-            return int(match.group(1)), number(match.group(2), log, "f0")
+            found = number(match.group(1), log, "band")
+            if found != band:
+                raise TableError(f"{log}: the ac bench ran in band {found:g}, not in band {band}")
+            return int(match.group(2)), number(match.group(3), log, "f0")
     raise TableError(f"{log}: no best-code line")
 
 
@@ -79,7 +82,7 @@ def row(folder, band, corner):
         cells += ["failed"] * 5
         problems.append(str(error))
     try:
-        code, frequency = own_best(command_log(folder, band, "ac", corner))
+        code, frequency = own_best(command_log(folder, band, "ac", corner), band)
         cells += [str(code), f"{frequency:.1f}", f"{error_pct(frequency, band):.3f}"]
     except TableError as error:
         cells += ["failed"] * 3

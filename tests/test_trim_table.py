@@ -68,6 +68,23 @@ def test_run_in_the_other_band_fails(tmp_path, found, expected):
         trim_table.model_figures(log, expected)
 
 
+@pytest.mark.parametrize("found, expected", [(0, 1), (1, 0)])
+def test_ac_run_in_the_other_band_fails(tmp_path, found, expected):
+    runs = copy_runs(tmp_path)
+    log = trim_table.command_log(runs, expected, "ac", "ss_cold")
+    log.write_text(log.read_text().replace(f"band {expected}, best code", f"band {found}, best code"))
+    with pytest.raises(trim_table.TableError, match=f"ran in band {found}, not in band {expected}"):
+        trim_table.own_best(log, expected)
+
+
+def test_summary_without_band_fails(tmp_path):
+    runs = copy_runs(tmp_path)
+    log = trim_table.command_log(runs, 0, "ac", "tt")
+    log.write_text(log.read_text().replace("band 0, best code", "best code"))
+    with pytest.raises(trim_table.TableError, match="no best-code line"):
+        trim_table.own_best(log, 0)
+
+
 def test_band1_run_folder_name():
     log = trim_table.command_log("runs", 1, "ac", "ss_cold")
     assert log == Path("runs/band1/ss_cold/spec/ac/ss_cold_band_1.0/command.log")
