@@ -8,6 +8,11 @@ import numpy as np
 
 WAVE_COLUMNS = ["vdd", "pd", "ready", "outp", "outn", "srcp", "srcn"]
 FIGURES = ["ready_us", "cm_error_mv", "tone_error_db", "ready_early_v", "gain_db"]
+BAND_CHANGE_COLUMNS = ["vdd", "pd", "band", "ready", "outp", "outn", "srcp", "srcn"]
+BAND_CHANGE_FIGURES = ["ready_us", "cm_error_mv", "tone_error_db",
+                       "to_band1_ready_us", "to_band1_cm_error_mv", "to_band1_tone_error_db",
+                       "to_band1_gain_db", "to_band0_ready_us", "to_band0_cm_error_mv",
+                       "to_band0_tone_error_db", "to_band0_gain_db"]
 
 TONE_HZ = 10e3
 CLOCK_HZ = 32768.0
@@ -163,6 +168,88 @@ def wake_figures(waves, tone_hz=TONE_HZ, clock_hz=CLOCK_HZ):
     }
 
 
+# BAND CHANGES
+
+def band_hz(band):
+    """Centre frequency of a band: 10 kHz in band 0, an octave lower in band 1."""
+    if band not in (0, 1):
+        raise MeasureError(f"band {band} is neither 0 nor 1")
+    return TONE_HZ / (1 + band)
+
+
+def band_change_figures(waves):
+    """READY, common mode and tone after each BAND change, and the worst over the changes.
+
+    Each change must find READY high, clear it, and raise it again before the next change. The
+    tone and common mode over the new band's tone period from READY are compared with the same
+    period 0.5 ms later, which must also end before the next change or the end of the run.
+    """
+    time = waves["time"]
+    check_scale(time)
+    end = time[-1]
+    level = waves["vdd"][-1] / 2
+    if level <= 0.1:
+        raise MeasureError("the supply never came up")
+
+    pd_falls = crossings(time, waves["pd"], level, "fall")
+    if len(pd_falls) == 0:
+        raise MeasureError("PD never fell")
+    if np.any(crossings(time, waves["pd"], level, "rise") > pd_falls[0]):
+        raise MeasureError("PD rose after it fell, so the BAND changes are not alone")
+
+    changes = sorted([(at, 1) for at in crossings(time, waves["band"], level, "rise")] +
+                     [(at, 0) for at in crossings(time, waves["band"], level, "fall")])
+    changes = [(at, band) for at, band in changes if at > pd_falls[0]]
+    if sorted(band for _, band in changes) != [0, 1]:
+        raise MeasureError(f"expected one BAND change each way after PD fell, found "
+                           f"{len(changes)}")
+
+    ready_rises = crossings(time, waves["ready"], level, "rise")
+    ready_falls = crossings(time, waves["ready"], level, "fall")
+    differential = waves["outp"] - waves["outn"]
+    common = (waves["outp"] + waves["outn"]) / 2
+    source = waves["srcp"] - waves["srcn"]
+
+    figures = {}
+    for index, (at, band) in enumerate(changes):
+        name = f"to_band{band}"
+        limit = changes[index + 1][0] if index + 1 < len(changes) else end
+        if np.interp(at, time, waves["ready"]) <= level:
+            raise MeasureError(f"READY is low at the change to band {band} "
+                               f"({at * 1e3:.3f} ms)")
+        falls = ready_falls[(ready_falls > at) & (ready_falls < limit)]
+        if len(falls) == 0:
+            raise MeasureError(f"READY did not fall after the change to band {band}")
+        rises = ready_rises[(ready_rises > falls[0]) & (ready_rises < limit)]
+        if len(rises) == 0:
+            raise MeasureError(f"READY did not rise again after the change to band {band}")
+        ready = rises[0]
+
+        tone_hz = band_hz(band)
+        period = 1.0 / tone_hz
+        settled = ready + SETTLED_DELAY
+        if settled + period > limit:
+            raise MeasureError(f"the settled window after the change to band {band} ends at "
+                               f"{(settled + period) * 1e3:.3f} ms, past "
+                               f"{limit * 1e3:.3f} ms")
+        tone_ready, _ = tone(time, differential, ready, tone_hz)
+        tone_settled, _ = tone(time, differential, settled, tone_hz)
+        _, cm_ready = tone(time, common, ready, tone_hz)
+        _, cm_settled = tone(time, common, settled, tone_hz)
+        tone_source, _ = tone(time, source, settled, tone_hz)
+        if min(tone_ready, tone_settled, tone_source) <= 0:
+            raise MeasureError(f"no tone at the output or at the source in band {band}")
+
+        figures[f"{name}_ready_us"] = (ready - at) * 1e6
+        figures[f"{name}_cm_error_mv"] = abs(cm_ready - cm_settled) * 1e3
+        figures[f"{name}_tone_error_db"] = abs(20 * math.log10(tone_ready / tone_settled))
+        figures[f"{name}_gain_db"] = 20 * math.log10(tone_settled / tone_source)
+
+    for figure in ("ready_us", "cm_error_mv", "tone_error_db"):
+        figures[figure] = max(figures[f"to_band{band}_{figure}"] for band in (0, 1))
+    return figures
+
+
 # TRIM SEARCH
 
 def peak_frequency(freq, gain):
@@ -191,9 +278,9 @@ def best_code(peaks, target=TARGET_HZ):
     return min(sorted(peaks), key=lambda code: abs(peaks[code] - target))
 
 
-def format_figures(figures):
+def format_figures(figures, names=FIGURES):
     # Rounding first keeps a tiny negative value from printing as -0.0000.
-    return "\n".join(f"{name} = {round(figures[name], 4) + 0.0:.4f}" for name in FIGURES)
+    return "\n".join(f"{name} = {round(figures[name], 4) + 0.0:.4f}" for name in names)
 
 
 def main():

@@ -175,3 +175,151 @@ def test_cli_cut_waveform_prints_no_figure(tmp_path):
     assert result.returncode != 0
     assert "=" not in result.stdout
     assert "run ends" in result.stderr
+
+
+# BAND CHANGES
+
+CLOCK = 1 / 32768
+FIRST_CHANGE = 15e-6 + 28.5 * CLOCK
+SECOND_CHANGE = 15e-6 + 70.5 * CLOCK
+
+
+def band_change(start_band=0, ready_after=(565e-6, 565e-6), first_amplitude=(None, None),
+                cm_step=(0.0, 0.0), out_amplitude=(0.2, 0.2), end=3.35e-3, ready_falls=(True, True)):
+    """Two BAND changes, READY falling 2.5 clock periods after each and rising again later."""
+    time = np.arange(0, end, 0.25e-6)
+    vdd = np.clip(time / 10e-6, 0, 1) * VDD
+    pd = np.where((time >= 10e-6) & (time < 30e-6), VDD, 0.0)
+    pd = np.where(time < 10e-6, vdd, pd)
+
+    bands = (start_band, 1 - start_band, start_band)
+    changes = (FIRST_CHANGE, SECOND_CHANGE)
+    segment = np.searchsorted(changes, time, side="right")
+    band = np.array(bands)[segment] * VDD
+    freq = np.array([measure.band_hz(b) for b in bands])[segment]
+
+    # Phase kept across each change, as the bench's source does.
+    phase = np.zeros_like(time)
+    phase[1:] = np.cumsum(2 * math.pi * freq[:-1] * np.diff(time))
+
+    ready = np.where(time >= 15e-6 + 27 * CLOCK, VDD, 0.0)
+    amplitude = np.full_like(time, out_amplitude[0])
+    common = np.full_like(time, 0.99)
+    for index, at in enumerate(changes):
+        rise = at + ready_after[index]
+        low = (time >= at + 2.5 * CLOCK) & (time < rise) if ready_falls[index] else time < 0
+        ready = np.where(low, 0.0, ready)
+        after = time >= at
+        amplitude = np.where(after, out_amplitude[index], amplitude)
+        period = 1 / measure.band_hz(bands[index + 1])
+        early = (time >= at) & (time < rise + period)
+        if first_amplitude[index] is not None:
+            amplitude = np.where(early, first_amplitude[index], amplitude)
+        common = np.where(early, 0.99 + cm_step[index], common)
+    return {
+        "time": time, "vdd": vdd, "pd": pd, "band": band, "ready": ready,
+        "outp": common + amplitude / 2 * np.sin(phase),
+        "outn": common - amplitude / 2 * np.sin(phase),
+        "srcp": 0.99 + 0.0125 * np.sin(phase),
+        "srcn": 0.99 - 0.0125 * np.sin(phase),
+    }
+
+
+def test_known_band_change_figures():
+    figures = measure.band_change_figures(band_change(
+        ready_after=(560e-6, 540e-6), first_amplitude=(0.18, None), cm_step=(0.0, -0.004)))
+    assert figures["to_band1_ready_us"] == pytest.approx(560.0, abs=0.5)
+    assert figures["to_band0_ready_us"] == pytest.approx(540.0, abs=0.5)
+    assert figures["ready_us"] == pytest.approx(560.0, abs=0.5)
+    assert figures["to_band1_tone_error_db"] == pytest.approx(0.915, abs=0.01)
+    assert figures["to_band0_tone_error_db"] == pytest.approx(0.0, abs=0.01)
+    assert figures["to_band0_cm_error_mv"] == pytest.approx(4.0, abs=0.05)
+    assert figures["cm_error_mv"] == pytest.approx(4.0, abs=0.05)
+    assert figures["to_band1_gain_db"] == pytest.approx(20 * math.log10(0.2 / 0.025), abs=0.02)
+
+
+def test_band_change_gain_catches_factor_two():
+    figures = measure.band_change_figures(band_change(out_amplitude=(0.1, 0.2)))
+    assert figures["to_band0_gain_db"] - figures["to_band1_gain_db"] == pytest.approx(6.02, abs=0.02)
+
+
+def test_band_change_starting_in_band_1():
+    figures = measure.band_change_figures(band_change(start_band=1, ready_after=(560e-6, 540e-6),
+                                                      end=3.45e-3))
+    assert figures["to_band0_ready_us"] == pytest.approx(560.0, abs=0.5)
+    assert figures["to_band1_ready_us"] == pytest.approx(540.0, abs=0.5)
+
+
+@pytest.mark.parametrize("ready_after, worst", [((560e-6, 500e-6), 560.0), ((500e-6, 560e-6), 560.0)])
+def test_band_change_ready_worst_in_both_orders(ready_after, worst):
+    figures = measure.band_change_figures(band_change(ready_after=ready_after))
+    assert figures["ready_us"] == pytest.approx(worst, abs=0.5)
+
+
+@pytest.mark.parametrize("first_amplitude", [(0.18, 0.19), (0.19, 0.18)])
+def test_band_change_tone_worst_in_both_orders(first_amplitude):
+    figures = measure.band_change_figures(band_change(first_amplitude=first_amplitude))
+    assert figures["tone_error_db"] == pytest.approx(0.915, abs=0.01)
+
+
+@pytest.mark.parametrize("cm_step", [(0.006, -0.002), (0.002, -0.006)])
+def test_band_change_cm_worst_in_both_orders(cm_step):
+    figures = measure.band_change_figures(band_change(cm_step=cm_step))
+    assert figures["cm_error_mv"] == pytest.approx(6.0, abs=0.05)
+
+
+@pytest.mark.parametrize("falls, message", [((False, True), "did not fall after the change to band 1"),
+                                            ((True, False), "did not fall after the change to band 0")])
+def test_band_change_ready_must_fall(falls, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.band_change_figures(band_change(ready_falls=falls))
+
+
+def test_band_change_ready_must_rise_before_next_change():
+    with pytest.raises(measure.MeasureError, match="did not rise again after the change to band 1"):
+        measure.band_change_figures(band_change(ready_after=(1.4e-3, 565e-6)))
+
+
+def test_band_change_inverted_ready_fails():
+    waves = band_change()
+    waves["ready"] = VDD - waves["ready"]
+    with pytest.raises(measure.MeasureError, match="READY is low at the change"):
+        measure.band_change_figures(waves)
+
+
+@pytest.mark.parametrize("ready_after, end, message", [
+    ((700e-6, 565e-6), 3.35e-3, "settled window after the change to band 1"),
+    ((565e-6, 565e-6), 3.2e-3, "settled window after the change to band 0"),
+])
+def test_band_change_windows_must_fit(ready_after, end, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.band_change_figures(band_change(ready_after=ready_after, end=end))
+
+
+def test_band_change_needs_both_directions():
+    waves = band_change()
+    waves["band"] = np.where(waves["time"] < FIRST_CHANGE, 0.0, VDD)
+    with pytest.raises(measure.MeasureError, match="one BAND change each way"):
+        measure.band_change_figures(waves)
+
+
+def test_band_change_pd_pulse_fails():
+    waves = band_change()
+    waves["pd"] = np.where((waves["time"] > 1.0e-3) & (waves["time"] < 1.01e-3), VDD, waves["pd"])
+    with pytest.raises(measure.MeasureError, match="PD rose after it fell"):
+        measure.band_change_figures(waves)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("system_band_change_garbled.txt", "not numeric"),
+    ("system_wake_missing_column.txt", "missing columns band"),
+])
+def test_band_change_bad_file_fails(case, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.read_columns(CASES / case, measure.BAND_CHANGE_COLUMNS)
+
+
+def test_band_hz_rejects_other_bands():
+    assert measure.band_hz(1) == pytest.approx(5e3)
+    with pytest.raises(measure.MeasureError, match="neither 0 nor 1"):
+        measure.band_hz(2)
