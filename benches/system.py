@@ -163,12 +163,12 @@ wrdata band_change.txt v(vdd) v(pd) v(band) v(ready) v(outp) v(outn) v(srcp) v(s
 """
 
 
-def sweeps(band):
+def sweeps(band, codes):
     start, stop = 2e3 / (1 + band), 50e3 / (1 + band)
     return "\n".join(
         f"alterparam code = {code}\nreset\nac dec 200 {start:g} {stop:g}\n"
         f"let gain = mag(v(outp) - v(outn))\nwrdata trim_band{band}_{code}.txt gain\ndestroy"
-        for code in range(CODES))
+        for code in codes)
 
 
 class SimulationError(Exception):
@@ -192,15 +192,18 @@ def run_ngspice(workdir, name, text):
         raise SimulationError(f"{name}: ngspice failed ({detail}), see {log}")
 
 
-def trim_search(workdir, fixture, band):
-    deck = SEARCH_DECK.format(fixture=fixture, band=band, sweeps=sweeps(band),
+def trim_search(workdir, fixture, band, codes=range(CODES)):
+    deck = SEARCH_DECK.format(fixture=fixture, band=band, sweeps=sweeps(band, codes),
                               sources=CODE_SOURCES.format(prefix="core_"))
     run_ngspice(workdir, f"trim_band{band}", deck)
     peaks = {}
-    for code in range(CODES):
+    for code in codes:
         sweep = measure.read_columns(workdir / f"trim_band{band}_{code}.txt", ["gain"])
         peaks[code] = measure.peak_frequency(sweep["frequency"], sweep["gain"])
     code = measure.best_code(peaks, measure.band_hz(band))
+    if code in (min(codes), max(codes)) and code not in (0, CODES - 1):
+        raise measure.MeasureError(f"band {band}: best code {code} lies at the edge of the "
+                                   f"codes searched ({min(codes)} to {max(codes)})")
     print(f"band {band}: trim code {code}, peak at {peaks[code] / 1e3:.3f} kHz", file=sys.stderr)
     return code
 
@@ -235,8 +238,12 @@ def pin_sources(codes, bands, changes):
 
 
 def band_change(workdir, fixture, start_band):
+    # The second band's f0 lands within about 1% of the first band's at the same code, so its
+    # search covers only the first band's code and three codes either side.
     bands = (start_band, 1 - start_band)
-    codes = [trim_search(workdir, fixture, band) for band in bands]
+    first_code = trim_search(workdir, fixture, bands[0])
+    nearby = range(max(first_code - 3, 0), min(first_code + 3, CODES - 1) + 1)
+    codes = [first_code, trim_search(workdir, fixture, bands[1], nearby)]
     changes = [CLOCK_START + (edge + 0.5) * CLOCK_PERIOD
                for edge in (FIRST_CHANGE_EDGE, SECOND_CHANGE_EDGE)]
     end = (changes[1] + READY_AFTER_CHANGE * CLOCK_PERIOD + measure.SETTLED_DELAY

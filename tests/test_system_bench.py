@@ -1,0 +1,58 @@
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import system  # noqa: E402
+from run_deck import BenchError  # noqa: E402
+
+
+def levels(line):
+    """(time, level) pairs of one PWL pin source, levels in units of vdd."""
+    body = re.search(r"pwl\((.*)\)", line).group(1)
+    words = body.split()
+    return [(float(words[i]), int(re.fullmatch(r"\{vdd\*(\d)\}", words[i + 1]).group(1)))
+            for i in range(0, len(words), 2)]
+
+
+def test_pin_sources_step_to_second_code_and_back():
+    lines = system.pin_sources([12, 17], [0, 1], [1e-3, 2e-3]).splitlines()
+    assert [line.split()[1] for line in lines] == ["trim0", "trim1", "trim2", "trim3", "trim4", "band"]
+    # 12 is 01100 and 17 is 10001, bit 4 first.
+    expected = {"trim0": (0, 1), "trim1": (0, 0), "trim2": (1, 0), "trim3": (1, 0),
+                "trim4": (0, 1), "band": (0, 1)}
+    for line in lines:
+        first, second = expected[line.split()[1]]
+        points = levels(line)
+        assert [level for _, level in points] == [first, first, second, second, first]
+        assert points[1][0] == pytest.approx(1e-3) and points[3][0] == pytest.approx(2e-3)
+
+
+def test_pin_sources_start_in_band_1():
+    band = system.pin_sources([13, 12], [1, 0], [1e-3, 2e-3]).splitlines()[-1]
+    assert [level for _, level in levels(band)] == [1, 1, 0, 0, 1]
+
+
+@pytest.mark.parametrize("given, band", [({}, 0), ({"band": "0"}, 0), ({"band": "1.0"}, 1)])
+def test_read_band(given, band):
+    assert system.read_band(given) == band
+
+
+@pytest.mark.parametrize("given", [{"band": "2"}, {"band": "0.5"}])
+def test_read_band_rejects_other_values(given):
+    with pytest.raises(BenchError, match="neither 0 nor 1"):
+        system.read_band(given)
+
+
+def test_band_change_run_covers_both_windows():
+    changes = [system.CLOCK_START + (edge + 0.5) * system.CLOCK_PERIOD
+               for edge in (system.FIRST_CHANGE_EDGE, system.SECOND_CHANGE_EDGE)]
+    ready = [at + system.READY_AFTER_CHANGE * system.CLOCK_PERIOD for at in changes]
+    # READY after the wake-up is due at edge 27, before the first change.
+    assert system.CLOCK_START + 27 * system.CLOCK_PERIOD < changes[0]
+    # The band-1 settled window ends before the change back.
+    assert ready[0] + system.measure.SETTLED_DELAY + 1 / 5e3 < changes[1]
