@@ -128,7 +128,9 @@ wrdata wake.txt v(vdd) v(pd) v(ready) v(outp) v(outn) v(srcp) v(srcn)
 # period after a clock edge, together with the tone, which steps to the new band's centre with
 # its phase kept. The first change comes one edge after READY, and the second once the new band
 # has run 0.5 ms after its own READY and one more tone period. READY is due 18.5 periods after
-# each change, and the run ends 20 us after the last window.
+# each change, and the run ends 20 us after the last window. Steps of up to 1 us (100 a period
+# of the 10 kHz tone) keep the 3.4 ms run near 2.5 minutes, and every figure compares two
+# windows of the same run.
 CLOCK_START = 15e-6
 CLOCK_PERIOD = 1 / 32768
 FIRST_CHANGE_EDGE = 28
@@ -156,7 +158,7 @@ bsn srcn 0 v = {{vcm_in - 12.5m*sin(2*pi*v(phase))}}
 set wr_singlescale
 set wr_vecnames
 save vdd pd band ready outp outn srcp srcn
-tran 0.5u {end} 0 0.5u uic
+tran 1u {end} 0 1u uic
 wrdata band_change.txt v(vdd) v(pd) v(band) v(ready) v(outp) v(outn) v(srcp) v(srcn)
 .endc
 .end
