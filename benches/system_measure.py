@@ -178,12 +178,7 @@ def band_hz(band):
 
 
 def band_change_figures(waves):
-    """READY, common mode and tone after each BAND change, and the worst over the changes.
-
-    Each change must find READY high, clear it, and raise it again before the next change. The
-    tone and common mode over the new band's tone period from READY are compared with the same
-    period 0.5 ms later, which must also end before the next change or the end of the run.
-    """
+    """READY, common mode and tone after each BAND change, and the worse of the two changes."""
     time = waves["time"]
     check_scale(time)
     end = time[-1]
@@ -210,6 +205,8 @@ def band_change_figures(waves):
     common = (waves["outp"] + waves["outn"]) / 2
     source = waves["srcp"] - waves["srcn"]
 
+    # Each change must find READY high, clear it and raise it again, and the window 0.5 ms after
+    # READY must end before the next change.
     figures = {}
     for index, (at, band) in enumerate(changes):
         name = f"to_band{band}"
