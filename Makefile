@@ -240,5 +240,5 @@ clean:
 # After a whole run, the rows of both configurations into the project overview and the datasheet.
 results-table:
 	python3 benches/results_table.py build/signoff \
-	  --config squelch_biquad=signoff/squelch_biquad.limits.toml --config gm_cmfb=signoff/gm_cmfb.limits.toml \
+	  --config squelch_biquad=signoff/squelch_biquad.toml --config gm_cmfb=signoff/gm_cmfb.toml \
 	  --markdown README.md --rst doc/datasheet.rst

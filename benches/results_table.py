@@ -9,6 +9,8 @@ from pathlib import Path
 CORNERS = ("tt", "ss_cold", "ff_hot")
 SAMPLE = re.compile(r"^(\w+) sample (\d+)$")
 SIGMA = re.compile(r"^(\w+), 3sigma of (\d+) samples$")
+AT_TEXT = re.compile(r" \w+=\S+?(?=,| |$)")
+BAND_PREFIX = "band1_"
 NETLIST_WORDS = {"schematic": "schematic", "layout": "extracted"}
 
 MARKERS = {
@@ -23,12 +25,17 @@ class TableError(Exception):
 
 # READING A RUN
 
-def limit_rows(limits_path):
+def limit_rows(config_path, root=Path(".")):
+    """The rows of a configuration, those of the file it includes first."""
     try:
-        with open(limits_path, "rb") as handle:
-            rows = tomllib.load(handle)["spec"]
-    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
-        raise TableError(f"{limits_path}: {error}") from None
+        with open(config_path, "rb") as handle:
+            config = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TableError(f"{config_path}: {error}") from None
+    rows = limit_rows(root / config["include"], root) if "include" in config else []
+    rows += config.get("spec", [])
+    if not rows:
+        raise TableError(f"{config_path}: no rows")
     return rows
 
 
@@ -78,6 +85,7 @@ def number(value):
 
 
 def corner_cell(entries, corner):
+    entries = [(AT_TEXT.sub("", where), value, unit, netlist) for where, value, unit, netlist in entries]
     exact = [value for where, value, _, _ in entries if where == corner]
     samples = [value for where, value, _, _ in entries
                if SAMPLE.match(where) and SAMPLE.match(where).group(1) == corner]
@@ -110,22 +118,44 @@ def source_text(row, entries):
     return text
 
 
+def in_band_one(row):
+    return row.get("at", {}).get("band") == 1
+
+
 def table_rows(limits, values, status):
-    rows = []
+    """One line a row, a band-1 row beside the band-0 row that it repeats."""
+    names = {row["name"] for row in limits}
+    lines, partner = {}, {}
     for row in limits:
         label = row.get("about", row["name"])
         if label not in status:
             raise TableError(f"row {row['name']} is missing from signoff's table")
         entries = values.get(row["name"], [])
+        cells = [corner_cell(entries, corner) for corner in CORNERS]
+        base = row["name"].removeprefix(BAND_PREFIX)
+        if in_band_one(row) and base != row["name"] and base in names:
+            partner[base] = (row, cells, entries, status[label])
+            continue
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
-        rows.append([name, limit_text(row), *(corner_cell(entries, corner) for corner in CORNERS),
-                     source_text(row, entries), status[label]])
-    return rows
+        empty = ["-"] * len(CORNERS)
+        band_cells = (empty, cells) if in_band_one(row) else (cells, empty)
+        lines[row["name"]] = [name, limit_text(row), *band_cells[0], *band_cells[1],
+                              source_text(row, entries), status[label]]
+    for base, (row, cells, entries, band_status) in partner.items():
+        line = lines[base]
+        if limit_text(row) != line[1]:
+            raise TableError(f"row {row['name']} has another limit than {base}")
+        line[2 + len(CORNERS):2 + 2 * len(CORNERS)] = cells
+        kinds = sorted({line[-2], source_text(row, entries)} - {"-"})
+        line[-2] = ", ".join(kinds) or "-"
+        line[-1] = f"{line[-1]}; band 1 {band_status}"
+    return list(lines.values())
 
 
 # WRITING
 
-HEADER = ["Row", "Limit", "tt", "ss_cold", "ff_hot", "Netlist", "Status (signoff)"]
+HEADER = ["Row", "Limit", *CORNERS, *(f"band 1 {corner}" for corner in CORNERS), "Netlist",
+          "Status (signoff)"]
 
 
 def markdown(rows):
@@ -155,7 +185,7 @@ def main(argv):
     parser = argparse.ArgumentParser()
     parser.add_argument("run", type=Path, help="build/signoff of a whole run")
     parser.add_argument("--config", action="append", required=True,
-                        help="NAME=LIMITS, one for each configuration, in table order")
+                        help="NAME=CONFIG, one for each configuration, in table order")
     parser.add_argument("--markdown", type=Path, action="append", default=[])
     parser.add_argument("--rst", type=Path, action="append", default=[])
     args = parser.parse_args(argv[1:])
@@ -164,7 +194,7 @@ def main(argv):
         for config in args.config:
             name, _, limits = config.partition("=")
             folder = args.run / name / "spec"
-            rows += table_rows(limit_rows(limits), read_values(folder / "values.csv"),
+            rows += table_rows(limit_rows(limits, Path.cwd()), read_values(folder / "values.csv"),
                                read_status(folder / "table.md"))
         for path, kind, table in [*((path, "md", markdown(rows)) for path in args.markdown),
                                   *((path, "rst", restructured(rows)) for path in args.rst)]:

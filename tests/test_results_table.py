@@ -27,7 +27,8 @@ def test_corner_values_land_in_their_columns():
     row = by_name()["f0_trimmed"]
     assert row[1] == "at most 2 %"
     assert row[2:5] == ["1.213", "0.05424", "0.02709"]
-    assert row[5:] == ["schematic", "met on the schematic"]
+    assert row[5:8] == ["-", "-", "-"]
+    assert row[8:] == ["schematic", "met on the schematic"]
 
 
 def test_samples_give_their_range_whatever_the_order():
@@ -41,14 +42,14 @@ def test_samples_give_their_range_whatever_the_order():
 def test_stretch_row_and_signoff_status_are_kept():
     row = by_name()["noise (stretch)"]
     assert row[2:5] == ["42.5", "50.7", "-"]
-    assert row[6] == "missed on the schematic (stretch)"
+    assert row[9] == "missed on the schematic (stretch)"
 
 
 def test_both_loops_and_the_extracted_netlist():
     row = by_name()["loops"]
     assert row[1] == "at least 45 deg"
     assert row[2] == "73.6, 88.7"
-    assert row[5] == "extracted"
+    assert row[8] == "extracted"
 
 
 def test_tables_are_written_between_the_markers(tmp_path):
@@ -64,17 +65,63 @@ def test_tables_are_written_between_the_markers(tmp_path):
                         "--markdown", str(readme), "--rst", str(sheet)])
     text = readme.read_text()
     assert "stale table" not in text and text.startswith("intro\n") and text.endswith("after\n")
-    assert "| f0_trimmed | at most 2 % | 1.213 | 0.05424 | 0.02709 | schematic |" in text
+    assert "| f0_trimmed | at most 2 % | 1.213 | 0.05424 | 0.02709 | - | - | - | schematic |" in text
     assert "   * - noise (stretch)" in sheet.read_text()
 
 
 def test_model_rows_say_so():
     row = by_name()["agreement"]
-    assert row[5] == "model, fitted on the schematic"
-    assert by_name()["f0_trimmed"][5] == "schematic"
+    assert row[8] == "model, fitted on the schematic"
+    assert by_name()["f0_trimmed"][8] == "schematic"
+
+
+# BAND 1 BESIDE BAND 0
+
+def band_rows():
+    bands = RUN / "bands/spec"
+    return {row[0]: row for row in results_table.table_rows(
+        results_table.limit_rows(RUN / "bands.toml", ROOT), results_table.read_values(bands / "values.csv"),
+        results_table.read_status(bands / "table.md"))}
+
+
+def test_band_one_row_lands_beside_its_band_zero_row():
+    rows = band_rows()
+    assert "band1_f0_trimmed" not in rows
+    assert rows["f0_trimmed"][2:8] == ["1.213", "0.05424", "0.02709", "0.95", "1.5", "0.194"]
+    assert rows["f0_trimmed"][9] == "met on the schematic; band 1 met on the schematic"
+    assert rows["noise (stretch)"][5:8] == ["29.25", "-", "-"]
+
+
+def test_rows_without_a_band_zero_twin_keep_their_own_line():
+    rows = band_rows()
+    assert rows["band_change"][2:8] == ["-", "-", "-", "488.3", "-", "-"]
+    assert rows["input_low_f0_trimmed"][2:8] == ["-", "0.61", "-", "-", "-", "-"]
+
+
+def test_included_rows_come_first():
+    names = [row["name"] for row in results_table.limit_rows(RUN / "bands.toml", ROOT)]
+    assert names[0] == "f0_trimmed" and names[-1] == "input_low_f0_trimmed"
+
+
+def test_band_one_row_with_another_limit_fails(tmp_path):
+    config = tmp_path / "bands.toml"
+    config.write_text((RUN / "bands.toml").read_text().replace("max = 2\nunit", "max = 3\nunit", 1))
+    with pytest.raises(results_table.TableError, match="another limit"):
+        results_table.table_rows(results_table.limit_rows(config, ROOT),
+                                 results_table.read_values(RUN / "bands/spec/values.csv"),
+                                 results_table.read_status(RUN / "bands/spec/table.md"))
 
 
 # MISSING OR GARBLED
+
+def test_configuration_without_rows_fails(tmp_path):
+    config = tmp_path / "empty.toml"
+    config.write_text("[vars]\n")
+    with pytest.raises(results_table.TableError, match="no rows"):
+        results_table.limit_rows(config, ROOT)
+    with pytest.raises(results_table.TableError):
+        results_table.limit_rows(tmp_path / "absent.toml", ROOT)
+
 
 def test_row_missing_from_signoff_table_fails(tmp_path):
     table = tmp_path / "table.md"
