@@ -42,7 +42,10 @@ Ports
      - 32.768 kHz, full swing
    * - TRIM[4:0]
      - in
-     - Binary code, code 0 is the highest centre frequency. It must be static from the fall of PD until PD rises again, because the sequencer does not restart its count when TRIM changes.
+     - Binary code, code 0 is the highest centre frequency. It reaches the trim arrays through the sequencer's registers after a two-flop synchroniser, so it may change at any time.
+   * - BAND
+     - in
+     - 0 selects the 10 kHz band, 1 the 5 kHz band. It reaches the analog blocks through the sequencer's registers, as TRIM does, so it may change at any time.
    * - PD
      - in
      - Power-down, active high, asynchronous to CLK. It must be high while VDD ramps, because it is the sequencer's only reset.
@@ -51,9 +54,11 @@ Ports
      - Differential output at 0.55 VDD into 2 pF on each leg, pulled to VSS in power-down
    * - READY
      - out
-     - High once the wake-up sequence has finished, low while PD is high
+     - High once the wake-up sequence has finished. Low while PD is high, and from the clock edge that applies a new TRIM or BAND until the settle count has run again.
 
 READY rises 26 clock periods after the first clock edge that follows the fall of PD: 2 periods in the synchroniser, 8 of bias with the integrators held, and 16 of settling. A rising PD clears the sequencer at once.
+
+TRIM and BAND pass two synchroniser flops and then load the sequencer's code register. During the bias phase of a wake-up the register follows the pins and the count is left alone, so a code set just before or after PD falls does not lengthen the wake-up. Once the integrators are released, a new code clears READY on the clock edge that applies it and restarts the settle phase, so READY rises again 16 periods (488 us) after that edge and at most 19 periods (580 us) after the pins changed. A pin that keeps changing keeps READY low until it is still. Both bands wake in the same 26 periods.
 
 Operating conditions
 --------------------
@@ -78,8 +83,8 @@ The benches drive the macro as the chip will. Every figure below was taken under
      - 1 uA into IREF from its own source, so the VDD pin figures leave it out
    * - Clock
      - 32.768 kHz, full swing, 5 ns edges
-   * - TRIM
-     - Applied before PD falls and held
+   * - TRIM, BAND
+     - Set before PD falls in the benches of each row. The band_change row and the logic testbench change them while the channel runs.
 
 Each corner pairs the transistor corner with the passive corners that move the centre frequency the same way.
 

@@ -133,3 +133,43 @@ The first whole circuit was rerun at the corners, at one crossing and with the r
      - moderate
      - ``signoff/gm_cmfb.toml`` includes the locked ``gm_cmfb.limits.toml`` unchanged.
      - ``signoff run signoff/gm_cmfb.toml`` in CI.
+
+Review of the second band
+-------------------------
+
+The plan of the second band was reviewed before its cells were drawn, and the finished band-0 circuit was rerun at the ends of its input common mode. R16 is a fault of the finished circuit, R17 to R19 are faults of the band's plan, and R20 is a gap in the project's rules.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - With the input legs at 0.55 VDD - 0.1 V at ss_cold, the ac and hd3 benches found no operating point ("out of range for sqrt" in a resistor body). By hand, gm_in's tails kept 44 mV of ``Vds - Vdsat`` at the low end, and 15 mV in the worst of 16 samples, before the 12.5 mV swing.
+     - serious
+     - @R16_FIX@
+     - @R16_COVER@
+   * - R17
+     - Each CMFB's diode carries ``I_sink - I_fold``. With every signal tail halved in band 1 and the sink unchanged, the sense pairs must steer all their current to one side, which takes the node's common mode about 115 mV above VCM, and gain and Q collapse at ss_cold and 1.62 V.
+     - serious
+     - In band 1 six of gm_cmfb's 18 sink units are switched off, and bias_gen's second diode halves the ``ndeg`` copy, so the diode current halves with the loads and the loop balances at VCM.
+     - @R17_COVER@
+   * - R18
+     - PD clears the new code registers, so the pin code reaches them two edges after PD falls and counts as a change. Read literally, the restart would set the count past the value that releases ``hold``, and READY would rise with the integrators still shorted.
+     - serious
+     - While ``hold`` is high the registers follow the pins and the count is left alone. Once ``hold`` is low a change clears READY on the applying edge and sets the count to the start of the settle phase. ``hold`` is released by phase, not on one count value. This replaces the port rule of S3.
+     - @R18_COVER@
+   * - R19
+     - Half the tail current over the same tail chain lowers ``gm_t R_t`` from about 1.3 to 0.8, which would raise the tails' output noise about 2 times and the input noise to about 30 uVrms at tt.
+     - moderate
+     - Every tail's own chain doubles in band 1 by a bypassed segment, as the ``ndeg`` replica's chain does, so ``I R_t`` and ``gm_t R_t`` stay as in band 0.
+     - @R19_COVER@
+   * - R20
+     - The rule for generated files, read as written, would commit GDS, extraction output and synthesised netlists, which the specification keeps out of the project.
+     - moderate
+     - Only generated text sources are committed (the cells typed out by ``cells/netlists.py`` and the operating-point hints). GDS, extraction output and synthesised netlists are built by make and never committed.
+     - ``tests/test_generated.py`` regenerates the typed-out cells and compares them with the committed files in CI. The hints come from three ac runs (``make nodeset``), which are too long for a unit test, so they are not regenerated in CI. Their generator's parsing has its own tests.

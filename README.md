@@ -97,10 +97,11 @@ Planted faults, each a patch applied to a copy whose first lines say that it is 
 | INP, INN | in | differential input, DC coupled, common mode 0.55 VDD ± 0.1 V. Never switched, so in power-down they draw only junction and gate leakage |
 | IREF | in | 1 uA sunk into the macro through an NMOS diode, which keeps conducting in power-down |
 | CLK | in | 32.768 kHz, full swing |
-| TRIM[4:0] | in | binary code, code 0 is the highest centre frequency. It must be static from the fall of PD until PD rises again, because the sequencer does not restart its count when TRIM changes |
+| TRIM[4:0] | in | binary code, code 0 is the highest centre frequency. Taken through the sequencer's registers, so it may change at any time |
+| BAND | in | 0 selects the 10 kHz band, 1 the 5 kHz band. Taken through the sequencer's registers, so it may change at any time |
 | PD | in | power-down, active high, asynchronous to CLK. It must be high while VDD ramps, because it is the sequencer's only reset |
 | OUTP, OUTN | out | differential output at 0.55 VDD into 2 pF on each leg, pulled to VSS in power-down |
-| READY | out | high once the wake-up sequence has finished, low while PD is high |
+| READY | out | high once the wake-up sequence has finished. Low while PD is high, and from the clock edge that applies a new TRIM or BAND until the settle count has run again (16 periods) |
 
 READY rises 26 clock periods after the first clock edge that follows the fall of PD (2 synchroniser periods, 8 of bias with the integrators held, 16 of settling).
 
