@@ -59,7 +59,9 @@ xrdeg16 rdeg15 ndsw vss sky130_fd_pr__res_xhigh_po_0p35 l=10
 xmdband rdeg8 band0 ndsw vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one switch unit across eight units, the share of every tail's own
 xmdsw ndsw en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 1 kOhm against 590 kOhm of chain
 xmpup pmir en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; mirror off in power-down
+xmpup2 pdio2 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; the band switch is open in band 0, so pdio2 needs its own pull-up
 xmdup ndeg en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; tails on in power-down, as on ntail
+xmdpup ndsw en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds the replica chain at VDD in power-down, which only leakage held before
 
 * WIRE LOADS
 cw_iref iref vss 5f
