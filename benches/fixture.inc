@@ -1,11 +1,13 @@
 * Bench fixture around squelch_core: supply, reference, sources, trim, loads.
-* The input legs sit at 0.55 VDD behind 50 kOhm each, as from the charge amplifier.
+* The input legs sit at 0.55 VDD + vin_shift behind 50 kOhm each, as from the charge amplifier.
 * The source resistors are noiseless, so the noise bench gives the macro's own noise.
 .include spice/biquad.spice
 .include spice/squelch_core.spice
 .include benches/nodeset.inc
 .include benches/converge.inc
-.param vcm_in = {0.55 * vdd}
+.param vin_shift = 0
+.param vcm_in = {0.55 * vdd + vin_shift}
+.csparam vcm_in = {vcm_in}
 
 * SUPPLIES
 * PWL so that a bench can ramp them

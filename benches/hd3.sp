@@ -13,7 +13,7 @@ xcore vdd vss inp inn iref outp outn trim0 trim1 trim2 trim3 trim4 band bias_en 
 * TONE AT THE TRIMMED CENTRE
 * 12.5 mV on each leg in antiphase is 50 mVpp differential.
 let tone_amplitude = 0.0125
-let common = 0.55 * supply
+let common = vcm_in
 alter @vsp[sin] = [ $&common $&tone_amplitude $&best_f0 0 0 0 ]
 alter @vsn[sin] = [ $&common $&tone_amplitude $&best_f0 0 0 180 ]
 

@@ -1,42 +1,58 @@
-"""Write the operating-point hints from two 'print all' dumps of the ac bench at tt.
+"""Write the operating-point hints from three 'print all' dumps of the ac bench at tt.
 
-Usage: python3 benches/make_nodeset.py LOW_DUMP HIGH_DUMP CORE_HINTS BLOCK_HINTS
+Usage: python3 benches/make_nodeset.py LOW_DUMP HIGH_DUMP SHIFTED_DUMP CORE_HINTS BLOCK_HINTS
 
-The dumps are op_nodes.txt of the ac bench at tt with the supply at each end of its range
-(make nodeset). Each hint is the straight line through the two solutions, as a function of
-vdd, so it holds at any supply and is never picked by it. CORE_HINTS names the nodes as the
-benches around squelch_core do (xcore.*, outp, outn). BLOCK_HINTS drops the xcore. prefix,
-for benches that place the core's blocks at their own top level.
+The dumps are op_nodes.txt of the ac bench at tt (make nodeset): LOW_DUMP and HIGH_DUMP at
+each end of the supply range with the input at one level, SHIFTED_DUMP with the input moved
+by vin_shift. Each hint is the plane through the three solutions, as a function of vdd and
+vin_shift, so it holds at any supply and input level and is never picked by either.
+CORE_HINTS names the nodes as the benches around squelch_core do (xcore.*, outp, outn).
+BLOCK_HINTS drops the xcore. prefix and the vin_shift term, for benches that place the
+core's blocks at their own top level and drive them at the nominal input level.
 """
 
 import math
 import re
 import sys
+from dataclasses import dataclass
 
-# Digital control nets change with the trim code and the bench, so they get no hint.
-CONTROL = re.compile(r"^xcore\.(t|tb)[0-4]$|^xcore\.(en|enb|hold|holdb)$")
+# Digital control nets change with the trim code, the band and the bench, so they get no hint.
+CONTROL = re.compile(r"^xcore\.(t|tb)[0-4]$|^xcore\.(en|enb|hold|holdb|band0|band1)$")
 # Nodes inside a kit device (the terminals of each res_xhigh_po body) are left to Newton.
 # The hints then name only nets of our own cells, which an extracted cell keeps.
 KIT_INTERNAL = re.compile(r"\.x0\.[^.]+$|#")
 OUTPUTS = ("outp", "outn")
 SUPPLY = "vdd"
+INPUT = "cm"  # the ac bench's input common-mode source
+INPUT_FRACTION = 0.55
 LEAST_SPAN_V = 0.1
+LEAST_SHIFT_V = 0.05
+SAME_SHIFT_V = 1e-3
+# A shift term under this slope moves its hint by less than 1 mV over the 0.1 V range.
+LEAST_SHIFT_SLOPE = 0.01
 
 
 class DumpError(Exception):
     pass
 
 
+@dataclass(frozen=True)
+class Dump:
+    supply: float
+    shift: float  # input level less 0.55 VDD
+    nodes: dict
+
+
 def read_dump(path):
-    """Return the supply and the hinted nodes of one dump."""
-    nodes, supply = {}, None
+    """Return the supply, the input shift and the hinted nodes of one dump."""
+    nodes, supply, level_in = {}, None, None
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
             name, equals, value = line.partition("=")
             if not equals:
                 continue
             name = name.strip()
-            wanted = name == SUPPLY or name in OUTPUTS or (
+            wanted = name in (SUPPLY, INPUT) or name in OUTPUTS or (
                 name.startswith("xcore.") and not CONTROL.match(name) and not KIT_INTERNAL.search(name))
             if not wanted:
                 continue
@@ -48,62 +64,87 @@ def read_dump(path):
                 raise DumpError(f"{path}:{number}: not a finite voltage: {value.strip()}")
             if name == SUPPLY:
                 supply = level
+            elif name == INPUT:
+                level_in = level
             else:
                 nodes[name] = level
     if supply is None:
         raise DumpError(f"{path}: no supply node {SUPPLY}")
+    if level_in is None:
+        raise DumpError(f"{path}: no input common-mode node {INPUT}")
     if not any(name.startswith("xcore.") for name in nodes) or any(name not in nodes for name in OUTPUTS):
         raise DumpError(f"{path}: no node of xcore, or no {' or '.join(OUTPUTS)}")
-    return supply, nodes
+    return Dump(supply, level_in - INPUT_FRACTION * supply, nodes)
 
 
-def lines_through(low, high):
-    """Offset and slope against the supply of every node, from the low and high dumps."""
-    (low_supply, low_nodes), (high_supply, high_nodes) = low, high
-    if low_nodes.keys() != high_nodes.keys():
+def planes_through(low, high, shifted):
+    """Offset, supply slope and shift slope of every node, from the three dumps."""
+    if not low.nodes.keys() == high.nodes.keys() == shifted.nodes.keys():
         raise DumpError("the dumps hold different nodes")
-    span = high_supply - low_supply
+    span = high.supply - low.supply
     if span < LEAST_SPAN_V:
-        raise DumpError(f"the high dump's supply ({high_supply} V) must exceed the low one's "
-                        f"({low_supply} V) by {LEAST_SPAN_V} V")
+        raise DumpError(f"the high dump's supply ({high.supply} V) must exceed the low one's "
+                        f"({low.supply} V) by {LEAST_SPAN_V} V")
+    if abs(high.shift - low.shift) > SAME_SHIFT_V:
+        raise DumpError(f"the low and high dumps must share one input level "
+                        f"(shifts {low.shift:+.4f} V and {high.shift:+.4f} V)")
+    moved = shifted.shift - low.shift
+    if abs(moved) < LEAST_SHIFT_V:
+        raise DumpError(f"the shifted dump's input must differ from the others' by {LEAST_SHIFT_V} V "
+                        f"(it differs by {moved:+.4f} V)")
     fits = {}
-    for name in low_nodes:
-        slope = (high_nodes[name] - low_nodes[name]) / span
-        fits[name] = (low_nodes[name] - slope * low_supply, slope)
+    for name, low_level in low.nodes.items():
+        slope = (high.nodes[name] - low_level) / span
+        base = low_level - slope * low.supply  # offset at the low dump's shift
+        shift_slope = (shifted.nodes[name] - base - slope * shifted.supply) / moved
+        fits[name] = (base - shift_slope * low.shift, slope, shift_slope)
     return fits
 
 
-def nodeset_lines(fits, strip=""):
+def nodeset_lines(fits, strip="", shift=True):
     lines = []
     for name in sorted(fits):
-        offset, slope = fits[name]
+        offset, slope, shift_slope = fits[name]
         node = name[len(strip):] if strip and name.startswith(strip) else name
-        lines.append(f".nodeset v({node})={{{offset:.4f}{slope:+.4f}*vdd}}")
+        value = f"{offset:.4f}{slope:+.4f}*vdd"
+        if shift and abs(shift_slope) >= LEAST_SHIFT_SLOPE:
+            value += f"{shift_slope:+.4f}*vin_shift"
+        lines.append(f".nodeset v({node})={{{value}}}")
     return lines
 
 
 HEADER = """\
 * Generated by benches/make_nodeset.py (make nodeset) from the ac bench's operating point at
-* tt, code 0, with the supply at {low:g} V and {high:g} V. Regenerate it rather than edit it.
-* Every hint is the line through the two solutions, so it follows the supply and no corner
-* picks it. The output buffers' outputs must be hinted too: left at 0 V, they keep Newton
-* steps from converging wherever the other hints are not exact.
+* tt, code 0, with the supply at {low:g} V and {high:g} V, and at {shifted:g} V with the input
+* {moved:+g} V off 0.55 VDD. Regenerate it rather than edit it.
+* Every hint is the plane through the three solutions, so it follows the supply and the input
+* level and no corner picks it. The output buffers' outputs must be hinted too: left at 0 V,
+* they keep Newton steps from converging wherever the other hints are not exact.
+"""
+
+BLOCK_NOTE = """\
+* The benches that read these hints drive the blocks at 0.55 VDD, so the input term is left out.
+"""
+
+CORE_NOTE = """\
+* The deck must define vin_shift, the input level less 0.55 VDD.
 """
 
 
 def main(argv):
-    if len(argv) != 5:
-        sys.exit("usage: make_nodeset.py LOW_DUMP HIGH_DUMP CORE_HINTS BLOCK_HINTS")
+    if len(argv) != 6:
+        sys.exit("usage: make_nodeset.py LOW_DUMP HIGH_DUMP SHIFTED_DUMP CORE_HINTS BLOCK_HINTS")
     try:
-        low, high = read_dump(argv[1]), read_dump(argv[2])
-        fits = lines_through(low, high)
+        low, high, shifted = (read_dump(path) for path in argv[1:4])
+        fits = planes_through(low, high, shifted)
     except (OSError, DumpError) as error:
         sys.exit(f"make_nodeset: {error}")
-    header = HEADER.format(low=low[0], high=high[0])
-    with open(argv[3], "w") as handle:
-        handle.write(header + "\n".join(nodeset_lines(fits)) + "\n")
+    header = HEADER.format(low=low.supply, high=high.supply, shifted=shifted.supply,
+                           moved=round(shifted.shift - low.shift, 4))
     with open(argv[4], "w") as handle:
-        handle.write(header + "\n".join(nodeset_lines(fits, strip="xcore.")) + "\n")
+        handle.write(header + CORE_NOTE + "\n".join(nodeset_lines(fits)) + "\n")
+    with open(argv[5], "w") as handle:
+        handle.write(header + BLOCK_NOTE + "\n".join(nodeset_lines(fits, strip="xcore.", shift=False)) + "\n")
 
 
 if __name__ == "__main__":

@@ -72,14 +72,29 @@ def table(ac_runs, hd3_runs):
     return header, rows, missing
 
 
-def document(header, rows, commands, corner):
-    title = f"Mismatch samples at {corner}"
+def parameter(text):
+    """NAME=VALUE of signoff's --at, as (name, value)."""
+    name, equals, value = text.partition("=")
+    if not equals or not re.fullmatch(r"[A-Za-z_]\w*", name) or not re.fullmatch(r"[-+]?\d+(\.\d+)?", value):
+        raise TableError(f"--at takes one NAME=NUMBER, not {text!r}")
+    return name, value
+
+
+def run_label(corner, at=None):
+    """The run folders' prefix that signoff sim gives a corner and an --at parameter."""
+    return corner if at is None else f"{corner}_{at[0]}_{at[1]}"
+
+
+def document(header, rows, commands, corner, at=None):
+    title = f"Mismatch samples at {corner}" + ("" if at is None else f", {at[0]} = {at[1]}")
     lines = [title, "=" * len(title), "",
              ".. Written by benches/mismatch_table.py from the runs of the commands below.", "",
              "The runs come from ``make mismatch-ss``::", ""]
     lines += [f"    {command}" for command in commands]
-    lines += ["",
-              "Both benches restore the temperature coefficient of res_xhigh_po in their copy of the cells. "
+    lines += [""]
+    if at is not None:
+        lines += [f"Every run sets ``{at[0]}`` to {at[1]}."]
+    lines += ["Both benches restore the temperature coefficient of res_xhigh_po in their copy of the cells. "
               "The first line is the run without mismatch, and the last two are the least and greatest "
               "value over the samples. A cell reads failed where a run printed no figure.", "",
               ".. list-table::", "   :header-rows: 1", ""]
@@ -95,16 +110,19 @@ def main(argv):
     parser.add_argument("hd3", help="output folder of signoff sim for the hd3 bench")
     parser.add_argument("out", help="reStructuredText file to write")
     parser.add_argument("--corner", default="ss_cold")
+    parser.add_argument("--at", help="NAME=VALUE that signoff sim's --at set for the runs")
     parser.add_argument("--command", action="append", default=[], help="command that made the runs")
     args = parser.parse_args(argv[1:])
     try:
-        header, rows, missing = table(runs(args.ac, "ac", args.corner), runs(args.hd3, "hd3", args.corner))
+        at = None if args.at is None else parameter(args.at)
+        label = run_label(args.corner, at)
+        header, rows, missing = table(runs(args.ac, "ac", label), runs(args.hd3, "hd3", label))
     except TableError as error:
         sys.exit(f"mismatch_table: {error}")
-    Path(args.out).write_text(document(header, rows, args.command, args.corner))
+    Path(args.out).write_text(document(header, rows, args.command, args.corner, at))
     if missing:
         sys.exit(f"mismatch_table: {len(missing)} figures missing, first {missing[0]}; see {args.out}")
-    print(f"{len(rows) - 3} samples at {args.corner} written to {args.out}")
+    print(f"{len(rows) - 3} samples at {label} written to {args.out}")
 
 
 if __name__ == "__main__":

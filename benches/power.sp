@@ -11,7 +11,7 @@ xcore vdd vss inp inn iref outp outn trim0 trim1 trim2 trim3 trim4 band bias_en 
 .control
 op
 let supply = v(vdd)
-let common = 0.55 * supply
+let common = vcm_in
 alter vtrim2 dc = supply
 alter vtrim3 dc = supply
 alter @vsp[sin] = [ $&common 0.0125 10e3 0 0 0 ]

@@ -32,7 +32,8 @@ FIXTURE = """\
 .include {root}/benches/nodeset.inc
 .include {root}/benches/converge.inc
 
-.param vcm_in={{0.55*vdd}}
+.param vin_shift=0
+.param vcm_in={{0.55*vdd+vin_shift}}
 .param band=0
 
 vss vss 0 0

@@ -3,7 +3,7 @@
 
 * INPUT PAIR
 xinp outn inp sp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; low threshold lifts the source node about 0.1 V, the drop of the tail resistors
-xinn outp inn sn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; same current density in every transconductor
+xinn outp inn sn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; the common current density of the signal pairs
 
 * SPLIT TAILS
 xtailp0 sp ndeg tp vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 4 tail units a side, the current of 2 reference units for 8 R_u, so that I R stays near 0.53 V. Long units halve the current mismatch, which sets the LP offset

@@ -2,8 +2,8 @@
 .subckt gm_in vdd vss inp inn outp outn ndeg pcas cml enb
 
 * INPUT PAIR
-xinp outn inp sp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; low threshold lifts the source node about 0.1 V, the drop of the tail resistors
-xinn outp inn sn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; same current density in every transconductor
+xinp outn inp sp vss sky130_fd_pr__nfet_01v8_lvt w=240 l=4 ad=69.6 as=69.6 pd=480.58 ps=480.58 ; low threshold lifts the source node about 0.1 V, the drop of the tail resistors
+xinn outp inn sn vss sky130_fd_pr__nfet_01v8_lvt w=240 l=4 ad=69.6 as=69.6 pd=480.58 ps=480.58 ; 6 times the common width per unit of current, for tail margin at the low end of the input common mode
 
 * SPLIT TAILS
 xtailp0 sp ndeg tp vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 16 tail units a side, the current of 8 reference units for 2 R_u, so that I R stays near 0.53 V. Long units halve the current mismatch, which sets the LP offset

@@ -16,6 +16,7 @@ TAIL_RES_L = 10      # 74 kOhm at tt, about 0.1 V under 16 tail units
 TAIL_REFERENCE_UNITS = 16  # tail units over one TAIL_RES_L unit
 TRIM_CU_SIDE = 13.67  # Cu, um
 TRIM_C0_SIDE = 71.16  # C0 less the node parasitics, um
+INPUT_WIDTH_PER_TAIL_UNIT = 2.5  # um, the common input density of gm_q and gm_cmfb
 
 
 # Two tail units of W=1 L=16 carry what one W=1 L=8 reference unit of bias_gen carries
@@ -48,7 +49,9 @@ class Sizes:  # widths and lengths in um
     sink_units: int = 18
 
 
-GM_IN = Sizes(tail_units=16, load_units=8, resistor_units=2, input_width=40,
+# gm_in's pair is six times as wide for its current as the others, so that its source node
+# clears the tails with the input 0.1 V below 0.55 VDD at ss_cold.
+GM_IN = Sizes(tail_units=16, load_units=8, resistor_units=2, input_width=240,
               input_model=NFET_LVT, tail_gate="ndeg", tail_resistor=True)
 GM_Q = Sizes(tail_units=2, load_units=1, resistor_units=16, input_width=5,
              input_model=NFET_LVT, tail_gate="ndeg", tail_resistor=True)
@@ -99,6 +102,14 @@ def input_note(sizes):
     return "weak inversion keeps Vgs low for the tails at ss_cold"
 
 
+def density_note(sizes):
+    ratio = sizes.input_width / (INPUT_WIDTH_PER_TAIL_UNIT * sizes.tail_units)
+    if ratio == 1:
+        return "the common current density of the signal pairs"
+    return (f"{ratio:g} times the common width per unit of current, for tail margin "
+            "at the low end of the input common mode")
+
+
 def transconductor(name, ports, sizes, extra=(), wire_loads=True):
     tail_units, load_units = sizes.tail_units, sizes.load_units
     resistor_units = sizes.resistor_units
@@ -106,7 +117,7 @@ def transconductor(name, ports, sizes, extra=(), wire_loads=True):
     lines.append(mos("xinp", "outn", "inp", "sp", "vss", sizes.input_model, sizes.input_width,
                      sizes.input_length, input_note(sizes)))
     lines.append(mos("xinn", "outp", "inn", "sn", "vss", sizes.input_model, sizes.input_width,
-                     sizes.input_length, "same current density in every transconductor"))
+                     sizes.input_length, density_note(sizes)))
 
     # Narrow devices of the kit carry a different current per um than wide ones,
     # so every current source and load is built from repeated unit devices.

@@ -2,104 +2,183 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import replace
 
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
-from make_nodeset import DumpError, lines_through, nodeset_lines, read_dump
+from make_nodeset import DumpError, nodeset_lines, planes_through, read_dump
 
 CASES = os.path.join(ROOT, "tests", "cases")
 SCRIPT = os.path.join(ROOT, "benches", "make_nodeset.py")
-HINT = re.compile(r"^\.nodeset v\((\S+)\)=\{(\S+?)([+-]\S+)\*vdd\}$")
+HINT = re.compile(r"^\.nodeset v\((\S+)\)=\{(\S+?)([+-][\d.]+)\*vdd(?:([+-][\d.]+)\*vin_shift)?\}$")
 
 
 def dump(name):
     return read_dump(os.path.join(CASES, name))
 
 
+def three_dumps():
+    return dump("op_dump_low.txt"), dump("op_dump_high.txt"), dump("op_dump_shifted.txt")
+
+
 def hints(lines):
-    """Node name to (offset, slope) of each written hint."""
+    """Node name to (offset, supply slope, shift slope) of each written hint."""
     parsed = {}
     for line in lines:
         match = HINT.match(line)
         assert match, line
-        parsed[match.group(1)] = (float(match.group(2)), float(match.group(3)))
+        node, offset, slope, shift_slope = match.groups()
+        parsed[node] = (float(offset), float(slope), float(shift_slope or 0))
     return parsed
 
 
-def level(hint, supply):
-    offset, slope = hint
-    return offset + slope * supply
+def level(hint, supply, shift=0.0):
+    offset, slope, shift_slope = hint
+    return offset + slope * supply + shift_slope * shift
 
 
+def run_script(*paths):
+    return subprocess.run([sys.executable, SCRIPT, *map(str, paths)], capture_output=True, text=True)
+
+
+# SUPPLY
 def test_hint_follows_the_supply_between_the_two_solutions():
-    written = hints(nodeset_lines(lines_through(dump("op_dump_low.txt"), dump("op_dump_high.txt"))))
+    written = hints(nodeset_lines(planes_through(*three_dumps())))
     # bpp sits at 0.9 V and 1.1 V, so at 1.8 V it must be at 1.0 V
     assert level(written["xcore.bpp"], 1.8) == pytest.approx(1.0, abs=1e-3)
     assert level(written["xcore.bpp"], 1.62) == pytest.approx(0.9, abs=1e-3)
-    # cml_bp is 0.36 V below the supply at both ends
+    # cml_bp is 1.2 V below the supply at both ends
     assert written["xcore.xbq.cml_bp"][1] == pytest.approx(1.0, abs=1e-3)
     assert level(written["xcore.xbq.cml_bp"], 1.7) == pytest.approx(1.7 - 1.2, abs=1e-3)
     # ntail does not move with the supply
-    assert written["xcore.ntail"] == pytest.approx((0.645, 0.0), abs=1e-4)
+    assert written["xcore.ntail"] == pytest.approx((0.645, 0.0, 0.0), abs=1e-4)
+
+
+# INPUT LEVEL
+def test_input_shift_is_read_from_the_input_node():
+    low, high, shifted = three_dumps()
+    assert low.shift == pytest.approx(0.0, abs=1e-9)
+    assert high.shift == pytest.approx(0.0, abs=1e-9)
+    assert shifted.shift == pytest.approx(-0.1, abs=1e-9)
+
+
+def test_hint_follows_the_input_level():
+    written = hints(nodeset_lines(planes_through(*three_dumps())))
+    # gm_in's source sits at 0.435 V at 1.8 V and follows the input by 0.85
+    source = written["xcore.xbq.xgm_in.sp"]
+    assert source[2] == pytest.approx(0.85, abs=1e-3)
+    assert level(source, 1.8) == pytest.approx(0.435, abs=1e-3)
+    assert level(source, 1.8, -0.1) == pytest.approx(0.35, abs=1e-3)
+    assert level(source, 1.98, 0.1) == pytest.approx(0.52 + 0.085, abs=1e-3)
+
+
+def test_shift_of_either_sign_gives_the_same_plane():
+    low, high, shifted = three_dumps()
+    name = "xcore.xbq.xgm_in.sp"
+    # the same plane seen from 0.1 V above the nominal input instead of below it
+    raised = replace(shifted, shift=0.1, nodes={**shifted.nodes, name: 0.52})
+    below, above = planes_through(low, high, shifted), planes_through(low, high, raised)
+    assert above[name] == pytest.approx(below[name], abs=1e-9)
+    assert above[name][2] == pytest.approx(0.85, abs=1e-3)
+
+
+def test_nodes_that_ignore_the_input_get_no_shift_term():
+    lines = nodeset_lines(planes_through(*three_dumps()))
+    shifted = [line for line in lines if "vin_shift" in line]
+    assert [line.split(")")[0] for line in shifted] == [".nodeset v(xcore.xbq.xgm_in.sp"]
+
+
+def test_block_hints_drop_the_core_prefix_and_the_shift_term():
+    written = nodeset_lines(planes_through(*three_dumps()), strip="xcore.", shift=False)
+    assert not any("vin_shift" in line for line in written)
+    parsed = hints(written)
+    assert set(parsed) == {"bpp", "ntail", "xbq.cml_bp", "xbq.xgm_in.sp", "outp", "outn"}
+    assert level(parsed["xbq.xgm_in.sp"], 1.8) == pytest.approx(0.435, abs=1e-3)
 
 
 def test_outputs_are_hinted_and_control_nets_and_kit_internals_are_not():
-    supply, nodes = dump("op_dump_low.txt")
-    assert supply == 1.62
-    assert nodes["outp"] == 0.9 and nodes["outn"] == 0.89
-    for name in ("xcore.t0", "xcore.enb", "xcore.xbq.xgm_in.xr1.x0.t1", "xcore.xbq.xgm_in.xr1.x0.rbody_3",
-                 "xcore.xen_b.a_27_47#", "vdd#branch", "iref", "vdd"):
-        assert name not in nodes
+    low = dump("op_dump_low.txt")
+    assert low.supply == 1.62
+    assert low.nodes["outp"] == 0.9 and low.nodes["outn"] == 0.89
+    for name in ("xcore.t0", "xcore.enb", "xcore.band0", "xcore.band1", "xcore.xbq.xgm_in.xr1.x0.t1", "xcore.xbq.xgm_in.xr1.x0.rbody_3",
+                 "xcore.xen_b.a_27_47#", "vdd#branch", "iref", "vdd", "cm"):
+        assert name not in low.nodes
 
 
-def test_block_hints_drop_the_core_prefix():
-    fits = lines_through(dump("op_dump_low.txt"), dump("op_dump_high.txt"))
-    written = hints(nodeset_lines(fits, strip="xcore."))
-    assert set(written) == {"bpp", "ntail", "xbq.cml_bp", "outp", "outn"}
-
-
+# BAD DUMPS
 def test_dumps_in_the_wrong_order_fail():
+    low, high, shifted = three_dumps()
     with pytest.raises(DumpError, match="must exceed"):
-        lines_through(dump("op_dump_high.txt"), dump("op_dump_low.txt"))
+        planes_through(high, low, shifted)
+
+
+def test_low_and_high_at_different_input_levels_fail():
+    low, high, shifted = three_dumps()
+    with pytest.raises(DumpError, match="share one input level"):
+        planes_through(low, replace(high, shift=-0.05), shifted)
+
+
+def test_shifted_dump_at_the_same_input_level_fails():
+    low, high, shifted = three_dumps()
+    with pytest.raises(DumpError, match="must differ"):
+        planes_through(low, high, replace(shifted, shift=0.01))
 
 
 def test_different_node_lists_fail():
-    supply, nodes = dump("op_dump_high.txt")
-    shorter = dict(nodes)
+    low, high, shifted = three_dumps()
+    shorter = dict(shifted.nodes)
     shorter.pop("xcore.bpp")
     with pytest.raises(DumpError, match="different nodes"):
-        lines_through(dump("op_dump_low.txt"), (supply, shorter))
+        planes_through(low, high, replace(shifted, nodes=shorter))
 
 
 def test_garbled_dump_fails(tmp_path):
     path = tmp_path / "garbled.txt"
-    path.write_text("vdd = 1.8\noutp = 1\noutn = 1\nxcore.bpp = nonsense\n")
+    path.write_text("vdd = 1.8\ncm = 0.99\noutp = 1\noutn = 1\nxcore.bpp = nonsense\n")
     with pytest.raises(DumpError, match="not a number"):
         read_dump(str(path))
 
 
 def test_dump_without_supply_fails(tmp_path):
     path = tmp_path / "no_supply.txt"
-    path.write_text("outp = 1\noutn = 1\nxcore.bpp = 1\n")
+    path.write_text("cm = 0.99\noutp = 1\noutn = 1\nxcore.bpp = 1\n")
     with pytest.raises(DumpError, match="no supply"):
         read_dump(str(path))
 
 
+def test_dump_without_input_node_fails(tmp_path):
+    path = tmp_path / "no_input.txt"
+    path.write_text("vdd = 1.8\noutp = 1\noutn = 1\nxcore.bpp = 1\n")
+    with pytest.raises(DumpError, match="no input common-mode node"):
+        read_dump(str(path))
+
+
+# SCRIPT
 def test_missing_dump_fails_and_writes_nothing(tmp_path):
     core, blocks = tmp_path / "core.inc", tmp_path / "blocks.inc"
-    result = subprocess.run([sys.executable, SCRIPT, os.path.join(CASES, "absent.txt"),
-                             os.path.join(CASES, "op_dump_high.txt"), str(core), str(blocks)],
-                            capture_output=True, text=True)
+    result = run_script(os.path.join(CASES, "op_dump_low.txt"), os.path.join(CASES, "op_dump_high.txt"),
+                        os.path.join(CASES, "absent.txt"), core, blocks)
+    assert result.returncode != 0
+    assert not core.exists() and not blocks.exists()
+
+
+def test_script_without_the_shifted_dump_fails(tmp_path):
+    core, blocks = tmp_path / "core.inc", tmp_path / "blocks.inc"
+    result = run_script(os.path.join(CASES, "op_dump_low.txt"), os.path.join(CASES, "op_dump_high.txt"),
+                        core, blocks)
     assert result.returncode != 0
     assert not core.exists() and not blocks.exists()
 
 
 def test_script_writes_both_files(tmp_path):
     core, blocks = tmp_path / "core.inc", tmp_path / "blocks.inc"
-    subprocess.run([sys.executable, SCRIPT, os.path.join(CASES, "op_dump_low.txt"),
-                    os.path.join(CASES, "op_dump_high.txt"), str(core), str(blocks)], check=True)
+    result = run_script(*(os.path.join(CASES, name) for name in
+                          ("op_dump_low.txt", "op_dump_high.txt", "op_dump_shifted.txt")), core, blocks)
+    assert result.returncode == 0, result.stderr
     assert "Generated by benches/make_nodeset.py" in core.read_text()
-    assert ".nodeset v(xcore.bpp)=" in core.read_text()
+    assert ".nodeset v(xcore.xbq.xgm_in.sp)=" in core.read_text()
+    assert "*vin_shift}" in core.read_text()
     assert ".nodeset v(bpp)=" in blocks.read_text()
+    assert "*vin_shift" not in blocks.read_text()
