@@ -1,13 +1,12 @@
 * squelch-biquad whole core at the trim code that the model chose
-* benches/model.py puts the kit, the restored cells and .param trim_code in front.
+* benches/model.py puts the kit and the restored cells in front, and trim_code and the band before .end.
 .include spice/biquad.spice
 .include spice/squelch_core.spice
 
 * SOURCE AND LOADS
 vdd vdd 0 {vdd}
 iref vdd iref 1u
-.param vin_shift = 0
-vcm cm 0 {0.55*vdd + vin_shift}
+vcm cm 0 {0.55*vdd}
 vsp sp cm dc 0 ac 0.5
 vsn sn cm dc 0 ac 0.5 180
 rsp sp inp 50k
@@ -32,9 +31,13 @@ xcore vdd 0 inp inn iref outp outn trim0 trim1 trim2 trim3 trim4 band bias_en ho
 .include benches/nodeset.inc
 .include benches/converge.inc
 
+* The sweep follows the band, from a fifth of its centre to five times it.
+.csparam sweep_low = {2k / (1 + band)}
+.csparam sweep_high = {50k / (1 + band)}
+
 .control
 set wr_singlescale
-ac dec 200 2k 50k
+ac dec 200 $&sweep_low $&sweep_high
 let gain = mag(v(outp) - v(outn))
 wrdata core_sweep.txt gain
 .endc
