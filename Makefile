@@ -32,48 +32,56 @@ sim: seq
 	signoff sim signoff/squelch_biquad.toml $(BENCH) --corner $(CORNER) --samples 0
 
 # MISMATCH AT SS_COLD, OUTSIDE CI
-# The ac and hd3 benches over the mismatch samples at ss_cold, with the input at 0.55 VDD
-# (doc/mismatch_ss.rst) and at the low end of its range (doc/mismatch_ss_low.rst).
-# A failed run still gets its line in the table, and the target then fails.
+# The ac and hd3 benches over the mismatch samples at ss_cold, in three tables: band 0 with the
+# input at 0.55 VDD (doc/mismatch_ss.rst) and at the low end of its range
+# (doc/mismatch_ss_low.rst), and band 1 (doc/mismatch_ss_band1.rst). make mismatch-ss-low
+# runs one of them. A failed run still gets its line in the table, and the target then fails.
 MISMATCH ?= build/mismatch_ss
 MISMATCH_SAMPLES ?= 16
 MISMATCH_JOBS ?= 2
-MISMATCH_DOC ?= doc/mismatch_ss.rst
-MISMATCH_LOW_DOC ?= doc/mismatch_ss_low.rst
-MISMATCH_LOW_AT := vin_shift=-0.1
-MISMATCH_SIM = signoff sim signoff/squelch_biquad.toml $(1) --corner ss_cold --at $(2) --samples $(MISMATCH_SAMPLES) \
-  -j $(MISMATCH_JOBS) --out $(MISMATCH)/$(3)
+MISMATCH_SETS := nominal low band1
+MISMATCH_DOC_nominal := doc/mismatch_ss.rst
+MISMATCH_DOC_low := doc/mismatch_ss_low.rst
+MISMATCH_DOC_band1 := doc/mismatch_ss_band1.rst
 
-# The nominal level is set explicitly, because the rows of the input range would add their own.
+# Every parameter is pinned, because signoff sim would otherwise add the points of the
+# band-1 and input-range rows to each set.
+MISMATCH_AT_nominal := band=0 vin_shift=0
+MISMATCH_AT_low := band=0 vin_shift=-0.1
+MISMATCH_AT_band1 := band=1 vin_shift=0
+MISMATCH_SIM = signoff sim signoff/squelch_biquad.toml $(1) --corner ss_cold $(addprefix --at ,$(MISMATCH_AT_$(2))) \
+  --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out $(MISMATCH)/$(2)/$(1)
+
 mismatch-ss:
-	mkdir -p $(MISMATCH)
 	status=0; \
-	$(call MISMATCH_SIM,ac,vin_shift=0,ac) > $(MISMATCH)/ac.log 2>&1 || status=1; \
-	$(call MISMATCH_SIM,hd3,vin_shift=0,hd3) > $(MISMATCH)/hd3.log 2>&1 || status=1; \
-	python3 benches/mismatch_table.py $(MISMATCH)/ac $(MISMATCH)/hd3 $(MISMATCH_DOC) --corner ss_cold \
-	  --at vin_shift=0 --command "$(call MISMATCH_SIM,ac,vin_shift=0,ac)" \
-	  --command "$(call MISMATCH_SIM,hd3,vin_shift=0,hd3)" || status=1; \
-	$(call MISMATCH_SIM,ac,$(MISMATCH_LOW_AT),ac_low) > $(MISMATCH)/ac_low.log 2>&1 || status=1; \
-	$(call MISMATCH_SIM,hd3,$(MISMATCH_LOW_AT),hd3_low) > $(MISMATCH)/hd3_low.log 2>&1 || status=1; \
-	python3 benches/mismatch_table.py $(MISMATCH)/ac_low $(MISMATCH)/hd3_low $(MISMATCH_LOW_DOC) --corner ss_cold \
-	  --at $(MISMATCH_LOW_AT) --command "$(call MISMATCH_SIM,ac,$(MISMATCH_LOW_AT),ac_low)" \
-	  --command "$(call MISMATCH_SIM,hd3,$(MISMATCH_LOW_AT),hd3_low)" || status=1; \
+	for set in $(MISMATCH_SETS); do $(MAKE) --no-print-directory mismatch-ss-$$set || status=1; done; \
+	exit $$status
+
+mismatch-ss-%:
+	mkdir -p $(MISMATCH)/$*
+	status=0; \
+	$(call MISMATCH_SIM,ac,$*) > $(MISMATCH)/$*/ac.log 2>&1 || status=1; \
+	$(call MISMATCH_SIM,hd3,$*) > $(MISMATCH)/$*/hd3.log 2>&1 || status=1; \
+	python3 benches/mismatch_table.py $(MISMATCH)/$*/ac $(MISMATCH)/$*/hd3 $(MISMATCH_DOC_$*) --corner ss_cold \
+	  $(addprefix --at ,$(MISMATCH_AT_$*)) --command "$(call MISMATCH_SIM,ac,$*)" \
+	  --command "$(call MISMATCH_SIM,hd3,$*)" || status=1; \
 	exit $$status
 
 # OPERATING-POINT HINTS
 # Rewrite both hint files after any change of the cells: the ac bench at tt dumps its
 # operating point at each end of the supply range, and with the input at its low end.
 NODESET_RUN := build/nodeset
+NODESET_SIM = signoff sim signoff/squelch_biquad.toml ac --corner tt --at band=0 $(1) --samples 0 \
+  --out $(NODESET_RUN)/$(2)
 
 nodeset:
 	rm -rf $(NODESET_RUN)
-	signoff sim signoff/squelch_biquad.toml ac --corner tt --at vdd=1.62 --samples 0 --out $(NODESET_RUN)/low
-	signoff sim signoff/squelch_biquad.toml ac --corner tt --at vdd=1.98 --samples 0 --out $(NODESET_RUN)/high
-	signoff sim signoff/squelch_biquad.toml ac --corner tt --at vin_shift=-0.1 --samples 0 \
-	  --out $(NODESET_RUN)/shifted
-	python3 benches/make_nodeset.py $(NODESET_RUN)/low/spec/ac/tt_vdd_1.62/op_nodes.txt \
-	  $(NODESET_RUN)/high/spec/ac/tt_vdd_1.98/op_nodes.txt \
-	  $(NODESET_RUN)/shifted/spec/ac/tt_vin_shift_-0.1/op_nodes.txt benches/nodeset.inc benches/nodeset_blocks.inc
+	$(call NODESET_SIM,--at vdd=1.62 --at vin_shift=0,low)
+	$(call NODESET_SIM,--at vdd=1.98 --at vin_shift=0,high)
+	$(call NODESET_SIM,--at vin_shift=-0.1,shifted)
+	python3 benches/make_nodeset.py $(NODESET_RUN)/low/spec/ac/tt_band_0.0_vdd_1.62_vin_shift_0.0/op_nodes.txt \
+	  $(NODESET_RUN)/high/spec/ac/tt_band_0.0_vdd_1.98_vin_shift_0.0/op_nodes.txt \
+	  $(NODESET_RUN)/shifted/spec/ac/tt_band_0.0_vin_shift_-0.1/op_nodes.txt benches/nodeset.inc benches/nodeset_blocks.inc
 
 # CROSSINGS
 # Each block's shortest bench once at every crossing of the specification's ranges, outside

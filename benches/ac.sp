@@ -91,9 +91,10 @@ while code < 32
   let gm_q_casn0 = abs(@m.xcore.xbq.xgm_q.xcasn0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_q.xcasn0.msky130_fd_pr__pfet_01v8[vdsat])
   * gm_fb and gm_f are simulated from the drawn cell's extraction, whose devices carry no
   * schematic names. Their margins take Vds from the nodes, which keep their names, and Vdsat
-  * from the same unit in gm_in, which runs at the same current density and Vgs.
+  * from the same unit in gm_in, which runs at the same current density and Vgs. gm_in's input
+  * pair is wider for its current than theirs, so the input devices take gm_q's instead.
   * The sense pairs and the mirror have no such twin and are left out.
-  let vdsat_in = abs(@m.xcore.xbq.xgm_in.xinp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  let vdsat_in = abs(@m.xcore.xbq.xgm_q.xinp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
   let vdsat_tail = abs(@m.xcore.xbq.xgm_in.xtailp0.msky130_fd_pr__nfet_01v8[vdsat])
   let vdsat_load = abs(@m.xcore.xbq.xgm_in.xloadp0.msky130_fd_pr__pfet_01v8[vdsat])
   let vdsat_cas = abs(@m.xcore.xbq.xgm_in.xcasp0.msky130_fd_pr__pfet_01v8[vdsat])

@@ -40,11 +40,12 @@ tran 0.25u $&stop 0 0.5u
 
 * DRAWN CELLS' MARGINS
 * Vds from the nodes, Vdsat from the same unit in gm_in, which runs at the same current
-* density and gate voltage. The sense pairs have no such twin and are left out.
+* density and gate voltage. The input devices take gm_q's, because gm_in's pair is wider.
+* The sense pairs have no such twin and are left out.
 let gm_fb_inp_vds = v(xcore.bpn) - v(xcore.xbq.xgm_fb.sp)
-let gm_fb_inp_vdsat = @m.xcore.xbq.xgm_in.xinp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let gm_fb_inp_vdsat = @m.xcore.xbq.xgm_q.xinp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let gm_fb_inn_vds = v(xcore.bpp) - v(xcore.xbq.xgm_fb.sn)
-let gm_fb_inn_vdsat = @m.xcore.xbq.xgm_in.xinp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let gm_fb_inn_vdsat = @m.xcore.xbq.xgm_q.xinp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let gm_fb_tailp0_vds = v(xcore.xbq.xgm_fb.sp) - v(xcore.xbq.xgm_fb.tp)
 let gm_fb_tailp0_vdsat = @m.xcore.xbq.xgm_in.xtailp0.msky130_fd_pr__nfet_01v8[vdsat]
 let gm_fb_tailn0_vds = v(xcore.xbq.xgm_fb.sn) - v(xcore.xbq.xgm_fb.tn)
@@ -62,9 +63,9 @@ let gm_fb_taila0_vdsat = @m.xcore.xbq.xgm_in.xtailp0.msky130_fd_pr__nfet_01v8[vd
 let gm_fb_tailb0_vds = v(xcore.xbq.xgm_fb.cb)
 let gm_fb_tailb0_vdsat = @m.xcore.xbq.xgm_in.xtailp0.msky130_fd_pr__nfet_01v8[vdsat]
 let gm_f_inp_vds = v(xcore.lpn) - v(xcore.xbq.xgm_f.sp)
-let gm_f_inp_vdsat = @m.xcore.xbq.xgm_in.xinp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let gm_f_inp_vdsat = @m.xcore.xbq.xgm_q.xinp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let gm_f_inn_vds = v(xcore.lpp) - v(xcore.xbq.xgm_f.sn)
-let gm_f_inn_vdsat = @m.xcore.xbq.xgm_in.xinp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let gm_f_inn_vdsat = @m.xcore.xbq.xgm_q.xinp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let gm_f_tailp0_vds = v(xcore.xbq.xgm_f.sp) - v(xcore.xbq.xgm_f.tp)
 let gm_f_tailp0_vdsat = @m.xcore.xbq.xgm_in.xtailp0.msky130_fd_pr__nfet_01v8[vdsat]
 let gm_f_tailn0_vds = v(xcore.xbq.xgm_f.sn) - v(xcore.xbq.xgm_f.tn)

@@ -77,23 +77,24 @@ def parameter(text):
     name, equals, value = text.partition("=")
     if not equals or not re.fullmatch(r"[A-Za-z_]\w*", name) or not re.fullmatch(r"[-+]?\d+(\.\d+)?", value):
         raise TableError(f"--at takes one NAME=NUMBER, not {text!r}")
-    return name, value
+    return name.lower(), float(value)
 
 
-def run_label(corner, at=None):
-    """The run folders' prefix that signoff sim gives a corner and an --at parameter."""
-    return corner if at is None else f"{corner}_{at[0]}_{at[1]}"
+def run_label(corner, at=()):
+    """The run folders' prefix that signoff sim gives a corner and its --at parameters."""
+    # signoff sorts the parameters by name and prints each value as a float (band_1.0).
+    return "_".join([corner] + [f"{name}_{value}" for name, value in sorted(at)])
 
 
-def document(header, rows, commands, corner, at=None):
-    title = f"Mismatch samples at {corner}" + ("" if at is None else f", {at[0]} = {at[1]}")
+def document(header, rows, commands, corner, at=()):
+    title = f"Mismatch samples at {corner}" + "".join(f", {name} = {value:g}" for name, value in sorted(at))
     lines = [title, "=" * len(title), "",
              ".. Written by benches/mismatch_table.py from the runs of the commands below.", "",
              "The runs come from ``make mismatch-ss``::", ""]
     lines += [f"    {command}" for command in commands]
     lines += [""]
-    if at is not None:
-        lines += [f"Every run sets ``{at[0]}`` to {at[1]}."]
+    if at:
+        lines += ["Every run sets " + " and ".join(f"``{name}`` to {value:g}" for name, value in sorted(at)) + "."]
     lines += ["Both benches restore the temperature coefficient of res_xhigh_po in their copy of the cells. "
               "The first line is the run without mismatch, and the last two are the least and greatest "
               "value over the samples. A cell reads failed where a run printed no figure.", "",
@@ -110,11 +111,13 @@ def main(argv):
     parser.add_argument("hd3", help="output folder of signoff sim for the hd3 bench")
     parser.add_argument("out", help="reStructuredText file to write")
     parser.add_argument("--corner", default="ss_cold")
-    parser.add_argument("--at", help="NAME=VALUE that signoff sim's --at set for the runs")
+    parser.add_argument("--at", action="append", default=[], help="NAME=VALUE that signoff sim's --at set")
     parser.add_argument("--command", action="append", default=[], help="command that made the runs")
     args = parser.parse_args(argv[1:])
     try:
-        at = None if args.at is None else parameter(args.at)
+        at = [parameter(text) for text in args.at]
+        if len({name for name, _ in at}) != len(at):
+            raise TableError(f"a parameter is given twice in --at {args.at}")
         label = run_label(args.corner, at)
         header, rows, missing = table(runs(args.ac, "ac", label), runs(args.hd3, "hd3", label))
     except TableError as error:

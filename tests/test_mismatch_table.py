@@ -75,3 +75,42 @@ def test_unequal_sample_sets_fail(tmp_path):
     shutil.rmtree(tmp_path / "case/hd3/spec/hd3/ss_cold_sample_2")
     with pytest.raises(mismatch_table.TableError, match="differ"):
         build(tmp_path / "case")
+
+
+def test_run_label_follows_signoff_folder_names():
+    at = [mismatch_table.parameter("vin_shift=-0.1"), mismatch_table.parameter("band=0")]
+    assert mismatch_table.run_label("ss_cold", at) == "ss_cold_band_0.0_vin_shift_-0.1"
+    assert mismatch_table.run_label("ss_cold", [mismatch_table.parameter("band=1")]) == "ss_cold_band_1.0"
+    assert mismatch_table.run_label("ss_cold") == "ss_cold"
+
+
+def test_runs_at_a_parameter_are_kept_apart(tmp_path):
+    shutil.copytree(CASE, tmp_path / "case")
+    for bench in ("ac", "hd3"):
+        base = tmp_path / f"case/{bench}/spec/{bench}"
+        for run in list(base.iterdir()):
+            run.rename(base / run.name.replace("ss_cold", "ss_cold_band_0.0_vin_shift_-0.1"))
+        # a sample of another level in the same folder must be left out
+        shutil.copytree(base / "ss_cold_band_0.0_vin_shift_-0.1_sample_1", base / "ss_cold_band_1.0_sample_3")
+    out = tmp_path / "table.rst"
+    mismatch_table.main(["mismatch_table.py", str(tmp_path / "case/ac"), str(tmp_path / "case/hd3"), str(out),
+                         "--at", "vin_shift=-0.1", "--at", "band=0"])
+    text = out.read_text()
+    assert text.startswith("Mismatch samples at ss_cold, band = 0, vin_shift = -0.1\n")
+    assert "``band`` to 0 and ``vin_shift`` to -0.1" in text
+    assert "   * - 3\n" not in text and "   * - 2\n" in text
+    with pytest.raises(SystemExit, match="no mismatch sample"):
+        mismatch_table.main(["mismatch_table.py", str(tmp_path / "case/ac"), str(tmp_path / "case/hd3"), str(out),
+                             "--at", "vin_shift=0.1", "--at", "band=0"])
+
+
+@pytest.mark.parametrize("text", ["vin_shift", "vin_shift=low", "=0.1", "vin_shift=0.1V"])
+def test_garbled_parameter_fails(text):
+    with pytest.raises(mismatch_table.TableError, match="NAME=NUMBER"):
+        mismatch_table.parameter(text)
+
+
+def test_parameter_given_twice_fails(tmp_path):
+    with pytest.raises(SystemExit, match="twice"):
+        mismatch_table.main(["mismatch_table.py", str(CASE / "ac"), str(CASE / "hd3"), str(tmp_path / "table.rst"),
+                             "--at", "band=0", "--at", "band=1"])
