@@ -69,19 +69,22 @@ mismatch-ss-%:
 
 # OPERATING-POINT HINTS
 # Rewrite both hint files after any change of the cells: the ac bench at tt dumps its
-# operating point at each end of the supply range, and with the input at its low end.
+# operating point at each end of the supply range, with the input at its low end, and in band 1.
 NODESET_RUN := build/nodeset
-NODESET_SIM = signoff sim signoff/squelch_biquad.toml ac --corner tt --at band=0 $(1) --samples 0 \
+NODESET_SIM = signoff sim signoff/squelch_biquad.toml ac --corner tt $(addprefix --at ,$(1)) --samples 0 \
   --out $(NODESET_RUN)/$(2)
+NODESET_DUMP = $(NODESET_RUN)/$(1)/spec/ac/tt_$(2)/op_nodes.txt
 
 nodeset:
 	rm -rf $(NODESET_RUN)
-	$(call NODESET_SIM,--at vdd=1.62 --at vin_shift=0,low)
-	$(call NODESET_SIM,--at vdd=1.98 --at vin_shift=0,high)
-	$(call NODESET_SIM,--at vin_shift=-0.1,shifted)
-	python3 benches/make_nodeset.py $(NODESET_RUN)/low/spec/ac/tt_band_0.0_vdd_1.62_vin_shift_0.0/op_nodes.txt \
-	  $(NODESET_RUN)/high/spec/ac/tt_band_0.0_vdd_1.98_vin_shift_0.0/op_nodes.txt \
-	  $(NODESET_RUN)/shifted/spec/ac/tt_band_0.0_vin_shift_-0.1/op_nodes.txt benches/nodeset.inc benches/nodeset_blocks.inc
+	$(call NODESET_SIM,band=0 vdd=1.62 vin_shift=0,low)
+	$(call NODESET_SIM,band=0 vdd=1.98 vin_shift=0,high)
+	$(call NODESET_SIM,band=0 vin_shift=-0.1,shifted)
+	$(call NODESET_SIM,band=1 vdd=1.62 vin_shift=0,band1)
+	python3 benches/make_nodeset.py $(call NODESET_DUMP,low,band_0.0_vdd_1.62_vin_shift_0.0) \
+	  $(call NODESET_DUMP,high,band_0.0_vdd_1.98_vin_shift_0.0) \
+	  $(call NODESET_DUMP,shifted,band_0.0_vin_shift_-0.1) $(call NODESET_DUMP,band1,band_1.0_vdd_1.62_vin_shift_0.0) \
+	  benches/nodeset.inc benches/nodeset_blocks.inc
 
 # CROSSINGS
 # Each block's shortest bench once at every crossing of the specification's ranges, outside

@@ -1,14 +1,15 @@
-"""Write the operating-point hints from three 'print all' dumps of the ac bench at tt.
+"""Write the operating-point hints from four 'print all' dumps of the ac bench at tt.
 
-Usage: python3 benches/make_nodeset.py LOW_DUMP HIGH_DUMP SHIFTED_DUMP CORE_HINTS BLOCK_HINTS
+Usage: python3 benches/make_nodeset.py LOW_DUMP HIGH_DUMP SHIFTED_DUMP BAND1_DUMP CORE_HINTS BLOCK_HINTS
 
 The dumps are op_nodes.txt of the ac bench at tt (make nodeset): LOW_DUMP and HIGH_DUMP at
 each end of the supply range with the input at one level, SHIFTED_DUMP with the input moved
-by vin_shift. Each hint is the plane through the three solutions, as a function of vdd and
-vin_shift, so it holds at any supply and input level and is never picked by either.
-CORE_HINTS names the nodes as the benches around squelch_core do (xcore.*, outp, outn).
-BLOCK_HINTS drops the xcore. prefix and the vin_shift term, for benches that place the
-core's blocks at their own top level and drive them at the nominal input level.
+by vin_shift, all three in band 0, and BAND1_DUMP in band 1. Each hint is linear in vdd,
+vin_shift and band through the four solutions, so it holds at any supply, input level and
+band and is never picked by any of them. CORE_HINTS names the nodes as the benches around
+squelch_core do (xcore.*, outp, outn). BLOCK_HINTS drops the xcore. prefix and the vin_shift
+term, for benches that place the core's blocks at their own top level and drive them at the
+nominal input level.
 """
 
 import math
@@ -21,15 +22,22 @@ CONTROL = re.compile(r"^xcore\.(t|tb)[0-4]$|^xcore\.(en|enb|hold|holdb|band0|ban
 # Nodes inside a kit device (the terminals of each res_xhigh_po body) are left to Newton.
 # The hints then name only nets of our own cells, which an extracted cell keeps.
 KIT_INTERNAL = re.compile(r"\.x0\.[^.]+$|#")
+# The band-1 segments of the degeneration chains get no hint either. Hinted, they kept Newton
+# from converging in band 1 at tt ("out of range for sqrt" in a resistor body), even with the
+# band term, while the same hints without them converge in both bands.
+BAND_SEGMENT = re.compile(r"^xcore\.xbq\.xgm_\w+\.(b[pn]\d+|d[pn])$")
 OUTPUTS = ("outp", "outn")
 SUPPLY = "vdd"
 INPUT = "cm"  # the ac bench's input common-mode source
+BAND = "band"  # the ac bench's band line, 0 or vdd
 INPUT_FRACTION = 0.55
 LEAST_SPAN_V = 0.1
 LEAST_SHIFT_V = 0.05
 SAME_SHIFT_V = 1e-3
 # A shift term under this slope moves its hint by less than 1 mV over the 0.1 V range.
 LEAST_SHIFT_SLOPE = 0.01
+LEAST_BAND_STEP_V = 1e-3
+SAME_BAND = 0.01
 
 
 class DumpError(Exception):
@@ -40,20 +48,22 @@ class DumpError(Exception):
 class Dump:
     supply: float
     shift: float  # input level less 0.55 VDD
+    band: float
     nodes: dict
 
 
 def read_dump(path):
-    """Return the supply, the input shift and the hinted nodes of one dump."""
-    nodes, supply, level_in = {}, None, None
+    """Return the supply, the input shift, the band and the hinted nodes of one dump."""
+    nodes, supply, level_in, band_line = {}, None, None, None
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
             name, equals, value = line.partition("=")
             if not equals:
                 continue
             name = name.strip()
-            wanted = name in (SUPPLY, INPUT) or name in OUTPUTS or (
-                name.startswith("xcore.") and not CONTROL.match(name) and not KIT_INTERNAL.search(name))
+            wanted = name in (SUPPLY, INPUT, BAND) or name in OUTPUTS or (
+                name.startswith("xcore.") and not CONTROL.match(name) and not KIT_INTERNAL.search(name)
+                and not BAND_SEGMENT.match(name))
             if not wanted:
                 continue
             try:
@@ -66,21 +76,28 @@ def read_dump(path):
                 supply = level
             elif name == INPUT:
                 level_in = level
+            elif name == BAND:
+                band_line = level
             else:
                 nodes[name] = level
     if supply is None:
         raise DumpError(f"{path}: no supply node {SUPPLY}")
     if level_in is None:
         raise DumpError(f"{path}: no input common-mode node {INPUT}")
+    if band_line is None:
+        raise DumpError(f"{path}: no band line {BAND}")
     if not any(name.startswith("xcore.") for name in nodes) or any(name not in nodes for name in OUTPUTS):
         raise DumpError(f"{path}: no node of xcore, or no {' or '.join(OUTPUTS)}")
-    return Dump(supply, level_in - INPUT_FRACTION * supply, nodes)
+    return Dump(supply, level_in - INPUT_FRACTION * supply, band_line / supply, nodes)
 
 
-def planes_through(low, high, shifted):
-    """Offset, supply slope and shift slope of every node, from the three dumps."""
-    if not low.nodes.keys() == high.nodes.keys() == shifted.nodes.keys():
+def planes_through(low, high, shifted, banded):
+    """Offset, supply slope, shift slope and band step of every node, from the four dumps."""
+    if not low.nodes.keys() == high.nodes.keys() == shifted.nodes.keys() == banded.nodes.keys():
         raise DumpError("the dumps hold different nodes")
+    for name, dump, band in (("low", low, 0), ("high", high, 0), ("shifted", shifted, 0), ("band-1", banded, 1)):
+        if abs(dump.band - band) > SAME_BAND:
+            raise DumpError(f"the {name} dump must be in band {band} (its band line is at {dump.band:.3f} VDD)")
     span = high.supply - low.supply
     if span < LEAST_SPAN_V:
         raise DumpError(f"the high dump's supply ({high.supply} V) must exceed the low one's "
@@ -97,53 +114,58 @@ def planes_through(low, high, shifted):
         slope = (high.nodes[name] - low_level) / span
         base = low_level - slope * low.supply  # offset at the low dump's shift
         shift_slope = (shifted.nodes[name] - base - slope * shifted.supply) / moved
-        fits[name] = (base - shift_slope * low.shift, slope, shift_slope)
+        offset = base - shift_slope * low.shift
+        band_step = banded.nodes[name] - (offset + slope * banded.supply + shift_slope * banded.shift)
+        fits[name] = (offset, slope, shift_slope, band_step)
     return fits
 
 
 def nodeset_lines(fits, strip="", shift=True):
     lines = []
     for name in sorted(fits):
-        offset, slope, shift_slope = fits[name]
+        offset, slope, shift_slope, band_step = fits[name]
         node = name[len(strip):] if strip and name.startswith(strip) else name
         value = f"{offset:.4f}{slope:+.4f}*vdd"
         if shift and abs(shift_slope) >= LEAST_SHIFT_SLOPE:
             value += f"{shift_slope:+.4f}*vin_shift"
+        if abs(band_step) >= LEAST_BAND_STEP_V:
+            value += f"{band_step:+.4f}*band"
         lines.append(f".nodeset v({node})={{{value}}}")
     return lines
 
 
 HEADER = """\
 * Generated by benches/make_nodeset.py (make nodeset) from the ac bench's operating point at
-* tt, code 0, with the supply at {low:g} V and {high:g} V, and at {shifted:g} V with the input
-* {moved:+g} V off 0.55 VDD. Regenerate it rather than edit it.
-* Every hint is the plane through the three solutions, so it follows the supply and the input
-* level and no corner picks it. The output buffers' outputs must be hinted too: left at 0 V,
-* they keep Newton steps from converging wherever the other hints are not exact.
+* tt, code 0, with the supply at {low:g} V and {high:g} V, at {shifted:g} V with the input
+* {moved:+g} V off 0.55 VDD, and at {banded:g} V in band 1. Regenerate it rather than edit it.
+* Every hint is linear in the supply, the input level and the band through the four
+* solutions, so no corner picks it. The output buffers' outputs must be hinted too: left at
+* 0 V, they keep Newton steps from converging wherever the other hints are not exact.
 """
 
 BLOCK_NOTE = """\
 * The benches that read these hints drive the blocks at 0.55 VDD, so the input term is left out.
+* The deck must define band.
 """
 
 CORE_NOTE = """\
-* The deck must define vin_shift, the input level less 0.55 VDD.
+* The deck must define band, and vin_shift, the input level less 0.55 VDD.
 """
 
 
 def main(argv):
-    if len(argv) != 6:
-        sys.exit("usage: make_nodeset.py LOW_DUMP HIGH_DUMP SHIFTED_DUMP CORE_HINTS BLOCK_HINTS")
+    if len(argv) != 7:
+        sys.exit("usage: make_nodeset.py LOW_DUMP HIGH_DUMP SHIFTED_DUMP BAND1_DUMP CORE_HINTS BLOCK_HINTS")
     try:
-        low, high, shifted = (read_dump(path) for path in argv[1:4])
-        fits = planes_through(low, high, shifted)
+        low, high, shifted, banded = (read_dump(path) for path in argv[1:5])
+        fits = planes_through(low, high, shifted, banded)
     except (OSError, DumpError) as error:
         sys.exit(f"make_nodeset: {error}")
     header = HEADER.format(low=low.supply, high=high.supply, shifted=shifted.supply,
-                           moved=round(shifted.shift - low.shift, 4))
-    with open(argv[4], "w") as handle:
-        handle.write(header + CORE_NOTE + "\n".join(nodeset_lines(fits)) + "\n")
+                           moved=round(shifted.shift - low.shift, 4), banded=banded.supply)
     with open(argv[5], "w") as handle:
+        handle.write(header + CORE_NOTE + "\n".join(nodeset_lines(fits)) + "\n")
+    with open(argv[6], "w") as handle:
         handle.write(header + BLOCK_NOTE + "\n".join(nodeset_lines(fits, strip="xcore.", shift=False)) + "\n")
 
 
