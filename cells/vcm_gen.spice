@@ -1,9 +1,10 @@
 .subckt vcm_gen vdd vss en enb vcm
 
 * DIVIDER
-* 9 units over 11 units gives 0.55 VDD. Units of l=20 (about 3 MOhm in all at tt) bring vcm
-* on 50 pF of parked trim units within 4 mV of its final value about 30 us into the settle
-* phase at ss_cold, so it is settled well before READY.
+* 9 units over 11 units gives 0.55 VDD. Units of l=20 (about 3 MOhm in all at tt) on 50 pF
+* of parked trim units bring vcm within 4 mV of its final value about 30 us after the bias
+* phase ends at ss_cold (vcm_settle_us of the startup bench, 274 us from enable), well
+* before READY.
 xmtop ntop enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cut in power-down
 xrt1 ntop nt1 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
 xrt2 nt1 nt2 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
