@@ -69,7 +69,7 @@ mismatch-ss-%:
 
 # OPERATING-POINT HINTS
 # Rewrite both hint files after any change of the cells: the ac bench at tt dumps its
-# operating point at each end of the supply range, with the input at its low end, and in band 1.
+# operating point at each end of the supply range in both bands, and with the input at its low end.
 NODESET_RUN := build/nodeset
 NODESET_SIM = signoff sim signoff/squelch_biquad.toml ac --corner tt $(addprefix --at ,$(1)) --samples 0 \
   --out $(NODESET_RUN)/$(2)
@@ -80,10 +80,13 @@ nodeset:
 	$(call NODESET_SIM,band=0 vdd=1.62 vin_shift=0,low)
 	$(call NODESET_SIM,band=0 vdd=1.98 vin_shift=0,high)
 	$(call NODESET_SIM,band=0 vin_shift=-0.1,shifted)
-	$(call NODESET_SIM,band=1 vdd=1.62 vin_shift=0,band1)
+	$(call NODESET_SIM,band=1 vdd=1.62 vin_shift=0,band1_low)
+	$(call NODESET_SIM,band=1 vdd=1.98 vin_shift=0,band1_high)
 	python3 benches/make_nodeset.py $(call NODESET_DUMP,low,band_0.0_vdd_1.62_vin_shift_0.0) \
 	  $(call NODESET_DUMP,high,band_0.0_vdd_1.98_vin_shift_0.0) \
-	  $(call NODESET_DUMP,shifted,band_0.0_vin_shift_-0.1) $(call NODESET_DUMP,band1,band_1.0_vdd_1.62_vin_shift_0.0) \
+	  $(call NODESET_DUMP,shifted,band_0.0_vin_shift_-0.1) \
+	  $(call NODESET_DUMP,band1_low,band_1.0_vdd_1.62_vin_shift_0.0) \
+	  $(call NODESET_DUMP,band1_high,band_1.0_vdd_1.98_vin_shift_0.0) \
 	  benches/nodeset.inc benches/nodeset_blocks.inc
 
 # CROSSINGS
