@@ -72,14 +72,30 @@ def table(ac_runs, hd3_runs):
     return header, rows, missing
 
 
-def document(header, rows, commands, corner):
-    title = f"Mismatch samples at {corner}"
+def parameter(text):
+    """NAME=VALUE of signoff's --at, as (name, value)."""
+    name, equals, value = text.partition("=")
+    if not equals or not re.fullmatch(r"[A-Za-z_]\w*", name) or not re.fullmatch(r"[-+]?\d+(\.\d+)?", value):
+        raise TableError(f"--at takes one NAME=NUMBER, not {text!r}")
+    return name.lower(), float(value)
+
+
+def run_label(corner, at=()):
+    """The run folders' prefix that signoff sim gives a corner and its --at parameters."""
+    # signoff sorts the parameters by name and prints each value as a float (band_1.0).
+    return "_".join([corner] + [f"{name}_{value}" for name, value in sorted(at)])
+
+
+def document(header, rows, commands, corner, at=()):
+    title = f"Mismatch samples at {corner}" + "".join(f", {name} = {value:g}" for name, value in sorted(at))
     lines = [title, "=" * len(title), "",
              ".. Written by benches/mismatch_table.py from the runs of the commands below.", "",
              "The runs come from ``make mismatch-ss``::", ""]
     lines += [f"    {command}" for command in commands]
-    lines += ["",
-              "Both benches restore the temperature coefficient of res_xhigh_po in their copy of the cells. "
+    lines += [""]
+    if at:
+        lines += ["Every run sets " + " and ".join(f"``{name}`` to {value:g}" for name, value in sorted(at)) + "."]
+    lines += ["Both benches restore the temperature coefficient of res_xhigh_po in their copy of the cells. "
               "The first line is the run without mismatch, and the last two are the least and greatest "
               "value over the samples. A cell reads failed where a run printed no figure.", "",
               ".. list-table::", "   :header-rows: 1", ""]
@@ -95,16 +111,21 @@ def main(argv):
     parser.add_argument("hd3", help="output folder of signoff sim for the hd3 bench")
     parser.add_argument("out", help="reStructuredText file to write")
     parser.add_argument("--corner", default="ss_cold")
+    parser.add_argument("--at", action="append", default=[], help="NAME=VALUE that signoff sim's --at set")
     parser.add_argument("--command", action="append", default=[], help="command that made the runs")
     args = parser.parse_args(argv[1:])
     try:
-        header, rows, missing = table(runs(args.ac, "ac", args.corner), runs(args.hd3, "hd3", args.corner))
+        at = [parameter(text) for text in args.at]
+        if len({name for name, _ in at}) != len(at):
+            raise TableError(f"a parameter is given twice in --at {args.at}")
+        label = run_label(args.corner, at)
+        header, rows, missing = table(runs(args.ac, "ac", label), runs(args.hd3, "hd3", label))
     except TableError as error:
         sys.exit(f"mismatch_table: {error}")
-    Path(args.out).write_text(document(header, rows, args.command, args.corner))
+    Path(args.out).write_text(document(header, rows, args.command, args.corner, at))
     if missing:
         sys.exit(f"mismatch_table: {len(missing)} figures missing, first {missing[0]}; see {args.out}")
-    print(f"{len(rows) - 3} samples at {args.corner} written to {args.out}")
+    print(f"{len(rows) - 3} samples at {label} written to {args.out}")
 
 
 if __name__ == "__main__":
