@@ -6,7 +6,8 @@
 * SOURCE AND LOADS
 vdd vdd 0 {vdd}
 iref vdd iref 1u
-vcm cm 0 {0.55*vdd}
+.param vin_shift = 0
+vcm cm 0 {0.55*vdd + vin_shift}
 vsp sp cm dc 0 ac 0.5
 vsn sn cm dc 0 ac 0.5 180
 rsp sp inp 50k
