@@ -1,20 +1,20 @@
 // Real-number model of the squelch channel, a band-pass biquad stepped by the bilinear transform.
 
 module squelch_model #(
-    // Defaults are the fit of the model bench at tt.
+    // Defaults are the fits of the model bench at tt in each band, written by benches/model_defaults.py.
     parameter real F0[32] = '{
-        14460.1, 13939.1, 13456.5, 13004.2, 12588.5, 12193.2, 11822.4, 11472.0,
-        11150.9, 10838.6, 10544.6, 10264.9, 10004.1, 9753.0, 9514.3, 9286.1,
-        9078.9, 8870.8, 8672.9, 8482.9, 8303.4, 8129.1, 7962.9, 7803.2,
-        7653.4, 7505.0, 7362.9, 7225.5, 7094.9, 6967.3, 6844.6, 6725.7},  // Hz at each code
+        14305.1, 13793.3, 13318.9, 12874.1, 12469.7, 12079.3, 11714.1, 11368.9,
+        11052.5, 10744.6, 10454.7, 10178.8, 9924.4, 9675.6, 9440.0, 9214.6,
+        9009.9, 8804.4, 8608.8, 8421.0, 8243.6, 8071.1, 7908.6, 7750.1,
+        7601.9, 7455.1, 7314.5, 7178.5, 7049.2, 6922.8, 6801.4, 6683.6},  // Hz at each code
     parameter real F0_BAND1[32] = '{
-        7230.1, 6969.6, 6728.2, 6502.1, 6294.2, 6096.6, 5911.2, 5736.0,
-        5575.4, 5419.3, 5272.3, 5132.4, 5002.1, 4876.5, 4757.1, 4643.1,
-        4539.4, 4435.4, 4336.4, 4241.4, 4151.7, 4064.6, 3981.4, 3901.6,
-        3826.7, 3752.5, 3681.4, 3612.8, 3547.4, 3483.7, 3422.3, 3362.8},  // Hz at each code, band 1
-    parameter real GAIN = 7.278,  // peak gain, V/V
-    parameter real Q    = 1.836,
-    parameter real A3   = 0.0719, // cubic term of each transconductor, 1/V^2
+        7240.3, 6981.2, 6741.0, 6515.8, 6309.1, 6112.5, 5927.7, 5752.9,
+        5592.8, 5437.0, 5290.2, 5150.6, 5020.2, 4895.4, 4776.1, 4662.1,
+        4558.5, 4454.5, 4355.5, 4260.5, 4170.7, 4083.4, 4000.1, 3920.7,
+        3845.6, 3771.4, 3700.2, 3631.4, 3566.0, 3502.1, 3440.6, 3381.1},  // Hz at each code, band 1
+    parameter real GAIN = 7.297,  // peak gain, V/V
+    parameter real Q    = 1.819,
+    parameter real A3   = 0.0729, // cubic term of each transconductor, 1/V^2
     parameter real STEP = 1.0e-6  // s
 ) (
     input  logic       tick,   // one step per rising edge
