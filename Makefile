@@ -112,7 +112,7 @@ crossings: seq
 	    head -n 1 $(CROSSINGS)/$$crossing/$$bench.txt; \
 	  done; \
 	done
-	python3 benches/crossings_table.py $(CROSSINGS) signoff/squelch_biquad.limits.toml doc/crossings.rst
+	python3 benches/crossings_table.py $(CROSSINGS) signoff/squelch_biquad.toml doc/crossings.rst
 
 # TRIM ON THE MODEL AND ON TRANSISTORS
 # At each corner and in each band the model bench searches the code on the model and confirms it

@@ -66,13 +66,25 @@ def transient_ops(folder):
     return sum(log.read_text(errors="replace").count(TRANSIENT_OP) for log in folder.glob("*.log"))
 
 
-def row_names(limits_path):
-    with open(limits_path, "rb") as handle:
-        limits = tomllib.load(handle)
-    return {spec.get("about", spec["name"]): spec["name"] for spec in limits.get("spec", [])}
+def row_names(config_path, root=Path(".")):
+    """Every row of a configuration and of the file it includes, by its label in signoff's table."""
+    with open(config_path, "rb") as handle:
+        config = tomllib.load(handle)
+    names = row_names(root / config["include"], root) if "include" in config else {}
+    names.update({spec.get("about", spec["name"]): spec["name"] for spec in config.get("spec", [])})
+    return names
 
 
-def row_status(spec, names):
+def pinned_rows(config_path, root=Path(".")):
+    """Rows that set a band or an input level of their own, which a crossing pinned to band 0
+    at the nominal level does not run."""
+    with open(config_path, "rb") as handle:
+        config = tomllib.load(handle)
+    pinned = pinned_rows(root / config["include"], root) if "include" in config else set()
+    return pinned | {spec["name"] for spec in config.get("spec", []) if "at" in spec}
+
+
+def row_status(spec, names, pinned=frozenset()):
     """Worst value, unit, limit and status of each row, as signoff wrote them."""
     table = spec / "table.md"
     if not table.is_file():
@@ -85,13 +97,14 @@ def row_status(spec, names):
         about, limit, worst, unit, _, _, _, status = cells
         if about not in names:
             raise TableError(f"{table}: unknown row {about!r}")
-        rows[names[about]] = (worst, unit, limit, status)
+        if names[about] not in pinned:
+            rows[names[about]] = (worst, unit, limit, status)
     values = spec / "values.csv"
     if not values.is_file():
         raise TableError(f"{values}: missing")
     with values.open() as handle:
         records = list(csv.DictReader(handle))
-    if {record["row"] for record in records} != set(rows):
+    if {record["row"] for record in records} - set(pinned) != set(rows):
         raise TableError(f"{spec}: table.md and values.csv name different rows")
     return rows, {record["netlist"] for record in records}
 
@@ -108,13 +121,13 @@ def list_table(title, header, body):
     return lines + [""]
 
 
-def document(runs, limits_path):
-    names = row_names(limits_path)
+def document(runs, config_path, root=Path(".")):
+    names, pinned = row_names(config_path, root), pinned_rows(config_path, root)
     rows, figures, operating, netlists = {}, {}, {}, set()
     for crossing, _, _ in CROSSINGS:
         for bench in BENCHES:
             spec, folder = run_folder(runs, crossing, bench)
-            statuses, kinds = row_status(spec, names)
+            statuses, kinds = row_status(spec, names, pinned)
             netlists |= kinds
             for row, (worst, unit, limit, status) in statuses.items():
                 rows.setdefault((bench, row), {"limit": f"{limit} {unit}"})[crossing] = f"{worst} ({status})"
@@ -131,7 +144,9 @@ def document(runs, limits_path):
              f"signoff's own, on the {' and '.join(sorted(netlists))} netlists. signoff says schematic",
              "where any block of a bench is simulated from its schematic. The drawn gm_cmfb (gm_fb and",
              "gm_f) is simulated from its extracted layout wherever a bench holds it, and the other",
-             "blocks from their schematics. A dash is a figure that the bench did not print there.", ""]
+             "blocks from their schematics. A dash is a figure that the bench did not print there.",
+             "Every crossing runs band 0 with the input at 0.55 VDD, so the rows of the project's own",
+             "that set a band or an input level are left out.", ""]
     body = [[f"{row} ({bench})", cells["limit"]] + [cells.get(key, "-") for key in keys]
             for (bench, row), cells in sorted(rows.items())]
     lines += list_table("Rows of the specification", ["Row", "Limit"] + labels, body)
@@ -145,7 +160,7 @@ def document(runs, limits_path):
 
 def main(argv):
     if len(argv) != 4:
-        sys.exit("usage: crossings_table.py RUNS LIMITS OUT")
+        sys.exit("usage: crossings_table.py RUNS CONFIG OUT")
     try:
         text = document(Path(argv[1]), Path(argv[2]))
     except (OSError, ValueError, tomllib.TOMLDecodeError, TableError) as error:

@@ -116,3 +116,19 @@ def test_failure_writes_no_table(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert not out.exists()
+
+
+def test_rows_with_their_own_band_are_left_out(tmp_path):
+    runs = make_runs(tmp_path / "runs")
+    for table in runs.glob("*/ac/spec/table.md"):
+        table.write_text(table.read_text() + "| band 1: peak gain | at least 16.5 | 17.2 | dB | tt | 17.2 | 17.2 | met |\n")
+    for values in runs.glob("*/ac/spec/values.csv"):
+        values.write_text(values.read_text() + "band1_peak_gain,tt,17.2,dB,schematic\n")
+    config = tmp_path / "config.toml"
+    config.write_text(f'include = "{LIMITS}"\n\n[[spec]]\nname = "band1_peak_gain"\nfigure = "ac.peak_gain_db"\n'
+                      'min = 16.5\nat = {band = 1}\nabout = "band 1: peak gain"\n')
+    text = document(runs, config)
+    assert "band1_peak_gain" not in text
+    assert find(table_rows(text, "Rows of the specification"), "f0_trimmed (ac)")[1] == "at most 2 %"
+    with pytest.raises(TableError, match="unknown row"):
+        document(runs, LIMITS)
