@@ -95,19 +95,21 @@ nodeset:
 CROSSINGS := build/crossings
 CROSSING_CONFIG := crossings/squelch_biquad_crossings.toml
 CROSSING_BENCHES := ac cmfb_loop buffer_loop startup pd power
-# Band 0 at the nominal input level, since the project's rows would add their own runs.
-CROSSING_PINNED := --at band=0 --at vin_shift=0
 CROSSING_RUNS := ss_cold:ss_cold ff_hot_vdd_1.62:ff_hot:vdd=1.62 ss_passive_low:ss_passive_low \
   ff_passive_high:ff_passive_high
 
+# Band 0 at the nominal input level, since the project's rows would add their own runs.
+# signoff refuses a parameter that a deck never reads, so each bench is pinned on its own.
 crossings: seq
 	rm -rf $(CROSSINGS)
 	@for bench in $(CROSSING_BENCHES); do \
 	  for run in $(CROSSING_RUNS); do \
 	    crossing=$${run%%:*}; rest=$${run#*:}; corner=$${rest%%:*}; at=$${rest#$$corner}; \
+	    case $$bench in cmfb_loop) pinned="--at band=0";; buffer_loop|startup) pinned="";; \
+	      *) pinned="--at band=0 --at vin_shift=0";; esac; \
 	    mkdir -p $(CROSSINGS)/$$crossing; \
 	    echo "== $$bench at $$crossing"; \
-	    signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner $${at:+--at $${at#:}} $(CROSSING_PINNED) --samples 0 \
+	    signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner $${at:+--at $${at#:}} $$pinned --samples 0 \
 	      --out $(CROSSINGS)/$$crossing/$$bench > $(CROSSINGS)/$$crossing/$$bench.txt 2>&1; \
 	    head -n 1 $(CROSSINGS)/$$crossing/$$bench.txt; \
 	  done; \
