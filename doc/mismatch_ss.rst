@@ -1,13 +1,14 @@
-Mismatch samples at ss_cold
-===========================
+Mismatch samples at ss_cold, band = 0, vin_shift = 0
+====================================================
 
 .. Written by benches/mismatch_table.py from the runs of the commands below.
 
 The runs come from ``make mismatch-ss``::
 
-    signoff sim signoff/squelch_biquad.toml ac --corner ss_cold --samples 16 -j 3 --out build/mismatch_ss/ac
-    signoff sim signoff/squelch_biquad.toml hd3 --corner ss_cold --samples 16 -j 3 --out build/mismatch_ss/hd3
+    signoff sim signoff/squelch_biquad.toml ac --corner ss_cold --at band=0 --at vin_shift=0 --samples 16 -j 1 --out build/mismatch_ss/nominal/ac
+    signoff sim signoff/squelch_biquad.toml hd3 --corner ss_cold --at band=0 --at vin_shift=0 --samples 16 -j 1 --out build/mismatch_ss/nominal/hd3
 
+Every run sets ``band`` to 0 and ``vin_shift`` to 0.
 Both benches restore the temperature coefficient of res_xhigh_po in their copy of the cells. The first line is the run without mismatch, and the last two are the least and greatest value over the samples. A cell reads failed where a run printed no figure.
 
 .. list-table::
@@ -28,268 +29,268 @@ Both benches restore the temperature coefficient of res_xhigh_po in their copy o
      - hd3_dbc (hd3)
      - headroom_mv (hd3)
    * - nominal
-     - 43.88
-     - -4.183e-07
-     - -2.781e-08
-     - 0.4097
-     - 17.1
-     - 9.228
-     - 9.229
-     - 3.622
-     - 36.64
-     - 0.0592
-     - 0.4342
-     - -81.37
-     - 58.8
+     - 47.19
+     - -1.434e-07
+     - 1.945e-06
+     - 1.345
+     - 17.06
+     - 9.145
+     - 9.146
+     - 3.591
+     - 36.45
+     - 0.133
+     - 0.8685
+     - -81.39
+     - 58.7
    * - 1
-     - 42.32
-     - -7.134
-     - -5.392
-     - 0.6851
-     - 17.12
-     - 9.198
-     - 9.2
-     - 3.622
-     - 36.64
-     - 0.05866
-     - 0.4386
-     - -78.36
-     - 65.9
+     - 42.78
+     - 12.59
+     - -14.35
+     - 1.441
+     - 17.11
+     - 9.097
+     - 9.098
+     - 3.59
+     - 36.46
+     - 0.1328
+     - 0.8777
+     - -76.62
+     - 73.8
    * - 2
-     - 35.02
-     - 2.511
-     - 50.59
-     - 0.2257
-     - 17.02
-     - 9.258
-     - 9.259
-     - 3.621
-     - 36.64
-     - 0.0599
-     - 0.424
-     - -77.95
-     - 72
+     - 32.33
+     - -8.397
+     - 23.35
+     - 1.569
+     - 17.04
+     - 9.136
+     - 9.137
+     - 3.59
+     - 36.45
+     - 0.1351
+     - 0.8875
+     - -78.53
+     - 49.3
    * - 3
-     - 22.57
-     - 6.375
-     - -26.92
-     - 0.1452
-     - 17.08
-     - 9.216
-     - 9.218
-     - 3.617
-     - 36.63
-     - 0.06699
-     - 0.5213
-     - -69.48
-     - 35.8
+     - 55.37
+     - -4.256
+     - 6.071
+     - 1.545
+     - 16.97
+     - 9.155
+     - 9.157
+     - 3.591
+     - 36.46
+     - 0.1293
+     - 0.8333
+     - -75.09
+     - 79.1
    * - 4
-     - 17.2
-     - -7.77
-     - -35.41
-     - 0.2709
-     - 17.01
-     - 9.192
-     - 9.194
-     - 3.616
-     - 36.63
-     - 0.06884
-     - 0.5347
-     - -72.23
-     - 35.5
+     - 37.69
+     - -9.293
+     - -14.17
+     - 1.091
+     - 16.97
+     - 9.139
+     - 9.141
+     - 3.592
+     - 36.45
+     - 0.1349
+     - 0.8894
+     - -83.52
+     - 49.9
    * - 5
-     - 46.94
-     - 1.729
-     - 22.49
-     - 0.6877
-     - 17.18
-     - 9.236
-     - 9.238
-     - 3.623
-     - 36.64
-     - 0.05718
-     - 0.4174
-     - -77.4
-     - 74.6
-   * - 6
-     - 55.48
-     - 1.465
-     - -11.4
-     - 0.5569
-     - 17.07
-     - 9.26
-     - 9.261
-     - 3.62
-     - 36.65
-     - 0.0542
-     - 0.3605
-     - -76.12
-     - 71.3
-   * - 7
-     - 37.07
-     - -11.83
-     - -5.95
-     - 0.09359
-     - 17.25
-     - 9.261
-     - 9.262
-     - 3.62
-     - 36.63
-     - 0.06198
-     - 0.4723
-     - -77.34
+     - 44.45
+     - 8.631
+     - -19.02
+     - 1.048
+     - 17.08
+     - 9.196
+     - 9.198
+     - 3.593
+     - 36.45
+     - 0.1331
+     - 0.8676
+     - -81.88
      - 50.4
-   * - 8
-     - 15.12
-     - -6.057
-     - -43.75
-     - 0.269
-     - 16.96
-     - 9.205
-     - 9.206
-     - 3.622
-     - 36.63
-     - 0.0688
-     - 0.5314
-     - -71.35
-     - 40.9
-   * - 9
-     - 47.21
-     - 3.998
-     - 9.756
-     - 0.4883
-     - 17.1
-     - 9.213
-     - 9.214
-     - 3.623
-     - 36.64
-     - 0.05769
-     - 0.4098
-     - -80.63
-     - 58.5
-   * - 10
-     - 26.68
-     - -3.728
-     - -43.06
-     - 0.1091
-     - 17.07
-     - 9.271
-     - 9.272
-     - 3.619
-     - 36.64
-     - 0.06539
-     - 0.5046
-     - -76.61
-     - 55.3
-   * - 11
-     - 24.18
-     - -3.08
-     - 3.021
-     - 0.4594
-     - 17
-     - 9.225
-     - 9.227
-     - 3.615
-     - 36.63
-     - 0.06915
-     - 0.5472
-     - -69.62
-     - 36.3
-   * - 12
-     - 30.95
-     - -0.8438
-     - 40.8
-     - 0.4978
-     - 17.01
+   * - 6
+     - 40.24
+     - -4.745
+     - 19.49
+     - 1.463
+     - 17.14
+     - 9.14
+     - 9.142
+     - 3.59
+     - 36.45
+     - 0.1332
+     - 0.868
+     - -79.56
+     - 60.7
+   * - 7
+     - 12.3
+     - -6.225
+     - 89.98
+     - 1.214
+     - 17.04
      - 9.203
-     - 9.205
-     - 3.622
-     - 36.64
-     - 0.06001
-     - 0.4437
-     - -78.62
-     - 59.6
-   * - 13
-     - 35.6
-     - -0.5975
-     - 35.79
-     - 0.6832
-     - 17.2
-     - 9.249
-     - 9.251
-     - 3.621
-     - 36.63
-     - 0.05879
-     - 0.4294
-     - -81.54
-     - 48.5
-   * - 14
-     - 49.86
-     - 8.993
-     - -6.105
-     - 0.1222
-     - 17.13
-     - 9.252
-     - 9.254
-     - 3.622
-     - 36.65
-     - 0.05723
-     - 0.4122
-     - -78.89
-     - 68
-   * - 15
-     - 29.92
-     - -3.429
-     - -37.22
-     - 0.3895
-     - 17.13
-     - 9.24
-     - 9.242
-     - 3.623
-     - 36.64
-     - 0.06421
-     - 0.4943
-     - -79.94
+     - 9.204
+     - 3.594
+     - 36.45
+     - 0.1422
+     - 0.9626
+     - -77.16
+     - 48
+   * - 8
+     - 23.14
+     - -6.674
+     - -19.67
+     - 1.359
+     - 16.99
+     - 9.112
+     - 9.114
+     - 3.591
+     - 36.45
+     - 0.1394
+     - 0.9512
+     - -70.77
      - 45.9
+   * - 9
+     - 47.9
+     - -2.08
+     - -30.32
+     - 1.621
+     - 17.06
+     - 9.135
+     - 9.137
+     - 3.591
+     - 36.46
+     - 0.1311
+     - 0.8325
+     - -91.42
+     - 46.7
+   * - 10
+     - 38.77
+     - -1.125
+     - 24.14
+     - 1.771
+     - 17.1
+     - 9.1
+     - 9.102
+     - 3.589
+     - 36.45
+     - 0.1341
+     - 0.8641
+     - -95.39
+     - 43.2
+   * - 11
+     - 51.32
+     - 9.502
+     - -3.272
+     - 1.385
+     - 17.11
+     - 9.151
+     - 9.153
+     - 3.592
+     - 36.46
+     - 0.1303
+     - 0.8308
+     - -78.36
+     - 62.8
+   * - 12
+     - 37.39
+     - -3.832
+     - 19.38
+     - 1.292
+     - 17.21
+     - 9.114
+     - 9.116
+     - 3.593
+     - 36.45
+     - 0.1338
+     - 0.8699
+     - -81.45
+     - 48.7
+   * - 13
+     - 51.33
+     - -0.2592
+     - 26.8
+     - 1.692
+     - 17.04
+     - 9.137
+     - 9.139
+     - 3.591
+     - 36.46
+     - 0.1308
+     - 0.8324
+     - -75.83
+     - 69.9
+   * - 14
+     - 31.76
+     - -3.265
+     - -6.348
+     - 1.414
+     - 17.06
+     - 9.131
+     - 9.132
+     - 3.59
+     - 36.45
+     - 0.1384
+     - 0.9245
+     - -75.77
+     - 37.5
+   * - 15
+     - 46.67
+     - -1.869
+     - -11.32
+     - 1.714
+     - 17.01
+     - 9.133
+     - 9.135
+     - 3.589
+     - 36.46
+     - 0.1316
+     - 0.8568
+     - -77.24
+     - 71.8
    * - 16
-     - 26.2
-     - 2.079
-     - -64.18
-     - 0.9876
-     - 17
-     - 9.19
-     - 9.192
-     - 3.622
-     - 36.64
-     - 0.06689
-     - 0.4927
-     - -86.54
-     - 41.7
+     - 35.4
+     - -3.529
+     - -10.8
+     - 0.6503
+     - 17.1
+     - 9.134
+     - 9.136
+     - 3.593
+     - 36.45
+     - 0.137
+     - 0.9115
+     - -80.09
+     - 59.2
    * - least
-     - 15.12
-     - -11.83
-     - -64.18
-     - 0.09359
-     - 16.96
-     - 9.19
-     - 9.192
-     - 3.615
-     - 36.63
-     - 0.0542
-     - 0.3605
-     - -86.54
-     - 35.5
+     - 12.3
+     - -9.293
+     - -30.32
+     - 0.6503
+     - 16.97
+     - 9.097
+     - 9.098
+     - 3.589
+     - 36.45
+     - 0.1293
+     - 0.8308
+     - -95.39
+     - 37.5
    * - greatest
-     - 55.48
-     - 8.993
-     - 50.59
-     - 0.9876
-     - 17.25
-     - 9.271
-     - 9.272
-     - 3.623
-     - 36.65
-     - 0.06915
-     - 0.5472
-     - -69.48
-     - 74.6
+     - 55.37
+     - 12.59
+     - 89.98
+     - 1.771
+     - 17.21
+     - 9.203
+     - 9.204
+     - 3.594
+     - 36.46
+     - 0.1422
+     - 0.9626
+     - -70.77
+     - 79.1
