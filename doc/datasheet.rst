@@ -461,9 +461,9 @@ Records too long for CI run on the model at its tt fit. ``make model-linearity``
 Sequencer
 ---------
 
-The sequencer (``rtl/squelch_seq.sv``) synchronises PD in two flops, holds the integrators for 8 periods of the bias phase and raises READY after 16 periods of settling. It has three benches of its own, each judged once because no corner of the kit bears on them.
+The sequencer (``rtl/squelch_seq.sv``) synchronises PD in two flops, holds the integrators for 8 periods of the bias phase and raises READY after 16 periods of settling. It also holds TRIM and BAND in a code register behind a two-flop synchroniser, and a new code after the bias phase clears READY and restarts the settle phase (see Ports). It is 115 kit cells. It has three benches of its own, each judged once because no corner of the kit bears on them.
 
-- ``logic``: a self-checking SystemVerilog testbench in Verilator, with the sequencer driving the model's en and hold from a 32.768 kHz clock. It checks READY against the edge count after every fall of PD, every output while PD is high, a PD pulse in each phase (synchroniser, bias, settle, ready), TRIM held from the fall of PD until PD rises, and the model's 10 kHz tone in the period after READY within 1 dB of its amplitude 0.5 ms later.
+- ``logic``: a self-checking SystemVerilog testbench in Verilator, with the sequencer driving the model's en, hold, trim and band from a 32.768 kHz clock. It checks READY against the edge count after every fall of PD, every output while PD is high, a PD pulse in each phase (synchroniser, bias, settle, ready), a wake-up with TRIM 12 and BAND 1 (READY on the 26th edge with ``hold`` low 16 edges before it), TRIM changed in the bias phase and in the settle phase, BAND changed both ways while running, PD during a band change, a pin that keeps toggling, and the model's tone in the period after READY within 1 dB of its amplitude 0.5 ms later. READY must never be high while a new code settles.
 - ``logic_reset``: the reset test in Icarus, on the RTL and on the gate-level netlist with the kit's functional models. Every flop starts unknown with PD high, and every output is sampled after each clock edge and each PD edge through two wake-ups and two PD pulses.
 - ``flow``: the kit's stock OpenROAD flow on sky130hd, given the same gate-level netlist that the pd bench simulates, placed, with a clock tree and routed. It is timed at ss_n40C_1v60 and ff_100C_1v95 with a 5 % early and late derate. PD is a false path because every flop but the synchroniser's first holds its cleared value at the first edge after PD falls. The outputs drive analog switches that no clock samples, so they carry a load and no output delay.
 
@@ -478,7 +478,7 @@ Limits of the simulation
 - ngspice drops the temperature coefficient of res_xhigh_po, whose body it simulates as a behavioural resistor. The benches that pick or judge the trim code (ac, hd3, noise, system, model) restore it by scaling each body's effective length in their own copy of the cells by ``1 + tc1 (T - 25) + tc2 (T - 25)^2``. They print the factor as ``res_tc_factor`` (0.995 at tt, 1.123 at ss_cold, 0.871 at ff_hot). The power, pd, loop and startup benches run without the coefficient.
 - Noise is an estimate from ``.noise`` at the trimmed code, with resistor noise switched on. ngspice has no periodic noise analysis and its devices are silent in transient, so no noise figure comes from a transient run.
 - READY is valid once the supply is in range. PD must be high while VDD ramps, because PD is the sequencer's only reset. Below about 0.6 V of supply the kit buffer on READY sits near half the supply, so ``ready_early_v`` is read from the moment PD first reaches half the final VDD.
-- pd_current leaves out the junction leakage of the kit's logic cells, because the kit's cell netlists carry no junction areas. The kit's Liberty gives 0.28 uA of leakage for the sequencer's 50 cells at ff_100C_1v95. Added to the SPICE figure, that still meets the row.
+- pd_current leaves out the junction leakage of the kit's logic cells, because the kit's cell netlists carry no junction areas. The kit's Liberty gives 1.435 uW of leakage for the sequencer's 115 cells at ff_100C_1v95, about 0.74 uA at 1.95 V. Added to the SPICE figure, that still meets the row, with about 0.25 uA in hand.
 - The power bench drives the core's controls from sources, so active_power holds no switching of the sequencer. The system bench runs the sequencer as RTL in d_cosim, which draws nothing from VDD.
 - No block other than gm_cmfb has been drawn or extracted. Every other block is simulated from its schematic with estimated wire loads.
 - Mismatch runs in CI only at tt, with 16 samples. ``make mismatch-ss`` ran 16 samples of the ac and hd3 benches at ss_cold outside CI (see Mismatch samples at ss_cold), and no samples were run at ff_hot.

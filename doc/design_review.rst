@@ -44,7 +44,7 @@ First review
      - The sequencer in d_cosim draws nothing from VDD, so an analog-only figure would miss some 0.2 uA of logic leakage at 85 C.
      - moderate
      - The pd bench runs the synthesised sequencer as kit-cell SPICE on the macro supply.
-     - ``pd.supply_ua`` at ff_hot (row pd_current). The kit's cell netlists carry no junction areas, so SPICE leaves out the flops' junction leakage. The kit's Liberty gives 0.28 uA for the 50 cells at ff_100C_1v95, which the Results section of the project overview shows beside the SPICE figure.
+     - ``pd.supply_ua`` at ff_hot (row pd_current). The kit's cell netlists carry no junction areas, so SPICE leaves out the flops' junction leakage. The kit's Liberty gives 1.435 uW (about 0.74 uA) for the 115 cells of the sequencer with its code registers at ff_100C_1v95, which the Results section of the project overview shows beside the SPICE figure.
    * - R7
      - With a PD pulse during wake-up, a settled amplitude taken 1 ms after READY falls outside a 1.5 ms run, and a failed measure keeps a stale value.
      - moderate

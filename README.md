@@ -68,7 +68,7 @@ Unlocked figures of the same run: `headroom_mv` is 94.2 (tt), 43.9 (ss_cold) and
 
 Outside CI, `make mismatch-ss` ran the 16 samples of the ac and hd3 benches at ss_cold (`doc/mismatch_ss.rst`): every row met, `headroom_mv` at least 15.1 mV in ac and 35.5 mV under the full-scale tone in hd3, `lp_offset_mv` from -64.2 to 50.6 mV, and the worst f0 error 0.99 %. `make trim` put the model's code beside the transistors' own at each corner (`doc/trim.rst`), and `make model-linearity` and `make model-spectrum` ran the records that are too long for CI on the model (`doc/model_linearity.rst`, `doc/model_spectrum.rst`). `make crossings` ran each block's shortest bench at slow and cold, fast and hot at 1.62 V, and both passive corners against the transistors (`doc/crossings.rst`): every row met, and no operating point fell back to the transient.
 
-pd_current: the kit's cell netlists carry no junction areas, so the SPICE figure leaves out the gate-level sequencer's junction leakage. The kit's Liberty gives 0.28 uA of leakage for its 50 cells at ff_100C_1v95, which still meets the row.
+pd_current: the kit's cell netlists carry no junction areas, so the SPICE figure leaves out the gate-level sequencer's junction leakage. The kit's Liberty gives 1.435 uW of leakage for its 115 cells at ff_100C_1v95 (about 0.74 uA at 1.95 V, summed over the synthesised netlist's cells), which with the SPICE figure still meets the row.
 
 ## Drawn core
 
