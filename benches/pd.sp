@@ -8,7 +8,7 @@ squelch-biquad power-down current and floating nodes
 * core's trim and band lines. The other controls come from sources with the levels that the
 * sequencer gives, because clocked kit flops are not reliable in ngspice.
 vclock clk 0 0
-vpd pd 0 pwl(0 0 300u 0 300.005u {vdd})
+vpd pd 0 pwl(0 {vdd} 1 {vdd}) ; high from the start, so the operating point finds the code flops cleared
 xseq clk pd trim0 trim1 trim2 trim3 trim4 band seq_bias_en seq_hold seq_ready
 + seq_trim0 seq_trim1 seq_trim2 seq_trim3 seq_trim4 seq_band vdd vss squelch_seq_gl
 
