@@ -249,3 +249,26 @@ TRIM and BAND now reach the analog blocks through the sequencer's registers (rev
 - Cause: the cleared code flops now drive the trim and band lines during the ramp.
 - Fix: steps of at most 0.1 us through the ramp. The bench takes about 2 minutes.
 - Note: the sequencer grew from 50 to 115 kit cells with the three 6-bit code registers. The kit's Liberty gives 1.435 uW of leakage for them at ff_100C_1v95, about 0.74 uA at 1.95 V, which the SPICE figure of ``pd_current`` leaves out (see Limits of the simulation in the datasheet).
+
+Input common-mode range
+-----------------------
+
+The port table allows the input legs 0.1 V either side of 0.55 VDD. gm_in's source nodes follow the input, so the low end takes Vds from its tails, and the slow cold corner is the worst case.
+
+- Failure: with the input at 0.55 VDD - 0.1 V at ss_cold the ac and hd3 benches found no operating point ("out of range for sqrt"). By hand the 40 um pair left its tails 44 mV above Vdsat, 15 mV in the worst of 16 samples.
+- Fix: gm_in's input pair is six times as wide for its current as gm_q's and gm_cmfb's (240 um), so its Vgs falls and the source node rises. At ss_cold its tails now keep 112.1 mV at the low end and 196.8 mV at the nominal level, and 103.2 mV in the worst of 16 samples at the low end. The hints gained a term in the input level, so they no longer assume 0.55 VDD.
+- Cost: gain rose by about 0.11 dB (the pair's ``2/gm`` share fell), and the pair's drain capacitance on the BP node lowered f0 by about 0.85 %. The trimmed codes stayed 12, 1 and 29, but the slow end of the trim now has 2.3 % in hand (code 0 at 10233 Hz at ss_cold) where it had 3.3 %. Band 1 sits about 1.2 % higher against its own target than band 0, so the array was not recentred, since moving it would trade one band's error for the other's.
+- Failure: the ac and hd3 benches took the input Vdsat of the drawn gm_fb and gm_f from gm_in's input device, which no longer runs at their current density once widened.
+- Fix: they take it from gm_q's input device.
+- Failure: band 1 lost its operating point at tt once the hints were regenerated.
+- Cause: the CMFB's band-sink node follows VDD in band 0 (0.34 V at 1.62 V) but sits at 0 V in band 1, and a constant band step fitted at 1.62 V was still 0.18 V off at 1.8 V.
+- Fix: each hint's band term has its own supply slope, fitted from band-1 dumps at both supply ends. ``make nodeset`` now takes five ac dumps at tt.
+- Failure: mismatch and hint runs also ran every row's own band and input level, and the mismatch table found no samples.
+- Cause: ``signoff sim`` adds every row's ``at`` point unless the command line pins it, and the table named the folders as typed rather than as signoff writes them.
+- Fix: every parameter is pinned on the command line, and the table uses signoff's folder names.
+- Failure: with the new hints the pd bench found no operating point at ff with 1.62 V and at the fast transistors with high passives, although it passed at ff_hot.
+- Cause: PD stayed low until 300 us with the clock idle, so the operating point alone decided what the code flops held. It found the band flop at 1, and the core in band 1 disagreed with the band-0 hints. A nodeset on the flop outputs did not steer it.
+- Fix: the sequencer's PD is high from the start, so its registers are cleared and drive band 0 and code 0 into the core. The core's own controls still run it until 300 us.
+- Note: at ss_cold VCM is within 4 mV of its final value 273.6 us after enable in the startup bench, 29.4 us after the 244.2 us bias phase ends and well before READY. vcm_gen's comment says so.
+
+Over 16 mismatch samples at ss_cold (``make mismatch-ss``) every row is met at the nominal input level, at the low end and in band 1. The worst f0 error is 1.77 %, 1.76 % and 0.87 %, and the smallest ``headroom_mv`` of the ac bench is 12.3, 3.2 and 60.7 mV. Under the full-scale tone the hd3 bench keeps at least 37.5, 38.1 and 37.0 mV. ``lp_offset_mv`` spans -30.3 to +90.0 mV at the nominal level, against -64.2 to +50.6 mV before the second band.
