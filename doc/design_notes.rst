@@ -257,7 +257,7 @@ The port table allows the input legs 0.1 V either side of 0.55 VDD. gm_in's sour
 
 - Failure: with the input at 0.55 VDD - 0.1 V at ss_cold the ac and hd3 benches found no operating point ("out of range for sqrt"). By hand the 40 um pair left its tails 44 mV above Vdsat, 15 mV in the worst of 16 samples.
 - Fix: gm_in's input pair is six times as wide for its current as gm_q's and gm_cmfb's (240 um), so its Vgs falls and the source node rises. At ss_cold its tails now keep 112.1 mV at the low end and 196.8 mV at the nominal level, and 103.2 mV in the worst of 16 samples at the low end. The hints gained a term in the input level, so they no longer assume 0.55 VDD.
-- Cost: gain rose by about 0.11 dB (the pair's ``2/gm`` share fell), and the pair's drain capacitance on the BP node lowered f0 by about 0.85 %. The trimmed codes stayed 12, 1 and 29, but the slow end of the trim now has 2.3 % in hand (code 0 at 10233 Hz at ss_cold) where it had 3.3 %. Band 1 sits about 1.2 % higher against its own target than band 0, so the array was not recentred, since moving it would trade one band's error for the other's.
+- Cost: gain rose by about 0.11 dB at tt against a copy of the same run with the 40 um pair (the pair's ``2/gm`` share fell). The trimmed codes stayed 12, 1 and 29, but f0 at those codes now lies 0.81 to 1.35 % under 10 kHz, and the slow end of the trim has 2.3 % in hand (code 0 at 10233 Hz at ss_cold) where it had 3.3 %. The wider pair's drain capacitance on the BP node is the likely cause, which no run has isolated. Band 1 sits about 1.2 % higher against its own target than band 0, so the array was not recentred, since moving it would trade one band's error for the other's.
 - Failure: the ac and hd3 benches took the input Vdsat of the drawn gm_fb and gm_f from gm_in's input device, which no longer runs at their current density once widened.
 - Fix: they take it from gm_q's input device.
 - Failure: band 1 lost its operating point at tt once the hints were regenerated.
