@@ -8,6 +8,8 @@ signoff's own, on the schematic netlists. signoff says schematic
 where any block of a bench is simulated from its schematic. The drawn gm_cmfb (gm_fb and
 gm_f) is simulated from its extracted layout wherever a bench holds it, and the other
 blocks from their schematics. A dash is a figure that the bench did not print there.
+Every crossing runs band 0 with the input at 0.55 VDD, so the rows of the project's own
+that set a band or an input level are left out.
 
 .. list-table:: Rows of the specification
    :header-rows: 1
@@ -20,52 +22,52 @@ blocks from their schematics. A dash is a figure that the bench did not print th
      - fast transistors, high passives (ff, 85 C, 1.98 V, res and cap high)
    * - f0_trimmed (ac)
      - at most 2 %
-     - 0.40975 (met on the schematic)
-     - 0.83221 (met on the schematic)
-     - 0.82845 (met on the schematic)
-     - 0.10171 (met on the schematic)
+     - 1.3452 (met on the schematic)
+     - 0.029067 (met on the schematic)
+     - 0.0040345 (met on the schematic)
+     - 0.69753 (met on the schematic)
    * - peak_gain (ac)
      - at least 16.5, at most 19.5 dB
-     - 17.101 (met on the schematic)
-     - 17.288 (met on the schematic)
-     - 17.134 (met on the schematic)
-     - 17.272 (met on the schematic)
+     - 17.056 (met on the schematic)
+     - 17.343 (met on the schematic)
+     - 17.173 (met on the schematic)
+     - 17.275 (met on the schematic)
    * - reject_double (ac)
      - at least 8 dB
-     - 9.2294 (met on the schematic)
-     - 9.3675 (met on the schematic)
-     - 9.2469 (met on the schematic)
-     - 9.3522 (met on the schematic)
+     - 9.1464 (met on the schematic)
+     - 9.3011 (met on the schematic)
+     - 9.1834 (met on the schematic)
+     - 9.273 (met on the schematic)
    * - reject_half (ac)
      - at least 8 dB
-     - 9.228 (met on the schematic)
-     - 9.3662 (met on the schematic)
-     - 9.2458 (met on the schematic)
-     - 9.3503 (met on the schematic)
+     - 9.1449 (met on the schematic)
+     - 9.2996 (met on the schematic)
+     - 9.182 (met on the schematic)
+     - 9.2711 (met on the schematic)
    * - trim_keeps_gain (ac)
      - at most 0.3 dB
-     - 0.059205 (met on the schematic)
-     - 0.06477 (met on the schematic)
-     - 0.049109 (met on the schematic)
-     - 0.065162 (met on the schematic)
+     - 0.13303 (met on the schematic)
+     - 0.13853 (met on the schematic)
+     - 0.1306 (met on the schematic)
+     - 0.13165 (met on the schematic)
    * - trim_keeps_q (ac)
      - at most 3 %
-     - 0.43421 (met on the schematic)
-     - 0.40713 (met on the schematic)
-     - 0.2995 (met on the schematic)
-     - 0.47573 (met on the schematic)
+     - 0.86853 (met on the schematic)
+     - 0.792 (met on the schematic)
+     - 0.70428 (met on the schematic)
+     - 0.88793 (met on the schematic)
    * - trim_span (ac)
      - at least 25 %
-     - 36.638 (met on the schematic)
-     - 36.233 (met on the schematic)
-     - 36.029 (met on the schematic)
-     - 36.866 (met on the schematic)
+     - 36.452 (met on the schematic)
+     - 36.018 (met on the schematic)
+     - 35.799 (met on the schematic)
+     - 36.697 (met on the schematic)
    * - trim_step (ac)
      - at most 4 %
-     - 3.6218 (met on the schematic)
-     - 3.5581 (met on the schematic)
-     - 3.5357 (met on the schematic)
-     - 3.651 (met on the schematic)
+     - 3.5913 (met on the schematic)
+     - 3.5314 (met on the schematic)
+     - 3.5025 (met on the schematic)
+     - 3.6228 (met on the schematic)
    * - buffer_stability (buffer_loop)
      - at least 60 deg
      - 70.494 (met on the schematic)
@@ -74,33 +76,33 @@ blocks from their schematics. A dash is a figure that the bench did not print th
      - 70.419 (met on the schematic)
    * - cmfb_stability (cmfb_loop)
      - at least 45 deg
-     - 61.582 (met on the schematic)
-     - 60.535 (met on the schematic)
-     - 56.574 (met on the schematic)
-     - 64.866 (met on the schematic)
+     - 61.786 (met on the schematic)
+     - 60.792 (met on the schematic)
+     - 56.857 (met on the schematic)
+     - 65.035 (met on the schematic)
    * - pd_current (pd)
      - at most 1 uA
-     - 0.00070204 (met on the schematic)
-     - 0.0043185 (met on the schematic)
-     - 0.00070186 (met on the schematic)
-     - 0.0066889 (met on the schematic)
+     - 0.0012641 (met on the schematic)
+     - 0.0091588 (met on the schematic)
+     - 0.0012639 (met on the schematic)
+     - 0.014544 (met on the schematic)
    * - pd_no_float (pd)
      - at most 20 mV
-     - 1.78 (met on the schematic)
-     - 0.93 (met on the schematic)
-     - 1.78 (met on the schematic)
-     - 1.35 (met on the schematic)
+     - 5.3 (met on the schematic)
+     - 3.32 (met on the schematic)
+     - 5.22 (met on the schematic)
+     - 4.24 (met on the schematic)
    * - active_power (power)
      - at most 150 uW
-     - 32.717 (met on the schematic)
-     - 33.294 (met on the schematic)
-     - 32.988 (met on the schematic)
-     - 40.994 (met on the schematic)
+     - 32.723 (met on the schematic)
+     - 33.3 (met on the schematic)
+     - 32.993 (met on the schematic)
+     - 41 (met on the schematic)
    * - bias_startup (startup)
      - at most 5 %
-     - 0.97752 (met on the schematic)
-     - 0.22424 (met on the schematic)
-     - 0.91179 (met on the schematic)
+     - 1.1858 (met on the schematic)
+     - 0.12958 (met on the schematic)
+     - 1.5709 (met on the schematic)
      - 0.8017 (met on the schematic)
 
 .. list-table:: Figures printed by the benches
@@ -112,65 +114,80 @@ blocks from their schematics. A dash is a figure that the bench did not print th
      - slow transistors, low passives (ss, -20 C, 1.62 V, res and cap low)
      - fast transistors, high passives (ff, 85 C, 1.98 V, res and cap high)
    * - atten_double_db (ac)
-     - 9.229
-     - 9.368
-     - 9.247
-     - 9.352
+     - 9.146
+     - 9.301
+     - 9.183
+     - 9.273
    * - atten_half_db (ac)
-     - 9.228
-     - 9.366
-     - 9.246
-     - 9.35
+     - 9.145
+     - 9.3
+     - 9.182
+     - 9.271
+   * - best_code (ac)
+     - 1
+     - 28
+     - 19
+     - 8
+   * - bp_common_mv (ac)
+     - 9.733
+     - 7.507
+     - 9.717
+     - 7.075
    * - bp_offset_mv (ac)
-     - -4.183e-07
-     - -2.478e-07
-     - -6.539e-07
-     - -5.26e-08
+     - -1.02e-07
+     - 8.555e-08
+     - -5.108e-07
+     - -1.965e-08
    * - f0_error_pct (ac)
-     - 0.4097
-     - 0.8322
-     - 0.8284
-     - 0.1017
+     - 1.345
+     - 0.02907
+     - 0.004035
+     - 0.6975
    * - headroom_mv (ac)
-     - 43.88
-     - 101
-     - 73.33
-     - 101.8
+     - 47.19
+     - 100.8
+     - 73.37
+     - 101.6
+   * - lp_common_mv (ac)
+     - 9.87
+     - 7.725
+     - 9.862
+     - 7.241
    * - lp_offset_mv (ac)
-     - -2.781e-08
-     - -2.242e-07
-     - 6.262e-07
-     - -3.314e-08
+     - 2.8e-06
+     - -2.603e-06
+     - -5.599e-07
+     - 8.809e-07
    * - peak_gain_db (ac)
-     - 17.1
-     - 17.29
-     - 17.13
-     - 17.27
+     - 17.06
+     - 17.34
+     - 17.17
+     - 17.28
    * - res_tc_factor (ac)
      - 1.123
      - 0.8705
      - 1.11
      - 0.8525
    * - trim_gain_spread_db (ac)
-     - 0.0592
-     - 0.06477
-     - 0.04911
-     - 0.06516
+     - 0.133
+     - 0.1385
+     - 0.1306
+     - 0.1317
    * - trim_q_spread_pct (ac)
-     - 0.4342
-     - 0.4071
-     - 0.2995
-     - 0.4757
+     - 0.8685
+     - 0.792
+     - 0.7043
+     - 0.8879
    * - trim_span_pct (ac)
-     - 36.64
-     - 36.23
-     - 36.03
-     - 36.87
+     - 36.45
+     - 36.02
+     - 35.8
+     - 36.7
    * - trim_step_max_pct (ac)
-     - 3.622
-     - 3.558
-     - 3.536
-     - 3.651
+     - 3.591
+     - 3.531
+     - 3.502
+     - 3.623
    * - loop_dc_gain_db (buffer_loop)
      - 87.61
      - 86.58
@@ -202,84 +219,84 @@ blocks from their schematics. A dash is a figure that the bench did not print th
      - 67.52
      - 70.42
    * - crossover_bp (cmfb_loop)
-     - 1.476e+05
-     - 1.399e+05
-     - 1.771e+05
-     - 1.183e+05
+     - 1.457e+05
+     - 1.379e+05
+     - 1.744e+05
+     - 1.169e+05
    * - crossover_bp_khz (cmfb_loop)
-     - 147.6
-     - 139.9
-     - 177.1
-     - 118.3
+     - 145.7
+     - 137.9
+     - 174.4
+     - 116.9
    * - crossover_lp (cmfb_loop)
-     - 3.008e+04
-     - 2.874e+04
-     - 3.768e+04
-     - 2.349e+04
+     - 3.007e+04
+     - 2.873e+04
+     - 3.767e+04
+     - 2.348e+04
    * - crossover_lp_khz (cmfb_loop)
-     - 30.08
-     - 28.74
-     - 37.68
-     - 23.49
+     - 30.07
+     - 28.73
+     - 37.67
+     - 23.48
    * - phase_at_bp (cmfb_loop)
-     - -118.4
-     - -119.5
-     - -123.4
-     - -115.1
+     - -118.2
+     - -119.2
+     - -123.1
+     - -115
    * - phase_at_lp (cmfb_loop)
-     - -92.42
-     - -92.51
-     - -93.07
-     - -92.04
+     - -92.45
+     - -92.54
+     - -93.11
+     - -92.06
    * - phase_margin_deg (cmfb_loop)
-     - 61.58 / 87.58
-     - 60.53 / 87.49
-     - 56.57 / 86.93
-     - 64.87 / 87.96
+     - 61.79 / 87.55
+     - 60.79 / 87.46
+     - 56.86 / 86.89
+     - 65.03 / 87.94
    * - float_mv (pd)
-     - 1.78
-     - 0.93
-     - 1.78
-     - 1.35
+     - 5.3
+     - 3.32
+     - 5.22
+     - 4.24
    * - supply_ua (pd)
-     - 0.0006986 / 0.000702
-     - 0.004317 / 0.004318
-     - 0.0006986 / 0.0007019
-     - 0.006686 / 0.006689
+     - 0.001262 / 0.001264
+     - 0.009154 / 0.009159
+     - 0.001263 / 0.001264
+     - 0.01454 / 0.01454
    * - active_uw (power)
      - 32.72
-     - 33.29
+     - 33.3
      - 32.99
-     - 40.99
+     - 41
    * - bias_error_pct (startup)
-     - 0.9775
-     - 0.2242
-     - 0.9118
+     - 1.186
+     - 0.1296
+     - 1.571
      - 0.8017
    * - buf_bias (startup)
-     - 5.051e-06
-     - 4.995e-06
-     - 5.041e-06
-     - 5.058e-06
+     - 5.085e-06
+     - 5.057e-06
+     - 5.115e-06
+     - 5.06e-06
    * - buf_final (startup)
-     - 5.002e-06
-     - 5.006e-06
-     - 4.995e-06
-     - 5.042e-06
+     - 5.025e-06
+     - 5.05e-06
+     - 5.036e-06
+     - 5.048e-06
    * - buffer_error_pct (startup)
-     - 0.9775
-     - 0.2242
-     - 0.9118
-     - 0.3089
+     - 1.186
+     - 0.1296
+     - 1.571
+     - 0.2267
    * - cas_bias (startup)
-     - 1.609e-07
-     - 1.644e-07
-     - 1.61e-07
+     - 1.608e-07
+     - 1.64e-07
+     - 1.607e-07
      - 1.667e-07
    * - cas_final (startup)
-     - 1.612e-07
-     - 1.644e-07
-     - 1.612e-07
+     - 1.609e-07
+     - 1.641e-07
+     - 1.609e-07
      - 1.669e-07
    * - load_vsd_mv (startup)
      - 341.2
@@ -292,10 +309,10 @@ blocks from their schematics. A dash is a figure that the bench did not print th
      - 1.279
      - 1.566
    * - pcas_error_pct (startup)
-     - 0.2082
-     - 0.02214
-     - 0.1703
-     - 0.1361
+     - 0.1037
+     - 0.07129
+     - 0.1516
+     - 0.1049
    * - pcas_final (startup)
      - 0.1397
      - 0.2667
@@ -308,19 +325,19 @@ blocks from their schematics. A dash is a figure that the bench did not print th
      - 622.2
    * - unit_bias (startup)
      - 1.738e-07
-     - 1.731e-07
-     - 1.739e-07
+     - 1.728e-07
+     - 1.737e-07
      - 1.752e-07
    * - unit_error_pct (startup)
-     - 0.3722
-     - 0.02958
-     - 0.3279
-     - 0.01261
+     - 0.05419
+     - 0.01853
+     - 0.0118
+     - 0.03471
    * - unit_final (startup)
-     - 1.745e-07
-     - 1.731e-07
-     - 1.745e-07
-     - 1.753e-07
+     - 1.737e-07
+     - 1.727e-07
+     - 1.737e-07
+     - 1.752e-07
    * - vcm_bias (startup)
      - 0.8809
      - 0.8869
@@ -329,7 +346,7 @@ blocks from their schematics. A dash is a figure that the bench did not print th
    * - vcm_error_pct (startup)
      - 0.805
      - 0.02861
-     - 0.02869
+     - 0.02863
      - 0.8017
    * - vcm_final (startup)
      - 0.8881
