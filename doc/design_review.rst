@@ -151,23 +151,23 @@ The plan of the second band was reviewed before its cells were drawn, and the fi
    * - R16
      - With the input legs at 0.55 VDD - 0.1 V at ss_cold, the ac and hd3 benches found no operating point ("out of range for sqrt" in a resistor body). By hand, gm_in's tails kept 44 mV of ``Vds - Vdsat`` at the low end, and 15 mV in the worst of 16 samples, before the 12.5 mV swing.
      - serious
-     - @R16_FIX@
-     - @R16_COVER@
+     - gm_in's input pair is six times as wide for its current as the other pairs (240 um), so its source node rises, and the hints carry a term in the input level. At the low end at ss_cold gm_in's tails keep 112 mV, and 103 mV in the worst of 16 samples.
+     - Rows input_low_* (ac and hd3 at ss_cold with the input at -0.1 V) and input_high_* (ac and hd3 at ff_hot with +0.1 V) in CI. ``make mismatch-ss`` at the low end, every row met over 16 samples (see Mismatch samples at ss_cold).
    * - R17
      - Each CMFB's diode carries ``I_sink - I_fold``. With every signal tail halved in band 1 and the sink unchanged, the sense pairs must steer all their current to one side, which takes the node's common mode about 115 mV above VCM, and gain and Q collapse at ss_cold and 1.62 V.
      - serious
      - In band 1 six of gm_cmfb's 18 sink units are switched off, and bias_gen's second diode halves the ``ndeg`` copy, so the diode current halves with the loads and the loop balances at VCM.
-     - @R17_COVER@
+     - The ac bench prints ``bp_common_mv`` and ``lp_common_mv`` in both bands, and row band1_cmfb_stability runs cmfb_loop in band 1 at every corner in CI.
    * - R18
      - PD clears the new code registers, so the pin code reaches them two edges after PD falls and counts as a change. Read literally, the restart would set the count past the value that releases ``hold``, and READY would rise with the integrators still shorted.
      - serious
      - While ``hold`` is high the registers follow the pins and the count is left alone. Once ``hold`` is low a change clears READY on the applying edge and sets the count to the start of the settle phase. ``hold`` is released by phase, not on one count value. This replaces the port rule of S3.
-     - @R18_COVER@
+     - The logic testbench wakes with TRIM 12 and BAND 1 (READY on the 26th edge, ``hold`` low 16 edges before it), changes TRIM in the bias and the settle phase, changes BAND both ways, raises PD during a band change and toggles a pin, and a planted case that restarts in the bias phase fails it (``tests/test_logic.py``). The reset test runs the RTL and the gate-level netlist. Rows band_change, band_change_cm and band_change_tone at every corner in CI.
    * - R19
      - Half the tail current over the same tail chain lowers ``gm_t R_t`` from about 1.3 to 0.8, which would raise the tails' output noise about 2 times and the input noise to about 30 uVrms at tt.
      - moderate
      - Every tail's own chain doubles in band 1 by a bypassed segment, as the ``ndeg`` replica's chain does, so ``I R_t`` and ``gm_t R_t`` stay as in band 0.
-     - @R19_COVER@
+     - Row band1_input_noise (stretch) at tt in CI, and ``make mismatch-ss`` in band 1, where ``lp_offset_mv`` spans -30.4 to +56.4 mV against -30.3 to +90.0 mV in band 0.
    * - R20
      - The rule for generated files, read as written, would commit GDS, extraction output and synthesised netlists, which the specification keeps out of the project.
      - moderate
