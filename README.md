@@ -1,8 +1,8 @@
 # squelch-biquad
 
-squelch-biquad is a hard macro for a SKY130 vibration-sensor interface chip. It is a fully differential gm-C band-pass channel centred at 10 kHz with 18 dB of gain and a Q of about 2, placed between the sensor's charge amplifier and the chip's ADC. A 5-bit capacitor trim sets the centre frequency, and a small sequencer on the 32.768 kHz clock wakes the channel from power-down in a fixed time and raises READY.
+squelch-biquad is a hard macro for a SKY130 vibration-sensor interface chip. It is a fully differential gm-C band-pass channel centred at 10 kHz with 18 dB of gain and a Q of about 2, placed between the sensor's charge amplifier and the chip's ADC. A 5-bit capacitor trim sets the centre frequency, a BAND input moves the whole channel to a second band at 5 kHz with the same gain and Q, and a small sequencer on the 32.768 kHz clock wakes the channel from power-down in a fixed time and raises READY.
 
-Gain and Q are ratios of one unit res_xhigh_po resistor. The degeneration is 2, 8 and 16 units for the input, loop and damping transconductors, and every tail current is scaled as 1/R, so the ratios hold over process and temperature. The trim moves only the capacitors, on both integrators with the same code, so it moves the centre frequency and leaves gain and Q alone.
+Gain and Q are ratios of one unit res_xhigh_po resistor. The degeneration is 2, 8 and 16 units for the input, loop and damping transconductors, and every tail current is scaled as 1/R, so the ratios hold over process and temperature. The trim moves only the capacitors, on both integrators with the same code, so it moves the centre frequency and leaves gain and Q alone. Band 1 doubles every signal transconductor's degeneration by a switched segment and halves its tail current, so every ratio holds and the centre frequency halves on the same capacitors.
 
 ```
  INP,INN --> gm_in --->(+)-- BP node --+--> gm_f --> LP node --+
@@ -10,8 +10,8 @@ Gain and Q are ratios of one unit res_xhigh_po resistor. The degeneration is 2, 
                       |  +-- gm_q <----+                       |
                       +----- gm_fb <---+-----------------------+
                                        +--> out_buffer x2 --> OUTP,OUTN (2 pF each)
- IREF --> bias_gen --> ntail, pcas     vcm_gen --> VCM      TRIM[4:0] --> trim_array x2
- CLK, PD --> squelch_seq --> bias_en, hold, READY
+ IREF --> bias_gen --> ntail, pcas     vcm_gen --> VCM      trim[4:0] --> trim_array x2
+ CLK, PD, TRIM[4:0], BAND --> squelch_seq --> bias_en, hold, READY, trim[4:0], band
 ```
 
 The datasheet (`doc/datasheet.rst`) gives the ports, the operating conditions, every row with the run that made it, the limits of the simulation, and plots of the response, the trim and the wake-up from `make datasheet-plots`.
@@ -66,7 +66,7 @@ Every figure of the analog rows comes from transistors, except model_agreement a
 
 Unlocked figures of the same run: `headroom_mv` is 94.2 (tt), 43.9 (ss_cold) and 101.6 mV (ff_hot) in the ac bench and at least 71.0 mV over the 16 mismatch samples at tt. Over those samples `lp_offset_mv` is 25.4 mV and `bp_offset_mv` 4.2 mV at 1 sigma. At tt the noise bench names gm_in's loads as the largest contributor (18.7 % of the output noise power), then gm_in's tails (12.9 %) and their resistors (11.1 %). The model bench chose codes 12, 1 and 29, the same codes as the ac bench. The flow routed the sequencer with 0.2171 ns of hold slack at the fast corner and about 30.5 us of setup slack. The longest runs were hd3 at about 100 s a corner and the model bench at tt at about 90 s, read from the times of their run folders.
 
-Outside CI, `make mismatch-ss` ran the 16 samples of the ac and hd3 benches at ss_cold (`doc/mismatch_ss.rst`): every row met, `headroom_mv` at least 15.1 mV in ac and 35.5 mV under the full-scale tone in hd3, `lp_offset_mv` from -64.2 to 50.6 mV, and the worst f0 error 0.99 %. `make trim` put the model's code beside the transistors' own at each corner (`doc/trim.rst`), and `make model-linearity` and `make model-spectrum` ran the records that are too long for CI on the model (`doc/model_linearity.rst`, `doc/model_spectrum.rst`). `make crossings` ran each block's shortest bench at slow and cold, fast and hot at 1.62 V, and both passive corners against the transistors (`doc/crossings.rst`): every row met, and no operating point fell back to the transient.
+Outside CI, `make mismatch-ss` ran 16 samples of the ac and hd3 benches at ss_cold at the nominal input level, at its low end (0.55 VDD - 0.1 V) and in band 1 (`doc/mismatch_ss.rst`, `doc/mismatch_ss_low.rst`, `doc/mismatch_ss_band1.rst`). Every row is met in all three. The worst f0 error is 1.77, 1.76 and 0.87 %, `headroom_mv` is at least 12.3, 3.2 and 60.7 mV in ac and 37.5, 38.1 and 37.0 mV under the full-scale tone in hd3, and `lp_offset_mv` spans -30.3 to +90.0 mV at the nominal level. `make trim` put the model's code beside the transistors' own at each corner in both bands (`doc/trim.rst`): the model and the transistors chose codes 12, 1 and 29 in both bands, so band 0's code also serves band 1 at these corners. `make crossings` ran each block's shortest bench in band 0 at slow and cold, fast and hot at 1.62 V, and both passive corners against the transistors (`doc/crossings.rst`): every row met, and no operating point fell back to the transient. `make model-linearity` and `make model-spectrum` ran the records that are too long for CI on the model (`doc/model_linearity.rst`, `doc/model_spectrum.rst`). They were run on the model's band-0 defaults before the second band and were not rerun after `make model-defaults` refitted them (gain 7.278 to 7.297, A3 0.0719 to 0.0729 per V²).
 
 pd_current: the kit's cell netlists carry no junction areas, so the SPICE figure leaves out the gate-level sequencer's junction leakage. The kit's Liberty gives 1.435 uW of leakage for its 115 cells at ff_100C_1v95 (about 0.74 uA at 1.95 V, summed over the synthesised netlist's cells), which with the SPICE figure still meets the row.
 
@@ -116,10 +116,10 @@ make test     # the test command: the tests of the measurement code alone
 make sim BENCH=ac CORNER=ss_cold   # one bench at one corner while designing
 make layout   # build/layout/gm_cmfb.gds from layout/gm_cmfb.py
 make layout-png   # doc/gm_cmfb_layout.png from the built GDS
-make mismatch-ss  # 16 mismatch samples of the ac and hd3 benches at ss_cold, tabulated in doc/mismatch_ss.rst
+make mismatch-ss  # 16 mismatch samples of the ac and hd3 benches at ss_cold, at the nominal input level, at its low end and in band 1 (mismatch-ss-nominal, -low, -band1), in doc/mismatch_ss*.rst
 make crossings  # each block's shortest bench at the crossings, table in doc/crossings.rst
 make datasheet-plots  # ac at three corners and system at tt into build/datasheet, then the plots in doc/ (needs matplotlib)
-make nodeset    # rewrite the operating-point hints after a change of the cells
+make nodeset    # rewrite the operating-point hints after a change of the cells, from five ac runs at tt (both supply ends in each band, and the low input level)
 make trim       # the trim search on the model at each corner in both bands, confirmed on transistors, tables in doc/trim.rst
 make model-defaults  # the model bench at tt in both bands, its fits written into the model's defaults
 make model-linearity  # HD3 against input level on the model, in doc/model_linearity.rst
