@@ -393,7 +393,7 @@ Plots
     signoff sim signoff/squelch_biquad.toml ac --corner ff_hot --samples 0 --out build/datasheet/ac_ff_hot
     signoff sim signoff/squelch_biquad.toml system --corner tt --samples 0 --out build/datasheet/system_tt
 
-Every figure that these runs printed equals the Performance table at the table's precision: codes 12, 1 and 29 with f0 errors of 0.036, 0.41 and 0.067 %, and at tt READY 803.1 us after PD falls with a tone gain of 17.25 dB.
+These runs chose codes 12, 1 and 29 with f0 errors of 0.84, 1.35 and 0.81 %, and at tt READY rose 803.1 us after PD fell with a tone gain of 17.26 dB. Each also ran its band-1 and input-level points, which the plots leave out.
 
 .. figure:: plot_response_tt.png
 
@@ -401,7 +401,7 @@ Every figure that these runs printed equals the Performance table at the table's
 
 .. figure:: plot_f0_trim.png
 
-   Centre frequency against code at the three corners, with 10 kHz ± 2 % shaded and the trimmed code of each corner boxed. Code 0 sits at 14.45, 10.33 and 20.65 kHz and code 31 at 6.72, 4.79 and 9.65 kHz at tt, ss_cold and ff_hot. Runs ``ac`` at the three corners above, gm_cmfb extracted, other blocks schematic.
+   Centre frequency against code at the three corners, with 10 kHz ± 2 % shaded and the trimmed code of each corner boxed. Code 0 sits at 14.30, 10.23 and 20.40 kHz and code 31 at 6.68, 4.77 and 9.58 kHz at tt, ss_cold and ff_hot. Runs ``ac`` at the three corners above, gm_cmfb extracted, other blocks schematic.
 
 .. figure:: plot_wake_tt.png
 
@@ -412,10 +412,10 @@ Model
 
 The real-number model (``rtl/squelch_model.sv``) is the channel as a band-pass biquad of two integrators, stepped by the bilinear transform at a fixed 1 us step and prewarped so that its peak lands on ``F0``:
 
-- ``dbp/dt = w0 (GAIN/Q g(vin) - g(bp)/Q - g(lp))`` and ``dlp/dt = w0 g(bp)``, with ``w0 = 2 pi F0[trim]``
+- ``dbp/dt = w0 (GAIN/Q g(vin) - g(bp)/Q - g(lp))`` and ``dlp/dt = w0 g(bp)``, with ``w0 = 2 pi F0[trim]`` in band 0 and ``2 pi F0_BAND1[trim]`` in band 1
 - ``g(v) = v - A3 v^3`` for every transconductor, with the cubic part taken from the previous step
 
-It takes ``F0`` at each of the 32 codes, ``GAIN``, ``Q``, ``A3`` and ``STEP`` as parameters, and its defaults are the fit at tt. ``en`` low or ``hold`` high clears both integrators, as the sequencer's bias and hold phases do on the core.
+It takes ``F0`` and ``F0_BAND1`` at each of the 32 codes, ``GAIN``, ``Q``, ``A3`` and ``STEP`` as parameters. Its defaults are the fits at tt in each band, written by ``make model-defaults``. At tt the band-1 fit gives gain 7.318, Q 1.828 and A3 0.0699 per V² against 7.297, 1.819 and 0.0729 in band 0, so the model keeps band 0's values in both bands. ``en`` low or ``hold`` high clears both integrators, as the sequencer's bias and hold phases do on the core.
 
 .. list-table::
    :header-rows: 1
@@ -432,6 +432,9 @@ It takes ``F0`` at each of the 32 codes, ``GAIN``, ``Q``, ``A3`` and ``STEP`` as
    * - trim[4:0]
      - in
      - the trim code
+   * - band
+     - in
+     - the band, which selects the F0 table
    * - vin
      - in, real
      - differential input, V
@@ -441,7 +444,7 @@ It takes ``F0`` at each of the 32 codes, ``GAIN``, ``Q``, ``A3`` and ``STEP`` as
 
 The model bench fits the parameters from block runs at the corner, through signoff's own header and cell netlists with the resistor's coefficient restored: a slow transfer ramp and an AC run of gm_in, gm_q and gm_cmfb, each biased by bias_gen with its common-mode loop working, the output buffers into 2 pF, and the trim array at all 32 codes. The fit builds each integrating node's admittance from those runs (the trim array, the parasitic capacitance and the output conductance of every block on the node, and the wire loads of the netlists) and closes the loop to give ``F0`` at each code, ``GAIN`` and ``Q``. ``A3`` comes from the ramps. The model then searches the trim code in Verilator, and the whole core runs on transistors at that code.
 
-The model agrees with the transistors within 0.08 % at every corner (row model_agreement above), and it chose codes 12, 1 and 29, the transistors' own. With the LP trim array's code bus wired in reverse bit order, a planted fault that the block runs cannot see, model_agreement lies above its limit at every corner of the faults check.
+The model bench fits the model in the band of its row, so band1_model_agreement judges the band-1 table. In both bands it chose codes 12, 1 and 29, the transistors' own (see Trim table). With the LP trim array's code bus wired in reverse bit order, a planted fault that the block runs cannot see, model_agreement lies above its limit at every corner of the faults check.
 
 The stretch row temp_drift is missed. With code 12 chosen at 27 C, the model gives 9130 Hz at -20 C and 11124 Hz at 85 C, 11.2 % from 10 kHz against at most 5 %. The resistor's own coefficient sets this, and the design notes give the attempts and the analysis.
 
@@ -480,8 +483,9 @@ Limits of the simulation
 - READY is valid once the supply is in range. PD must be high while VDD ramps, because PD is the sequencer's only reset. Below about 0.6 V of supply the kit buffer on READY sits near half the supply, so ``ready_early_v`` is read from the moment PD first reaches half the final VDD.
 - pd_current leaves out the junction leakage of the kit's logic cells, because the kit's cell netlists carry no junction areas. The kit's Liberty gives 1.435 uW of leakage for the sequencer's 115 cells at ff_100C_1v95, about 0.74 uA at 1.95 V. Added to the SPICE figure, that still meets the row, with about 0.25 uA in hand.
 - The power bench drives the core's controls from sources, so active_power holds no switching of the sequencer. The system bench runs the sequencer as RTL in d_cosim, which draws nothing from VDD.
-- No block other than gm_cmfb has been drawn or extracted. Every other block is simulated from its schematic with estimated wire loads.
-- Mismatch runs in CI only at tt, with 16 samples. ``make mismatch-ss`` ran 16 samples of the ac and hd3 benches at ss_cold outside CI (see Mismatch samples at ss_cold), and no samples were run at ff_hot.
+- No block other than gm_cmfb has been drawn or extracted. Every other block is simulated from its schematic with estimated wire loads, and the band switches' wiring in gm_in and gm_q is not modelled.
+- Mismatch runs in CI only at tt in band 0, with 16 samples. ``make mismatch-ss`` ran 16 samples of the ac and hd3 benches at ss_cold outside CI at the nominal input level, at its low end and in band 1 (see the three records headed Mismatch samples at ss_cold), and no samples were run at ff_hot.
+- The crossings ran in band 0 only, at the nominal input level.
 - The crossings of the specification's ranges (slow and cold, fast and hot at 1.62 V, and each passive corner against the opposite transistor corner) ran outside CI by ``make crossings`` (see Crossings).
 - The model's parameters come from block runs at the corner, and its figures (model_agreement, temp_drift and the records) say so. The model leaves out the buffers' and the CMFB pairs' distortion and the switch junctions, and it has no noise, no headroom and no clipping.
 - temp_drift takes the block runs at -20 and 85 C at tt only.
