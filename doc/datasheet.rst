@@ -112,6 +112,13 @@ Each corner pairs the transistor corner with the passive corners that move the c
      - 85 C
      - low
 
+Second band
+-----------
+
+BAND = 1 moves the channel to 5 kHz with the same gain, Q, linearity and noise. Every signal transconductor's degeneration and its tails' own resistor chains double by a segment that a switch bypasses in band 0, and every signal tail current halves, so every ratio holds and the centre frequency halves on the same capacitors. The CMFB's diode current halves with the load current, so both common-mode loops balance at VCM in band 1 as in band 0. The buffers, VCM and the bias reference are the same in both bands.
+
+The trim array and its span serve both bands, and band 1 has its own best code. At the three corners the ac bench chose the same code in both bands (see Trim table), so a part trimmed in one band will also be trimmed in the other at these corners. A change of BAND or TRIM while the channel runs clears READY and restarts the settle phase (see Ports). The band_change rows measure that restart in both directions with the tone at the new band's centre.
+
 Performance
 -----------
 
