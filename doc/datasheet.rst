@@ -13,8 +13,8 @@ Block diagram
                          |  +-- gm_q <----+                       |
                          +----- gm_fb <---+-----------------------+
                                           +--> out_buffer x2 --> OUTP,OUTN (2 pF each)
-    IREF --> bias_gen --> ntail, pcas     vcm_gen --> VCM      TRIM[4:0] --> trim_array x2
-    CLK, PD --> squelch_seq --> bias_en, hold, READY
+    IREF --> bias_gen --> ntail, pcas     vcm_gen --> VCM      trim[4:0] --> trim_array x2
+    CLK, PD, TRIM[4:0], BAND --> squelch_seq --> bias_en, hold, READY, trim[4:0], band
 
 gm_fb and gm_f are the same cell, gm_cmfb, which carries its own common-mode feedback. It is the drawn cell of the macro. Every other block is a schematic.
 
@@ -117,7 +117,7 @@ Second band
 
 BAND = 1 moves the channel to 5 kHz with the same gain, Q, linearity and noise. Every signal transconductor's degeneration and its tails' own resistor chains double by a segment that a switch bypasses in band 0, and every signal tail current halves, so every ratio holds and the centre frequency halves on the same capacitors. The CMFB's diode current halves with the load current, so both common-mode loops balance at VCM in band 1 as in band 0. The buffers, VCM and the bias reference are the same in both bands.
 
-The trim array and its span serve both bands, and band 1 has its own best code. At the three corners the ac bench chose the same code in both bands (see Trim table), so a part trimmed in one band will also be trimmed in the other at these corners. A change of BAND or TRIM while the channel runs clears READY and restarts the settle phase (see Ports). The band_change rows measure that restart in both directions with the tone at the new band's centre.
+The trim array and its span serve both bands, and band 1 has its own best code. At the three corners the ac bench chose the same code in both bands (see Trim table), so at these corners band 0's code also serves band 1. Mismatch can move the two codes apart, so each band should be trimmed on its own. A change of BAND or TRIM while the channel runs clears READY and restarts the settle phase (see Ports). The band_change rows measure that restart in both directions with the tone at the new band's centre.
 
 Performance
 -----------
