@@ -1,7 +1,7 @@
 squelch-biquad datasheet
 ========================
 
-squelch-biquad is a SKY130 hard macro for a vibration-sensor interface chip. It is a fully differential gm-C band-pass channel centred at 10 kHz with 18 dB of gain and a Q of about 2, placed between the sensor's charge amplifier and the chip's ADC. The filter is a two-integrator loop of source-degenerated transconductors on MIM capacitors. Gain and Q are ratios of one unit res_xhigh_po resistor, and every tail current scales as 1/R, so both hold over process and temperature. A 5-bit binary capacitor array on both integrators moves the centre frequency and leaves gain and Q alone. A sequencer on the 32.768 kHz clock wakes the channel from power-down in a fixed 26 clock periods and then raises READY.
+squelch-biquad is a SKY130 hard macro for a vibration-sensor interface chip. It is a fully differential gm-C band-pass channel centred at 10 kHz with 18 dB of gain and a Q of about 2, placed between the sensor's charge amplifier and the chip's ADC. The filter is a two-integrator loop of source-degenerated transconductors on MIM capacitors. Gain and Q are ratios of one unit res_xhigh_po resistor, and every tail current scales as 1/R, so both hold over process and temperature. A 5-bit binary capacitor array on both integrators moves the centre frequency and leaves gain and Q alone. A BAND input moves the whole channel to a second band at 5 kHz. A sequencer on the 32.768 kHz clock wakes the channel from power-down in a fixed 26 clock periods and then raises READY.
 
 Block diagram
 -------------
