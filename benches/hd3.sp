@@ -18,9 +18,12 @@ alter @vsp[sin] = [ $&common $&tone_amplitude $&best_f0 0 0 0 ]
 alter @vsn[sin] = [ $&common $&tone_amplitude $&best_f0 0 0 180 ]
 
 * SETTLE TEN ENVELOPE TIME CONSTANTS, THEN TEN PERIODS
-* The envelope of band 1 is twice as slow.
+* The envelope of band 1 is twice as slow, and its steps are twice as long, which keeps the
+* same number of steps in a period of the tone.
 let settle = 640e-6 * (1 + band_now)
 let stop = settle + 10 / best_f0 + 20e-6
+let step = 0.25e-6 * (1 + band_now)
+let step_max = 0.5e-6 * (1 + band_now)
 * SIGNAL-PATH DEVICES FOR HEADROOM
 * Vds and Vdsat of one unit of every stage, read over the last ten periods by the post script.
 save @m.xcore.xbq.xgm_in.xinp.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xcore.xbq.xgm_in.xinp.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xcore.xbq.xgm_in.xinn.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xcore.xbq.xgm_in.xinn.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xcore.xbq.xgm_in.xtailp0.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbq.xgm_in.xtailp0.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xbq.xgm_in.xtailn0.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbq.xgm_in.xtailn0.msky130_fd_pr__nfet_01v8[vdsat]
@@ -36,7 +39,7 @@ save @m.xcore.xbufp.xm3.msky130_fd_pr__pfet_01v8[vds] @m.xcore.xbufp.xm3.msky130
 save @m.xcore.xbufn.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbufn.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xbufn.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbufn.xm2.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xbufn.xmt1_1.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbufn.xmt1_1.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xbufn.xmt2_1.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xbufn.xmt2_1.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xcore.xbufn.xm3.msky130_fd_pr__pfet_01v8[vds] @m.xcore.xbufn.xm3.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xbufn.xm4.msky130_fd_pr__pfet_01v8[vds] @m.xcore.xbufn.xm4.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xbufn.xm5.msky130_fd_pr__pfet_01v8[vds] @m.xcore.xbufn.xm5.msky130_fd_pr__pfet_01v8[vdsat]
 save v(outp) v(outn)
-tran 0.25u $&stop 0 0.5u
+tran $&step $&stop 0 $&step_max
 
 * DRAWN CELLS' MARGINS
 * Vds from the nodes, Vdsat from the same unit in gm_in, which runs at the same current

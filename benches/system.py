@@ -130,7 +130,8 @@ wrdata wake.txt v(vdd) v(pd) v(ready) v(outp) v(outn) v(srcp) v(srcn)
 # has run 0.5 ms after its own READY and one more tone period. READY is due 18.5 periods after
 # each change, and the run ends 20 us after the last window. Steps of up to 1 us (100 a period
 # of the 10 kHz tone) keep the 3.4 ms run near 2.5 minutes, and every figure compares two
-# windows of the same run.
+# windows of the same run. The band parameter is the starting band, which only the hints read,
+# because the run starts from 0 V.
 CLOCK_START = 15e-6
 CLOCK_PERIOD = 1 / 32768
 FIRST_CHANGE_EDGE = 28
@@ -139,6 +140,7 @@ READY_AFTER_CHANGE = 18.5
 
 BAND_CHANGE_DECK = """squelch-biquad system: BAND changes while running
 {fixture}
+.param band={start_band}
 .param tclk={{1/32768}}
 .param ta={first_change}
 .param tb={second_change}
@@ -252,7 +254,7 @@ def band_change(workdir, fixture, start_band):
            + 1 / measure.band_hz(start_band) + 20e-6)
     deck = BAND_CHANGE_DECK.format(
         fixture=fixture, sequencer=SEQUENCER, pins=pin_sources(codes, bands, changes),
-        clock_start=CLOCK_START, end=f"{end:.6g}", first_change=changes[0],
+        start_band=start_band, clock_start=CLOCK_START, end=f"{end:.6g}", first_change=changes[0],
         second_change=changes[1], first_hz=measure.band_hz(bands[0]),
         second_hz=measure.band_hz(bands[1]))
     run_ngspice(workdir, "band_change", deck)

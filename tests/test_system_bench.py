@@ -56,3 +56,11 @@ def test_band_change_run_covers_both_windows():
     assert system.CLOCK_START + 27 * system.CLOCK_PERIOD < changes[0]
     # The band-1 settled window ends before the change back.
     assert ready[0] + system.measure.SETTLED_DELAY + 1 / 5e3 < changes[1]
+
+
+@pytest.mark.parametrize("deck", ["SEARCH_DECK", "WAKE_DECK", "BAND_CHANGE_DECK"])
+def test_every_system_deck_gives_the_hints_their_parameters(deck):
+    # The hints read band, vdd and vin_shift, and ngspice stops on a deck that lacks one.
+    text = getattr(system, deck)
+    assert ".param band=" in text
+    assert "{fixture}" in text and ".param vin_shift={vin_shift}" in system.FIXTURE
