@@ -122,7 +122,7 @@ The trim array and its span serve both bands, and band 1 has its own best code. 
 Performance
 -----------
 
-Every figure in the table comes from ``.ci/run`` of 2026-12-25 on a clean clone of main as it stands with this table, which ran ``signoff run signoff/squelch_biquad.toml`` and ``signoff run signoff/gm_cmfb.toml`` whole, each row at the corners that its limit names. Both ended SIGNOFF PASS. ``make results-table`` wrote the table from that run's reports, with signoff's own status of each row. Every limit is the specification's. The analog rows come from transistors, with gm_fb and gm_f from the extracted layout of the drawn cell and every other block from its schematic with estimated wire loads. signoff reports such a run as "schematic", because it says schematic where any block of a bench is a schematic. model_agreement and temp_drift come from the model, the first compared with the transistors at the model's code. The logic rows ("configured") run the sequencer's RTL, its gate-level netlist and its routed block. The bench of each row is named by the first part of its figure in the specification's rows (for example ``ac.f0_error_pct``).
+Every figure in the table comes from ``.ci/run`` of 2026-12-25 on a clean clone of main as it stands with this table, which ran ``signoff run signoff/squelch_biquad.toml`` and ``signoff run signoff/gm_cmfb.toml`` whole, each row at the corners that its limit names, in 883 s. Both ended SIGNOFF PASS. The band-1 columns hold the rows of the project's own that repeat a band-0 row in band 1. band_change and its companions change the band both ways in one run, and the input_low and input_high rows repeat the ac and hd3 rows with the input 0.1 V below 0.55 VDD at ss_cold and above it at ff_hot. The stretch rows temp_drift and band1_input_noise (at ss_cold) are missed and listed as pending. ``make results-table`` wrote the table from that run's reports, with signoff's own status of each row. Every limit is the specification's. The analog rows come from transistors, with gm_fb and gm_f from the extracted layout of the drawn cell and every other block from its schematic with estimated wire loads. signoff reports such a run as "schematic", because it says schematic where any block of a bench is a schematic. model_agreement and temp_drift come from the model, the first compared with the transistors at the model's code. The logic rows ("configured") run the sequencer's RTL, its gate-level netlist and its routed block. The bench of each row is named by the first part of its figure in the specification's rows (for example ``ac.f0_error_pct``).
 
 A dash is a corner that the row does not judge and the run did not simulate. A printed figure is one that signoff printed at a corner the row does not judge.
 
@@ -136,125 +136,179 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - tt
      - ss_cold
      - ff_hot
+     - band 1 tt
+     - band 1 ss_cold
+     - band 1 ff_hot
      - Netlist
      - Status (signoff)
    * - f0_trimmed
      - at most 2 %
-     - 0.03584
-     - 0.4097
-     - 0.0668
+     - 0.8437
+     - 1.345
+     - 0.8097
+     - 0.346
+     - 0.54
+     - 0.6486
      - schematic
-     - met on the schematic
+     - met on the schematic; band 1 met on the schematic
    * - peak_gain
      - 16.5 to 19.5 dB
-     - 17.23
-     - 17.1
-     - 17.31
+     - 17.25
+     - 17.06
+     - 17.38
+     - 17.28
+     - 17.16
+     - 17.37
      - schematic
-     - met on the schematic
+     - met on the schematic; band 1 met on the schematic
    * - reject_half
      - at least 8 dB
-     - 9.322
-     - 9.228
-     - 9.377
+     - 9.249
+     - 9.145
+     - 9.312
+     - 9.289
+     - 9.218
+     - 9.33
      - schematic
-     - met on the schematic
+     - met on the schematic; band 1 met on the schematic
    * - reject_double
      - at least 8 dB
-     - 9.323
-     - 9.229
-     - 9.378
+     - 9.251
+     - 9.146
+     - 9.313
+     - 9.29
+     - 9.219
+     - 9.331
      - schematic
-     - met on the schematic
+     - met on the schematic; band 1 met on the schematic
    * - trim_step
      - at most 4 %
-     - 3.597
-     - 3.622
-     - 3.574
+     - 3.572
+     - 3.591
+     - 3.537
+     - 3.573
+     - 3.595
+     - 3.545
      - schematic
-     - met on the schematic
+     - met on the schematic; band 1 met on the schematic
    * - trim_span
      - at least 25 %
-     - 36.51
-     - 36.64
      - 36.31
+     - 36.45
+     - 36.1
+     - \-
+     - \-
+     - \-
      - schematic
      - met on the schematic
    * - trim_keeps_gain
      - at most 0.3 dB
-     - 0.07786
-     - 0.0592
-     - 0.06369
+     - 0.1531
+     - 0.133
+     - 0.1384
+     - \-
+     - \-
+     - \-
      - schematic
      - met on the schematic
    * - trim_keeps_q
      - at most 3 %
-     - 0.5924
-     - 0.4342
-     - 0.4059
+     - 1.042
+     - 0.8685
+     - 0.8231
+     - \-
+     - \-
+     - \-
      - schematic
      - met on the schematic
    * - f0_trimmed_mismatch
      - at most 2 %
-     - 0.02975 to 0.7942 (16 samples)
+     - 0.1765 to 1.241 (16 samples)
+     - \-
+     - \-
+     - \-
      - \-
      - \-
      - schematic
      - met on the schematic
    * - peak_gain_mismatch
      - 16.5 to 19.5 dB
-     - 16.97 to 17.46 (3 sigma of 16)
+     - 17.03 to 17.45 (3 sigma of 16)
+     - \-
+     - \-
+     - \-
      - \-
      - \-
      - schematic
      - met on the schematic
    * - reject_half_mismatch
      - at least 8 dB
-     - 9.243 to 9.406 (3 sigma of 16)
+     - 9.163 to 9.324 (3 sigma of 16)
+     - \-
+     - \-
+     - \-
      - \-
      - \-
      - schematic
      - met on the schematic
    * - reject_double_mismatch
      - at least 8 dB
-     - 9.244 to 9.408 (3 sigma of 16)
+     - 9.165 to 9.325 (3 sigma of 16)
+     - \-
+     - \-
+     - \-
      - \-
      - \-
      - schematic
      - met on the schematic
    * - hd3
      - at most -40 dBc
-     - -73.92
-     - -81.37
-     - -67.37
+     - -74.3
+     - -81.39
+     - -67.84
+     - -74.83
+     - -82.23
+     - -68.05
      - schematic
-     - met on the schematic
+     - met on the schematic; band 1 met on the schematic
    * - input_noise (stretch)
      - at most 30 uV
-     - 27.18
-     - 29.57
-     - 24.89
+     - 26.96
+     - 29.46
+     - 24.64
+     - 28.82
+     - 31.86
+     - 26.01
      - schematic
-     - met on the schematic (stretch)
+     - met on the schematic (stretch); band 1 missed on the schematic (stretch)
    * - active_power
      - at most 150 uW
-     - 37.01
+     - 37.02
+     - \-
+     - \-
+     - 31.2
      - \-
      - \-
      - schematic
-     - met on the schematic
+     - met on the schematic; band 1 met on the schematic
    * - pd_current
      - at most 1 uA
      - \-
      - \-
-     - 0.006689, 0.006688
+     - 0.01454, 0.01454
+     - \-
+     - \-
+     - \-
      - schematic
      - met on the schematic
    * - pd_no_float
      - at most 20 mV
-     - 1.91
-     - 1.78
-     - 1.34
+     - 4.03
+     - 5.3
+     - 4.31
+     - \-
+     - \-
+     - \-
      - schematic
      - met on the schematic
    * - ready_time
@@ -262,20 +316,29 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - 803.1
      - 803.1
      - 803.1
+     - \-
+     - \-
+     - \-
      - schematic
      - met on the schematic
    * - ready_cm
      - at most 10 mV
-     - 0.0001
-     - 0.0008
+     - 0.0002
+     - 0.001
      - 0
+     - \-
+     - \-
+     - \-
      - schematic
      - met on the schematic
    * - ready_tone
      - at most 1 dB
-     - 0.0003
-     - 0.0002
-     - 0.0003
+     - 0
+     - 0
+     - 0
+     - \-
+     - \-
+     - \-
      - schematic
      - met on the schematic
    * - ready_low
@@ -283,53 +346,77 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - 0
      - 0
      - 0
+     - \-
+     - \-
+     - \-
      - schematic
      - met on the schematic
    * - function_typical
      - 16.5 to 19.5 dB
-     - 17.25
+     - 17.26
+     - \-
+     - \-
+     - \-
      - \-
      - \-
      - schematic
      - met on the schematic
    * - function
      - 16.5 to 19.5 dB
-     - 17.25
-     - 17.1
-     - 17.35
+     - 17.26
+     - 17.04
+     - 17.4
+     - 17.29
+     - 17.15
+     - 17.4
      - schematic
-     - met on the schematic
+     - met on the schematic; band 1 met on the schematic
    * - buffer_stability
      - at least 60 deg
      - 68.61
      - 70.49
      - 67.51
+     - \-
+     - \-
+     - \-
      - schematic
      - met on the schematic
    * - cmfb_stability
      - at least 45 deg
-     - 60.8, 87.52
-     - 61.58, 87.58
-     - 60.18, 87.44
+     - 61.02, 87.49
+     - 61.79, 87.55
+     - 60.43, 87.41
+     - 54.12, 86.49
+     - 54.95, 86.62
+     - 53.43, 86.38
      - schematic
-     - met on the schematic
+     - met on the schematic; band 1 met on the schematic
    * - bias_startup
      - at most 5 %
-     - 1.194
-     - 0.9775
-     - 0.07248
+     - 0.8068
+     - 1.186
+     - 0.2513
+     - \-
+     - \-
+     - \-
      - schematic
      - met on the schematic
    * - model_agreement
      - at most 2 %
-     - 0.07708
-     - 0.01217
-     - 0.0182
+     - 0.08762
+     - 0.03026
+     - 0.007826
+     - 0.05907
+     - 0.0006457
+     - 0.02862
      - model, fitted on the schematic
-     - met on the schematic
+     - met on the schematic; band 1 met on the schematic
    * - temp_drift (stretch)
      - at most 5 %
-     - 11.24
+     - 10.22
+     - \-
+     - \-
+     - \-
      - \-
      - \-
      - model, fitted on the schematic
@@ -339,11 +426,17 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - 0
      - \-
      - \-
+     - \-
+     - \-
+     - \-
      - configured
      - met
    * - logic_reset
      - at most 0
      - 0
+     - \-
+     - \-
+     - \-
      - \-
      - \-
      - configured
@@ -353,11 +446,17 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - 3.051e+04
      - \-
      - \-
+     - \-
+     - \-
+     - \-
      - configured
      - met
    * - flow_hold
      - at least 0 ns
-     - 0.2171
+     - 0.2198
+     - \-
+     - \-
+     - \-
      - \-
      - \-
      - configured
@@ -367,6 +466,9 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - 0
      - \-
      - \-
+     - \-
+     - \-
+     - \-
      - configured
      - met
    * - flow_derate
@@ -374,21 +476,237 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - 5
      - \-
      - \-
+     - \-
+     - \-
+     - \-
      - configured
      - met
+   * - band_change
+     - at most 1000 us
+     - 564.6
+     - 564.6
+     - 564.6
+     - \-
+     - \-
+     - \-
+     - schematic
+     - met on the schematic
+   * - band_change_cm
+     - at most 10 mV
+     - 0.0083
+     - 0.0071
+     - 0.0045
+     - \-
+     - \-
+     - \-
+     - schematic
+     - met on the schematic
+   * - band_change_tone
+     - at most 1 dB
+     - 0.0281
+     - 0.0171
+     - 0.0304
+     - \-
+     - \-
+     - \-
+     - schematic
+     - met on the schematic
+   * - input_low_f0_trimmed
+     - at most 2 %
+     - \-
+     - 1.336
+     - \-
+     - \-
+     - \-
+     - \-
+     - schematic
+     - met on the schematic
+   * - input_low_peak_gain
+     - 16.5 to 19.5 dB
+     - \-
+     - 17.07
+     - \-
+     - \-
+     - \-
+     - \-
+     - schematic
+     - met on the schematic
+   * - input_low_reject_half
+     - at least 8 dB
+     - \-
+     - 9.151
+     - \-
+     - \-
+     - \-
+     - \-
+     - schematic
+     - met on the schematic
+   * - input_low_reject_double
+     - at least 8 dB
+     - \-
+     - 9.153
+     - \-
+     - \-
+     - \-
+     - \-
+     - schematic
+     - met on the schematic
+   * - input_low_trim_step
+     - at most 4 %
+     - \-
+     - 3.592
+     - \-
+     - \-
+     - \-
+     - \-
+     - schematic
+     - met on the schematic
+   * - input_low_trim_span
+     - at least 25 %
+     - \-
+     - 36.45
+     - \-
+     - \-
+     - \-
+     - \-
+     - schematic
+     - met on the schematic
+   * - input_low_trim_keeps_gain
+     - at most 0.3 dB
+     - \-
+     - 0.1331
+     - \-
+     - \-
+     - \-
+     - \-
+     - schematic
+     - met on the schematic
+   * - input_low_trim_keeps_q
+     - at most 3 %
+     - \-
+     - 0.875
+     - \-
+     - \-
+     - \-
+     - \-
+     - schematic
+     - met on the schematic
+   * - input_low_hd3
+     - at most -40 dBc
+     - \-
+     - -80.7
+     - \-
+     - \-
+     - \-
+     - \-
+     - schematic
+     - met on the schematic
+   * - input_high_f0_trimmed
+     - at most 2 %
+     - \-
+     - \-
+     - 0.8478
+     - \-
+     - \-
+     - \-
+     - schematic
+     - met on the schematic
+   * - input_high_peak_gain
+     - 16.5 to 19.5 dB
+     - \-
+     - \-
+     - 17.38
+     - \-
+     - \-
+     - \-
+     - schematic
+     - met on the schematic
+   * - input_high_reject_half
+     - at least 8 dB
+     - \-
+     - \-
+     - 9.293
+     - \-
+     - \-
+     - \-
+     - schematic
+     - met on the schematic
+   * - input_high_reject_double
+     - at least 8 dB
+     - \-
+     - \-
+     - 9.295
+     - \-
+     - \-
+     - \-
+     - schematic
+     - met on the schematic
+   * - input_high_trim_step
+     - at most 4 %
+     - \-
+     - \-
+     - 3.534
+     - \-
+     - \-
+     - \-
+     - schematic
+     - met on the schematic
+   * - input_high_trim_span
+     - at least 25 %
+     - \-
+     - \-
+     - 36.08
+     - \-
+     - \-
+     - \-
+     - schematic
+     - met on the schematic
+   * - input_high_trim_keeps_gain
+     - at most 0.3 dB
+     - \-
+     - \-
+     - 0.1382
+     - \-
+     - \-
+     - \-
+     - schematic
+     - met on the schematic
+   * - input_high_trim_keeps_q
+     - at most 3 %
+     - \-
+     - \-
+     - 0.7796
+     - \-
+     - \-
+     - \-
+     - schematic
+     - met on the schematic
+   * - input_high_hd3
+     - at most -40 dBc
+     - \-
+     - \-
+     - -70.75
+     - \-
+     - \-
+     - \-
+     - schematic
+     - met on the schematic
    * - cmfb_stability_drawn
      - at least 45 deg
-     - 60.17
-     - 60.6
-     - 59.55
+     - 60.39
+     - 60.78
+     - 59.79
+     - \-
+     - \-
+     - \-
      - extracted
      - met
 
 .. end of results table
 
-The same run printed figures that no row judges. The ac bench's smallest ``Vds - Vdsat`` in the signal path (``headroom_mv``) is 94.2 mV at tt, 43.9 mV at ss_cold and 101.6 mV at ff_hot, and at least 71.0 mV over the 16 samples at tt. Over those samples the LP-node offset is 25.4 mV and the BP-node offset 4.2 mV at 1 sigma. At tt, gm_in's loads give 18.7 % of the output noise power, its tails 12.9 % and their resistors 11.1 %.
+The same run printed figures that no row judges. The ac bench's smallest ``Vds - Vdsat`` in the signal path (``headroom_mv``) is 94.1 mV at tt, 47.2 mV at ss_cold and 101.4 mV at ff_hot in band 0, 202.4, 91.5 and 221.9 mV in band 1, 12.1 mV at ss_cold with the input at its low end, and at least 75.7 mV over the 16 samples at tt. Over those samples the LP-node offset is 27.1 mV and the BP-node offset 4.8 mV at 1 sigma. The BP and LP nodes' common mode lies 6.7 to 10.0 mV above VCM in both bands. At tt, gm_in's loads give 18.5 % of the output noise power in band 0 and 23.7 % in band 1, its tails 13.1 % and their resistors 11.3 % in band 0.
 
-The gm_cmfb configuration found 0 DRC errors in the kit's KLayout deck and in Magic, and netgen matched 81 devices and 15 ports. The drawn cell is 158.4 by 153.1 um (24,243 um²) with 1,327 fF of extracted wiring capacitance.
+The gm_cmfb configuration found 0 DRC errors in the kit's KLayout deck and in Magic, and netgen matched the extracted cell uniquely (52 devices and 31 nets once it had merged the parallel and series units, and 16 ports with ``band0``). The drawn cell with its band switches is 165.0 by 172.9 um (28,525 um²) with 1,499 fF of extracted wiring capacitance.
 
 Plots
 -----

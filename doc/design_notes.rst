@@ -272,7 +272,7 @@ The port table allows the input legs 0.1 V either side of 0.55 VDD. gm_in's sour
 - Failure: the first whole run after the merge voided the band_change rows at every corner ("Cannot compute substitute" in a hint).
 - Cause: the hints now read ``band``, and the band-change deck had no such parameter, because its band comes from a pin source. The bench had been run only against the earlier hints.
 - Fix: the deck sets ``band`` to its starting band, and a test checks that every deck of the system bench gives the hints their parameters.
-- Note: that run took 857 s. To keep the whole run under 15 minutes with the band-change runs in it, the hd3 bench takes steps twice as long in band 1, which keeps 200 steps a period of the tone. At ss_cold in band 1 it gives -82.23 dBc against -82.18 dBc with the shorter steps, with the same headroom, in about two thirds of the time.
+- Note: that run took 857 s. To keep the whole run under 15 minutes with the band-change runs in it, the hd3 bench takes steps twice as long in band 1, which keeps 200 steps a period of the tone. At ss_cold in band 1 it gives -82.23 dBc against -82.18 dBc with the shorter steps, with the same headroom, in about two thirds of the time. The next whole run, with the band-change runs, took 883 s.
 - Note: at ss_cold VCM is within 4 mV of its final value 273.6 us after enable in the startup bench, 29.4 us after the 244.2 us bias phase ends and well before READY. vcm_gen's comment says so.
 
 Over 16 mismatch samples at ss_cold (``make mismatch-ss``) every row is met at the nominal input level, at the low end and in band 1. The worst f0 error is 1.77 %, 1.76 % and 0.87 %, and the smallest ``headroom_mv`` of the ac bench is 12.3, 3.2 and 60.7 mV. Under the full-scale tone the hd3 bench keeps at least 37.5, 38.1 and 37.0 mV. ``lp_offset_mv`` spans -30.3 to +90.0 mV at the nominal level, against -64.2 to +50.6 mV before the second band.

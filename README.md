@@ -18,53 +18,74 @@ The datasheet (`doc/datasheet.rst`) gives the ports, the operating conditions, e
 
 ## Results
 
-Figures from `.ci/run` of 2026-12-25 on a clean clone of main as it stands with this table, which ran both configurations whole by `signoff run`. Both end SIGNOFF PASS. Every binding row is met at every corner it names, and of the two stretch rows input_noise is met and temp_drift is missed. temp_drift stays in `signoff/pending` with its best figure, because with res_xhigh_po as the degeneration it is out of reach (see Temperature drift in `doc/design_notes.rst`). The table is written from that run's reports by `make results-table`.
+Figures from `.ci/run` of 2026-12-25 on a clean clone of main as it stands with this table, which ran both configurations whole by `signoff run` in 883 s. Both end SIGNOFF PASS. Every binding row is met at every corner it names, in both bands and at both ends of the input common mode. Of the stretch rows, input_noise is met in band 0, band1_input_noise is missed at ss_cold (31.86 uVrms against at most 30), and temp_drift is missed. Both misses stay in `signoff/pending` with their best figures: temp_drift is out of reach with res_xhigh_po as the degeneration (see Temperature drift in `doc/design_notes.rst`), and band 1's noise at ss_cold has had no attempt yet. The table is written from that run's reports by `make results-table`.
 
-Every figure of the analog rows comes from transistors, except model_agreement and temp_drift, which come from the model (model_agreement compares it with the transistors). gm_cmfb (gm_fb and gm_f) is simulated from its extracted layout, and every other block from its schematic with estimated wire loads, which signoff reports as "schematic". The logic rows run the sequencer's RTL, its gate-level netlist and its routed block ("configured"). The benches that pick or judge the trim code (ac, hd3, noise, system, model) restore the temperature coefficient of res_xhigh_po, which ngspice drops, by scaling each body's effective length in their own copy of the netlist. Each row is judged at the corners its limit names. A dash is a corner that the row does not judge and the run did not simulate.
+Every figure of the analog rows comes from transistors, except model_agreement and temp_drift, which come from the model (model_agreement compares it with the transistors). gm_cmfb (gm_fb and gm_f) is simulated from its extracted layout, and every other block from its schematic with estimated wire loads, which signoff reports as "schematic". The logic rows run the sequencer's RTL, its gate-level netlist and its routed block ("configured"). The benches that pick or judge the trim code (ac, hd3, noise, system, model) restore the temperature coefficient of res_xhigh_po, which ngspice drops, by scaling each body's effective length in their own copy of the netlist. Each row is judged at the corners its limit names. The band-1 columns hold the rows of the project's own that repeat a band-0 row in band 1 (band1_f0_trimmed beside f0_trimmed, band1_function beside function, band1_cmfb_stability beside cmfb_stability, and so on). band_change and its two companions change the band both ways in one run, and the input_low and input_high rows repeat the ac and hd3 rows with the input 0.1 V below 0.55 VDD at ss_cold and 0.1 V above it at ff_hot. A dash is a corner that the row does not judge and the run did not simulate.
 
 <!-- results table: written by benches/results_table.py -->
 
-| Row | Limit | tt | ss_cold | ff_hot | Netlist | Status (signoff) |
-|---|---|---|---|---|---|---|
-| f0_trimmed | at most 2 % | 0.03584 | 0.4097 | 0.0668 | schematic | met on the schematic |
-| peak_gain | 16.5 to 19.5 dB | 17.23 | 17.1 | 17.31 | schematic | met on the schematic |
-| reject_half | at least 8 dB | 9.322 | 9.228 | 9.377 | schematic | met on the schematic |
-| reject_double | at least 8 dB | 9.323 | 9.229 | 9.378 | schematic | met on the schematic |
-| trim_step | at most 4 % | 3.597 | 3.622 | 3.574 | schematic | met on the schematic |
-| trim_span | at least 25 % | 36.51 | 36.64 | 36.31 | schematic | met on the schematic |
-| trim_keeps_gain | at most 0.3 dB | 0.07786 | 0.0592 | 0.06369 | schematic | met on the schematic |
-| trim_keeps_q | at most 3 % | 0.5924 | 0.4342 | 0.4059 | schematic | met on the schematic |
-| f0_trimmed_mismatch | at most 2 % | 0.02975 to 0.7942 (16 samples) | - | - | schematic | met on the schematic |
-| peak_gain_mismatch | 16.5 to 19.5 dB | 16.97 to 17.46 (3 sigma of 16) | - | - | schematic | met on the schematic |
-| reject_half_mismatch | at least 8 dB | 9.243 to 9.406 (3 sigma of 16) | - | - | schematic | met on the schematic |
-| reject_double_mismatch | at least 8 dB | 9.244 to 9.408 (3 sigma of 16) | - | - | schematic | met on the schematic |
-| hd3 | at most -40 dBc | -73.92 | -81.37 | -67.37 | schematic | met on the schematic |
-| input_noise (stretch) | at most 30 uV | 27.18 | 29.57 | 24.89 | schematic | met on the schematic (stretch) |
-| active_power | at most 150 uW | 37.01 | - | - | schematic | met on the schematic |
-| pd_current | at most 1 uA | - | - | 0.006689, 0.006688 | schematic | met on the schematic |
-| pd_no_float | at most 20 mV | 1.91 | 1.78 | 1.34 | schematic | met on the schematic |
-| ready_time | at most 1000 us | 803.1 | 803.1 | 803.1 | schematic | met on the schematic |
-| ready_cm | at most 10 mV | 0.0001 | 0.0008 | 0 | schematic | met on the schematic |
-| ready_tone | at most 1 dB | 0.0003 | 0.0002 | 0.0003 | schematic | met on the schematic |
-| ready_low | at most 0.1 V | 0 | 0 | 0 | schematic | met on the schematic |
-| function_typical | 16.5 to 19.5 dB | 17.25 | - | - | schematic | met on the schematic |
-| function | 16.5 to 19.5 dB | 17.25 | 17.1 | 17.35 | schematic | met on the schematic |
-| buffer_stability | at least 60 deg | 68.61 | 70.49 | 67.51 | schematic | met on the schematic |
-| cmfb_stability | at least 45 deg | 60.8, 87.52 | 61.58, 87.58 | 60.18, 87.44 | schematic | met on the schematic |
-| bias_startup | at most 5 % | 1.194 | 0.9775 | 0.07248 | schematic | met on the schematic |
-| model_agreement | at most 2 % | 0.07708 | 0.01217 | 0.0182 | model, fitted on the schematic | met on the schematic |
-| temp_drift (stretch) | at most 5 % | 11.24 | - | - | model, fitted on the schematic | missed on the schematic (stretch) |
-| logic_bench | at most 0 | 0 | - | - | configured | met |
-| logic_reset | at most 0 | 0 | - | - | configured | met |
-| flow_setup | at least 0 ns | 3.051e+04 | - | - | configured | met |
-| flow_hold | at least 0 ns | 0.2171 | - | - | configured | met |
-| flow_route | at most 0 | 0 | - | - | configured | met |
-| flow_derate | at least 5 % | 5 | - | - | configured | met |
-| cmfb_stability_drawn | at least 45 deg | 60.17 | 60.6 | 59.55 | extracted | met |
+| Row | Limit | tt | ss_cold | ff_hot | band 1 tt | band 1 ss_cold | band 1 ff_hot | Netlist | Status (signoff) |
+|---|---|---|---|---|---|---|---|---|---|
+| f0_trimmed | at most 2 % | 0.8437 | 1.345 | 0.8097 | 0.346 | 0.54 | 0.6486 | schematic | met on the schematic; band 1 met on the schematic |
+| peak_gain | 16.5 to 19.5 dB | 17.25 | 17.06 | 17.38 | 17.28 | 17.16 | 17.37 | schematic | met on the schematic; band 1 met on the schematic |
+| reject_half | at least 8 dB | 9.249 | 9.145 | 9.312 | 9.289 | 9.218 | 9.33 | schematic | met on the schematic; band 1 met on the schematic |
+| reject_double | at least 8 dB | 9.251 | 9.146 | 9.313 | 9.29 | 9.219 | 9.331 | schematic | met on the schematic; band 1 met on the schematic |
+| trim_step | at most 4 % | 3.572 | 3.591 | 3.537 | 3.573 | 3.595 | 3.545 | schematic | met on the schematic; band 1 met on the schematic |
+| trim_span | at least 25 % | 36.31 | 36.45 | 36.1 | - | - | - | schematic | met on the schematic |
+| trim_keeps_gain | at most 0.3 dB | 0.1531 | 0.133 | 0.1384 | - | - | - | schematic | met on the schematic |
+| trim_keeps_q | at most 3 % | 1.042 | 0.8685 | 0.8231 | - | - | - | schematic | met on the schematic |
+| f0_trimmed_mismatch | at most 2 % | 0.1765 to 1.241 (16 samples) | - | - | - | - | - | schematic | met on the schematic |
+| peak_gain_mismatch | 16.5 to 19.5 dB | 17.03 to 17.45 (3 sigma of 16) | - | - | - | - | - | schematic | met on the schematic |
+| reject_half_mismatch | at least 8 dB | 9.163 to 9.324 (3 sigma of 16) | - | - | - | - | - | schematic | met on the schematic |
+| reject_double_mismatch | at least 8 dB | 9.165 to 9.325 (3 sigma of 16) | - | - | - | - | - | schematic | met on the schematic |
+| hd3 | at most -40 dBc | -74.3 | -81.39 | -67.84 | -74.83 | -82.23 | -68.05 | schematic | met on the schematic; band 1 met on the schematic |
+| input_noise (stretch) | at most 30 uV | 26.96 | 29.46 | 24.64 | 28.82 | 31.86 | 26.01 | schematic | met on the schematic (stretch); band 1 missed on the schematic (stretch) |
+| active_power | at most 150 uW | 37.02 | - | - | 31.2 | - | - | schematic | met on the schematic; band 1 met on the schematic |
+| pd_current | at most 1 uA | - | - | 0.01454, 0.01454 | - | - | - | schematic | met on the schematic |
+| pd_no_float | at most 20 mV | 4.03 | 5.3 | 4.31 | - | - | - | schematic | met on the schematic |
+| ready_time | at most 1000 us | 803.1 | 803.1 | 803.1 | - | - | - | schematic | met on the schematic |
+| ready_cm | at most 10 mV | 0.0002 | 0.001 | 0 | - | - | - | schematic | met on the schematic |
+| ready_tone | at most 1 dB | 0 | 0 | 0 | - | - | - | schematic | met on the schematic |
+| ready_low | at most 0.1 V | 0 | 0 | 0 | - | - | - | schematic | met on the schematic |
+| function_typical | 16.5 to 19.5 dB | 17.26 | - | - | - | - | - | schematic | met on the schematic |
+| function | 16.5 to 19.5 dB | 17.26 | 17.04 | 17.4 | 17.29 | 17.15 | 17.4 | schematic | met on the schematic; band 1 met on the schematic |
+| buffer_stability | at least 60 deg | 68.61 | 70.49 | 67.51 | - | - | - | schematic | met on the schematic |
+| cmfb_stability | at least 45 deg | 61.02, 87.49 | 61.79, 87.55 | 60.43, 87.41 | 54.12, 86.49 | 54.95, 86.62 | 53.43, 86.38 | schematic | met on the schematic; band 1 met on the schematic |
+| bias_startup | at most 5 % | 0.8068 | 1.186 | 0.2513 | - | - | - | schematic | met on the schematic |
+| model_agreement | at most 2 % | 0.08762 | 0.03026 | 0.007826 | 0.05907 | 0.0006457 | 0.02862 | model, fitted on the schematic | met on the schematic; band 1 met on the schematic |
+| temp_drift (stretch) | at most 5 % | 10.22 | - | - | - | - | - | model, fitted on the schematic | missed on the schematic (stretch) |
+| logic_bench | at most 0 | 0 | - | - | - | - | - | configured | met |
+| logic_reset | at most 0 | 0 | - | - | - | - | - | configured | met |
+| flow_setup | at least 0 ns | 3.051e+04 | - | - | - | - | - | configured | met |
+| flow_hold | at least 0 ns | 0.2198 | - | - | - | - | - | configured | met |
+| flow_route | at most 0 | 0 | - | - | - | - | - | configured | met |
+| flow_derate | at least 5 % | 5 | - | - | - | - | - | configured | met |
+| band_change | at most 1000 us | 564.6 | 564.6 | 564.6 | - | - | - | schematic | met on the schematic |
+| band_change_cm | at most 10 mV | 0.0083 | 0.0071 | 0.0045 | - | - | - | schematic | met on the schematic |
+| band_change_tone | at most 1 dB | 0.0281 | 0.0171 | 0.0304 | - | - | - | schematic | met on the schematic |
+| input_low_f0_trimmed | at most 2 % | - | 1.336 | - | - | - | - | schematic | met on the schematic |
+| input_low_peak_gain | 16.5 to 19.5 dB | - | 17.07 | - | - | - | - | schematic | met on the schematic |
+| input_low_reject_half | at least 8 dB | - | 9.151 | - | - | - | - | schematic | met on the schematic |
+| input_low_reject_double | at least 8 dB | - | 9.153 | - | - | - | - | schematic | met on the schematic |
+| input_low_trim_step | at most 4 % | - | 3.592 | - | - | - | - | schematic | met on the schematic |
+| input_low_trim_span | at least 25 % | - | 36.45 | - | - | - | - | schematic | met on the schematic |
+| input_low_trim_keeps_gain | at most 0.3 dB | - | 0.1331 | - | - | - | - | schematic | met on the schematic |
+| input_low_trim_keeps_q | at most 3 % | - | 0.875 | - | - | - | - | schematic | met on the schematic |
+| input_low_hd3 | at most -40 dBc | - | -80.7 | - | - | - | - | schematic | met on the schematic |
+| input_high_f0_trimmed | at most 2 % | - | - | 0.8478 | - | - | - | schematic | met on the schematic |
+| input_high_peak_gain | 16.5 to 19.5 dB | - | - | 17.38 | - | - | - | schematic | met on the schematic |
+| input_high_reject_half | at least 8 dB | - | - | 9.293 | - | - | - | schematic | met on the schematic |
+| input_high_reject_double | at least 8 dB | - | - | 9.295 | - | - | - | schematic | met on the schematic |
+| input_high_trim_step | at most 4 % | - | - | 3.534 | - | - | - | schematic | met on the schematic |
+| input_high_trim_span | at least 25 % | - | - | 36.08 | - | - | - | schematic | met on the schematic |
+| input_high_trim_keeps_gain | at most 0.3 dB | - | - | 0.1382 | - | - | - | schematic | met on the schematic |
+| input_high_trim_keeps_q | at most 3 % | - | - | 0.7796 | - | - | - | schematic | met on the schematic |
+| input_high_hd3 | at most -40 dBc | - | - | -70.75 | - | - | - | schematic | met on the schematic |
+| cmfb_stability_drawn | at least 45 deg | 60.39 | 60.78 | 59.79 | - | - | - | extracted | met |
 
 <!-- end of results table -->
 
-Unlocked figures of the same run: `headroom_mv` is 94.2 (tt), 43.9 (ss_cold) and 101.6 mV (ff_hot) in the ac bench and at least 71.0 mV over the 16 mismatch samples at tt. Over those samples `lp_offset_mv` is 25.4 mV and `bp_offset_mv` 4.2 mV at 1 sigma. At tt the noise bench names gm_in's loads as the largest contributor (18.7 % of the output noise power), then gm_in's tails (12.9 %) and their resistors (11.1 %). The model bench chose codes 12, 1 and 29, the same codes as the ac bench. The flow routed the sequencer with 0.2171 ns of hold slack at the fast corner and about 30.5 us of setup slack. The longest runs were hd3 at about 100 s a corner and the model bench at tt at about 90 s, read from the times of their run folders.
+Unlocked figures of the same run: `headroom_mv` is 94.1 (tt), 47.2 (ss_cold) and 101.4 mV (ff_hot) in the ac bench in band 0, 202.4, 91.5 and 221.9 mV in band 1, 12.1 mV at ss_cold with the input at its low end, and at least 75.7 mV over the 16 mismatch samples at tt. Over those samples `lp_offset_mv` is 27.1 mV and `bp_offset_mv` 4.8 mV at 1 sigma. The BP and LP nodes' common mode sits 6.7 to 10.0 mV above VCM in both bands at every corner (`bp_common_mv`, `lp_common_mv`). At tt the noise bench names gm_in's loads as the largest contributor (18.5 % of the output noise power in band 0, 23.7 % in band 1), then gm_in's tails (13.1 %) and their resistors (11.3 %). The model bench and the ac bench chose codes 12, 1 and 29 in both bands. The flow routed the sequencer with 0.2198 ns of hold slack at the fast corner and about 30.5 us of setup slack. The longest runs were band_change, hd3 and the model bench at tt at about 150 s each, read from the times of their run folders.
 
 Outside CI, `make mismatch-ss` ran 16 samples of the ac and hd3 benches at ss_cold at the nominal input level, at its low end (0.55 VDD - 0.1 V) and in band 1 (`doc/mismatch_ss.rst`, `doc/mismatch_ss_low.rst`, `doc/mismatch_ss_band1.rst`). Every row is met in all three. The worst f0 error is 1.77, 1.76 and 0.87 %, `headroom_mv` is at least 12.3, 3.2 and 60.7 mV in ac and 37.5, 38.1 and 37.0 mV under the full-scale tone in hd3, and `lp_offset_mv` spans -30.3 to +90.0 mV at the nominal level. `make trim` put the model's code beside the transistors' own at each corner in both bands (`doc/trim.rst`): the model and the transistors chose codes 12, 1 and 29 in both bands, so band 0's code also serves band 1 at these corners. `make crossings` ran each block's shortest bench in band 0 at slow and cold, fast and hot at 1.62 V, and both passive corners against the transistors (`doc/crossings.rst`): every row met, and no operating point fell back to the transient. `make model-linearity` and `make model-spectrum` ran the records that are too long for CI on the model (`doc/model_linearity.rst`, `doc/model_spectrum.rst`). They were run on the model's band-0 defaults before the second band and were not rerun after `make model-defaults` refitted them (gain 7.278 to 7.297, A3 0.0719 to 0.0729 per V²).
 
@@ -72,7 +93,7 @@ pd_current: the kit's cell netlists carry no junction areas, so the SPICE figure
 
 ## Drawn core
 
-gm_cmfb, the loop transconductor with its CMFB, is the drawn cell. `layout/gm_cmfb.py` draws it with klayout.db from the sizes in `cells/netlists.py` (the `GM_CMFB` entry), so a resize moves the schematic and the layout together. The devices sit in rows of unit devices: the degeneration units with their sp and sn halves interleaved and a dummy at each end, the input pair (nfet_01v8_lvt) as a common-centroid ABBA of half-width fingers, and the tail and load units interleaved with dummies at the row ends. The tails hang from the degenerated tail line over their own resistor chains, which sit in the degeneration's row after their own dummies. Rows longer than 129 um are folded in whole ABBA groups, every other row mirrored, so each half of a pair keeps one centre. Metal 1 stubs take every terminal to a metal 2 track in the channel above its row, and metal 3 trunks on the left join the channels and carry the port labels. Only vss taps the substrate.
+gm_cmfb, the loop transconductor with its CMFB, is the drawn cell. `layout/gm_cmfb.py` draws it with klayout.db from the sizes in `cells/netlists.py` (the `GM_CMFB` entry), so a resize moves the schematic and the layout together. The devices sit in rows of unit devices: the degeneration units with their sp and sn halves interleaved and a dummy at each end, the input pair (nfet_01v8_lvt) as a common-centroid ABBA of half-width fingers, and the tail and load units interleaved with dummies at the row ends. The tails hang from the degenerated tail line over their own resistor chains, which sit in the degeneration's row after their own dummies. The band switches, which bypass the band-1 segments of the degeneration and the tail chains in band 0, sit in the row next to the resistors. Rows longer than 129 um are folded in whole ABBA groups, every other row mirrored, so each half of a pair keeps one centre. Metal 1 stubs take every terminal to a metal 2 track in the channel above its row, and metal 3 trunks on the left join the channels and carry the port labels. Only vss taps the substrate.
 
 ![gm_cmfb layout](doc/gm_cmfb_layout.png)
 
@@ -81,13 +102,13 @@ gm_cmfb, the loop transconductor with its CMFB, is the drawn cell. `layout/gm_cm
 | Figure | Value |
 |---|---|
 | DRC (KLayout deck and Magic) | 0 errors |
-| LVS (netgen) | 81 devices and 15 ports match |
-| size | 158.4 by 153.1 um (24,243 um²) |
-| wiring capacitance | 1,327 fF |
+| LVS (netgen) | match, 52 devices and 31 nets after merging parallel and series units, 16 ports |
+| size | 165.0 by 172.9 um (28,525 um²) |
+| wiring capacitance | 1,499 fF |
 
-The extracted devices carry no schematic names. The ac and hd3 benches therefore take the Vds of the drawn cells' devices from their nodes and the Vdsat from the same unit in gm_in, which runs at the same current density, and they leave the CMFB sense pairs and mirror out of `headroom_mv`. gm_in's input is the same LVT device at the same current density. The operating-point hints name no node inside a device.
+The extracted devices carry no schematic names. The ac and hd3 benches therefore take the Vds of the drawn cells' devices from their nodes and the Vdsat from the same unit in gm_in, which runs at the same current density, and they leave the CMFB sense pairs and mirror out of `headroom_mv`. The input devices take gm_q's Vdsat, because gm_in's pair is wider for its current. The operating-point hints name no node inside a device.
 
-Planted faults, each a patch applied to a copy whose first lines say that it is a deliberate test bug: in the gm_cmfb configuration, one degeneration unit drawn 17 um long instead of 27 um, which LVS catches because signoff compares the merged series chain within 1%. In the main configuration, the trim array's largest bank wired to bit 3's control lines, which trim_step catches; the LP integrator's trim array given the code bus in reverse bit order, which the block runs of the model cannot see and model_agreement catches at every corner; and the sequencer's settle phase counted one period short, which the logic testbench catches.
+Planted faults, each a patch applied to a copy whose first lines say that it is a deliberate test bug: in the gm_cmfb configuration, one degeneration unit drawn 17 um long instead of 27 um, which LVS catches because signoff compares the merged series chain within 1%. In the main configuration, the trim array's largest bank wired to bit 3's control lines, which trim_step catches; the LP integrator's trim array given the code bus in reverse bit order, which the block runs of the model cannot see and model_agreement catches at every corner; the sequencer's settle phase counted one period short, which the logic testbench catches; and gm_q's band line tied to VDD, so its degeneration stays short in band 1, which band1_peak_gain catches.
 
 ## Ports
 
