@@ -230,13 +230,13 @@ The switches are W=1 L=0.5 NMOS units at the source nodes with their gates at VD
 
 - Failure: after gm_cmfb was redrawn with its switches, the Q spread over the 32 codes was 1.67 % at ss_cold and 1.70 % at ff_hot, against 0.59 % at tt before the band, still within the 3 % row.
 - Cause: the band switches were drawn in a row of their own beyond the tail rows, so the wires from the chain's ends to the switches added about 31 fF to the source nodes, and the switches' junctions add more. That capacitance shunts the degeneration at high frequency, and more so at the low codes.
-- Fix: the switches sit in the row next to the degeneration resistors, which brings the wiring on the chain's ends from 113 to 82 fF. The spread at tt was then 1.42 %. The junctions stay, so the spread does not return to its band-0 figure.
-- Failure: the band-1 phase margin of the BP common-mode loop fell from 60.8 to 53.8 deg at tt, where the plan expected it to rise. The row (at least 45 deg) is met.
+- Fix: the switches sit in the row next to the degeneration resistors, which brings the wiring on the chain's ends from 113 to 82 fF. The spread at tt was then 1.42 %, and after gm_in's pair was widened (see Input common-mode range) the CI run gives 1.04, 0.87 and 0.82 % at tt, ss_cold and ff_hot.
+- Failure: the band-1 phase margin of the BP common-mode loop fell from 60.8 to 53.8 deg at tt, where the plan expected it to rise. The row (at least 45 deg) is met, and the CI run gives 54.1, 55.0 and 53.4 deg in band 1 against 61.0, 61.8 and 60.4 deg in band 0 at tt, ss_cold and ff_hot.
 - Cause: the CMFB diode carries half its current in band 1, so its gm halves and the pole at the common-mode line moves down by about the same factor as the loop's crossover. The plan counted only the lower loop gain.
 - Fix: none needed for the row. The margin is judged in both bands at every corner (row band1_cmfb_stability).
 - Failure: the pd bench found ``pd_no_float`` at 774.7 mV at tt and 792.9 mV at ff_hot, at bias_gen's second diode node.
 - Cause: in band 0 that node sits between two PMOS that are both off in power-down, the diode unit (gate at VDD) and its band switch, so it kept whatever it held. The replica chain's lower segment was held only by leakage as well, at 13 mV of difference.
-- Fix: a PMOS from VDD, gated by ``en``, on each node, as on the mirror line. ``float_mv`` is then 4.0 mV at tt and 4.8 mV at ff_hot.
+- Fix: a PMOS from VDD, gated by ``en``, on each node, as on the mirror line. ``float_mv`` is then 4.0 mV at tt and 4.8 mV at ff_hot, and 4.03, 5.3 and 4.31 mV at tt, ss_cold and ff_hot in the CI run.
 
 TRIM and BAND now reach the analog blocks through the sequencer's registers (review R18):
 
