@@ -250,6 +250,14 @@ TRIM and BAND now reach the analog blocks through the sequencer's registers (rev
 - Fix: steps of at most 0.1 us through the ramp. The bench takes about 2 minutes.
 - Note: the sequencer grew from 50 to 115 kit cells with the three 6-bit code registers. The kit's Liberty gives 1.435 uW of leakage for them at ff_100C_1v95, about 0.74 uA at 1.95 V, which the SPICE figure of ``pd_current`` leaves out (see Limits of the simulation in the datasheet).
 
+Input noise in band 1
+---------------------
+
+The stretch row band1_input_noise (at most 30 uVrms from 1 to 100 kHz) is missed at ss_cold in the CI run of 2026-12-25 at 31.86 uVrms, against 29.46 in band 0. It is met at tt (28.82) and ff_hot (26.01). No attempt has been made yet, so the row is pending.
+
+- gm_in's PMOS loads give 27.8 % of the output noise power at ss_cold in band 1, against 18.5 % at tt in band 0. The loads run in strong inversion, so their gm falls only as the square root of the halved current while ``Gm_in`` halves, and their noise referred to the input rises. This is the likely cause and has not been checked by a run.
+- A load cannot be changed in gm_in alone, because every load unit mirrors the CMFB diode of gm_fb (drawn), and the cascode replica in bias_gen matches a load unit. Candidates for the attempts: switch off half of every load and diode unit in band 1 so that each unit keeps its band-0 current (this needs a band-1 control line of PMOS polarity in every transconductor and a redraw of gm_cmfb), or longer load and diode units in both bands, which costs CMFB phase margin as the move from L=12 to L=20 did.
+
 Input common-mode range
 -----------------------
 
