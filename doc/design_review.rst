@@ -82,7 +82,7 @@ Second review
      - A host that writes TRIM a few microseconds before READY leaves the filter at the old centre frequency for most of the settle phase, so the tone at READY is several dB short.
      - moderate
      - TRIM must be static from the fall of PD until PD rises again. The port table of the project overview states it; the datasheet, not written yet, is to state it too.
-     - Stated as a port rule. The system bench applies the code before PD falls.
+     - Stated as a port rule at first. The rule was replaced by the sequencer's code registers and their restart (R18), so TRIM may now change at any time.
 
 Review of the first circuit
 ---------------------------
