@@ -253,11 +253,14 @@ TRIM and BAND now reach the analog blocks through the sequencer's registers (rev
 Input noise in band 1
 ---------------------
 
-The stretch row band1_input_noise (at most 30 uVrms from 1 to 100 kHz) is missed at ss_cold in the CI run of 2026-12-25 at 31.86 uVrms, against 29.46 in band 0. It is met at tt (28.82) and ff_hot (26.01). One attempt has been made, in a copy, and it is not yet part of the design, so the row is pending.
+The stretch row band1_input_noise (at most 30 uVrms from 1 to 100 kHz) is missed at ss_cold in the CI run of 2026-12-25 at 31.86 uVrms, against 29.46 in band 0. It is met at tt (28.82) and ff_hot (26.01). Three attempts have been made, each in a copy of the cells. None is part of the design yet, so the row is pending with the figure above.
 
 - gm_in's PMOS loads give 27.8 % of the output noise power at ss_cold in band 1, against 18.5 % at tt in band 0. The loads run in strong inversion, so their gm falls only as the square root of the halved current while ``Gm_in`` halves, and their noise referred to the input rises. This is the likely cause and has not been checked by a run.
 - A load cannot be changed in gm_in alone, because every load unit mirrors the CMFB diode of gm_fb (drawn), and the cascode replica in bias_gen matches a load unit. Candidates for the attempts: switch off half of every load and diode unit in band 1 so that each unit keeps its band-0 current (this needs a band-1 control line of PMOS polarity in every transconductor and a redraw of gm_cmfb), or longer load and diode units in both bands, which costs CMFB phase margin as the move from L=12 to L=20 did.
 - Attempt 1, in a copy of the cells (``signoff sim ... --schematic``, so gm_cmfb from its schematic as well): every load unit, CMFB diode unit and the cascode replica in bias_gen from W=1 to W=0.5 at L=20, which keeps every mirror ratio. At ss_cold band 1 gave 29.35 uVrms (31.44 for the same run of the design as built) and band 0 27.31. At tt band 1 gave 27.31. The BP common-mode loop's phase margin rose to 68.8 deg in band 0 and 63.1 deg in band 1 at tt, because the loop drives less gate area. The ac bench at ss_cold kept every row (f0 1.06 % off, 17.36 dB), but ``headroom_mv`` fell from 47.2 to 32.5 mV, and under the full-scale tone of the hd3 bench from 58.7 to 31.8 mV (-80.78 dBc). At the low input end the gm_in tails still set 12.1 mV. It meets the row, and it is to be taken into the design with gm_cmfb redrawn, fresh hints, and the mismatch samples at ss_cold rerun to show the headroom over mismatch.
+- Attempt 2, as attempt 1 with the cascode replica kept at W=1: 29.21 uVrms at ss_cold in band 1, but ``headroom_mv`` at ss_cold fell to -28.8 mV in the ac bench and -30.7 mV under the tone (-77.14 dBc). The replica then holds pcas for a wider unit, so the narrower loads are left too little Vsd. Rejected.
+- Attempt 3, as attempt 1 at the kit's least width, W=0.42, replica included: 28.25 uVrms, but ``headroom_mv`` at ss_cold fell to -5.3 mV in the ac bench and -7.0 mV under the tone (-77.90 dBc). Rejected.
+- Attempt 1 is the one to take into the design, with gm_cmfb redrawn (its script takes the sizes), fresh hints, and the mismatch samples at ss_cold rerun to show the headroom over mismatch. The drawing of gm_in and gm_q is a natural point to do it, since their loads are redrawn then.
 
 Input common-mode range
 -----------------------
