@@ -110,13 +110,18 @@ def max_between(time, values, start, end):
 
 # WAKE-UP FIGURES
 
-def wake_figures(waves, tone_hz=TONE_HZ, clock_hz=CLOCK_HZ):
+def run_axis(waves):
+    """The checked time axis, its end, and half the final supply as the logic threshold."""
     time = waves["time"]
     check_scale(time)
-    end = time[-1]
     level = waves["vdd"][-1] / 2
     if level <= 0.1:
         raise MeasureError("the supply never came up")
+    return time, time[-1], level
+
+
+def wake_figures(waves, tone_hz=TONE_HZ, clock_hz=CLOCK_HZ):
+    time, end, level = run_axis(waves)
 
     pd_rises = crossings(time, waves["pd"], level, "rise")
     pd_falls = crossings(time, waves["pd"], level, "fall")
@@ -179,12 +184,7 @@ def band_hz(band):
 
 def band_change_figures(waves):
     """READY, common mode and tone after each BAND change, and the worse of the two changes."""
-    time = waves["time"]
-    check_scale(time)
-    end = time[-1]
-    level = waves["vdd"][-1] / 2
-    if level <= 0.1:
-        raise MeasureError("the supply never came up")
+    time, end, level = run_axis(waves)
 
     pd_falls = crossings(time, waves["pd"], level, "fall")
     if len(pd_falls) == 0:

@@ -48,13 +48,13 @@ xr7 r6 r7 vss sky130_fd_pr__res_xhigh_po_0p35 l=27
 xr8 r7 dn vss sky130_fd_pr__res_xhigh_po_0p35 l=27
 
 * BAND-1 SEGMENTS
-xrbp1 sp bp1 vss sky130_fd_pr__res_xhigh_po_0p35 l=27
+xrbp1 sp bp1 vss sky130_fd_pr__res_xhigh_po_0p35 l=27 ; 4 units a side, R/2 again in band 1, the degeneration's own unit
 xrbp2 bp1 bp2 vss sky130_fd_pr__res_xhigh_po_0p35 l=27
 xrbp3 bp2 bp3 vss sky130_fd_pr__res_xhigh_po_0p35 l=27
 xrbp4 bp3 dp vss sky130_fd_pr__res_xhigh_po_0p35 l=27
 xbsp0 sp band0 dp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2 switch units across 4 R_u, each side's about 0.16 % of R in band 0 at ss_cold
 xbsp1 sp band0 dp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrbn1 sn bn1 vss sky130_fd_pr__res_xhigh_po_0p35 l=27
+xrbn1 sn bn1 vss sky130_fd_pr__res_xhigh_po_0p35 l=27 ; 4 units a side, R/2 again in band 1, the degeneration's own unit
 xrbn2 bn1 bn2 vss sky130_fd_pr__res_xhigh_po_0p35 l=27
 xrbn3 bn2 bn3 vss sky130_fd_pr__res_xhigh_po_0p35 l=27
 xrbn4 bn3 dn vss sky130_fd_pr__res_xhigh_po_0p35 l=27

@@ -66,7 +66,7 @@ xr1 dp r1 vss sky130_fd_pr__res_xhigh_po_0p35 l=27 ; 2 R_u in series
 xr2 r1 dn vss sky130_fd_pr__res_xhigh_po_0p35 l=27
 
 * BAND-1 SEGMENTS
-xrbp1 sp dp vss sky130_fd_pr__res_xhigh_po_0p35 l=27
+xrbp1 sp dp vss sky130_fd_pr__res_xhigh_po_0p35 l=27 ; 1 unit a side, R/2 again in band 1, the degeneration's own unit
 xbsp0 sp band0 dp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 8 switch units across 1 R_u, each side's about 0.16 % of R in band 0 at ss_cold
 xbsp1 sp band0 dp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbsp2 sp band0 dp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -75,7 +75,7 @@ xbsp4 sp band0 dp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 
 xbsp5 sp band0 dp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbsp6 sp band0 dp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbsp7 sp band0 dp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrbn1 sn dn vss sky130_fd_pr__res_xhigh_po_0p35 l=27
+xrbn1 sn dn vss sky130_fd_pr__res_xhigh_po_0p35 l=27 ; 1 unit a side, R/2 again in band 1, the degeneration's own unit
 xbsn0 sn band0 dn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbsn1 sn band0 dn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbsn2 sn band0 dn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

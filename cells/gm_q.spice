@@ -66,7 +66,7 @@ xr15 r14 r15 vss sky130_fd_pr__res_xhigh_po_0p35 l=27
 xr16 r15 dn vss sky130_fd_pr__res_xhigh_po_0p35 l=27
 
 * BAND-1 SEGMENTS
-xrbp1 sp bp1 vss sky130_fd_pr__res_xhigh_po_0p35 l=27
+xrbp1 sp bp1 vss sky130_fd_pr__res_xhigh_po_0p35 l=27 ; 8 units a side, R/2 again in band 1, the degeneration's own unit
 xrbp2 bp1 bp2 vss sky130_fd_pr__res_xhigh_po_0p35 l=27
 xrbp3 bp2 bp3 vss sky130_fd_pr__res_xhigh_po_0p35 l=27
 xrbp4 bp3 bp4 vss sky130_fd_pr__res_xhigh_po_0p35 l=27
@@ -75,7 +75,7 @@ xrbp6 bp5 bp6 vss sky130_fd_pr__res_xhigh_po_0p35 l=27
 xrbp7 bp6 bp7 vss sky130_fd_pr__res_xhigh_po_0p35 l=27
 xrbp8 bp7 dp vss sky130_fd_pr__res_xhigh_po_0p35 l=27
 xbsp0 sp band0 dp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 switch unit across 8 R_u, each side's about 0.16 % of R in band 0 at ss_cold
-xrbn1 sn bn1 vss sky130_fd_pr__res_xhigh_po_0p35 l=27
+xrbn1 sn bn1 vss sky130_fd_pr__res_xhigh_po_0p35 l=27 ; 8 units a side, R/2 again in band 1, the degeneration's own unit
 xrbn2 bn1 bn2 vss sky130_fd_pr__res_xhigh_po_0p35 l=27
 xrbn3 bn2 bn3 vss sky130_fd_pr__res_xhigh_po_0p35 l=27
 xrbn4 bn3 bn4 vss sky130_fd_pr__res_xhigh_po_0p35 l=27

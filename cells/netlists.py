@@ -102,8 +102,10 @@ def band_segment(side, count, length):
     """Half the chain again between a source node and the chain, bypassed in band 0."""
     source, end = f"s{side}", f"d{side}"
     nodes = [source] + [f"b{side}{index}" for index in range(1, count)] + [end]
-    return [f"xrb{side}{index + 1} {nodes[index]} {nodes[index + 1]} vss {RES} l={length:g}"
-            for index in range(count)]
+    lines = [f"xrb{side}{index + 1} {nodes[index]} {nodes[index + 1]} vss {RES} l={length:g}"
+             for index in range(count)]
+    lines[0] += f" ; {unit_count(count, 'unit')} a side, R/2 again in band 1, the degeneration's own unit"
+    return lines
 
 
 def tail_chain(side, tail_units):

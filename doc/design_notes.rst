@@ -196,7 +196,7 @@ Model
 Temperature drift
 -----------------
 
-The stretch row temp_drift (one code chosen at 27 C, the centre frequency within 5 % over -20 to 85 C, from the model) is missed. At tt the model bench picks code 12 at 10004 Hz and gives 9130 Hz at -20 C and 11124 Hz at 85 C, so ``temp_drift_pct`` is 11.24. The attempts below started from the same design with gm_in's block run still driven straight from its source (11.25 %).
+The stretch row temp_drift (one code chosen at 27 C, the centre frequency within 5 % over -20 to 85 C, from the model) is missed. At tt the model bench picks code 12 at 10004 Hz and gives 9130 Hz at -20 C and 11124 Hz at 85 C, so ``temp_drift_pct`` is 11.24. The attempts below started from the same design with gm_in's block run still driven straight from its source (11.25 %). After the second band and the widened input pair, the CI run of 2026-12-25 gives 9924 Hz at 27 C, 9062 Hz at -20 C and 11023 Hz at 85 C with code 12, so ``temp_drift_pct`` is 10.22. The ratio of 1.2164 bounds any single code at 9.75 %, so the analysis below still holds.
 
 Analysis. Each integrator's f0 goes as ``1/((R + 2/gm) C)``. res_xhigh_po moves by about -2470 ppm/K at tt, and the MIM capacitor has no coefficient in the kit. The input pair's ``1/gm`` rises by only about +1900 ppm/K (an LVT input at 1/3 uA gave 8.70, 7.96 and 7.11 uA/V at -20, 27 and 85 C, so it runs in moderate inversion), and ``2/gm`` is 13 to 14 % of ``R + 2/gm``. So f0(85 C)/f0(-20 C) is 1.2185 at every code, and no single code can come closer than (1.2185 - 1)/(1.2185 + 1), which is 9.85 %. Three attempts followed, each on the model bench at tt.
 
@@ -249,6 +249,20 @@ TRIM and BAND now reach the analog blocks through the sequencer's registers (rev
 - Cause: the cleared code flops now drive the trim and band lines during the ramp.
 - Fix: steps of at most 0.1 us through the ramp. The bench takes about 2 minutes.
 - Note: the sequencer grew from 50 to 115 kit cells with the three 6-bit code registers. The kit's Liberty gives 1.435 uW of leakage for them at ff_100C_1v95, about 0.74 uA at 1.95 V, which the SPICE figure of ``pd_current`` leaves out (see Limits of the simulation in the datasheet).
+
+Records after the merge
+-----------------------
+
+- Failure: ``make model-defaults`` and ``make trim`` stopped with "Undefined parameter [vin_shift]" in the model's whole-core deck.
+- Cause: the hints read the input level, and the deck had no such parameter.
+- Fix: the deck sets ``vin_shift`` to 0 and takes its input level from it.
+- Failure: ``make crossings`` found four run folders where it expected one, and then an unknown row in signoff's table.
+- Cause: ``signoff sim`` also ran every row's own band and input level, and the table knew only the locked rows.
+- Fix: each crossing bench is pinned to band 0 at the nominal input level, and the table reads the project's rows too and leaves out those with a band or level of their own. signoff refuses a parameter that a deck never reads, so each bench is pinned only to the parameters its deck reads.
+- Failure: signoff reported the band-change common-mode error of about 0.01 mV as not measured.
+- Cause: signoff doubts a figure that seems to lack its unit's prefix unless the bench lists it as printed (its help on decks), and 0.01 mV looks like a value in V.
+- Fix: ``cm_error_mv`` is listed in the bench's ``as_printed``, since the value is in mV as printed.
+- Note: ``make datasheet-plots`` runs the ac and system benches without pins, so each also runs its band-1 and input-level points, which the plots leave out.
 
 Input noise in band 1
 ---------------------

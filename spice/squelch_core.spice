@@ -17,7 +17,7 @@ xtrim3_b trim3 vss vss vdd vdd tb3 sky130_fd_sc_hd__inv_1
 xtrim3 tb3 vss vss vdd vdd t3 sky130_fd_sc_hd__inv_1
 xtrim4_b trim4 vss vss vdd vdd tb4 sky130_fd_sc_hd__inv_1
 xtrim4 tb4 vss vss vdd vdd t4 sky130_fd_sc_hd__inv_1
-xband_0 band vss vss vdd vdd band0 sky130_fd_sc_hd__inv_1
+xband_0 band vss vss vdd vdd band0 sky130_fd_sc_hd__inv_1 ; one polarity only, every band switch is an NMOS on band0
 xready ready_in vss vss vdd vdd ready sky130_fd_sc_hd__buf_4
 
 * BIAS AND REFERENCE
