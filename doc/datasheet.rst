@@ -122,7 +122,7 @@ The trim array and its span serve both bands, and band 1 has its own best code. 
 Performance
 -----------
 
-Every figure in the table comes from ``.ci/run`` of 2026-12-25 on a clean clone of main as it stands with this table, which ran ``signoff run signoff/squelch_biquad.toml`` and ``signoff run signoff/gm_cmfb.toml`` whole, each row at the corners that its limit names, in 883 s. Both ended SIGNOFF PASS. The band-1 columns hold the rows of the project's own that repeat a band-0 row in band 1. band_change and its companions change the band both ways in one run, and the input_low and input_high rows repeat the ac and hd3 rows with the input 0.1 V below 0.55 VDD at ss_cold and above it at ff_hot. The stretch rows temp_drift and band1_input_noise (at ss_cold) are missed and listed as pending. ``make results-table`` wrote the table from that run's reports, with signoff's own status of each row. Every limit is the specification's. The analog rows come from transistors, with gm_fb and gm_f from the extracted layout of the drawn cell and every other block from its schematic with estimated wire loads. signoff reports such a run as "schematic", because it says schematic where any block of a bench is a schematic. model_agreement and temp_drift come from the model, the first compared with the transistors at the model's code. The logic rows ("configured") run the sequencer's RTL, its gate-level netlist and its routed block. The bench of each row is named by the first part of its figure in the specification's rows (for example ``ac.f0_error_pct``).
+Every figure in the table comes from ``.ci/run`` of 2026-12-25 on a clean clone of main as it stands with this table, which ran ``signoff run signoff/squelch_biquad.toml`` and ``signoff run signoff/gm_cmfb.toml`` whole, each row at the corners that its limit names, in 898 s, in a scratch folder with an empty HOME. Both ended SIGNOFF PASS. The band-1 columns hold the rows of the project's own that repeat a band-0 row in band 1. band_change and its companions change the band both ways in one run, and the input_low and input_high rows repeat the ac and hd3 rows with the input 0.1 V below 0.55 VDD at ss_cold and above it at ff_hot. The stretch rows temp_drift and band1_input_noise (at ss_cold) are missed and listed as pending. ``make results-table`` wrote the table from that run's reports, with signoff's own status of each row. Every limit is the specification's. The analog rows come from transistors, with gm_fb and gm_f from the extracted layout of the drawn cell and every other block from its schematic with estimated wire loads. signoff reports such a run as "schematic", because it says schematic where any block of a bench is a schematic. model_agreement and temp_drift come from the model, the first compared with the transistors at the model's code. The logic rows ("configured") run the sequencer's RTL, its gate-level netlist and its routed block. The bench of each row is named by the first part of its figure in the specification's rows (for example ``ac.f0_error_pct``).
 
 A dash is a corner that the row does not judge and the run did not simulate. A printed figure is one that signoff printed at a corner the row does not judge.
 

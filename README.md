@@ -18,7 +18,7 @@ The datasheet (`doc/datasheet.rst`) gives the ports, the operating conditions, e
 
 ## Results
 
-Figures from `.ci/run` of 2026-12-25 on a clean clone of main as it stands with this table, which ran both configurations whole by `signoff run` in 883 s. Both end SIGNOFF PASS. Every binding row is met at every corner it names, in both bands and at both ends of the input common mode. Of the stretch rows, input_noise is met in band 0, band1_input_noise is missed at ss_cold (31.86 uVrms against at most 30), and temp_drift is missed. Both misses stay in `signoff/pending` with their best figures: temp_drift is out of reach with res_xhigh_po as the degeneration (see Temperature drift in `doc/design_notes.rst`), and for band 1's noise at ss_cold three attempts were made in copies of the cells, of which narrower load units (W=0.5) meet it at 29.35 uVrms on the schematic and are to be taken into the design (see Input noise in band 1 in `doc/design_notes.rst`). The table is written from that run's reports by `make results-table`.
+Figures from `.ci/run` of 2026-12-25 on a clean clone of main as it stands with this table, made in a scratch folder with an empty HOME, which ran both configurations whole by `signoff run` in 898 s. signoff's lock check found no locked rows to compare beside such a clone and said so; the copies in `signoff/` are unchanged, and the same check passed in the run before. Both end SIGNOFF PASS. Every binding row is met at every corner it names, in both bands and at both ends of the input common mode. Of the stretch rows, input_noise is met in band 0, band1_input_noise is missed at ss_cold (31.86 uVrms against at most 30), and temp_drift is missed. Both misses stay in `signoff/pending` with their best figures: temp_drift is out of reach with res_xhigh_po as the degeneration (see Temperature drift in `doc/design_notes.rst`), and for band 1's noise at ss_cold three attempts were made in copies of the cells, of which narrower load units (W=0.5) meet it at 29.35 uVrms on the schematic and are to be taken into the design (see Input noise in band 1 in `doc/design_notes.rst`). The table is written from that run's reports by `make results-table`.
 
 Every figure of the analog rows comes from transistors, except model_agreement and temp_drift, which come from the model (model_agreement compares it with the transistors). gm_cmfb (gm_fb and gm_f) is simulated from its extracted layout, and every other block from its schematic with estimated wire loads, which signoff reports as "schematic". The logic rows run the sequencer's RTL, its gate-level netlist and its routed block ("configured"). The benches that pick or judge the trim code (ac, hd3, noise, system, model) restore the temperature coefficient of res_xhigh_po, which ngspice drops, by scaling each body's effective length in their own copy of the netlist. Each row is judged at the corners its limit names. The band-1 columns hold the rows of the project's own that repeat a band-0 row in band 1 (band1_f0_trimmed beside f0_trimmed, band1_function beside function, band1_cmfb_stability beside cmfb_stability, and so on). band_change and its two companions change the band both ways in one run, and the input_low and input_high rows repeat the ac and hd3 rows with the input 0.1 V below 0.55 VDD at ss_cold and 0.1 V above it at ff_hot. A dash is a corner that the row does not judge and the run did not simulate.
 
