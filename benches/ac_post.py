@@ -180,6 +180,8 @@ def figures(sweeps, band, points):
     summary = f"band {band}, best code {best}, f0 {centre:.1f} Hz, Q {qualities[best]:.3f}"
     return summary, {
         "f0_error_pct": 100 * abs(centre - target) / target,
+        "f0_hz": centre,
+        "q_factor": qualities[best],
         "peak_gain_db": peak_db,
         "atten_half_db": peak_db - level_at(frequencies, gains_db, centre / 2),
         "atten_double_db": peak_db - level_at(frequencies, gains_db, centre * 2),

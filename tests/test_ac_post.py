@@ -85,6 +85,17 @@ def test_quality_of_a_known_band(tmp_path):
     assert ac_post.quality(frequencies, gains_db, centre, peak_db) == pytest.approx(1.5, rel=0.01)
 
 
+@pytest.mark.parametrize("quality", [1.5, 2.0, 3.0])
+def test_q_and_f0_of_the_best_code(tmp_path, capsys, quality):
+    centre_list = centres()
+    qualities = [1.0] * 32
+    best = min(range(32), key=lambda code: abs(centre_list[code] - 10e3))
+    qualities[best] = quality
+    _, values, _ = run(write_case(tmp_path, centre_list, qualities=qualities), capsys)
+    assert values["q_factor"] == pytest.approx(quality, rel=0.01)
+    assert values["f0_hz"] == pytest.approx(centre_list[best], rel=1e-3)
+
+
 def test_best_code_on_either_side(tmp_path, capsys):
     below = [11e3] * 32
     below[20] = 9.95e3
