@@ -3,6 +3,7 @@ PYTHON_EXE ?= python3
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 SEQ_RTL := rtl/squelch_seq.sv rtl/squelch_seq_cosim.sv
 SEQ := build/seq
+LAYOUT := build/layout
 
 .PHONY: all check demo sim seq seq-cosim seq-gl seq-check layout layout-png flow-png test clean mismatch-ss nodeset \
   crossings datasheet-plots trim model-defaults model-linearity model-spectrum results-table
@@ -24,11 +25,11 @@ check: seq layout seq-check test
 	@cat signoff/pending
 
 # WHOLE CIRCUIT AT TYPICAL
-demo: seq
+demo: seq layout
 	signoff sim signoff/squelch_biquad.toml system --corner tt --samples 0
 
 # ONE BENCH AT ONE CORNER
-sim: seq
+sim: seq layout
 	signoff sim signoff/squelch_biquad.toml $(BENCH) --corner $(CORNER) --samples 0
 
 # MISMATCH AT SS_COLD, OUTSIDE CI
@@ -52,12 +53,12 @@ MISMATCH_AT_band1 := band=1 vin_shift=0
 MISMATCH_SIM = signoff sim signoff/squelch_biquad.toml $(1) --corner ss_cold $(addprefix --at ,$(MISMATCH_AT_$(2))) \
   --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out $(MISMATCH)/$(2)/$(1)
 
-mismatch-ss:
+mismatch-ss: layout
 	status=0; \
 	for set in $(MISMATCH_SETS); do $(MAKE) --no-print-directory mismatch-ss-$$set || status=1; done; \
 	exit $$status
 
-mismatch-ss-%:
+mismatch-ss-%: layout
 	mkdir -p $(MISMATCH)/$*
 	status=0; \
 	$(call MISMATCH_SIM,ac,$*) > $(MISMATCH)/$*/ac.log 2>&1 || status=1; \
@@ -75,7 +76,7 @@ NODESET_SIM = signoff sim signoff/squelch_biquad.toml ac --corner tt $(addprefix
   --out $(NODESET_RUN)/$(2)
 NODESET_DUMP = $(NODESET_RUN)/$(1)/spec/ac/tt_$(2)/op_nodes.txt
 
-nodeset:
+nodeset: layout
 	rm -rf $(NODESET_RUN)
 	$(call NODESET_SIM,band=0 vdd=1.62 vin_shift=0,low)
 	$(call NODESET_SIM,band=0 vdd=1.98 vin_shift=0,high)
@@ -100,7 +101,7 @@ CROSSING_RUNS := ss_cold:ss_cold ff_hot_vdd_1.62:ff_hot:vdd=1.62 ss_passive_low:
 
 # Band 0 at the nominal input level, since the project's rows would add their own runs.
 # signoff refuses a parameter that a deck never reads, so each bench is pinned on its own.
-crossings: seq
+crossings: seq layout
 	rm -rf $(CROSSINGS)
 	@for bench in $(CROSSING_BENCHES); do \
 	  for run in $(CROSSING_RUNS); do \
@@ -142,17 +143,25 @@ trim: seq layout
 
 # MODEL DEFAULTS
 # The model bench at tt in each band, whose fits are written into the model's default parameters.
+# The stamp stands for the refit, so the records below rerun it after any change of the circuit.
 DEFAULTS := build/model_defaults
+DEFAULTS_STAMP := $(DEFAULTS)/fitted
 DEFAULTS_SIM = signoff sim signoff/squelch_biquad.toml model --corner tt $(if $(filter 1,$(1)),--at band=1 )--samples 0 \
   --out $(DEFAULTS)/band$(1)
 
-model-defaults: seq layout
+model-defaults:
+	rm -f $(DEFAULTS_STAMP)
+	$(MAKE) --no-print-directory $(DEFAULTS_STAMP)
+
+$(DEFAULTS_STAMP): $(SEQ)/squelch_seq_cosim.so $(SEQ)/squelch_seq_gl.spice $(LAYOUT)/gm_cmfb.gds $(wildcard cells/*) \
+  $(wildcard spice/*.spice) $(wildcard benches/model*) benches/res_tc.py
 	rm -rf $(DEFAULTS)
 	mkdir -p $(DEFAULTS)
 	$(call DEFAULTS_SIM,0) > $(DEFAULTS)/band0.txt 2>&1 || { cat $(DEFAULTS)/band0.txt; exit 1; }
 	$(call DEFAULTS_SIM,1) > $(DEFAULTS)/band1.txt 2>&1 || { cat $(DEFAULTS)/band1.txt; exit 1; }
 	python3 benches/model_defaults.py $(DEFAULTS)/band0/spec/model/tt/command.log \
 	  $(DEFAULTS)/band1/spec/model/tt_band_1.0/command.log rtl/squelch_model.sv
+	touch $@
 
 # RECORDS ON THE MODEL, OUTSIDE CI
 # Both run the model at its defaults, which are the tt fit. The linearity record also runs the
@@ -160,7 +169,7 @@ model-defaults: seq layout
 RECORDS := build/model_records
 RECORD_HD3 = signoff sim signoff/squelch_biquad.toml hd3 --corner tt --samples 0 --out $(RECORDS)/hd3
 
-model-linearity: layout
+model-linearity: layout $(DEFAULTS_STAMP)
 	rm -rf $(RECORDS)/linearity $(RECORDS)/hd3
 	mkdir -p $(RECORDS)
 	status=0; \
@@ -170,7 +179,7 @@ model-linearity: layout
 	  --command "python3 benches/model_records.py linearity $(RECORDS)/linearity doc/model_linearity.rst" || status=1; \
 	exit $$status
 
-model-spectrum:
+model-spectrum: $(DEFAULTS_STAMP)
 	rm -rf $(RECORDS)/spectrum
 	python3 benches/model_records.py spectrum $(RECORDS)/spectrum doc/model_spectrum.rst \
 	  --command "python3 benches/model_records.py spectrum $(RECORDS)/spectrum doc/model_spectrum.rst"
@@ -201,8 +210,6 @@ $(SEQ)/squelch_seq_gl.spice: $(SEQ)/squelch_seq_gl.json flow/seq_gl_spice.py
 
 # DRAWN CORE
 # The layout script needs a Python with the klayout module ($PYTHON_EXE).
-LAYOUT := build/layout
-
 layout: $(LAYOUT)/gm_cmfb.gds
 
 $(LAYOUT)/gm_cmfb.gds: layout/gm_cmfb.py cells/netlists.py
