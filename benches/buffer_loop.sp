@@ -23,10 +23,10 @@ xndl 0 ndeg 0 0 sky130_fd_pr__nfet_01v8 w=52 l=16 ad=15.08 as=15.08 pd=104.58 ps
 xpcl vdd pcas vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=1 ad=15.08 as=15.08 pd=104.58 ps=104.58
 
 * SOURCE: THE BP NODE AS THE BUFFER SEES IT
-* 1/Gm_q of the damping transconductor (16 R_u, about 3.2 MOhm) and the integrating
+* 1/Gm_q of the damping transconductor (18 R_u, about 3.6 MOhm) and the integrating
 * capacitance at mid code (C0 with 15 Cu, about 15 pF).
 vin src 0 {0.55*vdd}
-rsrc src in 3.2meg
+rsrc src in 3.6meg
 csrc in 0 15p
 
 * BUFFER UNDER TEST

@@ -6,7 +6,7 @@ xinp outn inp sp vss sky130_fd_pr__nfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.5
 xinn outp inn sn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; the common current density of the signal pairs
 
 * SPLIT TAILS
-xtailp0 sp ndeg tp vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2 tail units a side, the current of 1 reference unit for 16 R_u, so that I R stays near 0.53 V. Long units halve the current mismatch, which sets the LP offset
+xtailp0 sp ndeg tp vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2 tail units a side, the current of 1 reference unit for 18 R_u, so that I R is 0.60 V. A 1/R tail has no whole-unit form here, and the larger I R only lowers the 2/gm share of this pair a little, which the Q target absorbs. Long units halve the current mismatch, which sets the LP offset
 xtailp1 sp ndeg tp vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtailn0 sn ndeg tn vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtailn1 sn ndeg tn vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -48,7 +48,7 @@ xrtn16 tn15 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=10
 xbtn0 tn8 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * DEGENERATION
-xr1 dp r1 vss sky130_fd_pr__res_xhigh_po_0p35 l=27 ; 16 R_u in series
+xr1 dp r1 vss sky130_fd_pr__res_xhigh_po_0p35 l=27 ; 18 R_u in series
 xr2 r1 r2 vss sky130_fd_pr__res_xhigh_po_0p35 l=27
 xr3 r2 r3 vss sky130_fd_pr__res_xhigh_po_0p35 l=27
 xr4 r3 r4 vss sky130_fd_pr__res_xhigh_po_0p35 l=27
@@ -63,26 +63,30 @@ xr12 r11 r12 vss sky130_fd_pr__res_xhigh_po_0p35 l=27
 xr13 r12 r13 vss sky130_fd_pr__res_xhigh_po_0p35 l=27
 xr14 r13 r14 vss sky130_fd_pr__res_xhigh_po_0p35 l=27
 xr15 r14 r15 vss sky130_fd_pr__res_xhigh_po_0p35 l=27
-xr16 r15 dn vss sky130_fd_pr__res_xhigh_po_0p35 l=27
+xr16 r15 r16 vss sky130_fd_pr__res_xhigh_po_0p35 l=27
+xr17 r16 r17 vss sky130_fd_pr__res_xhigh_po_0p35 l=27
+xr18 r17 dn vss sky130_fd_pr__res_xhigh_po_0p35 l=27
 
 * BAND-1 SEGMENTS
-xrbp1 sp bp1 vss sky130_fd_pr__res_xhigh_po_0p35 l=27 ; 8 units a side, R/2 again in band 1, the degeneration's own unit
+xrbp1 sp bp1 vss sky130_fd_pr__res_xhigh_po_0p35 l=27 ; 9 units a side, R/2 again in band 1, the degeneration's own unit
 xrbp2 bp1 bp2 vss sky130_fd_pr__res_xhigh_po_0p35 l=27
 xrbp3 bp2 bp3 vss sky130_fd_pr__res_xhigh_po_0p35 l=27
 xrbp4 bp3 bp4 vss sky130_fd_pr__res_xhigh_po_0p35 l=27
 xrbp5 bp4 bp5 vss sky130_fd_pr__res_xhigh_po_0p35 l=27
 xrbp6 bp5 bp6 vss sky130_fd_pr__res_xhigh_po_0p35 l=27
 xrbp7 bp6 bp7 vss sky130_fd_pr__res_xhigh_po_0p35 l=27
-xrbp8 bp7 dp vss sky130_fd_pr__res_xhigh_po_0p35 l=27
-xbsp0 sp band0 dp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 switch unit across 8 R_u, each side's about 0.16 % of R in band 0 at ss_cold
-xrbn1 sn bn1 vss sky130_fd_pr__res_xhigh_po_0p35 l=27 ; 8 units a side, R/2 again in band 1, the degeneration's own unit
+xrbp8 bp7 bp8 vss sky130_fd_pr__res_xhigh_po_0p35 l=27
+xrbp9 bp8 dp vss sky130_fd_pr__res_xhigh_po_0p35 l=27
+xbsp0 sp band0 dp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 switch unit across 9 R_u, each side's about 0.14 % of R in band 0 at ss_cold
+xrbn1 sn bn1 vss sky130_fd_pr__res_xhigh_po_0p35 l=27 ; 9 units a side, R/2 again in band 1, the degeneration's own unit
 xrbn2 bn1 bn2 vss sky130_fd_pr__res_xhigh_po_0p35 l=27
 xrbn3 bn2 bn3 vss sky130_fd_pr__res_xhigh_po_0p35 l=27
 xrbn4 bn3 bn4 vss sky130_fd_pr__res_xhigh_po_0p35 l=27
 xrbn5 bn4 bn5 vss sky130_fd_pr__res_xhigh_po_0p35 l=27
 xrbn6 bn5 bn6 vss sky130_fd_pr__res_xhigh_po_0p35 l=27
 xrbn7 bn6 bn7 vss sky130_fd_pr__res_xhigh_po_0p35 l=27
-xrbn8 bn7 dn vss sky130_fd_pr__res_xhigh_po_0p35 l=27
+xrbn8 bn7 bn8 vss sky130_fd_pr__res_xhigh_po_0p35 l=27
+xrbn9 bn8 dn vss sky130_fd_pr__res_xhigh_po_0p35 l=27
 xbsn0 sn band0 dn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CASCODED LOADS
@@ -100,7 +104,7 @@ cw_sp sp vss 5f
 cw_sn sn vss 5f
 cw_dp dp vss 3f
 cw_dn dn vss 3f
-cw_r8 r8 vss 8f
+cw_r9 r9 vss 8f
 cw_cp cp vss 5f
 cw_cn cn vss 5f
 cw_outp outp vss 10f

@@ -16,8 +16,10 @@ TAIL_RES_L = 10      # 74 kOhm at tt, about 0.1 V under 16 tail units
 TAIL_REFERENCE_UNITS = 16  # tail units over one TAIL_RES_L unit
 SWITCH_UNITS = 8     # band switch units across one unit of a bypassed segment
 TRIM_CU_SIDE = 13.67  # Cu, um
-TRIM_C0_SIDE = 71.16  # C0 less the node parasitics, um
+TRIM_C0_SIDE = 69.81  # C0 less the node parasitics, one Cu below the first 71.16 um (dw 0.15 um), um
 INPUT_WIDTH_PER_TAIL_UNIT = 2.5  # um, the common input density of gm_q and gm_cmfb
+NOMINAL_TAIL_DROP = 0.533  # V, I R of every pair whose tail scales as 1/R
+NOMINAL_UNIT_PRODUCT = 32  # R_u times tail units a side that gives that drop
 
 
 # Two tail units of W=1 L=16 carry what one W=1 L=8 reference unit of bias_gen carries
@@ -55,7 +57,9 @@ class Sizes:  # widths and lengths in um
 # clears the tails with the input 0.1 V below 0.55 VDD at ss_cold.
 GM_IN = Sizes(tail_units=16, load_units=8, resistor_units=2, input_width=240,
               input_model=NFET_LVT, tail_gate="ndeg", tail_resistor=True)
-GM_Q = Sizes(tail_units=2, load_units=1, resistor_units=16, input_width=5,
+# gm_q's 18 R_u take back the damping that the integrating nodes' output conductance adds
+# (about 11 %), for a Q of 2.
+GM_Q = Sizes(tail_units=2, load_units=1, resistor_units=18, input_width=5,
              input_model=NFET_LVT, tail_gate="ndeg", tail_resistor=True)
 GM_CMFB = Sizes(tail_units=4, load_units=2, resistor_units=8, input_width=10,
                 input_model=NFET_LVT, tail_gate="ndeg",
@@ -117,8 +121,31 @@ def tail_chain(side, tail_units):
     return nodes, nodes[count]
 
 
+def band_switch_count(segment_units):
+    """Switch units across a band-1 segment. One at least, or a 9-unit segment would get none."""
+    return max(1, SWITCH_UNITS // segment_units)
+
+
+def switch_share(sizes):
+    """On-resistance of one side's band switches in percent of R at ss_cold, 0.16 % at 8 R_u a unit."""
+    return 0.16 * 2 * SWITCH_UNITS / (band_switch_count(sizes.resistor_units // 2) * sizes.resistor_units)
+
+
 def switch_units(prefix, count, drain, source, note):
-    return units(prefix, SWITCH_UNITS // count, drain, "band0", source, "vss", NFET, 1, 0.5, note)
+    return units(prefix, band_switch_count(count), drain, "band0", source, "vss", NFET, 1, 0.5, note)
+
+
+def tail_note(sizes):
+    tail_units, resistor_units = sizes.tail_units, sizes.resistor_units
+    note = (f"{unit_count(tail_units, 'tail unit')} a side, the current of "
+            f"{unit_count(tail_units // 2, 'reference unit')} for {resistor_units} R_u, so that ")
+    drop = NOMINAL_TAIL_DROP * resistor_units * tail_units / NOMINAL_UNIT_PRODUCT
+    if abs(drop - NOMINAL_TAIL_DROP) < 0.01:
+        note += "I R stays near 0.53 V"
+    else:
+        note += (f"I R is {drop:.2f} V. A 1/R tail has no whole-unit form here, and the larger I R only "
+                 "lowers the 2/gm share of this pair a little, which the Q target absorbs")
+    return note + ". Long units halve the current mismatch, which sets the LP offset"
 
 
 def input_note(sizes):
@@ -154,9 +181,7 @@ def transconductor(name, ports, sizes, extra=(), wire_loads=True):
     source_p, source_n = ("tp", "tn") if sizes.tail_resistor else ("vss", "vss")
     lines += units("xtailp", tail_units, "sp", gate, source_p, "vss", NFET,
                    sizes.tail_width, sizes.tail_length,
-                   f"{unit_count(tail_units, 'tail unit')} a side, the current of "
-                   f"{unit_count(tail_units // 2, 'reference unit')} for {resistor_units} R_u, so that "
-                   "I R stays near 0.53 V. Long units halve the current mismatch, which sets the LP offset")
+                   tail_note(sizes))
     lines += units("xtailn", tail_units, "sn", gate, source_n, "vss", NFET,
                    sizes.tail_width, sizes.tail_length, "")
 
@@ -191,8 +216,8 @@ def transconductor(name, ports, sizes, extra=(), wire_loads=True):
     for side in "pn":
         lines += band_segment(side, half, sizes.resistor_length)
         lines += switch_units(f"xbs{side}", half, f"s{side}", f"d{side}",
-                              f"{unit_count(SWITCH_UNITS // half, 'switch unit')} across {half} R_u, "
-                              "each side's about 0.16 % of R in band 0 at ss_cold"
+                              f"{unit_count(band_switch_count(half), 'switch unit')} across {half} R_u, "
+                              f"each side's about {switch_share(sizes):.2f} % of R in band 0 at ss_cold"
                               if side == "p" else "")
 
     # The loads are as long as the kit allows. A lower gm at the same current gives less
@@ -278,7 +303,7 @@ def trim_array():
     ports = "vdd vss np nn vcm hold holdb en enb t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4"
     lines = [GENERATED, f".subckt trim_array {ports}", "", "* FIXED CAPACITORS"]
     lines.append(f"xc0p np vss {MIM} w={TRIM_C0_SIDE} l={TRIM_C0_SIDE} ; C0 less the node parasitics, "
-                 "with ss_cold near code 1 and ff_hot near code 29, about 3 % of trim in hand at each end")
+                 "with ss_cold near code 2 and ff_hot near code 30, so a mismatch sample at ss_cold keeps a code in hand")
     lines.append(f"xc0n nn vss {MIM} w={TRIM_C0_SIDE} l={TRIM_C0_SIDE}")
     for side in "pn":
         node = "n" + side

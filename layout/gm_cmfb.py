@@ -6,7 +6,7 @@ import klayout.db as db
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from cells.netlists import (GM_CMFB, SWITCH_UNITS, TAIL_REFERENCE_UNITS, TAIL_RES_L,  # noqa: E402
+from cells.netlists import (GM_CMFB, SWITCH_UNITS, band_switch_count, TAIL_REFERENCE_UNITS, TAIL_RES_L,  # noqa: E402
                             degeneration_nodes, tail_chain)
 
 # LAYERS
@@ -176,8 +176,8 @@ def rows(sizes):
     tail_bypass = {side: tail_chain(side, sizes.tail_units)[1] for side in "pn"}
     tail_count = TAIL_REFERENCE_UNITS // sizes.tail_units
     band_switches = (
-        centroid([Mos(False, 1, 0.5, "dp", "band0", "sp")] * (SWITCH_UNITS // half),
-                 [Mos(False, 1, 0.5, "dn", "band0", "sn")] * (SWITCH_UNITS // half))
+        centroid([Mos(False, 1, 0.5, "dp", "band0", "sp")] * band_switch_count(half),
+                 [Mos(False, 1, 0.5, "dn", "band0", "sn")] * band_switch_count(half))
         + centroid([Mos(False, 1, 0.5, "vss", "band0", tail_bypass["p"])]
                    * max(1, SWITCH_UNITS // tail_count),
                    [Mos(False, 1, 0.5, "vss", "band0", tail_bypass["n"])]
