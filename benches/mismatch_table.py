@@ -6,10 +6,12 @@ import sys
 from pathlib import Path
 
 # COLUMNS
-# The unlocked operating-point figures first, then every figure that a locked row judges.
-AC_FIGURES = ["headroom_mv", "bp_offset_mv", "lp_offset_mv", "f0_error_pct", "peak_gain_db", "atten_half_db",
-              "atten_double_db", "trim_step_max_pct", "trim_span_pct", "trim_gain_spread_db", "trim_q_spread_pct"]
-HD3_FIGURES = ["hd3_dbc", "headroom_mv"]
+# Each sample's own trim code and the unlocked operating-point figures first, then every figure
+# that a locked row judges.
+AC_FIGURES = ["best_code", "headroom_mv", "bp_offset_mv", "lp_offset_mv", "f0_error_pct", "q_factor",
+              "peak_gain_db", "atten_half_db", "atten_double_db", "trim_step_max_pct", "trim_span_pct",
+              "trim_gain_spread_db", "trim_q_spread_pct"]
+HD3_FIGURES = ["trim_code", "hd3_dbc", "headroom_mv"]
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 SAMPLE = re.compile(r"_sample_(\d+)$")
 

@@ -33,6 +33,10 @@ def test_samples_and_extremes():
     assert column(header, rows, "bp_offset_mv")["least"] == "-20"
     assert column(header, rows, "lp_offset_mv")["greatest"] == "15"
     assert column(header, rows, "headroom_mv (hd3)")["least"] == "30"
+    # each sample's own code, and the ends of the trim range that the samples reach
+    assert column(header, rows, "best_code") == {"nominal": "1", "1": "0", "2": "2",
+                                                 "least": "0", "greatest": "2"}
+    assert column(header, rows, "trim_code (hd3)") == column(header, rows, "best_code")
 
 
 def test_document_holds_the_command_and_every_column():
