@@ -3,10 +3,8 @@ import argparse
 import json
 import os
 import re
-import struct
 import subprocess
 import sys
-import zlib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -177,16 +175,19 @@ def figures(work):
 # PICTURE
 
 def save_picture(work, path):
-    """The flow's own image of the routed block, tagged with the script that copied it."""
+    """The flow's own image of the routed block in 64 colours, tagged with the script that made it."""
+    from PIL import Image, PngImagePlugin
+
     image = work / "reports" / DESIGN / "final_routing.webp.png"
     data = image.read_bytes() if image.is_file() else b""
     if not data.startswith(b"\x89PNG\r\n\x1a\n"):
         raise ReportError(f"{image}: no PNG image of the routed block")
-    body = b"Software\0flow/seq_flow.py from the flow's final_routing image (make flow-png)"
-    chunk = struct.pack(">I", len(body)) + b"tEXt" + body
-    chunk += struct.pack(">I", zlib.crc32(b"tEXt" + body) & 0xffffffff)
-    header_end = 8 + 25  # signature, then the IHDR chunk
-    Path(path).write_bytes(data[:header_end] + chunk + data[header_end:])
+    # The flow writes full RGBA, about 0.5 MB; a palette keeps every layer's colour at a fifth of that.
+    with Image.open(image) as routed:
+        palette = routed.convert("RGB").quantize(colors=64, method=Image.Quantize.MEDIANCUT)
+    tags = PngImagePlugin.PngInfo()
+    tags.add_text("Software", "flow/seq_flow.py from the flow's final_routing image (make flow-png)")
+    palette.save(path, optimize=True, pnginfo=tags)
 
 
 def main():
