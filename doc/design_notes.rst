@@ -302,3 +302,17 @@ The port table allows the input legs 0.1 V either side of 0.55 VDD. gm_in's sour
 - Note: at ss_cold VCM is within 4 mV of its final value 273.6 us after enable in the startup bench, 29.4 us after the 244.2 us bias phase ends and well before READY. vcm_gen's comment says so.
 
 Over 16 mismatch samples at ss_cold (``make mismatch-ss``) every row is met at the nominal input level, at the low end and in band 1. The worst f0 error is 1.77 %, 1.76 % and 0.87 %, and the smallest ``headroom_mv`` of the ac bench is 12.3, 3.2 and 60.7 mV. Under the full-scale tone the hd3 bench keeps at least 37.5, 38.1 and 37.0 mV. ``lp_offset_mv`` spans -30.3 to +90.0 mV at the nominal level, against -64.2 to +50.6 mV before the second band.
+
+Q of 2
+------
+
+- Failure: the ac bench of the CI run of 2026-12-25 gave Q of 1.79 to 1.84 at tt, ss_cold and ff_hot in both bands, where the design aims at 2. Rejection was 9.14 to 9.33 dB and the peak gain 17.06 to 17.38 dB, both inside their rows but with little in hand.
+- Cause: the output conductance of the integrating nodes adds about 11 % to ``Gm_q``, where the plan allowed 3 %. L=4 inputs (see Gain short of the resistor ratio) took back only part of it.
+- Fix: gm_q's degeneration is 18 R_u, and its band-1 segments 9 R_u on each side. A 9-unit segment would get ``8 // 9 = 0`` band switches, so the switch count has a floor of one unit (0.14 % of R at ss_cold). The tails keep their 2 units a side, because a 1/R tail has no whole-unit form at 18 R_u, so ``I R`` is 0.60 V where the other pairs have 0.53 V. That only lowers gm_q's ``2/gm`` share a little, which the higher Q absorbs. The ac bench prints ``q_factor``, and rows q_factor and band1_q_factor hold it between 1.95 and 2.1 at every corner.
+- Result (``signoff sim ... ac`` at each corner and band, gm_cmfb extracted, every other block schematic): Q 1.992, 1.966 and 2.001 at tt, ss_cold and ff_hot in band 0, and 2.005, 1.989 and 2.009 in band 1. Rejection 9.86 to 10.03 dB, peak gain 17.87 to 18.16 dB. ``headroom_mv`` at the operating point is unchanged (94.1, 47.2 and 101.4 mV in band 0). Under the full-scale tone the larger swing costs HD3 a little (-78.8 dBc at ss_cold and -67.1 dBc at ff_hot, against -81.4 and -67.8) and 6 mV of headroom at ss_cold (52.5 mV). The common-mode loops lost under 1 deg (61.0 and 59.6 deg at ss_cold and ff_hot in band 0, 54.1 and 52.6 deg in band 1).
+
+Trim range's ends
+-----------------
+
+- Failure: 16 mismatch samples of the ac bench at ss_cold (band 0, nominal input) put 2 samples at code 0, the end of the trim range, with 1.82 % of error. The corners themselves sat at codes 1 (ss_cold) and 29 (ff_hot) in both bands, and the drawn wiring of the integrating side will add capacitance, which moves every code towards 0.
+- Fix: C0 is one Cu smaller, a side of 69.81 um where it was 71.16 um (the kit's MIM model adds 0.15 um to each side). Each code then gives the capacitance that the code below gave before, so the corners sit at codes 2 (ss_cold), 13 (tt) and 30 (ff_hot) in both bands and every f0 that the array could reach is kept. The largest step grew from 3.59 to 3.72 % at ss_cold, as expected for one unit.
