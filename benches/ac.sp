@@ -28,6 +28,9 @@ vtrim4 trim4 0 0
 
 xcore vdd 0 inp inn iref outp outn trim0 trim1 trim2 trim3 trim4 band bias_en hold_in ready_in ready squelch_core
 
+* HEADROOM REPLICAS
+.include benches/headroom_replicas.inc
+
 .include benches/nodeset.inc
 .include benches/converge.inc
 
@@ -73,58 +76,22 @@ while code < 32
   let bp_common = (v(xcore.bpp) + v(xcore.bpn)) / 2 - v(xcore.vcm)
   let lp_common = (v(xcore.lpp) + v(xcore.lpn)) / 2 - v(xcore.vcm)
   echo "common bp=$&bp_common lp=$&lp_common" >> ac_op.txt
-  let gm_in_inp = abs(@m.xcore.xbq.xgm_in.xinp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xbq.xgm_in.xinp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  let gm_in_inn = abs(@m.xcore.xbq.xgm_in.xinn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xbq.xgm_in.xinn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  let gm_in_tailp0 = abs(@m.xcore.xbq.xgm_in.xtailp0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_in.xtailp0.msky130_fd_pr__nfet_01v8[vdsat])
-  let gm_in_tailn0 = abs(@m.xcore.xbq.xgm_in.xtailn0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_in.xtailn0.msky130_fd_pr__nfet_01v8[vdsat])
-  let gm_in_loadp0 = abs(@m.xcore.xbq.xgm_in.xloadp0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_in.xloadp0.msky130_fd_pr__pfet_01v8[vdsat])
-  let gm_in_loadn0 = abs(@m.xcore.xbq.xgm_in.xloadn0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_in.xloadn0.msky130_fd_pr__pfet_01v8[vdsat])
-  let gm_in_casp0 = abs(@m.xcore.xbq.xgm_in.xcasp0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_in.xcasp0.msky130_fd_pr__pfet_01v8[vdsat])
-  let gm_in_casn0 = abs(@m.xcore.xbq.xgm_in.xcasn0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_in.xcasn0.msky130_fd_pr__pfet_01v8[vdsat])
-  let gm_q_inp = abs(@m.xcore.xbq.xgm_q.xinp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xbq.xgm_q.xinp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  let gm_q_inn = abs(@m.xcore.xbq.xgm_q.xinn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xbq.xgm_q.xinn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  let gm_q_tailp0 = abs(@m.xcore.xbq.xgm_q.xtailp0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_q.xtailp0.msky130_fd_pr__nfet_01v8[vdsat])
-  let gm_q_tailn0 = abs(@m.xcore.xbq.xgm_q.xtailn0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_q.xtailn0.msky130_fd_pr__nfet_01v8[vdsat])
-  let gm_q_loadp0 = abs(@m.xcore.xbq.xgm_q.xloadp0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_q.xloadp0.msky130_fd_pr__pfet_01v8[vdsat])
-  let gm_q_loadn0 = abs(@m.xcore.xbq.xgm_q.xloadn0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_q.xloadn0.msky130_fd_pr__pfet_01v8[vdsat])
-  let gm_q_casp0 = abs(@m.xcore.xbq.xgm_q.xcasp0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_q.xcasp0.msky130_fd_pr__pfet_01v8[vdsat])
-  let gm_q_casn0 = abs(@m.xcore.xbq.xgm_q.xcasn0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbq.xgm_q.xcasn0.msky130_fd_pr__pfet_01v8[vdsat])
-  * gm_fb and gm_f are simulated from the drawn cell's extraction, whose devices carry no
-  * schematic names. Their margins take Vds from the nodes, which keep their names, and Vdsat
-  * from the same unit in gm_in, which runs at the same current density and Vgs. gm_in's input
-  * pair is wider for its current than theirs, so the input devices take gm_q's instead.
-  * The sense pairs and the mirror have no such twin and are left out.
-  let vdsat_in = abs(@m.xcore.xbq.xgm_q.xinp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  let vdsat_tail = abs(@m.xcore.xbq.xgm_in.xtailp0.msky130_fd_pr__nfet_01v8[vdsat])
-  let vdsat_load = abs(@m.xcore.xbq.xgm_in.xloadp0.msky130_fd_pr__pfet_01v8[vdsat])
-  let vdsat_cas = abs(@m.xcore.xbq.xgm_in.xcasp0.msky130_fd_pr__pfet_01v8[vdsat])
-  let gm_fb_inp = v(xcore.bpn) - v(xcore.xbq.xgm_fb.sp) - vdsat_in
-  let gm_fb_inn = v(xcore.bpp) - v(xcore.xbq.xgm_fb.sn) - vdsat_in
-  let gm_fb_tailp0 = v(xcore.xbq.xgm_fb.sp) - v(xcore.xbq.xgm_fb.tp) - vdsat_tail
-  let gm_fb_tailn0 = v(xcore.xbq.xgm_fb.sn) - v(xcore.xbq.xgm_fb.tn) - vdsat_tail
-  let gm_fb_loadp0 = v(vdd) - v(xcore.xbq.xgm_fb.cp) - vdsat_load
-  let gm_fb_loadn0 = v(vdd) - v(xcore.xbq.xgm_fb.cn) - vdsat_load
-  let gm_fb_casp0 = v(xcore.xbq.xgm_fb.cp) - v(xcore.bpp) - vdsat_cas
-  let gm_fb_casn0 = v(xcore.xbq.xgm_fb.cn) - v(xcore.bpn) - vdsat_cas
-  let gm_fb_taila0 = v(xcore.xbq.xgm_fb.ca) - vdsat_tail
-  let gm_fb_tailb0 = v(xcore.xbq.xgm_fb.cb) - vdsat_tail
-  let gm_f_inp = v(xcore.lpn) - v(xcore.xbq.xgm_f.sp) - vdsat_in
-  let gm_f_inn = v(xcore.lpp) - v(xcore.xbq.xgm_f.sn) - vdsat_in
-  let gm_f_tailp0 = v(xcore.xbq.xgm_f.sp) - v(xcore.xbq.xgm_f.tp) - vdsat_tail
-  let gm_f_tailn0 = v(xcore.xbq.xgm_f.sn) - v(xcore.xbq.xgm_f.tn) - vdsat_tail
-  let gm_f_loadp0 = v(vdd) - v(xcore.xbq.xgm_f.cp) - vdsat_load
-  let gm_f_loadn0 = v(vdd) - v(xcore.xbq.xgm_f.cn) - vdsat_load
-  let gm_f_casp0 = v(xcore.xbq.xgm_f.cp) - v(xcore.lpp) - vdsat_cas
-  let gm_f_casn0 = v(xcore.xbq.xgm_f.cn) - v(xcore.lpn) - vdsat_cas
-  let gm_f_taila0 = v(xcore.xbq.xgm_f.ca) - vdsat_tail
-  let gm_f_tailb0 = v(xcore.xbq.xgm_f.cb) - vdsat_tail
-  echo "margin gm_in_inp=$&gm_in_inp gm_in_inn=$&gm_in_inn gm_in_tailp0=$&gm_in_tailp0 gm_in_tailn0=$&gm_in_tailn0 gm_in_loadp0=$&gm_in_loadp0 gm_in_loadn0=$&gm_in_loadn0" >> ac_op.txt
-  echo "margin gm_in_casp0=$&gm_in_casp0 gm_in_casn0=$&gm_in_casn0 gm_q_inp=$&gm_q_inp gm_q_inn=$&gm_q_inn gm_q_tailp0=$&gm_q_tailp0 gm_q_tailn0=$&gm_q_tailn0" >> ac_op.txt
-  echo "margin gm_q_loadp0=$&gm_q_loadp0 gm_q_loadn0=$&gm_q_loadn0 gm_q_casp0=$&gm_q_casp0 gm_q_casn0=$&gm_q_casn0" >> ac_op.txt
-  echo "margin gm_fb_inp=$&gm_fb_inp gm_fb_inn=$&gm_fb_inn gm_fb_tailp0=$&gm_fb_tailp0 gm_fb_tailn0=$&gm_fb_tailn0 gm_fb_loadp0=$&gm_fb_loadp0" >> ac_op.txt
-  echo "margin gm_fb_loadn0=$&gm_fb_loadn0 gm_fb_casp0=$&gm_fb_casp0 gm_fb_casn0=$&gm_fb_casn0 gm_fb_taila0=$&gm_fb_taila0 gm_fb_tailb0=$&gm_fb_tailb0" >> ac_op.txt
-  echo "margin gm_f_inp=$&gm_f_inp gm_f_inn=$&gm_f_inn gm_f_tailp0=$&gm_f_tailp0 gm_f_tailn0=$&gm_f_tailn0 gm_f_loadp0=$&gm_f_loadp0" >> ac_op.txt
-  echo "margin gm_f_loadn0=$&gm_f_loadn0 gm_f_casp0=$&gm_f_casp0 gm_f_casn0=$&gm_f_casn0 gm_f_taila0=$&gm_f_taila0 gm_f_tailb0=$&gm_f_tailb0" >> ac_op.txt
+  * HEADROOM FROM THE REPLICAS
+  * Vds from the copied nets, Vdsat from the replica. The model names the device inside
+  * each replica, so the replicas are read a model at a time.
+  foreach device $headroom_nfet
+    let {$device}_vdsat = @m.xhr_{$device}.msky130_fd_pr__nfet_01v8[vdsat]
+  end
+  foreach device $headroom_nfet_lvt
+    let {$device}_vdsat = @m.xhr_{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  end
+  foreach device $headroom_pfet
+    let {$device}_vdsat = @m.xhr_{$device}.msky130_fd_pr__pfet_01v8[vdsat]
+  end
+  foreach device $headroom_nfet $headroom_nfet_lvt $headroom_pfet
+    let margin = abs(v(hr_{$device}_d) - v(hr_{$device}_s)) - abs({$device}_vdsat)
+    echo "margin $device=$&margin" >> ac_op.txt
+  end
 
   ac dec 100 $&sweep_start 50k
   let gain = mag(v(outp) - v(outn))

@@ -8,8 +8,9 @@ TARGET_HZ = {0: 10e3, 1: 5e3}  # by band
 SIGNAL_PEAK_V = 0.1
 HALF_POWER_DB = 10 * math.log10(2)
 
-# Devices whose drain-source voltage carries no signal: the loads sit under a
-# cascode and the CMFB mirror drives cml, which moves with the common mode only.
+# Devices whose drain-source voltage carries no signal: the transconductors' loads sit under
+# a cascode and the CMFB mirror drives cml, which moves with the common mode only. Every other
+# device (pairs, tails, cascodes, sense pairs, fold diode, buffers) keeps 0.1 V for the swing.
 QUIET_DEVICES = ("load", "mirror")
 
 
@@ -81,9 +82,14 @@ def read_operating_points(path):
         for pair in fields[1:]:
             name, _, value = pair.partition("=")
             try:
-                points[current][kind][name] = float(value)
+                number_value = float(value)
             except ValueError:
                 raise MeasureError(f"{path}:{number}: not a number: {pair!r}") from None
+            if not math.isfinite(number_value):
+                raise MeasureError(f"{path}:{number}: not a finite number: {pair!r}")
+            if name in points[current][kind]:
+                raise MeasureError(f"{path}:{number}: {name} given twice for code {current}")
+            points[current][kind][name] = number_value
 
     if band is None:
         raise MeasureError(f"{path}: no band line")
@@ -97,6 +103,8 @@ def read_operating_points(path):
             raise MeasureError(f"{path}: code {code} lacks the bp or lp common mode")
         if not point["margin"]:
             raise MeasureError(f"{path}: code {code} has no device margins")
+        if set(point["margin"]) != set(points[0]["margin"]):
+            raise MeasureError(f"{path}: code {code} has margins of other devices than code 0")
     return band, points
 
 
@@ -150,11 +158,13 @@ def quality(frequencies, gains_db, centre, peak_db):
 
 
 def headroom(margins):
+    """Smallest margin less the signal swing, and its device."""
     worst = None
     for name, margin in margins.items():
         swing = 0 if any(tag in name for tag in QUIET_DEVICES) else SIGNAL_PEAK_V
         value = margin - swing
-        worst = value if worst is None else min(worst, value)
+        if worst is None or value < worst[0]:
+            worst = (value, name)
     return worst
 
 
@@ -176,8 +186,10 @@ def figures(sweeps, band, points):
     steps = [abs(centres[code] - centres[code + 1]) / max(centres[code], centres[code + 1])
              for code in range(CODES - 1)]
     point = points[best]
+    least, device = headroom(point["margin"])
 
-    summary = f"band {band}, best code {best}, f0 {centre:.1f} Hz, Q {qualities[best]:.3f}"
+    summary = (f"band {band}, best code {best}, f0 {centre:.1f} Hz, Q {qualities[best]:.3f}\n"
+               f"least headroom at {device}")
     return summary, {
         "f0_error_pct": 100 * abs(centre - target) / target,
         "f0_hz": centre,
@@ -189,7 +201,7 @@ def figures(sweeps, band, points):
         "trim_span_pct": 100 * (centres[0] - centres[-1]) / (centres[0] + centres[-1]),
         "trim_gain_spread_db": max(peaks) - min(peaks),
         "trim_q_spread_pct": 100 * (max(qualities) - min(qualities)) / (sum(qualities) / CODES),
-        "headroom_mv": 1e3 * headroom(point["margin"]),
+        "headroom_mv": 1e3 * least,
         "bp_offset_mv": 1e3 * point["offset"]["bp"],
         "lp_offset_mv": 1e3 * point["offset"]["lp"],
         "bp_common_mv": 1e3 * point["common"]["bp"],

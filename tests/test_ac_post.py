@@ -143,6 +143,51 @@ def test_headroom_of_quiet_loads(tmp_path, capsys):
     assert values["headroom_mv"] == pytest.approx(30.0)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("sense, worst", [(0.2, ("gm_fb_mirror", 30.0)), (0.12, ("gm_fb_sensep", 20.0))])
+def test_cmfb_mirror_is_quiet_and_its_sense_pair_is_not(tmp_path, capsys, order, sense, worst):
+    margins = dict(list({"gm_fb_mirror": 0.03, "gm_fb_sensep": sense, "gm_fb_fold": 0.5}.items())[::order])
+    _, values, output = run(write_case(tmp_path, centres(), margins=margins), capsys)
+    assert values["headroom_mv"] == pytest.approx(worst[1])
+    assert f"least headroom at {worst[0]}" in output.out
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_headroom_names_its_device(tmp_path, capsys, order):
+    margins = dict(list({"bufp_m1": 0.16, "gm_f_tailp0": 0.14, "gm_q_loadn0": 0.05}.items())[::order])
+    _, values, output = run(write_case(tmp_path, centres(), margins=margins), capsys)
+    assert values["headroom_mv"] == pytest.approx(40.0)
+    assert "least headroom at gm_f_tailp0" in output.out
+
+
+@pytest.mark.parametrize("value", ["nan", "inf", "", "0.1.2"])
+def test_unreadable_margin_fails(tmp_path, capsys, value):
+    folder = write_case(tmp_path, centres(), margins={"gm_in_inp": 0.3, "gm_fb_sensep": value})
+    status, values, output = run(folder, capsys)
+    assert status == 1 and not values
+    assert "gm_fb_sensep" in output.err
+
+
+def test_margin_given_twice_fails(tmp_path, capsys):
+    folder = write_case(tmp_path, centres())
+    text = (folder / "ac_op.txt").read_text().replace("code 5\n", "code 5\nmargin gm_in_inp=0.5\n")
+    (folder / "ac_op.txt").write_text(text)
+    status, values, output = run(folder, capsys)
+    assert status == 1 and not values
+    assert "given twice" in output.err
+
+
+def test_code_missing_a_device_fails(tmp_path, capsys):
+    folder = write_case(tmp_path, centres(), margins={"gm_in_inp": 0.3, "gm_fb_mirror": 0.2})
+    lines = (folder / "ac_op.txt").read_text().splitlines()
+    start = lines.index("code 17")
+    lines[start + 3] = "margin gm_in_inp=0.3"
+    (folder / "ac_op.txt").write_text("\n".join(lines) + "\n")
+    status, values, output = run(folder, capsys)
+    assert status == 1 and not values
+    assert "code 17" in output.err
+
+
 @pytest.mark.parametrize("name", ["ac_garbled", "ac_short", "ac_transient_op", "ac_transient_op_failed", "ac_edge_peak"])
 def test_bad_input_fails_without_figures(tmp_path, capsys, name):
     folder = tmp_path / name

@@ -174,6 +174,35 @@ def test_hd3_post_prints_known_figure(tmp_path):
     assert "headroom_mv = 30.0" in result.stdout
 
 
+def replica_table(first_dip, second_dip):
+    """Columns as the hd3 deck writes them: copied nets, raw Vdsat, and worked-out pairs."""
+    time, columns = device_table(first_dip, second_dip)
+    table = {}
+    for device, model, source in (("gm_in_tailp0", "nfet_01v8", 0.1), ("gm_fb_casn0", "pfet_01v8", 1.8)):
+        original = "@m.a" if device == "gm_in_tailp0" else "@m.b"
+        vds, vdsat = columns[original + "[vds]"], columns[original + "[vdsat]"]
+        table[f"hr_{device}_d"] = source + vds
+        table[f"hr_{device}_s"] = np.full_like(time, source)
+        table[f"@m.xhr_{device}.msky130_fd_pr__{model}[vdsat]"] = vdsat
+        table[f"{device}_vdsat"] = vdsat
+        table[f"{device}_vds"] = vds
+    return time, table
+
+
+@pytest.mark.parametrize("dips, worst", [((0.03, 0.08), "gm_in_tailp0"), ((0.08, 0.03), "gm_fb_casn0")])
+def test_hd3_post_reads_replica_columns(tmp_path, dips, worst):
+    time, value = tone(10e3, 0.2, 0.002, 1.5e-3)
+    np.savetxt(tmp_path / "hd3_output.txt", np.column_stack((time, value)))
+    (tmp_path / "hd3_tone.txt").write_text(" 0.0 10000.0\n")
+    device_time, columns = replica_table(*dips)
+    rows = np.column_stack([device_time * 1.5] + list(columns.values()))
+    np.savetxt(tmp_path / "hd3_devices.txt", rows, header=" ".join(["time"] + list(columns)), comments="")
+    result = run_post("hd3_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert f"least headroom at {worst}" in result.stdout
+    assert "headroom_mv = 30.0" in result.stdout
+
+
 def test_hd3_post_cut_waveform_fails(tmp_path):
     time, value = tone(10e3, 0.2, 0.002, 0.5e-3)
     np.savetxt(tmp_path / "hd3_output.txt", np.column_stack((time, value)))
