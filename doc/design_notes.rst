@@ -121,6 +121,14 @@ Drawn core in the benches
 - Cause: every matched set sat in one row, and the tail row alone held 22 units of L=16.
 - Fix: rows are folded at 105 um in whole ABBA groups, with every other row mirrored (BAAB under ABBA), so each half of a pair keeps one centre. The cell is 130.6 by 141.0 um (18,421 um²), and its wiring capacitance rose from 980 to 995 fF.
 
+Headroom read from labelled nets
+--------------------------------
+
+- Failure: ``headroom_mv`` read gm_in's, gm_q's and the buffers' devices by their schematic names, which disappear once gm_in and gm_q are extracted. The drawn gm_fb and gm_f borrowed Vdsat from gm_in's and gm_q's units, and their sense pairs and mirror were left out.
+- Fix: the ac and hd3 benches include a replica of every signal-path device, of the original's model and size, whose terminals are driven by unity-gain controlled sources from the nets that the original's terminals sit on. The replica has the original's Vdsat and draws its current from the sources, not from the core. Vds is taken from the same nets. ``benches/headroom_replicas.py`` types the replicas out from the cell netlists.
+- Note: on the schematic in band 0 (``signoff sim ... ac --schematic --at band=0 --at vin_shift=0``), the replicas agree with each device's own Vds and Vdsat within 0.09 mV at tt, ss_cold and ff_hot. The whole difference is in the loads, where a device's own Vds is taken inside its series resistance.
+- Note: the ac bench now counts the CMFB sense pairs, their tails, fold diode and mirror, and the output buffers. At ss_cold in band 0 the buffers' input tail is the worst device, at 28.0 mV with 0.1 V of swing set aside, where the transconductors alone keep 47.2 mV (gm_q's tails). The sense pairs keep 84.2 mV and the CMFB tails 73.6 mV there. Both figures are from the ac bench with gm_cmfb extracted. At tt and ff_hot the loads stay the worst, at 94.2 and 101.5 mV.
+
 Deck runner
 -----------
 
