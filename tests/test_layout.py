@@ -6,9 +6,12 @@ import klayout.db as db
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "layout"))
-from gm_cmfb import (DEVICE_GAP, GM_CMFB, LVTN, MAX_ROW_WIDTH, MET3_LABEL,  # noqa: E402
+from gm_cmfb import (DEVICE_GAP, GM_CMFB, LVTN, MAX_ROW_WIDTH, MET2_LABEL, MET3_LABEL,  # noqa: E402
                      POLY_RESISTOR, TAIL_RES_L, Mos, Resistor, build, centroid, footprint, quads,
                      rows, wrap)
+
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import headroom_replicas  # noqa: E402
 
 PORTS = {"vdd", "vss", "inp", "inn", "outp", "outn", "sensep", "sensen", "ntail", "ndeg", "pcas",
          "vcm", "cml", "en", "enb", "band0"}
@@ -99,6 +102,21 @@ def test_every_port_is_labelled_once_on_metal3():
     drawing = build(GM_CMFB)
     labels = [shape.text.string for shape in shapes(drawing, MET3_LABEL)]
     assert sorted(labels) == sorted(PORTS)
+
+
+def test_every_inner_net_of_the_headroom_replicas_is_labelled():
+    subcircuits = headroom_replicas.read_subcircuits(
+        [os.path.join(ROOT, path) for path in headroom_replicas.NETLISTS])
+    inner = set()
+    for replica in headroom_replicas.replicas(subcircuits):
+        for net in replica.nets:
+            for block in ("xcore.xbq.xgm_fb.", "xcore.xbq.xgm_f."):
+                if net.startswith(block):
+                    inner.add(net[len(block):])
+    assert inner == {"sp", "sn", "tp", "tn", "cp", "cn", "ca", "cb", "fold"}
+    drawing = build(GM_CMFB)
+    labels = {shape.text.string for shape in shapes(drawing, MET2_LABEL)}
+    assert inner <= labels
 
 
 def test_resistor_units_follow_the_sizes():
