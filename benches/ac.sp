@@ -76,6 +76,7 @@ while code < 32
   let bp_common = (v(xcore.bpp) + v(xcore.bpn)) / 2 - v(xcore.vcm)
   let lp_common = (v(xcore.lpp) + v(xcore.lpn)) / 2 - v(xcore.vcm)
   echo "common bp=$&bp_common lp=$&lp_common" >> ac_op.txt
+
   * HEADROOM FROM THE REPLICAS
   * Vds from the copied nets, Vdsat from the replica. The model names the device inside
   * each replica, so the replicas are read a model at a time.
