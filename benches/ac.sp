@@ -28,7 +28,6 @@ vtrim4 trim4 0 0
 
 xcore vdd 0 inp inn iref outp outn trim0 trim1 trim2 trim3 trim4 band bias_en hold_in ready_in ready squelch_core
 
-.include benches/nodeset.inc
 .include benches/converge.inc
 
 .control
@@ -38,10 +37,8 @@ shell rm -f ac_sweep.txt ac_op.txt
 
 * Every code gets its own operating point and sweep, so a trim switch that
 * moved the DC levels shows up in the table of that code. Each operating point
-* starts afresh from the hints of benches/nodeset.inc.
+* starts afresh from the hints of the wake run, which benches/run_deck.py writes.
 op
-* Every node at code 0, for benches/make_nodeset.py (make nodeset).
-print all > op_nodes.txt
 let supply_level = v(vdd)
 let band_level = v(band) / v(vdd)
 setplot const

@@ -3,7 +3,6 @@
 * The source resistors are noiseless, so the noise bench gives the macro's own noise.
 .include spice/biquad.spice
 .include spice/squelch_core.spice
-.include benches/nodeset.inc
 .include benches/converge.inc
 .param vin_shift = 0
 .param vcm_in = {0.55 * vdd + vin_shift}

@@ -4,9 +4,11 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import res_tc
+import wake
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -63,7 +65,7 @@ def is_title(line):
     return not (len(words) >= 3 and re.fullmatch(r"[A-Za-z]\w*", words[0]))
 
 
-def compose(deck_text, header, netlist, parameters=None):
+def compose(deck_text, header, netlist, parameters=None, hints=None):
     lines = deck_text.splitlines()
     if not lines or not is_title(lines[0]):
         raise BenchError("the deck does not begin with a title line")
@@ -72,8 +74,10 @@ def compose(deck_text, header, netlist, parameters=None):
     body = lines[1:]
     ends = [index for index, line in enumerate(body) if line.strip().lower() == ".end"]
     cut = ends[-1] if ends else len(body)
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body[:cut], *overrides,
-                      *body[cut:]]) + "\n"
+    head = [lines[0], f".include {header}", f".include {netlist}"]
+    if hints is not None:
+        head.append(f".include {hints}")
+    return "\n".join([*head, *body[:cut], *overrides, *body[cut:]]) + "\n"
 
 
 def row_parameters(variables=None):
@@ -116,6 +120,29 @@ def run_ngspice(folder, name, text):
     return output
 
 
+def band_of(parameters):
+    value = float(parameters.get("band", 0))
+    if value not in (0, 1):
+        raise BenchError(f"band {parameters['band']} is neither 0 nor 1")
+    return int(value)
+
+
+def wake_up(folder, text, band, name="wake"):
+    """Run the deck's circuit from power-down and write its end state as the main run's hints."""
+    started = time.monotonic()
+    try:
+        deck = wake.deck(text, band, name)
+        run_ngspice(folder, name, deck)
+        hints, count = wake.hints(folder, deck, name)
+    except wake.WakeError as error:
+        raise BenchError(f"{name}: {error}") from None
+    timing = wake.times(band)
+    print(f"{name}: supply ramp and bias phase to {timing['release'] * 1e6:g} us, settled to "
+          f"{timing['stop'] * 1e6:g} us, {count} node hints in {hints.name} "
+          f"({time.monotonic() - started:.1f} s, {name}.log)", file=sys.stderr)
+    return hints
+
+
 def figures(output):
     lines = []
     for line in output.splitlines():
@@ -129,19 +156,26 @@ def main(argv):
     parser = argparse.ArgumentParser()
     parser.add_argument("deck")
     parser.add_argument("--post", help="post script, run with SIGNOFF_DIR set after the deck")
+    parser.add_argument("--kit-resistors", action="store_true",
+                        help="simulate the cells as signoff gives them, without the resistor coefficient")
     args = parser.parse_args(argv[1:])
     try:
         settings = environment()
         folder = Path(settings["dir"])
         folder.mkdir(parents=True, exist_ok=True)
-        netlist, scale = restored_netlist(settings, folder)
+        if args.kit_resistors:
+            netlist, scale = Path(settings["netlist"]), None
+        else:
+            netlist, scale = restored_netlist(settings, folder)
         deck = (ROOT / args.deck).read_text()
-        text = compose(deck, settings["header"], netlist, row_parameters())
-        output = run_ngspice(folder, "run", text)
+        parameters = row_parameters()
+        hints = wake_up(folder, compose(deck, settings["header"], netlist, parameters), band_of(parameters))
+        output = run_ngspice(folder, "run", compose(deck, settings["header"], netlist, parameters, hints))
     except (OSError, ValueError, BenchError) as error:
         sys.exit(f"run_deck: {error}")
 
-    print(f"res_tc_factor = {scale:.6f}")
+    if scale is not None:
+        print(f"res_tc_factor = {scale:.6f}")
     print("\n".join(figures(output)))
     if args.post:
         post = subprocess.run([sys.executable, str(ROOT / args.post)], cwd=ROOT,

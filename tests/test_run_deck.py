@@ -13,6 +13,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 import run_deck  # noqa: E402
 
 FAKE_NGSPICE = """#!/bin/sh
+if [ "$2" = wake.sp ]; then
+  cp "$FAKE_NODES" wake_nodes.txt
+  exit 0
+fi
 cat "$FAKE_LOG"
 exit "${FAKE_EXIT:-0}"
 """
@@ -111,7 +115,7 @@ def test_exit_code_fails():
 
 # WHOLE COMMAND WITH A STAND-IN NGSPICE
 
-def run(tmp_path, log, post=None):
+def run(tmp_path, log, post=None, extra=(), nodes=CASES / "wake/wake_nodes.txt"):
     folder = tmp_path / "run"
     folder.mkdir(exist_ok=True)
     fake = tmp_path / "bin"
@@ -119,8 +123,9 @@ def run(tmp_path, log, post=None):
     (fake / "ngspice").write_text(FAKE_NGSPICE)
     (fake / "ngspice").chmod(stat.S_IRWXU)
     environment = {**os.environ, **settings(folder), "FAKE_LOG": str(log),
+                   "FAKE_NODES": str(nodes),
                    "PATH": f"{fake}{os.pathsep}{os.environ['PATH']}"}
-    command = [sys.executable, str(ROOT / "benches/run_deck.py"), "tests/cases/run_deck_deck.sp"]
+    command = [sys.executable, str(ROOT / "benches/run_deck.py"), "tests/cases/run_deck_deck.sp", *extra]
     if post:
         command += ["--post", post]
     return subprocess.run(command, capture_output=True, text=True, env=environment), folder
@@ -136,8 +141,26 @@ def test_command_prints_factor_figures_and_post(tmp_path):
     assert "hd3_dbc = -73.5" in lines
     assert "noise_share_1_pct = 67.114" in lines
     deck = (folder / "run.sp").read_text().splitlines()
-    assert deck[:3] == ["squelch-biquad bench of the command test", f".include {folder / 'header.spice'}",
-                        f".include {folder / 'cells_tc.spice'}"]
+    assert deck[:4] == ["squelch-biquad bench of the command test", f".include {folder / 'header.spice'}",
+                        f".include {folder / 'cells_tc.spice'}", f".include {folder / 'wake_nodeset.inc'}"]
+    wake = (folder / "wake.sp").read_text()
+    assert "vdd vdd 0 pwl(0 0 1e-05 {vdd})" in wake
+    assert "tran 1e-06 0.000165 0.000163 1e-06 uic" in wake
+
+
+def test_kit_resistors_keep_the_given_cells(tmp_path):
+    result, folder = run(tmp_path, CASES / "run_deck_clean.log", extra=["--kit-resistors"])
+    assert result.returncode == 0, result.stderr
+    assert "res_tc_factor" not in result.stdout
+    assert f".include {CASES / 'res_tc_cells.spice'}" in (folder / "run.sp").read_text()
+    assert not (folder / "cells_tc.spice").exists()
+
+
+def test_command_fails_when_the_wake_writes_no_nodes(tmp_path):
+    result, folder = run(tmp_path, CASES / "run_deck_clean.log", nodes=CASES / "wake/none.txt")
+    assert result.returncode != 0
+    assert "wake" in result.stderr
+    assert not (folder / "run.sp").exists()
 
 
 def test_command_fails_on_an_error_line(tmp_path):
@@ -165,6 +188,21 @@ def test_row_parameters_follow_the_deck_defaults():
 def test_row_parameters_without_end_go_last():
     lines = run_deck.compose("* bench\nvdd vdd 0 1.8\n", "h", "n", {"vin_shift": "-0.1"}).splitlines()
     assert lines[-1] == ".param vin_shift=-0.1"
+
+
+def test_hints_follow_the_cells():
+    lines = run_deck.compose("* bench\nvdd vdd 0 1.8\n.end\n", "h", "n", hints="w.inc").splitlines()
+    assert lines[:4] == ["* bench", ".include h", ".include n", ".include w.inc"]
+
+
+@pytest.mark.parametrize("band, expected", [({}, 0), ({"band": "1.0"}, 1)])
+def test_band_is_read(band, expected):
+    assert run_deck.band_of(band) == expected
+
+
+def test_third_band_fails():
+    with pytest.raises(run_deck.BenchError, match="neither 0 nor 1"):
+        run_deck.band_of({"band": "2"})
 
 
 def test_row_parameters_are_read_from_signoff():
