@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import math
 import os
-import re
 import sys
 import time
 from pathlib import Path
@@ -18,58 +17,12 @@ import run_deck
 ROOT = Path(__file__).resolve().parents[1]
 BLOCK_DECK = ROOT / "benches/model_blocks.sp"
 CORE_DECK = ROOT / "benches/model_core.sp"
-BLOCK_HINTS = ROOT / "benches/nodeset_blocks.inc"
 WIRE_NETLISTS = [ROOT / "spice/biquad.spice", ROOT / "spice/squelch_core.spice"]
 DRIFT_CORNER = "tt"
 DRIFT_TEMPERATURES = (-20.0, 85.0)
 
-# HINT NAMES
-# The hints of the core's blocks, renamed to the fixtures of the block deck that hold the
-# same cell in the same place.
-HINT_PREFIXES = {
-    "xbq.xgm_in.": ["xin."],
-    "xbq.xgm_q.": ["xq."],
-    "xbq.xgm_fb.": ["xin_loop.", "xq_loop."],
-    "xbq.xgm_f.": ["xcmfb."],
-    "xbq.xtrim_bp.": ["xtrim."],
-    "xbq.xtrim_lp.": [],
-    "xbias.": ["xbias."],
-    "xvcm.": ["xvcm."],
-    "xbufp.": ["xbufp."],
-    "xbufn.": ["xbufn."],
-}
-HINT_NODES = {
-    "xbq.cml_bp": ["in_cml", "q_cml"], "xbq.cml_lp": ["cmfb_cml"],
-    "bpp": ["in_op", "q_op"], "bpn": ["in_on", "q_on"], "lpp": ["cmfb_op"], "lpn": ["cmfb_on"],
-    "outp": ["buf_op"], "outn": ["buf_on"], "ntail": ["ntail"], "ndeg": ["ndeg"], "pcas": ["pcas"], "vcm": ["vcm"],
-}
-HINT = re.compile(r"^\.nodeset\s+v\(([^)\s]+)\)\s*=\s*(\{[^}]*\}|\S+)\s*$", re.IGNORECASE)
-
-
 class BenchError(Exception):
     pass
-
-
-def block_hints(text):
-    """The block deck's .nodeset lines from the block hints of make nodeset."""
-    lines = []
-    for line in text.splitlines():
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        match = HINT.match(line.strip())
-        if not match:
-            raise BenchError(f"cannot read the hint {line.strip()!r}")
-        node, value = match.groups()
-        targets = HINT_NODES.get(node)
-        if targets is None:
-            prefix = next((prefix for prefix in HINT_PREFIXES if node.startswith(prefix)), None)
-            if prefix is None:
-                raise BenchError(f"the hint on {node} has no place in the block deck")
-            targets = [target + node[len(prefix):] for target in HINT_PREFIXES[prefix]]
-        lines += [f".nodeset v({target})={value}" for target in targets]
-    if not any(line.startswith(".nodeset v(xcmfb.") for line in lines):
-        raise BenchError("no hint reaches the gm_cmfb fixture")
-    return "\n".join(lines) + "\n"
 
 
 def compose(deck_text, header, netlist, temperature=None, extra=(), parameters=None):
@@ -108,7 +61,7 @@ def label(temperature):
 
 # BLOCK RUNS
 
-def block_run(settings, temperature, corner_temperature, wires, hints, band):
+def block_run(settings, temperature, corner_temperature, wires, band):
     """Block deck at one temperature with its own restored cells, read and fitted."""
     folder = Path(settings["dir"]) / f"blocks_{label(temperature)}"
     folder.mkdir(parents=True, exist_ok=True)
@@ -120,11 +73,12 @@ def block_run(settings, temperature, corner_temperature, wires, hints, band):
     print(f"res_xhigh_po lengths scaled by {scale:.6f} for {temperature:g} C ({settings['res']} sheet): "
           f"{count} bodies in {folder.name}/{netlist.name}", file=sys.stderr)
 
-    (folder / "block_hints.inc").write_text(hints)
     override = None if temperature == corner_temperature else temperature
-    text = compose(BLOCK_DECK.read_text(), settings["header"], netlist, override, [".include block_hints.inc"],
-                   {"band": band})
+    text = compose(BLOCK_DECK.read_text(), settings["header"], netlist, override, parameters={"band": band})
     started = time.monotonic()
+    hints = run_deck.wake_up(folder, text, band)
+    text = compose(BLOCK_DECK.read_text(), settings["header"], netlist, override, [f".include {hints}"],
+                   {"band": band})
     run_deck.run_ngspice(folder, "blocks", text)
     print(f"block runs at {temperature:g} C in band {band}: gm_in, gm_q and gm_cmfb in a transfer ramp and AC, "
           f"the buffers, the trim array at 32 codes ({time.monotonic() - started:.1f} s, {folder.name}/blocks.log)",
@@ -137,8 +91,12 @@ def block_run(settings, temperature, corner_temperature, wires, hints, band):
 def core_run(settings, netlist, code, band):
     folder = Path(settings["dir"]) / "core"
     folder.mkdir(parents=True, exist_ok=True)
-    text = compose(CORE_DECK.read_text(), settings["header"], netlist, parameters={"trim_code": code, "band": band})
+    parameters = {"trim_code": code, "band": band}
     started = time.monotonic()
+    hints = run_deck.wake_up(folder, compose(CORE_DECK.read_text(), settings["header"], netlist,
+                                             parameters=parameters), band)
+    text = compose(CORE_DECK.read_text(), settings["header"], netlist, extra=[f".include {hints}"],
+                   parameters=parameters)
     run_deck.run_ngspice(folder, "core", text)
     sweep = measure.read_columns(folder / "core_sweep.txt", 2)
     if np.any(sweep[:, 1] <= 0):
@@ -181,7 +139,6 @@ def main():
         band = band_of(run_deck.row_parameters())
         Path(settings["dir"]).mkdir(parents=True, exist_ok=True)
         wires = model_fit.wire_loads(WIRE_NETLISTS)
-        hints = block_hints(BLOCK_HINTS.read_text())
 
         # The drift is band 0's alone, so a band-1 run fits at the corner's temperature only.
         drifting = corner == DRIFT_CORNER and band == 0
@@ -190,8 +147,7 @@ def main():
             temperatures += [value for value in DRIFT_TEMPERATURES if value != corner_temperature]
         fits, netlist, scale = {}, None, None
         for temperature in temperatures:
-            factor, cells, fits[temperature] = block_run(settings, temperature, corner_temperature, wires, hints,
-                                                         band)
+            factor, cells, fits[temperature] = block_run(settings, temperature, corner_temperature, wires, band)
             if temperature == corner_temperature:
                 netlist, scale = cells, factor
 

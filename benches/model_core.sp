@@ -1,5 +1,6 @@
 * squelch-biquad whole core at the trim code that the model chose
-* benches/model.py puts the kit and the restored cells in front, and trim_code and the band before .end.
+* benches/model.py puts the kit, the restored cells and the hints from the deck's own wake run in front,
+* and trim_code and the band before .end.
 .include spice/biquad.spice
 .include spice/squelch_core.spice
 
@@ -29,7 +30,6 @@ vtrim4 trim4 0 {vdd*(floor(trim_code/16)-2*floor(trim_code/32))}
 
 xcore vdd 0 inp inn iref outp outn trim0 trim1 trim2 trim3 trim4 band bias_en hold_in ready_in ready squelch_core
 
-.include benches/nodeset.inc
 .include benches/converge.inc
 
 * The sweep follows the band, from a fifth of its centre to five times it.

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import res_tc
 import system_measure as measure
-from run_deck import BenchError, row_parameters
+from run_deck import BenchError, row_parameters, wake_up
 
 ROOT = Path(__file__).resolve().parents[1]
 COSIM = ROOT / "build/seq/squelch_seq_cosim.so"
@@ -32,7 +32,6 @@ FIXTURE = """\
 .include {netlist}
 .include {root}/spice/biquad.spice
 .include {core}
-.include {root}/benches/nodeset.inc
 .include {root}/benches/converge.inc
 
 .param vin_shift={vin_shift}
@@ -97,8 +96,7 @@ aout [bias_en_d hold_d ready_d core_trim4_d core_trim3_d core_trim2_d core_trim1
 
 # PD falls at 100 us, pulses high from 250 to 280 us in the bias phase, and READY is due near
 # 1.08 ms. The clock starts once VDD has ramped, so no edge meets a half-powered sequencer.
-# The run starts from every node at 0 V (uic), as the unpowered macro does, because the
-# operating-point hints hold for a powered core.
+# The run starts from every node at 0 V (uic), as the unpowered macro does.
 WAKE_DECK = """squelch-biquad system: wake-up with the sequencer
 {fixture}
 .param code={code}
@@ -130,8 +128,8 @@ wrdata wake.txt v(vdd) v(pd) v(ready) v(outp) v(outn) v(srcp) v(srcn)
 # has run 0.5 ms after its own READY and one more tone period. READY is due 18.5 periods after
 # each change, and the run ends 20 us after the last window. Steps of up to 1 us (100 a period
 # of the 10 kHz tone) keep the 3.4 ms run near 2.5 minutes, and every figure compares two
-# windows of the same run. The band parameter is the starting band, which only the hints read,
-# because the run starts from 0 V.
+# windows of the same run. The band parameter is the starting band only, and the run starts
+# from 0 V.
 CLOCK_START = 15e-6
 CLOCK_PERIOD = 1 / 32768
 FIRST_CHANGE_EDGE = 28
@@ -197,9 +195,12 @@ def run_ngspice(workdir, name, text):
 
 
 def trim_search(workdir, fixture, band, codes=range(CODES)):
+    # The AC sweeps start from the end of the same circuit's own wake at code 0.
     deck = SEARCH_DECK.format(fixture=fixture, band=band, sweeps=sweeps(band, codes),
                               sources=CODE_SOURCES.format(prefix="core_"))
-    run_ngspice(workdir, f"trim_band{band}", deck)
+    hints = wake_up(workdir, deck, band, f"wake_band{band}")
+    title, rest = deck.split("\n", 1)
+    run_ngspice(workdir, f"trim_band{band}", f"{title}\n.include {hints}\n{rest}")
     peaks = {}
     for code in codes:
         sweep = measure.read_columns(workdir / f"trim_band{band}_{code}.txt", ["gain"])
@@ -308,7 +309,7 @@ def main():
             figures, names = band_change(workdir, fixture, band)
         else:
             figures, names = wake_up(workdir, fixture, band)
-    except (SimulationError, measure.MeasureError) as error:
+    except (SimulationError, BenchError, measure.MeasureError) as error:
         sys.exit(f"system: {error}")
 
     print(f"res_tc_factor = {scale:.6f}")

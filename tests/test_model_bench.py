@@ -10,47 +10,13 @@ sys.path.insert(0, str(ROOT / "benches"))
 import model  # noqa: E402
 
 
-# OPERATING-POINT HINTS
-
-def test_hints_reach_every_fixture_of_their_cell():
-    lines = model.block_hints((CASES / "model_hints.inc").read_text()).splitlines()
-    assert ".nodeset v(buf_op)={-0.0079+0.5560*vdd}" in lines
-    assert ".nodeset v(in_op)={-0.0078+0.5559*vdd}" in lines
-    assert ".nodeset v(q_op)={-0.0078+0.5559*vdd}" in lines
-    assert ".nodeset v(cmfb_on)={-0.0092+0.5563*vdd}" in lines
-    assert ".nodeset v(q_cml)={-1.2021+0.9970*vdd}" in lines
-    assert ".nodeset v(xin_loop.sp)={-0.3668+0.4796*vdd}" in lines
-    assert ".nodeset v(xq_loop.sp)={-0.3668+0.4796*vdd}" in lines
-    assert ".nodeset v(xcmfb.sp)={-0.3656+0.4794*vdd}" in lines
-    assert ".nodeset v(xtrim.up0)={-0.0064+0.5519*vdd}" in lines
-    assert not any("xtrim_lp" in line for line in lines)
-    assert len(lines) == 11
-
-
-def test_project_hints_all_have_a_place():
-    text = model.block_hints((ROOT / "benches/nodeset_blocks.inc").read_text())
-    assert ".nodeset v(xcmfb.r4)=" in text
-
-
-def test_hint_on_an_unknown_node_fails():
-    text = (CASES / "model_hints.inc").read_text() + ".nodeset v(xbq.xgm_new.sp)=0.4\n"
-    with pytest.raises(model.BenchError, match="no place"):
-        model.block_hints(text)
-
-
-def test_garbled_hint_fails():
-    text = (CASES / "model_hints.inc").read_text() + ".nodeset v(bpp={0.5*vdd}\n"
-    with pytest.raises(model.BenchError, match="cannot read"):
-        model.block_hints(text)
-
-
 # DECKS
 
 def test_temperature_follows_the_kit():
     text = model.compose("* title\n.include benches/converge.inc\n.end\n", "/run/header.spice", "/run/cells.spice",
-                         -20.0, [".include block_hints.inc"])
+                         -20.0, [".include wake_nodeset.inc"])
     assert text.splitlines() == ["* title", ".include /run/header.spice", ".temp -20", ".include /run/cells.spice",
-                                 ".include block_hints.inc", ".include benches/converge.inc", ".end"]
+                                 ".include wake_nodeset.inc", ".include benches/converge.inc", ".end"]
 
 
 def test_corner_temperature_adds_no_line():

@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import system  # noqa: E402
+import wake  # noqa: E402
 from run_deck import BenchError  # noqa: E402
 
 
@@ -58,9 +59,13 @@ def test_band_change_run_covers_both_windows():
     assert ready[0] + system.measure.SETTLED_DELAY + 1 / 5e3 < changes[1]
 
 
-@pytest.mark.parametrize("deck", ["SEARCH_DECK", "WAKE_DECK", "BAND_CHANGE_DECK"])
-def test_every_system_deck_gives_the_hints_their_parameters(deck):
-    # The hints read band, vdd and vin_shift, and ngspice stops on a deck that lacks one.
-    text = getattr(system, deck)
-    assert ".param band=" in text
-    assert "{fixture}" in text and ".param vin_shift={vin_shift}" in system.FIXTURE
+def test_trim_search_deck_wakes_from_power_down():
+    fixture = system.FIXTURE.format(header="h", netlist="n", root=ROOT, core="c", vin_shift=0)
+    deck = system.SEARCH_DECK.format(fixture=fixture, band=1, sweeps="ac dec 200 1k 25k",
+                                     sources=system.CODE_SOURCES.format(prefix="core_"))
+    text = wake.deck(deck, 1, "wake_band1")
+    assert "vdd vdd 0 pwl(0 0 1e-05 {vdd})" in text
+    assert "vbias bias_en 0 pwl(0 0 1.5e-05 0 1.51e-05 {vdd})" in text
+    assert "vhold hold_in 0 pwl(0 0 1e-05 {vdd} 6.5e-05 {vdd} 6.51e-05 0)" in text
+    assert "ac dec" not in text and "wrdata wake_band1_nodes.txt all" in text
+    assert "nodeset" not in system.FIXTURE
