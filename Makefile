@@ -4,7 +4,7 @@ KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 SEQ_RTL := rtl/squelch_seq.sv rtl/squelch_seq_cosim.sv
 SEQ := build/seq
 
-.PHONY: all check demo sim seq seq-cosim seq-gl seq-check layout layout-png flow-png test clean mismatch-ss nodeset \
+.PHONY: all check demo sim seq seq-cosim seq-gl seq-check layout layout-png flow-png test clean mismatch-ss op-check \
   crossings datasheet-plots trim model-defaults model-linearity model-spectrum results-table
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -15,7 +15,7 @@ all: seq layout
 
 # CI
 # Every configuration is run whole; signoff exits non-zero on FAIL or ERROR.
-check: seq layout seq-check test
+check: seq layout seq-check test op-check
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit $$?; \
@@ -67,27 +67,34 @@ mismatch-ss-%:
 	  --command "$(call MISMATCH_SIM,hd3,$*)" || status=1; \
 	exit $$status
 
-# OPERATING-POINT HINTS
-# Rewrite both hint files after any change of the cells: the ac bench at tt dumps its
-# operating point at each end of the supply range in both bands, and with the input at its low end.
-NODESET_RUN := build/nodeset
-NODESET_SIM = signoff sim signoff/squelch_biquad.toml ac --corner tt $(addprefix --at ,$(1)) --samples 0 \
-  --out $(NODESET_RUN)/$(2)
-NODESET_DUMP = $(NODESET_RUN)/$(1)/spec/ac/tt_$(2)/op_nodes.txt
+# OPERATING POINT WITHOUT STORED HINTS
+# The ac bench at ss_cold with the input 0.1 V low, in both bands, in the project and in a copy
+# under build/ whose decks have every stored .nodeset line taken out. Both runs must choose the
+# same code and f0 within 0.1 % without a transient operating point. Two runs go at once.
+OP_CHECK := build/op_check
+OP_CHECK_COPY := $(OP_CHECK)/copy
+OP_CHECK_SIM = signoff sim signoff/squelch_biquad.toml ac --corner ss_cold --at band=$(2) --at vin_shift=-0.1 \
+  --samples 0 --out $(abspath $(OP_CHECK))/$(1)_band$(2) > $(abspath $(OP_CHECK))/$(1)_band$(2).txt 2>&1
+OP_CHECK_LOG = $(OP_CHECK)/$(1)_band$(2)/spec/ac/ss_cold_band_$(2).0_vin_shift_-0.1/command.log
 
-nodeset:
-	rm -rf $(NODESET_RUN)
-	$(call NODESET_SIM,band=0 vdd=1.62 vin_shift=0,low)
-	$(call NODESET_SIM,band=0 vdd=1.98 vin_shift=0,high)
-	$(call NODESET_SIM,band=0 vin_shift=-0.1,shifted)
-	$(call NODESET_SIM,band=1 vdd=1.62 vin_shift=0,band1_low)
-	$(call NODESET_SIM,band=1 vdd=1.98 vin_shift=0,band1_high)
-	python3 benches/make_nodeset.py $(call NODESET_DUMP,low,band_0.0_vdd_1.62_vin_shift_0.0) \
-	  $(call NODESET_DUMP,high,band_0.0_vdd_1.98_vin_shift_0.0) \
-	  $(call NODESET_DUMP,shifted,band_0.0_vin_shift_-0.1) \
-	  $(call NODESET_DUMP,band1_low,band_1.0_vdd_1.62_vin_shift_0.0) \
-	  $(call NODESET_DUMP,band1_high,band_1.0_vdd_1.98_vin_shift_0.0) \
-	  benches/nodeset.inc benches/nodeset_blocks.inc
+op-check: seq layout
+	rm -rf $(OP_CHECK)
+	mkdir -p $(OP_CHECK_COPY)/build
+	git ls-files -z | xargs -0 cp --parents -t $(OP_CHECK_COPY)
+	cp -r $(SEQ) $(LAYOUT) $(OP_CHECK_COPY)/build/
+	cd $(OP_CHECK_COPY) && { grep -rnI '^[[:space:]]*\.nodeset' benches spice cells > ../removed_hints.txt; [ $$? -le 1 ]; }
+	cd $(OP_CHECK_COPY) && find benches spice cells -type f -exec sed -i '/^[[:space:]]*\.nodeset/Id' {} +
+	status=0; \
+	for band in 0 1; do \
+	  $(call OP_CHECK_SIM,project,$$band) & project=$$!; \
+	  (cd $(OP_CHECK_COPY) && $(call OP_CHECK_SIM,copy,$$band)) & copy=$$!; \
+	  wait $$project || { echo "op-check: the project's run in band $$band failed"; status=1; }; \
+	  wait $$copy || { echo "op-check: the copy's run in band $$band failed"; status=1; }; \
+	done; \
+	python3 benches/op_compare.py --removed $(OP_CHECK)/removed_hints.txt \
+	  --pair "band 0" $(call OP_CHECK_LOG,project,0) $(call OP_CHECK_LOG,copy,0) \
+	  --pair "band 1" $(call OP_CHECK_LOG,project,1) $(call OP_CHECK_LOG,copy,1) || status=1; \
+	exit $$status
 
 # CROSSINGS
 # Each block's shortest bench once at every crossing of the specification's ranges, outside
