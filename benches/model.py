@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import math
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -21,8 +22,58 @@ WIRE_NETLISTS = [ROOT / "spice/biquad.spice", ROOT / "spice/squelch_core.spice"]
 DRIFT_CORNER = "tt"
 DRIFT_TEMPERATURES = (-20.0, 85.0)
 
+# HINT NAMES
+# The block runs start from the core's own wake, renamed to the fixtures of the block deck that
+# hold the same cell in the same place. The fixtures have no integrating capacitors, so their
+# common-mode loops ring in a transient of their own and cannot be woken alone.
+HINT_PREFIXES = {
+    "xbq.xgm_in.": ["xin."],
+    "xbq.xgm_q.": ["xq."],
+    "xbq.xgm_fb.": ["xin_loop.", "xq_loop."],
+    "xbq.xgm_f.": ["xcmfb."],
+    "xbq.xtrim_bp.": ["xtrim."],
+    "xbias.": ["xbias."],
+    "xvcm.": ["xvcm."],
+    "xbufp.": ["xbufp."],
+    "xbufn.": ["xbufn."],
+}
+HINT_NODES = {
+    "xbq.cml_bp": ["in_cml", "q_cml"], "xbq.cml_lp": ["cmfb_cml"],
+    "bpp": ["in_op", "q_op"], "bpn": ["in_on", "q_on"], "lpp": ["cmfb_op"], "lpn": ["cmfb_on"],
+    "ntail": ["ntail"], "ndeg": ["ndeg"], "pcas": ["pcas"], "vcm": ["vcm"],
+}
+OUTPUT_NODES = {"outp": ["buf_op"], "outn": ["buf_on"]}
+HINT = re.compile(r"^\.nodeset\s+v\(([^)\s]+)\)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+
+
 class BenchError(Exception):
     pass
+
+
+def block_hints(text):
+    """The block deck's .nodeset lines from the core wake's hints. Nodes with no fixture are left out."""
+    lines = []
+    for line in text.splitlines():
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        match = HINT.match(line.strip())
+        if not match:
+            raise BenchError(f"cannot read the hint {line.strip()!r}")
+        node, value = match.groups()
+        if node in OUTPUT_NODES:
+            targets = OUTPUT_NODES[node]
+        elif node.startswith("xcore."):
+            inner = node[len("xcore."):]
+            prefix = next((prefix for prefix in HINT_PREFIXES if inner.startswith(prefix)), None)
+            targets = HINT_NODES.get(inner) or (
+                [target + inner[len(prefix):] for target in HINT_PREFIXES[prefix]] if prefix else [])
+        else:
+            targets = []
+        lines += [f".nodeset v({target})={value}" for target in targets]
+    for fixture in ("xin.", "xq.", "xcmfb.", "in_op", "cmfb_op"):
+        if not any(line.startswith(f".nodeset v({fixture}") for line in lines):
+            raise BenchError(f"no hint of the core's wake reaches {fixture.rstrip('.')} in the block deck")
+    return "\n".join(lines) + "\n"
 
 
 def compose(deck_text, header, netlist, temperature=None, extra=(), parameters=None):
@@ -61,7 +112,7 @@ def label(temperature):
 
 # BLOCK RUNS
 
-def block_run(settings, temperature, corner_temperature, wires, band):
+def block_run(settings, temperature, corner_temperature, wires, hints, band):
     """Block deck at one temperature with its own restored cells, read and fitted."""
     folder = Path(settings["dir"]) / f"blocks_{label(temperature)}"
     folder.mkdir(parents=True, exist_ok=True)
@@ -73,12 +124,11 @@ def block_run(settings, temperature, corner_temperature, wires, band):
     print(f"res_xhigh_po lengths scaled by {scale:.6f} for {temperature:g} C ({settings['res']} sheet): "
           f"{count} bodies in {folder.name}/{netlist.name}", file=sys.stderr)
 
+    (folder / "block_hints.inc").write_text(hints)
     override = None if temperature == corner_temperature else temperature
-    text = compose(BLOCK_DECK.read_text(), settings["header"], netlist, override, parameters={"band": band})
-    started = time.monotonic()
-    hints = run_deck.wake_up(folder, text, band)
-    text = compose(BLOCK_DECK.read_text(), settings["header"], netlist, override, [f".include {hints}"],
+    text = compose(BLOCK_DECK.read_text(), settings["header"], netlist, override, [".include block_hints.inc"],
                    {"band": band})
+    started = time.monotonic()
     run_deck.run_ngspice(folder, "blocks", text)
     print(f"block runs at {temperature:g} C in band {band}: gm_in, gm_q and gm_cmfb in a transfer ramp and AC, "
           f"the buffers, the trim array at 32 codes ({time.monotonic() - started:.1f} s, {folder.name}/blocks.log)",
@@ -88,15 +138,26 @@ def block_run(settings, temperature, corner_temperature, wires, band):
 
 # WHOLE CORE
 
-def core_run(settings, netlist, code, band):
+def core_wake(settings, band):
+    """The whole core woken from power-down at code 0 on the corner's restored cells."""
     folder = Path(settings["dir"]) / "core"
     folder.mkdir(parents=True, exist_ok=True)
-    parameters = {"trim_code": code, "band": band}
-    started = time.monotonic()
-    hints = run_deck.wake_up(folder, compose(CORE_DECK.read_text(), settings["header"], netlist,
-                                             parameters=parameters), band)
+    netlist = folder / "cells_tc.spice"
+    try:
+        scale, count = res_tc.restore(settings["netlist"], netlist, settings["res"], settings["temp"])
+    except (OSError, ValueError, res_tc.NetlistError) as error:
+        raise BenchError(f"{settings['netlist']}: {error}") from None
+    print(f"res_xhigh_po lengths scaled by {scale:.6f} for {float(settings['temp']):g} C ({settings['res']} "
+          f"sheet): {count} bodies in core/{netlist.name}", file=sys.stderr)
+    text = compose(CORE_DECK.read_text(), settings["header"], netlist, parameters={"trim_code": 0, "band": band})
+    return netlist, run_deck.wake_up(folder, text, band)
+
+
+def core_run(settings, netlist, hints, code, band):
+    folder = Path(settings["dir"]) / "core"
     text = compose(CORE_DECK.read_text(), settings["header"], netlist, extra=[f".include {hints}"],
-                   parameters=parameters)
+                   parameters={"trim_code": code, "band": band})
+    started = time.monotonic()
     run_deck.run_ngspice(folder, "core", text)
     sweep = measure.read_columns(folder / "core_sweep.txt", 2)
     if np.any(sweep[:, 1] <= 0):
@@ -139,24 +200,26 @@ def main():
         band = band_of(run_deck.row_parameters())
         Path(settings["dir"]).mkdir(parents=True, exist_ok=True)
         wires = model_fit.wire_loads(WIRE_NETLISTS)
+        core_cells, core_hints = core_wake(settings, band)
+        hints = block_hints(core_hints.read_text())
 
         # The drift is band 0's alone, so a band-1 run fits at the corner's temperature only.
         drifting = corner == DRIFT_CORNER and band == 0
         temperatures = [corner_temperature]
         if drifting:
             temperatures += [value for value in DRIFT_TEMPERATURES if value != corner_temperature]
-        fits, netlist, scale = {}, None, None
+        fits, scale = {}, None
         for temperature in temperatures:
-            factor, cells, fits[temperature] = block_run(settings, temperature, corner_temperature, wires, band)
+            factor, _, fits[temperature] = block_run(settings, temperature, corner_temperature, wires, hints, band)
             if temperature == corner_temperature:
-                netlist, scale = cells, factor
+                scale = factor
 
         sets = [model_run.ParameterSet(name=f"t{label(temperature)}", f0=item.f0, gain=item.gain, q=item.q,
                                        a3=item.a3, band=band) for temperature, item in fits.items()]
         results = model_search(settings, sets)
         own = results[sets[0].name]
         code = model_run.nearest_code(own, model_run.TARGET_HZ[band])
-        core = core_run(settings, netlist, code, band)
+        core = core_run(settings, core_cells, core_hints, code, band)
     except (OSError, BenchError, run_deck.BenchError, model_fit.FitError, model_run.RunError,
             measure.MeasureError, ac_post.MeasureError) as error:
         sys.exit(f"model: {error}")

@@ -10,6 +10,29 @@ sys.path.insert(0, str(ROOT / "benches"))
 import model  # noqa: E402
 
 
+# HINTS FROM THE CORE'S WAKE
+
+def test_hints_reach_every_fixture_of_their_cell():
+    lines = model.block_hints((CASES / "model_core_hints.inc").read_text()).splitlines()
+    assert lines == [".nodeset v(buf_op)=0.9981", ".nodeset v(in_op)=0.9957", ".nodeset v(q_op)=0.9957", ".nodeset v(cmfb_op)=0.9962",
+                     ".nodeset v(vcm)=0.9871", ".nodeset v(cmfb_cml)=0.5412", ".nodeset v(xcmfb.sp)=0.4975",
+                     ".nodeset v(xin_loop.sp)=0.4971", ".nodeset v(xq_loop.sp)=0.4971",
+                     ".nodeset v(xin.xrbn1.x0.t1)=0.5555", ".nodeset v(xq.sp)=0.4969"]
+
+
+def test_hints_without_the_gm_cmfb_fixture_fail():
+    text = "".join(line + "\n" for line in (CASES / "model_core_hints.inc").read_text().splitlines()
+                   if "xgm_f." not in line)
+    with pytest.raises(model.BenchError, match="xcmfb"):
+        model.block_hints(text)
+
+
+def test_garbled_hint_fails():
+    text = (CASES / "model_core_hints.inc").read_text() + ".nodeset v(xcore.bpn=0.99\n"
+    with pytest.raises(model.BenchError, match="cannot read"):
+        model.block_hints(text)
+
+
 # DECKS
 
 def test_temperature_follows_the_kit():
