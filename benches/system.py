@@ -7,8 +7,9 @@ import sys
 from pathlib import Path
 
 import res_tc
+import run_deck
 import system_measure as measure
-from run_deck import BenchError, row_parameters, wake_up
+from run_deck import BenchError, row_parameters
 
 ROOT = Path(__file__).resolve().parents[1]
 COSIM = ROOT / "build/seq/squelch_seq_cosim.so"
@@ -198,7 +199,7 @@ def trim_search(workdir, fixture, band, codes=range(CODES)):
     # The AC sweeps start from the end of the same circuit's own wake at code 0.
     deck = SEARCH_DECK.format(fixture=fixture, band=band, sweeps=sweeps(band, codes),
                               sources=CODE_SOURCES.format(prefix="core_"))
-    hints = wake_up(workdir, deck, band, f"wake_band{band}")
+    hints = run_deck.wake_up(workdir, deck, band, f"wake_band{band}")
     title, rest = deck.split("\n", 1)
     run_ngspice(workdir, f"trim_band{band}", f"{title}\n.include {hints}\n{rest}")
     peaks = {}
