@@ -19,10 +19,14 @@ BIAS_STEPS = 50
 SETTLE_STEPS = 100
 KEPT_STEPS = 2
 
-# The code and band lines swing rail to rail when a bench changes the code, so they get no
-# hint. Nor do the nodes that the deck's own sources drive.
-CONTROL_NETS = re.compile(r"(^|\.)((t|tb)[0-4]|en|enb|hold|holdb|band0)$")
-
+# UNHINTED NETS
+# The core's code and control lines swing rail to rail when a bench changes the code, and a hint
+# at the wake's code 0 sends the next code's Newton steps off to tens of volts. They sit at the
+# top level or one level down (xcore.t0). Nodes inside a kit device get no hint either: a hint on
+# the node that ngspice adds to each res_xhigh_po body drove cmfb_loop's Newton steps to
+# hundreds of volts. Nor do the nodes that the deck's own sources drive.
+CONTROL_NETS = re.compile(r"^([^.]+\.)?((t|tb)[0-4]|en|enb|hold|holdb|band0)$")
+KIT_INTERNAL = re.compile(r"\.x0\.[^.]+$")
 
 # CONTROL LINES BY THE NODE THEY DRIVE
 SUPPLY = "pwl(0 0 {ramp:.6g} {{vdd}})"
@@ -158,7 +162,8 @@ def hints(folder, text, name="wake"):
     except MeasureError as error:
         raise WakeError(str(error)) from None
     skipped = driven_nodes(text)
-    kept = {name: value for name, value in nodes.items() if name not in skipped and not CONTROL_NETS.search(name)}
+    kept = {name: value for name, value in nodes.items()
+            if name not in skipped and not CONTROL_NETS.search(name) and not KIT_INTERNAL.search(name)}
     if not kept:
         raise WakeError(f"{name}_nodes.txt holds no node to hint")
     lines = [f"* Node voltages at the end of the wake run ({name}.sp), written by benches/wake.py"]

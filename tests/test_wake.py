@@ -78,9 +78,9 @@ def test_hints_hold_the_last_point_of_every_free_node(tmp_path):
     (tmp_path / "wake_nodes.txt").write_text((CASES / "wake_nodes.txt").read_text())
     path, count = wake.hints(tmp_path, wake.deck((CASES / "deck.sp").read_text(), 0))
     lines = path.read_text().splitlines()
-    assert path.name == "wake_nodeset.inc" and count == 3
+    assert path.name == "wake_nodeset.inc" and count == 4
     assert lines[1:] == [".nodeset v(outp)=0.9903", ".nodeset v(xcore.vcm)=0.9871",
-                         ".nodeset v(xcore.xbias.rdeg10)=0.0471"]
+                         ".nodeset v(xcore.xbias.rdeg10)=0.0471", ".nodeset v(xcore.xvcm.nt1)=1.7048"]
 
 
 def test_garbled_nodes_fail(tmp_path):
