@@ -80,7 +80,8 @@ def removed_hints(path):
         raise CompareError(f"{path}: {error.strerror}") from None
     if not lines:
         return "no stored hints remain in the project, so the copy differs from it only in its folder"
-    return f"{len(lines)} stored hint lines removed in the copy"
+    files = sorted({line.split(":", 1)[0] for line in lines})
+    return f"{len(lines)} stored hint lines removed in the copy, from {', '.join(files)}"
 
 
 def main(argv):

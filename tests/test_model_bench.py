@@ -17,7 +17,7 @@ def test_hints_reach_every_fixture_of_their_cell():
     assert lines == [".nodeset v(buf_op)=0.9981", ".nodeset v(in_op)=0.9957", ".nodeset v(q_op)=0.9957", ".nodeset v(cmfb_op)=0.9962",
                      ".nodeset v(vcm)=0.9871", ".nodeset v(cmfb_cml)=0.5412", ".nodeset v(xcmfb.sp)=0.4975",
                      ".nodeset v(xin_loop.sp)=0.4971", ".nodeset v(xq_loop.sp)=0.4971",
-                     ".nodeset v(xin.xrbn1.x0.t1)=0.5555", ".nodeset v(xq.sp)=0.4969"]
+                     ".nodeset v(xin.sn)=0.5555", ".nodeset v(xq.sp)=0.4969"]
 
 
 def test_hints_without_the_gm_cmfb_fixture_fail():

@@ -80,8 +80,8 @@ def test_equal_runs_pass_and_say_no_hints_remain():
 
 
 def test_removed_hints_are_counted():
-    result = run(("band 0", "project", "copy"), removed=CASES / "one_hint.txt")
-    assert result.stdout.splitlines()[0] == "1 stored hint lines removed in the copy"
+    result = run(("band 0", "project", "copy"), removed=CASES / "two_hints.txt")
+    assert result.stdout.splitlines()[0] == "2 stored hint lines removed in the copy, from benches/example.inc, benches/other.sp"
 
 
 def test_unequal_codes_fail():

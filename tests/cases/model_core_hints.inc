@@ -8,6 +8,6 @@
 .nodeset v(xcore.xbq.cml_lp)=0.5412
 .nodeset v(xcore.xbq.xgm_f.sp)=0.4975
 .nodeset v(xcore.xbq.xgm_fb.sp)=0.4971
-.nodeset v(xcore.xbq.xgm_in.xrbn1.x0.t1)=0.5555
+.nodeset v(xcore.xbq.xgm_in.sn)=0.5555
 .nodeset v(xcore.xbq.xgm_q.sp)=0.4969
 .nodeset v(xcore.xbq.xtrim_lp.up0)=0.9871
