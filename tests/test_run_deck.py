@@ -145,7 +145,7 @@ def test_command_prints_factor_figures_and_post(tmp_path):
                         f".include {folder / 'cells_tc.spice'}", f".include {folder / 'wake_nodeset.inc'}"]
     wake = (folder / "wake.sp").read_text()
     assert "vdd vdd 0 pwl(0 0 1e-05 {vdd})" in wake
-    assert "tran 1e-06 0.000165 0.000163 1e-06 uic" in wake
+    assert "tran 1e-06 0.000105 0.000103 1e-06 uic" in wake
 
 
 def test_kit_resistors_keep_the_given_cells(tmp_path):

@@ -66,6 +66,6 @@ def test_trim_search_deck_wakes_from_power_down():
     text = wake.deck(deck, 1, "wake_band1")
     assert "vdd vdd 0 pwl(0 0 1e-05 {vdd})" in text
     assert "vbias bias_en 0 pwl(0 0 1.5e-05 0 1.51e-05 {vdd})" in text
-    assert "vhold hold_in 0 pwl(0 0 1e-05 {vdd} 6.5e-05 {vdd} 6.51e-05 0)" in text
+    assert "vhold hold_in 0 pwl(0 0 1e-05 {vdd} 4.5e-05 {vdd} 4.51e-05 0)" in text
     assert "ac dec" not in text and "wrdata wake_band1_nodes.txt all" in text
     assert "nodeset" not in system.FIXTURE

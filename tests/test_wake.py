@@ -18,10 +18,10 @@ def card(text, name):
 
 def test_band_1_settles_twice_as_long():
     first, second = wake.times(0), wake.times(1)
-    assert first["release"] == second["release"] == pytest.approx(65e-6)
-    assert first["stop"] == pytest.approx(165e-6)
+    assert first["release"] == second["release"] == pytest.approx(45e-6)
+    assert first["stop"] == pytest.approx(105e-6)
     assert second["stop"] - second["release"] == pytest.approx(2 * (first["stop"] - first["release"]))
-    assert first["start"] == pytest.approx(163e-6)
+    assert first["start"] == pytest.approx(103e-6)
 
 
 # WAKE DECK
@@ -32,8 +32,8 @@ def test_controls_are_driven_as_at_power_up():
     assert card(text, "vref_supply") == "vref_supply ref_supply 0 pwl(0 0 1e-05 {vdd})"
     assert card(text, "ven") == "ven bias_en 0 pwl(0 0 1.5e-05 0 1.51e-05 {vdd})"
     assert card(text, "venb") == "venb enb 0 pwl(0 0 1e-05 {vdd} 1.5e-05 {vdd} 1.51e-05 0)"
-    assert card(text, "vhold") == "vhold hold_in 0 pwl(0 0 1e-05 {vdd} 6.5e-05 {vdd} 6.51e-05 0)"
-    assert card(text, "vholdb") == "vholdb holdb 0 pwl(0 0 6.5e-05 0 6.51e-05 {vdd})"
+    assert card(text, "vhold") == "vhold hold_in 0 pwl(0 0 1e-05 {vdd} 4.5e-05 {vdd} 4.51e-05 0)"
+    assert card(text, "vholdb") == "vholdb holdb 0 pwl(0 0 4.5e-05 0 4.51e-05 {vdd})"
 
 
 def test_other_sources_keep_their_dc_level():
@@ -51,7 +51,7 @@ def test_analyses_are_replaced_by_the_wake():
     assert ".option itl1=500" in lines
     assert "op" not in lines and "optran 1 0 0 10u 5m 0" not in lines
     assert lines.count(".control") == 1
-    assert lines[-7:] == [".control", "tran 1e-06 0.000265 0.000263 1e-06 uic", "set wr_vecnames",
+    assert lines[-7:] == [".control", "tran 1e-06 0.000165 0.000163 1e-06 uic", "set wr_vecnames",
                           "set wr_singlescale", "wrdata wake_nodes.txt all", ".endc", ".end"]
 
 
