@@ -302,3 +302,72 @@ The port table allows the input legs 0.1 V either side of 0.55 VDD. gm_in's sour
 - Note: at ss_cold VCM is within 4 mV of its final value 273.6 us after enable in the startup bench, 29.4 us after the 244.2 us bias phase ends and well before READY. vcm_gen's comment says so.
 
 Over 16 mismatch samples at ss_cold (``make mismatch-ss``) every row is met at the nominal input level, at the low end and in band 1. The worst f0 error is 1.77 %, 1.76 % and 0.87 %, and the smallest ``headroom_mv`` of the ac bench is 12.3, 3.2 and 60.7 mV. Under the full-scale tone the hd3 bench keeps at least 37.5, 38.1 and 37.0 mV. ``lp_offset_mv`` spans -30.3 to +90.0 mV at the nominal level, against -64.2 to +50.6 mV before the second band.
+
+Operating point from a wake run
+-------------------------------
+
+Every bench now finds its operating point as the macro does on silicon. Before its analysis, each run simulates its own circuit waking from power-down: the supply ramps in 10 us with ``bias_en`` low and ``hold_in`` high, ``bias_en`` rises at 15 us for a 30 us bias phase with the integrators still held, and ``hold_in`` then falls for 60 us of settling (120 us in band 1), in steps of at most 1 us. The runner (``benches/run_deck.py`` with ``benches/wake.py``) builds that wake from the bench's own deck, with the same kit header, restored cells, sources and row parameters, and with the mismatch sample's own header. It writes the node voltages at the last time point as ``.nodeset`` lines, and the bench's own deck then runs from those hints. The power, pd and cmfb_loop benches now run through the runner for that reason, with the kit's resistor model as before. The system bench's trim search wakes its own deck the same way, and the model's block fixtures take the core's wake renamed to their cells. No stored hint on an internal net is left, so ``make nodeset`` and its generator are gone.
+
+- Failure: with every stored hint removed, the ac bench at ss_cold with the input 0.1 V low found no operating point. Newton steps drove the reference pin to about 20 kV, a res_xhigh_po body took the square root of a large negative number, and the 5 ms transient fallback ended in "timestep too small". The hints had been fitted at tt and named internal nets that an extracted gm_in or gm_q will not keep.
+- Failure: the first wake hinted every node, and every code after code 0 diverged (OUTN at -18 V).
+- Cause: the trim and band lines inside the core (``t0`` to ``tb4``, ``band0``) were hinted at code 0's levels, a full rail away from the next code's.
+- Fix: the code, band, enable and hold lines get no hint, and neither do the nodes that the deck's own sources drive.
+- Failure: the cmfb_loop bench still lost both operating points, even from a wake of 465 us that had VCM within 0.1 mV of its DC value. gm_in's source nodes went to 938 V.
+- Cause: the hints reached inside the kit's resistor, onto the node that ngspice adds to each behavioural body (``rbody_3``) and onto the body's own ends. Without those hints the same run converged at once.
+- Fix: no node inside a kit device is hinted, as the stored hints had done before.
+- Failure: with 4 us steps the wake itself ended in "timestep too small" at ss_cold, 3 us after ``bias_en`` rose, with the same square-root errors in the resistor bodies.
+- Fix: the wake keeps 1 us steps throughout.
+- Failure: the model's block deck found no operating point from a wake of its own.
+- Cause: its fixtures hold each transconductor's output pair with no integrating capacitor, so their common-mode loops ring in a transient (``in_op`` moved 0.4 V in the last 2 us).
+- Fix: the block runs take the core's wake on the same cells, renamed to the fixture that holds each cell.
+- Note: the wake does not reach DC. In the ac bench at ss_cold in band 0 with the input 0.1 V low, VCM, which charges the parked trim units, is 166 mV short of its DC value at the end of the wake, and the LP nodes 178 mV. Newton steps still converge from there at all 33 operating points, with no transient fallback. A wake of 165 us (50 us bias, 100 us settling) left VCM 53 mV short and gave the same code and f0 within 0.02 %. The shorter wake costs about 15 s of a single thread on the core (20 s in band 1), about a fifth of an ac run.
+
+The runs on the schematic, each with its own wake and no stored hint, against the same bench before the change (stored hints). The ss_cold rows used the short wake, the others the 165 us wake.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Run
+     - Stored hints
+     - Wake
+   * - ac, ss_cold, band 0, input 0.1 V low
+     - code 1, f0 9866.4 Hz (107 s)
+     - code 1, f0 9866.4 Hz (74 s)
+   * - ac, ss_cold, band 1, input 0.1 V low
+     - code 1, f0 4973.5 Hz (77 s)
+     - code 1, f0 4974.2 Hz (88 s)
+   * - ac, tt, band 0
+     - code 12, f0 9915.6 Hz (68 s)
+     - code 12, f0 9916.0 Hz (85 s)
+   * - ac, ff_hot, band 0
+     - code 29, f0_error_pct 0.8097
+     - code 29, f0_error_pct 0.8010
+   * - ac, tt, two mismatch samples
+     - not run
+     - codes 12 and 12, f0_error_pct 0.55 and 0.73
+   * - hd3, tt
+     - -74.3 dBc
+     - -74.31 dBc
+   * - noise, tt
+     - 26.96 uVrms
+     - 26.96 uVrms
+   * - power, tt
+     - 37.02 uW
+     - 37.02 uW
+   * - pd, tt
+     - float_mv 4.03
+     - float_mv 4.03
+   * - cmfb_loop, tt
+     - 61.02 and 87.49 deg
+     - 61.02 and 87.49 deg
+   * - system, tt
+     - READY at 803.1 us, 17.26 dB
+     - READY at 803.1 us, 17.26 dB
+   * - model, tt
+     - model_agreement 0.0876 %
+     - model_agreement 0.0100 %
+
+The f0 of the ac bench differs by 0.03 % at most. At code 1 at ss_cold the device margins that the bench prints agree within 5 uV between the two kinds of run, so the differences come from where Newton's tolerance stops each run. The model's figure moved further, because the block runs' AC at 27 C gave gm_q and gm_cmfb 0.09 % lower, which moved the model's f0 by 0.094 % (9924.4 to 9915.1 Hz) against an unchanged core (9915.7 and 9916.1 Hz). Their transfer ramps, and the block runs at -20 and 85 C, gave the same fit to six digits.
+
+``make op-check`` runs in CI before signoff. It runs the ac bench at ss_cold with the input 0.1 V low in both bands, once in the project and once in a copy under ``build/op_check`` whose decks have every stored ``.nodeset`` line removed, two runs at a time. ``benches/op_compare.py`` then requires the same best code, f0 within 0.1 % and no transient operating point in either run. The only stored hints left are the buffer_loop and gm_cmfb_loop benches' own, on nets of their testbenches.

@@ -106,7 +106,7 @@ gm_cmfb, the loop transconductor with its CMFB, is the drawn cell. `layout/gm_cm
 | size | 165.0 by 172.9 um (28,525 um²) |
 | wiring capacitance | 1,499 fF |
 
-The extracted devices carry no schematic names. The ac and hd3 benches therefore take the Vds of the drawn cells' devices from their nodes and the Vdsat from the same unit in gm_in, which runs at the same current density, and they leave the CMFB sense pairs and mirror out of `headroom_mv`. The input devices take gm_q's Vdsat, because gm_in's pair is wider for its current. The operating-point hints name no node inside a device.
+The extracted devices carry no schematic names. The ac and hd3 benches therefore take the Vds of the drawn cells' devices from their nodes and the Vdsat from the same unit in gm_in, which runs at the same current density, and they leave the CMFB sense pairs and mirror out of `headroom_mv`. The input devices take gm_q's Vdsat, because gm_in's pair is wider for its current. No bench holds a stored operating-point hint on an internal node. Each run wakes its own circuit from power-down first and starts from the node voltages that the wake leaves, whatever names the netlist gives them.
 
 Planted faults, each a patch applied to a copy whose first lines say that it is a deliberate test bug: in the gm_cmfb configuration, one degeneration unit drawn 17 um long instead of 27 um, which LVS catches because signoff compares the merged series chain within 1%. In the main configuration, the trim array's largest bank wired to bit 3's control lines, which trim_step catches; the LP integrator's trim array given the code bus in reverse bit order, which the block runs of the model cannot see and model_agreement catches at every corner; the sequencer's settle phase counted one period short, which the logic testbench catches; and gm_q's band line tied to VDD, so its degeneration stays short in band 1, which band1_peak_gain catches.
 
@@ -140,7 +140,7 @@ make layout-png   # doc/gm_cmfb_layout.png from the built GDS
 make mismatch-ss  # 16 mismatch samples of the ac and hd3 benches at ss_cold, at the nominal input level, at its low end and in band 1 (mismatch-ss-nominal, -low, -band1), in doc/mismatch_ss*.rst
 make crossings  # each block's shortest bench at the crossings, table in doc/crossings.rst
 make datasheet-plots  # ac at three corners and system at tt into build/datasheet, then the plots in doc/ (needs matplotlib)
-make nodeset    # rewrite the operating-point hints after a change of the cells, from five ac runs at tt (both supply ends in each band, and the low input level)
+make op-check   # the ac bench at ss_cold with the input 0.1 V low in both bands, in the project and in a copy with every stored hint removed, compared
 make trim       # the trim search on the model at each corner in both bands, confirmed on transistors, tables in doc/trim.rst
 make model-defaults  # the model bench at tt in both bands, its fits written into the model's defaults
 make model-linearity  # HD3 against input level on the model, in doc/model_linearity.rst
@@ -159,7 +159,7 @@ signoff is the project's sign-off. Its last line is the verdict, and only SIGNOF
 |---|---|
 | `cells/` | one leaf block a file (bias_gen, vcm_gen, gm_in, gm_q, gm_cmfb, trim_array, out_buffer). The transconductors and the trim array are typed out by `cells/netlists.py` |
 | `spice/` | the levels above, biquad and squelch_core, included by the benches |
-| `benches/` | ngspice decks, the command benches that restore the resistor's coefficient (ac, hd3, noise, system, model), the logic benches and the flow's bench, the operating-point hints and the measurement scripts |
+| `benches/` | ngspice decks, the command benches that restore the resistor's coefficient (ac, hd3, noise, system, model), the runner's wake from power-down, the logic benches and the flow's bench, and the measurement scripts |
 | `rtl/`, `tb/`, `flow/` | the sequencer and the real-number model of the channel; the testbenches (the self-checking bench of the sequencer around the model, the reset test, the small RTL and gate-level bench); the synthesis to kit cells and the OpenROAD flow of the sequencer |
 | `layout/` | the layout script of gm_cmfb and the script that draws its picture |
 | `signoff/` | the signoff configurations (the whole macro, and the drawn gm_cmfb), the locked rows and the pending list |
