@@ -322,7 +322,7 @@ Every bench now finds its operating point as the macro does on silicon. Before i
 - Fix: the block runs take the core's wake on the same cells, renamed to the fixture that holds each cell.
 - Note: the wake does not reach DC. In the ac bench at ss_cold in band 0 with the input 0.1 V low, VCM, which charges the parked trim units, is 166 mV short of its DC value at the end of the wake, and the LP nodes 178 mV. Newton steps still converge from there at all 33 operating points, with no transient fallback. A wake of 165 us (50 us bias, 100 us settling) left VCM 53 mV short and gave the same code and f0 within 0.02 %. The shorter wake costs about 15 s of a single thread on the core (20 s in band 1), about a fifth of an ac run.
 
-The runs on the schematic, each with its own wake and no stored hint, against the same bench before the change (stored hints). The ss_cold rows used the short wake, the others the 165 us wake.
+The runs on the schematic, each with its own wake and no stored hint, against the same bench before the change (stored hints, taken from the project's last CI run where no run of our own is timed). The ac, cmfb_loop, power and model runs used the wake as it now stands, and the hd3, noise, pd, system and mismatch runs the 165 us wake.
 
 .. list-table::
    :header-rows: 1
@@ -332,17 +332,17 @@ The runs on the schematic, each with its own wake and no stored hint, against th
      - Stored hints
      - Wake
    * - ac, ss_cold, band 0, input 0.1 V low
-     - code 1, f0 9866.4 Hz (107 s)
-     - code 1, f0 9866.4 Hz (74 s)
+     - code 1, f0 9866.4 Hz
+     - code 1, f0 9866.4 Hz
    * - ac, ss_cold, band 1, input 0.1 V low
-     - code 1, f0 4973.5 Hz (77 s)
-     - code 1, f0 4974.2 Hz (88 s)
+     - code 1, f0 4973.5 Hz
+     - code 1, f0 4974.2 Hz
    * - ac, tt, band 0
      - code 12, f0 9915.6 Hz (68 s)
-     - code 12, f0 9916.0 Hz (85 s)
+     - code 12, f0 9915.6 Hz (82 s)
    * - ac, ff_hot, band 0
      - code 29, f0_error_pct 0.8097
-     - code 29, f0_error_pct 0.8010
+     - code 29, f0_error_pct 0.7871
    * - ac, tt, two mismatch samples
      - not run
      - codes 12 and 12, f0_error_pct 0.55 and 0.73
@@ -365,9 +365,9 @@ The runs on the schematic, each with its own wake and no stored hint, against th
      - READY at 803.1 us, 17.26 dB
      - READY at 803.1 us, 17.26 dB
    * - model, tt
-     - model_agreement 0.0876 %
-     - model_agreement 0.0100 %
+     - model_agreement 0.0876 % (319 s)
+     - model_agreement 0.0100 % (254 s)
 
 The f0 of the ac bench differs by 0.03 % at most. At code 1 at ss_cold the device margins that the bench prints agree within 5 uV between the two kinds of run, so the differences come from where Newton's tolerance stops each run. The model's figure moved further, because the block runs' AC at 27 C gave gm_q and gm_cmfb 0.09 % lower, which moved the model's f0 by 0.094 % (9924.4 to 9915.1 Hz) against an unchanged core (9915.7 and 9916.1 Hz). Their transfer ramps, and the block runs at -20 and 85 C, gave the same fit to six digits.
 
-``make op-check`` runs in CI before signoff. It runs the ac bench at ss_cold with the input 0.1 V low in both bands, once in the project and once in a copy under ``build/op_check`` whose decks have every stored ``.nodeset`` line removed, two runs at a time. ``benches/op_compare.py`` then requires the same best code, f0 within 0.1 % and no transient operating point in either run. The only stored hints left are the buffer_loop and gm_cmfb_loop benches' own, on nets of their testbenches.
+``make op-check`` runs in CI before signoff, and took 162 s for its four runs on a shared machine; the ss_cold rows above are its own. It runs the ac bench at ss_cold with the input 0.1 V low in both bands, once in the project and once in a copy under ``build/op_check`` whose decks have every stored ``.nodeset`` line removed, two runs at a time. ``benches/op_compare.py`` then requires the same best code, f0 within 0.1 % and no transient operating point in either run. The only stored hints left are the buffer_loop and gm_cmfb_loop benches' own, on nets of their testbenches.
