@@ -322,7 +322,7 @@ Every bench now finds its operating point as the macro does on silicon. Before i
 - Fix: the block runs take the core's wake on the same cells, renamed to the fixture that holds each cell.
 - Note: the wake does not reach DC. In the ac bench at ss_cold in band 0 with the input 0.1 V low, VCM, which charges the parked trim units, is 166 mV short of its DC value at the end of the wake, and the LP nodes 178 mV. Newton steps still converge from there at all 33 operating points, with no transient fallback. A wake of 165 us (50 us bias, 100 us settling) left VCM 53 mV short and gave the same code and f0 within 0.02 %. The shorter wake costs about 15 s of a single thread on the core (20 s in band 1), about a fifth of an ac run.
 
-The runs on the schematic, each with its own wake and no stored hint, against the same bench before the change (stored hints, taken from the project's last CI run where no run of our own is timed). The ac, cmfb_loop, power, model and band_change runs used the wake as it now stands, and the hd3, noise, pd, system and mismatch runs the 165 us wake.
+The runs on the schematic, each with its own wake and no stored hint, against the same bench before the change (stored hints, taken from the project's last CI run where no run of our own is timed). The ac, cmfb_loop, power, model and band_change runs used the wake as it now stands, and the hd3, noise, pd, system and tt mismatch runs the 165 us wake.
 
 .. list-table::
    :header-rows: 1
