@@ -18,21 +18,20 @@ import run_deck
 ROOT = Path(__file__).resolve().parents[1]
 BLOCK_DECK = ROOT / "benches/model_blocks.sp"
 CORE_DECK = ROOT / "benches/model_core.sp"
-BLOCK_HINTS = ROOT / "benches/nodeset_blocks.inc"
 WIRE_NETLISTS = [ROOT / "spice/biquad.spice", ROOT / "spice/squelch_core.spice"]
 DRIFT_CORNER = "tt"
 DRIFT_TEMPERATURES = (-20.0, 85.0)
 
 # HINT NAMES
-# The hints of the core's blocks, renamed to the fixtures of the block deck that hold the
-# same cell in the same place.
+# The block runs start from the core's own wake, renamed to the fixtures of the block deck that
+# hold the same cell in the same place. The fixtures have no integrating capacitors, so their
+# common-mode loops ring in a transient of their own and cannot be woken alone.
 HINT_PREFIXES = {
     "xbq.xgm_in.": ["xin."],
     "xbq.xgm_q.": ["xq."],
     "xbq.xgm_fb.": ["xin_loop.", "xq_loop."],
     "xbq.xgm_f.": ["xcmfb."],
     "xbq.xtrim_bp.": ["xtrim."],
-    "xbq.xtrim_lp.": [],
     "xbias.": ["xbias."],
     "xvcm.": ["xvcm."],
     "xbufp.": ["xbufp."],
@@ -41,9 +40,10 @@ HINT_PREFIXES = {
 HINT_NODES = {
     "xbq.cml_bp": ["in_cml", "q_cml"], "xbq.cml_lp": ["cmfb_cml"],
     "bpp": ["in_op", "q_op"], "bpn": ["in_on", "q_on"], "lpp": ["cmfb_op"], "lpn": ["cmfb_on"],
-    "outp": ["buf_op"], "outn": ["buf_on"], "ntail": ["ntail"], "ndeg": ["ndeg"], "pcas": ["pcas"], "vcm": ["vcm"],
+    "ntail": ["ntail"], "ndeg": ["ndeg"], "pcas": ["pcas"], "vcm": ["vcm"],
 }
-HINT = re.compile(r"^\.nodeset\s+v\(([^)\s]+)\)\s*=\s*(\{[^}]*\}|\S+)\s*$", re.IGNORECASE)
+OUTPUT_NODES = {"outp": ["buf_op"], "outn": ["buf_on"]}
+HINT = re.compile(r"^\.nodeset\s+v\(([^)\s]+)\)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
 
 class BenchError(Exception):
@@ -51,7 +51,7 @@ class BenchError(Exception):
 
 
 def block_hints(text):
-    """The block deck's .nodeset lines from the block hints of make nodeset."""
+    """The block deck's .nodeset lines from the core wake's hints. Nodes with no fixture are left out."""
     lines = []
     for line in text.splitlines():
         if not line.strip() or line.lstrip().startswith("*"):
@@ -60,15 +60,19 @@ def block_hints(text):
         if not match:
             raise BenchError(f"cannot read the hint {line.strip()!r}")
         node, value = match.groups()
-        targets = HINT_NODES.get(node)
-        if targets is None:
-            prefix = next((prefix for prefix in HINT_PREFIXES if node.startswith(prefix)), None)
-            if prefix is None:
-                raise BenchError(f"the hint on {node} has no place in the block deck")
-            targets = [target + node[len(prefix):] for target in HINT_PREFIXES[prefix]]
+        if node in OUTPUT_NODES:
+            targets = OUTPUT_NODES[node]
+        elif node.startswith("xcore."):
+            inner = node[len("xcore."):]
+            prefix = next((prefix for prefix in HINT_PREFIXES if inner.startswith(prefix)), None)
+            targets = HINT_NODES.get(inner) or (
+                [target + inner[len(prefix):] for target in HINT_PREFIXES[prefix]] if prefix else [])
+        else:
+            targets = []
         lines += [f".nodeset v({target})={value}" for target in targets]
-    if not any(line.startswith(".nodeset v(xcmfb.") for line in lines):
-        raise BenchError("no hint reaches the gm_cmfb fixture")
+    for fixture in ("xin.", "xq.", "xcmfb.", "in_op", "cmfb_op"):
+        if not any(line.startswith(f".nodeset v({fixture}") for line in lines):
+            raise BenchError(f"no hint of the core's wake reaches {fixture.rstrip('.')} in the block deck")
     return "\n".join(lines) + "\n"
 
 
@@ -134,10 +138,25 @@ def block_run(settings, temperature, corner_temperature, wires, hints, band):
 
 # WHOLE CORE
 
-def core_run(settings, netlist, code, band):
+def core_wake(settings, band):
+    """The whole core woken from power-down at code 0 on the corner's restored cells."""
     folder = Path(settings["dir"]) / "core"
     folder.mkdir(parents=True, exist_ok=True)
-    text = compose(CORE_DECK.read_text(), settings["header"], netlist, parameters={"trim_code": code, "band": band})
+    netlist = folder / "cells_tc.spice"
+    try:
+        scale, count = res_tc.restore(settings["netlist"], netlist, settings["res"], settings["temp"])
+    except (OSError, ValueError, res_tc.NetlistError) as error:
+        raise BenchError(f"{settings['netlist']}: {error}") from None
+    print(f"res_xhigh_po lengths scaled by {scale:.6f} for {float(settings['temp']):g} C ({settings['res']} "
+          f"sheet): {count} bodies in core/{netlist.name}", file=sys.stderr)
+    text = compose(CORE_DECK.read_text(), settings["header"], netlist, parameters={"trim_code": 0, "band": band})
+    return netlist, run_deck.wake_up(folder, text, band)
+
+
+def core_run(settings, netlist, hints, code, band):
+    folder = Path(settings["dir"]) / "core"
+    text = compose(CORE_DECK.read_text(), settings["header"], netlist, extra=[f".include {hints}"],
+                   parameters={"trim_code": code, "band": band})
     started = time.monotonic()
     run_deck.run_ngspice(folder, "core", text)
     sweep = measure.read_columns(folder / "core_sweep.txt", 2)
@@ -181,26 +200,26 @@ def main():
         band = band_of(run_deck.row_parameters())
         Path(settings["dir"]).mkdir(parents=True, exist_ok=True)
         wires = model_fit.wire_loads(WIRE_NETLISTS)
-        hints = block_hints(BLOCK_HINTS.read_text())
+        core_cells, core_hints = core_wake(settings, band)
+        hints = block_hints(core_hints.read_text())
 
         # The drift is band 0's alone, so a band-1 run fits at the corner's temperature only.
         drifting = corner == DRIFT_CORNER and band == 0
         temperatures = [corner_temperature]
         if drifting:
             temperatures += [value for value in DRIFT_TEMPERATURES if value != corner_temperature]
-        fits, netlist, scale = {}, None, None
+        fits, scale = {}, None
         for temperature in temperatures:
-            factor, cells, fits[temperature] = block_run(settings, temperature, corner_temperature, wires, hints,
-                                                         band)
+            factor, _, fits[temperature] = block_run(settings, temperature, corner_temperature, wires, hints, band)
             if temperature == corner_temperature:
-                netlist, scale = cells, factor
+                scale = factor
 
         sets = [model_run.ParameterSet(name=f"t{label(temperature)}", f0=item.f0, gain=item.gain, q=item.q,
                                        a3=item.a3, band=band) for temperature, item in fits.items()]
         results = model_search(settings, sets)
         own = results[sets[0].name]
         code = model_run.nearest_code(own, model_run.TARGET_HZ[band])
-        core = core_run(settings, netlist, code, band)
+        core = core_run(settings, core_cells, core_hints, code, band)
     except (OSError, BenchError, run_deck.BenchError, model_fit.FitError, model_run.RunError,
             measure.MeasureError, ac_post.MeasureError) as error:
         sys.exit(f"model: {error}")
