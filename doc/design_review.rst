@@ -172,4 +172,50 @@ The plan of the second band was reviewed before its cells were drawn, and the fi
      - The rule for generated files, read as written, would commit GDS, extraction output and synthesised netlists, which the specification keeps out of the project.
      - moderate
      - Only generated text sources are committed (the cells typed out by ``cells/netlists.py`` and the operating-point hints). GDS, extraction output and synthesised netlists are built by make and never committed.
-     - ``tests/test_generated.py`` regenerates the typed-out cells and compares them with the committed files in CI. The hints come from three ac runs (``make nodeset``), which are too long for a unit test, so they are not regenerated in CI. Their generator's parsing has its own tests.
+     - ``tests/test_generated.py`` regenerates the typed-out cells and compares them with the committed files in CI. The hints come from three ac runs (``make nodeset``), which are too long for a unit test, so they are not regenerated in CI. Their generator's parsing has its own tests. Since R25 no stored hints are kept, and ``tests/test_headroom_replicas.py`` regenerates the bench's headroom replicas the same way.
+
+Review of the built second band
+-------------------------------
+
+The circuit with both bands was read again as netlists, sequencer RTL and the ac, noise and system logs of a clean-clone CI run, and the ac bench was run once with every hint removed. R21 to R26 are the result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - The ac bench printed Q of 1.79 to 1.84 at every corner in both bands against the 2 that the design aims at, because the integrating nodes' output conductance adds about 11 % to ``Gm_q``. Rejection sat at 9.14 to 9.33 dB and the peak gain 0.7 to 1.0 dB under the ratio's 18.06 dB.
+     - moderate
+     - gm_q's degeneration is 18 R_u with 9-unit band segments. The band switch count has a floor of one unit, since ``8 // 9`` is 0, and the tails keep 2 units a side (``I R`` 0.60 V), because a 1/R tail has no whole-unit form at 18 R_u.
+     - Rows q_factor and band1_q_factor (1.95 to 2.1, ac bench, every corner) in CI. See Q of 2 in the design notes.
+   * - R22
+     - band1_input_noise (stretch) was 31.86 uVrms at ss_cold against 30, and the recorded fix (load, diode and replica units at W=0.5) costs the loads about 15 mV of headroom, whose effect over mismatch had not been run.
+     - minor
+     - R21 first, which lowered it to 30.29 uVrms. The W=0.5 units go in only if every sample of the three mismatch records at ss_cold keeps positive headroom.
+     - Row band1_input_noise at every corner in CI, and ``make mismatch-ss``. See Input noise in band 1 in the design notes.
+   * - R23
+     - The model's linearity and spectrum records were made on defaults from before the input pair was widened, the mismatch records did not give each sample's code, and 2 of 16 samples at ss_cold sat at code 0, the end of the trim range.
+     - moderate
+     - The model's defaults are refitted after R21 and the records depend on the refit (a stamp in make). Every mismatch sample prints its code. C0 is one Cu smaller, so the corners sit at codes 2, 13 and 30 and the largest step is 3.72 %.
+     - ``make model-defaults``, ``make model-linearity``, ``make model-spectrum`` and ``make mismatch-ss`` with a code column, and row trim_step in CI.
+   * - R24
+     - ``make demo`` failed on a fresh clone, because the main configuration reads gm_cmfb's layout and the target built only the sequencer. ``make sim`` had the same gap.
+     - moderate
+     - Every make target depends on what its runs read.
+     - ``.ci/run`` runs ``make demo`` on its fresh checkout before anything else is built.
+   * - R25
+     - With every hint removed, the ac bench at ss_cold found no operating point in any of its three runs, and the transient fallback stopped with "timestep too small". The hints named internal nets that an extracted cell does not keep.
+     - serious
+     - Every bench wakes its own circuit from power-down before its analysis (supply ramp with ``bias_en`` low and the integrators held, bias phase, release, settling) and starts its operating point from the node voltages that the wake leaves, taken from the netlist in hand. No stored hint on an internal net is left, and ``make nodeset`` is gone. The circuit was not changed.
+     - ``make op-check`` in CI: the ac bench at ss_cold with the input 0.1 V low in both bands, in the project and in a copy with every stored hint removed, must give the same code, f0 within 0.1 % and no transient operating point. See Operating point from a wake run in the design notes, and Simulating the macro in the datasheet.
+   * - R26
+     - ``headroom_mv`` read gm_in's, gm_q's and the buffers' devices by their schematic names, which extraction removes, and left gm_cmfb's sense pairs and mirror out.
+     - serious
+     - Vds comes from labelled nets, and Vdsat from a replica of each signal-path device in the bench, whose terminals copy the original's nets through unity-gain controlled sources. The replicas are typed out from the cell netlists. The figure now covers the sense pairs, their tails, fold diode and mirror, and in the ac bench the output buffers too.
+     - ``tests/test_headroom_replicas.py`` regenerates the replicas and ``tests/test_layout.py`` checks that gm_cmfb labels every inner net they read. On the schematic the replicas agree with the devices' own figures within 0.09 mV at tt, ss_cold and ff_hot. See Headroom read from labelled nets in the design notes.
+
