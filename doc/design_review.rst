@@ -172,7 +172,7 @@ The plan of the second band was reviewed before its cells were drawn, and the fi
      - The rule for generated files, read as written, would commit GDS, extraction output and synthesised netlists, which the specification keeps out of the project.
      - moderate
      - Only generated text sources are committed (the cells typed out by ``cells/netlists.py`` and the operating-point hints). GDS, extraction output and synthesised netlists are built by make and never committed.
-     - ``tests/test_generated.py`` regenerates the typed-out cells and compares them with the committed files in CI. The hints come from three ac runs (``make nodeset``), which are too long for a unit test, so they are not regenerated in CI. Their generator's parsing has its own tests. Since R25 no stored hints are kept, and ``tests/test_headroom_replicas.py`` regenerates the bench's headroom replicas the same way.
+     - ``tests/test_generated.py`` regenerates the typed-out cells and compares them with the committed files in CI, and ``tests/test_headroom_replicas.py`` does the same for the benches' headroom replicas. The stored hints, which came from ac runs too long for a unit test, are gone since R25.
 
 Review of the built second band
 -------------------------------
