@@ -71,7 +71,7 @@ mismatch-ss-%: layout
 # OPERATING POINT WITHOUT STORED HINTS
 # The ac bench at ss_cold with the input 0.1 V low, in both bands, in the project and in a copy
 # under build/ whose decks have every stored .nodeset line taken out. Both runs must choose the
-# same code and f0 within 0.1 % without a transient operating point. Two runs go at once.
+# same code and f0 within 0.1 % without a transient operating point. The four runs go at once.
 OP_CHECK := build/op_check
 OP_CHECK_COPY := $(OP_CHECK)/copy
 OP_CHECK_SIM = signoff sim signoff/squelch_biquad.toml ac --corner ss_cold --at band=$(2) --at vin_shift=-0.1 \
@@ -86,11 +86,12 @@ op-check: seq layout
 	cd $(OP_CHECK_COPY) && { grep -rnI '^[[:space:]]*\.nodeset' benches spice cells > ../removed_hints.txt; [ $$? -le 1 ]; }
 	cd $(OP_CHECK_COPY) && find benches spice cells -type f -exec sed -i '/^[[:space:]]*\.nodeset/Id' {} +
 	status=0; \
-	for band in 0 1; do \
-	  $(call OP_CHECK_SIM,project,$$band) & project=$$!; \
-	  (cd $(OP_CHECK_COPY) && $(call OP_CHECK_SIM,copy,$$band)) & copy=$$!; \
-	  wait $$project || { echo "op-check: the project's run in band $$band failed"; status=1; }; \
-	  wait $$copy || { echo "op-check: the copy's run in band $$band failed"; status=1; }; \
+	$(call OP_CHECK_SIM,project,0) & project0=$$!; \
+	$(call OP_CHECK_SIM,project,1) & project1=$$!; \
+	(cd $(OP_CHECK_COPY) && $(call OP_CHECK_SIM,copy,0)) & copy0=$$!; \
+	(cd $(OP_CHECK_COPY) && $(call OP_CHECK_SIM,copy,1)) & copy1=$$!; \
+	for run in project0 project1 copy0 copy1; do \
+	  eval pid=\$$$$run; wait $$pid || { echo "op-check: the run $$run failed"; status=1; }; \
 	done; \
 	python3 benches/op_compare.py --removed $(OP_CHECK)/removed_hints.txt \
 	  --pair "band 0" $(call OP_CHECK_LOG,project,0) $(call OP_CHECK_LOG,copy,0) \
