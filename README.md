@@ -149,7 +149,7 @@ make results-table    # after a whole run, its rows into this table and the data
 make flow-png   # the sequencer through the stock OpenROAD flow in build/flow, and its picture in doc/
 ```
 
-The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45 with XSPICE `d_cosim` and its `vlnggen` script, Verilator 5, Yosys with `read_slang`, Icarus Verilog, g++, make and Python 3 with numpy and pytest (and matplotlib for `make datasheet-plots` and its Pillow for `make flow-png`), KLayout (its Python module in the interpreter named by `$PYTHON_EXE`), Magic and netgen for signoff's layout checks, OpenROAD with its stock flow in `$FLOW_HOME` for the sequencer, and `patch` for the tests that plant a bug in a copy. The kit is sky130A under `$PDK_ROOT`.
+The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45 with XSPICE `d_cosim` and its `vlnggen` script, Verilator 5, Yosys with `read_slang`, Icarus Verilog, g++, make and Python 3 with numpy and pytest (and matplotlib for `make datasheet-plots`), KLayout (its Python module in the interpreter named by `$PYTHON_EXE`), Magic and netgen for signoff's layout checks, OpenROAD with its stock flow in `$FLOW_HOME` for the sequencer, and `patch` for the tests that plant a bug in a copy. The kit is sky130A under `$PDK_ROOT`.
 
 signoff is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints at the end of every run.
 
