@@ -25,12 +25,12 @@ ehr_gm_in_loadp0_d hr_gm_in_loadp0_d 0 xcore.xbq.xgm_in.cp 0 1
 ehr_gm_in_loadp0_g hr_gm_in_loadp0_g 0 xcore.xbq.cml_bp 0 1
 ehr_gm_in_loadp0_s hr_gm_in_loadp0_s 0 vdd 0 1
 ehr_gm_in_loadp0_b hr_gm_in_loadp0_b 0 vdd 0 1
-xhr_gm_in_loadp0 hr_gm_in_loadp0_d hr_gm_in_loadp0_g hr_gm_in_loadp0_s hr_gm_in_loadp0_b sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xhr_gm_in_loadp0 hr_gm_in_loadp0_d hr_gm_in_loadp0_g hr_gm_in_loadp0_s hr_gm_in_loadp0_b sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 ehr_gm_in_loadn0_d hr_gm_in_loadn0_d 0 xcore.xbq.xgm_in.cn 0 1
 ehr_gm_in_loadn0_g hr_gm_in_loadn0_g 0 xcore.xbq.cml_bp 0 1
 ehr_gm_in_loadn0_s hr_gm_in_loadn0_s 0 vdd 0 1
 ehr_gm_in_loadn0_b hr_gm_in_loadn0_b 0 vdd 0 1
-xhr_gm_in_loadn0 hr_gm_in_loadn0_d hr_gm_in_loadn0_g hr_gm_in_loadn0_s hr_gm_in_loadn0_b sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xhr_gm_in_loadn0 hr_gm_in_loadn0_d hr_gm_in_loadn0_g hr_gm_in_loadn0_s hr_gm_in_loadn0_b sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 ehr_gm_in_casp0_d hr_gm_in_casp0_d 0 xcore.bpp 0 1
 ehr_gm_in_casp0_g hr_gm_in_casp0_g 0 xcore.pcas 0 1
 ehr_gm_in_casp0_s hr_gm_in_casp0_s 0 xcore.xbq.xgm_in.cp 0 1
@@ -67,12 +67,12 @@ ehr_gm_q_loadp0_d hr_gm_q_loadp0_d 0 xcore.xbq.xgm_q.cp 0 1
 ehr_gm_q_loadp0_g hr_gm_q_loadp0_g 0 xcore.xbq.cml_bp 0 1
 ehr_gm_q_loadp0_s hr_gm_q_loadp0_s 0 vdd 0 1
 ehr_gm_q_loadp0_b hr_gm_q_loadp0_b 0 vdd 0 1
-xhr_gm_q_loadp0 hr_gm_q_loadp0_d hr_gm_q_loadp0_g hr_gm_q_loadp0_s hr_gm_q_loadp0_b sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xhr_gm_q_loadp0 hr_gm_q_loadp0_d hr_gm_q_loadp0_g hr_gm_q_loadp0_s hr_gm_q_loadp0_b sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 ehr_gm_q_loadn0_d hr_gm_q_loadn0_d 0 xcore.xbq.xgm_q.cn 0 1
 ehr_gm_q_loadn0_g hr_gm_q_loadn0_g 0 xcore.xbq.cml_bp 0 1
 ehr_gm_q_loadn0_s hr_gm_q_loadn0_s 0 vdd 0 1
 ehr_gm_q_loadn0_b hr_gm_q_loadn0_b 0 vdd 0 1
-xhr_gm_q_loadn0 hr_gm_q_loadn0_d hr_gm_q_loadn0_g hr_gm_q_loadn0_s hr_gm_q_loadn0_b sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xhr_gm_q_loadn0 hr_gm_q_loadn0_d hr_gm_q_loadn0_g hr_gm_q_loadn0_s hr_gm_q_loadn0_b sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 ehr_gm_q_casp0_d hr_gm_q_casp0_d 0 xcore.bpp 0 1
 ehr_gm_q_casp0_g hr_gm_q_casp0_g 0 xcore.pcas 0 1
 ehr_gm_q_casp0_s hr_gm_q_casp0_s 0 xcore.xbq.xgm_q.cp 0 1
@@ -109,12 +109,12 @@ ehr_gm_fb_loadp0_d hr_gm_fb_loadp0_d 0 xcore.xbq.xgm_fb.cp 0 1
 ehr_gm_fb_loadp0_g hr_gm_fb_loadp0_g 0 xcore.xbq.cml_bp 0 1
 ehr_gm_fb_loadp0_s hr_gm_fb_loadp0_s 0 vdd 0 1
 ehr_gm_fb_loadp0_b hr_gm_fb_loadp0_b 0 vdd 0 1
-xhr_gm_fb_loadp0 hr_gm_fb_loadp0_d hr_gm_fb_loadp0_g hr_gm_fb_loadp0_s hr_gm_fb_loadp0_b sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xhr_gm_fb_loadp0 hr_gm_fb_loadp0_d hr_gm_fb_loadp0_g hr_gm_fb_loadp0_s hr_gm_fb_loadp0_b sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 ehr_gm_fb_loadn0_d hr_gm_fb_loadn0_d 0 xcore.xbq.xgm_fb.cn 0 1
 ehr_gm_fb_loadn0_g hr_gm_fb_loadn0_g 0 xcore.xbq.cml_bp 0 1
 ehr_gm_fb_loadn0_s hr_gm_fb_loadn0_s 0 vdd 0 1
 ehr_gm_fb_loadn0_b hr_gm_fb_loadn0_b 0 vdd 0 1
-xhr_gm_fb_loadn0 hr_gm_fb_loadn0_d hr_gm_fb_loadn0_g hr_gm_fb_loadn0_s hr_gm_fb_loadn0_b sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xhr_gm_fb_loadn0 hr_gm_fb_loadn0_d hr_gm_fb_loadn0_g hr_gm_fb_loadn0_s hr_gm_fb_loadn0_b sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 ehr_gm_fb_casp0_d hr_gm_fb_casp0_d 0 xcore.bpp 0 1
 ehr_gm_fb_casp0_g hr_gm_fb_casp0_g 0 xcore.pcas 0 1
 ehr_gm_fb_casp0_s hr_gm_fb_casp0_s 0 xcore.xbq.xgm_fb.cp 0 1
@@ -191,12 +191,12 @@ ehr_gm_f_loadp0_d hr_gm_f_loadp0_d 0 xcore.xbq.xgm_f.cp 0 1
 ehr_gm_f_loadp0_g hr_gm_f_loadp0_g 0 xcore.xbq.cml_lp 0 1
 ehr_gm_f_loadp0_s hr_gm_f_loadp0_s 0 vdd 0 1
 ehr_gm_f_loadp0_b hr_gm_f_loadp0_b 0 vdd 0 1
-xhr_gm_f_loadp0 hr_gm_f_loadp0_d hr_gm_f_loadp0_g hr_gm_f_loadp0_s hr_gm_f_loadp0_b sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xhr_gm_f_loadp0 hr_gm_f_loadp0_d hr_gm_f_loadp0_g hr_gm_f_loadp0_s hr_gm_f_loadp0_b sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 ehr_gm_f_loadn0_d hr_gm_f_loadn0_d 0 xcore.xbq.xgm_f.cn 0 1
 ehr_gm_f_loadn0_g hr_gm_f_loadn0_g 0 xcore.xbq.cml_lp 0 1
 ehr_gm_f_loadn0_s hr_gm_f_loadn0_s 0 vdd 0 1
 ehr_gm_f_loadn0_b hr_gm_f_loadn0_b 0 vdd 0 1
-xhr_gm_f_loadn0 hr_gm_f_loadn0_d hr_gm_f_loadn0_g hr_gm_f_loadn0_s hr_gm_f_loadn0_b sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xhr_gm_f_loadn0 hr_gm_f_loadn0_d hr_gm_f_loadn0_g hr_gm_f_loadn0_s hr_gm_f_loadn0_b sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 ehr_gm_f_casp0_d hr_gm_f_casp0_d 0 xcore.lpp 0 1
 ehr_gm_f_casp0_g hr_gm_f_casp0_g 0 xcore.pcas 0 1
 ehr_gm_f_casp0_s hr_gm_f_casp0_s 0 xcore.xbq.xgm_f.cp 0 1

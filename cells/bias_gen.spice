@@ -19,10 +19,10 @@ xmtup ntail en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 * CASCODE GATE BRANCH
 * xmrepa and xmrepb have their gates on pcas, so their Vsd is what the loads keep under the
 * cascodes. Together they are a load unit lengthened to L=40 (the kit stops at L=20) to raise
-* that Vsd over the corners. Keep them at the load units' width, since a narrower PMOS has a
-* higher current per um in this kit and a wider replica leaves the loads too little Vsd.
-xmrepa nrs pcas vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmrepb nrep pcas nrs vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* that Vsd to 0.34 to 0.41 V over the corners. Keep W=1, since a narrower PMOS has a higher
+* current per um in this kit.
+xmrepa nrs pcas vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrepb nrep pcas nrs vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcas ncas pcas nrep vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode unit
 xmcut ncas en pcas vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; off in power-down
 xmsnk pcas ntail vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one unit

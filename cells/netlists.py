@@ -34,7 +34,7 @@ class Sizes:  # widths and lengths in um
     input_model: str = NFET
     tail_width: float = 1
     tail_length: float = 16
-    load_width: float = 0.5  # narrow and long for a low gm, which keeps band 1's noise under 30 uVrms
+    load_width: float = 1
     load_length: float = 20
     cascode_width: float = 2
     cascode_length: float = 1
@@ -225,7 +225,7 @@ def transconductor(name, ports, sizes, extra=(), wire_loads=True):
     lines += ["", "* CASCODED LOADS"]
     lines += units("xloadp", load_units, "cp", "cml", "vdd", "vdd", PFET,
                    sizes.load_width, sizes.load_length,
-                   f"{unit_count(load_units, 'load unit')}, one per 1/6 uA of tail, narrow and long for a low gm")
+                   f"{unit_count(load_units, 'load unit')}, one per 1/6 uA of tail, long for a low gm")
     lines += units("xloadn", load_units, "cn", "cml", "vdd", "vdd", PFET,
                    sizes.load_width, sizes.load_length, "")
     lines += units("xcasp", load_units, "outp", "pcas", "cp", "vdd", PFET,

@@ -283,8 +283,10 @@ The stretch row band1_input_noise (at most 30 uVrms from 1 to 100 kHz) is missed
 - Attempt 2, as attempt 1 with the cascode replica kept at W=1: 29.21 uVrms at ss_cold in band 1, but ``headroom_mv`` at ss_cold fell to -28.8 mV in the ac bench and -30.7 mV under the tone (-77.14 dBc). The replica then holds pcas for a wider unit, so the narrower loads are left too little Vsd. Rejected.
 - Attempt 3, as attempt 1 at the kit's least width, W=0.42, replica included: 28.25 uVrms, but ``headroom_mv`` at ss_cold fell to -5.3 mV in the ac bench and -7.0 mV under the tone (-77.90 dBc). Rejected.
 - Attempt 1 is the one to take into the design, with gm_cmfb redrawn (its script takes the sizes), fresh hints, and the mismatch samples at ss_cold rerun to show the headroom over mismatch. The drawing of gm_in and gm_q is a natural point to do it, since their loads are redrawn then.
-- With Q at 2 (see Q of 2) the as-built circuit gave 30.29 uVrms at ss_cold in band 1 and 28.03 in band 0 (``signoff sim ... noise``, gm_cmfb extracted), still over the row. Attempt 1 on the same circuit, in a copy with gm_cmfb redrawn, gave 28.28 uVrms. Its ac bench over 16 mismatch samples at ss_cold kept positive headroom in all three sets, at least 6.2 mV at the nominal input, 2.1 mV at the low input end and 67.7 mV in band 1. At the low end the least margin is gm_in's tails, which the load width does not touch, and the loads keep 15.2 mV there.
-- Fix: attempt 1 is in the design. Every load unit, CMFB diode unit and the cascode replica is W=0.5 L=20, and gm_cmfb is redrawn by its script. The records of ``make mismatch-ss`` give the headroom of every sample with the final benches.
+- With Q at 2 (see Q of 2) the circuit as built gave 30.29 uVrms at ss_cold in band 1 and 28.03 in band 0 (``signoff sim ... noise``, gm_cmfb extracted), still over the row. Attempt 1 on the same circuit, with gm_cmfb redrawn, gave 28.30 uVrms, and was put in the design on the condition that every sample of the three mismatch records at ss_cold keeps positive headroom.
+- Failure: with the benches that read headroom from labelled nets (see Headroom read from labelled nets), the ac bench over 16 samples at ss_cold gave -9.53 mV at the nominal input and -9.34 mV at the low input end, both in sample 8 at gm_fb's tails, and -2.4 mV in sample 4. Band 1 kept at least 18.4 mV.
+- Cause: the narrower loads match worse. The LP-node offset spread to -99.8 to +83.1 mV (43.6 mV at 1 sigma), and gm_fb's tail source follows its LP gate, so a sample with a large LP offset takes the tails' margin.
+- Fix: none within this stretch row. The narrower units were taken out again, so the design keeps W=1 loads, and band1_input_noise stays pending at 30.29 uVrms at ss_cold. A larger tail area in gm_fb, or more headroom for its tails, would be the way to give the narrower loads room, which the drawing of the integrating side can take up.
 
 Input common-mode range
 -----------------------
