@@ -2,7 +2,7 @@
 
 squelch-biquad is a hard macro for a SKY130 vibration-sensor interface chip. It is a fully differential gm-C band-pass channel centred at 10 kHz with 18 dB of gain and a Q of about 2, placed between the sensor's charge amplifier and the chip's ADC. A 5-bit capacitor trim sets the centre frequency, a BAND input moves the whole channel to a second band at 5 kHz with the same gain and Q, and a small sequencer on the 32.768 kHz clock wakes the channel from power-down in a fixed time and raises READY.
 
-Gain and Q are ratios of one unit res_xhigh_po resistor. The degeneration is 2, 8 and 16 units for the input, loop and damping transconductors, and every tail current is scaled as 1/R, so the ratios hold over process and temperature. The trim moves only the capacitors, on both integrators with the same code, so it moves the centre frequency and leaves gain and Q alone. Band 1 doubles every signal transconductor's degeneration by a switched segment and halves its tail current, so every ratio holds and the centre frequency halves on the same capacitors.
+Gain and Q are ratios of one unit res_xhigh_po resistor. The degeneration is 2, 8 and 18 units for the input, loop and damping transconductors. The damping pair's 18 units, where the ideal ratio is 16, take back the damping that the integrating nodes' output conductance adds, for a Q of 2. Every tail current is scaled as 1/R (gm_q's as 1/16 R_u, since 18 units have no whole-unit tail), so the ratios hold over process and temperature. The trim moves only the capacitors, on both integrators with the same code, so it moves the centre frequency and leaves gain and Q alone. Band 1 doubles every signal transconductor's degeneration by a switched segment and halves its tail current, so every ratio holds and the centre frequency halves on the same capacitors.
 
 ```
  INP,INN --> gm_in --->(+)-- BP node --+--> gm_f --> LP node --+
@@ -143,8 +143,8 @@ make datasheet-plots  # ac at three corners and system at tt into build/datashee
 make op-check   # the ac bench at ss_cold with the input 0.1 V low in both bands, in the project and in a copy with every stored hint removed, compared
 make trim       # the trim search on the model at each corner in both bands, confirmed on transistors, tables in doc/trim.rst
 make model-defaults  # the model bench at tt in both bands, its fits written into the model's defaults
-make model-linearity  # HD3 against input level on the model, in doc/model_linearity.rst
-make model-spectrum   # a 100 ms tone on the model and its largest spurs, in doc/model_spectrum.rst
+make model-linearity  # HD3 against input level on the model, in doc/model_linearity.rst (refits the defaults first after a change of the circuit)
+make model-spectrum   # a 100 ms tone on the model and its largest spurs, in doc/model_spectrum.rst (likewise)
 make results-table    # after a whole run, its rows into this table and the datasheet's
 make flow-png   # the sequencer through the stock OpenROAD flow in build/flow, and its picture in doc/
 ```
