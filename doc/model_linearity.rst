@@ -3,11 +3,11 @@ Linearity of the model
 
 .. Written by benches/model_records.py from the runs of the commands below.
 
-We drive the real-number model at its default parameters, which are the fit of the model bench at tt, with a differential tone at its trimmed centre (code 12, 10000 Hz, the nearest whole number of periods in the 20 ms record). Each level settles for 3 ms before the record, and the harmonics are read from its spectrum. Every figure comes from the model.
+We drive the real-number model at its default parameters, which are the fit of the model bench at tt, with a differential tone at its trimmed centre (code 13, 9900 Hz, the nearest whole number of periods in the 20 ms record). Each level settles for 3 ms before the record, and the harmonics are read from its spectrum. Every figure comes from the model.
 
-The cubic term was fitted over 0.2 V of differential input, which the band-pass node reaches at about 55 mVpp in. Rows above that level extrapolate the cubic, and the model has no headroom or tail-current limit, so they say what the model does, not what the circuit does.
+The cubic term was fitted over 0.2 V of differential input, which the band-pass node reaches at about 50 mVpp in. Rows above that level extrapolate the cubic, and the model has no headroom or tail-current limit, so they say what the model does, not what the circuit does.
 
-At 50 mVpp the model gives -74.6 dBc, and the hd3 bench at tt gives -73.9 dBc on transistors with the same tone level, so the model reads 0.6 dB below the transistors. The model leaves out the buffers, the CMFB pairs and the switch junctions, which the transistors' figure includes.
+At 50 mVpp the model gives -73.8 dBc, and the hd3 bench at tt gives -73.4 dBc on transistors with the same tone level, so the model reads 0.4 dB below the transistors. The model leaves out the buffers, the CMFB pairs and the switch junctions, which the transistors' figure includes.
 
 The runs come from ``make model-linearity``::
 
@@ -23,37 +23,37 @@ The runs come from ``make model-linearity``::
      - HD3 (dBc)
      - HD5 (dBc)
    * - 10
-     - 72.8
-     - 17.24
-     - -102.5
-     - -196.7
+     - 80.1
+     - 18.08
+     - -101.8
+     - -195.1
    * - 20
-     - 145.6
-     - 17.24
-     - -90.5
-     - -172.6
+     - 160.3
+     - 18.08
+     - -89.7
+     - -171.0
    * - 50
-     - 364.5
-     - 17.25
-     - -74.6
-     - -140.8
+     - 401.3
+     - 18.09
+     - -73.8
+     - -139.1
    * - 100
-     - 732.2
-     - 17.29
-     - -62.6
-     - -116.6
+     - 806.6
+     - 18.13
+     - -61.8
+     - -114.9
    * - 200
-     - 1485.9
-     - 17.42
-     - -50.8
-     - -92.2
+     - 1636.6
+     - 18.26
+     - -50.1
+     - -90.6
    * - 300
-     - 2256.9
-     - 17.53
-     - -44.4
-     - -78.1
+     - 2470.7
+     - 18.31
+     - -43.9
+     - -76.8
    * - 400
-     - 2999.7
-     - 17.50
-     - -40.4
-     - -68.9
+     - 3242.4
+     - 18.18
+     - -40.3
+     - -68.0
