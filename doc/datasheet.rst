@@ -740,7 +740,7 @@ The real-number model (``rtl/squelch_model.sv``) is the channel as a band-pass b
 - ``dbp/dt = w0 (GAIN/Q g(vin) - g(bp)/Q - g(lp))`` and ``dlp/dt = w0 g(bp)``, with ``w0 = 2 pi F0[trim]`` in band 0 and ``2 pi F0_BAND1[trim]`` in band 1
 - ``g(v) = v - A3 v^3`` for every transconductor, with the cubic part taken from the previous step
 
-It takes ``F0`` and ``F0_BAND1`` at each of the 32 codes, ``GAIN``, ``Q``, ``A3`` and ``STEP`` as parameters. Its defaults are the fits at tt in each band, written by ``make model-defaults``. At tt the band-1 fit gives gain 7.318, Q 1.828 and A3 0.0699 per V² against 7.297, 1.819 and 0.0729 in band 0, so the model keeps band 0's values in both bands. ``en`` low or ``hold`` high clears both integrators, as the sequencer's bias and hold phases do on the core.
+It takes ``F0`` and ``F0_BAND1`` at each of the 32 codes, ``GAIN``, ``Q``, ``A3`` and ``STEP`` as parameters. Its defaults are the fits at tt in each band, written by ``make model-defaults``. At tt the band-1 fit gives gain 8.048, Q 2.008 and A3 0.0639 per V² against 8.013, 1.996 and 0.0665 in band 0, so the model keeps band 0's values in both bands. ``en`` low or ``hold`` high clears both integrators, as the sequencer's bias and hold phases do on the core.
 
 .. list-table::
    :header-rows: 1
@@ -784,7 +784,7 @@ Trim table
 Records on the model
 --------------------
 
-Records too long for CI run on the model at its tt fit. ``make model-linearity`` sweeps the tone level at the trimmed centre (see Linearity of the model). At 50 mVpp the model gives -74.6 dBc of third harmonic against -73.9 dBc from the hd3 bench on transistors at tt. The cubic was fitted over 0.2 V at the transconductor input, which the BP node reaches at about 55 mVpp in, so the rows above that level describe the model and not the circuit. ``make model-spectrum`` runs a 100 ms tone at 50 mVpp (see Long spectrum of the model): the third harmonic at -74.6 dBc is the largest spur, the fifth lies at -140.8 dBc, and the model has no noise.
+Records too long for CI run on the model at its tt fit. ``make model-linearity`` sweeps the tone level at the trimmed centre (see Linearity of the model). At 50 mVpp the model gives -73.8 dBc of third harmonic against -73.4 dBc from the hd3 bench on transistors at tt. The cubic was fitted over 0.2 V at the transconductor input, which the BP node reaches at about 50 mVpp in, so the rows above that level describe the model and not the circuit. ``make model-spectrum`` runs a 100 ms tone at 50 mVpp (see Long spectrum of the model): the third harmonic at -73.8 dBc is the largest spur, the fifth lies at -139.1 dBc, and the model has no noise.
 
 Sequencer
 ---------
