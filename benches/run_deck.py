@@ -132,7 +132,13 @@ def wake_up(folder, text, band, name="wake"):
     started = time.monotonic()
     try:
         deck = wake.deck(text, band, name)
-        run_ngspice(folder, name, deck)
+        try:
+            run_ngspice(folder, name, deck)
+        except BenchError as error:
+            print(f"{error}; waking again in steps of {wake.FINE_STEP * 1e6:g} us", file=sys.stderr)
+            name = f"{name}_fine"
+            deck = wake.deck(text, band, name, wake.FINE_STEP)
+            run_ngspice(folder, name, deck)
         hints, count = wake.hints(folder, deck, name)
     except wake.WakeError as error:
         raise BenchError(f"{name}: {error}") from None

@@ -15,6 +15,10 @@ RAMP = 10e-6
 EDGE = 0.1e-6
 BIAS_START = 15e-6
 STEP = 1e-6
+# A mismatch sample can still end in "timestep too small" at 1 us, in the ramp or as the bias
+# turns on (2 of 48 samples at ss_cold). The runner then wakes it once more at 0.1 us, which
+# costs about seven times as long.
+FINE_STEP = 0.1e-6
 BIAS_STEPS = 30
 SETTLE_STEPS = 60
 KEPT_STEPS = 2
@@ -124,7 +128,7 @@ def rewrite_source(card, timing):
     return card
 
 
-def deck(text, band, name="wake"):
+def deck(text, band, name="wake", step=STEP):
     """The wake deck: the same circuit and parameters, its controls driven as at power-up."""
     lines = text.splitlines()
     if not lines:
@@ -140,7 +144,7 @@ def deck(text, band, name="wake"):
         raise WakeError("no source drives bias_en or en, so the core cannot wake from power-down")
     control = [
         ".control",
-        f"tran {timing['step']:.6g} {timing['stop']:.6g} {timing['start']:.6g} {timing['step']:.6g} uic",
+        f"tran {step:.6g} {timing['stop']:.6g} {timing['start']:.6g} {step:.6g} uic",
         "set wr_vecnames",
         "set wr_singlescale",
         f"wrdata {name}_nodes.txt all",

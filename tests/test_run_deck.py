@@ -13,8 +13,16 @@ sys.path.insert(0, str(ROOT / "benches"))
 import run_deck  # noqa: E402
 
 FAKE_NGSPICE = """#!/bin/sh
-if [ "$2" = wake.sp ]; then
-  cp "$FAKE_NODES" wake_nodes.txt
+if [ "$2" = wake.sp ] && [ -n "$FAKE_WAKE_FAILS" ]; then
+  echo "doAnalyses: TRAN:  Timestep too small; time = 5.3e-06, timestep = 1.25e-18"
+  exit 1
+fi
+if [ "$2" = wake_fine.sp ] && [ "$FAKE_WAKE_FAILS" = twice ]; then
+  echo "doAnalyses: TRAN:  Timestep too small; time = 5.3e-06, timestep = 1.25e-18"
+  exit 1
+fi
+if [ "$2" = wake.sp ] || [ "$2" = wake_fine.sp ]; then
+  cp "$FAKE_NODES" "${2%.sp}_nodes.txt"
   exit 0
 fi
 cat "$FAKE_LOG"
@@ -115,7 +123,7 @@ def test_exit_code_fails():
 
 # WHOLE COMMAND WITH A STAND-IN NGSPICE
 
-def run(tmp_path, log, post=None, extra=(), nodes=CASES / "wake/wake_nodes.txt"):
+def run(tmp_path, log, post=None, extra=(), nodes=CASES / "wake/wake_nodes.txt", wake_fails=""):
     folder = tmp_path / "run"
     folder.mkdir(exist_ok=True)
     fake = tmp_path / "bin"
@@ -123,7 +131,7 @@ def run(tmp_path, log, post=None, extra=(), nodes=CASES / "wake/wake_nodes.txt")
     (fake / "ngspice").write_text(FAKE_NGSPICE)
     (fake / "ngspice").chmod(stat.S_IRWXU)
     environment = {**os.environ, **settings(folder), "FAKE_LOG": str(log),
-                   "FAKE_NODES": str(nodes),
+                   "FAKE_NODES": str(nodes), "FAKE_WAKE_FAILS": wake_fails,
                    "PATH": f"{fake}{os.pathsep}{os.environ['PATH']}"}
     command = [sys.executable, str(ROOT / "benches/run_deck.py"), "tests/cases/run_deck_deck.sp", *extra]
     if post:
@@ -160,6 +168,22 @@ def test_command_fails_when_the_wake_writes_no_nodes(tmp_path):
     result, folder = run(tmp_path, CASES / "run_deck_clean.log", nodes=CASES / "wake/none.txt")
     assert result.returncode != 0
     assert "wake" in result.stderr
+    assert not (folder / "run.sp").exists()
+
+
+def test_failed_wake_is_run_again_in_finer_steps(tmp_path):
+    result, folder = run(tmp_path, CASES / "run_deck_clean.log", wake_fails="once")
+    assert result.returncode == 0, result.stderr
+    assert "waking again in steps of 0.1 us" in result.stderr
+    assert "tran 1e-07 " in (folder / "wake_fine.sp").read_text()
+    assert "tran 1e-06 " in (folder / "wake.sp").read_text()
+    assert f".include {folder / 'wake_fine_nodeset.inc'}" in (folder / "run.sp").read_text()
+
+
+def test_wake_that_fails_in_finer_steps_too_fails(tmp_path):
+    result, folder = run(tmp_path, CASES / "run_deck_clean.log", wake_fails="twice")
+    assert result.returncode != 0
+    assert "wake_fine: ngspice failed" in result.stderr
     assert not (folder / "run.sp").exists()
 
 
