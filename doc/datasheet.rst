@@ -828,7 +828,7 @@ The macro needs no operating-point hints. It is brought up as on silicon, from a
 
 A transient from 0 V (``uic``) is run until READY rises, 26 clock periods after the first clock edge that follows the fall of PD. The node voltages at that point are then used as the starting point of an AC, noise or DC analysis, or the analysis is run in the same transient. Written as ``.nodeset`` lines, they should leave out the nodes inside the kit's devices (ngspice adds one to each res_xhigh_po body) and any line that the testbench switches afterwards (a trim or band line). A DC operating point from the simulator's default starting point is not reliable on this core. Newton steps can drive the behavioural res_xhigh_po bodies outside their model, and the two-integrator loop has a DC gain near 1e6.
 
-A testbench of the analog core alone (squelch_core, without the sequencer) follows the sequencer's steps with sources: VDD ramps with ``bias_en`` low and ``hold_in`` high, ``bias_en`` then rises for a bias phase with the integrators still held, and ``hold_in`` falls for the loops to settle. Our benches use a 10 us ramp, ``bias_en`` at 15 us, 30 us of bias phase and 60 us of settling in band 0 (120 us in band 1), in steps of at most 1 us. VCM, which charges the parked trim units, is still short of its DC value at that point (by 166 mV at ss_cold in band 0, in the ac bench on the schematic), and Newton steps find the DC solution from there at every code.
+A testbench of the analog core alone (squelch_core, without the sequencer) follows the sequencer's steps with sources: VDD ramps with ``bias_en`` low and ``hold_in`` high, ``bias_en`` then rises for a bias phase with the integrators still held, and ``hold_in`` falls for the loops to settle. Our benches use a 10 us ramp, ``bias_en`` at 15 us, 30 us of bias phase and 60 us of settling in band 0 (120 us in band 1), in steps of at most 1 us, and wake once more in steps of 0.1 us where a mismatch sample ends in "timestep too small". VCM, which charges the parked trim units, is still short of its DC value at that point (by 166 mV at ss_cold in band 0, in the ac bench on the schematic), and Newton steps find the DC solution from there at every code.
 
 Limits of the simulation
 ------------------------

@@ -343,6 +343,8 @@ Every bench now finds its operating point as the macro does on silicon. Before i
 - Fix: no node inside a kit device is hinted, as the stored hints had done before.
 - Failure: with 4 us steps the wake itself ended in "timestep too small" at ss_cold, 3 us after ``bias_en`` rose, with the same square-root errors in the resistor bodies.
 - Fix: the wake keeps 1 us steps throughout.
+- Failure: over 16 mismatch samples of the ac bench at ss_cold (``make mismatch-ss``), the wake of one sample at the nominal input (sample 4, at 5.3 us, in the supply ramp) and of one at the low input end (sample 11, at 18.5 us, as the bias turned on) ended in "timestep too small", with a res_xhigh_po body of the extracted gm_cmfb out of its model. The other 46 runs woke.
+- Fix: a wake that fails is run once more in steps of 0.1 us, which woke both samples (about 100 s against 15 s). The log says so, and a wake that fails at 0.1 us as well fails the run.
 - Failure: the model's block deck found no operating point from a wake of its own.
 - Cause: its fixtures hold each transconductor's output pair with no integrating capacitor, so their common-mode loops ring in a transient (``in_op`` moved 0.4 V in the last 2 us).
 - Fix: the block runs take the core's wake on the same cells, renamed to the fixture that holds each cell.
