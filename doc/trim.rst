@@ -30,32 +30,32 @@ Band 0 (10 kHz)
      - Its f0 (Hz)
      - Its error from 10 kHz (%)
    * - tt
-     - 12
-     - 9924.4
-     - 9915.7
-     - 0.088
-     - 0.843
-     - 12
-     - 9915.6
-     - 0.844
+     - 13
+     - 9904.1
+     - 9905.0
+     - 0.009
+     - 0.950
+     - 13
+     - 9904.9
+     - 0.951
    * - ss_cold
-     - 1
-     - 9868.4
-     - 9865.4
-     - 0.030
-     - 1.346
-     - 1
-     - 9865.5
-     - 1.345
+     - 2
+     - 9855.1
+     - 9850.9
+     - 0.043
+     - 1.491
+     - 2
+     - 9851.0
+     - 1.490
    * - ff_hot
-     - 29
-     - 9918.4
-     - 9919.1
-     - 0.008
-     - 0.809
-     - 29
-     - 9919.0
-     - 0.810
+     - 30
+     - 9918.1
+     - 9915.6
+     - 0.025
+     - 0.844
+     - 30
+     - 9915.5
+     - 0.845
 
 Band 1 (5 kHz)
 --------------
@@ -73,29 +73,29 @@ Band 1 (5 kHz)
      - Its f0 (Hz)
      - Its error from 5 kHz (%)
    * - tt
-     - 12
-     - 5020.2
-     - 5017.2
-     - 0.059
-     - 0.345
-     - 12
-     - 5017.3
-     - 0.346
+     - 13
+     - 5010.7
+     - 5012.0
+     - 0.026
+     - 0.241
+     - 13
+     - 5012.1
+     - 0.242
    * - ss_cold
-     - 1
-     - 4973.1
-     - 4973.1
-     - 0.001
-     - 0.539
-     - 1
-     - 4973.0
-     - 0.540
-   * - ff_hot
-     - 29
-     - 5030.9
-     - 5032.4
+     - 2
+     - 4968.3
+     - 4966.9
      - 0.029
-     - 0.647
-     - 29
-     - 5032.4
-     - 0.648
+     - 0.662
+     - 2
+     - 4966.8
+     - 0.664
+   * - ff_hot
+     - 30
+     - 5028.6
+     - 5029.8
+     - 0.025
+     - 0.596
+     - 30
+     - 5029.9
+     - 0.598
