@@ -769,7 +769,7 @@ It takes ``F0`` and ``F0_BAND1`` at each of the 32 codes, ``GAIN``, ``Q``, ``A3`
 
 The model bench fits the parameters from block runs at the corner, through signoff's own header and cell netlists with the resistor's coefficient restored: a slow transfer ramp and an AC run of gm_in, gm_q and gm_cmfb, each biased by bias_gen with its common-mode loop working, the output buffers into 2 pF, and the trim array at all 32 codes. The fit builds each integrating node's admittance from those runs (the trim array, the parasitic capacitance and the output conductance of every block on the node, and the wire loads of the netlists) and closes the loop to give ``F0`` at each code, ``GAIN`` and ``Q``. ``A3`` comes from the ramps. The model then searches the trim code in Verilator, and the whole core runs on transistors at that code.
 
-The model bench fits the model in the band of its row, so band1_model_agreement judges the band-1 table. In both bands it chose codes 12, 1 and 29, the transistors' own (see Trim table). With the LP trim array's code bus wired in reverse bit order, a planted fault that the block runs cannot see, model_agreement lies above its limit at every corner of the faults check.
+The model bench fits the model in the band of its row, so band1_model_agreement judges the band-1 table. In both bands it chose codes 13, 2 and 30, the transistors' own (see Trim table). With the LP trim array's code bus wired in reverse bit order, a planted fault that the block runs cannot see, model_agreement lies above its limit at every corner of the faults check.
 
 The stretch row temp_drift is missed. With code 12 chosen at 27 C, the model gives 9130 Hz at -20 C and 11124 Hz at 85 C, 11.2 % from 10 kHz against at most 5 %. The resistor's own coefficient sets this, and the design notes give the attempts and the analysis.
 
