@@ -718,19 +718,19 @@ Plots
     signoff sim signoff/squelch_biquad.toml ac --corner ff_hot --samples 0 --out build/datasheet/ac_ff_hot
     signoff sim signoff/squelch_biquad.toml system --corner tt --samples 0 --out build/datasheet/system_tt
 
-These runs chose codes 12, 1 and 29 with f0 errors of 0.84, 1.35 and 0.81 %, and at tt READY rose 803.1 us after PD fell with a tone gain of 17.26 dB. Each also ran its band-1 and input-level points, which the plots leave out.
+These runs chose codes 13, 2 and 30 with f0 errors of 0.95, 1.49 and 0.85 %, and at tt READY rose 803.1 us after PD fell with a tone gain of 18.06 dB. Each also ran its band-1 and input-level points, which the plots leave out.
 
 .. figure:: plot_response_tt.png
 
-   Differential gain from the source to the loads for all 32 codes at tt, with the trimmed code 12 in black. Run ``ac`` at tt above, gm_cmfb extracted, other blocks schematic.
+   Differential gain from the source to the loads for all 32 codes at tt, with the trimmed code 13 in black. Run ``ac`` at tt above, gm_cmfb extracted, other blocks schematic.
 
 .. figure:: plot_f0_trim.png
 
-   Centre frequency against code at the three corners, with 10 kHz ± 2 % shaded and the trimmed code of each corner boxed. Code 0 sits at 14.30, 10.23 and 20.40 kHz and code 31 at 6.68, 4.77 and 9.58 kHz at tt, ss_cold and ff_hot. Runs ``ac`` at the three corners above, gm_cmfb extracted, other blocks schematic.
+   Centre frequency against code at the three corners, with 10 kHz ± 2 % shaded and the trimmed code of each corner boxed. Code 0 sits at 14.82, 10.61 and 21.15 kHz and code 31 at 6.79, 4.85 and 9.74 kHz at tt, ss_cold and ff_hot. Runs ``ac`` at the three corners above, gm_cmfb extracted, other blocks schematic.
 
 .. figure:: plot_wake_tt.png
 
-   Wake-up at tt with code 12. VDD ramps with PD high, PD falls at 100 us, pulses high from 250 to 280 us in the bias phase, and falls again. The integrators are released about 0.6 ms into the run and READY rises 803.1 us after the last fall of PD. The short step on READY at the start is the kit buffer during the first 0.6 V of the supply ramp. Run ``system`` at tt above, gm_cmfb extracted, other blocks schematic, sequencer RTL in d_cosim.
+   Wake-up at tt with code 13. VDD ramps with PD high, PD falls at 100 us, pulses high from 250 to 280 us in the bias phase, and falls again. The integrators are released about 0.6 ms into the run and READY rises 803.1 us after the last fall of PD. The short step on READY at the start is the kit buffer during the first 0.6 V of the supply ramp. Run ``system`` at tt above, gm_cmfb extracted, other blocks schematic, sequencer RTL in d_cosim.
 
 Model
 -----
