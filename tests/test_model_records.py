@@ -25,7 +25,8 @@ def tone(cycles, amplitude=0.2, third_dbc=-60.0, fifth_dbc=-90.0, steps=STEPS):
 def test_model_defaults_read():
     table, gain = model_records.default_parameters(ROOT / "rtl/squelch_model.sv")
     assert len(table) == 32 and table[0] > table[-1]
-    assert 7 < gain < 8
+    # within the peak gain row's 16.5 to 19.5 dB
+    assert 10 ** (16.5 / 20) < gain < 10 ** (19.5 / 20)
 
 
 def test_short_table_fails():
