@@ -42,6 +42,8 @@ shell rm -f ac_sweep.txt ac_op.txt
 * moved the DC levels shows up in the table of that code. Each operating point
 * starts afresh from the hints of the wake run, which benches/run_deck.py writes.
 op
+* Every node at code 0, for the stored hints of cmfb_loop (make nodeset).
+print all > op_nodes.txt
 let supply_level = v(vdd)
 let band_level = v(band) / v(vdd)
 setplot const

@@ -345,6 +345,9 @@ Every bench now finds its operating point as the macro does on silicon. Before i
 - Fix: the wake keeps 1 us steps throughout.
 - Failure: over 16 mismatch samples of the ac bench at ss_cold (``make mismatch-ss``), the wake of one sample at the nominal input (sample 4, at 5.3 us, in the supply ramp) and of one at the low input end (sample 11, at 18.5 us, as the bias turned on) ended in "timestep too small", with a res_xhigh_po body of the extracted gm_cmfb out of its model. The other 46 runs woke.
 - Fix: a wake that fails is run once more in steps of 0.1 us, which woke both samples (about 100 s against 15 s). The log says so, and a wake that fails at 0.1 us as well fails the run.
+- Failure: in the clean-clone CI run after the merge of the Q and trim-range repairs, the cmfb_loop bench found no operating point from its own wake at tt in both bands, at ss_cold in band 1 and at ff_hot in band 0. Newton steps took a res_xhigh_po body of the extracted gm_fb out of its model, and the transient fallback ended in "timestep too small". A wake of 400 us settling at tt failed the same way.
+- Cause: not found. The same bench had woken at tt before gm_q's degeneration grew to 18 units.
+- Fix, for now: cmfb_loop is a plain deck again and reads the stored block hints of ``make nodeset``, with which all six points measure (``signoff sim ... cmfb_loop``: 60.23, 61.01 and 59.63 deg in band 0 and 53.28, 54.12 and 52.59 deg in band 1 at tt, ss_cold and ff_hot, no transient fallback). The generator and its target are back for that file alone, and the item stays in the pending list until the bench wakes by itself.
 - Failure: the model's block deck found no operating point from a wake of its own.
 - Cause: its fixtures hold each transconductor's output pair with no integrating capacitor, so their common-mode loops ring in a transient (``in_op`` moved 0.4 V in the last 2 us).
 - Fix: the block runs take the core's wake on the same cells, renamed to the fixture that holds each cell.

@@ -157,9 +157,14 @@ def run_flow(work, threads):
     command = ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={CONFIG}",
                f"WORK_HOME={work}", f"SEQ_NETLIST={NETLIST}", f"NUM_CORES={threads}", "finish"]
     log = work / "flow.log"
+    # Run from make -j4 check, the flow stopped on "No rule to make target" for its floorplan's
+    # SDC, and it had passed under plain make. The calling make's flags and jobserver are not
+    # handed down, so the flow's make starts as from a shell.
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
     with log.open("w") as handle:
         result = subprocess.run(command, cwd=work, stdout=handle, stderr=subprocess.STDOUT,
-                                check=False)
+                                env=environment, check=False)
     if result.returncode != 0:
         raise ReportError(f"the flow stopped with exit code {result.returncode}, see {log}")
 
