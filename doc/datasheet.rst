@@ -839,8 +839,8 @@ Limits of the simulation
 - pd_current leaves out the junction leakage of the kit's logic cells, because the kit's cell netlists carry no junction areas. The kit's Liberty gives 1.435 uW of leakage for the sequencer's 115 cells at ff_100C_1v95, about 0.74 uA at 1.95 V. Added to the SPICE figure, that still meets the row, with about 0.25 uA in hand.
 - The power bench drives the core's controls from sources, so active_power holds no switching of the sequencer. The system bench runs the sequencer as RTL in d_cosim, which draws nothing from VDD.
 - No block other than gm_cmfb has been drawn or extracted. Every other block is simulated from its schematic with estimated wire loads, and the band switches' wiring in gm_in and gm_q is not modelled.
-- Mismatch runs in CI only at tt in band 0, with 16 samples. ``make mismatch-ss`` ran 16 samples of the ac and hd3 benches at ss_cold outside CI at the nominal input level, at its low end and in band 1 (see the three records headed Mismatch samples at ss_cold), and no samples were run at ff_hot.
-- The crossings ran in band 0 only, at the nominal input level.
+- Mismatch runs in CI only at tt in band 0, with 16 samples. The three records headed Mismatch samples at ss_cold (``make mismatch-ss``) are from the circuit before gm_q's degeneration grew to 18 units and C0 shrank by one unit, and were not rerun whole on this circuit. No samples were run at ff_hot.
+- The crossings ran in band 0 only, at the nominal input level, on the circuit before gm_q's 18 units and the smaller C0, and were not rerun on this circuit.
 - The crossings of the specification's ranges (slow and cold, fast and hot at 1.62 V, and each passive corner against the opposite transistor corner) ran outside CI by ``make crossings`` (see Crossings).
 - The model's parameters come from block runs at the corner, and its figures (model_agreement, temp_drift and the records) say so. The model leaves out the buffers' and the CMFB pairs' distortion and the switch junctions, and it has no noise, no headroom and no clipping.
 - temp_drift takes the block runs at -20 and 85 C at tt only.
