@@ -87,7 +87,7 @@ Every figure of the analog rows comes from transistors, except model_agreement a
 
 Unlocked figures of the same run: `headroom_mv` is 94.1 (tt), 47.2 (ss_cold) and 101.4 mV (ff_hot) in the ac bench in band 0, 202.4, 91.5 and 221.9 mV in band 1, 12.1 mV at ss_cold with the input at its low end, and at least 75.7 mV over the 16 mismatch samples at tt. Over those samples `lp_offset_mv` is 27.1 mV and `bp_offset_mv` 4.8 mV at 1 sigma. The BP and LP nodes' common mode sits 6.7 to 10.0 mV above VCM in both bands at every corner (`bp_common_mv`, `lp_common_mv`). At tt the noise bench names gm_in's loads as the largest contributor (18.5 % of the output noise power in band 0, 23.7 % in band 1), then gm_in's tails (13.1 %) and their resistors (11.3 %). The model bench and the ac bench chose codes 12, 1 and 29 in both bands. The flow routed the sequencer with 0.2198 ns of hold slack at the fast corner and about 30.5 us of setup slack. The longest runs were band_change, hd3 and the model bench at tt at about 150 s each, read from the times of their run folders.
 
-Outside CI, on the circuit as it stands: `make trim` put the model's code beside the transistors' own at each corner in both bands (`doc/trim.rst`). Both chose codes 13, 2 and 30 in both bands, with the model within 0.043 % of the transistors, so band 0's code also serves band 1 at these corners. `make model-defaults` refitted the model (gain 8.013, Q 1.996, A3 0.0665 per V² in band 0), and `make model-linearity` and `make model-spectrum` ran again on that fit (`doc/model_linearity.rst`, `doc/model_spectrum.rst`). `make datasheet-plots` redrew the plots. Over 16 mismatch samples at ss_cold the ac bench took code 2 in every band-1 sample on this circuit, and codes 1 to 2 at the nominal input and at its low end in the runs with the narrower loads that were later taken out (see Input noise in band 1 in `doc/design_notes.rst`), so the slow end of the trim range keeps a code in hand. No samples were run at ff_hot, whose own code is 30. `make mismatch-ss` was not run whole on this circuit, so its records (`doc/mismatch_ss.rst`, `doc/mismatch_ss_low.rst`, `doc/mismatch_ss_band1.rst`) are still those of the circuit before gm_q's 18 units and the smaller C0, and they hold no code column. `make crossings` was not rerun either, so `doc/crossings.rst` is from that earlier circuit too.
+Outside CI, on the circuit as it stands: `make trim` put the model's code beside the transistors' own at each corner in both bands (`doc/trim.rst`). Both chose codes 13, 2 and 30 in both bands, with the model within 0.043 % of the transistors, so band 0's code also serves band 1 at these corners. `make model-defaults` refitted the model (gain 8.013, Q 1.996, A3 0.0665 per V² in band 0), and `make model-linearity` and `make model-spectrum` ran again on that fit (`doc/model_linearity.rst`, `doc/model_spectrum.rst`). `make datasheet-plots` redrew the plots. Over 16 mismatch samples at ss_cold the ac bench took code 2 in every band-1 sample on this circuit, and codes 1 to 2 at the nominal input and at its low end in the runs with the narrower loads that were later taken out (see Input noise in band 1 in the design notes), so the slow end of the trim range keeps a code in hand. No samples were run at ff_hot, whose own code is 30. `make mismatch-ss` was not run whole on this circuit, so its records (`doc/mismatch_ss.rst`, `doc/mismatch_ss_low.rst`, `doc/mismatch_ss_band1.rst`) are still those of the circuit before gm_q's 18 units and the smaller C0, and they hold no code column. `make crossings` was not rerun either, so `doc/crossings.rst` is from that earlier circuit too.
 
 pd_current: the kit's cell netlists carry no junction areas, so the SPICE figure leaves out the gate-level sequencer's junction leakage. The kit's Liberty gives 1.435 uW of leakage for its 115 cells at ff_100C_1v95 (about 0.74 uA at 1.95 V, summed over the synthesised netlist's cells), which with the SPICE figure still meets the row.
 
