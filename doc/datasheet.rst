@@ -122,7 +122,7 @@ The trim array and its span serve both bands, and band 1 has its own best code. 
 Performance
 -----------
 
-Every figure in the table comes from ``.ci/run`` of 2026-12-25 on a clean clone of main as it stands with this table, which ran ``signoff run signoff/squelch_biquad.toml`` and ``signoff run signoff/gm_cmfb.toml`` whole, each row at the corners that its limit names, in 898 s, in a scratch folder with an empty HOME. Both ended SIGNOFF PASS. The band-1 columns hold the rows of the project's own that repeat a band-0 row in band 1. band_change and its companions change the band both ways in one run, and the input_low and input_high rows repeat the ac and hd3 rows with the input 0.1 V below 0.55 VDD at ss_cold and above it at ff_hot. The stretch rows temp_drift and band1_input_noise (at ss_cold) are missed and listed as pending. ``make results-table`` wrote the table from that run's reports, with signoff's own status of each row. Every limit is the specification's. The analog rows come from transistors, with gm_fb and gm_f from the extracted layout of the drawn cell and every other block from its schematic with estimated wire loads. signoff reports such a run as "schematic", because it says schematic where any block of a bench is a schematic. model_agreement and temp_drift come from the model, the first compared with the transistors at the model's code. The logic rows ("configured") run the sequencer's RTL, its gate-level netlist and its routed block. The bench of each row is named by the first part of its figure in the specification's rows (for example ``ac.f0_error_pct``).
+Every figure in the table comes from ``.ci/run`` of 2026-12-26 on a clean clone of main beside the shared folder, which ran ``make demo`` and then ``signoff run signoff/squelch_biquad.toml`` and ``signoff run signoff/gm_cmfb.toml`` whole, each row at the corners that its limit names, in 2728 s in all with an empty HOME. Both ended SIGNOFF PASS. The band-1 columns hold the rows of the project's own that repeat a band-0 row in band 1. band_change and its companions change the band both ways in one run, and the input_low and input_high rows repeat the ac and hd3 rows with the input 0.1 V below 0.55 VDD at ss_cold and above it at ff_hot. The stretch rows temp_drift and band1_input_noise (at ss_cold) are missed and listed as pending, and so is the cmfb_loop testbench's use of stored hints. ``make results-table`` wrote the table from that run's reports, with signoff's own status of each row. Every limit is the specification's. The analog rows come from transistors, with gm_fb and gm_f from the extracted layout of the drawn cell and every other block from its schematic with estimated wire loads. signoff reports such a run as "schematic", because it says schematic where any block of a bench is a schematic. model_agreement and temp_drift come from the model, the first compared with the transistors at the model's code. The logic rows ("configured") run the sequencer's RTL, its gate-level netlist and its routed block. The bench of each row is named by the first part of its figure in the specification's rows (for example ``ac.f0_error_pct``).
 
 A dash is a corner that the row does not judge and the run did not simulate. A printed figure is one that signoff printed at a corner the row does not judge.
 
@@ -143,59 +143,59 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - Status (signoff)
    * - f0_trimmed
      - at most 2 %
-     - 0.8437
-     - 1.345
-     - 0.8097
-     - 0.346
-     - 0.54
-     - 0.6486
+     - 0.9512
+     - 1.49
+     - 0.8453
+     - 0.2422
+     - 0.6642
+     - 0.5981
      - schematic
      - met on the schematic; band 1 met on the schematic
    * - peak_gain
      - 16.5 to 19.5 dB
-     - 17.25
-     - 17.06
-     - 17.38
-     - 17.28
-     - 17.16
-     - 17.37
+     - 18.06
+     - 17.87
+     - 18.15
+     - 18.1
+     - 17.98
+     - 18.16
      - schematic
      - met on the schematic; band 1 met on the schematic
    * - reject_half
      - at least 8 dB
-     - 9.249
-     - 9.145
-     - 9.312
-     - 9.289
-     - 9.218
-     - 9.33
+     - 9.968
+     - 9.863
+     - 10
+     - 10.02
+     - 9.956
+     - 10.03
      - schematic
      - met on the schematic; band 1 met on the schematic
    * - reject_double
      - at least 8 dB
-     - 9.251
-     - 9.146
-     - 9.313
-     - 9.29
-     - 9.219
-     - 9.331
+     - 9.97
+     - 9.865
+     - 10
+     - 10.02
+     - 9.957
+     - 10.03
      - schematic
      - met on the schematic; band 1 met on the schematic
    * - trim_step
      - at most 4 %
-     - 3.572
-     - 3.591
-     - 3.537
-     - 3.573
-     - 3.595
-     - 3.545
+     - 3.696
+     - 3.721
+     - 3.667
+     - 3.702
+     - 3.705
+     - 3.67
      - schematic
      - met on the schematic; band 1 met on the schematic
    * - trim_span
      - at least 25 %
-     - 36.31
-     - 36.45
-     - 36.1
+     - 37.16
+     - 37.3
+     - 36.93
      - \-
      - \-
      - \-
@@ -203,9 +203,9 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - met on the schematic
    * - trim_keeps_gain
      - at most 0.3 dB
-     - 0.1531
-     - 0.133
-     - 0.1384
+     - 0.1773
+     - 0.1552
+     - 0.1596
      - \-
      - \-
      - \-
@@ -213,9 +213,9 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - met on the schematic
    * - trim_keeps_q
      - at most 3 %
-     - 1.042
-     - 0.8685
-     - 0.8231
+     - 1.281
+     - 1.079
+     - 0.9935
      - \-
      - \-
      - \-
@@ -223,7 +223,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - met on the schematic
    * - f0_trimmed_mismatch
      - at most 2 %
-     - 0.1765 to 1.241 (16 samples)
+     - 0.2249 to 1.272 (16 samples)
      - \-
      - \-
      - \-
@@ -233,7 +233,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - met on the schematic
    * - peak_gain_mismatch
      - 16.5 to 19.5 dB
-     - 17.03 to 17.45 (3 sigma of 16)
+     - 17.69 to 18.4 (3 sigma of 16)
      - \-
      - \-
      - \-
@@ -243,7 +243,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - met on the schematic
    * - reject_half_mismatch
      - at least 8 dB
-     - 9.163 to 9.324 (3 sigma of 16)
+     - 9.858 to 10.05 (3 sigma of 16)
      - \-
      - \-
      - \-
@@ -253,7 +253,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - met on the schematic
    * - reject_double_mismatch
      - at least 8 dB
-     - 9.165 to 9.325 (3 sigma of 16)
+     - 9.86 to 10.05 (3 sigma of 16)
      - \-
      - \-
      - \-
@@ -263,22 +263,22 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - met on the schematic
    * - hd3
      - at most -40 dBc
-     - -74.3
-     - -81.39
-     - -67.84
-     - -74.83
-     - -82.23
-     - -68.05
+     - -73.38
+     - -78.75
+     - -67.12
+     - -73.8
+     - -80.86
+     - -67.27
      - schematic
      - met on the schematic; band 1 met on the schematic
    * - input_noise (stretch)
      - at most 30 uV
-     - 26.96
-     - 29.46
-     - 24.64
-     - 28.82
-     - 31.86
-     - 26.01
+     - 25.62
+     - 28.02
+     - 23.42
+     - 27.38
+     - 30.32
+     - 24.72
      - schematic
      - met on the schematic (stretch); band 1 missed on the schematic (stretch)
    * - active_power
@@ -303,9 +303,9 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - met on the schematic
    * - pd_no_float
      - at most 20 mV
-     - 4.03
-     - 5.3
-     - 4.31
+     - 3.99
+     - 5.31
+     - 4.34
      - \-
      - \-
      - \-
@@ -323,8 +323,8 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - met on the schematic
    * - ready_cm
      - at most 10 mV
-     - 0.0002
-     - 0.001
+     - 0.0001
+     - 0.0013
      - 0
      - \-
      - \-
@@ -333,9 +333,9 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - met on the schematic
    * - ready_tone
      - at most 1 dB
-     - 0
-     - 0
-     - 0
+     - 0.0005
+     - 0.0003
+     - 0.0003
      - \-
      - \-
      - \-
@@ -353,7 +353,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - met on the schematic
    * - function_typical
      - 16.5 to 19.5 dB
-     - 17.26
+     - 18.06
      - \-
      - \-
      - \-
@@ -363,12 +363,12 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - met on the schematic
    * - function
      - 16.5 to 19.5 dB
-     - 17.26
-     - 17.04
-     - 17.4
-     - 17.29
-     - 17.15
-     - 17.4
+     - 18.06
+     - 17.85
+     - 18.17
+     - 18.11
+     - 17.98
+     - 18.19
      - schematic
      - met on the schematic; band 1 met on the schematic
    * - buffer_stability
@@ -383,12 +383,12 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - met on the schematic
    * - cmfb_stability
      - at least 45 deg
-     - 61.02, 87.49
-     - 61.79, 87.55
-     - 60.43, 87.41
-     - 54.12, 86.49
-     - 54.95, 86.62
-     - 53.43, 86.38
+     - 60.23, 87.39
+     - 61.01, 87.46
+     - 59.63, 87.32
+     - 53.28, 86.36
+     - 54.12, 86.5
+     - 52.59, 86.24
      - schematic
      - met on the schematic; band 1 met on the schematic
    * - bias_startup
@@ -403,17 +403,17 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - met on the schematic
    * - model_agreement
      - at most 2 %
-     - 0.08762
-     - 0.03026
-     - 0.007826
-     - 0.05907
-     - 0.0006457
-     - 0.02862
+     - 0.009141
+     - 0.04278
+     - 0.02494
+     - 0.02612
+     - 0.02881
+     - 0.02498
      - model, fitted on the schematic
      - met on the schematic; band 1 met on the schematic
    * - temp_drift (stretch)
      - at most 5 %
-     - 10.22
+     - 10.14
      - \-
      - \-
      - \-
@@ -481,6 +481,16 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - \-
      - configured
      - met
+   * - q_factor
+     - 1.95 to 2.1
+     - 1.992
+     - 1.966
+     - 2.001
+     - 2.005
+     - 1.989
+     - 2.009
+     - schematic
+     - met on the schematic; band 1 met on the schematic
    * - band_change
      - at most 1000 us
      - 564.6
@@ -493,9 +503,9 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - met on the schematic
    * - band_change_cm
      - at most 10 mV
-     - 0.0083
-     - 0.0071
-     - 0.0045
+     - 0.0224
+     - 0.0236
+     - 0.0113
      - \-
      - \-
      - \-
@@ -503,9 +513,9 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - met on the schematic
    * - band_change_tone
      - at most 1 dB
-     - 0.0281
-     - 0.0171
-     - 0.0304
+     - 0.0561
+     - 0.0398
+     - 0.0579
      - \-
      - \-
      - \-
@@ -514,7 +524,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
    * - input_low_f0_trimmed
      - at most 2 %
      - \-
-     - 1.336
+     - 1.481
      - \-
      - \-
      - \-
@@ -524,7 +534,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
    * - input_low_peak_gain
      - 16.5 to 19.5 dB
      - \-
-     - 17.07
+     - 17.88
      - \-
      - \-
      - \-
@@ -534,7 +544,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
    * - input_low_reject_half
      - at least 8 dB
      - \-
-     - 9.151
+     - 9.87
      - \-
      - \-
      - \-
@@ -544,7 +554,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
    * - input_low_reject_double
      - at least 8 dB
      - \-
-     - 9.153
+     - 9.872
      - \-
      - \-
      - \-
@@ -554,7 +564,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
    * - input_low_trim_step
      - at most 4 %
      - \-
-     - 3.592
+     - 3.721
      - \-
      - \-
      - \-
@@ -564,7 +574,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
    * - input_low_trim_span
      - at least 25 %
      - \-
-     - 36.45
+     - 37.3
      - \-
      - \-
      - \-
@@ -574,7 +584,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
    * - input_low_trim_keeps_gain
      - at most 0.3 dB
      - \-
-     - 0.1331
+     - 0.1552
      - \-
      - \-
      - \-
@@ -584,7 +594,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
    * - input_low_trim_keeps_q
      - at most 3 %
      - \-
-     - 0.875
+     - 1.086
      - \-
      - \-
      - \-
@@ -594,7 +604,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
    * - input_low_hd3
      - at most -40 dBc
      - \-
-     - -80.7
+     - -78.23
      - \-
      - \-
      - \-
@@ -605,7 +615,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - at most 2 %
      - \-
      - \-
-     - 0.8478
+     - 0.8842
      - \-
      - \-
      - \-
@@ -615,7 +625,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - 16.5 to 19.5 dB
      - \-
      - \-
-     - 17.38
+     - 18.15
      - \-
      - \-
      - \-
@@ -625,7 +635,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - at least 8 dB
      - \-
      - \-
-     - 9.293
+     - 9.981
      - \-
      - \-
      - \-
@@ -635,7 +645,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - at least 8 dB
      - \-
      - \-
-     - 9.295
+     - 9.982
      - \-
      - \-
      - \-
@@ -645,7 +655,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - at most 4 %
      - \-
      - \-
-     - 3.534
+     - 3.665
      - \-
      - \-
      - \-
@@ -655,7 +665,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - at least 25 %
      - \-
      - \-
-     - 36.08
+     - 36.92
      - \-
      - \-
      - \-
@@ -665,7 +675,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - at most 0.3 dB
      - \-
      - \-
-     - 0.1382
+     - 0.1593
      - \-
      - \-
      - \-
@@ -675,7 +685,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - at most 3 %
      - \-
      - \-
-     - 0.7796
+     - 0.9488
      - \-
      - \-
      - \-
@@ -685,7 +695,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - at most -40 dBc
      - \-
      - \-
-     - -70.75
+     - -70.54
      - \-
      - \-
      - \-
@@ -693,9 +703,9 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - met on the schematic
    * - cmfb_stability_drawn
      - at least 45 deg
-     - 60.39
-     - 60.78
-     - 59.79
+     - 59.59
+     - 59.98
+     - 58.98
      - \-
      - \-
      - \-
@@ -704,7 +714,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
 
 .. end of results table
 
-The same run printed figures that no row judges. The ac bench's smallest ``Vds - Vdsat`` in the signal path (``headroom_mv``) is 94.1 mV at tt, 47.2 mV at ss_cold and 101.4 mV at ff_hot in band 0, 202.4, 91.5 and 221.9 mV in band 1, 12.1 mV at ss_cold with the input at its low end, and at least 75.7 mV over the 16 samples at tt. Over those samples the LP-node offset is 27.1 mV and the BP-node offset 4.8 mV at 1 sigma. The BP and LP nodes' common mode lies 6.7 to 10.0 mV above VCM in both bands. At tt, gm_in's loads give 18.5 % of the output noise power in band 0 and 23.7 % in band 1, its tails 13.1 % and their resistors 11.3 % in band 0.
+The same run printed figures that no row judges. ``headroom_mv``, which now counts the CMFB pairs and the output buffers (see Headroom read from labelled nets in the design notes), is 94.2 (tt), 27.9 (ss_cold) and 101.5 mV (ff_hot) in the ac bench in band 0, 139.9, 27.6 and 222.0 mV in band 1, 12.1 mV at ss_cold with the input at its low end, and at least 76.6 mV over the 16 mismatch samples at tt, which took codes 12 to 13. Over those samples ``lp_offset_mv`` is 30.3 mV and ``bp_offset_mv`` 5.4 mV at 1 sigma. The input noise is 25.62, 28.02 and 23.42 uVrms in band 0 and 27.38, 30.32 and 24.72 uVrms in band 1 at tt, ss_cold and ff_hot. The model bench and the ac bench chose codes 13, 2 and 30 in both bands.
 
 The gm_cmfb configuration found 0 DRC errors in the kit's KLayout deck and in Magic, and netgen matched the extracted cell uniquely (52 devices and 31 nets once it had merged the parallel and series units, and 16 ports with ``band0``). The drawn cell with its band switches is 165.0 by 172.9 um (28,525 um²) with 1,499 fF of extracted wiring capacitance.
 

@@ -18,7 +18,7 @@ The datasheet (`doc/datasheet.rst`) gives the ports, the operating conditions, e
 
 ## Results
 
-Figures from `.ci/run` of 2026-12-25 on a clean clone of main as it stands with this table, made in a scratch folder with an empty HOME, which ran both configurations whole by `signoff run` in 898 s. signoff's lock check found no locked rows to compare beside such a clone and said so; the copies in `signoff/` are unchanged, and the same check passed in the run before. Both end SIGNOFF PASS. Every binding row is met at every corner it names, in both bands and at both ends of the input common mode. Of the stretch rows, input_noise is met in band 0, band1_input_noise is missed at ss_cold (31.86 uVrms against at most 30), and temp_drift is missed. Both misses stay in `signoff/pending` with their best figures: temp_drift is out of reach with res_xhigh_po as the degeneration (see Temperature drift in `doc/design_notes.rst`), and for band 1's noise at ss_cold three attempts were made in copies of the cells, of which narrower load units (W=0.5) meet it at 29.35 uVrms on the schematic and are to be taken into the design (see Input noise in band 1 in `doc/design_notes.rst`). The table is written from that run's reports by `make results-table`.
+Figures from `.ci/run` of 2026-12-26 on a clean clone of main beside the shared folder, with an empty HOME, which ran `make demo` first and then both configurations whole by `signoff run`, in 2728 s in all. signoff's lock check passed. Both end SIGNOFF PASS: every binding row is met at every corner it names, in both bands and at both ends of the input common mode, and what stands open is in `signoff/pending`. Of the stretch rows, input_noise is met in band 0, band1_input_noise is missed at ss_cold (30.32 uVrms against at most 30), and temp_drift is missed (10.14 %). The pending list also holds the cmfb_loop testbench, which still reads stored hints on the blocks' nets (see Operating point from a wake run in the design notes). temp_drift is out of reach with res_xhigh_po as the degeneration (see Temperature drift in the design notes), and for band 1's noise the narrower loads met the row but cost gm_fb's tails their headroom in two mismatch samples at ss_cold, so they were taken out (see Input noise in band 1). The table is written from that run's reports by `make results-table`.
 
 Every figure of the analog rows comes from transistors, except model_agreement and temp_drift, which come from the model (model_agreement compares it with the transistors). gm_cmfb (gm_fb and gm_f) is simulated from its extracted layout, and every other block from its schematic with estimated wire loads, which signoff reports as "schematic". The logic rows run the sequencer's RTL, its gate-level netlist and its routed block ("configured"). The benches that pick or judge the trim code (ac, hd3, noise, system, model) restore the temperature coefficient of res_xhigh_po, which ngspice drops, by scaling each body's effective length in their own copy of the netlist. Each row is judged at the corners its limit names. The band-1 columns hold the rows of the project's own that repeat a band-0 row in band 1 (band1_f0_trimmed beside f0_trimmed, band1_function beside function, band1_cmfb_stability beside cmfb_stability, and so on). band_change and its two companions change the band both ways in one run, and the input_low and input_high rows repeat the ac and hd3 rows with the input 0.1 V below 0.55 VDD at ss_cold and 0.1 V above it at ff_hot. A dash is a corner that the row does not judge and the run did not simulate.
 
@@ -26,66 +26,67 @@ Every figure of the analog rows comes from transistors, except model_agreement a
 
 | Row | Limit | tt | ss_cold | ff_hot | band 1 tt | band 1 ss_cold | band 1 ff_hot | Netlist | Status (signoff) |
 |---|---|---|---|---|---|---|---|---|---|
-| f0_trimmed | at most 2 % | 0.8437 | 1.345 | 0.8097 | 0.346 | 0.54 | 0.6486 | schematic | met on the schematic; band 1 met on the schematic |
-| peak_gain | 16.5 to 19.5 dB | 17.25 | 17.06 | 17.38 | 17.28 | 17.16 | 17.37 | schematic | met on the schematic; band 1 met on the schematic |
-| reject_half | at least 8 dB | 9.249 | 9.145 | 9.312 | 9.289 | 9.218 | 9.33 | schematic | met on the schematic; band 1 met on the schematic |
-| reject_double | at least 8 dB | 9.251 | 9.146 | 9.313 | 9.29 | 9.219 | 9.331 | schematic | met on the schematic; band 1 met on the schematic |
-| trim_step | at most 4 % | 3.572 | 3.591 | 3.537 | 3.573 | 3.595 | 3.545 | schematic | met on the schematic; band 1 met on the schematic |
-| trim_span | at least 25 % | 36.31 | 36.45 | 36.1 | - | - | - | schematic | met on the schematic |
-| trim_keeps_gain | at most 0.3 dB | 0.1531 | 0.133 | 0.1384 | - | - | - | schematic | met on the schematic |
-| trim_keeps_q | at most 3 % | 1.042 | 0.8685 | 0.8231 | - | - | - | schematic | met on the schematic |
-| f0_trimmed_mismatch | at most 2 % | 0.1765 to 1.241 (16 samples) | - | - | - | - | - | schematic | met on the schematic |
-| peak_gain_mismatch | 16.5 to 19.5 dB | 17.03 to 17.45 (3 sigma of 16) | - | - | - | - | - | schematic | met on the schematic |
-| reject_half_mismatch | at least 8 dB | 9.163 to 9.324 (3 sigma of 16) | - | - | - | - | - | schematic | met on the schematic |
-| reject_double_mismatch | at least 8 dB | 9.165 to 9.325 (3 sigma of 16) | - | - | - | - | - | schematic | met on the schematic |
-| hd3 | at most -40 dBc | -74.3 | -81.39 | -67.84 | -74.83 | -82.23 | -68.05 | schematic | met on the schematic; band 1 met on the schematic |
-| input_noise (stretch) | at most 30 uV | 26.96 | 29.46 | 24.64 | 28.82 | 31.86 | 26.01 | schematic | met on the schematic (stretch); band 1 missed on the schematic (stretch) |
+| f0_trimmed | at most 2 % | 0.9512 | 1.49 | 0.8453 | 0.2422 | 0.6642 | 0.5981 | schematic | met on the schematic; band 1 met on the schematic |
+| peak_gain | 16.5 to 19.5 dB | 18.06 | 17.87 | 18.15 | 18.1 | 17.98 | 18.16 | schematic | met on the schematic; band 1 met on the schematic |
+| reject_half | at least 8 dB | 9.968 | 9.863 | 10 | 10.02 | 9.956 | 10.03 | schematic | met on the schematic; band 1 met on the schematic |
+| reject_double | at least 8 dB | 9.97 | 9.865 | 10 | 10.02 | 9.957 | 10.03 | schematic | met on the schematic; band 1 met on the schematic |
+| trim_step | at most 4 % | 3.696 | 3.721 | 3.667 | 3.702 | 3.705 | 3.67 | schematic | met on the schematic; band 1 met on the schematic |
+| trim_span | at least 25 % | 37.16 | 37.3 | 36.93 | - | - | - | schematic | met on the schematic |
+| trim_keeps_gain | at most 0.3 dB | 0.1773 | 0.1552 | 0.1596 | - | - | - | schematic | met on the schematic |
+| trim_keeps_q | at most 3 % | 1.281 | 1.079 | 0.9935 | - | - | - | schematic | met on the schematic |
+| f0_trimmed_mismatch | at most 2 % | 0.2249 to 1.272 (16 samples) | - | - | - | - | - | schematic | met on the schematic |
+| peak_gain_mismatch | 16.5 to 19.5 dB | 17.69 to 18.4 (3 sigma of 16) | - | - | - | - | - | schematic | met on the schematic |
+| reject_half_mismatch | at least 8 dB | 9.858 to 10.05 (3 sigma of 16) | - | - | - | - | - | schematic | met on the schematic |
+| reject_double_mismatch | at least 8 dB | 9.86 to 10.05 (3 sigma of 16) | - | - | - | - | - | schematic | met on the schematic |
+| hd3 | at most -40 dBc | -73.38 | -78.75 | -67.12 | -73.8 | -80.86 | -67.27 | schematic | met on the schematic; band 1 met on the schematic |
+| input_noise (stretch) | at most 30 uV | 25.62 | 28.02 | 23.42 | 27.38 | 30.32 | 24.72 | schematic | met on the schematic (stretch); band 1 missed on the schematic (stretch) |
 | active_power | at most 150 uW | 37.02 | - | - | 31.2 | - | - | schematic | met on the schematic; band 1 met on the schematic |
 | pd_current | at most 1 uA | - | - | 0.01454, 0.01454 | - | - | - | schematic | met on the schematic |
-| pd_no_float | at most 20 mV | 4.03 | 5.3 | 4.31 | - | - | - | schematic | met on the schematic |
+| pd_no_float | at most 20 mV | 3.99 | 5.31 | 4.34 | - | - | - | schematic | met on the schematic |
 | ready_time | at most 1000 us | 803.1 | 803.1 | 803.1 | - | - | - | schematic | met on the schematic |
-| ready_cm | at most 10 mV | 0.0002 | 0.001 | 0 | - | - | - | schematic | met on the schematic |
-| ready_tone | at most 1 dB | 0 | 0 | 0 | - | - | - | schematic | met on the schematic |
+| ready_cm | at most 10 mV | 0.0001 | 0.0013 | 0 | - | - | - | schematic | met on the schematic |
+| ready_tone | at most 1 dB | 0.0005 | 0.0003 | 0.0003 | - | - | - | schematic | met on the schematic |
 | ready_low | at most 0.1 V | 0 | 0 | 0 | - | - | - | schematic | met on the schematic |
-| function_typical | 16.5 to 19.5 dB | 17.26 | - | - | - | - | - | schematic | met on the schematic |
-| function | 16.5 to 19.5 dB | 17.26 | 17.04 | 17.4 | 17.29 | 17.15 | 17.4 | schematic | met on the schematic; band 1 met on the schematic |
+| function_typical | 16.5 to 19.5 dB | 18.06 | - | - | - | - | - | schematic | met on the schematic |
+| function | 16.5 to 19.5 dB | 18.06 | 17.85 | 18.17 | 18.11 | 17.98 | 18.19 | schematic | met on the schematic; band 1 met on the schematic |
 | buffer_stability | at least 60 deg | 68.61 | 70.49 | 67.51 | - | - | - | schematic | met on the schematic |
-| cmfb_stability | at least 45 deg | 61.02, 87.49 | 61.79, 87.55 | 60.43, 87.41 | 54.12, 86.49 | 54.95, 86.62 | 53.43, 86.38 | schematic | met on the schematic; band 1 met on the schematic |
+| cmfb_stability | at least 45 deg | 60.23, 87.39 | 61.01, 87.46 | 59.63, 87.32 | 53.28, 86.36 | 54.12, 86.5 | 52.59, 86.24 | schematic | met on the schematic; band 1 met on the schematic |
 | bias_startup | at most 5 % | 0.8068 | 1.186 | 0.2513 | - | - | - | schematic | met on the schematic |
-| model_agreement | at most 2 % | 0.08762 | 0.03026 | 0.007826 | 0.05907 | 0.0006457 | 0.02862 | model, fitted on the schematic | met on the schematic; band 1 met on the schematic |
-| temp_drift (stretch) | at most 5 % | 10.22 | - | - | - | - | - | model, fitted on the schematic | missed on the schematic (stretch) |
+| model_agreement | at most 2 % | 0.009141 | 0.04278 | 0.02494 | 0.02612 | 0.02881 | 0.02498 | model, fitted on the schematic | met on the schematic; band 1 met on the schematic |
+| temp_drift (stretch) | at most 5 % | 10.14 | - | - | - | - | - | model, fitted on the schematic | missed on the schematic (stretch) |
 | logic_bench | at most 0 | 0 | - | - | - | - | - | configured | met |
 | logic_reset | at most 0 | 0 | - | - | - | - | - | configured | met |
 | flow_setup | at least 0 ns | 3.051e+04 | - | - | - | - | - | configured | met |
 | flow_hold | at least 0 ns | 0.2198 | - | - | - | - | - | configured | met |
 | flow_route | at most 0 | 0 | - | - | - | - | - | configured | met |
 | flow_derate | at least 5 % | 5 | - | - | - | - | - | configured | met |
+| q_factor | 1.95 to 2.1 | 1.992 | 1.966 | 2.001 | 2.005 | 1.989 | 2.009 | schematic | met on the schematic; band 1 met on the schematic |
 | band_change | at most 1000 us | 564.6 | 564.6 | 564.6 | - | - | - | schematic | met on the schematic |
-| band_change_cm | at most 10 mV | 0.0083 | 0.0071 | 0.0045 | - | - | - | schematic | met on the schematic |
-| band_change_tone | at most 1 dB | 0.0281 | 0.0171 | 0.0304 | - | - | - | schematic | met on the schematic |
-| input_low_f0_trimmed | at most 2 % | - | 1.336 | - | - | - | - | schematic | met on the schematic |
-| input_low_peak_gain | 16.5 to 19.5 dB | - | 17.07 | - | - | - | - | schematic | met on the schematic |
-| input_low_reject_half | at least 8 dB | - | 9.151 | - | - | - | - | schematic | met on the schematic |
-| input_low_reject_double | at least 8 dB | - | 9.153 | - | - | - | - | schematic | met on the schematic |
-| input_low_trim_step | at most 4 % | - | 3.592 | - | - | - | - | schematic | met on the schematic |
-| input_low_trim_span | at least 25 % | - | 36.45 | - | - | - | - | schematic | met on the schematic |
-| input_low_trim_keeps_gain | at most 0.3 dB | - | 0.1331 | - | - | - | - | schematic | met on the schematic |
-| input_low_trim_keeps_q | at most 3 % | - | 0.875 | - | - | - | - | schematic | met on the schematic |
-| input_low_hd3 | at most -40 dBc | - | -80.7 | - | - | - | - | schematic | met on the schematic |
-| input_high_f0_trimmed | at most 2 % | - | - | 0.8478 | - | - | - | schematic | met on the schematic |
-| input_high_peak_gain | 16.5 to 19.5 dB | - | - | 17.38 | - | - | - | schematic | met on the schematic |
-| input_high_reject_half | at least 8 dB | - | - | 9.293 | - | - | - | schematic | met on the schematic |
-| input_high_reject_double | at least 8 dB | - | - | 9.295 | - | - | - | schematic | met on the schematic |
-| input_high_trim_step | at most 4 % | - | - | 3.534 | - | - | - | schematic | met on the schematic |
-| input_high_trim_span | at least 25 % | - | - | 36.08 | - | - | - | schematic | met on the schematic |
-| input_high_trim_keeps_gain | at most 0.3 dB | - | - | 0.1382 | - | - | - | schematic | met on the schematic |
-| input_high_trim_keeps_q | at most 3 % | - | - | 0.7796 | - | - | - | schematic | met on the schematic |
-| input_high_hd3 | at most -40 dBc | - | - | -70.75 | - | - | - | schematic | met on the schematic |
-| cmfb_stability_drawn | at least 45 deg | 60.39 | 60.78 | 59.79 | - | - | - | extracted | met |
+| band_change_cm | at most 10 mV | 0.0224 | 0.0236 | 0.0113 | - | - | - | schematic | met on the schematic |
+| band_change_tone | at most 1 dB | 0.0561 | 0.0398 | 0.0579 | - | - | - | schematic | met on the schematic |
+| input_low_f0_trimmed | at most 2 % | - | 1.481 | - | - | - | - | schematic | met on the schematic |
+| input_low_peak_gain | 16.5 to 19.5 dB | - | 17.88 | - | - | - | - | schematic | met on the schematic |
+| input_low_reject_half | at least 8 dB | - | 9.87 | - | - | - | - | schematic | met on the schematic |
+| input_low_reject_double | at least 8 dB | - | 9.872 | - | - | - | - | schematic | met on the schematic |
+| input_low_trim_step | at most 4 % | - | 3.721 | - | - | - | - | schematic | met on the schematic |
+| input_low_trim_span | at least 25 % | - | 37.3 | - | - | - | - | schematic | met on the schematic |
+| input_low_trim_keeps_gain | at most 0.3 dB | - | 0.1552 | - | - | - | - | schematic | met on the schematic |
+| input_low_trim_keeps_q | at most 3 % | - | 1.086 | - | - | - | - | schematic | met on the schematic |
+| input_low_hd3 | at most -40 dBc | - | -78.23 | - | - | - | - | schematic | met on the schematic |
+| input_high_f0_trimmed | at most 2 % | - | - | 0.8842 | - | - | - | schematic | met on the schematic |
+| input_high_peak_gain | 16.5 to 19.5 dB | - | - | 18.15 | - | - | - | schematic | met on the schematic |
+| input_high_reject_half | at least 8 dB | - | - | 9.981 | - | - | - | schematic | met on the schematic |
+| input_high_reject_double | at least 8 dB | - | - | 9.982 | - | - | - | schematic | met on the schematic |
+| input_high_trim_step | at most 4 % | - | - | 3.665 | - | - | - | schematic | met on the schematic |
+| input_high_trim_span | at least 25 % | - | - | 36.92 | - | - | - | schematic | met on the schematic |
+| input_high_trim_keeps_gain | at most 0.3 dB | - | - | 0.1593 | - | - | - | schematic | met on the schematic |
+| input_high_trim_keeps_q | at most 3 % | - | - | 0.9488 | - | - | - | schematic | met on the schematic |
+| input_high_hd3 | at most -40 dBc | - | - | -70.54 | - | - | - | schematic | met on the schematic |
+| cmfb_stability_drawn | at least 45 deg | 59.59 | 59.98 | 58.98 | - | - | - | extracted | met |
 
 <!-- end of results table -->
 
-Unlocked figures of the same run: `headroom_mv` is 94.1 (tt), 47.2 (ss_cold) and 101.4 mV (ff_hot) in the ac bench in band 0, 202.4, 91.5 and 221.9 mV in band 1, 12.1 mV at ss_cold with the input at its low end, and at least 75.7 mV over the 16 mismatch samples at tt. Over those samples `lp_offset_mv` is 27.1 mV and `bp_offset_mv` 4.8 mV at 1 sigma. The BP and LP nodes' common mode sits 6.7 to 10.0 mV above VCM in both bands at every corner (`bp_common_mv`, `lp_common_mv`). At tt the noise bench names gm_in's loads as the largest contributor (18.5 % of the output noise power in band 0, 23.7 % in band 1), then gm_in's tails (13.1 %) and their resistors (11.3 %). The model bench and the ac bench chose codes 12, 1 and 29 in both bands. The flow routed the sequencer with 0.2198 ns of hold slack at the fast corner and about 30.5 us of setup slack. The longest runs were band_change, hd3 and the model bench at tt at about 150 s each, read from the times of their run folders.
+Unlocked figures of the same run: `headroom_mv`, which now counts the CMFB pairs and the output buffers (see Headroom read from labelled nets in the design notes), is 94.2 (tt), 27.9 (ss_cold) and 101.5 mV (ff_hot) in the ac bench in band 0, 139.9, 27.6 and 222.0 mV in band 1, 12.1 mV at ss_cold with the input at its low end, and at least 76.6 mV over the 16 mismatch samples at tt, which took codes 12 to 13. Over those samples `lp_offset_mv` is 30.3 mV and `bp_offset_mv` 5.4 mV at 1 sigma. The input noise is 25.62, 28.02 and 23.42 uVrms in band 0 and 27.38, 30.32 and 24.72 uVrms in band 1 at tt, ss_cold and ff_hot. The model bench and the ac bench chose codes 13, 2 and 30 in both bands.
 
 Outside CI, on the circuit as it stands: `make trim` put the model's code beside the transistors' own at each corner in both bands (`doc/trim.rst`). Both chose codes 13, 2 and 30 in both bands, with the model within 0.043 % of the transistors, so band 0's code also serves band 1 at these corners. `make model-defaults` refitted the model (gain 8.013, Q 1.996, A3 0.0665 per V² in band 0), and `make model-linearity` and `make model-spectrum` ran again on that fit (`doc/model_linearity.rst`, `doc/model_spectrum.rst`). `make datasheet-plots` redrew the plots. Over 16 mismatch samples at ss_cold the ac bench took code 2 in every band-1 sample on this circuit, and codes 1 to 2 at the nominal input and at its low end in the runs with the narrower loads that were later taken out (see Input noise in band 1 in the design notes), so the slow end of the trim range keeps a code in hand. No samples were run at ff_hot, whose own code is 30. `make mismatch-ss` was not run whole on this circuit, so its records (`doc/mismatch_ss.rst`, `doc/mismatch_ss_low.rst`, `doc/mismatch_ss_band1.rst`) are still those of the circuit before gm_q's 18 units and the smaller C0, and they hold no code column. `make crossings` was not rerun either, so `doc/crossings.rst` is from that earlier circuit too.
 
