@@ -408,3 +408,13 @@ The runs on the schematic, each with its own wake and no stored hint, against th
 The f0 of the ac bench differs by 0.03 % at most. At code 1 at ss_cold the device margins that the bench prints agree within 5 uV between the two kinds of run, so the differences come from where Newton's tolerance stops each run. The model's figure moved further, because the block runs' AC at 27 C gave gm_q and gm_cmfb 0.09 % lower, which moved the model's f0 by 0.094 % (9924.4 to 9915.1 Hz) against an unchanged core (9915.7 and 9916.1 Hz). Their transfer ramps, and the block runs at -20 and 85 C, gave the same fit to six digits.
 
 ``make op-check`` runs in CI before signoff, and took 162 s for its four runs on a shared machine; the ss_cold rows above are its own. It runs the ac bench at ss_cold with the input 0.1 V low in both bands, once in the project and once in a copy under ``build/op_check`` whose decks have every stored ``.nodeset`` line removed, two runs at a time. ``benches/op_compare.py`` then requires the same best code, f0 within 0.1 % and no transient operating point in either run. The only stored hints left are the buffer_loop and gm_cmfb_loop benches' own, on nets of their testbenches.
+
+CI runs of the repairs
+----------------------
+
+- Failure: the first clean-clone CI run stopped in the measurement tests, because one test held the model's read gain under 8 V/V and the refit at Q of 2 gives 8.013.
+- Cause: the test's window was the gain of the circuit with Q of 1.8, not a limit.
+- Fix: the test holds the read gain to the peak gain row's 16.5 to 19.5 dB, which still catches a misread by a factor of 2.
+- Failure: the second run, with ``make -j4 check``, stopped in the flow bench ("No rule to make target" for the floorplan's SDC), and the cmfb_loop bench found no operating point at four of its six points (see Operating point from a wake run).
+- Cause: the flow had passed under plain make. The make above it handed down its flags and jobserver, which is the likely cause and was not isolated.
+- Fix: CI runs plain ``make check`` again, and the flow's make no longer inherits the caller's make flags. The next clean-clone run passed in 2728 s, over the 20 minutes that CI aims at.
