@@ -332,7 +332,7 @@ Trim range's ends
 Operating point from a wake run
 -------------------------------
 
-Every bench now finds its operating point as the macro does on silicon. Before its analysis, each run simulates its own circuit waking from power-down: the supply ramps in 10 us with ``bias_en`` low and ``hold_in`` high, ``bias_en`` rises at 15 us for a 30 us bias phase with the integrators still held, and ``hold_in`` then falls for 60 us of settling (120 us in band 1), in steps of at most 1 us. The runner (``benches/run_deck.py`` with ``benches/wake.py``) builds that wake from the bench's own deck, with the same kit header, restored cells, sources and row parameters, and with the mismatch sample's own header. It writes the node voltages at the last time point as ``.nodeset`` lines, and the bench's own deck then runs from those hints. The power, pd and cmfb_loop benches now run through the runner for that reason, with the kit's resistor model as before. The system bench's trim search wakes its own deck the same way, and the model's block fixtures take the core's wake renamed to their cells. No stored hint on an internal net is left, so ``make nodeset`` and its generator are gone.
+Every bench but cmfb_loop now finds its operating point as the macro does on silicon. Before its analysis, each run simulates its own circuit waking from power-down: the supply ramps in 10 us with ``bias_en`` low and ``hold_in`` high, ``bias_en`` rises at 15 us for a 30 us bias phase with the integrators still held, and ``hold_in`` then falls for 60 us of settling (120 us in band 1), in steps of at most 1 us. The runner (``benches/run_deck.py`` with ``benches/wake.py``) builds that wake from the bench's own deck, with the same kit header, restored cells, sources and row parameters, and with the mismatch sample's own header. It writes the node voltages at the last time point as ``.nodeset`` lines, and the bench's own deck then runs from those hints. The power, pd and cmfb_loop benches now run through the runner for that reason, with the kit's resistor model as before. The system bench's trim search wakes its own deck the same way, and the model's block fixtures take the core's wake renamed to their cells. No stored hint on an internal net is left outside the cmfb_loop testbench, which still reads the block hints of ``make nodeset`` (see the cmfb_loop failure below).
 
 - Failure: with every stored hint removed, the ac bench at ss_cold with the input 0.1 V low found no operating point. Newton steps drove the reference pin to about 20 kV, a res_xhigh_po body took the square root of a large negative number, and the 5 ms transient fallback ended in "timestep too small". The hints had been fitted at tt and named internal nets that an extracted gm_in or gm_q will not keep.
 - Failure: the first wake hinted every node, and every code after code 0 diverged (OUTN at -18 V).
