@@ -120,6 +120,21 @@ def run_ngspice(folder, name, text):
     return output
 
 
+def noisy_init(folder, variables=None):
+    """signoff's ngspice init for this run, with the behavioural resistors made noisy."""
+    variables = os.environ if variables is None else variables
+    source = variables.get("SPICE_USERINIT_DIR")
+    if not source:
+        raise BenchError("SPICE_USERINIT_DIR is not set, so signoff's ngspice init cannot be found")
+    try:
+        lines = (Path(source) / ".spiceinit").read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"cannot read signoff's .spiceinit: {error.strerror}") from None
+    target = folder / ".spiceinit"
+    target.write_text("\n".join([*lines, "set enable_noisy_r"]) + "\n")
+    return target
+
+
 def band_of(parameters):
     value = float(parameters.get("band", 0))
     if value not in (0, 1):
@@ -164,6 +179,8 @@ def main(argv):
     parser.add_argument("--post", help="post script, run with SIGNOFF_DIR set after the deck")
     parser.add_argument("--kit-resistors", action="store_true",
                         help="simulate the cells as signoff gives them, without the resistor coefficient")
+    parser.add_argument("--noisy-resistors", action="store_true",
+                        help="give the res_xhigh_po bodies their noise in the main run")
     args = parser.parse_args(argv[1:])
     try:
         settings = environment()
@@ -176,6 +193,10 @@ def main(argv):
         deck = (ROOT / args.deck).read_text()
         parameters = row_parameters()
         hints = wake_up(folder, compose(deck, settings["header"], netlist, parameters), band_of(parameters))
+        # The noise sources add two nodes to every resistor body and slow every other analysis,
+        # so only the noise run gets them, from a local init that ngspice reads before signoff's.
+        if args.noisy_resistors:
+            noisy_init(folder)
         output = run_ngspice(folder, "run", compose(deck, settings["header"], netlist, parameters, hints))
     except (OSError, ValueError, BenchError) as error:
         sys.exit(f"run_deck: {error}")

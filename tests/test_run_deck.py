@@ -238,3 +238,20 @@ def test_row_parameters_are_read_from_signoff():
 def test_garbled_row_parameter_fails():
     with pytest.raises(run_deck.BenchError, match="SIGNOFF_BAND"):
         run_deck.row_parameters({"SIGNOFF_BAND": "one"})
+
+
+# NOISY RESISTORS
+def test_noisy_init_keeps_signoff_lines_and_adds_the_flag(tmp_path):
+    source, folder = tmp_path / "spice", tmp_path / "run"
+    source.mkdir()
+    folder.mkdir()
+    (source / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    target = run_deck.noisy_init(folder, {"SPICE_USERINIT_DIR": str(source)})
+    assert target.read_text().splitlines() == ["set num_threads=1", "set ngbehavior=hsa", "set enable_noisy_r"]
+
+
+def test_noisy_init_without_signoff_init_fails(tmp_path):
+    with pytest.raises(run_deck.BenchError, match="SPICE_USERINIT_DIR"):
+        run_deck.noisy_init(tmp_path, {})
+    with pytest.raises(run_deck.BenchError, match="cannot read"):
+        run_deck.noisy_init(tmp_path, {"SPICE_USERINIT_DIR": str(tmp_path / "none")})
