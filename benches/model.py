@@ -17,6 +17,7 @@ import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 BLOCK_DECK = ROOT / "benches/model_blocks.sp"
+TRIM_DECK = ROOT / "benches/model_trim.sp"
 CORE_DECK = ROOT / "benches/model_core.sp"
 WIRE_NETLISTS = [ROOT / "spice/biquad.spice", ROOT / "spice/squelch_core.spice"]
 DRIFT_CORNER = "tt"
@@ -130,9 +131,10 @@ def block_run(settings, temperature, corner_temperature, wires, hints, band):
                    {"band": band})
     started = time.monotonic()
     run_deck.run_ngspice(folder, "blocks", text)
+    run_deck.run_ngspice(folder, "trim", compose(TRIM_DECK.read_text(), settings["header"], netlist, override))
     print(f"block runs at {temperature:g} C in band {band}: gm_in, gm_q and gm_cmfb in a transfer ramp and AC, "
-          f"the buffers, the trim array at 32 codes ({time.monotonic() - started:.1f} s, {folder.name}/blocks.log)",
-          file=sys.stderr)
+          f"the buffers, and the trim array at 32 codes ({time.monotonic() - started:.1f} s, "
+          f"{folder.name}/blocks.log, {folder.name}/trim.log)", file=sys.stderr)
     return scale, netlist, model_fit.fit(model_fit.read_blocks(folder, wires), band)
 
 

@@ -17,8 +17,8 @@ xbias vdd vss iref en enb ntail pcas ndeg band0 bias_gen
 xvcm vdd vss en enb vcm vcm_gen
 
 * DRIVES
-* drive moves the transconductor inputs in a slow ramp and in AC. probe drives the trim array
-* and the buffers in AC only, since a unity-gain buffer leaves its range in a wide ramp.
+* drive moves the transconductor inputs in a slow ramp and in AC. probe drives the buffers in
+* AC only, since a unity-gain buffer leaves its range in a wide ramp.
 vcm_in cmi 0 {0.55*vdd}
 vdrive drive 0 dc 0 ac 1 pwl(0 0 1m 0.3 3m -0.3 4m 0)
 vprobe probe 0 dc 0 ac 1
@@ -57,25 +57,10 @@ xbufn vdd vss buf_in buf_on buf_on ntail en enb out_buffer
 cload_p buf_op 0 2p
 cload_n buf_on 0 2p
 
-* TRIM ARRAY
-etrim_p trim_p cmi probe 0 0.5
-etrim_n trim_n cmi probe 0 -0.5
-vt0 t0 0 0
-vt1 t1 0 0
-vt2 t2 0 0
-vt3 t3 0 0
-vt4 t4 0 0
-vtb0 tb0 0 {vdd}
-vtb1 tb1 0 {vdd}
-vtb2 tb2 0 {vdd}
-vtb3 tb3 0 {vdd}
-vtb4 tb4 0 {vdd}
-xtrim vdd vss trim_p trim_n vcm hold holdb en enb t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 trim_array
-
 .control
 set wr_singlescale
 set wr_vecnames
-shell rm -f block_op.txt block_trim.txt
+shell rm -f block_op.txt
 
 * COMMON MODE OF EACH FIXTURE
 op
@@ -116,49 +101,5 @@ alter vout_q ac = 1
 alter vout_cmfb ac = 1
 ac dec 10 1k 100k
 wrdata block_ac_out.txt i(vout_in) i(vout_q) i(vout_cmfb)
-destroy all
-alter vout_in ac = 0
-alter vout_q ac = 0
-alter vout_cmfb ac = 0
-alter vprobe ac = 1
-
-* TRIM ARRAY AT EVERY CODE
-* One row a code, in code order.
-unset wr_vecnames
-set appendwrite
-let code = 0
-repeat 32
-  let bit = code
-  let weight = 16
-  repeat 5
-    let level = floor(bit / weight)
-    let bit = bit - level * weight
-    if weight = 16
-      alter vt4 dc = level * supply
-      alter vtb4 dc = (1 - level) * supply
-    end
-    if weight = 8
-      alter vt3 dc = level * supply
-      alter vtb3 dc = (1 - level) * supply
-    end
-    if weight = 4
-      alter vt2 dc = level * supply
-      alter vtb2 dc = (1 - level) * supply
-    end
-    if weight = 2
-      alter vt1 dc = level * supply
-      alter vtb1 dc = (1 - level) * supply
-    end
-    if weight = 1
-      alter vt0 dc = level * supply
-      alter vtb0 dc = (1 - level) * supply
-    end
-    let weight = weight / 2
-  end
-  ac lin 1 10k 10k
-  wrdata block_trim.txt i(etrim_p)
-  destroy
-  let code = code + 1
-end
 .endc
 .end
