@@ -30,8 +30,9 @@ let supply = op1.supply_level
 * ENTERED FROM OPERATION
 * The core runs from its operating point, and PD rises at 300 us. The reference pin is fed
 * from its own source and is left out. Current into INP and INN is counted with the supply,
-* since the charge amplifier must deliver it.
-tran 0.5u 500u 0 2u
+* since the charge amplifier must deliver it. Only the averaging window is kept, because the
+* post script reads the last point and every node of the run would fill hundreds of megabytes.
+tran 0.5u 500u 440u 2u
 wrdata pd_nodes_operation.txt all
 meas tran pd_supply_from_operation avg i(vsup) from=450u to=500u
 meas tran pd_input_p_from_operation avg i(vsp) from=450u to=500u
@@ -50,7 +51,7 @@ alter @vref_supply[pwl] = [ 0 0 20u $&supply ]
 alter @vpd[pwl] = [ 0 0 20u $&supply ]
 alter @ven[pwl] = [ 0 0 1 0 ]
 alter @vhold[pwl] = [ 0 0 20u $&supply ]
-tran 0.05u 200u 0 0.1u uic
+tran 0.05u 200u 140u 0.1u uic
 wrdata pd_nodes_power_up.txt all
 meas tran pd_supply_from_power_up avg i(vsup) from=150u to=200u
 meas tran pd_input_p_from_power_up avg i(vsp) from=150u to=200u
