@@ -15,8 +15,10 @@ CORNER ?= tt
 all: seq layout
 
 # CI
-# Every configuration is run whole; signoff exits non-zero on FAIL or ERROR.
-check: seq layout seq-check test op-check
+# The tests and the operating-point check run side by side, since the tests use one core and the
+# check four. Every configuration is then run whole, and signoff exits non-zero on FAIL or ERROR.
+check: seq layout seq-check
+	$(MAKE) --no-print-directory -j2 --output-sync=target test op-check
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit $$?; \
