@@ -38,9 +38,6 @@ set num_threads=1
 set appendwrite
 shell rm -f ac_sweep.txt ac_op.txt
 
-* Every code gets its own operating point and sweep, so a trim switch that
-* moved the DC levels shows up in the table of that code. Each operating point
-* starts afresh from the hints of the wake run, which benches/run_deck.py writes.
 op
 * Every node at code 0, for the stored hints of cmfb_loop (make nodeset).
 print all > op_nodes.txt
@@ -51,10 +48,85 @@ let supply = op1.supply_level
 let band_now = op1.band_level
 * Band 1 sits an octave lower, so its sweep starts an octave lower too.
 let sweep_start = 2000 / (1 + band_now)
+let target_f0 = 10e3 / (1 + band_now)
+let code_f0 = vector(32)
 echo "band $&band_now" >> ac_op.txt
 destroy all
+
+* SWEEP EVERY CODE
+* Each sweep solves its own operating point from the hints of the wake run, which
+* benches/run_deck.py writes, so a trim switch that moved the DC levels still shows up in
+* the response of that code.
 let code = 0
 while code < 32
+  let bit0 = code - 2*floor(code/2)
+  let bit1 = floor(code/2) - 2*floor(code/4)
+  let bit2 = floor(code/4) - 2*floor(code/8)
+  let bit3 = floor(code/8) - 2*floor(code/16)
+  let bit4 = floor(code/16)
+  alter vtrim0 dc = bit0 * supply
+  alter vtrim1 dc = bit1 * supply
+  alter vtrim2 dc = bit2 * supply
+  alter vtrim3 dc = bit3 * supply
+  alter vtrim4 dc = bit4 * supply
+  set code_now = $&code
+
+  ac dec 100 $&sweep_start 50k
+  let gain = mag(v(outp) - v(outn))
+  wrdata ac_sweep.txt gain
+
+  * PEAK BY PARABOLA IN LOG FREQUENCY
+  * Scan the peak in a plot of its own. In the sweep's plot, which holds every node, each
+  * vector look-up is slow enough that the scan would cost as much as the sweep.
+  set sweep_plot = $curplot
+  setplot new
+  let response = db({$sweep_plot}.gain)
+  let frequencies = real({$sweep_plot}.frequency)
+  let points = length(response)
+  let index = 1
+  let peak_index = 1
+  while index < points - 1
+    if response[index] > response[peak_index]
+      let peak_index = index
+    end
+    let index = index + 1
+  end
+  let below = response[peak_index - 1]
+  let centre = response[peak_index]
+  let above = response[peak_index + 1]
+  let shift = 0.5 * (below - above) / (below - 2 * centre + above)
+  let step_log = log10(frequencies[peak_index + 1]) - log10(frequencies[peak_index])
+  let code_f0[$code_now] = 10 ^ (log10(frequencies[peak_index]) + shift * step_log)
+  destroy all
+  let code = $code_now + 1
+end
+
+* CODES THAT CAN BE THE BEST
+* ac_post.py picks the best code again from the sweeps, with its own arithmetic, so a near tie
+* may fall to the other side. The operating point is therefore taken at both neighbours too.
+setplot const
+let best_code = 0
+let code = 1
+while code < 32
+  if abs(code_f0[code] - target_f0) < abs(code_f0[best_code] - target_f0)
+    let best_code = code
+  end
+  let code = code + 1
+end
+echo "peak nearest the target at code $&best_code"
+let first_code = best_code - 1
+if first_code < 0
+  let first_code = 0
+end
+let last_code = best_code + 1
+if last_code > 31
+  let last_code = 31
+end
+
+* OPERATING POINTS
+set last_now = $&last_code
+let code = first_code
+while code <= $last_now
   let bit0 = code - 2*floor(code/2)
   let bit1 = floor(code/2) - 2*floor(code/4)
   let bit2 = floor(code/4) - 2*floor(code/8)
@@ -92,10 +164,6 @@ while code < 32
     let margin = abs(v(hr_{$device}_d) - v(hr_{$device}_s)) - abs({$device}_vdsat)
     echo "margin $device=$&margin" >> ac_op.txt
   end
-
-  ac dec 100 $&sweep_start 50k
-  let gain = mag(v(outp) - v(outn))
-  wrdata ac_sweep.txt gain
   destroy all
   let code = $code_now + 1
 end

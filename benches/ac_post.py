@@ -72,9 +72,14 @@ def read_operating_points(path):
             continue
         if kind == "code":
             try:
-                current = int(float(fields[1]))
+                code = float(fields[1])
             except (IndexError, ValueError):
                 raise MeasureError(f"{path}:{number}: bad code line {line.strip()!r}") from None
+            if code not in range(CODES):
+                raise MeasureError(f"{path}:{number}: code {fields[1]} is not one of 0 to {CODES - 1}")
+            current = int(code)
+            if current in points:
+                raise MeasureError(f"{path}:{number}: code {current} given twice")
             points[current] = {"offset": {}, "common": {}, "margin": {}}
             continue
         if kind not in ("offset", "common", "margin") or current is None:
@@ -93,9 +98,9 @@ def read_operating_points(path):
 
     if band is None:
         raise MeasureError(f"{path}: no band line")
-    missing = [code for code in range(CODES) if code not in points]
-    if missing:
-        raise MeasureError(f"{path}: no operating point for codes {missing}")
+    if not points:
+        raise MeasureError(f"{path}: no operating point")
+    first = min(points)
     for code, point in points.items():
         if set(point["offset"]) != {"bp", "lp"}:
             raise MeasureError(f"{path}: code {code} lacks the bp or lp offset")
@@ -103,8 +108,8 @@ def read_operating_points(path):
             raise MeasureError(f"{path}: code {code} lacks the bp or lp common mode")
         if not point["margin"]:
             raise MeasureError(f"{path}: code {code} has no device margins")
-        if set(point["margin"]) != set(points[0]["margin"]):
-            raise MeasureError(f"{path}: code {code} has margins of other devices than code 0")
+        if set(point["margin"]) != set(points[first]["margin"]):
+            raise MeasureError(f"{path}: code {code} has margins of other devices than code {first}")
     return band, points
 
 
@@ -185,6 +190,9 @@ def figures(sweeps, band, points):
     centre, peak_db = centres[best], peaks[best]
     steps = [abs(centres[code] - centres[code + 1]) / max(centres[code], centres[code + 1])
              for code in range(CODES - 1)]
+    # The deck takes operating points only near the code that its own peak search chose.
+    if best not in points:
+        raise MeasureError(f"no operating point for the best code {best}, only for codes {sorted(points)}")
     point = points[best]
     least, device = headroom(point["margin"])
 

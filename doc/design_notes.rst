@@ -418,3 +418,11 @@ CI runs of the repairs
 - Failure: the second run, with ``make -j4 check``, stopped in the flow bench ("No rule to make target" for the floorplan's SDC), and the cmfb_loop bench found no operating point at four of its six points (see Operating point from a wake run).
 - Cause: the flow had passed under plain make. The make above it handed down its flags and jobserver, which is the likely cause and was not isolated.
 - Fix: CI runs plain ``make check`` again, and the flow's make no longer inherits the caller's make flags. The next clean-clone run passed in 2728 s, over the 20 minutes that CI aims at.
+
+Run time of the ac bench
+------------------------
+
+- Cost: the ac bench was the largest share of a CI run. It solved an operating point twice at each of the 32 codes, once in ``op`` for the offsets, common modes and margins and once inside ``ac``, though ``ac_post.py`` reads those lines at the best code alone.
+- Fix: the codes are swept with ``ac`` alone. The deck finds the code whose parabola peak lies nearest the band's target and takes ``op`` at that code and its two neighbours, since ``ac_post.py`` chooses the best code again from the sweeps. ``ac_post.py`` fails when its best code has no operating point. The first ``op`` and its node dump at code 0 stay for ``make nodeset``.
+- Note: the peak scan runs in a plot of its own. In the sweep's plot, which holds every node, the scan of 140 points took 0.9 s a code, about as long as the sweep.
+- Result: at tt the deck alone took 57 s against 111 s on one thread, and ``signoff sim ... ac --corner tt --samples 0`` on three cores 156 s against 299 s. At ss_cold in band 1 the three runs took 90 s against 143 s. Every figure, the sweeps and the operating-point lines at the best code came out the same to the last printed digit.

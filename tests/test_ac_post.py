@@ -23,11 +23,17 @@ def centres(top=13.6e3, step=0.031):
     return [top / (1 + step * code) for code in range(32)]
 
 
+def nearest_codes(centre_list, band=0):
+    best = min(range(32), key=lambda code: abs(centre_list[code] - ac_post.TARGET_HZ[band]))
+    return [code for code in (best - 1, best, best + 1) if 0 <= code < 32]
+
+
 def write_case(folder, centre_list, qualities=None, gains=None, margins=None, offsets=(0.0, 0.0),
-               band=0, commons=(0.0, 0.0), grid=GRID):
+               band=0, commons=(0.0, 0.0), grid=GRID, op_codes=None):
     qualities = qualities or [2.0] * 32
     gains = gains or [8.0] * 32
     margins = margins or {"gm_in_inp": 0.3, "gm_in_loadp0": 0.2}
+    op_codes = nearest_codes(centre_list, band) if op_codes is None else op_codes
     sweep = []
     for code in range(32):
         for frequency in grid:
@@ -36,7 +42,7 @@ def write_case(folder, centre_list, qualities=None, gains=None, margins=None, of
     (folder / "ac_sweep.txt").write_text("\n".join(sweep) + "\n")
 
     lines = [f"band {band}"]
-    for code in range(32):
+    for code in op_codes:
         lines.append(f"code {code}")
         lines.append(f"offset bp={offsets[0]:.6g} lp={offsets[1]:.6g}")
         lines.append(f"common bp={commons[0]:.6g} lp={commons[1]:.6g}")
@@ -169,7 +175,7 @@ def test_unreadable_margin_fails(tmp_path, capsys, value):
 
 
 def test_margin_given_twice_fails(tmp_path, capsys):
-    folder = write_case(tmp_path, centres())
+    folder = write_case(tmp_path, centres(), op_codes=[4, 5, 6])
     text = (folder / "ac_op.txt").read_text().replace("code 5\n", "code 5\nmargin gm_in_inp=0.5\n")
     (folder / "ac_op.txt").write_text(text)
     status, values, output = run(folder, capsys)
@@ -178,7 +184,8 @@ def test_margin_given_twice_fails(tmp_path, capsys):
 
 
 def test_code_missing_a_device_fails(tmp_path, capsys):
-    folder = write_case(tmp_path, centres(), margins={"gm_in_inp": 0.3, "gm_fb_mirror": 0.2})
+    folder = write_case(tmp_path, centres(), margins={"gm_in_inp": 0.3, "gm_fb_mirror": 0.2},
+                        op_codes=[16, 17, 18])
     lines = (folder / "ac_op.txt").read_text().splitlines()
     start = lines.index("code 17")
     lines[start + 3] = "margin gm_in_inp=0.3"
@@ -186,6 +193,63 @@ def test_code_missing_a_device_fails(tmp_path, capsys):
     status, values, output = run(folder, capsys)
     assert status == 1 and not values
     assert "code 17" in output.err
+
+
+# OPERATING POINTS NEAR THE BEST CODE
+def test_offsets_come_from_the_best_code_alone(tmp_path, capsys):
+    centre_list = centres()
+    codes = nearest_codes(centre_list)
+    best = codes[1]
+    folder = write_case(tmp_path, centre_list, op_codes=codes)
+    lines = ["band 0"]
+    for code in codes:
+        lines += [f"code {code}", f"offset bp={code * 1e-3:g} lp={-2 * code * 1e-3:g}",
+                  f"common bp={code * 1e-4:g} lp=0", f"margin gm_in_inp={0.2 + code * 1e-3:g}"]
+    (folder / "ac_op.txt").write_text("\n".join(lines) + "\n")
+    status, values, _ = run(folder, capsys)
+    assert status == 0
+    assert values["best_code"] == best
+    assert values["bp_offset_mv"] == pytest.approx(best)
+    assert values["lp_offset_mv"] == pytest.approx(-2 * best)
+    assert values["bp_common_mv"] == pytest.approx(0.1 * best)
+    assert values["headroom_mv"] == pytest.approx(100 + best)
+
+
+@pytest.mark.parametrize("code", [0, 31])
+def test_best_code_at_either_end_of_the_range(tmp_path, capsys, code):
+    centre_list = [11e3] * 32
+    centre_list[code] = 10.05e3
+    folder = write_case(tmp_path, centre_list, op_codes=nearest_codes(centre_list))
+    status, values, _ = run(folder, capsys)
+    assert status == 0
+    assert values["best_code"] == code
+
+
+@pytest.mark.parametrize("shift", [-2, 2])
+def test_best_code_without_an_operating_point_fails(tmp_path, capsys, shift):
+    centre_list = centres()
+    codes = [code + shift for code in nearest_codes(centre_list)]
+    status, values, output = run(write_case(tmp_path, centre_list, op_codes=codes), capsys)
+    assert status == 1 and not values
+    best = nearest_codes(centre_list)[1]
+    assert f"no operating point for the best code {best}" in output.err
+
+
+def test_no_operating_point_at_all_fails(tmp_path, capsys):
+    status, values, output = run(write_case(tmp_path, centres(), op_codes=[]), capsys)
+    assert status == 1 and not values
+    assert "no operating point" in output.err
+
+
+@pytest.mark.parametrize("line, message", [("code 32", "not one of 0 to 31"), ("code -1", "not one of 0 to 31"),
+                                           ("code 12.5", "not one of 0 to 31"), ("code 13", "given twice")])
+def test_bad_or_repeated_code_fails(tmp_path, capsys, line, message):
+    folder = write_case(tmp_path, centres(), op_codes=[12, 13, 14])
+    text = (folder / "ac_op.txt").read_text().replace("code 14\n", f"{line}\n")
+    (folder / "ac_op.txt").write_text(text)
+    status, values, output = run(folder, capsys)
+    assert status == 1 and not values
+    assert message in output.err
 
 
 @pytest.mark.parametrize("name", ["ac_garbled", "ac_short", "ac_transient_op", "ac_transient_op_failed", "ac_edge_peak"])
