@@ -5,7 +5,7 @@
 * gain (dB), and the trim sources are left at that code.
 .control
 
-* SWEEP ALL CODES
+* SUPPLY AND BAND
 op
 let supply = v(vdd)
 let band_level = v(band) / v(vdd)
@@ -17,10 +17,20 @@ let band_now = op1.band_level
 let target_f0 = 10e3 / (1 + band_now)
 let sweep_start = 3e3 / (1 + band_now)
 let sweep_stop = 30e3 / (1 + band_now)
-let code_f0 = vector(32)
-let code_gain = vector(32)
-let code = 0
-repeat 32
+let code_f0 = vector(32) * 0
+let code_gain = vector(32) * 0
+let swept = vector(32) * 0
+
+* SUCCESSIVE APPROXIMATION, THEN THE CODES AROUND THE CROSSING
+* f0 falls as the code rises. Each halving keeps f0 at low at or above the target and f0 at
+* high below it, with low = 0 and high = 32 taken on trust, so the target ends up between low
+* and low + 1. Those two and their outer neighbours are swept as well, so that a one-step
+* non-monotonic pair next to the crossing cannot hide the nearest code.
+let low = 0
+let high = 32
+let offset = -1
+let code = floor((low + high) / 2)
+while code >= 0
   let bit = code
   let weight = 16
   let level = 0
@@ -68,20 +78,47 @@ repeat 32
   let step_log = log10(real(frequency[peak_index + 1])) - log10(real(frequency[peak_index]))
   let code_f0[code] = 10 ^ (log10(real(frequency[peak_index])) + shift * step_log)
   let code_gain[code] = centre - 0.25 * (below - above) * shift
+  let swept[code] = 1
   destroy
-  let code = code + 1
+  setplot const
+
+* NEXT CODE
+  if high - low > 1
+    if code_f0[code] >= target_f0
+      let low = code
+    else
+      let high = code
+    end
+  end
+  if high - low > 1
+    let code = floor((low + high) / 2)
+  else
+    let code = -1
+    while (code < 0) & (offset <= 2)
+      let candidate = low + offset
+      if (candidate >= 0) & (candidate <= 31)
+        if swept[candidate] = 0
+          let code = candidate
+        end
+      end
+      let offset = offset + 1
+    end
+  end
 end
 
 * NEAREST TO THE BAND'S CENTRE
-* The results go in the const plot, where every later analysis can see them.
+* The results go in the const plot, where every later analysis can see them. Going down the
+* codes with <= leaves the lower code on a tie, as a sweep of all 32 codes would.
 setplot const
-let best_code = 0
-let code = 0
+let best_code = low
+let code = 31
 repeat 32
-  if abs(code_f0[code] - target_f0) < abs(code_f0[best_code] - target_f0)
-    let best_code = code
+  if swept[code]
+    if abs(code_f0[code] - target_f0) <= abs(code_f0[best_code] - target_f0)
+      let best_code = code
+    end
   end
-  let code = code + 1
+  let code = code - 1
 end
 let best_f0 = code_f0[best_code]
 let best_gain = code_gain[best_code]

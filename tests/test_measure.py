@@ -11,6 +11,8 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 from measure import (MeasureError, distortion_dbc, harmonic_amplitudes, largest_difference,
                      read_final_nodes, read_named_table, read_waveform, smallest_margin)
 
+CASES = os.path.join(ROOT, "tests", "cases")
+
 
 def tone(frequency, first, third, stop, points=20000, offset=0.0):
     # uneven steps, as an ngspice transient gives
@@ -233,20 +235,57 @@ def test_pd_post_missing_run_fails(tmp_path):
 
 # TRIM SEARCH
 
-def test_trim_search_finds_known_code():
-    # L = 10 mH with C = 16 nF + code x 0.5 nF: code 19 gives 9966.7 Hz, the nearest to 10 kHz
-    result = subprocess.run(["ngspice", "-b", "trim_search_rlc.sp"], capture_output=True, text=True,
-                            cwd=os.path.join(ROOT, "tests", "cases"))
+def trim_search(folder, inductance, band=0, c0="16n", msb=16):
+    """Best code, its f0 and the number of AC sweeps of the search on an RLC band-pass."""
+    deck = folder / "trim_search.sp"
+    deck.write_text(f"""trim search on an RLC band-pass with a binary capacitor bank
+.param inductance={inductance} c0={c0} cu=0.5n msb={msb}
+vband band 0 {1.8 * band}
+.include {CASES}/trim_search_rlc.inc
+.include {ROOT}/benches/trim_search.inc
+.control
+echo "best_code = $&best_code"
+echo "best_f0 = $&best_f0"
+.endc
+.end
+""")
+    result = subprocess.run(["ngspice", "-b", deck.name], capture_output=True, text=True, cwd=folder)
     figures = dict(line.split(" = ") for line in result.stdout.splitlines() if line.startswith("best_"))
-    assert int(float(figures["best_code"])) == 19
-    assert float(figures["best_f0"]) == pytest.approx(1 / (2 * math.pi * math.sqrt(10e-3 * 25.5e-9)), rel=1e-3)
+    return int(float(figures["best_code"])), float(figures["best_f0"]), result.stdout.count("Data Rows : 201")
 
 
-def test_trim_search_in_band_one_aims_at_five_kilohertz():
+def resonance(inductance, capacitance):
+    return 1 / (2 * math.pi * math.sqrt(inductance * capacitance))
+
+
+def test_trim_search_finds_known_code(tmp_path):
+    # L = 10 mH with C = 16 nF + code x 0.5 nF: code 19 gives 9966.7 Hz, the nearest to 10 kHz
+    code, f0, sweeps = trim_search(tmp_path, "10m")
+    assert code == 19
+    assert f0 == pytest.approx(resonance(10e-3, 25.5e-9), rel=1e-3)
+    assert sweeps <= 7
+
+
+def test_trim_search_in_band_one_aims_at_five_kilohertz(tmp_path):
     # Four times the inductance halves every code's centre: code 19 gives 4983 Hz, the nearest
     # to 5 kHz, where a search still aimed at 10 kHz would stop at code 0 (6.29 kHz).
-    result = subprocess.run(["ngspice", "-b", "trim_search_rlc_band1.sp"], capture_output=True,
-                            text=True, cwd=os.path.join(ROOT, "tests", "cases"))
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if line.startswith("best_"))
-    assert int(float(figures["best_code"])) == 19
-    assert float(figures["best_f0"]) == pytest.approx(1 / (2 * math.pi * math.sqrt(40e-3 * 25.5e-9)), rel=1e-3)
+    code, f0, sweeps = trim_search(tmp_path, "40m", band=1)
+    assert code == 19
+    assert f0 == pytest.approx(resonance(40e-3, 25.5e-9), rel=1e-3)
+    assert sweeps <= 7
+
+
+@pytest.mark.parametrize("inductance, expected", [("20m", 0), ("5m", 31)])
+def test_trim_search_stops_at_either_end(tmp_path, inductance, expected):
+    # 20 mH puts code 0 at 8.9 kHz, below the target, and 5 mH puts code 31 at 12.7 kHz, above it
+    code, f0, sweeps = trim_search(tmp_path, inductance)
+    assert code == expected
+    assert f0 == pytest.approx(resonance(float(inductance[:-1]) * 1e-3, 16e-9 + expected * 0.5e-9), rel=1e-3)
+
+
+def test_trim_search_sees_past_a_non_monotonic_pair(tmp_path):
+    # With the top bit at 14.6 units, code 16 sits above code 15. The halving ends between codes
+    # 16 (10060 Hz) and 17 (9960 Hz), but the nearest to 10 kHz is code 15 (10020 Hz).
+    code, f0, sweeps = trim_search(tmp_path, "10m", c0="17.73n", msb=14.6)
+    assert code == 15
+    assert f0 == pytest.approx(resonance(10e-3, 25.23e-9), rel=1e-3)

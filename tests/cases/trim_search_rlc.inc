@@ -1,4 +1,4 @@
-* shared by the band-0 and band-1 trim search cases
+* The deck sets inductance, c0, cu and msb, the weight of the top bit in units of cu.
 vsup vdd 0 1.8
 vinp inp 0 dc 0 ac 0.5
 vinn inn 0 dc 0 ac -0.5
@@ -20,7 +20,7 @@ cp2 cp2 0 {4*cu}
 mp3 outp trim3 cp3 0 switch w=100u l=1u
 cp3 cp3 0 {8*cu}
 mp4 outp trim4 cp4 0 switch w=100u l=1u
-cp4 cp4 0 {16*cu}
+cp4 cp4 0 {msb*cu}
 rn inn outn 10k
 ln outn 0 {inductance}
 cn outn 0 {c0}
@@ -33,6 +33,5 @@ cn2 cn2 0 {4*cu}
 mn3 outn trim3 cn3 0 switch w=100u l=1u
 cn3 cn3 0 {8*cu}
 mn4 outn trim4 cn4 0 switch w=100u l=1u
-cn4 cn4 0 {16*cu}
-.param c0=16n cu=0.5n
+cn4 cn4 0 {msb*cu}
 .model switch nmos level=1 vto=0.5 kp=1e-3
