@@ -2,8 +2,8 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import (MeasureError, distortion_dbc, fail, read_columns, read_named_table,
-                     read_waveform, smallest_margin)
+from measure import (MeasureError, distortion_dbc, fail, least_headroom, read_columns, read_headroom,
+                     read_waveform)
 
 PERIODS = 10
 
@@ -12,8 +12,7 @@ try:
     time, output = read_waveform(os.path.join(folder, "hd3_output.txt"))
     frequency = read_columns(os.path.join(folder, "hd3_tone.txt"), 2)[0, 1]
     hd3 = distortion_dbc(time, output, frequency, PERIODS)
-    device_time, devices = read_named_table(os.path.join(folder, "hd3_devices.txt"))
-    margin, device = smallest_margin(device_time, devices, device_time[-1] - PERIODS / frequency)
+    margin, device = least_headroom(read_headroom(os.path.join(folder, "hd3_headroom.txt"), PERIODS))
 except MeasureError as error:
     fail(str(error))
 print(f"hd3_dbc = {hd3:.2f}")

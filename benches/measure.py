@@ -92,47 +92,51 @@ def read_final_nodes(path):
     return table
 
 
-def read_named_table(path):
-    """Columns of a wrdata file written with wr_vecnames, by name; the first column is time."""
-    lines = [line for line in read_lines(path) if line.strip()]
-    if len(lines) < 3:
+def read_named_values(path):
+    """NAME = VALUE lines, as ngspice prints scalars, by name."""
+    table = {}
+    for number, line in enumerate(read_lines(path), 1):
+        if not line.strip():
+            continue
+        name, equals, field = (part.strip() for part in line.partition("="))
+        if not equals or not name or len(name.split()) != 1:
+            raise MeasureError(f"{path}:{number}: not NAME = VALUE: {line.strip()}")
+        try:
+            value = float(field)
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {line.strip()}")
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}:{number}: {name} is not finite")
+        if name in table:
+            raise MeasureError(f"{path}:{number}: {name} appears twice")
+        table[name] = value
+    if not table:
         raise MeasureError(f"{path}: no data")
-    names = lines[0].split()
-    data = numbers(path, enumerate(lines[1:], 2), len(names))
-    columns = {name: data[:, index] for index, name in enumerate(names) if name != "time"}
-    time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{path}: time does not rise")
-    return time, columns
+    return table
 
 
 # HEADROOM
 
-def smallest_margin(time, columns, start):
-    """Smallest |Vds| - |Vdsat| of any device from start to the end, and its device.
+def read_headroom(path, periods):
+    """Each device's least |Vds| - |Vdsat|, from a file that the deck took over the last periods.
 
-    Columns come in pairs named PATH[vds] and PATH[vdsat], as ngspice saves them, or
-    NAME_vds and NAME_vdsat, as a deck works them out from nodes.
+    Its periods entry is the deck's window, which must be the one asked for.
     """
-    if start < time[0] or start >= time[-1]:
-        raise MeasureError("the headroom window lies outside the run")
-    pairs = {}
-    for name in columns:
-        for vds, vdsat in (("[vds]", "[vdsat]"), ("_vds", "_vdsat")):
-            if name.endswith(vds):
-                pairs[name[:-len(vds)]] = (name, name[:-len(vds)] + vdsat)
-    if not pairs:
-        raise MeasureError("no device Vds was saved")
-    inside = time >= start
-    worst = None
-    for device, (vds, vdsat) in sorted(pairs.items()):
-        saturation = columns.get(vdsat)
-        if saturation is None:
-            raise MeasureError(f"{device} has Vds but no Vdsat")
-        margin = float(np.min(np.abs(columns[vds][inside]) - np.abs(saturation[inside])))
-        if worst is None or margin < worst[0]:
-            worst = (margin, device)
-    return worst
+    table = read_named_values(path)
+    window = table.pop("periods", None)
+    if window is None:
+        raise MeasureError(f"{path}: no window length (periods)")
+    if window != periods:
+        raise MeasureError(f"{path}: headroom taken over {window:g} periods, not {periods:g}")
+    return table
+
+
+def least_headroom(margins):
+    """Smallest margin and its device; of equal margins, the first device by name."""
+    if not margins:
+        raise MeasureError("no device headroom")
+    device = min(sorted(margins), key=lambda name: margins[name])
+    return margins[device], device
 
 
 # HARMONICS

@@ -9,7 +9,8 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 from measure import (MeasureError, distortion_dbc, harmonic_amplitudes, largest_difference,
-                     read_final_nodes, read_named_table, read_waveform, smallest_margin)
+                     least_headroom, read_final_nodes, read_headroom, read_named_values,
+                     read_waveform)
 
 CASES = os.path.join(ROOT, "tests", "cases")
 
@@ -98,60 +99,67 @@ def test_different_node_lists_fail():
 
 # HEADROOM
 
-def device_table(first_dip, second_dip):
-    time = np.linspace(0, 1e-3, 1001)
-    swing = np.sin(2 * math.pi * 10e3 * time)
-    # a device whose Vds dips to its Vdsat plus the margin at the tone's peak
-    return time, {
-        "@m.a[vds]": 0.5 - (0.5 - 0.2 - first_dip) * np.maximum(swing, 0),
-        "@m.a[vdsat]": np.full_like(time, 0.2),
-        "@m.b[vds]": -(0.6 - (0.6 - 0.25 - second_dip) * np.maximum(-swing, 0)),
-        "@m.b[vdsat]": np.full_like(time, -0.25),
-    }
+def headroom_file(path, margins, periods=10):
+    # as ngspice prints scalars with numdgt set to 12
+    lines = [f"periods = {periods:.12e}"] + [f"{device} = {margin:.12e}" for device, margin in margins.items()]
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
 
 
-@pytest.mark.parametrize("dips, worst", [((0.03, 0.08), ("@m.a", 0.03)), ((0.08, 0.03), ("@m.b", 0.03))])
-def test_smallest_margin_either_order(dips, worst):
-    time, columns = device_table(*dips)
-    margin, device = smallest_margin(time, columns, 0.5e-3)
-    assert device == worst[0]
-    assert margin == pytest.approx(worst[1], abs=1e-4)
+def test_headroom_of_a_run():
+    margins = read_headroom(os.path.join(CASES, "hd3_headroom.txt"), 10)
+    assert len(margins) == 62
+    assert margins["gm_in_inp"] == pytest.approx(0.2918, abs=1e-4)
+    margin, device = least_headroom(margins)
+    assert device == "gm_f_loadp0"
+    assert margin == pytest.approx(0.0932, abs=1e-4)
 
 
-@pytest.mark.parametrize("dips, worst", [((0.03, 0.08), ("@m.a", 0.03)), ((0.08, 0.03), ("gm_fb_tailp0", 0.03))])
-def test_smallest_margin_of_worked_out_pairs(dips, worst):
-    time, columns = device_table(*dips)
-    columns["gm_fb_tailp0_vds"] = columns.pop("@m.b[vds]")
-    columns["gm_fb_tailp0_vdsat"] = columns.pop("@m.b[vdsat]")
-    margin, device = smallest_margin(time, columns, 0.5e-3)
-    assert device == worst[0]
-    assert margin == pytest.approx(worst[1], abs=1e-4)
+@pytest.mark.parametrize("margins, worst", [
+    ({"gm_in_tailp0": 0.03, "gm_fb_casn0": 0.08}, ("gm_in_tailp0", 0.03)),
+    ({"gm_in_tailp0": 0.08, "gm_fb_casn0": 0.03}, ("gm_fb_casn0", 0.03)),
+    ({"bufp_m5": 0.002, "bufn_m5": -0.05}, ("bufn_m5", -0.05)),
+    ({"bufp_m5": -0.05, "bufn_m5": 0.002}, ("bufp_m5", -0.05)),
+])
+def test_least_headroom_in_both_orders(margins, worst):
+    assert least_headroom(margins) == (worst[1], worst[0])
 
 
-def test_worked_out_vds_without_vdsat_fails():
-    time, columns = device_table(0.03, 0.08)
-    columns["gm_fb_tailp0_vds"] = columns["@m.b[vds]"]
-    with pytest.raises(MeasureError, match="no Vdsat"):
-        smallest_margin(time, columns, 0.5e-3)
+@pytest.mark.parametrize("names", [("gm_in_tailp0", "gm_in_tailn0"), ("gm_in_tailn0", "gm_in_tailp0")])
+def test_equal_headroom_goes_to_the_first_name(names):
+    assert least_headroom({name: 0.05 for name in names}) == (0.05, "gm_in_tailn0")
 
 
-def test_margin_window_outside_run_fails():
-    time, columns = device_table(0.03, 0.08)
-    with pytest.raises(MeasureError, match="outside"):
-        smallest_margin(time, columns, 2e-3)
+def test_headroom_reads_every_device(tmp_path):
+    path = headroom_file(tmp_path / "headroom.txt", {"gm_q_inp": 0.125, "bufp_m1": -0.0125})
+    assert read_headroom(path, 10) == {"gm_q_inp": 0.125, "bufp_m1": -0.0125}
 
 
-def test_vds_without_vdsat_fails():
-    time, columns = device_table(0.03, 0.08)
-    del columns["@m.b[vdsat]"]
-    with pytest.raises(MeasureError, match="no Vdsat"):
-        smallest_margin(time, columns, 0.5e-3)
+def test_headroom_over_another_window_fails(tmp_path):
+    path = headroom_file(tmp_path / "headroom.txt", {"gm_q_inp": 0.1}, periods=5)
+    with pytest.raises(MeasureError, match="5 periods, not 10"):
+        read_headroom(path, 10)
 
 
-def test_named_table_keeps_first_time_only():
-    time, columns = read_named_table(os.path.join(ROOT, "tests", "cases", "hd3_devices.txt"))
-    assert list(time) == [0.0, 1e-6, 2e-6]
-    assert sorted(columns) == ["@m.x1.m1[vds]", "@m.x1.m1[vdsat]"]
+@pytest.mark.parametrize("text, message", [
+    ("gm_q_inp = 1.0e-01\n", "no window length"),
+    ("periods = 1.0e+01\n", "no device headroom"),
+    ("periods = 1.0e+01\ngm_q_inp = nonsense\n", "not a number"),
+    ("periods = 1.0e+01\ngm_q_inp 1.0e-01\n", "not NAME = VALUE"),
+    ("periods = 1.0e+01\ngm_q_inp = 1.0e-01\ngm_q_inp = 2.0e-01\n", "appears twice"),
+    ("periods = 1.0e+01\ngm_q_inp = nan\n", "not finite"),
+    ("\n", "no data"),
+])
+def test_garbled_headroom_fails(tmp_path, text, message):
+    path = tmp_path / "headroom.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        least_headroom(read_headroom(str(path), 10))
+
+
+def test_missing_headroom_fails(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        read_named_values(str(tmp_path / "absent.txt"))
 
 
 # POST SCRIPTS
@@ -162,47 +170,33 @@ def run_post(script, folder):
                           capture_output=True, text=True, env=environment, cwd=ROOT)
 
 
-def test_hd3_post_prints_known_figure(tmp_path):
+def hd3_run(folder, margins):
     time, value = tone(10e3, 0.2, 0.002, 1.5e-3)
-    np.savetxt(tmp_path / "hd3_output.txt", np.column_stack((time, value)))
-    (tmp_path / "hd3_tone.txt").write_text(" 0.0 10000.0\n")
-    device_time, columns = device_table(0.03, 0.08)
-    names = ["time"] + list(columns)
-    rows = np.column_stack([device_time * 1.5] + list(columns.values()))
-    np.savetxt(tmp_path / "hd3_devices.txt", rows, header=" ".join(names), comments="")
+    np.savetxt(folder / "hd3_output.txt", np.column_stack((time, value)))
+    (folder / "hd3_tone.txt").write_text(" 0.0 10000.0\n")
+    if margins is not None:
+        headroom_file(folder / "hd3_headroom.txt", margins)
+
+
+@pytest.mark.parametrize("margins, worst", [
+    ({"gm_in_tailp0": 0.03, "gm_fb_casn0": 0.08}, "gm_in_tailp0"),
+    ({"gm_in_tailp0": 0.08, "gm_fb_casn0": 0.03}, "gm_fb_casn0"),
+])
+def test_hd3_post_prints_known_figures(tmp_path, margins, worst):
+    hd3_run(tmp_path, margins)
     result = run_post("hd3_post.py", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert "hd3_dbc = -40.0" in result.stdout
-    assert "headroom_mv = 30.0" in result.stdout
-
-
-def replica_table(first_dip, second_dip):
-    """Columns as the hd3 deck writes them: copied nets, raw Vdsat, and worked-out pairs."""
-    time, columns = device_table(first_dip, second_dip)
-    table = {}
-    for device, model, source in (("gm_in_tailp0", "nfet_01v8", 0.1), ("gm_fb_casn0", "pfet_01v8", 1.8)):
-        original = "@m.a" if device == "gm_in_tailp0" else "@m.b"
-        vds, vdsat = columns[original + "[vds]"], columns[original + "[vdsat]"]
-        table[f"hr_{device}_d"] = source + vds
-        table[f"hr_{device}_s"] = np.full_like(time, source)
-        table[f"@m.xhr_{device}.msky130_fd_pr__{model}[vdsat]"] = vdsat
-        table[f"{device}_vdsat"] = vdsat
-        table[f"{device}_vds"] = vds
-    return time, table
-
-
-@pytest.mark.parametrize("dips, worst", [((0.03, 0.08), "gm_in_tailp0"), ((0.08, 0.03), "gm_fb_casn0")])
-def test_hd3_post_reads_replica_columns(tmp_path, dips, worst):
-    time, value = tone(10e3, 0.2, 0.002, 1.5e-3)
-    np.savetxt(tmp_path / "hd3_output.txt", np.column_stack((time, value)))
-    (tmp_path / "hd3_tone.txt").write_text(" 0.0 10000.0\n")
-    device_time, columns = replica_table(*dips)
-    rows = np.column_stack([device_time * 1.5] + list(columns.values()))
-    np.savetxt(tmp_path / "hd3_devices.txt", rows, header=" ".join(["time"] + list(columns)), comments="")
-    result = run_post("hd3_post.py", tmp_path)
-    assert result.returncode == 0, result.stderr
+    assert "hd3_dbc = -40.00" in result.stdout
     assert f"least headroom at {worst}" in result.stdout
     assert "headroom_mv = 30.0" in result.stdout
+
+
+def test_hd3_post_without_headroom_fails(tmp_path):
+    hd3_run(tmp_path, None)
+    result = run_post("hd3_post.py", tmp_path)
+    assert result.returncode != 0
+    assert "hd3_dbc" not in result.stdout
+    assert "hd3_headroom.txt" in result.stderr
 
 
 def test_hd3_post_cut_waveform_fails(tmp_path):
