@@ -196,21 +196,30 @@ def run_ngspice(workdir, name, text):
 
 
 def trim_search(workdir, fixture, band, codes=range(CODES)):
+    def deck(batch):
+        return SEARCH_DECK.format(fixture=fixture, band=band, sweeps=sweeps(band, batch),
+                                  sources=CODE_SOURCES.format(prefix="core_"))
+
     # The AC sweeps start from the end of the same circuit's own wake at code 0.
-    deck = SEARCH_DECK.format(fixture=fixture, band=band, sweeps=sweeps(band, codes),
-                              sources=CODE_SOURCES.format(prefix="core_"))
-    hints = run_deck.wake_up(workdir, deck, band, f"wake_band{band}")
-    title, rest = deck.split("\n", 1)
-    run_ngspice(workdir, f"trim_band{band}", f"{title}\n.include {hints}\n{rest}")
-    peaks = {}
-    for code in codes:
-        sweep = measure.read_columns(workdir / f"trim_band{band}_{code}.txt", ["gain"])
-        peaks[code] = measure.peak_frequency(sweep["frequency"], sweep["gain"])
-    code = measure.best_code(peaks, measure.band_hz(band))
+    hints = run_deck.wake_up(workdir, deck([]), band, f"wake_band{band}")
+    runs = []
+
+    def sweep(batch):
+        runs.append(batch)
+        title, rest = deck(batch).split("\n", 1)
+        run_ngspice(workdir, f"trim_band{band}_step{len(runs)}", f"{title}\n.include {hints}\n{rest}")
+        peaks = {}
+        for code in batch:
+            result = measure.read_columns(workdir / f"trim_band{band}_{code}.txt", ["gain"])
+            peaks[code] = measure.peak_frequency(result["frequency"], result["gain"])
+        return peaks
+
+    code, peaks = measure.search_codes(sweep, codes, measure.band_hz(band))
     if code in (min(codes), max(codes)) and code not in (0, CODES - 1):
         raise measure.MeasureError(f"band {band}: best code {code} lies at the edge of the "
                                    f"codes searched ({min(codes)} to {max(codes)})")
-    print(f"band {band}: trim code {code}, peak at {peaks[code] / 1e3:.3f} kHz", file=sys.stderr)
+    print(f"band {band}: trim code {code}, peak at {peaks[code] / 1e3:.3f} kHz, "
+          f"{len(peaks)} codes swept in {len(runs)} runs", file=sys.stderr)
     return code
 
 

@@ -275,6 +275,32 @@ def best_code(peaks, target=TARGET_HZ):
     return min(sorted(peaks), key=lambda code: abs(peaks[code] - target))
 
 
+def search_codes(sweep, codes, target=TARGET_HZ):
+    """Best code of a contiguous range by successive approximation, and the peaks it swept.
+
+    f0 falls as the code rises. Each halving keeps f0 at low at or above the target and f0 at
+    high below it, with the ends of the range taken on trust, so the target ends up between low
+    and low + 1. Those two and their outer neighbours are swept in one go, so that a one-step
+    non-monotonic pair next to the crossing cannot hide the nearest code. sweep takes a list of
+    codes and gives their peak frequencies.
+    """
+    if len(codes) == 0 or codes.step != 1:
+        raise MeasureError("the codes to search are not a contiguous range")
+    peaks = {}
+    low, high = codes.start, codes.stop
+    while high - low > 1:
+        middle = (low + high) // 2
+        peaks.update(sweep([middle]))
+        if peaks[middle] >= target:
+            low = middle
+        else:
+            high = middle
+    around = [code for code in range(low - 1, low + 3) if code in codes and code not in peaks]
+    if around:
+        peaks.update(sweep(around))
+    return best_code(peaks, target), peaks
+
+
 def format_figures(figures, names=FIGURES):
     # Rounding first keeps a tiny negative value from printing as -0.0000.
     return "\n".join(f"{name} = {round(figures[name], 4) + 0.0:.4f}" for name in names)

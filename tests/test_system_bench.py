@@ -2,6 +2,7 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -69,3 +70,40 @@ def test_trim_search_deck_wakes_from_power_down():
     assert "vhold hold_in 0 pwl(0 0 1e-05 {vdd} 4.5e-05 {vdd} 4.51e-05 0)" in text
     assert "ac dec" not in text and "wrdata wake_band1_nodes.txt all" in text
     assert "nodeset" not in system.FIXTURE
+
+# TRIM SEARCH
+
+def fake_search(folder, monkeypatch, peak):
+    """Stand-ins for the wake and ngspice that answer each code with a band-pass peaking at peak(code)."""
+    runs = []
+
+    def run_ngspice(workdir, name, text):
+        codes = [int(code) for code in re.findall(r"alterparam code = (\d+)", text)]
+        runs.append(codes)
+        frequency = np.logspace(np.log10(2e3), np.log10(50e3), 281)
+        for code, path in zip(codes, re.findall(r"wrdata (\S+) gain", text)):
+            gain = 1 / np.sqrt(1 + 4 * (frequency / peak(code) - peak(code) / frequency) ** 2)
+            rows = "\n".join(f" {f:.8e}  {g:.8e}" for f, g in zip(frequency, gain))
+            (workdir / path).write_text(f" frequency       gain\n{rows}\n")
+
+    monkeypatch.setattr(system.run_deck, "wake_up", lambda workdir, deck, band, name: folder / f"{name}.inc")
+    monkeypatch.setattr(system, "run_ngspice", run_ngspice)
+    return runs
+
+
+def test_trim_search_runs_one_code_a_step_then_the_crossing(tmp_path, monkeypatch):
+    runs = fake_search(tmp_path, monkeypatch, lambda code: 14050 - 200 * code)
+    assert system.trim_search(tmp_path, "fixture", 0) == 20
+    assert runs == [[16], [24], [20], [22], [21], [19]]
+
+
+def test_trim_search_in_band_1_aims_at_five_kilohertz(tmp_path, monkeypatch):
+    runs = fake_search(tmp_path, monkeypatch, lambda code: (14050 - 200 * code) / 2)
+    assert system.trim_search(tmp_path, "fixture", 1, range(17, 24)) == 20
+    assert runs == [[20], [22], [21], [19]]
+
+
+def test_trim_search_at_the_edge_of_a_part_range_fails(tmp_path, monkeypatch):
+    fake_search(tmp_path, monkeypatch, lambda code: 14050 - 200 * code)
+    with pytest.raises(system.measure.MeasureError, match="edge of the codes searched"):
+        system.trim_search(tmp_path, "fixture", 0, range(10, 17))

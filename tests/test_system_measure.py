@@ -134,6 +134,67 @@ def test_best_code_in_both_orders(peaks, code):
     assert measure.best_code(peaks) == code
 
 
+def table_sweep(table, batches):
+    def sweep(codes):
+        batches.append(list(codes))
+        return {code: table[code] for code in codes}
+    return sweep
+
+
+def test_search_matches_a_sweep_of_every_code():
+    # 200 Hz a code from 14 kHz down, the target a third and two thirds of the way to the next,
+    # and beyond either end
+    table = {code: 14e3 - 200 * code for code in range(32)}
+    for target in [14e3 - 200 * (code + share) for code in range(-1, 32) for share in (1 / 3, 2 / 3)]:
+        batches = []
+        code, peaks = measure.search_codes(table_sweep(table, batches), range(32), target)
+        assert code == measure.best_code(table, target)
+        assert len(peaks) <= 7 and len(batches) <= 6
+
+
+def test_search_halves_then_sweeps_around_the_crossing():
+    table = {code: 14050 - 200 * code for code in range(32)}
+    batches = []
+    code, peaks = measure.search_codes(table_sweep(table, batches), range(32), 10e3)
+    assert code == 20
+    assert batches == [[16], [24], [20], [22], [21], [19]]
+
+
+def test_search_sees_past_a_non_monotonic_pair():
+    # Code 16 peaks above code 15, so the halving ends between 16 and 17, one code away from 15.
+    table = {code: 13020 - 200 * code for code in range(32)}
+    table[16], table[17] = 10060.0, 9960.0
+    code, _ = measure.search_codes(table_sweep(table, []), range(32), 10e3)
+    assert code == 15 == measure.best_code(table, 10e3)
+
+
+@pytest.mark.parametrize("straddle, code", [((10050.0, 9990.0), 13), ((10010.0, 9950.0), 12)])
+def test_search_picks_the_nearer_of_the_straddling_codes(straddle, code):
+    table = {code: 14e3 - 300 * code for code in range(32)}
+    table[12], table[13] = straddle
+    assert measure.search_codes(table_sweep(table, []), range(32), 10e3)[0] == code
+
+
+def test_search_keeps_the_lower_code_on_a_tie():
+    table = {code: 14e3 - 200 * code for code in range(32)}
+    target = (table[12] + table[13]) / 2
+    assert measure.search_codes(table_sweep(table, []), range(32), target)[0] == 12
+
+
+def test_search_stays_inside_its_range():
+    table = {code: 14050 - 200 * code for code in range(32)}
+    batches = []
+    code, peaks = measure.search_codes(table_sweep(table, batches), range(17, 24), 10e3)
+    assert code == 20
+    assert set(peaks) <= set(range(17, 24))
+
+
+@pytest.mark.parametrize("codes", [range(0), range(0, 32, 2)])
+def test_search_needs_a_contiguous_range(codes):
+    with pytest.raises(measure.MeasureError, match="contiguous"):
+        measure.search_codes(table_sweep({}, []), codes)
+
+
 # BAD INPUTS
 
 @pytest.mark.parametrize("case, message", [
