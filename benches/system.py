@@ -97,7 +97,9 @@ aout [bias_en_d hold_d ready_d core_trim4_d core_trim3_d core_trim2_d core_trim1
 
 # PD falls at 100 us, pulses high from 250 to 280 us in the bias phase, and READY is due near
 # 1.08 ms. The clock starts once VDD has ramped, so no edge meets a half-powered sequencer.
-# The run starts from every node at 0 V (uic), as the unpowered macro does.
+# The run starts from every node at 0 V (uic), as the unpowered macro does. Steps of up to 1 us,
+# 100 a period of the 10 kHz tone, moved no figure at tt by more than 0.001 dB or 0.001 mV from
+# steps of 0.5 us, in half the time.
 WAKE_DECK = """squelch-biquad system: wake-up with the sequencer
 {fixture}
 .param code={code}
@@ -116,7 +118,7 @@ vsn srcn 0 sin({{vcm_in}} -12.5m {tone_hz})
 set wr_singlescale
 set wr_vecnames
 save vdd pd ready outp outn srcp srcn
-tran 0.5u 2.2m 0 0.5u uic
+tran 1u 2.2m 0 1u uic
 wrdata wake.txt v(vdd) v(pd) v(ready) v(outp) v(outn) v(srcp) v(srcn)
 .endc
 .end
