@@ -99,7 +99,7 @@ aout [bias_en_d hold_d ready_d core_trim4_d core_trim3_d core_trim2_d core_trim1
 # 1.08 ms. The clock starts once VDD has ramped, so no edge meets a half-powered sequencer.
 # The run starts from every node at 0 V (uic), as the unpowered macro does. Steps of up to 1 us,
 # 100 a period of the 10 kHz tone, moved no figure at tt by more than 0.001 dB or 0.001 mV from
-# steps of 0.5 us, in half the time.
+# steps of 0.5 us, and take half as many steps.
 WAKE_DECK = """squelch-biquad system: wake-up with the sequencer
 {fixture}
 .param code={code}
