@@ -65,7 +65,7 @@ mismatch-ss-%: layout
 	status=0; \
 	$(call MISMATCH_SIM,ac,$*) > $(MISMATCH)/$*/ac.log 2>&1 || status=1; \
 	$(call MISMATCH_SIM,hd3,$*) > $(MISMATCH)/$*/hd3.log 2>&1 || status=1; \
-	python3 benches/mismatch_table.py $(MISMATCH)/$*/ac $(MISMATCH)/$*/hd3 $(MISMATCH_DOC_$*) --corner ss_cold \
+	python3 scripts/mismatch_table.py $(MISMATCH)/$*/ac $(MISMATCH)/$*/hd3 $(MISMATCH_DOC_$*) --corner ss_cold \
 	  $(addprefix --at ,$(MISMATCH_AT_$*)) --command "$(call MISMATCH_SIM,ac,$*)" \
 	  --command "$(call MISMATCH_SIM,hd3,$*)" || status=1; \
 	exit $$status
@@ -117,7 +117,7 @@ nodeset: layout
 	$(call NODESET_SIM,band=0 vin_shift=-0.1,shifted)
 	$(call NODESET_SIM,band=1 vdd=1.62 vin_shift=0,band1_low)
 	$(call NODESET_SIM,band=1 vdd=1.98 vin_shift=0,band1_high)
-	python3 benches/make_nodeset.py $(call NODESET_DUMP,low,band_0.0_vdd_1.62_vin_shift_0.0) \
+	python3 scripts/make_nodeset.py $(call NODESET_DUMP,low,band_0.0_vdd_1.62_vin_shift_0.0) \
 	  $(call NODESET_DUMP,high,band_0.0_vdd_1.98_vin_shift_0.0) \
 	  $(call NODESET_DUMP,shifted,band_0.0_vin_shift_-0.1) \
 	  $(call NODESET_DUMP,band1_low,band_1.0_vdd_1.62_vin_shift_0.0) \
@@ -149,7 +149,7 @@ crossings: seq layout
 	    head -n 1 $(CROSSINGS)/$$crossing/$$bench.txt; \
 	  done; \
 	done
-	python3 benches/crossings_table.py $(CROSSINGS) signoff/squelch_biquad.toml doc/crossings.rst
+	python3 scripts/crossings_table.py $(CROSSINGS) signoff/squelch_biquad.toml doc/crossings.rst
 
 # TRIM ON THE MODEL AND ON TRANSISTORS
 # At each corner and in each band the model bench searches the code on the model and confirms it
@@ -170,7 +170,7 @@ trim: seq layout
 	  $(call TRIM_SIM,$$corner,$(band)) > $(TRIM)/band$(band)/$$corner.txt 2>&1 || status=1; \
 	  head -n 2 $(TRIM)/band$(band)/$$corner.txt; \
 	done; ) \
-	python3 benches/trim_table.py $(TRIM) doc/trim.rst \
+	python3 scripts/trim_table.py $(TRIM) doc/trim.rst \
 	  $(foreach band,$(TRIM_BANDS),$(foreach corner,$(TRIM_CORNERS),--command "$(call TRIM_SIM,$(corner),$(band))")) \
 	  || status=1; \
 	exit $$status
@@ -188,12 +188,12 @@ model-defaults:
 	$(MAKE) --no-print-directory $(DEFAULTS_STAMP)
 
 $(DEFAULTS_STAMP): $(SEQ)/squelch_seq_cosim.so $(SEQ)/squelch_seq_gl.spice $(LAYOUT)/gm_cmfb.gds $(wildcard cells/*) \
-  $(wildcard spice/*.spice) $(wildcard benches/model*) benches/res_tc.py
+  $(wildcard spice/*.spice) $(wildcard model/*) benches/res_tc.py
 	rm -rf $(DEFAULTS)
 	mkdir -p $(DEFAULTS)
 	$(call DEFAULTS_SIM,0) > $(DEFAULTS)/band0.txt 2>&1 || { cat $(DEFAULTS)/band0.txt; exit 1; }
 	$(call DEFAULTS_SIM,1) > $(DEFAULTS)/band1.txt 2>&1 || { cat $(DEFAULTS)/band1.txt; exit 1; }
-	python3 benches/model_defaults.py $(DEFAULTS)/band0/spec/model/tt/command.log \
+	python3 model/model_defaults.py $(DEFAULTS)/band0/spec/model/tt/command.log \
 	  $(DEFAULTS)/band1/spec/model/tt_band_1.0/command.log rtl/squelch_model.sv
 	touch $@
 
@@ -208,15 +208,15 @@ model-linearity: layout $(DEFAULTS_STAMP)
 	mkdir -p $(RECORDS)
 	status=0; \
 	$(RECORD_HD3) > $(RECORDS)/hd3.txt 2>&1 || status=1; \
-	python3 benches/model_records.py linearity $(RECORDS)/linearity doc/model_linearity.rst \
+	python3 model/model_records.py linearity $(RECORDS)/linearity doc/model_linearity.rst \
 	  --hd3-log $(RECORDS)/hd3/spec/hd3/tt/command.log --command "$(RECORD_HD3)" \
-	  --command "python3 benches/model_records.py linearity $(RECORDS)/linearity doc/model_linearity.rst" || status=1; \
+	  --command "python3 model/model_records.py linearity $(RECORDS)/linearity doc/model_linearity.rst" || status=1; \
 	exit $$status
 
 model-spectrum: $(DEFAULTS_STAMP)
 	rm -rf $(RECORDS)/spectrum
-	python3 benches/model_records.py spectrum $(RECORDS)/spectrum doc/model_spectrum.rst \
-	  --command "python3 benches/model_records.py spectrum $(RECORDS)/spectrum doc/model_spectrum.rst"
+	python3 model/model_records.py spectrum $(RECORDS)/spectrum doc/model_spectrum.rst \
+	  --command "python3 model/model_records.py spectrum $(RECORDS)/spectrum doc/model_spectrum.rst"
 
 seq: seq-cosim seq-gl
 
@@ -276,8 +276,8 @@ $(DATASHEET)/system_tt.log: $(LAYOUT)/gm_cmfb.gds $(SEQ)/squelch_seq_cosim.so
 	mv $@.part $@
 
 $(DATASHEET_PLOTS) &: $(foreach corner,$(DATASHEET_CORNERS),$(DATASHEET)/ac_$(corner).log) \
-  $(DATASHEET)/system_tt.log benches/datasheet_plots.py benches/datasheet_data.py
-	python3 benches/datasheet_plots.py $(DATASHEET) doc \
+  $(DATASHEET)/system_tt.log scripts/datasheet_plots.py scripts/datasheet_data.py
+	python3 scripts/datasheet_plots.py $(DATASHEET) doc \
 	  $(foreach corner,$(DATASHEET_CORNERS),--command "$(call DATASHEET_SIM,ac,$(corner))") \
 	  --command "$(call DATASHEET_SIM,system,tt)"
 
@@ -311,6 +311,6 @@ clean:
 # RESULTS TABLE
 # After a whole run, the rows of both configurations into the project overview and the datasheet.
 results-table:
-	python3 benches/results_table.py build/signoff \
+	python3 scripts/results_table.py build/signoff \
 	  --config squelch_biquad=signoff/squelch_biquad.toml --config gm_cmfb=signoff/gm_cmfb.toml \
 	  --markdown README.md --rst doc/datasheet.rst

@@ -126,7 +126,7 @@ Every figure in the table comes from ``.ci/run`` of 2026-12-26 on a clean clone 
 
 A dash is a corner that the row does not judge and the run did not simulate. A printed figure is one that signoff printed at a corner the row does not judge.
 
-.. results table: written by benches/results_table.py
+.. results table: written by scripts/results_table.py
 
 .. list-table::
    :header-rows: 1
@@ -721,7 +721,7 @@ The gm_cmfb configuration found 0 DRC errors in the kit's KLayout deck and in Ma
 Plots
 -----
 
-``make datasheet-plots`` runs the ac bench at tt, ss_cold and ff_hot and the system bench at tt, one bench at one corner a run, into ``build/datasheet``. ``benches/datasheet_plots.py`` then draws the three plots below from those run folders and prints the command of each run and what it simulated under its plot. The runs were the following, all on transistors with gm_cmfb extracted and every other block from its schematic, and with the resistor coefficient restored::
+``make datasheet-plots`` runs the ac bench at tt, ss_cold and ff_hot and the system bench at tt, one bench at one corner a run, into ``build/datasheet``. ``scripts/datasheet_plots.py`` then draws the three plots below from those run folders and prints the command of each run and what it simulated under its plot. The runs were the following, all on transistors with gm_cmfb extracted and every other block from its schematic, and with the resistor coefficient restored::
 
     signoff sim signoff/squelch_biquad.toml ac --corner tt --samples 0 --out build/datasheet/ac_tt
     signoff sim signoff/squelch_biquad.toml ac --corner ss_cold --samples 0 --out build/datasheet/ac_ss_cold
@@ -789,7 +789,7 @@ Trim table
 ``make trim`` runs the trim search on the model at each corner, confirms the code on transistors and sets it beside the transistors' own best code from the ac bench.
 
 .. include:: trim.rst
-   :start-after: .. Written by benches/trim_table.py from the runs of the commands below.
+   :start-after: .. Written by scripts/trim_table.py from the runs of the commands below.
 
 Records on the model
 --------------------

@@ -23,7 +23,7 @@ Resistor bodies and the operating point
 - Failure: the ac bench was voided at ss_cold and ff_hot by "out of range for sqrt" errors in the degeneration resistors of gm_f and gm_fb.
 - Cause: Newton steps from the simulator's default starting point do not converge on this core, so ngspice falls back to gmin stepping. Its trial points put thousands of volts across the behavioural body of res_xhigh_po, whose expression then fails. A single resistor swept to ±1 MV shows the same error. Each ``op`` starts afresh, so the solution of the previous code is no help.
 - Tried and dropped: a 10 GOhm shunt on every node converged at tt only and moved VCM by 2 mV. Gentler gmin steps cut the errors but did not end them. The transient operating point converged without errors to wrong levels (BP at 0.54 V), because the integrators do not reach DC in a pseudo-transient.
-- Fix: ``benches/nodeset.inc`` holds a hint for every node of the core, from the operating point at each corner, chosen by the supply. ``benches/make_nodeset.py`` writes it from three ``print all`` dumps. With the hints and 500 Newton iterations every code converges directly at every corner.
+- Fix: ``benches/nodeset.inc`` holds a hint for every node of the core, from the operating point at each corner, chosen by the supply. ``scripts/make_nodeset.py`` writes it from three ``print all`` dumps. With the hints and 500 Newton iterations every code converges directly at every corner.
 - Failure: 7 of the 16 mismatch samples at tt still fell back to gmin stepping and were voided, because their offsets move the solution away from the nominal hints.
 - Fix: gmin and source stepping are switched off, and the fallback is a transient operating point of 5 ms (``optran 1 0 0 10u 5m 0``), 25 times the slowest time constant. On a failing sample it lands within 0.3 uV of the gmin-stepping solution at the BP node.
 

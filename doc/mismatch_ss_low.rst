@@ -1,7 +1,7 @@
 Mismatch samples at ss_cold, band = 0, vin_shift = -0.1
 =======================================================
 
-.. Written by benches/mismatch_table.py from the runs of the commands below.
+.. Written by scripts/mismatch_table.py from the runs of the commands below.
 
 The runs come from ``make mismatch-ss``::
 

@@ -1,7 +1,7 @@
 Linearity of the model
 ======================
 
-.. Written by benches/model_records.py from the runs of the commands below.
+.. Written by model/model_records.py from the runs of the commands below.
 
 We drive the real-number model at its default parameters, which are the fit of the model bench at tt, with a differential tone at its trimmed centre (code 13, 9900 Hz, the nearest whole number of periods in the 20 ms record). Each level settles for 3 ms before the record, and the harmonics are read from its spectrum. Every figure comes from the model.
 
@@ -12,7 +12,7 @@ At 50 mVpp the model gives -73.8 dBc, and the hd3 bench at tt gives -73.4 dBc on
 The runs come from ``make model-linearity``::
 
     signoff sim signoff/squelch_biquad.toml hd3 --corner tt --samples 0 --out build/model_records/hd3
-    python3 benches/model_records.py linearity build/model_records/linearity doc/model_linearity.rst
+    python3 model/model_records.py linearity build/model_records/linearity doc/model_linearity.rst
 
 .. list-table::
    :header-rows: 1

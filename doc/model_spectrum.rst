@@ -1,7 +1,7 @@
 Long spectrum of the model
 ==========================
 
-.. Written by benches/model_records.py from the run of the commands below.
+.. Written by model/model_records.py from the run of the commands below.
 
 We run the real-number model at its default parameters, the fit of the model bench at tt, with a 50 mVpp differential tone at its trimmed centre (code 13, 9900 Hz) for 3 ms of settling and a record of 100 ms. The tone holds a whole number of periods, so the spectrum needs no window and every bin lies 10 Hz from the next. The table lists the largest bins other than DC and the tone. Every figure comes from the model.
 
@@ -9,7 +9,7 @@ The median bin lies at -329.8 dBc, which is the rounding floor of the model's do
 
 The run comes from ``make model-spectrum``::
 
-    python3 benches/model_records.py spectrum build/model_records/spectrum doc/model_spectrum.rst
+    python3 model/model_records.py spectrum build/model_records/spectrum doc/model_spectrum.rst
 
 .. list-table::
    :header-rows: 1

@@ -1,7 +1,7 @@
 Trim on the model and on transistors
 ====================================
 
-.. Written by benches/trim_table.py from the runs of the commands below.
+.. Written by scripts/trim_table.py from the runs of the commands below.
 
 The model bench fits the real-number model to block runs at each corner in the band of its run, searches the trim code on the model and runs the whole core on transistors at that code in the same band. The ac bench sweeps the whole core over all 32 codes and picks its own best code. Both restore the temperature coefficient of res_xhigh_po in their copy of the cells, and gm_cmfb is simulated from its extracted layout. A cell reads failed where a run printed no figure.
 

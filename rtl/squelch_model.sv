@@ -1,7 +1,7 @@
 // Real-number model of the squelch channel, a band-pass biquad stepped by the bilinear transform.
 
 module squelch_model #(
-    // Defaults are the fits of the model bench at tt in each band, written by benches/model_defaults.py.
+    // Defaults are the fits of the model bench at tt in each band, written by model/model_defaults.py.
     parameter real F0[32] = '{
         14819.3, 14270.3, 13762.7, 13287.9, 12850.7, 12441.3, 12053.9, 11688.3,
         11353.8, 11028.9, 10723.3, 10433.0, 10161.7, 9904.1, 9657.1, 9421.1,

@@ -12,7 +12,7 @@ from crossings_table import BENCHES, CROSSINGS, TableError, document
 
 CASES = ROOT / "tests" / "cases" / "crossings"
 LIMITS = ROOT / "signoff" / "squelch_biquad.limits.toml"
-SCRIPT = ROOT / "benches" / "crossings_table.py"
+SCRIPT = ROOT / "scripts" / "crossings_table.py"
 
 
 def make_runs(root):

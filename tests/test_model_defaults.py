@@ -40,7 +40,7 @@ def test_written_lines():
     found[1]["f0"] = [7000.0 - 100 * code for code in range(32)]
     lines = model_defaults.rewrite(MODEL_HEAD, found).splitlines()
     assert lines[1] == ("    // Defaults are the fits of the model bench at tt in each band, written by "
-                        "benches/model_defaults.py.")
+                        "model/model_defaults.py.")
     assert lines[2] == "    parameter real F0[32] = '{"
     assert lines[3] == "        14460.1, 13939.1, 13456.5, 13004.2, 12588.5, 12193.2, 11822.4, 11472.0,"
     assert lines[6].endswith("6844.6, 6725.7},  // Hz at each code")

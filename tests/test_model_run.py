@@ -118,7 +118,7 @@ def parameter_set(name="t27", count=32, gain=7.4, band=0):
 
 def test_parameter_file_holds_every_set():
     text = model_run.parameter_file([parameter_set("t27"), parameter_set("tm20")], "a test")
-    assert text.startswith("// Written by benches/model.py from a test.")
+    assert text.startswith("// Written by model/model.py from a test.")
     assert text.count("model_sweep #(") == 2
     assert ".F0('{1.400000000e+04, 1.377000000e+04," in text
     assert "wait (t27.done && tm20.done);" in text

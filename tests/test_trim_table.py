@@ -25,7 +25,7 @@ def test_known_runs(tmp_path):
     out = tmp_path / "trim.rst"
     trim_table.main(["trim_table", str(CASES), str(out), "--command", "signoff sim ... model ac --corner tt"])
     text = out.read_text()
-    assert ".. Written by benches/trim_table.py" in text
+    assert ".. Written by scripts/trim_table.py" in text
     assert "    signoff sim ... model ac --corner tt" in text
     assert text.index("Band 0 (10 kHz)") < text.index("Band 1 (5 kHz)")
     band0, band1 = table_rows(text, 0), table_rows(text, 1)

@@ -1,6 +1,6 @@
 """Write the crossings table from the runs of make crossings.
 
-Usage: python3 benches/crossings_table.py RUNS LIMITS OUT
+Usage: python3 scripts/crossings_table.py RUNS LIMITS OUT
 
 RUNS holds one folder a crossing and, in it, one signoff sim output folder a bench. The rows'
 values and status are signoff's own (spec/values.csv and spec/table.md of each run), the other

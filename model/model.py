@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
 import ac_post
 import measure
 import model_fit
@@ -16,9 +18,9 @@ import res_tc
 import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
-BLOCK_DECK = ROOT / "benches/model_blocks.sp"
-TRIM_DECK = ROOT / "benches/model_trim.sp"
-CORE_DECK = ROOT / "benches/model_core.sp"
+BLOCK_DECK = ROOT / "model/model_blocks.sp"
+TRIM_DECK = ROOT / "model/model_trim.sp"
+CORE_DECK = ROOT / "model/model_core.sp"
 WIRE_NETLISTS = [ROOT / "spice/biquad.spice", ROOT / "spice/squelch_core.spice"]
 DRIFT_CORNER = "tt"
 DRIFT_TEMPERATURES = (-20.0, 85.0)

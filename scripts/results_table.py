@@ -14,8 +14,8 @@ BAND_PREFIX = "band1_"
 NETLIST_WORDS = {"schematic": "schematic", "layout": "extracted"}
 
 MARKERS = {
-    "md": ("<!-- results table: written by benches/results_table.py -->", "<!-- end of results table -->"),
-    "rst": (".. results table: written by benches/results_table.py", ".. end of results table"),
+    "md": ("<!-- results table: written by scripts/results_table.py -->", "<!-- end of results table -->"),
+    "rst": (".. results table: written by scripts/results_table.py", ".. end of results table"),
 }
 
 

@@ -1,5 +1,5 @@
 * squelch-biquad whole core at the trim code that the model chose
-* benches/model.py puts the kit, the restored cells and the hints from the deck's own wake run in front,
+* model/model.py puts the kit, the restored cells and the hints from the deck's own wake run in front,
 * and trim_code and the band before .end.
 .include spice/biquad.spice
 .include spice/squelch_core.spice

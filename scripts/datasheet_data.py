@@ -1,6 +1,9 @@
 import math
 import re
+import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import ac_post
 import system_measure

@@ -10,7 +10,7 @@ import ac_post
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "rtl/squelch_model.sv"
-SWEEP = ROOT / "benches/model_sweep.sv"
+SWEEP = ROOT / "model/model_sweep.sv"
 CODES = 32
 STEP_S = 1e-6
 IMPULSE_V = 1e-3
@@ -54,7 +54,7 @@ def parameter_file(sets, source):
     """SystemVerilog top that runs model_sweep once for each parameter set."""
     if not sets:
         raise RunError("no parameter set")
-    lines = [f"// Written by benches/model.py from {source}.", "module model_sets;"]
+    lines = [f"// Written by model/model.py from {source}.", "module model_sets;"]
     for item in sets:
         if not NAME.match(item.name) or len(item.f0) != CODES:
             raise RunError(f"parameter set {item.name!r} needs a plain name and {CODES} centre frequencies")

@@ -7,11 +7,13 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
 import model_fit
 import model_run
 
 ROOT = Path(__file__).resolve().parents[1]
-TONE = ROOT / "benches/model_tone.sv"
+TONE = ROOT / "model/model_tone.sv"
 TARGET_HZ = 10e3
 STEP_S = 1e-6
 SETTLE_STEPS = 3000             # about 50 envelope time constants at 10 kHz and Q of 2
@@ -138,7 +140,7 @@ def rst_table(header, rows):
 def linearity_document(rows, code, frequency, comparison, commands, span_mvpp):
     title = "Linearity of the model"
     lines = [title, "=" * len(title), "",
-             ".. Written by benches/model_records.py from the runs of the commands below.", "",
+             ".. Written by model/model_records.py from the runs of the commands below.", "",
              f"We drive the real-number model at its default parameters, which are the fit of the model bench at "
              f"tt, with a differential tone at its trimmed centre (code {code}, {frequency:.0f} Hz, the nearest "
              f"whole number of periods in the 20 ms record). Each level settles for {SETTLE_STEPS / 1e3:g} ms "
@@ -162,7 +164,7 @@ def floor_dbc(samples, cycles):
 def spectrum_document(spurs, floor, code, frequency, amplitude_mvpp, commands):
     title = "Long spectrum of the model"
     lines = [title, "=" * len(title), "",
-             ".. Written by benches/model_records.py from the run of the commands below.", "",
+             ".. Written by model/model_records.py from the run of the commands below.", "",
              f"We run the real-number model at its default parameters, the fit of the model bench at tt, with a "
              f"{amplitude_mvpp} mVpp differential tone at its trimmed centre (code {code}, {frequency:.0f} Hz) "
              f"for {SETTLE_STEPS / 1e3:g} ms of settling and a record of {SPECTRUM_STEPS * STEP_S * 1e3:g} ms. "

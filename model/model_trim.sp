@@ -1,5 +1,5 @@
 * squelch-biquad trim array at every code for the model fit
-* benches/model.py puts the kit and the restored cells in front. The array has a deck of its own
+* model/model.py puts the kit and the restored cells in front. The array has a deck of its own
 * because an operating point of the block deck costs seconds, and every code needs one.
 .include benches/converge.inc
 

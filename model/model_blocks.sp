@@ -1,5 +1,5 @@
 * squelch-biquad block runs for the model fit
-* benches/model.py puts the kit, the restored cells and the hints from the core's own wake in front.
+* model/model.py puts the kit, the restored cells and the hints from the core's own wake in front.
 .include benches/converge.inc
 
 * SUPPLY, REFERENCE AND CONTROLS

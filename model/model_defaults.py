@@ -67,7 +67,7 @@ def parameter_lines(fits):
     """The model's default parameters: each band's table, then the one gain, Q and cubic term of band 0."""
     first = fits[0]
     return "\n".join([
-        "    // Defaults are the fits of the model bench at tt in each band, written by benches/model_defaults.py.",
+        "    // Defaults are the fits of the model bench at tt in each band, written by model/model_defaults.py.",
         *table_lines("F0", fits[0]["f0"], "Hz at each code"),
         *table_lines("F0_BAND1", fits[1]["f0"], "Hz at each code, band 1"),
         f"    parameter real GAIN = {first['gain']:.3f},  // peak gain, V/V",

@@ -11,13 +11,15 @@ from PIL import Image, PngImagePlugin
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
 import datasheet_data as data  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 CORNER_COLOURS = {"tt": "tab:green", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
 SIZE = (8, 5)
 DPI = 100
-SCRIPT = "benches/datasheet_plots.py"
+SCRIPT = "scripts/datasheet_plots.py"
 
 # Blocks of the ac and system benches, as their runs list them
 FILTER_BLOCKS = ["bias_gen", "vcm_gen", "gm_in", "gm_q", "gm_cmfb", "trim_array", "out_buffer"]

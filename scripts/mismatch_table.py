@@ -91,7 +91,7 @@ def run_label(corner, at=()):
 def document(header, rows, commands, corner, at=()):
     title = f"Mismatch samples at {corner}" + "".join(f", {name} = {value:g}" for name, value in sorted(at))
     lines = [title, "=" * len(title), "",
-             ".. Written by benches/mismatch_table.py from the runs of the commands below.", "",
+             ".. Written by scripts/mismatch_table.py from the runs of the commands below.", "",
              "The runs come from ``make mismatch-ss``::", ""]
     lines += [f"    {command}" for command in commands]
     lines += [""]

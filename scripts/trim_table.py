@@ -101,7 +101,7 @@ def document(tables, commands):
     """The page, with one table for each band's rows."""
     title = "Trim on the model and on transistors"
     lines = [title, "=" * len(title), "",
-             ".. Written by benches/trim_table.py from the runs of the commands below.", "",
+             ".. Written by scripts/trim_table.py from the runs of the commands below.", "",
              "The model bench fits the real-number model to block runs at each corner in the band of its run, "
              "searches the trim code on the model and runs the whole core on transistors at that code in the "
              "same band. The ac bench sweeps the whole core over all 32 codes and picks its own best code. Both "

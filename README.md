@@ -22,7 +22,7 @@ Figures from `.ci/run` of 2026-12-26 on a clean clone of main beside the shared 
 
 Every figure of the analog rows comes from transistors, except model_agreement and temp_drift, which come from the model (model_agreement compares it with the transistors). gm_cmfb (gm_fb and gm_f) is simulated from its extracted layout, and every other block from its schematic with estimated wire loads, which signoff reports as "schematic". The logic rows run the sequencer's RTL, its gate-level netlist and its routed block ("configured"). The benches that pick or judge the trim code (ac, hd3, noise, system, model) restore the temperature coefficient of res_xhigh_po, which ngspice drops, by scaling each body's effective length in their own copy of the netlist. Each row is judged at the corners its limit names. The band-1 columns hold the rows of the project's own that repeat a band-0 row in band 1 (band1_f0_trimmed beside f0_trimmed, band1_function beside function, band1_cmfb_stability beside cmfb_stability, and so on). band_change and its two companions change the band both ways in one run, and the input_low and input_high rows repeat the ac and hd3 rows with the input 0.1 V below 0.55 VDD at ss_cold and 0.1 V above it at ff_hot. A dash is a corner that the row does not judge and the run did not simulate.
 
-<!-- results table: written by benches/results_table.py -->
+<!-- results table: written by scripts/results_table.py -->
 
 | Row | Limit | tt | ss_cold | ff_hot | band 1 tt | band 1 ss_cold | band 1 ff_hot | Netlist | Status (signoff) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -161,8 +161,10 @@ signoff is the project's sign-off. Its last line is the verdict, and only SIGNOF
 |---|---|
 | `cells/` | one leaf block a file (bias_gen, vcm_gen, gm_in, gm_q, gm_cmfb, trim_array, out_buffer). The transconductors and the trim array are typed out by `cells/netlists.py` |
 | `spice/` | the levels above, biquad and squelch_core, included by the benches |
-| `benches/` | ngspice decks, the command benches that restore the resistor's coefficient (ac, hd3, noise, system, model), the runner's wake from power-down, the logic benches and the flow's bench, and the measurement scripts |
-| `rtl/`, `tb/`, `flow/` | the sequencer and the real-number model of the channel; the testbenches (the self-checking bench of the sequencer around the model, the reset test, the small RTL and gate-level bench); the synthesis to kit cells and the OpenROAD flow of the sequencer |
+| `benches/` | what signoff runs on the analog circuit: the ngspice decks and their includes, the post scripts, the command benches that restore the resistor's coefficient (ac, hd3, noise, system) and the runner's wake from power-down. `benches/README.md` lists them |
+| `model/` | the model bench: its block runs and their fit, the model's runners and decks, and the records written on it |
+| `rtl/`, `tb/`, `flow/` | the sequencer and the real-number model of the channel; the testbenches with their runners (the self-checking bench of the sequencer around the model, the reset test, the small RTL and gate-level bench); the synthesis to kit cells and the OpenROAD flow of the sequencer |
+| `scripts/` | what only writes documents: the results, mismatch, crossings and trim tables, the datasheet's data and plots, and the writer of cmfb_loop's hints |
 | `layout/` | the layout script of gm_cmfb and the script that draws its picture |
 | `signoff/` | the signoff configurations (the whole macro, and the drawn gm_cmfb), the locked rows and the pending list |
 | `crossings/` | the configuration of `make crossings`, which adds the passive corners against the transistor corners. It stays out of `signoff/`, which CI runs whole |
