@@ -1,37 +1,9 @@
 * squelch-biquad ac response over the trim codes
-.include spice/biquad.spice
-.include spice/squelch_core.spice
-
-* SOURCE AND LOADS
-vdd vdd 0 {vdd}
-iref vdd iref 1u
-.param vin_shift = 0
-vcm cm 0 {0.55*vdd + vin_shift}
-vsp sp cm dc 0 ac 0.5
-vsn sn cm dc 0 ac 0.5 180
-rsp sp inp 50k
-rsn sn inn 50k
-cloadp outp 0 2p
-cloadn outn 0 2p
-
-* CONTROL INPUTS
-vbias bias_en 0 {vdd}
-vhold hold_in 0 0
-vready ready_in 0 0
-.param band = 0
-vband band 0 {band * vdd}
-vtrim0 trim0 0 0
-vtrim1 trim1 0 0
-vtrim2 trim2 0 0
-vtrim3 trim3 0 0
-vtrim4 trim4 0 0
-
-xcore vdd 0 inp inn iref outp outn trim0 trim1 trim2 trim3 trim4 band bias_en hold_in ready_in ready squelch_core
+.include benches/fixture.inc
+.include benches/core.inc
 
 * HEADROOM REPLICAS
 .include benches/headroom_replicas.inc
-
-.include benches/converge.inc
 
 .control
 set num_threads=1
@@ -39,8 +11,6 @@ set appendwrite
 shell rm -f ac_sweep.txt ac_op.txt
 
 op
-* Every node at code 0, for the stored hints of cmfb_loop (make nodeset).
-print all > op_nodes.txt
 let supply_level = v(vdd)
 let band_level = v(band) / v(vdd)
 setplot const

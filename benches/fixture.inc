@@ -22,11 +22,12 @@ rsp sp inp 50k noisy=0
 rsn sn inn 50k noisy=0
 
 * TRIM CODE
-vtrim0 trim0 0 0
-vtrim1 trim1 0 0
-vtrim2 trim2 0 0
-vtrim3 trim3 0 0
-vtrim4 trim4 0 0
+.param trim_code = 0
+vtrim0 trim0 0 {vdd*(floor(trim_code/1)-2*floor(trim_code/2))}
+vtrim1 trim1 0 {vdd*(floor(trim_code/2)-2*floor(trim_code/4))}
+vtrim2 trim2 0 {vdd*(floor(trim_code/4)-2*floor(trim_code/8))}
+vtrim3 trim3 0 {vdd*(floor(trim_code/8)-2*floor(trim_code/16))}
+vtrim4 trim4 0 {vdd*(floor(trim_code/16)-2*floor(trim_code/32))}
 
 * BAND
 .param band = 0

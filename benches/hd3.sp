@@ -1,11 +1,7 @@
 squelch-biquad third harmonic at the trimmed centre frequency
 .include benches/fixture.inc
 
-* OPERATING CONTROLS
-ven bias_en 0 {vdd}
-vhold hold_in 0 0
-vready ready_in 0 0
-xcore vdd vss inp inn iref outp outn trim0 trim1 trim2 trim3 trim4 band bias_en hold_in ready_in ready squelch_core
+.include benches/core.inc
 
 * HEADROOM REPLICAS
 .include benches/headroom_replicas.inc

@@ -1,11 +1,6 @@
 squelch-biquad input-referred noise
 .include benches/fixture.inc
-
-* OPERATING CONTROLS
-ven bias_en 0 {vdd}
-vhold hold_in 0 0
-vready ready_in 0 0
-xcore vdd vss inp inn iref outp outn trim0 trim1 trim2 trim3 trim4 band bias_en hold_in ready_in ready squelch_core
+.include benches/core.inc
 
 .include benches/trim_search.inc
 

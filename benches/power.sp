@@ -1,18 +1,16 @@
 squelch-biquad active power
 .include benches/fixture.inc
 
-* OPERATING CONTROLS
-* Mid-range code 12; the supply current does not depend on the trim code.
-ven bias_en 0 {vdd}
-vhold hold_in 0 0
-vready ready_in 0 0
-xcore vdd vss inp inn iref outp outn trim0 trim1 trim2 trim3 trim4 band bias_en hold_in ready_in ready squelch_core
+.include benches/core.inc
 
 .control
 op
 let supply = v(vdd)
 let common = vcm_in
 let tone = 10e3 / (1 + v(band) / supply)
+
+* MID-RANGE CODE 12
+* The supply current does not depend on the trim code.
 alter vtrim2 dc = supply
 alter vtrim3 dc = supply
 alter @vsp[sin] = [ $&common 0.0125 $&tone 0 0 0 ]

@@ -77,11 +77,13 @@ def test_benches_place_the_core_as_the_include_names_it():
     for deck in ("benches/ac.sp", "benches/hd3.sp"):
         text = (ROOT / deck).read_text()
         assert ".include benches/headroom_replicas.inc" in text
-        line = next(line for line in text.splitlines() if line.startswith("xcore "))
-        nets = line.split()[1:-1]
-        assert len(nets) == len(core_ports)
-        for net, port in zip(nets, core_ports):
-            assert net == port or (port == headroom_replicas.GROUND_PIN and net in ("0", "vss")), deck
+        assert ".include benches/core.inc" in text, deck
+    text = (ROOT / "benches/core.inc").read_text()
+    line = next(line for line in text.splitlines() if line.startswith("xcore "))
+    nets = line.split()[1:-1]
+    assert len(nets) == len(core_ports)
+    for net, port in zip(nets, core_ports):
+        assert net == port or (port == headroom_replicas.GROUND_PIN and net in ("0", "vss"))
 
 
 # A SMALL CORE
