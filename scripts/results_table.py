@@ -13,6 +13,19 @@ AT_TEXT = re.compile(r" \w+=\S+?(?=,| |$)")
 BAND_PREFIX = "band1_"
 NETLIST_WORDS = {"schematic": "schematic", "layout": "extracted"}
 
+# DECIMALS BY UNIT
+# Each to about a hundredth of its row's limit or better. A unit not listed keeps four
+# significant digits, and a count none.
+DECIMALS = {"%": 2, "dB": 2, "dBc": 1, "uV": 2, "uW": 1, "mV": 2, "us": 1, "deg": 1, "ns": 2, "V": 3}
+SIGNIFICANT = {"uA": 3}
+
+# FIGURES PRINTED TWICE A RUN
+# In the order the bench prints them.
+LABELS = {
+    "cmfb_loop.phase_margin_deg": ("BP", "LP"),
+    "pd.supply_ua": ("from operation", "from power-up"),
+}
+
 MARKERS = {
     "md": ("<!-- results table: written by scripts/results_table.py -->", "<!-- end of results table -->"),
     "rst": (".. results table: written by scripts/results_table.py", ".. end of results table"),
@@ -80,11 +93,25 @@ def read_status(path):
 
 # CELLS
 
-def number(value):
+def number(value, unit=""):
+    if unit in DECIMALS:
+        return f"{value:.{DECIMALS[unit]}f}"
+    if unit in SIGNIFICANT:
+        return f"{value:.{SIGNIFICANT[unit]}g}"
+    if not unit and value == int(value):
+        return f"{value:.0f}"
     return f"{value:.4g}"
 
 
-def corner_cell(entries, corner):
+def labelled(values, labels, unit):
+    if not labels:
+        return ", ".join(number(value, unit) for value in values)
+    if len(values) != len(labels):
+        raise TableError(f"{len(values)} values where the bench prints {len(labels)}")
+    return ", ".join(f"{label} {number(value, unit)}" for label, value in zip(labels, values))
+
+
+def corner_cell(entries, corner, unit="", labels=None):
     entries = [(AT_TEXT.sub("", where), value, unit, netlist) for where, value, unit, netlist in entries]
     exact = [value for where, value, _, _ in entries if where == corner]
     samples = [value for where, value, _, _ in entries
@@ -92,21 +119,20 @@ def corner_cell(entries, corner):
     sigma = [(value, SIGMA.match(where).group(2)) for where, value, _, _ in entries
              if SIGMA.match(where) and SIGMA.match(where).group(1) == corner]
     if samples:
-        return f"{number(min(samples))} to {number(max(samples))} ({len(samples)} samples)"
+        return f"{number(min(samples), unit)} to {number(max(samples), unit)} ({len(samples)} samples)"
     if sigma:
         low, high = min(value for value, _ in sigma), max(value for value, _ in sigma)
-        return f"{number(low)} to {number(high)} (3 sigma of {sigma[0][1]})"
-    return ", ".join(number(value) for value in exact) if exact else "-"
+        return f"{number(low, unit)} to {number(high, unit)} (3 sigma of {sigma[0][1]})"
+    return labelled(exact, labels, unit) if exact else "-"
 
 
 def limit_text(row):
-    unit = f" {row['unit']}" if row.get("unit") else ""
     if "min" in row and "max" in row:
-        return f"{row['min']:g} to {row['max']:g}{unit}"
+        return f"{row['min']:g} to {row['max']:g}"
     if "max" in row:
-        return f"at most {row['max']:g}{unit}"
+        return f"at most {row['max']:g}"
     if "min" in row:
-        return f"at least {row['min']:g}{unit}"
+        return f"at least {row['min']:g}"
     raise TableError(f"row {row['name']} has no limit")
 
 
@@ -131,7 +157,11 @@ def table_rows(limits, values, status):
         if label not in status:
             raise TableError(f"row {row['name']} is missing from signoff's table")
         entries = values.get(row["name"], [])
-        cells = [corner_cell(entries, corner) for corner in CORNERS]
+        unit = row.get("unit", "")
+        try:
+            cells = [corner_cell(entries, corner, unit, LABELS.get(row["figure"])) for corner in CORNERS]
+        except TableError as error:
+            raise TableError(f"row {row['name']}: {error}") from None
         base = row["name"].removeprefix(BAND_PREFIX)
         if in_band_one(row) and base != row["name"] and base in names:
             partner[base] = (row, cells, entries, status[label])
@@ -139,13 +169,13 @@ def table_rows(limits, values, status):
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         empty = ["-"] * len(CORNERS)
         band_cells = (empty, cells) if in_band_one(row) else (cells, empty)
-        lines[row["name"]] = [name, limit_text(row), *band_cells[0], *band_cells[1],
+        lines[row["name"]] = [name, limit_text(row), unit, *band_cells[0], *band_cells[1],
                               source_text(row, entries), status[label]]
     for base, (row, cells, entries, band_status) in partner.items():
         line = lines[base]
-        if limit_text(row) != line[1]:
+        if limit_text(row) != line[1] or row.get("unit", "") != line[2]:
             raise TableError(f"row {row['name']} has another limit than {base}")
-        line[2 + len(CORNERS):2 + 2 * len(CORNERS)] = cells
+        line[3 + len(CORNERS):3 + 2 * len(CORNERS)] = cells
         kinds = sorted({line[-2], source_text(row, entries)} - {"-"})
         line[-2] = ", ".join(kinds) or "-"
         line[-1] = f"{line[-1]}; band 1 {band_status}"
@@ -154,7 +184,7 @@ def table_rows(limits, values, status):
 
 # WRITING
 
-HEADER = ["Row", "Limit", *CORNERS, *(f"band 1 {corner}" for corner in CORNERS), "Netlist",
+HEADER = ["Row", "Limit", "Unit", *CORNERS, *(f"band 1 {corner}" for corner in CORNERS), "Netlist",
           "Status (signoff)"]
 
 

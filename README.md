@@ -107,25 +107,13 @@ gm_cmfb, the loop transconductor with its CMFB, is the drawn cell. `layout/gm_cm
 | size | 165.0 by 172.9 um (28,525 um²) |
 | wiring capacitance | 1,499 fF |
 
-The extracted devices carry no schematic names, so no bench reads a device of the transconductors by name. For `headroom_mv` the ac and hd3 benches include `benches/headroom_replicas.inc`, which `benches/headroom_replicas.py` types out from the cell netlists. It holds one replica of every signal-path device at the bench's top level, with the original's model and size: one unit of each pair, tail, load and cascode group in every transconductor, the CMFB sense pairs with their tails, fold diode and mirror, and the buffers' pairs, tails, mirror and output stage. Unity-gain controlled sources copy the labelled nets of the original's terminals onto the replica, which therefore has the original's Vdsat and loads nothing in the core. Vds is taken from the same nets. The nets are the cells' ports and the inner nets that the layout labels, so the benches read the same nets once gm_in and gm_q are drawn, provided their layouts label sp, sn, tp, tn, cp and cn as gm_cmfb's does. Under mismatch each replica draws its own variation, so its Vdsat can differ from the original's by that draw. The ac bench counts the output buffers as well, and at ss_cold in band 0 their input tail is then the worst device at 28.0 mV, against 47.2 mV for gm_q's tails (ac bench, gm_cmfb extracted, nominal sample). Each run wakes its own circuit from power-down first and starts from the node voltages that the wake leaves, whatever names the netlist gives them. The cmfb_loop testbench is the one exception: it still reads the stored block hints of `make nodeset`, because from its own wake it found no operating point at four of its six points, and it stands in `signoff/pending`.
+The extracted devices carry no schematic names, so no bench reads a device of the transconductors by name. For `headroom_mv` the ac and hd3 benches include `benches/headroom_replicas.inc`, which `benches/headroom_replicas.py` types out from the cell netlists. It holds one replica of every signal-path device at the bench's top level, with the original's model and size: one unit of each pair, tail, load and cascode group in every transconductor, the CMFB sense pairs with their tails, fold diode and mirror, and the buffers' pairs, tails, mirror and output stage. Unity-gain controlled sources copy the labelled nets of the original's terminals onto the replica, which therefore has the original's Vdsat and loads nothing in the core. Vds is taken from the same nets. The nets are the cells' ports and the inner nets that the layout labels, so the benches read the same nets once gm_in and gm_q are drawn, provided their layouts label sp, sn, tp, tn, cp and cn as gm_cmfb's does. Under mismatch each replica draws its own variation, so its Vdsat can differ from the original's by that draw. The ac bench counts the output buffers as well, and at ss_cold in band 0 their input tail is then the worst device at 28.0 mV, against 47.2 mV for gm_q's tails (ac bench, gm_cmfb extracted, nominal sample). Each run wakes its own circuit from power-down first and starts from the node voltages that the wake leaves, whatever names the netlist gives them. No bench of the main configuration reads a stored hint.
 
 Planted faults, each a patch applied to a copy whose first lines say that it is a deliberate test bug: in the gm_cmfb configuration, one degeneration unit drawn 17 um long instead of 27 um, which LVS catches because signoff compares the merged series chain within 1%. In the main configuration, the trim array's largest bank wired to bit 3's control lines, which trim_step catches; the LP integrator's trim array given the code bus in reverse bit order, which the block runs of the model cannot see and model_agreement catches at every corner; the sequencer's settle phase counted one period short, which the logic testbench catches; and gm_q's band line tied to VDD, so its degeneration stays short in band 1, which band1_peak_gain catches.
 
 ## Ports
 
-| Port | Direction | Description |
-|---|---|---|
-| VDD, VSS | supply | 1.62 to 1.98 V |
-| INP, INN | in | differential input, DC coupled, common mode 0.55 VDD ± 0.1 V. Never switched, so in power-down they draw only junction and gate leakage |
-| IREF | in | 1 uA sunk into the macro through an NMOS diode, which keeps conducting in power-down |
-| CLK | in | 32.768 kHz, full swing |
-| TRIM[4:0] | in | binary code, code 0 is the highest centre frequency. Taken through the sequencer's registers, so it may change at any time |
-| BAND | in | 0 selects the 10 kHz band, 1 the 5 kHz band. Taken through the sequencer's registers, so it may change at any time |
-| PD | in | power-down, active high, asynchronous to CLK. It must be high while VDD ramps, because it is the sequencer's only reset |
-| OUTP, OUTN | out | differential output at 0.55 VDD into 2 pF on each leg, pulled to VSS in power-down |
-| READY | out | high once the wake-up sequence has finished. Low while PD is high, and from the clock edge that applies a new TRIM or BAND until the settle count has run again (16 periods) |
-
-READY rises 26 clock periods after the first clock edge that follows the fall of PD (2 synchroniser periods, 8 of bias with the integrators held, 16 of settling).
+The ports and their timing are given once, in the datasheet's Ports section (`doc/datasheet.rst`). READY rises 26 clock periods after the first clock edge that follows the fall of PD.
 
 ## Using it
 
@@ -141,7 +129,6 @@ make layout-png   # doc/gm_cmfb_layout.png from the built GDS
 make mismatch-ss  # 16 mismatch samples of the ac and hd3 benches at ss_cold, at the nominal input level, at its low end and in band 1 (mismatch-ss-nominal, -low, -band1), in doc/mismatch_ss*.rst
 make crossings  # each block's shortest bench at the crossings, table in doc/crossings.rst
 make datasheet-plots  # ac at three corners and system at tt into build/datasheet, then the plots in doc/ (needs matplotlib)
-make nodeset    # rewrite the stored hints that the cmfb_loop testbench alone still reads, from five ac runs at tt
 make op-check   # the ac bench at ss_cold with the input 0.1 V low in both bands, in the project and in a copy with every stored hint removed, compared
 make trim       # the trim search on the model at each corner in both bands, confirmed on transistors, tables in doc/trim.rst
 make model-defaults  # the model bench at tt in both bands, its fits written into the model's defaults
@@ -164,7 +151,7 @@ signoff is the project's sign-off. Its last line is the verdict, and only SIGNOF
 | `benches/` | what signoff runs on the analog circuit: the ngspice decks and their includes, the post scripts, the command benches that restore the resistor's coefficient (ac, hd3, noise, system) and the runner's wake from power-down. `benches/README.md` lists them |
 | `model/` | the model bench: its block runs and their fit, the model's runners and decks, and the records written on it |
 | `rtl/`, `tb/`, `flow/` | the sequencer and the real-number model of the channel; the testbenches with their runners (the self-checking bench of the sequencer around the model, the reset test, the small RTL and gate-level bench); the synthesis to kit cells and the OpenROAD flow of the sequencer |
-| `scripts/` | what only writes documents: the results, mismatch, crossings and trim tables, the datasheet's data and plots, and the writer of cmfb_loop's hints |
+| `scripts/` | what only writes documents: the results, mismatch, crossings and trim tables, and the datasheet's data and plots |
 | `layout/` | the layout script of gm_cmfb and the script that draws its picture |
 | `signoff/` | the signoff configurations (the whole macro, and the drawn gm_cmfb), the locked rows and the pending list |
 | `crossings/` | the configuration of `make crossings`, which adds the passive corners against the transistor corners. It stays out of `signoff/`, which CI runs whole |
