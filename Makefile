@@ -5,7 +5,7 @@ SEQ_RTL := rtl/squelch_seq.sv rtl/squelch_seq_cosim.sv
 SEQ := build/seq
 LAYOUT := build/layout
 
-.PHONY: all check demo sim seq seq-cosim seq-gl seq-check layout layout-png flow-png test clean mismatch-ss op-check nodeset \
+.PHONY: all check demo sim seq seq-cosim seq-gl seq-check layout layout-png flow-png test clean mismatch-ss op-check \
   crossings datasheet-plots trim model-defaults model-linearity model-spectrum results-table
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -99,30 +99,6 @@ op-check: seq layout
 	  --pair "band 0" $(call OP_CHECK_LOG,project,0) $(call OP_CHECK_LOG,copy,0) \
 	  --pair "band 1" $(call OP_CHECK_LOG,project,1) $(call OP_CHECK_LOG,copy,1) || status=1; \
 	exit $$status
-
-# OPERATING-POINT HINTS OF CMFB_LOOP
-# The cmfb_loop bench alone still reads stored hints on the blocks' nets, since it found no
-# operating point from its own wake. Rewrite both hint files after any change of the cells: the
-# ac bench at tt dumps its operating point at each end of the supply range in both bands, and
-# with the input at its low end.
-NODESET_RUN := build/nodeset
-NODESET_SIM = signoff sim signoff/squelch_biquad.toml ac --corner tt $(addprefix --at ,$(1)) --samples 0 \
-  --out $(NODESET_RUN)/$(2)
-NODESET_DUMP = $(NODESET_RUN)/$(1)/spec/ac/tt_$(2)/op_nodes.txt
-
-nodeset: layout
-	rm -rf $(NODESET_RUN)
-	$(call NODESET_SIM,band=0 vdd=1.62 vin_shift=0,low)
-	$(call NODESET_SIM,band=0 vdd=1.98 vin_shift=0,high)
-	$(call NODESET_SIM,band=0 vin_shift=-0.1,shifted)
-	$(call NODESET_SIM,band=1 vdd=1.62 vin_shift=0,band1_low)
-	$(call NODESET_SIM,band=1 vdd=1.98 vin_shift=0,band1_high)
-	python3 scripts/make_nodeset.py $(call NODESET_DUMP,low,band_0.0_vdd_1.62_vin_shift_0.0) \
-	  $(call NODESET_DUMP,high,band_0.0_vdd_1.98_vin_shift_0.0) \
-	  $(call NODESET_DUMP,shifted,band_0.0_vin_shift_-0.1) \
-	  $(call NODESET_DUMP,band1_low,band_1.0_vdd_1.62_vin_shift_0.0) \
-	  $(call NODESET_DUMP,band1_high,band_1.0_vdd_1.98_vin_shift_0.0) \
-	  benches/nodeset.inc benches/nodeset_blocks.inc
 
 # CROSSINGS
 # Each block's shortest bench once at every crossing of the specification's ranges, outside

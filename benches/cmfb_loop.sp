@@ -48,8 +48,6 @@ vprobe_bp_n bp_sense_n bpn dc 0 ac 1
 vprobe_lp_p lp_sense_p lpp dc 0 ac 0
 vprobe_lp_n lp_sense_n lpn dc 0 ac 0
 
-.include benches/nodeset_blocks.inc
-
 .control
 * BAND-PASS NODE
 ac dec 50 1 100meg

@@ -348,6 +348,7 @@ Every bench but cmfb_loop now finds its operating point as the macro does on sil
 - Failure: in the clean-clone CI run after the merge of the Q and trim-range repairs, the cmfb_loop bench found no operating point from its own wake at tt in both bands, at ss_cold in band 1 and at ff_hot in band 0. Newton steps took a res_xhigh_po body of the extracted gm_fb out of its model, and the transient fallback ended in "timestep too small". A wake of 400 us settling at tt failed the same way.
 - Cause: not found. The same bench had woken at tt before gm_q's degeneration grew to 18 units.
 - Fix, for now: cmfb_loop is a plain deck again and reads the stored block hints of ``make nodeset``, with which all six points measure (``signoff sim ... cmfb_loop``: 60.23, 61.01 and 59.63 deg in band 0 and 53.28, 54.12 and 52.59 deg in band 1 at tt, ss_cold and ff_hot, no transient fallback). The generator and its target are back for that file alone, and the item stays in the pending list until the bench wakes by itself.
+- Fix, later: once ``enable_noisy_r`` was set for the noise bench alone (see Run time of CI), cmfb_loop woke at all six points through the runner, with the kit's resistor model, and measured 60.23, 61.01 and 59.61 deg in band 0 and 53.27, 54.08 and 52.59 deg in band 1 at tt, ss_cold and ff_hot (``signoff sim ... cmfb_loop`` at each corner, schematic with gm_cmfb extracted), within 0.05 deg of the stored hints. The noise sources add two nodes to every resistor body, and the hints or Newton steps on those nodes are the likely cause, which was not isolated further. The stored hints, ``make nodeset`` and its generator are gone.
 - Failure: the model's block deck found no operating point from a wake of its own.
 - Cause: its fixtures hold each transconductor's output pair with no integrating capacitor, so their common-mode loops ring in a transient (``in_op`` moved 0.4 V in the last 2 us).
 - Fix: the block runs take the core's wake on the same cells, renamed to the fixture that holds each cell.

@@ -211,7 +211,7 @@ The circuit with both bands was read again as netlists, sequencer RTL and the ac
    * - R25
      - With every hint removed, the ac bench at ss_cold found no operating point in any of its three runs, and the transient fallback stopped with "timestep too small". The hints named internal nets that an extracted cell does not keep.
      - serious
-     - Every bench wakes its own circuit from power-down before its analysis (supply ramp with ``bias_en`` low and the integrators held, bias phase, release, settling) and starts its operating point from the node voltages that the wake leaves, taken from the netlist in hand. Only the cmfb_loop testbench still reads stored hints on the blocks' nets, because it found no operating point from its own wake at four of its six points, and that is listed as pending. The circuit was not changed.
+     - Every bench wakes its own circuit from power-down before its analysis (supply ramp with ``bias_en`` low and the integrators held, bias phase, release, settling) and starts its operating point from the node voltages that the wake leaves, taken from the netlist in hand. The cmfb_loop testbench, which at first found no operating point from its own wake at four of its six points, wakes at all six since the resistor bodies carry noise sources only in the noise bench (design notes, Operating point from a wake run). The circuit was not changed.
      - ``make op-check`` in CI: the ac bench at ss_cold with the input 0.1 V low in both bands, in the project and in a copy with every stored hint removed, must give the same code, f0 within 0.1 % and no transient operating point. See Operating point from a wake run in the design notes, and Simulating the macro in the datasheet.
    * - R26
      - ``headroom_mv`` read gm_in's, gm_q's and the buffers' devices by their schematic names, which extraction removes, and left gm_cmfb's sense pairs and mirror out.
