@@ -420,6 +420,22 @@ CI runs of the repairs
 - Cause: the flow had passed under plain make. The make above it handed down its flags and jobserver, which is the likely cause and was not isolated.
 - Fix: CI runs plain ``make check`` again, and the flow's make no longer inherits the caller's make flags. The next clean-clone run passed in 2728 s, over the 20 minutes that CI aims at.
 
+Run time of CI
+--------------
+
+The clean-clone CI run of the repairs took 2728 s, of which the main configuration's rows took 1856 s on eight cores. Its runs added up to 13447 s: the ac bench 4395 s in 24 runs, hd3 3016 s, system 1753 s, band_change 1021 s, pd 978 s, model 951 s and noise 875 s. We cut the work without changing what any bench measures, and checked each change against the figures of the bench before it.
+
+- The noise sources of the resistor bodies (``enable_noisy_r``) are set in the noise run alone, from a local ``.spiceinit`` that copies signoff's and adds the flag. They add two nodes to each of the 184 bodies and made every device load about a quarter slower. The ac figures at tt came out the same without them.
+- The trim searches of hd3, noise and system halve the code range as a tester's trim does and then sweep the codes either side of the target, 6 or 7 sweeps in place of 32. They choose the same code as a sweep of every code whenever f0 falls with the code, which the ac bench checks at every code and corner.
+- The hd3 deck takes its headroom from each replica's least margin over the Fourier window inside ngspice, in place of a 17 MB dump of every saved vector.
+- The model's trim array runs in a deck of its own. In the block deck each of its 32 operating points solved every fixture, about 2.5 s each.
+- The pd deck keeps only its averaging windows, where it had written 270 MB of node voltages a run.
+- The system run steps at up to 1 us as the band change run does, and hd3 at up to 1 us in band 0 (2 us in band 1), 100 steps a period of the tone. At tt, ss_cold and ff_hot, hd3_dbc moved by 0.05 dB at most and headroom_mv not at all, and at tt no system figure moved by more than 0.001 dB or 0.001 mV.
+- signoff starts the runs in the order that the rows first ask for them, so our own rows of the longest benches come first.
+- ``make check`` runs the measurement tests beside the operating-point check.
+
+The clean-clone CI run at commit 98183bd, with the first five changes and the system step in, took 1503 s: ``make demo`` and the checks before signoff 270 s, the main configuration's rows 1076 s (7935 s of runs) and its planted faults 155 s. That is still over the 20 minutes that CI aims at. The tail is the transients: band_change (339 s a run under load), pd (287 s, whose power-up runs at 0.1 us steps for 200 us), system (223 s) and hd3 (187 s, before its step was lengthened).
+
 Run time of the ac bench
 ------------------------
 
