@@ -244,14 +244,17 @@ $(SEQ)/squelch_seq_gl.spice: $(SEQ)/squelch_seq_gl.json flow/seq_gl_spice.py
 
 # DRAWN CORE
 # The layout script needs a Python with the klayout module ($PYTHON_EXE).
-layout: $(LAYOUT)/gm_cmfb.gds
+layout: $(LAYOUT)/gm_cmfb.gds $(LAYOUT)/trim_array.gds
 
 $(LAYOUT)/gm_cmfb.gds: layout/gm_cmfb.py cells/netlists.py
 	$(PYTHON_EXE) layout/gm_cmfb.py $@
 
-layout-png: doc/gm_cmfb_layout.png
+$(LAYOUT)/trim_array.gds: layout/trim_array.py cells/netlists.py
+	$(PYTHON_EXE) layout/trim_array.py $@
 
-doc/gm_cmfb_layout.png: $(LAYOUT)/gm_cmfb.gds layout/snapshot.py
+layout-png: doc/gm_cmfb_layout.png doc/trim_array_layout.png
+
+doc/%_layout.png: $(LAYOUT)/%.gds layout/snapshot.py
 	klayout -zz -r layout/snapshot.py -rd gds=$< -rd png=$@
 
 # DATASHEET PLOTS

@@ -299,7 +299,7 @@ def cmfb_lines(sizes):
     return lines
 
 
-def trim_array():
+def trim_array(wire_loads=True):
     ports = "vdd vss np nn vcm hold holdb en enb t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4"
     lines = [GENERATED, f".subckt trim_array {ports}", "", "* FIXED CAPACITORS"]
     lines.append(f"xc0p np vss {MIM} w={TRIM_C0_SIDE} l={TRIM_C0_SIDE} ; C0 less the node parasitics, "
@@ -334,9 +334,10 @@ def trim_array():
     lines += ["", "* POWER-DOWN"]
     lines.append(mos("xpdp", "np", "enb", "vss", "vss", NFET, 1, 0.5, "long channel for low leakage"))
     lines.append(mos("xpdn", "nn", "enb", "vss", "vss", NFET, 1, 0.5))
-    lines += ["", "* WIRE LOADS", "cw_np np vss 20f", "cw_nn nn vss 20f"]
-    for side in "pn":
-        lines += [f"cw_u{side}{bit} u{side}{bit} vss {2 + 2 * bit}f" for bit in range(5)]
+    if wire_loads:
+        lines += ["", "* WIRE LOADS", "cw_np np vss 20f", "cw_nn nn vss 20f"]
+        for side in "pn":
+            lines += [f"cw_u{side}{bit} u{side}{bit} vss {2 + 2 * bit}f" for bit in range(5)]
     lines.append(".ends trim_array")
     return "\n".join(lines) + "\n"
 
@@ -352,6 +353,9 @@ def main(folder=HERE):
         "gm_cmfb": transconductor("gm_cmfb", cmfb_ports, GM_CMFB, cmfb_lines(GM_CMFB),
                                   wire_loads=False),
         "trim_array": trim_array(),
+        # The drawn array is matched without the wire loads, which its extraction replaces. The
+        # other configurations keep the loaded schematic until they take the layout.
+        "trim_array_drawn": trim_array(wire_loads=False),
     }
     for name, text in netlists.items():
         (Path(folder) / f"{name}.spice").write_text(text)

@@ -8,7 +8,8 @@ WIDTH = 1000
 COLOURS = {
     (64, 20): 0xb0a060, (65, 20): 0x20a020, (65, 44): 0x60c0c0, (66, 20): 0xd03030,
     (66, 13): 0x602020, (67, 20): 0x8080ff, (68, 20): 0x3060ff, (69, 20): 0xd070d0,
-    (70, 20): 0x40d0d0, (79, 20): 0x909090, (125, 44): 0xe0b000,
+    (70, 20): 0x40d0d0, (71, 20): 0x30a0a0, (79, 20): 0x909090, (89, 44): 0xe08040,
+    (125, 44): 0xe0b000,
 }
 
 
@@ -42,4 +43,4 @@ view.max_hier()
 view.zoom_fit()
 box = view.cellview(0).cell.dbbox()
 view.save_image(png, WIDTH, round(WIDTH * box.height() / box.width()))  # noqa: F821
-add_text_chunk(png, "Software", "layout/snapshot.py from build/layout/gm_cmfb.gds (make layout-png)")  # noqa: F821
+add_text_chunk(png, "Software", f"layout/snapshot.py from {gds} (make layout-png)")  # noqa: F821

@@ -6,7 +6,7 @@ sys.path.insert(0, str(ROOT))
 
 from cells import netlists  # noqa: E402
 
-TYPED_OUT = ("gm_in", "gm_q", "gm_cmfb", "trim_array")
+TYPED_OUT = ("gm_in", "gm_q", "gm_cmfb", "trim_array", "trim_array_drawn")
 
 
 def test_typed_out_cells_match_their_generator(tmp_path):
