@@ -78,8 +78,8 @@ repeat 32
   if code = 0
     let lowest = present
   else
-    let step = abs(present - previous) / ((present > previous) * present + (present <= previous) * previous)
-    if step > largest
+    let step = abs(present - previous) / ((present gt previous) * present + (present le previous) * previous)
+    if step gt largest
       let largest = step
       let largest_code = code - 1
     end

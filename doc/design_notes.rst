@@ -426,3 +426,49 @@ Run time of the ac bench
 - Fix: the codes are swept with ``ac`` alone. The deck finds the code whose parabola peak lies nearest the band's target and takes ``op`` at that code and its two neighbours, since ``ac_post.py`` chooses the best code again from the sweeps. ``ac_post.py`` fails when its best code has no operating point. The first ``op`` and its node dump at code 0 stay for ``make nodeset``.
 - Note: the peak scan runs in a plot of its own. In the sweep's plot, which holds every node, the scan of 140 points took 0.9 s a code, about as long as the sweep.
 - Result: at tt the deck alone took 57 s against 111 s on one thread, and ``signoff sim ... ac --corner tt --samples 0`` on three cores 156 s against 299 s. At ss_cold in band 1 the three runs took 90 s against 143 s. Every figure, the sweeps and the operating-point lines at the best code came out the same to the last printed digit.
+
+Drawn trim array
+----------------
+
+``layout/trim_array.py`` draws trim_array from the netlist that ``cells/netlists.py`` types out without wire loads (``cells/trim_array_drawn.spice``). The cell is 184.5 by 281.2 um (51,707 um² by signoff's figure). The core holds the 62 units of Cu (13.67 um), 31 a side in banks of 1, 2, 4, 8 and 16, on a checkerboard of the two sides. Every bank of two or more is mirrored through the centre, and the two single units sit beside the centre with a dummy in each mirror spot. A ring of 36 dummies surrounds the core, so 38 dummies in all, each with its top plate tied to vss. Every bottom plate is on one piece of metal 3 at vss: each pair of columns shares a strip, and a spine along the bottom joins the strips. Each C0 is one 69.81 um capacitor, as in the netlist, and both sit side by side above the switches on one bottom plate. The select switches have one finger for each unit that they connect, on one diffusion, and each bank's fingers sit in the switch rows as near its tracks as room allows, the smallest bank first. ``make doc/trim_array_layout.png`` draws the picture.
+
+``signoff run signoff/trim_array.toml`` ended SIGNOFF PASS: DRC clean in the kit's KLayout deck and in Magic, LVS matched (108 devices, 19 ports), 2184 fF of extracted wiring, the fault caught. Its row, the largest step of the differential capacitance between adjacent codes (``benches/trim_array_step.sp``, at most 4 %), came out as follows. Capacitances are differential, for 1 V across np and nn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest step
+     - Between codes
+     - Code 0, code 31
+     - Same deck on the schematic
+   * - tt
+     - 3.717 %
+     - 0 and 1
+     - 5.228 pF, 11.350 pF
+     - 3.816 %, 4.947 pF at code 0
+   * - ss_cold
+     - 3.738 %
+     - 0 and 1
+     - 5.810 pF, 12.664 pF
+     - 3.826 %, 5.529 pF
+   * - ff_hot
+     - 3.692 %
+     - 1 and 2
+     - 4.672 pF, 10.084 pF
+     - 3.796 %, 4.393 pF
+
+- Wiring on the nodes: np carries 477 fF and nn 534 fF of extracted wiring, of which 64 fF lie between them, 111 and 129 fF go to vss and 221 and 263 fF to their own plate nets (mostly the node sheets below). At tt the array's capacitance at code 0 is 0.28 pF above the schematic's, about 0.56 pF on each side: 1.4 Cu, or some 5 % of C(0). When the main configuration takes this layout and drops the wire loads, C0 has to be sized again for that, or ss_cold loses the code that it keeps in hand. The span from code 0 to code 31 falls from 2.225 to 2.171 at tt.
+- Failure: LVS refused the schematic ("the schematic holds ideal elements, which can't be drawn: cw_np, cw_nn, cw_up0 ...").
+- Cause: ``cells/trim_array.spice`` carries the estimated wire loads, which the main configuration still simulates until it takes the layout.
+- Fix: ``cells/netlists.py`` also types out ``cells/trim_array_drawn.spice``, the same cell without wire loads, and the analog configuration matches the layout against it.
+- Failure: the first layout missed the row at 4.305 % at tt, between codes 0 and 1, where the schematic gives 3.816 %.
+- Cause: a bank's step is Cu plus the capacitance of its plate net to everything but its own node. Every plate track rose past both switch rows to two channels, and the fingers sat in netlist order, so up0 carried 63 fF and up1 121 fF of wiring, most of it to parked plate nets and vss.
+- Fix: the NMOS row faces up and the PMOS row down onto one channel, so that a plate track crosses one row. Each bank's fingers take the place nearest its tracks, smallest bank first. The small banks are dealt to the inner column pairs, and each channel's plate tracks run smallest bank next to its own node's track. A metal 2 sheet of np lies under the P plate tracks of each channel and one of nn under the N tracks. A plate's capacitance to its own node is counted in the lower code, while its bank is parked, and drops out when the bank is switched in, so it takes from the step where capacitance to vss adds to it. At tt these took the step to 3.80 % (one channel, fingers near their tracks, the sheets), 3.67 % (small banks next to their node) and 3.71 % with a free slot between the two node tracks, which cut the np to nn coupling from 122 to 65 fF. Without the sheets the final layout gives 3.86 %.
+- Failure: LVS found t0 to t4 shorted to tb0 to tb4 when both rows first faced the one channel with one track a net.
+- Cause: where a stub of the NMOS row and one of the PMOS row met at one x, their metal 1 overlapped whenever the NMOS net's track lay above the PMOS net's.
+- Fix: the channel has a lower band for the NMOS terminals and an upper band for the PMOS terminals. Port tracks join at their trunks, and plate tracks at their tracks from the array.
+- Failure: KLayout flagged via2.4_a, and LVS found C0p's top plate on vss, once the trunks moved over the first plate strip.
+- Cause: the np riser still started 2 um inside C0p's left edge, on the vss trunk.
+- Fix: the risers keep clear of the trunks as well as of the plate tracks.
+- Fault: ``tests/faults/trim_unit_on_wrong_bank.patch`` gives the corner spot of the core, a unit of up4, to up3. LVS catches it by the merged areas of the two banks (1681.8 um² for up3 against 1495 in the schematic).

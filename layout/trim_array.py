@@ -35,7 +35,7 @@ NPC = (95, 20)
 CUT = 0.17
 LICON_PITCH = 0.34
 MCON_PITCH = 0.36
-SD = 0.75            # room for three stubs across a 0.15 um gate
+COLUMN = 0.75        # diffusion between two gates: a column stub clears a gate stub across 0.15 um
 HEAD = 0.25
 ENDCAP = 0.2
 IMPLANT = 0.125
@@ -45,6 +45,7 @@ TAP_GAP = 0.6
 STUB = 0.29
 TRACK = 0.3
 TRACK_PITCH = 0.6
+PLATE_PITCH = 1.2
 TRUNK = 0.5
 TRUNK_PITCH = 1.1
 PLATE_MARGIN = 0.2   # metal 3 around each top plate
@@ -58,12 +59,12 @@ VIA3_PITCH = 0.4
 
 @dataclass(frozen=True)
 class Mos:
+    """Gates side by side on one diffusion, whose columns between them they share."""
     pmos: bool
-    width: float
+    width: float    # of one gate
     length: float
-    source: str
     gate: str
-    drain: str
+    columns: tuple  # net of each diffusion column, one more than the gates
 
 
 @dataclass(frozen=True)
@@ -73,7 +74,7 @@ class Array:
     fixed: dict                # node to the side of its C0
     banks: dict                # node to its plate nets, one bank a bit
     units: dict                # plate net to its unit count
-    switches: tuple            # Mos fingers in netlist order
+    switches: tuple            # Mos in netlist order
 
 
 # NETLIST
@@ -134,14 +135,15 @@ def read_netlist(text):
     if len(banks) != 2 or sum(len(plates) for plates in banks.values()) != len(counts):
         raise ValueError("every unit bank needs a select switch to np or nn")
 
-    # A select switch is drawn as one finger for each unit that it connects.
+    # A select switch is drawn as one finger for each unit that it connects, its fingers
+    # sharing their columns of node and plate.
     switches = []
     for model, (drain, gate, source, _), width, length in transistors:
         plate = drain if drain in counts else source
         node = source if plate == drain else drain
         fingers = counts[plate] if plate in counts and node in banks else 1
-        finger = Mos(model == PFET, round(width / fingers, 4), length, source, gate, drain)
-        switches += [finger] * fingers
+        columns = tuple((source, drain)[index % 2] for index in range(fingers + 1))
+        switches.append(Mos(model == PFET, round(width / fingers, 4), length, gate, columns))
     return Array(ports, sides.pop(), fixed, banks, counts, tuple(switches))
 
 
@@ -155,10 +157,12 @@ def placement(banks):
 
     The core is a checkerboard, one side on each colour. Every spot of a colour pairs with its
     mirror through the centre, and both take the same bank, so every bank of two units or more
-    has its centroid on the centre. The left-hand spots are dealt out, one column pair after
-    another, by the ruler sequence (trailing zeros of 1, 2, 3 ...), which gives the largest bank
-    every other spot and the single unit the last one. The single unit then trades places with
-    the spot nearest the centre, and its mirror is a dummy. A ring of dummies surrounds the core.
+    has its centroid on the centre. The left-hand spots are dealt out by the ruler sequence
+    (trailing zeros of 1, 2, 3 ...), one column pair after another from the centre outwards,
+    which gives the largest bank every other spot and the small banks the inner channels. The
+    single unit then trades places with the spot nearest the centre, and of that spot and its
+    mirror it takes the upper one, nearer the switches, with a dummy in the other. A ring of
+    dummies surrounds the core.
     """
     nodes = list(banks)
     bits = len(banks[nodes[0]])
@@ -170,7 +174,7 @@ def placement(banks):
     for colour, node in enumerate(nodes):
         spots = sorted(((row, column) for column in range(core // 2) for row in range(core)
                         if (row + column) % 2 == colour),
-                       key=lambda spot: (spot[1] // 2, spot[0]))
+                       key=lambda spot: (-(spot[1] // 2), spot[0]))
         dealt = [bits - 1 - trailing_zeros(position) for position in range(1, len(spots) + 1)]
         single = dealt.index(0)
         nearest = min(range(len(spots)),
@@ -179,7 +183,9 @@ def placement(banks):
         for (row, column), bit in zip(spots, dealt):
             plate = banks[node][bit]
             grid[row + 1, column + 1] = plate
-            grid[core - row, core - column] = plate if bit else None
+            grid[core - row, core - column] = plate
+            if not bit:
+                grid[min((row + 1, column + 1), (core - row, core - column))] = None
     for row in range(core + 2):
         for column in range(core + 2):
             grid.setdefault((row, column), None)
@@ -200,7 +206,7 @@ def cuts(start, end, size, pitch):
 
 
 def footprint(device):
-    return 2 * SD + device.length
+    return len(device.columns) * COLUMN + (len(device.columns) - 1) * device.length
 
 
 class Drawing:
@@ -220,42 +226,57 @@ class Drawing:
     def cut(self, layer, x, y, size):
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
-    def mos(self, device, x, y):
-        """One gate with its diffusion's lower left corner at (x, y); returns the stub starts."""
+    def mos(self, device, x, y, down=False):
+        """A device with its diffusion's lower left corner at (x, y); returns the stub starts.
+
+        A device that faces down has its gate contacts below the diffusion.
+        """
         width, length = device.width, device.length
-        gate = x + SD
-        right = gate + length + SD
-        self.box(DIFF, x, y, right, y + width)
-        head = y + width + HEAD
 
-        # gate contact on a pad as wide as the contact needs
-        middle = gate + length / 2
+        def put(layer, left, low, right, high):
+            if down:
+                low, high = width - high, width - low
+            self.box(layer, left, y + low, right, y + high)
+
+        put(DIFF, x, 0, x + footprint(device), width)
+        head = width + HEAD
         pad = max(length, CUT + 0.16) / 2
-        self.box(POLY, gate, y - ENDCAP, gate + length, head)
-        self.box(POLY, middle - pad, head - 0.08, middle + pad, head + CUT + 0.08)
-        self.box(LICON, middle - CUT / 2, head, middle + CUT / 2, head + CUT)
-        self.box(LI, middle - CUT / 2 - 0.1, head, middle + CUT / 2 + 0.1, head + CUT)
-        self.box(NPC, middle - CUT / 2 - 0.1, head - 0.1, middle + CUT / 2 + 0.1, head + CUT + 0.1)
-        self.box(MCON, middle - CUT / 2, head, middle + CUT / 2, head + CUT)
         starts = []
-
-        # source and drain columns
-        for column in (x + SD / 2, right - SD / 2):
-            along = cuts(y + 0.06, y + width - 0.06, CUT, LICON_PITCH)
+        for index in range(len(device.columns)):
+            column = x + index * (COLUMN + length) + COLUMN / 2
+            along = cuts(0.06, width - 0.06, CUT, LICON_PITCH)
             for bottom in along:
-                self.box(LICON, column - CUT / 2, bottom, column + CUT / 2, bottom + CUT)
+                put(LICON, column - CUT / 2, bottom, column + CUT / 2, bottom + CUT)
             li_bottom, li_top = along[0] - 0.08, along[-1] + CUT + 0.08
-            self.box(LI, column - CUT / 2, li_bottom, column + CUT / 2, li_top)
+            put(LI, column - CUT / 2, li_bottom, column + CUT / 2, li_top)
             vias = cuts(li_bottom, li_top, CUT, MCON_PITCH)
             for bottom in vias:
-                self.box(MCON, column - CUT / 2, bottom, column + CUT / 2, bottom + CUT)
+                put(MCON, column - CUT / 2, bottom, column + CUT / 2, bottom + CUT)
             starts.append(vias[0] - 0.06)
-        return [starts[0], head - 0.06, starts[1]]
+            if index == len(device.columns) - 1:
+                break
+
+            # gate with its contact on a pad as wide as the contact needs
+            gate = column + COLUMN / 2
+            middle = gate + length / 2
+            put(POLY, gate, -ENDCAP, gate + length, head)
+            put(POLY, middle - pad, head - 0.08, middle + pad, head + CUT + 0.08)
+            put(LICON, middle - CUT / 2, head, middle + CUT / 2, head + CUT)
+            put(LI, middle - CUT / 2 - 0.1, head, middle + CUT / 2 + 0.1, head + CUT)
+            put(NPC, middle - CUT / 2 - 0.1, head - 0.1, middle + CUT / 2 + 0.1, head + CUT + 0.1)
+            put(MCON, middle - CUT / 2, head, middle + CUT / 2, head + CUT)
+            starts.append(head - 0.06)
+        return [y + (width - start if down else start) for start in starts]
 
 
 def terminals(device):
-    return [(device.source, SD / 2), (device.gate, SD + device.length / 2),
-            (device.drain, 2 * SD + device.length - SD / 2)]
+    """Net and x offset of every column and gate, left to right."""
+    places = []
+    for index, net in enumerate(device.columns):
+        places.append((net, index * (COLUMN + device.length) + COLUMN / 2))
+        if index < len(device.columns) - 1:
+            places.append((device.gate, (index + 1) * (COLUMN + device.length) - device.length / 2))
+    return places
 
 
 def plate_via_column(drawing, x, bottom, top):
@@ -273,13 +294,17 @@ def build(array, name="trim_array"):
 
     # COLUMNS AND CHANNELS
     # Columns pair up on one bottom plate strip. The channel between two strips carries one
-    # metal 3 track for each plate net of the two columns beside it. Every channel is as wide
-    # as the widest, so that mirrored units stay mirrored.
+    # metal 3 track for each plate net of the two columns beside it, and a track of each node
+    # in the middle, a slot apart, with the small banks next to their node. Every channel is
+    # as wide as the widest, so that mirrored units stay mirrored.
+    nodes = list(array.fixed)
+    plate_order = array.banks[nodes[0]] + array.banks[nodes[1]][::-1]
+    track_order = array.banks[nodes[0]][::-1] + nodes + array.banks[nodes[1]]
     channel_nets = []
     for left in range(1, size - 1, 2):
         nets = {grid[row, column] for row in range(size) for column in (left, left + 1)}
-        channel_nets.append(sorted(net for net in nets if net))
-    widest = max(len(nets) for nets in channel_nets)
+        channel_nets.append(sorted({net for net in nets if net} | set(nodes), key=track_order.index))
+    widest = max(len(nets) for nets in channel_nets) + 1
     channel_width = 2 * CLEARANCE + widest * WIRE_PITCH - (WIRE_PITCH - WIRE)
     column_x, track_x = [], {}
     x = origin
@@ -288,8 +313,11 @@ def build(array, name="trim_array"):
         x += unit
         channel = column // 2
         if column % 2 and channel < len(channel_nets):
-            for index, net in enumerate(channel_nets[channel]):
-                track_x[channel, net] = x + CLEARANCE + WIRE / 2 + index * WIRE_PITCH
+            slots = list(channel_nets[channel])
+            slots.insert(slots.index(nodes[1]), None)
+            for index, net in enumerate(slots):
+                if net:
+                    track_x[channel, net] = x + CLEARANCE + WIRE / 2 + index * WIRE_PITCH
             x += channel_width
         else:
             x += UNIT_GAP
@@ -329,75 +357,112 @@ def build(array, name="trim_array"):
         reach.setdefault((channel, net), []).append(y)
 
     # SWITCH ROWS
-    # The port trunks stand right of both rows, over the last plate strip, where the vss trunk
-    # lands on the strip.
-    nmos = [device for device in array.switches if not device.pmos]
-    pmos = [device for device in array.switches if device.pmos]
-    rows = [nmos, pmos]
-    rows_right = origin + max(sum(footprint(device) + DEVICE_GAP for device in row) for row in rows)
-    trunk_left = grid_round(max(rows_right + 2.0, max(track_x.values()) + 1.5))
-    trunk_x = {net: trunk_left + index * TRUNK_PITCH for index, net in enumerate(ports)}
-    if not column_x[-2] < trunk_x["vss"] - TRUNK / 2 < trunk_x["vss"] + TRUNK / 2 < array_right:
-        raise ValueError("the vss trunk misses the last plate strip")
-    channels = [sorted({net for device in row for net, _ in terminals(device)},
-                       key=lambda net: (ports.index(net) if net in ports else len(ports), net))
-                for row in rows]
+    # The NMOS row faces up and the PMOS row down onto one channel between them, so that a plate
+    # track crosses one row only. Each plate net's fingers form a group, and the groups take
+    # their places smallest bank first, each as near the middle of its tracks as is still
+    # free: a fF on a small bank's plate is a larger share of its step. Hold and power-down
+    # go as near the trunks as room allows. The port trunks stand left of both rows, over the
+    # first plate strip, where the vss trunk lands.
+    trunk_x = {net: origin + 1.0 + index * TRUNK_PITCH for index, net in enumerate(ports)}
+    row_left = grid_round(max(trunk_x.values()) + TRUNK / 2 + 2.0)
+    if row_left > min(track_x.values()) - 1.5 or trunk_x["vss"] > column_x[1] + unit:
+        raise ValueError("the trunks do not fit over the first plate strip")
+    rows = []
+    for pmos in (False, True):
+        groups = {}
+        for device in array.switches:
+            if device.pmos == pmos:
+                plates = [net for net in device.columns if net in array.units]
+                groups.setdefault(plates[0] if plates else None, []).append(device)
+        taken, placed = [], []
+        for plate in sorted(groups, key=lambda net: array.units.get(net, len(array.switches))):
+            devices = groups[plate]
+            width = sum(footprint(device) for device in devices) + DEVICE_GAP * (len(devices) - 1)
+            if plate:
+                xs = [x for (_, net), x in track_x.items() if net == plate]
+                wanted = grid_round(sum(xs) / len(xs) - width / 2)
+            else:
+                wanted = row_left
+            candidates = [wanted, row_left, array_right - width]
+            candidates += [right + DEVICE_GAP for _, right in taken]
+            candidates += [left - DEVICE_GAP - width for left, _ in taken]
+            free = [x for x in candidates if row_left <= x and x + width <= array_right
+                    and all(x + width + DEVICE_GAP <= left or x >= right + DEVICE_GAP for left, right in taken)]
+            if not free:
+                raise ValueError("the switches do not fit beside the array")
+            x = min(free, key=lambda x: abs(x - wanted))
+            taken.append((x, x + width))
+            for device in devices:
+                placed.append((device, x))
+                x += footprint(device) + DEVICE_GAP
+        rows.append(sorted(placed, key=lambda item: item[1]))
+    rows_right = max(x + footprint(device) for row in rows for device, x in row)
+
+    # CHANNEL
+    # The NMOS terminals land in the lower band and the PMOS terminals in the upper one, so that
+    # no stub from one row crosses a stub from the other. The plate tracks lie between their
+    # nodes at a wider pitch, smallest bank next to its node, since every fF on a plate net
+    # adds to its bank's step and a fF to its own node does not. Port tracks join their twins
+    # at the trunks, and plate tracks at their tracks from the array.
+    bands = []
+    for row in rows:
+        nets = {net for device, _ in row for net, _ in terminals(device)}
+        bands.append(sorted(nets - set(plate_order) - set(nodes), key=lambda net: (ports.index(net), net)))
+    middle = [nodes[0]] + plate_order + [nodes[1]]
+    nmos_bottom = array_top + 2.0 + TAP_HEIGHT + TAP_GAP
+    level = nmos_bottom + max(device.width for device, _ in rows[0]) + HEAD + CUT + 0.3 + 0.6
     track_y = {}
+    for band, order in ((0, bands[0] + middle), (1, middle[::-1] + bands[1])):
+        for net in order:
+            pitch = PLATE_PITCH if net in middle else TRACK_PITCH
+            if track_y:
+                level += max(pitch, previous_pitch)
+            track_y[band, net] = level
+            previous_pitch = pitch
+    pmos_bottom = level + 0.6 + 0.3 + HEAD + CUT
+    pmos_top = pmos_bottom + max(device.width for device, _ in rows[1])
+    taps = [("vss", False, array_top + 2.0, rows[0]), ("vdd", True, pmos_top + TAP_GAP, rows[1])]
+    drawing.box(NWELL, rows[1][0][1] - 0.6, level + 0.6, rows_right + 0.6, pmos_top + TAP_GAP + TAP_HEIGHT + 0.4)
+    switches_top = pmos_top + TAP_GAP + TAP_HEIGHT + 0.4
+
     stubs = []
-    taps = []
-    y = array_top + 2.0
-    for index, row in enumerate(rows):
-        is_pmos = index == 1
-        taps.append(("vdd" if is_pmos else "vss", is_pmos, y))
-        bottom = y + TAP_HEIGHT + TAP_GAP
-        implant = PSDM if is_pmos else NSDM
-        x = origin
+    for band, (row, bottom, down) in enumerate(((rows[0], nmos_bottom, False), (rows[1], pmos_bottom, True))):
+        implant = PSDM if down else NSDM
         previous = None
-        for device in row:
-            starts = drawing.mos(device, x, bottom)
+        for device, x in row:
+            starts = drawing.mos(device, x, bottom, down)
             for (net, offset), start in zip(terminals(device), starts):
-                stubs.append((index, net, x + offset, start))
+                stubs.append((band, net, x + offset, start))
             right = x + footprint(device)
             drawing.box(implant, x - IMPLANT, bottom - IMPLANT, right + IMPLANT, bottom + device.width + IMPLANT)
-            if previous is not None:
+            if previous is not None and x - previous[0] < 2 * IMPLANT + 0.38:
                 drawing.box(implant, previous[0], bottom - IMPLANT, x,
                             bottom + min(previous[1], device.width) + IMPLANT)
             previous = (right, device.width)
-            x = right + DEVICE_GAP
-        row_right = x - DEVICE_GAP
-        top = bottom + max(device.width for device in row) + HEAD + CUT + 0.3
-        if is_pmos:
-            drawing.box(NWELL, origin - 0.6, y - 0.4, row_right + 0.6, top + 0.4)
-        taps[-1] += (row_right,)
-        for position, net in enumerate(channels[index]):
-            track_y[index, net] = top + 0.6 + position * TRACK_PITCH
-        y = top + 0.45 + len(channels[index]) * TRACK_PITCH + 0.45
-    switches_top = y
 
     # TAPS
     trunk_ends = {net: [] for net in ports}
-    for net, is_pmos, bottom, right in taps:
-        drawing.box(TAP, origin, bottom, right, bottom + TAP_HEIGHT)
-        drawing.box(NSDM if is_pmos else PSDM, origin - IMPLANT, bottom - IMPLANT, right + IMPLANT,
+    for net, is_pmos, bottom, row in taps:
+        left, right = row[0][1], row[-1][1] + footprint(row[-1][0])
+        drawing.box(TAP, left, bottom, right, bottom + TAP_HEIGHT)
+        drawing.box(NSDM if is_pmos else PSDM, left - IMPLANT, bottom - IMPLANT, right + IMPLANT,
                     bottom + TAP_HEIGHT + IMPLANT)
         contact = bottom + 0.12
-        for x in cuts(origin + 0.12, right - 0.12, CUT, 0.5):
+        for x in cuts(left + 0.12, right - 0.12, CUT, 0.5):
             drawing.box(LICON, x, contact, x + CUT, contact + CUT)
             drawing.box(MCON, x, contact, x + CUT, contact + CUT)
-        drawing.box(LI, origin + 0.04, contact, right - 0.04, contact + CUT)
+        drawing.box(LI, left + 0.04, contact, right - 0.04, contact + CUT)
         middle = contact + CUT / 2
-        drawing.box(MET1, origin, middle - STUB / 2, trunk_x[net] + 0.3, middle + STUB / 2)
+        drawing.box(MET1, trunk_x[net] - 0.3, middle - STUB / 2, right, middle + STUB / 2)
         drawing.cut(VIA1, trunk_x[net], middle, 0.15)
         drawing.box(MET2, trunk_x[net] - 0.3, middle - 0.15, trunk_x[net] + 0.3, middle + 0.15)
         drawing.cut(VIA2, trunk_x[net], middle, 0.2)
         trunk_ends[net].append(middle)
 
     # FIXED CAPACITORS
-    # Both C0 share one bottom plate above the switches, tied to the vss trunk by a bar. Each
-    # top plate is reached by a riser from its node's track over the PMOS row, clear of the
-    # plate tracks that end there.
+    # Both C0 share one bottom plate above the switches, over the vss trunk. Each top plate is
+    # reached by a riser from its node's track across the PMOS row.
     c0_side = max(array.fixed.values())
-    nodes = list(array.fixed)
     plate_bottom = switches_top + 1.2 + CLEARANCE
     c0_left = origin
     c0_x = {}
@@ -407,15 +472,14 @@ def build(array, name="trim_array"):
     plate_top = plate_bottom + PLATE_MARGIN + c0_side + PLATE_MARGIN
     plate_right = c0_left - UNIT_GAP + PLATE_MARGIN
     drawing.box(MET3, origin - PLATE_MARGIN, plate_bottom, plate_right, plate_top)
-    drawing.box(MET3, plate_right - 1.0, plate_bottom, trunk_x["vss"] + TRUNK / 2, plate_bottom + SPINE)
-    trunk_ends["vss"] += [array_top - 1.0, plate_bottom + 1.0]
-    busy = sorted(track_x.values())
+    trunk_ends["vss"] += [SPINE / 2, plate_bottom + 1.0]
+    busy = list(track_x.values()) + list(trunk_x.values())
     risers = {}
     for node in nodes:
         side = array.fixed[node]
         left, bottom = c0_x[node], plate_bottom + PLATE_MARGIN
         drawing.box(CAPM, left, bottom, left + side, bottom + side)
-        x = left + 2.0
+        x = max(left + 2.0, row_left)
         while any(abs(x - other) < WIRE_PITCH + 0.3 for other in busy):
             x += WIRE_PITCH
         risers[node] = x
@@ -426,39 +490,51 @@ def build(array, name="trim_array"):
         drawing.box(MET4, x - WIRE / 2, riser_top - 0.4, x + WIRE / 2, bottom + side - 0.1)
         plate_via_column(drawing, x, bottom + 0.3, bottom + side - 0.3)
 
-    # PLATE TRACKS
-    # Each track rises from its lowest stub past both switch rows and lands on its net's
-    # track in each switch channel.
-    for (channel, net), ys in reach.items():
-        x = track_x[channel, net]
-        drawing.box(MET3, x - WIRE / 2, min(ys) - 0.3, x + WIRE / 2, track_y[1, net] + 0.2)
-        for index in range(len(rows)):
-            drawing.cut(VIA2, x, track_y[index, net], 0.2)
+    # PLATE TRACKS AND NODE SHEETS
+    # Each track rises from its lowest stub across the NMOS row to its net's tracks in both
+    # bands. Under the plate tracks of each side lies a metal 2 sheet of that side's node, fed
+    # by the node's track in the channel. A plate track's capacitance to its own node drops out
+    # of its bank's step, where the same capacitance to the substrate would add to it.
+    for channel, nets in enumerate(channel_nets):
+        lowest = min(min(ys) for (index, _), ys in reach.items() if index == channel) - 1.0
+        for net in nets:
+            x = track_x[channel, net]
+            bottom = min(reach[channel, net]) - 0.3 if net in array.units else lowest
+            drawing.box(MET3, x - WIRE / 2, bottom, x + WIRE / 2, max(track_y[0, net], track_y[1, net]) + 0.2)
+            for band in (0, 1):
+                drawing.cut(VIA2, x, track_y[band, net], 0.2)
+        for node, toward in ((nodes[0], 1), (nodes[1], -1)):
+            xs = [track_x[channel, net] for net in array.banks[node] if (channel, net) in track_x]
+            near = track_x[channel, node] + toward * WIRE / 2
+            far = min(xs) - WIRE / 2 - 0.3 if toward > 0 else max(xs) + WIRE / 2 + 0.3
+            drawing.box(MET2, min(near, far), lowest, max(near, far), array_top)
+            for y in cuts(lowest + 0.3, array_top - 0.3, 0.2, 5.0):
+                drawing.cut(VIA2, track_x[channel, node], y + 0.1, 0.2)
 
-    # SWITCH STUBS AND TRACKS
+    # SWITCH STUBS AND CHANNEL TRACKS
     spans = {}
-    for index, net, x, start in stubs:
-        level = track_y[index, net]
-        drawing.box(MET1, x - STUB / 2, start, x + STUB / 2, level + 0.16)
+    for band, net, x, start in stubs:
+        level = track_y[band, net]
+        drawing.box(MET1, x - STUB / 2, min(start, level - 0.16), x + STUB / 2, max(start, level + 0.16))
         drawing.cut(VIA1, x, level, 0.15)
-        spans.setdefault((index, net), []).append(x)
-    for (channel, net), x in track_x.items():
-        for index in range(len(rows)):
-            spans[index, net].append(x)
+        spans.setdefault((band, net), []).append(x)
+    for (_, net), x in track_x.items():
+        for band in (0, 1):
+            spans[band, net].append(x)
     for node, x in risers.items():
         spans[1, node].append(x)
-    for (index, net), xs in spans.items():
-        level = track_y[index, net]
-        right = trunk_x[net] if net in trunk_x else max(xs)
-        drawing.box(MET2, min(xs) - 0.3, level - TRACK / 2, right + 0.3, level + TRACK / 2)
+    for (band, net), xs in spans.items():
+        level = track_y[band, net]
+        left = trunk_x[net] if net in trunk_x else min(xs)
+        drawing.box(MET2, left - 0.3, level - TRACK / 2, max(xs) + 0.3, level + TRACK / 2)
         if net in trunk_x:
             drawing.cut(VIA2, trunk_x[net], level, 0.2)
             trunk_ends[net].append(level)
-        elif index == 0:
+        elif band == 0:
             drawing.label(MET2_LABEL, net, min(xs), level)
 
     # TRUNKS AND PORT LABELS
-    low, high = taps[0][2], switches_top
+    low, high = array_top + 2.0, switches_top
     for net, ends in trunk_ends.items():
         x = trunk_x[net]
         bottom, top = min(ends + [low]) - 0.3, max(ends + [high]) + 0.3

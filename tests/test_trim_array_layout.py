@@ -49,10 +49,11 @@ def test_each_select_switch_has_a_finger_per_unit():
     array = read_netlist(NETLIST)
     for plate, count in array.units.items():
         node = "n" + plate[1]
-        fingers = [device for device in array.switches
-                   if {device.source, device.drain} == {plate, node}]
-        assert len([device for device in fingers if not device.pmos]) == count
-        assert len([device for device in fingers if device.pmos]) == count
+        selects = [device for device in array.switches if set(device.columns) == {plate, node}]
+        assert sorted(len(device.columns) - 1 for device in selects) == [count, count]
+        assert {device.pmos for device in selects} == {False, True}
+        for device in selects:
+            assert device.columns[::2] == (node,) * (count // 2 + 1)
 
 
 def test_every_bank_is_centred(drawing):
