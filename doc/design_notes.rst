@@ -432,7 +432,7 @@ Drawn trim array
 
 ``layout/trim_array.py`` draws trim_array from the netlist that ``cells/netlists.py`` types out without wire loads (``cells/trim_array_drawn.spice``). The cell is 184.5 by 281.2 um (51,707 um² by signoff's figure). The core holds the 62 units of Cu (13.67 um), 31 a side in banks of 1, 2, 4, 8 and 16, on a checkerboard of the two sides. Every bank of two or more is mirrored through the centre, and the two single units sit beside the centre with a dummy in each mirror spot. A ring of 36 dummies surrounds the core, so 38 dummies in all, each with its top plate tied to vss. Every bottom plate is on one piece of metal 3 at vss: each pair of columns shares a strip, and a spine along the bottom joins the strips. Each C0 is one 69.81 um capacitor, as in the netlist, and both sit side by side above the switches on one bottom plate. The select switches have one finger for each unit that they connect, on one diffusion, and each bank's fingers sit in the switch rows as near its tracks as room allows, the smallest bank first. ``make doc/trim_array_layout.png`` draws the picture.
 
-``signoff run signoff/trim_array.toml`` ended SIGNOFF PASS: DRC clean in the kit's KLayout deck and in Magic, LVS matched (108 devices, 19 ports), 2184 fF of extracted wiring, the fault caught. Its row, the largest step of the differential capacitance between adjacent codes (``benches/trim_array_step.sp``, at most 4 %), came out as follows. Capacitances are differential, for 1 V across np and nn.
+``signoff run signoff/trim_array.toml`` on commit 8d13e00 ended SIGNOFF PASS: DRC clean in the kit's KLayout deck and in Magic, LVS matched (108 devices, 19 ports), 2184 fF of extracted wiring, the fault caught. Its row, the largest step of the differential capacitance between adjacent codes (``benches/trim_array_step.sp``, at most 4 %), came out as follows. Capacitances are differential, for 1 V across np and nn.
 
 .. list-table::
    :header-rows: 1
