@@ -44,14 +44,15 @@ destroy all
 * ENTERED FROM POWER-UP
 * The supply ramps in 20 us with PD high and stays so. The run starts from every node at
 * 0 V (uic), as the unpowered macro does: the operating-point hints hold for a powered core.
-* Steps stay under 0.1 us, because the sequencer's cleared flops drive the trim and band lines
-* to part of a low supply, and longer steps through that ramp end in "timestep too small".
+* Steps stay at 0.2 us or under, because the sequencer's cleared flops drive the trim and band
+* lines to part of a low supply, and much longer steps through that ramp have ended in "timestep
+* too small". Steps of 0.2 us gave the figures of 0.1 us steps at all three corners.
 alter @vsup[pwl] = [ 0 0 20u $&supply ]
 alter @vref_supply[pwl] = [ 0 0 20u $&supply ]
 alter @vpd[pwl] = [ 0 0 20u $&supply ]
 alter @ven[pwl] = [ 0 0 1 0 ]
 alter @vhold[pwl] = [ 0 0 20u $&supply ]
-tran 0.05u 200u 140u 0.1u uic
+tran 0.1u 200u 140u 0.2u uic
 wrdata pd_nodes_power_up.txt all
 meas tran pd_supply_from_power_up avg i(vsup) from=150u to=200u
 meas tran pd_input_p_from_power_up avg i(vsp) from=150u to=200u
