@@ -431,6 +431,7 @@ The clean-clone CI run of the repairs took 2728 s, of which the main configurati
 - The model's trim array runs in a deck of its own. In the block deck each of its 32 operating points solved every fixture, about 2.5 s each.
 - The pd deck keeps only its averaging windows, where it had written 270 MB of node voltages a run.
 - The system run steps at up to 1 us as the band change run does, and hd3 at up to 1 us in band 0 (2 us in band 1), 100 steps a period of the tone. At tt, ss_cold and ff_hot, hd3_dbc moved by 0.05 dB at most and headroom_mv not at all, and at tt no system figure moved by more than 0.001 dB or 0.001 mV.
+- The pd run from power-up steps at up to 0.2 us in place of 0.1 us. Both gave the same supply_ua to three digits and the same float_mv at tt, ss_cold and ff_hot.
 - signoff starts the runs in the order that the rows first ask for them, so our own rows of the longest benches come first.
 - ``make check`` runs the measurement tests beside the operating-point check.
 
