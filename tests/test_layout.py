@@ -6,9 +6,9 @@ import klayout.db as db
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "layout"))
-from gm_cmfb import (DEVICE_GAP, GM_CMFB, LVTN, MAX_ROW_WIDTH, MET2_LABEL, MET3_LABEL,  # noqa: E402
-                     POLY_RESISTOR, TAIL_RES_L, Mos, Resistor, build, centroid, footprint, quads,
-                     rows, wrap)
+from gm_cmfb import GM_CMFB, build, rows  # noqa: E402
+from rows import (DEVICE_GAP, LVTN, MAX_ROW_WIDTH, MET2_LABEL, MET3_LABEL, POLY_RESISTOR,  # noqa: E402
+                  TAIL_RES_L, Mos, Resistor, centroid, footprint, quads, wrap)
 
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import headroom_replicas  # noqa: E402
