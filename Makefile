@@ -242,16 +242,18 @@ $(SEQ)/squelch_seq_gl.v: $(SEQ)/squelch_seq_gl.json
 $(SEQ)/squelch_seq_gl.spice: $(SEQ)/squelch_seq_gl.json flow/seq_gl_spice.py
 	python3 flow/seq_gl_spice.py $< $(KIT_SPICE) $@
 
-# DRAWN CORE
-# The layout script needs a Python with the klayout module ($PYTHON_EXE).
-layout: $(LAYOUT)/gm_cmfb.gds
+# DRAWN BLOCKS
+# The layout scripts need a Python with the klayout module ($PYTHON_EXE).
+DRAWN := gm_cmfb gm_in gm_q
 
-$(LAYOUT)/gm_cmfb.gds: layout/gm_cmfb.py cells/netlists.py
-	$(PYTHON_EXE) layout/gm_cmfb.py $@
+layout: $(foreach cell,$(DRAWN),$(LAYOUT)/$(cell).gds)
 
-layout-png: doc/gm_cmfb_layout.png
+$(LAYOUT)/%.gds: layout/%.py layout/rows.py cells/netlists.py
+	$(PYTHON_EXE) layout/$*.py $@
 
-doc/gm_cmfb_layout.png: $(LAYOUT)/gm_cmfb.gds layout/snapshot.py
+layout-png: $(foreach cell,$(DRAWN),doc/$(cell)_layout.png)
+
+doc/%_layout.png: $(LAYOUT)/%.gds layout/snapshot.py
 	klayout -zz -r layout/snapshot.py -rd gds=$< -rd png=$@
 
 # DATASHEET PLOTS

@@ -28,6 +28,9 @@ NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?|[-+]?(?:nan|inf)", 
 # default length leaves the integrators short of DC.
 LONG_TRANSIENT_OP = "operating-point fallback armed: 5 ms transient"
 
+# A cell that the deck includes itself, as the fixture of a drawn block's own configuration.
+FIXTURE = re.compile(r"^(\s*\.include\s+)(cells/\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+
 # The band and the input common-mode shift, which rows of our own set through signoff's at.
 ROW_PARAMETERS = ("band", "vin_shift")
 
@@ -55,6 +58,31 @@ def restored_netlist(settings, folder):
     print(f"res_xhigh_po lengths scaled by {scale:.6f} for {float(settings['temp']):g} C "
           f"({settings['res']} sheet): {count} bodies in {target.name}", file=sys.stderr)
     return target, scale
+
+
+def restored_fixtures(deck_text, settings, folder):
+    """The deck with each cell file that it includes swapped for a copy with the coefficient restored.
+
+    A drawn block's configuration hands over only that block, so the bias and common-mode
+    fixture around it comes from the deck, and its resistors must follow the same temperature.
+    """
+    try:
+        scale = res_tc.factor(res_tc.SHEET_OHMS[settings["res"]], float(settings["temp"]))
+    except KeyError:
+        raise BenchError(f"unknown resistor corner {settings['res']!r}") from None
+
+    def restore(match):
+        source = ROOT / match.group(2)
+        target = folder / f"fixture_{source.name}"
+        try:
+            text, count = res_tc.rescale(source.read_text(), scale)
+        except (OSError, ValueError, res_tc.NetlistError) as error:
+            raise BenchError(f"{match.group(2)}: {error}") from None
+        target.write_text(text)
+        print(f"res_xhigh_po lengths scaled by {scale:.6f}: {count} bodies in {target.name}", file=sys.stderr)
+        return f"{match.group(1)}{target}"
+
+    return FIXTURE.sub(restore, deck_text)
 
 
 def is_title(line):
@@ -186,11 +214,12 @@ def main(argv):
         settings = environment()
         folder = Path(settings["dir"])
         folder.mkdir(parents=True, exist_ok=True)
+        deck = (ROOT / args.deck).read_text()
         if args.kit_resistors:
             netlist, scale = Path(settings["netlist"]), None
         else:
             netlist, scale = restored_netlist(settings, folder)
-        deck = (ROOT / args.deck).read_text()
+            deck = restored_fixtures(deck, settings, folder)
         parameters = row_parameters()
         hints = wake_up(folder, compose(deck, settings["header"], netlist, parameters), band_of(parameters))
         # The noise sources add two nodes to every resistor body and slow every other analysis,

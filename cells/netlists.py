@@ -62,8 +62,7 @@ GM_IN = Sizes(tail_units=16, load_units=8, resistor_units=2, input_width=240,
 GM_Q = Sizes(tail_units=2, load_units=1, resistor_units=18, input_width=5,
              input_model=NFET_LVT, tail_gate="ndeg", tail_resistor=True)
 GM_CMFB = Sizes(tail_units=4, load_units=2, resistor_units=8, input_width=10,
-                input_model=NFET_LVT, tail_gate="ndeg",
-                tail_resistor=True)  # read by layout/gm_cmfb.py too
+                input_model=NFET_LVT, tail_gate="ndeg", tail_resistor=True)
 
 
 def unit_count(count, noun):
@@ -341,18 +340,26 @@ def trim_array():
     return "\n".join(lines) + "\n"
 
 
-def main(folder=HERE):
-    def gm_ports(sizes):
-        return f"vdd vss inp inn outp outn {sizes.tail_gate} pcas cml enb band0"
+def transconductor_ports(sizes):
+    return f"vdd vss inp inn outp outn {sizes.tail_gate} pcas cml enb band0"
 
+
+def main(folder=HERE):
     cmfb_ports = "vdd vss inp inn outp outn sensep sensen ntail ndeg pcas vcm cml en enb band0"
     netlists = {
-        "gm_in": transconductor("gm_in", gm_ports(GM_IN), GM_IN),
-        "gm_q": transconductor("gm_q", gm_ports(GM_Q), GM_Q),
+        "gm_in": transconductor("gm_in", transconductor_ports(GM_IN), GM_IN),
+        "gm_q": transconductor("gm_q", transconductor_ports(GM_Q), GM_Q),
         "gm_cmfb": transconductor("gm_cmfb", cmfb_ports, GM_CMFB, cmfb_lines(GM_CMFB),
                                   wire_loads=False),
         "trim_array": trim_array(),
     }
+
+    # The main configuration simulates gm_in and gm_q from their schematics, wire loads included,
+    # until it takes their layouts. Their own configurations match the layouts against these
+    # copies without the loads, since signoff's LVS refuses ideal elements.
+    for name, sizes in (("gm_in", GM_IN), ("gm_q", GM_Q)):
+        netlists[f"drawn/{name}"] = transconductor(name, transconductor_ports(sizes), sizes, wire_loads=False)
+    (Path(folder) / "drawn").mkdir(exist_ok=True)
     for name, text in netlists.items():
         (Path(folder) / f"{name}.spice").write_text(text)
 

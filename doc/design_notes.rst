@@ -426,3 +426,85 @@ Run time of the ac bench
 - Fix: the codes are swept with ``ac`` alone. The deck finds the code whose parabola peak lies nearest the band's target and takes ``op`` at that code and its two neighbours, since ``ac_post.py`` chooses the best code again from the sweeps. ``ac_post.py`` fails when its best code has no operating point. The first ``op`` and its node dump at code 0 stay for ``make nodeset``.
 - Note: the peak scan runs in a plot of its own. In the sweep's plot, which holds every node, the scan of 140 points took 0.9 s a code, about as long as the sweep.
 - Result: at tt the deck alone took 57 s against 111 s on one thread, and ``signoff sim ... ac --corner tt --samples 0`` on three cores 156 s against 299 s. At ss_cold in band 1 the three runs took 90 s against 143 s. Every figure, the sweeps and the operating-point lines at the best code came out the same to the last printed digit.
+
+Drawn gm_in and gm_q
+--------------------
+
+``layout/gm_in.py`` and ``layout/gm_q.py`` draw the two signal transconductors from ``GM_IN`` and ``GM_Q`` in ``cells/netlists.py``. They are gm_cmfb without its CMFB, so the unit devices, the matched rows and the channel wiring moved out of ``layout/gm_cmfb.py`` into ``layout/rows.py``, which all three scripts now use. The rows run from the bottom: the resistor row (degeneration units with their sp and sn halves interleaved, then both tail chains interleaved, each group between dummies), the band switches beside it with the two power-down switches of the cascode sources, the input pair, the tails, the loads and the cascodes. The input pair is split into equal units of at most 12 um, two or more a side, in ABBA groups. Every other folded row is mirrored, as in gm_cmfb.
+
+gm_cmfb drawn from the shared module has the same 12,279 shapes on the same layers as before (compared shape by shape with klayout.db), and ``signoff run signoff/gm_cmfb.toml -j 3`` passed again: DRC, LVS (106 devices, 16 ports), 1,499 fF of wiring, cmfb_stability_drawn 59.98 to 58.98 deg, and the planted short unit caught by LVS.
+
+.. list-table::
+   :header-rows: 1
+
+   * -
+     - gm_in
+     - gm_q
+   * - size
+     - 154.0 by 177.1 um (27,280 um²)
+     - 129.5 by 116.1 um (15,039 um²)
+   * - units drawn, dummies included
+     - 178 (166 MOS, 12 resistors)
+     - 96 (24 MOS, 72 resistors)
+   * - LVS
+     - 108 schematic devices and 11 ports match
+     - 84 schematic devices and 11 ports match
+   * - input pair
+     - 20 units of W=12 a side, five ABBA groups a row in two rows
+     - 2 units of W=2.5 a side, one ABBA group
+   * - tails
+     - 16 units a side, one ABBA group a row in 8 rows
+     - 2 units a side, one ABBA group
+   * - loads and cascodes
+     - 8 units a side, ABBA; loads in 4 rows between dummies
+     - 1 unit a side, side by side; loads between dummies
+   * - degeneration and tail chains
+     - 2 + 2 x 1 units of 27 um, 2 x 2 units of 10 um
+     - 18 + 2 x 9 units of 27 um, 2 x 16 units of 10 um
+   * - band switches
+     - 8 + 8 on the segments, 8 + 8 on the tail chains
+     - 1 + 1 and 1 + 1
+   * - wiring capacitance
+     - 1,958 fF
+     - 602 fF
+
+gm_q has one load and one cascode unit a side, and a pair of single units has no common centre. They sit side by side, the loads between dummies, and the test of the rows holds them adjacent instead.
+
+Each block has a configuration of its own, ``signoff/gm_in.toml`` and ``signoff/gm_q.toml`` (kind analog, with the corners of ``gm_cmfb.limits.toml`` inline, since no locked file covers them). Its one row is the third harmonic of the block's differential output current at the swing that the block sees in the channel, at most -50 dBc, the linearity aim for each pair: 50 mVpp differential through the 50 kOhm source legs for gm_in, and the band-pass node's 0.4 Vpp for gm_q. The outputs are shorted by a zero-volt source at VCM, held there by a gm_cmfb from its schematic, so the figure is the transconductance's own. The drive follows cos(theta), and a DC sweep steps theta once round the circle in 128 steps, so each harmonic is a plain mean and no time step enters it. With the outputs held, each block's Gm at 10 kHz is within 0.02 % and 0.9 degrees of its DC value (an AC run of the same fixture at tt), so the quasi-static figure stands for the tone at the centre frequency. The bench is a command bench through ``benches/run_deck.py``, because the modulation ``i/I_tail`` depends on ``R`` at a fixed tail current: the runner restores the resistor's coefficient in the extracted cell and now also in the cells that the deck includes itself (bias_gen, vcm_gen and the gm_cmfb fixture).
+
+.. list-table:: Third harmonic of the output current, extracted layout (``signoff run signoff/gm_in.toml -j 3`` and ``signoff run signoff/gm_q.toml -j 3``, both SIGNOFF PASS)
+   :header-rows: 1
+
+   * - corner
+     - gm_in hd3_dbc
+     - gm_in Gm (uS)
+     - gm_q hd3_dbc
+     - gm_q Gm (uS)
+   * - tt
+     - -99.72
+     - 1.940
+     - -65.14
+     - 0.2144
+   * - ss_cold
+     - -109.71
+     - 1.539
+     - -64.38
+     - 0.1709
+   * - ff_hot
+     - -92.38
+     - 2.478
+     - -57.70
+     - 0.2739
+
+gm_q's worst corner is ff_hot, where the restored coefficient lowers ``R`` by 13 % at the same tail current and the modulation rises. It keeps 7.7 dB in hand. gm_in's modulation is about a seventh of gm_q's, so its harmonic lies 35 to 45 dB lower. The ratio of the two Gm is 9.05, 9.00 and 9.05 at the three corners. Two checks on the figures, outside signoff on copies of the runs: doubling and halving gm_q's swing at tt moved its harmonic by +13.2 and -12.3 dB, and quadrupling gm_in's by +24.7 dB at tt and +25.4 dB at ss_cold, as a cubic term does; tolerances a hundred times tighter, or 256 steps, moved no figure by more than 0.01 dB.
+
+The extracted wiring on the output nets is 138 and 142 fF in gm_in and 17 and 18 fF in gm_q, against the 10 fF that each schematic's wire loads estimate, and 270 and 279 fF on gm_in's source nodes against 5 fF. The main configuration takes this in when it takes the layouts: gm_in's outputs land on the BP node, whose parasitic part of ``C0`` the trim array is sized with.
+
+- Failure: the first LVS of gm_q stopped with "the schematic holds ideal elements" (cw_sp, cw_sn and the other wire loads).
+- Cause: the main configuration still simulates gm_in's and gm_q's schematics, with their estimated wire loads, until it takes the layouts.
+- Fix: ``cells/netlists.py`` also types out ``cells/drawn/gm_in.spice`` and ``cells/drawn/gm_q.spice`` without the loads, and each block's configuration matches its layout against them. A test holds them equal to the main schematics but for the loads. DRC passed in both decks at the first run, and LVS after this fix.
+- Failure: the first linearity run found no operating point from its wake. Newton failed from the wake's hints and the 5 ms transient fallback ran for more than 5 minutes before it was stopped.
+- Cause: the gm_cmfb's common-mode loop oscillated at about 0.8 V peak to peak on the shorted outputs, because nothing but wiring loaded them. Its dominant pole is the integrating capacitance of the node.
+- Fix: 10 pF on each output, the trim array's fixed capacitor. The wake then settles within 80 us and the run takes about 15 s a corner.
+- Failure: the planted fault of the gm_cmfb configuration patched a line of the degeneration chain that moved into ``layout/rows.py``, where it would have shortened gm_q's chain too and broken gm_in's (four units).
+- Fix: the patch now replaces the unit between r3 and r4 in gm_cmfb's own rows, and LVS still catches it.

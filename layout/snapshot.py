@@ -42,4 +42,4 @@ view.max_hier()
 view.zoom_fit()
 box = view.cellview(0).cell.dbbox()
 view.save_image(png, WIDTH, round(WIDTH * box.height() / box.width()))  # noqa: F821
-add_text_chunk(png, "Software", "layout/snapshot.py from build/layout/gm_cmfb.gds (make layout-png)")  # noqa: F821
+add_text_chunk(png, "Software", f"layout/snapshot.py from {gds} (make layout-png)")  # noqa: F821

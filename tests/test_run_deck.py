@@ -94,6 +94,30 @@ def test_restored_netlist_is_scaled_for_the_corner(tmp_path):
     assert "l=30.32362" in target.read_text()
 
 
+def test_fixture_cells_of_the_deck_are_restored_too(tmp_path):
+    deck = "* bench\n.include cells/bias_gen.spice\n.include benches/converge.inc\n.end\n"
+    text = run_deck.restored_fixtures(deck, run_deck.environment(settings(tmp_path)), tmp_path)
+    copy = tmp_path / "fixture_bias_gen.spice"
+    assert text.splitlines()[1] == f".include {copy}"
+    assert text.splitlines()[2] == ".include benches/converge.inc"
+    lengths = {line.split()[0]: line.split()[5] for line in copy.read_text().splitlines()
+               if line.startswith("xrdeg")}
+    assert len(lengths) == 16
+    assert set(lengths.values()) == {"l=11.22637"}  # 0.0592 + 9.9408 x 1.12337
+
+
+def test_missing_fixture_cell_fails(tmp_path):
+    deck = "* bench\n.include cells/no_such_cell.spice\n.end\n"
+    with pytest.raises(run_deck.BenchError, match="no_such_cell"):
+        run_deck.restored_fixtures(deck, run_deck.environment(settings(tmp_path)), tmp_path)
+
+
+def test_fixture_at_an_unknown_resistor_corner_fails(tmp_path):
+    deck = "* bench\n.include cells/bias_gen.spice\n.end\n"
+    with pytest.raises(run_deck.BenchError, match="resistor corner"):
+        run_deck.restored_fixtures(deck, run_deck.environment(settings(tmp_path, SIGNOFF_RES="middle")), tmp_path)
+
+
 # NGSPICE LOG
 
 def test_clean_log_passes():

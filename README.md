@@ -94,7 +94,7 @@ pd_current: the kit's cell netlists carry no junction areas, so the SPICE figure
 
 ## Drawn core
 
-gm_cmfb, the loop transconductor with its CMFB, is the drawn cell. `layout/gm_cmfb.py` draws it with klayout.db from the sizes in `cells/netlists.py` (the `GM_CMFB` entry), so a resize moves the schematic and the layout together. The devices sit in rows of unit devices: the degeneration units with their sp and sn halves interleaved and a dummy at each end, the input pair (nfet_01v8_lvt) as a common-centroid ABBA of half-width fingers, and the tail and load units interleaved with dummies at the row ends. The tails hang from the degenerated tail line over their own resistor chains, which sit in the degeneration's row after their own dummies. The band switches, which bypass the band-1 segments of the degeneration and the tail chains in band 0, sit in the row next to the resistors. Rows longer than 129 um are folded in whole ABBA groups, every other row mirrored, so each half of a pair keeps one centre. Metal 1 stubs take every terminal to a metal 2 track in the channel above its row, and metal 3 trunks on the left join the channels and carry the port labels. Only vss taps the substrate.
+gm_cmfb, the loop transconductor with its CMFB, is the drawn cell that the main configuration simulates. `layout/gm_cmfb.py` draws it with klayout.db from the sizes in `cells/netlists.py` (the `GM_CMFB` entry), so a resize moves the schematic and the layout together. The devices sit in rows of unit devices: the degeneration units with their sp and sn halves interleaved and a dummy at each end, the input pair (nfet_01v8_lvt) as a common-centroid ABBA of half-width fingers, and the tail and load units interleaved with dummies at the row ends. The tails hang from the degenerated tail line over their own resistor chains, which sit in the degeneration's row after their own dummies. The band switches, which bypass the band-1 segments of the degeneration and the tail chains in band 0, sit in the row next to the resistors. Rows longer than 129 um are folded in whole ABBA groups, every other row mirrored, so each half of a pair keeps one centre. Metal 1 stubs take every terminal to a metal 2 track in the channel above its row, and metal 3 trunks on the left join the channels and carry the port labels. Only vss taps the substrate.
 
 ![gm_cmfb layout](doc/gm_cmfb_layout.png)
 
@@ -106,6 +106,18 @@ gm_cmfb, the loop transconductor with its CMFB, is the drawn cell. `layout/gm_cm
 | LVS (netgen) | match, 52 devices and 31 nets after merging parallel and series units, 16 ports |
 | size | 165.0 by 172.9 um (28,525 um²) |
 | wiring capacitance | 1,499 fF |
+
+gm_in and gm_q are drawn as well, by `layout/gm_in.py` and `layout/gm_q.py` from `GM_IN` and `GM_Q`. They are gm_cmfb without its CMFB, and all three scripts take their unit devices, matched rows and wiring from `layout/rows.py`. gm_in's 240 um input pair is split into 20 units of W=12 a side, in two rows of ABBA groups. gm_q has one load and one cascode unit a side, which sit side by side, the loads between dummies. `signoff run signoff/gm_in.toml` and `signoff run signoff/gm_q.toml` check each one alone (kind analog, limits inline): DRC in both decks, LVS against `cells/drawn/`, the schematics without the wire loads that the main configuration still simulates until it takes these layouts, and one row, the third harmonic of the block's differential output current at the swing it sees in the channel (`benches/gm_in_linearity.sp`, `benches/gm_q_linearity.sp`, outputs held at VCM by a gm_cmfb, resistor coefficient restored).
+
+| Figure | gm_in | gm_q |
+|---|---|---|
+| DRC (KLayout deck and Magic) | 0 errors | 0 errors |
+| LVS (netgen) | match, 108 devices, 11 ports | match, 84 devices, 11 ports |
+| size | 154.0 by 177.1 um (27,280 um²) | 129.5 by 116.1 um (15,039 um²) |
+| wiring capacitance | 1,958 fF | 602 fF |
+| third harmonic at tt, ss_cold, ff_hot (at most -50 dBc) | -99.7, -109.7, -92.4 dBc | -65.1, -64.4, -57.7 dBc |
+
+![gm_in layout](doc/gm_in_layout.png) ![gm_q layout](doc/gm_q_layout.png)
 
 The extracted devices carry no schematic names, so no bench reads a device of the transconductors by name. For `headroom_mv` the ac and hd3 benches include `benches/headroom_replicas.inc`, which `benches/headroom_replicas.py` types out from the cell netlists. It holds one replica of every signal-path device at the bench's top level, with the original's model and size: one unit of each pair, tail, load and cascode group in every transconductor, the CMFB sense pairs with their tails, fold diode and mirror, and the buffers' pairs, tails, mirror and output stage. Unity-gain controlled sources copy the labelled nets of the original's terminals onto the replica, which therefore has the original's Vdsat and loads nothing in the core. Vds is taken from the same nets. The nets are the cells' ports and the inner nets that the layout labels, so the benches read the same nets once gm_in and gm_q are drawn, provided their layouts label sp, sn, tp, tn, cp and cn as gm_cmfb's does. Under mismatch each replica draws its own variation, so its Vdsat can differ from the original's by that draw. The ac bench counts the output buffers as well, and at ss_cold in band 0 their input tail is then the worst device at 28.0 mV, against 47.2 mV for gm_q's tails (ac bench, gm_cmfb extracted, nominal sample). Each run wakes its own circuit from power-down first and starts from the node voltages that the wake leaves, whatever names the netlist gives them. The cmfb_loop testbench is the one exception: it still reads the stored block hints of `make nodeset`, because from its own wake it found no operating point at four of its six points, and it stands in `signoff/pending`.
 
@@ -136,8 +148,8 @@ make demo     # the whole circuit at typical, with the sequencer, prints its fig
 make check    # what CI runs: build, measurement tests, signoff run on every configuration
 make test     # the test command: the tests of the measurement code alone
 make sim BENCH=ac CORNER=ss_cold   # one bench at one corner while designing
-make layout   # build/layout/gm_cmfb.gds from layout/gm_cmfb.py
-make layout-png   # doc/gm_cmfb_layout.png from the built GDS
+make layout   # build/layout/gm_cmfb.gds, gm_in.gds and gm_q.gds from their scripts in layout/
+make layout-png   # doc/gm_cmfb_layout.png, gm_in_layout.png and gm_q_layout.png from the built GDS
 make mismatch-ss  # 16 mismatch samples of the ac and hd3 benches at ss_cold, at the nominal input level, at its low end and in band 1 (mismatch-ss-nominal, -low, -band1), in doc/mismatch_ss*.rst
 make crossings  # each block's shortest bench at the crossings, table in doc/crossings.rst
 make datasheet-plots  # ac at three corners and system at tt into build/datasheet, then the plots in doc/ (needs matplotlib)
@@ -159,12 +171,12 @@ signoff is the project's sign-off. Its last line is the verdict, and only SIGNOF
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one leaf block a file (bias_gen, vcm_gen, gm_in, gm_q, gm_cmfb, trim_array, out_buffer). The transconductors and the trim array are typed out by `cells/netlists.py` |
+| `cells/` | one leaf block a file (bias_gen, vcm_gen, gm_in, gm_q, gm_cmfb, trim_array, out_buffer). The transconductors and the trim array are typed out by `cells/netlists.py`, which also writes `cells/drawn/`, the schematics without wire loads that the drawn gm_in and gm_q are matched against |
 | `spice/` | the levels above, biquad and squelch_core, included by the benches |
 | `benches/` | ngspice decks, the command benches that restore the resistor's coefficient (ac, hd3, noise, system, model), the runner's wake from power-down, the logic benches and the flow's bench, and the measurement scripts |
 | `rtl/`, `tb/`, `flow/` | the sequencer and the real-number model of the channel; the testbenches (the self-checking bench of the sequencer around the model, the reset test, the small RTL and gate-level bench); the synthesis to kit cells and the OpenROAD flow of the sequencer |
-| `layout/` | the layout script of gm_cmfb and the script that draws its picture |
-| `signoff/` | the signoff configurations (the whole macro, and the drawn gm_cmfb), the locked rows and the pending list |
+| `layout/` | the layout scripts of gm_cmfb, gm_in and gm_q, the rows and drawing that they share (`layout/rows.py`), and the script that draws their pictures |
+| `signoff/` | the signoff configurations (the whole macro, and the drawn gm_cmfb, gm_in and gm_q), the locked rows and the pending list |
 | `crossings/` | the configuration of `make crossings`, which adds the passive corners against the transistor corners. It stays out of `signoff/`, which CI runs whole |
 | `tests/` | tests of the measurement code, with their inputs in `tests/cases/` |
 | `doc/` | the datasheet and its plots, the design review table, the design notes, the records of `make mismatch-ss`, `make crossings`, `make trim`, `make model-linearity` and `make model-spectrum`, and the pictures of the drawn core and the routed sequencer |
