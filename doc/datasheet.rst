@@ -16,7 +16,7 @@ Block diagram
     IREF --> bias_gen --> ntail, pcas     vcm_gen --> VCM      trim[4:0] --> trim_array x2
     CLK, PD, TRIM[4:0], BAND --> squelch_seq --> bias_en, hold, READY, trim[4:0], band
 
-gm_fb and gm_f are the same cell, gm_cmfb, which carries its own common-mode feedback. It is the drawn cell of the macro. Every other block is a schematic.
+gm_fb and gm_f are the same cell, gm_cmfb, which carries its own common-mode feedback. It is the drawn cell that the whole circuit is simulated with. gm_in, gm_q and trim_array are drawn and checked in configurations of their own (see Drawn blocks), and the whole circuit still simulates them, like every other block, from their schematics.
 
 Ports
 -----
@@ -122,7 +122,7 @@ The trim array and its span serve both bands, and band 1 has its own best code. 
 Performance
 -----------
 
-Every figure in the table comes from ``.ci/run`` of 2026-12-26 on a clean clone of main beside the shared folder, which ran ``make demo`` and then ``signoff run signoff/squelch_biquad.toml`` and ``signoff run signoff/gm_cmfb.toml`` whole, each row at the corners that its limit names, in 2728 s in all with an empty HOME. Both ended SIGNOFF PASS. The band-1 columns hold the rows of the project's own that repeat a band-0 row in band 1. band_change and its companions change the band both ways in one run, and the input_low and input_high rows repeat the ac and hd3 rows with the input 0.1 V below 0.55 VDD at ss_cold and above it at ff_hot. The stretch rows temp_drift and band1_input_noise (at ss_cold) are missed and listed as pending, and so is the cmfb_loop testbench's use of stored hints. ``make results-table`` wrote the table from that run's reports, with signoff's own status of each row. Every limit is the specification's. The analog rows come from transistors, with gm_fb and gm_f from the extracted layout of the drawn cell and every other block from its schematic with estimated wire loads. signoff reports such a run as "schematic", because it says schematic where any block of a bench is a schematic. model_agreement and temp_drift come from the model, the first compared with the transistors at the model's code. The logic rows ("configured") run the sequencer's RTL, its gate-level netlist and its routed block. The bench of each row is named by the first part of its figure in the specification's rows (for example ``ac.f0_error_pct``).
+Every figure in the table comes from ``.ci/run`` of 2026-12-26 at commit 7df5ff8 on a clean clone of main beside the shared folder, which ran ``make demo`` and then ``signoff run`` whole on each of the five configurations (squelch_biquad, gm_cmfb, gm_in, gm_q and trim_array), each row at the corners that its limit names, in 1485 s in all with an empty HOME. All five ended SIGNOFF PASS. The band-1 columns hold the rows of the project's own that repeat a band-0 row in band 1. band_change and its companions change the band both ways in one run, and the input_low and input_high rows repeat the ac and hd3 rows with the input 0.1 V below 0.55 VDD at ss_cold and above it at ff_hot. The stretch rows temp_drift and band1_input_noise (at ss_cold) are missed and listed as pending. ``make results-table`` wrote the table from that run's reports, with signoff's own status of each row. Every limit is the specification's, or for the rows of the drawn blocks and our own rows, the project's. The analog rows of the main configuration come from transistors, with gm_fb and gm_f from the extracted layout of the drawn cell and every other block from its schematic with estimated wire loads. signoff reports such a run as "schematic", because it says schematic where any block of a bench is a schematic. The rows of the drawn blocks come from their extracted layouts. model_agreement and temp_drift come from the model, the first compared with the transistors at the model's code. The logic rows ("configured") run the sequencer's RTL, its gate-level netlist and its routed block. The bench of each row is named by the first part of its figure in the specification's rows (for example ``ac.f0_error_pct``). Figures with two values name the case of each: the band-pass (BP) and low-pass (LP) loops, and power-down entered from operation and from power-up.
 
 A dash is a corner that the row does not judge and the run did not simulate. A printed figure is one that signoff printed at a corner the row does not judge.
 
@@ -133,6 +133,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
 
    * - Row
      - Limit
+     - Unit
      - tt
      - ss_cold
      - ff_hot
@@ -142,59 +143,65 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - Netlist
      - Status (signoff)
    * - f0_trimmed
-     - at most 2 %
-     - 0.9512
+     - at most 2
+     - %
+     - 0.95
      - 1.49
-     - 0.8453
-     - 0.2422
-     - 0.6642
-     - 0.5981
+     - 0.85
+     - 0.24
+     - 0.66
+     - 0.60
      - schematic
      - met on the schematic; band 1 met on the schematic
    * - peak_gain
-     - 16.5 to 19.5 dB
+     - 16.5 to 19.5
+     - dB
      - 18.06
      - 17.87
      - 18.15
-     - 18.1
+     - 18.10
      - 17.98
      - 18.16
      - schematic
      - met on the schematic; band 1 met on the schematic
    * - reject_half
-     - at least 8 dB
-     - 9.968
-     - 9.863
-     - 10
+     - at least 8
+     - dB
+     - 9.97
+     - 9.86
+     - 10.00
      - 10.02
-     - 9.956
+     - 9.96
      - 10.03
      - schematic
      - met on the schematic; band 1 met on the schematic
    * - reject_double
-     - at least 8 dB
+     - at least 8
+     - dB
      - 9.97
-     - 9.865
-     - 10
+     - 9.86
+     - 10.00
      - 10.02
-     - 9.957
+     - 9.96
      - 10.03
      - schematic
      - met on the schematic; band 1 met on the schematic
    * - trim_step
-     - at most 4 %
-     - 3.696
-     - 3.721
-     - 3.667
-     - 3.702
-     - 3.705
+     - at most 4
+     - %
+     - 3.70
+     - 3.72
+     - 3.67
+     - 3.70
+     - 3.71
      - 3.67
      - schematic
      - met on the schematic; band 1 met on the schematic
    * - trim_span
-     - at least 25 %
+     - at least 25
+     - %
      - 37.16
-     - 37.3
+     - 37.30
      - 36.93
      - \-
      - \-
@@ -202,28 +209,31 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - schematic
      - met on the schematic
    * - trim_keeps_gain
-     - at most 0.3 dB
-     - 0.1773
-     - 0.1552
-     - 0.1596
+     - at most 0.3
+     - dB
+     - 0.18
+     - 0.16
+     - 0.16
      - \-
      - \-
      - \-
      - schematic
      - met on the schematic
    * - trim_keeps_q
-     - at most 3 %
-     - 1.281
-     - 1.079
-     - 0.9935
+     - at most 3
+     - %
+     - 1.28
+     - 1.08
+     - 0.99
      - \-
      - \-
      - \-
      - schematic
      - met on the schematic
    * - f0_trimmed_mismatch
-     - at most 2 %
-     - 0.2249 to 1.272 (16 samples)
+     - at most 2
+     - %
+     - 0.22 to 1.26 (16 samples)
      - \-
      - \-
      - \-
@@ -232,8 +242,9 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - schematic
      - met on the schematic
    * - peak_gain_mismatch
-     - 16.5 to 19.5 dB
-     - 17.69 to 18.4 (3 sigma of 16)
+     - 16.5 to 19.5
+     - dB
+     - 17.80 to 18.33 (3 sigma of 16)
      - \-
      - \-
      - \-
@@ -242,8 +253,9 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - schematic
      - met on the schematic
    * - reject_half_mismatch
-     - at least 8 dB
-     - 9.858 to 10.05 (3 sigma of 16)
+     - at least 8
+     - dB
+     - 9.85 to 10.08 (3 sigma of 16)
      - \-
      - \-
      - \-
@@ -252,8 +264,9 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - schematic
      - met on the schematic
    * - reject_double_mismatch
-     - at least 8 dB
-     - 9.86 to 10.05 (3 sigma of 16)
+     - at least 8
+     - dB
+     - 9.85 to 10.08 (3 sigma of 16)
      - \-
      - \-
      - \-
@@ -262,17 +275,19 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - schematic
      - met on the schematic
    * - hd3
-     - at most -40 dBc
-     - -73.38
-     - -78.75
-     - -67.12
+     - at most -40
+     - dBc
+     - -73.4
+     - -78.8
+     - -67.2
      - -73.8
-     - -80.86
-     - -67.27
+     - -80.9
+     - -67.3
      - schematic
      - met on the schematic; band 1 met on the schematic
    * - input_noise (stretch)
-     - at most 30 uV
+     - at most 30
+     - uV
      - 25.62
      - 28.02
      - 23.42
@@ -282,8 +297,9 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - schematic
      - met on the schematic (stretch); band 1 missed on the schematic (stretch)
    * - active_power
-     - at most 150 uW
-     - 37.02
+     - at most 150
+     - uW
+     - 37.0
      - \-
      - \-
      - 31.2
@@ -292,17 +308,19 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - schematic
      - met on the schematic; band 1 met on the schematic
    * - pd_current
-     - at most 1 uA
+     - at most 1
+     - uA
      - \-
      - \-
-     - 0.01454, 0.01454
+     - from operation 0.0145, from power-up 0.0145
      - \-
      - \-
      - \-
      - schematic
      - met on the schematic
    * - pd_no_float
-     - at most 20 mV
+     - at most 20
+     - mV
      - 3.99
      - 5.31
      - 4.34
@@ -312,7 +330,8 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - schematic
      - met on the schematic
    * - ready_time
-     - at most 1000 us
+     - at most 1000
+     - us
      - 803.1
      - 803.1
      - 803.1
@@ -322,37 +341,41 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - schematic
      - met on the schematic
    * - ready_cm
-     - at most 10 mV
-     - 0.0001
-     - 0.0013
-     - 0
+     - at most 10
+     - mV
+     - 0.00
+     - 0.00
+     - 0.00
      - \-
      - \-
      - \-
      - schematic
      - met on the schematic
    * - ready_tone
-     - at most 1 dB
-     - 0.0005
-     - 0.0003
-     - 0.0003
+     - at most 1
+     - dB
+     - 0.00
+     - 0.00
+     - 0.00
      - \-
      - \-
      - \-
      - schematic
      - met on the schematic
    * - ready_low
-     - at most 0.1 V
-     - 0
-     - 0
-     - 0
+     - at most 0.1
+     - V
+     - 0.000
+     - 0.000
+     - 0.000
      - \-
      - \-
      - \-
      - schematic
      - met on the schematic
    * - function_typical
-     - 16.5 to 19.5 dB
+     - 16.5 to 19.5
+     - dB
      - 18.06
      - \-
      - \-
@@ -362,7 +385,8 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - schematic
      - met on the schematic
    * - function
-     - 16.5 to 19.5 dB
+     - 16.5 to 19.5
+     - dB
      - 18.06
      - 17.85
      - 18.17
@@ -372,47 +396,52 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - schematic
      - met on the schematic; band 1 met on the schematic
    * - buffer_stability
-     - at least 60 deg
-     - 68.61
-     - 70.49
-     - 67.51
+     - at least 60
+     - deg
+     - 68.6
+     - 70.5
+     - 67.5
      - \-
      - \-
      - \-
      - schematic
      - met on the schematic
    * - cmfb_stability
-     - at least 45 deg
-     - 60.23, 87.39
-     - 61.01, 87.46
-     - 59.63, 87.32
-     - 53.28, 86.36
-     - 54.12, 86.5
-     - 52.59, 86.24
+     - at least 45
+     - deg
+     - BP 60.2, LP 87.4
+     - BP 61.0, LP 87.5
+     - BP 59.6, LP 87.3
+     - BP 53.3, LP 86.4
+     - BP 54.1, LP 86.5
+     - BP 52.6, LP 86.2
      - schematic
      - met on the schematic; band 1 met on the schematic
    * - bias_startup
-     - at most 5 %
-     - 0.8068
-     - 1.186
-     - 0.2513
+     - at most 5
+     - %
+     - 0.81
+     - 1.19
+     - 0.25
      - \-
      - \-
      - \-
      - schematic
      - met on the schematic
    * - model_agreement
-     - at most 2 %
-     - 0.009141
-     - 0.04278
-     - 0.02494
-     - 0.02612
-     - 0.02881
-     - 0.02498
+     - at most 2
+     - %
+     - 0.01
+     - 0.05
+     - 0.02
+     - 0.03
+     - 0.03
+     - 0.03
      - model, fitted on the schematic
      - met on the schematic; band 1 met on the schematic
    * - temp_drift (stretch)
-     - at most 5 %
+     - at most 5
+     - %
      - 10.14
      - \-
      - \-
@@ -423,6 +452,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - missed on the schematic (stretch)
    * - logic_bench
      - at most 0
+     - 
      - 0
      - \-
      - \-
@@ -433,6 +463,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - met
    * - logic_reset
      - at most 0
+     - 
      - 0
      - \-
      - \-
@@ -442,8 +473,9 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - configured
      - met
    * - flow_setup
-     - at least 0 ns
-     - 3.051e+04
+     - at least 0
+     - ns
+     - 30514.05
      - \-
      - \-
      - \-
@@ -452,8 +484,9 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - configured
      - met
    * - flow_hold
-     - at least 0 ns
-     - 0.2198
+     - at least 0
+     - ns
+     - 0.22
      - \-
      - \-
      - \-
@@ -463,6 +496,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - met
    * - flow_route
      - at most 0
+     - 
      - 0
      - \-
      - \-
@@ -472,8 +506,9 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - configured
      - met
    * - flow_derate
-     - at least 5 %
-     - 5
+     - at least 5
+     - %
+     - 5.00
      - \-
      - \-
      - \-
@@ -481,18 +516,9 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - \-
      - configured
      - met
-   * - q_factor
-     - 1.95 to 2.1
-     - 1.992
-     - 1.966
-     - 2.001
-     - 2.005
-     - 1.989
-     - 2.009
-     - schematic
-     - met on the schematic; band 1 met on the schematic
    * - band_change
-     - at most 1000 us
+     - at most 1000
+     - us
      - 564.6
      - 564.6
      - 564.6
@@ -502,29 +528,65 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - schematic
      - met on the schematic
    * - band_change_cm
-     - at most 10 mV
-     - 0.0224
-     - 0.0236
-     - 0.0113
+     - at most 10
+     - mV
+     - 0.02
+     - 0.02
+     - 0.01
      - \-
      - \-
      - \-
      - schematic
      - met on the schematic
    * - band_change_tone
-     - at most 1 dB
-     - 0.0561
-     - 0.0398
-     - 0.0579
+     - at most 1
+     - dB
+     - 0.06
+     - 0.04
+     - 0.06
+     - \-
+     - \-
+     - \-
+     - schematic
+     - met on the schematic
+   * - q_factor
+     - 1.95 to 2.1
+     - 
+     - 1.992
+     - 1.966
+     - 2.001
+     - 2.005
+     - 1.989
+     - 2.009
+     - schematic
+     - met on the schematic; band 1 met on the schematic
+   * - input_low_hd3
+     - at most -40
+     - dBc
+     - \-
+     - -78.2
+     - \-
+     - \-
+     - \-
+     - \-
+     - schematic
+     - met on the schematic
+   * - input_high_hd3
+     - at most -40
+     - dBc
+     - \-
+     - \-
+     - -70.6
      - \-
      - \-
      - \-
      - schematic
      - met on the schematic
    * - input_low_f0_trimmed
-     - at most 2 %
+     - at most 2
+     - %
      - \-
-     - 1.481
+     - 1.48
      - \-
      - \-
      - \-
@@ -532,7 +594,8 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - schematic
      - met on the schematic
    * - input_low_peak_gain
-     - 16.5 to 19.5 dB
+     - 16.5 to 19.5
+     - dB
      - \-
      - 17.88
      - \-
@@ -542,7 +605,8 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - schematic
      - met on the schematic
    * - input_low_reject_half
-     - at least 8 dB
+     - at least 8
+     - dB
      - \-
      - 9.87
      - \-
@@ -552,9 +616,10 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - schematic
      - met on the schematic
    * - input_low_reject_double
-     - at least 8 dB
+     - at least 8
+     - dB
      - \-
-     - 9.872
+     - 9.87
      - \-
      - \-
      - \-
@@ -562,9 +627,10 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - schematic
      - met on the schematic
    * - input_low_trim_step
-     - at most 4 %
+     - at most 4
+     - %
      - \-
-     - 3.721
+     - 3.72
      - \-
      - \-
      - \-
@@ -572,9 +638,10 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - schematic
      - met on the schematic
    * - input_low_trim_span
-     - at least 25 %
+     - at least 25
+     - %
      - \-
-     - 37.3
+     - 37.30
      - \-
      - \-
      - \-
@@ -582,9 +649,10 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - schematic
      - met on the schematic
    * - input_low_trim_keeps_gain
-     - at most 0.3 dB
+     - at most 0.3
+     - dB
      - \-
-     - 0.1552
+     - 0.16
      - \-
      - \-
      - \-
@@ -592,19 +660,10 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - schematic
      - met on the schematic
    * - input_low_trim_keeps_q
-     - at most 3 %
+     - at most 3
+     - %
      - \-
-     - 1.086
-     - \-
-     - \-
-     - \-
-     - \-
-     - schematic
-     - met on the schematic
-   * - input_low_hd3
-     - at most -40 dBc
-     - \-
-     - -78.23
+     - 1.09
      - \-
      - \-
      - \-
@@ -612,17 +671,19 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - schematic
      - met on the schematic
    * - input_high_f0_trimmed
-     - at most 2 %
+     - at most 2
+     - %
      - \-
      - \-
-     - 0.8842
+     - 0.88
      - \-
      - \-
      - \-
      - schematic
      - met on the schematic
    * - input_high_peak_gain
-     - 16.5 to 19.5 dB
+     - 16.5 to 19.5
+     - dB
      - \-
      - \-
      - 18.15
@@ -632,37 +693,41 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - schematic
      - met on the schematic
    * - input_high_reject_half
-     - at least 8 dB
+     - at least 8
+     - dB
      - \-
      - \-
-     - 9.981
+     - 9.98
      - \-
      - \-
      - \-
      - schematic
      - met on the schematic
    * - input_high_reject_double
-     - at least 8 dB
+     - at least 8
+     - dB
      - \-
      - \-
-     - 9.982
+     - 9.98
      - \-
      - \-
      - \-
      - schematic
      - met on the schematic
    * - input_high_trim_step
-     - at most 4 %
+     - at most 4
+     - %
      - \-
      - \-
-     - 3.665
+     - 3.66
      - \-
      - \-
      - \-
      - schematic
      - met on the schematic
    * - input_high_trim_span
-     - at least 25 %
+     - at least 25
+     - %
      - \-
      - \-
      - 36.92
@@ -672,40 +737,66 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - schematic
      - met on the schematic
    * - input_high_trim_keeps_gain
-     - at most 0.3 dB
+     - at most 0.3
+     - dB
      - \-
      - \-
-     - 0.1593
+     - 0.16
      - \-
      - \-
      - \-
      - schematic
      - met on the schematic
    * - input_high_trim_keeps_q
-     - at most 3 %
+     - at most 3
+     - %
      - \-
      - \-
-     - 0.9488
-     - \-
-     - \-
-     - \-
-     - schematic
-     - met on the schematic
-   * - input_high_hd3
-     - at most -40 dBc
-     - \-
-     - \-
-     - -70.54
+     - 0.95
      - \-
      - \-
      - \-
      - schematic
      - met on the schematic
    * - cmfb_stability_drawn
-     - at least 45 deg
-     - 59.59
-     - 59.98
-     - 58.98
+     - at least 45
+     - deg
+     - 59.6
+     - 60.0
+     - 59.0
+     - \-
+     - \-
+     - \-
+     - extracted
+     - met
+   * - gm_in_hd3_drawn
+     - at most -50
+     - dBc
+     - -99.7
+     - -109.7
+     - -92.4
+     - \-
+     - \-
+     - \-
+     - extracted
+     - met
+   * - gm_q_hd3_drawn
+     - at most -50
+     - dBc
+     - -65.1
+     - -64.4
+     - -57.7
+     - \-
+     - \-
+     - \-
+     - extracted
+     - met
+   * - trim_array_step
+     - at most 4
+     - %
+     - 3.72
+     - 3.74
+     - 3.69
      - \-
      - \-
      - \-
@@ -714,9 +805,48 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
 
 .. end of results table
 
-The same run printed figures that no row judges. ``headroom_mv``, which now counts the CMFB pairs and the output buffers (see Headroom read from labelled nets in the design notes), is 94.2 (tt), 27.9 (ss_cold) and 101.5 mV (ff_hot) in the ac bench in band 0, 139.9, 27.6 and 222.0 mV in band 1, 12.1 mV at ss_cold with the input at its low end, and at least 76.6 mV over the 16 mismatch samples at tt, which took codes 12 to 13. Over those samples ``lp_offset_mv`` is 30.3 mV and ``bp_offset_mv`` 5.4 mV at 1 sigma. The input noise is 25.62, 28.02 and 23.42 uVrms in band 0 and 27.38, 30.32 and 24.72 uVrms in band 1 at tt, ss_cold and ff_hot. The model bench and the ac bench chose codes 13, 2 and 30 in both bands.
+The same run printed figures that no row judges. ``headroom_mv``, which counts the CMFB pairs and the output buffers (see Headroom read from labelled nets in the design notes), is 94.2 (tt), 28.0 (ss_cold) and 101.5 mV (ff_hot) in the ac bench in band 0, 140.0, 27.6 and 222.0 mV in band 1, 12.1 mV at ss_cold with the input at its low end, and at least 76.3 mV over the 16 mismatch samples at tt, which took codes 12 and 13. Over those samples ``lp_offset_mv`` is 29.5 mV and ``bp_offset_mv`` 2.9 mV at 1 sigma. The input noise is 25.62, 28.02 and 23.42 uVrms in band 0 and 27.38, 30.32 and 24.72 uVrms in band 1 at tt, ss_cold and ff_hot. The model bench and the ac bench chose codes 13, 2 and 30 in both bands.
 
-The gm_cmfb configuration found 0 DRC errors in the kit's KLayout deck and in Magic, and netgen matched the extracted cell uniquely (52 devices and 31 nets once it had merged the parallel and series units, and 16 ports with ``band0``). The drawn cell with its band switches is 165.0 by 172.9 um (28,525 um²) with 1,499 fF of extracted wiring capacitance.
+Drawn blocks
+~~~~~~~~~~~~
+
+Four blocks are drawn, each by its own klayout.db script in ``layout/``, and each is checked alone by a configuration of kind analog with one row on the extracted cell. In the same CI run every one found 0 DRC errors in the kit's KLayout deck and in Magic and matched its schematic in netgen, and every row in the table above whose netlist is "extracted" is its own. The whole circuit takes gm_cmfb's extraction, and simulates gm_in, gm_q and trim_array from their schematics with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um²)
+     - Devices matched by LVS
+     - Extracted wiring
+     - Row
+   * - gm_cmfb
+     - 165.0 by 172.9
+     - 28,525
+     - 52, with 31 nets once parallel and series units merged, 16 ports
+     - 1,499 fF
+     - cmfb_stability_drawn
+   * - gm_in
+     - 154.0 by 177.1
+     - 27,280
+     - 108, 11 ports
+     - 1,958 fF
+     - gm_in_hd3_drawn
+   * - gm_q
+     - 129.5 by 116.1
+     - 15,039
+     - 84, 11 ports
+     - 602 fF
+     - gm_q_hd3_drawn
+   * - trim_array
+     - 184.5 by 281.2
+     - 51,707
+     - 108, 19 ports
+     - 2,184 fF (477 fF on np, 534 fF on nn)
+     - trim_array_step
+
+The devices, nets and wiring capacitance come from each configuration's signoff run in the design notes (Drawn core in the benches, Drawn trim array, Drawn gm_in and gm_q), and the sizes from the scripts' GDS. gm_in's extracted output nets carry 138 and 142 fF against the 10 fF that its schematic estimates, and the drawn trim array has about 0.28 pF more differential capacitance at code 0 than its schematic (0.56 pF a side). With the drawn trim array in the whole circuit the ac bench chose codes 11, 0 and 28 at tt, ss_cold and ff_hot, so C0 is to shrink by about two units when the drawn side takes its place.
 
 Plots
 -----
@@ -848,7 +978,7 @@ Limits of the simulation
 - READY is valid once the supply is in range. PD must be high while VDD ramps, because PD is the sequencer's only reset. Below about 0.6 V of supply the kit buffer on READY sits near half the supply, so ``ready_early_v`` is read from the moment PD first reaches half the final VDD.
 - pd_current leaves out the junction leakage of the kit's logic cells, because the kit's cell netlists carry no junction areas. The kit's Liberty gives 1.435 uW of leakage for the sequencer's 115 cells at ff_100C_1v95, about 0.74 uA at 1.95 V. Added to the SPICE figure, that still meets the row, with about 0.25 uA in hand.
 - The power bench drives the core's controls from sources, so active_power holds no switching of the sequencer. The system bench runs the sequencer as RTL in d_cosim, which draws nothing from VDD.
-- No block other than gm_cmfb has been drawn or extracted. Every other block is simulated from its schematic with estimated wire loads, and the band switches' wiring in gm_in and gm_q is not modelled.
+- Only gm_cmfb is extracted in the whole circuit. gm_in, gm_q and trim_array are drawn and judged extracted in their own configurations only, and every other block is simulated from its schematic with estimated wire loads. With the drawn trim array in the whole circuit, the ac bench chose codes 11, 0 and 28 at tt, ss_cold and ff_hot (``signoff sim`` of the ac bench at each corner in a copy of the project), so C0 must shrink by about two units before the drawn side takes its place.
 - Mismatch runs in CI only at tt in band 0, with 16 samples. The three records headed Mismatch samples at ss_cold (``make mismatch-ss``) are from the circuit before gm_q's degeneration grew to 18 units and C0 shrank by one unit, and were not rerun whole on this circuit. No samples were run at ff_hot.
 - The crossings ran in band 0 only, at the nominal input level, on the circuit before gm_q's 18 units and the smaller C0, and were not rerun on this circuit.
 - The crossings of the specification's ranges (slow and cold, fast and hot at 1.62 V, and each passive corner against the opposite transistor corner) ran outside CI by ``make crossings`` (see Crossings).

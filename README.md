@@ -18,71 +18,74 @@ The datasheet (`doc/datasheet.rst`) gives the ports, the operating conditions, e
 
 ## Results
 
-Figures from `.ci/run` of 2026-12-26 on a clean clone of main beside the shared folder, with an empty HOME, which ran `make demo` first and then both configurations whole by `signoff run`, in 2728 s in all. signoff's lock check passed. Both end SIGNOFF PASS: every binding row is met at every corner it names, in both bands and at both ends of the input common mode, and what stands open is in `signoff/pending`. Of the stretch rows, input_noise is met in band 0, band1_input_noise is missed at ss_cold (30.32 uVrms against at most 30), and temp_drift is missed (10.14 %). The pending list also holds the cmfb_loop testbench, which still reads stored hints on the blocks' nets (see Operating point from a wake run in the design notes). temp_drift is out of reach with res_xhigh_po as the degeneration (see Temperature drift in the design notes), and for band 1's noise the narrower loads met the row but cost gm_fb's tails their headroom in two mismatch samples at ss_cold, so they were taken out (see Input noise in band 1). The table is written from that run's reports by `make results-table`.
+Figures from `.ci/run` of 2026-12-26 at commit 7df5ff8 on a clean clone of main beside the shared folder, with an empty HOME, which ran `make demo` first and then the five configurations whole by `signoff run`, in 1485 s in all. signoff's lock check passed. All five end SIGNOFF PASS: every binding row is met at every corner it names, in both bands and at both ends of the input common mode, and what stands open is in `signoff/pending`. Of the stretch rows, input_noise is met in band 0, band1_input_noise is missed at ss_cold (30.32 uVrms against at most 30), and temp_drift is missed (10.14 %). temp_drift is out of reach with res_xhigh_po as the degeneration (see Temperature drift in the design notes), and for band 1's noise the narrower loads met the row but cost gm_fb's tails their headroom in two mismatch samples at ss_cold, so they were taken out (see Input noise in band 1). The table is written from that run's reports by `make results-table`.
 
-Every figure of the analog rows comes from transistors, except model_agreement and temp_drift, which come from the model (model_agreement compares it with the transistors). gm_cmfb (gm_fb and gm_f) is simulated from its extracted layout, and every other block from its schematic with estimated wire loads, which signoff reports as "schematic". The logic rows run the sequencer's RTL, its gate-level netlist and its routed block ("configured"). The benches that pick or judge the trim code (ac, hd3, noise, system, model) restore the temperature coefficient of res_xhigh_po, which ngspice drops, by scaling each body's effective length in their own copy of the netlist. Each row is judged at the corners its limit names. The band-1 columns hold the rows of the project's own that repeat a band-0 row in band 1 (band1_f0_trimmed beside f0_trimmed, band1_function beside function, band1_cmfb_stability beside cmfb_stability, and so on). band_change and its two companions change the band both ways in one run, and the input_low and input_high rows repeat the ac and hd3 rows with the input 0.1 V below 0.55 VDD at ss_cold and 0.1 V above it at ff_hot. A dash is a corner that the row does not judge and the run did not simulate.
+Every figure of the analog rows comes from transistors, except model_agreement and temp_drift, which come from the model (model_agreement compares it with the transistors). gm_cmfb (gm_fb and gm_f) is simulated from its extracted layout, and every other block from its schematic with estimated wire loads, which signoff reports as "schematic". The last four rows are the drawn blocks' own, each judged on its extracted layout in its own configuration. Figures with two values name the case of each: the band-pass (BP) and low-pass (LP) loops, and power-down entered from operation and from power-up. The logic rows run the sequencer's RTL, its gate-level netlist and its routed block ("configured"). The benches that pick or judge the trim code (ac, hd3, noise, system, model) restore the temperature coefficient of res_xhigh_po, which ngspice drops, by scaling each body's effective length in their own copy of the netlist. Each row is judged at the corners its limit names. The band-1 columns hold the rows of the project's own that repeat a band-0 row in band 1 (band1_f0_trimmed beside f0_trimmed, band1_function beside function, band1_cmfb_stability beside cmfb_stability, and so on). band_change and its two companions change the band both ways in one run, and the input_low and input_high rows repeat the ac and hd3 rows with the input 0.1 V below 0.55 VDD at ss_cold and 0.1 V above it at ff_hot. A dash is a corner that the row does not judge and the run did not simulate.
 
 <!-- results table: written by scripts/results_table.py -->
 
-| Row | Limit | tt | ss_cold | ff_hot | band 1 tt | band 1 ss_cold | band 1 ff_hot | Netlist | Status (signoff) |
-|---|---|---|---|---|---|---|---|---|---|
-| f0_trimmed | at most 2 % | 0.9512 | 1.49 | 0.8453 | 0.2422 | 0.6642 | 0.5981 | schematic | met on the schematic; band 1 met on the schematic |
-| peak_gain | 16.5 to 19.5 dB | 18.06 | 17.87 | 18.15 | 18.1 | 17.98 | 18.16 | schematic | met on the schematic; band 1 met on the schematic |
-| reject_half | at least 8 dB | 9.968 | 9.863 | 10 | 10.02 | 9.956 | 10.03 | schematic | met on the schematic; band 1 met on the schematic |
-| reject_double | at least 8 dB | 9.97 | 9.865 | 10 | 10.02 | 9.957 | 10.03 | schematic | met on the schematic; band 1 met on the schematic |
-| trim_step | at most 4 % | 3.696 | 3.721 | 3.667 | 3.702 | 3.705 | 3.67 | schematic | met on the schematic; band 1 met on the schematic |
-| trim_span | at least 25 % | 37.16 | 37.3 | 36.93 | - | - | - | schematic | met on the schematic |
-| trim_keeps_gain | at most 0.3 dB | 0.1773 | 0.1552 | 0.1596 | - | - | - | schematic | met on the schematic |
-| trim_keeps_q | at most 3 % | 1.281 | 1.079 | 0.9935 | - | - | - | schematic | met on the schematic |
-| f0_trimmed_mismatch | at most 2 % | 0.2249 to 1.272 (16 samples) | - | - | - | - | - | schematic | met on the schematic |
-| peak_gain_mismatch | 16.5 to 19.5 dB | 17.69 to 18.4 (3 sigma of 16) | - | - | - | - | - | schematic | met on the schematic |
-| reject_half_mismatch | at least 8 dB | 9.858 to 10.05 (3 sigma of 16) | - | - | - | - | - | schematic | met on the schematic |
-| reject_double_mismatch | at least 8 dB | 9.86 to 10.05 (3 sigma of 16) | - | - | - | - | - | schematic | met on the schematic |
-| hd3 | at most -40 dBc | -73.38 | -78.75 | -67.12 | -73.8 | -80.86 | -67.27 | schematic | met on the schematic; band 1 met on the schematic |
-| input_noise (stretch) | at most 30 uV | 25.62 | 28.02 | 23.42 | 27.38 | 30.32 | 24.72 | schematic | met on the schematic (stretch); band 1 missed on the schematic (stretch) |
-| active_power | at most 150 uW | 37.02 | - | - | 31.2 | - | - | schematic | met on the schematic; band 1 met on the schematic |
-| pd_current | at most 1 uA | - | - | 0.01454, 0.01454 | - | - | - | schematic | met on the schematic |
-| pd_no_float | at most 20 mV | 3.99 | 5.31 | 4.34 | - | - | - | schematic | met on the schematic |
-| ready_time | at most 1000 us | 803.1 | 803.1 | 803.1 | - | - | - | schematic | met on the schematic |
-| ready_cm | at most 10 mV | 0.0001 | 0.0013 | 0 | - | - | - | schematic | met on the schematic |
-| ready_tone | at most 1 dB | 0.0005 | 0.0003 | 0.0003 | - | - | - | schematic | met on the schematic |
-| ready_low | at most 0.1 V | 0 | 0 | 0 | - | - | - | schematic | met on the schematic |
-| function_typical | 16.5 to 19.5 dB | 18.06 | - | - | - | - | - | schematic | met on the schematic |
-| function | 16.5 to 19.5 dB | 18.06 | 17.85 | 18.17 | 18.11 | 17.98 | 18.19 | schematic | met on the schematic; band 1 met on the schematic |
-| buffer_stability | at least 60 deg | 68.61 | 70.49 | 67.51 | - | - | - | schematic | met on the schematic |
-| cmfb_stability | at least 45 deg | 60.23, 87.39 | 61.01, 87.46 | 59.63, 87.32 | 53.28, 86.36 | 54.12, 86.5 | 52.59, 86.24 | schematic | met on the schematic; band 1 met on the schematic |
-| bias_startup | at most 5 % | 0.8068 | 1.186 | 0.2513 | - | - | - | schematic | met on the schematic |
-| model_agreement | at most 2 % | 0.009141 | 0.04278 | 0.02494 | 0.02612 | 0.02881 | 0.02498 | model, fitted on the schematic | met on the schematic; band 1 met on the schematic |
-| temp_drift (stretch) | at most 5 % | 10.14 | - | - | - | - | - | model, fitted on the schematic | missed on the schematic (stretch) |
-| logic_bench | at most 0 | 0 | - | - | - | - | - | configured | met |
-| logic_reset | at most 0 | 0 | - | - | - | - | - | configured | met |
-| flow_setup | at least 0 ns | 3.051e+04 | - | - | - | - | - | configured | met |
-| flow_hold | at least 0 ns | 0.2198 | - | - | - | - | - | configured | met |
-| flow_route | at most 0 | 0 | - | - | - | - | - | configured | met |
-| flow_derate | at least 5 % | 5 | - | - | - | - | - | configured | met |
-| q_factor | 1.95 to 2.1 | 1.992 | 1.966 | 2.001 | 2.005 | 1.989 | 2.009 | schematic | met on the schematic; band 1 met on the schematic |
-| band_change | at most 1000 us | 564.6 | 564.6 | 564.6 | - | - | - | schematic | met on the schematic |
-| band_change_cm | at most 10 mV | 0.0224 | 0.0236 | 0.0113 | - | - | - | schematic | met on the schematic |
-| band_change_tone | at most 1 dB | 0.0561 | 0.0398 | 0.0579 | - | - | - | schematic | met on the schematic |
-| input_low_f0_trimmed | at most 2 % | - | 1.481 | - | - | - | - | schematic | met on the schematic |
-| input_low_peak_gain | 16.5 to 19.5 dB | - | 17.88 | - | - | - | - | schematic | met on the schematic |
-| input_low_reject_half | at least 8 dB | - | 9.87 | - | - | - | - | schematic | met on the schematic |
-| input_low_reject_double | at least 8 dB | - | 9.872 | - | - | - | - | schematic | met on the schematic |
-| input_low_trim_step | at most 4 % | - | 3.721 | - | - | - | - | schematic | met on the schematic |
-| input_low_trim_span | at least 25 % | - | 37.3 | - | - | - | - | schematic | met on the schematic |
-| input_low_trim_keeps_gain | at most 0.3 dB | - | 0.1552 | - | - | - | - | schematic | met on the schematic |
-| input_low_trim_keeps_q | at most 3 % | - | 1.086 | - | - | - | - | schematic | met on the schematic |
-| input_low_hd3 | at most -40 dBc | - | -78.23 | - | - | - | - | schematic | met on the schematic |
-| input_high_f0_trimmed | at most 2 % | - | - | 0.8842 | - | - | - | schematic | met on the schematic |
-| input_high_peak_gain | 16.5 to 19.5 dB | - | - | 18.15 | - | - | - | schematic | met on the schematic |
-| input_high_reject_half | at least 8 dB | - | - | 9.981 | - | - | - | schematic | met on the schematic |
-| input_high_reject_double | at least 8 dB | - | - | 9.982 | - | - | - | schematic | met on the schematic |
-| input_high_trim_step | at most 4 % | - | - | 3.665 | - | - | - | schematic | met on the schematic |
-| input_high_trim_span | at least 25 % | - | - | 36.92 | - | - | - | schematic | met on the schematic |
-| input_high_trim_keeps_gain | at most 0.3 dB | - | - | 0.1593 | - | - | - | schematic | met on the schematic |
-| input_high_trim_keeps_q | at most 3 % | - | - | 0.9488 | - | - | - | schematic | met on the schematic |
-| input_high_hd3 | at most -40 dBc | - | - | -70.54 | - | - | - | schematic | met on the schematic |
-| cmfb_stability_drawn | at least 45 deg | 59.59 | 59.98 | 58.98 | - | - | - | extracted | met |
+| Row | Limit | Unit | tt | ss_cold | ff_hot | band 1 tt | band 1 ss_cold | band 1 ff_hot | Netlist | Status (signoff) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| f0_trimmed | at most 2 | % | 0.95 | 1.49 | 0.85 | 0.24 | 0.66 | 0.60 | schematic | met on the schematic; band 1 met on the schematic |
+| peak_gain | 16.5 to 19.5 | dB | 18.06 | 17.87 | 18.15 | 18.10 | 17.98 | 18.16 | schematic | met on the schematic; band 1 met on the schematic |
+| reject_half | at least 8 | dB | 9.97 | 9.86 | 10.00 | 10.02 | 9.96 | 10.03 | schematic | met on the schematic; band 1 met on the schematic |
+| reject_double | at least 8 | dB | 9.97 | 9.86 | 10.00 | 10.02 | 9.96 | 10.03 | schematic | met on the schematic; band 1 met on the schematic |
+| trim_step | at most 4 | % | 3.70 | 3.72 | 3.67 | 3.70 | 3.71 | 3.67 | schematic | met on the schematic; band 1 met on the schematic |
+| trim_span | at least 25 | % | 37.16 | 37.30 | 36.93 | - | - | - | schematic | met on the schematic |
+| trim_keeps_gain | at most 0.3 | dB | 0.18 | 0.16 | 0.16 | - | - | - | schematic | met on the schematic |
+| trim_keeps_q | at most 3 | % | 1.28 | 1.08 | 0.99 | - | - | - | schematic | met on the schematic |
+| f0_trimmed_mismatch | at most 2 | % | 0.22 to 1.26 (16 samples) | - | - | - | - | - | schematic | met on the schematic |
+| peak_gain_mismatch | 16.5 to 19.5 | dB | 17.80 to 18.33 (3 sigma of 16) | - | - | - | - | - | schematic | met on the schematic |
+| reject_half_mismatch | at least 8 | dB | 9.85 to 10.08 (3 sigma of 16) | - | - | - | - | - | schematic | met on the schematic |
+| reject_double_mismatch | at least 8 | dB | 9.85 to 10.08 (3 sigma of 16) | - | - | - | - | - | schematic | met on the schematic |
+| hd3 | at most -40 | dBc | -73.4 | -78.8 | -67.2 | -73.8 | -80.9 | -67.3 | schematic | met on the schematic; band 1 met on the schematic |
+| input_noise (stretch) | at most 30 | uV | 25.62 | 28.02 | 23.42 | 27.38 | 30.32 | 24.72 | schematic | met on the schematic (stretch); band 1 missed on the schematic (stretch) |
+| active_power | at most 150 | uW | 37.0 | - | - | 31.2 | - | - | schematic | met on the schematic; band 1 met on the schematic |
+| pd_current | at most 1 | uA | - | - | from operation 0.0145, from power-up 0.0145 | - | - | - | schematic | met on the schematic |
+| pd_no_float | at most 20 | mV | 3.99 | 5.31 | 4.34 | - | - | - | schematic | met on the schematic |
+| ready_time | at most 1000 | us | 803.1 | 803.1 | 803.1 | - | - | - | schematic | met on the schematic |
+| ready_cm | at most 10 | mV | 0.00 | 0.00 | 0.00 | - | - | - | schematic | met on the schematic |
+| ready_tone | at most 1 | dB | 0.00 | 0.00 | 0.00 | - | - | - | schematic | met on the schematic |
+| ready_low | at most 0.1 | V | 0.000 | 0.000 | 0.000 | - | - | - | schematic | met on the schematic |
+| function_typical | 16.5 to 19.5 | dB | 18.06 | - | - | - | - | - | schematic | met on the schematic |
+| function | 16.5 to 19.5 | dB | 18.06 | 17.85 | 18.17 | 18.11 | 17.98 | 18.19 | schematic | met on the schematic; band 1 met on the schematic |
+| buffer_stability | at least 60 | deg | 68.6 | 70.5 | 67.5 | - | - | - | schematic | met on the schematic |
+| cmfb_stability | at least 45 | deg | BP 60.2, LP 87.4 | BP 61.0, LP 87.5 | BP 59.6, LP 87.3 | BP 53.3, LP 86.4 | BP 54.1, LP 86.5 | BP 52.6, LP 86.2 | schematic | met on the schematic; band 1 met on the schematic |
+| bias_startup | at most 5 | % | 0.81 | 1.19 | 0.25 | - | - | - | schematic | met on the schematic |
+| model_agreement | at most 2 | % | 0.01 | 0.05 | 0.02 | 0.03 | 0.03 | 0.03 | model, fitted on the schematic | met on the schematic; band 1 met on the schematic |
+| temp_drift (stretch) | at most 5 | % | 10.14 | - | - | - | - | - | model, fitted on the schematic | missed on the schematic (stretch) |
+| logic_bench | at most 0 |  | 0 | - | - | - | - | - | configured | met |
+| logic_reset | at most 0 |  | 0 | - | - | - | - | - | configured | met |
+| flow_setup | at least 0 | ns | 30514.05 | - | - | - | - | - | configured | met |
+| flow_hold | at least 0 | ns | 0.22 | - | - | - | - | - | configured | met |
+| flow_route | at most 0 |  | 0 | - | - | - | - | - | configured | met |
+| flow_derate | at least 5 | % | 5.00 | - | - | - | - | - | configured | met |
+| band_change | at most 1000 | us | 564.6 | 564.6 | 564.6 | - | - | - | schematic | met on the schematic |
+| band_change_cm | at most 10 | mV | 0.02 | 0.02 | 0.01 | - | - | - | schematic | met on the schematic |
+| band_change_tone | at most 1 | dB | 0.06 | 0.04 | 0.06 | - | - | - | schematic | met on the schematic |
+| q_factor | 1.95 to 2.1 |  | 1.992 | 1.966 | 2.001 | 2.005 | 1.989 | 2.009 | schematic | met on the schematic; band 1 met on the schematic |
+| input_low_hd3 | at most -40 | dBc | - | -78.2 | - | - | - | - | schematic | met on the schematic |
+| input_high_hd3 | at most -40 | dBc | - | - | -70.6 | - | - | - | schematic | met on the schematic |
+| input_low_f0_trimmed | at most 2 | % | - | 1.48 | - | - | - | - | schematic | met on the schematic |
+| input_low_peak_gain | 16.5 to 19.5 | dB | - | 17.88 | - | - | - | - | schematic | met on the schematic |
+| input_low_reject_half | at least 8 | dB | - | 9.87 | - | - | - | - | schematic | met on the schematic |
+| input_low_reject_double | at least 8 | dB | - | 9.87 | - | - | - | - | schematic | met on the schematic |
+| input_low_trim_step | at most 4 | % | - | 3.72 | - | - | - | - | schematic | met on the schematic |
+| input_low_trim_span | at least 25 | % | - | 37.30 | - | - | - | - | schematic | met on the schematic |
+| input_low_trim_keeps_gain | at most 0.3 | dB | - | 0.16 | - | - | - | - | schematic | met on the schematic |
+| input_low_trim_keeps_q | at most 3 | % | - | 1.09 | - | - | - | - | schematic | met on the schematic |
+| input_high_f0_trimmed | at most 2 | % | - | - | 0.88 | - | - | - | schematic | met on the schematic |
+| input_high_peak_gain | 16.5 to 19.5 | dB | - | - | 18.15 | - | - | - | schematic | met on the schematic |
+| input_high_reject_half | at least 8 | dB | - | - | 9.98 | - | - | - | schematic | met on the schematic |
+| input_high_reject_double | at least 8 | dB | - | - | 9.98 | - | - | - | schematic | met on the schematic |
+| input_high_trim_step | at most 4 | % | - | - | 3.66 | - | - | - | schematic | met on the schematic |
+| input_high_trim_span | at least 25 | % | - | - | 36.92 | - | - | - | schematic | met on the schematic |
+| input_high_trim_keeps_gain | at most 0.3 | dB | - | - | 0.16 | - | - | - | schematic | met on the schematic |
+| input_high_trim_keeps_q | at most 3 | % | - | - | 0.95 | - | - | - | schematic | met on the schematic |
+| cmfb_stability_drawn | at least 45 | deg | 59.6 | 60.0 | 59.0 | - | - | - | extracted | met |
+| gm_in_hd3_drawn | at most -50 | dBc | -99.7 | -109.7 | -92.4 | - | - | - | extracted | met |
+| gm_q_hd3_drawn | at most -50 | dBc | -65.1 | -64.4 | -57.7 | - | - | - | extracted | met |
+| trim_array_step | at most 4 | % | 3.72 | 3.74 | 3.69 | - | - | - | extracted | met |
 
 <!-- end of results table -->
 

@@ -2,20 +2,20 @@
 
 Every bench runs under signoff, which hands it the kit's header and the cell netlists of the run. The command benches go through `run_deck.py` or `system.py`, which wake the circuit from power-down for their operating point and restore the resistor's temperature coefficient in their own copy of the cells. The model bench lives in `model/`, and the logic benches' runners sit with their SystemVerilog in `tb/`.
 
-Minutes are those of one run in the clean-clone CI run of 2026-12-26 (commit 98183bd), with eight runs sharing the machine.
+Minutes are those of one run in the clean-clone CI run of 2026-12-26 (commit 7df5ff8), with eight runs sharing the machine.
 
 | Bench | Deck or runner | What it measures | Rows | Corners | Minutes a run |
 |---|---|---|---|---|---|
-| ac | `ac.sp`, `ac_post.py` | AC response at all 32 codes, the best code, its offsets, common modes and headroom | f0, gain, rejection, trim and Q rows, band 1, the input range, 16 mismatch samples | all three, samples at tt | 1.5 |
-| hd3 | `hd3.sp`, `hd3_post.py` | trim search, then the third harmonic of a 50 mVpp tone at the trimmed f0, and its headroom | hd3, band1_hd3, input_low_hd3, input_high_hd3 | all three | 3.1 |
+| ac | `ac.sp`, `ac_post.py` | AC response at all 32 codes, the best code, its offsets, common modes and headroom | f0, gain, rejection, trim and Q rows, band 1, the input range, 16 mismatch samples | all three, samples at tt | 1.8 |
+| hd3 | `hd3.sp`, `hd3_post.py` | trim search, then the third harmonic of a 50 mVpp tone at the trimmed f0, and its headroom | hd3, band1_hd3, input_low_hd3, input_high_hd3 | all three | 2.0 |
 | noise | `noise.sp`, `noise_post.py` | trim search, then input-referred noise from `.noise` with noisy resistor bodies | input_noise, band1_input_noise (both stretch) | all three | 0.8 |
 | power | `power.sp` | mean supply power in operation | active_power, band1_active_power | tt | 0.6 |
-| pd | `pd.sp`, `pd_post.py` | power-down current, from operation and from power-up, and the largest node difference | pd_current, pd_no_float | all three | 4.8 |
-| buffer_loop | `buffer_loop.sp` | phase margin of each output buffer into 2 pF | buffer_stability | all three | 0.1 |
-| cmfb_loop | `cmfb_loop.sp` | phase margin of each integrator's common-mode loop | cmfb_stability, band1_cmfb_stability | all three | 0.1 |
+| pd | `pd.sp`, `pd_post.py` | power-down current, from operation and from power-up, and the largest node difference | pd_current, pd_no_float | all three | 3.6 |
+| buffer_loop | `buffer_loop.sp` | phase margin of each output buffer into 2 pF | buffer_stability | all three | under 0.1 |
+| cmfb_loop | `cmfb_loop.sp` | phase margin of each integrator's common-mode loop | cmfb_stability, band1_cmfb_stability | all three | 0.4 |
 | startup | `startup.sp` | bias currents at the end of the bias phase from all nodes at 0 V | bias_startup | all three | 0.4 |
-| system | `system.py` | the whole circuit with the sequencer in d_cosim: READY, common mode, tone and gain | ready rows, function, band1_function | all three | 3.7 |
-| band_change | `system.py --band-change` | READY, common mode and tone after a BAND change each way | band_change, band_change_cm, band_change_tone | all three | 5.7 |
+| system | `system.py` | the whole circuit with the sequencer in d_cosim: READY, common mode, tone and gain | ready rows, function, band1_function | all three | 3.8 |
+| band_change | `system.py --band-change` | READY, common mode and tone after a BAND change each way | band_change, band_change_cm, band_change_tone | all three | 5.8 |
 | model | `model/model.py` | block runs, the model's fit and trim search, the core on transistors at the model's code | model_agreement, band1_model_agreement, temp_drift (stretch) | all three | 1.3 |
 | logic, logic_reset | `tb/logic.py`, `tb/logic_reset.py` | the sequencer's self-checking bench around the model, and its reset test | logic_bench, logic_reset | none | 0.5 |
 | flow | `flow/seq_flow.py` | the sequencer's OpenROAD flow on sky130hd | flow_setup, flow_hold, flow_route, flow_derate | its Liberty corners | 2.0 |
