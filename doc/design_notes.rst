@@ -437,7 +437,7 @@ The clean-clone CI run of the repairs took 2728 s, of which the main configurati
 
 The clean-clone CI run at commit 98183bd, with the first five changes and the system step in, took 1503 s: ``make demo`` and the checks before signoff 270 s, the main configuration's rows 1076 s (7935 s of runs) and its planted faults 155 s. That is still over the 20 minutes that CI aims at. The tail is the transients: band_change (339 s a run under load), pd (287 s, whose power-up runs at 0.1 us steps for 200 us), system (223 s) and hd3 (187 s, before its step was lengthened).
 
-The clean-clone CI run at commit 7df5ff8, with the hd3 and pd steps in and three more configurations (gm_in, gm_q and trim_array), took 1485 s. The main configuration's rows took 1003 s (7697 s of runs: ac 2514 s in 24 runs, system 1361 s, band_change 1038 s, hd3 950 s, pd 641 s, model 474 s), its planted faults 166 s, and the five configurations ended SIGNOFF PASS. That is still over the 20 minutes that CI aims at and under the 30 minutes that the specification allows. The longest single runs are band_change (346 s under load) and system (227 s), whose transients the rows fix at 3.4 and 2.2 ms.
+The clean-clone CI run at commit 7df5ff8, with the hd3 and pd steps in and three more configurations (gm_in, gm_q and trim_array), took 1485 s. The main configuration's rows took 1003 s (7697 s of runs: ac 2514 s in 24 runs, system 1361 s, band_change 1038 s, hd3 950 s, pd 641 s, model 474 s), its planted faults 166 s, and the five configurations ended SIGNOFF PASS. That is still over the 20 minutes that CI aims at, and under the specification's aim of 30 minutes. The longest single runs are band_change (346 s under load) and system (227 s), whose transients the rows fix at 3.4 and 2.2 ms.
 
 Run time of the ac bench
 ------------------------
