@@ -8,46 +8,20 @@ import klayout.db as db
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from cells.netlists import MIM, NFET, PFET, trim_array  # noqa: E402
+from rows import (CUT, DEVICE_GAP, DIFF, ENDCAP, HEAD, IMPLANT, LI, LICON, LICON_PITCH, MCON,
+                  MCON_PITCH, MET1, MET2, MET2_LABEL, MET3, MET3_LABEL, NPC, NSDM, NWELL, POLY,
+                  PSDM, STUB, TAP, TAP_GAP, TAP_HEIGHT, TRACK, TRACK_PITCH, TRUNK, TRUNK_PITCH,
+                  VIA1, VIA2, cuts)  # noqa: E402
+from rows import grid as grid_round  # noqa: E402
 
 # LAYERS
-NWELL = (64, 20)
-DIFF = (65, 20)
-TAP = (65, 44)
-POLY = (66, 20)
-LICON = (66, 44)
-LI = (67, 20)
-MCON = (67, 44)
-MET1 = (68, 20)
-VIA1 = (68, 44)
-MET2 = (69, 20)
-VIA2 = (69, 44)
-MET3 = (70, 20)
 VIA3 = (70, 44)
 MET4 = (71, 20)
 CAPM = (89, 44)
-MET2_LABEL = (69, 5)
-MET3_LABEL = (70, 5)
-NSDM = (93, 44)
-PSDM = (94, 20)
-NPC = (95, 20)
 
 # RULES AND PITCHES, UM
-CUT = 0.17
-LICON_PITCH = 0.34
-MCON_PITCH = 0.36
 COLUMN = 0.75        # diffusion between two gates: a column stub clears a gate stub across 0.15 um
-HEAD = 0.25
-ENDCAP = 0.2
-IMPLANT = 0.125
-DEVICE_GAP = 0.4
-TAP_HEIGHT = 0.41
-TAP_GAP = 0.6
-STUB = 0.29
-TRACK = 0.3
-TRACK_PITCH = 0.6
 PLATE_PITCH = 1.2
-TRUNK = 0.5
-TRUNK_PITCH = 1.1
 PLATE_MARGIN = 0.2   # metal 3 around each top plate
 UNIT_GAP = 1.2
 SPINE = 2.0
@@ -193,18 +167,6 @@ def placement(banks):
 
 
 # DRAWING
-def grid_round(value):
-    return round(value / 0.005) * 0.005
-
-
-def cuts(start, end, size, pitch):
-    """Lower edges of as many cuts as fit in [start, end], centred."""
-    count = max(1, int((end - start - size) / pitch + 1e-6) + 1)
-    span = (count - 1) * pitch + size
-    first = start + grid_round((end - start - span) / 2)
-    return [first + index * pitch for index in range(count)]
-
-
 def footprint(device):
     return len(device.columns) * COLUMN + (len(device.columns) - 1) * device.length
 
