@@ -581,6 +581,6 @@ Drawn integrating side in the whole circuit
 We tried the drawn gm_in, gm_q and trim array in the main configuration, in a copy of the project on a branch of its own. Their netlists lost the estimated wire loads, which the extraction replaces, and C0 shrank by two more units (67.13 um, three Cu below the first 71.16 um), because the drawn array alone had put ss_cold at code 0 (codes 11, 0 and 28 at tt, ss_cold and ff_hot with only the array drawn).
 
 - Result: with gm_cmfb, gm_in, gm_q and both trim arrays extracted, ``signoff sim`` of the ac bench at each corner chose codes 12, 2 and 29 in band 0 and 13, 2 and 30 in band 1. f0 after trim was within 1.12 %, the largest step 3.82 % (ss_cold), Q 1.995 to 2.029, peak gain 17.88 to 18.17 dB and ``headroom_mv`` 27.9 mV at ss_cold (11.5 mV with the input at its low end), every row of the ac bench met. The measurement tests and ``make op-check`` passed on that copy, and so did the gm_cmfb, gm_in and gm_q configurations.
-- Failure: in the clean-clone CI run of that copy, the cmfb_loop bench at ss_cold in band 1 found no operating point from its wake ("singular matrix" at a source node of an extracted gm_f device and at a drain of the extracted trim array), and the 5 ms transient fallback was still running after 9 minutes.
+- Failure: in the clean-clone CI run of that copy, the cmfb_loop bench at ss_cold in band 1 found no operating point from its wake ("singular matrix" at a source node of an extracted gm_f device and at a drain of the extracted trim array), and the 5 ms transient fallback was still running after 10 minutes, when we stopped the run.
 - Cause: not found yet. The other five cmfb_loop points and every other bench had measured by then.
 - Fix: none yet, so the drawn blocks stay out of the main configuration, which still takes gm_cmfb's extraction alone. The change and its C0 wait on this failure.
