@@ -5,17 +5,22 @@
 * HEADROOM REPLICAS
 .include benches/headroom_replicas.inc
 
+* MISMATCH SAMPLE FLAG
+vmismatch mismatch_flag 0 {MC_MM_SWITCH}
+
 .control
 set num_threads=1
 set appendwrite
-shell rm -f ac_sweep.txt ac_op.txt
+shell rm -f ac_sweep.txt ac_op.txt ac_codes.txt
 
 op
 let supply_level = v(vdd)
 let band_level = v(band) / v(vdd)
+let mismatch_level = v(mismatch_flag)
 setplot const
 let supply = op1.supply_level
 let band_now = op1.band_level
+let search = op1.mismatch_level
 * Band 1 sits an octave lower, so its sweep starts an octave lower too.
 let sweep_start = 2000 / (1 + band_now)
 let target_f0 = 10e3 / (1 + band_now)
@@ -23,12 +28,28 @@ let code_f0 = vector(32)
 echo "band $&band_now" >> ac_op.txt
 destroy all
 
-* SWEEP EVERY CODE
+* CODES TO SWEEP
+* Without mismatch every code is swept, for the rows on the whole trim range. A mismatch
+* sample is judged on its trimmed response alone, so its code is found as a tester trims:
+* halving the range (f0 falls as the code rises) and then sweeping the two codes around the
+* crossing and their outer neighbours, as benches/trim_search.inc does. Both take the same
+* sweep grid, so the best code's figures are alike.
+let swept = vector(32) * 0
+let low = 0
+let high = 32
+let offset = -1
+let code = 0
+if search > 0.5
+  let code = 16
+  echo "mode search" >> ac_codes.txt
+else
+  echo "mode all" >> ac_codes.txt
+end
+
 * Each sweep solves its own operating point from the hints of the wake run, which
 * benches/run_deck.py writes, so a trim switch that moved the DC levels still shows up in
 * the response of that code.
-let code = 0
-while code < 32
+while code >= 0
   let bit0 = code - 2*floor(code/2)
   let bit1 = floor(code/2) - 2*floor(code/4)
   let bit2 = floor(code/4) - 2*floor(code/8)
@@ -40,6 +61,7 @@ while code < 32
   alter vtrim3 dc = bit3 * supply
   alter vtrim4 dc = bit4 * supply
   set code_now = $&code
+  echo "code $code_now" >> ac_codes.txt
 
   ac dec 100 $&sweep_start 50k
   let gain = mag(v(outp) - v(outn))
@@ -67,19 +89,57 @@ while code < 32
   let shift = 0.5 * (below - above) / (below - 2 * centre + above)
   let step_log = log10(frequencies[peak_index + 1]) - log10(frequencies[peak_index])
   let code_f0[$code_now] = 10 ^ (log10(frequencies[peak_index]) + shift * step_log)
+  let swept[$code_now] = 1
   destroy all
-  let code = $code_now + 1
+  setplot const
+
+  * NEXT CODE
+  let code = $code_now
+  if search < 0.5
+    let code = code + 1
+    if code > 31
+      let code = -1
+    end
+  else
+    if high - low > 1
+      if code_f0[code] >= target_f0
+        let low = code
+      else
+        let high = code
+      end
+    end
+    if high - low > 1
+      let code = floor((low + high) / 2)
+    else
+      let code = -1
+      while (code < 0) & (offset <= 2)
+        let candidate = low + offset
+        if (candidate >= 0) & (candidate <= 31)
+          if swept[candidate] < 0.5
+            let code = candidate
+          end
+        end
+        let offset = offset + 1
+      end
+    end
+  end
 end
 
 * CODES THAT CAN BE THE BEST
 * ac_post.py picks the best code again from the sweeps, with its own arithmetic, so a near tie
 * may fall to the other side. The operating point is therefore taken at both neighbours too.
 setplot const
-let best_code = 0
-let code = 1
+let best_code = -1
+let code = 0
 while code < 32
-  if abs(code_f0[code] - target_f0) < abs(code_f0[best_code] - target_f0)
-    let best_code = code
+  if swept[code] > 0.5
+    if best_code < 0
+      let best_code = code
+    else
+      if abs(code_f0[code] - target_f0) < abs(code_f0[best_code] - target_f0)
+        let best_code = code
+      end
+    end
   end
   let code = code + 1
 end

@@ -18,7 +18,7 @@ class MeasureError(Exception):
     pass
 
 
-def read_sweeps(path):
+def read_sweeps(path, count=CODES):
     if not path.is_file():
         raise MeasureError(f"{path}: missing")
     blocks = []
@@ -39,15 +39,51 @@ def read_sweeps(path):
         blocks[-1][0].append(frequency)
         blocks[-1][1].append(gain)
 
-    if len(blocks) != CODES:
-        raise MeasureError(f"{path}: {len(blocks)} sweeps, expected one for each of {CODES} codes")
+    if len(blocks) != count:
+        raise MeasureError(f"{path}: {len(blocks)} sweeps, expected one for each of {count} codes")
     grid = blocks[0][0]
-    for code, (frequencies, _) in enumerate(blocks):
+    for index, (frequencies, _) in enumerate(blocks):
         if frequencies != grid:
-            raise MeasureError(f"{path}: sweep of code {code} has another frequency grid")
+            raise MeasureError(f"{path}: sweep {index + 1} has another frequency grid")
     if len(grid) < 5:
         raise MeasureError(f"{path}: {len(grid)} points a sweep is too few")
     return [(frequencies, [20 * math.log10(gain) for gain in gains]) for frequencies, gains in blocks]
+
+
+def read_codes(path):
+    """The deck's sweep mode (all or search) and its codes in the order swept."""
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    mode, codes = None, []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 or fields[0] not in ("mode", "code"):
+            raise MeasureError(f"{path}:{number}: unexpected line {line.strip()!r}")
+        if fields[0] == "mode":
+            if mode is not None or codes:
+                raise MeasureError(f"{path}:{number}: the mode must come once, before the codes")
+            if fields[1] not in ("all", "search"):
+                raise MeasureError(f"{path}:{number}: mode {fields[1]!r} is neither all nor search")
+            mode = fields[1]
+            continue
+        try:
+            code = float(fields[1])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: bad code line {line.strip()!r}") from None
+        if code not in range(CODES):
+            raise MeasureError(f"{path}:{number}: code {fields[1]} is not one of 0 to {CODES - 1}")
+        if int(code) in codes:
+            raise MeasureError(f"{path}:{number}: code {int(code)} swept twice")
+        codes.append(int(code))
+    if mode is None:
+        raise MeasureError(f"{path}: no mode line")
+    if mode == "all" and codes != list(range(CODES)):
+        raise MeasureError(f"{path}: mode all must sweep codes 0 to {CODES - 1} in order, not {codes}")
+    if mode == "search" and len(codes) < 2:
+        raise MeasureError(f"{path}: a search of {len(codes)} codes cannot bracket the target")
+    return mode, codes
 
 
 def read_operating_points(path):
@@ -173,23 +209,30 @@ def headroom(margins):
     return worst
 
 
-def figures(sweeps, band, points):
+def figures(sweeps, band, points, codes=None):
+    """Summary and figures. Without codes the sweeps are codes 0 to 31; a search gives fewer."""
+    codes = list(range(CODES)) if codes is None else list(codes)
+    if len(sweeps) != len(codes):
+        raise MeasureError(f"{len(sweeps)} sweeps for {len(codes)} codes")
+    whole = codes == list(range(CODES))
     target = TARGET_HZ[band]
-    centres, peaks, qualities = [], [], []
-    for code, (frequencies, gains_db) in enumerate(sweeps):
+    centres, peaks, qualities = {}, {}, {}
+    for code, (frequencies, gains_db) in zip(codes, sweeps):
         try:
-            centre, peak_db = peak(frequencies, gains_db)
-            qualities.append(quality(frequencies, gains_db, centre, peak_db))
+            centres[code], peaks[code] = peak(frequencies, gains_db)
+            qualities[code] = quality(frequencies, gains_db, centres[code], peaks[code])
         except MeasureError as error:
             raise MeasureError(f"code {code}: {error}") from None
-        centres.append(centre)
-        peaks.append(peak_db)
 
-    best = min(range(CODES), key=lambda code: abs(centres[code] - target))
-    frequencies, gains_db = sweeps[best]
+    # A tie goes to the lower code, as in a sweep of every code.
+    best = min(sorted(codes), key=lambda code: abs(centres[code] - target))
+    if not whole:
+        unswept = [code for code in (best - 1, best + 1) if 0 <= code < CODES and code not in centres]
+        if unswept:
+            raise MeasureError(f"best code {best} of the search has no sweep of its neighbour "
+                               f"{unswept[0]}, so the target is not bracketed")
+    frequencies, gains_db = sweeps[codes.index(best)]
     centre, peak_db = centres[best], peaks[best]
-    steps = [abs(centres[code] - centres[code + 1]) / max(centres[code], centres[code + 1])
-             for code in range(CODES - 1)]
     # The deck takes operating points only near the code that its own peak search chose.
     if best not in points:
         raise MeasureError(f"no operating point for the best code {best}, only for codes {sorted(points)}")
@@ -198,24 +241,36 @@ def figures(sweeps, band, points):
 
     summary = (f"band {band}, best code {best}, f0 {centre:.1f} Hz, Q {qualities[best]:.3f}\n"
                f"least headroom at {device}")
-    return summary, {
+    result = {
         "f0_error_pct": 100 * abs(centre - target) / target,
         "f0_hz": centre,
         "q_factor": qualities[best],
         "peak_gain_db": peak_db,
         "atten_half_db": peak_db - level_at(frequencies, gains_db, centre / 2),
         "atten_double_db": peak_db - level_at(frequencies, gains_db, centre * 2),
-        "trim_step_max_pct": 100 * max(steps),
-        "trim_span_pct": 100 * (centres[0] - centres[-1]) / (centres[0] + centres[-1]),
-        "trim_gain_spread_db": max(peaks) - min(peaks),
-        "trim_q_spread_pct": 100 * (max(qualities) - min(qualities)) / (sum(qualities) / CODES),
+    }
+    if whole:
+        steps = [abs(centres[code] - centres[code + 1]) / max(centres[code], centres[code + 1])
+                 for code in range(CODES - 1)]
+        result.update({
+            "trim_step_max_pct": 100 * max(steps),
+            "trim_span_pct": 100 * (centres[0] - centres[CODES - 1]) / (centres[0] + centres[CODES - 1]),
+            "trim_gain_spread_db": max(peaks.values()) - min(peaks.values()),
+            "trim_q_spread_pct": 100 * (max(qualities.values()) - min(qualities.values()))
+                                 / (sum(qualities.values()) / CODES),
+        })
+    else:
+        summary += (f"\nmismatch sample: codes {' '.join(map(str, codes))} swept by the search, so the "
+                    f"trim-range figures come from the runs without mismatch")
+    result.update({
         "headroom_mv": 1e3 * least,
         "bp_offset_mv": 1e3 * point["offset"]["bp"],
         "lp_offset_mv": 1e3 * point["offset"]["lp"],
         "bp_common_mv": 1e3 * point["common"]["bp"],
         "lp_common_mv": 1e3 * point["common"]["lp"],
         "best_code": best,
-    }
+    })
+    return summary, result
 
 
 # The deck lengthens ngspice's transient operating point to 5 ms and says so in the log.
@@ -242,7 +297,9 @@ def main(argv):
     try:
         check_log(folder)
         band, points = read_operating_points(folder / "ac_op.txt")
-        summary, result = figures(read_sweeps(folder / "ac_sweep.txt"), band, points)
+        _, codes = read_codes(folder / "ac_codes.txt")
+        sweeps = read_sweeps(folder / "ac_sweep.txt", len(codes))
+        summary, result = figures(sweeps, band, points, codes)
     except MeasureError as error:
         print(f"ac_post: {error}", file=sys.stderr)
         return 1

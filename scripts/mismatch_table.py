@@ -7,10 +7,12 @@ from pathlib import Path
 
 # COLUMNS
 # Each sample's own trim code and the unlocked operating-point figures first, then every figure
-# that a locked row judges.
+# that a locked row judges. The ac bench sweeps the whole trim range only without mismatch, and
+# a sample searches its code as a tester does, so the range figures come from the nominal run.
+RANGE_FIGURES = ["trim_step_max_pct", "trim_span_pct", "trim_gain_spread_db", "trim_q_spread_pct"]
 AC_FIGURES = ["best_code", "headroom_mv", "bp_offset_mv", "lp_offset_mv", "f0_error_pct", "q_factor",
-              "peak_gain_db", "atten_half_db", "atten_double_db", "trim_step_max_pct", "trim_span_pct",
-              "trim_gain_spread_db", "trim_q_spread_pct"]
+              "peak_gain_db", "atten_half_db", "atten_double_db"] + RANGE_FIGURES
+SEARCHED = "search"
 HD3_FIGURES = ["trim_code", "hd3_dbc", "headroom_mv"]
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 SAMPLE = re.compile(r"_sample_(\d+)$")
@@ -59,6 +61,9 @@ def table(ac_runs, hd3_runs):
         cells = ["nominal" if sample == 0 else str(sample)]
         for index, (bench, name, _) in enumerate(columns):
             value = (ac_runs if bench == "ac" else hd3_runs)[sample].get(name)
+            if value is None and sample and bench == "ac" and name in RANGE_FIGURES:
+                cells.append(SEARCHED)
+                continue
             if value is None or not math.isfinite(value):
                 missing.append(f"{bench}.{name} of sample {sample}")
                 cells.append("failed")
@@ -67,9 +72,14 @@ def table(ac_runs, hd3_runs):
             if sample:
                 values[index].append(value)
         rows.append(cells)
+    def extreme(index, pick):
+        if values[index]:
+            return f"{pick(values[index]):.4g}"
+        searched = all(row[index + 1] == SEARCHED for row in rows[1:])
+        return SEARCHED if searched and len(rows) > 1 else "failed"
+
     for label, pick in (("least", min), ("greatest", max)):
-        rows.append([label] + [f"{pick(values[index]):.4g}" if values[index] else "failed"
-                               for index in range(len(columns))])
+        rows.append([label] + [extreme(index, pick) for index in range(len(columns))])
     header = ["Sample"] + [f"{name} ({bench})" if bench == "hd3" else name for bench, name, _ in columns]
     return header, rows, missing
 
@@ -99,7 +109,9 @@ def document(header, rows, commands, corner, at=()):
         lines += ["Every run sets " + " and ".join(f"``{name}`` to {value:g}" for name, value in sorted(at)) + "."]
     lines += ["Both benches restore the temperature coefficient of res_xhigh_po in their copy of the cells. "
               "The first line is the run without mismatch, and the last two are the least and greatest "
-              "value over the samples. A cell reads failed where a run printed no figure.", "",
+              "value over the samples. A cell reads failed where a run printed no figure. A mismatch "
+              "sample finds its code by a search of a few codes, as a tester trims, so its trim-range "
+              f"cells read {SEARCHED}, and those figures come from the run without mismatch.", "",
               ".. list-table::", "   :header-rows: 1", ""]
     for row in [header] + rows:
         lines.append(f"   * - {row[0]}")

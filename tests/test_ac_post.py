@@ -29,13 +29,16 @@ def nearest_codes(centre_list, band=0):
 
 
 def write_case(folder, centre_list, qualities=None, gains=None, margins=None, offsets=(0.0, 0.0),
-               band=0, commons=(0.0, 0.0), grid=GRID, op_codes=None):
+               band=0, commons=(0.0, 0.0), grid=GRID, op_codes=None, swept=None):
     qualities = qualities or [2.0] * 32
     gains = gains or [8.0] * 32
     margins = margins or {"gm_in_inp": 0.3, "gm_in_loadp0": 0.2}
     op_codes = nearest_codes(centre_list, band) if op_codes is None else op_codes
+    codes = list(range(32)) if swept is None else swept
+    mode = "all" if swept is None else "search"
+    (folder / "ac_codes.txt").write_text("\n".join([f"mode {mode}"] + [f"code {code}" for code in codes]) + "\n")
     sweep = []
-    for code in range(32):
+    for code in codes:
         for frequency in grid:
             value = band_pass(frequency, centre_list[code], qualities[code], gains[code])
             sweep.append(f" {frequency:.8e}  {value:.8e} ")
@@ -342,3 +345,90 @@ def test_missing_common_mode_fails(tmp_path, capsys):
     (folder / "ac_op.txt").write_text("\n".join(text) + "\n")
     status, values, _ = run(folder, capsys)
     assert status != 0 and not values
+
+
+# MISMATCH SAMPLES: CODES FROM A SEARCH
+
+def search_codes(centre_list, target=10e3):
+    """The order in which the deck's search sweeps the codes, for f0 falling with the code."""
+    low, high, order = 0, 32, []
+    code = 16
+    while True:
+        order.append(code)
+        if centre_list[code] >= target:
+            low = code
+        else:
+            high = code
+        if high - low <= 1:
+            break
+        code = (low + high) // 2
+    for candidate in (low - 1, low, low + 1, low + 2):
+        if 0 <= candidate <= 31 and candidate not in order:
+            order.append(candidate)
+    return order
+
+
+@pytest.mark.parametrize("top", [13.6e3, 12.1e3])
+def test_search_gives_the_trimmed_figures_of_a_full_sweep(tmp_path, capsys, top):
+    centre_list = centres(top=top)
+    full = tmp_path / "full"
+    sample = tmp_path / "sample"
+    full.mkdir()
+    sample.mkdir()
+    _, everything, _ = run(write_case(full, centre_list), capsys)
+    codes = search_codes(centre_list)
+    assert len(codes) < 12
+    status, values, output = run(write_case(sample, centre_list, swept=codes), capsys)
+    assert status == 0
+    for name in ("best_code", "f0_error_pct", "f0_hz", "q_factor", "peak_gain_db", "atten_half_db",
+                 "atten_double_db", "headroom_mv"):
+        assert values[name] == pytest.approx(everything[name])
+    assert not [name for name in values if name.startswith("trim_")]
+    assert "mismatch sample" in output.out
+
+
+@pytest.mark.parametrize("side", [-1, 1])
+def test_search_without_a_neighbour_of_the_best_code_fails(tmp_path, capsys, side):
+    centre_list = centres()
+    best = nearest_codes(centre_list)[1]
+    codes = [code for code in search_codes(centre_list) if code != best + side]
+    status, values, output = run(write_case(tmp_path, centre_list, swept=codes), capsys)
+    assert status == 1 and not values
+    assert "not bracketed" in output.err
+
+
+@pytest.mark.parametrize("lines, message", [
+    (["code 0"], "no mode line"),
+    (["mode all"] + [f"code {code}" for code in range(31)], "mode all must sweep"),
+    (["mode all"] + [f"code {code}" for code in reversed(range(32))], "mode all must sweep"),
+    (["mode search", "code 16", "mode search"], "must come once"),
+    (["mode sweep", "code 16"], "neither all nor search"),
+    (["mode search", "code 16", "code 16"], "swept twice"),
+    (["mode search", "code 32", "code 8"], "not one of"),
+    (["mode search", "code sixteen"], "bad code line"),
+    (["mode search", "codes 16"], "unexpected line"),
+])
+def test_bad_codes_file_fails(tmp_path, capsys, lines, message):
+    write_case(tmp_path, centres())
+    (tmp_path / "ac_codes.txt").write_text("\n".join(lines) + "\n")
+    status, values, output = run(tmp_path, capsys)
+    assert status == 1 and not values
+    assert message in output.err
+
+
+def test_missing_codes_file_fails(tmp_path, capsys):
+    write_case(tmp_path, centres())
+    (tmp_path / "ac_codes.txt").unlink()
+    status, values, output = run(tmp_path, capsys)
+    assert status == 1 and not values
+    assert "ac_codes.txt: missing" in output.err
+
+
+def test_more_sweeps_than_codes_fails(tmp_path, capsys):
+    centre_list = centres()
+    codes = search_codes(centre_list)
+    write_case(tmp_path, centre_list, swept=codes)
+    (tmp_path / "ac_codes.txt").write_text("\n".join(["mode search"] + [f"code {code}" for code in codes[:-1]]) + "\n")
+    status, values, output = run(tmp_path, capsys)
+    assert status == 1 and not values
+    assert "sweeps, expected one for each of" in output.err

@@ -118,3 +118,25 @@ def test_parameter_given_twice_fails(tmp_path):
     with pytest.raises(SystemExit, match="twice"):
         mismatch_table.main(["mismatch_table.py", str(CASE / "ac"), str(CASE / "hd3"), str(tmp_path / "table.rst"),
                              "--at", "band=0", "--at", "band=1"])
+
+
+def test_searched_samples_leave_the_range_to_the_nominal_run(tmp_path):
+    shutil.copytree(CASE, tmp_path / "case")
+    for sample in (1, 2):
+        log = tmp_path / f"case/ac/spec/ac/ss_cold_sample_{sample}/command.log"
+        kept = [line for line in log.read_text().splitlines()
+                if line.split(" = ")[0] not in mismatch_table.RANGE_FIGURES]
+        log.write_text("\n".join(kept) + "\n")
+    header, rows, missing = build(tmp_path / "case")
+    assert not missing
+    assert column(header, rows, "trim_step_max_pct") == {"nominal": "3.38", "1": "search", "2": "search",
+                                                         "least": "search", "greatest": "search"}
+    assert column(header, rows, "f0_error_pct")["1"] != "search"
+
+
+def test_nominal_run_without_its_range_fails(tmp_path):
+    shutil.copytree(CASE, tmp_path / "case")
+    log = tmp_path / "case/ac/spec/ac/ss_cold/command.log"
+    log.write_text(log.read_text().replace("trim_step_max_pct = 3.38\n", ""))
+    _, rows, missing = build(tmp_path / "case")
+    assert missing == ["ac.trim_step_max_pct of sample 0"]
