@@ -6,7 +6,7 @@ Minutes are those of one run in the clean-clone CI run of 2026-12-26 (commit 7df
 
 | Bench | Deck or runner | What it measures | Rows | Corners | Minutes a run |
 |---|---|---|---|---|---|
-| ac | `ac.sp`, `ac_post.py` | AC response at all 32 codes, the best code, its offsets, common modes and headroom | f0, gain, rejection, trim and Q rows, band 1, the input range, 16 mismatch samples | all three, samples at tt | 1.8 |
+| ac | `ac.sp`, `ac_post.py` | AC response at all 32 codes (in a mismatch sample, at the codes of a trim search), the best code, its offsets, common modes and headroom | f0, gain, rejection, trim and Q rows, band 1, the input range, 16 mismatch samples | all three, samples at tt | 1.8 |
 | hd3 | `hd3.sp`, `hd3_post.py` | trim search, then the third harmonic of a 50 mVpp tone at the trimmed f0, and its headroom | hd3, band1_hd3, input_low_hd3, input_high_hd3 | all three | 2.0 |
 | noise | `noise.sp`, `noise_post.py` | trim search, then input-referred noise from `.noise` with noisy resistor bodies | input_noise, band1_input_noise (both stretch) | all three | 0.8 |
 | power | `power.sp` | mean supply power in operation | active_power, band1_active_power | tt | 0.6 |
