@@ -4,6 +4,12 @@ squelch-biquad input-referred noise
 
 .include benches/trim_search.inc
 
+* SOLVER
+* The noisy resistor bodies' inner nodes start with no hint, and from there Newton steps under
+* KLU drive a body outside its model ("out of range for sqrt"), so this bench keeps ngspice's
+* own sparse solver, which converges from the same start.
+.options sparse
+
 .control
 * OUTPUT NOISE OVER THE BAND
 * res_xhigh_po is a behavioural element and is silent unless enable_noisy_r is set.
