@@ -432,12 +432,17 @@ The clean-clone CI run of the repairs took 2728 s, of which the main configurati
 - The pd deck keeps only its averaging windows, where it had written 270 MB of node voltages a run.
 - The system run steps at up to 1 us as the band change run does, and hd3 at up to 1 us in band 0 (2 us in band 1), 100 steps a period of the tone. At tt, ss_cold and ff_hot, hd3_dbc moved by 0.05 dB at most and headroom_mv not at all, and at tt no system figure moved by more than 0.001 dB or 0.001 mV.
 - The pd run from power-up steps at up to 0.2 us in place of 0.1 us. Both gave the same supply_ua to three digits and the same float_mv at tt, ss_cold and ff_hot.
-- signoff starts the runs in the order that the rows first ask for them, so our own rows of the longest benches come first.
+- signoff starts the runs in the order that the rows first ask for them. The locked rows, which the configuration includes, start first, and among our own rows those of the longest benches come first.
 - ``make check`` runs the measurement tests beside the operating-point check.
 
 The clean-clone CI run at commit 98183bd, with the first five changes and the system step in, took 1503 s: ``make demo`` and the checks before signoff 270 s, the main configuration's rows 1076 s (7935 s of runs) and its planted faults 155 s. That is still over the 20 minutes that CI aims at. The tail is the transients: band_change (339 s a run under load), pd (287 s, whose power-up runs at 0.1 us steps for 200 us), system (223 s) and hd3 (187 s, before its step was lengthened).
 
 The clean-clone CI run at commit 7df5ff8, with the hd3 and pd steps in and three more configurations (gm_in, gm_q and trim_array), took 1485 s. The main configuration's rows took 1003 s (7697 s of runs: ac 2514 s in 24 runs, system 1361 s, band_change 1038 s, hd3 950 s, pd 641 s, model 474 s), its planted faults 166 s, and the five configurations ended SIGNOFF PASS. That is still over the 20 minutes that CI aims at, and under the specification's aim of 30 minutes. The longest single runs are band_change (346 s under load) and system (227 s), whose transients the rows fix at 3.4 and 2.2 ms.
+
+The main configuration alone, run whole with ``signoff run`` on a clean clone at commit b057e83 with at most two other simulations on the machine, took 702 s, of which its rows took about 600 s (4645 s of runs: ac 1149 s in 24 runs, system 1003 s, band_change 805 s, hd3 600 s, pd 353 s, model 322 s) and its planted faults 100 s. Each ac run took 42 to 50 s there, against a mean of 105 s in the CI run at 7df5ff8. Two more changes followed, for the drawn integrating side, whose extracted netlists made the ac run at tt 1.7 times as long (85 s against 51 s on the schematic, one run alone).
+
+- A mismatch sample of the ac bench finds its code by the same search as the other benches, on the ac bench's own sweep grid, and the trim-range figures (largest step, span, gain and Q spread) come from the runs without mismatch, which sweep all 32 codes. Only the trimmed response is judged over the samples. At tt samples 1 and 2 gave the same best code (13) and the same figures to the printed digits as the full sweeps, in 36 and 39 s against 78 s for the run without mismatch beside them. ``ac_post.py`` fails a search whose best code lacks a sweep of either neighbour.
+- Every simulation solves with KLU (``options = "klu"`` under ``[spice]``). On one run alone the ac deck at tt took 40.0 s against 50.6 s on the schematic and 43.3 s against 66.9 s with the integrating side extracted. Every bench at tt, and ac, hd3, noise, pd, system, band_change and model at ss_cold and ff_hot, gave the figures of the default solver, apart from offsets below 1e-4 mV and a last digit of supply_ua, f0_error_pct and tone_error_db. The noise bench stays on ngspice's sparse solver (``.options sparse`` in its deck), because under KLU its first operating point with the noisy resistor bodies failed with "out of range for sqrt" at tt.
 
 Run time of the ac bench
 ------------------------
