@@ -98,17 +98,4 @@ xcasn0 outn pcas cn vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 * POWER-DOWN
 xpdcp cp enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; cascode sources
 xpdcn cn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* WIRE LOADS
-cw_sp sp vss 5f
-cw_sn sn vss 5f
-cw_dp dp vss 3f
-cw_dn dn vss 3f
-cw_r9 r9 vss 8f
-cw_cp cp vss 5f
-cw_cn cn vss 5f
-cw_outp outp vss 10f
-cw_outn outn vss 10f
-cw_tp tp vss 5f
-cw_tn tn vss 5f
 .ends gm_q

@@ -16,7 +16,7 @@ TAIL_RES_L = 10      # 74 kOhm at tt, about 0.1 V under 16 tail units
 TAIL_REFERENCE_UNITS = 16  # tail units over one TAIL_RES_L unit
 SWITCH_UNITS = 8     # band switch units across one unit of a bypassed segment
 TRIM_CU_SIDE = 13.67  # Cu, um
-TRIM_C0_SIDE = 69.81  # C0 less the node parasitics, one Cu below the first 71.16 um (dw 0.15 um), um
+TRIM_C0_SIDE = 67.13  # C0 less the node parasitics, three Cu below the first 71.16 um (dw 0.15 um), um
 INPUT_WIDTH_PER_TAIL_UNIT = 2.5  # um, the common input density of gm_q and gm_cmfb
 NOMINAL_TAIL_DROP = 0.533  # V, I R of every pair whose tail scales as 1/R
 NOMINAL_UNIT_PRODUCT = 32  # R_u times tail units a side that gives that drop
@@ -164,7 +164,7 @@ def density_note(sizes):
             "at the low end of the input common mode")
 
 
-def transconductor(name, ports, sizes, extra=(), wire_loads=True):
+def transconductor(name, ports, sizes, extra=()):
     tail_units, load_units = sizes.tail_units, sizes.load_units
     resistor_units = sizes.resistor_units
     lines = [GENERATED, f".subckt {name} {ports}", "", "* INPUT PAIR"]
@@ -204,8 +204,7 @@ def transconductor(name, ports, sizes, extra=(), wire_loads=True):
                            if side == "p" else "")
 
     lines += ["", "* DEGENERATION"]
-    chain, middle = resistor_chain(resistor_units, sizes.resistor_length,
-                                   f"{resistor_units} R_u in series")
+    chain = resistor_chain(resistor_units, sizes.resistor_length, f"{resistor_units} R_u in series")[0]
     lines += chain
 
     # Each segment doubles the chain in band 1 and its switch shorts it in band 0. The
@@ -239,14 +238,6 @@ def transconductor(name, ports, sizes, extra=(), wire_loads=True):
     lines.append(mos("xpdcp", "cp", "enb", "vss", "vss", NFET, 1, 0.5, "cascode sources"))
     lines.append(mos("xpdcn", "cn", "enb", "vss", "vss", NFET, 1, 0.5))
 
-    # A drawn cell gets its wiring from the extraction instead.
-    if wire_loads:
-        lines += ["", "* WIRE LOADS"]
-        loads = [("sp", 5), ("sn", 5), ("dp", 3), ("dn", 3), (middle, 8), ("cp", 5), ("cn", 5),
-                 ("outp", 10), ("outn", 10)]
-        if sizes.tail_resistor:
-            loads += [("tp", 5), ("tn", 5)]
-        lines += [f"cw_{node} {node} vss {value}f" for node, value in loads]
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
@@ -298,7 +289,7 @@ def cmfb_lines(sizes):
     return lines
 
 
-def trim_array(wire_loads=True):
+def trim_array():
     ports = "vdd vss np nn vcm hold holdb en enb t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4"
     lines = [GENERATED, f".subckt trim_array {ports}", "", "* FIXED CAPACITORS"]
     lines.append(f"xc0p np vss {MIM} w={TRIM_C0_SIDE} l={TRIM_C0_SIDE} ; C0 less the node parasitics, "
@@ -333,10 +324,6 @@ def trim_array(wire_loads=True):
     lines += ["", "* POWER-DOWN"]
     lines.append(mos("xpdp", "np", "enb", "vss", "vss", NFET, 1, 0.5, "long channel for low leakage"))
     lines.append(mos("xpdn", "nn", "enb", "vss", "vss", NFET, 1, 0.5))
-    if wire_loads:
-        lines += ["", "* WIRE LOADS", "cw_np np vss 20f", "cw_nn nn vss 20f"]
-        for side in "pn":
-            lines += [f"cw_u{side}{bit} u{side}{bit} vss {2 + 2 * bit}f" for bit in range(5)]
     lines.append(".ends trim_array")
     return "\n".join(lines) + "\n"
 
@@ -350,18 +337,9 @@ def main(folder=HERE):
     netlists = {
         "gm_in": transconductor("gm_in", transconductor_ports(GM_IN), GM_IN),
         "gm_q": transconductor("gm_q", transconductor_ports(GM_Q), GM_Q),
-        "gm_cmfb": transconductor("gm_cmfb", cmfb_ports, GM_CMFB, cmfb_lines(GM_CMFB),
-                                  wire_loads=False),
+        "gm_cmfb": transconductor("gm_cmfb", cmfb_ports, GM_CMFB, cmfb_lines(GM_CMFB)),
         "trim_array": trim_array(),
-        "drawn/trim_array": trim_array(wire_loads=False),
     }
-
-    # The main configuration simulates gm_in, gm_q and the trim array from their schematics, wire
-    # loads included, until it takes their layouts. Their own configurations match the layouts
-    # against these copies without the loads, since signoff's LVS refuses ideal elements.
-    for name, sizes in (("gm_in", GM_IN), ("gm_q", GM_Q)):
-        netlists[f"drawn/{name}"] = transconductor(name, transconductor_ports(sizes), sizes, wire_loads=False)
-    (Path(folder) / "drawn").mkdir(exist_ok=True)
     for name, text in netlists.items():
         (Path(folder) / f"{name}.spice").write_text(text)
 

@@ -2,8 +2,8 @@
 .subckt trim_array vdd vss np nn vcm hold holdb en enb t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4
 
 * FIXED CAPACITORS
-xc0p np vss sky130_fd_pr__cap_mim_m3_1 w=69.81 l=69.81 ; C0 less the node parasitics, with ss_cold near code 2 and ff_hot near code 30, so a mismatch sample at ss_cold keeps a code in hand
-xc0n nn vss sky130_fd_pr__cap_mim_m3_1 w=69.81 l=69.81
+xc0p np vss sky130_fd_pr__cap_mim_m3_1 w=67.13 l=67.13 ; C0 less the node parasitics, with ss_cold near code 2 and ff_hot near code 30, so a mismatch sample at ss_cold keeps a code in hand
+xc0n nn vss sky130_fd_pr__cap_mim_m3_1 w=67.13 l=67.13
 
 * UNIT CAPACITORS, NP
 xcup0_0 up0 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67 ; Cu, about 0.037 of C0 with the node parasitics counted: 2.1:1 of span
@@ -122,18 +122,4 @@ xholdp np holdb nn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 * POWER-DOWN
 xpdp np enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long channel for low leakage
 xpdn nn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* WIRE LOADS
-cw_np np vss 20f
-cw_nn nn vss 20f
-cw_up0 up0 vss 2f
-cw_up1 up1 vss 4f
-cw_up2 up2 vss 6f
-cw_up3 up3 vss 8f
-cw_up4 up4 vss 10f
-cw_un0 un0 vss 2f
-cw_un1 un1 vss 4f
-cw_un2 un2 vss 6f
-cw_un3 un3 vss 8f
-cw_un4 un4 vss 10f
 .ends trim_array

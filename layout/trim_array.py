@@ -508,7 +508,7 @@ def build(array, name="trim_array"):
 def main():
     target = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/layout/trim_array.gds"
     target.parent.mkdir(parents=True, exist_ok=True)
-    build(read_netlist(trim_array(wire_loads=False))).layout.write(str(target))
+    build(read_netlist(trim_array())).layout.write(str(target))
 
 
 if __name__ == "__main__":

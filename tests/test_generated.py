@@ -6,7 +6,7 @@ sys.path.insert(0, str(ROOT))
 
 from cells import netlists  # noqa: E402
 
-TYPED_OUT = ("gm_in", "gm_q", "gm_cmfb", "trim_array", "drawn/gm_in", "drawn/gm_q", "drawn/trim_array")
+TYPED_OUT = ("gm_in", "gm_q", "gm_cmfb", "trim_array")
 
 
 def test_typed_out_cells_match_their_generator(tmp_path):
@@ -18,16 +18,7 @@ def test_typed_out_cells_match_their_generator(tmp_path):
 
 def test_every_typed_out_cell_says_where_it_comes_from(tmp_path):
     netlists.main(tmp_path)
-    written = sorted(path.relative_to(tmp_path).with_suffix("").as_posix() for path in tmp_path.rglob("*.spice"))
+    written = sorted(path.stem for path in tmp_path.glob("*.spice"))
     assert written == sorted(TYPED_OUT)
     for name in TYPED_OUT:
         assert (ROOT / "cells" / f"{name}.spice").read_text().startswith(netlists.GENERATED)
-
-
-def test_drawn_schematics_differ_only_by_their_wire_loads():
-    for name in ("gm_in", "gm_q", "trim_array"):
-        plain = (ROOT / "cells" / f"{name}.spice").read_text().splitlines()
-        drawn = (ROOT / "cells" / "drawn" / f"{name}.spice").read_text().splitlines()
-        loads = plain.index("* WIRE LOADS")
-        assert all(line.startswith("cw_") for line in plain[loads + 1:-1])
-        assert plain[:loads - 1] + plain[-1:] == drawn

@@ -33,7 +33,7 @@ def is_dummy(device):
 
 # PARALLEL UNITS MERGED, AS LVS SEES THEM
 def schematic_devices(name, sizes):
-    text = transconductor(name, transconductor_ports(sizes), sizes, wire_loads=False)
+    text = transconductor(name, transconductor_ports(sizes), sizes)
     transistors, resistors = Counter(), Counter()
     for line in text.splitlines():
         words = line.split(";")[0].split()

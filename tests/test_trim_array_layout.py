@@ -11,7 +11,7 @@ from cells.netlists import TRIM_C0_SIDE, TRIM_CU_SIDE, trim_array  # noqa: E402
 from trim_array import (CAPM, MET2_LABEL, MET3, MET3_LABEL, UNIT_GAP, build, placement,  # noqa: E402
                         read_netlist)
 
-NETLIST = trim_array(wire_loads=False)
+NETLIST = trim_array()
 PORTS = {"vdd", "vss", "np", "nn", "vcm", "hold", "holdb", "en", "enb",
          "t0", "t1", "t2", "t3", "t4", "tb0", "tb1", "tb2", "tb3", "tb4"}
 
@@ -122,5 +122,6 @@ def test_a_missing_subcircuit_is_refused():
 
 
 def test_wire_loads_are_refused():
+    loaded = trim_array().replace(".ends trim_array", "cw_np np vss 20f\n.ends trim_array")
     with pytest.raises(ValueError, match="unread line"):
-        read_netlist(trim_array())
+        read_netlist(loaded)
