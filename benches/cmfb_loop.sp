@@ -1,9 +1,6 @@
 squelch-biquad common-mode loops of the two integrators
 .include spice/biquad.spice
 .include benches/converge.inc
-* KLU solves the matrix, because Sparse 1.3 found it singular from the wake's hints once the
-* integrating side was extracted (ss_cold, band 1). Where both converge they agree.
-.option klu
 
 * SUPPLY AND CONTROLS
 * Code 0 leaves the least capacitance on each node, which gives the highest crossover.

@@ -588,7 +588,7 @@ We tried the drawn gm_in, gm_q and trim array in the main configuration, in a co
 - Result: with gm_cmfb, gm_in, gm_q and both trim arrays extracted, ``signoff sim`` of the ac bench at each corner chose codes 12, 2 and 29 in band 0 and 13, 2 and 30 in band 1. f0 after trim was within 1.12 %, the largest step 3.82 % (ss_cold), Q 1.995 to 2.029, peak gain 17.88 to 18.17 dB and ``headroom_mv`` 27.9 mV at ss_cold (11.5 mV with the input at its low end), every row of the ac bench met. The measurement tests and ``make op-check`` passed on that copy, and so did the gm_cmfb, gm_in and gm_q configurations.
 - Failure: in the clean-clone CI run of that copy, the cmfb_loop bench at ss_cold in band 1 found no operating point from its wake ("singular matrix" at a source node of an extracted gm_f device and at a drain of the extracted trim array), and the 5 ms transient fallback was still running after 10 minutes, when we stopped the run.
 - Cause: the linear solver, not the circuit. Run alone on this branch (``signoff sim ... cmfb_loop --corner ss_cold --at band=1``), the bench failed in the same way, and we stopped it after 14 minutes. Sparse 1.3, ngspice's default solver, found the DC matrix singular in its Newton steps from the wake's hints, although the same deck converges at once from its own DC solution. Several layout faults were ruled out first. Every net of the four extracted cells has a DC path to a port, every net is labelled, so the wake hints exactly the nets that the run solves, and LVS matched each cell uniquely. The wake ends about 40 mV short of DC on VCM and the integrating nodes, as it does on the schematic, but the schematic's deck converged from hints twice as far off, where the extracted deck failed from hints 4 mV off. With only the extracted coupling capacitors taken out, which carry no current at DC, the extracted deck converged from all seven starting points that we tried, and so did KLU with the capacitors left in. The capacitors change only the pattern of the matrix, and with it the order in which Sparse picks its pivots. The likely reason that this order matters is a matrix whose entries span about ten decades, from the 110 Ohm heads of the resistor bodies to integrating nodes held by cascodes at ss_cold. Replayed on this branch, the old bench also failed at tt in band 1 (a res_xhigh_po body of gm_q out of range), so the points that had measured in the CI run were not safe either.
-- Fix: ``benches/cmfb_loop.sp`` selects KLU (``.option klu``), for its wake and for its own analyses. The bench measures the same figure: on the schematic at ss_cold in band 1 both solvers give 53.6354 and 86.8398 deg from the same hints, and at tt in band 0 on the extracted blocks the old bench's decks, replayed outside signoff, reached 58.0933 deg through the transient fallback where KLU gives 58.0903 deg. With KLU all six points measured from the wake alone, with no transient fallback, in 15 to 18 s a run (``signoff sim ... cmfb_loop`` at each corner and band, gm_cmfb, gm_in, gm_q and both trim arrays extracted):
+- Fix: the bench solves with KLU, which the configurations now set for every simulation (see Run time of CI). The bench measures the same figure: on the schematic at ss_cold in band 1 both solvers give 53.6354 and 86.8398 deg from the same hints, and at tt in band 0 on the extracted blocks the old bench's decks, replayed outside signoff, reached 58.0933 deg through the transient fallback where KLU gives 58.0903 deg. With KLU all six points measured from the wake alone, with no transient fallback, in 15 to 18 s a run (``signoff sim ... cmfb_loop`` at each corner and band, gm_cmfb, gm_in, gm_q and both trim arrays extracted):
 
   .. list-table::
      :header-rows: 1
@@ -615,5 +615,5 @@ We tried the drawn gm_in, gm_q and trim array in the main configuration, in a co
        - 50.18 deg, 136.00 kHz
        - 85.49 deg, 31.73 kHz
 
-  The BP loop is the tighter one, 2.1 to 2.6 deg under the figures with gm_cmfb alone extracted (see Operating point from a wake run), and keeps 5.2 deg in hand at ff_hot in band 1. The ac bench, which does not take the option, was run again at ss_cold in band 1 (``signoff sim ... ac --corner ss_cold --at band=1``, 250 s for its three input levels on one core): code 2, ``f0_error_pct`` 0.124, Q 2.020, peak gain 18.00 dB and ``headroom_mv`` 27.6 mV at the nominal input, every row met.
+  The BP loop is the tighter one, 2.1 to 2.6 deg under the figures with gm_cmfb alone extracted (see Operating point from a wake run), and keeps 5.2 deg in hand at ff_hot in band 1. The ac bench, still on Sparse 1.3 at the time, was run again at ss_cold in band 1 (``signoff sim ... ac --corner ss_cold --at band=1``, 250 s for its three input levels on one core): code 2, ``f0_error_pct`` 0.124, Q 2.020, peak gain 18.00 dB and ``headroom_mv`` 27.6 mV at the nominal input, every row met.
 - Note: the extraction writes gm_q's input pair as two W=2.5 units a side where the schematic has one W=5 device. LVS merges them, but at DC at ss_cold in band 1 gm_q's source nodes sit 9.9 mV lower in the extracted cell than on the schematic, most likely from the kit's narrow-width effect. It had no part in the failure, and the ac rows above are met with it.
