@@ -4,6 +4,8 @@ KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 SEQ_RTL := rtl/squelch_seq.sv rtl/squelch_seq_cosim.sv
 SEQ := build/seq
 LAYOUT := build/layout
+DRAWN := gm_cmfb gm_in gm_q trim_array
+DRAWN_GDS := $(foreach cell,$(DRAWN),$(LAYOUT)/$(cell).gds)
 
 .PHONY: all check demo sim seq seq-cosim seq-gl seq-check layout layout-png flow-png test clean mismatch-ss op-check \
   crossings datasheet-plots trim model-defaults model-linearity model-spectrum results-table
@@ -163,7 +165,7 @@ model-defaults:
 	rm -f $(DEFAULTS_STAMP)
 	$(MAKE) --no-print-directory $(DEFAULTS_STAMP)
 
-$(DEFAULTS_STAMP): $(SEQ)/squelch_seq_cosim.so $(SEQ)/squelch_seq_gl.spice $(LAYOUT)/gm_cmfb.gds $(wildcard cells/*) \
+$(DEFAULTS_STAMP): $(SEQ)/squelch_seq_cosim.so $(SEQ)/squelch_seq_gl.spice $(DRAWN_GDS) $(wildcard cells/*) \
   $(wildcard spice/*.spice) $(wildcard model/*) benches/res_tc.py
 	rm -rf $(DEFAULTS)
 	mkdir -p $(DEFAULTS)
@@ -220,9 +222,8 @@ $(SEQ)/squelch_seq_gl.spice: $(SEQ)/squelch_seq_gl.json flow/seq_gl_spice.py
 
 # DRAWN BLOCKS
 # The layout scripts need a Python with the klayout module ($(PYTHON_EXE)).
-DRAWN := gm_cmfb gm_in gm_q trim_array
 
-layout: $(foreach cell,$(DRAWN),$(LAYOUT)/$(cell).gds)
+layout: $(DRAWN_GDS)
 
 $(LAYOUT)/%.gds: layout/%.py layout/rows.py cells/netlists.py
 	$(PYTHON_EXE) layout/$*.py $@
@@ -243,12 +244,12 @@ DATASHEET_PLOTS := doc/plot_response_tt.png doc/plot_f0_trim.png doc/plot_wake_t
 
 datasheet-plots: $(DATASHEET_PLOTS)
 
-$(DATASHEET)/ac_%.log: $(LAYOUT)/gm_cmfb.gds
+$(DATASHEET)/ac_%.log: $(DRAWN_GDS)
 	mkdir -p $(DATASHEET)
 	$(call DATASHEET_SIM,ac,$*) > $@.part 2>&1 || { cat $@.part; exit 1; }
 	mv $@.part $@
 
-$(DATASHEET)/system_tt.log: $(LAYOUT)/gm_cmfb.gds $(SEQ)/squelch_seq_cosim.so
+$(DATASHEET)/system_tt.log: $(DRAWN_GDS) $(SEQ)/squelch_seq_cosim.so
 	mkdir -p $(DATASHEET)
 	$(call DATASHEET_SIM,system,tt) > $@.part 2>&1 || { cat $@.part; exit 1; }
 	mv $@.part $@
