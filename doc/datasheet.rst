@@ -16,7 +16,7 @@ Block diagram
     IREF --> bias_gen --> ntail, pcas     vcm_gen --> VCM      trim[4:0] --> trim_array x2
     CLK, PD, TRIM[4:0], BAND --> squelch_seq --> bias_en, hold, READY, trim[4:0], band
 
-gm_fb and gm_f are the same cell, gm_cmfb, which carries its own common-mode feedback. It is the drawn cell that the whole circuit is simulated with. gm_in, gm_q and trim_array are drawn and checked in configurations of their own (see Drawn blocks), and the whole circuit still simulates them, like every other block, from their schematics.
+gm_fb and gm_f are the same cell, gm_cmfb, which carries its own common-mode feedback. gm_cmfb, gm_in, gm_q and trim_array are drawn, each checked in a configuration of its own (see Drawn blocks), and the whole circuit is simulated with their extracted layouts. bias_gen, vcm_gen and out_buffer are simulated from their schematics with estimated wire loads.
 
 Ports
 -----
@@ -810,7 +810,7 @@ The same run printed figures that no row judges. ``headroom_mv``, which counts t
 Drawn blocks
 ~~~~~~~~~~~~
 
-Four blocks are drawn, each by its own klayout.db script in ``layout/``, and each is checked alone by a configuration of kind analog with one row on the extracted cell. In the same CI run every one found 0 DRC errors in the kit's KLayout deck and in Magic and matched its schematic in netgen, and every row in the table above whose netlist is "extracted" is its own. The whole circuit takes gm_cmfb's extraction, and simulates gm_in, gm_q and trim_array from their schematics with estimated wire loads.
+Four blocks are drawn, each by its own klayout.db script in ``layout/``, and each is checked alone by a configuration of kind analog with one row on the extracted cell. In the same CI run every one found 0 DRC errors in the kit's KLayout deck and in Magic and matched its schematic in netgen, and every row in the table above whose netlist is "extracted" is its own. The whole circuit takes all four extractions, and the netlists of gm_in, gm_q and trim_array carry no wire loads of their own.
 
 .. list-table::
    :header-rows: 1

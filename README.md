@@ -20,7 +20,7 @@ The datasheet (`doc/datasheet.rst`) gives the ports, the operating conditions, e
 
 Figures from `.ci/run` of 2026-12-26 at commit 7df5ff8 on a clean clone of main beside the shared folder, with an empty HOME, which ran `make demo` first and then the five configurations whole by `signoff run`, in 1485 s in all. signoff's lock check passed. All five end SIGNOFF PASS: every binding row is met at every corner it names, in both bands and at both ends of the input common mode, and what stands open is in `signoff/pending`. Of the stretch rows, input_noise is met in band 0, band1_input_noise is missed at ss_cold (30.32 uVrms against at most 30), and temp_drift is missed (10.14 %). temp_drift is out of reach with res_xhigh_po as the degeneration (see Temperature drift in the design notes), and for band 1's noise the narrower loads met the row but cost gm_fb's tails their headroom in two mismatch samples at ss_cold, so they were taken out (see Input noise in band 1). The table is written from that run's reports by `make results-table`.
 
-Every figure of the analog rows comes from transistors, except model_agreement and temp_drift, which come from the model (model_agreement compares it with the transistors). gm_cmfb (gm_fb and gm_f) is simulated from its extracted layout, and every other block from its schematic with estimated wire loads, which signoff reports as "schematic". The last four rows are the drawn blocks' own, each judged on its extracted layout in its own configuration. Figures with two values name the case of each: the band-pass (BP) and low-pass (LP) loops, and power-down entered from operation and from power-up. The logic rows run the sequencer's RTL, its gate-level netlist and its routed block ("configured"). The benches that pick or judge the trim code (ac, hd3, noise, system, model) restore the temperature coefficient of res_xhigh_po, which ngspice drops, by scaling each body's effective length in their own copy of the netlist. Each row is judged at the corners its limit names. The band-1 columns hold the rows of the project's own that repeat a band-0 row in band 1 (band1_f0_trimmed beside f0_trimmed, band1_function beside function, band1_cmfb_stability beside cmfb_stability, and so on). band_change and its two companions change the band both ways in one run, and the input_low and input_high rows repeat the ac and hd3 rows with the input 0.1 V below 0.55 VDD at ss_cold and 0.1 V above it at ff_hot. A dash is a corner that the row does not judge and the run did not simulate.
+Every figure of the analog rows comes from transistors, except model_agreement and temp_drift, which come from the model (model_agreement compares it with the transistors). gm_cmfb (gm_fb and gm_f), gm_in, gm_q and both trim arrays are simulated from their extracted layouts, and bias_gen, vcm_gen and the output buffers from their schematics with estimated wire loads, so signoff reports the whole circuit as "schematic". The last four rows are the drawn blocks' own, each judged on its extracted layout in its own configuration. Figures with two values name the case of each: the band-pass (BP) and low-pass (LP) loops, and power-down entered from operation and from power-up. The logic rows run the sequencer's RTL, its gate-level netlist and its routed block ("configured"). The benches that pick or judge the trim code (ac, hd3, noise, system, model) restore the temperature coefficient of res_xhigh_po, which ngspice drops, by scaling each body's effective length in their own copy of the netlist. Each row is judged at the corners its limit names. The band-1 columns hold the rows of the project's own that repeat a band-0 row in band 1 (band1_f0_trimmed beside f0_trimmed, band1_function beside function, band1_cmfb_stability beside cmfb_stability, and so on). band_change and its two companions change the band both ways in one run, and the input_low and input_high rows repeat the ac and hd3 rows with the input 0.1 V below 0.55 VDD at ss_cold and 0.1 V above it at ff_hot. A dash is a corner that the row does not judge and the run did not simulate.
 
 <!-- results table: written by scripts/results_table.py -->
 
