@@ -3,9 +3,9 @@ Long spectrum of the model
 
 .. Written by model/model_records.py from the run of the commands below.
 
-We run the real-number model at its default parameters, the fit of the model bench at tt, with a 50 mVpp differential tone at its trimmed centre (code 13, 9900 Hz) for 3 ms of settling and a record of 100 ms. The tone holds a whole number of periods, so the spectrum needs no window and every bin lies 10 Hz from the next. The table lists the largest bins other than DC and the tone. Every figure comes from the model.
+We run the real-number model at its default parameters, the fit of the model bench at tt, with a 50 mVpp differential tone at its trimmed centre (code 12, 10110 Hz) for 3 ms of settling and a record of 100 ms. The tone holds a whole number of periods, so the spectrum needs no window and every bin lies 10 Hz from the next. The table lists the largest bins other than DC and the tone. Every figure comes from the model.
 
-The median bin lies at -329.8 dBc, which is the rounding floor of the model's double arithmetic, since the model has no noise.
+The median bin lies at -327.5 dBc, which is the rounding floor of the model's double arithmetic, since the model has no noise.
 
 The run comes from ``make model-spectrum``::
 
@@ -17,27 +17,27 @@ The run comes from ``make model-spectrum``::
    * - Frequency (Hz)
      - Multiple of the tone
      - Level (dBc)
-   * - 29700
+   * - 30330
      - 3.00
      - -73.8
-   * - 49500
+   * - 50550
      - 5.00
      - -139.1
-   * - 69300
+   * - 70770
      - 7.00
      - -208.3
-   * - 9890
+   * - 10100
      - 1.00
-     - -239.7
-   * - 9910
+     - -239.5
+   * - 10120
      - 1.00
-     - -239.7
-   * - 9880
+     - -239.5
+   * - 10090
      - 1.00
-     - -245.7
-   * - 9920
+     - -245.5
+   * - 10130
      - 1.00
-     - -245.7
-   * - 9870
+     - -245.5
+   * - 10080
      - 1.00
-     - -249.2
+     - -249.0

@@ -3,7 +3,7 @@ Trim on the model and on transistors
 
 .. Written by scripts/trim_table.py from the runs of the commands below.
 
-The model bench fits the real-number model to block runs at each corner in the band of its run, searches the trim code on the model and runs the whole core on transistors at that code in the same band. The ac bench sweeps the whole core over all 32 codes and picks its own best code. Both restore the temperature coefficient of res_xhigh_po in their copy of the cells, and gm_cmfb is simulated from its extracted layout. A cell reads failed where a run printed no figure.
+The model bench fits the real-number model to block runs at each corner in the band of its run, searches the trim code on the model and runs the whole core on transistors at that code in the same band. The ac bench sweeps the whole core over all 32 codes and picks its own best code. Both restore the temperature coefficient of res_xhigh_po in their copy of the cells. gm_cmfb, gm_in, gm_q and both trim arrays are simulated from their extracted layouts, and the other blocks from their schematics. A cell reads failed where a run printed no figure.
 
 The runs come from ``make trim``::
 
@@ -30,32 +30,32 @@ Band 0 (10 kHz)
      - Its f0 (Hz)
      - Its error from 10 kHz (%)
    * - tt
-     - 13
-     - 9904.1
-     - 9905.0
-     - 0.009
-     - 0.950
-     - 13
-     - 9904.9
-     - 0.951
+     - 12
+     - 10110.7
+     - 10103.4
+     - 0.072
+     - 1.034
+     - 12
+     - 10103.5
+     - 1.035
    * - ss_cold
      - 2
-     - 9855.1
-     - 9850.9
-     - 0.043
-     - 1.491
+     - 9908.9
+     - 9890.4
+     - 0.187
+     - 1.096
      - 2
-     - 9851.0
-     - 1.490
+     - 9890.4
+     - 1.096
    * - ff_hot
-     - 30
-     - 9918.1
-     - 9915.6
-     - 0.025
-     - 0.844
-     - 30
-     - 9915.5
-     - 0.845
+     - 29
+     - 9998.4
+     - 10000.9
+     - 0.024
+     - 0.009
+     - 29
+     - 10000.9
+     - 0.009
 
 Band 1 (5 kHz)
 --------------
@@ -74,28 +74,28 @@ Band 1 (5 kHz)
      - Its error from 5 kHz (%)
    * - tt
      - 13
-     - 5010.7
-     - 5012.0
-     - 0.026
-     - 0.241
+     - 4988.1
+     - 4984.1
+     - 0.080
+     - 0.319
      - 13
-     - 5012.1
-     - 0.242
+     - 4984.0
+     - 0.320
    * - ss_cold
      - 2
-     - 4968.3
-     - 4966.9
-     - 0.029
-     - 0.662
+     - 4999.2
+     - 4993.8
+     - 0.107
+     - 0.123
      - 2
-     - 4966.8
-     - 0.664
+     - 4993.8
+     - 0.124
    * - ff_hot
      - 30
-     - 5028.6
-     - 5029.8
-     - 0.025
-     - 0.596
+     - 4993.2
+     - 4994.8
+     - 0.032
+     - 0.105
      - 30
-     - 5029.9
-     - 0.598
+     - 4994.8
+     - 0.104

@@ -143,8 +143,9 @@ def document(runs, config_path, root=Path(".")):
              "``crossings/squelch_biquad_crossings.toml``. Values and status of the rows are",
              f"signoff's own, on the {' and '.join(sorted(netlists))} netlists. signoff says schematic",
              "where any block of a bench is simulated from its schematic. The drawn gm_cmfb (gm_fb and",
-             "gm_f) is simulated from its extracted layout wherever a bench holds it, and the other",
-             "blocks from their schematics. A dash is a figure that the bench did not print there.",
+             "gm_f), gm_in, gm_q and both trim arrays are simulated from their extracted layouts",
+             "wherever a bench holds them, and the other blocks from their schematics. A dash is a",
+             "figure that the bench did not print there.",
              "Every crossing runs band 0 with the input at 0.55 VDD, so the rows of the project's own",
              "that set a band or an input level are left out.", ""]
     body = [[f"{row} ({bench})", cells["limit"]] + [cells.get(key, "-") for key in keys]

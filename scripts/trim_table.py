@@ -105,8 +105,9 @@ def document(tables, commands):
              "The model bench fits the real-number model to block runs at each corner in the band of its run, "
              "searches the trim code on the model and runs the whole core on transistors at that code in the "
              "same band. The ac bench sweeps the whole core over all 32 codes and picks its own best code. Both "
-             "restore the temperature coefficient of res_xhigh_po in their copy of the cells, and gm_cmfb is "
-             "simulated from its extracted layout. A cell reads failed where a run printed no figure.", "",
+             "restore the temperature coefficient of res_xhigh_po in their copy of the cells. gm_cmfb, gm_in, gm_q "
+             "and both trim arrays are simulated from their extracted layouts, and the other blocks from their "
+             "schematics. A cell reads failed where a run printed no figure.", "",
              "The runs come from ``make trim``::", ""]
     lines += [f"    {command}" for command in commands]
     for band, rows in tables.items():
