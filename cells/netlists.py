@@ -10,6 +10,7 @@ RES = "sky130_fd_pr__res_xhigh_po_0p35"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 GENERATED = "* Typed out by cells/netlists.py, which is the file to edit."
+COPIED = "* Copied by cells/netlists.py from cells/{name}.spice, the file to edit, less its wire loads."
 
 UNIT_RES_L = 27      # 200 kOhm at tt
 TAIL_RES_L = 10      # 74 kOhm at tt, about 0.1 V under 16 tail units
@@ -328,6 +329,26 @@ def trim_array():
     return "\n".join(lines) + "\n"
 
 
+def without_wire_loads(text):
+    """A hand-written cell less its WIRE LOADS section and the blank line above it."""
+    lines = text.splitlines()
+    try:
+        start = lines.index("* WIRE LOADS")
+        end = next(index for index in range(start, len(lines)) if lines[index].startswith(".ends"))
+    except (ValueError, StopIteration):
+        raise ValueError("the cell has no WIRE LOADS section before its .ends") from None
+    loads = lines[start + 1:end]
+    if not all(line.startswith("cw_") for line in loads):
+        raise ValueError("the WIRE LOADS section holds more than cw_ capacitors")
+    if start > 0 and not lines[start - 1].strip():
+        start -= 1
+    return "\n".join(lines[:start] + lines[end:]) + "\n"
+
+
+def copied(name):
+    return COPIED.format(name=name) + "\n" + without_wire_loads((HERE / f"{name}.spice").read_text())
+
+
 def transconductor_ports(sizes):
     return f"vdd vss inp inn outp outn {sizes.tail_gate} pcas cml enb band0"
 
@@ -339,7 +360,13 @@ def main(folder=HERE):
         "gm_q": transconductor("gm_q", transconductor_ports(GM_Q), GM_Q),
         "gm_cmfb": transconductor("gm_cmfb", cmfb_ports, GM_CMFB, cmfb_lines(GM_CMFB)),
         "trim_array": trim_array(),
+        "drawn/bias_gen": copied("bias_gen"),
     }
+
+    # The main configuration simulates bias_gen from its schematic, wire loads included, until it
+    # takes the layout. Its own configuration matches the layout against this copy without the
+    # loads, since signoff's LVS refuses ideal elements.
+    (Path(folder) / "drawn").mkdir(exist_ok=True)
     for name, text in netlists.items():
         (Path(folder) / f"{name}.spice").write_text(text)
 
