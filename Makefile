@@ -4,7 +4,7 @@ KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 SEQ_RTL := rtl/squelch_seq.sv rtl/squelch_seq_cosim.sv
 SEQ := build/seq
 LAYOUT := build/layout
-DRAWN := gm_cmfb gm_in gm_q trim_array
+DRAWN := gm_cmfb gm_in gm_q trim_array bias_gen
 DRAWN_GDS := $(foreach cell,$(DRAWN),$(LAYOUT)/$(cell).gds)
 
 .PHONY: all check demo sim seq seq-cosim seq-gl seq-check layout layout-png flow-png test clean mismatch-ss op-check \
@@ -227,6 +227,9 @@ layout: $(DRAWN_GDS)
 
 $(LAYOUT)/%.gds: layout/%.py layout/rows.py cells/netlists.py
 	$(PYTHON_EXE) layout/$*.py $@
+
+# bias_gen is drawn from its hand-written schematic.
+$(LAYOUT)/bias_gen.gds: cells/bias_gen.spice
 
 layout-png: $(foreach cell,$(DRAWN),doc/$(cell)_layout.png)
 

@@ -150,6 +150,14 @@ def load(sizes, drain, gate="cml"):
     return Mos(True, sizes.load_width, sizes.load_length, "vdd", gate, drain)
 
 
+def dummy(device):
+    """A unit of the same size with every terminal on its rail, for the end of a matched row."""
+    if isinstance(device, Resistor):
+        return Resistor(device.length, "vss", "vss")
+    rail = "vdd" if device.pmos else "vss"
+    return Mos(device.pmos, device.width, device.length, rail, rail, rail, device.lvt)
+
+
 def tail_dummy(sizes):
     return tail(sizes, "vss", "vss")
 
