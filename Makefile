@@ -296,4 +296,5 @@ results-table:
 	python3 scripts/results_table.py build/signoff \
 	  --config squelch_biquad=signoff/squelch_biquad.toml --config gm_cmfb=signoff/gm_cmfb.toml \
 	  --config gm_in=signoff/gm_in.toml --config gm_q=signoff/gm_q.toml --config trim_array=signoff/trim_array.toml \
+	  --config bias_gen=signoff/bias_gen.toml \
 	  --markdown README.md --rst doc/datasheet.rst

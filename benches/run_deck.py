@@ -209,6 +209,8 @@ def main(argv):
                         help="simulate the cells as signoff gives them, without the resistor coefficient")
     parser.add_argument("--noisy-resistors", action="store_true",
                         help="give the res_xhigh_po bodies their noise in the main run")
+    parser.add_argument("--from-zero", action="store_true",
+                        help="run a start-up deck from every node at 0 V, without the wake and its hints")
     args = parser.parse_args(argv[1:])
     try:
         settings = environment()
@@ -221,7 +223,9 @@ def main(argv):
             netlist, scale = restored_netlist(settings, folder)
             deck = restored_fixtures(deck, settings, folder)
         parameters = row_parameters()
-        hints = wake_up(folder, compose(deck, settings["header"], netlist, parameters), band_of(parameters))
+        hints = None
+        if not args.from_zero:
+            hints = wake_up(folder, compose(deck, settings["header"], netlist, parameters), band_of(parameters))
         # The noise sources add two nodes to every resistor body and slow every other analysis,
         # so only the noise run gets them, from a local init that ngspice reads before signoff's.
         if args.noisy_resistors:

@@ -188,6 +188,17 @@ def test_kit_resistors_keep_the_given_cells(tmp_path):
     assert not (folder / "cells_tc.spice").exists()
 
 
+def test_start_up_deck_runs_from_zero_without_a_wake(tmp_path):
+    result, folder = run(tmp_path, CASES / "run_deck_clean.log", extra=["--from-zero"],
+                         nodes=CASES / "wake/none.txt")
+    assert result.returncode == 0, result.stderr
+    assert not (folder / "wake.sp").exists()
+    deck = (folder / "run.sp").read_text().splitlines()
+    assert deck[2] == f".include {folder / 'cells_tc.spice'}"
+    assert not any("nodeset" in line for line in deck)
+    assert "res_tc_factor = 1.123367" in result.stdout
+
+
 def test_command_fails_when_the_wake_writes_no_nodes(tmp_path):
     result, folder = run(tmp_path, CASES / "run_deck_clean.log", nodes=CASES / "wake/none.txt")
     assert result.returncode != 0
