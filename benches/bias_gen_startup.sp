@@ -6,8 +6,8 @@ squelch-biquad start-up of the drawn bias_gen from a supply ramp with every node
 .csparam tbias = {tbias}
 
 * SUPPLY RAMP AND ENABLE
-* en rises after the ramp, at the first clock edge past the reset synchroniser, and the bias phase
-* then runs for 8 periods of the 32.768 kHz clock, as in the startup bench of the whole channel.
+* en rises 30 us after the ramp and the bias phase then runs for 8 periods of the 32.768 kHz
+* clock, as in the startup bench of the whole channel.
 vdd vdd 0 pwl(0 0 20u {vdd})
 iref vdd iref 1u
 ven en 0 pwl(0 0 {ten} 0 {ten + 5n} {vdd})
