@@ -126,6 +126,22 @@ The trim array is drawn by `layout/trim_array.py` (184.5 by 281.2 um, 51,707 umÂ
 
 ![trim_array layout](doc/trim_array_layout.png)
 
+bias_gen is drawn by `layout/bias_gen.py`, which reads the devices of `cells/bias_gen.spice` by instance name, less the wire loads, and places them with `layout/rows.py`. The sixteen tail resistor units lie in the bottom row, under the two tail units that they degenerate, and each of the two rows has a dummy at either end. The band and power-down switches of the NMOS side share the tail units' row. Above them the six reference diode units hold the ntail sink and copy units at their centre, between two dummies. The PMOS mirror is placed as diode, output, band-1 diode, so that the diode keeps its centre on the output unit in both bands, and it and the pcas replica pair each sit between dummies in the two PMOS rows, with the pull-ups and the cascode unit beside them.
+
+`signoff run signoff/bias_gen.toml` checks it alone: DRC in both decks, LVS against `cells/drawn/bias_gen.spice` (the schematic less the wire loads, which the main configuration still simulates), and one row, bias_gen_startup_drawn, in both bands. Its bench (`benches/bias_gen_startup.sp`) ramps the supply with every node at 0 V, raises en at 50 us and compares the ntail unit, pcas and ndeg replica currents at the end of the 8-period bias phase with their values at 1.1 ms. ntail carries the gates of the buffers' and CMFBs' units, ndeg the 52 tail units and pcas the 26 cascode units, and the bound is bias_startup's 5 %. Figures of that run at commit 2b5c000, extracted:
+
+| Figure | Value |
+|---|---|
+| DRC (KLayout deck and Magic) | 0 errors |
+| LVS (netgen) | match, 45 devices, 9 ports |
+| size | 112.5 by 64.2 um (7,229 umÂ²) |
+| wiring capacitance | 550 fF, of which 75 fF on iref, 66 fF on pcas, 57 fF on ntail and 47 fF on ndeg |
+| worst branch error at tt, ss_cold, ff_hot, both bands (at most 5 %) | 0.118, 0.052, 0.066 % |
+
+The extracted wiring on iref, pcas, ntail and ndeg is 2 to 15 times the schematic's estimates (5 fF and 20 fF), which is still small against the gates that these lines drive.
+
+![bias_gen layout](doc/bias_gen_layout.png)
+
 The extracted devices carry no schematic names, so no bench reads a device of the transconductors by name. For `headroom_mv` the ac and hd3 benches include `benches/headroom_replicas.inc`, which `benches/headroom_replicas.py` types out from the cell netlists. It holds one replica of every signal-path device at the bench's top level, with the original's model and size: one unit of each pair, tail, load and cascode group in every transconductor, the CMFB sense pairs with their tails, fold diode and mirror, and the buffers' pairs, tails, mirror and output stage. Unity-gain controlled sources copy the labelled nets of the original's terminals onto the replica, which therefore has the original's Vdsat and loads nothing in the core. Vds is taken from the same nets. The nets are the cells' ports and the inner nets that the layout labels, so the benches read the same nets once gm_in and gm_q are drawn, provided their layouts label sp, sn, tp, tn, cp and cn as gm_cmfb's does. Under mismatch each replica draws its own variation, so its Vdsat can differ from the original's by that draw. The ac bench counts the output buffers as well, and at ss_cold in band 0 their input tail is then the worst device at 28.0 mV, against 47.2 mV for gm_q's tails (ac bench, gm_cmfb extracted, nominal sample). Each run wakes its own circuit from power-down first and starts from the node voltages that the wake leaves, whatever names the netlist gives them. No bench of the main configuration reads a stored hint.
 
 Planted faults, each a patch applied to a copy whose first lines say that it is a deliberate test bug: in the gm_cmfb configuration, one degeneration unit drawn 17 um long instead of 27 um, which LVS catches because signoff compares the merged series chain within 1%. In the main configuration, the trim array's largest bank wired to bit 3's control lines, which trim_step catches; the LP integrator's trim array given the code bus in reverse bit order, which the block runs of the model cannot see and model_agreement catches at every corner; the sequencer's settle phase counted one period short, which the logic testbench catches; and gm_q's band line tied to VDD, so its degeneration stays short in band 1, which band1_peak_gain catches.
@@ -165,14 +181,14 @@ signoff is the project's sign-off. Its last line is the verdict, and only SIGNOF
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one leaf block a file (bias_gen, vcm_gen, gm_in, gm_q, gm_cmfb, trim_array, out_buffer). The transconductors and the trim array are typed out by `cells/netlists.py`, which also writes `cells/drawn/`, the schematics without wire loads that the drawn gm_in, gm_q and trim array are matched against |
+| `cells/` | one leaf block a file (bias_gen, vcm_gen, gm_in, gm_q, gm_cmfb, trim_array, out_buffer). The transconductors and the trim array are typed out by `cells/netlists.py`, which also copies bias_gen into `cells/drawn/` without its wire loads, for matching its layout |
 | `spice/` | the levels above, biquad and squelch_core, included by the benches |
 | `benches/` | what signoff runs on the analog circuit: the ngspice decks and their includes, the post scripts, the command benches that restore the resistor's coefficient (ac, hd3, noise, system) and the runner's wake from power-down. `benches/README.md` lists them |
 | `model/` | the model bench: its block runs and their fit, the model's runners and decks, and the records written on it |
 | `rtl/`, `tb/`, `flow/` | the sequencer and the real-number model of the channel; the testbenches with their runners (the self-checking bench of the sequencer around the model, the reset test, the small RTL and gate-level bench); the synthesis to kit cells and the OpenROAD flow of the sequencer |
 | `scripts/` | what only writes documents: the results, mismatch, crossings and trim tables, and the datasheet's data and plots |
 | `layout/` | the layout scripts of gm_cmfb, gm_in, gm_q and the trim array, the rows and drawing that the transconductors share (`layout/rows.py`), and the script that draws their pictures |
-| `signoff/` | the signoff configurations (the whole macro, and the drawn gm_cmfb, gm_in, gm_q and trim_array), the locked rows and the pending list |
+| `signoff/` | the signoff configurations (the whole macro, and the drawn gm_cmfb, gm_in, gm_q, trim_array and bias_gen), the locked rows and the pending list |
 | `crossings/` | the configuration of `make crossings`, which adds the passive corners against the transistor corners. It stays out of `signoff/`, which CI runs whole |
 | `tests/` | tests of the measurement code, with their inputs in `tests/cases/` |
 | `doc/` | the datasheet and its plots, the design review table, the design notes, the records of `make mismatch-ss`, `make crossings`, `make trim`, `make model-linearity` and `make model-spectrum`, and the pictures of the drawn core and the routed sequencer |
