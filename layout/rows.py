@@ -24,6 +24,9 @@ VIA1 = (68, 44)
 MET2 = (69, 20)
 VIA2 = (69, 44)
 MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
 MET2_LABEL = (69, 5)
 MET3_LABEL = (70, 5)
 URPM = (79, 20)
@@ -51,6 +54,9 @@ TRUNK_PITCH = 1.1
 RESISTOR_WIDTH = 0.35
 RESISTOR_END = 2.08  # contact slot and its surround at each end of the body
 RESISTOR_PITCH = 0.83
+PLATE_MARGIN = 0.2   # metal 3 around each top plate
+CLEARANCE = 1.4      # top plate to a metal 3 wire that is not its bottom plate (capm.11, 1.34 in Magic)
+VIA3_PITCH = 0.4
 MAX_ROW_WIDTH = 129  # one ABBA group of load units between two dummies
 INPUT_UNIT_MAX = 12  # um, so that gm_in's pair fills two rows of five ABBA groups
 
@@ -336,6 +342,12 @@ class Drawing:
         self.box(VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
 
 
+# MIM TOP PLATES
+def plate_via_column(drawing, x, bottom, top):
+    for y in cuts(bottom, top, 0.2, VIA3_PITCH):
+        drawing.box(VIA3, x - 0.1, y, x + 0.1, y + 0.2)
+
+
 def draw(name, device_rows, ports):
     drawing = Drawing(name)
 
@@ -464,4 +476,8 @@ def draw(name, device_rows, ports):
         drawing.box(MET3, x - TRUNK / 2, min(ends) - 0.3, x + TRUNK / 2, max(ends) + 0.3)
         if net in ports:
             drawing.label(MET3_LABEL, net, x, (min(ends) + max(ends)) / 2)
+
+    # A block that adds wiring of its own reaches the rows' tracks from these.
+    drawing.origin = origin
+    drawing.track_y = track_y
     return drawing

@@ -8,27 +8,19 @@ import klayout.db as db
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from cells.netlists import MIM, NFET, PFET, trim_array  # noqa: E402
-from rows import (CUT, DEVICE_GAP, DIFF, ENDCAP, HEAD, IMPLANT, LI, LICON, LICON_PITCH, MCON,
-                  MCON_PITCH, MET1, MET2, MET2_LABEL, MET3, MET3_LABEL, NPC, NSDM, NWELL, POLY,
-                  PSDM, STUB, TAP, TAP_GAP, TAP_HEIGHT, TRACK, TRACK_PITCH, TRUNK, TRUNK_PITCH,
-                  VIA1, VIA2, cuts)  # noqa: E402
+from rows import (CAPM, CLEARANCE, CUT, DEVICE_GAP, DIFF, ENDCAP, HEAD, IMPLANT, LI, LICON, LICON_PITCH,  # noqa: E402
+                  MCON, MCON_PITCH, MET1, MET2, MET2_LABEL, MET3, MET3_LABEL, MET4, NPC, NSDM, NWELL,
+                  PLATE_MARGIN, POLY, PSDM, STUB, TAP, TAP_GAP, TAP_HEIGHT, TRACK, TRACK_PITCH, TRUNK,
+                  TRUNK_PITCH, VIA1, VIA2, VIA3, VIA3_PITCH, cuts, plate_via_column)
 from rows import grid as grid_round  # noqa: E402
-
-# LAYERS
-VIA3 = (70, 44)
-MET4 = (71, 20)
-CAPM = (89, 44)
 
 # RULES AND PITCHES, UM
 COLUMN = 0.75        # diffusion between two gates: a column stub clears a gate stub across 0.15 um
 PLATE_PITCH = 1.2
-PLATE_MARGIN = 0.2   # metal 3 around each top plate
 UNIT_GAP = 1.2
 SPINE = 2.0
-CLEARANCE = 1.4      # top plate to a metal 3 wire that is not its bottom plate (capm.11, 1.34 in Magic)
 WIRE = 0.4           # metal 3 tracks between the columns and metal 4 stubs from the plates
 WIRE_PITCH = 0.7
-VIA3_PITCH = 0.4
 
 
 @dataclass(frozen=True)
@@ -239,11 +231,6 @@ def terminals(device):
         if index < len(device.columns) - 1:
             places.append((device.gate, (index + 1) * (COLUMN + device.length) - device.length / 2))
     return places
-
-
-def plate_via_column(drawing, x, bottom, top):
-    for y in cuts(bottom, top, 0.2, VIA3_PITCH):
-        drawing.box(VIA3, x - 0.1, y, x + 0.1, y + 0.2)
 
 
 def build(array, name="trim_array"):
