@@ -10,6 +10,7 @@ RES = "sky130_fd_pr__res_xhigh_po_0p35"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 GENERATED = "* Typed out by cells/netlists.py, which is the file to edit."
+COPIED = "* Copied by cells/netlists.py from cells/{name}.spice without its wire loads. Edit that file instead."
 
 UNIT_RES_L = 27      # 200 kOhm at tt
 TAIL_RES_L = 10      # 74 kOhm at tt, about 0.1 V under 16 tail units
@@ -341,6 +342,18 @@ def trim_array(wire_loads=True):
     return "\n".join(lines) + "\n"
 
 
+def without_wire_loads(name, folder=HERE):
+    """A hand-written cell less its WIRE LOADS section, which must hold capacitors only."""
+    lines = (Path(folder) / f"{name}.spice").read_text().splitlines()
+    start = lines.index("* WIRE LOADS")
+    end = next(index for index in range(start, len(lines)) if lines[index].startswith(".ends"))
+    if not all(line.startswith("c") for line in lines[start + 1:end]):
+        raise ValueError(f"{name}.spice holds more than capacitors under its wire loads")
+    if not lines[start - 1]:
+        start -= 1
+    return "\n".join([COPIED.format(name=name)] + lines[:start] + lines[end:]) + "\n"
+
+
 def transconductor_ports(sizes):
     return f"vdd vss inp inn outp outn {sizes.tail_gate} pcas cml enb band0"
 
@@ -356,11 +369,13 @@ def main(folder=HERE):
         "drawn/trim_array": trim_array(wire_loads=False),
     }
 
-    # The main configuration simulates gm_in, gm_q and the trim array from their schematics, wire
-    # loads included, until it takes their layouts. Their own configurations match the layouts
-    # against these copies without the loads, since signoff's LVS refuses ideal elements.
+    # The main configuration simulates gm_in, gm_q, the trim array and the output buffer from their
+    # schematics, wire loads included, until it takes their layouts. Their own configurations match
+    # the layouts against these copies without the loads, since signoff's LVS refuses ideal elements.
+    # The buffer is written by hand, so its copy is taken from its file.
     for name, sizes in (("gm_in", GM_IN), ("gm_q", GM_Q)):
         netlists[f"drawn/{name}"] = transconductor(name, transconductor_ports(sizes), sizes, wire_loads=False)
+    netlists["drawn/out_buffer"] = without_wire_loads("out_buffer")
     (Path(folder) / "drawn").mkdir(exist_ok=True)
     for name, text in netlists.items():
         (Path(folder) / f"{name}.spice").write_text(text)
