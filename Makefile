@@ -220,12 +220,15 @@ $(SEQ)/squelch_seq_gl.spice: $(SEQ)/squelch_seq_gl.json flow/seq_gl_spice.py
 
 # DRAWN BLOCKS
 # The layout scripts need a Python with the klayout module ($(PYTHON_EXE)).
-DRAWN := gm_cmfb gm_in gm_q trim_array
+DRAWN := gm_cmfb gm_in gm_q trim_array out_buffer
 
 layout: $(foreach cell,$(DRAWN),$(LAYOUT)/$(cell).gds)
 
 $(LAYOUT)/%.gds: layout/%.py layout/rows.py cells/netlists.py
 	$(PYTHON_EXE) layout/$*.py $@
+
+# The buffer's sizes are read from its hand-written schematic.
+$(LAYOUT)/out_buffer.gds: cells/out_buffer.spice
 
 layout-png: $(foreach cell,$(DRAWN),doc/$(cell)_layout.png)
 
@@ -292,4 +295,5 @@ results-table:
 	python3 scripts/results_table.py build/signoff \
 	  --config squelch_biquad=signoff/squelch_biquad.toml --config gm_cmfb=signoff/gm_cmfb.toml \
 	  --config gm_in=signoff/gm_in.toml --config gm_q=signoff/gm_q.toml --config trim_array=signoff/trim_array.toml \
+	  --config out_buffer=signoff/out_buffer.toml \
 	  --markdown README.md --rst doc/datasheet.rst
