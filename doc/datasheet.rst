@@ -810,7 +810,7 @@ The same run printed figures that no row judges. ``headroom_mv``, which counts t
 Drawn blocks
 ~~~~~~~~~~~~
 
-Four blocks are drawn, each by its own klayout.db script in ``layout/``, and each is checked alone by a configuration of kind analog with one row on the extracted cell. In the same CI run every one found 0 DRC errors in the kit's KLayout deck and in Magic and matched its schematic in netgen, and every row in the table above whose netlist is "extracted" is its own. The whole circuit takes gm_cmfb's extraction, and simulates gm_in, gm_q and trim_array from their schematics with estimated wire loads.
+Five blocks are drawn, each by its own klayout.db script in ``layout/``, and each is checked alone by a configuration of kind analog with one row on the extracted cell. In the same CI run each of the first four found 0 DRC errors in the kit's KLayout deck and in Magic and matched its schematic in netgen, and every row in the table above whose netlist is "extracted" is its own. out_buffer was drawn after that run. Its figures come from ``signoff run signoff/out_buffer.toml`` at commit 53ebc19, which found 0 DRC errors in both decks and a match in netgen, and its row buffer_stability_drawn (at least 60 deg) came out at 67.6, 70.0 and 66.1 deg at tt, ss_cold and ff_hot, extracted. The whole circuit takes gm_cmfb's extraction, and simulates gm_in, gm_q, trim_array and out_buffer from their schematics with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -845,8 +845,14 @@ Four blocks are drawn, each by its own klayout.db script in ``layout/``, and eac
      - 108, 19 ports
      - 2,184 fF (477 fF on np, 534 fF on nn)
      - trim_array_step
+   * - out_buffer
+     - 126.9 by 50.5
+     - 6,412
+     - 39, 8 ports
+     - 390 fF (50 fF on n1, 142 fF on out)
+     - buffer_stability_drawn
 
-The devices, nets and wiring capacitance come from each configuration's signoff run in the design notes (Drawn core in the benches, Drawn trim array, Drawn gm_in and gm_q), and the sizes from the scripts' GDS. gm_in's extracted output nets carry 138 and 142 fF against the 10 fF that its schematic estimates, and the drawn trim array has about 0.28 pF more differential capacitance at code 0 than its schematic (0.56 pF a side). With the drawn trim array in the whole circuit the ac bench chose codes 11, 0 and 28 at tt, ss_cold and ff_hot, so C0 is to shrink by about two units when the drawn side takes its place.
+The devices, nets and wiring capacitance come from each configuration's signoff run in the design notes (Drawn core in the benches, Drawn trim array, Drawn gm_in and gm_q, Drawn output buffer), and the sizes from the scripts' GDS. gm_in's extracted output nets carry 138 and 142 fF against the 10 fF that its schematic estimates, and the drawn trim array has about 0.28 pF more differential capacitance at code 0 than its schematic (0.56 pF a side). With the drawn trim array in the whole circuit the ac bench chose codes 11, 0 and 28 at tt, ss_cold and ff_hot, so C0 is to shrink by about two units when the drawn side takes its place.
 
 Plots
 -----

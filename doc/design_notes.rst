@@ -589,3 +589,47 @@ We tried the drawn gm_in, gm_q and trim array in the main configuration, in a co
 - Failure: in the clean-clone CI run of that copy, the cmfb_loop bench at ss_cold in band 1 found no operating point from its wake ("singular matrix" at a source node of an extracted gm_f device and at a drain of the extracted trim array), and the 5 ms transient fallback was still running after 10 minutes, when we stopped the run.
 - Cause: not found yet. The other five cmfb_loop points and every other bench had measured by then.
 - Fix: none yet, so the drawn blocks stay out of the main configuration, which still takes gm_cmfb's extraction alone. The change and its C0 wait on this failure.
+
+Drawn output buffer
+-------------------
+
+``layout/out_buffer.py`` draws out_buffer from its hand-written schematic. ``cells/netlists.py`` copies that file without its WIRE LOADS section into ``cells/drawn/out_buffer.spice``, and the script reads the devices from the same copy that LVS compares against, so a resize in the schematic moves the layout with it. The sizes and their reasons stay beside each device in the schematic. The rows come from ``layout/rows.py``, and the MIM layers, the capacitor rules and the via column on a top plate moved there from ``layout/trim_array.py``, which draws the same shapes as before (klayout.db's LayoutDiff).
+
+The rows run from the bottom.
+
+- Tail and sink units: the 6 tail units of the input pair and the 24 sink units of the output stage are one mirror off ntail, so they share three rows in the ratio of their counts. Each row holds two tail units among eight sink units, symmetric about the middle, with a dummy at each end.
+- Input pair: xm1 and xm2 are split into two W=2 units each and placed as one ABBA group between dummies. The power-down switch of out sits beyond the right dummy.
+- PMOS row: the mirror (xm3 and xm4) is one ABBA group of W=4 units, and xm5 is 16 units of the same size, eight on each side of the mirror. The 8:1 current ratio of the output stage is then a count of equal units, and all three devices share one centre. The two clamps of n1 and nm sit beyond the right dummy.
+
+The 32 by 32 um Miller capacitor stands beside the input and output rows, above the tracks of the tail rows. The n1 and out tracks above the PMOS row run on to it. out lands on a metal 3 tab of the bottom plate, and n1 on a metal 3 pad 1.4 um from the top plate, from which a metal 4 strap reaches a column of via3 down the plate's left side.
+
+``signoff run signoff/out_buffer.toml -j 1`` at commit 53ebc19 ended SIGNOFF PASS. DRC was clean in the kit's KLayout deck and in Magic at the first run, and LVS matched 39 devices and 8 ports. The cell is 126.9 by 50.5 um (6,412 um²) and carries 390 fF of extracted wiring. Its row, buffer_stability_drawn, keeps the 60 degrees of the main configuration's buffer_stability row. ``benches/out_buffer_loop.sp`` runs the same loop bench as buffer_loop (``benches/buffer_loop.inc``, now shared by both decks) on the extracted cell, with bias_gen's schematic as the fixture that sets ntail. The main configuration's buffer_loop gave the same figures as before the bench was shared, at all three corners.
+
+.. list-table:: Loop of the output buffer as a follower into 2 pF
+   :header-rows: 1
+
+   * - corner
+     - phase margin, extracted
+     - unity-gain frequency, extracted
+     - phase margin, schematic
+     - unity-gain frequency, schematic
+   * - tt
+     - 67.64 deg
+     - 0.808 MHz
+     - 68.61 deg
+     - 0.829 MHz
+   * - ss_cold
+     - 69.97 deg
+     - 0.796 MHz
+     - 70.49 deg
+     - 0.826 MHz
+   * - ff_hot
+     - 66.12 deg
+     - 0.804 MHz
+     - 67.51 deg
+     - 0.820 MHz
+
+The extracted figures are from that signoff run, and the schematic figures from ``signoff sim signoff/squelch_biquad.toml buffer_loop --corner tt,ss_cold,ff_hot --samples 0 -j 1`` on the same commit, with the wire loads of the schematic.
+
+- Wiring: the extraction puts 50 fF on n1, 24 fF on nm, 51 fF on ntl and 142 fF on out, against the 5, 5, 5 and 10 fF that the schematic estimates. n1 has 11 fF of it to out, in parallel with the 2 pF capacitor, and out has 34 fF to ntail, where the tail rows' tracks run side by side. The margin falls by 0.5 to 1.4 degrees and keeps at least 6 degrees in hand.
+- Caveat: the extracted pair, mirror and output stage are parallel units of W=2 and W=4, where the schematic has single devices of W=4, 8 and 64. The headroom replicas of the main configuration copy the schematic's devices, so their Vdsat for the pair, the mirror and xm5 is that of the wider single device once the main configuration takes this layout.

@@ -126,6 +126,18 @@ The trim array is drawn by `layout/trim_array.py` (184.5 by 281.2 um, 51,707 umÂ
 
 ![trim_array layout](doc/trim_array_layout.png)
 
+The output buffer is drawn by `layout/out_buffer.py`, which reads its devices from the hand-written schematic less its wire loads (`cells/drawn/out_buffer.spice`, copied by `cells/netlists.py`) and lays them out in rows from `layout/rows.py`. Three rows at the bottom hold the 6 tail units and the 24 output sink units (W=1 L=8), two tail units among eight sink units in each, so that both groups share the centre of every row. The input pair is one ABBA group of W=2 units. In the PMOS row the mirror is an ABBA group of W=4 units between the 16 W=4 units of xm5, so the 8:1 ratio of the output stage is a count of units. Dummies close every matched group, and the power-down clamps sit beyond them. The 32 by 32 um MIM Miller capacitor stands beside the input and output rows with its bottom plate on out, and the n1 and out tracks above the PMOS row run on to its plates. `signoff run signoff/out_buffer.toml` checks it alone: DRC in both decks, LVS against the copy, and one row, buffer_stability_drawn, the phase margin of the follower into 2 pF (`benches/out_buffer_loop.sp`, the main configuration's loop bench on the drawn cell with bias_gen's schematic as its fixture). The figures below are from that run at commit 53ebc19, extracted.
+
+| Figure | out_buffer |
+|---|---|
+| DRC (KLayout deck and Magic) | 0 errors |
+| LVS (netgen) | match, 39 devices, 8 ports |
+| size | 126.9 by 50.5 um (6,412 umÂ²) |
+| wiring capacitance | 390 fF, of which 50 fF on n1, 24 fF on nm, 51 fF on ntl and 142 fF on out |
+| phase margin at tt, ss_cold, ff_hot (at least 60 deg) | 67.6, 70.0, 66.1 deg (68.6, 70.5, 67.5 deg on the schematic) |
+
+![out_buffer layout](doc/out_buffer_layout.png)
+
 The extracted devices carry no schematic names, so no bench reads a device of the transconductors by name. For `headroom_mv` the ac and hd3 benches include `benches/headroom_replicas.inc`, which `benches/headroom_replicas.py` types out from the cell netlists. It holds one replica of every signal-path device at the bench's top level, with the original's model and size: one unit of each pair, tail, load and cascode group in every transconductor, the CMFB sense pairs with their tails, fold diode and mirror, and the buffers' pairs, tails, mirror and output stage. Unity-gain controlled sources copy the labelled nets of the original's terminals onto the replica, which therefore has the original's Vdsat and loads nothing in the core. Vds is taken from the same nets. The nets are the cells' ports and the inner nets that the layout labels, so the benches read the same nets once gm_in and gm_q are drawn, provided their layouts label sp, sn, tp, tn, cp and cn as gm_cmfb's does. Under mismatch each replica draws its own variation, so its Vdsat can differ from the original's by that draw. The ac bench counts the output buffers as well, and at ss_cold in band 0 their input tail is then the worst device at 28.0 mV, against 47.2 mV for gm_q's tails (ac bench, gm_cmfb extracted, nominal sample). Each run wakes its own circuit from power-down first and starts from the node voltages that the wake leaves, whatever names the netlist gives them. No bench of the main configuration reads a stored hint.
 
 Planted faults, each a patch applied to a copy whose first lines say that it is a deliberate test bug: in the gm_cmfb configuration, one degeneration unit drawn 17 um long instead of 27 um, which LVS catches because signoff compares the merged series chain within 1%. In the main configuration, the trim array's largest bank wired to bit 3's control lines, which trim_step catches; the LP integrator's trim array given the code bus in reverse bit order, which the block runs of the model cannot see and model_agreement catches at every corner; the sequencer's settle phase counted one period short, which the logic testbench catches; and gm_q's band line tied to VDD, so its degeneration stays short in band 1, which band1_peak_gain catches.
@@ -165,14 +177,14 @@ signoff is the project's sign-off. Its last line is the verdict, and only SIGNOF
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one leaf block a file (bias_gen, vcm_gen, gm_in, gm_q, gm_cmfb, trim_array, out_buffer). The transconductors and the trim array are typed out by `cells/netlists.py`, which also writes `cells/drawn/`, the schematics without wire loads that the drawn gm_in, gm_q and trim array are matched against |
+| `cells/` | one leaf block a file (bias_gen, vcm_gen, gm_in, gm_q, gm_cmfb, trim_array, out_buffer). The transconductors and the trim array are typed out by `cells/netlists.py`, which also writes `cells/drawn/`, the schematics without wire loads that the drawn gm_in, gm_q, trim array and output buffer are matched against |
 | `spice/` | the levels above, biquad and squelch_core, included by the benches |
 | `benches/` | what signoff runs on the analog circuit: the ngspice decks and their includes, the post scripts, the command benches that restore the resistor's coefficient (ac, hd3, noise, system) and the runner's wake from power-down. `benches/README.md` lists them |
 | `model/` | the model bench: its block runs and their fit, the model's runners and decks, and the records written on it |
 | `rtl/`, `tb/`, `flow/` | the sequencer and the real-number model of the channel; the testbenches with their runners (the self-checking bench of the sequencer around the model, the reset test, the small RTL and gate-level bench); the synthesis to kit cells and the OpenROAD flow of the sequencer |
 | `scripts/` | what only writes documents: the results, mismatch, crossings and trim tables, and the datasheet's data and plots |
 | `layout/` | the layout scripts of gm_cmfb, gm_in, gm_q and the trim array, the rows and drawing that the transconductors share (`layout/rows.py`), and the script that draws their pictures |
-| `signoff/` | the signoff configurations (the whole macro, and the drawn gm_cmfb, gm_in, gm_q and trim_array), the locked rows and the pending list |
+| `signoff/` | the signoff configurations (the whole macro, and the drawn gm_cmfb, gm_in, gm_q, trim_array and out_buffer), the locked rows and the pending list |
 | `crossings/` | the configuration of `make crossings`, which adds the passive corners against the transistor corners. It stays out of `signoff/`, which CI runs whole |
 | `tests/` | tests of the measurement code, with their inputs in `tests/cases/` |
 | `doc/` | the datasheet and its plots, the design review table, the design notes, the records of `make mismatch-ss`, `make crossings`, `make trim`, `make model-linearity` and `make model-spectrum`, and the pictures of the drawn core and the routed sequencer |

@@ -11,7 +11,7 @@ Minutes are those of one run in the clean-clone CI run of 2026-12-26 (commit 7df
 | noise | `noise.sp`, `noise_post.py` | trim search, then input-referred noise from `.noise` with noisy resistor bodies | input_noise, band1_input_noise (both stretch) | all three | 0.8 |
 | power | `power.sp` | mean supply power in operation | active_power, band1_active_power | tt | 0.6 |
 | pd | `pd.sp`, `pd_post.py` | power-down current, from operation and from power-up, and the largest node difference | pd_current, pd_no_float | all three | 3.6 |
-| buffer_loop | `buffer_loop.sp` | phase margin of each output buffer into 2 pF | buffer_stability | all three | under 0.1 |
+| buffer_loop | `buffer_loop.sp`, `buffer_loop.inc` | phase margin of each output buffer into 2 pF | buffer_stability | all three | under 0.1 |
 | cmfb_loop | `cmfb_loop.sp` | phase margin of each integrator's common-mode loop | cmfb_stability, band1_cmfb_stability | all three | 0.4 |
 | startup | `startup.sp` | bias currents at the end of the bias phase from all nodes at 0 V | bias_startup | all three | 0.4 |
 | system | `system.py` | the whole circuit with the sequencer in d_cosim: READY, common mode, tone and gain | ready rows, function, band1_function | all three | 3.8 |
@@ -20,4 +20,4 @@ Minutes are those of one run in the clean-clone CI run of 2026-12-26 (commit 7df
 | logic, logic_reset | `tb/logic.py`, `tb/logic_reset.py` | the sequencer's self-checking bench around the model, and its reset test | logic_bench, logic_reset | none | 0.5 |
 | flow | `flow/seq_flow.py` | the sequencer's OpenROAD flow on sky130hd | flow_setup, flow_hold, flow_route, flow_derate | its Liberty corners | 2.0 |
 
-The drawn blocks have a bench each in their own configurations: `gm_cmfb_loop.sp` (the phase margin of the drawn gm_cmfb's common-mode loop as gm_fb on the BP node), `gm_in_linearity.sp` and `gm_q_linearity.sp` with `gm_linearity.inc` (the third harmonic of the drawn transconductor's output current at the swing it sees in the channel), and `trim_array_step.sp` (the largest step of the drawn array's capacitance between adjacent codes). The includes are the fixture around squelch_core (`fixture.inc`), the operating-point fallback (`converge.inc`), the trim search (`trim_search.inc`) and the headroom replicas (`headroom_replicas.inc`, typed out by `headroom_replicas.py`).
+The drawn blocks have a bench each in their own configurations: `gm_cmfb_loop.sp` (the phase margin of the drawn gm_cmfb's common-mode loop as gm_fb on the BP node), `gm_in_linearity.sp` and `gm_q_linearity.sp` with `gm_linearity.inc` (the third harmonic of the drawn transconductor's output current at the swing it sees in the channel), `trim_array_step.sp` (the largest step of the drawn array's capacitance between adjacent codes), and `out_buffer_loop.sp` (the phase margin of the drawn out_buffer into 2 pF, which runs the main configuration's loop bench on the drawn cell with bias_gen's schematic as its fixture). The includes are the fixture around squelch_core (`fixture.inc`), the operating-point fallback (`converge.inc`), the trim search (`trim_search.inc`), the buffer's loop bench (`buffer_loop.inc`) and the headroom replicas (`headroom_replicas.inc`, typed out by `headroom_replicas.py`).
