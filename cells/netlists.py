@@ -361,11 +361,12 @@ def main(folder=HERE):
         "gm_cmfb": transconductor("gm_cmfb", cmfb_ports, GM_CMFB, cmfb_lines(GM_CMFB)),
         "trim_array": trim_array(),
         "drawn/bias_gen": copied("bias_gen"),
+        "drawn/out_buffer": copied("out_buffer"),
     }
 
-    # The main configuration simulates bias_gen from its schematic, wire loads included, until it
-    # takes the layout. Its own configuration matches the layout against this copy without the
-    # loads, since signoff's LVS refuses ideal elements.
+    # The main configuration simulates bias_gen and the output buffer from their schematics, wire
+    # loads included, until it takes their layouts. Their own configurations match the layouts
+    # against these copies without the loads, since signoff's LVS refuses ideal elements.
     (Path(folder) / "drawn").mkdir(exist_ok=True)
     for name, text in netlists.items():
         (Path(folder) / f"{name}.spice").write_text(text)

@@ -617,3 +617,47 @@ We tried the drawn gm_in, gm_q and trim array in the main configuration, in a co
 
   The BP loop is the tighter one, 2.1 to 2.6 deg under the figures with gm_cmfb alone extracted (see Operating point from a wake run), and keeps 5.2 deg in hand at ff_hot in band 1. The ac bench, still on Sparse 1.3 at the time, was run again at ss_cold in band 1 (``signoff sim ... ac --corner ss_cold --at band=1``, 250 s for its three input levels on one core): code 2, ``f0_error_pct`` 0.124, Q 2.020, peak gain 18.00 dB and ``headroom_mv`` 27.6 mV at the nominal input, every row met.
 - Note: the extraction writes gm_q's input pair as two W=2.5 units a side where the schematic has one W=5 device. LVS merges them, but at DC at ss_cold in band 1 gm_q's source nodes sit 9.9 mV lower in the extracted cell than on the schematic, most likely from the kit's narrow-width effect. It had no part in the failure, and the ac rows above are met with it.
+
+Drawn output buffer
+-------------------
+
+``layout/out_buffer.py`` draws out_buffer from its hand-written schematic. ``cells/netlists.py`` copies that file without its WIRE LOADS section into ``cells/drawn/out_buffer.spice``, and the script reads the devices from the same copy that LVS compares against, so a resize in the schematic moves the layout with it. The sizes and their reasons stay beside each device in the schematic. The rows come from ``layout/rows.py``, and the MIM layers, the capacitor rules and the via column on a top plate moved there from ``layout/trim_array.py``, which draws the same shapes as before (klayout.db's LayoutDiff).
+
+The rows run from the bottom.
+
+- Tail and sink units: the 6 tail units of the input pair and the 24 sink units of the output stage are one mirror off ntail, so they share three rows in the ratio of their counts. Each row holds two tail units among eight sink units, symmetric about the middle, with a dummy at each end.
+- Input pair: xm1 and xm2 are split into two W=2 units each and placed as one ABBA group between dummies. The power-down switch of out sits beyond the right dummy.
+- PMOS row: the mirror (xm3 and xm4) is one ABBA group of W=4 units, and xm5 is 16 units of the same size, eight on each side of the mirror. The 8:1 current ratio of the output stage is then a count of equal units, and all three devices share one centre. The two clamps of n1 and nm sit beyond the right dummy.
+
+The 32 by 32 um Miller capacitor stands beside the input and output rows, above the tracks of the tail rows. The n1 and out tracks above the PMOS row run on to it. out lands on a metal 3 tab of the bottom plate, and n1 on a metal 3 pad 1.4 um from the top plate, from which a metal 4 strap reaches a column of via3 down the plate's left side.
+
+``signoff run signoff/out_buffer.toml -j 1`` at commit 53ebc19 ended SIGNOFF PASS. DRC was clean in the kit's KLayout deck and in Magic at the first run, and LVS matched 39 devices and 8 ports. The cell is 126.9 by 50.5 um (6,412 um²) and carries 390 fF of extracted wiring. Its row, buffer_stability_drawn, keeps the 60 degrees of the main configuration's buffer_stability row. ``benches/out_buffer_loop.sp`` runs the same loop bench as buffer_loop (``benches/buffer_loop.inc``, now shared by both decks) on the extracted cell, with bias_gen's schematic as the fixture that sets ntail. The main configuration's buffer_loop gave the same figures as before the bench was shared, at all three corners.
+
+.. list-table:: Loop of the output buffer as a follower into 2 pF
+   :header-rows: 1
+
+   * - corner
+     - phase margin, extracted
+     - unity-gain frequency, extracted
+     - phase margin, schematic
+     - unity-gain frequency, schematic
+   * - tt
+     - 67.64 deg
+     - 0.808 MHz
+     - 68.61 deg
+     - 0.829 MHz
+   * - ss_cold
+     - 69.97 deg
+     - 0.796 MHz
+     - 70.49 deg
+     - 0.826 MHz
+   * - ff_hot
+     - 66.12 deg
+     - 0.804 MHz
+     - 67.51 deg
+     - 0.820 MHz
+
+The extracted figures are from that signoff run, and the schematic figures from ``signoff sim signoff/squelch_biquad.toml buffer_loop --corner tt,ss_cold,ff_hot --samples 0 -j 1`` on the same commit, with the wire loads of the schematic.
+
+- Wiring: the extraction puts 50 fF on n1, 24 fF on nm, 51 fF on ntl and 142 fF on out, against the 5, 5, 5 and 10 fF that the schematic estimates. n1 has 11 fF of it to out, in parallel with the 2 pF capacitor, and out has 34 fF to ntail, where the tail rows' tracks run side by side. The margin falls by 0.5 to 1.4 degrees and keeps at least 6 degrees in hand.
+- Caveat: the extracted pair, mirror and output stage are parallel units of W=2 and W=4, where the schematic has single devices of W=4, 8 and 64. The headroom replicas of the main configuration copy the schematic's devices, so their Vdsat for the pair, the mirror and xm5 is that of the wider single device once the main configuration takes this layout.
