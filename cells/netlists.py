@@ -17,7 +17,7 @@ TAIL_RES_L = 10      # 74 kOhm at tt, about 0.1 V under 16 tail units
 TAIL_REFERENCE_UNITS = 16  # tail units over one TAIL_RES_L unit
 SWITCH_UNITS = 8     # band switch units across one unit of a bypassed segment
 TRIM_CU_SIDE = 13.67  # Cu, um
-TRIM_C0_SIDE = 67.13  # C0 less the node parasitics, three Cu below the first 71.16 um (dw 0.15 um), um
+TRIM_C0_SIDE = 68.43  # C0 less the node parasitics, two Cu below the first 71.16 um (dw 0.15 um), um
 INPUT_WIDTH_PER_TAIL_UNIT = 2.5  # um, the common input density of gm_q and gm_cmfb
 NOMINAL_TAIL_DROP = 0.533  # V, I R of every pair whose tail scales as 1/R
 NOMINAL_UNIT_PRODUCT = 32  # R_u times tail units a side that gives that drop
@@ -294,7 +294,7 @@ def trim_array():
     ports = "vdd vss np nn vcm hold holdb en enb t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4"
     lines = [GENERATED, f".subckt trim_array {ports}", "", "* FIXED CAPACITORS"]
     lines.append(f"xc0p np vss {MIM} w={TRIM_C0_SIDE} l={TRIM_C0_SIDE} ; C0 less the node parasitics, "
-                 "with ss_cold near code 2 and ff_hot near code 30, so a mismatch sample at ss_cold keeps a code in hand")
+                 "with ss_cold near code 1 and ff_hot near code 29, and the array's own largest step under 4 %")
     lines.append(f"xc0n nn vss {MIM} w={TRIM_C0_SIDE} l={TRIM_C0_SIDE}")
     for side in "pn":
         node = "n" + side

@@ -2,8 +2,8 @@
 .subckt trim_array vdd vss np nn vcm hold holdb en enb t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4
 
 * FIXED CAPACITORS
-xc0p np vss sky130_fd_pr__cap_mim_m3_1 w=67.13 l=67.13 ; C0 less the node parasitics, with ss_cold near code 2 and ff_hot near code 30, so a mismatch sample at ss_cold keeps a code in hand
-xc0n nn vss sky130_fd_pr__cap_mim_m3_1 w=67.13 l=67.13
+xc0p np vss sky130_fd_pr__cap_mim_m3_1 w=68.43 l=68.43 ; C0 less the node parasitics, with ss_cold near code 1 and ff_hot near code 29, and the array's own largest step under 4 %
+xc0n nn vss sky130_fd_pr__cap_mim_m3_1 w=68.43 l=68.43
 
 * UNIT CAPACITORS, NP
 xcup0_0 up0 vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67 ; Cu, about 0.037 of C0 with the node parasitics counted: 2.1:1 of span

@@ -617,6 +617,9 @@ We tried the drawn gm_in, gm_q and trim array in the main configuration, in a co
 
   The BP loop is the tighter one, 2.1 to 2.6 deg under the figures with gm_cmfb alone extracted (see Operating point from a wake run), and keeps 5.2 deg in hand at ff_hot in band 1. The ac bench, still on Sparse 1.3 at the time, was run again at ss_cold in band 1 (``signoff sim ... ac --corner ss_cold --at band=1``, 250 s for its three input levels on one core): code 2, ``f0_error_pct`` 0.124, Q 2.020, peak gain 18.00 dB and ``headroom_mv`` 27.6 mV at the nominal input, every row met.
 - Note: the extraction writes gm_q's input pair as two W=2.5 units a side where the schematic has one W=5 device. LVS merges them, but at DC at ss_cold in band 1 gm_q's source nodes sit 9.9 mV lower in the extracted cell than on the schematic, most likely from the kit's narrow-width effect. It had no part in the failure, and the ac rows above are met with it.
+- Failure: with C0 at 67.13 um, the drawn array's own configuration measured a largest step of 4.01 % at ss_cold (trim_array_step, at most 4 %), which the trial had not rerun after C0 changed.
+- Cause: the array alone lacks the other capacitance of its node, so each unit of C0 taken off raises its step more than the whole circuit's (3.82 % at ss_cold with C0 at 67.13 um). Three units off C0 had been estimated at about 4.02 %.
+- Fix: C0 is two Cu below the first 71.16 um (68.43 um). ``signoff run signoff/trim_array.toml`` gave a largest step of 3.88 % (at ss_cold), and ``signoff sim`` of the ac bench chose code 1 at ss_cold in band 0 (f0 0.62 % off, step 3.71 %, headroom_mv 27.9 mV) and code 29 at ff_hot in band 1, with the four blocks extracted.
 
 Drawn output buffer
 -------------------
