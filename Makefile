@@ -19,14 +19,20 @@ all: seq layout
 # CI
 # The tests and the operating-point check run side by side, since the tests use one core and the
 # check four. Every configuration is then run whole, and signoff exits non-zero on FAIL or ERROR.
+# The main configuration takes most of the run and each drawn block's own under a minute, so
+# four run at once, the main one first.
+MAIN_CONFIG := signoff/squelch_biquad.toml
+SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-run-%,$(MAIN_CONFIG) $(filter-out $(MAIN_CONFIG),$(CONFIGS)))
+
 check: seq layout seq-check
 	$(MAKE) --no-print-directory -j2 --output-sync=target test op-check
-	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit $$?; \
-	done
+	$(MAKE) --no-print-directory -j4 --output-sync=target $(SIGNOFF_RUNS)
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+signoff-run-%:
+	@echo "== signoff run signoff/$*.toml"
+	@signoff run signoff/$*.toml
 
 # WHOLE CIRCUIT AT TYPICAL
 demo: seq layout
