@@ -984,9 +984,9 @@ Limits of the simulation
 - READY is valid once the supply is in range. PD must be high while VDD ramps, because PD is the sequencer's only reset. Below about 0.6 V of supply the kit buffer on READY sits near half the supply, so ``ready_early_v`` is read from the moment PD first reaches half the final VDD.
 - pd_current leaves out the junction leakage of the kit's logic cells, because the kit's cell netlists carry no junction areas. The kit's Liberty gives 1.435 uW of leakage for the sequencer's 115 cells at ff_100C_1v95, about 0.74 uA at 1.95 V. Added to the SPICE figure, that still meets the row, with about 0.25 uA in hand.
 - The power bench drives the core's controls from sources, so active_power holds no switching of the sequencer. The system bench runs the sequencer as RTL in d_cosim, which draws nothing from VDD.
-- Only gm_cmfb is extracted in the whole circuit. gm_in, gm_q and trim_array are drawn and judged extracted in their own configurations only, and every other block is simulated from its schematic with estimated wire loads. With the drawn trim array in the whole circuit, the ac bench chose codes 11, 0 and 28 at tt, ss_cold and ff_hot (``signoff sim`` of the ac bench at each corner in a copy of the project), so C0 must shrink by about two units before the drawn side takes its place.
-- Mismatch runs in CI only at tt in band 0, with 16 samples. The three records headed Mismatch samples at ss_cold (``make mismatch-ss``) are from the circuit before gm_q's degeneration grew to 18 units and C0 shrank by one unit, and were not rerun whole on this circuit. No samples were run at ff_hot.
-- The crossings ran in band 0 only, at the nominal input level, on the circuit before gm_q's 18 units and the smaller C0, and were not rerun on this circuit.
+- gm_cmfb, gm_in, gm_q and both trim arrays are extracted in the whole circuit, and bias_gen, vcm_gen and the output buffers are simulated from their schematics with estimated wire loads. bias_gen and out_buffer are drawn and judged extracted in their own configurations only. The wiring between the blocks is not drawn yet, so the estimated wire loads of squelch_core and the biquad stand for it.
+- Mismatch runs in CI only at tt in band 0, with 16 samples. The three records headed Mismatch samples at ss_cold (``make mismatch-ss``) come from this circuit, with the four blocks extracted. No samples were run at ff_hot.
+- The crossings ran in band 0 only, at the nominal input level.
 - The crossings of the specification's ranges (slow and cold, fast and hot at 1.62 V, and each passive corner against the opposite transistor corner) ran outside CI by ``make crossings`` (see Crossings).
 - The model's parameters come from block runs at the corner, and its figures (model_agreement, temp_drift and the records) say so. The model leaves out the buffers' and the CMFB pairs' distortion and the switch junctions, and it has no noise, no headroom and no clipping.
 - temp_drift takes the block runs at -20 and 85 C at tt only.

@@ -31,31 +31,31 @@ Band 0 (10 kHz)
      - Its error from 10 kHz (%)
    * - tt
      - 12
-     - 10110.7
-     - 10103.4
-     - 0.072
-     - 1.034
-     - 12
-     - 10103.5
-     - 1.035
+     - 9881.9
+     - 9872.0
+     - 0.100
+     - 1.280
+     - 11
+     - 10100.1
+     - 1.001
    * - ss_cold
-     - 2
-     - 9908.9
-     - 9890.4
-     - 0.187
-     - 1.096
-     - 2
-     - 9890.4
-     - 1.096
+     - 1
+     - 9964.1
+     - 9938.0
+     - 0.263
+     - 0.620
+     - 1
+     - 9937.8
+     - 0.622
    * - ff_hot
-     - 29
-     - 9998.4
-     - 10000.9
-     - 0.024
-     - 0.009
-     - 29
-     - 10000.9
-     - 0.009
+     - 28
+     - 10020.3
+     - 10021.8
+     - 0.014
+     - 0.218
+     - 28
+     - 10021.9
+     - 0.219
 
 Band 1 (5 kHz)
 --------------
@@ -73,29 +73,29 @@ Band 1 (5 kHz)
      - Its f0 (Hz)
      - Its error from 5 kHz (%)
    * - tt
-     - 13
-     - 4988.1
-     - 4984.1
-     - 0.080
-     - 0.319
-     - 13
-     - 4984.0
-     - 0.320
+     - 12
+     - 5004.1
+     - 4999.6
+     - 0.089
+     - 0.008
+     - 12
+     - 4999.6
+     - 0.008
    * - ss_cold
-     - 2
-     - 4999.2
-     - 4993.8
-     - 0.107
-     - 0.123
-     - 2
-     - 4993.8
-     - 0.124
+     - 1
+     - 5025.5
+     - 5016.8
+     - 0.174
+     - 0.336
+     - 1
+     - 5016.9
+     - 0.338
    * - ff_hot
-     - 30
-     - 4993.2
-     - 4994.8
-     - 0.032
-     - 0.105
-     - 30
-     - 4994.8
-     - 0.104
+     - 29
+     - 4995.3
+     - 4995.4
+     - 0.003
+     - 0.091
+     - 29
+     - 4995.4
+     - 0.092
