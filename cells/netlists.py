@@ -362,10 +362,11 @@ def main(folder=HERE):
         "trim_array": trim_array(),
         "drawn/bias_gen": copied("bias_gen"),
         "drawn/out_buffer": copied("out_buffer"),
+        "drawn/vcm_gen": copied("vcm_gen"),
     }
 
-    # The main configuration simulates bias_gen and the output buffer from their schematics, wire
-    # loads included, until it takes their layouts. Their own configurations match the layouts
+    # The main configuration simulates bias_gen, vcm_gen and the output buffer from their schematics,
+    # wire loads included, until it takes their layouts. Their own configurations match the layouts
     # against these copies without the loads, since signoff's LVS refuses ideal elements.
     (Path(folder) / "drawn").mkdir(exist_ok=True)
     for name, text in netlists.items():

@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 from cells import netlists  # noqa: E402
 
 TYPED_OUT = ("gm_in", "gm_q", "gm_cmfb", "trim_array")
-COPIES = ("drawn/bias_gen", "drawn/out_buffer")
+COPIES = ("drawn/bias_gen", "drawn/out_buffer", "drawn/vcm_gen")
 
 
 def test_typed_out_cells_match_their_generator(tmp_path):
@@ -31,7 +31,7 @@ def test_every_typed_out_cell_says_where_it_comes_from(tmp_path):
         assert first == netlists.COPIED.format(name=source)
 
 
-@pytest.mark.parametrize("name", ["bias_gen", "out_buffer"])
+@pytest.mark.parametrize("name", ["bias_gen", "out_buffer", "vcm_gen"])
 def test_copied_schematic_is_its_cell_without_the_wire_loads(name):
     plain = (ROOT / "cells" / f"{name}.spice").read_text().splitlines()
     drawn = (ROOT / "cells" / "drawn" / f"{name}.spice").read_text().splitlines()
