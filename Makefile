@@ -4,7 +4,7 @@ KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 SEQ_RTL := rtl/squelch_seq.sv rtl/squelch_seq_cosim.sv
 SEQ := build/seq
 LAYOUT := build/layout
-DRAWN := gm_cmfb gm_in gm_q trim_array bias_gen out_buffer
+DRAWN := gm_cmfb gm_in gm_q trim_array bias_gen out_buffer vcm_gen
 DRAWN_GDS := $(foreach cell,$(DRAWN),$(LAYOUT)/$(cell).gds)
 
 .PHONY: all check demo sim seq seq-cosim seq-gl seq-check layout layout-png flow-png test clean mismatch-ss op-check \
@@ -228,9 +228,10 @@ layout: $(DRAWN_GDS)
 $(LAYOUT)/%.gds: layout/%.py layout/rows.py cells/netlists.py
 	$(PYTHON_EXE) layout/$*.py $@
 
-# bias_gen and the buffer are drawn from their hand-written schematics.
+# bias_gen, the buffer and vcm_gen are drawn from their hand-written schematics.
 $(LAYOUT)/bias_gen.gds: cells/bias_gen.spice
 $(LAYOUT)/out_buffer.gds: cells/out_buffer.spice
+$(LAYOUT)/vcm_gen.gds: cells/vcm_gen.spice
 
 layout-png: $(foreach cell,$(DRAWN),doc/$(cell)_layout.png)
 
@@ -298,4 +299,5 @@ results-table:
 	  --config squelch_biquad=signoff/squelch_biquad.toml --config gm_cmfb=signoff/gm_cmfb.toml \
 	  --config gm_in=signoff/gm_in.toml --config gm_q=signoff/gm_q.toml --config trim_array=signoff/trim_array.toml \
 	  --config bias_gen=signoff/bias_gen.toml --config out_buffer=signoff/out_buffer.toml \
+	  --config vcm_gen=signoff/vcm_gen.toml \
 	  --markdown README.md --rst doc/datasheet.rst

@@ -479,7 +479,10 @@ def draw(name, device_rows, ports):
             trunk_ends[net].append(level)
 
     # TRUNKS AND PORT LABELS
+    # A port that no device uses (vcm_gen's en) still gets a short trunk for its label, so that
+    # the extracted cell keeps the schematic's ports.
     for net, ends in trunk_ends.items():
+        ends = ends or [1.0, 2.0]
         x = trunk_x[net]
         drawing.box(MET3, x - TRUNK / 2, min(ends) - 0.3, x + TRUNK / 2, max(ends) + 0.3)
         if net in ports:
