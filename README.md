@@ -154,6 +154,21 @@ The output buffer is drawn by `layout/out_buffer.py`, which reads its devices fr
 
 ![out_buffer layout](doc/out_buffer_layout.png)
 
+vcm_gen is drawn by `layout/vcm_gen.py`, which reads its devices from the copy of its hand-written schematic less the wire loads (`cells/drawn/vcm_gen.spice`) and places them with `layout/rows.py`. The 20 divider units lie in one row, the 9 upper and 11 lower units interleaved. Nine and eleven units have no common centre in a row of twenty, so a dummy unit stands in the middle of the row and both halves are centred on it, and a dummy closes each end. Every other unit is turned over, so that each link of the chain stays in one channel. The PMOS cut switch and the NMOS discharge device sit in rows of their own above the divider, because their stubs would otherwise fall on the divider's in a shared channel. The 32 by 32 um MIM decoupling capacitor stands beside them with its bottom plate on vss, and the vcm and vss tracks above the discharge device run on to its plates. Both switches take enb, so en reaches no device, and its port is a short labelled trunk of its own.
+
+`signoff run signoff/vcm_gen.toml` checks it alone: DRC in both decks, LVS against the copy, and one row, vcm_settle_drawn. Its bench (`benches/vcm_gen_settle.sp`) ramps the supply with every node at 0 V, raises en at 50 us and loads vcm with what it charges in the channel at code 0: the 124 unit capacitors (Cu, kit MIM units, about 48 pF) that the two trim arrays park on it, and the four CMFB reference gates. The row is the time from en until vcm is within 4 mV of its value at 1.1 ms. Its bound is 732 us, the 24 clock periods from en to READY, since the CMFBs hold both integrators' common mode to vcm. The figures below are from that run at commit 018cc36, extracted, and the schematic's settling times in brackets from `signoff sim signoff/vcm_gen.toml vcm_gen_settle --schematic` at the same commit.
+
+| Figure | vcm_gen |
+|---|---|
+| DRC (KLayout deck and Magic) | 0 errors |
+| LVS (netgen) | match, 23 devices (5 once each half's series units are merged), 5 ports |
+| size | 62.4 by 52.5 um (3,277 um²) |
+| wiring capacitance | 66 fF, of which 18 fF on vcm and 9 fF on ntop (20 fF and 2 fF in the schematic's estimates) |
+| settling from en at tt, ss_cold, ff_hot (at most 732 us) | 200.2, 287.6, 133.3 us (200.1, 287.4, 133.2 us on the schematic) |
+| vcm below 0.55 VDD at tt, ss_cold, ff_hot (not judged) | 0.29, 0.29, 0.34 % |
+
+![vcm_gen layout](doc/vcm_gen_layout.png)
+
 The extracted devices carry no schematic names, so no bench reads a device of the transconductors by name. For `headroom_mv` the ac and hd3 benches include `benches/headroom_replicas.inc`, which `benches/headroom_replicas.py` types out from the cell netlists. It holds one replica of every signal-path device at the bench's top level, with the original's model and size: one unit of each pair, tail, load and cascode group in every transconductor, the CMFB sense pairs with their tails, fold diode and mirror, and the buffers' pairs, tails, mirror and output stage. Unity-gain controlled sources copy the labelled nets of the original's terminals onto the replica, which therefore has the original's Vdsat and loads nothing in the core. Vds is taken from the same nets. The nets are the cells' ports and the inner nets that the layout labels, so the benches read the same nets once gm_in and gm_q are drawn, provided their layouts label sp, sn, tp, tn, cp and cn as gm_cmfb's does. Under mismatch each replica draws its own variation, so its Vdsat can differ from the original's by that draw. The ac bench counts the output buffers as well, and at ss_cold in band 0 their input tail is then the worst device at 28.0 mV, against 47.2 mV for gm_q's tails (ac bench, gm_cmfb extracted, nominal sample). Each run wakes its own circuit from power-down first and starts from the node voltages that the wake leaves, whatever names the netlist gives them. No bench of the main configuration reads a stored hint.
 
 Planted faults, each a patch applied to a copy whose first lines say that it is a deliberate test bug: in the gm_cmfb configuration, one degeneration unit drawn 17 um long instead of 27 um, which LVS catches because signoff compares the merged series chain within 1%. In the main configuration, the trim array's largest bank wired to bit 3's control lines, which trim_step catches; the LP integrator's trim array given the code bus in reverse bit order, which the block runs of the model cannot see and model_agreement catches at every corner; the sequencer's settle phase counted one period short, which the logic testbench catches; and gm_q's band line tied to VDD, so its degeneration stays short in band 1, which band1_peak_gain catches.
@@ -193,14 +208,14 @@ signoff is the project's sign-off. Its last line is the verdict, and only SIGNOF
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one leaf block a file (bias_gen, vcm_gen, gm_in, gm_q, gm_cmfb, trim_array, out_buffer). The transconductors and the trim array are typed out by `cells/netlists.py`, which also copies bias_gen and out_buffer into `cells/drawn/` without their wire loads, for matching their layouts |
+| `cells/` | one leaf block a file (bias_gen, vcm_gen, gm_in, gm_q, gm_cmfb, trim_array, out_buffer). The transconductors and the trim array are typed out by `cells/netlists.py`, which also copies bias_gen, out_buffer and vcm_gen into `cells/drawn/` without their wire loads, for matching their layouts |
 | `spice/` | the levels above, biquad and squelch_core, included by the benches |
 | `benches/` | what signoff runs on the analog circuit: the ngspice decks and their includes, the post scripts, the command benches that restore the resistor's coefficient (ac, hd3, noise, system) and the runner's wake from power-down. `benches/README.md` lists them |
 | `model/` | the model bench: its block runs and their fit, the model's runners and decks, and the records written on it |
 | `rtl/`, `tb/`, `flow/` | the sequencer and the real-number model of the channel; the testbenches with their runners (the self-checking bench of the sequencer around the model, the reset test, the small RTL and gate-level bench); the synthesis to kit cells and the OpenROAD flow of the sequencer |
 | `scripts/` | what only writes documents: the results, mismatch, crossings and trim tables, and the datasheet's data and plots |
-| `layout/` | the layout scripts of gm_cmfb, gm_in, gm_q, the trim array, bias_gen and out_buffer, the rows and drawing that they share (`layout/rows.py`), and the script that draws their pictures |
-| `signoff/` | the signoff configurations (the whole macro, and the drawn gm_cmfb, gm_in, gm_q, trim_array, bias_gen and out_buffer), the locked rows and the pending list |
+| `layout/` | the layout scripts of gm_cmfb, gm_in, gm_q, the trim array, bias_gen, out_buffer and vcm_gen, the rows and drawing that they share (`layout/rows.py`), and the script that draws their pictures |
+| `signoff/` | the signoff configurations (the whole macro, and the drawn gm_cmfb, gm_in, gm_q, trim_array, bias_gen, out_buffer and vcm_gen), the locked rows and the pending list |
 | `crossings/` | the configuration of `make crossings`, which adds the passive corners against the transistor corners. It stays out of `signoff/`, which CI runs whole |
 | `tests/` | tests of the measurement code, with their inputs in `tests/cases/` |
 | `doc/` | the datasheet and its plots, the design review table, the design notes, the records of `make mismatch-ss`, `make crossings`, `make trim`, `make model-linearity` and `make model-spectrum`, and the pictures of the drawn core and the routed sequencer |
