@@ -6,8 +6,9 @@ ranges allow, by ``make crossings`` outside CI. The passive corners come from
 ``crossings/squelch_biquad_crossings.toml``. Values and status of the rows are
 signoff's own, on the schematic netlists. signoff says schematic
 where any block of a bench is simulated from its schematic. The drawn gm_cmfb (gm_fb and
-gm_f) is simulated from its extracted layout wherever a bench holds it, and the other
-blocks from their schematics. A dash is a figure that the bench did not print there.
+gm_f), gm_in, gm_q and both trim arrays are simulated from their extracted layouts
+wherever a bench holds them, and the other blocks from their schematics. A dash is a
+figure that the bench did not print there.
 Every crossing runs band 0 with the input at 0.55 VDD, so the rows of the project's own
 that set a band or an input level are left out.
 
@@ -22,52 +23,58 @@ that set a band or an input level are left out.
      - fast transistors, high passives (ff, 85 C, 1.98 V, res and cap high)
    * - f0_trimmed (ac)
      - at most 2 %
-     - 1.3452 (met on the schematic)
-     - 0.029067 (met on the schematic)
-     - 0.0040345 (met on the schematic)
-     - 0.69753 (met on the schematic)
+     - 0.6222 (met on the schematic)
+     - 0.74097 (met on the schematic)
+     - 0.84474 (met on the schematic)
+     - 0.82391 (met on the schematic)
    * - peak_gain (ac)
      - at least 16.5, at most 19.5 dB
-     - 17.056 (met on the schematic)
-     - 17.343 (met on the schematic)
-     - 17.173 (met on the schematic)
-     - 17.275 (met on the schematic)
+     - 17.887 (met on the schematic)
+     - 18.133 (met on the schematic)
+     - 17.988 (met on the schematic)
+     - 18.079 (met on the schematic)
+   * - q_factor (ac)
+     - at least 1.95, at most 2.1 
+     - 1.9992 (met on the schematic)
+     - 2.0185 (met on the schematic)
+     - 1.9962 (met on the schematic)
+     - 2.0184 (met on the schematic)
    * - reject_double (ac)
      - at least 8 dB
-     - 9.1464 (met on the schematic)
-     - 9.3011 (met on the schematic)
-     - 9.1834 (met on the schematic)
-     - 9.273 (met on the schematic)
+     - 9.996 (met on the schematic)
+     - 10.072 (met on the schematic)
+     - 9.9841 (met on the schematic)
+     - 10.072 (met on the schematic)
    * - reject_half (ac)
      - at least 8 dB
-     - 9.1449 (met on the schematic)
-     - 9.2996 (met on the schematic)
-     - 9.182 (met on the schematic)
-     - 9.2711 (met on the schematic)
+     - 9.9957 (met on the schematic)
+     - 10.07 (met on the schematic)
+     - 9.9833 (met on the schematic)
+     - 10.07 (met on the schematic)
    * - trim_keeps_gain (ac)
      - at most 0.3 dB
-     - 0.13303 (met on the schematic)
-     - 0.13853 (met on the schematic)
-     - 0.1306 (met on the schematic)
-     - 0.13165 (met on the schematic)
+     - 0.15021 (met on the schematic)
+     - 0.15632 (met on the schematic)
+     - 0.14488 (met on the schematic)
+     - 0.15031 (met on the schematic)
    * - trim_keeps_q (ac)
      - at most 3 %
-     - 0.86853 (met on the schematic)
-     - 0.792 (met on the schematic)
-     - 0.70428 (met on the schematic)
-     - 0.88793 (met on the schematic)
+     - 0.29977 (met on the schematic)
+     - 0.086819 (met on the schematic)
+     - 0.32865 (met on the schematic)
+     - 0.31217 (met on the schematic)
    * - trim_span (ac)
      - at least 25 %
-     - 36.452 (met on the schematic)
-     - 36.018 (met on the schematic)
-     - 35.799 (met on the schematic)
-     - 36.697 (met on the schematic)
+     - 36.767 (met on the schematic)
+     - 36.029 (met on the schematic)
+     - 35.674 (met on the schematic)
+     - 37.038 (met on the schematic)
    * - trim_step (ac)
      - at most 4 %
-     - 3.5913 (met on the schematic)
-     - 3.5314 (met on the schematic)
-     - 3.5025 (met on the schematic)
-     - 3.6228 (met on the schematic)
+     - 3.7059 (met on the schematic)
+     - 3.6044 (met on the schematic)
+     - 3.5707 (met on the schematic)
+     - 3.7373 (met on the schematic)
    * - buffer_stability (buffer_loop)
      - at least 60 deg
      - 70.494 (met on the schematic)
@@ -76,28 +83,28 @@ that set a band or an input level are left out.
      - 70.419 (met on the schematic)
    * - cmfb_stability (cmfb_loop)
      - at least 45 deg
-     - 61.786 (met on the schematic)
-     - 60.792 (met on the schematic)
-     - 56.857 (met on the schematic)
-     - 65.035 (met on the schematic)
+     - 59.473 (met on the schematic)
+     - 58.662 (met on the schematic)
+     - 54.69 (met on the schematic)
+     - 62.834 (met on the schematic)
    * - pd_current (pd)
      - at most 1 uA
-     - 0.0012641 (met on the schematic)
-     - 0.0091588 (met on the schematic)
-     - 0.0012639 (met on the schematic)
-     - 0.014544 (met on the schematic)
+     - 0.0016284 (met on the schematic)
+     - 0.0094138 (met on the schematic)
+     - 0.0016278 (met on the schematic)
+     - 0.015524 (met on the schematic)
    * - pd_no_float (pd)
      - at most 20 mV
-     - 5.3 (met on the schematic)
-     - 3.32 (met on the schematic)
-     - 5.22 (met on the schematic)
-     - 4.24 (met on the schematic)
+     - 6.68 (met on the schematic)
+     - 3.1 (met on the schematic)
+     - 5.89 (met on the schematic)
+     - 5.69 (met on the schematic)
    * - active_power (power)
      - at most 150 uW
      - 32.723 (met on the schematic)
-     - 33.3 (met on the schematic)
-     - 32.993 (met on the schematic)
-     - 41 (met on the schematic)
+     - 33.301 (met on the schematic)
+     - 32.994 (met on the schematic)
+     - 41.001 (met on the schematic)
    * - bias_startup (startup)
      - at most 5 %
      - 1.1858 (met on the schematic)
@@ -114,80 +121,90 @@ that set a band or an input level are left out.
      - slow transistors, low passives (ss, -20 C, 1.62 V, res and cap low)
      - fast transistors, high passives (ff, 85 C, 1.98 V, res and cap high)
    * - atten_double_db (ac)
-     - 9.146
-     - 9.301
-     - 9.183
-     - 9.273
+     - 9.996
+     - 10.07
+     - 9.984
+     - 10.07
    * - atten_half_db (ac)
-     - 9.145
-     - 9.3
-     - 9.182
-     - 9.271
+     - 9.996
+     - 10.07
+     - 9.983
+     - 10.07
    * - best_code (ac)
      - 1
-     - 28
-     - 19
+     - 27
+     - 18
      - 8
    * - bp_common_mv (ac)
-     - 9.733
-     - 7.507
-     - 9.717
-     - 7.075
+     - 9.725
+     - 7.484
+     - 9.716
+     - 7.054
    * - bp_offset_mv (ac)
-     - -1.02e-07
-     - 8.555e-08
-     - -5.108e-07
-     - -1.965e-08
+     - 6.243e-05
+     - -3.187e-05
+     - 3.99e-06
+     - 1.619e-05
    * - f0_error_pct (ac)
-     - 1.345
-     - 0.02907
-     - 0.004035
-     - 0.6975
+     - 0.6222
+     - 0.741
+     - 0.8447
+     - 0.8239
+   * - f0_hz (ac)
+     - 9938
+     - 1.007e+04
+     - 1.008e+04
+     - 9918
    * - headroom_mv (ac)
-     - 47.19
-     - 100.8
-     - 73.37
-     - 101.6
+     - 27.92
+     - 89.87
+     - 27.12
+     - 101.7
    * - lp_common_mv (ac)
-     - 9.87
-     - 7.725
-     - 9.862
-     - 7.241
+     - 9.849
+     - 7.717
+     - 9.858
+     - 7.262
    * - lp_offset_mv (ac)
-     - 2.8e-06
-     - -2.603e-06
-     - -5.599e-07
-     - 8.809e-07
+     - -0.000466
+     - 5.722e-05
+     - 5.273e-06
+     - -1.865e-05
    * - peak_gain_db (ac)
-     - 17.06
-     - 17.34
-     - 17.17
-     - 17.28
+     - 17.89
+     - 18.13
+     - 17.99
+     - 18.08
+   * - q_factor (ac)
+     - 1.999
+     - 2.018
+     - 1.996
+     - 2.018
    * - res_tc_factor (ac)
      - 1.123
      - 0.8705
      - 1.11
      - 0.8525
    * - trim_gain_spread_db (ac)
-     - 0.133
-     - 0.1385
-     - 0.1306
-     - 0.1317
+     - 0.1502
+     - 0.1563
+     - 0.1449
+     - 0.1503
    * - trim_q_spread_pct (ac)
-     - 0.8685
-     - 0.792
-     - 0.7043
-     - 0.8879
+     - 0.2998
+     - 0.08682
+     - 0.3287
+     - 0.3122
    * - trim_span_pct (ac)
-     - 36.45
-     - 36.02
-     - 35.8
-     - 36.7
+     - 36.77
+     - 36.03
+     - 35.67
+     - 37.04
    * - trim_step_max_pct (ac)
-     - 3.591
-     - 3.531
-     - 3.502
-     - 3.623
+     - 3.706
+     - 3.604
+     - 3.571
+     - 3.737
    * - loop_dc_gain_db (buffer_loop)
      - 87.61
      - 86.58
@@ -219,50 +236,50 @@ that set a band or an input level are left out.
      - 67.52
      - 70.42
    * - crossover_bp (cmfb_loop)
-     - 1.457e+05
-     - 1.379e+05
-     - 1.744e+05
-     - 1.169e+05
+     - 1.464e+05
+     - 1.37e+05
+     - 1.726e+05
+     - 1.178e+05
    * - crossover_bp_khz (cmfb_loop)
-     - 145.7
-     - 137.9
-     - 174.4
-     - 116.9
+     - 146.4
+     - 137
+     - 172.6
+     - 117.8
    * - crossover_lp (cmfb_loop)
-     - 3.007e+04
-     - 2.873e+04
-     - 3.767e+04
-     - 2.348e+04
+     - 3.122e+04
+     - 2.968e+04
+     - 3.873e+04
+     - 2.442e+04
    * - crossover_lp_khz (cmfb_loop)
-     - 30.07
-     - 28.73
-     - 37.67
-     - 23.48
+     - 31.22
+     - 29.68
+     - 38.73
+     - 24.42
    * - phase_at_bp (cmfb_loop)
-     - -118.2
-     - -119.2
-     - -123.1
-     - -115
+     - -120.5
+     - -121.3
+     - -125.3
+     - -117.2
    * - phase_at_lp (cmfb_loop)
-     - -92.45
-     - -92.54
-     - -93.11
-     - -92.06
+     - -93.05
+     - -93.26
+     - -93.84
+     - -92.66
    * - phase_margin_deg (cmfb_loop)
-     - 61.79 / 87.55
-     - 60.79 / 87.46
-     - 56.86 / 86.89
-     - 65.03 / 87.94
+     - 59.47 / 86.95
+     - 58.66 / 86.74
+     - 54.69 / 86.16
+     - 62.83 / 87.34
    * - float_mv (pd)
-     - 5.3
-     - 3.32
-     - 5.22
-     - 4.24
+     - 6.68
+     - 3.1
+     - 5.89
+     - 5.69
    * - supply_ua (pd)
-     - 0.001262 / 0.001264
-     - 0.009154 / 0.009159
-     - 0.001263 / 0.001264
-     - 0.01454 / 0.01454
+     - 0.001627 / 0.001628
+     - 0.009414 / 0.009413
+     - 0.001626 / 0.001628
+     - 0.01552 / 0.01552
    * - active_uw (power)
      - 32.72
      - 33.3
