@@ -886,7 +886,7 @@ The real-number model (``rtl/squelch_model.sv``) is the channel as a band-pass b
 - ``dbp/dt = w0 (GAIN/Q g(vin) - g(bp)/Q - g(lp))`` and ``dlp/dt = w0 g(bp)``, with ``w0 = 2 pi F0[trim]`` in band 0 and ``2 pi F0_BAND1[trim]`` in band 1
 - ``g(v) = v - A3 v^3`` for every transconductor, with the cubic part taken from the previous step
 
-It takes ``F0`` and ``F0_BAND1`` at each of the 32 codes, ``GAIN``, ``Q``, ``A3`` and ``STEP`` as parameters. Its defaults are the fits at tt in each band, written by ``make model-defaults``. At tt the band-1 fit gives gain 8.048, Q 2.008 and A3 0.0639 per V² against 8.013, 1.996 and 0.0665 in band 0, so the model keeps band 0's values in both bands. ``en`` low or ``hold`` high clears both integrators, as the sequencer's bias and hold phases do on the core.
+It takes ``F0`` and ``F0_BAND1`` at each of the 32 codes, ``GAIN``, ``Q``, ``A3`` and ``STEP`` as parameters. Its defaults are the fits at tt in each band, written by ``make model-defaults``. At tt the band-1 fit gives gain 8.065, Q 2.032 and A3 0.0641 per V² against 8.029, 2.021 and 0.0665 in band 0 (``make model-defaults``, with gm_cmfb, gm_in, gm_q and both trim arrays extracted), so the model keeps band 0's values in both bands. ``en`` low or ``hold`` high clears both integrators, as the sequencer's bias and hold phases do on the core.
 
 .. list-table::
    :header-rows: 1
