@@ -857,26 +857,26 @@ The devices, nets and wiring capacitance come from each configuration's signoff 
 Plots
 -----
 
-``make datasheet-plots`` runs the ac bench at tt, ss_cold and ff_hot and the system bench at tt, one bench at one corner a run, into ``build/datasheet``. ``scripts/datasheet_plots.py`` then draws the three plots below from those run folders and prints the command of each run and what it simulated under its plot. The runs were the following, all on transistors with gm_cmfb extracted and every other block from its schematic, and with the resistor coefficient restored::
+``make datasheet-plots`` runs the ac bench at tt, ss_cold and ff_hot and the system bench at tt, one bench at one corner a run, into ``build/datasheet``. ``scripts/datasheet_plots.py`` then draws the three plots below from those run folders and prints the command of each run and what it simulated under its plot. The runs were the following, all on transistors with gm_cmfb, gm_in, gm_q and both trim arrays extracted and every other block from its schematic, and with the resistor coefficient restored::
 
     signoff sim signoff/squelch_biquad.toml ac --corner tt --samples 0 --out build/datasheet/ac_tt
     signoff sim signoff/squelch_biquad.toml ac --corner ss_cold --samples 0 --out build/datasheet/ac_ss_cold
     signoff sim signoff/squelch_biquad.toml ac --corner ff_hot --samples 0 --out build/datasheet/ac_ff_hot
     signoff sim signoff/squelch_biquad.toml system --corner tt --samples 0 --out build/datasheet/system_tt
 
-These runs chose codes 13, 2 and 30 with f0 errors of 0.95, 1.49 and 0.85 %, and at tt READY rose 803.1 us after PD fell with a tone gain of 18.06 dB. Each also ran its band-1 and input-level points, which the plots leave out.
+These runs chose codes 11, 1 and 28 with f0 errors of 1.00, 0.62 and 0.22 %, and at tt READY rose 803.1 us after PD fell with a tone gain of 18.08 dB. Each also ran its band-1 and input-level points, which the plots leave out.
 
 .. figure:: plot_response_tt.png
 
-   Differential gain from the source to the loads for all 32 codes at tt, with the trimmed code 13 in black. Run ``ac`` at tt above, gm_cmfb extracted, other blocks schematic.
+   Differential gain from the source to the loads for all 32 codes at tt, with the trimmed code 11 in black. Run ``ac`` at tt above, gm_cmfb, gm_in, gm_q and both trim arrays extracted, other blocks schematic.
 
 .. figure:: plot_f0_trim.png
 
-   Centre frequency against code at the three corners, with 10 kHz ± 2 % shaded and the trimmed code of each corner boxed. Code 0 sits at 14.82, 10.61 and 21.15 kHz and code 31 at 6.79, 4.85 and 9.74 kHz at tt, ss_cold and ff_hot. Runs ``ac`` at the three corners above, gm_cmfb extracted, other blocks schematic.
+   Centre frequency against code at the three corners, with 10 kHz ± 2 % shaded and the trimmed code of each corner boxed. Code 0 sits at 14.32, 10.32 and 20.29 kHz and code 31 at 6.67, 4.77 and 9.52 kHz at tt, ss_cold and ff_hot. Runs ``ac`` at the three corners above, gm_cmfb, gm_in, gm_q and both trim arrays extracted, other blocks schematic.
 
 .. figure:: plot_wake_tt.png
 
-   Wake-up at tt with code 13. VDD ramps with PD high, PD falls at 100 us, pulses high from 250 to 280 us in the bias phase, and falls again. The integrators are released about 0.6 ms into the run and READY rises 803.1 us after the last fall of PD. The short step on READY at the start is the kit buffer during the first 0.6 V of the supply ramp. Run ``system`` at tt above, gm_cmfb extracted, other blocks schematic, sequencer RTL in d_cosim.
+   Wake-up at tt with code 11. VDD ramps with PD high, PD falls at 100 us, pulses high from 250 to 280 us in the bias phase, and falls again. The integrators are released about 0.6 ms into the run and READY rises 803.1 us after the last fall of PD. The short step on READY at the start is the kit buffer during the first 0.6 V of the supply ramp. Run ``system`` at tt above, gm_cmfb, gm_in, gm_q and both trim arrays extracted, other blocks schematic, sequencer RTL in d_cosim.
 
 Model
 -----

@@ -664,3 +664,13 @@ The extracted figures are from that signoff run, and the schematic figures from 
 
 - Wiring: the extraction puts 50 fF on n1, 24 fF on nm, 51 fF on ntl and 142 fF on out, against the 5, 5, 5 and 10 fF that the schematic estimates. n1 has 11 fF of it to out, in parallel with the 2 pF capacitor, and out has 34 fF to ntail, where the tail rows' tracks run side by side. The margin falls by 0.5 to 1.4 degrees and keeps at least 6 degrees in hand.
 - Caveat: the extracted pair, mirror and output stage are parallel units of W=2 and W=4, where the schematic has single devices of W=4, 8 and 64. The headroom replicas of the main configuration copy the schematic's devices, so their Vdsat for the pair, the mirror and xm5 is that of the wider single device once the main configuration takes this layout.
+
+Mismatch samples at ss_cold with the integrating side extracted
+---------------------------------------------------------------
+
+``make mismatch-ss`` ran the ac and hd3 benches over 16 samples at ss_cold in its three sets (band 0 at the nominal input, band 0 with the input 0.1 V low, band 1), with gm_cmfb, gm_in, gm_q and both trim arrays extracted and C0 at 68.43 um. Every sample that measured took code 1, as the runs without mismatch did, so the low end keeps one code in hand. f0 after trim stayed within 1.27 %, Q within 1.980 to 2.030, and hd3_dbc at -61.4 dBc or lower. The records are the three Mismatch samples at ss_cold pages.
+
+- Failure: sample 10 of the nominal set, in both benches, and sample 2 of the band-1 set, in the ac bench, found no operating point. Newton steps from the wake's hints ended in "singular matrix" at a net of the extracted gm_q or gm_f (the chain node r12 of gm_q in sample 10, bn1 of gm_f under Sparse), and the 5 ms transient fallback then stopped with "timestep too small". The same seed measured with the input 0.1 V low.
+- Cause: not found yet. A wake of 200 settling steps in place of 60 failed in the same way, and so did Sparse 1.3 in place of KLU (sample 10 of the nominal set, replayed outside signoff).
+- Fix: none yet. The failed samples stand in the records as failed, and CI's 16 samples at tt measured (see the clean-clone CI run in Run time of CI).
+- Note: sample 16 leaves gm_fb's tail 1.9 mV short of the 0.1 V that ``headroom_mv`` keeps for the swing (1.8 mV with the input low), with the LP node 71 mV off (``lp_offset_mv``), and its hd3_dbc is -61.4 dBc. The samples with the largest LP offsets are the ones with the least headroom, as in the mismatch records before the drawn side.

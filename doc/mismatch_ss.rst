@@ -5,20 +5,22 @@ Mismatch samples at ss_cold, band = 0, vin_shift = 0
 
 The runs come from ``make mismatch-ss``::
 
-    signoff sim signoff/squelch_biquad.toml ac --corner ss_cold --at band=0 --at vin_shift=0 --samples 16 -j 1 --out build/mismatch_ss/nominal/ac
-    signoff sim signoff/squelch_biquad.toml hd3 --corner ss_cold --at band=0 --at vin_shift=0 --samples 16 -j 1 --out build/mismatch_ss/nominal/hd3
+    signoff sim signoff/squelch_biquad.toml ac --corner ss_cold --at band=0 --at vin_shift=0 --samples 16 -j 3 --out build/mismatch_ss/nominal/ac
+    signoff sim signoff/squelch_biquad.toml hd3 --corner ss_cold --at band=0 --at vin_shift=0 --samples 16 -j 3 --out build/mismatch_ss/nominal/hd3
 
 Every run sets ``band`` to 0 and ``vin_shift`` to 0.
-Both benches restore the temperature coefficient of res_xhigh_po in their copy of the cells. The first line is the run without mismatch, and the last two are the least and greatest value over the samples. A cell reads failed where a run printed no figure.
+Both benches restore the temperature coefficient of res_xhigh_po in their copy of the cells. The first line is the run without mismatch, and the last two are the least and greatest value over the samples. A cell reads failed where a run printed no figure. A mismatch sample finds its code by a search of a few codes, as a tester trims, so its trim-range cells read search, and those figures come from the run without mismatch.
 
 .. list-table::
    :header-rows: 1
 
    * - Sample
+     - best_code
      - headroom_mv
      - bp_offset_mv
      - lp_offset_mv
      - f0_error_pct
+     - q_factor
      - peak_gain_db
      - atten_half_db
      - atten_double_db
@@ -26,271 +28,329 @@ Both benches restore the temperature coefficient of res_xhigh_po in their copy o
      - trim_span_pct
      - trim_gain_spread_db
      - trim_q_spread_pct
+     - trim_code (hd3)
      - hd3_dbc (hd3)
      - headroom_mv (hd3)
    * - nominal
-     - 47.19
-     - -1.434e-07
-     - 1.945e-06
-     - 1.345
-     - 17.06
-     - 9.145
-     - 9.146
-     - 3.591
-     - 36.45
-     - 0.133
-     - 0.8685
-     - -81.39
-     - 58.7
+     - 1
+     - 27.92
+     - 6.243e-05
+     - -0.000466
+     - 0.6222
+     - 1.999
+     - 17.89
+     - 9.996
+     - 9.996
+     - 3.706
+     - 36.77
+     - 0.1502
+     - 0.2998
+     - 1
+     - -84.68
+     - 52.4
    * - 1
-     - 42.78
-     - 12.59
-     - -14.35
-     - 1.441
-     - 17.11
-     - 9.097
-     - 9.098
-     - 3.59
-     - 36.46
-     - 0.1328
-     - 0.8777
-     - -76.62
-     - 73.8
+     - 1
+     - 24.22
+     - -9.331
+     - 40.04
+     - 0.925
+     - 1.998
+     - 17.96
+     - 9.991
+     - 9.992
+     - search
+     - search
+     - search
+     - search
+     - 1
+     - -85.94
+     - 38.3
    * - 2
-     - 32.33
-     - -8.397
-     - 23.35
-     - 1.569
-     - 17.04
-     - 9.136
-     - 9.137
-     - 3.59
-     - 36.45
-     - 0.1351
-     - 0.8875
-     - -78.53
-     - 49.3
+     - 1
+     - 18.77
+     - 9.886
+     - 12.02
+     - 0.6828
+     - 1.98
+     - 17.69
+     - 9.92
+     - 9.921
+     - search
+     - search
+     - search
+     - search
+     - 1
+     - -82.47
+     - 35.3
    * - 3
-     - 55.37
-     - -4.256
-     - 6.071
-     - 1.545
-     - 16.97
-     - 9.155
-     - 9.157
-     - 3.591
-     - 36.46
-     - 0.1293
-     - 0.8333
-     - -75.09
-     - 79.1
+     - 1
+     - 28.65
+     - -6.2
+     - -6.686
+     - 0.5394
+     - 2.006
+     - 17.76
+     - 10.02
+     - 10.02
+     - search
+     - search
+     - search
+     - search
+     - 1
+     - -76.06
+     - 63.8
    * - 4
-     - 37.69
-     - -9.293
-     - -14.17
-     - 1.091
-     - 16.97
-     - 9.139
-     - 9.141
-     - 3.592
-     - 36.45
-     - 0.1349
-     - 0.8894
-     - -83.52
-     - 49.9
+     - 1
+     - 21.6
+     - -10.86
+     - 29
+     - 1.265
+     - 1.983
+     - 17.93
+     - 9.932
+     - 9.933
+     - search
+     - search
+     - search
+     - search
+     - 1
+     - -80.68
+     - 31.3
    * - 5
-     - 44.45
-     - 8.631
-     - -19.02
-     - 1.048
-     - 17.08
-     - 9.196
-     - 9.198
-     - 3.593
-     - 36.45
-     - 0.1331
-     - 0.8676
-     - -81.88
-     - 50.4
-   * - 6
-     - 40.24
-     - -4.745
-     - 19.49
-     - 1.463
-     - 17.14
-     - 9.14
-     - 9.142
-     - 3.59
-     - 36.45
-     - 0.1332
-     - 0.868
-     - -79.56
-     - 60.7
-   * - 7
-     - 12.3
-     - -6.225
-     - 89.98
-     - 1.214
-     - 17.04
-     - 9.203
-     - 9.204
-     - 3.594
-     - 36.45
-     - 0.1422
-     - 0.9626
-     - -77.16
-     - 48
-   * - 8
-     - 23.14
-     - -6.674
-     - -19.67
-     - 1.359
-     - 16.99
-     - 9.112
-     - 9.114
-     - 3.591
-     - 36.45
-     - 0.1394
-     - 0.9512
-     - -70.77
-     - 45.9
-   * - 9
-     - 47.9
-     - -2.08
-     - -30.32
-     - 1.621
-     - 17.06
-     - 9.135
-     - 9.137
-     - 3.591
-     - 36.46
-     - 0.1311
-     - 0.8325
-     - -91.42
-     - 46.7
-   * - 10
-     - 38.77
-     - -1.125
-     - 24.14
-     - 1.771
-     - 17.1
-     - 9.1
-     - 9.102
-     - 3.589
-     - 36.45
-     - 0.1341
-     - 0.8641
-     - -95.39
-     - 43.2
-   * - 11
-     - 51.32
-     - 9.502
-     - -3.272
-     - 1.385
-     - 17.11
-     - 9.151
-     - 9.153
-     - 3.592
-     - 36.46
-     - 0.1303
-     - 0.8308
-     - -78.36
+     - 1
+     - 29.48
+     - -6.69
+     - -12.48
+     - 0.5055
+     - 2.007
+     - 17.92
+     - 10.03
+     - 10.03
+     - search
+     - search
+     - search
+     - search
+     - 1
+     - -76.58
      - 62.8
+   * - 6
+     - 1
+     - 29.45
+     - -9.392
+     - 2.207
+     - 0.9008
+     - 1.992
+     - 17.95
+     - 9.965
+     - 9.966
+     - search
+     - search
+     - search
+     - search
+     - 1
+     - -75.65
+     - 69.5
+   * - 7
+     - 1
+     - 25.04
+     - -6.678
+     - -37.66
+     - 0.7333
+     - 1.996
+     - 17.99
+     - 9.983
+     - 9.983
+     - search
+     - search
+     - search
+     - search
+     - 1
+     - -89.3
+     - 44.1
+   * - 8
+     - 1
+     - 0.358
+     - 5.966
+     - -95.72
+     - 0.5066
+     - 1.988
+     - 17.9
+     - 9.953
+     - 9.953
+     - search
+     - search
+     - search
+     - search
+     - 1
+     - -70.06
+     - 25.9
+   * - 9
+     - 1
+     - 23.47
+     - 4.129
+     - -16.51
+     - 0.3948
+     - 2.014
+     - 17.76
+     - 10.05
+     - 10.05
+     - search
+     - search
+     - search
+     - search
+     - 1
+     - -78.27
+     - 55.2
+   * - 10
+     - failed
+     - failed
+     - failed
+     - failed
+     - failed
+     - failed
+     - failed
+     - failed
+     - failed
+     - search
+     - search
+     - search
+     - search
+     - failed
+     - failed
+     - failed
+   * - 11
+     - 1
+     - 20.25
+     - -14.53
+     - -23.34
+     - 0.2361
+     - 2.011
+     - 17.79
+     - 10.04
+     - 10.04
+     - search
+     - search
+     - search
+     - search
+     - 1
+     - -81.57
+     - 51.8
    * - 12
-     - 37.39
-     - -3.832
-     - 19.38
-     - 1.292
-     - 17.21
-     - 9.114
-     - 9.116
-     - 3.593
-     - 36.45
-     - 0.1338
-     - 0.8699
-     - -81.45
-     - 48.7
+     - 1
+     - 31.46
+     - -2.485
+     - 26.61
+     - 0.7047
+     - 2.003
+     - 17.84
+     - 10.01
+     - 10.01
+     - search
+     - search
+     - search
+     - search
+     - 1
+     - -78.07
+     - 65.7
    * - 13
-     - 51.33
-     - -0.2592
-     - 26.8
-     - 1.692
-     - 17.04
-     - 9.137
-     - 9.139
-     - 3.591
-     - 36.46
-     - 0.1308
-     - 0.8324
-     - -75.83
-     - 69.9
+     - 1
+     - 25.36
+     - -5.245
+     - -3.933
+     - 0.8023
+     - 1.985
+     - 17.87
+     - 9.938
+     - 9.939
+     - search
+     - search
+     - search
+     - search
+     - 1
+     - -86.42
+     - 51.8
    * - 14
-     - 31.76
-     - -3.265
-     - -6.348
-     - 1.414
-     - 17.06
-     - 9.131
-     - 9.132
-     - 3.59
-     - 36.45
-     - 0.1384
-     - 0.9245
-     - -75.77
-     - 37.5
+     - 1
+     - 21.81
+     - 2.859
+     - 4.675
+     - 0.412
+     - 1.992
+     - 18.03
+     - 9.966
+     - 9.966
+     - search
+     - search
+     - search
+     - search
+     - 1
+     - -74.65
+     - 31.1
    * - 15
-     - 46.67
-     - -1.869
-     - -11.32
-     - 1.714
-     - 17.01
-     - 9.133
-     - 9.135
-     - 3.589
-     - 36.46
-     - 0.1316
-     - 0.8568
-     - -77.24
-     - 71.8
+     - 1
+     - 24.84
+     - -11.7
+     - -1.248
+     - 0.6323
+     - 1.999
+     - 17.89
+     - 9.993
+     - 9.993
+     - search
+     - search
+     - search
+     - search
+     - 1
+     - -83.35
+     - 50.1
    * - 16
-     - 35.4
-     - -3.529
-     - -10.8
-     - 0.6503
-     - 17.1
-     - 9.134
-     - 9.136
-     - 3.593
-     - 36.45
-     - 0.137
-     - 0.9115
-     - -80.09
-     - 59.2
+     - 1
+     - -1.871
+     - 2.938
+     - 71.38
+     - 0.001037
+     - 2.007
+     - 17.83
+     - 10.03
+     - 10.03
+     - search
+     - search
+     - search
+     - search
+     - 1
+     - -61.4
+     - 11.9
    * - least
-     - 12.3
-     - -9.293
-     - -30.32
-     - 0.6503
-     - 16.97
-     - 9.097
-     - 9.098
-     - 3.589
-     - 36.45
-     - 0.1293
-     - 0.8308
-     - -95.39
-     - 37.5
+     - 1
+     - -1.871
+     - -14.53
+     - -95.72
+     - 0.001037
+     - 1.98
+     - 17.69
+     - 9.92
+     - 9.921
+     - search
+     - search
+     - search
+     - search
+     - 1
+     - -89.3
+     - 11.9
    * - greatest
-     - 55.37
-     - 12.59
-     - 89.98
-     - 1.771
-     - 17.21
-     - 9.203
-     - 9.204
-     - 3.594
-     - 36.46
-     - 0.1422
-     - 0.9626
-     - -70.77
-     - 79.1
+     - 1
+     - 31.46
+     - 9.886
+     - 71.38
+     - 1.265
+     - 2.014
+     - 18.03
+     - 10.05
+     - 10.05
+     - search
+     - search
+     - search
+     - search
+     - 1
+     - -61.4
+     - 69.5

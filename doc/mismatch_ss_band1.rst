@@ -5,20 +5,22 @@ Mismatch samples at ss_cold, band = 1, vin_shift = 0
 
 The runs come from ``make mismatch-ss``::
 
-    signoff sim signoff/squelch_biquad.toml ac --corner ss_cold --at band=1 --at vin_shift=0 --samples 16 -j 1 --out build/mismatch_ss/band1/ac
-    signoff sim signoff/squelch_biquad.toml hd3 --corner ss_cold --at band=1 --at vin_shift=0 --samples 16 -j 1 --out build/mismatch_ss/band1/hd3
+    signoff sim signoff/squelch_biquad.toml ac --corner ss_cold --at band=1 --at vin_shift=0 --samples 16 -j 3 --out build/mismatch_ss/band1/ac
+    signoff sim signoff/squelch_biquad.toml hd3 --corner ss_cold --at band=1 --at vin_shift=0 --samples 16 -j 3 --out build/mismatch_ss/band1/hd3
 
 Every run sets ``band`` to 1 and ``vin_shift`` to 0.
-Both benches restore the temperature coefficient of res_xhigh_po in their copy of the cells. The first line is the run without mismatch, and the last two are the least and greatest value over the samples. A cell reads failed where a run printed no figure.
+Both benches restore the temperature coefficient of res_xhigh_po in their copy of the cells. The first line is the run without mismatch, and the last two are the least and greatest value over the samples. A cell reads failed where a run printed no figure. A mismatch sample finds its code by a search of a few codes, as a tester trims, so its trim-range cells read search, and those figures come from the run without mismatch.
 
 .. list-table::
    :header-rows: 1
 
    * - Sample
+     - best_code
      - headroom_mv
      - bp_offset_mv
      - lp_offset_mv
      - f0_error_pct
+     - q_factor
      - peak_gain_db
      - atten_half_db
      - atten_double_db
@@ -26,271 +28,329 @@ Both benches restore the temperature coefficient of res_xhigh_po in their copy o
      - trim_span_pct
      - trim_gain_spread_db
      - trim_q_spread_pct
+     - trim_code (hd3)
      - hd3_dbc (hd3)
      - headroom_mv (hd3)
    * - nominal
-     - 91.46
-     - 4.773e-07
-     - 1.976e-06
-     - 0.5399
-     - 17.16
-     - 9.218
-     - 9.219
-     - 3.595
-     - 36.47
-     - 0.1043
-     - 0.5735
-     - -82.19
-     - 57.1
+     - 1
+     - 27.62
+     - 4.082e-06
+     - -1.228e-05
+     - 0.3376
+     - 2.021
+     - 18
+     - 10.08
+     - 10.08
+     - 3.688
+     - 36.81
+     - 0.1161
+     - 0.1844
+     - 1
+     - -82.3
+     - 50.4
    * - 1
-     - 94.93
-     - 10.3
-     - -1.515
-     - 0.5087
-     - 17.2
-     - 9.214
-     - 9.215
-     - 3.595
-     - 36.47
-     - 0.1034
-     - 0.5716
-     - -75.3
-     - 75.5
+     - 1
+     - 24.25
+     - -7.316
+     - 28.81
+     - 0.1832
+     - 2.021
+     - 18.05
+     - 10.08
+     - 10.08
+     - search
+     - search
+     - search
+     - search
+     - 1
+     - -87.95
+     - 33.8
    * - 2
-     - 72.59
-     - -7.713
-     - 32.9
-     - 0.3957
-     - 17.14
-     - 9.257
-     - 9.258
-     - 3.595
-     - 36.47
-     - 0.106
-     - 0.5889
-     - -82.24
-     - 47.1
+     - failed
+     - failed
+     - failed
+     - failed
+     - failed
+     - failed
+     - failed
+     - failed
+     - failed
+     - search
+     - search
+     - search
+     - search
+     - failed
+     - failed
+     - failed
    * - 3
-     - 90.54
-     - -6.132
-     - -23.2
-     - 0.4309
-     - 17.07
-     - 9.264
-     - 9.265
-     - 3.596
-     - 36.47
-     - 0.1034
-     - 0.5662
-     - -78.35
-     - 67.9
+     - 1
+     - 27.01
+     - -3.83
+     - -28.86
+     - 0.3353
+     - 2.027
+     - 17.9
+     - 10.1
+     - 10.1
+     - search
+     - search
+     - search
+     - search
+     - 1
+     - -81.56
+     - 54.9
    * - 4
-     - 84.79
-     - -5.854
-     - 19.16
-     - 0.7725
-     - 17.09
-     - 9.192
-     - 9.193
-     - 3.595
-     - 36.47
-     - 0.1042
-     - 0.5707
-     - -85.21
-     - 54.2
+     - 1
+     - 23.77
+     - -9.411
+     - 6.725
+     - 0.1779
+     - 2.009
+     - 18
+     - 10.03
+     - 10.03
+     - search
+     - search
+     - search
+     - search
+     - 1
+     - -90.84
+     - 36.2
    * - 5
-     - 91.01
-     - 9.215
-     - -7.238
-     - 0.596
-     - 17.17
-     - 9.223
-     - 9.223
-     - 3.595
-     - 36.47
-     - 0.1033
-     - 0.56
-     - -81.82
-     - 48.1
-   * - 6
-     - 87.36
-     - -6.391
-     - 14.31
-     - 0.4644
-     - 17.17
-     - 9.241
-     - 9.242
-     - 3.595
-     - 36.47
-     - 0.104
-     - 0.5704
-     - -80.56
-     - 60.7
-   * - 7
-     - 66.51
-     - -6.739
-     - 56.38
-     - 0.63
-     - 17.14
-     - 9.213
-     - 9.214
-     - 3.597
-     - 36.47
-     - 0.1067
-     - 0.5944
-     - -82.06
-     - 54.8
-   * - 8
-     - 76.27
-     - -4.948
-     - 4.227
-     - 0.3764
-     - 17.09
-     - 9.213
-     - 9.214
-     - 3.595
-     - 36.47
-     - 0.1072
-     - 0.6142
-     - -80.17
-     - 53.2
-   * - 9
-     - 88.38
-     - 1.298
-     - -30.43
-     - 0.8711
-     - 17.15
-     - 9.207
-     - 9.208
-     - 3.597
-     - 36.47
-     - 0.1039
-     - 0.5585
-     - -90.38
-     - 41.4
-   * - 10
-     - 83.04
-     - -2.975
-     - 29.99
-     - 0.6714
-     - 17.18
-     - 9.174
-     - 9.175
-     - 3.595
-     - 36.47
-     - 0.1047
-     - 0.5591
-     - -88.27
-     - 38.2
-   * - 11
-     - 91.26
-     - 11
-     - 27.79
-     - 0.4999
-     - 17.15
-     - 9.219
-     - 9.219
-     - 3.595
-     - 36.47
-     - 0.1027
-     - 0.547
-     - -82.89
+     - 1
+     - 27.57
+     - -7.632
+     - 3.148
+     - 0.2452
+     - 2.022
+     - 18.06
+     - 10.08
+     - 10.08
+     - search
+     - search
+     - search
+     - search
+     - 1
+     - -77.35
      - 57.3
+   * - 6
+     - 1
+     - 30.62
+     - -5.613
+     - -10.39
+     - 0.07479
+     - 2.014
+     - 18.04
+     - 10.05
+     - 10.05
+     - search
+     - search
+     - search
+     - search
+     - 1
+     - -73.35
+     - 75.2
+   * - 7
+     - 1
+     - 25.54
+     - -2.723
+     - -0.8937
+     - 0.6353
+     - 2.02
+     - 18.11
+     - 10.08
+     - 10.08
+     - search
+     - search
+     - search
+     - search
+     - 1
+     - -88.69
+     - 38.4
+   * - 8
+     - 1
+     - 24.62
+     - 8.246
+     - -79.01
+     - 0.5311
+     - 2.014
+     - 18.01
+     - 10.05
+     - 10.05
+     - search
+     - search
+     - search
+     - search
+     - 1
+     - -79.35
+     - 50
+   * - 9
+     - 1
+     - 24.73
+     - -1.723
+     - -19.04
+     - 0.3072
+     - 2.026
+     - 17.92
+     - 10.1
+     - 10.1
+     - search
+     - search
+     - search
+     - search
+     - 1
+     - -80.15
+     - 52.3
+   * - 10
+     - 1
+     - 28.89
+     - -8.673
+     - -22.84
+     - 0.3522
+     - 2.025
+     - 18.03
+     - 10.1
+     - 10.1
+     - search
+     - search
+     - search
+     - search
+     - 1
+     - -79.25
+     - 58.7
+   * - 11
+     - 1
+     - 20.5
+     - -15.74
+     - -13.42
+     - 0.3708
+     - 2.03
+     - 17.95
+     - 10.12
+     - 10.12
+     - search
+     - search
+     - search
+     - search
+     - 1
+     - -77.97
+     - 54.6
    * - 12
-     - 91.08
-     - -3.273
-     - -8.347
-     - 0.5105
-     - 17.27
-     - 9.205
-     - 9.206
-     - 3.597
-     - 36.47
-     - 0.1034
-     - 0.5643
-     - -80.63
-     - 59.2
+     - 1
+     - 29.05
+     - -4.09
+     - 30.68
+     - 0.4304
+     - 2.027
+     - 17.94
+     - 10.1
+     - 10.1
+     - search
+     - search
+     - search
+     - search
+     - 1
+     - -79.07
+     - 60.5
    * - 13
-     - 87.13
-     - -2.93
-     - 37.12
-     - 0.7169
-     - 17.16
-     - 9.223
-     - 9.224
-     - 3.597
-     - 36.47
-     - 0.1032
-     - 0.5476
-     - -80.54
-     - 61.2
+     - 1
+     - 24.3
+     - -1.24
+     - -16.05
+     - 0.5104
+     - 2.017
+     - 17.94
+     - 10.07
+     - 10.07
+     - search
+     - search
+     - search
+     - search
+     - 1
+     - -90.2
+     - 41.8
    * - 14
-     - 60.68
-     - -5.69
-     - 43.32
-     - 0.3009
-     - 17.13
-     - 9.219
-     - 9.22
-     - 3.593
-     - 36.46
-     - 0.1081
-     - 0.6096
-     - -81.9
-     - 37
+     - 1
+     - 22.64
+     - 1.473
+     - -7.322
+     - 0.8866
+     - 2.023
+     - 18.06
+     - 10.09
+     - 10.09
+     - search
+     - search
+     - search
+     - search
+     - 1
+     - -82.11
+     - 30.7
    * - 15
-     - 78.39
-     - -0.7698
-     - -25.45
-     - 0.8197
-     - 17.12
-     - 9.202
-     - 9.203
-     - 3.595
-     - 36.47
-     - 0.1056
-     - 0.5896
-     - -78.42
-     - 64.2
+     - 1
+     - 25.03
+     - -9.293
+     - -15.93
+     - 0.5558
+     - 2.024
+     - 18.06
+     - 10.09
+     - 10.09
+     - search
+     - search
+     - search
+     - search
+     - 1
+     - -82.02
+     - 46.2
    * - 16
-     - 76.63
-     - -5.238
-     - -21.1
-     - 0.2166
-     - 17.13
-     - 9.24
-     - 9.241
-     - 3.59
-     - 36.47
-     - 0.1074
-     - 0.6097
-     - -81.7
-     - 64.3
+     - 1
+     - 21.93
+     - 4.329
+     - 13.48
+     - 0.6913
+     - 2.026
+     - 18.01
+     - 10.1
+     - 10.1
+     - search
+     - search
+     - search
+     - search
+     - 1
+     - -84.5
+     - 35
    * - least
-     - 60.68
-     - -7.713
-     - -30.43
-     - 0.2166
-     - 17.07
-     - 9.174
-     - 9.175
-     - 3.59
-     - 36.46
-     - 0.1027
-     - 0.547
-     - -90.38
-     - 37
+     - 1
+     - 20.5
+     - -15.74
+     - -79.01
+     - 0.07479
+     - 2.009
+     - 17.9
+     - 10.03
+     - 10.03
+     - search
+     - search
+     - search
+     - search
+     - 1
+     - -90.84
+     - 30.7
    * - greatest
-     - 94.93
-     - 11
-     - 56.38
-     - 0.8711
-     - 17.27
-     - 9.264
-     - 9.265
-     - 3.597
-     - 36.47
-     - 0.1081
-     - 0.6142
-     - -75.3
-     - 75.5
+     - 1
+     - 30.62
+     - 8.246
+     - 30.68
+     - 0.8866
+     - 2.03
+     - 18.11
+     - 10.12
+     - 10.12
+     - search
+     - search
+     - search
+     - search
+     - 1
+     - -73.35
+     - 75.2

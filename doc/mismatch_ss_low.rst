@@ -5,20 +5,22 @@ Mismatch samples at ss_cold, band = 0, vin_shift = -0.1
 
 The runs come from ``make mismatch-ss``::
 
-    signoff sim signoff/squelch_biquad.toml ac --corner ss_cold --at band=0 --at vin_shift=-0.1 --samples 16 -j 1 --out build/mismatch_ss/low/ac
-    signoff sim signoff/squelch_biquad.toml hd3 --corner ss_cold --at band=0 --at vin_shift=-0.1 --samples 16 -j 1 --out build/mismatch_ss/low/hd3
+    signoff sim signoff/squelch_biquad.toml ac --corner ss_cold --at band=0 --at vin_shift=-0.1 --samples 16 -j 3 --out build/mismatch_ss/low/ac
+    signoff sim signoff/squelch_biquad.toml hd3 --corner ss_cold --at band=0 --at vin_shift=-0.1 --samples 16 -j 3 --out build/mismatch_ss/low/hd3
 
 Every run sets ``band`` to 0 and ``vin_shift`` to -0.1.
-Both benches restore the temperature coefficient of res_xhigh_po in their copy of the cells. The first line is the run without mismatch, and the last two are the least and greatest value over the samples. A cell reads failed where a run printed no figure.
+Both benches restore the temperature coefficient of res_xhigh_po in their copy of the cells. The first line is the run without mismatch, and the last two are the least and greatest value over the samples. A cell reads failed where a run printed no figure. A mismatch sample finds its code by a search of a few codes, as a tester trims, so its trim-range cells read search, and those figures come from the run without mismatch.
 
 .. list-table::
    :header-rows: 1
 
    * - Sample
+     - best_code
      - headroom_mv
      - bp_offset_mv
      - lp_offset_mv
      - f0_error_pct
+     - q_factor
      - peak_gain_db
      - atten_half_db
      - atten_double_db
@@ -26,271 +28,329 @@ Both benches restore the temperature coefficient of res_xhigh_po in their copy o
      - trim_span_pct
      - trim_gain_spread_db
      - trim_q_spread_pct
+     - trim_code (hd3)
      - hd3_dbc (hd3)
      - headroom_mv (hd3)
    * - nominal
-     - 12.09
-     - -5.015e-07
-     - -3.214e-07
-     - 1.336
-     - 17.07
-     - 9.151
-     - 9.153
-     - 3.592
-     - 36.45
-     - 0.1331
-     - 0.875
-     - -80.7
-     - 59.3
+     - 1
+     - 11.5
+     - 3.549e-05
+     - -0.0003451
+     - 0.6125
+     - 2.001
+     - 17.9
+     - 10
+     - 10
+     - 3.706
+     - 36.77
+     - 0.1503
+     - 0.3052
+     - 1
+     - -83.66
+     - 53.2
    * - 1
-     - 12.95
-     - 12.59
-     - -14.32
-     - 1.432
-     - 17.12
-     - 9.103
-     - 9.105
-     - 3.591
-     - 36.46
-     - 0.1328
-     - 0.8842
-     - -76.58
-     - 73.5
+     - 1
+     - 13.64
+     - -9.332
+     - 39.9
+     - 0.9155
+     - 2
+     - 17.96
+     - 9.999
+     - 10
+     - search
+     - search
+     - search
+     - search
+     - 1
+     - -84.27
+     - 39.1
    * - 2
-     - 11.42
-     - -8.398
-     - 23.3
-     - 1.559
-     - 17.05
-     - 9.142
-     - 9.144
-     - 3.59
-     - 36.45
-     - 0.1351
-     - 0.8939
-     - -78.61
-     - 50
+     - 1
+     - 9.182
+     - 9.884
+     - 11.95
+     - 0.6729
+     - 1.982
+     - 17.71
+     - 9.927
+     - 9.927
+     - search
+     - search
+     - search
+     - search
+     - 1
+     - -84.61
+     - 35.9
    * - 3
-     - 18.63
-     - -4.256
-     - 6.047
-     - 1.536
-     - 16.97
-     - 9.162
-     - 9.163
-     - 3.591
-     - 36.46
-     - 0.1294
-     - 0.8399
-     - -75.08
-     - 79.6
+     - 1
+     - 16.55
+     - -6.2
+     - -6.654
+     - 0.5288
+     - 2.008
+     - 17.77
+     - 10.03
+     - 10.03
+     - search
+     - search
+     - search
+     - search
+     - 1
+     - -75.81
+     - 64.5
    * - 4
-     - 11.81
-     - -9.292
-     - -14.07
-     - 1.081
-     - 16.98
-     - 9.146
-     - 9.148
-     - 3.593
-     - 36.45
-     - 0.1349
-     - 0.8955
-     - -83.14
-     - 50.5
+     - 1
+     - 12
+     - -10.87
+     - 28.92
+     - 1.254
+     - 1.985
+     - 17.94
+     - 9.94
+     - 9.941
+     - search
+     - search
+     - search
+     - search
+     - 1
+     - -81.27
+     - 32
    * - 5
-     - 16.97
-     - 8.632
-     - -18.98
-     - 1.038
-     - 17.08
-     - 9.203
-     - 9.205
-     - 3.594
-     - 36.45
-     - 0.1332
-     - 0.8741
-     - -81.12
-     - 51.1
+     - 1
+     - 14.18
+     - -6.69
+     - -12.45
+     - 0.4967
+     - 2.009
+     - 17.93
+     - 10.03
+     - 10.03
+     - search
+     - search
+     - search
+     - search
+     - 1
+     - -76.33
+     - 63.6
    * - 6
-     - 10.84
-     - -4.745
-     - 19.46
-     - 1.454
-     - 17.15
-     - 9.147
-     - 9.148
-     - 3.59
-     - 36.46
-     - 0.1332
-     - 0.8744
-     - -78.98
-     - 61.4
+     - 1
+     - 11.4
+     - -9.393
+     - 2.16
+     - 0.8914
+     - 1.993
+     - 17.96
+     - 9.973
+     - 9.973
+     - search
+     - search
+     - search
+     - search
+     - 1
+     - -75.69
+     - 69.4
    * - 7
-     - 11.3
-     - -6.228
-     - 89.7
-     - 1.205
-     - 17.05
-     - 9.21
-     - 9.211
-     - 3.595
-     - 36.46
-     - 0.1422
-     - 0.9691
-     - -76.98
-     - 47.8
+     - 1
+     - 9.779
+     - -6.677
+     - -37.52
+     - 0.7224
+     - 1.998
+     - 18
+     - 9.991
+     - 9.991
+     - search
+     - search
+     - search
+     - search
+     - 1
+     - -89.31
+     - 44.8
    * - 8
-     - 3.179
-     - -6.673
-     - -19.61
-     - 1.35
-     - 17.01
-     - 9.119
-     - 9.12
-     - 3.592
-     - 36.45
-     - 0.1394
-     - 0.9572
-     - -70.86
-     - 45.5
+     - 1
+     - 0.461
+     - 5.968
+     - -95.46
+     - 0.4968
+     - 1.99
+     - 17.92
+     - 9.961
+     - 9.96
+     - search
+     - search
+     - search
+     - search
+     - 1
+     - -70.14
+     - 25.8
    * - 9
-     - 15.63
-     - -2.079
-     - -30.22
-     - 1.612
-     - 17.06
-     - 9.142
-     - 9.144
-     - 3.592
-     - 36.46
-     - 0.1311
-     - 0.8388
-     - -88.38
-     - 47.3
+     - 1
+     - 16.27
+     - 4.129
+     - -16.44
+     - 0.3846
+     - 2.016
+     - 17.77
+     - 10.06
+     - 10.06
+     - search
+     - search
+     - search
+     - search
+     - 1
+     - -77.76
+     - 55.9
    * - 10
-     - 10.48
-     - -1.125
-     - 24.1
-     - 1.762
-     - 17.11
-     - 9.107
-     - 9.109
-     - 3.589
-     - 36.45
-     - 0.1341
-     - 0.8706
-     - -105.5
-     - 43.7
+     - 1
+     - 8.837
+     - -8.451
+     - -35.82
+     - 0.2135
+     - 2.013
+     - 17.93
+     - 10.05
+     - 10.05
+     - search
+     - search
+     - search
+     - search
+     - 1
+     - -81.22
+     - 57.2
    * - 11
-     - 16.87
-     - 9.502
-     - -3.268
-     - 1.375
-     - 17.11
-     - 9.158
-     - 9.16
-     - 3.592
-     - 36.46
-     - 0.1304
-     - 0.8373
-     - -77.93
-     - 63.5
+     - 1
+     - 10.93
+     - -14.53
+     - -23.26
+     - 0.2253
+     - 2.013
+     - 17.8
+     - 10.05
+     - 10.05
+     - search
+     - search
+     - search
+     - search
+     - 1
+     - -80.9
+     - 52.7
    * - 12
-     - 8.728
-     - -3.832
-     - 19.33
-     - 1.283
-     - 17.22
-     - 9.121
-     - 9.122
-     - 3.593
-     - 36.45
-     - 0.1338
-     - 0.8763
-     - -81.63
-     - 49.3
+     - 1
+     - 14.1
+     - -2.486
+     - 26.55
+     - 0.695
+     - 2.005
+     - 17.85
+     - 10.02
+     - 10.02
+     - search
+     - search
+     - search
+     - search
+     - 1
+     - -77.87
+     - 66.4
    * - 13
-     - 15.35
-     - -0.2597
-     - 26.74
-     - 1.702
-     - 17.05
-     - 9.144
-     - 9.145
-     - 3.592
-     - 36.46
-     - 0.1309
-     - 0.839
-     - -75.66
-     - 70.4
+     - 1
+     - 11.94
+     - -5.245
+     - -3.927
+     - 0.7922
+     - 1.986
+     - 17.88
+     - 9.946
+     - 9.946
+     - search
+     - search
+     - search
+     - search
+     - 1
+     - -84.89
+     - 52.5
    * - 14
-     - 4.699
-     - -3.265
-     - -6.339
-     - 1.404
-     - 17.08
-     - 9.137
-     - 9.139
-     - 3.591
-     - 36.45
-     - 0.1384
-     - 0.9307
-     - -76.23
-     - 38.1
+     - 1
+     - 5.954
+     - 2.859
+     - 4.645
+     - 0.4021
+     - 1.994
+     - 18.05
+     - 9.974
+     - 9.974
+     - search
+     - search
+     - search
+     - search
+     - 1
+     - -75.77
+     - 31.8
    * - 15
-     - 13.88
-     - -1.869
-     - -11.3
-     - 1.724
-     - 17.02
-     - 9.14
-     - 9.141
-     - 3.589
-     - 36.46
-     - 0.1317
-     - 0.8632
-     - -76.97
-     - 72.4
+     - 1
+     - 13.25
+     - -11.7
+     - -1.27
+     - 0.6224
+     - 2
+     - 17.9
+     - 10
+     - 10
+     - search
+     - search
+     - search
+     - search
+     - 1
+     - -82.51
+     - 51
    * - 16
-     - 3.373
-     - -3.529
-     - -10.75
-     - 0.6412
-     - 17.12
-     - 9.141
-     - 9.142
-     - 3.594
-     - 36.45
-     - 0.137
-     - 0.9176
-     - -79.8
-     - 59.8
+     - 1
+     - -1.764
+     - 2.936
+     - 71.12
+     - 0.008624
+     - 2.009
+     - 17.86
+     - 10.03
+     - 10.03
+     - search
+     - search
+     - search
+     - search
+     - 1
+     - -61.63
+     - 11.7
    * - least
-     - 3.179
-     - -9.292
-     - -30.22
-     - 0.6412
-     - 16.97
-     - 9.103
-     - 9.105
-     - 3.589
-     - 36.45
-     - 0.1294
-     - 0.8373
-     - -105.5
-     - 38.1
+     - 1
+     - -1.764
+     - -14.53
+     - -95.46
+     - 0.008624
+     - 1.982
+     - 17.71
+     - 9.927
+     - 9.927
+     - search
+     - search
+     - search
+     - search
+     - 1
+     - -89.31
+     - 11.7
    * - greatest
-     - 18.63
-     - 12.59
-     - 89.7
-     - 1.762
-     - 17.22
-     - 9.21
-     - 9.211
-     - 3.595
-     - 36.46
-     - 0.1422
-     - 0.9691
-     - -70.86
-     - 79.6
+     - 1
+     - 16.55
+     - 9.884
+     - 71.12
+     - 1.254
+     - 2.016
+     - 18.05
+     - 10.06
+     - 10.06
+     - search
+     - search
+     - search
+     - search
+     - 1
+     - -61.63
+     - 69.4
