@@ -620,6 +620,9 @@ We tried the drawn gm_in, gm_q and trim array in the main configuration, in a co
 - Failure: with C0 at 67.13 um, the drawn array's own configuration measured a largest step of 4.01 % at ss_cold (trim_array_step, at most 4 %), which the trial had not rerun after C0 changed.
 - Cause: the array alone lacks the other capacitance of its node, so each unit of C0 taken off raises its step more than the whole circuit's (3.82 % at ss_cold with C0 at 67.13 um). Three units off C0 had been estimated at about 4.02 %.
 - Fix: C0 is two Cu below the first 71.16 um (68.43 um). ``signoff run signoff/trim_array.toml`` gave a largest step of 3.88 % (at ss_cold), and ``signoff sim`` of the ac bench chose code 1 at ss_cold in band 0 (f0 0.62 % off, step 3.71 %, headroom_mv 27.9 mV) and code 29 at ff_hot in band 1, with the four blocks extracted.
+- Failure: the first clean-clone CI run with the four blocks extracted (commit d8f5083) met every row, but the planted fault msb_on_bit3 was not caught: trim_step passed with it in.
+- Cause: the fault patched ``cells/trim_array.spice``, which the main configuration no longer simulates once it takes the trim array's layout.
+- Fix: the fault now puts its slip into ``cells/netlists.py``, which both the netlist and ``layout/trim_array.py`` read, and the faults check draws the layout again (``build = "make layout"``). Run alone in a patched copy (``signoff run ... --only =spec --items=trim_step``), trim_step came to 53.1 % at tt and 53.5 % at ff_hot, and at ss_cold ``ac_post.py`` failed, because codes 1 and 17 then give the same capacitance and the deck and the post script chose different ones of the tie.
 
 Drawn output buffer
 -------------------

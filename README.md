@@ -171,7 +171,7 @@ vcm_gen is drawn by `layout/vcm_gen.py`, which reads its devices from the copy o
 
 The extracted devices carry no schematic names, so no bench reads a device of the transconductors by name. For `headroom_mv` the ac and hd3 benches include `benches/headroom_replicas.inc`, which `benches/headroom_replicas.py` types out from the cell netlists. It holds one replica of every signal-path device at the bench's top level, with the original's model and size: one unit of each pair, tail, load and cascode group in every transconductor, the CMFB sense pairs with their tails, fold diode and mirror, and the buffers' pairs, tails, mirror and output stage. Unity-gain controlled sources copy the labelled nets of the original's terminals onto the replica, which therefore has the original's Vdsat and loads nothing in the core. Vds is taken from the same nets. The nets are the cells' ports and the inner nets that the layout labels, so the benches read the same nets once gm_in and gm_q are drawn, provided their layouts label sp, sn, tp, tn, cp and cn as gm_cmfb's does. Under mismatch each replica draws its own variation, so its Vdsat can differ from the original's by that draw. The ac bench counts the output buffers as well, and at ss_cold in band 0 their input tail is then the worst device at 28.0 mV, against 47.2 mV for gm_q's tails (ac bench, gm_cmfb extracted, nominal sample). Each run wakes its own circuit from power-down first and starts from the node voltages that the wake leaves, whatever names the netlist gives them. No bench of the main configuration reads a stored hint.
 
-Planted faults, each a patch applied to a copy whose first lines say that it is a deliberate test bug: in the gm_cmfb configuration, one degeneration unit drawn 17 um long instead of 27 um, which LVS catches because signoff compares the merged series chain within 1%. In the main configuration, the trim array's largest bank wired to bit 3's control lines, which trim_step catches; the LP integrator's trim array given the code bus in reverse bit order, which the block runs of the model cannot see and model_agreement catches at every corner; the sequencer's settle phase counted one period short, which the logic testbench catches; and gm_q's band line tied to VDD, so its degeneration stays short in band 1, which band1_peak_gain catches.
+Planted faults, each a patch applied to a copy whose first lines say that it is a deliberate test bug: in the gm_cmfb configuration, one degeneration unit drawn 17 um long instead of 27 um, which LVS catches because signoff compares the merged series chain within 1%. In the main configuration, the trim array's generator giving its largest bank bit 3's control lines, so that the netlist and the drawn array both follow bit 3, which trim_step catches; the LP integrator's trim array given the code bus in reverse bit order, which the block runs of the model cannot see and model_agreement catches at every corner; the sequencer's settle phase counted one period short, which the logic testbench catches; and gm_q's band line tied to VDD, so its degeneration stays short in band 1, which band1_peak_gain catches.
 
 ## Ports
 
