@@ -7,6 +7,7 @@ CODES = 32
 TARGET_HZ = {0: 10e3, 1: 5e3}  # by band
 SIGNAL_PEAK_V = 0.1
 HALF_POWER_DB = 10 * math.log10(2)
+TIE_PCT = 0.01  # of the target, far above the deck's and this script's difference in a peak
 
 # Devices whose drain-source voltage carries no signal: the transconductors' loads sit under
 # a cascode and the CMFB mirror drives cml, which moves with the common mode only. Every other
@@ -225,7 +226,17 @@ def figures(sweeps, band, points, codes=None):
             raise MeasureError(f"code {code}: {error}") from None
 
     # A tie goes to the lower code, as in a sweep of every code.
-    best = min(sorted(codes), key=lambda code: abs(centres[code] - target))
+    def distance(code):
+        return abs(centres[code] - target)
+
+    best = min(sorted(codes), key=distance)
+    # Two codes that are apart in the code but alike in capacitance (a trim array that is not
+    # monotonic) tie to within the noise of the two peak estimates, and the deck may take the
+    # operating point at the other one, which is then used.
+    if best not in points:
+        tied = [code for code in sorted(points)
+                if code in centres and distance(code) - distance(best) <= TIE_PCT / 100 * target]
+        best = tied[0] if tied else best
     if not whole:
         unswept = [code for code in (best - 1, best + 1) if 0 <= code < CODES and code not in centres]
         if unswept:

@@ -623,6 +623,9 @@ We tried the drawn gm_in, gm_q and trim array in the main configuration, in a co
 - Failure: the first clean-clone CI run with the four blocks extracted (commit d8f5083) met every row, but the planted fault msb_on_bit3 was not caught: trim_step passed with it in.
 - Cause: the fault patched ``cells/trim_array.spice``, which the main configuration no longer simulates once it takes the trim array's layout.
 - Fix: the fault now puts its slip into ``cells/netlists.py``, which both the netlist and ``layout/trim_array.py`` read, and the faults check draws the layout again (``build = "make layout"``). Run alone in a patched copy (``signoff run ... --only =spec --items=trim_step``), trim_step came to 53.1 % at tt and 53.5 % at ff_hot, and at ss_cold ``ac_post.py`` failed, because codes 1 and 17 then give the same capacitance and the deck and the post script chose different ones of the tie.
+- Failure: the next clean-clone CI run (commit 032fe17) still did not count the fault as caught, since the run at ss_cold gave no value.
+- Cause: a run that gives no value is an error to signoff, not a failed item.
+- Fix: where ``ac_post.py``'s nearest code has no operating point, it takes a code with one that ties with it to within 0.01 % of the target, as two codes alike in capacitance do. A nearer code without an operating point still fails the run. With the fault, trim_step then came to 53.07 to 53.78 % at all three corners (the same patched-copy run).
 
 Drawn output buffer
 -------------------

@@ -432,3 +432,31 @@ def test_more_sweeps_than_codes_fails(tmp_path, capsys):
     status, values, output = run(tmp_path, capsys)
     assert status == 1 and not values
     assert "sweeps, expected one for each of" in output.err
+
+
+# CODES ALIKE IN CAPACITANCE
+
+def twin_centres(offset):
+    """Codes 16 apart give nearly one f0, as with the largest bank on the bit-3 lines."""
+    base = centres()[:16]
+    return base + [centre * (1 + offset) for centre in base]
+
+
+@pytest.mark.parametrize("offset", [1e-7, -1e-7])
+def test_tie_goes_to_the_code_with_an_operating_point(tmp_path, capsys, offset):
+    centre_list = twin_centres(offset)
+    low = min(range(16), key=lambda code: abs(centre_list[code] - 10e3))
+    twin = low + 16
+    status, values, _ = run(write_case(tmp_path, centre_list, op_codes=[twin - 1, twin, twin + 1]), capsys)
+    assert status == 0
+    assert values["best_code"] == twin
+    assert values["trim_step_max_pct"] > 20
+
+
+def test_a_code_beyond_the_tie_is_not_taken(tmp_path, capsys):
+    centre_list = twin_centres(2e-3)
+    nearest = min(range(32), key=lambda code: abs(centre_list[code] - 10e3))
+    other = nearest + 16 if nearest < 16 else nearest - 16
+    status, values, output = run(write_case(tmp_path, centre_list, op_codes=[other - 1, other, other + 1]), capsys)
+    assert status == 1 and not values
+    assert f"no operating point for the best code {nearest}" in output.err
