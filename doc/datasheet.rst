@@ -117,12 +117,12 @@ Second band
 
 BAND = 1 moves the channel to 5 kHz with the same gain, Q, linearity and noise. Every signal transconductor's degeneration and its tails' own resistor chains double by a segment that a switch bypasses in band 0, and every signal tail current halves, so every ratio holds and the centre frequency halves on the same capacitors. The CMFB's diode current halves with the load current, so both common-mode loops balance at VCM in band 1 as in band 0. The buffers, VCM and the bias reference are the same in both bands.
 
-The trim array and its span serve both bands, and band 1 has its own best code. At the three corners the ac bench chose the same code in both bands (see Trim table), so at these corners band 0's code also serves band 1. Mismatch can move the two codes apart, so each band should be trimmed on its own. A change of BAND or TRIM while the channel runs clears READY and restarts the settle phase (see Ports). The band_change rows measure that restart in both directions with the tone at the new band's centre.
+The trim array and its span serve both bands, and band 1 has its own best code. At ss_cold the ac bench chose the same code in both bands, and at tt and ff_hot band 1's code is one above band 0's (see Trim table). Mismatch can move the two codes apart, so each band should be trimmed on its own. A change of BAND or TRIM while the channel runs clears READY and restarts the settle phase (see Ports). The band_change rows measure that restart in both directions with the tone at the new band's centre.
 
 Performance
 -----------
 
-Every figure in the table comes from ``.ci/run`` of 2026-12-26 at commit 7df5ff8 on a clean clone of main beside the shared folder, which ran ``make demo`` and then ``signoff run`` whole on each of the five configurations (squelch_biquad, gm_cmfb, gm_in, gm_q and trim_array), each row at the corners that its limit names, in 1485 s in all with an empty HOME. All five ended SIGNOFF PASS. The band-1 columns hold the rows of the project's own that repeat a band-0 row in band 1. band_change and its companions change the band both ways in one run, and the input_low and input_high rows repeat the ac and hd3 rows with the input 0.1 V below 0.55 VDD at ss_cold and above it at ff_hot. The stretch rows temp_drift and band1_input_noise (at ss_cold) are missed and listed as pending. ``make results-table`` wrote the table from that run's reports, with signoff's own status of each row. Every limit is the specification's, or for the rows of the drawn blocks and our own rows, the project's. The analog rows of the main configuration come from transistors, with gm_fb and gm_f from the extracted layout of the drawn cell and every other block from its schematic with estimated wire loads. signoff reports such a run as "schematic", because it says schematic where any block of a bench is a schematic. The rows of the drawn blocks come from their extracted layouts. model_agreement and temp_drift come from the model, the first compared with the transistors at the model's code. The logic rows ("configured") run the sequencer's RTL, its gate-level netlist and its routed block. The bench of each row is named by the first part of its figure in the specification's rows (for example ``ac.f0_error_pct``). Figures with two values name the case of each: the band-pass (BP) and low-pass (LP) loops, and power-down entered from operation and from power-up.
+Every figure in the table comes from ``.ci/run`` of 2026-12-26 at commit 6584f60 on a clean clone of main beside the shared folder, which ran ``make demo`` and then ``signoff run`` whole on each of the eight configurations (squelch_biquad, gm_cmfb, gm_in, gm_q, trim_array, bias_gen, out_buffer and vcm_gen), each row at the corners that its limit names, in 852 s in all with an empty HOME. All eight ended SIGNOFF PASS. The band-1 columns hold the rows of the project's own that repeat a band-0 row in band 1. band_change and its companions change the band both ways in one run, and the input_low and input_high rows repeat the ac and hd3 rows with the input 0.1 V below 0.55 VDD at ss_cold and above it at ff_hot. The stretch rows temp_drift and band1_input_noise (at ss_cold) are missed and listed as pending. ``make results-table`` wrote the table from that run's reports, with signoff's own status of each row. Every limit is the specification's, or for the rows of the drawn blocks and our own rows, the project's. The analog rows of the main configuration come from transistors, with gm_fb, gm_f, gm_in, gm_q and both trim arrays from their extracted layouts and bias_gen, vcm_gen and the output buffers from their schematics with estimated wire loads. signoff reports such a run as "schematic", because it says schematic where any block of a bench is a schematic. The rows of the drawn blocks come from their extracted layouts. model_agreement and temp_drift come from the model, the first compared with the transistors at the model's code. The logic rows ("configured") run the sequencer's RTL, its gate-level netlist and its routed block. The bench of each row is named by the first part of its figure in the specification's rows (for example ``ac.f0_error_pct``). Figures with two values name the case of each: the band-pass (BP) and low-pass (LP) loops, and power-down entered from operation and from power-up. bias_gen_startup_drawn gives band 0 and then band 1.
 
 A dash is a corner that the row does not judge and the run did not simulate. A printed figure is one that signoff printed at a corner the row does not judge.
 
@@ -145,64 +145,64 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
    * - f0_trimmed
      - at most 2
      - %
-     - 0.95
-     - 1.49
-     - 0.85
-     - 0.24
-     - 0.66
-     - 0.60
+     - 1.00
+     - 0.62
+     - 0.22
+     - 0.01
+     - 0.34
+     - 0.09
      - schematic
      - met on the schematic; band 1 met on the schematic
    * - peak_gain
      - 16.5 to 19.5
      - dB
-     - 18.06
-     - 17.87
+     - 18.07
+     - 17.89
      - 18.15
-     - 18.10
-     - 17.98
-     - 18.16
+     - 18.11
+     - 18.00
+     - 18.17
      - schematic
      - met on the schematic; band 1 met on the schematic
    * - reject_half
      - at least 8
      - dB
-     - 9.97
-     - 9.86
+     - 10.06
      - 10.00
-     - 10.02
-     - 9.96
-     - 10.03
+     - 10.07
+     - 10.11
+     - 10.08
+     - 10.10
      - schematic
      - met on the schematic; band 1 met on the schematic
    * - reject_double
      - at least 8
      - dB
-     - 9.97
-     - 9.86
+     - 10.06
      - 10.00
-     - 10.02
-     - 9.96
-     - 10.03
+     - 10.07
+     - 10.11
+     - 10.08
+     - 10.10
      - schematic
      - met on the schematic; band 1 met on the schematic
    * - trim_step
      - at most 4
      - %
-     - 3.70
-     - 3.72
      - 3.67
-     - 3.70
      - 3.71
-     - 3.67
+     - 3.61
+     - 3.68
+     - 3.69
+     - 3.63
      - schematic
      - met on the schematic; band 1 met on the schematic
    * - trim_span
      - at least 25
      - %
-     - 37.16
-     - 37.30
-     - 36.93
+     - 36.49
+     - 36.77
+     - 36.10
      - \-
      - \-
      - \-
@@ -211,8 +211,8 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
    * - trim_keeps_gain
      - at most 0.3
      - dB
-     - 0.18
-     - 0.16
+     - 0.17
+     - 0.15
      - 0.16
      - \-
      - \-
@@ -222,9 +222,9 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
    * - trim_keeps_q
      - at most 3
      - %
-     - 1.28
-     - 1.08
-     - 0.99
+     - 0.41
+     - 0.30
+     - 0.08
      - \-
      - \-
      - \-
@@ -233,7 +233,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
    * - f0_trimmed_mismatch
      - at most 2
      - %
-     - 0.22 to 1.26 (16 samples)
+     - 0.32 to 1.13 (16 samples)
      - \-
      - \-
      - \-
@@ -244,7 +244,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
    * - peak_gain_mismatch
      - 16.5 to 19.5
      - dB
-     - 17.80 to 18.33 (3 sigma of 16)
+     - 17.77 to 18.35 (3 sigma of 16)
      - \-
      - \-
      - \-
@@ -255,7 +255,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
    * - reject_half_mismatch
      - at least 8
      - dB
-     - 9.85 to 10.08 (3 sigma of 16)
+     - 9.92 to 10.20 (3 sigma of 16)
      - \-
      - \-
      - \-
@@ -266,7 +266,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
    * - reject_double_mismatch
      - at least 8
      - dB
-     - 9.85 to 10.08 (3 sigma of 16)
+     - 9.93 to 10.20 (3 sigma of 16)
      - \-
      - \-
      - \-
@@ -277,23 +277,23 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
    * - hd3
      - at most -40
      - dBc
-     - -73.4
-     - -78.8
-     - -67.2
-     - -73.8
-     - -80.9
-     - -67.3
+     - -73.0
+     - -84.7
+     - -66.8
+     - -73.5
+     - -82.3
+     - -67.0
      - schematic
      - met on the schematic; band 1 met on the schematic
    * - input_noise (stretch)
      - at most 30
      - uV
-     - 25.62
-     - 28.02
-     - 23.42
-     - 27.38
-     - 30.32
-     - 24.72
+     - 25.73
+     - 27.96
+     - 23.45
+     - 27.24
+     - 30.27
+     - 24.58
      - schematic
      - met on the schematic (stretch); band 1 missed on the schematic (stretch)
    * - active_power
@@ -312,7 +312,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - uA
      - \-
      - \-
-     - from operation 0.0145, from power-up 0.0145
+     - from operation 0.0155, from power-up 0.0155
      - \-
      - \-
      - \-
@@ -321,9 +321,9 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
    * - pd_no_float
      - at most 20
      - mV
-     - 3.99
-     - 5.31
-     - 4.34
+     - 5.08
+     - 6.68
+     - 4.81
      - \-
      - \-
      - \-
@@ -376,7 +376,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
    * - function_typical
      - 16.5 to 19.5
      - dB
-     - 18.06
+     - 18.08
      - \-
      - \-
      - \-
@@ -387,11 +387,11 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
    * - function
      - 16.5 to 19.5
      - dB
-     - 18.06
-     - 17.85
-     - 18.17
-     - 18.11
-     - 17.98
+     - 18.08
+     - 17.87
+     - 18.19
+     - 18.13
+     - 18.00
      - 18.19
      - schematic
      - met on the schematic; band 1 met on the schematic
@@ -409,12 +409,12 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
    * - cmfb_stability
      - at least 45
      - deg
-     - BP 60.2, LP 87.4
-     - BP 61.0, LP 87.5
-     - BP 59.6, LP 87.3
-     - BP 53.3, LP 86.4
-     - BP 54.1, LP 86.5
-     - BP 52.6, LP 86.2
+     - BP 58.9, LP 86.8
+     - BP 59.5, LP 86.9
+     - BP 58.3, LP 86.7
+     - BP 51.6, LP 85.8
+     - BP 52.3, LP 86.0
+     - BP 51.0, LP 85.6
      - schematic
      - met on the schematic; band 1 met on the schematic
    * - bias_startup
@@ -431,18 +431,18 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
    * - model_agreement
      - at most 2
      - %
+     - 0.10
+     - 0.26
      - 0.01
-     - 0.05
-     - 0.02
-     - 0.03
-     - 0.03
-     - 0.03
+     - 0.09
+     - 0.17
+     - 0.00
      - model, fitted on the schematic
      - met on the schematic; band 1 met on the schematic
    * - temp_drift (stretch)
      - at most 5
      - %
-     - 10.14
+     - 9.87
      - \-
      - \-
      - \-
@@ -530,8 +530,8 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
    * - band_change_cm
      - at most 10
      - mV
-     - 0.02
-     - 0.02
+     - 0.03
+     - 0.04
      - 0.01
      - \-
      - \-
@@ -541,9 +541,9 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
    * - band_change_tone
      - at most 1
      - dB
+     - 0.07
      - 0.06
-     - 0.04
-     - 0.06
+     - 0.05
      - \-
      - \-
      - \-
@@ -552,19 +552,19 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
    * - q_factor
      - 1.95 to 2.1
      - 
-     - 1.992
-     - 1.966
-     - 2.001
-     - 2.005
-     - 1.989
-     - 2.009
+     - 2.017
+     - 1.999
+     - 2.018
+     - 2.029
+     - 2.021
+     - 2.025
      - schematic
      - met on the schematic; band 1 met on the schematic
    * - input_low_hd3
      - at most -40
      - dBc
      - \-
-     - -78.2
+     - -83.7
      - \-
      - \-
      - \-
@@ -576,7 +576,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - dBc
      - \-
      - \-
-     - -70.6
+     - -70.0
      - \-
      - \-
      - \-
@@ -586,7 +586,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - at most 2
      - %
      - \-
-     - 1.48
+     - 0.61
      - \-
      - \-
      - \-
@@ -597,7 +597,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - 16.5 to 19.5
      - dB
      - \-
-     - 17.88
+     - 17.90
      - \-
      - \-
      - \-
@@ -608,7 +608,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - at least 8
      - dB
      - \-
-     - 9.87
+     - 10.00
      - \-
      - \-
      - \-
@@ -619,7 +619,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - at least 8
      - dB
      - \-
-     - 9.87
+     - 10.00
      - \-
      - \-
      - \-
@@ -630,7 +630,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - at most 4
      - %
      - \-
-     - 3.72
+     - 3.71
      - \-
      - \-
      - \-
@@ -641,7 +641,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - at least 25
      - %
      - \-
-     - 37.30
+     - 36.77
      - \-
      - \-
      - \-
@@ -652,7 +652,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - at most 0.3
      - dB
      - \-
-     - 0.16
+     - 0.15
      - \-
      - \-
      - \-
@@ -663,7 +663,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - at most 3
      - %
      - \-
-     - 1.09
+     - 0.31
      - \-
      - \-
      - \-
@@ -675,7 +675,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - %
      - \-
      - \-
-     - 0.88
+     - 0.18
      - \-
      - \-
      - \-
@@ -686,7 +686,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - dB
      - \-
      - \-
-     - 18.15
+     - 18.16
      - \-
      - \-
      - \-
@@ -697,7 +697,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - dB
      - \-
      - \-
-     - 9.98
+     - 10.05
      - \-
      - \-
      - \-
@@ -708,7 +708,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - dB
      - \-
      - \-
-     - 9.98
+     - 10.05
      - \-
      - \-
      - \-
@@ -719,7 +719,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - %
      - \-
      - \-
-     - 3.66
+     - 3.61
      - \-
      - \-
      - \-
@@ -730,7 +730,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - %
      - \-
      - \-
-     - 36.92
+     - 36.09
      - \-
      - \-
      - \-
@@ -752,7 +752,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - %
      - \-
      - \-
-     - 0.95
+     - 0.05
      - \-
      - \-
      - \-
@@ -761,9 +761,9 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
    * - cmfb_stability_drawn
      - at least 45
      - deg
-     - 59.6
-     - 60.0
+     - 58.6
      - 59.0
+     - 58.0
      - \-
      - \-
      - \-
@@ -794,9 +794,42 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
    * - trim_array_step
      - at most 4
      - %
-     - 3.72
-     - 3.74
-     - 3.69
+     - 3.85
+     - 3.88
+     - 3.82
+     - \-
+     - \-
+     - \-
+     - extracted
+     - met
+   * - bias_gen_startup_drawn
+     - at most 5
+     - %
+     - 0.12, 0.02
+     - 0.05, 0.01
+     - 0.03, 0.07
+     - \-
+     - \-
+     - \-
+     - extracted
+     - met
+   * - buffer_stability_drawn
+     - at least 60
+     - deg
+     - 67.6
+     - 70.0
+     - 66.1
+     - \-
+     - \-
+     - \-
+     - extracted
+     - met
+   * - vcm_settle_drawn
+     - at most 732
+     - us
+     - 200.2
+     - 287.6
+     - 133.3
      - \-
      - \-
      - \-
@@ -805,12 +838,12 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
 
 .. end of results table
 
-The same run printed figures that no row judges. ``headroom_mv``, which counts the CMFB pairs and the output buffers (see Headroom read from labelled nets in the design notes), is 94.2 (tt), 28.0 (ss_cold) and 101.5 mV (ff_hot) in the ac bench in band 0, 140.0, 27.6 and 222.0 mV in band 1, 12.1 mV at ss_cold with the input at its low end, and at least 76.3 mV over the 16 mismatch samples at tt, which took codes 12 and 13. Over those samples ``lp_offset_mv`` is 29.5 mV and ``bp_offset_mv`` 2.9 mV at 1 sigma. The input noise is 25.62, 28.02 and 23.42 uVrms in band 0 and 27.38, 30.32 and 24.72 uVrms in band 1 at tt, ss_cold and ff_hot. The model bench and the ac bench chose codes 13, 2 and 30 in both bands.
+The same run printed figures that no row judges. ``headroom_mv``, which counts the CMFB pairs and the output buffers (see Headroom read from labelled nets in the design notes), is 94.2 (tt), 27.9 (ss_cold) and 101.5 mV (ff_hot) in the ac bench in band 0, 139.9, 27.6 and 221.9 mV in band 1, 11.5 mV at ss_cold with the input at its low end, and at least 74.4 mV over the 16 mismatch samples at tt, which took codes 11 and 12. Over those samples ``lp_offset_mv`` is 27.3 mV and ``bp_offset_mv`` 5.4 mV at 1 sigma. The input noise is 25.73, 27.96 and 23.45 uVrms in band 0 and 27.24, 30.27 and 24.58 uVrms in band 1 at tt, ss_cold and ff_hot. The ac bench chose codes 11, 1 and 28 in band 0 and 12, 1 and 29 in band 1, and the model bench 12, 1 and 28 and 12, 1 and 29.
 
 Drawn blocks
 ~~~~~~~~~~~~
 
-Six blocks are drawn, each by its own klayout.db script in ``layout/``, and each is checked alone by a configuration of kind analog with one row on the extracted cell. In the same CI run every one found 0 DRC errors in the kit's KLayout deck and in Magic and matched its schematic in netgen, and every row in the table above whose netlist is "extracted" is its own. The whole circuit takes the extractions of gm_cmfb, gm_in, gm_q and trim_array, whose netlists carry no wire loads of their own. bias_gen and out_buffer are judged extracted in their own configurations only, and the whole circuit simulates them from their schematics with estimated wire loads.
+Seven blocks are drawn, each by its own klayout.db script in ``layout/``, and each is checked alone by a configuration of kind analog with one row on the extracted cell. In the CI run at commit 6584f60 every one found 0 DRC errors in the kit's KLayout deck and in Magic and matched its schematic in netgen, and every row in the table above whose netlist is "extracted" is its own. The whole circuit takes the extractions of gm_cmfb, gm_in, gm_q and trim_array, whose netlists carry no wire loads of their own. bias_gen, out_buffer and vcm_gen are judged extracted in their own configurations only, and the whole circuit simulates them from their schematics with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -840,19 +873,31 @@ Six blocks are drawn, each by its own klayout.db script in ``layout/``, and each
      - 602 fF
      - gm_q_hd3_drawn
    * - trim_array
-     - 184.5 by 281.2
-     - 51,707
+     - 183.9 by 279.8
+     - 51,453
      - 108, 19 ports
-     - 2,184 fF (477 fF on np, 534 fF on nn)
+     - 2,183 fF
      - trim_array_step
+   * - bias_gen
+     - 112.5 by 64.2
+     - 7,229
+     - 45, 9 ports
+     - 550 fF
+     - bias_gen_startup_drawn
    * - out_buffer
      - 126.9 by 50.5
      - 6,412
      - 39, 8 ports
-     - 390 fF (50 fF on n1, 142 fF on out)
+     - 390 fF
      - buffer_stability_drawn
+   * - vcm_gen
+     - 62.4 by 52.5
+     - 3,277
+     - 5, with 6 nets once each half's series units merged, 5 ports
+     - 66 fF
+     - vcm_settle_drawn
 
-The devices, nets and wiring capacitance come from each configuration's signoff run in the design notes (Drawn core in the benches, Drawn trim array, Drawn gm_in and gm_q, Drawn output buffer), and the sizes from the scripts' GDS. gm_in's extracted output nets carry 138 and 142 fF against the 10 fF that its schematic estimates, and the drawn trim array has about 0.28 pF more differential capacitance at code 0 than its schematic (0.56 pF a side). With the drawn trim array in the whole circuit the ac bench chose codes 11, 0 and 28 at tt, ss_cold and ff_hot, so C0 is to shrink by about two units when the drawn side takes its place.
+The areas and the wiring capacitance are signoff's figures of that run (``area_um2``, ``wiring_fF``), the sizes come from the scripts' GDS, and the device counts from each configuration's LVS. The extracted wiring on gm_in's output nets and on bias_gen's and out_buffer's nets is several times the schematics' estimates (gm_in's outputs carry 138 and 142 fF against 10 fF, out_buffer's output 142 fF against 10 fF), and only the first is in the whole circuit so far.
 
 Plots
 -----
@@ -915,7 +960,7 @@ It takes ``F0`` and ``F0_BAND1`` at each of the 32 codes, ``GAIN``, ``Q``, ``A3`
 
 The model bench fits the parameters from block runs at the corner, through signoff's own header and cell netlists with the resistor's coefficient restored: a slow transfer ramp and an AC run of gm_in, gm_q and gm_cmfb, each biased by bias_gen with its common-mode loop working, the output buffers into 2 pF, and the trim array at all 32 codes. The fit builds each integrating node's admittance from those runs (the trim array, the parasitic capacitance and the output conductance of every block on the node, and the wire loads of the netlists) and closes the loop to give ``F0`` at each code, ``GAIN`` and ``Q``. ``A3`` comes from the ramps. The model then searches the trim code in Verilator, and the whole core runs on transistors at that code.
 
-The model bench fits the model in the band of its row, so band1_model_agreement judges the band-1 table. In both bands it chose codes 13, 2 and 30, the transistors' own (see Trim table). With the LP trim array's code bus wired in reverse bit order, a planted fault that the block runs cannot see, model_agreement lies above its limit at every corner of the faults check.
+The model bench fits the model in the band of its row, so band1_model_agreement judges the band-1 table. It chose codes 12, 1 and 28 in band 0 and 12, 1 and 29 in band 1, the transistors' own but for 11 at tt in band 0, where the model's code is within 0.1 % of the transistors' f0 (see Trim table). With the LP trim array's code bus wired in reverse bit order, a planted fault that the block runs cannot see, model_agreement lies above its limit at every corner of the faults check.
 
 The stretch row temp_drift is missed. With code 12 chosen at 27 C, the model gives 9130 Hz at -20 C and 11124 Hz at 85 C, 11.2 % from 10 kHz against at most 5 %. The resistor's own coefficient sets this, and the design notes give the attempts and the analysis.
 
@@ -930,7 +975,7 @@ Trim table
 Records on the model
 --------------------
 
-Records too long for CI run on the model at its tt fit. ``make model-linearity`` sweeps the tone level at the trimmed centre (see Linearity of the model). At 50 mVpp the model gives -73.8 dBc of third harmonic against -73.4 dBc from the hd3 bench on transistors at tt. The cubic was fitted over 0.2 V at the transconductor input, which the BP node reaches at about 50 mVpp in, so the rows above that level describe the model and not the circuit. ``make model-spectrum`` runs a 100 ms tone at 50 mVpp (see Long spectrum of the model): the third harmonic at -73.8 dBc is the largest spur, the fifth lies at -139.1 dBc, and the model has no noise.
+Records too long for CI run on the model at its tt fit. ``make model-linearity`` sweeps the tone level at the trimmed centre (see Linearity of the model). At 50 mVpp the model gives -73.9 dBc of third harmonic against -73.0 dBc from the hd3 bench on transistors at tt. The cubic was fitted over 0.2 V at the transconductor input, which the BP node reaches at about 50 mVpp in, so the rows above that level describe the model and not the circuit. ``make model-spectrum`` runs a 100 ms tone at 50 mVpp (see Long spectrum of the model): the third harmonic at -73.8 dBc is the largest spur, the fifth lies at -139.1 dBc, and the model has no noise.
 
 Sequencer
 ---------

@@ -443,6 +443,9 @@ The main configuration alone, run whole with ``signoff run`` on a clean clone at
 
 - A mismatch sample of the ac bench finds its code by the same search as the other benches, on the ac bench's own sweep grid, and the trim-range figures (largest step, span, gain and Q spread) come from the runs without mismatch, which sweep all 32 codes. Only the trimmed response is judged over the samples. At tt samples 1 and 2 gave the same best code (13) and the same figures to the printed digits as the full sweeps, in 36 and 39 s against 78 s for the run without mismatch beside them. ``ac_post.py`` fails a search whose best code lacks a sweep of either neighbour.
 - Every simulation solves with KLU (``options = "klu"`` under ``[spice]``). On one run alone the ac deck at tt took 40.0 s against 50.6 s on the schematic and 43.3 s against 66.9 s with the integrating side extracted. Every bench at tt, and ac, hd3, noise, pd, system, band_change and model at ss_cold and ff_hot, gave the figures of the default solver, apart from offsets below 1e-4 mV and a last digit of supply_ua, f0_error_pct and tone_error_db. The noise bench stays on ngspice's sparse solver (``.options sparse`` in its deck), because under KLU its first operating point with the noisy resistor bodies failed with "out of range for sqrt" at tt.
+- ``make check`` runs the eight configurations four at a time, the main one first. Each drawn block's own takes under a minute, and together they took about 4.5 minutes one after another.
+
+The clean-clone CI run at commit 6584f60, with gm_cmfb, gm_in, gm_q and both trim arrays extracted in the main configuration and eight configurations, took 852 s. The main configuration's rows took 526 s (3876 s of runs: ac 932 s in 24 runs, system 820 s, band_change 648 s, hd3 592 s, model 238 s, pd 237 s, noise 195 s) and its planted faults 114 s, and all eight configurations ended SIGNOFF PASS. The longest single runs were band_change (221 s) and system (148 s). Two clean-clone runs before it, at d8f5083 (927 s) and 032fe17 (801 s), met every row but failed the faults check on msb_on_bit3 (see Drawn integrating side in the whole circuit).
 
 Run time of the ac bench
 ------------------------

@@ -18,42 +18,42 @@ The datasheet (`doc/datasheet.rst`) gives the ports, the operating conditions, e
 
 ## Results
 
-Figures from `.ci/run` of 2026-12-26 at commit 7df5ff8 on a clean clone of main beside the shared folder, with an empty HOME, which ran `make demo` first and then the five configurations whole by `signoff run`, in 1485 s in all. signoff's lock check passed. All five end SIGNOFF PASS: every binding row is met at every corner it names, in both bands and at both ends of the input common mode, and what stands open is in `signoff/pending`. Of the stretch rows, input_noise is met in band 0, band1_input_noise is missed at ss_cold (30.32 uVrms against at most 30), and temp_drift is missed (10.14 %). temp_drift is out of reach with res_xhigh_po as the degeneration (see Temperature drift in the design notes), and for band 1's noise the narrower loads met the row but cost gm_fb's tails their headroom in two mismatch samples at ss_cold, so they were taken out (see Input noise in band 1). The table is written from that run's reports by `make results-table`.
+Figures from `.ci/run` of 2026-12-26 at commit 6584f60 on a clean clone of main beside the shared folder, with an empty HOME, which ran `make demo` first and then the eight configurations whole by `signoff run`, four at a time, in 852 s in all. signoff's lock check passed. All eight end SIGNOFF PASS: every binding row is met at every corner it names, in both bands and at both ends of the input common mode, and what stands open is in `signoff/pending`. Of the stretch rows, input_noise is met in band 0, band1_input_noise is missed at ss_cold (30.27 uVrms against at most 30), and temp_drift is missed (9.87 %). temp_drift is out of reach with res_xhigh_po as the degeneration (see Temperature drift in the design notes), and for band 1's noise the narrower loads met the row but cost gm_fb's tails their headroom in two mismatch samples at ss_cold, so they were taken out (see Input noise in band 1). The table is written from that run's reports by `make results-table`.
 
-Every figure of the analog rows comes from transistors, except model_agreement and temp_drift, which come from the model (model_agreement compares it with the transistors). gm_cmfb (gm_fb and gm_f), gm_in, gm_q and both trim arrays are simulated from their extracted layouts, and bias_gen, vcm_gen and the output buffers from their schematics with estimated wire loads, so signoff reports the whole circuit as "schematic". The last four rows are the drawn blocks' own, each judged on its extracted layout in its own configuration. Figures with two values name the case of each: the band-pass (BP) and low-pass (LP) loops, and power-down entered from operation and from power-up. The logic rows run the sequencer's RTL, its gate-level netlist and its routed block ("configured"). The benches that pick or judge the trim code (ac, hd3, noise, system, model) restore the temperature coefficient of res_xhigh_po, which ngspice drops, by scaling each body's effective length in their own copy of the netlist. Each row is judged at the corners its limit names. The band-1 columns hold the rows of the project's own that repeat a band-0 row in band 1 (band1_f0_trimmed beside f0_trimmed, band1_function beside function, band1_cmfb_stability beside cmfb_stability, and so on). band_change and its two companions change the band both ways in one run, and the input_low and input_high rows repeat the ac and hd3 rows with the input 0.1 V below 0.55 VDD at ss_cold and 0.1 V above it at ff_hot. A dash is a corner that the row does not judge and the run did not simulate.
+Every figure of the analog rows comes from transistors, except model_agreement and temp_drift, which come from the model (model_agreement compares it with the transistors). gm_cmfb (gm_fb and gm_f), gm_in, gm_q and both trim arrays are simulated from their extracted layouts, and bias_gen, vcm_gen and the output buffers from their schematics with estimated wire loads, so signoff reports the whole circuit as "schematic". The last seven rows are the drawn blocks' own, each judged on its extracted layout in its own configuration. Figures with two values name the case of each: the band-pass (BP) and low-pass (LP) loops, and power-down entered from operation and from power-up. bias_gen_startup_drawn gives band 0 and then band 1. The logic rows run the sequencer's RTL, its gate-level netlist and its routed block ("configured"). The benches that pick or judge the trim code (ac, hd3, noise, system, model) restore the temperature coefficient of res_xhigh_po, which ngspice drops, by scaling each body's effective length in their own copy of the netlist. Each row is judged at the corners its limit names. The band-1 columns hold the rows of the project's own that repeat a band-0 row in band 1 (band1_f0_trimmed beside f0_trimmed, band1_function beside function, band1_cmfb_stability beside cmfb_stability, and so on). band_change and its two companions change the band both ways in one run, and the input_low and input_high rows repeat the ac and hd3 rows with the input 0.1 V below 0.55 VDD at ss_cold and 0.1 V above it at ff_hot. A dash is a corner that the row does not judge and the run did not simulate.
 
 <!-- results table: written by scripts/results_table.py -->
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | band 1 tt | band 1 ss_cold | band 1 ff_hot | Netlist | Status (signoff) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| f0_trimmed | at most 2 | % | 0.95 | 1.49 | 0.85 | 0.24 | 0.66 | 0.60 | schematic | met on the schematic; band 1 met on the schematic |
-| peak_gain | 16.5 to 19.5 | dB | 18.06 | 17.87 | 18.15 | 18.10 | 17.98 | 18.16 | schematic | met on the schematic; band 1 met on the schematic |
-| reject_half | at least 8 | dB | 9.97 | 9.86 | 10.00 | 10.02 | 9.96 | 10.03 | schematic | met on the schematic; band 1 met on the schematic |
-| reject_double | at least 8 | dB | 9.97 | 9.86 | 10.00 | 10.02 | 9.96 | 10.03 | schematic | met on the schematic; band 1 met on the schematic |
-| trim_step | at most 4 | % | 3.70 | 3.72 | 3.67 | 3.70 | 3.71 | 3.67 | schematic | met on the schematic; band 1 met on the schematic |
-| trim_span | at least 25 | % | 37.16 | 37.30 | 36.93 | - | - | - | schematic | met on the schematic |
-| trim_keeps_gain | at most 0.3 | dB | 0.18 | 0.16 | 0.16 | - | - | - | schematic | met on the schematic |
-| trim_keeps_q | at most 3 | % | 1.28 | 1.08 | 0.99 | - | - | - | schematic | met on the schematic |
-| f0_trimmed_mismatch | at most 2 | % | 0.22 to 1.26 (16 samples) | - | - | - | - | - | schematic | met on the schematic |
-| peak_gain_mismatch | 16.5 to 19.5 | dB | 17.80 to 18.33 (3 sigma of 16) | - | - | - | - | - | schematic | met on the schematic |
-| reject_half_mismatch | at least 8 | dB | 9.85 to 10.08 (3 sigma of 16) | - | - | - | - | - | schematic | met on the schematic |
-| reject_double_mismatch | at least 8 | dB | 9.85 to 10.08 (3 sigma of 16) | - | - | - | - | - | schematic | met on the schematic |
-| hd3 | at most -40 | dBc | -73.4 | -78.8 | -67.2 | -73.8 | -80.9 | -67.3 | schematic | met on the schematic; band 1 met on the schematic |
-| input_noise (stretch) | at most 30 | uV | 25.62 | 28.02 | 23.42 | 27.38 | 30.32 | 24.72 | schematic | met on the schematic (stretch); band 1 missed on the schematic (stretch) |
+| f0_trimmed | at most 2 | % | 1.00 | 0.62 | 0.22 | 0.01 | 0.34 | 0.09 | schematic | met on the schematic; band 1 met on the schematic |
+| peak_gain | 16.5 to 19.5 | dB | 18.07 | 17.89 | 18.15 | 18.11 | 18.00 | 18.17 | schematic | met on the schematic; band 1 met on the schematic |
+| reject_half | at least 8 | dB | 10.06 | 10.00 | 10.07 | 10.11 | 10.08 | 10.10 | schematic | met on the schematic; band 1 met on the schematic |
+| reject_double | at least 8 | dB | 10.06 | 10.00 | 10.07 | 10.11 | 10.08 | 10.10 | schematic | met on the schematic; band 1 met on the schematic |
+| trim_step | at most 4 | % | 3.67 | 3.71 | 3.61 | 3.68 | 3.69 | 3.63 | schematic | met on the schematic; band 1 met on the schematic |
+| trim_span | at least 25 | % | 36.49 | 36.77 | 36.10 | - | - | - | schematic | met on the schematic |
+| trim_keeps_gain | at most 0.3 | dB | 0.17 | 0.15 | 0.16 | - | - | - | schematic | met on the schematic |
+| trim_keeps_q | at most 3 | % | 0.41 | 0.30 | 0.08 | - | - | - | schematic | met on the schematic |
+| f0_trimmed_mismatch | at most 2 | % | 0.32 to 1.13 (16 samples) | - | - | - | - | - | schematic | met on the schematic |
+| peak_gain_mismatch | 16.5 to 19.5 | dB | 17.77 to 18.35 (3 sigma of 16) | - | - | - | - | - | schematic | met on the schematic |
+| reject_half_mismatch | at least 8 | dB | 9.92 to 10.20 (3 sigma of 16) | - | - | - | - | - | schematic | met on the schematic |
+| reject_double_mismatch | at least 8 | dB | 9.93 to 10.20 (3 sigma of 16) | - | - | - | - | - | schematic | met on the schematic |
+| hd3 | at most -40 | dBc | -73.0 | -84.7 | -66.8 | -73.5 | -82.3 | -67.0 | schematic | met on the schematic; band 1 met on the schematic |
+| input_noise (stretch) | at most 30 | uV | 25.73 | 27.96 | 23.45 | 27.24 | 30.27 | 24.58 | schematic | met on the schematic (stretch); band 1 missed on the schematic (stretch) |
 | active_power | at most 150 | uW | 37.0 | - | - | 31.2 | - | - | schematic | met on the schematic; band 1 met on the schematic |
-| pd_current | at most 1 | uA | - | - | from operation 0.0145, from power-up 0.0145 | - | - | - | schematic | met on the schematic |
-| pd_no_float | at most 20 | mV | 3.99 | 5.31 | 4.34 | - | - | - | schematic | met on the schematic |
+| pd_current | at most 1 | uA | - | - | from operation 0.0155, from power-up 0.0155 | - | - | - | schematic | met on the schematic |
+| pd_no_float | at most 20 | mV | 5.08 | 6.68 | 4.81 | - | - | - | schematic | met on the schematic |
 | ready_time | at most 1000 | us | 803.1 | 803.1 | 803.1 | - | - | - | schematic | met on the schematic |
 | ready_cm | at most 10 | mV | 0.00 | 0.00 | 0.00 | - | - | - | schematic | met on the schematic |
 | ready_tone | at most 1 | dB | 0.00 | 0.00 | 0.00 | - | - | - | schematic | met on the schematic |
 | ready_low | at most 0.1 | V | 0.000 | 0.000 | 0.000 | - | - | - | schematic | met on the schematic |
-| function_typical | 16.5 to 19.5 | dB | 18.06 | - | - | - | - | - | schematic | met on the schematic |
-| function | 16.5 to 19.5 | dB | 18.06 | 17.85 | 18.17 | 18.11 | 17.98 | 18.19 | schematic | met on the schematic; band 1 met on the schematic |
+| function_typical | 16.5 to 19.5 | dB | 18.08 | - | - | - | - | - | schematic | met on the schematic |
+| function | 16.5 to 19.5 | dB | 18.08 | 17.87 | 18.19 | 18.13 | 18.00 | 18.19 | schematic | met on the schematic; band 1 met on the schematic |
 | buffer_stability | at least 60 | deg | 68.6 | 70.5 | 67.5 | - | - | - | schematic | met on the schematic |
-| cmfb_stability | at least 45 | deg | BP 60.2, LP 87.4 | BP 61.0, LP 87.5 | BP 59.6, LP 87.3 | BP 53.3, LP 86.4 | BP 54.1, LP 86.5 | BP 52.6, LP 86.2 | schematic | met on the schematic; band 1 met on the schematic |
+| cmfb_stability | at least 45 | deg | BP 58.9, LP 86.8 | BP 59.5, LP 86.9 | BP 58.3, LP 86.7 | BP 51.6, LP 85.8 | BP 52.3, LP 86.0 | BP 51.0, LP 85.6 | schematic | met on the schematic; band 1 met on the schematic |
 | bias_startup | at most 5 | % | 0.81 | 1.19 | 0.25 | - | - | - | schematic | met on the schematic |
-| model_agreement | at most 2 | % | 0.01 | 0.05 | 0.02 | 0.03 | 0.03 | 0.03 | model, fitted on the schematic | met on the schematic; band 1 met on the schematic |
-| temp_drift (stretch) | at most 5 | % | 10.14 | - | - | - | - | - | model, fitted on the schematic | missed on the schematic (stretch) |
+| model_agreement | at most 2 | % | 0.10 | 0.26 | 0.01 | 0.09 | 0.17 | 0.00 | model, fitted on the schematic | met on the schematic; band 1 met on the schematic |
+| temp_drift (stretch) | at most 5 | % | 9.87 | - | - | - | - | - | model, fitted on the schematic | missed on the schematic (stretch) |
 | logic_bench | at most 0 |  | 0 | - | - | - | - | - | configured | met |
 | logic_reset | at most 0 |  | 0 | - | - | - | - | - | configured | met |
 | flow_setup | at least 0 | ns | 30514.05 | - | - | - | - | - | configured | met |
@@ -61,43 +61,46 @@ Every figure of the analog rows comes from transistors, except model_agreement a
 | flow_route | at most 0 |  | 0 | - | - | - | - | - | configured | met |
 | flow_derate | at least 5 | % | 5.00 | - | - | - | - | - | configured | met |
 | band_change | at most 1000 | us | 564.6 | 564.6 | 564.6 | - | - | - | schematic | met on the schematic |
-| band_change_cm | at most 10 | mV | 0.02 | 0.02 | 0.01 | - | - | - | schematic | met on the schematic |
-| band_change_tone | at most 1 | dB | 0.06 | 0.04 | 0.06 | - | - | - | schematic | met on the schematic |
-| q_factor | 1.95 to 2.1 |  | 1.992 | 1.966 | 2.001 | 2.005 | 1.989 | 2.009 | schematic | met on the schematic; band 1 met on the schematic |
-| input_low_hd3 | at most -40 | dBc | - | -78.2 | - | - | - | - | schematic | met on the schematic |
-| input_high_hd3 | at most -40 | dBc | - | - | -70.6 | - | - | - | schematic | met on the schematic |
-| input_low_f0_trimmed | at most 2 | % | - | 1.48 | - | - | - | - | schematic | met on the schematic |
-| input_low_peak_gain | 16.5 to 19.5 | dB | - | 17.88 | - | - | - | - | schematic | met on the schematic |
-| input_low_reject_half | at least 8 | dB | - | 9.87 | - | - | - | - | schematic | met on the schematic |
-| input_low_reject_double | at least 8 | dB | - | 9.87 | - | - | - | - | schematic | met on the schematic |
-| input_low_trim_step | at most 4 | % | - | 3.72 | - | - | - | - | schematic | met on the schematic |
-| input_low_trim_span | at least 25 | % | - | 37.30 | - | - | - | - | schematic | met on the schematic |
-| input_low_trim_keeps_gain | at most 0.3 | dB | - | 0.16 | - | - | - | - | schematic | met on the schematic |
-| input_low_trim_keeps_q | at most 3 | % | - | 1.09 | - | - | - | - | schematic | met on the schematic |
-| input_high_f0_trimmed | at most 2 | % | - | - | 0.88 | - | - | - | schematic | met on the schematic |
-| input_high_peak_gain | 16.5 to 19.5 | dB | - | - | 18.15 | - | - | - | schematic | met on the schematic |
-| input_high_reject_half | at least 8 | dB | - | - | 9.98 | - | - | - | schematic | met on the schematic |
-| input_high_reject_double | at least 8 | dB | - | - | 9.98 | - | - | - | schematic | met on the schematic |
-| input_high_trim_step | at most 4 | % | - | - | 3.66 | - | - | - | schematic | met on the schematic |
-| input_high_trim_span | at least 25 | % | - | - | 36.92 | - | - | - | schematic | met on the schematic |
+| band_change_cm | at most 10 | mV | 0.03 | 0.04 | 0.01 | - | - | - | schematic | met on the schematic |
+| band_change_tone | at most 1 | dB | 0.07 | 0.06 | 0.05 | - | - | - | schematic | met on the schematic |
+| q_factor | 1.95 to 2.1 |  | 2.017 | 1.999 | 2.018 | 2.029 | 2.021 | 2.025 | schematic | met on the schematic; band 1 met on the schematic |
+| input_low_hd3 | at most -40 | dBc | - | -83.7 | - | - | - | - | schematic | met on the schematic |
+| input_high_hd3 | at most -40 | dBc | - | - | -70.0 | - | - | - | schematic | met on the schematic |
+| input_low_f0_trimmed | at most 2 | % | - | 0.61 | - | - | - | - | schematic | met on the schematic |
+| input_low_peak_gain | 16.5 to 19.5 | dB | - | 17.90 | - | - | - | - | schematic | met on the schematic |
+| input_low_reject_half | at least 8 | dB | - | 10.00 | - | - | - | - | schematic | met on the schematic |
+| input_low_reject_double | at least 8 | dB | - | 10.00 | - | - | - | - | schematic | met on the schematic |
+| input_low_trim_step | at most 4 | % | - | 3.71 | - | - | - | - | schematic | met on the schematic |
+| input_low_trim_span | at least 25 | % | - | 36.77 | - | - | - | - | schematic | met on the schematic |
+| input_low_trim_keeps_gain | at most 0.3 | dB | - | 0.15 | - | - | - | - | schematic | met on the schematic |
+| input_low_trim_keeps_q | at most 3 | % | - | 0.31 | - | - | - | - | schematic | met on the schematic |
+| input_high_f0_trimmed | at most 2 | % | - | - | 0.18 | - | - | - | schematic | met on the schematic |
+| input_high_peak_gain | 16.5 to 19.5 | dB | - | - | 18.16 | - | - | - | schematic | met on the schematic |
+| input_high_reject_half | at least 8 | dB | - | - | 10.05 | - | - | - | schematic | met on the schematic |
+| input_high_reject_double | at least 8 | dB | - | - | 10.05 | - | - | - | schematic | met on the schematic |
+| input_high_trim_step | at most 4 | % | - | - | 3.61 | - | - | - | schematic | met on the schematic |
+| input_high_trim_span | at least 25 | % | - | - | 36.09 | - | - | - | schematic | met on the schematic |
 | input_high_trim_keeps_gain | at most 0.3 | dB | - | - | 0.16 | - | - | - | schematic | met on the schematic |
-| input_high_trim_keeps_q | at most 3 | % | - | - | 0.95 | - | - | - | schematic | met on the schematic |
-| cmfb_stability_drawn | at least 45 | deg | 59.6 | 60.0 | 59.0 | - | - | - | extracted | met |
+| input_high_trim_keeps_q | at most 3 | % | - | - | 0.05 | - | - | - | schematic | met on the schematic |
+| cmfb_stability_drawn | at least 45 | deg | 58.6 | 59.0 | 58.0 | - | - | - | extracted | met |
 | gm_in_hd3_drawn | at most -50 | dBc | -99.7 | -109.7 | -92.4 | - | - | - | extracted | met |
 | gm_q_hd3_drawn | at most -50 | dBc | -65.1 | -64.4 | -57.7 | - | - | - | extracted | met |
-| trim_array_step | at most 4 | % | 3.72 | 3.74 | 3.69 | - | - | - | extracted | met |
+| trim_array_step | at most 4 | % | 3.85 | 3.88 | 3.82 | - | - | - | extracted | met |
+| bias_gen_startup_drawn | at most 5 | % | 0.12, 0.02 | 0.05, 0.01 | 0.03, 0.07 | - | - | - | extracted | met |
+| buffer_stability_drawn | at least 60 | deg | 67.6 | 70.0 | 66.1 | - | - | - | extracted | met |
+| vcm_settle_drawn | at most 732 | us | 200.2 | 287.6 | 133.3 | - | - | - | extracted | met |
 
 <!-- end of results table -->
 
-Unlocked figures of the same run: `headroom_mv`, which now counts the CMFB pairs and the output buffers (see Headroom read from labelled nets in the design notes), is 94.2 (tt), 27.9 (ss_cold) and 101.5 mV (ff_hot) in the ac bench in band 0, 139.9, 27.6 and 222.0 mV in band 1, 12.1 mV at ss_cold with the input at its low end, and at least 76.6 mV over the 16 mismatch samples at tt, which took codes 12 to 13. Over those samples `lp_offset_mv` is 30.3 mV and `bp_offset_mv` 5.4 mV at 1 sigma. The input noise is 25.62, 28.02 and 23.42 uVrms in band 0 and 27.38, 30.32 and 24.72 uVrms in band 1 at tt, ss_cold and ff_hot. The model bench and the ac bench chose codes 13, 2 and 30 in both bands.
+Unlocked figures of the same run: `headroom_mv`, which counts the CMFB pairs and the output buffers (see Headroom read from labelled nets in the design notes), is 94.2 (tt), 27.9 (ss_cold) and 101.5 mV (ff_hot) in the ac bench in band 0, 139.9, 27.6 and 221.9 mV in band 1, 11.5 mV at ss_cold with the input at its low end, and at least 74.4 mV over the 16 mismatch samples at tt, which took codes 11 to 12. Over those samples `lp_offset_mv` is 27.3 mV and `bp_offset_mv` 5.4 mV at 1 sigma. The input noise is 25.73, 27.96 and 23.45 uVrms in band 0 and 27.24, 30.27 and 24.58 uVrms in band 1 at tt, ss_cold and ff_hot. The ac bench chose codes 11, 1 and 28 in band 0 and 12, 1 and 29 in band 1, and the model bench 12, 1 and 28 and 12, 1 and 29.
 
-Outside CI, on the circuit as it stands: `make trim` put the model's code beside the transistors' own at each corner in both bands (`doc/trim.rst`). Both chose codes 13, 2 and 30 in both bands, with the model within 0.043 % of the transistors, so band 0's code also serves band 1 at these corners. `make model-defaults` refitted the model (gain 8.013, Q 1.996, A3 0.0665 per V² in band 0), and `make model-linearity` and `make model-spectrum` ran again on that fit (`doc/model_linearity.rst`, `doc/model_spectrum.rst`). `make datasheet-plots` redrew the plots. Over 16 mismatch samples at ss_cold the ac bench took code 2 in every band-1 sample on this circuit, and codes 1 to 2 at the nominal input and at its low end in the runs with the narrower loads that were later taken out (see Input noise in band 1 in the design notes), so the slow end of the trim range keeps a code in hand. No samples were run at ff_hot, whose own code is 30. `make mismatch-ss` was not run whole on this circuit, so its records (`doc/mismatch_ss.rst`, `doc/mismatch_ss_low.rst`, `doc/mismatch_ss_band1.rst`) are still those of the circuit before gm_q's 18 units and the smaller C0, and they hold no code column. `make crossings` was not rerun either, so `doc/crossings.rst` is from that earlier circuit too.
+Outside CI, on the circuit as it stands, with the four blocks extracted and C0 at 68.43 um: `make trim` put the model's code beside the transistors' own at each corner in both bands (`doc/trim.rst`). The model chose codes 12, 1 and 28 in band 0 and 12, 1 and 29 in band 1, and the transistors' own were the same but for 11 at tt in band 0, with the model within 0.27 % of the transistors at its code. `make model-defaults` refitted the model (gain 8.029, Q 2.021, A3 0.0665 per V² in band 0), and `make model-linearity` and `make model-spectrum` ran again on that fit (`doc/model_linearity.rst`, `doc/model_spectrum.rst`). `make datasheet-plots` redrew the plots. `make mismatch-ss` ran its three sets of 16 samples at ss_cold (`doc/mismatch_ss.rst`, `doc/mismatch_ss_low.rst`, `doc/mismatch_ss_band1.rst`). Every sample that measured took code 1, so the slow end of the trim range keeps a code in hand, and three sample runs found no operating point (see Mismatch samples at ss_cold with the integrating side extracted in the design notes). No samples were run at ff_hot, whose own code is 28 (29 in band 1). `make crossings` ran again on this circuit (`doc/crossings.rst`).
 
 pd_current: the kit's cell netlists carry no junction areas, so the SPICE figure leaves out the gate-level sequencer's junction leakage. The kit's Liberty gives 1.435 uW of leakage for its 115 cells at ff_100C_1v95 (about 0.74 uA at 1.95 V, summed over the synthesised netlist's cells), which with the SPICE figure still meets the row.
 
 ## Drawn core
 
-gm_cmfb, the loop transconductor with its CMFB, is the drawn cell that the main configuration simulates. `layout/gm_cmfb.py` draws it with klayout.db from the sizes in `cells/netlists.py` (the `GM_CMFB` entry), so a resize moves the schematic and the layout together. The devices sit in rows of unit devices: the degeneration units with their sp and sn halves interleaved and a dummy at each end, the input pair (nfet_01v8_lvt) as a common-centroid ABBA of half-width fingers, and the tail and load units interleaved with dummies at the row ends. The tails hang from the degenerated tail line over their own resistor chains, which sit in the degeneration's row after their own dummies. The band switches, which bypass the band-1 segments of the degeneration and the tail chains in band 0, sit in the row next to the resistors. Rows longer than 129 um are folded in whole ABBA groups, every other row mirrored, so each half of a pair keeps one centre. Metal 1 stubs take every terminal to a metal 2 track in the channel above its row, and metal 3 trunks on the left join the channels and carry the port labels. Only vss taps the substrate.
+gm_cmfb, the loop transconductor with its CMFB, was the first block drawn. `layout/gm_cmfb.py` draws it with klayout.db from the sizes in `cells/netlists.py` (the `GM_CMFB` entry), so a resize moves the schematic and the layout together. The devices sit in rows of unit devices: the degeneration units with their sp and sn halves interleaved and a dummy at each end, the input pair (nfet_01v8_lvt) as a common-centroid ABBA of half-width fingers, and the tail and load units interleaved with dummies at the row ends. The tails hang from the degenerated tail line over their own resistor chains, which sit in the degeneration's row after their own dummies. The band switches, which bypass the band-1 segments of the degeneration and the tail chains in band 0, sit in the row next to the resistors. Rows longer than 129 um are folded in whole ABBA groups, every other row mirrored, so each half of a pair keeps one centre. Metal 1 stubs take every terminal to a metal 2 track in the channel above its row, and metal 3 trunks on the left join the channels and carry the port labels. Only vss taps the substrate.
 
 ![gm_cmfb layout](doc/gm_cmfb_layout.png)
 
@@ -110,7 +113,7 @@ gm_cmfb, the loop transconductor with its CMFB, is the drawn cell that the main 
 | size | 165.0 by 172.9 um (28,525 um²) |
 | wiring capacitance | 1,499 fF |
 
-gm_in and gm_q are drawn as well, by `layout/gm_in.py` and `layout/gm_q.py` from `GM_IN` and `GM_Q`. They are gm_cmfb without its CMFB, and all three scripts take their unit devices, matched rows and wiring from `layout/rows.py`. gm_in's 240 um input pair is split into 20 units of W=12 a side, in two rows of ABBA groups. gm_q has one load and one cascode unit a side, which sit side by side, the loads between dummies. `signoff run signoff/gm_in.toml` and `signoff run signoff/gm_q.toml` check each one alone (kind analog, limits inline): DRC in both decks, LVS against `cells/drawn/`, the schematics without the wire loads that the main configuration still simulates until it takes these layouts, and one row, the third harmonic of the block's differential output current at the swing it sees in the channel (`benches/gm_in_linearity.sp`, `benches/gm_q_linearity.sp`, outputs held at VCM by a gm_cmfb, resistor coefficient restored).
+gm_in and gm_q are drawn as well, by `layout/gm_in.py` and `layout/gm_q.py` from `GM_IN` and `GM_Q`. They are gm_cmfb without its CMFB, and all three scripts take their unit devices, matched rows and wiring from `layout/rows.py`. gm_in's 240 um input pair is split into 20 units of W=12 a side, in two rows of ABBA groups. gm_q has one load and one cascode unit a side, which sit side by side, the loads between dummies. `signoff run signoff/gm_in.toml` and `signoff run signoff/gm_q.toml` check each one alone (kind analog, limits inline): DRC in both decks, LVS against their schematics, which carry no wire loads now that the main configuration takes these layouts, and one row, the third harmonic of the block's differential output current at the swing it sees in the channel (`benches/gm_in_linearity.sp`, `benches/gm_q_linearity.sp`, outputs held at VCM by a gm_cmfb, resistor coefficient restored).
 
 | Figure | gm_in | gm_q |
 |---|---|---|
@@ -122,7 +125,7 @@ gm_in and gm_q are drawn as well, by `layout/gm_in.py` and `layout/gm_q.py` from
 
 ![gm_in layout](doc/gm_in_layout.png) ![gm_q layout](doc/gm_q_layout.png)
 
-The trim array is drawn by `layout/trim_array.py` (184.5 by 281.2 um, 51,707 um²): 62 unit capacitors in banks of 1, 2, 4, 8 and 16 a side, common-centroid on a checkerboard of the two sides inside a ring of 36 dummies, every bottom plate on vss, the select switches in two rows beside the array and both C0 above them. `signoff run signoff/trim_array.toml` checks it alone: DRC in both decks, LVS against `cells/drawn/trim_array.spice` (108 devices, 19 ports), and one row, the largest step of its differential capacitance between adjacent codes, at most 4 % (3.72, 3.74 and 3.69 % at tt, ss_cold and ff_hot, extracted, `benches/trim_array_step.sp`). A unit of the 16-unit bank joined to the 8-unit bank is its planted fault, which LVS catches. Its extracted wiring is 2,184 fF, of which 477 fF on np and 534 fF on nn.
+The trim array is drawn by `layout/trim_array.py` (183.9 by 279.8 um, 51,453 um²): 62 unit capacitors in banks of 1, 2, 4, 8 and 16 a side, common-centroid on a checkerboard of the two sides inside a ring of 36 dummies, every bottom plate on vss, the select switches in two rows beside the array and both C0 above them. `signoff run signoff/trim_array.toml` checks it alone: DRC in both decks, LVS against `cells/trim_array.spice` (108 devices, 19 ports), and one row, the largest step of its differential capacitance between adjacent codes, at most 4 % (3.85, 3.88 and 3.82 % at tt, ss_cold and ff_hot, extracted, `benches/trim_array_step.sp`, in the CI run above). A unit of the 16-unit bank joined to the 8-unit bank is its planted fault, which LVS catches. Its extracted wiring is 2,183 fF.
 
 ![trim_array layout](doc/trim_array_layout.png)
 
@@ -169,7 +172,7 @@ vcm_gen is drawn by `layout/vcm_gen.py`, which reads its devices from the copy o
 
 ![vcm_gen layout](doc/vcm_gen_layout.png)
 
-The extracted devices carry no schematic names, so no bench reads a device of the transconductors by name. For `headroom_mv` the ac and hd3 benches include `benches/headroom_replicas.inc`, which `benches/headroom_replicas.py` types out from the cell netlists. It holds one replica of every signal-path device at the bench's top level, with the original's model and size: one unit of each pair, tail, load and cascode group in every transconductor, the CMFB sense pairs with their tails, fold diode and mirror, and the buffers' pairs, tails, mirror and output stage. Unity-gain controlled sources copy the labelled nets of the original's terminals onto the replica, which therefore has the original's Vdsat and loads nothing in the core. Vds is taken from the same nets. The nets are the cells' ports and the inner nets that the layout labels, so the benches read the same nets once gm_in and gm_q are drawn, provided their layouts label sp, sn, tp, tn, cp and cn as gm_cmfb's does. Under mismatch each replica draws its own variation, so its Vdsat can differ from the original's by that draw. The ac bench counts the output buffers as well, and at ss_cold in band 0 their input tail is then the worst device at 28.0 mV, against 47.2 mV for gm_q's tails (ac bench, gm_cmfb extracted, nominal sample). Each run wakes its own circuit from power-down first and starts from the node voltages that the wake leaves, whatever names the netlist gives them. No bench of the main configuration reads a stored hint.
+The extracted devices carry no schematic names, so no bench reads a device of the transconductors by name. For `headroom_mv` the ac and hd3 benches include `benches/headroom_replicas.inc`, which `benches/headroom_replicas.py` types out from the cell netlists. It holds one replica of every signal-path device at the bench's top level, with the original's model and size: one unit of each pair, tail, load and cascode group in every transconductor, the CMFB sense pairs with their tails, fold diode and mirror, and the buffers' pairs, tails, mirror and output stage. Unity-gain controlled sources copy the labelled nets of the original's terminals onto the replica, which therefore has the original's Vdsat and loads nothing in the core. Vds is taken from the same nets. The nets are the cells' ports and the inner nets that the layout labels, so the benches read the same nets once gm_in and gm_q are drawn, provided their layouts label sp, sn, tp, tn, cp and cn as gm_cmfb's does. Under mismatch each replica draws its own variation, so its Vdsat can differ from the original's by that draw. The ac bench counts the output buffers as well, and at ss_cold in band 0 their input tail is then the worst device at 27.9 mV (ac bench in the CI run above, nominal sample). Each run wakes its own circuit from power-down first and starts from the node voltages that the wake leaves, whatever names the netlist gives them. No bench of the main configuration reads a stored hint.
 
 Planted faults, each a patch applied to a copy whose first lines say that it is a deliberate test bug: in the gm_cmfb configuration, one degeneration unit drawn 17 um long instead of 27 um, which LVS catches because signoff compares the merged series chain within 1%. In the main configuration, the trim array's generator giving its largest bank bit 3's control lines, so that the netlist and the drawn array both follow bit 3, which trim_step catches; the LP integrator's trim array given the code bus in reverse bit order, which the block runs of the model cannot see and model_agreement catches at every corner; the sequencer's settle phase counted one period short, which the logic testbench catches; and gm_q's band line tied to VDD, so its degeneration stays short in band 1, which band1_peak_gain catches.
 
