@@ -6,15 +6,16 @@ SEQ := build/seq
 LAYOUT := build/layout
 DRAWN := gm_cmfb gm_in gm_q trim_array bias_gen out_buffer
 DRAWN_GDS := $(foreach cell,$(DRAWN),$(LAYOUT)/$(cell).gds)
+MACRO := $(LAYOUT)/squelch_core.gds
 
-.PHONY: all check demo sim seq seq-cosim seq-gl seq-check layout layout-png flow-png test clean mismatch-ss op-check \
+.PHONY: all check demo sim seq seq-cosim seq-gl seq-check layout macro layout-png flow-png test clean mismatch-ss op-check \
   crossings datasheet-plots trim model-defaults model-linearity model-spectrum results-table
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= ac
 CORNER ?= tt
 
-all: seq layout
+all: seq layout macro
 
 # CI
 # The tests and the operating-point check run side by side, since the tests use one core and the
@@ -237,6 +238,14 @@ $(LAYOUT)/%.gds: layout/%.py layout/rows.py cells/netlists.py
 # bias_gen and the buffer are drawn from their hand-written schematics.
 $(LAYOUT)/bias_gen.gds: cells/bias_gen.spice
 $(LAYOUT)/out_buffer.gds: cells/out_buffer.spice
+
+# DRAWN MACRO
+# layout/squelch_core.py places the drawn cells and the kit's drivers on the floorplan.
+macro: $(MACRO)
+
+$(LAYOUT)/squelch_core.gds: layout/squelch_core.py layout/rows.py $(DRAWN_GDS) spice/squelch_core.spice \
+  spice/biquad.spice
+	$(PYTHON_EXE) layout/squelch_core.py $@
 
 layout-png: $(foreach cell,$(DRAWN),doc/$(cell)_layout.png)
 
