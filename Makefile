@@ -240,7 +240,7 @@ $(LAYOUT)/bias_gen.gds: cells/bias_gen.spice
 $(LAYOUT)/out_buffer.gds: cells/out_buffer.spice
 
 # DRAWN MACRO
-# layout/squelch_core.py places the drawn cells and the kit's drivers on the floorplan.
+# layout/squelch_core.py places the drawn cells and the kit's drivers and straps them.
 macro: $(MACRO)
 
 $(LAYOUT)/squelch_core.gds: layout/squelch_core.py layout/rows.py $(DRAWN_GDS) spice/squelch_core.spice \

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from rows import MET3, MET3_LABEL, MET4, Drawing, grid
+from rows import LI, MCON, MET1, MET2, MET3, MET3_LABEL, MET4, VIA3, Drawing, grid
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd"
@@ -15,13 +15,18 @@ SCHEMATICS = [ROOT / "spice/squelch_core.spice", ROOT / "spice/biquad.spice"]
 LEAF_SCHEMATICS = ROOT / "cells"
 TOP = "squelch_core"
 
+LI_LABEL = (67, 5)
 
 # RULES AND PITCHES, UM
-STRAP = 0.4          # metal 3 tracks
+STRAP = 0.4          # metal 3 tracks and risers, metal 4 stubs and horizontals
+CLEAR = 0.3          # metal 3 and metal 4 spacing
+SLOT_PITCH = 1.0     # metal 4 stubs, so that two via3 pads keep 0.3 um apart with margin
 TRACK_PITCH = 1.2
 SPINE_MARGIN = 2.0   # cell box to the spine's outer tracks, clear of a MIM bottom plate at the box edge
 CELL_GAP = 3.0       # between the boxes of a column
 CORE_MARGIN = 10.0   # edge to the cells
+VIA3_SIZE = 0.2
+VIA3_PITCH = 0.5
 
 # FLOORPLAN
 # Every cell stands with its port trunks against the spine, so the left column is mirrored.
@@ -42,13 +47,14 @@ INSTANCES = [
     ("xvcm", "vcm_gen", RIGHT, 34.0),
 ]
 PAIRS = [("xtrim_bp", "xtrim_lp"), ("xgm_fb", "xgm_f"), ("xbufp", "xbufn")]
+TWINS = [("bpp", "bpn"), ("lpp", "lpn")]
 LEFT_COLUMN_RIGHT = 193.9  # the spine's left edge
 
 # vcm_gen is not drawn yet. Its place is kept free, and its nets still get their tracks.
 KEEP_OUT = {"xvcm": (120.0, 60.0)}
 
 # Spine tracks on metal 3, left to right. The integrating nodes sit in the middle, each beside
-# its twin.
+# its twin, so that both halves of a pair have the same length and the same neighbours.
 TRACKS = [
     # net       width
     ("vss", 2.0),
@@ -95,6 +101,18 @@ DRIVER_ROW_Y = 12.0
 DRIVER_ROW_RIGHT = LEFT_COLUMN_RIGHT - 6.0
 TAP_CELL = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 CELL_AREA = (81, 4)  # the kit cells' outline
+
+# Metal 4 horizontals from the drivers' risers to the spine, bottom up.
+COLLECTOR = ["en", "enb", "hold", "holdb", "t0", "tb0", "t1", "tb1", "t2", "tb2", "t3", "tb3", "t4",
+             "tb4", "band0"]
+COLLECTOR_Y = 17.0
+
+# Contact points on the kit cells' li pins, from the cell's origin.
+CONTACTS = {
+    "sky130_fd_sc_hd__inv_1": {"A": (0.485, 1.195), "Y": (0.885, 1.885)},
+    "sky130_fd_sc_hd__buf_4": {"A": (0.28, 1.195), "X": (1.775, 1.175)},
+}
+
 
 # NETLIST
 @dataclass
@@ -225,8 +243,206 @@ def track_width(net):
     return dict(TRACKS)[net]
 
 
+# STUBS
+def database_box(box):
+    return db.Box(round(box.left * 1000), round(box.bottom * 1000), round(box.right * 1000), round(box.top * 1000))
+
+
+def touches(region, box, spacing):
+    return not (region & db.Region(database_box(box.enlarged(spacing, spacing)))).is_empty()
+
+
+@dataclass
+class Port:
+    item: Placed
+    name: str
+    net: str
+    trunk: db.DBox
+    others: db.Region  # the cell's metal 3 apart from this trunk
+    met4: db.Region
+
+
+def twins(first, second):
+    """Two ports whose stubs go side by side: the halves of one integrating node, on one cell or a pair."""
+    if (first.net, second.net) not in TWINS and (second.net, first.net) not in TWINS:
+        return False
+    if first.item is second.item:
+        stems = first.name[:-1] == second.name[:-1]
+        return stems and {first.name[-1], second.name[-1]} == {"p", "n"}
+    names = (first.item.leaf.name, second.item.leaf.name)
+    return first.name == second.name and (names in PAIRS or names[::-1] in PAIRS)
+
+
+def stub_groups(placed):
+    ports = []
+    for item in placed:
+        met3 = item.cell.met3.transformed(item.trans.to_itype(0.001))
+        met4 = item.cell.met4.transformed(item.trans.to_itype(0.001))
+        for name, net in item.leaf.nets.items():
+            trunk = item.cell.trunks[name].transformed(item.trans)
+            own = met3.interacting(db.Region(database_box(trunk)))
+            ports.append(Port(item, name, net, trunk, met3 - own, met4))
+    groups, grouped = [], set()
+    for index, port in enumerate(ports):
+        if index in grouped:
+            continue
+        partner = next((other for other in range(index + 1, len(ports))
+                        if other not in grouped and twins(port, ports[other])), None)
+        if partner is None:
+            groups.append([port])
+            continue
+        grouped.add(partner)
+        groups.append(sorted([port, ports[partner]], key=lambda entry: entry.net))
+    return groups
+
+
+def stub_slots(placed, tracks):
+    """y of the metal 4 stub of every port, as far as possible on the port's own trunk.
+
+    Twin ports take adjacent heights, so that both halves of a node reach their tracks alike.
+    The ports with the shortest trunks choose first.
+    """
+    taken, slots = [], {}
+
+    def cost(port, y):
+        outside = max(0.0, port.trunk.bottom + 0.3 - y, y - port.trunk.top + 0.3)
+        return (outside, abs(y - port.trunk.center().y))
+
+    def free(port, y):
+        if any(abs(y - other) < SLOT_PITCH - 1e-6 for other in taken):
+            return False
+        x = port.trunk.center().x
+        stub = db.DBox(min(x, tracks[port.net]) - 0.25, y - STRAP / 2, max(x, tracks[port.net]) + 0.25, y + STRAP / 2)
+        if touches(port.met4, stub, CLEAR):
+            return False
+        extension = extension_box(port.trunk, y)
+        return not (extension and touches(port.others, extension, CLEAR))
+
+    for group in sorted(stub_groups(placed), key=lambda group: min(port.trunk.height() for port in group)):
+        box = group[0].item.box
+        low, high = box.bottom + 1.0, box.top - 1.0 - SLOT_PITCH * (len(group) - 1)
+        candidates = [grid(low + 0.1 * step) for step in range(int((high - low) / 0.1) + 1)]
+        ranked = sorted(candidates, key=lambda y: tuple(map(sum, zip(*(cost(port, y + index * SLOT_PITCH)
+                                                                       for index, port in enumerate(group))))))
+        for y in ranked:
+            heights = [grid(y + index * SLOT_PITCH) for index in range(len(group))]
+            if all(free(port, height) for port, height in zip(group, heights)):
+                break
+        else:
+            raise ValueError(f"{group[0].item.leaf.name}.{group[0].name}: no free height for its stub")
+        for port, height in zip(group, heights):
+            taken.append(height)
+            slots[port.item.leaf.name, port.name] = (height, port.trunk)
+    return slots
+
+
+def extension_box(trunk, y):
+    if trunk.bottom + 0.3 <= y <= trunk.top - 0.3:
+        return None
+    return db.DBox(trunk.left, min(trunk.bottom, y - 0.3), trunk.right, max(trunk.top, y + 0.3))
+
+
+# DRAWING
+def via3(drawing, x, y):
+    drawing.box(VIA3, grid(x - VIA3_SIZE / 2), grid(y - VIA3_SIZE / 2), grid(x + VIA3_SIZE / 2), grid(y + VIA3_SIZE / 2))
+
+
+def via3_array(drawing, box):
+    """As many via3 cuts as fit inside box with their enclosures."""
+    inner = box.enlarged(-0.1, -0.1)
+    columns = max(1, int((inner.width() - VIA3_SIZE) / VIA3_PITCH) + 1)
+    rows = max(1, int((inner.height() - VIA3_SIZE) / VIA3_PITCH) + 1)
+    left = inner.center().x - ((columns - 1) * VIA3_PITCH) / 2
+    bottom = inner.center().y - ((rows - 1) * VIA3_PITCH) / 2
+    for column in range(columns):
+        for row in range(rows):
+            via3(drawing, left + column * VIA3_PITCH, bottom + row * VIA3_PITCH)
+
+
 def strap(drawing, layer, left, bottom, right, top):
     drawing.box(layer, grid(left), grid(bottom), grid(right), grid(top))
+
+
+def contact(drawing, x, y, cell, point):
+    cx, cy = CONTACTS[cell][point]
+    strap(drawing, MCON, x + cx - 0.085, y + cy - 0.085, x + cx + 0.085, y + cy + 0.085)
+
+
+def exit_down(drawing, x, y, offset, net, exits):
+    """Metal 2 from a pad's via1 at y + 0.92 to below the row."""
+    strap(drawing, MET2, x + offset - 0.15, y - 0.985, x + offset + 0.15, y + 1.08)
+    exits.append((net, grid(x + offset), -1))
+
+
+def exit_up(drawing, x, y, offset, start, net, exits):
+    """Metal 2 from a pad's via1 to above the row."""
+    strap(drawing, MET2, x + offset - 0.15, y + start, x + offset + 0.15, y + 3.785)
+    exits.append((net, grid(x + offset), 1))
+
+
+def draw_inverter(drawing, x, y, leaf, exits):
+    inverter = "sky130_fd_sc_hd__inv_1"
+    contact(drawing, x, y, inverter, "A")
+    contact(drawing, x, y, inverter, "Y")
+    strap(drawing, MET1, x + 0.33, y + 0.75, x + 0.64, y + 1.34)
+    drawing.via1(grid(x + 0.485), grid(y + 0.92))
+    exit_down(drawing, x, y, 0.485, leaf.nets["A"], exits)
+    strap(drawing, MET1, x + 0.77, y + 1.74, x + 1.07, y + 2.30)
+    drawing.via1(grid(x + 0.92), grid(y + 2.085))
+    exit_up(drawing, x, y, 0.92, 1.925, leaf.nets["Y"], exits)
+
+
+def draw_buffer(drawing, x, y, leaf, exits):
+    buffer = "sky130_fd_sc_hd__buf_4"
+    for point, (left, right) in (("A", (0.13, 0.43)), ("X", (1.625, 1.925))):
+        contact(drawing, x, y, buffer, point)
+        strap(drawing, MET1, x + left, y + 0.75, x + right, y + 1.34)
+        middle = (left + right) / 2
+        drawing.via1(grid(x + middle), grid(y + 0.92))
+        exit_down(drawing, x, y, middle, leaf.nets[point], exits)
+
+
+def draw_pair(drawing, x, y, first, second, exits):
+    """Two inverters in series, the first's output joined to the second's input on metal 1."""
+    inverter = "sky130_fd_sc_hd__inv_1"
+    for offset in (0.0, 1.38):
+        contact(drawing, x + offset, y, inverter, "A")
+        contact(drawing, x + offset, y, inverter, "Y")
+
+    # input
+    strap(drawing, MET1, x + 0.33, y + 0.75, x + 0.64, y + 1.34)
+    drawing.via1(grid(x + 0.485), grid(y + 0.92))
+    exit_down(drawing, x, y, 0.485, first.nets["A"], exits)
+
+    # middle node
+    strap(drawing, MET1, x + 0.77, y + 1.74, x + 1.98, y + 2.03)
+    strap(drawing, MET1, x + 1.75, y + 1.05, x + 1.98, y + 2.03)
+    drawing.via1(grid(x + 1.365), grid(y + 1.885))
+    exit_up(drawing, x, y, 1.365, 1.725, first.nets["Y"], exits)
+
+    # output
+    strap(drawing, MET1, x + 2.15, y + 1.74, x + 2.45, y + 2.30)
+    drawing.via1(grid(x + 2.30), grid(y + 2.085))
+    exit_up(drawing, x, y, 2.30, 1.925, second.nets["Y"], exits)
+
+
+def check_contacts(kit):
+    """Every contact point lies on its own li pin, so that a changed kit cell stops the build."""
+    for name, points in CONTACTS.items():
+        cell = kit.cell(name)
+        li = db.Region(cell.shapes(kit.layer(*LI))).merged()
+        labels = {text.dtext.string for text in cell.shapes(kit.layer(*LI_LABEL)).each(db.Shapes.STexts)}
+        if set(points) - labels:
+            raise ValueError(f"{name} has no li label for {sorted(set(points) - labels)}")
+        for text in cell.shapes(kit.layer(*LI_LABEL)).each(db.Shapes.STexts):
+            if text.dtext.string not in points:
+                continue
+            x, y = points[text.dtext.string]
+            label = db.Point(round(text.dtext.x * 1000), round(text.dtext.y * 1000))
+            pin = [polygon for polygon in li.each() if polygon.inside(label)]
+            cut = db.Region(db.Box(round(x * 1000) - 85, round(y * 1000) - 85, round(x * 1000) + 85, round(y * 1000) + 85))
+            if not pin or not (cut - db.Region(pin)).is_empty():
+                raise ValueError(f"{name}: the {text.dtext.string} contact at ({x}, {y}) is off its pin")
 
 
 def place_cells(drawing, by_name, leaf_folder):
@@ -259,25 +475,89 @@ def place_cells(drawing, by_name, leaf_folder):
     return placed, boxes
 
 
+def draw_stubs(drawing, placed, tracks, reach):
+    slots = stub_slots(placed, tracks)
+    for item in placed:
+        for port, net in item.leaf.nets.items():
+            y, trunk = slots[item.leaf.name, port]
+            x = trunk.center().x
+            extension = extension_box(trunk, y)
+            if extension:
+                strap(drawing, MET3, extension.left, extension.bottom, extension.right, extension.top)
+            strap(drawing, MET4, min(x, tracks[net]) - 0.25, y - STRAP / 2, max(x, tracks[net]) + 0.25, y + STRAP / 2)
+            via3(drawing, x, y)
+            via3(drawing, tracks[net], y)
+            reach[net].append(y)
+
+
 def place_drivers(drawing, by_name):
-    """The kit cells in their row; returns the row's ends."""
+    """The kit cells in their row, each with its contacts; returns the exits and the row's ends."""
     kit = db.Layout()
     kit.read(str(KIT_GDS))
+    check_contacts(kit)
     row = [TAP_CELL if entry == "tap" else by_name[entry].cell for entry in DRIVER_ROW]
     copies = {cell: copy_cell(drawing.layout, kit, cell) for cell in dict.fromkeys(row)}
     widths = {cell: round(kit.cell(cell).bbox_per_layer(kit.layer(*CELL_AREA)).width() * kit.dbu, 3) for cell in copies}
     left = grid(DRIVER_ROW_RIGHT - sum(widths[cell] for cell in row))
-    x = left
-    for cell in row:
-        drawing.cell.insert(db.DCellInstArray(copies[cell].cell_index(), db.DTrans(db.DVector(x, DRIVER_ROW_Y))))
+    x, y = left, DRIVER_ROW_Y
+    exits, paired = [], set()
+    for index, (entry, cell) in enumerate(zip(DRIVER_ROW, row)):
+        drawing.cell.insert(db.DCellInstArray(copies[cell].cell_index(), db.DTrans(db.DVector(x, y))))
+        following = DRIVER_ROW[index + 1] if index + 1 < len(DRIVER_ROW) else "tap"
+        if entry == "tap" or entry in paired:
+            pass
+        elif following != "tap" and by_name[entry].nets["Y"] == by_name[following].nets["A"]:
+            draw_pair(drawing, x, y, by_name[entry], by_name[following], exits)
+            paired.add(following)
+        elif cell == "sky130_fd_sc_hd__buf_4":
+            draw_buffer(drawing, x, y, by_name[entry], exits)
+        else:
+            draw_inverter(drawing, x, y, by_name[entry], exits)
         x = grid(x + widths[cell])
-    return left, x
+    return exits, left, x
+
+
+def draw_collector(drawing, exits, tracks, reach):
+    """Inputs down to the edge, outputs up to their horizontals; returns the inputs' x."""
+    y = DRIVER_ROW_Y
+    collector = {net: grid(COLLECTOR_Y + index * SLOT_PITCH) for index, net in enumerate(COLLECTOR)}
+    pins = {}
+    for net, x, direction in exits:
+        if direction < 0:
+            drawing.via2(x, grid(y - 0.8))
+            strap(drawing, MET3, x - STRAP / 2, 0.0, x + STRAP / 2, y - 0.635)
+            pins[net] = x
+            continue
+        drawing.via2(x, grid(y + 3.6))
+        level = collector[net]
+        strap(drawing, MET3, x - STRAP / 2, y + 3.435, x + STRAP / 2, level + 0.25)
+        via3(drawing, x, level)
+        strap(drawing, MET4, x - 0.25, level - STRAP / 2, tracks[net] + 0.25, level + STRAP / 2)
+        via3(drawing, tracks[net], level)
+        reach[net].append(level)
+    return pins
+
+
+def draw_tracks(drawing, tracks, reach, top_ports):
+    """Each spine track from its lowest to its highest strap, a port's down to the edge."""
+    for net, x in tracks.items():
+        if not reach[net]:
+            raise ValueError(f"the track of {net} joins nothing")
+        half = track_width(net) / 2
+        bottom, top = min(reach[net]) - 0.3, max(reach[net]) + 0.3
+        if net in top_ports:
+            bottom = 0.0
+        strap(drawing, MET3, x - half, bottom, x + half, top)
+        if net not in top_ports and "." not in net:
+            drawing.label(MET3_LABEL, net, x, grid((bottom + top) / 2))
 
 
 def build(leaf_folder):
-    _, found = leaves()
+    top_ports, found = leaves()
     by_name = {leaf.name: leaf for leaf in found}
     drawing = Drawing(TOP)
+    tracks = track_x()
+    reach = {net: [] for net in tracks}
 
     # PLACEMENT
     placed, boxes = place_cells(drawing, by_name, leaf_folder)
@@ -285,7 +565,13 @@ def build(leaf_folder):
     drawing.boxes = boxes
     drawing.size = (grid(max(box.right for box in boxes.values()) + CORE_MARGIN),
                     grid(max(box.top for box in boxes.values()) + CORE_MARGIN))
-    place_drivers(drawing, by_name)
+    drawing.tracks = tracks
+    exits, _, _ = place_drivers(drawing, by_name)
+
+    # STRAPS
+    draw_stubs(drawing, placed, tracks, reach)
+    draw_collector(drawing, exits, tracks, reach)
+    draw_tracks(drawing, tracks, reach, top_ports)
     return drawing
 
 
