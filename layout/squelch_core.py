@@ -15,6 +15,8 @@ SCHEMATICS = [ROOT / "spice/squelch_core.spice", ROOT / "spice/biquad.spice"]
 LEAF_SCHEMATICS = ROOT / "cells"
 TOP = "squelch_core"
 
+MET3_PIN = (70, 16)
+MET4_PIN = (71, 16)
 LI_LABEL = (67, 5)
 
 # RULES AND PITCHES, UM
@@ -24,7 +26,10 @@ SLOT_PITCH = 1.0     # metal 4 stubs, so that two via3 pads keep 0.3 um apart wi
 TRACK_PITCH = 1.2
 SPINE_MARGIN = 2.0   # cell box to the spine's outer tracks, clear of a MIM bottom plate at the box edge
 CELL_GAP = 3.0       # between the boxes of a column
-CORE_MARGIN = 10.0   # edge to the cells
+RING_WIDTH = 3.0
+RING_GAP = 1.5
+CORE_MARGIN = 10.0   # edge to the cells, rings inside it
+PIN_DEPTH = 2.0      # pin shape from the edge inward
 VIA3_SIZE = 0.2
 VIA3_PITCH = 0.5
 
@@ -517,6 +522,20 @@ def place_drivers(drawing, by_name):
     return exits, left, x
 
 
+def draw_rails(drawing, left, right):
+    """The row's rails run on past its ends to a via stack each, for a strap down to its ring."""
+    posts = {}
+    y = DRIVER_ROW_Y
+    for net, level, start, end in (("vss", 0.0, left - 3.0, left), ("vdd", 2.72, right, right + 3.0)):
+        strap(drawing, MET1, start, y + level - 0.24, end, y + level + 0.24)
+        post = grid(start + 0.8 if net == "vss" else end - 0.8)
+        drawing.via1(post, grid(y + level))
+        strap(drawing, MET2, post - 0.3, y + level - 0.3, post + 0.3, y + level + 0.3)
+        drawing.via2(post, grid(y + level))
+        posts[net] = (post, y + level)
+    return posts
+
+
 def draw_collector(drawing, exits, tracks, reach):
     """Inputs down to the edge, outputs up to their horizontals; returns the inputs' x."""
     y = DRIVER_ROW_Y
@@ -552,6 +571,51 @@ def draw_tracks(drawing, tracks, reach, top_ports):
             drawing.label(MET3_LABEL, net, x, grid((bottom + top) / 2))
 
 
+def draw_rings(drawing, tracks, reach, posts):
+    """VSS outside VDD, metal 4 across and metal 3 up the sides, each side a pin of its supply."""
+    width, height = drawing.size
+    for net, inset in (("vss", 0.0), ("vdd", RING_WIDTH + RING_GAP)):
+        outer = db.DBox(inset, inset, width - inset, height - inset)
+        sides = {
+            "bottom": db.DBox(outer.left, outer.bottom, outer.right, outer.bottom + RING_WIDTH),
+            "top": db.DBox(outer.left, outer.top - RING_WIDTH, outer.right, outer.top),
+            "left": db.DBox(outer.left, outer.bottom, outer.left + RING_WIDTH, outer.top),
+            "right": db.DBox(outer.right - RING_WIDTH, outer.bottom, outer.right, outer.top),
+        }
+        for side, box in sides.items():
+            layer, pin = (MET4, MET4_PIN) if side in ("bottom", "top") else (MET3, MET3_PIN)
+            strap(drawing, layer, box.left, box.bottom, box.right, box.top)
+            strap(drawing, pin, box.left, box.bottom, box.right, box.top)
+            drawing.label(pin, net, grid(box.center().x), grid(box.center().y))
+        for side in ("left", "right"):
+            for end in ("bottom", "top"):
+                via3_array(drawing, sides[side] & sides[end])
+
+        half = track_width(net) / 2
+        for end in ("bottom", "top"):
+            band = sides[end]
+            via3_array(drawing, db.DBox(tracks[net] - half, band.bottom, tracks[net] + half, band.top))
+            reach[net].append(band.bottom + 0.3 if end == "bottom" else band.top - 0.3)
+
+        x, y = posts[net]
+        strap(drawing, MET3, x - 0.5, sides["bottom"].bottom, x + 0.5, y + 0.3)
+        via3_array(drawing, db.DBox(x - 0.5, sides["bottom"].bottom, x + 0.5, sides["bottom"].top))
+
+
+def draw_pins(drawing, top_ports, pins, tracks):
+    missing = set(top_ports) - set(pins) - set(tracks)
+    if missing:
+        raise ValueError(f"no pin for {sorted(missing)}")
+    drawing.pins = {}
+    for net in top_ports:
+        x = tracks[net] if net in tracks else pins[net]
+        half = track_width(net) / 2 if net in tracks else STRAP / 2
+        box = db.DBox(grid(x - half), 0.0, grid(x + half), PIN_DEPTH)
+        strap(drawing, MET3_PIN, box.left, box.bottom, box.right, box.top)
+        drawing.label(MET3_PIN, net, grid(x), PIN_DEPTH / 2)
+        drawing.pins[net] = box
+
+
 def build(leaf_folder):
     top_ports, found = leaves()
     by_name = {leaf.name: leaf for leaf in found}
@@ -566,12 +630,16 @@ def build(leaf_folder):
     drawing.size = (grid(max(box.right for box in boxes.values()) + CORE_MARGIN),
                     grid(max(box.top for box in boxes.values()) + CORE_MARGIN))
     drawing.tracks = tracks
-    exits, _, _ = place_drivers(drawing, by_name)
+    exits, row_left, row_right = place_drivers(drawing, by_name)
 
     # STRAPS
     draw_stubs(drawing, placed, tracks, reach)
-    draw_collector(drawing, exits, tracks, reach)
+    pins = draw_collector(drawing, exits, tracks, reach)
+
+    # RINGS AND PINS
+    draw_rings(drawing, tracks, reach, draw_rails(drawing, row_left, row_right))
     draw_tracks(drawing, tracks, reach, top_ports)
+    draw_pins(drawing, top_ports, pins, tracks)
     return drawing
 
 
