@@ -11,6 +11,9 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 GENERATED = "* Typed out by cells/netlists.py, which is the file to edit."
 COPIED = "* Copied by cells/netlists.py from cells/{name}.spice, the file to edit, less its wire loads."
+COPIED_LEVELS = ("* Copied by cells/netlists.py from spice/squelch_core.spice and spice/biquad.spice, the files "
+                 "to edit, less their wire loads.")
+LEVELS = HERE.parent / "spice"
 
 UNIT_RES_L = 27      # 200 kOhm at tt
 TAIL_RES_L = 10      # 74 kOhm at tt, about 0.1 V under 16 tail units
@@ -338,7 +341,7 @@ def without_wire_loads(text):
     except (ValueError, StopIteration):
         raise ValueError("the cell has no WIRE LOADS section before its .ends") from None
     loads = lines[start + 1:end]
-    if not all(line.startswith("cw_") for line in loads):
+    if not all(line.startswith(("cw_", "*")) for line in loads):
         raise ValueError("the WIRE LOADS section holds more than cw_ capacitors")
     if start > 0 and not lines[start - 1].strip():
         start -= 1
@@ -347,6 +350,12 @@ def without_wire_loads(text):
 
 def copied(name):
     return COPIED.format(name=name) + "\n" + without_wire_loads((HERE / f"{name}.spice").read_text())
+
+
+def copied_levels():
+    """The macro and its biquad, less the wire loads that the drawn macro's own wiring replaces."""
+    return "\n".join([COPIED_LEVELS] + [without_wire_loads((LEVELS / f"{name}.spice").read_text())
+                                         for name in ("squelch_core", "biquad")])
 
 
 def transconductor_ports(sizes):
@@ -363,6 +372,7 @@ def main(folder=HERE):
         "drawn/bias_gen": copied("bias_gen"),
         "drawn/out_buffer": copied("out_buffer"),
     }
+    netlists["drawn/squelch_core"] = copied_levels()
 
     # The main configuration simulates bias_gen and the output buffer from their schematics, wire
     # loads included, until it takes their layouts. Their own configurations match the layouts

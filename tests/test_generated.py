@@ -10,6 +10,7 @@ from cells import netlists  # noqa: E402
 
 TYPED_OUT = ("gm_in", "gm_q", "gm_cmfb", "trim_array")
 COPIES = ("drawn/bias_gen", "drawn/out_buffer")
+LEVELS = ("squelch_core", "biquad")
 
 
 def test_typed_out_cells_match_their_generator(tmp_path):
@@ -22,7 +23,7 @@ def test_typed_out_cells_match_their_generator(tmp_path):
 def test_every_typed_out_cell_says_where_it_comes_from(tmp_path):
     netlists.main(tmp_path)
     written = sorted(path.relative_to(tmp_path).with_suffix("").as_posix() for path in tmp_path.rglob("*.spice"))
-    assert written == sorted(TYPED_OUT + COPIES)
+    assert written == sorted(TYPED_OUT + COPIES + ("drawn/squelch_core",))
     for name in TYPED_OUT:
         assert (ROOT / "cells" / f"{name}.spice").read_text().startswith(netlists.GENERATED)
     for name in COPIES:
@@ -38,6 +39,19 @@ def test_copied_schematic_is_its_cell_without_the_wire_loads(name):
     loads = plain.index("* WIRE LOADS")
     assert all(line.startswith("cw_") for line in plain[loads + 1:-1])
     assert drawn[1:] == plain[:loads - 1] + plain[-1:]
+
+
+def test_copied_levels_are_the_macro_and_biquad_without_the_wire_loads():
+    drawn = (ROOT / "cells" / "drawn" / "squelch_core.spice").read_text().splitlines()
+    assert drawn[0] == netlists.COPIED_LEVELS
+    expected = []
+    for name in LEVELS:
+        plain = (ROOT / "spice" / f"{name}.spice").read_text().splitlines()
+        loads = plain.index("* WIRE LOADS")
+        assert all(line.startswith(("cw_", "*")) for line in plain[loads + 1:-1])
+        expected += plain[:loads - 1] + plain[-1:] + [""]
+    assert drawn[1:] == expected[:-1]
+    assert not any(line.startswith("cw_") for line in drawn)
 
 
 def test_wire_loads_with_other_elements_are_refused():
