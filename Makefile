@@ -6,7 +6,8 @@ SEQ := build/seq
 LAYOUT := build/layout
 DRAWN := gm_cmfb gm_in gm_q trim_array bias_gen out_buffer
 DRAWN_GDS := $(foreach cell,$(DRAWN),$(LAYOUT)/$(cell).gds)
-MACRO := $(LAYOUT)/squelch_core.gds
+MACRO := $(LAYOUT)/squelch_core.gds $(LAYOUT)/squelch_core.lef
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all check demo sim seq seq-cosim seq-gl seq-check layout macro layout-png flow-png test clean mismatch-ss op-check \
   crossings datasheet-plots trim model-defaults model-linearity model-spectrum results-table
@@ -240,12 +241,18 @@ $(LAYOUT)/bias_gen.gds: cells/bias_gen.spice
 $(LAYOUT)/out_buffer.gds: cells/out_buffer.spice
 
 # DRAWN MACRO
-# layout/squelch_core.py places the drawn cells and the kit's drivers and straps them.
+# layout/squelch_core.py places the drawn cells and the kit's drivers and straps them, and Magic
+# writes the LEF abstract from that GDS with the kit's technology.
 macro: $(MACRO)
 
 $(LAYOUT)/squelch_core.gds: layout/squelch_core.py layout/rows.py $(DRAWN_GDS) spice/squelch_core.spice \
   spice/biquad.spice
 	$(PYTHON_EXE) layout/squelch_core.py $@
+
+$(LAYOUT)/squelch_core.lef: $(LAYOUT)/squelch_core.gds layout/squelch_core_lef.tcl
+	rm -f $@
+	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/squelch_core_lef.tcl) > squelch_core_lef.log 2>&1
+	test -s $@ || { cat $(LAYOUT)/squelch_core_lef.log; exit 1; }
 
 layout-png: $(foreach cell,$(DRAWN),doc/$(cell)_layout.png)
 
