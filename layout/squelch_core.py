@@ -35,21 +35,22 @@ VIA3_PITCH = 0.5
 
 # FLOORPLAN
 # Every cell stands with its port trunks against the spine, so the left column is mirrored.
-# A pair stands at one height, each half at the same distance from the spine's axis. y is the
-# bottom of the placed box, in um.
+# A pair stands at one height, each half at the same distance from the spine's axis. The
+# buffers sit between the integrators and the input stage, which keeps the BP node's tracks
+# short. y is the bottom of the placed box, in um.
 LEFT, RIGHT = "left", "right"
 INSTANCES = [
     # name        cell          side    y
-    ("xtrim_bp", "trim_array", LEFT, 515.0),
-    ("xtrim_lp", "trim_array", RIGHT, 515.0),
-    ("xgm_fb", "gm_cmfb", LEFT, 338.0),
-    ("xgm_f", "gm_cmfb", RIGHT, 338.0),
-    ("xgm_q", "gm_q", LEFT, 157.0),
-    ("xgm_in", "gm_in", RIGHT, 157.0),
-    ("xbufp", "out_buffer", LEFT, 102.5),
-    ("xbufn", "out_buffer", RIGHT, 102.5),
-    ("xbias", "bias_gen", LEFT, 34.0),
-    ("xvcm", "vcm_gen", RIGHT, 34.0),
+    ("xtrim_bp", "trim_array", LEFT, 492.0),
+    ("xtrim_lp", "trim_array", RIGHT, 492.0),
+    ("xgm_fb", "gm_cmfb", LEFT, 316.0),
+    ("xgm_f", "gm_cmfb", RIGHT, 316.0),
+    ("xbufp", "out_buffer", LEFT, 262.0),
+    ("xbufn", "out_buffer", RIGHT, 262.0),
+    ("xgm_q", "gm_q", LEFT, 142.5),
+    ("xbias", "bias_gen", LEFT, 75.0),
+    ("xgm_in", "gm_in", RIGHT, 75.0),
+    ("xvcm", "vcm_gen", RIGHT, 12.0),
 ]
 PAIRS = [("xtrim_bp", "xtrim_lp"), ("xgm_fb", "xgm_f"), ("xbufp", "xbufn")]
 TWINS = [("bpp", "bpn"), ("lpp", "lpn")]
@@ -301,13 +302,13 @@ def stub_groups(placed):
     return groups
 
 
-def stub_slots(placed, tracks):
+def stub_slots(placed, tracks, reserved=()):
     """y of the metal 4 stub of every port, as far as possible on the port's own trunk.
 
     Twin ports take adjacent heights, so that both halves of a node reach their tracks alike.
     The ports with the shortest trunks choose first.
     """
-    taken, slots = [], {}
+    taken, slots = list(reserved), {}
 
     def cost(port, y):
         outside = max(0.0, port.trunk.bottom + 0.3 - y, y - port.trunk.top + 0.3)
@@ -481,7 +482,7 @@ def place_cells(drawing, by_name, leaf_folder):
 
 
 def draw_stubs(drawing, placed, tracks, reach):
-    slots = stub_slots(placed, tracks)
+    slots = stub_slots(placed, tracks, collector_levels().values())
     for item in placed:
         for port, net in item.leaf.nets.items():
             y, trunk = slots[item.leaf.name, port]
@@ -536,10 +537,14 @@ def draw_rails(drawing, left, right):
     return posts
 
 
+def collector_levels():
+    return {net: grid(COLLECTOR_Y + index * SLOT_PITCH) for index, net in enumerate(COLLECTOR)}
+
+
 def draw_collector(drawing, exits, tracks, reach):
     """Inputs down to the edge, outputs up to their horizontals; returns the inputs' x."""
     y = DRIVER_ROW_Y
-    collector = {net: grid(COLLECTOR_Y + index * SLOT_PITCH) for index, net in enumerate(COLLECTOR)}
+    collector = collector_levels()
     pins = {}
     for net, x, direction in exits:
         if direction < 0:
