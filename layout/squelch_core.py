@@ -60,10 +60,13 @@ LEFT_COLUMN_RIGHT = 193.9  # the spine's left edge
 KEEP_OUT = {"xvcm": (120.0, 60.0)}
 
 # Spine tracks on metal 3, left to right. The integrating nodes sit in the middle, each beside
-# its twin, so that both halves of a pair have the same length and the same neighbours.
+# its twin, so that both halves of a pair have the same length and the same neighbours. The
+# outputs run at the other side of the spine from the inputs.
 TRACKS = [
     # net       width
     ("vss", 2.0),
+    ("outp", STRAP),
+    ("outn", STRAP),
     ("ntail", STRAP),
     ("pcas", STRAP),
     ("ndeg", STRAP),
@@ -92,8 +95,6 @@ TRACKS = [
     ("xbq.cml_lp", STRAP),
     ("inp", STRAP),
     ("inn", STRAP),
-    ("outp", STRAP),
-    ("outn", STRAP),
     ("vdd", 2.0),
 ]
 
