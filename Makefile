@@ -26,7 +26,7 @@ all: seq layout macro
 MAIN_CONFIG := signoff/squelch_biquad.toml
 SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-run-%,$(MAIN_CONFIG) $(filter-out $(MAIN_CONFIG),$(CONFIGS)))
 
-check: seq layout seq-check
+check: seq layout macro seq-check
 	$(MAKE) --no-print-directory -j2 --output-sync=target test op-check
 	$(MAKE) --no-print-directory -j4 --output-sync=target $(SIGNOFF_RUNS)
 	@echo "== signoff/pending"
@@ -254,7 +254,7 @@ $(LAYOUT)/squelch_core.lef: $(LAYOUT)/squelch_core.gds layout/squelch_core_lef.t
 	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/squelch_core_lef.tcl) > squelch_core_lef.log 2>&1
 	test -s $@ || { cat $(LAYOUT)/squelch_core_lef.log; exit 1; }
 
-layout-png: $(foreach cell,$(DRAWN),doc/$(cell)_layout.png)
+layout-png: $(foreach cell,$(DRAWN) squelch_core,doc/$(cell)_layout.png)
 
 doc/%_layout.png: $(LAYOUT)/%.gds layout/snapshot.py
 	klayout -zz -r layout/snapshot.py -rd gds=$< -rd png=$@

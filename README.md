@@ -158,6 +158,57 @@ The extracted devices carry no schematic names, so no bench reads a device of th
 
 Planted faults, each a patch applied to a copy whose first lines say that it is a deliberate test bug: in the gm_cmfb configuration, one degeneration unit drawn 17 um long instead of 27 um, which LVS catches because signoff compares the merged series chain within 1%. In the main configuration, the trim array's largest bank wired to bit 3's control lines, which trim_step catches; the LP integrator's trim array given the code bus in reverse bit order, which the block runs of the model cannot see and model_agreement catches at every corner; the sequencer's settle phase counted one period short, which the logic testbench catches; and gm_q's band line tied to VDD, so its degeneration stays short in band 1, which band1_peak_gain catches.
 
+## Drawn macro
+
+squelch_core is drawn whole by `layout/squelch_core.py`, which places the drawn cells and the kit's driver cells on a fixed floorplan and joins them with straps on fixed tracks. It takes every connection from `spice/squelch_core.spice` and `spice/biquad.spice`, and each cell's box and port trunks from the cell's GDS in `build/layout` (the labels on its metal 3 trunks), so a leaf cell that changes moves its straps with it. The script holds the floorplan as two tables, the instances with their column and height and the spine's tracks from left to right. `make macro` builds `build/layout/squelch_core.gds` and the LEF abstract `build/layout/squelch_core.lef`, which Magic writes from that GDS with the kit's technology (pins on their labelled shapes, the rest as obstructions).
+
+- The cells stand in two columns about a vertical spine, each with its port trunks against the spine, so the left column is mirrored. From the top: the two trim arrays, gm_fb beside gm_f, the two buffers, gm_q over bias_gen beside gm_in, and vcm_gen at the bottom right. The trim arrays, the two gm_cmfb and the two buffers are pairs, each at one height and at the same distance from the spine's axis.
+- The spine holds one metal 3 track per net, 32 in all: VSS and VDD 2 um wide at its edges, and the others 0.4 um wide at a 1.2 um pitch. A metal 4 stub runs from each port trunk straight to its net's track, with a via3 at either end, each stub at a height of its own. A trunk too short for its stub is lengthened on metal 3, where no other metal 3 of the cell lies.
+- The halves of each integrating node (bpp and bpn, lpp and lpn) have adjacent tracks in the middle of the spine, and their stubs take adjacent heights on every cell and pair, so both halves of a node have tracks of the same length. The buffers sit between the integrators and the input stage to keep the BP tracks short, and the outputs run at the far side of the spine from the inputs.
+- The kit's drivers (13 sky130_fd_sc_hd__inv_1 and one sky130_fd_sc_hd__buf_4, with sky130_fd_sc_hd__tapvpwrvgnd_1 cells for the n-well) stand in one abutted row under the left column. Their inputs leave downward to the pins, and their outputs rise to metal 4 horizontals below the cells, which run to the spine.
+- A VSS ring surrounds a VDD ring, both 3 um wide, on metal 4 across and metal 3 up the sides, and each joins its track at the top and the bottom of the spine. Every side of a ring is a pin of its supply as well.
+- Every pin is a metal 3 shape on the bottom edge, 2 um deep and labelled on the pin layer (70/16).
+
+vcm_gen is not drawn on this branch yet, so its place is a 120 by 60 um keep-out and its nets have their tracks with no stubs from it. The macro is 438.8 by 781.8 um (0.343 mm²), above the budget of about 0.2 mm², because the drawn cells' own boxes already take 0.230 mm². The rest is the spine, the rings, the driver row and the space that the cells' differing widths leave in each column.
+
+| Block | Instances | Box (um) | Area (um²) | Share of the macro |
+|---|---|---|---|---|
+| trim_array | 2 | 183.9 by 279.8 | 102,907 | 30.0 % |
+| gm_cmfb | 2 | 165.0 by 172.9 | 57,050 | 16.6 % |
+| gm_in | 1 | 154.0 by 177.1 | 27,280 | 8.0 % |
+| gm_q | 1 | 129.5 by 116.1 | 15,039 | 4.4 % |
+| out_buffer | 2 | 126.9 by 50.5 | 12,823 | 3.7 % |
+| bias_gen | 1 | 112.5 by 64.2 | 7,229 | 2.1 % |
+| vcm_gen (keep-out) | 1 | 120.0 by 60.0 | 7,200 | 2.1 % |
+| spine, rings, drivers and free space | | | 113,521 | 33.1 % |
+
+| Pin | Layer | x of the shape on the bottom edge (um) |
+|---|---|---|
+| vss | met3 (and every side of the outer ring, met3 and met4) | 195.9 to 197.9 |
+| outp, outn | met3 | 198.9 to 199.3, 200.3 to 200.7 |
+| iref | met3 | 205.9 to 206.3 |
+| inp, inn | met3 | 238.1 to 238.5, 239.5 to 239.9 |
+| vdd | met3 (and every side of the inner ring, met3 and met4) | 240.9 to 242.9 |
+| bias_en, hold_in | met3 | 160.585 to 160.985, 163.805 to 164.205 |
+| trim0 to trim4 | met3 | 167.025 to 167.425, then every 3.22 um to 179.905 to 180.305 |
+| band | met3 | 183.125 to 183.525 |
+| ready_in, ready | met3 | 184.76 to 185.16, 186.255 to 186.655 |
+
+`signoff run signoff/squelch_core.toml` checks the macro alone (kind analog, the corners of the gm_cmfb limits inline): DRC in the kit's KLayout deck and in Magic, LVS against `cells/drawn/squelch_core.spice`, which `cells/netlists.py` copies from the two levels less their wire loads, the LEF abstract against the layout, and one row, core_peak_gain_drawn. Its bench (`benches/core_gain.sp`) runs the trim search on the extracted macro and takes the peak gain at the chosen code, within the peak_gain row's 18 dB and 1.5 dB. The main configuration does not take the macro's layout yet. Figures of that run at commit e93d45f, with vcm_gen's keep-out:
+
+| Figure | squelch_core |
+|---|---|
+| DRC (KLayout deck and Magic) | 0 errors |
+| LEF abstract | matches the layout (size, pins on their own nets, all metal covered) |
+| LVS (netgen) | no match: the layout lacks vcm_gen, and every other device matches after merging (26 of 27 MIM, 135 of 136 nfet_01v8, 91 of 92 pfet_01v8, 30 of 32 res_xhigh_po) |
+| size | 438.8 by 781.8 um (343,049 um²) |
+| wiring capacitance | 13,116 fF, of which 814 fF on bpp, 880 fF on bpn, 589 fF on lpp and 643 fF on lpn (the cells' own wiring on those nodes included) |
+| peak gain (16.5 to 19.5 dB) | not measured: vcm has no driver without vcm_gen, and the run at tt ends in a singular matrix |
+
+Both failures stand in `signoff/pending` until vcm_gen is drawn.
+
+![squelch_core layout](doc/squelch_core_layout.png)
+
 ## Ports
 
 The ports and their timing are given once, in the datasheet's Ports section (`doc/datasheet.rst`). READY rises 26 clock periods after the first clock edge that follows the fall of PD.
@@ -172,6 +223,7 @@ make check    # what CI runs: build, measurement tests, signoff run on every con
 make test     # the test command: the tests of the measurement code alone
 make sim BENCH=ac CORNER=ss_cold   # one bench at one corner while designing
 make layout   # build/layout/gm_cmfb.gds, gm_in.gds and gm_q.gds from their scripts in layout/
+make macro    # build/layout/squelch_core.gds from layout/squelch_core.py, and its LEF abstract from Magic
 make layout-png   # doc/gm_cmfb_layout.png, gm_in_layout.png and gm_q_layout.png from the built GDS
 make mismatch-ss  # 16 mismatch samples of the ac and hd3 benches at ss_cold, at the nominal input level, at its low end and in band 1 (mismatch-ss-nominal, -low, -band1), in doc/mismatch_ss*.rst
 make crossings  # each block's shortest bench at the crossings, table in doc/crossings.rst
