@@ -205,7 +205,7 @@ vcm_gen is not drawn on this branch yet, so its place is a 120 by 60 um keep-out
 | wiring capacitance | 13,116 fF, of which 814 fF on bpp, 880 fF on bpn, 589 fF on lpp and 643 fF on lpn (the cells' own wiring on those nodes included) |
 | peak gain (16.5 to 19.5 dB) | not measured: vcm has no driver without vcm_gen, and the run at tt ends in a singular matrix |
 
-Both failures stand in `signoff/pending` until vcm_gen is drawn.
+The cells' own wiring on the same ports, from each cell's extraction alone (`signoff extract`), comes to 712 fF on bpp, 774 fF on bpn, 537 fF on lpp and 594 fF on lpn, so the macro's straps add about 102, 106, 53 and 49 fF, against the schematic's estimates of 35 fF on each BP half and 20 fF on each LP half. Both failures stand in `signoff/pending` until vcm_gen is drawn.
 
 ![squelch_core layout](doc/squelch_core_layout.png)
 
