@@ -5,7 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from rows import LI, MCON, MET1, MET2, MET3, MET3_LABEL, MET4, VIA3, Drawing, grid
+from rows import CAPM, CLEARANCE, LI, MCON, MET1, MET2, MET3, MET3_LABEL, MET4, VIA3, Drawing, grid
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd"
@@ -188,6 +188,7 @@ class Cell:
     trunks: dict  # port to its metal 3 trunk
     met3: db.Region
     met4: db.Region
+    plates: db.Region  # MIM top plates
 
 
 def copy_cell(layout, source, name):
@@ -210,8 +211,8 @@ def drawn_cell(layout, path):
         if not under:
             raise ValueError(f"{path.name}: label {text.dtext.string} is on no metal 3 shape")
         trunks[text.dtext.string] = min(under, key=lambda box: box.width())
-    region = {layer: db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged() for layer in (MET3, MET4)}
-    return Cell(cell.cell_index(), cell.dbbox(), trunks, region[MET3], region[MET4])
+    region = {layer: db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged() for layer in (MET3, MET4, CAPM)}
+    return Cell(cell.cell_index(), cell.dbbox(), trunks, region[MET3], region[MET4], region[CAPM])
 
 
 @dataclass
@@ -267,6 +268,7 @@ class Port:
     trunk: db.DBox
     others: db.Region  # the cell's metal 3 apart from this trunk
     met4: db.Region
+    plates: db.Region
 
 
 def twins(first, second):
@@ -285,10 +287,11 @@ def stub_groups(placed):
     for item in placed:
         met3 = item.cell.met3.transformed(item.trans.to_itype(0.001))
         met4 = item.cell.met4.transformed(item.trans.to_itype(0.001))
+        plates = item.cell.plates.transformed(item.trans.to_itype(0.001))
         for name, net in item.leaf.nets.items():
             trunk = item.cell.trunks[name].transformed(item.trans)
             own = met3.interacting(db.Region(database_box(trunk)))
-            ports.append(Port(item, name, net, trunk, met3 - own, met4))
+            ports.append(Port(item, name, net, trunk, met3 - own, met4, plates))
     groups, grouped = [], set()
     for index, port in enumerate(ports):
         if index in grouped:
@@ -321,6 +324,10 @@ def stub_slots(placed, tracks, reserved=()):
         x = port.trunk.center().x
         stub = db.DBox(min(x, tracks[port.net]) - 0.25, y - STRAP / 2, max(x, tracks[port.net]) + 0.25, y + STRAP / 2)
         if touches(port.met4, stub, CLEAR):
+            return False
+        # A via3 over a MIM plate would land on the top plate, not on the trunk beneath it.
+        if touches(port.plates, db.DBox(x - VIA3_SIZE / 2, y - VIA3_SIZE / 2, x + VIA3_SIZE / 2, y + VIA3_SIZE / 2),
+                   CLEARANCE):
             return False
         extension = extension_box(port.trunk, y)
         return not (extension and touches(port.others, extension, CLEAR))

@@ -114,6 +114,14 @@ def test_every_leaf_port_gets_its_stub(drawing):
             assert not (landed & met4).is_empty(), f"{name}.{port} has no stub"
 
 
+def test_no_strap_via_lands_on_a_mim_plate(drawing):
+    via3 = db.Region(drawing.cell.shapes(drawing.layout.layer(*squelch_core.VIA3)))
+    for name, item in drawing.instances.items():
+        plates = item.cell.plates.transformed(item.trans.to_itype(0.001))
+        assert (via3 & plates).is_empty(), name
+        assert via3.interacting(plates.sized(1340)).is_empty(), name
+
+
 # REFUSED FLOORPLANS
 def test_overlapping_cells_are_refused(leaf_folder, monkeypatch):
     moved = [(name, cell, side, 400.0 if name == "xgm_q" else y) for name, cell, side, y in squelch_core.INSTANCES]

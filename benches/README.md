@@ -20,4 +20,4 @@ Minutes are those of one run in the clean-clone CI run of 2026-12-26 (commit 7df
 | logic, logic_reset | `tb/logic.py`, `tb/logic_reset.py` | the sequencer's self-checking bench around the model, and its reset test | logic_bench, logic_reset | none | 0.5 |
 | flow | `flow/seq_flow.py` | the sequencer's OpenROAD flow on sky130hd | flow_setup, flow_hold, flow_route, flow_derate | its Liberty corners | 2.0 |
 
-The drawn blocks have a bench each in their own configurations: `gm_cmfb_loop.sp` (the phase margin of the drawn gm_cmfb's common-mode loop as gm_fb on the BP node), `gm_in_linearity.sp` and `gm_q_linearity.sp` with `gm_linearity.inc` (the third harmonic of the drawn transconductor's output current at the swing it sees in the channel), `trim_array_step.sp` (the largest step of the drawn array's capacitance between adjacent codes), `out_buffer_loop.sp` (the phase margin of the drawn out_buffer into 2 pF, which runs the main configuration's loop bench on the drawn cell with bias_gen's schematic as its fixture), `bias_gen_startup.sp` (the drawn bias generator's branch currents at the end of the bias phase from every node at 0 V, with the gates of its next stages on its lines), and `core_gain.sp` (the drawn macro's peak gain at the code that the trim search picks, through `run_deck.py` on the extracted macro, which comes ahead of the fixture's schematic copy because ngspice keeps the first definition of a subcircuit). That last one goes through `run_deck.py --from-zero`, which restores the resistor coefficient but runs no wake, since the run must start with every node at 0 V. The includes are the fixture around squelch_core (`fixture.inc`), the operating-point fallback (`converge.inc`), the trim search (`trim_search.inc`), the buffer's loop bench (`buffer_loop.inc`) and the headroom replicas (`headroom_replicas.inc`, typed out by `headroom_replicas.py`).
+The drawn blocks have a bench each in their own configurations: `gm_cmfb_loop.sp` (the phase margin of the drawn gm_cmfb's common-mode loop as gm_fb on the BP node), `gm_in_linearity.sp` and `gm_q_linearity.sp` with `gm_linearity.inc` (the third harmonic of the drawn transconductor's output current at the swing it sees in the channel), `trim_array_step.sp` (the largest step of the drawn array's capacitance between adjacent codes), `out_buffer_loop.sp` (the phase margin of the drawn out_buffer into 2 pF, which runs the main configuration's loop bench on the drawn cell with bias_gen's schematic as its fixture), and `bias_gen_startup.sp` (the drawn bias generator's branch currents at the end of the bias phase from every node at 0 V, with the gates of its next stages on its lines). That last one goes through `run_deck.py --from-zero`, which restores the resistor coefficient but runs no wake, since the run must start with every node at 0 V. `core_gain.sp` gives the drawn macro's peak gain at the code that the trim search picks, through `run_deck.py` on the extracted macro, which comes ahead of the fixture's schematic copy because ngspice keeps the first definition of a subcircuit. The includes are the fixture around squelch_core (`fixture.inc`), the operating-point fallback (`converge.inc`), the trim search (`trim_search.inc`), the buffer's loop bench (`buffer_loop.inc`) and the headroom replicas (`headroom_replicas.inc`, typed out by `headroom_replicas.py`).
