@@ -194,7 +194,7 @@ vcm_gen is not drawn on this branch yet, so its place is a 120 by 60 um keep-out
 | band | met3 | 183.125 to 183.525 |
 | ready_in, ready | met3 | 184.76 to 185.16, 186.255 to 186.655 |
 
-`signoff run signoff/squelch_core.toml` checks the macro alone (kind analog, the corners of the gm_cmfb limits inline): DRC in the kit's KLayout deck and in Magic, LVS against `cells/drawn/squelch_core.spice`, which `cells/netlists.py` copies from the two levels less their wire loads, the LEF abstract against the layout, and one row, core_peak_gain_drawn. Its bench (`benches/core_gain.sp`) runs the trim search on the extracted macro and takes the peak gain at the chosen code, within the peak_gain row's 18 dB and 1.5 dB. The main configuration does not take the macro's layout yet. Figures of that run at commit e93d45f, with vcm_gen's keep-out:
+`signoff run signoff/squelch_core.toml` checks the macro alone (kind analog, the corners of the gm_cmfb limits inline): DRC in the kit's KLayout deck and in Magic, LVS against `cells/drawn/squelch_core.spice`, which `cells/netlists.py` copies from the two levels less their wire loads, the LEF abstract against the layout, and one row, core_peak_gain_drawn. Its bench (`benches/core_gain.sp`) runs the trim search on the extracted macro and takes the peak gain at the chosen code, within the peak_gain row's 18 dB and 1.5 dB. The main configuration does not take the macro's layout yet. Figures of that run at commit 8b05071, with vcm_gen's keep-out:
 
 | Figure | squelch_core |
 |---|---|
