@@ -6,15 +6,17 @@ SEQ := build/seq
 LAYOUT := build/layout
 DRAWN := gm_cmfb gm_in gm_q trim_array bias_gen out_buffer vcm_gen
 DRAWN_GDS := $(foreach cell,$(DRAWN),$(LAYOUT)/$(cell).gds)
+MACRO := $(LAYOUT)/squelch_core.gds $(LAYOUT)/squelch_core.lef
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all check demo sim seq seq-cosim seq-gl seq-check layout layout-png flow-png test clean mismatch-ss op-check \
+.PHONY: all check demo sim seq seq-cosim seq-gl seq-check layout macro layout-png flow-png test clean mismatch-ss op-check \
   crossings datasheet-plots trim model-defaults model-linearity model-spectrum results-table
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= ac
 CORNER ?= tt
 
-all: seq layout
+all: seq layout macro
 
 # CI
 # The tests and the operating-point check run side by side, since the tests use one core and the
@@ -24,7 +26,7 @@ all: seq layout
 MAIN_CONFIG := signoff/squelch_biquad.toml
 SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-run-%,$(MAIN_CONFIG) $(filter-out $(MAIN_CONFIG),$(CONFIGS)))
 
-check: seq layout seq-check
+check: seq layout macro seq-check
 	$(MAKE) --no-print-directory -j2 --output-sync=target test op-check
 	$(MAKE) --no-print-directory -j4 --output-sync=target $(SIGNOFF_RUNS)
 	@echo "== signoff/pending"
@@ -239,7 +241,21 @@ $(LAYOUT)/bias_gen.gds: cells/bias_gen.spice
 $(LAYOUT)/out_buffer.gds: cells/out_buffer.spice
 $(LAYOUT)/vcm_gen.gds: cells/vcm_gen.spice
 
-layout-png: $(foreach cell,$(DRAWN),doc/$(cell)_layout.png)
+# DRAWN MACRO
+# layout/squelch_core.py places the drawn cells and the kit's drivers and straps them, and Magic
+# writes the LEF abstract from that GDS with the kit's technology.
+macro: $(MACRO)
+
+$(LAYOUT)/squelch_core.gds: layout/squelch_core.py layout/rows.py $(DRAWN_GDS) spice/squelch_core.spice \
+  spice/biquad.spice
+	$(PYTHON_EXE) layout/squelch_core.py $@
+
+$(LAYOUT)/squelch_core.lef: $(LAYOUT)/squelch_core.gds layout/squelch_core_lef.tcl
+	rm -f $@
+	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/squelch_core_lef.tcl) > squelch_core_lef.log 2>&1
+	test -s $@ || { cat $(LAYOUT)/squelch_core_lef.log; exit 1; }
+
+layout-png: $(foreach cell,$(DRAWN) squelch_core,doc/$(cell)_layout.png)
 
 doc/%_layout.png: $(LAYOUT)/%.gds layout/snapshot.py
 	klayout -zz -r layout/snapshot.py -rd gds=$< -rd png=$@
