@@ -321,5 +321,5 @@ results-table:
 	  --config squelch_biquad=signoff/squelch_biquad.toml --config gm_cmfb=signoff/gm_cmfb.toml \
 	  --config gm_in=signoff/gm_in.toml --config gm_q=signoff/gm_q.toml --config trim_array=signoff/trim_array.toml \
 	  --config bias_gen=signoff/bias_gen.toml --config out_buffer=signoff/out_buffer.toml \
-	  --config vcm_gen=signoff/vcm_gen.toml \
+	  --config vcm_gen=signoff/vcm_gen.toml --config squelch_core=signoff/squelch_core.toml \
 	  --markdown README.md --rst doc/datasheet.rst

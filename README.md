@@ -187,7 +187,7 @@ squelch_core is drawn whole by `layout/squelch_core.py`, which places the drawn 
 - A VSS ring surrounds a VDD ring, both 3 um wide, on metal 4 across and metal 3 up the sides, and each joins its track at the top and the bottom of the spine. Every side of a ring is a pin of its supply as well.
 - Every pin is a metal 3 shape on the bottom edge, 2 um deep and labelled on the pin layer (70/16).
 
-vcm_gen is not drawn on this branch yet, so its place is a 120 by 60 um keep-out and its nets have their tracks with no stubs from it. The macro is 438.8 by 781.8 um (0.343 mm²), above the budget of about 0.2 mm², because the drawn cells' own boxes already take 0.230 mm². The rest is the spine, the rings, the driver row and the space that the cells' differing widths leave in each column.
+The macro is 438.8 by 781.8 um (0.343 mm²), above the budget of about 0.2 mm², because the drawn cells' own boxes already take 0.230 mm². The rest is the spine, the rings, the driver row and the space that the cells' differing widths leave in each column.
 
 | Block | Instances | Box (um) | Area (um²) | Share of the macro |
 |---|---|---|---|---|
@@ -197,8 +197,8 @@ vcm_gen is not drawn on this branch yet, so its place is a 120 by 60 um keep-out
 | gm_q | 1 | 129.5 by 116.1 | 15,039 | 4.4 % |
 | out_buffer | 2 | 126.9 by 50.5 | 12,823 | 3.7 % |
 | bias_gen | 1 | 112.5 by 64.2 | 7,229 | 2.1 % |
-| vcm_gen (keep-out) | 1 | 120.0 by 60.0 | 7,200 | 2.1 % |
-| spine, rings, drivers and free space | | | 113,521 | 33.1 % |
+| vcm_gen | 1 | 62.4 by 52.5 | 3,277 | 1.0 % |
+| spine, rings, drivers and free space | | | 117,444 | 34.2 % |
 
 | Pin | Layer | x of the shape on the bottom edge (um) |
 |---|---|---|
@@ -212,18 +212,18 @@ vcm_gen is not drawn on this branch yet, so its place is a 120 by 60 um keep-out
 | band | met3 | 183.125 to 183.525 |
 | ready_in, ready | met3 | 184.76 to 185.16, 186.255 to 186.655 |
 
-`signoff run signoff/squelch_core.toml` checks the macro alone (kind analog, the corners of the gm_cmfb limits inline): DRC in the kit's KLayout deck and in Magic, LVS against `cells/drawn/squelch_core.spice`, which `cells/netlists.py` copies from the two levels less their wire loads, the LEF abstract against the layout, and one row, core_peak_gain_drawn. Its bench (`benches/core_gain.sp`) runs the trim search on the extracted macro and takes the peak gain at the chosen code, within the peak_gain row's 18 dB and 1.5 dB. The main configuration does not take the macro's layout yet. Figures of that run at commit 8b05071, with vcm_gen's keep-out:
+`signoff run signoff/squelch_core.toml` checks the macro alone (kind analog, the corners of the gm_cmfb limits inline): DRC in the kit's KLayout deck and in Magic, LVS against `cells/drawn/squelch_core.spice`, which `cells/netlists.py` copies from the two levels less their wire loads, the LEF abstract against the layout, and one row, core_peak_gain_drawn. Its bench (`benches/core_gain.sp`) runs the trim search on the extracted macro and takes the peak gain at the chosen code, within the peak_gain row's 18 dB and 1.5 dB. The main configuration does not take the macro's layout yet. Figures of the clean-clone CI run named under Results, extracted:
 
 | Figure | squelch_core |
 |---|---|
 | DRC (KLayout deck and Magic) | 0 errors |
 | LEF abstract | matches the layout (size, pins on their own nets, all metal covered) |
-| LVS (netgen) | no match: the layout lacks vcm_gen, and every other device matches after merging (26 of 27 MIM, 135 of 136 nfet_01v8, 91 of 92 pfet_01v8, 30 of 32 res_xhigh_po) |
+| LVS (netgen) | match, 806 devices and 17 ports |
 | size | 438.8 by 781.8 um (343,049 um²) |
-| wiring capacitance | 13,116 fF, of which 814 fF on bpp, 880 fF on bpn, 589 fF on lpp and 643 fF on lpn (the cells' own wiring on those nodes included) |
-| peak gain (16.5 to 19.5 dB) | not measured: vcm has no driver without vcm_gen, and the run at tt ends in a singular matrix |
+| wiring capacitance | 13,223 fF, of which 815 fF on bpp, 880 fF on bpn, 589 fF on lpp and 643 fF on lpn (the cells' own wiring on those nodes included) |
+| peak gain at tt, ss_cold, ff_hot (16.5 to 19.5 dB) | 18.07, 17.89, 18.15 dB at codes 11, 1 and 28 |
 
-The cells' own wiring on the same ports, from each cell's extraction alone (`signoff extract`), comes to 712 fF on bpp, 774 fF on bpn, 537 fF on lpp and 594 fF on lpn, so the macro's straps add about 102, 106, 53 and 49 fF, against the schematic's estimates of 35 fF on each BP half and 20 fF on each LP half. Both failures stand in `signoff/pending` until vcm_gen is drawn.
+The cells' own wiring on the same ports, from each cell's extraction alone (`signoff extract`), comes to 712 fF on bpp, 774 fF on bpn, 537 fF on lpp and 594 fF on lpn, so the macro's straps add about 102, 106, 53 and 49 fF, against the schematic's estimates of 35 fF on each BP half and 20 fF on each LP half.
 
 ![squelch_core layout](doc/squelch_core_layout.png)
 
