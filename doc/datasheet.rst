@@ -122,7 +122,7 @@ The trim array and its span serve both bands, and band 1 has its own best code. 
 Performance
 -----------
 
-Every figure in the table comes from ``.ci/run`` of 2026-12-26 at commit 6584f60 on a clean clone of main beside the shared folder, which ran ``make demo`` and then ``signoff run`` whole on each of the eight configurations (squelch_biquad, gm_cmfb, gm_in, gm_q, trim_array, bias_gen, out_buffer and vcm_gen), each row at the corners that its limit names, in 852 s in all with an empty HOME. All eight ended SIGNOFF PASS. The band-1 columns hold the rows of the project's own that repeat a band-0 row in band 1. band_change and its companions change the band both ways in one run, and the input_low and input_high rows repeat the ac and hd3 rows with the input 0.1 V below 0.55 VDD at ss_cold and above it at ff_hot. The stretch rows temp_drift and band1_input_noise (at ss_cold) are missed and listed as pending. ``make results-table`` wrote the table from that run's reports, with signoff's own status of each row. Every limit is the specification's, or for the rows of the drawn blocks and our own rows, the project's. The analog rows of the main configuration come from transistors, with gm_fb, gm_f, gm_in, gm_q and both trim arrays from their extracted layouts and bias_gen, vcm_gen and the output buffers from their schematics with estimated wire loads. signoff reports such a run as "schematic", because it says schematic where any block of a bench is a schematic. The rows of the drawn blocks come from their extracted layouts. model_agreement and temp_drift come from the model, the first compared with the transistors at the model's code. The logic rows ("configured") run the sequencer's RTL, its gate-level netlist and its routed block. The bench of each row is named by the first part of its figure in the specification's rows (for example ``ac.f0_error_pct``). Figures with two values name the case of each: the band-pass (BP) and low-pass (LP) loops, and power-down entered from operation and from power-up. bias_gen_startup_drawn gives band 0 and then band 1.
+Every figure in the table comes from ``.ci/run`` of 2026-12-26 at commit a79107b on a clean clone of main beside the shared folder, which ran ``make demo`` and then ``signoff run`` whole on each of the nine configurations (squelch_biquad, gm_cmfb, gm_in, gm_q, trim_array, bias_gen, out_buffer, vcm_gen and squelch_core), each row at the corners that its limit names, in 949 s in all with an empty HOME. All nine ended SIGNOFF PASS. The band-1 columns hold the rows of the project's own that repeat a band-0 row in band 1. band_change and its companions change the band both ways in one run, and the input_low and input_high rows repeat the ac and hd3 rows with the input 0.1 V below 0.55 VDD at ss_cold and above it at ff_hot. The stretch rows temp_drift and band1_input_noise (at ss_cold) are missed and listed as pending. ``make results-table`` wrote the table from that run's reports, with signoff's own status of each row. Every limit is the specification's, or for the rows of the drawn blocks and our own rows, the project's. The analog rows of the main configuration come from transistors, with gm_fb, gm_f, gm_in, gm_q and both trim arrays from their extracted layouts and bias_gen, vcm_gen and the output buffers from their schematics with estimated wire loads. signoff reports such a run as "schematic", because it says schematic where any block of a bench is a schematic. The rows of the drawn blocks come from their extracted layouts. model_agreement and temp_drift come from the model, the first compared with the transistors at the model's code. The logic rows ("configured") run the sequencer's RTL, its gate-level netlist and its routed block. The bench of each row is named by the first part of its figure in the specification's rows (for example ``ac.f0_error_pct``). Figures with two values name the case of each: the band-pass (BP) and low-pass (LP) loops, and power-down entered from operation and from power-up. bias_gen_startup_drawn gives band 0 and then band 1.
 
 A dash is a corner that the row does not judge and the run did not simulate. A printed figure is one that signoff printed at a corner the row does not judge.
 
@@ -835,6 +835,17 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - \-
      - extracted
      - met
+   * - core_peak_gain_drawn
+     - 16.5 to 19.5
+     - dB
+     - 18.07
+     - 17.89
+     - 18.15
+     - \-
+     - \-
+     - \-
+     - extracted
+     - met
 
 .. end of results table
 
@@ -843,7 +854,7 @@ The same run printed figures that no row judges. ``headroom_mv``, which counts t
 Drawn blocks
 ~~~~~~~~~~~~
 
-Seven blocks are drawn, each by its own klayout.db script in ``layout/``, and each is checked alone by a configuration of kind analog with one row on the extracted cell. In the CI run at commit 6584f60 every one found 0 DRC errors in the kit's KLayout deck and in Magic and matched its schematic in netgen, and every row in the table above whose netlist is "extracted" is its own. The whole circuit takes the extractions of gm_cmfb, gm_in, gm_q and trim_array, whose netlists carry no wire loads of their own. bias_gen, out_buffer and vcm_gen are judged extracted in their own configurations only, and the whole circuit simulates them from their schematics with estimated wire loads.
+Seven blocks are drawn, each by its own klayout.db script in ``layout/``, and each is checked alone by a configuration of kind analog with one row on the extracted cell. In the CI run at commit a79107b every one found 0 DRC errors in the kit's KLayout deck and in Magic and matched its schematic in netgen, and every row in the table above whose netlist is "extracted" is its own. The whole circuit takes the extractions of gm_cmfb, gm_in, gm_q and trim_array, whose netlists carry no wire loads of their own. bias_gen, out_buffer and vcm_gen are judged extracted in their own configurations only, and the whole circuit simulates them from their schematics with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -898,6 +909,94 @@ Seven blocks are drawn, each by its own klayout.db script in ``layout/``, and ea
      - vcm_settle_drawn
 
 The areas and the wiring capacitance are signoff's figures of that run (``area_um2``, ``wiring_fF``), the sizes come from the scripts' GDS, and the device counts from each configuration's LVS. The extracted wiring on gm_in's output nets and on bias_gen's and out_buffer's nets is several times the schematics' estimates (gm_in's outputs carry 138 and 142 fF against 10 fF, out_buffer's output 142 fF against 10 fF), and only the first is in the whole circuit so far.
+
+Drawn macro
+~~~~~~~~~~~
+
+``layout/squelch_core.py`` places the seven drawn cells (two trim arrays, gm_fb and gm_f, gm_in, gm_q, two buffers, bias_gen and vcm_gen) and the kit's drivers in two columns about a spine of metal 3 tracks, one a net, and joins each port to its track by a metal 4 stub. Matched pairs sit mirrored about the spine (the trim arrays, gm_fb and gm_f, the buffers), and the halves of each integrating node have adjacent tracks. A VSS ring surrounds a VDD ring, and every pin is a metal 3 shape on the bottom edge. ``make macro`` writes the GDS and a LEF abstract by Magic, neither committed. ``signoff run signoff/squelch_core.toml`` found 0 DRC errors in both decks, an LVS match of 806 devices and 17 ports against the two levels less their wire loads, and a LEF abstract that matches the layout, in the CI run at commit a79107b. Its row core_peak_gain_drawn (16.5 to 19.5 dB) gave 18.07, 17.89 and 18.15 dB at tt, ss_cold and ff_hot, at codes 11, 1 and 28, on the extracted macro. The main configuration does not take the macro's layout yet, so the rows above still see the straps' wiring as the estimated wire loads of squelch_core and the biquad.
+
+The macro is 438.8 by 781.8 um (0.343 mm²), above the plan's budget of about 0.2 mm², because the drawn cells' own boxes already take 0.226 mm².
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Instances
+     - Area (um²)
+     - Share of the macro
+   * - trim_array
+     - 2
+     - 102,907
+     - 30.0 %
+   * - gm_cmfb
+     - 2
+     - 57,050
+     - 16.6 %
+   * - gm_in
+     - 1
+     - 27,280
+     - 8.0 %
+   * - gm_q
+     - 1
+     - 15,039
+     - 4.4 %
+   * - out_buffer
+     - 2
+     - 12,823
+     - 3.7 %
+   * - bias_gen
+     - 1
+     - 7,229
+     - 2.1 %
+   * - vcm_gen
+     - 1
+     - 3,277
+     - 1.0 %
+   * - spine, rings, drivers and free space
+     - none
+     - 117,444
+     - 34.2 %
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - x of the shape on the bottom edge (um)
+   * - vss
+     - met3, and every side of the outer ring (met3 and met4)
+     - 195.9 to 197.9
+   * - outp, outn
+     - met3
+     - 198.9 to 199.3, 200.3 to 200.7
+   * - iref
+     - met3
+     - 205.9 to 206.3
+   * - inp, inn
+     - met3
+     - 238.1 to 238.5, 239.5 to 239.9
+   * - vdd
+     - met3, and every side of the inner ring (met3 and met4)
+     - 240.9 to 242.9
+   * - bias_en, hold_in
+     - met3
+     - 160.585 to 160.985, 163.805 to 164.205
+   * - trim0 to trim4
+     - met3
+     - 167.025 to 167.425, then every 3.22 um to 179.905 to 180.305
+   * - band
+     - met3
+     - 183.125 to 183.525
+   * - ready_in, ready
+     - met3
+     - 184.76 to 185.16, 186.255 to 186.655
+
+Every pin shape is 2 um deep from the bottom edge. The extraction puts 815 fF on bpp, 880 fF on bpn, 589 fF on lpp and 643 fF on lpn, the cells' own wiring included, of which the straps add about 100 fF to each BP half and 50 fF to each LP half.
+
+.. figure:: squelch_core_layout.png
+   :width: 40 %
+
+   The drawn macro from ``make doc/squelch_core_layout.png``.
 
 Plots
 -----

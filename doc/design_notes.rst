@@ -447,6 +447,8 @@ The main configuration alone, run whole with ``signoff run`` on a clean clone at
 
 The clean-clone CI run at commit 6584f60, with gm_cmfb, gm_in, gm_q and both trim arrays extracted in the main configuration and eight configurations, took 852 s. The main configuration's rows took 526 s (3876 s of runs: ac 932 s in 24 runs, system 820 s, band_change 648 s, hd3 592 s, model 238 s, pd 237 s, noise 195 s) and its planted faults 114 s, and all eight configurations ended SIGNOFF PASS. The longest single runs were band_change (221 s) and system (148 s). Two clean-clone runs before it, at d8f5083 (927 s) and 032fe17 (801 s), met every row but failed the faults check on msb_on_bit3 (see Drawn integrating side in the whole circuit).
 
+The clean-clone CI run at commit a79107b, with the drawn macro's configuration as the ninth, took 949 s. The main configuration's rows took 578 s (4250 s of runs) and its planted faults 114 s, with the block configurations and the macro's beside it, and all nine configurations ended SIGNOFF PASS.
+
 Run time of the ac bench
 ------------------------
 
