@@ -28,8 +28,9 @@ xpcl vdd pcas vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=1 ad=15.08 as=15.08 pd=104.
 * The unit replica is a W=1 L=8 tail on ntail. The pcas replica is a load unit, its gate on a diode
 * fed by one unit, under a cascode unit on pcas and drained at 0.55 VDD, so a late pcas starves it.
 * The ndeg replica is a tail unit over the 16 TAIL_RES_L units that each tail unit of the channel
-* sits over in band 0, and 32 in band 1. Their resistance is ideal here (1.18 MOhm in band 0),
-* since the replica only reads how the line settles.
+* sits over in band 0, and 32 in band 1, drawn as one kit body of their length. ngspice drops the
+* body's coefficient here, which scales the replica's current alike at both reading times, so the
+* error that it reads does not move.
 vamunit vdd nunit 0
 xunit nunit ntail 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcmld cmlr cmlr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -40,7 +41,7 @@ xload nlc cmlr nls vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 
 xcasc ncd pcas nlc vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vamdeg vdd ndu 0
 xdegu ndu ndeg sdu 0 sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-rdegu sdu 0 {(1 + band) * 1.184meg}
+xrdegu sdu 0 0 sky130_fd_pr__res_xhigh_po_0p35 l={160 * (1 + band)}
 
 .save v(vdd) v(en) v(ntail) v(pcas) v(ndeg) i(vamunit) i(vamcas) i(vamdeg)
 
