@@ -1,14 +1,14 @@
 import sys
 from pathlib import Path
 
-from rows import Mos, Resistor, draw, dummy
+from rows import Resistor, draw, dummy
+from rows import read_cell as read_devices
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from cells.netlists import NFET, PFET, without_wire_loads  # noqa: E402
+from cells.netlists import without_wire_loads  # noqa: E402
 
 SCHEMATIC = ROOT / "cells/bias_gen.spice"
-RESISTOR = "sky130_fd_pr__res_xhigh_po_0p35"
 
 # ROWS FROM THE BOTTOM
 # The tail chain sits under its two tail units, and each matched group has a dummy at either end.
@@ -25,33 +25,7 @@ PLACED = CHAIN + TAILS + NMOS_SWITCHES + REFERENCE + MIRROR + PMOS_SWITCHES + RE
 
 def read_cell(text):
     """Ports and devices of the bias_gen subcircuit without its wire loads, by instance name."""
-    ports, devices = None, {}
-    for raw in without_wire_loads(text).splitlines():
-        line = raw.split(";")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        words = line.split()
-        if words[0] == ".subckt":
-            ports = words[2:]
-            continue
-        if words[0] == ".ends":
-            break
-        nets = [word for word in words[1:] if "=" not in word]
-        values = dict(word.split("=", 1) for word in words if "=" in word)
-        model = nets.pop() if nets else None
-        try:
-            if model == RESISTOR and nets[2:] == ["vss"]:
-                devices[words[0]] = Resistor(float(values["l"]), nets[0], nets[1])
-            elif model in (NFET, PFET) and nets[3:] == ["vdd" if model == PFET else "vss"]:
-                drain, gate, source, _ = nets
-                devices[words[0]] = Mos(model == PFET, float(values["w"]), float(values["l"]), source, gate, drain)
-            else:
-                raise ValueError
-        except (KeyError, ValueError):
-            raise ValueError(f"unread line in bias_gen: {raw}") from None
-    if ports is None:
-        raise ValueError("no bias_gen subcircuit")
-    return ports, devices
+    return read_devices(without_wire_loads(text), "bias_gen")
 
 
 def turned(chain):

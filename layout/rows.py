@@ -7,8 +7,8 @@ import klayout.db as db
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from cells.netlists import (NFET, NFET_LVT, SWITCH_UNITS, TAIL_REFERENCE_UNITS, TAIL_RES_L,  # noqa: E402
-                            band_switch_count, degeneration_nodes, tail_chain)
+from cells.netlists import (MIM, NFET, NFET_LVT, PFET, RES, SWITCH_UNITS, TAIL_REFERENCE_UNITS,  # noqa: E402
+                            TAIL_RES_L, band_switch_count, degeneration_nodes, tail_chain)
 
 # LAYERS
 NWELL = (64, 20)
@@ -77,6 +77,50 @@ class Resistor:
     length: float
     bottom: str
     top: str
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    top: str
+    bottom: str
+    width: float
+    length: float
+
+
+# HAND-WRITTEN CELLS
+def read_cell(text, name):
+    """Ports and devices of a hand-written subcircuit, by instance name, each body on its rail."""
+    ports, devices = None, {}
+    for raw in text.splitlines():
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        if words[0] == ".subckt" and words[1:2] == [name]:
+            ports = words[2:]
+            continue
+        if words[0] == ".ends":
+            break
+        nets = [word for word in words[1:] if "=" not in word]
+        values = dict(word.split("=", 1) for word in words if "=" in word)
+        model = nets.pop() if nets else None
+        try:
+            if ports is None:
+                raise ValueError
+            if model == RES and nets[2:] == ["vss"]:
+                devices[words[0]] = Resistor(float(values["l"]), nets[0], nets[1])
+            elif model in (NFET, PFET) and len(nets) == 4 and nets[3] == ("vdd" if model == PFET else "vss"):
+                drain, gate, source, _ = nets
+                devices[words[0]] = Mos(model == PFET, float(values["w"]), float(values["l"]), source, gate, drain)
+            elif model == MIM and len(nets) == 2:
+                devices[words[0]] = Capacitor(*nets, float(values["w"]), float(values["l"]))
+            else:
+                raise ValueError
+        except (KeyError, ValueError):
+            raise ValueError(f"unread line in {name}: {raw}") from None
+    if ports is None:
+        raise ValueError(f"no {name} subcircuit")
+    return ports, devices
 
 
 def grid(value):

@@ -1,13 +1,13 @@
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
-from rows import (CAPM, CLEARANCE, MET2, MET3, MET4, PLATE_MARGIN, TRACK, VIA3, Mos, Resistor, draw, dummy, grid,
-                  plate_via_column, row_width)
+from rows import (CAPM, CLEARANCE, MET2, MET3, MET4, PLATE_MARGIN, TRACK, VIA3, Capacitor, Mos, Resistor, draw, dummy,
+                  grid, plate_via_column, row_width)
+from rows import read_cell as read_devices
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from cells.netlists import MIM, NFET, PFET, RES, copied  # noqa: E402
+from cells.netlists import copied  # noqa: E402
 
 # DIVIDER ORDER
 # Lower (B) and upper (T) units of the divider from left to right, between the row's end dummies.
@@ -19,48 +19,10 @@ SWITCHES = ["xmtop", "xmgnd"]  # rows from the bottom, over the divider
 CAPACITOR = "xcdec"
 
 
-@dataclass(frozen=True)
-class Capacitor:
-    top: str
-    bottom: str
-    width: float
-    length: float
-
-
 # NETLIST
 def read_cell(text):
     """Ports and devices of the vcm_gen subcircuit, by instance name."""
-    ports, devices = None, {}
-    for raw in text.splitlines():
-        line = raw.split(";")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        words = line.split()
-        if words[0] == ".subckt" and words[1:2] == ["vcm_gen"]:
-            ports = words[2:]
-            continue
-        if words[0] == ".ends":
-            break
-        nets = [word for word in words[1:] if "=" not in word]
-        values = dict(word.split("=", 1) for word in words if "=" in word)
-        model = nets.pop() if nets else None
-        try:
-            if ports is None:
-                raise ValueError
-            if model == RES and nets[2:] == ["vss"]:
-                devices[words[0]] = Resistor(float(values["l"]), nets[0], nets[1])
-            elif model in (NFET, PFET) and len(nets) == 4 and nets[3] == ("vdd" if model == PFET else "vss"):
-                drain, gate, source, _ = nets
-                devices[words[0]] = Mos(model == PFET, float(values["w"]), float(values["l"]), source, gate, drain)
-            elif model == MIM and len(nets) == 2:
-                devices[words[0]] = Capacitor(*nets, float(values["w"]), float(values["l"]))
-            else:
-                raise ValueError
-        except (KeyError, ValueError):
-            raise ValueError(f"unread line in vcm_gen: {raw}") from None
-    if ports is None:
-        raise ValueError("no vcm_gen subcircuit")
-    return ports, devices
+    return read_devices(text, "vcm_gen")
 
 
 # DIVIDER
