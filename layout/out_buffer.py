@@ -2,8 +2,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from rows import (CAPM, CLEARANCE, MAX_ROW_WIDTH, MET2, MET3, MET4, PLATE_MARGIN, TRACK, VIA3, Mos, centroid,
-                  draw, grid, plate_via_column, row_width)
+from rows import (CAPM, CLEARANCE, MAX_ROW_WIDTH, MET2, MET3, PLATE_MARGIN, TRACK, Mos, centroid,
+                  draw, grid, plate_straps, row_width)
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -155,19 +155,7 @@ def build(cell, name="out_buffer"):
         drawing.box(MET2, drawing.origin, levels[net] - TRACK / 2, landing + 0.3, levels[net] + TRACK / 2)
         drawing.via2(landing, levels[net])
 
-    # TOP PLATE
-    # A metal 3 pad under the n1 via, CLEARANCE from the plate, and a metal 4 strap into a
-    # column of vias down the plate's left side.
-    strap = levels[top] + 0.4
-    drawing.box(MET3, landing - 0.2, levels[top] - 0.2, landing + 0.2, strap + 0.2)
-    drawing.box(VIA3, landing - 0.1, strap - 0.1, landing + 0.1, strap + 0.1)
-    column = left + 0.4
-    drawing.box(MET4, landing - 0.2, strap - 0.2, column + 0.2, strap + 0.2)
-    drawing.box(MET4, column - 0.2, plate_bottom + 0.1, column + 0.2, plate_top - 0.1)
-    plate_via_column(drawing, column, plate_bottom + 0.3, plate_top - 0.3)
-
-    # BOTTOM PLATE
-    drawing.box(MET3, landing - 0.2, levels[bottom] - 0.2, left, levels[bottom] + 0.2)
+    plate_straps(drawing, landing, levels[top], landing, levels[bottom], left, plate_bottom, plate_top)
     return drawing
 
 

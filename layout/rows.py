@@ -400,6 +400,23 @@ def plate_via_column(drawing, x, bottom, top):
         drawing.box(VIA3, x - 0.1, y, x + 0.1, y + 0.2)
 
 
+def plate_straps(drawing, top_x, top_level, bottom_x, bottom_level, left, plate_bottom, plate_top):
+    """A MIM's plates joined to their tracks' vias, the top one by a metal 4 strap into a via column."""
+    # TOP PLATE
+    # A metal 3 pad under the top net's via, CLEARANCE from the plate, and a metal 4 strap into a
+    # column of vias down the plate's left side.
+    strap = top_level + 0.4
+    drawing.box(MET3, top_x - 0.2, top_level - 0.2, top_x + 0.2, strap + 0.2)
+    drawing.box(VIA3, top_x - 0.1, strap - 0.1, top_x + 0.1, strap + 0.1)
+    column = left + 0.4
+    drawing.box(MET4, top_x - 0.2, strap - 0.2, column + 0.2, strap + 0.2)
+    drawing.box(MET4, column - 0.2, plate_bottom + 0.1, column + 0.2, plate_top - 0.1)
+    plate_via_column(drawing, column, plate_bottom + 0.3, plate_top - 0.3)
+
+    # BOTTOM PLATE
+    drawing.box(MET3, bottom_x - 0.2, bottom_level - 0.2, left, bottom_level + 0.2)
+
+
 def draw(name, device_rows, ports):
     drawing = Drawing(name)
 

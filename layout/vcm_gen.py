@@ -1,8 +1,8 @@
 import sys
 from pathlib import Path
 
-from rows import (CAPM, CLEARANCE, MET2, MET3, MET4, PLATE_MARGIN, TRACK, VIA3, Capacitor, Mos, Resistor, draw, dummy,
-                  grid, plate_via_column, row_width)
+from rows import (CAPM, CLEARANCE, MET2, MET3, PLATE_MARGIN, TRACK, Capacitor, Mos, Resistor, draw, dummy,
+                  grid, plate_straps, row_width)
 from rows import read_cell as read_devices
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -102,17 +102,7 @@ def build(text=None):
         drawing.box(MET2, drawing.origin, levels[net] - TRACK / 2, x + 0.3, levels[net] + TRACK / 2)
         drawing.via2(x, levels[net])
 
-    # TOP PLATE
-    x, strap = reach[top], levels[top] + 0.4
-    drawing.box(MET3, x - 0.2, levels[top] - 0.2, x + 0.2, strap + 0.2)
-    drawing.box(VIA3, x - 0.1, strap - 0.1, x + 0.1, strap + 0.1)
-    column = left + 0.4
-    drawing.box(MET4, x - 0.2, strap - 0.2, column + 0.2, strap + 0.2)
-    drawing.box(MET4, column - 0.2, plate_bottom + 0.1, column + 0.2, plate_top - 0.1)
-    plate_via_column(drawing, column, plate_bottom + 0.3, plate_top - 0.3)
-
-    # BOTTOM PLATE
-    drawing.box(MET3, landing - 0.2, levels[bottom] - 0.2, left, levels[bottom] + 0.2)
+    plate_straps(drawing, reach[top], levels[top], landing, levels[bottom], left, plate_bottom, plate_top)
     return drawing
 
 
