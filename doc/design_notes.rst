@@ -676,6 +676,22 @@ The extracted figures are from that signoff run, and the schematic figures from 
 - Wiring: the extraction puts 50 fF on n1, 24 fF on nm, 51 fF on ntl and 142 fF on out, against the 5, 5, 5 and 10 fF that the schematic estimates. n1 has 11 fF of it to out, in parallel with the 2 pF capacitor, and out has 34 fF to ntail, where the tail rows' tracks run side by side. The margin falls by 0.5 to 1.4 degrees and keeps at least 6 degrees in hand.
 - Caveat: the extracted pair, mirror and output stage are parallel units of W=2 and W=4, where the schematic has single devices of W=4, 8 and 64. The headroom replicas of the main configuration copy the schematic's devices, so their Vdsat for the pair, the mirror and xm5 is that of the wider single device once the main configuration takes this layout.
 
+Drawn vcm_gen and the drawn macro
+---------------------------------
+
+- Failure: vcm_gen's first layout failed the kit's DRC (via.1a_b), with the switches in the row next to the divider.
+- Cause: the PMOS cut switch's drain via landed on a divider unit's via in the shared channel.
+- Fix: both switches have rows of their own above the divider, so no switch shares a channel with it.
+- Failure: ``layout/rows.py`` stopped on vcm_gen's en port, which no device of the cell uses.
+- Cause: the drawing gave every port a trunk from the devices on its net, and en has none.
+- Fix: such a port gets a short labelled trunk of its own. bias_gen, out_buffer, gm_q and the trim array came out identical (klayout.db LayoutDiff).
+- Failure: with vcm_gen placed, the macro's LVS reported a device fed only through the substrate.
+- Cause: the vss stub's via3 on a trim array's trunk landed among the MIM plates, on a top plate in place of the trunk.
+- Fix: every strap's via3 keeps 1.4 um clear of any MIM plate, and a test of the script checks it. The macro then matched 806 devices and 17 ports.
+- Failure: ``make datasheet-plots`` stopped at its plotting step with no matplotlib module, after its runs had finished.
+- Cause: the plots are drawn outside CI, which installs only what its own targets import, and the machine's Python had no matplotlib.
+- Fix: matplotlib was installed from PyPI for the plots. The target's runs were kept, and the plots were drawn from them.
+
 Mismatch samples at ss_cold with the integrating side extracted
 ---------------------------------------------------------------
 
