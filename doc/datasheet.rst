@@ -122,7 +122,7 @@ The trim array and its span serve both bands, and band 1 has its own best code. 
 Performance
 -----------
 
-Every figure in the table comes from ``.ci/run`` of 2026-12-26 at commit a79107b on a clean clone of main beside the shared folder, which ran ``make demo`` and then ``signoff run`` whole on each of the nine configurations (squelch_biquad, gm_cmfb, gm_in, gm_q, trim_array, bias_gen, out_buffer, vcm_gen and squelch_core), each row at the corners that its limit names, in 949 s in all with an empty HOME. All nine ended SIGNOFF PASS. The band-1 columns hold the rows of the project's own that repeat a band-0 row in band 1. band_change and its companions change the band both ways in one run, and the input_low and input_high rows repeat the ac and hd3 rows with the input 0.1 V below 0.55 VDD at ss_cold and above it at ff_hot. The stretch rows temp_drift and band1_input_noise (at ss_cold) are missed and listed as pending. ``make results-table`` wrote the table from that run's reports, with signoff's own status of each row. Every limit is the specification's, or for the rows of the drawn blocks and our own rows, the project's. The analog rows of the main configuration come from transistors, with gm_fb, gm_f, gm_in, gm_q and both trim arrays from their extracted layouts and bias_gen, vcm_gen and the output buffers from their schematics with estimated wire loads. signoff reports such a run as "schematic", because it says schematic where any block of a bench is a schematic. The rows of the drawn blocks come from their extracted layouts. model_agreement and temp_drift come from the model, the first compared with the transistors at the model's code. The logic rows ("configured") run the sequencer's RTL, its gate-level netlist and its routed block. The bench of each row is named by the first part of its figure in the specification's rows (for example ``ac.f0_error_pct``). Figures with two values name the case of each: the band-pass (BP) and low-pass (LP) loops, and power-down entered from operation and from power-up. bias_gen_startup_drawn gives band 0 and then band 1.
+Every figure in the table comes from ``.ci/run`` of 2026-12-26 at commit 479ca4d on a clean clone of main in a scratch folder made by ``mktemp -d``, which ran ``make demo`` and then ``signoff run`` whole on each of the nine configurations (squelch_biquad, gm_cmfb, gm_in, gm_q, trim_array, bias_gen, out_buffer, vcm_gen and squelch_core), each row at the corners that its limit names, in 1006 s in all with an empty HOME. All nine ended SIGNOFF PASS. The band-1 columns hold the rows of the project's own that repeat a band-0 row in band 1. band_change and its companions change the band both ways in one run, and the input_low and input_high rows repeat the ac and hd3 rows with the input 0.1 V below 0.55 VDD at ss_cold and above it at ff_hot. The stretch rows temp_drift and band1_input_noise (at ss_cold) are missed and listed as pending. ``make results-table`` wrote the table from that run's reports, with signoff's own status of each row. Every limit is the specification's, or for the rows of the drawn blocks and our own rows, the project's. The analog rows of the main configuration come from transistors, with gm_fb, gm_f, gm_in, gm_q and both trim arrays from their extracted layouts and bias_gen, vcm_gen and the output buffers from their schematics with estimated wire loads. signoff reports such a run as "schematic", because it says schematic where any block of a bench is a schematic. The rows of the drawn blocks come from their extracted layouts. model_agreement and temp_drift come from the model, the first compared with the transistors at the model's code. The logic rows ("configured") run the sequencer's RTL, its gate-level netlist and its routed block. The bench of each row is named by the first part of its figure in the specification's rows (for example ``ac.f0_error_pct``). Figures with two values name the case of each: the band-pass (BP) and low-pass (LP) loops, and power-down entered from operation and from power-up. bias_gen_startup_drawn gives band 0 and then band 1.
 
 A dash is a corner that the row does not judge and the run did not simulate. A printed figure is one that signoff printed at a corner the row does not judge.
 
@@ -806,7 +806,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - at most 5
      - %
      - 0.12, 0.02
-     - 0.05, 0.01
+     - 0.05, 0.02
      - 0.03, 0.07
      - \-
      - \-
@@ -854,7 +854,7 @@ The same run printed figures that no row judges. ``headroom_mv``, which counts t
 Drawn blocks
 ~~~~~~~~~~~~
 
-Seven blocks are drawn, each by its own klayout.db script in ``layout/``, and each is checked alone by a configuration of kind analog with one row on the extracted cell. In the CI run at commit a79107b every one found 0 DRC errors in the kit's KLayout deck and in Magic and matched its schematic in netgen, and every row in the table above whose netlist is "extracted" is its own. The whole circuit takes the extractions of gm_cmfb, gm_in, gm_q and trim_array, whose netlists carry no wire loads of their own. bias_gen, out_buffer and vcm_gen are judged extracted in their own configurations only, and the whole circuit simulates them from their schematics with estimated wire loads.
+Seven blocks are drawn, each by its own klayout.db script in ``layout/``, and each is checked alone by a configuration of kind analog with one row on the extracted cell. In the CI run at commit 479ca4d every one found 0 DRC errors in the kit's KLayout deck and in Magic and matched its schematic in netgen, and every row in the table above whose netlist is "extracted" is its own. The whole circuit takes the extractions of gm_cmfb, gm_in, gm_q and trim_array, whose netlists carry no wire loads of their own. bias_gen, out_buffer and vcm_gen are judged extracted in their own configurations only, and the whole circuit simulates them from their schematics with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -913,7 +913,7 @@ The areas and the wiring capacitance are signoff's figures of that run (``area_u
 Drawn macro
 ~~~~~~~~~~~
 
-``layout/squelch_core.py`` places the seven drawn cells (two trim arrays, gm_fb and gm_f, gm_in, gm_q, two buffers, bias_gen and vcm_gen) and the kit's drivers in two columns about a spine of metal 3 tracks, one a net, and joins each port to its track by a metal 4 stub. Matched pairs sit mirrored about the spine (the trim arrays, gm_fb and gm_f, the buffers), and the halves of each integrating node have adjacent tracks. A VSS ring surrounds a VDD ring, and every pin is a metal 3 shape on the bottom edge. ``make macro`` writes the GDS and a LEF abstract by Magic, neither committed. ``signoff run signoff/squelch_core.toml`` found 0 DRC errors in both decks, an LVS match of 806 devices and 17 ports against the two levels less their wire loads, and a LEF abstract that matches the layout, in the CI run at commit a79107b. Its row core_peak_gain_drawn (16.5 to 19.5 dB) gave 18.07, 17.89 and 18.15 dB at tt, ss_cold and ff_hot, at codes 11, 1 and 28, on the extracted macro. The main configuration does not take the macro's layout yet, so the rows above still see the straps' wiring as the estimated wire loads of squelch_core and the biquad.
+``layout/squelch_core.py`` places the seven drawn cells (two trim arrays, gm_fb and gm_f, gm_in, gm_q, two buffers, bias_gen and vcm_gen) and the kit's drivers in two columns about a spine of metal 3 tracks, one a net, and joins each port to its track by a metal 4 stub. Matched pairs sit mirrored about the spine (the trim arrays, gm_fb and gm_f, the buffers), and the halves of each integrating node have adjacent tracks. A VSS ring surrounds a VDD ring, and every pin is a metal 3 shape on the bottom edge. ``make macro`` writes the GDS and a LEF abstract by Magic, neither committed. ``signoff run signoff/squelch_core.toml`` found 0 DRC errors in both decks, an LVS match of 806 devices and 17 ports against the two levels less their wire loads, and a LEF abstract that matches the layout, in the CI run at commit 479ca4d. Its row core_peak_gain_drawn (16.5 to 19.5 dB) gave 18.07, 17.89 and 18.15 dB at tt, ss_cold and ff_hot, at codes 11, 1 and 28, on the extracted macro. The main configuration does not take the macro's layout yet, so the rows above still see the straps' wiring as the estimated wire loads of squelch_core and the biquad.
 
 The macro is 438.8 by 781.8 um (0.343 mm²), above the plan's budget of about 0.2 mm², because the drawn cells' own boxes already take 0.226 mm².
 

@@ -449,6 +449,8 @@ The clean-clone CI run at commit 6584f60, with gm_cmfb, gm_in, gm_q and both tri
 
 The clean-clone CI run at commit a79107b, with the drawn macro's configuration as the ninth, took 949 s. The main configuration's rows took 578 s (4250 s of runs) and its planted faults 114 s, with the block configurations and the macro's beside it, and all nine configurations ended SIGNOFF PASS.
 
+The clean-clone CI run at commit 479ca4d, in a scratch folder made by ``mktemp -d``, after bias_gen's bench took a kit resistor body and the leaf scripts shared their cell reader and plate straps, took 1006 s, with the main configuration's rows in 621 s and its faults in 132 s, and all nine configurations ended SIGNOFF PASS.
+
 Run time of the ac bench
 ------------------------
 

@@ -18,7 +18,7 @@ The datasheet (`doc/datasheet.rst`) gives the ports, the operating conditions, e
 
 ## Results
 
-Figures from `.ci/run` of 2026-12-26 at commit a79107b on a clean clone of main beside the shared folder, with an empty HOME, which ran `make demo` first and then the nine configurations whole by `signoff run`, four at a time, in 949 s in all. signoff's lock check passed. All nine end SIGNOFF PASS: every binding row is met at every corner it names, in both bands and at both ends of the input common mode, and what stands open is in `signoff/pending`. Of the stretch rows, input_noise is met in band 0, band1_input_noise is missed at ss_cold (30.27 uVrms against at most 30), and temp_drift is missed (9.87 %). temp_drift is out of reach with res_xhigh_po as the degeneration (see Temperature drift in the design notes), and for band 1's noise the narrower loads met the row but cost gm_fb's tails their headroom in two mismatch samples at ss_cold, so they were taken out (see Input noise in band 1). The table is written from that run's reports by `make results-table`.
+Figures from `.ci/run` of 2026-12-26 at commit 479ca4d on a clean clone of main in a scratch folder made by `mktemp -d`, with an empty HOME, which ran `make demo` first and then the nine configurations whole by `signoff run`, four at a time, in 1006 s in all. There signoff's lock check had no shared folder to read and said so. It passed in the clean-clone run at a79107b beside the shared folder (949 s), whose rows gave the same figures but for one band-1 value of bias_gen_startup_drawn, whose bench gained a kit resistor since. All nine end SIGNOFF PASS: every binding row is met at every corner it names, in both bands and at both ends of the input common mode, and what stands open is in `signoff/pending`. Of the stretch rows, input_noise is met in band 0, band1_input_noise is missed at ss_cold (30.27 uVrms against at most 30), and temp_drift is missed (9.87 %). temp_drift is out of reach with res_xhigh_po as the degeneration (see Temperature drift in the design notes), and for band 1's noise the narrower loads met the row but cost gm_fb's tails their headroom in two mismatch samples at ss_cold, so they were taken out (see Input noise in band 1). The table is written from that run's reports by `make results-table`.
 
 Every figure of the analog rows comes from transistors, except model_agreement and temp_drift, which come from the model (model_agreement compares it with the transistors). gm_cmfb (gm_fb and gm_f), gm_in, gm_q and both trim arrays are simulated from their extracted layouts, and bias_gen, vcm_gen and the output buffers from their schematics with estimated wire loads, so signoff reports the whole circuit as "schematic". The last eight rows are the drawn blocks' and the drawn macro's own, each judged on its extracted layout in its own configuration. Figures with two values name the case of each: the band-pass (BP) and low-pass (LP) loops, and power-down entered from operation and from power-up. bias_gen_startup_drawn gives band 0 and then band 1. The logic rows run the sequencer's RTL, its gate-level netlist and its routed block ("configured"). The benches that pick or judge the trim code (ac, hd3, noise, system, model) restore the temperature coefficient of res_xhigh_po, which ngspice drops, by scaling each body's effective length in their own copy of the netlist. Each row is judged at the corners its limit names. The band-1 columns hold the rows of the project's own that repeat a band-0 row in band 1 (band1_f0_trimmed beside f0_trimmed, band1_function beside function, band1_cmfb_stability beside cmfb_stability, and so on). band_change and its two companions change the band both ways in one run, and the input_low and input_high rows repeat the ac and hd3 rows with the input 0.1 V below 0.55 VDD at ss_cold and 0.1 V above it at ff_hot. A dash is a corner that the row does not judge and the run did not simulate.
 
@@ -86,7 +86,7 @@ Every figure of the analog rows comes from transistors, except model_agreement a
 | gm_in_hd3_drawn | at most -50 | dBc | -99.7 | -109.7 | -92.4 | - | - | - | extracted | met |
 | gm_q_hd3_drawn | at most -50 | dBc | -65.1 | -64.4 | -57.7 | - | - | - | extracted | met |
 | trim_array_step | at most 4 | % | 3.85 | 3.88 | 3.82 | - | - | - | extracted | met |
-| bias_gen_startup_drawn | at most 5 | % | 0.12, 0.02 | 0.05, 0.01 | 0.03, 0.07 | - | - | - | extracted | met |
+| bias_gen_startup_drawn | at most 5 | % | 0.12, 0.02 | 0.05, 0.02 | 0.03, 0.07 | - | - | - | extracted | met |
 | buffer_stability_drawn | at least 60 | deg | 67.6 | 70.0 | 66.1 | - | - | - | extracted | met |
 | vcm_settle_drawn | at most 732 | us | 200.2 | 287.6 | 133.3 | - | - | - | extracted | met |
 | core_peak_gain_drawn | 16.5 to 19.5 | dB | 18.07 | 17.89 | 18.15 | - | - | - | extracted | met |
