@@ -27,6 +27,16 @@ def test_factor_matches_the_model_card_at_the_corners():
     assert res_tc.factor(2000, 25) == 1
 
 
+@pytest.mark.parametrize("sheet", ["typ", "high", "low"])
+@pytest.mark.parametrize("temp, expected", [(-20, 1.075), (85, 0.924)])
+def test_restore_follows_the_0p35_card_about_27_c(tmp_path, sheet, temp, expected):
+    # res_xhigh_po_0p35 calls the __base card: tc1 = -1.47e-3, tc2 = 2.7e-6, no sheet term, no tnom
+    scale, count = res_tc.restore(os.path.join(CASES, "res_tc_cells.spice"), str(tmp_path / "out.spice"),
+                                  sheet, temp)
+    assert count == 2
+    assert scale == pytest.approx(expected, abs=0.002)
+
+
 def test_cold_lengthens_and_hot_shortens_the_effective_length():
     cold, count = res_tc.rescale(read("res_tc_cells.spice"), res_tc.factor(2300, -20))
     hot, _ = res_tc.rescale(read("res_tc_cells.spice"), res_tc.factor(1700, 85))
