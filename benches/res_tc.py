@@ -2,7 +2,7 @@
 
 ngspice turns the body of res_xhigh_po into a behavioural element and drops the model card's
 tc1 and tc2. Scaling each body's effective length (l - 0.0592 um) by the card's own
-1 + tc1 (T - 25) + tc2 (T - 25)^2 puts the coefficient back. Schematic and extracted
+1 + tc1 (T - 27) + tc2 (T - 27)^2 puts the coefficient back. Schematic and extracted
 netlists are rewritten alike.
 """
 
@@ -11,10 +11,15 @@ import re
 import sys
 
 # MODEL CARD OF THE BODY
-TNOM = 25.0
+# res_xhigh_po_0p35 calls the kit's __base card, whose body has no sheet term and no tnom, so
+# ngspice's 27 C applies. The combined library's generic card multiplies its sheet term by the
+# whole sheet resistance (-2.47e-3/K at 2000 ohm/sq), where the foundry's generic card takes only
+# the corner's deviation, so that value is not used here.
+TNOM = 27.0
+TC1 = -1.47e-3
 TC2 = 2.7e-6
 LENGTH_OFFSET_UM = 0.0592
-SHEET_OHMS = {"typ": 2000.0, "high": 2300.0, "low": 1700.0}
+SHEETS = ("typ", "high", "low")
 
 MODEL = re.compile(r"^sky130_fd_pr__res_xhigh_po(_\w+)?$", re.IGNORECASE)
 LENGTH = re.compile(r"^(l\s*=\s*)(\S+)$", re.IGNORECASE)
@@ -26,13 +31,14 @@ class NetlistError(Exception):
     pass
 
 
-def tc1(sheet_ohms):
-    return -1.47e-3 - 5e-7 * sheet_ohms
-
-
-def factor(sheet_ohms, temp):
+def factor(temp):
     delta = temp - TNOM
-    return 1 + tc1(sheet_ohms) * delta + TC2 * delta * delta
+    return 1 + TC1 * delta + TC2 * delta * delta
+
+
+def check_sheet(sheet):
+    if sheet not in SHEETS:
+        raise NetlistError(f"unknown resistor corner {sheet!r}")
 
 
 def parse_number(text):
@@ -92,12 +98,12 @@ def rescale(text, scale):
 def restore(source, target, sheet, temp):
     """Write source to target with every body scaled for the sheet corner and temperature.
 
-    Returns the scale and the number of bodies. A netlist without a body is refused, because
+    Returns the scale and the number of bodies. The sheet corner is checked and logged, though
+    the 0p35 card's coefficient is the same at each. A netlist without a body is refused, because
     a bench that picks the trim code must not run silently without the coefficient.
     """
-    if sheet not in SHEET_OHMS:
-        raise NetlistError(f"unknown resistor corner {sheet!r}")
-    scale = factor(SHEET_OHMS[sheet], float(temp))
+    check_sheet(sheet)
+    scale = factor(float(temp))
     with open(source) as handle:
         text, count = rescale(handle.read(), scale)
     if count == 0:
@@ -116,7 +122,7 @@ def main(argv):
     except (OSError, ValueError, NetlistError) as error:
         sys.exit(f"res_tc: {error}")
     print(f"res_xhigh_po: {count} bodies, effective length scaled by {scale:.6f} "
-          f"({sheet} sheet, {SHEET_OHMS[sheet]:.0f} ohm/sq, {float(temp):g} C)")
+          f"({sheet} sheet, {float(temp):g} C)")
 
 
 if __name__ == "__main__":

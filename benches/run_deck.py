@@ -67,9 +67,10 @@ def restored_fixtures(deck_text, settings, folder):
     fixture around it comes from the deck, and its resistors must follow the same temperature.
     """
     try:
-        scale = res_tc.factor(res_tc.SHEET_OHMS[settings["res"]], float(settings["temp"]))
-    except KeyError:
-        raise BenchError(f"unknown resistor corner {settings['res']!r}") from None
+        res_tc.check_sheet(settings["res"])
+        scale = res_tc.factor(float(settings["temp"]))
+    except (ValueError, res_tc.NetlistError) as error:
+        raise BenchError(str(error)) from None
 
     def restore(match):
         source = ROOT / match.group(2)

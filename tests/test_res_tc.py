@@ -21,10 +21,9 @@ def lengths(text):
 
 
 def test_factor_matches_the_model_card_at_the_corners():
-    assert res_tc.factor(2000, 27) == pytest.approx(0.99507, abs=1e-5)
-    assert res_tc.factor(2300, -20) == pytest.approx(1.12337, abs=1e-5)
-    assert res_tc.factor(1700, 85) == pytest.approx(0.87052, abs=1e-5)
-    assert res_tc.factor(2000, 25) == 1
+    assert res_tc.factor(27) == 1
+    assert res_tc.factor(-20) == pytest.approx(1.075054, abs=1e-6)
+    assert res_tc.factor(85) == pytest.approx(0.923823, abs=1e-6)
 
 
 @pytest.mark.parametrize("sheet", ["typ", "high", "low"])
@@ -38,13 +37,13 @@ def test_restore_follows_the_0p35_card_about_27_c(tmp_path, sheet, temp, expecte
 
 
 def test_cold_lengthens_and_hot_shortens_the_effective_length():
-    cold, count = res_tc.rescale(read("res_tc_cells.spice"), res_tc.factor(2300, -20))
-    hot, _ = res_tc.rescale(read("res_tc_cells.spice"), res_tc.factor(1700, 85))
+    cold, count = res_tc.rescale(read("res_tc_cells.spice"), res_tc.factor(-20))
+    hot, _ = res_tc.rescale(read("res_tc_cells.spice"), res_tc.factor(85))
     assert count == 2
-    assert "xr1 a mid vss sky130_fd_pr__res_xhigh_po_0p35 l=30.32362 ; unit" in cold
-    assert "l=23.51171" in hot
+    assert "xr1 a mid vss sky130_fd_pr__res_xhigh_po_0p35 l=29.02202 ; unit" in cold
+    assert "l=24.94773" in hot
     # the body in metres keeps its unit and its scale
-    assert "l=3.032362e-05" in cold
+    assert "l=2.902202e-05" in cold
 
 
 def test_other_devices_and_comments_are_left_alone():

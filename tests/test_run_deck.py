@@ -90,8 +90,8 @@ def test_netlist_without_resistor_fails(tmp_path):
 
 def test_restored_netlist_is_scaled_for_the_corner(tmp_path):
     target, scale = run_deck.restored_netlist(run_deck.environment(settings(tmp_path)), tmp_path)
-    assert scale == pytest.approx(1.12337, abs=1e-5)
-    assert "l=30.32362" in target.read_text()
+    assert scale == pytest.approx(1.07505, abs=1e-5)
+    assert "l=29.02202" in target.read_text()
 
 
 def test_fixture_cells_of_the_deck_are_restored_too(tmp_path):
@@ -103,7 +103,7 @@ def test_fixture_cells_of_the_deck_are_restored_too(tmp_path):
     lengths = {line.split()[0]: line.split()[5] for line in copy.read_text().splitlines()
                if line.startswith("xrdeg")}
     assert len(lengths) == 16
-    assert set(lengths.values()) == {"l=11.22637"}  # 0.0592 + 9.9408 x 1.12337
+    assert set(lengths.values()) == {"l=10.7461"}  # 0.0592 + 9.9408 x 1.075054
 
 
 def test_missing_fixture_cell_fails(tmp_path):
@@ -169,7 +169,7 @@ def test_command_prints_factor_figures_and_post(tmp_path):
     result, folder = run(tmp_path, CASES / "run_deck_clean.log", post="benches/noise_post.py")
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
-    assert lines[0] == "res_tc_factor = 1.123367"
+    assert lines[0] == "res_tc_factor = 1.075054"
     assert "hd3_dbc = -73.5" in lines
     assert "noise_share_1_pct = 67.114" in lines
     deck = (folder / "run.sp").read_text().splitlines()
@@ -196,7 +196,7 @@ def test_start_up_deck_runs_from_zero_without_a_wake(tmp_path):
     deck = (folder / "run.sp").read_text().splitlines()
     assert deck[2] == f".include {folder / 'cells_tc.spice'}"
     assert not any("nodeset" in line for line in deck)
-    assert "res_tc_factor = 1.123367" in result.stdout
+    assert "res_tc_factor = 1.075054" in result.stdout
 
 
 def test_command_fails_when_the_wake_writes_no_nodes(tmp_path):
