@@ -19,9 +19,9 @@ class DataError(Exception):
 
 # RUN FOLDERS
 
-def run_folder(root, bench, corner):
-    """Folder of one bench at one corner from signoff sim --out ROOT/BENCH_CORNER."""
-    folder = Path(root) / f"{bench}_{corner}" / "spec" / bench / corner
+def run_folder(root, bench, corner, whole=False):
+    """Folder of one bench at one corner from signoff sim --out ROOT/BENCH_CORNER, or in a whole signoff run."""
+    folder = Path(root) / ("" if whole else f"{bench}_{corner}") / "spec" / bench / corner
     if not folder.is_dir():
         raise DataError(f"{folder}: no run of {bench} at {corner}")
     return folder

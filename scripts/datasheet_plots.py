@@ -154,15 +154,25 @@ def main(argv):
     parser.add_argument("runs", help="folder of the runs, each under BENCH_CORNER")
     parser.add_argument("doc", help="folder for the plots")
     parser.add_argument("--command", action="append", default=[], help="command of one run")
+    parser.add_argument("--whole-run", metavar="NAME",
+                        help="RUNS is the folder of one whole signoff run, which NAME names in each plot")
     args = parser.parse_args(argv[1:])
+    if args.whole_run and args.command:
+        sys.exit("datasheet_plots: a whole run is named by --whole-run, not by commands")
 
     doc = Path(args.doc)
+    whole = bool(args.whole_run)
+
+    def command(bench, corner):
+        if whole:
+            return f"{args.whole_run}: {bench} at {corner}"
+        return data.run_command(args.command, args.runs, bench, corner)
+
     try:
-        ac = {corner: data.run_folder(args.runs, "ac", corner) for corner in CORNERS}
-        ac_commands = {corner: data.run_command(args.command, args.runs, "ac", corner)
-                       for corner in CORNERS}
-        system = data.run_folder(args.runs, "system", "tt")
-        system_command = data.run_command(args.command, args.runs, "system", "tt")
+        ac = {corner: data.run_folder(args.runs, "ac", corner, whole) for corner in CORNERS}
+        ac_commands = {corner: command("ac", corner) for corner in CORNERS}
+        system = data.run_folder(args.runs, "system", "tt", whole)
+        system_command = command("system", "tt")
 
         plot_response(ac["tt"], ac_commands["tt"], doc / "plot_response_tt.png")
         plot_trim(ac, [ac_commands[corner] for corner in CORNERS], doc / "plot_f0_trim.png")

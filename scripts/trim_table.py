@@ -17,9 +17,14 @@ class TableError(Exception):
     pass
 
 
-def command_log(folder, band, bench, corner):
-    """signoff names a run at band = 1 after its corner and the value it set."""
+def command_log(folder, band, bench, corner, whole=False):
+    """signoff names a run at band = 1 after its corner and the value it set.
+
+    make trim gives each corner and band a folder of its own, and a whole signoff run holds them all.
+    """
     run = f"{corner}_band_1.0" if band else corner
+    if whole:
+        return Path(folder) / "spec" / bench / run / "command.log"
     return Path(folder) / f"band{band}" / corner / "spec" / bench / run / "command.log"
 
 
@@ -71,18 +76,18 @@ def error_pct(frequency, band):
     return 100 * abs(frequency - TARGET_HZ[band]) / TARGET_HZ[band]
 
 
-def row(folder, band, corner):
+def row(folder, band, corner, whole=False):
     """Text cells of one corner in one band, and what went missing. A missing run reads failed."""
     cells, problems = [corner], []
     try:
-        model = model_figures(command_log(folder, band, "model", corner), band)
+        model = model_figures(command_log(folder, band, "model", corner, whole), band)
         cells += [f"{model['trim_code']:.0f}", f"{model['f0_model_hz']:.1f}", f"{model['f0_transistors_hz']:.1f}",
                   f"{model['f0_error_pct']:.3f}", f"{error_pct(model['f0_transistors_hz'], band):.3f}"]
     except TableError as error:
         cells += ["failed"] * 5
         problems.append(str(error))
     try:
-        code, frequency = own_best(command_log(folder, band, "ac", corner), band)
+        code, frequency = own_best(command_log(folder, band, "ac", corner, whole), band)
         cells += [str(code), f"{frequency:.1f}", f"{error_pct(frequency, band):.3f}"]
     except TableError as error:
         cells += ["failed"] * 3
@@ -97,7 +102,7 @@ def header(band):
             "Its f0 (Hz)", f"Its error from {target} (%)"]
 
 
-def document(tables, commands):
+def document(tables, commands, source="``make trim``"):
     """The page, with one table for each band's rows."""
     title = "Trim on the model and on transistors"
     lines = [title, "=" * len(title), "",
@@ -108,7 +113,7 @@ def document(tables, commands):
              "restore the temperature coefficient of res_xhigh_po in their copy of the cells. gm_cmfb, gm_in, gm_q "
              "and both trim arrays are simulated from their extracted layouts, and the other blocks from their "
              "schematics. A cell reads failed where a run printed no figure.", "",
-             "The runs come from ``make trim``::", ""]
+             f"The runs come from {source}::", ""]
     lines += [f"    {command}" for command in commands]
     for band, rows in tables.items():
         heading = f"Band {band} ({TARGET_HZ[band] / 1e3:g} kHz)"
@@ -124,14 +129,16 @@ def main(argv):
     parser.add_argument("runs", help="folder with band0 and band1, each with one signoff sim output folder a corner")
     parser.add_argument("out", help="reStructuredText file to write")
     parser.add_argument("--command", action="append", default=[], help="command that made the runs")
+    parser.add_argument("--whole-run", action="store_true", help="RUNS is one signoff run with every corner and band")
+    parser.add_argument("--source", default="``make trim``", help="what made the runs, as the page names it")
     args = parser.parse_args(argv[1:])
     tables, problems = {band: [] for band in BANDS}, []
     for band in BANDS:
         for corner in CORNERS:
-            cells, missing = row(args.runs, band, corner)
+            cells, missing = row(args.runs, band, corner, args.whole_run)
             tables[band].append(cells)
             problems += missing
-    Path(args.out).write_text(document(tables, args.command))
+    Path(args.out).write_text(document(tables, args.command, args.source))
     if problems:
         sys.exit(f"trim_table: {len(problems)} runs gave no figure, first {problems[0]}; see {args.out}")
     print(f"{len(CORNERS)} corners in {len(BANDS)} bands written to {args.out}")

@@ -164,6 +164,18 @@ def test_run_folder(tmp_path):
         data.run_folder(tmp_path, "ac", "ff_hot")
 
 
+def test_run_folder_of_a_whole_run(tmp_path):
+    folder = tmp_path / "spec/ac/ss_cold"
+    folder.mkdir(parents=True)
+    assert data.run_folder(tmp_path, "ac", "ss_cold", whole=True) == folder
+    # a signoff sim folder is not read as a whole run, nor the other way round
+    (tmp_path / "ac_tt/spec/ac/tt").mkdir(parents=True)
+    with pytest.raises(data.DataError, match="no run of ac at tt"):
+        data.run_folder(tmp_path, "ac", "tt", whole=True)
+    with pytest.raises(data.DataError, match="no run of ac at ss_cold"):
+        data.run_folder(tmp_path, "ac", "ss_cold")
+
+
 # WAKE-UP
 
 def write_wake(path, ready_at=1083e-6, amplitude=0.2):

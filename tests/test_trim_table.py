@@ -113,3 +113,28 @@ def test_code_out_of_range_fails(tmp_path):
     log.write_text(log.read_text().replace("trim_code = 12", "trim_code = 32"))
     with pytest.raises(trim_table.TableError, match="not a code"):
         trim_table.model_figures(log, 0)
+
+
+def test_whole_run_reads_every_corner_and_band_from_one_folder(tmp_path):
+    whole = tmp_path / "whole"
+    for log in CASES.glob("band*/*/spec/*/*/command.log"):
+        bench, run = log.parts[-3], log.parts[-2]
+        target = whole / "spec" / bench / run / "command.log"
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(log, target)
+    out = tmp_path / "trim.rst"
+    trim_table.main(["trim_table", str(whole), str(out), "--whole-run", "--source", "the CI run",
+                     "--command", "signoff run signoff/squelch_biquad.toml"])
+    text = out.read_text()
+    assert "The runs come from the CI run::\n\n    signoff run signoff/squelch_biquad.toml\n" in text
+    assert table_rows(text, 0)[3] == ["ff_hot", "29", "10250.0", "10310.0", "0.582", "3.100", "30", "10002.7", "0.027"]
+    assert table_rows(text, 1)[1] == ["tt", "13", "5001.2", "4992.0", "0.184", "0.160", "13", "4992.0", "0.160"]
+    # the per-corner layout of make trim is not a whole run
+    with pytest.raises(SystemExit, match="12 runs gave no figure"):
+        trim_table.main(["trim_table", str(CASES), str(tmp_path / "none.rst"), "--whole-run"])
+
+
+def test_page_names_make_trim_by_default(tmp_path):
+    out = tmp_path / "trim.rst"
+    trim_table.main(["trim_table", str(CASES), str(out)])
+    assert "The runs come from ``make trim``::" in out.read_text()
