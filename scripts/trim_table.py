@@ -21,10 +21,12 @@ def command_log(folder, band, bench, corner, whole=False):
     """signoff names a run at band = 1 after its corner and the value it set.
 
     make trim gives each corner and band a folder of its own, and a whole signoff run holds them all.
+    signoff sim writes the value that --at gave (band_1.0), and signoff run the row's own (band_1).
     """
-    run = f"{corner}_band_1.0" if band else corner
     if whole:
+        run = f"{corner}_band_1" if band else corner
         return Path(folder) / "spec" / bench / run / "command.log"
+    run = f"{corner}_band_1.0" if band else corner
     return Path(folder) / f"band{band}" / corner / "spec" / bench / run / "command.log"
 
 

@@ -118,7 +118,8 @@ def test_code_out_of_range_fails(tmp_path):
 def test_whole_run_reads_every_corner_and_band_from_one_folder(tmp_path):
     whole = tmp_path / "whole"
     for log in CASES.glob("band*/*/spec/*/*/command.log"):
-        bench, run = log.parts[-3], log.parts[-2]
+        # a whole signoff run names the band-1 runs after the row's value, band_1
+        bench, run = log.parts[-3], log.parts[-2].replace("_band_1.0", "_band_1")
         target = whole / "spec" / bench / run / "command.log"
         target.parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(log, target)
