@@ -122,7 +122,7 @@ The trim array and its span serve both bands, and band 1 has its own best code. 
 Performance
 -----------
 
-Every figure in the table comes from ``.ci/run`` of 2026-12-26 at commit 479ca4d on a clean clone of main in a scratch folder made by ``mktemp -d``, which ran ``make demo`` and then ``signoff run`` whole on each of the nine configurations (squelch_biquad, gm_cmfb, gm_in, gm_q, trim_array, bias_gen, out_buffer, vcm_gen and squelch_core), each row at the corners that its limit names, in 1006 s in all with an empty HOME. All nine ended SIGNOFF PASS. The band-1 columns hold the rows of the project's own that repeat a band-0 row in band 1. band_change and its companions change the band both ways in one run, and the input_low and input_high rows repeat the ac and hd3 rows with the input 0.1 V below 0.55 VDD at ss_cold and above it at ff_hot. The stretch rows temp_drift and band1_input_noise (at ss_cold) are missed and listed as pending. ``make results-table`` wrote the table from that run's reports, with signoff's own status of each row. Every limit is the specification's, or for the rows of the drawn blocks and our own rows, the project's. The analog rows of the main configuration come from transistors, with gm_fb, gm_f, gm_in, gm_q and both trim arrays from their extracted layouts and bias_gen, vcm_gen and the output buffers from their schematics with estimated wire loads. signoff reports such a run as "schematic", because it says schematic where any block of a bench is a schematic. The rows of the drawn blocks come from their extracted layouts. model_agreement and temp_drift come from the model, the first compared with the transistors at the model's code. The logic rows ("configured") run the sequencer's RTL, its gate-level netlist and its routed block. The bench of each row is named by the first part of its figure in the specification's rows (for example ``ac.f0_error_pct``). Figures with two values name the case of each: the band-pass (BP) and low-pass (LP) loops, and power-down entered from operation and from power-up. bias_gen_startup_drawn gives band 0 and then band 1.
+Every figure in the table comes from ``.ci/run`` of 2026-12-27 at commit f55d92c on a clean clone of main beside the shared folder, which ran ``make demo`` and then ``signoff run`` whole on each of the nine configurations (squelch_biquad, gm_cmfb, gm_in, gm_q, trim_array, bias_gen, out_buffer, vcm_gen and squelch_core), each row at the corners that its limit names, in 1336 s in all with an empty HOME. All nine ended SIGNOFF PASS. The band-1 columns hold the rows of the project's own that repeat a band-0 row in band 1. band_change and its companions change the band both ways in one run, and the input_low and input_high rows repeat the ac and hd3 rows with the input 0.1 V below 0.55 VDD at ss_cold and above it at ff_hot. The stretch row temp_drift is missed and listed as pending, and input_noise is met in both bands. ``make results-table`` wrote the table from that run's reports, with signoff's own status of each row. Every limit is the specification's, or for the rows of the drawn blocks and our own rows, the project's. The analog rows of the main configuration come from transistors, with gm_fb, gm_f, gm_in, gm_q and both trim arrays from their extracted layouts and bias_gen, vcm_gen and the output buffers from their schematics with estimated wire loads. signoff reports such a run as "schematic", because it says schematic where any block of a bench is a schematic. The rows of the drawn blocks come from their extracted layouts. model_agreement and temp_drift come from the model, the first compared with the transistors at the model's code. The logic rows ("configured") run the sequencer's RTL, its gate-level netlist and its routed block. The bench of each row is named by the first part of its figure in the specification's rows (for example ``ac.f0_error_pct``). Figures with two values name the case of each: the band-pass (BP) and low-pass (LP) loops, and power-down entered from operation and from power-up. bias_gen_startup_drawn gives band 0 and then band 1.
 
 A dash is a corner that the row does not judge and the run did not simulate. A printed figure is one that signoff printed at a corner the row does not judge.
 
@@ -145,23 +145,23 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
    * - f0_trimmed
      - at most 2
      - %
-     - 1.00
-     - 0.62
-     - 0.22
-     - 0.01
-     - 0.34
-     - 0.09
+     - 0.57
+     - 0.33
+     - 0.48
+     - 0.45
+     - 0.68
+     - 0.12
      - schematic
      - met on the schematic; band 1 met on the schematic
    * - peak_gain
      - 16.5 to 19.5
      - dB
      - 18.07
-     - 17.89
-     - 18.15
+     - 17.91
+     - 18.14
      - 18.11
-     - 18.00
-     - 18.17
+     - 18.01
+     - 18.15
      - schematic
      - met on the schematic; band 1 met on the schematic
    * - reject_half
@@ -190,10 +190,10 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - at most 4
      - %
      - 3.67
-     - 3.71
-     - 3.61
-     - 3.68
-     - 3.69
+     - 3.70
+     - 3.62
+     - 3.67
+     - 3.70
      - 3.63
      - schematic
      - met on the schematic; band 1 met on the schematic
@@ -202,7 +202,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - %
      - 36.49
      - 36.77
-     - 36.10
+     - 36.11
      - \-
      - \-
      - \-
@@ -212,7 +212,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - at most 0.3
      - dB
      - 0.17
-     - 0.15
+     - 0.14
      - 0.16
      - \-
      - \-
@@ -223,8 +223,8 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - at most 3
      - %
      - 0.41
-     - 0.30
-     - 0.08
+     - 0.26
+     - 0.14
      - \-
      - \-
      - \-
@@ -233,7 +233,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
    * - f0_trimmed_mismatch
      - at most 2
      - %
-     - 0.32 to 1.13 (16 samples)
+     - 0.11 to 1.06 (16 samples)
      - \-
      - \-
      - \-
@@ -255,7 +255,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
    * - reject_half_mismatch
      - at least 8
      - dB
-     - 9.92 to 10.20 (3 sigma of 16)
+     - 9.93 to 10.19 (3 sigma of 16)
      - \-
      - \-
      - \-
@@ -266,7 +266,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
    * - reject_double_mismatch
      - at least 8
      - dB
-     - 9.93 to 10.20 (3 sigma of 16)
+     - 9.93 to 10.19 (3 sigma of 16)
      - \-
      - \-
      - \-
@@ -277,25 +277,25 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
    * - hd3
      - at most -40
      - dBc
-     - -73.0
-     - -84.7
-     - -66.8
-     - -73.5
-     - -82.3
-     - -67.0
+     - -73.1
+     - -80.4
+     - -68.2
+     - -73.6
+     - -79.9
+     - -68.5
      - schematic
      - met on the schematic; band 1 met on the schematic
    * - input_noise (stretch)
      - at most 30
      - uV
-     - 25.73
-     - 27.96
-     - 23.45
-     - 27.24
-     - 30.27
-     - 24.58
+     - 25.76
+     - 27.23
+     - 24.27
+     - 27.28
+     - 29.44
+     - 25.46
      - schematic
-     - met on the schematic (stretch); band 1 missed on the schematic (stretch)
+     - met on the schematic (stretch); band 1 met on the schematic (stretch)
    * - active_power
      - at most 150
      - uW
@@ -388,11 +388,11 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - 16.5 to 19.5
      - dB
      - 18.08
-     - 17.87
-     - 18.19
-     - 18.13
-     - 18.00
-     - 18.19
+     - 17.90
+     - 18.17
+     - 18.12
+     - 18.01
+     - 18.18
      - schematic
      - met on the schematic; band 1 met on the schematic
    * - buffer_stability
@@ -431,18 +431,18 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
    * - model_agreement
      - at most 2
      - %
-     - 0.10
-     - 0.26
+     - 0.18
+     - 0.15
      - 0.01
      - 0.09
-     - 0.17
-     - 0.00
+     - 0.08
+     - 0.06
      - model, fitted on the schematic
      - met on the schematic; band 1 met on the schematic
    * - temp_drift (stretch)
      - at most 5
      - %
-     - 9.87
+     - 6.05
      - \-
      - \-
      - \-
@@ -530,7 +530,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
    * - band_change_cm
      - at most 10
      - mV
-     - 0.03
+     - 0.02
      - 0.04
      - 0.01
      - \-
@@ -541,9 +541,9 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
    * - band_change_tone
      - at most 1
      - dB
+     - 0.06
      - 0.07
      - 0.06
-     - 0.05
      - \-
      - \-
      - \-
@@ -553,18 +553,18 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - 1.95 to 2.1
      - 
      - 2.017
-     - 1.999
+     - 2
      - 2.018
      - 2.029
      - 2.021
-     - 2.025
+     - 2.026
      - schematic
      - met on the schematic; band 1 met on the schematic
    * - input_low_hd3
      - at most -40
      - dBc
      - \-
-     - -83.7
+     - -79.7
      - \-
      - \-
      - \-
@@ -576,7 +576,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - dBc
      - \-
      - \-
-     - -70.0
+     - -72.3
      - \-
      - \-
      - \-
@@ -586,7 +586,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - at most 2
      - %
      - \-
-     - 0.61
+     - 0.32
      - \-
      - \-
      - \-
@@ -597,7 +597,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - 16.5 to 19.5
      - dB
      - \-
-     - 17.90
+     - 17.91
      - \-
      - \-
      - \-
@@ -608,7 +608,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - at least 8
      - dB
      - \-
-     - 10.00
+     - 10.01
      - \-
      - \-
      - \-
@@ -619,7 +619,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - at least 8
      - dB
      - \-
-     - 10.00
+     - 10.01
      - \-
      - \-
      - \-
@@ -630,7 +630,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - at most 4
      - %
      - \-
-     - 3.71
+     - 3.70
      - \-
      - \-
      - \-
@@ -652,7 +652,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - at most 0.3
      - dB
      - \-
-     - 0.15
+     - 0.14
      - \-
      - \-
      - \-
@@ -663,7 +663,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - at most 3
      - %
      - \-
-     - 0.31
+     - 0.27
      - \-
      - \-
      - \-
@@ -675,7 +675,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - %
      - \-
      - \-
-     - 0.18
+     - 0.44
      - \-
      - \-
      - \-
@@ -686,7 +686,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - dB
      - \-
      - \-
-     - 18.16
+     - 18.14
      - \-
      - \-
      - \-
@@ -752,7 +752,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - %
      - \-
      - \-
-     - 0.05
+     - 0.10
      - \-
      - \-
      - \-
@@ -772,9 +772,9 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
    * - gm_in_hd3_drawn
      - at most -50
      - dBc
-     - -99.7
-     - -109.7
-     - -92.4
+     - -99.8
+     - -107.7
+     - -93.7
      - \-
      - \-
      - \-
@@ -783,9 +783,9 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
    * - gm_q_hd3_drawn
      - at most -50
      - dBc
-     - -65.1
-     - -64.4
-     - -57.7
+     - -65.3
+     - -67.9
+     - -59.0
      - \-
      - \-
      - \-
@@ -807,7 +807,7 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - %
      - 0.12, 0.02
      - 0.05, 0.02
-     - 0.03, 0.07
+     - 0.03, 0.08
      - \-
      - \-
      - \-
@@ -827,9 +827,9 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
    * - vcm_settle_drawn
      - at most 732
      - us
-     - 200.2
-     - 287.6
-     - 133.3
+     - 201.2
+     - 275.3
+     - 141.4
      - \-
      - \-
      - \-
@@ -839,8 +839,8 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
      - 16.5 to 19.5
      - dB
      - 18.07
-     - 17.89
-     - 18.15
+     - 17.91
+     - 18.14
      - \-
      - \-
      - \-
@@ -849,12 +849,12 @@ A dash is a corner that the row does not judge and the run did not simulate. A p
 
 .. end of results table
 
-The same run printed figures that no row judges. ``headroom_mv``, which counts the CMFB pairs and the output buffers (see Headroom read from labelled nets in the design notes), is 94.2 (tt), 27.9 (ss_cold) and 101.5 mV (ff_hot) in the ac bench in band 0, 139.9, 27.6 and 221.9 mV in band 1, 11.5 mV at ss_cold with the input at its low end, and at least 74.4 mV over the 16 mismatch samples at tt, which took codes 11 and 12. Over those samples ``lp_offset_mv`` is 27.3 mV and ``bp_offset_mv`` 5.4 mV at 1 sigma. The input noise is 25.73, 27.96 and 23.45 uVrms in band 0 and 27.24, 30.27 and 24.58 uVrms in band 1 at tt, ss_cold and ff_hot. The ac bench chose codes 11, 1 and 28 in band 0 and 12, 1 and 29 in band 1, and the model bench 12, 1 and 28 and 12, 1 and 29.
+The same run printed figures that no row judges. ``headroom_mv``, which counts the CMFB pairs and the output buffers (see Headroom read from labelled nets in the design notes), is 94.2 (tt), 27.8 (ss_cold) and 101.5 mV (ff_hot) in the ac bench in band 0, 140.0, 27.5 and 222.0 mV in band 1, 16.8 mV at ss_cold with the input at its low end, and at least 74.4 mV over the 16 mismatch samples at tt, which all took code 11. Over those samples ``lp_offset_mv`` is 27.4 mV and ``bp_offset_mv`` 5.4 mV at 1 sigma. The input noise is 25.76, 27.23 and 24.27 uVrms in band 0 and 27.28, 29.44 and 25.46 uVrms in band 1 at tt, ss_cold and ff_hot. The ac bench chose codes 11, 2 and 25 in band 0 and 12, 2 and 26 in band 1, and the model bench chose the same codes. ``res_tc_factor`` is 1.000, 1.075 and 0.924 at tt, ss_cold and ff_hot.
 
 Drawn blocks
 ~~~~~~~~~~~~
 
-Seven blocks are drawn, each by its own klayout.db script in ``layout/``, and each is checked alone by a configuration of kind analog with one row on the extracted cell. In the CI run at commit 479ca4d every one found 0 DRC errors in the kit's KLayout deck and in Magic and matched its schematic in netgen, and every row in the table above whose netlist is "extracted" is its own. The whole circuit takes the extractions of gm_cmfb, gm_in, gm_q and trim_array, whose netlists carry no wire loads of their own. bias_gen, out_buffer and vcm_gen are judged extracted in their own configurations only, and the whole circuit simulates them from their schematics with estimated wire loads.
+Seven blocks are drawn, each by its own klayout.db script in ``layout/``, and each is checked alone by a configuration of kind analog with one row on the extracted cell. In the CI run at commit f55d92c every one found 0 DRC errors in the kit's KLayout deck and in Magic and matched its schematic in netgen, and every row in the table above whose netlist is "extracted" is its own. The whole circuit takes the extractions of gm_cmfb, gm_in, gm_q and trim_array, whose netlists carry no wire loads of their own. bias_gen, out_buffer and vcm_gen are judged extracted in their own configurations only, and the whole circuit simulates them from their schematics with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -913,7 +913,7 @@ The areas and the wiring capacitance are signoff's figures of that run (``area_u
 Drawn macro
 ~~~~~~~~~~~
 
-``layout/squelch_core.py`` places the seven drawn cells (two trim arrays, gm_fb and gm_f, gm_in, gm_q, two buffers, bias_gen and vcm_gen) and the kit's drivers in two columns about a spine of metal 3 tracks, one a net, and joins each port to its track by a metal 4 stub. Matched pairs sit mirrored about the spine (the trim arrays, gm_fb and gm_f, the buffers), and the halves of each integrating node have adjacent tracks. A VSS ring surrounds a VDD ring, and every pin is a metal 3 shape on the bottom edge. ``make macro`` writes the GDS and a LEF abstract by Magic, neither committed. ``signoff run signoff/squelch_core.toml`` found 0 DRC errors in both decks, an LVS match of 806 devices and 17 ports against the two levels less their wire loads, and a LEF abstract that matches the layout, in the CI run at commit 479ca4d. Its row core_peak_gain_drawn (16.5 to 19.5 dB) gave 18.07, 17.89 and 18.15 dB at tt, ss_cold and ff_hot, at codes 11, 1 and 28, on the extracted macro. The main configuration does not take the macro's layout yet, so the rows above still see the straps' wiring as the estimated wire loads of squelch_core and the biquad.
+``layout/squelch_core.py`` places the seven drawn cells (two trim arrays, gm_fb and gm_f, gm_in, gm_q, two buffers, bias_gen and vcm_gen) and the kit's drivers in two columns about a spine of metal 3 tracks, one a net, and joins each port to its track by a metal 4 stub. Matched pairs sit mirrored about the spine (the trim arrays, gm_fb and gm_f, the buffers), and the halves of each integrating node have adjacent tracks. A VSS ring surrounds a VDD ring, and every pin is a metal 3 shape on the bottom edge. ``make macro`` writes the GDS and a LEF abstract by Magic, neither committed. ``signoff run signoff/squelch_core.toml`` found 0 DRC errors in both decks, an LVS match of 806 devices and 17 ports against the two levels less their wire loads, and a LEF abstract that matches the layout, in the CI run at commit f55d92c. Its row core_peak_gain_drawn (16.5 to 19.5 dB) gave 18.07, 17.91 and 18.14 dB at tt, ss_cold and ff_hot, at codes 11, 2 and 25, on the extracted macro. The main configuration does not take the macro's layout yet, so the rows above still see the straps' wiring as the estimated wire loads of squelch_core and the biquad.
 
 The macro is 438.8 by 781.8 um (0.343 mm²), above the plan's budget of about 0.2 mm², because the drawn cells' own boxes already take 0.226 mm².
 
@@ -1001,26 +1001,24 @@ Every pin shape is 2 um deep from the bottom edge. The extraction puts 815 fF on
 Plots
 -----
 
-``make datasheet-plots`` runs the ac bench at tt, ss_cold and ff_hot and the system bench at tt, one bench at one corner a run, into ``build/datasheet``. ``scripts/datasheet_plots.py`` then draws the three plots below from those run folders and prints the command of each run and what it simulated under its plot. The runs were the following, all on transistors with gm_cmfb, gm_in, gm_q and both trim arrays extracted and every other block from its schematic, and with the resistor coefficient restored::
+The three plots below are drawn by ``scripts/datasheet_plots.py`` from the folder of the main configuration in the CI run named under Performance, with no run of their own. They read its ac runs at tt, ss_cold and ff_hot and its system run at tt, all on transistors with gm_cmfb, gm_in, gm_q and both trim arrays extracted and every other block from its schematic, and with the resistor coefficient restored::
 
-    signoff sim signoff/squelch_biquad.toml ac --corner tt --samples 0 --out build/datasheet/ac_tt
-    signoff sim signoff/squelch_biquad.toml ac --corner ss_cold --samples 0 --out build/datasheet/ac_ss_cold
-    signoff sim signoff/squelch_biquad.toml ac --corner ff_hot --samples 0 --out build/datasheet/ac_ff_hot
-    signoff sim signoff/squelch_biquad.toml system --corner tt --samples 0 --out build/datasheet/system_tt
+    python3 scripts/datasheet_plots.py build/signoff/squelch_biquad doc \
+      --whole-run "signoff run signoff/squelch_biquad.toml, clean-clone CI run at f55d92c"
 
-These runs chose codes 11, 1 and 28 with f0 errors of 1.00, 0.62 and 0.22 %, and at tt READY rose 803.1 us after PD fell with a tone gain of 18.08 dB. Each also ran its band-1 and input-level points, which the plots leave out.
+``make datasheet-plots`` draws the same plots from runs of its own (``signoff sim`` of each bench at each corner into ``build/datasheet``). The ac runs chose codes 11, 2 and 25 with f0 errors of 0.57, 0.33 and 0.48 %, and at tt READY rose 803.1 us after PD fell with a tone gain of 18.08 dB.
 
 .. figure:: plot_response_tt.png
 
-   Differential gain from the source to the loads for all 32 codes at tt, with the trimmed code 11 in black. Run ``ac`` at tt above, gm_cmfb, gm_in, gm_q and both trim arrays extracted, other blocks schematic.
+   Differential gain from the source to the loads for all 32 codes at tt, with the trimmed code 11 in black. The CI run's ac bench at tt, gm_cmfb, gm_in, gm_q and both trim arrays extracted, other blocks schematic.
 
 .. figure:: plot_f0_trim.png
 
-   Centre frequency against code at the three corners, with 10 kHz ± 2 % shaded and the trimmed code of each corner boxed. Code 0 sits at 14.32, 10.32 and 20.29 kHz and code 31 at 6.67, 4.77 and 9.52 kHz at tt, ss_cold and ff_hot. Runs ``ac`` at the three corners above, gm_cmfb, gm_in, gm_q and both trim arrays extracted, other blocks schematic.
+   Centre frequency against code at the three corners, with 10 kHz ± 2 % shaded and the trimmed code of each corner boxed. Code 0 sits at 14.26, 10.73 and 19.31 kHz and code 31 at 6.64, 4.96 and 9.07 kHz at tt, ss_cold and ff_hot. The CI run's ac bench at the three corners, gm_cmfb, gm_in, gm_q and both trim arrays extracted, other blocks schematic.
 
 .. figure:: plot_wake_tt.png
 
-   Wake-up at tt with code 11. VDD ramps with PD high, PD falls at 100 us, pulses high from 250 to 280 us in the bias phase, and falls again. The integrators are released about 0.6 ms into the run and READY rises 803.1 us after the last fall of PD. The short step on READY at the start is the kit buffer during the first 0.6 V of the supply ramp. Run ``system`` at tt above, gm_cmfb, gm_in, gm_q and both trim arrays extracted, other blocks schematic, sequencer RTL in d_cosim.
+   Wake-up at tt with code 11. VDD ramps with PD high, PD falls at 100 us, pulses high from 250 to 280 us in the bias phase, and falls again. The integrators are released about 0.6 ms into the run and READY rises 803.1 us after the last fall of PD. The short step on READY at the start is the kit buffer during the first 0.6 V of the supply ramp. The CI run's system bench at tt, gm_cmfb, gm_in, gm_q and both trim arrays extracted, other blocks schematic, sequencer RTL in d_cosim.
 
 Model
 -----
@@ -1030,7 +1028,7 @@ The real-number model (``rtl/squelch_model.sv``) is the channel as a band-pass b
 - ``dbp/dt = w0 (GAIN/Q g(vin) - g(bp)/Q - g(lp))`` and ``dlp/dt = w0 g(bp)``, with ``w0 = 2 pi F0[trim]`` in band 0 and ``2 pi F0_BAND1[trim]`` in band 1
 - ``g(v) = v - A3 v^3`` for every transconductor, with the cubic part taken from the previous step
 
-It takes ``F0`` and ``F0_BAND1`` at each of the 32 codes, ``GAIN``, ``Q``, ``A3`` and ``STEP`` as parameters. Its defaults are the fits at tt in each band, written by ``make model-defaults``. At tt the band-1 fit gives gain 8.065, Q 2.032 and A3 0.0641 per V² against 8.029, 2.021 and 0.0665 in band 0 (``make model-defaults``, with gm_cmfb, gm_in, gm_q and both trim arrays extracted), so the model keeps band 0's values in both bands. ``en`` low or ``hold`` high clears both integrators, as the sequencer's bias and hold phases do on the core.
+It takes ``F0`` and ``F0_BAND1`` at each of the 32 codes, ``GAIN``, ``Q``, ``A3`` and ``STEP`` as parameters. Its defaults are the fits at tt in each band, written by ``make model-defaults`` (gain 8.029, Q 2.021 and A3 0.0665 per V² in band 0), which ran before the restored coefficient took the res_xhigh_po_0p35 card's value and has not run since. In the CI run the model bench's fits at tt give gain 8.029, Q 2.021 and A3 0.0657 per V² in band 0 and 8.065, 2.032 and 0.0632 in band 1, with gm_cmfb, gm_in, gm_q and both trim arrays extracted, so the model keeps band 0's values in both bands. ``en`` low or ``hold`` high clears both integrators, as the sequencer's bias and hold phases do on the core.
 
 .. list-table::
    :header-rows: 1
@@ -1059,14 +1057,14 @@ It takes ``F0`` and ``F0_BAND1`` at each of the 32 codes, ``GAIN``, ``Q``, ``A3`
 
 The model bench fits the parameters from block runs at the corner, through signoff's own header and cell netlists with the resistor's coefficient restored: a slow transfer ramp and an AC run of gm_in, gm_q and gm_cmfb, each biased by bias_gen with its common-mode loop working, the output buffers into 2 pF, and the trim array at all 32 codes. The fit builds each integrating node's admittance from those runs (the trim array, the parasitic capacitance and the output conductance of every block on the node, and the wire loads of the netlists) and closes the loop to give ``F0`` at each code, ``GAIN`` and ``Q``. ``A3`` comes from the ramps. The model then searches the trim code in Verilator, and the whole core runs on transistors at that code.
 
-The model bench fits the model in the band of its row, so band1_model_agreement judges the band-1 table. It chose codes 12, 1 and 28 in band 0 and 12, 1 and 29 in band 1, the transistors' own but for 11 at tt in band 0, where the model's code is within 0.1 % of the transistors' f0 (see Trim table). With the LP trim array's code bus wired in reverse bit order, a planted fault that the block runs cannot see, model_agreement lies above its limit at every corner of the faults check.
+The model bench fits the model in the band of its row, so band1_model_agreement judges the band-1 table. In the CI run it chose codes 11, 2 and 25 in band 0 and 12, 2 and 26 in band 1, the transistors' own best codes at every corner, within 0.19 % of the transistors' f0 (see Trim table). With the LP trim array's code bus wired in reverse bit order, a planted fault that the block runs cannot see, model_agreement lies above its limit at every corner of the faults check.
 
-The stretch row temp_drift is missed. With code 12 chosen at 27 C, the model gives 9130 Hz at -20 C and 11124 Hz at 85 C, 11.2 % from 10 kHz against at most 5 %. The resistor's own coefficient sets this, and the design notes give the attempts and the analysis.
+The stretch row temp_drift is missed. With code 11 chosen at 27 C (10075 Hz on the model), the CI run's model gives 9569 Hz at -20 C and 10605 Hz at 85 C, 6.05 % from 10 kHz against at most 5 %. The resistor's coefficient is only partly offset by the input pairs' ``2/gm``, and the design notes give the analysis (Temperature drift).
 
 Trim table
 ----------
 
-``make trim`` runs the trim search on the model at each corner, confirms the code on transistors and sets it beside the transistors' own best code from the ac bench.
+The model bench runs the trim search on the model at each corner and confirms the code on transistors, and the table sets it beside the transistors' own best code from the ac bench. ``make trim`` writes the same table from runs of its own.
 
 .. include:: trim.rst
    :start-after: .. Written by scripts/trim_table.py from the runs of the commands below.
@@ -1123,13 +1121,13 @@ A testbench of the analog core alone (squelch_core, without the sequencer) follo
 Limits of the simulation
 ------------------------
 
-- ngspice drops the temperature coefficient of res_xhigh_po, whose body it simulates as a behavioural resistor. The benches that pick or judge the trim code (ac, hd3, noise, system, model) restore it by scaling each body's effective length in their own copy of the cells by ``1 + tc1 (T - 25) + tc2 (T - 25)^2``. They print the factor as ``res_tc_factor`` (0.995 at tt, 1.123 at ss_cold, 0.871 at ff_hot). The power, pd, loop and startup benches run without the coefficient.
+- ngspice drops the temperature coefficient of res_xhigh_po, whose body it simulates as a behavioural resistor. The benches that pick or judge the trim code (ac, hd3, noise, system, model) restore it by scaling each body's effective length in their own copy of the cells by ``1 + tc1 (T - 27) + tc2 (T - 27)^2``, with tc1 = -1.47e-3/K and tc2 = 2.7e-6/K² from the kit's card of res_xhigh_po_0p35, which has no sheet term and no tnom of its own. They print the factor as ``res_tc_factor`` (1.000 at tt, 1.075 at ss_cold, 0.924 at ff_hot). The combined library's generic res_xhigh_po card gives -2.47e-3/K at 2000 ohm/sq, because its sheet term takes the whole sheet resistance where the foundry's generic card takes only the corner's deviation, and the benches do not use it. The power, pd, loop and startup benches run without the coefficient.
 - Noise is an estimate from ``.noise`` at the trimmed code, with resistor noise switched on. ngspice has no periodic noise analysis and its devices are silent in transient, so no noise figure comes from a transient run.
 - READY is valid once the supply is in range. PD must be high while VDD ramps, because PD is the sequencer's only reset. Below about 0.6 V of supply the kit buffer on READY sits near half the supply, so ``ready_early_v`` is read from the moment PD first reaches half the final VDD.
 - pd_current leaves out the junction leakage of the kit's logic cells, because the kit's cell netlists carry no junction areas. The kit's Liberty gives 1.435 uW of leakage for the sequencer's 115 cells at ff_100C_1v95, about 0.74 uA at 1.95 V. Added to the SPICE figure, that still meets the row, with about 0.25 uA in hand.
 - The power bench drives the core's controls from sources, so active_power holds no switching of the sequencer. The system bench runs the sequencer as RTL in d_cosim, which draws nothing from VDD.
 - gm_cmfb, gm_in, gm_q and both trim arrays are extracted in the whole circuit, and bias_gen, vcm_gen and the output buffers are simulated from their schematics with estimated wire loads. bias_gen and out_buffer are drawn and judged extracted in their own configurations only. The wiring between the blocks is not drawn yet, so the estimated wire loads of squelch_core and the biquad stand for it.
-- Mismatch runs in CI only at tt in band 0, with 16 samples. The three records headed Mismatch samples at ss_cold (``make mismatch-ss``) come from this circuit, with the four blocks extracted. No samples were run at ff_hot.
+- Mismatch runs in CI only at tt in band 0, with 16 samples. The three records headed Mismatch samples at ss_cold (``make mismatch-ss``), the crossings (``make crossings``) and the records on the model (``make model-defaults``, ``make model-linearity``, ``make model-spectrum``) ran on this circuit with the four blocks extracted, but before the restored coefficient took the res_xhigh_po_0p35 card's value, and have not run since. Their codes and their figures at ss_cold and ff_hot are not this circuit's. No samples were run at ff_hot.
 - The crossings ran in band 0 only, at the nominal input level.
 - The crossings of the specification's ranges (slow and cold, fast and hot at 1.62 V, and each passive corner against the opposite transistor corner) ran outside CI by ``make crossings`` (see Crossings).
 - The model's parameters come from block runs at the corner, and its figures (model_agreement, temp_drift and the records) say so. The model leaves out the buffers' and the CMFB pairs' distortion and the switch junctions, and it has no noise, no headroom and no clipping.

@@ -204,15 +204,15 @@ Model
 Temperature drift
 -----------------
 
-The stretch row temp_drift (one code chosen at 27 C, the centre frequency within 5 % over -20 to 85 C, from the model) is missed. At tt the model bench picks code 12 at 10004 Hz and gives 9130 Hz at -20 C and 11124 Hz at 85 C, so ``temp_drift_pct`` is 11.24. The attempts below started from the same design with gm_in's block run still driven straight from its source (11.25 %). After the second band and the widened input pair, the CI run of 2026-12-25 gives 9924 Hz at 27 C, 9062 Hz at -20 C and 11023 Hz at 85 C with code 12, so ``temp_drift_pct`` is 10.22. The ratio of 1.2164 bounds any single code at 9.75 %, so the analysis below still holds.
+The stretch row temp_drift (one code chosen at 27 C, the centre frequency within 5 % over -20 to 85 C, from the model) is missed. In the clean-clone CI run of 2026-12-27 at f55d92c the model bench at tt picks code 11 at 10075 Hz and gives 9569 Hz at -20 C and 10605 Hz at 85 C, so ``temp_drift_pct`` is 6.05.
 
-Analysis. Each integrator's f0 goes as ``1/((R + 2/gm) C)``. res_xhigh_po moves by about -2470 ppm/K at tt, and the MIM capacitor has no coefficient in the kit. The input pair's ``1/gm`` rises by only about +1900 ppm/K (an LVT input at 1/3 uA gave 8.70, 7.96 and 7.11 uA/V at -20, 27 and 85 C, so it runs in moderate inversion), and ``2/gm`` is 13 to 14 % of ``R + 2/gm``. So f0(85 C)/f0(-20 C) is 1.2185 at every code, and no single code can come closer than (1.2185 - 1)/(1.2185 + 1), which is 9.85 %. Three attempts followed, each on the model bench at tt.
+Analysis. Each integrator's f0 goes as ``1/((R + 2/gm) C)``. The body of res_xhigh_po_0p35 has tc1 = -1.47e-3/K and tc2 = 2.7e-6/K² in the kit's card, so R is 1.075 times its 27 C value at -20 C and 0.924 times at 85 C, and the MIM capacitor has no coefficient in the kit. The input pair's ``1/gm`` rises by about +1900 ppm/K (an LVT input at 1/3 uA gave 8.70, 7.96 and 7.11 uA/V at -20, 27 and 85 C, so it runs in moderate inversion), and ``2/gm`` is 13 to 14 % of ``R + 2/gm``. In the CI run's model f0(85 C)/f0(-20 C) is 1.108 to 1.110 over the 32 codes, so no single code can come closer than (1.108 - 1)/(1.108 + 1), which is 5.1 %. Code 11, the nearest at 27 C (0.75 % high), gives 6.05 %, and code 12 gives 6.58 %.
+
+The row is not shown out of reach. The bound of the design as built lies 0.1 % over the limit, and a larger ``2/gm`` share lowers it, as attempt 2 below showed. A code chosen at 27 C can also sit up to half a step (about 1.8 %) from 10 kHz, which adds to the bound. The three attempts below ran while the benches restored 1.7 times the card's coefficient (see Resistor coefficient from the wrong card), so their figures and the bound of 9.85 % that they were measured against are not this circuit's. How large a step of attempt 2's kind the card's coefficient needs has not been run, and new attempts with it are the open work on this row.
 
 - Attempt 1, the code choice: the code that holds the worst deviation over temperature lowest while its error at 27 C stays within 2 %. Only code 12 keeps the 27 C error within 2 % (code 13 is 2.46 % off), so the rule gives 11.25 % again. The bench keeps the nearest code, because a part trimmed at 27 C has no hot or cold data.
 - Attempt 2, a larger ``2/gm`` share: every input pair in moderate inversion at the same current density (gm_in W=4, gm_q W=0.5, gm_cmfb W=1, all L=16) with the unit resistor shortened to 19.35 um to keep ``R + 2/gm``. The model gave 9740, 10097 and 10541 Hz at -20, 27 and 85 C with code 13 (5.41 %), or 4.98 % with code 14 at 1.49 % from 10 kHz at 27 C. The whole core found no operating point with the old hints, so model_agreement, ac, hd3 and noise were not measured. The input Vgs rises by about 0.25 V, which would take the ss_cold headroom (47.9 mV before), and the degeneration factor falls from about 4.9 to 1.6, which costs linearity. It was not kept.
 - Attempt 3, a composite unit: each degeneration unit as res_xhigh_po (l=12.705) in series with the kit's n-well resistor (``rnwell``, w=2 l=123.4, whose coefficient ngspice keeps), each about half of the unit at 27 C, so every ratio holds. It was applied in a copy of the benches' netlist rewrite only, at schematic level. The model gave 9856, 10005 and 9867 Hz at -20, 27 and 85 C (1.44 %, met), and the ac bench met every row at ss_cold (code 2) and ff_hot (code 27). It adds about 0.01 mm² of n-well, whose value depends on its bias to the substrate and whose junction capacitance the model leaves out, and it changes the degeneration material that the specification fixes as res_xhigh_po. It was not kept.
-
-Within the specification's architecture, with res_xhigh_po as the degeneration and gain and Q as resistor ratios of a degenerated pair, the row is out of reach. Its best figure in the design as built is 11.24 % at tt.
 
 Two kit facts were met on the way. The n-well resistor is named ``rnwell`` under signoff's combined library (``sky130_fd_pr__res_generic_nw`` is unknown there), and its sheet has no process corner. res_xhigh_po_0p35 at l=27 is 198.9 kOhm in that library.
 
@@ -287,6 +287,7 @@ The stretch row band1_input_noise (at most 30 uVrms from 1 to 100 kHz) is missed
 - Failure: with the benches that read headroom from labelled nets (see Headroom read from labelled nets), the ac bench over 16 samples at ss_cold gave -9.53 mV at the nominal input and -9.34 mV at the low input end, both in sample 8 at gm_fb's tails, and -2.4 mV in sample 4. Band 1 kept at least 18.4 mV.
 - Cause: the narrower loads match worse. The LP-node offset spread to -99.8 to +83.1 mV (43.6 mV at 1 sigma), and gm_fb's tail source follows its LP gate, so a sample with a large LP offset takes the tails' margin.
 - Fix: none within this stretch row. The narrower units were taken out again, so the design keeps W=1 loads, and band1_input_noise stays pending at 30.29 uVrms at ss_cold. A larger tail area in gm_fb, or more headroom for its tails, would be the way to give the narrower loads room, which the drawing of the integrating side can take up.
+- Result: with the restored coefficient at the res_xhigh_po_0p35 card's value (see Resistor coefficient from the wrong card), the design as built meets the row at 29.44 uVrms at ss_cold in band 1, and 27.28 and 25.46 at tt and ff_hot (clean-clone CI run at f55d92c). The only change is the factor at ss_cold (1.075 in place of 1.123), and the noise there fell from 30.27 to 29.44 uVrms. The margin is 0.56 uVrms, and the narrower loads stay out.
 
 Input common-mode range
 -----------------------
@@ -574,7 +575,7 @@ Each block has a configuration of its own, ``signoff/gm_in.toml`` and ``signoff/
      - -57.70
      - 0.2739
 
-gm_q's worst corner is ff_hot, where the restored coefficient lowers ``R`` by 13 % at the same tail current and the modulation rises. It keeps 7.7 dB in hand. gm_in's modulation is about a seventh of gm_q's, so its harmonic lies 35 to 45 dB lower. The ratio of the two Gm is 9.05, 9.00 and 9.05 at the three corners. Two checks on the figures, outside signoff on copies of the runs: doubling and halving gm_q's swing at tt moved its harmonic by +13.2 and -12.3 dB, and quadrupling gm_in's by +24.7 dB at tt and +25.4 dB at ss_cold, as a cubic term does; tolerances a hundred times tighter, or 256 steps, moved no figure by more than 0.01 dB.
+gm_q's worst corner is ff_hot, where the restored coefficient lowers ``R`` by 8 % at the same tail current and the modulation rises. It keeps 7.7 dB in hand. gm_in's modulation is about a seventh of gm_q's, so its harmonic lies 35 to 45 dB lower. The ratio of the two Gm is 9.05, 9.00 and 9.05 at the three corners. Two checks on the figures, outside signoff on copies of the runs: doubling and halving gm_q's swing at tt moved its harmonic by +13.2 and -12.3 dB, and quadrupling gm_in's by +24.7 dB at tt and +25.4 dB at ss_cold, as a cubic term does; tolerances a hundred times tighter, or 256 steps, moved no figure by more than 0.01 dB.
 
 The extracted wiring on the output nets is 138 and 142 fF in gm_in and 17 and 18 fF in gm_q, against the 10 fF that each schematic's wire loads estimate, and 270 and 279 fF on gm_in's source nodes against 5 fF. The main configuration takes this in when it takes the layouts: gm_in's outputs land on the BP node, whose parasitic part of ``C0`` the trim array is sized with.
 
@@ -693,6 +694,13 @@ Drawn vcm_gen and the drawn macro
 - Failure: ``make datasheet-plots`` stopped at its plotting step with no matplotlib module, after its runs had finished.
 - Cause: the plots are drawn outside CI, which installs only what its own targets import, and the machine's Python had no matplotlib.
 - Fix: matplotlib was installed from PyPI for the plots. The target's runs were kept, and the plots were drawn from them.
+
+Resistor coefficient from the wrong card
+----------------------------------------
+
+- Failure: the restore step scaled each res_xhigh_po body by tc1 = -1.47e-3 - 5e-7 rs about 25 C, with rs the corner's whole sheet resistance, which gave -2.47e-3/K at tt and factors of 0.995, 1.123 and 0.871 at tt, ss_cold and ff_hot. That is 1.7 times the coefficient of the device that the cells use. The corner codes (11, 1 and 28 in band 0), the trim span that the corners need, temp_drift (9.87 %) and the analysis that called temp_drift out of reach all rested on it, and so did band1_input_noise's miss at ss_cold (30.27 uVrms).
+- Cause: the formula came from the combined library's generic res_xhigh_po card, whose sheet term multiplies the whole sheet resistance. Every body in the cells and in the extraction is res_xhigh_po_0p35, whose card in the kit is the ``__base`` subcircuit (tc1 = -1.47e-3/K, tc2 = 2.7e-6/K², no sheet term, no tnom, so 27 C applies). The foundry's generic card scales its sheet term by the corner's deviation (``var_mult``), at most 0.15e-3/K. The model and every bench shared the factor, so no comparison between them could show it.
+- Fix: the restore step takes the 0p35 card as it is, at every sheet corner (1.000, 1.075 and 0.924 at tt, ss_cold and ff_hot), and its test holds the card's factors at -20 and 85 C. The circuit is unchanged. In the clean-clone CI run at f55d92c every binding row is still met, the codes are 11, 2 and 25 in band 0 and 12, 2 and 26 in band 1, temp_drift is 6.05 % and band1_input_noise is met at 29.44 uVrms. The mismatch records at ss_cold, the crossings and the records on the model ran with the old factor and have not run since.
 
 Mismatch samples at ss_cold with the integrating side extracted
 ---------------------------------------------------------------

@@ -21,9 +21,9 @@ First review
      - No NMOS cascode. The degenerated input acts as its own cascode, with long channels, and VCM sits at 0.55 VDD.
      - ``headroom_mv`` of the ac bench (at the operating point) and of the hd3 bench (over the full-scale tone) at every corner.
    * - R2
-     - ngspice drops the temperature coefficient of res_xhigh_po (about -2500 ppm/K). Silicon then needs a 2.1:1 trim span where the first array gave 1.84:1.
+     - ngspice drops the temperature coefficient of res_xhigh_po (-1470 ppm/K in the kit's card of res_xhigh_po_0p35). Silicon's R at ss_cold and ff_hot is then 1.075 and 0.924 times what ngspice simulates, so the benches would pick codes for centre frequencies that silicon does not have.
      - serious
-     - Every bench that picks or judges the trim code (ac, hd3, noise, system) scales each res_xhigh_po body length by the model card's coefficient in its own copy of the cells. The array is ``Cu/C0`` near 0.035 (see S1).
+     - Every bench that picks or judges the trim code (ac, hd3, noise, system) scales each res_xhigh_po body length by the res_xhigh_po_0p35 card's coefficient in its own copy of the cells. The array is ``Cu/C0`` near 0.035 (see S1).
      - ``res_tc_factor`` beside the figures of those benches and of the model bench at every corner, and the test of the rewriting step. The model bench fits its parameters from block runs with the coefficient restored, and at tt it repeats them at -20 and 85 C for ``temp_drift_pct``.
    * - R3
      - Inner nodes of the tails, cascodes and buffer float in power-down and keep whatever charge they had, so a node differs by some 250 mV between the two ways into power-down.
@@ -69,9 +69,9 @@ Second review
      - Fix
      - Covered by
    * - S1
-     - With the resistor's real temperature coefficient, silicon needs about 2.1:1 of trim span. ``Cu/C0`` = 0.030 gives 1.93:1, so a slow cold part and a fast hot part each end some 4% off after trim, while the binding row, judged as ngspice simulates, still passes.
-     - serious
-     - The array went to ``Cu/C0`` near 0.035 with the node parasitics counted (about 2.1:1), recentred with the coefficient restored so that ss_cold trims to code 1 and ff_hot to code 29, with some 3 % in hand at each end. The largest step is 3.6%.
+     - With the resistor's coefficient restored, the corners need 1.80:1 of span between code 0 at ss_cold and at ff_hot (10.73 and 19.31 kHz in the clean-clone CI run at f55d92c), before mismatch and the drawn wiring move the codes. ``Cu/C0`` = 0.030 gives 1.93:1, about one code in hand at each end.
+     - moderate
+     - The array went to ``Cu/C0`` near 0.035 with the node parasitics counted (2.15:1 at tt in that run), and ss_cold trims to code 2 and ff_hot to code 25 in band 0, two and six codes from the ends. The largest step is 3.70 %.
      - Every row of the ac bench with the coefficient restored at tt, ss_cold and ff_hot, and ``make mismatch-ss``.
    * - S2
      - Grounding every input gate in power-down would pull the DC-coupled pins INP and INN to VSS and draw 22 uA a leg from the charge amplifier at 1.98 V. A figure taken at the VDD pin alone would miss it.
@@ -177,7 +177,7 @@ The plan of the second band was reviewed before its cells were drawn, and the fi
 Review of the built second band
 -------------------------------
 
-The circuit with both bands was read again as netlists, sequencer RTL and the ac, noise and system logs of a clean-clone CI run, and the ac bench was run once with every hint removed. R21 to R26 are the result.
+The circuit with both bands was read again as netlists, sequencer RTL and the ac, noise and system logs of a clean-clone CI run, and the ac bench was run once with every hint removed. R21 to R26 are the result. R27 was found later, in the kit's cards.
 
 .. list-table::
    :header-rows: 1
@@ -218,4 +218,8 @@ The circuit with both bands was read again as netlists, sequencer RTL and the ac
      - serious
      - Vds comes from labelled nets, and Vdsat from a replica of each signal-path device in the bench, whose terminals copy the original's nets through unity-gain controlled sources. The replicas are typed out from the cell netlists. The figure now covers the sense pairs, their tails, fold diode and mirror, and in the ac bench the output buffers too.
      - ``tests/test_headroom_replicas.py`` regenerates the replicas and ``tests/test_layout.py`` checks that gm_cmfb labels every inner net they read. On the schematic the replicas agree with the devices' own figures within 0.09 mV at tt, ss_cold and ff_hot. See Headroom read from labelled nets in the design notes.
-
+   * - R27
+     - The restore step used the combined library's generic card, -2.47e-3/K at tt, 1.7 times res_xhigh_po_0p35's -1.47e-3/K, which overstated R9's case and the drift analysis.
+     - serious
+     - The 0p35 card, about 27 C.
+     - ``tests/test_res_tc.py`` at -20 and 85 C.

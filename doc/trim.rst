@@ -5,14 +5,9 @@ Trim on the model and on transistors
 
 The model bench fits the real-number model to block runs at each corner in the band of its run, searches the trim code on the model and runs the whole core on transistors at that code in the same band. The ac bench sweeps the whole core over all 32 codes and picks its own best code. Both restore the temperature coefficient of res_xhigh_po in their copy of the cells. gm_cmfb, gm_in, gm_q and both trim arrays are simulated from their extracted layouts, and the other blocks from their schematics. A cell reads failed where a run printed no figure.
 
-The runs come from ``make trim``::
+The runs come from the model and ac benches of the clean-clone CI run at f55d92c, which ran them in::
 
-    signoff sim signoff/squelch_biquad.toml model ac --corner tt --samples 0 --out build/trim/band0/tt
-    signoff sim signoff/squelch_biquad.toml model ac --corner ss_cold --samples 0 --out build/trim/band0/ss_cold
-    signoff sim signoff/squelch_biquad.toml model ac --corner ff_hot --samples 0 --out build/trim/band0/ff_hot
-    signoff sim signoff/squelch_biquad.toml model ac --corner tt --at band=1 --samples 0 --out build/trim/band1/tt
-    signoff sim signoff/squelch_biquad.toml model ac --corner ss_cold --at band=1 --samples 0 --out build/trim/band1/ss_cold
-    signoff sim signoff/squelch_biquad.toml model ac --corner ff_hot --at band=1 --samples 0 --out build/trim/band1/ff_hot
+    signoff run signoff/squelch_biquad.toml
 
 Band 0 (10 kHz)
 ---------------
@@ -30,32 +25,32 @@ Band 0 (10 kHz)
      - Its f0 (Hz)
      - Its error from 10 kHz (%)
    * - tt
-     - 12
-     - 9881.9
-     - 9872.0
-     - 0.100
-     - 1.280
      - 11
-     - 10100.1
-     - 1.001
+     - 10075.2
+     - 10056.6
+     - 0.185
+     - 0.566
+     - 11
+     - 10056.8
+     - 0.568
    * - ss_cold
-     - 1
-     - 9964.1
-     - 9938.0
-     - 0.263
-     - 0.620
-     - 1
-     - 9937.8
-     - 0.622
+     - 2
+     - 9982.2
+     - 9966.8
+     - 0.155
+     - 0.332
+     - 2
+     - 9966.7
+     - 0.333
    * - ff_hot
-     - 28
-     - 10020.3
-     - 10021.8
-     - 0.014
-     - 0.218
-     - 28
-     - 10021.9
-     - 0.219
+     - 25
+     - 10047.5
+     - 10048.1
+     - 0.006
+     - 0.481
+     - 25
+     - 10048.3
+     - 0.483
 
 Band 1 (5 kHz)
 --------------
@@ -74,28 +69,28 @@ Band 1 (5 kHz)
      - Its error from 5 kHz (%)
    * - tt
      - 12
-     - 5004.1
-     - 4999.6
-     - 0.089
-     - 0.008
+     - 4982.6
+     - 4977.8
+     - 0.095
+     - 0.444
      - 12
-     - 4999.6
-     - 0.008
+     - 4977.7
+     - 0.446
    * - ss_cold
-     - 1
-     - 5025.5
-     - 5016.8
-     - 0.174
-     - 0.336
-     - 1
-     - 5016.9
-     - 0.338
+     - 2
+     - 5038.1
+     - 5034.1
+     - 0.080
+     - 0.682
+     - 2
+     - 5034.2
+     - 0.684
    * - ff_hot
-     - 29
-     - 4995.3
-     - 4995.4
-     - 0.003
-     - 0.091
-     - 29
-     - 4995.4
-     - 0.092
+     - 26
+     - 5008.6
+     - 5005.7
+     - 0.058
+     - 0.114
+     - 26
+     - 5005.8
+     - 0.116

@@ -18,28 +18,28 @@ The datasheet (`doc/datasheet.rst`) gives the ports, the operating conditions, e
 
 ## Results
 
-Figures from `.ci/run` of 2026-12-26 at commit 479ca4d on a clean clone of main in a scratch folder made by `mktemp -d`, with an empty HOME, which ran `make demo` first and then the nine configurations whole by `signoff run`, four at a time, in 1006 s in all. There signoff's lock check had no shared folder to read and said so. It passed in the clean-clone run at a79107b beside the shared folder (949 s), whose rows gave the same figures but for one band-1 value of bias_gen_startup_drawn, whose bench gained a kit resistor since. All nine end SIGNOFF PASS: every binding row is met at every corner it names, in both bands and at both ends of the input common mode, and what stands open is in `signoff/pending`. Of the stretch rows, input_noise is met in band 0, band1_input_noise is missed at ss_cold (30.27 uVrms against at most 30), and temp_drift is missed (9.87 %). temp_drift is out of reach with res_xhigh_po as the degeneration (see Temperature drift in the design notes), and for band 1's noise the narrower loads met the row but cost gm_fb's tails their headroom in two mismatch samples at ss_cold, so they were taken out (see Input noise in band 1). The table is written from that run's reports by `make results-table`.
+Figures from `.ci/run` of 2026-12-27 at commit f55d92c on a clean clone of main beside the shared folder, with an empty HOME, which ran `make demo` first and then the nine configurations whole by `signoff run`, four at a time, in 1336 s in all. All nine end SIGNOFF PASS, signoff's lock check among them: every binding row is met at every corner it names, in both bands and at both ends of the input common mode, and what stands open is in `signoff/pending`. Of the stretch rows, input_noise is met in both bands (29.44 uVrms at ss_cold in band 1, against at most 30), and temp_drift is missed (6.05 % against at most 5, see Temperature drift in the design notes). The table is written from that run's reports by `make results-table`.
 
-Every figure of the analog rows comes from transistors, except model_agreement and temp_drift, which come from the model (model_agreement compares it with the transistors). gm_cmfb (gm_fb and gm_f), gm_in, gm_q and both trim arrays are simulated from their extracted layouts, and bias_gen, vcm_gen and the output buffers from their schematics with estimated wire loads, so signoff reports the whole circuit as "schematic". The last eight rows are the drawn blocks' and the drawn macro's own, each judged on its extracted layout in its own configuration. Figures with two values name the case of each: the band-pass (BP) and low-pass (LP) loops, and power-down entered from operation and from power-up. bias_gen_startup_drawn gives band 0 and then band 1. The logic rows run the sequencer's RTL, its gate-level netlist and its routed block ("configured"). The benches that pick or judge the trim code (ac, hd3, noise, system, model) restore the temperature coefficient of res_xhigh_po, which ngspice drops, by scaling each body's effective length in their own copy of the netlist. Each row is judged at the corners its limit names. The band-1 columns hold the rows of the project's own that repeat a band-0 row in band 1 (band1_f0_trimmed beside f0_trimmed, band1_function beside function, band1_cmfb_stability beside cmfb_stability, and so on). band_change and its two companions change the band both ways in one run, and the input_low and input_high rows repeat the ac and hd3 rows with the input 0.1 V below 0.55 VDD at ss_cold and 0.1 V above it at ff_hot. A dash is a corner that the row does not judge and the run did not simulate.
+Every figure of the analog rows comes from transistors, except model_agreement and temp_drift, which come from the model (model_agreement compares it with the transistors). gm_cmfb (gm_fb and gm_f), gm_in, gm_q and both trim arrays are simulated from their extracted layouts, and bias_gen, vcm_gen and the output buffers from their schematics with estimated wire loads, so signoff reports the whole circuit as "schematic". The last eight rows are the drawn blocks' and the drawn macro's own, each judged on its extracted layout in its own configuration. Figures with two values name the case of each: the band-pass (BP) and low-pass (LP) loops, and power-down entered from operation and from power-up. bias_gen_startup_drawn gives band 0 and then band 1. The logic rows run the sequencer's RTL, its gate-level netlist and its routed block ("configured"). The benches that pick or judge the trim code (ac, hd3, noise, system, model) restore the temperature coefficient of res_xhigh_po, which ngspice drops, by scaling each body's effective length in their own copy of the netlist by the res_xhigh_po_0p35 card's coefficient (see Limits of the simulation in the datasheet). Each row is judged at the corners its limit names. The band-1 columns hold the rows of the project's own that repeat a band-0 row in band 1 (band1_f0_trimmed beside f0_trimmed, band1_function beside function, band1_cmfb_stability beside cmfb_stability, and so on). band_change and its two companions change the band both ways in one run, and the input_low and input_high rows repeat the ac and hd3 rows with the input 0.1 V below 0.55 VDD at ss_cold and 0.1 V above it at ff_hot. A dash is a corner that the row does not judge and the run did not simulate.
 
 <!-- results table: written by scripts/results_table.py -->
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | band 1 tt | band 1 ss_cold | band 1 ff_hot | Netlist | Status (signoff) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| f0_trimmed | at most 2 | % | 1.00 | 0.62 | 0.22 | 0.01 | 0.34 | 0.09 | schematic | met on the schematic; band 1 met on the schematic |
-| peak_gain | 16.5 to 19.5 | dB | 18.07 | 17.89 | 18.15 | 18.11 | 18.00 | 18.17 | schematic | met on the schematic; band 1 met on the schematic |
+| f0_trimmed | at most 2 | % | 0.57 | 0.33 | 0.48 | 0.45 | 0.68 | 0.12 | schematic | met on the schematic; band 1 met on the schematic |
+| peak_gain | 16.5 to 19.5 | dB | 18.07 | 17.91 | 18.14 | 18.11 | 18.01 | 18.15 | schematic | met on the schematic; band 1 met on the schematic |
 | reject_half | at least 8 | dB | 10.06 | 10.00 | 10.07 | 10.11 | 10.08 | 10.10 | schematic | met on the schematic; band 1 met on the schematic |
 | reject_double | at least 8 | dB | 10.06 | 10.00 | 10.07 | 10.11 | 10.08 | 10.10 | schematic | met on the schematic; band 1 met on the schematic |
-| trim_step | at most 4 | % | 3.67 | 3.71 | 3.61 | 3.68 | 3.69 | 3.63 | schematic | met on the schematic; band 1 met on the schematic |
-| trim_span | at least 25 | % | 36.49 | 36.77 | 36.10 | - | - | - | schematic | met on the schematic |
-| trim_keeps_gain | at most 0.3 | dB | 0.17 | 0.15 | 0.16 | - | - | - | schematic | met on the schematic |
-| trim_keeps_q | at most 3 | % | 0.41 | 0.30 | 0.08 | - | - | - | schematic | met on the schematic |
-| f0_trimmed_mismatch | at most 2 | % | 0.32 to 1.13 (16 samples) | - | - | - | - | - | schematic | met on the schematic |
+| trim_step | at most 4 | % | 3.67 | 3.70 | 3.62 | 3.67 | 3.70 | 3.63 | schematic | met on the schematic; band 1 met on the schematic |
+| trim_span | at least 25 | % | 36.49 | 36.77 | 36.11 | - | - | - | schematic | met on the schematic |
+| trim_keeps_gain | at most 0.3 | dB | 0.17 | 0.14 | 0.16 | - | - | - | schematic | met on the schematic |
+| trim_keeps_q | at most 3 | % | 0.41 | 0.26 | 0.14 | - | - | - | schematic | met on the schematic |
+| f0_trimmed_mismatch | at most 2 | % | 0.11 to 1.06 (16 samples) | - | - | - | - | - | schematic | met on the schematic |
 | peak_gain_mismatch | 16.5 to 19.5 | dB | 17.77 to 18.35 (3 sigma of 16) | - | - | - | - | - | schematic | met on the schematic |
-| reject_half_mismatch | at least 8 | dB | 9.92 to 10.20 (3 sigma of 16) | - | - | - | - | - | schematic | met on the schematic |
-| reject_double_mismatch | at least 8 | dB | 9.93 to 10.20 (3 sigma of 16) | - | - | - | - | - | schematic | met on the schematic |
-| hd3 | at most -40 | dBc | -73.0 | -84.7 | -66.8 | -73.5 | -82.3 | -67.0 | schematic | met on the schematic; band 1 met on the schematic |
-| input_noise (stretch) | at most 30 | uV | 25.73 | 27.96 | 23.45 | 27.24 | 30.27 | 24.58 | schematic | met on the schematic (stretch); band 1 missed on the schematic (stretch) |
+| reject_half_mismatch | at least 8 | dB | 9.93 to 10.19 (3 sigma of 16) | - | - | - | - | - | schematic | met on the schematic |
+| reject_double_mismatch | at least 8 | dB | 9.93 to 10.19 (3 sigma of 16) | - | - | - | - | - | schematic | met on the schematic |
+| hd3 | at most -40 | dBc | -73.1 | -80.4 | -68.2 | -73.6 | -79.9 | -68.5 | schematic | met on the schematic; band 1 met on the schematic |
+| input_noise (stretch) | at most 30 | uV | 25.76 | 27.23 | 24.27 | 27.28 | 29.44 | 25.46 | schematic | met on the schematic (stretch); band 1 met on the schematic (stretch) |
 | active_power | at most 150 | uW | 37.0 | - | - | 31.2 | - | - | schematic | met on the schematic; band 1 met on the schematic |
 | pd_current | at most 1 | uA | - | - | from operation 0.0155, from power-up 0.0155 | - | - | - | schematic | met on the schematic |
 | pd_no_float | at most 20 | mV | 5.08 | 6.68 | 4.81 | - | - | - | schematic | met on the schematic |
@@ -48,12 +48,12 @@ Every figure of the analog rows comes from transistors, except model_agreement a
 | ready_tone | at most 1 | dB | 0.00 | 0.00 | 0.00 | - | - | - | schematic | met on the schematic |
 | ready_low | at most 0.1 | V | 0.000 | 0.000 | 0.000 | - | - | - | schematic | met on the schematic |
 | function_typical | 16.5 to 19.5 | dB | 18.08 | - | - | - | - | - | schematic | met on the schematic |
-| function | 16.5 to 19.5 | dB | 18.08 | 17.87 | 18.19 | 18.13 | 18.00 | 18.19 | schematic | met on the schematic; band 1 met on the schematic |
+| function | 16.5 to 19.5 | dB | 18.08 | 17.90 | 18.17 | 18.12 | 18.01 | 18.18 | schematic | met on the schematic; band 1 met on the schematic |
 | buffer_stability | at least 60 | deg | 68.6 | 70.5 | 67.5 | - | - | - | schematic | met on the schematic |
 | cmfb_stability | at least 45 | deg | BP 58.9, LP 86.8 | BP 59.5, LP 86.9 | BP 58.3, LP 86.7 | BP 51.6, LP 85.8 | BP 52.3, LP 86.0 | BP 51.0, LP 85.6 | schematic | met on the schematic; band 1 met on the schematic |
 | bias_startup | at most 5 | % | 0.81 | 1.19 | 0.25 | - | - | - | schematic | met on the schematic |
-| model_agreement | at most 2 | % | 0.10 | 0.26 | 0.01 | 0.09 | 0.17 | 0.00 | model, fitted on the schematic | met on the schematic; band 1 met on the schematic |
-| temp_drift (stretch) | at most 5 | % | 9.87 | - | - | - | - | - | model, fitted on the schematic | missed on the schematic (stretch) |
+| model_agreement | at most 2 | % | 0.18 | 0.15 | 0.01 | 0.09 | 0.08 | 0.06 | model, fitted on the schematic | met on the schematic; band 1 met on the schematic |
+| temp_drift (stretch) | at most 5 | % | 6.05 | - | - | - | - | - | model, fitted on the schematic | missed on the schematic (stretch) |
 | logic_bench | at most 0 |  | 0 | - | - | - | - | - | configured | met |
 | logic_reset | at most 0 |  | 0 | - | - | - | - | - | configured | met |
 | flow_setup | at least 0 | ns | 30514.05 | - | - | - | - | - | configured | met |
@@ -61,41 +61,41 @@ Every figure of the analog rows comes from transistors, except model_agreement a
 | flow_route | at most 0 |  | 0 | - | - | - | - | - | configured | met |
 | flow_derate | at least 5 | % | 5.00 | - | - | - | - | - | configured | met |
 | band_change | at most 1000 | us | 564.6 | 564.6 | 564.6 | - | - | - | schematic | met on the schematic |
-| band_change_cm | at most 10 | mV | 0.03 | 0.04 | 0.01 | - | - | - | schematic | met on the schematic |
-| band_change_tone | at most 1 | dB | 0.07 | 0.06 | 0.05 | - | - | - | schematic | met on the schematic |
-| q_factor | 1.95 to 2.1 |  | 2.017 | 1.999 | 2.018 | 2.029 | 2.021 | 2.025 | schematic | met on the schematic; band 1 met on the schematic |
-| input_low_hd3 | at most -40 | dBc | - | -83.7 | - | - | - | - | schematic | met on the schematic |
-| input_high_hd3 | at most -40 | dBc | - | - | -70.0 | - | - | - | schematic | met on the schematic |
-| input_low_f0_trimmed | at most 2 | % | - | 0.61 | - | - | - | - | schematic | met on the schematic |
-| input_low_peak_gain | 16.5 to 19.5 | dB | - | 17.90 | - | - | - | - | schematic | met on the schematic |
-| input_low_reject_half | at least 8 | dB | - | 10.00 | - | - | - | - | schematic | met on the schematic |
-| input_low_reject_double | at least 8 | dB | - | 10.00 | - | - | - | - | schematic | met on the schematic |
-| input_low_trim_step | at most 4 | % | - | 3.71 | - | - | - | - | schematic | met on the schematic |
+| band_change_cm | at most 10 | mV | 0.02 | 0.04 | 0.01 | - | - | - | schematic | met on the schematic |
+| band_change_tone | at most 1 | dB | 0.06 | 0.07 | 0.06 | - | - | - | schematic | met on the schematic |
+| q_factor | 1.95 to 2.1 |  | 2.017 | 2 | 2.018 | 2.029 | 2.021 | 2.026 | schematic | met on the schematic; band 1 met on the schematic |
+| input_low_hd3 | at most -40 | dBc | - | -79.7 | - | - | - | - | schematic | met on the schematic |
+| input_high_hd3 | at most -40 | dBc | - | - | -72.3 | - | - | - | schematic | met on the schematic |
+| input_low_f0_trimmed | at most 2 | % | - | 0.32 | - | - | - | - | schematic | met on the schematic |
+| input_low_peak_gain | 16.5 to 19.5 | dB | - | 17.91 | - | - | - | - | schematic | met on the schematic |
+| input_low_reject_half | at least 8 | dB | - | 10.01 | - | - | - | - | schematic | met on the schematic |
+| input_low_reject_double | at least 8 | dB | - | 10.01 | - | - | - | - | schematic | met on the schematic |
+| input_low_trim_step | at most 4 | % | - | 3.70 | - | - | - | - | schematic | met on the schematic |
 | input_low_trim_span | at least 25 | % | - | 36.77 | - | - | - | - | schematic | met on the schematic |
-| input_low_trim_keeps_gain | at most 0.3 | dB | - | 0.15 | - | - | - | - | schematic | met on the schematic |
-| input_low_trim_keeps_q | at most 3 | % | - | 0.31 | - | - | - | - | schematic | met on the schematic |
-| input_high_f0_trimmed | at most 2 | % | - | - | 0.18 | - | - | - | schematic | met on the schematic |
-| input_high_peak_gain | 16.5 to 19.5 | dB | - | - | 18.16 | - | - | - | schematic | met on the schematic |
+| input_low_trim_keeps_gain | at most 0.3 | dB | - | 0.14 | - | - | - | - | schematic | met on the schematic |
+| input_low_trim_keeps_q | at most 3 | % | - | 0.27 | - | - | - | - | schematic | met on the schematic |
+| input_high_f0_trimmed | at most 2 | % | - | - | 0.44 | - | - | - | schematic | met on the schematic |
+| input_high_peak_gain | 16.5 to 19.5 | dB | - | - | 18.14 | - | - | - | schematic | met on the schematic |
 | input_high_reject_half | at least 8 | dB | - | - | 10.05 | - | - | - | schematic | met on the schematic |
 | input_high_reject_double | at least 8 | dB | - | - | 10.05 | - | - | - | schematic | met on the schematic |
 | input_high_trim_step | at most 4 | % | - | - | 3.61 | - | - | - | schematic | met on the schematic |
 | input_high_trim_span | at least 25 | % | - | - | 36.09 | - | - | - | schematic | met on the schematic |
 | input_high_trim_keeps_gain | at most 0.3 | dB | - | - | 0.16 | - | - | - | schematic | met on the schematic |
-| input_high_trim_keeps_q | at most 3 | % | - | - | 0.05 | - | - | - | schematic | met on the schematic |
+| input_high_trim_keeps_q | at most 3 | % | - | - | 0.10 | - | - | - | schematic | met on the schematic |
 | cmfb_stability_drawn | at least 45 | deg | 58.6 | 59.0 | 58.0 | - | - | - | extracted | met |
-| gm_in_hd3_drawn | at most -50 | dBc | -99.7 | -109.7 | -92.4 | - | - | - | extracted | met |
-| gm_q_hd3_drawn | at most -50 | dBc | -65.1 | -64.4 | -57.7 | - | - | - | extracted | met |
+| gm_in_hd3_drawn | at most -50 | dBc | -99.8 | -107.7 | -93.7 | - | - | - | extracted | met |
+| gm_q_hd3_drawn | at most -50 | dBc | -65.3 | -67.9 | -59.0 | - | - | - | extracted | met |
 | trim_array_step | at most 4 | % | 3.85 | 3.88 | 3.82 | - | - | - | extracted | met |
-| bias_gen_startup_drawn | at most 5 | % | 0.12, 0.02 | 0.05, 0.02 | 0.03, 0.07 | - | - | - | extracted | met |
+| bias_gen_startup_drawn | at most 5 | % | 0.12, 0.02 | 0.05, 0.02 | 0.03, 0.08 | - | - | - | extracted | met |
 | buffer_stability_drawn | at least 60 | deg | 67.6 | 70.0 | 66.1 | - | - | - | extracted | met |
-| vcm_settle_drawn | at most 732 | us | 200.2 | 287.6 | 133.3 | - | - | - | extracted | met |
-| core_peak_gain_drawn | 16.5 to 19.5 | dB | 18.07 | 17.89 | 18.15 | - | - | - | extracted | met |
+| vcm_settle_drawn | at most 732 | us | 201.2 | 275.3 | 141.4 | - | - | - | extracted | met |
+| core_peak_gain_drawn | 16.5 to 19.5 | dB | 18.07 | 17.91 | 18.14 | - | - | - | extracted | met |
 
 <!-- end of results table -->
 
-Unlocked figures of the same run: `headroom_mv`, which counts the CMFB pairs and the output buffers (see Headroom read from labelled nets in the design notes), is 94.2 (tt), 27.9 (ss_cold) and 101.5 mV (ff_hot) in the ac bench in band 0, 139.9, 27.6 and 221.9 mV in band 1, 11.5 mV at ss_cold with the input at its low end, and at least 74.4 mV over the 16 mismatch samples at tt, which took codes 11 to 12. Over those samples `lp_offset_mv` is 27.3 mV and `bp_offset_mv` 5.4 mV at 1 sigma. The input noise is 25.73, 27.96 and 23.45 uVrms in band 0 and 27.24, 30.27 and 24.58 uVrms in band 1 at tt, ss_cold and ff_hot. The ac bench chose codes 11, 1 and 28 in band 0 and 12, 1 and 29 in band 1, and the model bench 12, 1 and 28 and 12, 1 and 29.
+Unlocked figures of the same run: `headroom_mv`, which counts the CMFB pairs and the output buffers (see Headroom read from labelled nets in the design notes), is 94.2 (tt), 27.8 (ss_cold) and 101.5 mV (ff_hot) in the ac bench in band 0, 140.0, 27.5 and 222.0 mV in band 1, 16.8 mV at ss_cold with the input at its low end, and at least 74.4 mV over the 16 mismatch samples at tt, which all took code 11. Over those samples `lp_offset_mv` is 27.4 mV and `bp_offset_mv` 5.4 mV at 1 sigma. The input noise is 25.76, 27.23 and 24.27 uVrms in band 0 and 27.28, 29.44 and 25.46 uVrms in band 1 at tt, ss_cold and ff_hot. The ac bench chose codes 11, 2 and 25 in band 0 and 12, 2 and 26 in band 1, and the model bench chose the same codes. `res_tc_factor` is 1.000, 1.075 and 0.924 at tt, ss_cold and ff_hot.
 
-Outside CI, on the circuit as it stands, with the four blocks extracted and C0 at 68.43 um: `make trim` put the model's code beside the transistors' own at each corner in both bands (`doc/trim.rst`). The model chose codes 12, 1 and 28 in band 0 and 12, 1 and 29 in band 1, and the transistors' own were the same but for 11 at tt in band 0, with the model within 0.27 % of the transistors at its code. `make model-defaults` refitted the model (gain 8.029, Q 2.021, A3 0.0665 per V² in band 0), and `make model-linearity` and `make model-spectrum` ran again on that fit (`doc/model_linearity.rst`, `doc/model_spectrum.rst`). `make datasheet-plots` redrew the plots. `make mismatch-ss` ran its three sets of 16 samples at ss_cold (`doc/mismatch_ss.rst`, `doc/mismatch_ss_low.rst`, `doc/mismatch_ss_band1.rst`). Every sample that measured took code 1, so the slow end of the trim range keeps a code in hand, and three sample runs found no operating point (see Mismatch samples at ss_cold with the integrating side extracted in the design notes). No samples were run at ff_hot, whose own code is 28 (29 in band 1). `make crossings` ran again on this circuit (`doc/crossings.rst`).
+The trim table (`doc/trim.rst`) and the datasheet's plots were written from that run's own folder, with no run of their own: the model's code stands beside the transistors' own at each corner in both bands, with the model within 0.19 % of the transistors at its code. Outside CI, on the same circuit but before the restored coefficient took the res_xhigh_po_0p35 card's value, `make model-defaults` fitted the model's defaults (gain 8.029, Q 2.021, A3 0.0665 per V² in band 0), `make model-linearity` and `make model-spectrum` ran on that fit (`doc/model_linearity.rst`, `doc/model_spectrum.rst`), `make mismatch-ss` ran its three sets of 16 samples at ss_cold (`doc/mismatch_ss.rst`, `doc/mismatch_ss_low.rst`, `doc/mismatch_ss_band1.rst`) and `make crossings` ran (`doc/crossings.rst`). None of these has been run with the card's coefficient, so their codes and their figures at ss_cold and ff_hot are not this circuit's. No samples have been run at ff_hot.
 
 pd_current: the kit's cell netlists carry no junction areas, so the SPICE figure leaves out the gate-level sequencer's junction leakage. The kit's Liberty gives 1.435 uW of leakage for its 115 cells at ff_100C_1v95 (about 0.74 uA at 1.95 V, summed over the synthesised netlist's cells), which with the SPICE figure still meets the row.
 
@@ -114,7 +114,7 @@ gm_cmfb, the loop transconductor with its CMFB, was the first block drawn. `layo
 | size | 165.0 by 172.9 um (28,525 um²) |
 | wiring capacitance | 1,499 fF |
 
-gm_in and gm_q are drawn as well, by `layout/gm_in.py` and `layout/gm_q.py` from `GM_IN` and `GM_Q`. They are gm_cmfb without its CMFB, and all three scripts take their unit devices, matched rows and wiring from `layout/rows.py`. gm_in's 240 um input pair is split into 20 units of W=12 a side, in two rows of ABBA groups. gm_q has one load and one cascode unit a side, which sit side by side, the loads between dummies. `signoff run signoff/gm_in.toml` and `signoff run signoff/gm_q.toml` check each one alone (kind analog, limits inline): DRC in both decks, LVS against their schematics, which carry no wire loads now that the main configuration takes these layouts, and one row, the third harmonic of the block's differential output current at the swing it sees in the channel (`benches/gm_in_linearity.sp`, `benches/gm_q_linearity.sp`, outputs held at VCM by a gm_cmfb, resistor coefficient restored).
+gm_in and gm_q are drawn as well, by `layout/gm_in.py` and `layout/gm_q.py` from `GM_IN` and `GM_Q`. They are gm_cmfb without its CMFB, and all three scripts take their unit devices, matched rows and wiring from `layout/rows.py`. gm_in's 240 um input pair is split into 20 units of W=12 a side, in two rows of ABBA groups. gm_q has one load and one cascode unit a side, which sit side by side, the loads between dummies. `signoff run signoff/gm_in.toml` and `signoff run signoff/gm_q.toml` check each one alone (kind analog, limits inline): DRC in both decks, LVS against their schematics, which carry no wire loads now that the main configuration takes these layouts, and one row, the third harmonic of the block's differential output current at the swing it sees in the channel (`benches/gm_in_linearity.sp`, `benches/gm_q_linearity.sp`, outputs held at VCM by a gm_cmfb, resistor coefficient restored). Figures of the CI run named under Results, extracted:
 
 | Figure | gm_in | gm_q |
 |---|---|---|
@@ -122,7 +122,7 @@ gm_in and gm_q are drawn as well, by `layout/gm_in.py` and `layout/gm_q.py` from
 | LVS (netgen) | match, 108 devices, 11 ports | match, 84 devices, 11 ports |
 | size | 154.0 by 177.1 um (27,280 um²) | 129.5 by 116.1 um (15,039 um²) |
 | wiring capacitance | 1,958 fF | 602 fF |
-| third harmonic at tt, ss_cold, ff_hot (at most -50 dBc) | -99.7, -109.7, -92.4 dBc | -65.1, -64.4, -57.7 dBc |
+| third harmonic at tt, ss_cold, ff_hot (at most -50 dBc) | -99.8, -107.7, -93.7 dBc | -65.3, -67.9, -59.0 dBc |
 
 ![gm_in layout](doc/gm_in_layout.png) ![gm_q layout](doc/gm_q_layout.png)
 
@@ -132,7 +132,7 @@ The trim array is drawn by `layout/trim_array.py` (183.9 by 279.8 um, 51,453 um�
 
 bias_gen is drawn by `layout/bias_gen.py`, which reads the devices of `cells/bias_gen.spice` by instance name, less the wire loads, and places them with `layout/rows.py`. The sixteen tail resistor units lie in the bottom row, under the two tail units that they degenerate, and each of the two rows has a dummy at either end. The band and power-down switches of the NMOS side share the tail units' row. Above them the six reference diode units hold the ntail sink and copy units at their centre, between two dummies. The PMOS mirror is placed as diode, output, band-1 diode, so that the diode keeps its centre on the output unit in both bands, and it and the pcas replica pair each sit between dummies in the two PMOS rows, with the pull-ups and the cascode unit beside them.
 
-`signoff run signoff/bias_gen.toml` checks it alone: DRC in both decks, LVS against `cells/drawn/bias_gen.spice` (the schematic less the wire loads, which the main configuration still simulates), and one row, bias_gen_startup_drawn, in both bands. Its bench (`benches/bias_gen_startup.sp`) ramps the supply with every node at 0 V, raises en at 50 us and compares the ntail unit, pcas and ndeg replica currents at the end of the 8-period bias phase with their values at 1.1 ms. ntail carries the gates of the buffers' and CMFBs' units, ndeg the 52 tail units and pcas the 26 cascode units, and the bound is bias_startup's 5 %. Figures of that run at commit 2b5c000, extracted:
+`signoff run signoff/bias_gen.toml` checks it alone: DRC in both decks, LVS against `cells/drawn/bias_gen.spice` (the schematic less the wire loads, which the main configuration still simulates), and one row, bias_gen_startup_drawn, in both bands. Its bench (`benches/bias_gen_startup.sp`) ramps the supply with every node at 0 V, raises en at 50 us and compares the ntail unit, pcas and ndeg replica currents at the end of the 8-period bias phase with their values at 1.1 ms. ntail carries the gates of the buffers' and CMFBs' units, ndeg the 52 tail units and pcas the 26 cascode units, and the bound is bias_startup's 5 %. Figures of the CI run named under Results, extracted:
 
 | Figure | Value |
 |---|---|
@@ -140,7 +140,7 @@ bias_gen is drawn by `layout/bias_gen.py`, which reads the devices of `cells/bia
 | LVS (netgen) | match, 45 devices, 9 ports |
 | size | 112.5 by 64.2 um (7,229 um²) |
 | wiring capacitance | 550 fF, of which 75 fF on iref, 66 fF on pcas, 57 fF on ntail and 47 fF on ndeg |
-| worst branch error at tt, ss_cold, ff_hot, both bands (at most 5 %) | 0.118, 0.052, 0.066 % |
+| worst branch error at tt, ss_cold, ff_hot, both bands (at most 5 %) | 0.117, 0.052, 0.083 % |
 
 The extracted wiring on iref, pcas, ntail and ndeg is 2 to 15 times the schematic's estimates (5 fF and 20 fF), which is still small against the gates that these lines drive.
 
@@ -160,7 +160,7 @@ The output buffer is drawn by `layout/out_buffer.py`, which reads its devices fr
 
 vcm_gen is drawn by `layout/vcm_gen.py`, which reads its devices from the copy of its hand-written schematic less the wire loads (`cells/drawn/vcm_gen.spice`) and places them with `layout/rows.py`. The 20 divider units lie in one row, the 9 upper and 11 lower units interleaved. Nine and eleven units have no common centre in a row of twenty, so a dummy unit stands in the middle of the row and both halves are centred on it, and a dummy closes each end. Every other unit is turned over, so that each link of the chain stays in one channel. The PMOS cut switch and the NMOS discharge device sit in rows of their own above the divider, because their stubs would otherwise fall on the divider's in a shared channel. The 32 by 32 um MIM decoupling capacitor stands beside them with its bottom plate on vss, and the vcm and vss tracks above the discharge device run on to its plates. Both switches take enb, so en reaches no device, and its port is a short labelled trunk of its own.
 
-`signoff run signoff/vcm_gen.toml` checks it alone: DRC in both decks, LVS against the copy, and one row, vcm_settle_drawn. Its bench (`benches/vcm_gen_settle.sp`) ramps the supply with every node at 0 V, raises en at 50 us and loads vcm with what it charges in the channel at code 0: the 124 unit capacitors (Cu, kit MIM units, about 48 pF) that the two trim arrays park on it, and the four CMFB reference gates. The row is the time from en until vcm is within 4 mV of its value at 1.1 ms. Its bound is 732 us, the 24 clock periods from en to READY, since the CMFBs hold both integrators' common mode to vcm. The figures below are from that run at commit 018cc36, extracted, and the schematic's settling times in brackets from `signoff sim signoff/vcm_gen.toml vcm_gen_settle --schematic` at the same commit.
+`signoff run signoff/vcm_gen.toml` checks it alone: DRC in both decks, LVS against the copy, and one row, vcm_settle_drawn. Its bench (`benches/vcm_gen_settle.sp`) ramps the supply with every node at 0 V, raises en at 50 us and loads vcm with what it charges in the channel at code 0: the 124 unit capacitors (Cu, kit MIM units, about 48 pF) that the two trim arrays park on it, and the four CMFB reference gates. The row is the time from en until vcm is within 4 mV of its value at 1.1 ms. Its bound is 732 us, the 24 clock periods from en to READY, since the CMFBs hold both integrators' common mode to vcm. The figures below are from the CI run named under Results, extracted.
 
 | Figure | vcm_gen |
 |---|---|
@@ -168,8 +168,8 @@ vcm_gen is drawn by `layout/vcm_gen.py`, which reads its devices from the copy o
 | LVS (netgen) | match, 23 devices (5 once each half's series units are merged), 5 ports |
 | size | 62.4 by 52.5 um (3,277 um²) |
 | wiring capacitance | 66 fF, of which 18 fF on vcm and 9 fF on ntop (20 fF and 2 fF in the schematic's estimates) |
-| settling from en at tt, ss_cold, ff_hot (at most 732 us) | 200.2, 287.6, 133.3 us (200.1, 287.4, 133.2 us on the schematic) |
-| vcm below 0.55 VDD at tt, ss_cold, ff_hot (not judged) | 0.29, 0.29, 0.34 % |
+| settling from en at tt, ss_cold, ff_hot (at most 732 us) | 201.2, 275.3, 141.4 us |
+| vcm below 0.55 VDD at tt, ss_cold, ff_hot (not judged) | 0.29, 0.30, 0.32 % |
 
 ![vcm_gen layout](doc/vcm_gen_layout.png)
 
@@ -222,7 +222,7 @@ The macro is 438.8 by 781.8 um (0.343 mm²), above the budget of about 0.2 mm²,
 | LVS (netgen) | match, 806 devices and 17 ports |
 | size | 438.8 by 781.8 um (343,049 um²) |
 | wiring capacitance | 13,223 fF, of which 815 fF on bpp, 880 fF on bpn, 589 fF on lpp and 643 fF on lpn (the cells' own wiring on those nodes included) |
-| peak gain at tt, ss_cold, ff_hot (16.5 to 19.5 dB) | 18.07, 17.89, 18.15 dB at codes 11, 1 and 28 |
+| peak gain at tt, ss_cold, ff_hot (16.5 to 19.5 dB) | 18.07, 17.91, 18.14 dB at codes 11, 2 and 25 |
 
 The cells' own wiring on the same ports, from each cell's extraction alone (`signoff extract`), comes to 712 fF on bpp, 774 fF on bpn, 537 fF on lpp and 594 fF on lpn, so the macro's straps add about 102, 106, 53 and 49 fF, against the schematic's estimates of 35 fF on each BP half and 20 fF on each LP half.
 
