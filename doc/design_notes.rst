@@ -701,6 +701,9 @@ Resistor coefficient from the wrong card
 - Failure: the restore step scaled each res_xhigh_po body by tc1 = -1.47e-3 - 5e-7 rs about 25 C, with rs the corner's whole sheet resistance, which gave -2.47e-3/K at tt and factors of 0.995, 1.123 and 0.871 at tt, ss_cold and ff_hot. That is 1.7 times the coefficient of the device that the cells use. The corner codes (11, 1 and 28 in band 0), the trim span that the corners need, temp_drift (9.87 %) and the analysis that called temp_drift out of reach all rested on it, and so did band1_input_noise's miss at ss_cold (30.27 uVrms).
 - Cause: the formula came from the combined library's generic res_xhigh_po card, whose sheet term multiplies the whole sheet resistance. Every body in the cells and in the extraction is res_xhigh_po_0p35, whose card in the kit is the ``__base`` subcircuit (tc1 = -1.47e-3/K, tc2 = 2.7e-6/K², no sheet term, no tnom, so 27 C applies). The foundry's generic card scales its sheet term by the corner's deviation (``var_mult``), at most 0.15e-3/K. The model and every bench shared the factor, so no comparison between them could show it.
 - Fix: the restore step takes the 0p35 card as it is, at every sheet corner (1.000, 1.075 and 0.924 at tt, ss_cold and ff_hot), and its test holds the card's factors at -20 and 85 C. The circuit is unchanged. In the clean-clone CI run at f55d92c every binding row is still met, the codes are 11, 2 and 25 in band 0 and 12, 2 and 26 in band 1, temp_drift is 6.05 % and band1_input_noise is met at 29.44 uVrms. The mismatch records at ss_cold, the crossings and the records on the model ran with the old factor and have not run since.
+- Failure: the CI run's folder holds its band-1 runs as ``tt_band_1`` and so on, where the trim table's whole-run layout (commit f55d92c) looked for ``tt_band_1.0``, so every band-1 row would have read failed. It was seen in a listing of the folder, before the table was written.
+- Cause: signoff sim names a band-1 run after the value that ``--at`` gives (``tt_band_1.0``), and signoff run after the row's own value (``tt_band_1``). The whole-run layout had taken the first, and its test had been built from the make trim cases, which carry that name.
+- Fix: the whole-run layout reads ``CORNER_band_1``, and its test lays out the known runs as signoff run names them (commit f560b0c).
 
 Mismatch samples at ss_cold with the integrating side extracted
 ---------------------------------------------------------------
